@@ -1,0 +1,86 @@
+* Front-end AC and noise bench
+.include spice/afe.sp
+
+* supplies
+* The slicers and bias sources have their own supplies, so that power_mw counts the front end alone.
+Vfe vdd 0 {vdd}
+Vsl vdd_slicer 0 {vdd}
+Vref vdd_ref 0 {vdd}
+
+* bias currents
+Iib_tia vdd_ref ib_tia 20u
+Iib_ch1 vdd_ref ib_ch1 20u
+Iib_ch2 vdd_ref ib_ch2 20u
+Iib_ch3 vdd_ref ib_ch3 20u
+
+* photodiode and bond wires
+Ipd pdp pdn dc 0 ac 1
+Cpd pdp pdn 240f
+Lbondp pdp bondp 0.2n
+Rbondp bondp padp 0.1
+Lbondn pdn bondn 0.2n
+Rbondn bondn padn 0.1
+
+* front end
+Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
+
+* slicer load
+* Clocks low and trims at mid-scale (128, t7 high), as the five slicers and the three unbiased
+* clock-load dummies sit on the data lines in the lane.
+Iib_s0 vdd_ref ib_s0 20u
+Iib_s1 vdd_ref ib_s1 20u
+Iib_s2 vdd_ref ib_s2 20u
+Iib_s3 vdd_ref ib_s3 20u
+Iib_se vdd_ref ib_se 20u
+Xslicer0 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q0 vdd_slicer 0 ib_s0 slicer
+Xslicer1 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q1 vdd_slicer 0 ib_s1 slicer
+Xslicer2 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q2 vdd_slicer 0 ib_s2 slicer
+Xslicer3 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q3 vdd_slicer 0 ib_s3 slicer
+Xslicere outp outn 0 0 0 0 0 0 0 0 vdd_slicer qe vdd_slicer 0 ib_se slicer
+Xdummy90 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd90 vdd_slicer 0 0 slicer
+Xdummy180 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd180 vdd_slicer 0 0 slicer
+Xdummy270 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd270 vdd_slicer 0 0 slicer
+
+.control
+* operating point
+echo "afe: operating point"
+op
+let ocm_v = (v(outp) + v(outn))/2
+let power_mw = -i(vfe)*v(vdd)*1000
+print ocm_v power_mw
+
+* transimpedance, reference at 500 MHz
+echo "afe: ac sweep"
+ac dec 50 1meg 60g
+let zt = db(v(outp) - v(outn))
+meas ac zref find zt at=500meg
+if length(zref) > 0
+  let zt_dbohm = zref
+  print zt_dbohm
+  let zrel = zt - zref
+  meas ac zpeak max zrel from=500meg to=60g
+  meas ac f3db when zrel=-3 fall=last
+  if length(zpeak) > 0
+    let peaking_db = zpeak
+    if zpeak < 0
+      let peaking_db = 0
+    end
+    print peaking_db
+  end
+  if length(f3db) > 0
+    let bw_ghz = f3db/1e9
+    print bw_ghz
+  end
+end
+
+* input-referred noise to 9.375 GHz, from 10 MHz above the coupling corner
+echo "afe: noise"
+noise v(outp, outn) ipd dec 50 10meg 9.375g
+setplot noise2
+if length(inoise_total) > 0
+  let noise_ua_rms = inoise_total*1e6
+  print noise_ua_rms
+end
+echo "afe: done"
+.endc
+.end

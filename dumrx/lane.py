@@ -1,0 +1,527 @@
+"""Lane and model benches"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dumrx import codes, measure, phase, stimulus
+
+ROOT = Path.cwd()
+UI = stimulus.UI
+PERIOD = stimulus.CLOCK_PERIOD
+BIT_RATE = stimulus.BAUD
+
+# run lengths, by count
+DISCARDED_BITS = 32
+JUDGED_BITS = 254
+LANE_BITS = 300
+CODE_SWEEP = list(range(codes.STEPS))
+
+# bench clocks
+CLOCK_SWING = 0.4
+CLOCK_COMMON = 0.45
+CLOCK_EDGE = 25e-12
+CLOCK_SOURCE_OHMS = 50
+REFERENCE_CURRENT = 20e-6
+RESET_RELEASE = 2.45e-9
+CLOCK_SETTLE = 2.5e-9
+
+# aggressor seed, fixed
+AGGRESSOR_SEED = 20261219
+
+TRIM_ZERO = 128
+TRIM_STEP = 1.875e-3
+
+_ERRORS = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationFailed(f"run under signoff: {', '.join(missing)} not set")
+        params = {key[len("SIGNOFF_"):].lower(): value for key, value in os.environ.items()
+                  if key.startswith("SIGNOFF_")}
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), params)
+
+    @property
+    def aggressor_volts(self):
+        if "aggr_mvpp" not in self.params:
+            raise SimulationFailed("the corner sets no aggr_mvpp")
+        return float(self.params["aggr_mvpp"]) * 1e-3
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def run_deck(corner, stem, body, stop_time, columns):
+    """Run one deck in the corner's folder and return its wrdata table as a dict of columns.
+
+    A deck with no columns brings its own control block and writes its own files; it is only run.
+    """
+    folder = corner.folder
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    data = folder / f"{stem}.dat"
+    data.unlink(missing_ok=True)
+    control = ""
+    if columns:
+        probes = " ".join(expression for _, expression in columns)
+        control = ("set wr_singlescale\nset wr_vecnames\nrun\n"
+                   f"wrdata {data.name} {probes}\n")
+    deck = folder / f"{stem}.sp"
+    deck.write_text(
+        f"* {stem} at {corner.name}\n"
+        f".include {corner.header}\n"
+        f".include {corner.netlist}\n"
+        f"{body}\n"
+        ".control\n"
+        f"{control}"
+        f"echo \"{stem}_finished = 1\"\n"
+        ".endc\n"
+        ".end\n")
+    log = folder / f"{stem}.log"
+    progress(f"{stem}: ngspice at {corner.name}")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = [match.group(0).strip() for match in _ERRORS.finditer(text)]
+    if done.returncode != 0 or found or f"{stem}_finished = 1" not in text:
+        raise SimulationFailed(f"{stem}: ngspice failed (exit {done.returncode}) {found[:3]}; see {log}")
+    if not columns:
+        return None
+    table = read_table(data, [name for name, _ in columns])
+    if table["time"][-1] < stop_time * (1 - 1e-6):
+        raise SimulationFailed(f"{stem}: the run stopped at {table['time'][-1]:.4g} s of {stop_time:.4g} s")
+    return table
+
+
+def read_table(path, names):
+    """Read a wrdata file with one time column and the named value columns."""
+    if not path.exists():
+        raise SimulationFailed(f"{path} was not written")
+    with open(path) as handle:
+        heading = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if len(heading) != len(names) + 1 or values.shape[1] != len(names) + 1 or values.shape[0] < 2:
+        raise SimulationFailed(f"{path}: expected time and {len(names)} columns, found {heading}")
+    if not np.all(np.isfinite(values)):
+        raise SimulationFailed(f"{path}: non-finite values")
+    table = {"time": values[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = values[:, index + 1]
+    keep = np.concatenate([[True], np.diff(table["time"]) > 0])
+    return {name: column[keep] for name, column in table.items()}
+
+
+def bench_clocks():
+    """Quadrature bench clocks behind 50 ohm per side, Q a quarter period after I.
+
+    The clocks start from their common mode so that the operating point has no differential input
+    and the AC-coupled clock buffers start balanced. The I clock rises through zero at 320 ps and
+    every period after it.
+    """
+    low = CLOCK_COMMON - CLOCK_SWING / 4
+    high = CLOCK_COMMON + CLOCK_SWING / 4
+    half = CLOCK_EDGE / 2
+    lines = ["* bench clocks"]
+    for axis, delay in (("i", 0.0), ("q", PERIOD / 4)):
+        for side, (first, second) in (("p", (high, low)), ("n", (low, high))):
+            points = [(0, CLOCK_COMMON), (half, first), (PERIOD / 2 - half, first), (PERIOD / 2 + half, second),
+                      (PERIOD - half, second), (PERIOD + half, first)]
+            words = " ".join(f"{moment:.4e} {level:.4g}" for moment, level in points)
+            node = f"clk{axis}_{side}"
+            lines.append(f"Vclk{axis}{side} {node}_source 0 PWL({words}) r={half:.4e} td={delay:.4e}")
+            lines.append(f"Rclk{axis}{side} {node}_source {node} {CLOCK_SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def clock_phases(time, reference, clock, level):
+    """Rising clock edges after each rising reference crossing, modulo one clock period."""
+    edges = measure.rising_edges(time, clock, level)
+    references = phase.crossings(time, reference, 0.0, rising=True)
+    if edges.size == 0 or references.size == 0:
+        raise SimulationFailed("no clock edge or no bench clock crossing")
+    phases = []
+    for edge in edges:
+        earlier = references[references <= edge]
+        if earlier.size:
+            phases.append(edge - earlier[-1])
+    return edges[-len(phases):], np.array(phases) % PERIOD
+
+
+def code_ports(code_i, trims, high, low):
+    """Lane control ports for an I-path interpolator code and five trim codes."""
+    words = []
+    for code in (code_i, codes.quadrature_code(code_i)):
+        si, sq, weights = codes.pi_controls(code)
+        words += [high if bit else low for bit in [si, sq] + weights]
+    for trim in trims:
+        words += [high if bit else low for bit in codes.trim_bits(trim)]
+    return " ".join(words)
+
+
+# model stage: block simulations at the corner
+
+def pulse_response(corner):
+    """Differential slicer-input response to one 100 uA bit, by transient on the front end with slicers as load."""
+    step = 1e-12
+    lead_bits, tail_bits = 8, 24
+    pattern = np.zeros(lead_bits + 1 + tail_bits, dtype=int)
+    pattern[lead_bits] = 1
+    time, response = stimulus.filtered_nrz(pattern, step)
+    current = stimulus.LOW_LEVEL + stimulus.SWING * response
+    settle = 2e-9
+    start = settle + lead_bits * UI
+    card = corner.folder / "pulse_current.inc"
+    stimulus.write_pwl(card, "photo", "pd_k", "pd_a", np.concatenate([[0.0], time + settle]),
+                       np.concatenate([[current[0]], current]), decimate=1)
+    stop = settle + time[-1]
+    body = f"""
+.include {ROOT}/spice/afe.sp
+Vdd vdd 0 {{vdd}}
+Iref vdd iref {REFERENCE_CURRENT}
+Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+
+* photodiode and bond wires
+.include {card.name}
+Cpd pd_k pd_a 240f
+Lbond_k pd_k bond_k 0.2n
+Rbond_k bond_k padp 0.1
+Lbond_a pd_a bond_a 0.2n
+Rbond_a bond_a padn 0.1
+Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
+
+* slicers and dummies as load, clock held low
+{slicer_loads('outp', 'outn', 'vdd', '0')}
+.tran 0.5p {stop:.4e} 0 1p
+"""
+    table = run_deck(corner, "pulse", body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
+    differential = table["outp"] - table["outn"]
+    baseline = np.interp(start - 2 * UI, table["time"], differential)
+    grid = np.arange(0, (tail_bits + 1) * UI, 0.5e-12)
+    pulse = np.interp(start + grid, table["time"], differential) - baseline
+    return grid, pulse, baseline
+
+
+def slicer_loads(plus, minus, supply, ground):
+    """The five slicers and three clock-load dummies that sit on the data lines in the lane."""
+    trims = " ".join(supply if bit else ground for bit in codes.trim_bits(TRIM_ZERO))
+    lines = []
+    for index, bias in enumerate(("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", ground, ground, ground)):
+        lines.append(f"Xload{index} {plus} {minus} {ground} {trims} load_q{index} {supply} {ground} {bias} slicer")
+    return "\n".join(lines)
+
+
+def clock_sweep(corner):
+    """Code-to-phase tables of both interpolators from the interpolator bench deck, with capacitor loads."""
+    deck = (ROOT / "benches" / "pi.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace(".end\n", "").rstrip()
+    if deck.endswith(".end"):
+        deck = deck[:-4]
+    waves = corner.folder / phase.WAVE_FILE
+    waves.unlink(missing_ok=True)
+    run_deck(corner, "sweep", deck, None, None)
+    figures, table_i, table_q = phase.measure(phase.read_waves(waves))
+    return figures, table_i
+
+
+def clock_loaded(corner, code):
+    """clk0 phase at the d0 slicer for one code, with every slicer, dummy and the demux as load."""
+    stop = 4.5e-9
+    trims = " ".join("vdd" if bit else "0" for bit in codes.trim_bits(TRIM_ZERO))
+    controls = code_ports(code, [], "vdd", "0").split()
+    pii = " ".join(controls[:18])
+    piq = " ".join(controls[18:36])
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Iref vdd iref {REFERENCE_CURRENT}
+Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+{bench_clocks()}
+
+* clock path as in the lane
+Xrxi clki_p clki_n ci_p ci_n vdd 0 ib_rxi clk_rx
+Xrxq clkq_p clkq_n cq_p cq_n vdd 0 ib_rxq clk_rx
+Xpii ci_p ci_n cq_p cq_n {pii} pio_p pio_n vdd 0 ib_pii pi
+Xpiq ci_p ci_n cq_p cq_n {piq} pqo_p pqo_n vdd 0 ib_piq pi
+Xbufi pio_p pio_n clk0 clk180 vdd 0 clk_buf
+Xbufq pqo_p pqo_n clk90 clk270 vdd 0 clk_buf
+Cr_ci_p ci_p 0 {{1f*cscale}}
+Cr_ci_n ci_n 0 {{1f*cscale}}
+Cr_cq_p cq_p 0 {{1f*cscale}}
+Cr_cq_n cq_n 0 {{1f*cscale}}
+Cr_pio_p pio_p 0 {{1f*cscale}}
+Cr_pio_n pio_n 0 {{1f*cscale}}
+Cr_pqo_p pqo_p 0 {{1f*cscale}}
+Cr_pqo_n pqo_n 0 {{1f*cscale}}
+Cr_clk0 clk0 0 {{1f*cscale}}
+Cr_clk90 clk90 0 {{1f*cscale}}
+Cr_clk180 clk180 0 {{1f*cscale}}
+Cr_clk270 clk270 0 {{1f*cscale}}
+
+* slicers, dummies and demux as clock load, data idle at a small positive input
+Vcm_p in_p 0 0.455
+Vcm_n in_n 0 0.445
+Xslicer0 in_p in_n clk0 {trims} d0 vdd 0 ib_s0 slicer
+Xslicer1 in_p in_n clk90 {trims} d1 vdd 0 ib_s1 slicer
+Xslicer2 in_p in_n clk180 {trims} d2 vdd 0 ib_s2 slicer
+Xslicer3 in_p in_n clk270 {trims} d3 vdd 0 ib_s3 slicer
+Xslicere in_p in_n clk0 {trims} e vdd 0 ib_se slicer
+Xdummy90 in_p in_n clk90 {trims} dummy_q90 vdd 0 0 slicer
+Xdummy180 in_p in_n clk180 {trims} dummy_q180 vdd 0 0 slicer
+Xdummy270 in_p in_n clk270 {trims} dummy_q270 vdd 0 0 slicer
+Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
+Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd 0 demux
+
+* The self-biased clock buffers hold every clock at mid-rail in the operating point, which leaves
+* the demux latches without a Newton start; a 10 Gohm shunt on every node lets it converge.
+.options method=gear rshunt=1e10
+.tran 0.5p {stop:.4e} 0 1p
+"""
+    table = run_deck(corner, "loaded", body, stop,
+                     [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)")])
+    edges, phases = clock_phases(table["time"], table["reference"], table["clk0"], corner.vdd / 2)
+    settled = phases[edges > CLOCK_SETTLE]
+    if settled.size < 3 or np.ptp(settled) > 2e-12:
+        raise SimulationFailed(f"clk0 at code {code} did not settle: {np.round(settled * 1e12, 2)} ps")
+    return float(np.median(settled))
+
+
+def clock_table(corner):
+    """clk0 phase at the d0 slicer for every code: the swept table moved by the load correction at code 0."""
+    figures, (table_codes, table_phases) = clock_sweep(corner)
+    if list(table_codes) != list(range(codes.STEPS)):
+        raise SimulationFailed(f"interpolator sweep measured codes {list(table_codes)}")
+    loaded = clock_loaded(corner, 0)
+    correction = (loaded - table_phases[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    report("clock_load_correction_ps", correction * 1e12)
+    report("pi_inl_ui", figures["inl_ui"])
+    return (np.asarray(table_phases) + correction) % PERIOD
+
+
+def choose_code(clock_times, peak_time):
+    """Interpolator code whose clk0 edge falls on the pulse peak, modulo a unit interval."""
+    residual = (clock_times - peak_time + UI / 2) % UI - UI / 2
+    code = int(np.argmin(np.abs(residual)))
+    return code, residual[code]
+
+
+@dataclass
+class ModelResult:
+    code: int
+    residual: float
+    clock_times: np.ndarray
+    peak_time: float
+    peak: float
+    level_code: int
+    pulse_time: np.ndarray
+    pulse: np.ndarray
+
+
+def model_stage(corner):
+    progress("model: front-end pulse response")
+    pulse_time, pulse, _ = pulse_response(corner)
+    peak_index = int(np.argmax(pulse))
+    peak_time, peak = pulse_time[peak_index], pulse[peak_index]
+    if peak <= 0:
+        raise SimulationFailed("the front end gives no positive pulse")
+    progress("model: clock path code sweep")
+    clock_times = clock_table(corner)
+    code, residual = choose_code(clock_times, peak_time)
+    level = peak / 2
+    level_code = int(np.clip(TRIM_ZERO + round(level / TRIM_STEP), 0, 255))
+    report("pulse_peak_mv", peak * 1e3)
+    report("pulse_peak_ps", peak_time * 1e12)
+    report("pi_code", code)
+    report("pi_residual_ps", residual * 1e12)
+    report("level_code", level_code)
+    steps = np.diff(np.unwrap(clock_times / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
+    report("pi_table_step_ps", steps.mean() * 1e12)
+    return ModelResult(code, residual, clock_times, peak_time, peak, level_code, pulse_time, pulse)
+
+
+def model_waveform(bits, pulse_time, pulse, time, mean):
+    """Linear bit-by-bit waveform: the sum of shifted pulse responses of the bits about their mean."""
+    wave = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        shifted = time - index * UI
+        inside = (shifted >= 0) & (shifted <= pulse_time[-1])
+        wave[inside] += (bit - mean) * np.interp(shifted[inside], pulse_time, pulse)
+    return wave
+
+
+# lane stage: the whole lane on transistors
+
+def lane_stage(corner, model):
+    folder = corner.folder
+    bits = stimulus.prbs7(LANE_BITS)
+    time, current = stimulus.photocurrent(bits, step=1e-12)
+    photo_card = folder / "photocurrent.inc"
+    stimulus.write_pwl(photo_card, "photo", "pd_k", "pd_a", time, current, decimate=2)
+    stop = LANE_BITS * UI + 2.5e-9
+    aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
+    aggressor_card = folder / "aggressor.inc"
+    stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
+
+    trims = [TRIM_ZERO] * 4 + [model.level_code]
+    body = f"""
+.include {ROOT}/spice/afe.sp
+.include {ROOT}/spice/lane.sp
+.include {ROOT}/benches/package.sp
+
+* board supply with its aggressor in series, package to the die
+Vboard board_source 0 {{vdd}}
+.include {aggressor_card.name}
+Xpackage board_vdd 0 vdd_die vss_die package
+
+* photodiode and bond wires
+.include {photo_card.name}
+Cpd pd_k pd_a 240f
+Lbond_k pd_k bond_k 0.2n
+Rbond_k bond_k padp 0.1
+Lbond_a pd_a bond_a 0.2n
+Rbond_a bond_a padn 0.1
+
+{bench_clocks()}
+Iref vdd_die iref {REFERENCE_CURRENT}
+Vrstb rstb vss_die PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
+
+Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
++ {code_ports(model.code, trims, 'vdd_die', 'vss_die')}
++ q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die lane
+
+* operating point aid, as in the loaded clock run
+.options method=gear rshunt=1e10
+.tran 0.5p {stop:.4e} 0 1p
+"""
+    columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
+               ("reference", "v(clki_p)-v(clki_n)"),
+               ("clkq", "v(clkq)"), ("vdd_die", "v(vdd_die)"), ("vss_die", "v(vss_die)"),
+               ("supply", "i(vboard)")]
+    columns += [(f"q{index}", f"v(q{index})") for index in range(8)] + [("qe0", "v(qe0)"), ("qe1", "v(qe1)")]
+    progress(f"lane: {LANE_BITS} bits on transistors")
+    table = run_deck(corner, "lane", body, stop, columns)
+    return analyse_lane(corner, model, table, bits, photo_card, aggressor_card)
+
+
+def received_bits(table, threshold, after):
+    """Bits at the demux outputs, q0 first, sampled at each clkq rising edge after `after`; with edge times."""
+    time = table["time"]
+    edges = measure.rising_edges(time, table["clkq"] - table["vss_die"], threshold)
+    edges = edges[(edges > after) & (edges < time[-1] - 10e-12)]
+    words = np.stack([measure.sample_logic(time, table[f"q{index}"] - table["vss_die"], edges, threshold)
+                      for index in range(8)], axis=1)
+    return words.reshape(-1), edges
+
+
+def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
+    time = table["time"]
+    threshold = corner.vdd / 2
+    stream, edges = received_bits(table, threshold, RESET_RELEASE + 2 * PERIOD)
+    period = measure.prbs7_period()
+
+    # latency: the sent bit that each received bit carries, with the latency below one pattern period
+    offset, _ = measure.align_prbs(stream, period)
+    first_sent = offset + 127 * int(np.floor((edges[0] - offset * UI) / (127 * UI)))
+    sent_index = first_sent + np.arange(stream.size)
+    judged = (sent_index >= DISCARDED_BITS) & (sent_index < DISCARDED_BITS + JUDGED_BITS) & (sent_index < bits.size)
+    if np.count_nonzero(judged) == 0:
+        raise SimulationFailed("no received bit falls in the judged range")
+    errors = int(np.count_nonzero(stream[judged] != bits[sent_index[judged]]))
+    report("errors", errors)
+    report("bits", int(np.count_nonzero(judged)))
+    report("latency_ps", (edges[0] - first_sent * UI) * 1e12)
+
+    # stimulus as the deck reads it
+    _, photo = stimulus.read_pwl(photo_card)
+    _, aggressor = stimulus.read_pwl(aggressor_card)
+    report("photocurrent_uapp", measure.span(photo) * 1e6)
+    report("supply_noise_mvpp", measure.span(aggressor) * 1e3)
+
+    # eye at the slicer input
+    differential = table["outp"] - table["outn"]
+    judged_bits = bits[DISCARDED_BITS:DISCARDED_BITS + JUDGED_BITS]
+    delays = np.arange(0, 6 * UI, 0.5e-12)
+    height, width, best = measure.eye(time, differential, judged_bits, DISCARDED_BITS * UI, UI, delays)
+    report("eye_height_mv", height * 1e3)
+    report("eye_width_ui", width)
+    report("eye_centre_ps", best * 1e12)
+
+    # model eye on the same bits
+    model_wave = model_waveform(bits, model.pulse_time, model.pulse, time, bits.mean())
+    model_height, model_width, _ = measure.eye(time, model_wave, judged_bits, DISCARDED_BITS * UI, UI, delays)
+    report("model_eye_height_mv", model_height * 1e3)
+    report("model_eye_width_ui", model_width)
+    if height > 0 and width > 0:
+        report("eye_height_err_pct", abs(model_height - height) / height * 100)
+        report("eye_width_err_pct", abs(model_width - width) / width * 100)
+
+    # baseline over the first and last 127 judged bits
+    start = DISCARDED_BITS * UI + best
+    report("mean_first_mv", measure.average(time, differential, start, start + 127 * UI) * 1e3)
+    report("mean_last_mv", measure.average(time, differential, start + (JUDGED_BITS - 127) * UI,
+                                           start + JUDGED_BITS * UI) * 1e3)
+
+    # die supply and energy over the judged bits
+    window = (time >= start) & (time <= start + JUDGED_BITS * UI)
+    die = table["vdd_die"][window] - table["vss_die"][window]
+    report("die_min_v", die.min())
+    report("die_pp_mv", measure.span(die) * 1e3)
+    energy = measure.energy_per_bit(time, -table["supply"], corner.vdd, start, start + JUDGED_BITS * UI, BIT_RATE)
+    report("energy_pj_per_bit", energy * 1e12)
+
+    # sampling instant of the handed-over code against clk0 at the d0 slicer
+    clock_edges, phases = clock_phases(time, table["reference"], table["clk0"] - table["vss_die"], threshold)
+    measured = float(np.median(phases[clock_edges > start]))
+    difference = (model.clock_times[model.code] - measured + PERIOD / 2) % PERIOD - PERIOD / 2
+    report("sample_offset_ps", difference * 1e12)
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dumrx model and lane benches")
+    parser.add_argument("--stage", choices=["model", "lane"], required=True)
+    options = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        model = model_stage(corner)
+        if options.stage == "lane":
+            lane_stage(corner, model)
+    except (SimulationFailed, ValueError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

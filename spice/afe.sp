@@ -1,0 +1,29 @@
+* Optical front end
+.subckt afe padp padn outp outn vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3
+
+* pads
+Xpadp padp vss pad
+Xpadn padn vss pad
+
+* transimpedance amplifier
+Xtia padp padn tiap tian vdd vss ib_tia tia
+
+* gain stages
+Xch1 tiap tian ch1p ch1n vdd vss ib_ch1 ch_stage
+Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage
+Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage
+
+* pad routes
+Cr_padp padp vss {1f*cscale}
+Cr_padn padn vss {1f*cscale}
+
+* gain-stage routes
+Cr_tiap tiap vss {1f*cscale*chwire}
+Cr_tian tian vss {1f*cscale*chwire}
+Cr_ch1p ch1p vss {1f*cscale*chwire}
+Cr_ch1n ch1n vss {1f*cscale*chwire}
+Cr_ch2p ch2p vss {1f*cscale*chwire}
+Cr_ch2n ch2n vss {1f*cscale*chwire}
+Cr_outp outp vss {1f*cscale*chwire}
+Cr_outn outn vss {1f*cscale*chwire}
+.ends afe

@@ -1,0 +1,46 @@
+# Design failures
+
+Each entry gives a failure met while designing, its cause and its fix.
+
+
+## bias: single PMOS mirror outputs
+A single pmos_slvt output device (nfin 8, l=20n) changed its current by about 14% as its drain moved from 0.25 to 0.45 V at 0.635 V, because the 20 nm channel has a low output resistance and a separately biased cascode does not fit in the 0.185 V left at the top of the range. Stacking four equal devices on one gate only brought this to about 6%. Every mirror device became a self-cascode pair (nfin 10 on the source side, nfin 40 on the drain side), which holds the outputs within 4.1% over the range at every corner in the bias bench.
+
+## bias: self-cascode ratio too strong
+A self-cascode with nfin 4 under nfin 40 put about 0.19 V on the source-side device at slow, so with V(ib) at 0.45 V and 0.635 V supply the drain-side device left saturation and the output fell 8.8% low. Widening the source-side device to nfin 10 lowered that drop to about 0.1 V and brought the error to 2.7%.
+
+## bias: NMOS reference sink error
+With nmos_slvt in both halves of the NMOS self-cascode, the reference diode at 0.24 V and its copy at about 0.44 V (the PMOS gate) differed by 3.5% in current. An nmos_rvt source-side device under the nmos_slvt drain-side device sits nearer saturation and cut this to below 0.3%, and the NMOS side has the headroom for the higher gate voltage.
+
+## tia: three-inverter core rang with the bond wires
+A core of three inverters inside the feedback resistor raised the loop gain so far that the TIA input resistance fell to a few ohms. That left the 0.2 nH bond wires and the photodiode capacitance undamped near 16 GHz, and the typ AC bench showed 22 dB of peaking. Each half went back to one inverter, whose input resistance of 30 to 50 ohms damps the bond-wire resonance.
+
+## tia: 56 dBohm halves too slow at the slow corner
+One inverter per half with a 380 ohm or 250 ohm feedback resistor gave 4.7 GHz and 5.8 GHz with the photodiode and pads at slow, against 8 to 11 GHz at typ, because the inverter transconductance falls by about a third at ss and 100 C. The feedback resistor was cut to 180 ohm and the inverters widened to 120 and 720 fins, so the TIA gives about 49 dBohm and the gain stages make up the rest.
+
+## ch_stage: source degeneration left the gain spread
+Splitting the first tail and placing 400 to 800 ohms between the sources cost 3 to 4 dB per stage, yet the stage gain still moved by about 1.8 dB between typ and each outer corner. The transimpedance stage runs at a loop gain near 2.5, so its own transconductance sets the gain as much as the input pair does. The single tail was kept and the spread is carried as an open item.
+
+## ch_stage: fixed share of the tail reference
+Raising the reference resistor to 21 kohm, so that the fixed 20 uA bias line carried half of the tail reference, narrowed the chain gain spread from slow to typ only from 7.3 dB to 6.8 dB and pushed the fast output common mode to 0.499 V. The 5.2 kohm reference resistor, which carries about 80% of the reference, was kept.
+
+## slicer: trim step fell with the input common mode
+With the trim loads hung from vdd, the trim pair sat near 0.39 V at the slow corner while the input sat at 0.45 V, and the step fell from 1.93 mV (typ) to 0.87 mV with the range down to about 170 mV. The pairs decide in moderate inversion, so their gain ratio follows the common-mode difference almost exponentially. A slow amplifier now drives the top of the trim loads so that the mean of g1 and g2 equals the input common mode sensed through 200 kOhm resistors, which brought the slow step to 2.0 mV from 0.38 V to 0.45 V input common mode.
+
+## pi: axis pairs in strong inversion bent the phase curve at slow
+With 40-fin axis pairs and 60 uA unit cells the pairs carried up to 24 uA per fin, and the slow-corner INL was 0.095 UI with 9 ps steps beside each axis. A pair in strong inversion steers a large tail current less completely than a small one, so the minority axis weighed too much. The pairs now have 128 fins and the cells 40 uA, which keeps every pair under 5 uA per fin so that all tail currents compress alike.
+
+## clk_buf: three-stage buffer gave slow clock edges at slow
+With two 2-fin gain stages and a 4-fin driver per side, every clock phase rose in 28.7 ps (20 to 80%) at the slow corner, which is too soft for the slicers' clocked tails. The driver was the limit, at about 30 uA per fin into 6 fF. A 4-fin stage now drives a 12-fin driver on each side, giving 10.4 ps at slow, and the extra inversion moves clk to the inp side.
+
+## demux: 2 mV decisions read as ones at fast
+The first fast run of the demux bench gave 27 order errors, and every one was a -2 mV input that its slicer had resolved to 1. The slicer threshold at code 128 sat below -2 mV at that corner, so the retiming was not at fault. The check now also prints slicer_errors (settled slicer outputs against the inputs) and retime_errors (demux outputs against the settled slicer outputs) to tell the two apart, and with the current slicer netlist the fast run has neither.
+
+## pi: one output pole left the fast corner nonlinear
+With one 100 ps pole at the interpolator output the INL was 0.024 UI at slow but 0.088 UI at fast, where the wide axis pairs switch hard at -40 C and feed square currents into the filter. One pole turns a square current into exponential segments whose crossing does not move linearly with the weights. Two 75 ps poles (350 ohm with 214 fF, then 1 kohm with 75 fF) hold the interpolation near linear over the whole range of pair gain, and 60 uA cells with 192-fin pairs keep the swing.
+
+## slicer: latch pair dominated the offset
+With 4-fin latch NMOS and 16-fin input and trim pairs, threshold shifts for a 20 mV threshold step on single devices gave an offset sigma near 9.7 mV at typ, above the 8 mV budget. The latch NMOS moved the threshold by 0.8 mV per mV because the trim pair halves the integration gain. The latch NMOS went to 8 fins, both pairs to 24 fins and the tail back to 8 lvt fins (higher gm/Id in the pairs), which gives about 7 mV.
+
+## slicer: common-mode loop rang under kickback
+The first trim common-mode loop had its compensation capacitor from the amplifier output to vdd, a 1.25 uA tail and a 5 fF cap on the sensed mean, so the pole at the trim top node sat near the loop's crossover. At the fast corner the trim gates wandered by about 30 mV over a few nanoseconds, and the decisions at code 255 mixed over a 40 mV input band. The capacitor now goes from the amplifier output to the trim top node (Miller), the tail is one 156 nA unit and the sense node carries only its wire load, which settled the node within a cycle.
