@@ -35,8 +35,10 @@ CORNER ?= typ
 bench-%: venv
 	$(RUN) signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# doc/channel.png and, given LANE_RUN=<lane run folder>, doc/eye_typ.png
+LANE_RUN ?=
 plots: venv
-	$(RUN) $(PYTHON) -m dumrx.plots
+	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
 
 clean:
 	rm -rf build spec

@@ -32,6 +32,19 @@ REFERENCE_CURRENT = 20e-6
 RESET_RELEASE = 2.45e-9
 CLOCK_SETTLE = 2.5e-9
 
+# The self-biased clock buffers leave every clock at mid-rail in the operating point, where the
+# slicer and demux latches give Newton no start. The clocks are held low for the operating point
+# only and released at time zero.
+CLOCK_START = """* clocks low for the operating point
+.ic v({prefix}clk0)=0 v({prefix}clk90)=0 v({prefix}clk180)=0 v({prefix}clk270)=0"""
+
+# PWL points every 5 ps: each point is a simulator breakpoint, and 2 ps points doubled the run time
+PWL_STEP = 5e-12
+
+# A 2 ps maximum step moved the clkq edges by under 1 ps against a 1 ps step in a 4 ns lane run at
+# typ, at half the run time. KLU is faster than the sparse solver on the whole lane.
+TRANSIENT_OPTIONS = ".options method=gear klu"
+
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
 
@@ -204,8 +217,9 @@ def pulse_response(corner):
     settle = 2e-9
     start = settle + lead_bits * UI
     card = corner.folder / "pulse_current.inc"
-    stimulus.write_pwl(card, "photo", "pd_k", "pd_a", np.concatenate([[0.0], time + settle]),
-                       np.concatenate([[current[0]], current]), decimate=1)
+    decimate = int(round(PWL_STEP / step))
+    stimulus.write_pwl(card, "photo", "pd_k", "pd_a", np.concatenate([[0.0], (time + settle)[::decimate]]),
+                       np.concatenate([[current[0]], current[::decimate]]))
     stop = settle + time[-1]
     body = f"""
 .include {ROOT}/spice/afe.sp
@@ -224,7 +238,8 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 
 * slicers and dummies as load, clock held low
 {slicer_loads('outp', 'outn', 'vdd', '0')}
-.tran 0.5p {stop:.4e} 0 1p
+{TRANSIENT_OPTIONS}
+.tran 0.5p {stop:.4e} 0 2p
 """
     table = run_deck(corner, "pulse", body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
@@ -303,10 +318,9 @@ Xdummy270 in_p in_n clk270 {trims} dummy_q270 vdd 0 0 slicer
 Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
 Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd 0 demux
 
-* The self-biased clock buffers hold every clock at mid-rail in the operating point, which leaves
-* the demux latches without a Newton start; a 10 Gohm shunt on every node lets it converge.
-.options method=gear rshunt=1e10
-.tran 0.5p {stop:.4e} 0 1p
+{CLOCK_START.format(prefix="")}
+{TRANSIENT_OPTIONS}
+.tran 0.5p {stop:.4e} 0 2p
 """
     table = run_deck(corner, "loaded", body, stop,
                      [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)")])
@@ -385,9 +399,9 @@ def model_waveform(bits, pulse_time, pulse, time, mean):
 def lane_stage(corner, model):
     folder = corner.folder
     bits = stimulus.prbs7(LANE_BITS)
-    time, current = stimulus.photocurrent(bits, step=1e-12)
+    time, current = stimulus.photocurrent(bits, step=1e-12, output_step=PWL_STEP)
     photo_card = folder / "photocurrent.inc"
-    stimulus.write_pwl(photo_card, "photo", "pd_k", "pd_a", time, current, decimate=2)
+    stimulus.write_pwl(photo_card, "photo", "pd_k", "pd_a", time, current)
     stop = LANE_BITS * UI + 2.5e-9
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     aggressor_card = folder / "aggressor.inc"
@@ -420,9 +434,9 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
 + {code_ports(model.code, trims, 'vdd_die', 'vss_die')}
 + q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die lane
 
-* operating point aid, as in the loaded clock run
-.options method=gear rshunt=1e10
-.tran 0.5p {stop:.4e} 0 1p
+{CLOCK_START.format(prefix="xlane.")}
+{TRANSIENT_OPTIONS}
+.tran 0.5p {stop:.4e} 0 2p
 """
     columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
                ("reference", "v(clki_p)-v(clki_n)"),

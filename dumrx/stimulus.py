@@ -68,10 +68,10 @@ def steady_pattern(bits, step=1e-12):
     return time[:half], response[half:]
 
 
-def photocurrent(bits, step=1e-12):
-    """Photocurrent waveform (time, amps) for the bits.
+def photocurrent(bits, step=1e-12, output_step=None):
+    """Photocurrent waveform (time, amps) for the bits, filtered every step and written every output_step.
 
-    The filtered pattern is scaled so that it spans exactly SWING, centred on the mean of the two
+    The written pattern is scaled so that it spans exactly SWING, centred on the mean of the two
     extinction levels. It holds that mean from time 0 and ramps into the pattern over RAMP, so the
     AC coupling starts on its own baseline.
     """
@@ -79,6 +79,11 @@ def photocurrent(bits, step=1e-12):
     if bits.size < 2 or not np.all((bits == 0) | (bits == 1)) or bits.min() == bits.max():
         raise ValueError("photocurrent needs both ones and zeros")
     time, response = filtered_nrz(bits, step)
+    if output_step is not None:
+        stride = int(round(output_step / step))
+        if stride < 1 or abs(stride * step - output_step) > 1e-18:
+            raise ValueError(f"output step {output_step} is not a multiple of {step}")
+        time, response = time[::stride], response[::stride]
     whole = bits.size - bits.size % 127 if bits.size >= 127 else bits.size
     pattern_mean = bits[:whole].mean()
     weight = np.clip(time / RAMP, 0.0, 1.0)

@@ -65,6 +65,14 @@ def test_photocurrent_span_mean_and_ramp():
     assert not np.array_equal(current[early] > stimulus.MEAN_LEVEL, bits[40:380] == 1)
 
 
+def test_photocurrent_written_coarser_keeps_exact_span():
+    time, current = stimulus.photocurrent(stimulus.prbs7(300), step=1e-12, output_step=5e-12)
+    assert time[1] - time[0] == pytest.approx(5e-12)
+    assert current.max() - current.min() == pytest.approx(100e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        stimulus.photocurrent(stimulus.prbs7(300), step=2e-12, output_step=5e-12)
+
+
 def test_photocurrent_rejects_garbage():
     with pytest.raises(ValueError):
         stimulus.photocurrent([0, 2, 1])

@@ -44,3 +44,9 @@ With 4-fin latch NMOS and 16-fin input and trim pairs, threshold shifts for a 20
 
 ## slicer: common-mode loop rang under kickback
 The first trim common-mode loop had its compensation capacitor from the amplifier output to vdd, a 1.25 uA tail and a 5 fF cap on the sensed mean, so the pole at the trim top node sat near the loop's crossover. At the fast corner the trim gates wandered by about 30 mV over a few nanoseconds, and the decisions at code 255 mixed over a 40 mV input band. The capacitor now goes from the amplifier output to the trim top node (Miller), the tail is one 156 nA unit and the sense node carries only its wire load, which settled the node within a cycle.
+
+## slicer: trim range short at the fast corner
+Once the common-mode loop was stable, the trim pair decided with about 0.9 of the input pair's gain at typ and fast and 0.7 at slow, because the tail edge kicks the trim gates down at the sampling instant. With 6 kOhm trim loads the range was about 188 mV at fast and 224 mV at typ and slow. The loads went to 7.5 kOhm and the gate capacitors to 20 fF, which gives at least 253 mV at every corner, at the cost of a 2.25 mV step at typ.
+
+## slicer: trim step falls above 0.45 V input common mode at slow
+The common-mode loop holds the trim gates at the input common mode only while its pass device has headroom, and the top of the trim loads must sit 170 mV above the gates at the slow corner. At slow the mid-code step is 1.63 mV at 0.45 V, 1.10 mV at 0.48 V and 0.58 mV at 0.52 V input common mode. This is not fixed yet. Feeding each gate's share of the sink current from its own degenerated PMOS source, so that the loop only trims the difference, would remove the 170 mV drop.
