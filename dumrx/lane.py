@@ -48,6 +48,9 @@ TRANSIENT_OPTIONS = ".options method=gear klu"
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
 
+# linear pulse amplitude; 100 uA compresses the front end by about half
+SMALL_PULSE = 10e-6
+
 TRIM_ZERO = 128
 TRIM_STEP = 1.875e-3
 
@@ -206,17 +209,18 @@ def code_ports(code_i, trims, high, low):
 
 # model stage: block simulations at the corner
 
-def pulse_response(corner):
-    """Differential slicer-input response to one 100 uA bit, by transient on the front end with slicers as load."""
+def pulse_response(corner, amplitude, stem):
+    """Differential slicer-input response to one bit of the given amplitude above the zero level, by
+    transient on the front end with every slicer as load."""
     step = 1e-12
     lead_bits, tail_bits = 8, 24
     pattern = np.zeros(lead_bits + 1 + tail_bits, dtype=int)
     pattern[lead_bits] = 1
     time, response = stimulus.filtered_nrz(pattern, step)
-    current = stimulus.LOW_LEVEL + stimulus.SWING * response
+    current = stimulus.LOW_LEVEL + amplitude * response
     settle = 2e-9
     start = settle + lead_bits * UI
-    card = corner.folder / "pulse_current.inc"
+    card = corner.folder / f"{stem}_current.inc"
     decimate = int(round(PWL_STEP / step))
     stimulus.write_pwl(card, "photo", "pd_k", "pd_a", np.concatenate([[0.0], (time + settle)[::decimate]]),
                        np.concatenate([[current[0]], current[::decimate]]))
@@ -241,7 +245,7 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 {TRANSIENT_OPTIONS}
 .tran 0.5p {stop:.4e} 0 2p
 """
-    table = run_deck(corner, "pulse", body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
+    table = run_deck(corner, stem, body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
     baseline = np.interp(start - 2 * UI, table["time"], differential)
     grid = np.arange(0, (tail_bits + 1) * UI, 0.5e-12)
@@ -360,38 +364,60 @@ class ModelResult:
     level_code: int
     pulse_time: np.ndarray
     pulse: np.ndarray
+    limit: float
+
+
+def compression_limit(linear_peak, large_peak):
+    """Limit v of the front end's compression v * tanh(x / v) that maps the linear peak onto the large one."""
+    if not 0 < large_peak < linear_peak:
+        raise SimulationFailed(f"front end peaks {large_peak:.4g} V (large) and {linear_peak:.4g} V (linear) "
+                               "show no compression")
+    low, high = large_peak, 100 * linear_peak
+    for _ in range(200):
+        middle = (low + high) / 2
+        if middle * np.tanh(linear_peak / middle) < large_peak:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def model_stage(corner):
-    progress("model: front-end pulse response")
-    pulse_time, pulse, _ = pulse_response(corner)
+    progress("model: front-end pulse response, linear and at full swing")
+    pulse_time, small, _ = pulse_response(corner, SMALL_PULSE, "pulse_small")
+    pulse = small * stimulus.SWING / SMALL_PULSE
+    _, large, _ = pulse_response(corner, stimulus.SWING, "pulse_large")
     peak_index = int(np.argmax(pulse))
     peak_time, peak = pulse_time[peak_index], pulse[peak_index]
     if peak <= 0:
         raise SimulationFailed("the front end gives no positive pulse")
+    limit = compression_limit(peak, large.max())
     progress("model: clock path code sweep")
     clock_times = clock_table(corner)
     code, residual = choose_code(clock_times, peak_time)
-    level = peak / 2
+    level = limit * np.tanh(peak / 2 / limit)
     level_code = int(np.clip(TRIM_ZERO + round(level / TRIM_STEP), 0, 255))
     report("pulse_peak_mv", peak * 1e3)
     report("pulse_peak_ps", peak_time * 1e12)
+    report("pulse_large_peak_mv", large.max() * 1e3)
+    report("compression_limit_mv", limit * 1e3)
     report("pi_code", code)
     report("pi_residual_ps", residual * 1e12)
     report("level_code", level_code)
     steps = np.diff(np.unwrap(clock_times / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
     report("pi_table_step_ps", steps.mean() * 1e12)
-    return ModelResult(code, residual, clock_times, peak_time, peak, level_code, pulse_time, pulse)
+    return ModelResult(code, residual, clock_times, peak_time, peak, level_code, pulse_time, pulse, limit)
 
 
-def model_waveform(bits, pulse_time, pulse, time, mean):
-    """Linear bit-by-bit waveform: the sum of shifted pulse responses of the bits about their mean."""
+def model_waveform(bits, pulse_time, pulse, time, mean, limit):
+    """Bit-by-bit waveform: the sum of shifted linear pulse responses of the bits about their mean,
+    compressed as limit * tanh(x / limit)."""
     wave = np.zeros_like(time)
     for index, bit in enumerate(bits):
         shifted = time - index * UI
         inside = (shifted >= 0) & (shifted <= pulse_time[-1])
         wave[inside] += (bit - mean) * np.interp(shifted[inside], pulse_time, pulse)
-    return wave
+    return limit * np.tanh(wave / limit)
 
 
 # lane stage: the whole lane on transistors
@@ -492,7 +518,7 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
     report("eye_centre_ps", best * 1e12)
 
     # model eye on the same bits
-    model_wave = model_waveform(bits, model.pulse_time, model.pulse, time, bits.mean())
+    model_wave = model_waveform(bits, model.pulse_time, model.pulse, time, bits.mean(), model.limit)
     model_height, model_width, _ = measure.eye(time, model_wave, judged_bits, DISCARDED_BITS * UI, UI, delays)
     report("model_eye_height_mv", model_height * 1e3)
     report("model_eye_width_ui", model_width)
