@@ -42,8 +42,10 @@ CLOCK_START = """* clocks low for the operating point
 PWL_STEP = 5e-12
 
 # A 2 ps maximum step moved the clkq edges by under 1 ps against a 1 ps step in a 4 ns lane run at
-# typ, at half the run time. KLU is faster than the sparse solver on the whole lane.
-TRANSIENT_OPTIONS = ".options method=gear klu"
+# typ, at half the run time, and KLU is faster than the sparse solver on the whole lane. Gear
+# integration stopped on a time step too small at the fast corner after the clocks were released,
+# so the trapezoidal rule is used.
+TRANSIENT_OPTIONS = ".options method=trap klu"
 
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
