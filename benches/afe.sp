@@ -25,21 +25,24 @@ Rbondn bondn padn 0.1
 Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 
 * slicer load
-* Clocks low and trims at mid-scale (128, t7 high), as the five slicers and the three unbiased
+* Clocks low and trims at mid-scale (128, t7 high), as the five slicers and the three
 * clock-load dummies sit on the data lines in the lane.
 Iib_s0 vdd_ref ib_s0 20u
 Iib_s1 vdd_ref ib_s1 20u
 Iib_s2 vdd_ref ib_s2 20u
 Iib_s3 vdd_ref ib_s3 20u
 Iib_se vdd_ref ib_se 20u
+Iib_d90 vdd_ref ib_d90 20u
+Iib_d180 vdd_ref ib_d180 20u
+Iib_d270 vdd_ref ib_d270 20u
 Xslicer0 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q0 vdd_slicer 0 ib_s0 slicer
 Xslicer1 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q1 vdd_slicer 0 ib_s1 slicer
 Xslicer2 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q2 vdd_slicer 0 ib_s2 slicer
 Xslicer3 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q3 vdd_slicer 0 ib_s3 slicer
 Xslicere outp outn 0 0 0 0 0 0 0 0 vdd_slicer qe vdd_slicer 0 ib_se slicer
-Xdummy90 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd90 vdd_slicer 0 0 slicer
-Xdummy180 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd180 vdd_slicer 0 0 slicer
-Xdummy270 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd270 vdd_slicer 0 0 slicer
+Xdummy90 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd90 vdd_slicer 0 ib_d90 slicer
+Xdummy180 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd180 vdd_slicer 0 ib_d180 slicer
+Xdummy270 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd270 vdd_slicer 0 ib_d270 slicer
 
 .control
 * operating point

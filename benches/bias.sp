@@ -7,7 +7,8 @@ Vdip sup vdd 0
 Iref vdd iref 20u
 
 * place the mirror
-Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
 
 * load each output with a block diode
 * Vshift lifts or lowers ib_tia against its diode to reach both ends of the allowed V(ib).
@@ -38,6 +39,12 @@ Vm_pii ib_pii d_pii 0
 Nl_pii d_pii d_pii 0 0 nmos_lvt l=20n nfin=3
 Vm_piq ib_piq d_piq 0
 Nl_piq d_piq d_piq 0 0 nmos_lvt l=20n nfin=3
+Vm_d90 ib_d90 d_d90 0
+Nl_d90 d_d90 d_d90 0 0 nmos_lvt l=20n nfin=3
+Vm_d180 ib_d180 d_d180 0
+Nl_d180 d_d180 d_d180 0 0 nmos_lvt l=20n nfin=3
+Vm_d270 ib_d270 d_d270 0
+Nl_d270 d_d270 d_d270 0 0 nmos_lvt l=20n nfin=3
 
 .control
 set num_threads=1
@@ -45,7 +52,7 @@ set num_threads=1
 * step the supply dip, 0 and 30 mV (0.635 V at slow)
 dc vdip 0 0.03 0.03
 let power_uw = -i(vsup)[0] * v(sup)[0] * 1e6
-let errs = vector(13) * 0
+let errs = vector(16) * 0
 let errs[0] = vecmax(abs(i(vm_tia) / 20u - 1))
 let errs[1] = vecmax(abs(i(vm_ch1) / 20u - 1))
 let errs[2] = vecmax(abs(i(vm_ch2) / 20u - 1))
@@ -59,8 +66,11 @@ let errs[9] = vecmax(abs(i(vm_rxi) / 20u - 1))
 let errs[10] = vecmax(abs(i(vm_rxq) / 20u - 1))
 let errs[11] = vecmax(abs(i(vm_pii) / 20u - 1))
 let errs[12] = vecmax(abs(i(vm_piq) / 20u - 1))
+let errs[13] = vecmax(abs(i(vm_d90) / 20u - 1))
+let errs[14] = vecmax(abs(i(vm_d180) / 20u - 1))
+let errs[15] = vecmax(abs(i(vm_d270) / 20u - 1))
 let err_diode = vecmax(errs)
-let vib = vector(13) * 0
+let vib = vector(16) * 0
 let vib[0] = v(ib_tia)[0]
 let vib[1] = v(ib_ch1)[0]
 let vib[2] = v(ib_ch2)[0]
@@ -74,6 +84,9 @@ let vib[9] = v(ib_rxi)[0]
 let vib[10] = v(ib_rxq)[0]
 let vib[11] = v(ib_pii)[0]
 let vib[12] = v(ib_piq)[0]
+let vib[13] = v(ib_d90)[0]
+let vib[14] = v(ib_d180)[0]
+let vib[15] = v(ib_d270)[0]
 let vib_min_mv = vecmin(vib) * 1000
 let vib_max_mv = vecmax(vib) * 1000
 echo "ib_tia $&i(vm_tia) A at $&v(ib_tia) V for vdd $&v(vdd) V"

@@ -231,7 +231,8 @@ def pulse_response(corner, amplitude, stem):
 .include {ROOT}/spice/afe.sp
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
-Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
 
 * photodiode and bond wires
 .include {card.name}
@@ -259,7 +260,7 @@ def slicer_loads(plus, minus, supply, ground):
     """The five slicers and three clock-load dummies that sit on the data lines in the lane."""
     trims = " ".join(supply if bit else ground for bit in codes.trim_bits(TRIM_ZERO))
     lines = []
-    for index, bias in enumerate(("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", ground, ground, ground)):
+    for index, bias in enumerate(("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")):
         lines.append(f"Xload{index} {plus} {minus} {ground} {trims} load_q{index} {supply} {ground} {bias} slicer")
     return "\n".join(lines)
 
@@ -287,7 +288,8 @@ def clock_loaded(corner, code):
     body = f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
-Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
 {bench_clocks()}
 
 * clock path as in the lane
@@ -318,9 +320,9 @@ Xslicer1 in_p in_n clk90 {trims} d1 vdd 0 ib_s1 slicer
 Xslicer2 in_p in_n clk180 {trims} d2 vdd 0 ib_s2 slicer
 Xslicer3 in_p in_n clk270 {trims} d3 vdd 0 ib_s3 slicer
 Xslicere in_p in_n clk0 {trims} e vdd 0 ib_se slicer
-Xdummy90 in_p in_n clk90 {trims} dummy_q90 vdd 0 0 slicer
-Xdummy180 in_p in_n clk180 {trims} dummy_q180 vdd 0 0 slicer
-Xdummy270 in_p in_n clk270 {trims} dummy_q270 vdd 0 0 slicer
+Xdummy90 in_p in_n clk90 {trims} dummy_q90 vdd 0 ib_d90 slicer
+Xdummy180 in_p in_n clk180 {trims} dummy_q180 vdd 0 ib_d180 slicer
+Xdummy270 in_p in_n clk270 {trims} dummy_q270 vdd 0 ib_d270 slicer
 Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
 Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd 0 demux
 

@@ -1,5 +1,6 @@
 * Bias current mirrors
 .subckt bias iref vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270
 
 * Every mirror device is a self-cascode pair. The narrow source-side device is held near
 * saturation by the wide drain-side device on the same gate, which needs about 0.1 V less
@@ -46,6 +47,12 @@ Mppiib ppii vbp vdd vdd pmos_slvt l=20n nfin=10 $ copy of mprb
 Mppiit ib_pii vbp ppii vdd pmos_slvt l=20n nfin=40 $ copy of mprt
 Mppiqb ppiq vbp vdd vdd pmos_slvt l=20n nfin=10 $ copy of mprb
 Mppiqt ib_piq vbp ppiq vdd pmos_slvt l=20n nfin=40 $ copy of mprt
+Mpd90b pd90 vbp vdd vdd pmos_slvt l=20n nfin=10 $ copy of mprb
+Mpd90t ib_d90 vbp pd90 vdd pmos_slvt l=20n nfin=40 $ copy of mprt
+Mpd180b pd180 vbp vdd vdd pmos_slvt l=20n nfin=10 $ copy of mprb
+Mpd180t ib_d180 vbp pd180 vdd pmos_slvt l=20n nfin=40 $ copy of mprt
+Mpd270b pd270 vbp vdd vdd pmos_slvt l=20n nfin=10 $ copy of mprb
+Mpd270t ib_d270 vbp pd270 vdd pmos_slvt l=20n nfin=40 $ copy of mprt
 
 * add wire loads
 Cw_nrb nrb vss {0.15f*cscale}
@@ -65,4 +72,7 @@ Cw_prxi prxi vss {0.15f*cscale}
 Cw_prxq prxq vss {0.15f*cscale}
 Cw_ppii ppii vss {0.15f*cscale}
 Cw_ppiq ppiq vss {0.15f*cscale}
+Cw_pd90 pd90 vss {0.15f*cscale}
+Cw_pd180 pd180 vss {0.15f*cscale}
+Cw_pd270 pd270 vss {0.15f*cscale}
 .ends bias

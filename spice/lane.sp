@@ -22,12 +22,12 @@ Xslicer3 outp outn clk270 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_
 Xslicere outp outn clk0 trime_0 trime_1 trime_2 trime_3 trime_4 trime_5 trime_6 trime_7 e vdd vss ib_se slicer
 
 * clock-load dummies
-* Each phase drives two slicer clock inputs, as clk0 does. The dummies sit on the data lines at
-* mid-scale trim without bias, so every phase also sees the same kickback. Their inputs must not be
-* grounded because the trim loop then has no operating point.
-Xdummy90 outp outn clk90 vss vss vss vss vss vss vss vdd dummy_q90 vdd vss vss slicer
-Xdummy180 outp outn clk180 vss vss vss vss vss vss vss vdd dummy_q180 vdd vss vss slicer
-Xdummy270 outp outn clk270 vss vss vss vss vss vss vss vdd dummy_q270 vdd vss vss slicer
+* Each phase drives two slicer clock inputs, as clk0 does. The dummies are biased slicers on the
+* data lines at mid-scale trim whose decisions go nowhere, so every phase also sees the same
+* kickback. Unbiased dummies left the trim loop without an operating point at the fast corner.
+Xdummy90 outp outn clk90 vss vss vss vss vss vss vss vdd dummy_q90 vdd vss ib_d90 slicer
+Xdummy180 outp outn clk180 vss vss vss vss vss vss vss vdd dummy_q180 vdd vss ib_d180 slicer
+Xdummy270 outp outn clk270 vss vss vss vss vss vss vss vdd dummy_q270 vdd vss ib_d270 slicer
 
 * clock receivers
 Xrxi clki_p clki_n ci_p ci_n vdd vss ib_rxi clk_rx
@@ -47,7 +47,8 @@ Xbufq pqo_p pqo_n clk90 clk270 vdd vss clk_buf
 Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd vss demux
 
 * bias and decoupling
-Xbias iref vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq bias
+Xbias iref vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
 Xdecap vdd vss decap
 
 * clock routes
@@ -85,6 +86,9 @@ Cr_ib_rxi ib_rxi vss {1f*cscale}
 Cr_ib_rxq ib_rxq vss {1f*cscale}
 Cr_ib_pii ib_pii vss {1f*cscale}
 Cr_ib_piq ib_piq vss {1f*cscale}
+Cr_ib_d90 ib_d90 vss {1f*cscale}
+Cr_ib_d180 ib_d180 vss {1f*cscale}
+Cr_ib_d270 ib_d270 vss {1f*cscale}
 
 * output routes to the logic
 Cr_q0 q0 vss {1f*cscale}
