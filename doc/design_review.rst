@@ -55,7 +55,7 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
        mean, and the AC coupling leaves the baseline off for about 177 bits.
      - breaks the PRBS, eye and agreement rows
      - The photocurrent holds the pattern mean through the operating point and ramps into the first
-       bit over 1 ns. The lane discards 32 bits and judges the next 254.
+       bit over 1 ns. The lane discards 32 bits and judges the next 200.
      - The lane bench prints ``mean_first_mv`` and ``mean_last_mv`` over the first and last 127
        judged bits, and ``bits``.
    * - R6

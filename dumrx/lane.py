@@ -19,8 +19,8 @@ BIT_RATE = stimulus.BAUD
 
 # run lengths, by count
 DISCARDED_BITS = 32
-JUDGED_BITS = 254
-LANE_BITS = 300
+JUDGED_BITS = 200
+LANE_BITS = 250
 CODE_SWEEP = list(range(codes.STEPS))
 
 # bench clocks
@@ -41,11 +41,11 @@ CLOCK_START = """* clocks low for the operating point
 # PWL points every 5 ps: each point is a simulator breakpoint, and 2 ps points doubled the run time
 PWL_STEP = 5e-12
 
-# A 2 ps maximum step moved the clkq edges by under 1 ps against a 1 ps step in a 4 ns lane run at
-# typ, at half the run time, and KLU is faster than the sparse solver on the whole lane. Gear
-# integration stopped on a time step too small at the fast corner after the clocks were released,
-# so the trapezoidal rule is used.
-TRANSIENT_OPTIONS = ".options method=trap klu"
+# Gear integration with a 1 ps maximum step. With a 2 ps step both gear and trapezoidal runs stopped
+# on a time step too small at the fast corner after the clocks were released. KLU is faster than
+# the sparse solver on the whole lane.
+TRANSIENT_OPTIONS = ".options method=gear klu"
+MAX_STEP = "1p"
 
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
@@ -246,7 +246,7 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 * slicers and dummies as load, clock held low
 {slicer_loads('outp', 'outn', 'vdd', '0')}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 2p
+.tran 0.5p {stop:.4e} 0 {MAX_STEP}
 """
     table = run_deck(corner, stem, body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
@@ -328,7 +328,7 @@ Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 q
 
 {CLOCK_START.format(prefix="")}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 2p
+.tran 0.5p {stop:.4e} 0 {MAX_STEP}
 """
     table = run_deck(corner, "loaded", body, stop,
                      [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)")])
@@ -466,7 +466,7 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
 
 {CLOCK_START.format(prefix="xlane.")}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 2p
+.tran 0.5p {stop:.4e} 0 {MAX_STEP}
 """
     columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
                ("reference", "v(clki_p)-v(clki_n)"),

@@ -32,7 +32,7 @@ RESULTS_TABLE
 | pi | `spice/pi.sp` | sign switches for the I and Q axes and 16 unit cells steered between them |
 | clk_buf | `spice/clk_buf.sp` | AC-coupled CML-to-CMOS converter and drivers, two phases |
 | demux | `spice/demux.sp` | two-step retiming to clk0, 4:8 and 1:2 on clk0/2 |
-| bias | `spice/bias.sp` | 13 self-cascoded copies of the 20 µA reference |
+| bias | `spice/bias.sp` | 16 self-cascoded copies of the 20 µA reference, three of them for the clock-load dummy slicers |
 | decap | `spice/decap.sp` | 94 pF damped by 3.3 Ω and 6 pF undamped |
 
 `spice/afe.sp` (pads, TIA, three stages and their routes) and `spice/lane.sp` (the whole lane) are
@@ -58,7 +58,7 @@ at which its axis carries no current.
 
 | Bench | Form | Rows |
 |---|---|---|
-| lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 300 bits on transistors | prbs, eye, energy, stimulus, model agreement |
+| lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 250 bits on transistors | prbs, eye, energy, stimulus, model agreement |
 | model | `python3 -m dumrx.lane --stage model`: front-end pulse response, interpolator code sweep, loaded clock path | jitter tolerance and sensitivity (not built yet) |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
@@ -72,7 +72,7 @@ The lane bench computes the PRBS7 photocurrent through a fourth-order Bessel-Tho
 6 dB extinction ratio. The current holds the pattern mean through the operating point and ramps into
 the first bit over 1 ns. A two-level aggressor of `aggr_mvpp` (35 mV) switches at random every
 320 ps in series with the board supply, and the supply and its return each pass 0.5 nH and 0.1 Ω.
-The first 32 bits are discarded and the next 254 are judged at the demux outputs. The eye is read on
+The first 32 bits are discarded and the next 200 are judged at the demux outputs. The eye is read on
 the differential slicer input: its height is the largest, over sampling phases, of the lowest one
 less the highest zero, and its width is the span of phases at which every judged bit lies on its
 own side of 0 V.

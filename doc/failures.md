@@ -52,13 +52,19 @@ Once the common-mode loop was stable, the trim pair decided with about 0.9 of th
 The common-mode loop holds the trim gates at the input common mode only while its pass device has headroom, and the top of the trim loads must sit 170 mV above the gates at the slow corner. At slow the mid-code step is 1.63 mV at 0.45 V, 1.10 mV at 0.48 V and 0.58 mV at 0.52 V input common mode. This is not fixed yet. Feeding each gate's share of the sink current from its own degenerated PMOS source, so that the loop only trims the difference, would remove the 170 mV drop.
 
 ## lane: clock-load dummies with grounded inputs
-Three dummy slicers with their inputs, trims and bias at vss left the slicer's trim common-mode loop without an operating point, and the clock-path run stopped on a singular matrix. The dummies now sit on the data lines at mid-scale trim without bias, which also gives every clock phase the same kickback onto the slicer inputs.
+Three dummy slicers with their inputs, trims and bias at vss left the slicer's trim common-mode loop without an operating point, and the clock-path run stopped on a singular matrix. The dummies now sit on the data lines at mid-scale trim, which also gives every clock phase the same kickback onto the slicer inputs.
 
 ## lane: operating point with the clocks at mid-rail
 The AC-coupled, self-biased clock buffers hold every clock at mid-rail in the operating point, and with eight slicers and the demux latches there Newton found no start, even with gmin and source stepping. The decks now hold the four clocks low with `.ic` for the operating point only, and the buffers settle within 2.5 ns after release, before any judged bit.
 
 ## lane: photocurrent breakpoints doubled the run time
-The photocurrent PWL was written every 2 ps, and each point is a simulator breakpoint, so a 4 ns stretch of the lane took 10,500 time points and 425 s. Points every 5 ps (0.5% of the swing at most from the filtered waveform) and a 2 ps maximum step brought it to 2,500 points and 91 s, with clkq edges within 1 ps of the 1 ps run.
+The photocurrent PWL was written every 2 ps, and each point is a simulator breakpoint, so a 4 ns stretch of the lane took 10,500 time points and 425 s. Points every 5 ps (0.5% of the swing at most from the filtered waveform) brought it to 4,500 points and 187 s with KLU.
 
 ## model: pulse response taken at full swing
 The first model took the front end's response to one 100 uA bit above the zero level, which swings the chain one-sided by about 550 mV and compresses it to 292 mV, so the model eye came out 36% below the transistor eye. The model now takes the linear pulse response at 10 uA and a tanh compression limit fitted to the 100 uA peak, both from block simulations at the corner.
+
+## lane: unbiased dummy slicers at the fast corner
+With their bias input at vss, the three clock-load dummy slicers gave the front-end bench no operating point at the fast corner, because their trim common-mode loops had no current. The bias block now has three more outputs, one for each dummy, so the dummies are the same circuit as the real slicers.
+
+## lane: 2 ps maximum step at the fast corner
+A 2 ps maximum step halved the lane run time again and moved the clkq edges by under 1 ps at typ, but at the fast corner both gear and trapezoidal integration stopped on a time step too small within 1 ns of the clock release. The decks went back to a 1 ps maximum step with gear integration, and the lane judges 200 bits instead of 254 to hold the run time.
