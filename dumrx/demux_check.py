@@ -142,6 +142,17 @@ def setup_and_hold(time, waves, strobes, level):
     return min(setup, default=np.nan), min(hold, default=np.nan)
 
 
+def _margins(time, edges, moves, setup, hold):
+    """Add the time from the last move to each edge, and from each edge to the next move."""
+    for edge in edges:
+        before = moves[(moves <= edge) & (moves > edge - PERIOD)]
+        later = moves[(moves > edge) & (moves < edge + PERIOD)]
+        if len(before):
+            setup.append(edge - before[-1])
+        if len(later):
+            hold.append(later[0] - edge)
+
+
 def capture_margins(table, level, after):
     """Least setup and hold of each slicer output at its first capture edge, at the demux pins."""
     time = table["time"]
@@ -150,15 +161,7 @@ def capture_margins(table, level, after):
         if name not in table:
             return np.nan, np.nan
         edges = rising_edges(time, table[phase], level)
-        edges = edges[edges > after]
-        moves = crossings(time, table[name], level)
-        for edge in edges:
-            before = moves[(moves <= edge) & (moves > edge - PERIOD)]
-            later = moves[(moves > edge) & (moves < edge + PERIOD)]
-            if len(before):
-                setup.append(edge - before[-1])
-            if len(later):
-                hold.append(later[0] - edge)
+        _margins(time, edges[edges > after], crossings(time, table[name], level), setup, hold)
     return min(setup, default=np.nan), min(hold, default=np.nan)
 
 
@@ -171,14 +174,7 @@ def retime_margins(table, level, after):
     edges = edges[edges > after]
     setup, hold = [], []
     for name in RETIMED:
-        moves = crossings(time, table[name], level)
-        for edge in edges:
-            before = moves[(moves <= edge) & (moves > edge - PERIOD)]
-            later = moves[(moves > edge) & (moves < edge + PERIOD)]
-            if len(before):
-                setup.append(edge - before[-1])
-            if len(later):
-                hold.append(later[0] - edge)
+        _margins(time, edges, crossings(time, table[name], level), setup, hold)
     return min(setup, default=np.nan), min(hold, default=np.nan)
 
 
