@@ -81,4 +81,6 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - breaks the CI run
      - The offset bench runs short slicer transients. Faults aim at short benches. Each command
        bench sets ``minutes`` at twice its measured time.
-     - The timed CI run, with each bench's CPU minutes in the README.
+     - The timed CI run, with each bench's CPU minutes in the README. It takes about 290 CPU
+       minutes and 70 minutes on 8 cores, above the budget, because a lane run costs about 60 CPU
+       seconds per simulated nanosecond; this stands in the pending list.
