@@ -47,6 +47,10 @@ PWL_STEP = 5e-12
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "1p"
 
+# bias block of the block decks, on an ideal supply
+BIAS = """Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias"""
+
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
 
@@ -231,8 +235,7 @@ def pulse_response(corner, amplitude, stem):
 .include {ROOT}/spice/afe.sp
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
-Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
-+ ib_d90 ib_d180 ib_d270 bias
+{BIAS}
 
 * photodiode and bond wires
 .include {card.name}
@@ -288,8 +291,7 @@ def clock_loaded(corner, code):
     body = f"""
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
-Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
-+ ib_d90 ib_d180 ib_d270 bias
+{BIAS}
 {bench_clocks()}
 
 * clock path as in the lane
