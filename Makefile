@@ -1,5 +1,7 @@
 # dumrx
 VENV := .venv
+# Debian's interpreter, so that every machine resolves the same pinned packages
+BASE_PYTHON := /usr/bin/python3
 PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
@@ -11,8 +13,8 @@ all: test
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 

@@ -18,9 +18,8 @@ DOC = Path("doc")
 
 def channel_plot(path):
     """Step and frequency response of the optical channel and one period of the photocurrent."""
-    numerator, denominator = stimulus.channel_system()
     frequency = np.linspace(0.05e9, 30e9, 600)
-    response = np.polyval(numerator, 2j * np.pi * frequency) / np.polyval(denominator, 2j * np.pi * frequency)
+    response = stimulus.channel_response(frequency)
     time, current = stimulus.photocurrent(stimulus.prbs7(200))
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3))

@@ -38,25 +38,43 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def channel_system():
-    """Fourth-order Bessel-Thomson at 9.375 GHz in series with the photodiode pole, normalised to unity DC gain."""
-    bessel_num, bessel_den = signal.bessel(BESSEL_ORDER, 2 * np.pi * BESSEL_CORNER, analog=True, norm="mag")
-    pole = 2 * np.pi * PHOTODIODE_POLE
-    numerator = np.polymul(bessel_num, [pole])
-    denominator = np.polymul(bessel_den, [1, pole])
-    return numerator, denominator
+def channel_zpk():
+    """Zeros, poles (rad/s) and gain of the fourth-order Bessel-Thomson at 9.375 GHz in series with the
+    photodiode pole, normalised to unity DC gain."""
+    zeros, poles, gain = signal.bessel(BESSEL_ORDER, 2 * np.pi * BESSEL_CORNER, analog=True, norm="mag",
+                                       output="zpk")
+    pole = -2 * np.pi * PHOTODIODE_POLE
+    return zeros, np.append(poles, pole), gain * -pole
+
+
+def channel_response(frequency):
+    """Complex gain of the optical channel at the frequencies (Hz), as a product of pole factors."""
+    zeros, poles, gain = channel_zpk()
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    response = np.full(s.shape, gain, dtype=complex)
+    for zero in zeros:
+        response *= s - zero
+    for pole in poles:
+        response /= s - pole
+    return response
 
 
 def filtered_nrz(bits, step=1e-12):
-    """Unit-swing NRZ of the bits through the optical channel, sampled every step, bit k starting at k UI."""
+    """Unit-swing NRZ of the bits through the optical channel, sampled every step, bit k starting at k UI.
+
+    The channel is simulated with time in nanoseconds. In seconds its polynomial coefficients reach
+    1e54, and some scipy releases then lose the step response's final value.
+    """
     bits = np.asarray(bits, dtype=float)
     samples_per_bit = int(round(UI / step))
     if abs(samples_per_bit * step - UI) > 1e-18:
         raise ValueError(f"step {step} does not divide the unit interval")
     nrz = np.repeat(bits, samples_per_bit)
     time = np.arange(nrz.size) * step
-    numerator, denominator = channel_system()
-    _, response, _ = signal.lsim((numerator, denominator), nrz, time, X0=None)
+    zeros, poles, gain = channel_zpk()
+    scale = 1e-9
+    system = (zeros * scale, poles * scale, gain * scale ** (poles.size - zeros.size))
+    _, response, _ = signal.lsim(system, nrz, time / scale, X0=None)
     return time, response
 
 

@@ -37,13 +37,28 @@ def test_channel_overshoot_is_half_a_percent():
 
 
 def test_channel_dc_gain_and_bandwidth():
-    numerator, denominator = stimulus.channel_system()
-    response = np.polyval(numerator, 0) / np.polyval(denominator, 0)
-    assert response == pytest.approx(1.0)
+    assert stimulus.channel_response(np.array([0.0]))[0] == pytest.approx(1.0)
     # the Bessel-Thomson corner alone is at -3 dB, the photodiode pole adds about 0.6 dB more
-    s = 2j * np.pi * stimulus.BESSEL_CORNER
-    magnitude_db = 20 * np.log10(abs(np.polyval(numerator, s) / np.polyval(denominator, s)))
+    magnitude_db = 20 * np.log10(abs(stimulus.channel_response(np.array([stimulus.BESSEL_CORNER]))[0]))
     assert magnitude_db == pytest.approx(-3.01 - 10 * np.log10(1 + (9.375 / 25) ** 2), abs=0.05)
+
+
+def test_channel_step_settles_at_one():
+    bits = np.zeros(80, dtype=int)
+    bits[8:] = 1
+    time, response = stimulus.filtered_nrz(bits)
+    assert response[time < 8 * stimulus.UI].max() == pytest.approx(0.0, abs=1e-12)
+    settled = response[time > 60 * stimulus.UI]
+    assert np.abs(settled - 1.0).max() < 1e-6
+
+
+def test_channel_step_is_late_by_its_group_delay():
+    bits = np.zeros(40, dtype=int)
+    bits[8:] = 1
+    time, response = stimulus.filtered_nrz(bits)
+    half = time[np.argmax(response > 0.5)] - 8 * stimulus.UI
+    # fourth-order Bessel-Thomson at 9.375 GHz and a 25 GHz pole: about 41 ps to the 50% point
+    assert 37e-12 < half < 45e-12
 
 
 def test_photocurrent_span_mean_and_ramp():
