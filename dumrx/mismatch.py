@@ -1,0 +1,199 @@
+"""Threshold mismatch from named seeds"""
+
+import hashlib
+import math
+import re
+from dataclasses import dataclass, field
+from statistics import NormalDist
+
+# threshold sigma of a one-fin device, in volts
+SINGLE_FIN_SIGMA = 12e-3
+
+MODELS = {f"{kind}_{flavour}" for kind in ("nmos", "pmos") for flavour in ("slvt", "lvt", "rvt", "sram")}
+
+# element letters that pass through a copy unchanged, with their least token count
+PASSIVE_TOKENS = {"r": 4, "c": 4, "l": 4, "k": 4, "v": 3, "i": 3, "e": 5, "g": 5, "f": 4, "h": 4, "b": 4, "d": 4}
+
+DOT_CARDS = {".subckt", ".ends", ".param", ".global", ".model", ".include"}
+
+
+class MismatchError(ValueError):
+    pass
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    heading: str
+    lines: list = field(default_factory=list)
+
+
+@dataclass
+class Sample:
+    seed: int
+    text: str
+    cells: dict
+    shifts: dict
+
+
+def shift(seed, path, nfin):
+    """Threshold shift of one device in volts, from the seed and the device's hierarchical name only.
+
+    The normal deviate comes from a hash of the two, so that adding or moving an unrelated line
+    leaves every other device's value as it was.
+    """
+    digest = hashlib.sha256(f"{int(seed)}/{path.lower()}".encode()).digest()
+    uniform = (int.from_bytes(digest[:8], "big") >> 11) + 0.5
+    deviate = NormalDist().inv_cdf(uniform / 2 ** 53)
+    return deviate * SINGLE_FIN_SIGMA / math.sqrt(nfin)
+
+
+def logical_lines(text, source):
+    """(line number, text) of each logical line: continuations joined, comments and blank lines dropped."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.sub(r"\s(\$|;).*$", "", raw).rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MismatchError(f"{source}:{number}: a continuation line with nothing to continue")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {stripped[1:].strip()}")
+            continue
+        joined.append((number, stripped))
+    return joined
+
+
+def tokens_of(line, where):
+    """Whitespace-separated tokens with `key = value` closed up, braces and quotes checked."""
+    if line.count("{") != line.count("}") or line.count("(") != line.count(")") or line.count("'") % 2:
+        raise MismatchError(f"{where}: unbalanced braces, brackets or quotes: {line}")
+    return re.sub(r"\s*=\s*", "=", line).split()
+
+
+def device_fins(words, where):
+    """Fin count of a transistor line, checking its nodes, model and parameters."""
+    if len(words) < 6:
+        raise MismatchError(f"{where}: a transistor needs four nodes and a model: {' '.join(words)}")
+    if any("=" in word for word in words[1:6]):
+        raise MismatchError(f"{where}: a transistor needs four nodes and a model: {' '.join(words)}")
+    model = words[5].lower()
+    if model not in MODELS:
+        raise MismatchError(f"{where}: unknown device model {words[5]}")
+    parameters = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise MismatchError(f"{where}: parameter {word} is not key=value")
+        parameters[key.lower()] = value
+    if "delvtrand" in parameters:
+        raise MismatchError(f"{where}: {words[0]} already carries delvtrand")
+    if "nfin" not in parameters:
+        raise MismatchError(f"{where}: {words[0]} has no nfin")
+    if not re.fullmatch(r"[0-9]+", parameters["nfin"]) or int(parameters["nfin"]) < 1:
+        raise MismatchError(f"{where}: {words[0]} has nfin={parameters['nfin']}, not a whole number of fins")
+    return int(parameters["nfin"])
+
+
+def instance_parts(words, where):
+    """Nodes, subcircuit name and parameters of an X line."""
+    keyed = [index for index, word in enumerate(words) if "=" in word]
+    split = keyed[0] if keyed else len(words)
+    positional, parameters = words[1:split], words[split:]
+    if len(positional) < 2 or any("=" not in word for word in parameters):
+        raise MismatchError(f"{where}: an instance needs nodes and then its subcircuit: {' '.join(words)}")
+    return positional[:-1], positional[-1], parameters
+
+
+class Netlist:
+    """Subcircuit definitions of a SPICE netlist, parsed strictly."""
+
+    def __init__(self, text, source="netlist"):
+        self.source = source
+        self.subcircuits = {}
+        current = None
+        for number, line in logical_lines(text, source):
+            where = f"{source}:{number}"
+            words = tokens_of(line, where)
+            card = words[0].lower()
+            if card.startswith("."):
+                if card not in DOT_CARDS:
+                    raise MismatchError(f"{where}: unexpected control card {words[0]}")
+                if card == ".subckt":
+                    if current is not None:
+                        raise MismatchError(f"{where}: .subckt inside subcircuit {current.name}")
+                    if len(words) < 2:
+                        raise MismatchError(f"{where}: .subckt without a name")
+                    name = words[1].lower()
+                    if name in self.subcircuits:
+                        raise MismatchError(f"{where}: subcircuit {words[1]} is defined twice")
+                    current = Subcircuit(name, line)
+                    self.subcircuits[name] = current
+                elif card == ".ends":
+                    if current is None:
+                        raise MismatchError(f"{where}: .ends outside a subcircuit")
+                    if len(words) > 1 and words[1].lower() != current.name:
+                        raise MismatchError(f"{where}: .ends {words[1]} closes subcircuit {current.name}")
+                    current = None
+                elif current is not None:
+                    current.lines.append((where, words))
+                continue
+            if current is None:
+                raise MismatchError(f"{where}: element {words[0]} outside a subcircuit")
+            letter = card[0]
+            if letter in "mn":
+                device_fins(words, where)
+            elif letter == "x":
+                instance_parts(words, where)
+            elif letter not in PASSIVE_TOKENS:
+                raise MismatchError(f"{where}: unreadable line: {line}")
+            elif len(words) < PASSIVE_TOKENS[letter]:
+                raise MismatchError(f"{where}: element {words[0]} has too few fields: {line}")
+            current.lines.append((where, words))
+        if current is not None:
+            raise MismatchError(f"{source}: subcircuit {current.name} has no .ends")
+        for subcircuit in self.subcircuits.values():
+            names = [words[0].lower() for _, words in subcircuit.lines if not words[0].startswith(".")]
+            if len(names) != len(set(names)):
+                repeated = sorted({name for name in names if names.count(name) > 1})
+                raise MismatchError(f"{source}: subcircuit {subcircuit.name} names {', '.join(repeated)} twice")
+
+    def sample(self, seed, instances):
+        """Copies of the subcircuits below each named top instance, one copy per instance path, with
+        every transistor's delvtrand drawn for the seed.
+
+        `instances` maps a top-level instance name (as the deck writes it, e.g. xafe) to its cell.
+        """
+        copies, cells, shifts = [], {}, {}
+        for instance, cell in instances.items():
+            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, ())
+        return Sample(seed, "\n".join(copies) + "\n", cells, shifts)
+
+    def _copy(self, cell, path, seed, copies, shifts, above):
+        if cell not in self.subcircuits:
+            raise MismatchError(f"{path}: subcircuit {cell} is instantiated but not defined")
+        if cell in above:
+            raise MismatchError(f"{path}: subcircuit {cell} instantiates itself")
+        subcircuit = self.subcircuits[cell]
+        name = f"{cell}__{path.replace('.', '_')}"
+        if name in self.subcircuits:
+            raise MismatchError(f"{path}: the copy's name {name} is taken")
+        heading = subcircuit.heading.split(None, 2)
+        body = [" ".join([heading[0], name] + heading[2:])]
+        for where, words in subcircuit.lines:
+            letter = words[0][0].lower()
+            if letter in "mn":
+                nfin = device_fins(words, where)
+                device = f"{path}.{words[0].lower()}"
+                shifts[device] = shift(seed, device, nfin)
+                body.append(" ".join(words + [f"delvtrand={shifts[device]:.6e}"]))
+            elif letter == "x":
+                nodes, child, parameters = instance_parts(words, where)
+                below = self._copy(child.lower(), f"{path}.{words[0].lower()}", seed, copies, shifts, above + (cell,))
+                body.append(" ".join([words[0]] + nodes + [below] + parameters))
+            else:
+                body.append(" ".join(words))
+        body.append(f".ends {name}")
+        copies.append("\n".join(body))
+        return name

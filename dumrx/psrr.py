@@ -1,0 +1,107 @@
+"""Supply rejection bench"""
+
+import statistics
+import sys
+
+import numpy as np
+
+from dumrx import lane, mismatch
+from dumrx.lane import ROOT, SimulationFailed, progress, report
+
+SEEDS = range(1, 31)
+START = 10e6
+STOP = 6e9
+POINTS_PER_DECADE = 20
+BIAS_CURRENT = 20e-6
+FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
+SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")
+
+
+def deck_body(copies, front_end):
+    """Front end with the sample's devices, the photodiode dark, slicers as load, AC on the die supply."""
+    biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {BIAS_CURRENT}" for name in FRONT_END_BIASES + SLICER_BIASES)
+    return f"""
+.include {copies}
+
+* supplies
+* Only the front end's die supply carries the AC source. The slicers and bias sources have their
+* own supplies, as in the front-end bench.
+Vfe vdd 0 dc {{vdd}} ac 1
+Vsl vdd_slicer 0 {{vdd}}
+Vref vdd_ref 0 {{vdd}}
+
+* bias currents
+{biases}
+
+* photodiode, dark, and bond wires
+Ipd pdp pdn dc 0
+Cpd pdp pdn 240f
+Lbondp pdp bondp 0.2n
+Rbondp bondp padp 0.1
+Lbondn pdn bondn 0.2n
+Rbondn bondn padn 0.1
+
+* front end
+Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}
+
+* slicers and dummies as load, clocks low, trims at mid-scale
+{lane.slicer_loads('outp', 'outn', 'vdd_slicer', '0')}
+
+.ac dec {POINTS_PER_DECADE} {START:.4g} {STOP:.4g}
+"""
+
+
+def worst_gain(table):
+    """Highest supply-to-differential gain in dB over START to STOP, from a run_deck table."""
+    frequency, gain = table["time"], table["gain"]
+    if frequency[0] > START * (1 + 1e-6) or frequency[-1] < STOP * (1 - 1e-6):
+        raise SimulationFailed(f"the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                               f"not {START:.4g} to {STOP:.4g} Hz")
+    return float(np.max(gain))
+
+
+def read_gain(path):
+    """Worst gain of one sample from its wrdata file."""
+    return worst_gain(lane.read_table(path, ["gain"]))
+
+
+def rejection(gains):
+    """psrr_db of the worst (highest-gain) sample and of the median one."""
+    values = np.asarray(list(gains), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise SimulationFailed(f"no usable sample gains: {values}")
+    return -float(values.max()), -float(statistics.median(values))
+
+
+def sample_gain(corner, netlist, seed):
+    """Worst gain of the front end with one seed's mismatch."""
+    drawn = netlist.sample(seed, {"xafe": "afe"})
+    copies = corner.folder / f"mismatch_seed{seed}.spice"
+    copies.write_text(f"* front end, mismatch seed {seed}\n{drawn.text}")
+    stem = f"psrr_seed{seed}"
+    table = lane.run_deck(corner, stem, deck_body(copies.name, drawn.cells["xafe"]), STOP,
+                          [("gain", "db(v(outp)-v(outn))")])
+    return worst_gain(table)
+
+
+def main():
+    try:
+        corner = lane.Corner.from_environment()
+        text = corner.netlist.read_text() + (ROOT / "spice" / "afe.sp").read_text()
+        netlist = mismatch.Netlist(text, "cells and front end")
+        gains = []
+        for seed in SEEDS:
+            gains.append(sample_gain(corner, netlist, seed))
+            progress(f"seed {seed}: worst gain {gains[-1]:.2f} dB")
+        worst, median = rejection(gains)
+    except (SimulationFailed, ValueError, OSError) as failure:
+        print(f"psrr bench failed: {failure}", file=sys.stderr)
+        return 1
+    report("psrr_db", worst)
+    report("samples", len(gains))
+    report("psrr_median_db", median)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
