@@ -110,8 +110,11 @@ class Netlist:
     """Subcircuit definitions of a SPICE netlist, parsed strictly."""
 
     def __init__(self, text, source="netlist"):
-        self.source = source
         self.subcircuits = {}
+        self.add(text, source)
+
+    def add(self, text, source):
+        """Read the subcircuits of one more file, such as the levels above the cells."""
         current = None
         for number, line in logical_lines(text, source):
             where = f"{source}:{number}"

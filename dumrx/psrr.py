@@ -53,6 +53,7 @@ Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}
 
 def worst_gain(table):
     """Highest supply-to-differential gain in dB over START to STOP, from a run_deck table."""
+    # run_deck names the first column time whatever the sweep, here frequency
     frequency, gain = table["time"], table["gain"]
     if frequency[0] > START * (1 + 1e-6) or frequency[-1] < STOP * (1 - 1e-6):
         raise SimulationFailed(f"the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
@@ -75,9 +76,12 @@ def rejection(gains):
 
 def sample_gain(corner, netlist, seed):
     """Worst gain of the front end with one seed's mismatch."""
+    # write the front end's copies with this seed's thresholds
     drawn = netlist.sample(seed, {"xafe": "afe"})
     copies = corner.folder / f"mismatch_seed{seed}.spice"
     copies.write_text(f"* front end, mismatch seed {seed}\n{drawn.text}")
+
+    # sweep from the die supply
     stem = f"psrr_seed{seed}"
     table = lane.run_deck(corner, stem, deck_body(copies.name, drawn.cells["xafe"]), STOP,
                           [("gain", "db(v(outp)-v(outn))")])
@@ -87,8 +91,12 @@ def sample_gain(corner, netlist, seed):
 def main():
     try:
         corner = lane.Corner.from_environment()
-        text = corner.netlist.read_text() + (ROOT / "spice" / "afe.sp").read_text()
-        netlist = mismatch.Netlist(text, "cells and front end")
+
+        # read the cells and the front end above them
+        netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))
+        netlist.add((ROOT / "spice" / "afe.sp").read_text(), "spice/afe.sp")
+
+        # run each seed in turn
         gains = []
         for seed in SEEDS:
             gains.append(sample_gain(corner, netlist, seed))

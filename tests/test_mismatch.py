@@ -128,3 +128,12 @@ def test_top_cell_not_defined_fails():
 def test_missing_ends_fails():
     with pytest.raises(mismatch.MismatchError, match="no .ends"):
         draw(1, CELLS.rsplit(".ends chain", 1)[0])
+
+
+def test_levels_from_a_second_file():
+    stage, chain = CELLS.split("* chain\n")
+    netlist = mismatch.Netlist(stage, "cells")
+    netlist.add(chain, "chain.sp")
+    assert netlist.sample(2, TOP).shifts == draw(2).shifts
+    with pytest.raises(mismatch.MismatchError, match="chain.sp:.*defined twice"):
+        netlist.add(chain, "chain.sp")
