@@ -82,7 +82,7 @@ class ModelParameters:
     pulse: np.ndarray
     compression_limit: float
     supply_gain: float
-    clock_supply: float
+    clock_displacement: float
     phase_i: np.ndarray
     phase_q: np.ndarray
     aperture: np.ndarray
@@ -108,7 +108,7 @@ class ModelParameters:
 
         # supply coupling
         self.supply_gain = _number("supply_gain", self.supply_gain, -100.0, 100.0)
-        self.clock_supply = _number("clock_supply", self.clock_supply, -PERIOD, PERIOD)
+        self.clock_displacement = _number("clock_displacement", self.clock_displacement, -PERIOD, PERIOD)
 
         # clock tables and slicers
         for name in ("phase_i", "phase_q"):
@@ -213,7 +213,7 @@ def _supply_at(moment, supply_time, supply_deviation):
 
 @numba.njit(cache=False)
 def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, symbols, bit_first, peak_time, ui,
-                   pulse, step, limit, supply_time, supply_deviation, supply_gain, clock_supply, jitter, sigma,
+                   pulse, step, limit, supply_time, supply_deviation, supply_gain, clock_displacement, jitter, sigma,
                    aperture, offset, trim_step, data, error, times, values, error_values, cursor, phase_error):
     """Sample and decide every clock period of a run of words.
 
@@ -226,7 +226,7 @@ def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, sym
         for slicer in range(4):
             # clock edge, moved by the die supply and jitter
             nominal = start + (slicer // 2) * (PERIOD / 2) + (slicer % 2) * quadrature[word]
-            edge = nominal + clock_supply * _supply_at(nominal, supply_time, supply_deviation)
+            edge = nominal + clock_displacement * _supply_at(nominal, supply_time, supply_deviation)
             edge += jitter * draws[period, slicer]
 
             # slicer input: compressed front end, supply ripple and noise
@@ -300,7 +300,8 @@ def _steady_samples(parameters, pattern, phases, swing=SWING, compress=True):
     """
     size = pattern.size
     history = int(math.ceil((parameters.span + max(0.0, -phases.min())) / (size * UI))) + 1
-    bits = np.tile(pattern, history + 2)
+    future = int(math.ceil(max(0.0, phases.max()) / (size * UI))) + 1
+    bits = np.tile(pattern, history + 1 + future)
     judged = history * size + np.arange(size)
     times = judged[:, None] * UI + phases[None, :]
     symbols = (bits - pattern.mean()) * (swing / SWING)
@@ -336,6 +337,9 @@ def noise_eye_width_ui(parameters, pattern=None, error_rate=EYE_ERROR_RATE, reso
 
 @dataclass
 class Sensitivity:
+    """Estimated sensitivity with what it assumed: noise at the slicer input (V rms) and at the input
+    (A rms, when given), jitter (s rms), and the best phase (s after the bit's start)."""
+
     uapp: float
     error_rate: float
     output_noise: float
@@ -394,7 +398,7 @@ def sensitivity_uapp(parameters, pattern=None, error_rate=SENSITIVITY_ERROR_RATE
             high = middle
     best = int(np.argmin(rate(high)))
     return Sensitivity(high * 1e6, error_rate, sigma, parameters.input_noise, jitter,
-                       parameters.peak_time + centre[best])
+                       float(parameters.peak_time + centre[best]))
 
 
 def _wrap(interval):
@@ -520,7 +524,7 @@ class LaneModel:
 
         # send every bit that the last sample can reach, with a margin for jitter and the supply
         self._send_until((self.period + periods + 1) * PERIOD + phase.max() + np.abs(parameters.aperture).max()
-                         + abs(parameters.clock_supply) + 10 * parameters.clock_jitter)
+                         + abs(parameters.clock_displacement) + 10 * parameters.clock_jitter)
 
         # sample and decide
         decisions = Decisions(np.empty(4 * periods, np.int8), np.empty(periods, np.int8), np.empty(4 * periods),
@@ -529,8 +533,8 @@ class LaneModel:
         _slice_periods(self.period, phase, quadrature, trims, level, draws, self.bit_times, self.bit_symbols,
                        self.bit_first, parameters.peak_time, self.sender_ui, parameters.pulse, parameters.step,
                        parameters.compression_limit, self.supply_time, self.supply_deviation, parameters.supply_gain,
-                       parameters.clock_supply, parameters.clock_jitter, parameters.noise_sigma, parameters.aperture,
-                       parameters.offset, parameters.trim_step, decisions.data, decisions.error, decisions.times,
+                       parameters.clock_displacement, parameters.clock_jitter, parameters.noise_sigma,
+                       parameters.aperture, parameters.offset, parameters.trim_step, decisions.data, decisions.error, decisions.times,
                        decisions.values, decisions.error_values, decisions.cursor, decisions.phase_error)
         decisions.sent = np.where(decisions.cursor >= 0,
                                   self.bit_values[np.maximum(decisions.cursor - self.bit_first, 0)], -1).astype(np.int8)

@@ -22,7 +22,7 @@ BALANCED = np.append(prbs7(127), 0)
 
 
 def parameters(pulse_time, pulse, **changes):
-    values = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=99.0, supply_gain=0.0, clock_supply=0.0,
+    values = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=99.0, supply_gain=0.0, clock_displacement=0.0,
                   phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5),
                   trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0, clock_jitter=0.0)
     values.update(changes)
@@ -74,9 +74,10 @@ def test_eye_width_takes_the_worst_bit_in_either_order():
     pulse_time, pulse = two_tap()
     noiseless = parameters(pulse_time, pulse)
 
-    # without an isolated bit the eye spans -1/4 to 3/4 UI
+    # without an isolated bit the eye spans -1/4 to 3/4 UI, however short the repeating pattern
     pairs = np.array([1, 1, 0, 0] * 4)
     assert model.noise_eye_width_ui(noiseless, pairs) == pytest.approx(1.0, abs=0.01)
+    assert model.noise_eye_width_ui(noiseless, pairs[:4]) == pytest.approx(1.0, abs=0.01)
 
     # one isolated one closes it to 3/4 UI wherever it stands
     isolated = np.concatenate([[1, 0, 1, 1, 0, 0], pairs])
@@ -212,7 +213,7 @@ def test_supply_moves_the_waveform_and_the_clock():
     deviation = np.where(quiet.times % 2.2e-9 < 1.1e-9, -0.01, 0.01)
     assert np.allclose(shifted.values - quiet.values, 0.5 * deviation, atol=1e-9)
 
-    moved = model.LaneModel(parameters(pulse_time, pulse, clock_supply=2e-10), pattern=BALANCED,
+    moved = model.LaneModel(parameters(pulse_time, pulse, clock_displacement=2e-10), pattern=BALANCED,
                             supply=supply).advance(8, 8, 24, [128] * 4, 128)
     assert np.allclose(moved.times - quiet.times, 2e-10 * deviation, atol=1e-18)
 
@@ -245,7 +246,9 @@ def test_sensitivity_known_answer():
     # half the bits at 50 mV and half at 150 mV per 100 uA, judged at the main cursor
     pulse_time, pulse = two_tap()
     sloped = parameters(pulse_time, pulse, output_noise=0.01)
-    mixed = lambda swing: 0.5 * special.ndtr(-0.05 * swing / 100 / 0.01) + 0.5 * special.ndtr(-0.15 * swing / 100 / 0.01)
+    def mixed(swing):
+        return 0.5 * special.ndtr(-0.05 * swing / 100 / 0.01) + 0.5 * special.ndtr(-0.15 * swing / 100 / 0.01)
+
     expected = optimize.brentq(lambda swing: math.log(mixed(swing) / 1e-12), 50, 500)
     result = model.sensitivity_uapp(sloped, DE_BRUIJN, jitter=0.0)
     print(f"two levels: {result.uapp:.3f} uApp, expected {expected:.3f}")
@@ -261,7 +264,7 @@ def test_sensitivity_known_answer():
 def test_missing_or_garbled_parameters_raise():
     print("missing, non-finite and garbled fields")
     pulse_time, pulse = rectangle()
-    good = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=0.3, supply_gain=0.05, clock_supply=1e-10,
+    good = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=0.3, supply_gain=0.05, clock_displacement=1e-10,
                 phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3),
                 output_noise=0.01)
     assert model.ModelParameters.from_mapping(good).noise_sigma == 0.01
@@ -270,7 +273,7 @@ def test_missing_or_garbled_parameters_raise():
         {"compression_limit": float("nan")},
         {"compression_limit": -0.3},
         {"supply_gain": "0.05"},
-        {"clock_supply": True},
+        {"clock_displacement": True},
         {"phase_i": TABLE[:63]},
         {"phase_q": TABLE * 1e12},
         {"aperture": np.array([0, 0, 0, np.inf, 0])},
