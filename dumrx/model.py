@@ -68,14 +68,21 @@ def _numbers(name, value, shape=None):
 
 @dataclass
 class ModelParameters:
-    """Block results of one corner that the model runs on. Times in seconds, levels in volts.
+    """Block results of one corner that the model runs on.
 
-    The pulse is the differential slicer input for one bit of 100 uA above the zero level, on an
-    evenly spaced grid from the bit's start. The front end is compression_limit * tanh(x / limit) on
-    the linear sum. phase_i holds clk0's phase at the d0 slicer for each I code and phase_q clk90's
-    phase for each Q code, both modulo the clock period against the bench I clock. The per-slicer
-    arrays run d0, d1, d2, d3, e. Noise is given either as input_noise (A rms) with transimpedance
-    (ohm) or as output_noise at the slicer input (V rms).
+    | Field | Unit | Meaning |
+    |---|---|---|
+    | pulse_time, pulse | s, V | differential slicer input for one 100 uA bit from the bit's start, evenly spaced |
+    | compression_limit | V | L of the front end L * tanh(x / L) on the linear sum |
+    | supply_gain | V/V | die supply to differential slicer input |
+    | clock_displacement | s/V | every sampling instant against the die supply's deviation from its mean |
+    | phase_i, phase_q | s | clk0 at d0 by I code, clk90 by Q code, modulo the period after the bench I clock |
+    | aperture | s | each slicer's sampling instant after its clock edge, d0 to d3 then e |
+    | offset | V | each slicer's own input offset |
+    | trim_step | V/code | each slicer's threshold step from code 128 |
+    | input_noise, transimpedance | A rms, ohm | input-referred noise and the gain that carries it to the slicer |
+    | output_noise | V rms | noise at the slicer input, in place of the two above |
+    | clock_jitter | s rms | random jitter of every clock edge |
     """
 
     pulse_time: np.ndarray
@@ -527,17 +534,17 @@ class LaneModel:
                          + abs(parameters.clock_displacement) + 10 * parameters.clock_jitter)
 
         # sample and decide
-        decisions = Decisions(np.empty(4 * periods, np.int8), np.empty(periods, np.int8), np.empty(4 * periods),
-                              np.empty(4 * periods), np.empty(periods), np.empty(4 * periods, np.int64),
-                              None, np.empty(4 * periods))
+        data, error = np.empty(4 * periods, np.int8), np.empty(periods, np.int8)
+        times, values, error_values = np.empty(4 * periods), np.empty(4 * periods), np.empty(periods)
+        cursor, phase_error = np.empty(4 * periods, np.int64), np.empty(4 * periods)
         _slice_periods(self.period, phase, quadrature, trims, level, draws, self.bit_times, self.bit_symbols,
                        self.bit_first, parameters.peak_time, self.sender_ui, parameters.pulse, parameters.step,
                        parameters.compression_limit, self.supply_time, self.supply_deviation, parameters.supply_gain,
                        parameters.clock_displacement, parameters.clock_jitter, parameters.noise_sigma,
-                       parameters.aperture, parameters.offset, parameters.trim_step, decisions.data, decisions.error, decisions.times,
-                       decisions.values, decisions.error_values, decisions.cursor, decisions.phase_error)
-        decisions.sent = np.where(decisions.cursor >= 0,
-                                  self.bit_values[np.maximum(decisions.cursor - self.bit_first, 0)], -1).astype(np.int8)
+                       parameters.aperture, parameters.offset, parameters.trim_step, data, error, times, values,
+                       error_values, cursor, phase_error)
+        sent = np.where(cursor >= 0, self.bit_values[np.maximum(cursor - self.bit_first, 0)], -1).astype(np.int8)
+        decisions = Decisions(data, error, times, values, error_values, cursor, sent, phase_error)
 
         # keep the bits that the next words can still reach
         self.period += periods

@@ -14,7 +14,7 @@ PERIOD = model.PERIOD
 GRID = 0.25e-12
 TABLE = np.arange(64) * 5e-12
 
-# de Bruijn sequence: every three-bit run once, as many ones as zeros
+# de Bruijn sequence, with every three-bit run once and as many ones as zeros
 DE_BRUIJN = np.array([0, 0, 0, 1, 0, 1, 1, 1])
 
 # PRBS7 with one zero added, so that the symbols are exactly +-1/2
@@ -32,7 +32,10 @@ def parameters(pulse_time, pulse, **changes):
 def two_tap(main=0.2, post=0.1, centre=2 * UI):
     """Triangles of one UI half-width: main at the centre, post one UI later."""
     time = np.arange(0, 6 * UI + GRID / 2, GRID)
-    triangle = lambda middle: np.clip(1 - np.abs(time - middle) / UI, 0, None)
+
+    def triangle(middle):
+        return np.clip(1 - np.abs(time - middle) / UI, 0, None)
+
     return time, main * triangle(centre) + post * triangle(centre + UI)
 
 
@@ -79,7 +82,7 @@ def test_eye_width_takes_the_worst_bit_in_either_order():
     assert model.noise_eye_width_ui(noiseless, pairs) == pytest.approx(1.0, abs=0.01)
     assert model.noise_eye_width_ui(noiseless, pairs[:4]) == pytest.approx(1.0, abs=0.01)
 
-    # one isolated one closes it to 3/4 UI wherever it stands
+    # an isolated one and an isolated zero close it to 3/4 UI wherever they stand
     isolated = np.concatenate([[1, 0, 1, 1, 0, 0], pairs])
     widths = [model.noise_eye_width_ui(noiseless, pattern)
               for pattern in (isolated, isolated[::-1], np.roll(isolated, 7), np.roll(isolated, -3))]
