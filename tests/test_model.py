@@ -124,6 +124,11 @@ def test_one_interpolator_step_moves_the_sample_by_5ps():
     assert np.allclose(shift[:, [0, 2]], 5e-12, atol=1e-18)
     assert np.allclose(shift[:, [1, 3]], 0, atol=1e-18)
 
+    # clk90 and clk270 follow the Q table, clk180 half a period after clk0
+    skewed = parameters(pulse_time, pulse, phase_q=(TABLE + 3e-12) % PERIOD)
+    edges = model.LaneModel(skewed, pattern=BALANCED).advance(2, 4, 20, [128] * 4, 128).times.reshape(-1, 4)
+    assert np.allclose(edges - edges[:, [0]], [0, UI + 3e-12, 2 * UI, 3 * UI + 3e-12], atol=1e-18)
+
 
 def quarter_rate_errors(data, error, pattern):
     """Errors of the data against the pattern after alignment, and of the error slicer against d0."""
