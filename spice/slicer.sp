@@ -1,5 +1,5 @@
 * StrongARM slicer with trim
-.subckt slicer inp inn clk t0 t1 t2 t3 t4 t5 t6 t7 q vdd vss ib
+.subckt slicer inp inn clk t0 t1 t2 t3 t4 t5 t6 t7 q vdd vss ib params: trimpair=1 trimload=1
 
 * clocked tail
 Mtail tail clk vss vss nmos_lvt l=20n nfin=8 $ moderate current keeps the pairs' gain up
@@ -9,9 +9,12 @@ Minp xp inp tail vss nmos_slvt l=20n nfin=24 $ 3.5 mV pair offset sigma
 Minn xn inn tail vss nmos_slvt l=20n nfin=24 $ 3.5 mV pair offset sigma
 
 * Keep the trim pair the same size as the input pair, so that equal gate differences balance
-* and the threshold follows g1 - g2 over the whole range.
-Mtrp xn g1 tail vss nmos_slvt l=20n nfin=24 $ matches the input pair
-Mtrn xp g2 tail vss nmos_slvt l=20n nfin=24 $ matches the input pair
+* and the threshold follows g1 - g2 over the whole range. The error slicer needs about twice the
+* range, which larger loads alone cannot give: the gates' common mode sits 128 units below tc,
+* and tc meets the supply at slow. It widens the pair fourfold instead (trimpair=4), which adds
+* range at large codes only slowly, and raises the loads by a quarter (trimload=1.25).
+Mtrp xn g1 tail vss nmos_slvt l=20n nfin={24*trimpair} $ the input pair times trimpair
+Mtrn xp g2 tail vss nmos_slvt l=20n nfin={24*trimpair} $ the input pair times trimpair
 
 * cross-coupled latch
 Mlnp op on xp vss nmos_slvt l=20n nfin=8 $ offset, about 3.4 mV at the input for the pair
@@ -110,9 +113,9 @@ Mi6n tb6 t6 vss vss nmos_lvt l=20n nfin=1 $ minimum, static load
 Mi7p tb7 t7 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static load
 Mi7n tb7 t7 vss vss nmos_lvt l=20n nfin=1 $ minimum, static load
 
-* trim loads, 2.3 mV per code on the gates at 156 nA per unit
-Rg1 tc g1 {7.5k*rscale}
-Rg2 tc g2 {7.5k*rscale}
+* trim loads, 2.3 mV per code on the gates at 156 nA per unit, times trimload
+Rg1 tc g1 {7.5k*rscale*trimload}
+Rg2 tc g2 {7.5k*rscale*trimload}
 
 * Hold the trim gates against kickback from the clocked pair.
 Cg1 g1 vss {20f*cscale}
