@@ -6,9 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dumrx import codes, lane, measure
+from dumrx import codes, lane, measure, stimulus
 
-PERIOD = lane.PERIOD
+PERIOD = stimulus.CLOCK_PERIOD
 
 # error slicer as instantiated in the lane
 ERROR_PARAMS = "trimpair=4 trimload=1.25"
