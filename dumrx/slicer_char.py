@@ -28,7 +28,9 @@ OUTPUT_LOAD = "2f"
 # A 2 ps maximum step moves the decision time by 0.03 ps against 1 ps and halves the run.
 MAX_STEP = "2p"
 
-# search, by count
+# Search by count. The trim gates settle under the clocked pair's kickback over about four clock
+# periods, so every group of trials follows a warm-up. Single decisions from the operating point
+# read the data slicer's step 20% low.
 TRIALS = 6
 PASSES = 3
 FIRST_WARMUP = 4

@@ -10,8 +10,8 @@ Minn xn inn tail vss nmos_slvt l=20n nfin=24 $ 3.5 mV pair offset sigma
 
 * Keep the trim pair the same size as the input pair, so that equal gate differences balance
 * and the threshold follows g1 - g2 over the whole range. The error slicer needs about twice the
-* range, which larger loads alone cannot give: the gates' common mode sits 128 units below tc,
-* and tc meets the supply at slow. It widens the pair fourfold instead (trimpair=4), which adds
+* range, which larger loads alone cannot give, because the gates' common mode sits 128 units below
+* tc and tc meets the supply at slow. It widens the pair fourfold instead (trimpair=4), which adds
 * range at large codes only slowly, and raises the loads by a quarter (trimload=1.25).
 Mtrp xn g1 tail vss nmos_slvt l=20n nfin={24*trimpair} $ the input pair times trimpair
 Mtrn xp g2 tail vss nmos_slvt l=20n nfin={24*trimpair} $ the input pair times trimpair
