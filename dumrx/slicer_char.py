@@ -33,19 +33,17 @@ MAX_STEP = "2p"
 # read the data slicer's step 20% low.
 TRIALS = 6
 PASSES = 3
-FIRST_WARMUP = 4
-CODE_WARMUP = 3
-SAMPLE_WARMUP = 4
+WARMUP = 4
 LOW_CODE = 112
 MID_CODE = 128
 HIGH_CODE = 144
 
-# first windows, wide enough for every corner
+# First windows, wide enough for every corner. The error slicer's trim compresses towards the
+# ends of the code range, so its window spans a fourfold spread of steps.
 DELAY_WINDOW = (-40e-12, 60e-12)
-THRESHOLD_WINDOWS = {
-    "data": {LOW_CODE: (-0.08, 0.01), HIGH_CODE: (-0.01, 0.08)},
-    "error": {LOW_CODE: (-0.36, -0.02), HIGH_CODE: (0.02, 0.36)},
-}
+STEP_SPREAD = {"data": (1.0e-3, 3.5e-3), "error": (2.5e-3, 14e-3)}
+OFFSET_SPREAD = {"data": 0.01, "error": 0.02}
+INPUT_LIMIT = 0.7
 
 
 def flip(values, decisions, before):
@@ -116,26 +114,38 @@ class Cycle:
     value: float = 0.0
 
 
-def new_searches(variant):
-    windows = THRESHOLD_WINDOWS[variant]
-    return {"low": Search(windows[LOW_CODE], 0), "high": Search(windows[HIGH_CODE], 0),
-            "rise": Search(DELAY_WINDOW, 1), "fall": Search(DELAY_WINDOW, 0)}
+def threshold_window(variant, code):
+    """Differential input range that holds the threshold at a trim code on every corner."""
+    low, high = sorted((code - MID_CODE) * step for step in STEP_SPREAD[variant])
+    spread = OFFSET_SPREAD[variant]
+    return max(low - spread, -INPUT_LIMIT), min(high + spread, INPUT_LIMIT)
+
+
+def new_searches(variant, extra_codes=()):
+    """Threshold searches keyed by trim code, and the rising and falling step searches."""
+    trims = [LOW_CODE, HIGH_CODE] + list(extra_codes)
+    if len(set(trims)) != len(trims) or not all(0 <= code <= 255 and int(code) == code for code in trims):
+        raise ValueError(f"threshold codes {trims} must be distinct codes of 0 to 255")
+    searches = {int(code): Search(threshold_window(variant, code), 0) for code in trims}
+    searches["rise"] = Search(DELAY_WINDOW, 1)
+    searches["fall"] = Search(DELAY_WINDOW, 0)
+    return searches
 
 
 def schedule(searches, amplitude):
-    """Cycles of one pass for one slicer: thresholds at the low and high codes, then steps at
-    mid-scale alternating in direction, each group after its warm-up."""
+    """Cycles of one pass for one slicer: thresholds at each code, then steps at mid-scale
+    alternating in direction, each group after its warm-up."""
     cycles = []
 
     # thresholds, ascending levels
-    for code, name, warmup in ((LOW_CODE, "low", FIRST_WARMUP), (HIGH_CODE, "high", CODE_WARMUP)):
-        levels = searches[name].trials()
-        cycles += [Cycle(code, levels[0], levels[0]) for _ in range(warmup)]
-        cycles += [Cycle(code, level, level, search=searches[name], value=level) for level in levels]
+    for code in (key for key in searches if isinstance(key, int)):
+        levels = searches[code].trials()
+        cycles += [Cycle(code, levels[0], levels[0]) for _ in range(WARMUP)]
+        cycles += [Cycle(code, level, level, search=searches[code], value=level) for level in levels]
 
     # alternating decisions before the steps, ending low
-    for index in range(SAMPLE_WARMUP):
-        level = amplitude if (SAMPLE_WARMUP - index) % 2 == 0 else -amplitude
+    for index in range(WARMUP):
+        level = amplitude if (WARMUP - index) % 2 == 0 else -amplitude
         cycles.append(Cycle(MID_CODE, level, level))
 
     # rising and falling steps in turn
@@ -266,10 +276,11 @@ def run_pass(plans, table, vdd):
     return clock_error
 
 
-def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, simulate=None):
+def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_codes=(), simulate=None):
     """Sampling instant after the clock's 50% rising crossing and mid-scale trim step of the
     data slicer and the error slicer at a corner, from short transients of both.
 
+    Each extra code adds a threshold of both slicers at that code, about 4 CPU seconds.
     `simulate(stem, body, stop, columns)` runs a deck and returns its table; by default the
     corner's ngspice through lane.run_deck. Returns a dict of figures, in ps and mV.
     """
@@ -277,7 +288,7 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, simulate=
         def simulate(stem, body, stop, columns):
             return lane.run_deck(corner, stem, body, stop, columns)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    searches = {variant: new_searches(variant) for variant in VARIANTS}
+    searches = {variant: new_searches(variant, extra_codes) for variant in VARIANTS}
     columns = [("clock", "v(clk)")] + [(variant, f"v(q_{variant})") for variant in VARIANTS]
 
     # narrow every search together, one transient a pass
@@ -299,13 +310,13 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, simulate=
         figures[f"{prefix}_sample_ps"] = (rise + fall) / 2 * 1e12
         figures[f"{prefix}_sample_rise_ps"] = rise * 1e12
         figures[f"{prefix}_sample_fall_ps"] = fall * 1e12
-        figures[f"{prefix}_step_mv"] = (found["high"].value - found["low"].value) / (HIGH_CODE - LOW_CODE) * 1e3
-        figures[f"{prefix}_threshold_{LOW_CODE}_mv"] = found["low"].value * 1e3
-        figures[f"{prefix}_threshold_{HIGH_CODE}_mv"] = found["high"].value * 1e3
+        figures[f"{prefix}_step_mv"] = (found[HIGH_CODE].value - found[LOW_CODE].value) / (HIGH_CODE - LOW_CODE) * 1e3
+        for code in (key for key in found if isinstance(key, int)):
+            figures[f"{prefix}_threshold_{code}_mv"] = found[code].value * 1e3
     figures["sample_resolution_ps"] = max(found[name].width for found in searches.values()
                                           for name in ("rise", "fall")) * 1e12
     figures["threshold_resolution_mv"] = max(found[name].width for found in searches.values()
-                                             for name in ("low", "high")) * 1e3
+                                             for name in found if isinstance(name, int)) * 1e3
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     return figures
