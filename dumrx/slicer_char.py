@@ -280,7 +280,7 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
     """Sampling instant after the clock's 50% rising crossing and mid-scale trim step of the
     data slicer and the error slicer at a corner, from short transients of both.
 
-    Each extra code adds a threshold of both slicers at that code, about 4 CPU seconds.
+    Each extra code adds a threshold of both slicers at that code, about 20 CPU seconds.
     `simulate(stem, body, stop, columns)` runs a deck and returns its table; by default the
     corner's ngspice through lane.run_deck. Returns a dict of figures, in ps and mV.
     """
