@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -19,9 +20,9 @@ BIT_RATE = stimulus.BAUD
 
 # run lengths, by count
 DISCARDED_BITS = 32
-JUDGED_BITS = 200
-LANE_BITS = 250
-CODE_SWEEP = list(range(codes.STEPS))
+JUDGED_BITS = 127
+TAIL_BITS = 24
+LANE_BITS = DISCARDED_BITS + JUDGED_BITS + TAIL_BITS
 
 # bench clocks
 CLOCK_SWING = 0.4
@@ -38,14 +39,24 @@ CLOCK_SETTLE = 2.5e-9
 CLOCK_START = """* clocks low for the operating point
 .ic v({prefix}clk0)=0 v({prefix}clk90)=0 v({prefix}clk180)=0 v({prefix}clk270)=0"""
 
-# PWL points every 5 ps: each point is a simulator breakpoint, and 2 ps points doubled the run time
-PWL_STEP = 5e-12
-
 # Gear integration with a 1 ps maximum step. With a 2 ps step both gear and trapezoidal runs stopped
 # on a time step too small at the fast corner after the clocks were released. KLU is faster than
 # the sparse solver on the whole lane.
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "1p"
+
+# Front-end decks, the code sweep and the lane run with a 2 ps maximum step where they converge with
+# it. The code sweep's table moved by at most 0.21 ps against a 1 ps step at typ.
+FRONT_END_MAX_STEP = "2p"
+SWEEP_MAX_STEP = "2p"
+LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
+
+# written photocurrent node, ahead of the optical channel
+CHANNEL_INPUT = "channel_in"
+
+# pulse runs, from the operating point
+PULSE_LEAD_BITS = 2
+PULSE_TAIL_BITS = 24
 
 # bias block of the block decks, on an ideal supply
 BIAS = """Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
@@ -64,6 +75,10 @@ _ERRORS = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
     r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+_TRAN_STEP = re.compile(r"^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)\S+(?=\s*$)", re.M | re.I)
+_USAGE = re.compile(r"^(Accepted timepoints|Transient iterations) = (\d+)\s*$", re.M)
 
 
 class SimulationFailed(RuntimeError):
@@ -97,6 +112,12 @@ class Corner:
         return float(self.params["aggr_mvpp"]) * 1e-3
 
 
+def lane_max_step(corner):
+    if corner.name not in LANE_MAX_STEP:
+        raise SimulationFailed(f"no lane time step for corner {corner.name}")
+    return LANE_MAX_STEP[corner.name]
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -105,10 +126,20 @@ def progress(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
-def run_deck(corner, stem, body, stop_time, columns):
+def cpu_seconds(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CPU seconds of each deck run, by stem
+DECK_CPU = {}
+
+
+def run_deck(corner, stem, body, stop_time, columns, usage=False):
     """Run one deck in the corner's folder and return its wrdata table as a dict of columns.
 
     A deck with no columns brings its own control block and writes its own files; it is only run.
+    With usage, ngspice's resource counts follow the run in its log.
     """
     folder = corner.folder
     (folder / ".spiceinit").write_text(
@@ -120,7 +151,8 @@ def run_deck(corner, stem, body, stop_time, columns):
     if columns:
         probes = " ".join(expression for _, expression in columns)
         control = ("set wr_singlescale\nset wr_vecnames\nrun\n"
-                   f"wrdata {data.name} {probes}\n")
+                   + ("rusage all\n" if usage else "")
+                   + f"wrdata {data.name} {probes}\n")
     deck = folder / f"{stem}.sp"
     deck.write_text(
         f"* {stem} at {corner.name}\n"
@@ -134,8 +166,11 @@ def run_deck(corner, stem, body, stop_time, columns):
         ".end\n")
     log = folder / f"{stem}.log"
     progress(f"{stem}: ngspice at {corner.name}")
+    before = cpu_seconds()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    DECK_CPU[stem] = cpu_seconds() - before
+    progress(f"{stem}: {DECK_CPU[stem]:.0f} CPU s")
     text = log.read_text(errors="replace")
     found = [match.group(0).strip() for match in _ERRORS.finditer(text)]
     if done.returncode != 0 or found or f"{stem}_finished = 1" not in text:
@@ -146,6 +181,15 @@ def run_deck(corner, stem, body, stop_time, columns):
     if table["time"][-1] < stop_time * (1 - 1e-6):
         raise SimulationFailed(f"{stem}: the run stopped at {table['time'][-1]:.4g} s of {stop_time:.4g} s")
     return table
+
+
+def simulator_counts(corner, stem):
+    """Accepted time points and transient Newton iterations from a deck's log, as printed by rusage."""
+    text = (corner.folder / f"{stem}.log").read_text(errors="replace")
+    counts = dict(_USAGE.findall(text))
+    if set(counts) != {"Accepted timepoints", "Transient iterations"}:
+        raise SimulationFailed(f"{stem}: ngspice printed no resource counts")
+    return int(counts["Accepted timepoints"]), int(counts["Transient iterations"])
 
 
 def read_table(path, names):
@@ -218,27 +262,25 @@ def code_ports(code_i, trims, high, low):
 def pulse_response(corner, amplitude, stem):
     """Differential slicer-input response to one bit of the given amplitude above the zero level, by
     transient on the front end with every slicer as load."""
-    step = 1e-12
-    lead_bits, tail_bits = 8, 24
+    lead_bits, tail_bits = PULSE_LEAD_BITS, PULSE_TAIL_BITS
     pattern = np.zeros(lead_bits + 1 + tail_bits, dtype=int)
     pattern[lead_bits] = 1
-    time, response = stimulus.filtered_nrz(pattern, step)
-    current = stimulus.LOW_LEVEL + amplitude * response
-    settle = 2e-9
-    start = settle + lead_bits * UI
+    time, level = stimulus.nrz_points(pattern)
+    start = lead_bits * UI
     card = corner.folder / f"{stem}_current.inc"
-    decimate = int(round(PWL_STEP / step))
-    stimulus.write_pwl(card, "photo", "pd_k", "pd_a", np.concatenate([[0.0], (time + settle)[::decimate]]),
-                       np.concatenate([[current[0]], current[::decimate]]))
-    stop = settle + time[-1]
+    stimulus.write_pwl(card, "photo", "0", CHANNEL_INPUT, time, stimulus.LOW_LEVEL + amplitude * level)
+    stop = pattern.size * UI
     body = f"""
 .include {ROOT}/spice/afe.sp
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
 {BIAS}
 
-* photodiode and bond wires
+* photocurrent through the optical channel
 .include {card.name}
+{stimulus.channel_deck(CHANNEL_INPUT, "pd_k", "pd_a")}
+
+* photodiode and bond wires
 Cpd pd_k pd_a 240f
 Lbond_k pd_k bond_k 0.2n
 Rbond_k bond_k padp 0.1
@@ -249,11 +291,11 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 * slicers and dummies as load, clock held low
 {slicer_loads('outp', 'outn', 'vdd', '0')}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 {MAX_STEP}
+.tran 0.5p {stop:.4e} 0 {FRONT_END_MAX_STEP}
 """
     table = run_deck(corner, stem, body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
-    baseline = np.interp(start - 2 * UI, table["time"], differential)
+    baseline = differential[0]
     grid = np.arange(0, (tail_bits + 1) * UI, 0.5e-12)
     pulse = np.interp(start + grid, table["time"], differential) - baseline
     return grid, pulse, baseline
@@ -274,6 +316,11 @@ def clock_sweep(corner):
     deck = deck.replace(".end\n", "").rstrip()
     if deck.endswith(".end"):
         deck = deck[:-4]
+
+    # run the bench's transient with the sweep's own maximum step
+    deck, found = _TRAN_STEP.subn(lambda match: match.group(1) + SWEEP_MAX_STEP, deck)
+    if found != 1:
+        raise SimulationFailed(f"the interpolator bench deck holds {found} tran lines with a maximum step, not one")
     waves = corner.folder / phase.WAVE_FILE
     waves.unlink(missing_ok=True)
     run_deck(corner, "sweep", deck, None, None)
@@ -389,6 +436,7 @@ def compression_limit(linear_peak, large_peak):
 
 
 def model_stage(corner):
+    started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
     progress("model: front-end pulse response, linear and at full swing")
     pulse_time, small, _ = pulse_response(corner, SMALL_PULSE, "pulse_small")
     pulse = small * stimulus.SWING / SMALL_PULSE
@@ -412,6 +460,7 @@ def model_stage(corner):
     report("level_code", level_code)
     steps = np.diff(np.unwrap(clock_times / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
     report("pi_table_step_ps", steps.mean() * 1e12)
+    report("model_cpu_min", (cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds() - started) / 60)
     return ModelResult(code, residual, clock_times, peak_time, peak, level_code, pulse_time, pulse, limit)
 
 
@@ -431,10 +480,10 @@ def model_waveform(bits, pulse_time, pulse, time, mean, limit):
 def lane_stage(corner, model):
     folder = corner.folder
     bits = stimulus.prbs7(LANE_BITS)
-    time, current = stimulus.photocurrent(bits, step=1e-12, output_step=PWL_STEP)
+    stop = LANE_BITS * UI
+    time, current = stimulus.photocurrent_points(bits, stop)
     photo_card = folder / "photocurrent.inc"
-    stimulus.write_pwl(photo_card, "photo", "pd_k", "pd_a", time, current)
-    stop = LANE_BITS * UI + 2.5e-9
+    stimulus.write_pwl(photo_card, "photo", "0", CHANNEL_INPUT, time, current)
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     aggressor_card = folder / "aggressor.inc"
     stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
@@ -450,8 +499,11 @@ Vboard board_source 0 {{vdd}}
 .include {aggressor_card.name}
 Xpackage board_vdd 0 vdd_die vss_die package
 
-* photodiode and bond wires
+* photocurrent through the optical channel
 .include {photo_card.name}
+{stimulus.channel_deck(CHANNEL_INPUT, "pd_k", "pd_a")}
+
+* photodiode and bond wires
 Cpd pd_k pd_a 240f
 Lbond_k pd_k bond_k 0.2n
 Rbond_k bond_k padp 0.1
@@ -468,15 +520,19 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
 
 {CLOCK_START.format(prefix="xlane.")}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 {MAX_STEP}
+.tran 0.5p {stop:.4e} 0 {lane_max_step(corner)}
 """
     columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
                ("reference", "v(clki_p)-v(clki_n)"),
                ("clkq", "v(clkq)"), ("vdd_die", "v(vdd_die)"), ("vss_die", "v(vss_die)"),
-               ("supply", "i(vboard)")]
+               ("supply", "i(vboard)"), ("photodiode", f"v({stimulus.CHANNEL_OUTPUT})")]
     columns += [(f"q{index}", f"v(q{index})") for index in range(8)] + [("qe0", "v(qe0)"), ("qe1", "v(qe1)")]
-    progress(f"lane: {LANE_BITS} bits on transistors")
-    table = run_deck(corner, "lane", body, stop, columns)
+    progress(f"lane: {LANE_BITS} bits on transistors, {lane_max_step(corner)} maximum step")
+    table = run_deck(corner, "lane", body, stop, columns, usage=True)
+    points, iterations = simulator_counts(corner, "lane")
+    report("lane_cpu_s_per_bit", DECK_CPU["lane"] / (stop / UI))
+    report("lane_points_per_bit", points / (stop / UI))
+    report("lane_iterations_per_point", iterations / points)
     return analyse_lane(corner, model, table, bits, photo_card, aggressor_card)
 
 
@@ -508,10 +564,12 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
     report("bits", int(np.count_nonzero(judged)))
     report("latency_ps", (edges[0] - first_sent * UI) * 1e12)
 
-    # stimulus as the deck reads it
-    _, photo = stimulus.read_pwl(photo_card)
+    # stimulus as the deck reads it, the photocurrent through the channel
+    photo_time, photo = stimulus.read_pwl(photo_card)
+    _, reaching = stimulus.channel_output(photo_time, photo, photo_time[-1])
     _, aggressor = stimulus.read_pwl(aggressor_card)
-    report("photocurrent_uapp", measure.span(photo) * 1e6)
+    report("photocurrent_uapp", measure.span(reaching) * 1e6)
+    report("photodiode_uapp", measure.span(table["photodiode"]) / stimulus.CHANNEL_OHMS * 1e6)
     report("supply_noise_mvpp", measure.span(aggressor) * 1e3)
 
     # eye at the slicer input
@@ -532,11 +590,14 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
         report("eye_height_err_pct", abs(model_height - height) / height * 100)
         report("eye_width_err_pct", abs(model_width - width) / width * 100)
 
-    # baseline over the first and last 127 judged bits
+    # Average the slicer input over the judged bits and over the last pattern period in the run. Every
+    # period holds the same bits, so a settled baseline gives both the same mean.
+    pattern = 127 * UI
     start = DISCARDED_BITS * UI + best
-    report("mean_first_mv", measure.average(time, differential, start, start + 127 * UI) * 1e3)
-    report("mean_last_mv", measure.average(time, differential, start + (JUDGED_BITS - 127) * UI,
-                                           start + JUDGED_BITS * UI) * 1e3)
+    last = np.floor((time[-1] - best) / UI) * UI + best - pattern
+    report("mean_first_mv", measure.average(time, differential, start, start + pattern) * 1e3)
+    report("mean_last_mv", measure.average(time, differential, last, last + pattern) * 1e3)
+    report("mean_apart_bits", round((last - start) / UI))
 
     # die supply and energy over the judged bits
     window = (time >= start) & (time <= start + JUDGED_BITS * UI)

@@ -20,6 +20,13 @@ HIGH_LEVEL = LOW_LEVEL + SWING
 MEAN_LEVEL = (LOW_LEVEL + HIGH_LEVEL) / 2
 RAMP = 1e-9
 
+# written photocurrent, two points a transition
+EDGE = 2e-12
+
+# optical channel in the deck, volts per amp of the written current
+CHANNEL_OHMS = 1e3
+CHANNEL_OUTPUT = "channel_out"
+
 # supply aggressor
 AGGRESSOR_SLOT = 320e-12
 AGGRESSOR_EDGE = 20e-12
@@ -86,31 +93,113 @@ def steady_pattern(bits, step=1e-12):
     return time[:half], response[half:]
 
 
-def photocurrent(bits, step=1e-12, output_step=None):
-    """Photocurrent waveform (time, amps) for the bits, filtered every step and written every output_step.
+def nrz_points(bits, edge=EDGE):
+    """Corner points (time, level) of a unit NRZ of the bits, bit k starting at k UI, with a linear edge
+    of the given duration centred on each boundary where the bit changes."""
+    bits = np.asarray(bits)
+    if not 0 < edge < UI:
+        raise ValueError(f"edge {edge} is not shorter than a unit interval")
+    if bits.size < 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("NRZ needs bits of 0 and 1")
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    time = [0.0]
+    level = [bits[0]]
+    for index in changes:
+        boundary = index * UI
+        time += [boundary - edge / 2, boundary + edge / 2]
+        level += [bits[index - 1], bits[index]]
+    time.append(bits.size * UI)
+    level.append(bits[-1])
+    return np.array(time), np.array(level, dtype=float)
 
-    The written pattern is scaled so that it spans exactly SWING, centred on the mean of the two
-    extinction levels. It holds that mean from time 0 and ramps into the pattern over RAMP, so the
-    AC coupling starts on its own baseline.
+
+def channel_output(time, value, stop, step=1e-12):
+    """The optical channel's output for a piecewise-linear input (time, value) held after its last point,
+    sampled every step from 0 to stop. The channel starts settled on the input's first value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape or np.any(np.diff(time) <= 0) or time[0] != 0:
+        raise ValueError("channel input needs rising times from 0")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("channel input holds a non-finite value")
+    count = int(round(stop / step))
+    if count < 2:
+        raise ValueError(f"stop {stop} is shorter than two steps")
+    grid = np.arange(count + 1) * step
+    samples = np.interp(grid, time, value) - value[0]
+
+    # time in nanoseconds, as in filtered_nrz
+    zeros, poles, gain = channel_zpk()
+    scale = 1e-9
+    system = (zeros * scale, poles * scale, gain * scale ** (poles.size - zeros.size))
+    _, response, _ = signal.lsim(system, samples, grid / scale, X0=None)
+    return grid, response + value[0]
+
+
+def photocurrent_points(bits, stop):
+    """Points (time, amps) of the photocurrent as written, before the optical channel: NRZ corners, the
+    end of the start-up ramp and the stop.
+
+    The current holds the pattern's mean from time 0 and ramps into the pattern over RAMP, so the AC
+    coupling starts on its own baseline. It is scaled so that the channel's output over [0, stop]
+    spans exactly SWING around the mean of the two extinction levels.
     """
     bits = np.asarray(bits)
     if bits.size < 2 or not np.all((bits == 0) | (bits == 1)) or bits.min() == bits.max():
         raise ValueError("photocurrent needs both ones and zeros")
-    time, response = filtered_nrz(bits, step)
-    if output_step is not None:
-        stride = int(round(output_step / step))
-        if stride < 1 or abs(stride * step - output_step) > 1e-18:
-            raise ValueError(f"output step {output_step} is not a multiple of {step}")
-        time, response = time[::stride], response[::stride]
+    time, level = nrz_points(bits)
+    if stop < time[-1]:
+        raise ValueError(f"stop {stop} falls before the last bit")
+    extra = [moment for moment in (RAMP, stop) if not np.any(np.isclose(time, moment, rtol=0, atol=1e-15))]
+    level = np.interp(np.union1d(time, extra), time, level)
+    time = np.union1d(time, extra)
     whole = bits.size - bits.size % 127 if bits.size >= 127 else bits.size
     pattern_mean = bits[:whole].mean()
     weight = np.clip(time / RAMP, 0.0, 1.0)
-    excursion = weight * (response - pattern_mean)
-    span = excursion.max() - excursion.min()
+    excursion = weight * (level - pattern_mean)
+    _, response = channel_output(time, excursion, stop)
+    span = response.max() - response.min()
     if span <= 0:
         raise ValueError("the pattern has no transitions")
-    current = MEAN_LEVEL + excursion * SWING / span
-    return time, current
+    return time, MEAN_LEVEL + excursion * SWING / span
+
+
+def photocurrent(bits, step=1e-12, stop=None):
+    """Photocurrent (time, amps) that reaches the photodiode for the bits, sampled every step until stop
+    (the end of the last bit unless given)."""
+    stop = np.asarray(bits).size * UI if stop is None else stop
+    time, current = photocurrent_points(bits, stop)
+    return channel_output(time, current, stop, step)
+
+
+def channel_deck(source, plus, minus):
+    """Deck lines of the optical channel from the photocurrent as written to the photodiode.
+
+    The written current flows into node `source` and CHANNEL_OHMS. That voltage passes the photodiode
+    pole and the Bessel-Thomson's two pole pairs, each an RC or RLC section behind a unity buffer, to
+    CHANNEL_OUTPUT. A transconductance of 1 / CHANNEL_OHMS drives the current from plus to minus.
+    """
+    _, poles, _ = channel_zpk()
+    sections = sorted(poles, key=lambda pole: pole.imag)[-3:]
+    farads = 1e-12
+    lines = ["* optical channel", f"Rchannel {source} 0 {CHANNEL_OHMS:g}"]
+    node = source
+    for index, pole in enumerate(sections, start=1):
+        output = CHANNEL_OUTPUT if index == len(sections) else f"channel{index}"
+        lines.append(f"Echannel{index} channel_drive{index} 0 {node} 0 1")
+        if pole.imag == 0:
+            ohms = -1 / (pole.real * farads)
+            lines.append(f"Rchannel{index} channel_drive{index} {output} {ohms:.9e}")
+        else:
+            square = abs(pole) ** 2
+            ohms = -2 * pole.real / (square * farads)
+            henries = 1 / (square * farads)
+            lines.append(f"Rchannel{index} channel_drive{index} channel_coil{index} {ohms:.9e}")
+            lines.append(f"Lchannel{index} channel_coil{index} {output} {henries:.9e}")
+        lines.append(f"Cchannel{index} {output} 0 {farads:g}")
+        node = output
+    lines.append(f"Gchannel {plus} {minus} {node} 0 {1 / CHANNEL_OHMS:g}")
+    return "\n".join(lines)
 
 
 def rail_overshoot(bits, step=1e-12):

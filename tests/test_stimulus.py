@@ -61,12 +61,69 @@ def test_channel_step_is_late_by_its_group_delay():
     assert 37e-12 < half < 45e-12
 
 
-def test_photocurrent_span_mean_and_ramp():
+def test_nrz_points_two_a_transition():
+    time, level = stimulus.nrz_points([0, 1, 1, 0, 0], edge=2e-12)
+    ui = stimulus.UI
+    assert np.allclose(time, [0, ui - 1e-12, ui + 1e-12, 3 * ui - 1e-12, 3 * ui + 1e-12, 5 * ui], rtol=0, atol=1e-18)
+    assert list(level) == [0, 0, 1, 1, 0, 0]
+    with pytest.raises(ValueError):
+        stimulus.nrz_points([0, 1], edge=stimulus.UI)
+    with pytest.raises(ValueError):
+        stimulus.nrz_points([0, 2, 1])
+
+
+def test_channel_output_matches_the_filtered_nrz():
+    bits = stimulus.prbs7(60)
+    time, level = stimulus.nrz_points(bits, edge=2e-12)
+    grid, output = stimulus.channel_output(time, level, bits.size * stimulus.UI)
+    reference_time, reference = stimulus.filtered_nrz(bits)
+    # the sampled NRZ rises over the picosecond before each boundary, the written one over the
+    # picosecond either side of it
+    late = np.interp(grid[:reference.size] - 0.5e-12, reference_time, reference)
+    assert np.abs(output[:reference.size] - late).max() < 2e-3
+    assert np.abs(output[:reference.size] - reference).max() < 0.02
+    delayed = np.interp(grid[:reference.size] - 41e-12, reference_time, reference)
+    assert np.abs(output[:reference.size] - delayed).max() > 0.3
+
+
+def test_channel_output_starts_settled():
+    grid, output = stimulus.channel_output([0.0, 1e-9], [5.0, 5.0], 2e-9)
+    assert np.allclose(output, 5.0, rtol=0, atol=1e-12)
+    grid, output = stimulus.channel_output([0.0, 100e-12, 101e-12], [2.0, 2.0, -1.0], 2e-9)
+    assert output[grid < 100e-12] == pytest.approx(2.0, abs=1e-12)
+    assert output[-1] == pytest.approx(-1.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        stimulus.channel_output([1e-12, 2e-12], [0.0, 1.0], 1e-9)
+    with pytest.raises(ValueError):
+        stimulus.channel_output([0.0, 2e-12, 1e-12], [0.0, 1.0, 0.0], 1e-9)
+
+
+def test_photocurrent_points_span_mean_and_ramp():
+    bits = stimulus.prbs7(200)
+    stop = 200 * stimulus.UI + 0.5e-9
+    time, current = stimulus.photocurrent_points(bits, stop)
+    transitions = np.count_nonzero(np.diff(bits))
+    assert time.size == 2 * transitions + 4
+    assert time[-1] == pytest.approx(stop, abs=1e-18)
+    assert current[0] == pytest.approx(stimulus.MEAN_LEVEL, rel=1e-9)
+    assert stimulus.MEAN_LEVEL == pytest.approx(83.5e-6, rel=0.01)
+    # the channel's overshoot leaves the written current about 1% short of the swing
+    assert 0.98 * stimulus.SWING < current.max() - current.min() < 0.995 * stimulus.SWING
+    grid, reaching = stimulus.channel_output(time, current, stop)
+    assert reaching.max() - reaching.min() == pytest.approx(stimulus.SWING, rel=1e-9)
+    # the ramp starts at the mean and reaches the full excursion after RAMP
+    early = np.abs(current[time < 0.2 * stimulus.RAMP] - stimulus.MEAN_LEVEL).max()
+    late = np.abs(current[time > stimulus.RAMP] - stimulus.MEAN_LEVEL).max()
+    assert early < 0.2 * late
+    with pytest.raises(ValueError):
+        stimulus.photocurrent_points(bits, 100 * stimulus.UI)
+
+
+def test_photocurrent_span_mean_and_eye_centre():
     bits = stimulus.prbs7(381)
     time, current = stimulus.photocurrent(bits)
     assert current.max() - current.min() == pytest.approx(100e-6, rel=1e-9)
     assert current[0] == pytest.approx(stimulus.MEAN_LEVEL, rel=1e-9)
-    assert stimulus.MEAN_LEVEL == pytest.approx(83.5e-6, rel=0.01)
     settled = time > 2e-9
     whole = int(254 * stimulus.UI / (time[1] - time[0]))
     tail = current[settled][:whole]
@@ -80,12 +137,35 @@ def test_photocurrent_span_mean_and_ramp():
     assert not np.array_equal(current[early] > stimulus.MEAN_LEVEL, bits[40:380] == 1)
 
 
-def test_photocurrent_written_coarser_keeps_exact_span():
-    time, current = stimulus.photocurrent(stimulus.prbs7(300), step=1e-12, output_step=5e-12)
-    assert time[1] - time[0] == pytest.approx(5e-12)
-    assert current.max() - current.min() == pytest.approx(100e-6, rel=1e-9)
-    with pytest.raises(ValueError):
-        stimulus.photocurrent(stimulus.prbs7(300), step=2e-12, output_step=5e-12)
+def deck_response(deck, frequency):
+    """Transfer of a channel deck from the written current to the photodiode current, from its elements."""
+    values = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0][0] in "RLCEG":
+            values[words[0]] = words
+    s = 2j * np.pi * np.asarray(frequency)
+    gain = float(values["Rchannel"][3]) * float(values["Gchannel"][5])
+    response = np.full(s.shape, gain, dtype=complex)
+    for index in (1, 2, 3):
+        ohms = float(values[f"Rchannel{index}"][3])
+        farads = float(values[f"Cchannel{index}"][3])
+        henries = float(values[f"Lchannel{index}"][3]) if f"Lchannel{index}" in values else 0.0
+        response /= 1 + s * ohms * farads + s * s * henries * farads
+    return response
+
+
+def test_channel_deck_is_the_channel():
+    deck = stimulus.channel_deck("channel_in", "pd_k", "pd_a")
+    frequency = np.array([0.0, 1e9, 5e9, stimulus.BESSEL_CORNER, 20e9, 40e9])
+    assert np.allclose(deck_response(deck, frequency), stimulus.channel_response(frequency), rtol=1e-8, atol=0)
+    lines = {line.split()[0]: line.split() for line in deck.splitlines() if not line.startswith("*")}
+    assert lines["Gchannel"][1:5] == ["pd_k", "pd_a", stimulus.CHANNEL_OUTPUT, "0"]
+    assert lines["Rchannel"][1:3] == ["channel_in", "0"]
+    assert lines["Echannel1"][3] == "channel_in"
+    # a swapped inductor and capacitor, or a section left out, moves the response
+    wrong = deck.replace("Lchannel2", "* Lchannel2")
+    assert not np.allclose(deck_response(wrong, frequency[1:]), stimulus.channel_response(frequency[1:]), rtol=0.01)
 
 
 def test_photocurrent_rejects_garbage():
