@@ -39,16 +39,14 @@ CLOCK_SETTLE = 2.5e-9
 CLOCK_START = """* clocks low for the operating point
 .ic v({prefix}clk0)=0 v({prefix}clk90)=0 v({prefix}clk180)=0 v({prefix}clk270)=0"""
 
-# Gear integration with a 1 ps maximum step. With a 2 ps step both gear and trapezoidal runs stopped
-# on a time step too small at the fast corner after the clocks were released. KLU is faster than
-# the sparse solver on the whole lane.
+# Gear integration, KLU being faster than the sparse solver on the whole lane. The block decks of the
+# model stage run with a 2 ps maximum step: against 1 ps at typ the code sweep's table moved by at
+# most 0.21 ps and the loaded clk0 phase by 0.14 ps, for half the time.
 TRANSIENT_OPTIONS = ".options method=gear klu"
-MAX_STEP = "1p"
+MAX_STEP = "2p"
 
-# Front-end decks, the code sweep and the lane run with a 2 ps maximum step where they converge with
-# it. The code sweep's table moved by at most 0.21 ps against a 1 ps step at typ.
-FRONT_END_MAX_STEP = "2p"
-SWEEP_MAX_STEP = "2p"
+# Maximum step of the lane, by corner. The PWL photocurrent that set a breakpoint every 5 ps kept
+# the first lane at 1 ps.
 LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
 
 # written photocurrent node, ahead of the optical channel
@@ -291,7 +289,7 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 * slicers and dummies as load, clock held low
 {slicer_loads('outp', 'outn', 'vdd', '0')}
 {TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 {FRONT_END_MAX_STEP}
+.tran 0.5p {stop:.4e} 0 {MAX_STEP}
 """
     table = run_deck(corner, stem, body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
@@ -310,17 +308,21 @@ def slicer_loads(plus, minus, supply, ground):
     return "\n".join(lines)
 
 
+def with_max_step(deck, step):
+    """The deck with the maximum step of its one tran line set to step."""
+    deck, found = _TRAN_STEP.subn(lambda match: match.group(1) + step, deck)
+    if found != 1:
+        raise SimulationFailed(f"the deck holds {found} tran lines with a maximum step, not one")
+    return deck
+
+
 def clock_sweep(corner):
     """Code-to-phase tables of both interpolators from the interpolator bench deck, with capacitor loads."""
     deck = (ROOT / "benches" / "pi.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".end\n", "").rstrip()
     if deck.endswith(".end"):
         deck = deck[:-4]
-
-    # run the bench's transient with the sweep's own maximum step
-    deck, found = _TRAN_STEP.subn(lambda match: match.group(1) + SWEEP_MAX_STEP, deck)
-    if found != 1:
-        raise SimulationFailed(f"the interpolator bench deck holds {found} tran lines with a maximum step, not one")
+    deck = with_max_step(deck, MAX_STEP)
     waves = corner.folder / phase.WAVE_FILE
     waves.unlink(missing_ok=True)
     run_deck(corner, "sweep", deck, None, None)

@@ -59,3 +59,35 @@ def test_received_bits_reads_q0_first():
     stream, edges = lane.received_bits(table, 0.35, 0.0)
     assert list(stream[:24]) == [bit for word in words for bit in word]
     assert np.allclose(edges[:3], np.arange(3) * period + period / 2, atol=1.1e-12)
+
+
+def test_with_max_step_sets_the_one_tran_line():
+    deck = "V1 a 0 1\n.control\ntran 1p 42960p 0 1p\nmeas tran x avg v(a) from=2n to=42960p\n.endc\n"
+    assert "tran 1p 42960p 0 2p\n" in lane.with_max_step(deck, "2p")
+    assert "meas tran x avg v(a) from=2n to=42960p" in lane.with_max_step(deck, "2p")
+    assert ".tran 0.5p 4n 0 2p" in lane.with_max_step(".tran 0.5p 4n 0 1p\n", "2p")
+    with pytest.raises(lane.SimulationFailed):
+        lane.with_max_step("V1 a 0 1\n.tran 1p 4n\n", "2p")
+    with pytest.raises(lane.SimulationFailed):
+        lane.with_max_step(deck + deck, "2p")
+
+
+def test_lane_step_is_set_for_every_corner():
+    for name in ("typ", "slow", "fast"):
+        corner = lane.Corner(name, 0.7, None, None, None)
+        assert lane.lane_max_step(corner).endswith("p")
+    with pytest.raises(lane.SimulationFailed):
+        lane.lane_max_step(lane.Corner("slow_cold", 0.7, None, None, None))
+
+
+def test_simulator_counts_read_rusage(tmp_path):
+    corner = lane.Corner("typ", 0.7, None, None, tmp_path)
+    (tmp_path / "lane.log").write_text("Total iterations = 95\nTransient iterations = 90\n"
+                                      "Transient timepoints = 31\nAccepted timepoints = 30\nRejected timepoints = 1\n")
+    assert lane.simulator_counts(corner, "lane") == (30, 90)
+    (tmp_path / "lane.log").write_text("Transient iterations = 90\n")
+    with pytest.raises(lane.SimulationFailed):
+        lane.simulator_counts(corner, "lane")
+    (tmp_path / "lane.log").write_text("Accepted timepoints = 3O\nTransient iterations = 90\n")
+    with pytest.raises(lane.SimulationFailed):
+        lane.simulator_counts(corner, "lane")
