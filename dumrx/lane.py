@@ -21,6 +21,8 @@ BIT_RATE = stimulus.BAUD
 # run lengths, by count
 DISCARDED_BITS = 32
 JUDGED_BITS = 127
+
+# The tail carries the last judged bit through the front end and the demux, about 1.45 ns.
 TAIL_BITS = 24
 LANE_BITS = DISCARDED_BITS + JUDGED_BITS + TAIL_BITS
 
@@ -45,8 +47,9 @@ CLOCK_START = """* clocks low for the operating point
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "2p"
 
-# Maximum step of the lane, by corner. The PWL photocurrent that set a breakpoint every 5 ps kept
-# the first lane at 1 ps.
+# Maximum step of the lane, by corner. With the photocurrent written every 5 ps, each point a
+# breakpoint, a 2 ps step stopped on a time step too small at fast after the clocks were released.
+# Written as two points a transition ahead of the channel, every corner runs at 2 ps.
 LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
 
 # written photocurrent node, ahead of the optical channel
