@@ -28,16 +28,19 @@ signoff: venv
 	$(RUN) signoff validate $(CONFIG)
 	$(RUN) signoff run $(CONFIG)
 
-# The nominal lane at the typical corner alone. Without the --at settings signoff sim also runs the
-# parameter sets that other rows ask for, so the progress of the one run is followed from its log.
+# The nominal lane alone at the typical corner. Without the two --at settings signoff sim also runs
+# the parameter sets that other rows ask for. It prints only when it ends, so the bench's progress is
+# followed in its log.
 LANE_OUT := build/signoff/lane.typ
 LANE_LOG := $(LANE_OUT)/spec/lane/typ_aggr_mvpp_35.0_chwire_1.0/command.log
 lane: venv
 	$(RUN) signoff validate $(CONFIG)
 	rm -rf $(LANE_OUT)
-	$(RUN) signoff sim $(CONFIG) lane --corner typ --at aggr_mvpp=35 --at chwire=1 --out $(LANE_OUT) & sim=$$!; \
+	mkdir -p $(dir $(LANE_OUT))
+	$(RUN) signoff sim $(CONFIG) lane --corner typ --at aggr_mvpp=35 --at chwire=1 --out $(LANE_OUT) \
+	  > $(LANE_OUT).txt 2>&1 & sim=$$!; \
 	tail --pid=$$sim -n +1 -F $(LANE_LOG) 2>/dev/null; \
-	wait $$sim
+	wait $$sim; status=$$?; cat $(LANE_OUT).txt; exit $$status
 
 # one bench at one corner: make bench-pi CORNER=slow
 CORNER ?= typ
