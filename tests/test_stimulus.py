@@ -96,6 +96,8 @@ def test_channel_output_starts_settled():
         stimulus.channel_output([1e-12, 2e-12], [0.0, 1.0], 1e-9)
     with pytest.raises(ValueError):
         stimulus.channel_output([0.0, 2e-12, 1e-12], [0.0, 1.0, 0.0], 1e-9)
+    with pytest.raises(ValueError):
+        stimulus.channel_output([0.0, 1e-12, 2e-12], [0.0, np.nan, 0.0], 1e-9)
 
 
 def test_photocurrent_points_span_mean_and_ramp():
@@ -117,6 +119,8 @@ def test_photocurrent_points_span_mean_and_ramp():
     assert early < 0.2 * late
     with pytest.raises(ValueError):
         stimulus.photocurrent_points(bits, 100 * stimulus.UI)
+    with pytest.raises(ValueError):
+        stimulus.photocurrent_points(np.ones(200, dtype=int), stop)
 
 
 def test_photocurrent_span_mean_and_eye_centre():
