@@ -68,3 +68,30 @@ With their bias input at vss, the three clock-load dummy slicers gave the front-
 
 ## lane: 2 ps maximum step at the fast corner
 A 2 ps maximum step halved the lane run time again and moved the clkq edges by under 1 ps at typ, but at the fast corner both gear and trapezoidal integration stopped on a time step too small within 1 ns of the clock release. The decks went back to a 1 ps maximum step with gear integration, and the lane judges 200 bits instead of 254 to hold the run time.
+
+## model: cursor tie on a flat-top pulse
+The model first took the pulse peak at the first sample of the maximum. On a flat-top test pulse every sample then fell exactly half a unit interval between two bits, the expected-bit index alternated, and the noise test counted 53,155 errors instead of about 300. The peak time is now the middle of the first run of samples at the maximum.
+
+## model: per-word overhead
+The first word-by-word model spent about 560 us a word in numpy calls on tiny arrays, so a million bits took 17.6 s one word at a time. The per-period loop now runs in one numba kernel, at 210 to 300 us a word.
+
+## model: steady pattern cut short
+The eye and sensitivity code appended only one pattern period after the judged bits, so a repeating pattern shorter than the pulse's reach lost the later bits' contributions. The number of appended periods now follows the pulse's reach, and a test with a 4-bit pattern covers it.
+
+## slicer: doubled trim pair alone left the error slicer short of range
+Doubling the error slicer's trim pair gave only ±370 mV at slow and ±327 mV at fast, because once the trim gates reach their swing a wider pair adds range slowly. Doubling the trim loads instead (15 kOhm) pushed the pass-device node to the supply and left the trim gates 80 mV under the input common mode, with ±326 mV at slow. The error slicer now has a fourfold trim pair and loads raised by a quarter, which gives at least ±480 mV at every corner.
+
+## slicer: single decisions from the operating point
+The first characterisation read each decision straight after the operating point and gave the data trim step 20% low (29.4 against 34.2 mV at code 144, typ), because the trim gates take about four clock periods to settle under the kickback. Every group of trials now follows a four-period warm-up.
+
+## slicer: decisions read after the precharge
+Reading the StrongARM outputs 290 ps after the clock edge found them already reset by the precharge. The characterisation reads the latched output q instead.
+
+## lane: 1 ps step set by the written photocurrent
+A channel-filtered photocurrent PWL written every 5 ps made each point a simulator breakpoint, and a 2 ps maximum step stopped on a time step too small at fast, so the lane ran at 91 points a bit and 4.3 CPU s a bit. The optical channel is now a filter in the deck driven by a PWL with two points a transition, and every corner converges at a 2 ps step with 51 points a bit and 2.1 to 2.5 CPU s a bit.
+
+## lane: looser tolerance bought nothing
+With reltol=2e-3 at typ the Newton iterations fell only from 3.72 to 3.58 a point, with the same time points, the same CPU time and identical figures. The default tolerances were kept.
+
+## model: one period per code would leave the sweep unsettled
+In the interpolator sweep the first and second clk0 edges after a code step differ by 1 to 6 ps, and code 0 takes about seven periods to settle. The sweep keeps two periods a code and was shortened only through its 2 ps step.
