@@ -3,7 +3,7 @@
 
 * supplies
 * The slicers and bias sources have their own supplies, so that power_mw counts the front end alone.
-Vfe vdd 0 {vdd}
+Vfe vdd 0 dc {vdd} ac 0
 Vsl vdd_slicer 0 {vdd}
 Vref vdd_ref 0 {vdd}
 
@@ -13,8 +13,8 @@ Iib_ch1 vdd_ref ib_ch1 20u
 Iib_ch2 vdd_ref ib_ch2 20u
 Iib_ch3 vdd_ref ib_ch3 20u
 
-* photodiode and bond wires
-Ipd pdp pdn dc 0 ac 1
+* photodiode at the mean photocurrent, and bond wires
+Ipd pdp pdn dc 83.6u ac 1
 Cpd pdp pdn 240f
 Lbondp pdp bondp 0.2n
 Rbondp bondp padp 0.1
@@ -51,6 +51,8 @@ op
 let ocm_v = (v(outp) + v(outn))/2
 let power_mw = -i(vfe)*v(vdd)*1000
 print ocm_v power_mw
+let pd_reverse_v = v(padp) - v(padn)
+print pd_reverse_v
 
 * transimpedance, reference at 500 MHz
 echo "afe: ac sweep"
@@ -84,6 +86,19 @@ if length(inoise_total) > 0
   let noise_ua_rms = inoise_total*1e6
   print noise_ua_rms
 end
+
+* supply to slicer input, 10 MHz to 6 GHz
+echo "afe: supply sweep"
+alter ipd acmag=0
+alter vfe acmag=1
+ac dec 20 10meg 6g
+let supply = db(v(outp) - v(outn))
+meas ac supply_gain_db max supply
+if length(supply_gain_db) = 0
+  echo "afe: supply sweep failed"
+  quit 1
+end
+print supply_gain_db
 echo "afe: done"
 .endc
 .end

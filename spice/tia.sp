@@ -1,10 +1,42 @@
 * Differential shunt-feedback TIA
 .subckt tia padp padn outp outn vdd vss ib
 
-* photodiode bias
-* Keep the coupling time constant near 11 ns so that PRBS7 runs droop by a few percent only.
-Rbiasp padp vdd {2.2k*rscale}
-Rbiasn padn vss {2.2k*rscale}
+* bias line termination
+* Rib lifts the bias line above the diode, so that v(ib) can serve as the sink cascode gate.
+Rib ib nb {3k*rscale}
+Mbias nb nb vss vss nmos_slvt l=20n nfin=4 $ 5 uA per fin
+Cib ib vss {1p*cscale}
+
+* cascode gate of the photodiode source
+Mbmc vbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
+Rpc vdd sc {10k*rscale}
+Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ 0.2 V under vdd leaves the source its saturation
+Cvbc vdd vbc {1p*cscale}
+
+* photodiode source into padp
+* The gate follows padp through 20 Mohm and is held to vdd by Csp above about 2 kHz, so the
+* source carries the mean photocurrent and stays a cascoded current source in the signal band.
+Mspc padp vbc xsp vdd pmos_slvt l=20n nfin=48 $ cascode, 2 uA per fin at the mean photocurrent
+Mspb xsp gsp vdd vdd pmos_slvt l=20n nfin=48 $ weak inversion keeps the stack within 0.3 V
+Rsp1 padp gsp {20meg*rscale}
+Rsp2 gsp vdd {60meg*rscale}
+Csp gsp vdd {4p*cscale}
+
+* photodiode sink from padn
+Mknc padn ib xkn vss nmos_slvt l=20n nfin=48 $ cascode
+Mkn xkn gkn vss vss nmos_slvt l=20n nfin=32 $ padn near 0.25 V at the mean photocurrent
+Rkn1 padn gkn {20meg*rscale}
+Ckn gkn vss {4p*cscale}
+
+* capacitance balance
+* Each pad carries an off copy of the other pad's cascode, so that the supply ripple that the
+* TIA inputs carry in common mode meets the same capacitance on both pads.
+Mdkp padp vss vss vss nmos_slvt l=20n nfin=48 $ off copy of Mknc
+Mdsn padn vdd vdd vdd pmos_slvt l=20n nfin=48 $ off copy of Mspc
+
+* differential termination
+* Rterm damps the slow loops against the coupling capacitors and draws no supply current.
+Rterm padp padn {100k*rscale}
 
 * coupling into the halves
 Ccoupp padp gatep {5p*cscale}
@@ -22,11 +54,14 @@ Mnn outn gaten vss vss nmos_slvt l=20n nfin=120 $ 2.4 mA per half at typ
 Mpn outn gaten vdd vdd pmos_slvt l=20n nfin=720 $ trip point near 0.43 V
 Rfn outn gaten {180*rscale}
 
-* bias line termination
-* The inverters set their own current, so the bias line only ends in its diode.
-Mbias ib ib vss vss nmos_slvt l=20n nfin=4 $ keeps v(ib) near 0.28 V at 20 uA
-
 * wire loads
 Cw_gatep gatep vss {0.15f*cscale}
 Cw_gaten gaten vss {0.15f*cscale}
+Cw_nb nb vss {0.15f*cscale}
+Cw_vbc vbc vss {0.15f*cscale}
+Cw_sc sc vss {0.15f*cscale}
+Cw_xsp xsp vss {0.15f*cscale}
+Cw_gsp gsp vss {0.15f*cscale}
+Cw_xkn xkn vss {0.15f*cscale}
+Cw_gkn gkn vss {0.15f*cscale}
 .ends tia
