@@ -1,33 +1,79 @@
 * Cherry-Hooper gain stage
 .subckt ch_stage inp inn outp outn vdd vss ib
 
-* bias reference
-* Rref adds a current that follows (vdd - v(ib))/R to the 20 uA of the bias line. The load drops
-* then follow the supply and cancel rscale, which holds the output common mode between 0.40 and 0.50 V.
-Rref vdd ib {5.2k*rscale}
-Mref ib ib vss vss nmos_slvt l=20n nfin=20 $ about 100 uA at 5 uA per fin
-Mtaila taila ib vss vss nmos_slvt l=20n nfin=160 $ 0.8 mA, eight times the reference
-Mtailb tailb ib vss vss nmos_slvt l=20n nfin=240 $ 1.2 mA, twelve times the reference
+* common-mode reference and start-up
+* The bias line ends in two stacked diodes, whose 0.45 V is the output common-mode target and
+* hardly moves over the corners, since the slow and fast corners shift it in opposite ways.
+Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
+Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
+Ccm ib vss {1p*cscale}
+Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
+
+* constant-gm reference
+* Mr1 and Mr2 run in weak inversion, so the current is PTAT over Rs and every gm that copies it
+* follows 1/Rs, which makes the gain a ratio of resistors. Rx and Mrc give Mr1 and Mr2 nearly the
+* drain voltages of their pmos partners, because the short devices' DIBL otherwise bends the
+* current away from PTAT.
+Mr1 vbn vbn vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
+Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
+Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=128 $ eight times Mr1
+Rs sr vss {6.5k*rscale}
+Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
+Mr3t vbp vbp p3 vdd pmos_slvt l=20n nfin=64 $ 8x wide
+Mr4 p4 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
+Mr4t dr1 vbp p4 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
+Rx dr1 vbn {20k*rscale}
+
+* tail reference
+Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
+Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
+Rxt dt vbt {5k*rscale}
+Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=2 $ 5 uA per fin, as the tails
+Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=4 $ self-cascode as the tails
+Cvbt vbt vss {1p*cscale}
+
+* tails
+Mtaila na vbt vss vss nmos_slvt l=20n nfin=140 $ 70 times the reference, 0.66 mA at typ
+Mtailat taila vbt na vss nmos_slvt l=20n nfin=280 $ self-cascode against the input common mode
+Mtailb nb vbt vss vss nmos_slvt l=20n nfin=170 $ 85 times the reference, 0.8 mA at typ
+Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin=340 $ self-cascode against the mid common mode
+
+* output common-mode loop
+* The PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so the
+* output common mode is held by bleeding extra current from the outputs. The loop settles in
+* microseconds through Cob, so the bleed stays constant in the signal and ripple band.
+Rsp outp cms {500k*rscale}
+Rsn outn cms {500k*rscale}
+Mca oa cms tcm vss nmos_slvt l=20n nfin=2 $ sense side
+Mcb ob ib tcm vss nmos_slvt l=20n nfin=2 $ target side
+Mtcm tcm vbt vss vss nmos_slvt l=20n nfin=1 $ 5 uA
+Mpa oa oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
+Mpb ob oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
+Cob ob vss {1p*cscale}
+Mblp outp ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
+Mbln outn ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
 
 * transconductance stage
-M1 midn inp taila vss nmos_slvt l=20n nfin=80 $ 5 uA per fin leaves about 0.19 V on the tail
-M2 midp inn taila vss nmos_slvt l=20n nfin=80 $ 5 uA per fin leaves about 0.19 V on the tail
+M1 midn inp taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
+M2 midp inn taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
 R1p midp vdd {600*rscale}
 R1n midn vdd {600*rscale}
 
 * active inductors
-Maip vdd gatep midp vss nmos_slvt l=20n nfin=16 $ about 30 uA, light peaking only
+* Kept small because their current follows the drop on R1 exponentially: wider copies cost 1 to
+* 3 dB of gain at the hot slow corner.
+Maip vdd gatep midp vss nmos_slvt l=20n nfin=2 $ light peaking only
 Rgp gatep vdd {10k*rscale}
-Main vdd gaten midn vss nmos_slvt l=20n nfin=16 $ about 30 uA, light peaking only
+Main vdd gaten midn vss nmos_slvt l=20n nfin=2 $ light peaking only
 Rgn gaten vdd {10k*rscale}
 
 * transimpedance stage
-M3 outn midp tailb vss nmos_slvt l=20n nfin=120 $ same density as the input pair
-M4 outp midn tailb vss nmos_slvt l=20n nfin=120 $ same density as the input pair
+M3 outn midp tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
+M4 outp midn tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
 R2p outp vdd {420*rscale}
 R2n outn vdd {420*rscale}
-Rfp outp midn {1600*rscale}
-Rfn outn midp {1600*rscale}
+Rfp outp midn {1800*rscale}
+Rfn outn midp {1800*rscale}
 
 * wire loads
 Cw_taila taila vss {0.15f*cscale*chwire}
@@ -36,4 +82,22 @@ Cw_midp midp vss {0.15f*cscale*chwire}
 Cw_midn midn vss {0.15f*cscale*chwire}
 Cw_gatep gatep vss {0.15f*cscale*chwire}
 Cw_gaten gaten vss {0.15f*cscale*chwire}
+Cw_na na vss {0.15f*cscale*chwire}
+Cw_nb nb vss {0.15f*cscale*chwire}
+Cw_ncm1 ncm1 vss {0.15f*cscale*chwire}
+Cw_vbn vbn vss {0.15f*cscale*chwire}
+Cw_vbp vbp vss {0.15f*cscale*chwire}
+Cw_dr1 dr1 vss {0.15f*cscale*chwire}
+Cw_dr2 dr2 vss {0.15f*cscale*chwire}
+Cw_sr sr vss {0.15f*cscale*chwire}
+Cw_p3 p3 vss {0.15f*cscale*chwire}
+Cw_p4 p4 vss {0.15f*cscale*chwire}
+Cw_p5 p5 vss {0.15f*cscale*chwire}
+Cw_dt dt vss {0.15f*cscale*chwire}
+Cw_vbt vbt vss {0.15f*cscale*chwire}
+Cw_n6 n6 vss {0.15f*cscale*chwire}
+Cw_cms cms vss {0.15f*cscale*chwire}
+Cw_oa oa vss {0.15f*cscale*chwire}
+Cw_ob ob vss {0.15f*cscale*chwire}
+Cw_tcm tcm vss {0.15f*cscale*chwire}
 .ends ch_stage

@@ -47,12 +47,12 @@ Ccoupn padn gaten {5p*cscale}
 * sits near 0.43 V at every corner and the first Cherry-Hooper tail keeps its headroom.
 Mnp outp gatep vss vss nmos_slvt l=20n nfin=120 $ 2.4 mA per half at typ
 Mpp outp gatep vdd vdd pmos_slvt l=20n nfin=720 $ trip point near 0.43 V
-Rfp outp gatep {180*rscale}
+Rfp outp gatep {130*rscale}
 
 * half driven from padn
 Mnn outn gaten vss vss nmos_slvt l=20n nfin=120 $ 2.4 mA per half at typ
 Mpn outn gaten vdd vdd pmos_slvt l=20n nfin=720 $ trip point near 0.43 V
-Rfn outn gaten {180*rscale}
+Rfn outn gaten {130*rscale}
 
 * wire loads
 Cw_gatep gatep vss {0.15f*cscale}
