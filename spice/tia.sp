@@ -9,8 +9,8 @@ Cib ib vss {1p*cscale}
 
 * cascode gate of the photodiode source
 Mbmc vbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
-Rpc vdd sc {10k*rscale}
-Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ 0.2 V under vdd leaves the source its saturation
+Rpc vdd sc {4k*rscale}
+Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ splits the 0.25 V left at 0.635 V between the two source devices
 Cvbc vdd vbc {1p*cscale}
 
 * photodiode source into padp
