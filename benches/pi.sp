@@ -35,9 +35,9 @@ Cpin pin 0 {1f*cscale}
 Cpqp pqp 0 {1f*cscale}
 Cpqn pqn 0 {1f*cscale}
 
-* clock buffers
-Xbufi pip pin clk0 clk180 vddbuf 0 clk_buf
-Xbufq pqp pqn clk90 clk270 vddbuf 0 clk_buf
+* clock buffers, their tails mirrored from the interpolators' reference diodes
+Xbufi pip pin clk0 clk180 vddbuf 0 ibpii clk_buf
+Xbufq pqp pqn clk90 clk270 vddbuf 0 ibpiq clk_buf
 
 * Load each phase with two slicer clock inputs, a demux clock input and a route (2 fF, 2 fF and 1 fF).
 * The slicer inputs are capacitors because eight transistor slicers make the run six times longer.

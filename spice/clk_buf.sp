@@ -1,40 +1,60 @@
 * CML to CMOS clock buffer
-.subckt clk_buf inp inn clk clkb vdd vss
+.subckt clk_buf inp inn clk clkb vdd vss ib
 
-* Couple each side onto a self-biased inverter. The coupling settles in about 2 ns (60 kohm with 30 fF),
-* so start the clocks from their common mode or discard the first 5 ns.
-Ccp inp ap {30f*cscale}
-Ccn inn an {30f*cscale}
-Rfp xp ap {60k*rscale}
-Rfn xn an {60k*rscale}
-Mx1pn xp ap vss vss nmos_slvt l=20n nfin=2 $ gain stage at its own trip point
-Mx1pp xp ap vdd vdd pmos_slvt l=20n nfin=2 $ balances Mx1pn
-Mx1nn xn an vss vss nmos_slvt l=20n nfin=2 $ mirror of the p side
-Mx1np xn an vdd vdd pmos_slvt l=20n nfin=2 $ balances Mx1nn
+* tails
+* The gates share the interpolator's reference diode, 10 uA per fin.
+Mta ta ib vss vss nmos_slvt l=20n nfin=10 $ 100 uA, a full swing of current into each transimpedance stage
+Mtb tb ib vss vss nmos_slvt l=20n nfin=10 $ matches Mta
+
+* current-output pairs
+* Each pair sinks from one side and sources the mirrored other side, so its output current crosses
+* zero at the differential crossing of the interpolator, whatever the supply.
+M1a da inn ta vss nmos_slvt l=20n nfin=8 $ steers fully with the 100 mVppd interpolator swing at slow
+M2a oa inp ta vss nmos_slvt l=20n nfin=8 $ matches M1a
+M3a da da vdd vdd pmos_slvt l=20n nfin=8 $ mirror diode, 0.33 V below vdd at slow
+M4a oa da vdd vdd pmos_slvt l=20n nfin=8 $ matches M3a
+M1b db inp tb vss nmos_slvt l=20n nfin=8 $ the clkb side, inputs swapped
+M2b ob inn tb vss nmos_slvt l=20n nfin=8 $ matches M1b
+M3b db db vdd vdd pmos_slvt l=20n nfin=8 $ matches M3a
+M4b ob db vdd vdd pmos_slvt l=20n nfin=8 $ matches M3a
+
+* Turn each current into a voltage with an inverter held at its own trip point by a feedback
+* resistor. The trip point follows a supply step at once, where a coupling capacitor held it for ns.
+Mfan xa oa vss vss nmos_slvt l=20n nfin=6 $ loop gain well above one with 20 kohm at slow
+Mfap xa oa vdd vdd pmos_slvt l=20n nfin=6 $ balances Mfan
+Rfa xa oa {20k*rscale}
+Mfbn xb ob vss vss nmos_slvt l=20n nfin=6 $ matches Mfan
+Mfbp xb ob vdd vdd pmos_slvt l=20n nfin=6 $ matches Mfap
+Rfb xb ob {20k*rscale}
 
 * restore full swing
-Mx2pn yp xp vss vss nmos_slvt l=20n nfin=2 $ second gain stage
-Mx2pp yp xp vdd vdd pmos_slvt l=20n nfin=2 $ balances Mx2pn
-Mx2nn yn xn vss vss nmos_slvt l=20n nfin=2 $ mirror of the p side
-Mx2np yn xn vdd vdd pmos_slvt l=20n nfin=2 $ balances Mx2nn
-Mx3pn zp yp vss vss nmos_slvt l=20n nfin=4 $ sharpens the edge before the driver
-Mx3pp zp yp vdd vdd pmos_slvt l=20n nfin=4 $ balances Mx3pn
-Mx3nn zn yn vss vss nmos_slvt l=20n nfin=4 $ mirror of the p side
-Mx3np zn yn vdd vdd pmos_slvt l=20n nfin=4 $ balances Mx3nn
+Mi1n pa xa vss vss nmos_slvt l=20n nfin=5 $ a fanout near 3 into the driver
+Mi1p pa xa vdd vdd pmos_slvt l=20n nfin=5 $ balances Mi1n
+Mi2n pb xb vss vss nmos_slvt l=20n nfin=5 $ matches Mi1n
+Mi2p pb xb vdd vdd pmos_slvt l=20n nfin=5 $ matches Mi1p
 
-* Drive clk from the inp side and clkb from the inn side, so each rising edge comes from its own crossing.
-Mdcn clk zp vss vss nmos_slvt l=20n nfin=12 $ 12 fins for a 10 ps edge into 6 fF at slow
-Mdcp clk zp vdd vdd pmos_slvt l=20n nfin=12 $ balances Mdcn
-Mdbn clkb zn vss vss nmos_slvt l=20n nfin=12 $ mirror of the clk driver
-Mdbp clkb zn vdd vdd pmos_slvt l=20n nfin=12 $ balances Mdbn
+* Cross-couple the two sides, so that each edge switches where xa and xb cross. The supply moves
+* both transimpedance outputs alike, so their crossing stays put.
+Mcan pa pb vss vss nmos_slvt l=20n nfin=2 $ weak, a third of the restoring inverter
+Mcap pa pb vdd vdd pmos_slvt l=20n nfin=2 $ balances Mcan
+Mcbn pb pa vss vss nmos_slvt l=20n nfin=2 $ matches Mcan
+Mcbp pb pa vdd vdd pmos_slvt l=20n nfin=2 $ matches Mcap
+
+* drivers
+Mdcn clk pa vss vss nmos_slvt l=20n nfin=16 $ 10 ps edge into two slicers and the demux at slow
+Mdcp clk pa vdd vdd pmos_slvt l=20n nfin=16 $ balances Mdcn
+Mdbn clkb pb vss vss nmos_slvt l=20n nfin=16 $ matches Mdcn
+Mdbp clkb pb vdd vdd pmos_slvt l=20n nfin=16 $ matches Mdcp
 
 * wire loads
-Cw_ap ap vss {0.15f*cscale}
-Cw_an an vss {0.15f*cscale}
-Cw_xp xp vss {0.15f*cscale}
-Cw_xn xn vss {0.15f*cscale}
-Cw_yp yp vss {0.15f*cscale}
-Cw_yn yn vss {0.15f*cscale}
-Cw_zp zp vss {0.15f*cscale}
-Cw_zn zn vss {0.15f*cscale}
+Cw_ta ta vss {0.15f*cscale}
+Cw_tb tb vss {0.15f*cscale}
+Cw_da da vss {0.15f*cscale}
+Cw_db db vss {0.15f*cscale}
+Cw_oa oa vss {0.15f*cscale}
+Cw_ob ob vss {0.15f*cscale}
+Cw_xa xa vss {0.15f*cscale}
+Cw_xb xb vss {0.15f*cscale}
+Cw_pa pa vss {0.15f*cscale}
+Cw_pb pb vss {0.15f*cscale}
 .ends clk_buf

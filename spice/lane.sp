@@ -1,4 +1,6 @@
 * Receive lane
+.include clock.sp
+
 .subckt lane padp padn clki_p clki_n clkq_p clkq_n iref rstb
 + pii_si pii_sq pii_w0 pii_w1 pii_w2 pii_w3 pii_w4 pii_w5 pii_w6 pii_w7
 + pii_w8 pii_w9 pii_w10 pii_w11 pii_w12 pii_w13 pii_w14 pii_w15
@@ -29,19 +31,13 @@ Xdummy90 outp outn clk90 vss vss vss vss vss vss vss vdd dummy_q90 vdd vss ib_d9
 Xdummy180 outp outn clk180 vss vss vss vss vss vss vss vdd dummy_q180 vdd vss ib_d180 slicer
 Xdummy270 outp outn clk270 vss vss vss vss vss vss vss vdd dummy_q270 vdd vss ib_d270 slicer
 
-* clock receivers
-Xrxi clki_p clki_n ci_p ci_n vdd vss ib_rxi clk_rx
-Xrxq clkq_p clkq_n cq_p cq_n vdd vss ib_rxq clk_rx
-
-* interpolators
-Xpii ci_p ci_n cq_p cq_n pii_si pii_sq pii_w0 pii_w1 pii_w2 pii_w3 pii_w4 pii_w5 pii_w6 pii_w7
-+ pii_w8 pii_w9 pii_w10 pii_w11 pii_w12 pii_w13 pii_w14 pii_w15 pio_p pio_n vdd vss ib_pii pi
-Xpiq ci_p ci_n cq_p cq_n piq_si piq_sq piq_w0 piq_w1 piq_w2 piq_w3 piq_w4 piq_w5 piq_w6 piq_w7
-+ piq_w8 piq_w9 piq_w10 piq_w11 piq_w12 piq_w13 piq_w14 piq_w15 pqo_p pqo_n vdd vss ib_piq pi
-
-* clock buffers
-Xbufi pio_p pio_n clk0 clk180 vdd vss clk_buf
-Xbufq pqo_p pqo_n clk90 clk270 vdd vss clk_buf
+* clock path
+Xclock clki_p clki_n clkq_p clkq_n
++ pii_si pii_sq pii_w0 pii_w1 pii_w2 pii_w3 pii_w4 pii_w5 pii_w6 pii_w7
++ pii_w8 pii_w9 pii_w10 pii_w11 pii_w12 pii_w13 pii_w14 pii_w15
++ piq_si piq_sq piq_w0 piq_w1 piq_w2 piq_w3 piq_w4 piq_w5 piq_w6 piq_w7
++ piq_w8 piq_w9 piq_w10 piq_w11 piq_w12 piq_w13 piq_w14 piq_w15
++ clk0 clk90 clk180 clk270 vdd vss ib_rxi ib_rxq ib_pii ib_piq clock
 
 * demux
 Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd vss demux
@@ -50,20 +46,6 @@ Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 q
 Xbias iref vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
 + ib_d90 ib_d180 ib_d270 bias
 Xdecap vdd vss decap
-
-* clock routes
-Cr_ci_p ci_p vss {1f*cscale}
-Cr_ci_n ci_n vss {1f*cscale}
-Cr_cq_p cq_p vss {1f*cscale}
-Cr_cq_n cq_n vss {1f*cscale}
-Cr_pio_p pio_p vss {1f*cscale}
-Cr_pio_n pio_n vss {1f*cscale}
-Cr_pqo_p pqo_p vss {1f*cscale}
-Cr_pqo_n pqo_n vss {1f*cscale}
-Cr_clk0 clk0 vss {1f*cscale}
-Cr_clk90 clk90 vss {1f*cscale}
-Cr_clk180 clk180 vss {1f*cscale}
-Cr_clk270 clk270 vss {1f*cscale}
 
 * decision routes
 Cr_d0 d0 vss {1f*cscale}

@@ -1,0 +1,193 @@
+"""Clock path supply bench"""
+
+import sys
+
+import numpy as np
+
+from dumrx import codes, lane, measure, phase, stimulus
+
+PERIOD = stimulus.CLOCK_PERIOD
+UI = stimulus.UI
+
+# run length, by count
+SETTLE_PERIODS = 6
+MEASURED_PERIODS = 20
+
+# A 2 ps maximum step halves the run against the lane's 1 ps and moves no clk0 edge by more than
+# 0.15 ps. A 4 ps step stopped on a time step too small in the package inductor.
+MAX_STEP = "2p"
+
+# Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
+# this bench drew about 2.9 mA of it with the first clock path.
+REST_OF_LANE = 11.7e-3
+
+# data lines held 10 mV apart, so every slicer decides the same way each period
+DATA_COMMON = 0.45
+DATA_INPUT = 10e-3
+
+WAVE_STEM = "clock"
+COLUMNS = [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)-v(vss_die)"),
+           ("clk90", "v(clk90)-v(vss_die)"), ("clk180", "v(clk180)-v(vss_die)"),
+           ("clk270", "v(clk270)-v(vss_die)"), ("die", "v(vdd_die)-v(vss_die)"), ("supply", "i(vboard)")]
+
+
+def edge_phases(time, reference, clock, level):
+    """Each rising clock edge and its delay from the latest rising zero crossing of the reference before it."""
+    edges = measure.rising_edges(time, clock, level)
+    references = phase.crossings(time, reference, 0.0, rising=True)
+    if edges.size == 0 or references.size == 0:
+        raise ValueError("no clock edge or no reference crossing")
+    kept, delays = [], []
+    for edge in edges:
+        earlier = references[references <= edge]
+        if earlier.size:
+            kept.append(edge)
+            delays.append(edge - earlier[-1])
+    return np.array(kept), np.array(delays)
+
+
+def displacement(time, reference, clock, level, start, count):
+    """Displacement of `count` clk edges after `start` from their circular mean phase, in seconds."""
+    edges, delays = edge_phases(time, reference, clock, level)
+    chosen = delays[edges > start][:count]
+    if chosen.size < count:
+        raise ValueError(f"only {chosen.size} clock edges after {start * 1e9:.3g} ns, {count} needed")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * chosen / PERIOD)))
+    centre = angle / (2 * np.pi) * PERIOD
+    return (chosen - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def figures(moved):
+    """Peak-to-peak in UI and rms in ps of a displacement series."""
+    moved = np.asarray(moved, dtype=float)
+    if moved.size < 2 or not np.all(np.isfinite(moved)):
+        raise ValueError("displacement needs two or more finite values")
+    return {"displacement_ui_pp": measure.span(moved) / UI, "displacement_ps_rms": float(np.std(moved)) * 1e12}
+
+
+def spacing(time, table, level, start, count):
+    """Mean delay of each phase after clk0, less its nominal quarter-period multiple, in seconds."""
+    edges0 = measure.rising_edges(time, table["clk0"], level)
+    edges0 = edges0[edges0 > start][:count]
+    errors = {}
+    for quarter, name in ((1, "clk90"), (2, "clk180"), (3, "clk270")):
+        edges = measure.rising_edges(time, table[name], level)
+        following = np.searchsorted(edges, edges0)
+        if following.size == 0 or following[-1] >= edges.size:
+            raise ValueError(f"{name} has no edge after the last clk0 edge")
+        delay = np.mean(edges[following] - edges0)
+        errors[name] = delay - quarter * PERIOD / 4
+    return errors
+
+
+def edge_time(time, clock, supply, start, count):
+    """Mean 20-80% rise time of the clock edges after `start`."""
+    low, high = 0.2 * supply, 0.8 * supply
+    lows = measure.rising_edges(time, clock, low)
+    highs = measure.rising_edges(time, clock, high)
+    lows = lows[lows > start][:count]
+    following = np.searchsorted(highs, lows)
+    if lows.size == 0 or following[-1] >= highs.size:
+        raise ValueError("clock edges do not reach 80% of the supply")
+    return float(np.mean(highs[following] - lows))
+
+
+def analyse(path, vdd, start, count):
+    """Figures of a clock bench waveform file."""
+    table = lane.read_table(path, [name for name, _ in COLUMNS])
+    time = table["time"]
+    level = vdd / 2
+    moved = displacement(time, table["reference"], table["clk0"], level, start, count)
+    results = figures(moved)
+    window = time > start
+    results["die_pp_mv"] = measure.span(table["die"][window]) * 1e3
+    results["die_min_v"] = float(table["die"][window].min())
+    results["edge_ps"] = edge_time(time, table["clk0"], vdd, start, count) * 1e12
+    for name, error in spacing(time, table, level, start, count).items():
+        results[f"{name}_spacing_ps"] = error * 1e12
+    results["board_ma"] = -measure.average(time, table["supply"], start, time[-1]) * 1e3
+    return results
+
+
+def deck(corner, aggressor_card):
+    trims = " ".join("vdd_die" if bit else "vss_die" for bit in codes.trim_bits(lane.TRIM_ZERO))
+    controls = lane.code_ports(0, [], "vdd_die", "vss_die")
+    plus = DATA_COMMON + DATA_INPUT / 2
+    minus = DATA_COMMON - DATA_INPUT / 2
+    return f"""
+.include {lane.ROOT}/spice/clock.sp
+.include {lane.ROOT}/benches/package.sp
+
+* board supply with its aggressor in series, package to the die
+Vboard board_source 0 {{vdd}}
+.include {aggressor_card.name}
+Xpackage board_vdd 0 vdd_die vss_die package
+Xdecap vdd_die vss_die decap
+Irest vdd_die vss_die {REST_OF_LANE}
+
+* bias
+Iref vdd_die iref {lane.REFERENCE_CURRENT}
+Xbias iref vdd_die vss_die ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
+Rtia ib_tia vss_die 10k
+Rch1 ib_ch1 vss_die 10k
+Rch2 ib_ch2 vss_die 10k
+Rch3 ib_ch3 vss_die 10k
+
+{lane.bench_clocks()}
+
+* clock path at code 0
+Xclock clki_p clki_n clkq_p clkq_n {controls}
++ clk0 clk90 clk180 clk270 vdd_die vss_die ib_rxi ib_rxq ib_pii ib_piq clock
+
+* slicers, dummies and demux as clock load
+Vdata_p data_p vss_die {plus}
+Vdata_n data_n vss_die {minus}
+Xslicer0 data_p data_n clk0 {trims} d0 vdd_die vss_die ib_s0 slicer
+Xslicer1 data_p data_n clk90 {trims} d1 vdd_die vss_die ib_s1 slicer
+Xslicer2 data_p data_n clk180 {trims} d2 vdd_die vss_die ib_s2 slicer
+Xslicer3 data_p data_n clk270 {trims} d3 vdd_die vss_die ib_s3 slicer
+Xslicere data_p data_n clk0 {trims} e vdd_die vss_die ib_se slicer
+Xdummy90 data_p data_n clk90 {trims} dummy_q90 vdd_die vss_die ib_d90 slicer
+Xdummy180 data_p data_n clk180 {trims} dummy_q180 vdd_die vss_die ib_d180 slicer
+Xdummy270 data_p data_n clk270 {trims} dummy_q270 vdd_die vss_die ib_d270 slicer
+Vrstb rstb vss_die PWL(0 0 {lane.RESET_RELEASE:.4e} 0 {lane.RESET_RELEASE + 20e-12:.4e} {{vdd}})
+Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die demux
+Cr_d0 d0 vss_die {{1f*cscale}}
+Cr_d1 d1 vss_die {{1f*cscale}}
+Cr_d2 d2 vss_die {{1f*cscale}}
+Cr_d3 d3 vss_die {{1f*cscale}}
+Cr_e e vss_die {{1f*cscale}}
+
+{lane.CLOCK_START.format(prefix="")}
+{lane.TRANSIENT_OPTIONS}
+"""
+
+
+def main():
+    try:
+        corner = lane.Corner.from_environment()
+        start = SETTLE_PERIODS * PERIOD
+        stop = (SETTLE_PERIODS + MEASURED_PERIODS + 1.5) * PERIOD
+        aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, lane.AGGRESSOR_SEED)
+        aggressor_card = corner.folder / "aggressor.inc"
+        stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor,
+                           kind="V")
+        _, written = stimulus.read_pwl(aggressor_card)
+        lane.report("aggressor_mvpp", measure.span(written) * 1e3)
+
+        body = deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {MAX_STEP}\n"
+        lane.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
+        lane.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
+        results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)
+    except (lane.SimulationFailed, ValueError, OSError) as failure:
+        print(f"clock bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        lane.report(name, value)
+    lane.report("edges", MEASURED_PERIODS)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
