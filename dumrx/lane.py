@@ -285,34 +285,17 @@ def clock_loaded(corner, code):
     """clk0 phase at the d0 slicer for one code, with every slicer, dummy and the demux as load."""
     stop = 4.5e-9
     trims = " ".join("vdd" if bit else "0" for bit in codes.trim_bits(TRIM_ZERO))
-    controls = code_ports(code, [], "vdd", "0").split()
-    pii = " ".join(controls[:18])
-    piq = " ".join(controls[18:36])
+    controls = code_ports(code, [], "vdd", "0")
     body = f"""
+.include {ROOT}/spice/clock.sp
 Vdd vdd 0 {{vdd}}
 Iref vdd iref {REFERENCE_CURRENT}
 {BIAS}
 {bench_clocks()}
 
 * clock path as in the lane
-Xrxi clki_p clki_n ci_p ci_n vdd 0 ib_rxi clk_rx
-Xrxq clkq_p clkq_n cq_p cq_n vdd 0 ib_rxq clk_rx
-Xpii ci_p ci_n cq_p cq_n {pii} pio_p pio_n vdd 0 ib_pii pi
-Xpiq ci_p ci_n cq_p cq_n {piq} pqo_p pqo_n vdd 0 ib_piq pi
-Xbufi pio_p pio_n clk0 clk180 vdd 0 clk_buf
-Xbufq pqo_p pqo_n clk90 clk270 vdd 0 clk_buf
-Cr_ci_p ci_p 0 {{1f*cscale}}
-Cr_ci_n ci_n 0 {{1f*cscale}}
-Cr_cq_p cq_p 0 {{1f*cscale}}
-Cr_cq_n cq_n 0 {{1f*cscale}}
-Cr_pio_p pio_p 0 {{1f*cscale}}
-Cr_pio_n pio_n 0 {{1f*cscale}}
-Cr_pqo_p pqo_p 0 {{1f*cscale}}
-Cr_pqo_n pqo_n 0 {{1f*cscale}}
-Cr_clk0 clk0 0 {{1f*cscale}}
-Cr_clk90 clk90 0 {{1f*cscale}}
-Cr_clk180 clk180 0 {{1f*cscale}}
-Cr_clk270 clk270 0 {{1f*cscale}}
+Xclock clki_p clki_n clkq_p clkq_n {controls}
++ clk0 clk90 clk180 clk270 vdd 0 ib_rxi ib_rxq ib_pii ib_piq clock
 
 * slicers, dummies and demux as clock load, data idle at a small positive input
 Vcm_p in_p 0 0.455
