@@ -13,8 +13,10 @@ UI = stimulus.UI
 SETTLE_PERIODS = 6
 MEASURED_PERIODS = 20
 
-# A 2 ps maximum step halves the run against the lane's 1 ps and moves no clk0 edge by more than
-# 0.15 ps. A 4 ps step stopped on a time step too small in the package inductor.
+# Trapezoidal integration with a 2 ps maximum step. Against the lane's gear and 1 ps, it halves the
+# run and moves no clk0 edge by more than 0.15 ps. Gear with 2 ps stopped on a time step too small
+# in the package inductor at the fast corner.
+TRANSIENT_OPTIONS = ".options method=trap klu"
 MAX_STEP = "2p"
 
 # Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
@@ -125,7 +127,7 @@ Xpackage board_vdd 0 vdd_die vss_die package
 Xdecap vdd_die vss_die decap
 Irest vdd_die vss_die {REST_OF_LANE}
 
-* bias
+* bias, the front-end outputs into resistors
 Iref vdd_die iref {lane.REFERENCE_CURRENT}
 Xbias iref vdd_die vss_die ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
 + ib_d90 ib_d180 ib_d270 bias
@@ -160,7 +162,7 @@ Cr_d3 d3 vss_die {{1f*cscale}}
 Cr_e e vss_die {{1f*cscale}}
 
 {lane.CLOCK_START.format(prefix="")}
-{lane.TRANSIENT_OPTIONS}
+{TRANSIENT_OPTIONS}
 """
 
 

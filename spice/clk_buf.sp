@@ -9,7 +9,7 @@ Mtb tb ib vss vss nmos_slvt l=20n nfin=10 $ matches Mta
 * current-output pairs
 * Each pair sinks from one side and sources the mirrored other side, so its output current crosses
 * zero at the differential crossing of the interpolator, whatever the supply.
-M1a da inn ta vss nmos_slvt l=20n nfin=8 $ steers fully with the 100 mVppd interpolator swing at slow
+M1a da inn ta vss nmos_slvt l=20n nfin=8 $ gain on the 100 mVppd interpolator output at slow
 M2a oa inp ta vss nmos_slvt l=20n nfin=8 $ matches M1a
 M3a da da vdd vdd pmos_slvt l=20n nfin=8 $ mirror diode, 0.33 V below vdd at slow
 M4a oa da vdd vdd pmos_slvt l=20n nfin=8 $ matches M3a
@@ -41,7 +41,7 @@ Mcbn pb pa vss vss nmos_slvt l=20n nfin=2 $ matches Mcan
 Mcbp pb pa vdd vdd pmos_slvt l=20n nfin=2 $ matches Mcap
 
 * drivers
-Mdcn clk pa vss vss nmos_slvt l=20n nfin=16 $ 10 ps edge into two slicers and the demux at slow
+Mdcn clk pa vss vss nmos_slvt l=20n nfin=16 $ 7 ps edge into two slicers and the demux at slow
 Mdcp clk pa vdd vdd pmos_slvt l=20n nfin=16 $ balances Mdcn
 Mdbn clkb pb vss vss nmos_slvt l=20n nfin=16 $ matches Mdcn
 Mdbp clkb pb vdd vdd pmos_slvt l=20n nfin=16 $ matches Mdcp
