@@ -20,8 +20,8 @@ TRANSIENT_OPTIONS = ".options method=trap klu"
 MAX_STEP = "2p"
 
 # Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
-# this bench drew about 2.9 mA of it with the first clock path.
-REST_OF_LANE = 11.7e-3
+# this bench drew 3.7 mA of it at typ with the first clock path.
+REST_OF_LANE = 10.9e-3
 
 # data lines held 10 mV apart, so every slicer decides the same way each period
 DATA_COMMON = 0.45
