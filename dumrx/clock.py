@@ -13,9 +13,9 @@ UI = stimulus.UI
 SETTLE_PERIODS = 6
 MEASURED_PERIODS = 20
 
-# Trapezoidal integration with a 2 ps maximum step. Against the lane's gear and 1 ps, it halves the
-# run and moves no clk0 edge by more than 0.15 ps. Gear with 2 ps stopped on a time step too small
-# in the package inductor at the fast corner.
+# Trapezoidal integration with a 2 ps maximum step, which halves the run against the lane's 1 ps.
+# The 2 ps step moved no clk0 edge by more than 0.15 ps, and gear with it stopped on a time step too
+# small in the package inductor at the fast corner.
 TRANSIENT_OPTIONS = ".options method=trap klu"
 MAX_STEP = "2p"
 
