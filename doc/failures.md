@@ -95,3 +95,42 @@ With reltol=2e-3 at typ the Newton iterations fell only from 3.72 to 3.58 a poin
 
 ## model: one period per code would leave the sweep unsettled
 In the interpolator sweep the first and second clk0 edges after a code step differ by 1 to 6 ps, and code 0 takes about seven periods to settle. The sweep keeps two periods a code and was shortened only through its 2 ps step.
+
+## tia: bias resistors carried the supply into the photodiode
+The first photodiode bias returned padp to vdd and padn to vss through 2.2 kOhm, so supply ripple entered as a differential current and the die supply reached the slicer input at about -6 dB at slow (+2 to +10 dB at typ and fast). The photodiode now has a cascoded PMOS source into padp and a cascoded NMOS sink from padn, each held by a slow loop that carries the photocurrent, with an off copy of each cascode on the other pad so that both pads carry the same capacitance. The nominal gain fell to about -29 dB. It is still short of -45 dB, because the TIA inputs carry about 0.7 of the ripple in common mode (the inverters' trip point follows vdd) and the source and sink, which carry different currents, turn part of it into a differential current.
+
+## tia: regulated cascodes in the photodiode bias
+Regulated cascodes on the photodiode source and sink left their lower devices in triode at 0.635 V to 0.665 V, because two saturated devices on each side and the reverse bias do not fit, and the supply gain got worse (-23.6 dB at slow). They were dropped for plain cascodes.
+
+## ch_stage: constant-gm reference bent by DIBL
+The first constant-gm reference gave a current nearly constant over the corners (10.0, 10.3 and 10.4 uA), so the stage gain still spread 8.6 dB. The 20 nm devices' drain-induced barrier lowering differed between the reference's NMOS pair and between its PMOS mirror devices. A cascode on the wide device, resistors that equalise the drain voltages and a self-cascoded PMOS mirror made the current PTAT over the resistor (7.46, 6.68 and 6.06 uA at slow, typ and fast), and the chain spread fell to 3.8 dB.
+
+## ch_stage: PTAT tails moved the output common mode
+PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so without correction the outputs sat at 0.48, 0.55 and 0.61 V at slow, typ and fast. An output common-mode loop that bleeds current from the outputs holds them at 0.43 to 0.46 V.
+
+## ch_stage: wide active inductors at the slow corner
+The active inductors' weak-inversion current follows the drop on R1 exponentially, so wider copies cost 1 to 3 dB of gain at slow and widened the spread. They were cut to 2 fins.
+
+## tia: bandwidth at the slow corner
+With the new stages the TIA alone reached only 7.2 GHz at slow and limited the chain. The feedback resistors went from 180 ohm to 130 ohm for 7.69 GHz, which raised the input-referred noise at slow from 2.9 to 3.3 uA rms.
+
+## clk_buf: AC-coupled self-biased buffers moved clk0 with the supply
+With the aggressor through the package, clk0 moved 0.61 UI pp at slow (14.4 ps rms), because the self-biased inverters' trip point followed the supply while their input bias lagged by the 1.8 ns coupling. A DC-coupled buffer now turns each interpolator output into a current at its zero crossing and feeds it to an inverter held at its own trip point by 20 kOhm, and clk0 moves 0.052 UI pp at slow.
+
+## clk_buf: mirror amplifier into an inverter
+The first DC-coupled buffer, a mirror-load amplifier driving an inverter, moved clk0 by 3.6 ps per 10 mV once settled, because the amplifier's balance level follows the supply one to one while the inverter's trip point follows about half of it, and the interpolator output is only a ±50 mV sine (about 1 mV/ps). The current is now converted at its zero crossing by a transimpedance inverter.
+
+## clk_buf: CML gain stages with no gain
+Two resistor-loaded stages ahead of the converter gave a gain near 1 each at slow, because the drop available at 0.665 V limits gm times R. They were removed.
+
+## clk_buf: transimpedance inverter with too little loop gain
+A 2-fin inverter with 4 kOhm feedback had a loop gain below one at slow, and the whole chain sat at mid-rail. Six fins with 20 kOhm fixed it.
+
+## clk_buf: two sides without cross-coupling
+Without a link between the clk and clkb sides, clk0 moved 5.1 ps for a 25 mV step at fast, because the mirror's output-conductance error moves both sides alike. A weak cross-coupled pair makes each edge switch where the two sides cross, which brought it to 2.3 ps.
+
+## clock: gear integration at a 2 ps step
+The clock bench with gear integration at a 2 ps step stopped on a time step too small in the package inductor at 1.68 ns at the fast corner. Trapezoidal integration with the same step runs to the end at every corner and gives the same figures at slow.
+
+## clock: bench over its time limit
+The first clock bench (40 periods at a 1 ps step) took 12 CPU minutes at slow and hit its time limit, because eight slicers and the demux cost about 42 CPU s a simulated nanosecond. A 2 ps step, which moved no edge by more than 0.15 ps, and 6 settling plus 20 measured periods brought it to about 4 to 5 CPU minutes.
