@@ -8,10 +8,13 @@ Mbias nb nb vss vss nmos_slvt l=20n nfin=4 $ 5 uA per fin
 Cib ib vss {1p*cscale}
 
 * cascode gate of the photodiode source
-Mbmc vbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
+* The sink is cascoded and Cvbc is 10 pF, so that vbc follows vdd to within -50 dB at 10 MHz.
+* With a plain sink and 1 pF, vbc kept 8% of the ripple, which reached padp through the source.
+Mbmc nbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
+Mbmcc vbc ib nbc vss nmos_slvt l=20n nfin=8 $ cascode on the bias line
 Rpc vdd sc {4k*rscale}
 Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ splits the 0.25 V left at 0.635 V between the two source devices
-Cvbc vdd vbc {1p*cscale}
+Cvbc vdd vbc {10p*cscale}
 
 * photodiode source into padp
 * The gate follows padp through 20 Mohm and is held to vdd by Csp above about 2 kHz, so the
@@ -59,6 +62,7 @@ Cw_gatep gatep vss {0.15f*cscale}
 Cw_gaten gaten vss {0.15f*cscale}
 Cw_nb nb vss {0.15f*cscale}
 Cw_vbc vbc vss {0.15f*cscale}
+Cw_nbc nbc vss {0.15f*cscale}
 Cw_sc sc vss {0.15f*cscale}
 Cw_xsp xsp vss {0.15f*cscale}
 Cw_gsp gsp vss {0.15f*cscale}
