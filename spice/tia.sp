@@ -8,7 +8,7 @@ Mbias nb nb vss vss nmos_slvt l=20n nfin=4 $ 5 uA per fin
 Cib ib vss {1p*cscale}
 
 * cascode gate of the photodiode source
-* The sink is cascoded and Cvbc is 10 pF, so that vbc follows vdd to within -50 dB at 10 MHz.
+* The sink is cascoded and Cvbc is 10 pF, so that vbc keeps about -50 dB of the ripple at 10 MHz.
 * With a plain sink and 1 pF, vbc kept 8% of the ripple, which reached padp through the source.
 Mbmc nbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
 Mbmcc vbc ib nbc vss nmos_slvt l=20n nfin=8 $ cascode on the bias line
