@@ -84,3 +84,95 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - The timed CI run, with each bench's CPU minutes in the README. It takes about 290 CPU
        minutes and 70 minutes on 8 cores, above the budget, because a lane run costs about 60 CPU
        seconds per simulated nanosecond; this stands in the pending list.
+
+Review of the first lane
+------------------------
+
+The landed lane was read block by block and its benches were rerun with changed stimulus, supply
+and loads at the corners. Each finding was shown by a run. A later review of the revised plan added
+R14 to R18. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R9
+     - On a fresh machine pip resolved newer numpy and scipy, and the optical channel, written as
+       polynomials in seconds with coefficients up to 1e54, settled at 1.48 instead of 1.
+     - breaks CI and the stimulus
+     - The channel is simulated from its poles and zeros with time in nanoseconds. Every Python
+       package is pinned, and ``.ci/run`` builds the environment with Debian's ``python3``.
+     - ``tests/test_stimulus.py``: the step response settles at 1 within 1e-6 and its 50% point
+       lies 37 to 45 ps late, under the pinned packages.
+   * - R10
+     - The photodiode bias resistors returned to vdd and vss, so supply ripple entered as a
+       differential current (-6.2 dB from the die supply to the slicer input at slow). With that
+       fixed, 30 mismatch samples still gave -13.5 dB, because the stages' tails followed the
+       supply.
+     - breaks the supply rejection row
+     - Cascoded source and sink for the photodiode held by slow loops, balanced pad capacitance,
+       and gain stages with tails copied from their own constant-gm reference.
+     - The ``afe`` bench prints ``supply_gain_db`` at every corner (project row
+       ``afe_supply_gain``, at most -45 dB). The ``psrr`` bench runs 30 mismatch seeds at slow.
+       Both rows are still missed and stand in the pending list with their best figures.
+   * - R11
+     - The chain gain spread 13.3 dB over corners and compressed by up to 6.1 dB at 100 uApp, so
+       the error slicer's level saturated at fast.
+     - breaks the CDR at fast
+     - Each Cherry-Hooper stage copies a PTAT-over-R reference whose resistor matches the loads,
+       so the gain is a resistor ratio. The chain now spreads 3.8 dB.
+     - The ``afe`` bench at every corner. The model bench prints ``compression_db`` and
+       ``level_code`` at every corner (project rows ``compression`` and ``level_code``).
+   * - R12
+     - The AC-coupled self-biased clock buffers moved clk0 by 44.5 ps pp at slow with 35 mVpp of
+       aggressor through the package.
+     - eats half the eye at the specified supply noise
+     - A DC-coupled clock buffer converts each interpolator output at its zero crossing into an
+       inverter held at its own trip point, with the two sides cross-coupled. The clock path is one
+       level, ``spice/clock.sp``, used by the lane, the clock bench and the model stage.
+     - The ``clock`` bench at every corner (project row ``clock_displacement``, at most 0.1 UI pp).
+       The lane's stretch row ``prbs_noise70``.
+   * - R13
+     - A whole sign-off run took about 300 CPU minutes and one lane run 22 to 36.
+     - breaks the landing on a small machine
+     - The optical channel is a filter in the lane deck driven by two points a transition, every
+       corner runs at a 2 ps maximum step, and the lane judges 127 bits after 32 discarded.
+     - The timed CI run, with each bench's CPU minutes in the README.
+   * - R14
+     - Eleven model stages at 10 CPU minutes each and a lane at 3.7 CPU s a bit could not fit 200
+       CPU minutes.
+     - breaks the landing
+     - Shorter pulse runs and a 2 ps step in the model stage's decks, and the lane at about 2 to
+       3 CPU s a bit.
+     - The model stage prints ``model_cpu_min`` and the lane ``lane_cpu_s_per_bit``. The timed CI
+       run.
+   * - R15
+     - The error slicer's level did not fit the data slicers' ±240 mV DAC at the highest-gain
+       corner.
+     - breaks the CDR at the high-gain corner
+     - The error slicer has a fourfold trim pair and loads raised by a quarter, for at least
+       ±480 mV at every corner. Its level code is chosen from its own measured thresholds.
+     - The ``slicer`` bench prints both DACs' step and range. Project row ``level_code`` at every
+       corner.
+   * - R16
+     - The timing budget left out noise: 1e6 error-free bits need 4.75 sigma on each side.
+     - breaks the jitter tolerance row at slow
+     - The model prints its eye width with its input noise at 1e-6, and the jitter case will run
+       with noise and stated jitter on.
+     - The model bench prints ``noise_eye_width_ui``. The jitter case comes with the logic and is
+       pending.
+   * - R17
+     - A plain mean of a circular code fails at the wrap.
+     - breaks the lane at some corners' codes
+     - A circular mean of the last 64 codes.
+     - Built with the logic. Pending.
+   * - R18
+     - The crossing test's ±5 ps period bound fails a perfect interpolator.
+     - a test that cannot pass
+     - The period stays within 320 ps ± 8 ps, high and low times at least 40% of the period.
+     - Built with the interpolator's running crossings. Pending.

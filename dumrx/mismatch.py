@@ -1,7 +1,9 @@
 """Threshold mismatch from named seeds"""
 
+import ast
 import hashlib
 import math
+import operator
 import re
 from dataclasses import dataclass, field
 from statistics import NormalDist
@@ -72,8 +74,12 @@ def tokens_of(line, where):
     return re.sub(r"\s*=\s*", "=", line).split()
 
 
-def device_fins(words, where):
-    """Fin count of a transistor line, checking its nodes, model and parameters."""
+def device_fins(words, where, values=None):
+    """Fin count of a transistor line, checking its nodes, model and parameters.
+
+    A fin count written as a brace expression is evaluated with the subcircuit's parameter values;
+    without values it is only checked for its form.
+    """
     if len(words) < 6:
         raise MismatchError(f"{where}: a transistor needs four nodes and a model: {' '.join(words)}")
     if any("=" in word for word in words[1:6]):
@@ -91,9 +97,58 @@ def device_fins(words, where):
         raise MismatchError(f"{where}: {words[0]} already carries delvtrand")
     if "nfin" not in parameters:
         raise MismatchError(f"{where}: {words[0]} has no nfin")
-    if not re.fullmatch(r"[0-9]+", parameters["nfin"]) or int(parameters["nfin"]) < 1:
-        raise MismatchError(f"{where}: {words[0]} has nfin={parameters['nfin']}, not a whole number of fins")
-    return int(parameters["nfin"])
+    written = parameters["nfin"]
+    if re.fullmatch(r"\{[^{}]+\}", written):
+        if values is None:
+            return None
+        count = evaluate(written[1:-1], values, f"{where}: {words[0]} nfin")
+    elif re.fullmatch(r"[0-9]+", written):
+        count = int(written)
+    else:
+        raise MismatchError(f"{where}: {words[0]} has nfin={written}, not a whole number of fins")
+    if count != int(count) or count < 1:
+        raise MismatchError(f"{where}: {words[0]} has nfin={written} = {count:g}, not a whole number of fins")
+    return int(count)
+
+
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, values, where):
+    """Value of an arithmetic parameter expression (numbers, names, + - * / and brackets)."""
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError:
+        raise MismatchError(f"{where}: unreadable expression {{{expression}}}") from None
+
+    def value_of(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in values:
+                raise MismatchError(f"{where}: {{{expression}}} names {node.id}, which has no value here")
+            return values[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value_of(node.left), value_of(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value_of(node.operand))
+        raise MismatchError(f"{where}: unsupported expression {{{expression}}}")
+
+    return value_of(tree.body)
+
+
+def parameter_values(words, where, inherited=None):
+    """Numeric key=value parameters of a heading or an instance, expressions evaluated with `inherited`."""
+    values = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        written = value[1:-1] if value.startswith("{") and value.endswith("}") else value
+        try:
+            values[key.lower()] = float(written)
+        except ValueError:
+            values[key.lower()] = evaluate(written, inherited or {}, where)
+    return values
 
 
 def instance_parts(words, where):
@@ -162,6 +217,12 @@ class Netlist:
                 repeated = sorted({name for name in names if names.count(name) > 1})
                 raise MismatchError(f"{source}: subcircuit {subcircuit.name} names {', '.join(repeated)} twice")
 
+    def defaults(self, cell):
+        """Parameter defaults written on a subcircuit's heading (key=value after its ports)."""
+        heading = self.subcircuits[cell].heading
+        words = [word for word in tokens_of(heading, cell)[2:] if "=" in word and word.lower() != "params:"]
+        return parameter_values(words, f"subcircuit {cell}")
+
     def sample(self, seed, instances):
         """Copies of the subcircuits below each named top instance, one copy per instance path, with
         every transistor's delvtrand drawn for the seed.
@@ -170,12 +231,13 @@ class Netlist:
         """
         copies, cells, shifts = [], {}, {}
         for instance, cell in instances.items():
-            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, ())
+            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, (), {})
         return Sample(seed, "\n".join(copies) + "\n", cells, shifts)
 
-    def _copy(self, cell, path, seed, copies, shifts, above):
+    def _copy(self, cell, path, seed, copies, shifts, above, given):
         if cell not in self.subcircuits:
             raise MismatchError(f"{path}: subcircuit {cell} is instantiated but not defined")
+        values = {**self.defaults(cell), **given}
         if cell in above:
             raise MismatchError(f"{path}: subcircuit {cell} instantiates itself")
         subcircuit = self.subcircuits[cell]
@@ -187,13 +249,14 @@ class Netlist:
         for where, words in subcircuit.lines:
             letter = words[0][0].lower()
             if letter in "mn":
-                nfin = device_fins(words, where)
+                nfin = device_fins(words, where, values)
                 device = f"{path}.{words[0].lower()}"
                 shifts[device] = shift(seed, device, nfin)
                 body.append(" ".join(words + [f"delvtrand={shifts[device]:.6e}"]))
             elif letter == "x":
                 nodes, child, parameters = instance_parts(words, where)
-                below = self._copy(child.lower(), f"{path}.{words[0].lower()}", seed, copies, shifts, above + (cell,))
+                below = self._copy(child.lower(), f"{path}.{words[0].lower()}", seed, copies, shifts, above + (cell,),
+                                   parameter_values(parameters, where, values))
                 body.append(" ".join([words[0]] + nodes + [below] + parameters))
             else:
                 body.append(" ".join(words))

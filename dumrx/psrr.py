@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from dumrx import lane, mismatch
+from dumrx import lane, mismatch, stimulus
 from dumrx.lane import ROOT, SimulationFailed, progress, report
 
 SEEDS = range(1, 31)
@@ -18,7 +18,7 @@ SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180
 
 
 def deck_body(copies, front_end):
-    """Front end with the sample's devices, the photodiode dark, slicers as load, AC on the die supply."""
+    """Front end with the sample's devices, the photodiode at its mean current, slicers as load, AC on the die supply."""
     biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {BIAS_CURRENT}" for name in FRONT_END_BIASES + SLICER_BIASES)
     return f"""
 .include {copies}
@@ -33,8 +33,8 @@ Vref vdd_ref 0 {{vdd}}
 * bias currents
 {biases}
 
-* photodiode, dark, and bond wires
-Ipd pdp pdn dc 0
+* photodiode at the pattern's mean photocurrent, which sets the bias sources' operating point
+Ipd pdp pdn dc {stimulus.MEAN_LEVEL:.6g}
 Cpd pdp pdn 240f
 Lbondp pdp bondp 0.2n
 Rbondp bondp padp 0.1

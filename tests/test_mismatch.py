@@ -137,3 +137,40 @@ def test_levels_from_a_second_file():
     assert netlist.sample(2, TOP).shifts == draw(2).shifts
     with pytest.raises(mismatch.MismatchError, match="chain.sp:.*defined twice"):
         netlist.add(chain, "chain.sp")
+
+
+SCALED = """* scaled pair
+.subckt scaled inp inn outp outn vss trimpair=1
+NMa outn inp tail vss nmos_slvt l=20n nfin={4*trimpair}
+NMb outp inn tail vss nmos_slvt l=20n nfin=4
+.ends scaled
+* two copies
+.subckt pairs inp inn outp outn vss
+Xplain inp inn outp outn vss scaled
+Xwide inp inn outp outn vss scaled trimpair=4
+.ends pairs
+"""
+
+
+def test_fins_written_as_an_expression_take_the_instance_parameter():
+    netlist = mismatch.Netlist(SCALED, "test")
+    plain, wide = [], []
+    for seed in range(1, 2001):
+        shifts = netlist.sample(seed, {"xtop": "pairs"}).shifts
+        plain.append(shifts["xtop.xplain.nma"])
+        wide.append(shifts["xtop.xwide.nma"])
+    # 4 fins by default and 16 fins on the instance that sets trimpair=4
+    assert np.std(plain) == pytest.approx(6e-3, abs=0.3e-3)
+    assert np.std(wide) == pytest.approx(3e-3, abs=0.15e-3)
+
+
+@pytest.mark.parametrize("written, message", [
+    ("nfin={4*trimwidth}", "has no value"),
+    ("nfin={trimpair/3}", "whole number"),
+    ("nfin={4*}", "unreadable"),
+    ("nfin={__import__('os')}", "unsupported"),
+])
+def test_fin_expressions_that_cannot_be_evaluated_fail(written, message):
+    netlist = mismatch.Netlist(SCALED.replace("nfin={4*trimpair}", written), "test")
+    with pytest.raises(mismatch.MismatchError, match=message):
+        netlist.sample(1, {"xtop": "pairs"})
