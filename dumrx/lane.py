@@ -1,6 +1,8 @@
 """Lane and model benches"""
 
 import argparse
+import dataclasses
+import math
 import os
 import re
 import resource
@@ -11,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dumrx import codes, measure, phase, stimulus
+from dumrx import codes, measure, model, phase, slicer_char, stimulus
 
 ROOT = Path.cwd()
 UI = stimulus.UI
@@ -47,6 +49,10 @@ CLOCK_START = """* clocks low for the operating point
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "2p"
 
+# The code sweep runs at a 4 ps maximum step, which moved its tables by at most 0.60 ps (0.22 ps on
+# average) against 2 ps at typ and halved its run.
+SWEEP_MAX_STEP = "4p"
+
 # Maximum step of the lane, by corner. With the photocurrent written every 5 ps, each point a
 # breakpoint, a 2 ps step stopped on a time step too small at fast after the clocks were released.
 # Written as two points a transition ahead of the channel, every corner runs at 2 ps.
@@ -55,9 +61,10 @@ LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
 # written photocurrent node, ahead of the optical channel
 CHANNEL_INPUT = "channel_in"
 
-# pulse runs, from the operating point
+# Pulse runs, from the operating point. The pulse settles within 3 UI of its bit at typ, leaving
+# only the coupling's slow undershoot, so 10 bits of tail keep slow's wider pulse.
 PULSE_LEAD_BITS = 2
-PULSE_TAIL_BITS = 24
+PULSE_TAIL_BITS = 10
 
 # bias block of the block decks, on an ideal supply
 BIAS = """Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
@@ -66,11 +73,22 @@ BIAS = """Xbias iref vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 i
 # aggressor seed, fixed
 AGGRESSOR_SEED = 20261219
 
-# linear pulse amplitude; 100 uA compresses the front end by about half
+# linear pulse amplitude, a tenth of the full swing
 SMALL_PULSE = 10e-6
+SWING_RATIO = stimulus.SWING / SMALL_PULSE
 
 TRIM_ZERO = 128
-TRIM_STEP = 1.875e-3
+
+# The error slicer's threshold from code 128 against the code's distance from it, measured at typ. It
+# only places the extra codes at which the corner's own thresholds are measured, LEVEL_SPAN codes
+# either side of its guess.
+ERROR_CURVE_CODES = np.array([0, 16, 32, 48, 64, 80, 96, 112, 127])
+ERROR_CURVE_VOLTS = np.array([0.0, 0.161, 0.239, 0.295, 0.349, 0.402, 0.456, 0.511, 0.566])
+LEVEL_SPAN = 12
+
+# model eye on the lane's bits
+MODEL_GRID = 0.5e-12
+EYE_DELAYS = np.arange(0, 6 * UI, 0.5e-12)
 
 _ERRORS = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -307,7 +325,9 @@ def slicer_loads(plus, minus, supply, ground):
     trims = " ".join(supply if bit else ground for bit in codes.trim_bits(TRIM_ZERO))
     lines = []
     for index, bias in enumerate(("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")):
-        lines.append(f"Xload{index} {plus} {minus} {ground} {trims} load_q{index} {supply} {ground} {bias} slicer")
+        variant = f" {slicer_char.ERROR_PARAMS}" if bias == "ib_se" else ""
+        lines.append(f"Xload{index} {plus} {minus} {ground} {trims} load_q{index} {supply} {ground} {bias} slicer"
+                     + variant)
     return "\n".join(lines)
 
 
@@ -319,18 +339,24 @@ def with_max_step(deck, step):
     return deck
 
 
+def bench_deck(path):
+    """A bench deck's body, without its title line and its .end card, its project includes made absolute."""
+    lines = (ROOT / path).read_text().split("\n")[1:]
+    while lines and lines[-1].strip().lower() in ("", ".end"):
+        lines.pop()
+    text = "\n".join(lines)
+    return re.sub(r"^(\.include\s+)(spice/)", lambda match: f"{match.group(1)}{ROOT}/{match.group(2)}", text,
+                  flags=re.M | re.I)
+
+
 def clock_sweep(corner):
     """Code-to-phase tables of both interpolators from the interpolator bench deck, with capacitor loads."""
-    deck = (ROOT / "benches" / "pi.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace(".end\n", "").rstrip()
-    if deck.endswith(".end"):
-        deck = deck[:-4]
-    deck = with_max_step(deck, MAX_STEP)
+    deck = with_max_step(bench_deck("benches/pi.sp"), SWEEP_MAX_STEP)
     waves = corner.folder / phase.WAVE_FILE
     waves.unlink(missing_ok=True)
     run_deck(corner, "sweep", deck, None, None)
     figures, table_i, table_q = phase.measure(phase.read_waves(waves))
-    return figures, table_i
+    return figures, table_i, table_q
 
 
 def clock_loaded(corner, code):
@@ -394,15 +420,19 @@ Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 q
 
 
 def clock_table(corner):
-    """clk0 phase at the d0 slicer for every code: the swept table moved by the load correction at code 0."""
-    figures, (table_codes, table_phases) = clock_sweep(corner)
-    if list(table_codes) != list(range(codes.STEPS)):
-        raise SimulationFailed(f"interpolator sweep measured codes {list(table_codes)}")
+    """clk0 phase at d0 by I code and clk90 phase by Q code: the swept tables moved by the load
+    correction of clk0 at code 0."""
+    figures, (codes_i, phases_i), (codes_q, phases_q) = clock_sweep(corner)
+    for name, measured in (("I", codes_i), ("Q", codes_q)):
+        if list(measured) != list(range(codes.STEPS)):
+            raise SimulationFailed(f"interpolator sweep measured {name} codes {list(measured)}")
     loaded = clock_loaded(corner, 0)
-    correction = (loaded - table_phases[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    correction = (loaded - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     report("clock_load_correction_ps", correction * 1e12)
     report("pi_inl_ui", figures["inl_ui"])
-    return (np.asarray(table_phases) + correction) % PERIOD
+
+    # Move the Q table by clk0's correction too, until a loaded run of clk90 gives its own.
+    return (np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD
 
 
 def choose_code(clock_times, peak_time):
@@ -410,19 +440,6 @@ def choose_code(clock_times, peak_time):
     residual = (clock_times - peak_time + UI / 2) % UI - UI / 2
     code = int(np.argmin(np.abs(residual)))
     return code, residual[code]
-
-
-@dataclass
-class ModelResult:
-    code: int
-    residual: float
-    clock_times: np.ndarray
-    peak_time: float
-    peak: float
-    level_code: int
-    pulse_time: np.ndarray
-    pulse: np.ndarray
-    limit: float
 
 
 def compression_limit(linear_peak, large_peak):
@@ -440,6 +457,84 @@ def compression_limit(linear_peak, large_peak):
     return (low + high) / 2
 
 
+def compression_db(small_peak, large_peak, ratio=SWING_RATIO):
+    """Large pulse peak over `ratio` times the small one, in dB: negative when the chain compresses."""
+    if not (small_peak > 0 and large_peak > 0 and math.isfinite(small_peak) and math.isfinite(large_peak)):
+        raise SimulationFailed(f"pulse peaks {small_peak!r} V and {large_peak!r} V are not positive levels")
+    return 20 * math.log10(large_peak / (ratio * small_peak))
+
+
+def bench_figures(log, names):
+    """The named `name = value` lines of a deck's log, as floats. A missing or repeated figure fails."""
+    text = log.read_text(errors="replace") if log.exists() else ""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise SimulationFailed(f"{log.name}: {len(found)} lines of {name}, one expected")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise SimulationFailed(f"{log.name}: {name} = {found[0]} is not a number")
+        if not math.isfinite(figures[name]):
+            raise SimulationFailed(f"{log.name}: {name} is not finite")
+    return figures
+
+
+def front_end_figures(corner):
+    """Transimpedance, input-referred noise and nominal supply gain from the front-end AC bench deck."""
+    run_deck(corner, "afe", bench_deck("benches/afe.sp"), None, None)
+    return bench_figures(corner.folder / "afe.log", ("zt_dbohm", "noise_ua_rms", "supply_gain_db"))
+
+
+def threshold_table(figures, variant="error"):
+    """Measured threshold (V) against trim code of one slicer, from the characterisation figures."""
+    pattern = re.compile(rf"^{variant}_slicer_threshold_(\d+)_mv$")
+    table = sorted((int(match.group(1)), value * 1e-3) for name, value in figures.items()
+                   if (match := pattern.match(name)))
+    if len(table) < 2:
+        raise SimulationFailed(f"the {variant} slicer's thresholds were measured at {len(table)} codes")
+    codes_found = np.array([code for code, _ in table], dtype=float)
+    thresholds = np.array([level for _, level in table])
+    if not np.all(np.isfinite(thresholds)) or np.any(np.diff(thresholds) <= 0):
+        raise SimulationFailed(f"the {variant} slicer's threshold does not rise with its code: "
+                               f"{dict(zip(codes_found.astype(int), np.round(thresholds * 1e3, 1)))} mV")
+    return codes_found, thresholds
+
+
+def level_code_from(codes_found, thresholds, level):
+    """Trim code whose threshold lies nearest the level, by interpolation in the measured table."""
+    if not thresholds[0] <= level <= thresholds[-1]:
+        raise SimulationFailed(f"level {level * 1e3:.1f} mV lies outside the measured thresholds "
+                               f"{thresholds[0] * 1e3:.1f} to {thresholds[-1] * 1e3:.1f} mV")
+    return int(round(float(np.interp(level, thresholds, codes_found))))
+
+
+def threshold_at(codes_found, thresholds, code):
+    if not codes_found[0] <= code <= codes_found[-1]:
+        raise SimulationFailed(f"code {code} lies outside the measured codes")
+    return float(np.interp(code, codes_found, thresholds))
+
+
+def level_codes_to_measure(level):
+    """Extra codes for the error slicer's thresholds, either side of the level on the typical curve."""
+    guess = int(round(np.interp(abs(level), ERROR_CURVE_VOLTS, ERROR_CURVE_CODES)))
+    guess = TRIM_ZERO + (guess if level >= 0 else -guess)
+    wanted = {int(np.clip(guess + shift, 0, 255)) for shift in (-LEVEL_SPAN, 0, LEVEL_SPAN)}
+    return sorted(wanted - {slicer_char.LOW_CODE, slicer_char.HIGH_CODE})
+
+
+@dataclass
+class ModelResult:
+    code: int
+    residual: float
+    clock_times: np.ndarray
+    level_code: int
+    parameters: model.ModelParameters
+    eye_height: float
+    eye_width: float
+
+
 def model_stage(corner):
     started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
     progress("model: front-end pulse response, linear and at full swing")
@@ -451,38 +546,111 @@ def model_stage(corner):
     if peak <= 0:
         raise SimulationFailed("the front end gives no positive pulse")
     limit = compression_limit(peak, large.max())
-    progress("model: clock path code sweep")
-    clock_times = clock_table(corner)
-    code, residual = choose_code(clock_times, peak_time)
     level = limit * np.tanh(peak / 2 / limit)
-    level_code = int(np.clip(TRIM_ZERO + round(level / TRIM_STEP), 0, 255))
     report("pulse_peak_mv", peak * 1e3)
     report("pulse_peak_ps", peak_time * 1e12)
     report("pulse_large_peak_mv", large.max() * 1e3)
     report("compression_limit_mv", limit * 1e3)
+    report("compression_db", compression_db(small.max(), large.max()))
+    report("level_mv", level * 1e3)
+
+    # front end AC, noise and supply gain
+    progress("model: front-end AC, noise and supply sweep")
+    front = front_end_figures(corner)
+    for name, value in front.items():
+        report(f"afe_{name}", value)
+
+    # slicer sampling instants, trim steps and the error slicer's thresholds near the level
+    extra = level_codes_to_measure(level)
+    progress(f"model: slicer characterisation, error thresholds also at codes {extra}")
+    slicers = slicer_char.characterise(corner, extra_codes=extra)
+    for name, value in slicers.items():
+        report(name, value)
+    error_codes, error_thresholds = threshold_table(slicers, "error")
+    level_code = level_code_from(error_codes, error_thresholds, level)
+
+    # clock tables and the code whose data sampling instant falls on the pulse peak
+    progress("model: clock path code sweep")
+    phase_i, phase_q = clock_table(corner)
+    data_aperture = slicers["data_slicer_sample_ps"] * 1e-12
+    error_aperture = slicers["error_slicer_sample_ps"] * 1e-12
+    code, residual = choose_code(phase_i + data_aperture, peak_time)
     report("pi_code", code)
     report("pi_residual_ps", residual * 1e12)
     report("level_code", level_code)
-    steps = np.diff(np.unwrap(clock_times / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
+    steps = np.diff(np.unwrap(phase_i / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
     report("pi_table_step_ps", steps.mean() * 1e12)
+
+    # The clock displacement against the die supply waits for the loaded clock-path run with the aggressor.
+    displacement = 0.0
+    progress("model: clock displacement against the die supply not measured yet, taken as 0")
+    report("clock_displacement_s_per_v", displacement)
+
+    # Each slicer's offset is the middle of its thresholds at codes 112 and 144, with no mismatch. The
+    # error slicer's step is the secant through its level code, so that the model's error threshold
+    # there matches the measured one on the compressed DAC.
+    offsets = [-(slicers[f"{variant}_slicer_threshold_{slicer_char.LOW_CODE}_mv"]
+                 + slicers[f"{variant}_slicer_threshold_{slicer_char.HIGH_CODE}_mv"]) / 2 * 1e-3
+               for variant in ("data", "error")]
+    error_step = slicers["error_slicer_step_mv"] * 1e-3
+    if level_code != TRIM_ZERO:
+        error_step = ((threshold_at(error_codes, error_thresholds, level_code) + offsets[1])
+                      / (level_code - TRIM_ZERO))
+    report("error_step_at_level_mv", error_step * 1e3)
+
+    # The supply gain is the sweep's largest, taken as flat over frequency and in phase with the
+    # supply, which is the worst case.
+    parameters = model.ModelParameters(
+        pulse_time=pulse_time, pulse=pulse, compression_limit=limit,
+        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=displacement,
+        phase_i=phase_i, phase_q=phase_q,
+        aperture=np.array([data_aperture] * 4 + [error_aperture]),
+        offset=np.array([offsets[0]] * 4 + [offsets[1]]),
+        trim_step=np.array([slicers["data_slicer_step_mv"] * 1e-3] * 4 + [error_step]),
+        input_noise=front["noise_ua_rms"] * 1e-6, transimpedance=10 ** (front["zt_dbohm"] / 20),
+        clock_jitter=model.CLOCK_JITTER)
+
+    # model figures: noise eye, sensitivity and the eye on the lane's bits
+    progress("model: eye with noise, sensitivity and the eye on the lane's bits")
+    report("noise_eye_width_ui", model.noise_eye_width_ui(parameters))
+    sensitivity = model.sensitivity_uapp(parameters)
+    report("sensitivity_uapp", sensitivity.uapp)
+    report("sensitivity_noise_mv", sensitivity.output_noise * 1e3)
+    report("sensitivity_input_noise_ua", sensitivity.input_noise * 1e6)
+    report("sensitivity_jitter_ps", sensitivity.jitter * 1e12)
+    bits = stimulus.prbs7(LANE_BITS)
+    grid = np.arange(0, LANE_BITS * UI, MODEL_GRID)
+    wave = model.waveform(parameters, bits, grid)
+    judged = bits[DISCARDED_BITS:DISCARDED_BITS + JUDGED_BITS]
+    height, width, _ = measure.eye(grid, wave, judged, DISCARDED_BITS * UI, UI, EYE_DELAYS)
+    report("model_eye_height_mv", height * 1e3)
+    report("model_eye_width_ui", width)
     report("model_cpu_min", (cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds() - started) / 60)
-    return ModelResult(code, residual, clock_times, peak_time, peak, level_code, pulse_time, pulse, limit)
+    return ModelResult(code, residual, phase_i, level_code, parameters, height, width)
 
 
-def model_waveform(bits, pulse_time, pulse, time, mean, limit):
-    """Bit-by-bit waveform: the sum of shifted linear pulse responses of the bits about their mean,
-    compressed as limit * tanh(x / limit)."""
-    wave = np.zeros_like(time)
-    for index, bit in enumerate(bits):
-        shifted = time - index * UI
-        inside = (shifted >= 0) & (shifted <= pulse_time[-1])
-        wave[inside] += (bit - mean) * np.interp(shifted[inside], pulse_time, pulse)
-    return limit * np.tanh(wave / limit)
+def model_bits(result, bits, supply, judged_index, words):
+    """Data decisions of the noiseless model on the lane's codes, by sent bit index.
+
+    The model runs the transistor lane's pattern and die supply with its noise and jitter off, and
+    returns the decision of the first sample whose nearest pulse peak is each judged sent bit.
+    """
+    quiet = dataclasses.replace(result.parameters, input_noise=0.0, clock_jitter=0.0)
+    pattern = bits[:127]
+    if not np.array_equal(np.resize(pattern, bits.size), bits):
+        raise SimulationFailed("the lane's bits do not repeat one PRBS7 period")
+    runner = model.LaneModel(quiet, pattern=pattern, supply=supply)
+    decisions = runner.advance(words, result.code, codes.quadrature_code(result.code), [TRIM_ZERO] * 4,
+                               result.level_code)
+    found = {}
+    for cursor, decision in zip(decisions.cursor, decisions.data):
+        found.setdefault(int(cursor), int(decision))
+    return {index: found[index] for index in judged_index if index in found}
 
 
 # lane stage: the whole lane on transistors
 
-def lane_stage(corner, model):
+def lane_stage(corner, result):
     folder = corner.folder
     bits = stimulus.prbs7(LANE_BITS)
     stop = LANE_BITS * UI
@@ -493,7 +661,7 @@ def lane_stage(corner, model):
     aggressor_card = folder / "aggressor.inc"
     stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
 
-    trims = [TRIM_ZERO] * 4 + [model.level_code]
+    trims = [TRIM_ZERO] * 4 + [result.level_code]
     body = f"""
 .include {ROOT}/spice/afe.sp
 .include {ROOT}/spice/lane.sp
@@ -520,7 +688,7 @@ Iref vdd_die iref {REFERENCE_CURRENT}
 Vrstb rstb vss_die PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
 
 Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
-+ {code_ports(model.code, trims, 'vdd_die', 'vss_die')}
++ {code_ports(result.code, trims, 'vdd_die', 'vss_die')}
 + q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die lane
 
 {CLOCK_START.format(prefix="xlane.")}
@@ -538,7 +706,7 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
     report("lane_cpu_s_per_bit", DECK_CPU["lane"] / (stop / UI))
     report("lane_points_per_bit", points / (stop / UI))
     report("lane_iterations_per_point", iterations / points)
-    return analyse_lane(corner, model, table, bits, photo_card, aggressor_card)
+    return analyse_lane(corner, result, table, bits, photo_card, aggressor_card)
 
 
 def received_bits(table, threshold, after):
@@ -551,7 +719,7 @@ def received_bits(table, threshold, after):
     return words.reshape(-1), edges
 
 
-def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
+def analyse_lane(corner, result, table, bits, photo_card, aggressor_card):
     time = table["time"]
     threshold = corner.vdd / 2
     stream, edges = received_bits(table, threshold, RESET_RELEASE + 2 * PERIOD)
@@ -568,6 +736,16 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
     report("errors", errors)
     report("bits", int(np.count_nonzero(judged)))
     report("latency_ps", (edges[0] - first_sent * UI) * 1e12)
+
+    # bits that the noiseless model decides on the same codes and die supply
+    words = math.ceil(bits.size * UI / (model.PERIODS_PER_WORD * PERIOD)) + 1
+    supply = (time, table["vdd_die"] - table["vss_die"])
+    predicted = model_bits(result, bits, supply, sent_index[judged], words)
+    compared = [(predicted[index], bit) for index, bit in zip(sent_index[judged], stream[judged]) if index in predicted]
+    if not compared:
+        raise SimulationFailed("the model decided none of the judged bits")
+    report("model_bit_mismatches", sum(int(guess != bit) for guess, bit in compared))
+    report("model_bits_compared", len(compared))
 
     # stimulus as the deck reads it, the photocurrent through the channel
     photo_time, photo = stimulus.read_pwl(photo_card)
@@ -586,11 +764,8 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
     report("eye_width_ui", width)
     report("eye_centre_ps", best * 1e12)
 
-    # model eye on the same bits
-    model_wave = model_waveform(bits, model.pulse_time, model.pulse, time, bits.mean(), model.limit)
-    model_height, model_width, _ = measure.eye(time, model_wave, judged_bits, DISCARDED_BITS * UI, UI, delays)
-    report("model_eye_height_mv", model_height * 1e3)
-    report("model_eye_width_ui", model_width)
+    # model eye of the model stage, on the same bits
+    model_height, model_width = result.eye_height, result.eye_width
     if height > 0 and width > 0:
         report("eye_height_err_pct", abs(model_height - height) / height * 100)
         report("eye_width_err_pct", abs(model_width - width) / width * 100)
@@ -615,7 +790,7 @@ def analyse_lane(corner, model, table, bits, photo_card, aggressor_card):
     # sampling instant of the handed-over code against clk0 at the d0 slicer
     clock_edges, phases = clock_phases(time, table["reference"], table["clk0"] - table["vss_die"], threshold)
     measured = float(np.median(phases[clock_edges > start]))
-    difference = (model.clock_times[model.code] - measured + PERIOD / 2) % PERIOD - PERIOD / 2
+    difference = (result.clock_times[result.code] - measured + PERIOD / 2) % PERIOD - PERIOD / 2
     report("sample_offset_ps", difference * 1e12)
     return errors
 
@@ -626,14 +801,18 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        model = model_stage(corner)
+        result = model_stage(corner)
         if options.stage == "lane":
-            lane_stage(corner, model)
+            lane_stage(corner, result)
     except (SimulationFailed, ValueError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
     return 0
 
 
+# Run the module as dumrx.lane, the name under which the slicer characterisation imports it, so
+# that one SimulationFailed class serves both.
 if __name__ == "__main__":
-    sys.exit(main())
+    from dumrx import lane as imported
+
+    sys.exit(imported.main())

@@ -19,7 +19,7 @@ Xslicer0 outp outn clk0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 
 Xslicer1 outp outn clk90 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6 trim1_7 d1 vdd vss ib_s1 slicer
 Xslicer2 outp outn clk180 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim2_7 d2 vdd vss ib_s2 slicer
 Xslicer3 outp outn clk270 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6 trim3_7 d3 vdd vss ib_s3 slicer
-Xslicere outp outn clk0 trime_0 trime_1 trime_2 trime_3 trime_4 trime_5 trime_6 trime_7 e vdd vss ib_se slicer
+Xslicere outp outn clk0 trime_0 trime_1 trime_2 trime_3 trime_4 trime_5 trime_6 trime_7 e vdd vss ib_se slicer trimpair=4 trimload=1.25
 
 * clock-load dummies
 * Each phase drives two slicer clock inputs, as clk0 does. The dummies are biased slicers on the

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dumrx import lane
+from dumrx import lane, model
 from dumrx.stimulus import UI, prbs7
 
 
@@ -23,16 +23,77 @@ def test_compression_limit_needs_compression():
         lane.compression_limit(0.3, -0.1)
 
 
-def test_model_waveform_superposes_and_compresses():
-    pulse_time = np.arange(0, 3 * UI, 1e-12)
-    pulse = np.where(pulse_time < UI, 0.2, 0.0)
-    bits = np.array([1, 0, 1, 1, 0])
-    time = np.arange(0, 6 * UI, 1e-12)
-    linear = lane.model_waveform(bits, pulse_time, pulse, time, 0.5, limit=1e3)
-    centres = ((np.arange(5) + 0.5) * UI / 1e-12).astype(int)
-    assert np.allclose(linear[centres], [0.1, -0.1, 0.1, 0.1, -0.1], atol=1e-6)
-    squeezed = lane.model_waveform(bits, pulse_time, pulse, time, 0.5, limit=0.1)
-    assert np.allclose(squeezed[centres], 0.1 * np.tanh(np.array([1, -1, 1, 1, -1])), atol=1e-6)
+def test_compression_db_sign_and_scale():
+    assert lane.compression_db(0.05, 0.5) == pytest.approx(0.0, abs=1e-12)
+    assert lane.compression_db(0.05, 0.25) == pytest.approx(-6.0206, abs=1e-4)
+    assert lane.compression_db(0.05, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(lane.SimulationFailed):
+        lane.compression_db(0.0, 0.3)
+    with pytest.raises(lane.SimulationFailed):
+        lane.compression_db(0.05, float("nan"))
+
+
+def characterised(thresholds, variant="error"):
+    figures = {f"{variant}_slicer_threshold_{code}_mv": value for code, value in thresholds.items()}
+    figures[f"{variant}_slicer_step_mv"] = 10.0
+    return figures
+
+
+def test_level_code_from_a_compressed_table():
+    print("error thresholds 10 mV a code to 144, 4 mV a code above")
+    thresholds = {112: -160.0, 144: 160.0, 150: 184.0, 160: 224.0, 170: 264.0}
+    codes, levels = lane.threshold_table(characterised(thresholds))
+    assert list(codes) == [112, 144, 150, 160, 170]
+    assert lane.level_code_from(codes, levels, 0.222) == 160
+    assert lane.level_code_from(codes, levels, 0.2) == 154
+    assert lane.level_code_from(codes, levels, 0.05) == 133
+
+    # the mid-scale step alone would give a code 14 too low
+    assert 128 + round(0.222 / 10e-3) == 150
+    assert lane.threshold_at(codes, levels, 155) == pytest.approx(0.204)
+
+
+def test_level_code_needs_a_measured_table():
+    with pytest.raises(lane.SimulationFailed):
+        lane.threshold_table(characterised({144: 160.0}))
+    with pytest.raises(lane.SimulationFailed):
+        lane.threshold_table({"data_slicer_threshold_112_mv": -30.0, "data_slicer_threshold_144_mv": 30.0})
+    with pytest.raises(lane.SimulationFailed):
+        lane.threshold_table(characterised({112: -160.0, 144: 160.0, 160: 150.0}))
+    codes, levels = lane.threshold_table(characterised({112: -160.0, 144: 160.0}))
+    with pytest.raises(lane.SimulationFailed):
+        lane.level_code_from(codes, levels, 0.2)
+    with pytest.raises(lane.SimulationFailed):
+        lane.threshold_at(codes, levels, 150)
+
+
+def test_level_codes_bracket_the_typical_curve():
+    assert lane.level_codes_to_measure(0.239) == [148, 160, 172]
+    assert lane.level_codes_to_measure(-0.239) == [84, 96, 108]
+    assert lane.level_codes_to_measure(0.9) == [243, 255]
+    assert lane.level_codes_to_measure(0.161) == [132, 156]
+
+
+def test_bench_figures_read_printed_lines(tmp_path):
+    log = tmp_path / "afe.log"
+    log.write_text("zref                =  7.526521e+01\nzt_dbohm = 7.5265210000e+01\n"
+                   "supply_gain_db      =  -2.589234e+01 at=  1.000000e+07\nsupply_gain_db = -2.589234000e+01\n")
+    figures = lane.bench_figures(log, ("zt_dbohm", "supply_gain_db"))
+    assert figures == {"zt_dbohm": pytest.approx(75.26521), "supply_gain_db": pytest.approx(-25.89234)}
+    with pytest.raises(lane.SimulationFailed):
+        lane.bench_figures(log, ("zt_dbohm", "noise_ua_rms"))
+    log.write_text("noise_ua_rms = 1.9x\n")
+    with pytest.raises(lane.SimulationFailed):
+        lane.bench_figures(log, ("noise_ua_rms",))
+    with pytest.raises(lane.SimulationFailed):
+        lane.bench_figures(tmp_path / "missing.log", ("noise_ua_rms",))
+
+
+def test_bench_deck_drops_title_and_end(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    (tmp_path / "deck.sp").write_text("* title\n.include spice/afe.sp\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    body = lane.bench_deck("deck.sp")
+    assert body == f".include {tmp_path}/spice/afe.sp\nV1 a 0 1\n.control\nop\n.endc"
 
 
 def test_choose_code_lands_on_peak_modulo_ui():
@@ -91,3 +152,35 @@ def test_simulator_counts_read_rusage(tmp_path):
     (tmp_path / "lane.log").write_text("Accepted timepoints = 3O\nTransient iterations = 90\n")
     with pytest.raises(lane.SimulationFailed):
         lane.simulator_counts(corner, "lane")
+
+
+def rectangle_result(code):
+    grid = 0.5e-12
+    pulse_time = np.arange(0, 3 * UI + grid / 2, grid)
+    pulse = np.where(pulse_time < UI - grid / 2, 0.3, 0.0)
+    table = (np.arange(64) * 5e-12 + 40e-12) % lane.PERIOD
+    parameters = model.ModelParameters(
+        pulse_time=pulse_time, pulse=pulse, compression_limit=0.25, supply_gain=0.0, clock_displacement=0.0,
+        phase_i=table, phase_q=table, aperture=np.zeros(5), offset=np.zeros(5),
+        trim_step=np.array([1.875e-3] * 4 + [10e-3]), input_noise=3e-6, transimpedance=5e3, clock_jitter=1e-12)
+    return lane.ModelResult(code, 0.0, table, 140, parameters, 0.0, 0.0)
+
+
+def test_model_bits_decide_the_sent_bits():
+    print("rectangular pulse sampled at mid-bit: the noiseless model returns the sent bits")
+    bits = prbs7(lane.LANE_BITS)
+    judged = np.arange(lane.DISCARDED_BITS, lane.DISCARDED_BITS + lane.JUDGED_BITS)
+    found = lane.model_bits(rectangle_result(0), bits, None, judged, 7)
+    assert sorted(found) == list(judged)
+    assert all(found[index] == bits[index] for index in judged)
+
+    # sampled on the bit boundaries, many decisions miss their bits
+    shifted = lane.model_bits(rectangle_result(8), bits, None, judged, 7)
+    assert sum(shifted.get(index, -1) != bits[index] for index in judged) > 20
+
+
+def test_model_bits_need_the_prbs7_period():
+    bits = prbs7(lane.LANE_BITS)
+    bits[140] ^= 1
+    with pytest.raises(lane.SimulationFailed):
+        lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7)
