@@ -80,11 +80,12 @@ SWING_RATIO = stimulus.SWING / SMALL_PULSE
 TRIM_ZERO = 128
 
 # The error slicer's threshold from code 128 against the code's distance from it, measured at typ. It
-# only places the extra codes at which the corner's own thresholds are measured, LEVEL_SPAN codes
-# either side of its guess.
+# only places the extra codes at which the corner's own thresholds are measured, at LEVEL_SHIFTS from
+# its guess. The shifts lean upwards because the DAC compresses more at slow and fast, where the
+# level's code lay 8 and 13 codes above the guess.
 ERROR_CURVE_CODES = np.array([0, 16, 32, 48, 64, 80, 96, 112, 127])
 ERROR_CURVE_VOLTS = np.array([0.0, 0.161, 0.239, 0.295, 0.349, 0.402, 0.456, 0.511, 0.566])
-LEVEL_SPAN = 12
+LEVEL_SHIFTS = (-8, 8, 24)
 
 # model eye on the lane's bits
 MODEL_GRID = 0.5e-12
@@ -520,7 +521,8 @@ def level_codes_to_measure(level):
     """Extra codes for the error slicer's thresholds, either side of the level on the typical curve."""
     guess = int(round(np.interp(abs(level), ERROR_CURVE_VOLTS, ERROR_CURVE_CODES)))
     guess = TRIM_ZERO + (guess if level >= 0 else -guess)
-    wanted = {int(np.clip(guess + shift, 0, 255)) for shift in (-LEVEL_SPAN, 0, LEVEL_SPAN)}
+    shifts = LEVEL_SHIFTS if level >= 0 else [-shift for shift in LEVEL_SHIFTS]
+    wanted = {int(np.clip(guess + shift, 0, 255)) for shift in shifts}
     return sorted(wanted - {slicer_char.LOW_CODE, slicer_char.HIGH_CODE})
 
 

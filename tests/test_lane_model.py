@@ -68,10 +68,10 @@ def test_level_code_needs_a_measured_table():
 
 
 def test_level_codes_bracket_the_typical_curve():
-    assert lane.level_codes_to_measure(0.239) == [148, 160, 172]
-    assert lane.level_codes_to_measure(-0.239) == [84, 96, 108]
-    assert lane.level_codes_to_measure(0.9) == [243, 255]
-    assert lane.level_codes_to_measure(0.161) == [132, 156]
+    assert lane.level_codes_to_measure(0.239) == [152, 168, 184]
+    assert lane.level_codes_to_measure(-0.239) == [72, 88, 104]
+    assert lane.level_codes_to_measure(0.9) == [247, 255]
+    assert lane.level_codes_to_measure(0.161) == [136, 152, 168]
 
 
 def test_bench_figures_read_printed_lines(tmp_path):
