@@ -1,5 +1,7 @@
 """Supply rejection figure tests"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -79,5 +81,6 @@ def test_deck_drives_only_the_front_end_supply():
     sources = [line for line in body.splitlines() if not line.startswith("*") and " ac " in f" {line.lower()} "]
     assert sources == ["Vfe vdd 0 dc {vdd} ac 1"]
     assert "Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe__xafe" in body
-    assert len([line for line in body.splitlines() if line.endswith(" slicer")]) == 8
+    loads = [line for line in body.splitlines() if re.match(r"Xload\d ", line)]
+    assert len(loads) == 8 and all(" slicer" in line for line in loads)
     assert ".ac dec 20 1e+07 6e+09" in body
