@@ -53,10 +53,11 @@ MAX_STEP = "2p"
 # average) against 2 ps at typ and halved its run.
 SWEEP_MAX_STEP = "4p"
 
-# Maximum step of the lane, by corner. With the photocurrent written every 5 ps, each point a
-# breakpoint, a 2 ps step stopped on a time step too small at fast after the clocks were released.
-# Written as two points a transition ahead of the channel, every corner runs at 2 ps.
-LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
+# Maximum step of the lane, by corner. With the photocurrent written as two points a transition
+# ahead of the channel filter, typ and slow run at 2 ps. The DC-coupled clock buffers stop gear and
+# trapezoidal integration alike at 2 ps at fast on a time step too small in the package inductor,
+# so fast runs at 1 ps.
+LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "1p"}
 
 # written photocurrent node, ahead of the optical channel
 CHANNEL_INPUT = "channel_in"
