@@ -35,9 +35,13 @@ CLOCK_EDGE = 25e-12
 CLOCK_SOURCE_OHMS = 50
 REFERENCE_CURRENT = 20e-6
 RESET_RELEASE = 2.45e-9
-CLOCK_SETTLE = 2.5e-9
 
-# The self-biased clock buffers leave every clock at mid-rail in the operating point, where the
+# The DC-coupled clock buffers hold clk0 within 0.1 ps of its final phase from the fifth edge on,
+# about 1.4 ns after the clocks are released, so the loaded run stops after four more periods.
+CLOCK_SETTLE = 1.4e-9
+LOADED_STOP = 2.8e-9
+
+# The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
 # only and released at time zero.
 CLOCK_START = """* clocks low for the operating point
@@ -363,7 +367,7 @@ def clock_sweep(corner):
 
 def clock_loaded(corner, code):
     """clk0 phase at the d0 slicer for one code, with every slicer, dummy and the demux as load."""
-    stop = 4.5e-9
+    stop = LOADED_STOP
     trims = " ".join("vdd" if bit else "0" for bit in codes.trim_bits(TRIM_ZERO))
     controls = code_ports(code, [], "vdd", "0")
     body = f"""
