@@ -73,8 +73,10 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - The model bench measures the clock path from the bench clock to each slicer with every
        slicer and the demux as load, and picks the code from that table.
      - The lane bench prints ``sample_offset_ps``, the table's clk0 phase for the chosen code less
-       the clk0 phase at the d0 slicer in the lane. The slicers' own offsets are not measured yet
-       (the offset bench is pending).
+       the clk0 phase at the d0 slicer in the lane. The model stage measures each slicer's sampling
+       instant after its clock edge, its offset at mid-scale and its trim step with short slicer
+       transients (``dumrx/slicer_char.py``), and moves the chosen code by the data slicer's
+       instant. The offset after trim with mismatch is the offset bench's, which is pending.
    * - R8
      - The plan's figures sum to about 406 CPU minutes, and a 30-minute offset bench on shared cores
        times out.

@@ -42,7 +42,7 @@ def channel_plot(path):
 
 def eye_plot(folder, path, label):
     """Slicer-input eye of a lane run folder, folded over two unit intervals."""
-    names = ["outp", "outn", "clk0", "reference", "clkq", "vdd_die", "vss_die", "supply"]
+    names = ["outp", "outn", "clk0", "reference", "clkq", "vdd_die", "vss_die", "supply", "photodiode"]
     names += [f"q{index}" for index in range(8)] + ["qe0", "qe1"]
     table = lane.read_table(Path(folder) / "lane.dat", names)
     time = table["time"]

@@ -134,3 +134,21 @@ The clock bench with gear integration at a 2 ps step stopped on a time step too 
 
 ## clock: bench over its time limit
 The first clock bench (40 periods at a 1 ps step) took 12 CPU minutes at slow and hit its time limit, because eight slicers and the demux cost about 42 CPU s a simulated nanosecond. A 2 ps step, which moved no edge by more than 0.15 ps, and 6 settling plus 20 measured periods brought it to about 4 to 5 CPU minutes.
+
+## ch_stage: third stage compresses at 100 uApp
+The third stage compresses the 100 uApp signal by about 1.7 dB at typ and 3.3 dB at fast with the pulse centred on the pattern mean. Its transimpedance pair runs short of current, because the PTAT tail current times R2 is smallest at the cold fast corner and the output common-mode bleed carries about half of R2's current there. The pairs also run in moderate inversion, so the weak-inversion reference does not hold gm times R exactly. Source degeneration of either pair (100 to 300 ohm), PMOS current sources at the mid nodes, wider transimpedance devices, and the bleed current fed into the tails were each tried; none met 1 dB without losing the slow bandwidth, the gain spread or the power budget. This is not fixed yet.
+
+## ch_stage: bleed current into the tails spread the gain
+Feeding the common-mode bleed current into the tails instead of the outputs made the stage linear within 0.75 dB, but the tail current then followed (vdd - Vocm)/R2, whose gm varies about 2.6 times over the corners, and the chain spread grew to 8.8 dB. It was not kept.
+
+## tia: ripple on the photodiode source's cascode gate
+The cascode gate of the photodiode source carried 8% of the supply ripple, because the NMOS sink that biases it worked with a finite output resistance against the 4 kOhm path to vdd. A cascode on that sink and 10 pF on the gate bring the gate to about -50 dB and the nominal supply gain 3 to 5 dB lower.
+
+## model: error level beyond the measured thresholds at fast
+The error slicer's DAC compresses more at slow and fast than at typ, so at fast the level (317 mV) lay above the highest threshold measured around the typ-curve guess. The extra threshold codes now sit at -8, +8 and +24 codes from the guess, which brackets the level at every corner.
+
+## model: model stage over its CPU budget
+The first model stage on the bit-level model took 9 CPU minutes, 225 s of it in the interpolator sweep at a 2 ps step. The sweep now runs at a 4 ps step, which moves its tables by at most 0.6 ps, and the pulse tail is 10 bits instead of 24, which leaves 6.7 to 8.4 CPU minutes. The slicer characterisation and the loaded clock run still cost 2 to 3 minutes each.
+
+## lane: 2 ps step at fast with the DC-coupled clock buffers
+With the DC-coupled clock buffers, the lane at the fast corner stopped on a time step too small in the package inductor at a 2 ps maximum step, with gear (3.79 ns) and with trapezoidal integration (1.41 ns). The fast corner runs at 1 ps with gear, at 5.5 CPU s a bit against 2.1 to 3.5 at typ and slow.
