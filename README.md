@@ -3,89 +3,124 @@
 dumrx is the receive side of an optical module's retiming receiver: one 12.5 GBd NRZ lane from a
 photodiode to 32-bit words, on the predictive ASAP7 FinFET models at 0.7 V ±5% and -40 to 100 °C.
 A differential shunt-feedback TIA with the photodiode AC-coupled across both inputs is followed by
-three modified Cherry-Hooper stages, four quarter-rate StrongARM data slicers and one error slicer
-with 8-bit trim, two current-mode phase interpolators on quadrature 3.125 GHz clocks, and a 4:8
-demux. Every block is a hand-written SPICE subcircuit in `spice/`. The logic, the bit-level model
-with its clock and data recovery loop, and the corner closure follow later.
+three modified Cherry-Hooper stages, four quarter-rate StrongARM data slicers and one error slicer,
+each with an 8-bit trim DAC, two current-mode phase interpolators on quadrature 3.125 GHz clocks,
+and a 4:8 demux. Every block is a hand-written SPICE subcircuit in `spice/`. A bit-level model in
+`dumrx/model.py` takes its parameters from block simulations at each corner. The logic with its
+clock and data recovery loop follows later.
 
 ```
             bench                  |                          IP (spice/)                          | logic
  PRBS7 -> optical channel -> PD ---+- pad -+- tia - ch_stage - ch_stage - ch_stage -+-> slicer d0..d3 -> demux --> q0..q7, qe0, qe1, clkq
  (0.9 A/W, 240 fF, bond wires)     +- pad -+                                         +-> slicer e   --/
- I, Q clocks 3.125 GHz -----------> clk_rx x2 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
+ I, Q clocks 3.125 GHz -----------> clock: clk_rx x2 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
  iref, supply through package ----> bias, decap
 ```
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 069825f (`signoff run
-signoff/lane.toml` whole, 8 cores, 20 December 2026). All are simulated on the schematic netlists:
-no block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
-(250 bits simulated, 32 discarded, 200 judged); the model agreement rows compare that run with the
-model stage's own prediction. ngspice's devices are noiseless in transient, so 0 errors in 200 bits
-shows that the eye is open and proves no error rate.
+Every figure below was made by one `.ci/run` in a clean clone of commit 3fc54d4 with an empty
+HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
+took 34.7 minutes and 210.8 CPU minutes. All figures are simulated on the schematic netlists: no
+block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
+(183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
+model agreement rows compare that run with the bit-level model at the same corner. ngspice's
+devices are noiseless in transient, so 0 errors in 127 bits shows that the eye is open and proves
+no error rate.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | lane, transistors |
-| Bits judged (prbs_bits) | at least 127 | 200 | 200 | 200 | lane |
-| Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file |
+| Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
+| Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 400.7 | 165.2 | 611.6 | lane, transistors |
-| Eye width (eye_width) | at least 0.55 UI at slow | 0.906 | 0.888 | 0.900 | lane, transistors |
-| Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.644 | 1.060 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 5.7 | 11.5 | 0.9 | model stage and lane |
-| Model against transistors, eye width (model_eye_width) | at most 20% | 5.5 | 7.7 | 6.3 | model stage and lane |
-| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 75.2 | 67.9 | 81.2 | afe bench, AC |
-| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 18.5 | 7.32 | 24.5 | afe bench, AC |
-| Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 1.02 | afe bench, AC |
-| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.039 | 0.033 | 0.041 | pi bench, transient |
+| Eye height (eye_height) | at least 100 mVppd at slow | 328.7 | 205.6 | 325.2 | lane, transistors |
+| Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.994 | lane, transistors |
+| Energy (energy) | at most 1.8 pJ/bit at typ | 0.818 | 0.666 | 1.049 | lane, board supply current |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 2.9 | 7.6 | 10.3 | model and lane |
+| Model against transistors, eye width (model_eye_width) | at most 20% | 1.3 | 1.9 | 1.9 | model and lane |
+| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 72.4 | 69.2 | 72.9 | afe bench, AC |
+| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.69 | 23.0 | afe bench, AC |
+| Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
+| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 15.2 | **14.9, missed** | 13.7 | psrr bench, AC |
+| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.049 | 0.046 | 0.025 | pi bench, transient |
 | Non-monotonic steps (pi_monotonic) | 0 at slow | 0 | 0 | 0 | pi bench |
 | Steps per interpolator (pi_steps) | at least 64 at slow | 64 | 64 | 64 | pi bench |
+| Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-34.5** | **-31.5** | **-36.5** | afe bench, AC |
+| Compression at 100 µApp (compression, project row) | at least -1 dB | **-5.43** | **-2.00** | **-8.39** | model stage, transient |
+| Error slicer level code (level_code, project row) | 26 to 230 | 144 | 149 | 144 | model stage |
+| clk0 displacement, 35 mVpp aggressor (clock_displacement, project row) | at most 0.1 UI pp | 0.042 | 0.052 | 0.051 | clock bench, transient |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
 
-With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at typ and fast,
-but 32 of 200 bits are wrong at slow although the slicer-input eye stays open (141.7 mV, 0.78 UI),
-so the errors arise in the sampling path. With the wire loads of the Cherry-Hooper nets doubled
-(chwire = 2) at slow, the lane makes no error and the eye is 165.3 mV and 0.881 UI, against 165.2 mV
-and 0.888 UI with the nominal loads. The die supply dips to 0.638 V at slow with 35 mVpp and to
-0.614 V with 70 mVpp. The mean slicer input over the first and the last 127 judged bits is -2.20
-and -2.06 mV at typ and -1.88 and -1.71 mV at slow. The handed-over clk0 phase lies within 3 ps of
-the one the model stage predicted at every corner (`sample_offset_ps`).
+Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
+whose parts are not built yet (offset after trim, jitter tolerance, the logic and its flow).
 
-Supply rejection, offset after trim, jitter tolerance, the logic and its flow are not built yet.
-Their rows fail and stand in `signoff/pending`, which `.ci/run` prints.
+With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
+slow the eye is then 187.8 mV and 0.963 UI and the die supply dips to 0.614 V. With the wire loads of
+the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 204.4 mV
+and 0.975 UI. The model decides every judged bit as the transistors do at every corner
+(`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
+pattern period of the run is 0.45 and 0.47 mV at typ and 0.14 and 0.26 mV at slow. The handed-over
+clk0 phase lies within 2.5 ps of the one that the model stage predicted (`sample_offset_ps`). The
+photocurrent row reads the file that the deck writes, passed through the exact channel; the current
+that the deck's channel sections deliver spans 100.28 µA at typ and slow (2 ps step) and 100.06 µA
+at fast (1 ps step), the difference being the integration error of those sections.
+
+The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
+clock jitter and the `.noise` input noise of the afe bench (2.33, 3.32 and 1.88 µA rms).
+
+| Model figure | typ | slow | fast |
+|---|---|---|---|
+| Eye width with noise at 1e-6 (`noise_eye_width_ui`, at least 0.52 UI at slow by the timing budget) | 0.863 | 0.741 | 0.903 |
+| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.0 | **55.9** | 26.6 |
 
 | Bench | Runs in CI | Minutes each (one core, 8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | 22 to 33 |
-| model | 4 | 9 to 13 |
-| pi | 3 | 4 to 7 |
-| demux | 1 | 4 |
-| afe, supply | 5 | under 0.1 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | 16 to 17 at typ and slow, 24 to 25 at fast |
+| model | 4 | 6 to 8.3 |
+| pi | 3 | 5.5 to 7 |
+| clock | 3 | 5 to 5.3 |
+| psrr | 4 | 1.7 to 2.5 |
+| demux | 1 | 6 |
+| afe, supply, planted fault | 6 | under 0.5 |
 
-That is about 290 CPU minutes and 70 minutes of wall time, above the plan's 240 CPU minutes and
-30 minutes, because one lane run takes about 60 CPU seconds for each simulated nanosecond.
+That is 210.8 CPU minutes (206.7 in the run before it, on the previous commit), above the 200 that
+lets a 2-core machine finish in 100 minutes. The model stage, which every lane and model run
+repeats, costs 6 to 8.3 CPU minutes against its budget of 5, and the fast corner's lane needs a 1 ps
+step. Both stand in `signoff/pending`.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | pad | `spice/pad.sp` | 150 fF of pad and ESD |
-| tia | `spice/tia.sp` | photodiode bias and AC coupling, two inverter shunt-feedback halves |
-| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage |
-| slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair |
+| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, AC coupling, two inverter shunt-feedback halves |
+| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop |
+| slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
 | pi | `spice/pi.sp` | sign switches for the I and Q axes and 16 unit cells steered between them |
-| clk_buf | `spice/clk_buf.sp` | AC-coupled CML-to-CMOS converter and drivers, two phases |
+| clk_buf | `spice/clk_buf.sp` | DC-coupled CML-to-CMOS converter: a current at each zero crossing into an inverter held at its own trip point, cross-coupled sides, drivers for two phases |
 | demux | `spice/demux.sp` | two-step retiming to clk0, 4:8 and 1:2 on clk0/2 |
 | bias | `spice/bias.sp` | 16 self-cascoded copies of the 20 µA reference, three of them for the clock-load dummy slicers |
 | decap | `spice/decap.sp` | 94 pF damped by 3.3 Ω and 6 pF undamped |
 
-`spice/afe.sp` (pads, TIA, three stages and their routes) and `spice/lane.sp` (the whole lane) are
-the levels above. Design failures met on the way, with their causes and fixes, are in
-`doc/failures.md`. The design review table is `doc/design_review.rst`.
+`spice/afe.sp` (pads, TIA, three stages and their routes), `spice/clock.sp` (both clock receivers,
+interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane) are the levels
+above. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The
+design review table is `doc/design_review.rst`.
+
+The gain of each Cherry-Hooper stage follows a ratio of resistors. Its tails copy a reference that
+runs in weak inversion, so the current is PTAT over the reference resistor and every gm that copies
+it follows 1/R. The chain spreads 3.8 dB over the corners instead of 13.3 dB, and its tails no
+longer follow the supply. The photodiode's returns are current sources referred to their own rails,
+so the supply no longer enters through bias resistors.
+
+The error slicer needs a wider range than the data slicers, because its level is half the
+slicer-input swing plus its own offset. Its trim pair is four times wider and its trim loads a
+quarter larger, which gives at least ±480 mV at every corner against about ±250 mV for the data
+slicers. Its DAC is compressed (about 10 mV a code near mid-scale and 4 mV near the ends at typ),
+so the model stage picks its code from its measured thresholds.
 
 ## Interpolator code
 
@@ -102,34 +137,66 @@ interpolator runs a quarter period later, at code plus 16.
 The cells on Q are always the lowest-numbered (w0 first). A sign line changes only next to a code
 at which its axis carries no current.
 
+## Model
+
+`dumrx/model.py` is a bit-by-bit model of the lane at one corner. The slicer input is the sum of
+the front end's linear pulse response over the bits, about their mean, passed through
+L tanh(x / L), plus the die supply's ripple times the nominal supply gain and Gaussian noise. Bit k
+is sampled by data slicer k mod 4 at its clock's phase from the interpolator tables, moved by the
+slicer's own sampling instant, the clock displacement against the die supply and a stated random
+jitter. The error slicer samples bit 0 against its level. The model runs word by word with codes,
+trims and level per word, so a logic bench can drive it, and it also gives the noiseless waveform,
+the eye width with its noise at 1e-6 (`noise_eye_width_ui`) and an estimate of the sensitivity at
+1e-12 (`sensitivity_uapp`).
+
+| Parameter | Block simulation in the model stage |
+|---|---|
+| Linear pulse response and compression limit | front end with its slicer load, one bit of 10 µA and of 100 µA |
+| Transimpedance, input-referred noise, supply gain | `benches/afe.sp`, AC and `.noise` |
+| Interpolator tables for I and Q | `benches/pi.sp` code sweep, corrected by one loaded clock-path run |
+| Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients |
+| Clock displacement against the supply | not measured in the model stage yet, taken as 0 |
+| Random clock jitter | stated, 0.5 ps rms |
+
+The sensitivity is an estimate from the model with that noise and jitter, and no error rate is
+proved by a transistor run.
+
 ## Benches
 
 | Bench | Form | Rows |
 |---|---|---|
-| lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 250 bits on transistors | prbs, eye, energy, stimulus, model agreement |
-| model | `python3 -m dumrx.lane --stage model`: front-end pulse response, interpolator code sweep, loaded clock path | jitter tolerance and sensitivity (not built yet) |
-| afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking |
+| lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
+| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code; jitter tolerance waits for the logic; sensitivity (stretch) |
+| afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
+| psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
+| clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |
-| supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | supply gain |
-| slicer | `benches/slicer.sp`, decision time, trim step and range | none yet, recorded |
-| bias | `benches/bias.sp`, every output into a block-like load | none yet, recorded |
+| supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | board-to-die supply gain |
+| slicer | `benches/slicer.sp`, decision time, trim step and range of the data and the error slicer | none, recorded |
+| bias | `benches/bias.sp`, every output into a block-like load | none, recorded |
 
-The lane bench computes the PRBS7 photocurrent through a fourth-order Bessel-Thomson filter at
-9.375 GHz and a 25 GHz photodiode pole, scaled so that the file as written spans exactly 100 µA at a
-6 dB extinction ratio. The current holds the pattern mean through the operating point and ramps into
-the first bit over 1 ns. A two-level aggressor of `aggr_mvpp` (35 mV) switches at random every
-320 ps in series with the board supply, and the supply and its return each pass 0.5 nH and 0.1 Ω.
-The first 32 bits are discarded and the next 200 are judged at the demux outputs. The eye is read on
-the differential slicer input: its height is the largest, over sampling phases, of the lowest one
-less the highest zero, and its width is the span of phases at which every judged bit lies on its
-own side of 0 V.
+The lane bench writes the PRBS7 photocurrent as a PWL with two points a transition, at a 6 dB
+extinction ratio, and the deck passes it through the optical channel (a fourth-order Bessel-Thomson
+filter at 9.375 GHz and a 25 GHz photodiode pole, as bench RLC sections behind unity buffers) into
+the 240 fF photodiode. The file is scaled so that the channel's output spans exactly 100 µA. The
+current holds the pattern mean through the operating point and ramps into the first bit over 1 ns. A
+two-level aggressor of `aggr_mvpp` (35 mV) switches at random every 320 ps in series with the board
+supply, and the supply and its return each pass 0.5 nH and 0.1 Ω. The first 32 bits are discarded
+and the next 127 are judged at the demux outputs. The eye is read on the differential slicer input:
+its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
+width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
+a 2 ps maximum step at typ and slow and at 1 ps at fast.
 
-Until the logic exists, the codes handed to the transistor lane are chosen by the model stage:
-the interpolator code whose clk0 edge at the d0 slicer falls on the peak of the front end's pulse
-response (modulo one unit interval), mid-scale trim (128) on the data slicers, and the error
-slicer's level at half the pulse peak. The sampling instant is the clk0 edge, since the slicers'
-own aperture offset is not measured yet.
+The psrr bench draws each transistor's threshold shift from a hash of the seed and the device's
+hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
+its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
+gain from 10 MHz to 6 GHz.
+
+Until the logic exists, the codes handed to the transistor lane are chosen by the model stage: the
+interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the
+peak of the front end's pulse response (modulo one unit interval), mid-scale trim (128) on the data
+slicers, and the error slicer's code at which its measured threshold equals the level.
 
 ## Using it
 
@@ -141,13 +208,19 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 
 | Command | What it does |
 |---|---|
-| `make lane` | sets up the Python environment and runs the lane at the typical corner, printing its figures |
+| `make lane` | sets up the Python environment and runs the nominal lane at the typical corner alone (about 18 CPU minutes), showing its progress and then its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/lane.toml` whole |
-| `make bench-pi CORNER=slow` | runs one bench at one corner |
+| `make bench-clock CORNER=slow` | runs one bench at one corner, with every parameter set that its rows ask for |
 | `make plots LANE_RUN=folder` | redraws `doc/channel.png` and, from a lane run folder, `doc/eye_typ.png` |
 
-`doc/channel.png` and `doc/eye_typ.png` are generated by `dumrx/plots.py`; the eye comes from the
+`doc/channel.png` and `doc/eye_typ.png` are generated by `dumrx/plots.py`. The eye comes from the
 typ lane run of the CI run named above.
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Python
-packages (numpy, scipy, matplotlib, pytest) are installed into `.venv` from `requirements.txt`.
+packages (numpy, scipy, numba, matplotlib, pytest), each pinned to one version, are installed from
+`requirements.txt` into `.venv` by Debian's `/usr/bin/python3`, so that every machine resolves the
+same versions.
+
+The planted fault `tests/faults/tia_feedback_resistor.patch` writes one TIA feedback resistor as
+1.3 kΩ instead of 130 Ω. The sign-off applies it to a copy of the project and expects the bandwidth
+row at slow to fail, and in the CI run named above it did.
