@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from dumrx import codes, lane, measure, phase, stimulus
+from dumrx import lane, measure, stimulus
 
 PERIOD = stimulus.CLOCK_PERIOD
 UI = stimulus.UI
@@ -33,24 +33,9 @@ COLUMNS = [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)-v(vss_die)"),
            ("clk270", "v(clk270)-v(vss_die)"), ("die", "v(vdd_die)-v(vss_die)"), ("supply", "i(vboard)")]
 
 
-def edge_phases(time, reference, clock, level):
-    """Each rising clock edge and its delay from the latest rising zero crossing of the reference before it."""
-    edges = measure.rising_edges(time, clock, level)
-    references = phase.crossings(time, reference, 0.0, rising=True)
-    if edges.size == 0 or references.size == 0:
-        raise ValueError("no clock edge or no reference crossing")
-    kept, delays = [], []
-    for edge in edges:
-        earlier = references[references <= edge]
-        if earlier.size:
-            kept.append(edge)
-            delays.append(edge - earlier[-1])
-    return np.array(kept), np.array(delays)
-
-
 def displacement(time, reference, clock, level, start, count):
     """Displacement of `count` clk edges after `start` from their circular mean phase, in seconds."""
-    edges, delays = edge_phases(time, reference, clock, level)
+    edges, delays = lane.clock_phases(time, reference, clock, level)
     chosen = delays[edges > start][:count]
     if chosen.size < count:
         raise ValueError(f"only {chosen.size} clock edges after {start * 1e9:.3g} ns, {count} needed")
@@ -112,7 +97,6 @@ def analyse(path, vdd, start, count):
 
 
 def deck(corner, aggressor_card):
-    trims = " ".join("vdd_die" if bit else "vss_die" for bit in codes.trim_bits(lane.TRIM_ZERO))
     controls = lane.code_ports(0, [], "vdd_die", "vss_die")
     plus = DATA_COMMON + DATA_INPUT / 2
     minus = DATA_COMMON - DATA_INPUT / 2
@@ -145,16 +129,7 @@ Xclock clki_p clki_n clkq_p clkq_n {controls}
 * slicers, dummies and demux as clock load
 Vdata_p data_p vss_die {plus}
 Vdata_n data_n vss_die {minus}
-Xslicer0 data_p data_n clk0 {trims} d0 vdd_die vss_die ib_s0 slicer
-Xslicer1 data_p data_n clk90 {trims} d1 vdd_die vss_die ib_s1 slicer
-Xslicer2 data_p data_n clk180 {trims} d2 vdd_die vss_die ib_s2 slicer
-Xslicer3 data_p data_n clk270 {trims} d3 vdd_die vss_die ib_s3 slicer
-Xslicere data_p data_n clk0 {trims} e vdd_die vss_die ib_se slicer
-Xdummy90 data_p data_n clk90 {trims} dummy_q90 vdd_die vss_die ib_d90 slicer
-Xdummy180 data_p data_n clk180 {trims} dummy_q180 vdd_die vss_die ib_d180 slicer
-Xdummy270 data_p data_n clk270 {trims} dummy_q270 vdd_die vss_die ib_d270 slicer
-Vrstb rstb vss_die PWL(0 0 {lane.RESET_RELEASE:.4e} 0 {lane.RESET_RELEASE + 20e-12:.4e} {{vdd}})
-Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die demux
+{lane.clock_loads('data_p', 'data_n', 'vdd_die', 'vss_die')}
 Cr_d0 d0 vss_die {{1f*cscale}}
 Cr_d1 d1 vss_die {{1f*cscale}}
 Cr_d2 d2 vss_die {{1f*cscale}}

@@ -258,17 +258,37 @@ def bench_clocks():
 
 
 def clock_phases(time, reference, clock, level):
-    """Rising clock edges after each rising reference crossing, modulo one clock period."""
+    """Rising clock edges that follow a rising reference crossing, with their delays after the latest one,
+    modulo one clock period."""
     edges = measure.rising_edges(time, clock, level)
     references = phase.crossings(time, reference, 0.0, rising=True)
     if edges.size == 0 or references.size == 0:
         raise SimulationFailed("no clock edge or no bench clock crossing")
-    phases = []
+    kept, delays = [], []
     for edge in edges:
         earlier = references[references <= edge]
         if earlier.size:
-            phases.append(edge - earlier[-1])
-    return edges[-len(phases):], np.array(phases) % PERIOD
+            kept.append(edge)
+            delays.append(edge - earlier[-1])
+    if not kept:
+        raise SimulationFailed("no clock edge follows a bench clock crossing")
+    return np.array(kept), np.array(delays) % PERIOD
+
+
+def clock_loads(plus, minus, supply, ground):
+    """The five slicers, three clock-load dummies and the demux that load the four clock phases in the
+    lane, on data lines held at plus and minus."""
+    trims = " ".join(supply if bit else ground for bit in codes.trim_bits(TRIM_ZERO))
+    return f"""Xslicer0 {plus} {minus} clk0 {trims} d0 {supply} {ground} ib_s0 slicer
+Xslicer1 {plus} {minus} clk90 {trims} d1 {supply} {ground} ib_s1 slicer
+Xslicer2 {plus} {minus} clk180 {trims} d2 {supply} {ground} ib_s2 slicer
+Xslicer3 {plus} {minus} clk270 {trims} d3 {supply} {ground} ib_s3 slicer
+Xslicere {plus} {minus} clk0 {trims} e {supply} {ground} ib_se slicer
+Xdummy90 {plus} {minus} clk90 {trims} dummy_q90 {supply} {ground} ib_d90 slicer
+Xdummy180 {plus} {minus} clk180 {trims} dummy_q180 {supply} {ground} ib_d180 slicer
+Xdummy270 {plus} {minus} clk270 {trims} dummy_q270 {supply} {ground} ib_d270 slicer
+Vrstb rstb {ground} PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
+Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq {supply} {ground} demux"""
 
 
 def code_ports(code_i, trims, high, low):
@@ -368,7 +388,6 @@ def clock_sweep(corner):
 def clock_loaded(corner, code):
     """clk0 phase at the d0 slicer for one code, with every slicer, dummy and the demux as load."""
     stop = LOADED_STOP
-    trims = " ".join("vdd" if bit else "0" for bit in codes.trim_bits(TRIM_ZERO))
     controls = code_ports(code, [], "vdd", "0")
     body = f"""
 .include {ROOT}/spice/clock.sp
@@ -384,16 +403,7 @@ Xclock clki_p clki_n clkq_p clkq_n {controls}
 * slicers, dummies and demux as clock load, data idle at a small positive input
 Vcm_p in_p 0 0.455
 Vcm_n in_n 0 0.445
-Xslicer0 in_p in_n clk0 {trims} d0 vdd 0 ib_s0 slicer
-Xslicer1 in_p in_n clk90 {trims} d1 vdd 0 ib_s1 slicer
-Xslicer2 in_p in_n clk180 {trims} d2 vdd 0 ib_s2 slicer
-Xslicer3 in_p in_n clk270 {trims} d3 vdd 0 ib_s3 slicer
-Xslicere in_p in_n clk0 {trims} e vdd 0 ib_se slicer
-Xdummy90 in_p in_n clk90 {trims} dummy_q90 vdd 0 ib_d90 slicer
-Xdummy180 in_p in_n clk180 {trims} dummy_q180 vdd 0 ib_d180 slicer
-Xdummy270 in_p in_n clk270 {trims} dummy_q270 vdd 0 ib_d270 slicer
-Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
-Xdemux d0 d1 d2 d3 e clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd 0 demux
+{clock_loads('in_p', 'in_n', 'vdd', '0')}
 
 {CLOCK_START.format(prefix="")}
 {TRANSIENT_OPTIONS}

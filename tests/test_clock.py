@@ -69,7 +69,7 @@ def test_too_few_edges_fails():
 
 def test_flat_clock_fails():
     time, reference, _ = waves(np.zeros(4))
-    with pytest.raises(ValueError):
+    with pytest.raises(lane.SimulationFailed, match="no clock edge"):
         clock.displacement(time, reference, np.zeros_like(time), VDD / 2, 0.5 * PERIOD, 2)
 
 
