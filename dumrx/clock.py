@@ -13,20 +13,6 @@ UI = stimulus.UI
 SETTLE_PERIODS = 6
 MEASURED_PERIODS = 20
 
-# Trapezoidal integration with a 2 ps maximum step, which halves the run against the lane's 1 ps.
-# The 2 ps step moved no clk0 edge by more than 0.15 ps, and gear with it stopped on a time step too
-# small in the package inductor at the fast corner.
-TRANSIENT_OPTIONS = ".options method=trap klu"
-MAX_STEP = "2p"
-
-# Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
-# this bench drew 3.7 mA of it at typ with the first clock path.
-REST_OF_LANE = 10.9e-3
-
-# data lines held 10 mV apart, so every slicer decides the same way each period
-DATA_COMMON = 0.45
-DATA_INPUT = 10e-3
-
 WAVE_STEM = "clock"
 COLUMNS = [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)-v(vss_die)"),
            ("clk90", "v(clk90)-v(vss_die)"), ("clk180", "v(clk180)-v(vss_die)"),
@@ -96,51 +82,6 @@ def analyse(path, vdd, start, count):
     return results
 
 
-def deck(corner, aggressor_card):
-    controls = lane.code_ports(0, [], "vdd_die", "vss_die")
-    plus = DATA_COMMON + DATA_INPUT / 2
-    minus = DATA_COMMON - DATA_INPUT / 2
-    return f"""
-.include {lane.ROOT}/spice/clock.sp
-.include {lane.ROOT}/benches/package.sp
-
-* board supply with its aggressor in series, package to the die
-Vboard board_source 0 {{vdd}}
-.include {aggressor_card.name}
-Xpackage board_vdd 0 vdd_die vss_die package
-Xdecap vdd_die vss_die decap
-Irest vdd_die vss_die {REST_OF_LANE}
-
-* bias, the front-end outputs into resistors
-Iref vdd_die iref {lane.REFERENCE_CURRENT}
-Xbias iref vdd_die vss_die ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
-+ ib_d90 ib_d180 ib_d270 bias
-Rtia ib_tia vss_die 10k
-Rch1 ib_ch1 vss_die 10k
-Rch2 ib_ch2 vss_die 10k
-Rch3 ib_ch3 vss_die 10k
-
-{lane.bench_clocks()}
-
-* clock path at code 0
-Xclock clki_p clki_n clkq_p clkq_n {controls}
-+ clk0 clk90 clk180 clk270 vdd_die vss_die ib_rxi ib_rxq ib_pii ib_piq clock
-
-* slicers, dummies and demux as clock load
-Vdata_p data_p vss_die {plus}
-Vdata_n data_n vss_die {minus}
-{lane.clock_loads('data_p', 'data_n', 'vdd_die', 'vss_die')}
-Cr_d0 d0 vss_die {{1f*cscale}}
-Cr_d1 d1 vss_die {{1f*cscale}}
-Cr_d2 d2 vss_die {{1f*cscale}}
-Cr_d3 d3 vss_die {{1f*cscale}}
-Cr_e e vss_die {{1f*cscale}}
-
-{lane.CLOCK_START.format(prefix="")}
-{TRANSIENT_OPTIONS}
-"""
-
-
 def main():
     try:
         corner = lane.Corner.from_environment()
@@ -153,7 +94,7 @@ def main():
         _, written = stimulus.read_pwl(aggressor_card)
         lane.report("aggressor_mvpp", measure.span(written) * 1e3)
 
-        body = deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {MAX_STEP}\n"
+        body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {lane.CLOCK_BENCH_STEP}\n"
         lane.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         lane.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from dumrx import codes, measure, model, phase, slicer_char, stimulus
 
@@ -37,9 +38,30 @@ REFERENCE_CURRENT = 20e-6
 RESET_RELEASE = 2.45e-9
 
 # The DC-coupled clock buffers hold clk0 within 0.1 ps of its final phase from the fifth edge on,
-# about 1.4 ns after the clocks are released, so the loaded run stops after four more periods.
+# about 1.4 ns after the clocks are released.
 CLOCK_SETTLE = 1.4e-9
-LOADED_STOP = 2.8e-9
+
+# Clock-path runs with the package: trapezoidal integration with a 2 ps maximum step, which moved no
+# clk0 edge by more than 0.15 ps against 1 ps. Gear with it stopped on a time step too small in the
+# package inductor at the fast corner, as did either method at a 4 ps step.
+CLOCK_BENCH_OPTIONS = ".options method=trap klu"
+CLOCK_BENCH_STEP = "2p"
+
+# Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
+# the clock-path run drew 3.7 mA of it at typ with the first clock path.
+REST_OF_LANE = 10.9e-3
+
+# data lines held 10 mV apart, so every slicer decides the same way each period
+CLOCK_DATA_COMMON = 0.45
+CLOCK_DATA_INPUT = 10e-3
+
+# The model stage's clock-path run leaves six periods for the package and the clocks to settle and
+# reads six or seven edges against the die supply.
+LOADED_SETTLE = 6 * stimulus.CLOCK_PERIOD
+LOADED_STOP = LOADED_SETTLE + 6.5 * stimulus.CLOCK_PERIOD
+
+# Edges whose phase strays more than this from the fit against the die supply mean an unsettled path.
+LOADED_RESIDUAL = 2e-12
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
@@ -66,9 +88,10 @@ LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "1p"}
 # written photocurrent node, ahead of the optical channel
 CHANNEL_INPUT = "channel_in"
 
-# Pulse runs, from the operating point. The pulse settles within 3 UI of its bit at typ, leaving
-# only the coupling's slow undershoot, so 10 bits of tail keep slow's wider pulse.
-PULSE_LEAD_BITS = 2
+# Pulse runs, from the operating point at the mean photocurrent. The step to the zero level settles
+# within 3 UI at slow, so five zero bits lead the one. The pulse settles within 3 UI of its bit at
+# typ, leaving only the coupling's slow undershoot, so 10 bits of tail keep slow's wider pulse.
+PULSE_LEAD_BITS = 5
 PULSE_TAIL_BITS = 10
 
 # bias block of the block decks, on an ideal supply
@@ -305,15 +328,21 @@ def code_ports(code_i, trims, high, low):
 # model stage: block simulations at the corner
 
 def pulse_response(corner, amplitude, stem):
-    """Differential slicer-input response to one bit of the given amplitude above the zero level, by
-    transient on the front end with every slicer as load."""
+    """Differential slicer-input response to eight zero bits, one one bit and ten zero bits of the given
+    swing, against the operating point at the pattern's mean photocurrent, by transient on the front
+    end with every slicer as load. Returns the time grid, the response and the one bit's start.
+
+    The photodiode's bias loops hold the mean photocurrent, so in the lane the chain swings about its
+    operating point, and the zero bits before the one settle it at the zero level.
+    """
     lead_bits, tail_bits = PULSE_LEAD_BITS, PULSE_TAIL_BITS
     pattern = np.zeros(lead_bits + 1 + tail_bits, dtype=int)
     pattern[lead_bits] = 1
     time, level = stimulus.nrz_points(pattern)
-    start = lead_bits * UI
+    time = np.concatenate([[0.0, stimulus.EDGE], time[1:]])
+    level = np.concatenate([[0.5, 0.0], level[1:]])
     card = corner.folder / f"{stem}_current.inc"
-    stimulus.write_pwl(card, "photo", "0", CHANNEL_INPUT, time, stimulus.LOW_LEVEL + amplitude * level)
+    stimulus.write_pwl(card, "photo", "0", CHANNEL_INPUT, time, stimulus.MEAN_LEVEL + amplitude * (level - 0.5))
     stop = pattern.size * UI
     body = f"""
 .include {ROOT}/spice/afe.sp
@@ -340,10 +369,17 @@ Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
 """
     table = run_deck(corner, stem, body, stop, [("outp", "v(outp)"), ("outn", "v(outn)")])
     differential = table["outp"] - table["outn"]
-    baseline = differential[0]
-    grid = np.arange(0, (tail_bits + 1) * UI, 0.5e-12)
-    pulse = np.interp(start + grid, table["time"], differential) - baseline
-    return grid, pulse, baseline
+    grid = np.arange(0, stop, MODEL_GRID)
+    response = np.interp(grid, table["time"], differential) - differential[0]
+    return grid, response, lead_bits * UI
+
+
+def isolated_pulse(grid, response, start):
+    """The one bit's pulse from the zero level just before it, on a grid from its start."""
+    if not grid[0] <= start < grid[-1]:
+        raise SimulationFailed(f"the pulse start {start:.4g} s lies outside the response")
+    offsets = np.arange(0, grid[-1] - start, MODEL_GRID)
+    return offsets, np.interp(start + offsets, grid, response) - np.interp(start, grid, response)
 
 
 def slicer_loads(plus, minus, supply, ground):
@@ -385,37 +421,97 @@ def clock_sweep(corner):
     return figures, table_i, table_q
 
 
-def clock_loaded(corner, code):
-    """clk0 phase at the d0 slicer for one code, with every slicer, dummy and the demux as load."""
-    stop = LOADED_STOP
-    controls = code_ports(code, [], "vdd", "0")
-    body = f"""
+def clock_bench_deck(corner, aggressor_card, code=0):
+    """Clock path at one code with every slicer, dummy and the demux as load, the board supply with its
+    aggressor in series, the package and the decap to the die, a DC load for the rest of the lane.
+    The deck has no .tran line."""
+    controls = code_ports(code, [], "vdd_die", "vss_die")
+    plus = CLOCK_DATA_COMMON + CLOCK_DATA_INPUT / 2
+    minus = CLOCK_DATA_COMMON - CLOCK_DATA_INPUT / 2
+    return f"""
 .include {ROOT}/spice/clock.sp
-Vdd vdd 0 {{vdd}}
-Iref vdd iref {REFERENCE_CURRENT}
-{BIAS}
+.include {ROOT}/benches/package.sp
+
+* board supply with its aggressor in series, package to the die
+Vboard board_source 0 {{vdd}}
+.include {aggressor_card.name}
+Xpackage board_vdd 0 vdd_die vss_die package
+Xdecap vdd_die vss_die decap
+Irest vdd_die vss_die {REST_OF_LANE}
+
+* bias, the front-end outputs into resistors
+Iref vdd_die iref {REFERENCE_CURRENT}
+Xbias iref vdd_die vss_die ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
++ ib_d90 ib_d180 ib_d270 bias
+Rtia ib_tia vss_die 10k
+Rch1 ib_ch1 vss_die 10k
+Rch2 ib_ch2 vss_die 10k
+Rch3 ib_ch3 vss_die 10k
+
 {bench_clocks()}
 
-* clock path as in the lane
+* clock path at code {code}
 Xclock clki_p clki_n clkq_p clkq_n {controls}
-+ clk0 clk90 clk180 clk270 vdd 0 ib_rxi ib_rxq ib_pii ib_piq clock
++ clk0 clk90 clk180 clk270 vdd_die vss_die ib_rxi ib_rxq ib_pii ib_piq clock
 
-* slicers, dummies and demux as clock load, data idle at a small positive input
-Vcm_p in_p 0 0.455
-Vcm_n in_n 0 0.445
-{clock_loads('in_p', 'in_n', 'vdd', '0')}
+* slicers, dummies and demux as clock load
+Vdata_p data_p vss_die {plus}
+Vdata_n data_n vss_die {minus}
+{clock_loads('data_p', 'data_n', 'vdd_die', 'vss_die')}
+Cr_d0 d0 vss_die {{1f*cscale}}
+Cr_d1 d1 vss_die {{1f*cscale}}
+Cr_d2 d2 vss_die {{1f*cscale}}
+Cr_d3 d3 vss_die {{1f*cscale}}
+Cr_e e vss_die {{1f*cscale}}
 
 {CLOCK_START.format(prefix="")}
-{TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 {MAX_STEP}
+{CLOCK_BENCH_OPTIONS}
 """
-    table = run_deck(corner, "loaded", body, stop,
-                     [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)")])
+
+
+def clock_loaded(corner):
+    """clk0 phase at the d0 slicer at code 0, with every slicer, dummy and the demux as load, at the
+    die supply's mean, and its displacement in seconds per volt of the die supply's deviation.
+
+    The run is the clock bench's deck, shorter. Each settled edge's phase is fitted as a straight line
+    of the die supply's deviation from its mean at that edge.
+    """
+    stop = LOADED_STOP
+    aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
+    card = corner.folder / "loaded_aggressor.inc"
+    stimulus.write_pwl(card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
+    body = clock_bench_deck(corner, card) + f".tran 0.5p {stop:.4e} 0 {CLOCK_BENCH_STEP}\n"
+    table = run_deck(corner, "loaded", body, stop, [("reference", "v(clki_p)-v(clki_n)"),
+                                                    ("clk0", "v(clk0)-v(vss_die)"),
+                                                    ("die", "v(vdd_die)-v(vss_die)")])
     edges, phases = clock_phases(table["time"], table["reference"], table["clk0"], corner.vdd / 2)
-    settled = phases[edges > CLOCK_SETTLE]
-    if settled.size < 3 or np.ptp(settled) > 2e-12:
-        raise SimulationFailed(f"clk0 at code {code} did not settle: {np.round(settled * 1e12, 2)} ps")
-    return float(np.median(settled))
+    settled = edges > LOADED_SETTLE
+    mean = measure.average(table["time"], table["die"], LOADED_SETTLE, stop)
+    deviation = np.interp(edges[settled], table["time"], table["die"]) - mean
+    phase, slope, residual = displacement_fit(phases[settled], deviation)
+    if residual > LOADED_RESIDUAL:
+        raise SimulationFailed(f"clk0 strays {residual * 1e12:.2f} ps from its fit against the die supply")
+    return phase, slope
+
+
+def displacement_fit(phases, deviation):
+    """Phase at zero deviation, slope against the deviation (s/V) and the largest residual of a
+    least-squares line through clock phases and the die supply's deviation at each edge.
+
+    The phases are unwrapped about their circular mean, so a phase near the period's ends fits too.
+    """
+    phases, deviation = np.asarray(phases, dtype=float), np.asarray(deviation, dtype=float)
+    if phases.shape != deviation.shape or phases.ndim != 1 or phases.size < 3:
+        raise SimulationFailed(f"{phases.size} clock edges against the die supply, three or more needed")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(deviation))):
+        raise SimulationFailed("a clock phase or a die supply deviation is not finite")
+    if np.ptp(deviation) <= 0:
+        raise SimulationFailed("the die supply does not move at the clock edges")
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) / (2 * np.pi) * PERIOD
+    moved = (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+    slope, intercept = np.polyfit(deviation, moved, 1)
+    residual = float(np.max(np.abs(moved - intercept - slope * deviation)))
+    return float((centre + intercept) % PERIOD), float(slope), residual
 
 
 def clock_table(corner):
@@ -425,13 +521,15 @@ def clock_table(corner):
     for name, measured in (("I", codes_i), ("Q", codes_q)):
         if list(measured) != list(range(codes.STEPS)):
             raise SimulationFailed(f"interpolator sweep measured {name} codes {list(measured)}")
-    loaded = clock_loaded(corner, 0)
+    loaded, displacement = clock_loaded(corner)
     correction = (loaded - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     report("clock_load_correction_ps", correction * 1e12)
+    report("clock_displacement_ps_per_mv", displacement * 1e12 * 1e-3)
     report("pi_inl_ui", figures["inl_ui"])
 
     # Move the Q table by clk0's correction too, until a loaded run of clk90 gives its own.
-    return (np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD
+    return ((np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD,
+            displacement)
 
 
 def choose_code(clock_times, peak_time):
@@ -441,19 +539,30 @@ def choose_code(clock_times, peak_time):
     return code, residual[code]
 
 
-def compression_limit(linear_peak, large_peak):
-    """Limit v of the front end's compression v * tanh(x / v) that maps the linear peak onto the large one."""
-    if not 0 < large_peak < linear_peak:
-        raise SimulationFailed(f"front end peaks {large_peak:.4g} V (large) and {linear_peak:.4g} V (linear) "
-                               "show no compression")
-    low, high = large_peak, 100 * linear_peak
-    for _ in range(200):
-        middle = (low + high) / 2
-        if middle * np.tanh(linear_peak / middle) < large_peak:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def compression_limit(linear, large):
+    """Limit L of the front end's compression L * tanh(x / L), fitted by least squares to the large
+    response over the linear one scaled to the same swing, both against the operating point.
+
+    A chain that does not compress fits the largest limit that the model takes, 100 V.
+    """
+    linear, large = np.asarray(linear, dtype=float), np.asarray(large, dtype=float)
+    if linear.shape != large.shape or linear.ndim != 1 or linear.size < 3:
+        raise SimulationFailed("the linear and large responses do not match")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(large))):
+        raise SimulationFailed("the linear or large response is not finite")
+    if np.ptp(linear) <= 0 or np.ptp(large) <= 0:
+        raise SimulationFailed("the linear or large response is flat")
+
+    def misfit(log_limit):
+        limit = np.exp(log_limit)
+        return float(np.sum((limit * np.tanh(linear / limit) - large) ** 2))
+
+    low, high = np.log(1e-3), np.log(100.0)
+    found = optimize.minimize_scalar(misfit, bounds=(low, high), method="bounded",
+                                     options={"xatol": 1e-6, "maxiter": 500})
+    if not found.success:
+        raise SimulationFailed(f"the compression fit did not converge: {found.message}")
+    return float(np.exp(found.x))
 
 
 def compression_db(small_peak, large_peak, ratio=SWING_RATIO):
@@ -521,7 +630,7 @@ def level_codes_to_measure(level):
     guess = TRIM_ZERO + (guess if level >= 0 else -guess)
     shifts = LEVEL_SHIFTS if level >= 0 else [-shift for shift in LEVEL_SHIFTS]
     wanted = {int(np.clip(guess + shift, 0, 255)) for shift in shifts}
-    return sorted(wanted - {slicer_char.LOW_CODE, slicer_char.HIGH_CODE})
+    return sorted(wanted - {slicer_char.MID_CODE})
 
 
 @dataclass
@@ -538,20 +647,22 @@ class ModelResult:
 def model_stage(corner):
     started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
     progress("model: front-end pulse response, linear and at full swing")
-    pulse_time, small, _ = pulse_response(corner, SMALL_PULSE, "pulse_small")
-    pulse = small * stimulus.SWING / SMALL_PULSE
+    grid, small, start = pulse_response(corner, SMALL_PULSE, "pulse_small")
     _, large, _ = pulse_response(corner, stimulus.SWING, "pulse_large")
+    pulse_time, small_pulse = isolated_pulse(grid, small, start)
+    _, large_pulse = isolated_pulse(grid, large, start)
+    pulse = small_pulse * SWING_RATIO
     peak_index = int(np.argmax(pulse))
     peak_time, peak = pulse_time[peak_index], pulse[peak_index]
     if peak <= 0:
         raise SimulationFailed("the front end gives no positive pulse")
-    limit = compression_limit(peak, large.max())
+    limit = compression_limit(small * SWING_RATIO, large)
     level = limit * np.tanh(peak / 2 / limit)
     report("pulse_peak_mv", peak * 1e3)
     report("pulse_peak_ps", peak_time * 1e12)
-    report("pulse_large_peak_mv", large.max() * 1e3)
+    report("pulse_large_peak_mv", large_pulse.max() * 1e3)
     report("compression_limit_mv", limit * 1e3)
-    report("compression_db", compression_db(small.max(), large.max()))
+    report("compression_db", compression_db(small_pulse.max(), large_pulse.max()))
     report("level_mv", level * 1e3)
 
     # front end AC, noise and supply gain
@@ -570,8 +681,8 @@ def model_stage(corner):
     level_code = level_code_from(error_codes, error_thresholds, level)
 
     # clock tables and the code whose data sampling instant falls on the pulse peak
-    progress("model: clock path code sweep")
-    phase_i, phase_q = clock_table(corner)
+    progress("model: clock path code sweep, loaded clock against the die supply")
+    phase_i, phase_q, displacement = clock_table(corner)
     data_aperture = slicers["data_slicer_sample_ps"] * 1e-12
     error_aperture = slicers["error_slicer_sample_ps"] * 1e-12
     code, residual = choose_code(phase_i + data_aperture, peak_time)
@@ -581,17 +692,10 @@ def model_stage(corner):
     steps = np.diff(np.unwrap(phase_i / PERIOD * 2 * np.pi) / (2 * np.pi) * PERIOD)
     report("pi_table_step_ps", steps.mean() * 1e12)
 
-    # The clock displacement against the die supply waits for the loaded clock-path run with the aggressor.
-    displacement = 0.0
-    progress("model: clock displacement against the die supply not measured yet, taken as 0")
-    report("clock_displacement_s_per_v", displacement)
 
-    # Each slicer's offset is the middle of its thresholds at codes 112 and 144, with no mismatch. The
-    # error slicer's step is the secant through its level code, so that the model's error threshold
+    # The error slicer's step is the secant through its level code, so that the model's error threshold
     # there matches the measured one on the compressed DAC.
-    offsets = [-(slicers[f"{variant}_slicer_threshold_{slicer_char.LOW_CODE}_mv"]
-                 + slicers[f"{variant}_slicer_threshold_{slicer_char.HIGH_CODE}_mv"]) / 2 * 1e-3
-               for variant in ("data", "error")]
+    offsets = [slicers[f"{variant}_slicer_offset_mv"] * 1e-3 for variant in ("data", "error")]
     error_step = slicers["error_slicer_step_mv"] * 1e-3
     if level_code != TRIM_ZERO:
         error_step = ((threshold_at(error_codes, error_thresholds, level_code) + offsets[1])

@@ -531,7 +531,8 @@ class LaneModel:
 
         # send every bit that the last sample can reach, with a margin for jitter and the supply
         self._send_until((self.period + periods + 1) * PERIOD + phase.max() + np.abs(parameters.aperture).max()
-                         + abs(parameters.clock_displacement) + 10 * parameters.clock_jitter)
+                         + abs(parameters.clock_displacement) * np.abs(self.supply_deviation).max(initial=0.0)
+                         + 10 * parameters.clock_jitter)
 
         # sample and decide
         data, error = np.empty(4 * periods, np.int8), np.empty(periods, np.int8)

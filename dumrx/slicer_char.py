@@ -25,8 +25,9 @@ COMMON_MODE = 0.44
 AMPLITUDE = 0.1
 OUTPUT_LOAD = "2f"
 
-# A 2 ps maximum step moves the decision time by 0.03 ps against 1 ps and halves the run.
-MAX_STEP = "2p"
+# A 4 ps maximum step moved the decision times by at most 0.2 ps and the thresholds by at most 0.3 mV
+# against 2 ps at slow (2 mV at the error slicer's code 164), and cut the run by a third.
+MAX_STEP = "4p"
 
 # Search by count. The trim gates settle under the clocked pair's kickback over about four clock
 # periods, so every group of trials follows a warm-up. Single decisions from the operating point
@@ -121,9 +122,18 @@ def threshold_window(variant, code):
     return max(low - spread, -INPUT_LIMIT), min(high + spread, INPUT_LIMIT)
 
 
+def threshold_codes(variant, extra_codes=()):
+    """Trim codes at which a slicer's threshold is searched. The data slicer's step and offset come from
+    codes 112 and 144, and so do the error slicer's without extra codes. With extra codes about its
+    level, the error slicer's offset comes from mid-scale instead."""
+    if variant == "data" or not extra_codes:
+        return [LOW_CODE, HIGH_CODE]
+    return [MID_CODE] + list(extra_codes)
+
+
 def new_searches(variant, extra_codes=()):
     """Threshold searches keyed by trim code, and the rising and falling step searches."""
-    trims = [LOW_CODE, HIGH_CODE] + list(extra_codes)
+    trims = threshold_codes(variant, extra_codes)
     if len(set(trims)) != len(trims) or not all(0 <= code <= 255 and int(code) == code for code in trims):
         raise ValueError(f"threshold codes {trims} must be distinct codes of 0 to 255")
     searches = {int(code): Search(threshold_window(variant, code), 0) for code in trims}
@@ -153,6 +163,17 @@ def schedule(searches, amplitude):
         cycles.append(Cycle(MID_CODE, -amplitude, amplitude, rise, searches["rise"], rise))
         cycles.append(Cycle(MID_CODE, amplitude, -amplitude, fall, searches["fall"], fall))
     return cycles
+
+
+def padded(plans):
+    """The plans, each filled up to the longest with idle cycles at mid-scale on its last level, so that
+    every slicer runs on the one clock."""
+    count = max(len(cycles) for cycles in plans.values())
+    filled = {}
+    for variant, cycles in plans.items():
+        last = cycles[-1].end
+        filled[variant] = cycles + [Cycle(MID_CODE, last, last) for _ in range(count - len(cycles))]
+    return filled
 
 
 def edge_times(count):
@@ -280,7 +301,7 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
     """Sampling instant after the clock's 50% rising crossing and mid-scale trim step of the
     data slicer and the error slicer at a corner, from short transients of both.
 
-    Each extra code adds a threshold of both slicers at that code, about 20 CPU seconds.
+    Each extra code adds a threshold of the error slicer at that code, about 10 CPU seconds.
     `simulate(stem, body, stop, columns)` runs a deck and returns its table; by default the
     corner's ngspice through lane.run_deck. Returns a dict of figures, in ps and mV.
     """
@@ -295,6 +316,7 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
     clock_errors = []
     for index in range(PASSES):
         plans = {variant: schedule(searches[variant], amplitude) for variant in VARIANTS}
+        plans = padded(plans)
         body, stop = deck(plans, corner.vdd, common_mode)
         lane.progress(f"slicer characterisation: pass {index + 1} of {PASSES}")
         table = simulate(f"slicer_char{index}", body, stop, columns)
@@ -310,9 +332,15 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
         figures[f"{prefix}_sample_ps"] = (rise + fall) / 2 * 1e12
         figures[f"{prefix}_sample_rise_ps"] = rise * 1e12
         figures[f"{prefix}_sample_fall_ps"] = fall * 1e12
-        figures[f"{prefix}_step_mv"] = (found[HIGH_CODE].value - found[LOW_CODE].value) / (HIGH_CODE - LOW_CODE) * 1e3
-        for code in (key for key in found if isinstance(key, int)):
-            figures[f"{prefix}_threshold_{code}_mv"] = found[code].value * 1e3
+        thresholds = {code: found[code].value for code in found if isinstance(code, int)}
+        low, high = min(thresholds), max(thresholds)
+        figures[f"{prefix}_step_mv"] = (thresholds[high] - thresholds[low]) / (high - low) * 1e3
+        if MID_CODE in thresholds:
+            figures[f"{prefix}_offset_mv"] = -thresholds[MID_CODE] * 1e3
+        else:
+            figures[f"{prefix}_offset_mv"] = -(thresholds[LOW_CODE] + thresholds[HIGH_CODE]) / 2 * 1e3
+        for code, value in thresholds.items():
+            figures[f"{prefix}_threshold_{code}_mv"] = value * 1e3
     figures["sample_resolution_ps"] = max(found[name].width for found in searches.values()
                                           for name in ("rise", "fall")) * 1e12
     figures["threshold_resolution_mv"] = max(found[name].width for found in searches.values()

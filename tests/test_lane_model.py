@@ -7,20 +7,46 @@ from dumrx import lane, model
 from dumrx.stimulus import UI, prbs7
 
 
-def test_compression_limit_known_answer():
-    limit = 0.3
-    linear = 0.5
+def centred_response():
+    """A linear response that steps from the mean to the zero level and carries one pulse."""
+    time = np.arange(0, 1.5e-9, 0.5e-12)
+    step = -0.2 * (1 - np.exp(-time / 40e-12))
+    pulse = 0.4 * np.exp(-(((time - 0.9e-9) / 50e-12) ** 2))
+    return step + pulse
+
+
+@pytest.mark.parametrize("limit", [0.15, 0.3, 0.9])
+def test_compression_limit_known_answer(limit):
+    linear = centred_response()
     large = limit * np.tanh(linear / limit)
-    assert lane.compression_limit(linear, large) == pytest.approx(limit, rel=1e-6)
+    assert lane.compression_limit(linear, large) == pytest.approx(limit, rel=1e-4)
 
 
-def test_compression_limit_needs_compression():
+def test_compression_limit_of_a_linear_chain_is_the_largest():
+    linear = centred_response()
+    assert lane.compression_limit(linear, linear) > 50
+
+
+def test_compression_limit_fails_on_garbled_responses():
+    linear = centred_response()
     with pytest.raises(lane.SimulationFailed):
-        lane.compression_limit(0.3, 0.3)
+        lane.compression_limit(linear, linear[:-1])
     with pytest.raises(lane.SimulationFailed):
-        lane.compression_limit(0.3, 0.4)
+        lane.compression_limit(linear, np.where(linear > 0.1, np.nan, linear))
     with pytest.raises(lane.SimulationFailed):
-        lane.compression_limit(0.3, -0.1)
+        lane.compression_limit(linear, np.zeros_like(linear))
+
+
+def test_isolated_pulse_starts_at_the_zero_level():
+    grid = np.arange(0, 2e-9, 0.5e-12)
+    response = np.where(grid < 0.64e-9, -0.2, -0.2 + 0.3 * np.exp(-(((grid - 0.75e-9) / 30e-12) ** 2)))
+    offsets, pulse = lane.isolated_pulse(grid, response, 0.64e-9)
+    assert offsets[0] == 0
+    assert pulse[0] == pytest.approx(0.0, abs=1e-9)
+    assert pulse.max() == pytest.approx(0.3, rel=1e-3)
+    assert offsets[np.argmax(pulse)] == pytest.approx(0.11e-9, abs=1e-12)
+    with pytest.raises(lane.SimulationFailed):
+        lane.isolated_pulse(grid, response, 3e-9)
 
 
 def test_compression_db_sign_and_scale():
@@ -72,6 +98,7 @@ def test_level_codes_bracket_the_typical_curve():
     assert lane.level_codes_to_measure(-0.239) == [72, 88, 104]
     assert lane.level_codes_to_measure(0.9) == [247, 255]
     assert lane.level_codes_to_measure(0.161) == [136, 152, 168]
+    assert lane.level_codes_to_measure(0.0805) == [144, 160]
 
 
 def test_bench_figures_read_printed_lines(tmp_path):
@@ -184,3 +211,36 @@ def test_model_bits_need_the_prbs7_period():
     bits[140] ^= 1
     with pytest.raises(lane.SimulationFailed):
         lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7)
+
+
+@pytest.mark.parametrize("centre", [211.6e-12, 319.0e-12, 1.0e-12])
+def test_displacement_fit_known_line(centre):
+    deviation = np.array([7.2, -14.5, -17.9, -14.2, -10.2, 11.8, 31.9]) * 1e-3
+    slope = -52e-12
+    phases = (centre + slope * deviation) % lane.PERIOD
+    phase, found, residual = lane.displacement_fit(phases, deviation)
+    assert (phase - centre + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2 == pytest.approx(0.0, abs=1e-16)
+    assert found == pytest.approx(slope, rel=1e-9)
+    assert residual < 1e-16
+    print("a later edge at a higher supply gives a positive slope")
+    _, rising, _ = lane.displacement_fit((centre - slope * deviation) % lane.PERIOD, deviation)
+    assert rising == pytest.approx(-slope, rel=1e-9)
+
+
+def test_displacement_fit_reports_the_largest_residual():
+    deviation = np.array([-20.0, -10.0, 0.0, 10.0, 20.0]) * 1e-3
+    phases = 200e-12 + np.array([0.0, 0.0, 3e-12, 0.0, 0.0])
+    _, _, residual = lane.displacement_fit(phases, deviation)
+    assert residual == pytest.approx(2.4e-12, rel=1e-6)
+
+
+def test_displacement_fit_fails_on_bad_edges():
+    deviation = np.array([1.0, -2.0, 3.0]) * 1e-3
+    with pytest.raises(lane.SimulationFailed):
+        lane.displacement_fit([200e-12, 201e-12], deviation[:2])
+    with pytest.raises(lane.SimulationFailed):
+        lane.displacement_fit([200e-12, 201e-12, 202e-12], np.zeros(3))
+    with pytest.raises(lane.SimulationFailed):
+        lane.displacement_fit([200e-12, np.nan, 202e-12], deviation)
+    with pytest.raises(lane.SimulationFailed):
+        lane.displacement_fit([200e-12, 201e-12, 202e-12], deviation[:2])

@@ -118,12 +118,16 @@ def test_characterise_recovers_known_slicers(tmp_path):
     assert figures["sample_resolution_ps"] < 0.5
 
 
-def test_extra_codes_add_thresholds(tmp_path):
+def test_extra_codes_add_error_thresholds(tmp_path):
     figures = slicer_char.characterise(corner(tmp_path), extra_codes=(176,), simulate=known_slicer())
-    assert figures["data_slicer_threshold_176_mv"] == pytest.approx(-0.7 + 48 * 2.1, abs=0.3)
+    assert "data_slicer_threshold_176_mv" not in figures
     assert figures["error_slicer_threshold_176_mv"] == pytest.approx(2.4 + 48 * 9.3, abs=1.3)
+    assert figures["error_slicer_threshold_128_mv"] == pytest.approx(2.4, abs=0.75)
+    assert figures["error_slicer_offset_mv"] == pytest.approx(-2.4, abs=0.75)
+    assert figures["error_slicer_step_mv"] == pytest.approx(9.3, abs=0.05)
     assert figures["data_slicer_step_mv"] == pytest.approx(2.1, abs=0.015)
-    for codes_asked in ((112,), (256,), (150.5,)):
+    assert figures["data_slicer_offset_mv"] == pytest.approx(0.7, abs=0.2)
+    for codes_asked in ((128,), (256,), (150.5,), (176, 176)):
         with pytest.raises(ValueError):
             slicer_char.characterise(corner(tmp_path), extra_codes=codes_asked, simulate=known_slicer())
 

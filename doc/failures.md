@@ -152,3 +152,12 @@ The first model stage on the bit-level model took 9 CPU minutes, 225 s of it in 
 
 ## lane: 2 ps step at fast with the DC-coupled clock buffers
 With the DC-coupled clock buffers, the lane at the fast corner stopped on a time step too small in the package inductor at a 2 ps maximum step, with gear (3.79 ns) and with trapezoidal integration (1.41 ns). The fast corner runs at 1 ps with gear, at 5.5 CPU s a bit against 2.1 to 3.5 at typ and slow.
+
+## model: compression fitted on a one-sided pulse
+The model stage's pulse runs started at the zero level and put one 100 uA bit on it, so the chain swung from its operating point to the full one level, twice the excursion that it sees in the lane, where the photodiode's bias loops hold the mean photocurrent. The tanh limit fitted to that peak did not match the model either, which compresses about the pattern mean. The pulse runs now start at the mean, step to the zero level for five bits and then send the one, and the limit is fitted by least squares over the whole response, which it follows within 0.04 mV rms at slow.
+
+## model: die supply written onto the loaded clock run
+Driving the loaded clock-path run's supply with the die waveform as an ideal PWL source (points every 10 to 40 ps), as a behavioural source, or through 0.2 ohm and the decap stopped every corner on a time step too small at iref or vdd within the first nanosecond, while the same deck ran on a constant supply. The model stage now runs the clock bench's own deck, package included, trapezoidal at a 2 ps step and shorter, and fits clk0's phase against the die supply at each settled edge.
+
+## model: error slicer at its own sizing in the clock loads
+With trimpair=4 trimload=1.25 on the error slicer of the clock loads, the loaded clock run at fast stopped at 0.15 ns on a time step too small at iref, on a constant supply at a 2 ps step. The clock loads keep the data slicers' sizing for the error slicer, 0.02 fF less on clk0, and this stays open.
