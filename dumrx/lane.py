@@ -717,11 +717,16 @@ def model_stage(corner):
     # model figures: noise eye, sensitivity and the eye on the lane's bits
     progress("model: eye with noise, sensitivity and the eye on the lane's bits")
     report("noise_eye_width_ui", model.noise_eye_width_ui(parameters))
-    sensitivity = model.sensitivity_uapp(parameters)
-    report("sensitivity_uapp", sensitivity.uapp)
-    report("sensitivity_noise_mv", sensitivity.output_noise * 1e3)
-    report("sensitivity_input_noise_ua", sensitivity.input_noise * 1e6)
-    report("sensitivity_jitter_ps", sensitivity.jitter * 1e12)
+    try:
+        sensitivity = model.sensitivity_uapp(parameters)
+        report("sensitivity_uapp", sensitivity.uapp)
+        report("sensitivity_noise_mv", sensitivity.output_noise * 1e3)
+        report("sensitivity_input_noise_ua", sensitivity.input_noise * 1e6)
+        report("sensitivity_jitter_ps", sensitivity.jitter * 1e12)
+    except model.EyeClosed as closed:
+        # Print the search's ceiling, below the true figure, so that the row fails as it should.
+        progress(f"model: {closed}, sensitivity printed as the ceiling")
+        report("sensitivity_uapp", model.SENSITIVITY_CEILING * 1e6)
     bits = stimulus.prbs7(LANE_BITS)
     grid = np.arange(0, LANE_BITS * UI, MODEL_GRID)
     wave = model.waveform(parameters, bits, grid)

@@ -28,8 +28,16 @@ EYE_ERROR_RATE = 1e-6
 SENSITIVITY_ERROR_RATE = 1e-12
 
 
+# highest photocurrent swing that the sensitivity search tries
+SENSITIVITY_CEILING = 1e-2
+
+
 class ModelParameterError(ValueError):
     pass
+
+
+class EyeClosed(ValueError):
+    """ISI or jitter hold the error rate above its target at every swing that the search tries."""
 
 
 def q_factor(error_rate):
@@ -392,9 +400,9 @@ def sensitivity_uapp(parameters, pattern=None, error_rate=SENSITIVITY_ERROR_RATE
         return per_phase
 
     # bisect the swing on a log scale
-    low, high = 1e-8, 1e-2
+    low, high = 1e-8, SENSITIVITY_CEILING
     if rate(high).min() > error_rate:
-        raise ValueError(f"no swing up to {high * 1e6:.0f} uApp reaches {error_rate:g}; jitter or ISI limits it")
+        raise EyeClosed(f"no swing up to {high * 1e6:.0f} uApp reaches {error_rate:g}; jitter or ISI limits it")
     if rate(low).min() < error_rate:
         raise ValueError("the error rate is reached below 0.01 uApp; the noise is not plausible")
     for _ in range(60):

@@ -269,6 +269,15 @@ def test_sensitivity_known_answer():
     assert shaken.uapp > 1.02 * still.uapp
 
 
+def test_sensitivity_of_a_closed_eye_raises():
+    print("three equal cursors close the eye of 0-1-0 at every swing")
+    pulse_time = np.arange(0, 6 * UI, 0.5e-12)
+    pulse = np.where(pulse_time < 3 * UI, 0.1, 0.0)
+    closed = parameters(pulse_time, pulse, output_noise=0.01)
+    with pytest.raises(model.EyeClosed):
+        model.sensitivity_uapp(closed, DE_BRUIJN, jitter=0.0)
+
+
 def test_missing_or_garbled_parameters_raise():
     print("missing, non-finite and garbled fields")
     pulse_time, pulse = rectangle()
