@@ -128,8 +128,10 @@ R14 to R18. No requirement was eased.
      - breaks the CDR at fast
      - Each Cherry-Hooper stage copies a PTAT-over-R reference whose resistor matches the loads,
        so the gain is a resistor ratio. The chain now spreads 3.8 dB.
-     - The ``afe`` bench at every corner. The model bench prints ``compression_db`` and
-       ``level_code`` at every corner (project rows ``compression`` and ``level_code``).
+     - The ``afe`` bench at every corner. The model bench prints ``compression_db``, with the
+       pulse about the pattern mean, and ``level_code`` at every corner (project rows
+       ``compression`` and ``level_code``). Compression is still missed at typ and fast and stands
+       in the pending list.
    * - R12
      - The AC-coupled self-biased clock buffers moved clk0 by 44.5 ps pp at slow with 35 mVpp of
        aggressor through the package.
@@ -138,7 +140,8 @@ R14 to R18. No requirement was eased.
        inverter held at its own trip point, with the two sides cross-coupled. The clock path is one
        level, ``spice/clock.sp``, used by the lane, the clock bench and the model stage.
      - The ``clock`` bench at every corner (project row ``clock_displacement``, at most 0.1 UI pp).
-       The lane's stretch row ``prbs_noise70``.
+       The model stage runs the same deck, shorter, and gives the model clk0's displacement per
+       volt of die supply. The lane's stretch row ``prbs_noise70``.
    * - R13
      - A whole sign-off run took about 300 CPU minutes and one lane run 22 to 36.
      - breaks the landing on a small machine
@@ -149,8 +152,9 @@ R14 to R18. No requirement was eased.
      - Eleven model stages at 10 CPU minutes each and a lane at 3.7 CPU s a bit could not fit 200
        CPU minutes.
      - breaks the landing
-     - Shorter pulse runs and a 2 ps step in the model stage's decks, and the lane at about 2 to
-       3 CPU s a bit.
+     - Shorter pulse runs, a 2 ps step in the model stage's pulse runs and 4 ps in its slicer
+       runs and code sweep, error-slicer thresholds only about its level, the pi bench at 2 ps,
+       and the lane at about 2 to 3 CPU s a bit.
      - The model stage prints ``model_cpu_min`` and the lane ``lane_cpu_s_per_bit``. The timed CI
        run.
    * - R15
@@ -166,8 +170,8 @@ R14 to R18. No requirement was eased.
      - breaks the jitter tolerance row at slow
      - The model prints its eye width with its input noise at 1e-6, and the jitter case will run
        with noise and stated jitter on.
-     - The model bench prints ``noise_eye_width_ui``. The jitter case comes with the logic and is
-       pending.
+     - Project row ``noise_eye_width`` (model bench, at least 0.52 UI at slow), with the planted
+       fault ``ch_wire_load``. The jitter case comes with the logic and is pending.
    * - R17
      - A plain mean of a circular code fails at the wrap.
      - breaks the lane at some corners' codes

@@ -25,9 +25,9 @@ COMMON_MODE = 0.44
 AMPLITUDE = 0.1
 OUTPUT_LOAD = "2f"
 
-# A 4 ps maximum step moved the decision times by at most 0.2 ps and the thresholds by at most 0.3 mV
-# against 2 ps at slow (2 mV at the error slicer's code 164), and cut the run by a third.
-MAX_STEP = "4p"
+# A 2 ps maximum step moves the decision time by 0.03 ps against 1 ps and halves the run. At 3 or
+# 4 ps the runs stopped on a time step too small at typ and fast.
+MAX_STEP = "2p"
 
 # Search by count. The trim gates settle under the clocked pair's kickback over about four clock
 # periods, so every group of trials follows a warm-up. Single decisions from the operating point

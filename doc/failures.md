@@ -161,3 +161,6 @@ Driving the loaded clock-path run's supply with the die waveform as an ideal PWL
 
 ## model: error slicer at its own sizing in the clock loads
 With trimpair=4 trimload=1.25 on the error slicer of the clock loads, the loaded clock run at fast stopped at 0.15 ns on a time step too small at iref, on a constant supply at a 2 ps step. The clock loads keep the data slicers' sizing for the error slicer, 0.02 fF less on clk0, and this stays open.
+
+## model: slicer runs at a 4 ps step
+A 4 ps maximum step in the slicer characterisation moved its figures by at most 0.2 ps and 0.3 mV at slow and cut the run by a third, but it stopped on a time step too small at typ (second pass) and at fast (first pass, at the first clock edge), and 3 ps stopped at fast too. The slicer runs stay at 2 ps, and the error slicer's thresholds are searched only at mid-scale and about its level, which leaves 56 cycles a pass instead of 66.
