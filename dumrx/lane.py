@@ -55,13 +55,14 @@ REST_OF_LANE = 10.9e-3
 CLOCK_DATA_COMMON = 0.45
 CLOCK_DATA_INPUT = 10e-3
 
-# The model stage's clock-path run leaves six periods for the package and the clocks to settle and
-# reads six or seven edges against the die supply.
-LOADED_SETTLE = 6 * stimulus.CLOCK_PERIOD
+# The model stage's clock-path run reads six or seven edges against the die supply once the clocks
+# have settled. The fit's residual shows an edge that has not.
+LOADED_SETTLE = CLOCK_SETTLE
 LOADED_STOP = LOADED_SETTLE + 6.5 * stimulus.CLOCK_PERIOD
 
-# Edges whose phase strays more than this from the fit against the die supply mean an unsettled path.
-LOADED_RESIDUAL = 2e-12
+# The clock path answers the supply with some delay, so edges stray up to about 2 ps from the straight
+# fit. An edge 5 ps off, more than the clock bench's whole displacement, means an unsettled path.
+LOADED_RESIDUAL = 5e-12
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
@@ -489,6 +490,7 @@ def clock_loaded(corner):
     mean = measure.average(table["time"], table["die"], LOADED_SETTLE, stop)
     deviation = np.interp(edges[settled], table["time"], table["die"]) - mean
     phase, slope, residual = displacement_fit(phases[settled], deviation)
+    report("clock_displacement_residual_ps", residual * 1e12)
     if residual > LOADED_RESIDUAL:
         raise SimulationFailed(f"clk0 strays {residual * 1e12:.2f} ps from its fit against the die supply")
     return phase, slope
