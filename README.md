@@ -151,22 +151,27 @@ the eye width with its noise at 1e-6 (`noise_eye_width_ui`) and an estimate of t
 
 | Parameter | Block simulation in the model stage |
 |---|---|
-| Linear pulse response and compression limit | front end with its slicer load, one bit of 10 µA and of 100 µA |
+| Linear pulse response and compression limit | front end with its slicer load from the operating point at the mean photocurrent, five zero bits and one one bit of 10 µApp and of 100 µApp, L fitted by least squares over the whole response |
 | Transimpedance, input-referred noise, supply gain | `benches/afe.sp`, AC and `.noise` |
-| Interpolator tables for I and Q | `benches/pi.sp` code sweep, corrected by one loaded clock-path run |
-| Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients |
-| Clock displacement against the supply | not measured in the model stage yet, taken as 0 |
+| Interpolator tables for I and Q | `benches/pi.sp` code sweep at a 4 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
+| Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients, the error slicer's thresholds at mid-scale and about its level |
+| Clock displacement against the supply | the clock bench's deck at code 0, shorter: clk0's phase at six or seven settled edges fitted as a straight line of the die supply's deviation |
 | Random clock jitter | stated, 0.5 ps rms |
 
 The sensitivity is an estimate from the model with that noise and jitter, and no error rate is
-proved by a transistor run.
+proved by a transistor run. Where intersymbol interference or jitter keep the error rate above
+1e-12 at every swing up to 10 mApp, the bench prints 10000 µApp, the search's ceiling.
+
+The clock displacement is a memoryless fit. The clock path answers the supply with some delay, so
+single edges stray by up to about 2 ps from the line, which the bench prints as
+`clock_displacement_residual_ps`.
 
 ## Benches
 
 | Bench | Form | Rows |
 |---|---|---|
 | lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
-| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code; jitter tolerance waits for the logic; sensitivity (stretch) |
+| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width; jitter tolerance waits for the logic; sensitivity (stretch) |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
@@ -221,6 +226,10 @@ packages (numpy, scipy, numba, matplotlib, pytest), each pinned to one version, 
 `requirements.txt` into `.venv` by Debian's `/usr/bin/python3`, so that every machine resolves the
 same versions.
 
-The planted fault `tests/faults/tia_feedback_resistor.patch` writes one TIA feedback resistor as
-1.3 kΩ instead of 130 Ω. The sign-off applies it to a copy of the project and expects the bandwidth
-row at slow to fail, and in the CI run named above it did.
+The sign-off applies each planted fault to a copy of the project and expects a row that passes
+without it to fail.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `tests/faults/tia_feedback_resistor.patch` | one TIA feedback resistor written as 1.3 kΩ instead of 130 Ω | bandwidth at slow (afe bench) |
+| `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
