@@ -164,3 +164,6 @@ With trimpair=4 trimload=1.25 on the error slicer of the clock loads, the loaded
 
 ## model: slicer runs at a 4 ps step
 A 4 ps maximum step in the slicer characterisation moved its figures by at most 0.2 ps and 0.3 mV at slow and cut the run by a third, but it stopped on a time step too small at typ (second pass) and at fast (first pass, at the first clock edge), and 3 ps stopped at fast too. The slicer runs stay at 2 ps, and the error slicer's thresholds are searched only at mid-scale and about its level, which leaves 56 cycles a pass instead of 66.
+
+## lane: 1.5 ps step at fast bought little
+The lane at fast ran through at a 1.5 ps maximum step with the same eye as at 1 ps (325.6 mV and 0.994 UI against 325.2 mV and 0.994 UI), but it cost 5.3 CPU s a bit against about 5.5, because the truncation error control, not the maximum step, sets most of its time steps. The fast lane stays at 1 ps.
