@@ -19,9 +19,9 @@ clock and data recovery loop follows later.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 3fc54d4 with an empty
+Every figure below was made by one `.ci/run` in a clean clone of commit 39e9ecc with an empty
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 34.7 minutes and 210.8 CPU minutes. All figures are simulated on the schematic netlists: no
+took 50.9 minutes and 244.6 CPU minutes. All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
 (183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
@@ -34,21 +34,22 @@ no error rate.
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 328.7 | 205.6 | 325.2 | lane, transistors |
+| Eye height (eye_height) | at least 100 mVppd at slow | 328.7 | 208.3 | 325.2 | lane, transistors |
 | Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.994 | lane, transistors |
 | Energy (energy) | at most 1.8 pJ/bit at typ | 0.818 | 0.666 | 1.049 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 2.9 | 7.6 | 10.3 | model and lane |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 0.1 | 6.4 | 6.8 | model and lane |
 | Model against transistors, eye width (model_eye_width) | at most 20% | 1.3 | 1.9 | 1.9 | model and lane |
 | Transimpedance (transimpedance) | at least 66 dBΩ at slow | 72.4 | 69.2 | 72.9 | afe bench, AC |
 | Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.69 | 23.0 | afe bench, AC |
 | Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
 | Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 15.2 | **14.9, missed** | 13.7 | psrr bench, AC |
-| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.049 | 0.046 | 0.025 | pi bench, transient |
+| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.048 | 0.045 | 0.025 | pi bench, transient |
 | Non-monotonic steps (pi_monotonic) | 0 at slow | 0 | 0 | 0 | pi bench |
 | Steps per interpolator (pi_steps) | at least 64 at slow | 64 | 64 | 64 | pi bench |
 | Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-34.5** | **-31.5** | **-36.5** | afe bench, AC |
-| Compression at 100 µApp (compression, project row) | at least -1 dB | **-5.43** | **-2.00** | **-8.39** | model stage, transient |
-| Error slicer level code (level_code, project row) | 26 to 230 | 144 | 149 | 144 | model stage |
+| Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.67** | -0.53 | **-3.33** | model stage, transient |
+| Error slicer level code (level_code, project row) | 26 to 230 | 146 | 149 | 147 | model stage |
+| Eye width with input noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.863 | 0.738 | 0.903 | model stage, bit-level model |
 | clk0 displacement, 35 mVpp aggressor (clock_displacement, project row) | at most 0.1 UI pp | 0.042 | 0.052 | 0.051 | clock bench, transient |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
@@ -57,12 +58,12 @@ Figures in bold miss their limit and stand in `signoff/pending` with their reaso
 whose parts are not built yet (offset after trim, jitter tolerance, the logic and its flow).
 
 With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
-slow the eye is then 187.8 mV and 0.963 UI and the die supply dips to 0.614 V. With the wire loads of
+slow the eye is then 189.9 mV and 0.963 UI and the die supply dips to 0.614 V. With the wire loads of
 the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 204.4 mV
 and 0.975 UI. The model decides every judged bit as the transistors do at every corner
 (`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
-pattern period of the run is 0.45 and 0.47 mV at typ and 0.14 and 0.26 mV at slow. The handed-over
-clk0 phase lies within 2.5 ps of the one that the model stage predicted (`sample_offset_ps`). The
+pattern period of the run is 0.45 and 0.47 mV at typ and 0.12 and 0.24 mV at slow. The handed-over
+clk0 phase lies within 0.9 ps of the one that the model stage predicted (`sample_offset_ps`). The
 photocurrent row reads the file that the deck writes, passed through the exact channel; the current
 that the deck's channel sections deliver spans 100.28 µA at typ and slow (2 ps step) and 100.06 µA
 at fast (1 ps step), the difference being the integration error of those sections.
@@ -72,23 +73,25 @@ clock jitter and the `.noise` input noise of the afe bench (2.33, 3.32 and 1.88 
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
-| Eye width with noise at 1e-6 (`noise_eye_width_ui`, at least 0.52 UI at slow by the timing budget) | 0.863 | 0.741 | 0.903 |
-| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.0 | **55.9** | 26.6 |
+| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 33.8 | **55.8** | 26.3 |
+| clk0 displacement per mV of die supply (`clock_displacement_ps_per_mv`) | 0.0005 | -0.040 | 0.058 |
+| Largest edge residual of that fit (`clock_displacement_residual_ps`) | 1.22 | 1.02 | 1.91 |
 
-| Bench | Runs in CI | Minutes each (one core, 8 runs sharing 8 cores) |
+| Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | 16 to 17 at typ and slow, 24 to 25 at fast |
-| model | 4 | 6 to 8.3 |
-| pi | 3 | 5.5 to 7 |
-| clock | 3 | 5 to 5.3 |
-| psrr | 4 | 1.7 to 2.5 |
-| demux | 1 | 6 |
-| afe, supply, planted fault | 6 | under 0.5 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 7.1 to 9.6, then the transistor lane 10.4 to 11.4 at typ and slow and 19.2 at fast |
+| model | 4, and 1 more under the planted wire-load fault | 6.9 to 9.6 |
+| pi | 3 | not timed per run in CI |
+| clock | 3 | 4.9 to 5.3 |
+| psrr | 4 | 1.7 to 3.3 |
+| demux | 1 | not timed per run in CI (6 at the run before) |
+| afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 210.8 CPU minutes (206.7 in the run before it, on the previous commit), above the 200 that
-lets a 2-core machine finish in 100 minutes. The model stage, which every lane and model run
-repeats, costs 6 to 8.3 CPU minutes against its budget of 5, and the fast corner's lane needs a 1 ps
-step. Both stand in `signoff/pending`.
+That is 244.6 CPU minutes, above the 200 that lets a 2-core machine finish in 100 minutes. The
+model stage, which every lane and model run repeats, costs 6.9 to 9.6 CPU minutes against its budget
+of 5, and the fast corner's lane needs a 1 ps step. CPU seconds also swell when eight runs share the
+machine's cores: the same code sweep took 94 CPU s with two runs on the machine and 167 in the CI run. Both stand in
+`signoff/pending`.
 
 ## Blocks
 
@@ -233,3 +236,6 @@ without it to fail.
 |---|---|---|
 | `tests/faults/tia_feedback_resistor.patch` | one TIA feedback resistor written as 1.3 kΩ instead of 130 Ω | bandwidth at slow (afe bench) |
 | `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
+
+In the CI run named above both faults were caught: the bandwidth at slow fell to 2.59 GHz and the
+noise eye width at slow to 0 UI.
