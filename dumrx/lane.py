@@ -43,7 +43,7 @@ CLOCK_SETTLE = 1.4e-9
 
 # Clock-path runs with the package: trapezoidal integration with a 2 ps maximum step, which moved no
 # clk0 edge by more than 0.15 ps against 1 ps. Gear with it stopped on a time step too small in the
-# package inductor at the fast corner, as did either method at a 4 ps step.
+# package inductor at the fast corner, as did trapezoidal integration at a 4 ps step.
 CLOCK_BENCH_OPTIONS = ".options method=trap klu"
 CLOCK_BENCH_STEP = "2p"
 
@@ -329,9 +329,10 @@ def code_ports(code_i, trims, high, low):
 # model stage: block simulations at the corner
 
 def pulse_response(corner, amplitude, stem):
-    """Differential slicer-input response to eight zero bits, one one bit and ten zero bits of the given
-    swing, against the operating point at the pattern's mean photocurrent, by transient on the front
-    end with every slicer as load. Returns the time grid, the response and the one bit's start.
+    """Differential slicer-input response to PULSE_LEAD_BITS zero bits, one one bit and PULSE_TAIL_BITS
+    zero bits of the given swing, against the operating point at the pattern's mean photocurrent, by
+    transient on the front end with every slicer as load. Returns the time grid, the response and the
+    one bit's start.
 
     The photodiode's bias loops hold the mean photocurrent, so in the lane the chain swings about its
     operating point, and the zero bits before the one settle it at the zero level.
