@@ -87,7 +87,9 @@ clock jitter and the `.noise` input noise of the afe bench (2.33, 3.32 and 1.88 
 | demux | 1 | not timed per run in CI (6 at the run before) |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 244.6 CPU minutes, above the 200 that lets a 2-core machine finish in 100 minutes. The
+That is 244.6 CPU minutes, above the 200 that lets a 2-core machine finish in 100 minutes. A second
+run on commit 30d8829, which changed only documents, gave the same figures in 48.5 minutes and 227.4
+CPU minutes, with the model stage at 7.1 to 7.9 CPU minutes, on a machine with less else running. The
 model stage, which every lane and model run repeats, costs 6.9 to 9.6 CPU minutes against its budget
 of 5, and the fast corner's lane needs a 1 ps step. CPU seconds also swell when eight runs share the
 machine's cores: the same code sweep took 94 CPU s with two runs on the machine and 167 in the CI run. Both stand in
