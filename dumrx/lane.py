@@ -70,9 +70,8 @@ LOADED_RESIDUAL = 5e-12
 CLOCK_START = """* clocks low for the operating point
 .ic v({prefix}clk0)=0 v({prefix}clk90)=0 v({prefix}clk180)=0 v({prefix}clk270)=0"""
 
-# Gear integration, KLU being faster than the sparse solver on the whole lane. The block decks of the
-# model stage run with a 2 ps maximum step: against 1 ps at typ the code sweep's table moved by at
-# most 0.21 ps and the loaded clk0 phase by 0.14 ps, for half the time.
+# Gear integration, KLU being faster than the sparse solver on the whole lane. The model stage's pulse
+# runs take a 2 ps maximum step, which halved the block decks' time against 1 ps at typ.
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "2p"
 
