@@ -90,10 +90,11 @@ Vw15q w15q 0 PWL(0 {1*vdd} 2640p {1*vdd} 2650p {0*vdd} 22480p {0*vdd} 22490p {1*
 Vcode code 0 PWL(0 0 2640p 0 2650p 1 3280p 1 3290p 2 3920p 2 3930p 3 4560p 3 4570p 4 5200p 4 5210p 5 5840p 5 5850p 6 6480p 6 6490p 7 7120p 7 7130p 8 7760p 8 7770p 9 8400p 9 8410p 10 9040p 10 9050p 11 9680p 11 9690p 12 10320p 12 10330p 13 10960p 13 10970p 14 11600p 14 11610p 15 12240p 15 12250p 16 12880p 16 12890p 17 13520p 17 13530p 18 14160p 18 14170p 19 14800p 19 14810p 20 15440p 20 15450p 21 16080p 21 16090p 22 16720p 22 16730p 23 17360p 23 17370p 24 18000p 24 18010p 25 18640p 25 18650p 26 19280p 26 19290p 27 19920p 27 19930p 28 20560p 28 20570p 29 21200p 29 21210p 30 21840p 30 21850p 31 22480p 31 22490p 32 23120p 32 23130p 33 23760p 33 23770p 34 24400p 34 24410p 35 25040p 35 25050p 36 25680p 36 25690p 37 26320p 37 26330p 38 26960p 38 26970p 39 27600p 39 27610p 40 28240p 40 28250p 41 28880p 41 28890p 42 29520p 42 29530p 43 30160p 43 30170p 44 30800p 44 30810p 45 31440p 45 31450p 46 32080p 46 32090p 47 32720p 47 32730p 48 33360p 48 33370p 49 34000p 49 34010p 50 34640p 50 34650p 51 35280p 51 35290p 52 35920p 52 35930p 53 36560p 53 36570p 54 37200p 54 37210p 55 37840p 55 37850p 56 38480p 56 38490p 57 39120p 57 39130p 58 39760p 58 39770p 59 40400p 59 40410p 60 41040p 60 41050p 61 41680p 61 41690p 62 42320p 62 42330p 63)
 
 .options method=gear
-* A 2 ps maximum step moved the INL by 0.0004 UI and no phase by more than 0.05 ps against 1 ps at slow.
+* A 4 ps maximum step gave 0.048 UI of INL at slow against 0.045 UI at 2 ps, and 2 ps moved it by
+* 0.0004 UI against 1 ps there.
 .control
 set num_threads=1
-tran 1p 42960p 0 2p
+tran 1p 42960p 0 4p
 if length(time) < 10
   echo "error: transient did not run"
   quit 1

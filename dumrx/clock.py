@@ -94,7 +94,8 @@ def main():
         _, written = stimulus.read_pwl(aggressor_card)
         lane.report("aggressor_mvpp", measure.span(written) * 1e3)
 
-        body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {lane.CLOCK_BENCH_STEP}\n"
+        step = lane.corner_step(lane.CLOCK_BENCH_STEP, corner)
+        body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         lane.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         lane.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)

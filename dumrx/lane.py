@@ -41,11 +41,12 @@ RESET_RELEASE = 2.45e-9
 # about 1.4 ns after the clocks are released.
 CLOCK_SETTLE = 1.4e-9
 
-# Clock-path runs with the package: trapezoidal integration with a 2 ps maximum step, which moved no
-# clk0 edge by more than 0.15 ps against 1 ps. Gear with it stopped on a time step too small in the
-# package inductor at the fast corner, as did trapezoidal integration at a 4 ps step.
+# Clock-path runs with the package: trapezoidal integration, by corner. At 2 ps no clk0 edge moved by
+# more than 0.15 ps against 1 ps, and at 3 ps the model stage's run moved clk0 by 0.1 ps against 2 ps at
+# typ. Gear at 2 ps stopped on a time step too small in the package inductor at fast, trapezoidal
+# integration at 3 ps did so at fast and at 4 ps at typ, always at the package node vdd_mid.
 CLOCK_BENCH_OPTIONS = ".options method=trap klu"
-CLOCK_BENCH_STEP = "2p"
+CLOCK_BENCH_STEP = {"typ": "3p", "slow": "3p", "fast": "2p"}
 
 # Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
 # the clock-path run drew 3.7 mA of it at typ with the first clock path.
@@ -75,9 +76,9 @@ CLOCK_START = """* clocks low for the operating point
 TRANSIENT_OPTIONS = ".options method=gear klu"
 MAX_STEP = "2p"
 
-# The code sweep runs at a 4 ps maximum step, which moved its tables by at most 0.60 ps (0.22 ps on
-# average) against 2 ps at typ and halved its run.
-SWEEP_MAX_STEP = "4p"
+# The code sweep runs at an 8 ps maximum step. Against 4 ps at typ it moved the tables by at most
+# 1.0 ps, a fifth of a code step, and cut the run from 99 to 61 CPU s.
+SWEEP_MAX_STEP = "8p"
 
 # Maximum step of the lane, by corner. With the photocurrent written as two points a transition
 # ahead of the channel filter, typ and slow run at 2 ps. The DC-coupled clock buffers stop gear and
@@ -109,11 +110,11 @@ TRIM_ZERO = 128
 
 # The error slicer's threshold from code 128 against the code's distance from it, measured at typ. It
 # only places the extra codes at which the corner's own thresholds are measured, at LEVEL_SHIFTS from
-# its guess. The shifts lean upwards because the DAC compresses more at slow and fast, where the
-# level's code lay 8 and 13 codes above the guess.
+# its guess, with code 128 measured too. The shifts lean upwards because the DAC compresses more at
+# slow and fast, where the level's code lay 9 and 4 codes above the guess (1 at typ).
 ERROR_CURVE_CODES = np.array([0, 16, 32, 48, 64, 80, 96, 112, 127])
 ERROR_CURVE_VOLTS = np.array([0.0, 0.161, 0.239, 0.295, 0.349, 0.402, 0.456, 0.511, 0.566])
-LEVEL_SHIFTS = (-8, 8, 24)
+LEVEL_SHIFTS = (0, 16)
 
 # model eye on the lane's bits
 MODEL_GRID = 0.5e-12
@@ -160,10 +161,15 @@ class Corner:
         return float(self.params["aggr_mvpp"]) * 1e-3
 
 
+def corner_step(steps, corner):
+    """Maximum time step of a run at the corner, from a table by corner name."""
+    if corner.name not in steps:
+        raise SimulationFailed(f"no time step for corner {corner.name}")
+    return steps[corner.name]
+
+
 def lane_max_step(corner):
-    if corner.name not in LANE_MAX_STEP:
-        raise SimulationFailed(f"no lane time step for corner {corner.name}")
-    return LANE_MAX_STEP[corner.name]
+    return corner_step(LANE_MAX_STEP, corner)
 
 
 def report(name, value):
@@ -474,14 +480,14 @@ def clock_loaded(corner):
     """clk0 phase at the d0 slicer at code 0, with every slicer, dummy and the demux as load, at the
     die supply's mean, and its displacement in seconds per volt of the die supply's deviation.
 
-    The run is the clock bench's deck, shorter. Each settled edge's phase is fitted as a straight line
-    of the die supply's deviation from its mean at that edge.
+    The run is the clock bench's deck, shorter, at the clock bench's step. Each settled edge's phase
+    is fitted as a straight line of the die supply's deviation from its mean at that edge.
     """
     stop = LOADED_STOP
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     card = corner.folder / "loaded_aggressor.inc"
     stimulus.write_pwl(card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
-    body = clock_bench_deck(corner, card) + f".tran 0.5p {stop:.4e} 0 {CLOCK_BENCH_STEP}\n"
+    body = clock_bench_deck(corner, card) + f".tran 0.5p {stop:.4e} 0 {corner_step(CLOCK_BENCH_STEP, corner)}\n"
     table = run_deck(corner, "loaded", body, stop, [("reference", "v(clki_p)-v(clki_n)"),
                                                     ("clk0", "v(clk0)-v(vss_die)"),
                                                     ("die", "v(vdd_die)-v(vss_die)")])

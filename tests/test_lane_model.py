@@ -94,11 +94,12 @@ def test_level_code_needs_a_measured_table():
 
 
 def test_level_codes_bracket_the_typical_curve():
-    assert lane.level_codes_to_measure(0.239) == [152, 168, 184]
-    assert lane.level_codes_to_measure(-0.239) == [72, 88, 104]
-    assert lane.level_codes_to_measure(0.9) == [247, 255]
-    assert lane.level_codes_to_measure(0.161) == [136, 152, 168]
-    assert lane.level_codes_to_measure(0.0805) == [144, 160]
+    assert lane.level_codes_to_measure(0.239) == [160, 176]
+    assert lane.level_codes_to_measure(-0.239) == [80, 96]
+    assert lane.level_codes_to_measure(0.9) == [255]
+    assert lane.level_codes_to_measure(0.161) == [144, 160]
+    assert lane.level_codes_to_measure(0.0805) == [136, 152]
+    assert lane.level_codes_to_measure(0.0) == [144]
 
 
 def test_bench_figures_read_printed_lines(tmp_path):
@@ -160,12 +161,15 @@ def test_with_max_step_sets_the_one_tran_line():
         lane.with_max_step(deck + deck, "2p")
 
 
-def test_lane_step_is_set_for_every_corner():
+def test_lane_and_clock_steps_are_set_for_every_corner():
     for name in ("typ", "slow", "fast"):
         corner = lane.Corner(name, 0.7, None, None, None)
         assert lane.lane_max_step(corner).endswith("p")
+        assert lane.corner_step(lane.CLOCK_BENCH_STEP, corner).endswith("p")
     with pytest.raises(lane.SimulationFailed):
         lane.lane_max_step(lane.Corner("slow_cold", 0.7, None, None, None))
+    with pytest.raises(lane.SimulationFailed):
+        lane.corner_step(lane.CLOCK_BENCH_STEP, lane.Corner("slow_cold", 0.7, None, None, None))
 
 
 def test_simulator_counts_read_rusage(tmp_path):

@@ -167,3 +167,6 @@ A 4 ps maximum step in the slicer characterisation moved its figures by at most 
 
 ## lane: 1.5 ps step at fast bought little
 The lane at fast ran through at a 1.5 ps maximum step with the same eye as at 1 ps (325.6 mV and 0.994 UI against 325.2 mV and 0.994 UI), but it cost 5.3 CPU s a bit against about 5.5, because the truncation error control, not the maximum step, sets most of its time steps. The fast lane stays at 1 ps.
+
+## model: clock-path run at 3 and 4 ps
+At a 4 ps maximum step the model stage's clock-path run stopped on a time step too small at the package node vdd_mid at 0.75 ns at typ, and at 3 ps it did so at 0.48 ns at fast. The clock-path runs of the model stage and the clock bench take 3 ps at typ and slow, where clk0 moved by 0.1 ps against 2 ps, and stay at 2 ps at fast.
