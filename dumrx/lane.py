@@ -312,7 +312,7 @@ def clock_loads(plus, minus, supply, ground):
 Xslicer1 {plus} {minus} clk90 {trims} d1 {supply} {ground} ib_s1 slicer
 Xslicer2 {plus} {minus} clk180 {trims} d2 {supply} {ground} ib_s2 slicer
 Xslicer3 {plus} {minus} clk270 {trims} d3 {supply} {ground} ib_s3 slicer
-Xslicere {plus} {minus} clk0 {trims} e {supply} {ground} ib_se slicer
+Xslicere {plus} {minus} clk0 {trims} e {supply} {ground} ib_se slicer {slicer_char.ERROR_PARAMS}
 Xdummy90 {plus} {minus} clk90 {trims} dummy_q90 {supply} {ground} ib_d90 slicer
 Xdummy180 {plus} {minus} clk180 {trims} dummy_q180 {supply} {ground} ib_d180 slicer
 Xdummy270 {plus} {minus} clk270 {trims} dummy_q270 {supply} {ground} ib_d270 slicer

@@ -160,7 +160,7 @@ The model stage's pulse runs started at the zero level and put one 100 uA bit on
 Driving the loaded clock-path run's supply with the die waveform as an ideal PWL source (points every 10 to 40 ps), as a behavioural source, or through 0.2 ohm and the decap stopped every corner on a time step too small at iref or vdd within the first nanosecond, while the same deck ran on a constant supply. The model stage now runs the clock bench's own deck, package included, trapezoidal at a 2 ps step and shorter, and fits clk0's phase against the die supply at each settled edge.
 
 ## model: error slicer at its own sizing in the clock loads
-With trimpair=4 trimload=1.25 on the error slicer of the clock loads, the loaded clock run at fast stopped at 0.15 ns on a time step too small at iref, on a constant supply at a 2 ps step. The clock loads keep the data slicers' sizing for the error slicer, 0.02 fF less on clk0, and this stays open.
+With trimpair=4 trimload=1.25 on the error slicer of the clock loads, the loaded clock run at fast stopped at 0.15 ns on a time step too small at iref, on a constant supply at a 2 ps step. The clock loads kept the data slicers' sizing for the error slicer, 0.02 fF less on clk0. On the clock bench's deck, with the package and the decap, the error slicer's own sizing runs through at every corner and moved clk0 by 0.01 ps at fast, so the clock loads now carry it.
 
 ## model: slicer runs at a 4 ps step
 A 4 ps maximum step in the slicer characterisation moved its figures by at most 0.2 ps and 0.3 mV at slow and cut the run by a third, but it stopped on a time step too small at typ (second pass) and at fast (first pass, at the first clock edge), and 3 ps stopped at fast too. The slicer runs stay at 2 ps, and the error slicer's thresholds are searched only at mid-scale and about its level, which leaves 56 cycles a pass instead of 66.
