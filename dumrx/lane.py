@@ -80,10 +80,20 @@ MAX_STEP = "2p"
 SWEEP_MAX_STEP = "4p"
 
 # Maximum step of the lane, by corner. With the photocurrent written as two points a transition
-# ahead of the channel filter, typ and slow run at 2 ps. The DC-coupled clock buffers stop gear and
-# trapezoidal integration alike at 2 ps at fast on a time step too small in the package inductor,
-# so fast runs at 1 ps.
-LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "1p"}
+# ahead of the channel filter, every corner runs at 2 ps with gear integration. At fast, 3 ps and
+# 4 ps stopped on a time step too small at the package node xpackage.vdd_mid, and trapezoidal
+# integration at 2 ps let the die's common mode against the board ground ring by up to 180 mV.
+LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
+
+# Lanes whose bench clocks are B sources and whose aggressor drops the points inside its flat runs.
+# Every PWL corner is a breakpoint, after which the simulator restarts at a tenth of its step, and at
+# fast this took about 15% of the lane's Newton iterations.
+FEW_BREAKPOINTS = {"fast"}
+
+# Shunt every node to ground through 1 Gohm at fast. Without it the lane with 70 mVpp of aggressor
+# and no clock breakpoints took 8 Newton iterations a point and stopped at 1.494 ns on a time step
+# too small at xpackage.vdd_mid. The shunts draw about a nanoamp a node.
+LANE_OPTIONS = {"typ": TRANSIENT_OPTIONS, "slow": TRANSIENT_OPTIONS, "fast": f"{TRANSIENT_OPTIONS} rshunt=1e9"}
 
 # written photocurrent node, ahead of the optical channel
 CHANNEL_INPUT = "channel_in"
@@ -258,12 +268,16 @@ def read_table(path, names):
     return {name: column[keep] for name, column in table.items()}
 
 
-def bench_clocks():
+def bench_clocks(stop=None):
     """Quadrature bench clocks behind 50 ohm per side, Q a quarter period after I.
 
     The clocks start from their common mode so that the operating point has no differential input
     and the AC-coupled clock buffers start balanced. The I clock rises through zero at 320 ps and
     every period after it.
+
+    Given a stop time, each clock is a B source that lists its corners up to the stop. It is the same
+    waveform, but a B source sets no breakpoints, and the simulator restarts at a tenth of its step
+    after every breakpoint.
     """
     low = CLOCK_COMMON - CLOCK_SWING / 4
     high = CLOCK_COMMON + CLOCK_SWING / 4
@@ -271,13 +285,31 @@ def bench_clocks():
     lines = ["* bench clocks"]
     for axis, delay in (("i", 0.0), ("q", PERIOD / 4)):
         for side, (first, second) in (("p", (high, low)), ("n", (low, high))):
-            points = [(0, CLOCK_COMMON), (half, first), (PERIOD / 2 - half, first), (PERIOD / 2 + half, second),
-                      (PERIOD - half, second), (PERIOD + half, first)]
-            words = " ".join(f"{moment:.4e} {level:.4g}" for moment, level in points)
             node = f"clk{axis}_{side}"
-            lines.append(f"Vclk{axis}{side} {node}_source 0 PWL({words}) r={half:.4e} td={delay:.4e}")
+            if stop is None:
+                points = [(0, CLOCK_COMMON), (half, first), (PERIOD / 2 - half, first),
+                          (PERIOD / 2 + half, second), (PERIOD - half, second), (PERIOD + half, first)]
+                words = " ".join(f"{moment:.4e} {level:.4g}" for moment, level in points)
+                lines.append(f"Vclk{axis}{side} {node}_source 0 PWL({words}) r={half:.4e} td={delay:.4e}")
+            else:
+                corners = ((half, first), (PERIOD / 2 - half, first), (PERIOD / 2 + half, second),
+                           (PERIOD - half, second))
+                points = [(0.0, CLOCK_COMMON), (delay, CLOCK_COMMON)][:1 if delay == 0 else 2]
+                for period in range(math.ceil(stop / PERIOD) + 1):
+                    points += [(delay + period * PERIOD + moment, level) for moment, level in corners]
+                words = [f"{moment:.4e}, {level:.4g}" for moment, level in points]
+                rows = [", ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+                lines.append(f"Bclk{axis}{side} {node}_source 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
             lines.append(f"Rclk{axis}{side} {node}_source {node} {CLOCK_SOURCE_OHMS}")
     return "\n".join(lines)
+
+
+def without_flat_points(time, value):
+    """A PWL's points less those inside a flat run, which change nothing but each set a breakpoint."""
+    time, value = np.asarray(time), np.asarray(value)
+    flat = (value[1:-1] == value[:-2]) & (value[1:-1] == value[2:])
+    keep = np.concatenate([[True], ~flat, [True]])
+    return time[keep], value[keep]
 
 
 def clock_phases(time, reference, clock, level):
@@ -768,7 +800,11 @@ def lane_stage(corner, result):
     time, current = stimulus.photocurrent_points(bits, stop)
     photo_card = folder / "photocurrent.inc"
     stimulus.write_pwl(photo_card, "photo", "0", CHANNEL_INPUT, time, current)
+    step = lane_max_step(corner)
+    few_breakpoints = corner.name in FEW_BREAKPOINTS
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
+    if few_breakpoints:
+        aggressor_time, aggressor = without_flat_points(aggressor_time, aggressor)
     aggressor_card = folder / "aggressor.inc"
     stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
 
@@ -794,7 +830,7 @@ Rbond_k bond_k padp 0.1
 Lbond_a pd_a bond_a 0.2n
 Rbond_a bond_a padn 0.1
 
-{bench_clocks()}
+{bench_clocks(stop if few_breakpoints else None)}
 Iref vdd_die iref {REFERENCE_CURRENT}
 Vrstb rstb vss_die PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
 
@@ -803,15 +839,15 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
 + q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die lane
 
 {CLOCK_START.format(prefix="xlane.")}
-{TRANSIENT_OPTIONS}
-.tran 0.5p {stop:.4e} 0 {lane_max_step(corner)}
+{LANE_OPTIONS[corner.name]}
+.tran 0.5p {stop:.4e} 0 {step}
 """
     columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
                ("reference", "v(clki_p)-v(clki_n)"),
                ("clkq", "v(clkq)"), ("vdd_die", "v(vdd_die)"), ("vss_die", "v(vss_die)"),
                ("supply", "i(vboard)"), ("photodiode", f"v({stimulus.CHANNEL_OUTPUT})")]
     columns += [(f"q{index}", f"v(q{index})") for index in range(8)] + [("qe0", "v(qe0)"), ("qe1", "v(qe1)")]
-    progress(f"lane: {LANE_BITS} bits on transistors, {lane_max_step(corner)} maximum step")
+    progress(f"lane: {LANE_BITS} bits on transistors, {step} maximum step")
     table = run_deck(corner, "lane", body, stop, columns, usage=True)
     points, iterations = simulator_counts(corner, "lane")
     report("lane_cpu_s_per_bit", DECK_CPU["lane"] / (stop / UI))

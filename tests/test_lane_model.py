@@ -164,8 +164,38 @@ def test_lane_step_is_set_for_every_corner():
     for name in ("typ", "slow", "fast"):
         corner = lane.Corner(name, 0.7, None, None, None)
         assert lane.lane_max_step(corner).endswith("p")
+        assert lane.LANE_OPTIONS[name].startswith(".options ")
     with pytest.raises(lane.SimulationFailed):
         lane.lane_max_step(lane.Corner("slow_cold", 0.7, None, None, None))
+
+
+def test_clock_b_sources_cross_where_the_pwl_clocks_do():
+    cards = {}
+    for card in lane.bench_clocks(2e-9).replace("\n+ ", " ").split("\n"):
+        if card.startswith("Bclk"):
+            numbers = [float(word) for word in card.split("pwl(time,")[1].rstrip(")").split(",")]
+            cards[card.split()[0]] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    assert sorted(cards) == ["Bclkin", "Bclkip", "Bclkqn", "Bclkqp"]
+    assert "PWL(" not in lane.bench_clocks(2e-9) and "PWL(" in lane.bench_clocks()
+
+    # I rises through zero every period from 320 ps, Q a quarter period later
+    for axis, first in (("i", 320e-12), ("q", 400e-12)):
+        time, plus = cards[f"Bclk{axis}p"]
+        _, minus = cards[f"Bclk{axis}n"]
+        assert np.all(np.diff(time) > 0) and time[-1] > 2e-9
+        grid = np.arange(0, 2e-9, 0.05e-12)
+        difference = np.interp(grid, time, plus - minus)
+        rising = grid[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+        assert np.allclose(rising, first + lane.PERIOD * np.arange(rising.size), atol=0.1e-12)
+
+
+def test_without_flat_points_keeps_the_waveform():
+    time = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    value = np.array([0, 0, 0, 1, 1, 1, 1.0])
+    thin_time, thin_value = lane.without_flat_points(time, value)
+    assert list(thin_time) == [0, 2, 3, 6]
+    grid = np.linspace(0, 6, 61)
+    assert np.array_equal(np.interp(grid, thin_time, thin_value), np.interp(grid, time, value))
 
 
 def test_simulator_counts_read_rusage(tmp_path):

@@ -167,3 +167,6 @@ A 4 ps maximum step in the slicer characterisation moved its figures by at most 
 
 ## lane: 1.5 ps step at fast bought little
 The lane at fast ran through at a 1.5 ps maximum step with the same eye as at 1 ps (325.6 mV and 0.994 UI against 325.2 mV and 0.994 UI), but it cost 5.3 CPU s a bit against about 5.5, because the truncation error control, not the maximum step, sets most of its time steps. The fast lane stays at 1 ps.
+
+## lane: larger steps and tighter truncation control at fast
+These runs were made on the fast lane deck with ngspice directly, against gear integration at 1 ps (62,054 Newton iterations over the 183 bits). On the present deck, gear at 2 ps with the PWL clocks ran through at 35 and 70 mVpp (37,162 and 37,392 iterations), so the stop at 3.79 ns did not come back. Trapezoidal integration at 2 ps also ran through, but the die's common mode against the board ground rang by up to 184 mV and clk0 moved 0.30 ps, so it was dropped. Over a 5 ns stop, trtol=3 and chgtol=1e-15 at 2 ps changed the time points by under 2% and left peaks of 3.7 to 4.4 mV of slicer input error just after the clock edges. With chgtol=1e-16 the peaks fell to 2.0 mV, but the run still took 85% of the 1 ps iterations, with 965 rejected points. With the clocks as B sources, gear at 3 ps stopped at 80.1 ps and gear at 4 ps with chgtol=1e-16 at 3.728 ns, both on a time step too small at xpackage.vdd_mid. At 2 ps with 70 mVpp the B-source clocks took 8 iterations a point and stopped at 1.494 ns at the same node, and itl4=40 and the sparse solver stopped at the same instant. With rshunt=1e9 it ran through at 4 iterations a point, so the fast lane now runs at 2 ps with B-source clocks and the shunts.
