@@ -91,7 +91,7 @@ That is 244.6 CPU minutes, above the 200 that lets a 2-core machine finish in 10
 run on commit 30d8829, which changed only documents, gave the same figures in 48.5 minutes and 227.4
 CPU minutes, with the model stage at 7.1 to 7.9 CPU minutes, on a machine with less else running. The
 model stage, which every lane and model run repeats, costs 6.9 to 9.6 CPU minutes against its budget
-of 5, and the fast corner's lane needs a 1 ps step. CPU seconds also swell when eight runs share the
+of 5, and the fast corner's lane ran at a 1 ps step in that run. CPU seconds also swell when eight runs share the
 machine's cores: the same code sweep took 94 CPU s with two runs on the machine and 167 in the CI run. Both stand in
 `signoff/pending`.
 
@@ -196,7 +196,9 @@ supply, and the supply and its return each pass 0.5 nH and 0.1 Ω. The first 32 
 and the next 127 are judged at the demux outputs. The eye is read on the differential slicer input:
 its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
 width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
-a 2 ps maximum step at typ and slow and at 1 ps at fast.
+a 2 ps maximum step with gear integration at every corner. At fast the bench clocks are B sources,
+which set no breakpoints, the aggressor's file holds only its edges, and every node has a 1 GΩ shunt
+to ground (`LANE_OPTIONS` in `dumrx/lane.py`).
 
 The psrr bench draws each transistor's threshold shift from a hash of the seed and the device's
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
