@@ -170,3 +170,6 @@ The lane at fast ran through at a 1.5 ps maximum step with the same eye as at 1 
 
 ## model: clock-path run at 3 and 4 ps
 At a 4 ps maximum step the model stage's clock-path run stopped on a time step too small at the package node vdd_mid at 0.75 ns at typ, and at 3 ps it did so at 0.48 ns at fast. The clock-path runs of the model stage and the clock bench take 3 ps at typ and slow, where clk0 moved by 0.1 ps against 2 ps, and stay at 2 ps at fast.
+
+## lane: larger steps and tighter truncation control at fast
+These runs were made on the fast lane deck with ngspice directly, against gear integration at 1 ps (62,054 Newton iterations over the 183 bits). On the present deck, gear at 2 ps with the PWL clocks ran through at 35 and 70 mVpp (37,162 and 37,392 iterations), so the stop at 3.79 ns did not come back. Trapezoidal integration at 2 ps also ran through, but the die's common mode against the board ground rang by up to 184 mV and clk0 moved 0.30 ps, so it was dropped. Over a 5 ns stop, trtol=3 and chgtol=1e-15 at 2 ps changed the time points by under 2% and left peaks of 3.7 to 4.4 mV of slicer input error just after the clock edges. With chgtol=1e-16 the peaks fell to 2.0 mV, but the run still took 85% of the 1 ps iterations, with 965 rejected points. With the clocks as B sources, gear at 3 ps stopped at 80.1 ps and gear at 4 ps with chgtol=1e-16 at 3.728 ns, both on a time step too small at xpackage.vdd_mid. At 2 ps with 70 mVpp the B-source clocks took 8 iterations a point and stopped at 1.494 ns at the same node, and itl4=40 and the sparse solver stopped at the same instant. With rshunt=1e9 it ran through at 4 iterations a point, so the fast lane now runs at 2 ps with B-source clocks and the shunts.
