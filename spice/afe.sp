@@ -9,8 +9,11 @@ Xpadn padn vss pad
 Xtia padp padn tiap tian vdd vss ib_tia tia
 
 * gain stages
-Xch1 tiap tian ch1p ch1n vdd vss ib_ch1 ch_stage
-Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage
+* Only the first stage takes the supply feed-forward, because the later ones see its ripple after
+* the first stage's gain. The second stage's smaller first tail pays for the feed-forward's share
+* of the power budget.
+Xch1 tiap tian ch1p ch1n vdd vss ib_ch1 ch_stage feed=40
+Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage tail=256
 Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage
 
 * pad routes

@@ -1,5 +1,5 @@
 * Cherry-Hooper gain stage
-.subckt ch_stage inp inn outp outn vdd vss ib
+.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280
 
 * common-mode reference and start-up
 * The bias line ends in two stacked diodes, whose 0.45 V is the output common-mode target and
@@ -28,15 +28,19 @@ Rx dr1 vbn {20k*rscale}
 Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
 Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
 Rxt dt vbt {5k*rscale}
-Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=2 $ 5 uA per fin, as the tails
-Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=4 $ self-cascode as the tails
+Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=4 $ 2.5 uA per fin, as the tails
+Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=8 $ self-cascode as the tails
 Cvbt vbt vss {1p*cscale}
 
 * tails
-Mtaila na vbt vss vss nmos_slvt l=20n nfin=140 $ 70 times the reference, 0.66 mA at typ
-Mtailat taila vbt na vss nmos_slvt l=20n nfin=280 $ self-cascode against the input common mode
-Mtailb nb vbt vss vss nmos_slvt l=20n nfin=170 $ 85 times the reference, 0.8 mA at typ
-Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin=340 $ self-cascode against the mid common mode
+* The tails run at 2.4 uA per fin, half the density of a 140-fin stack, which nearly halves the
+* slope of their current against the drain voltage at the slow corner (1.6 instead of 2.9 A/A per
+* volt at 0.15 V). The first tail still sits at the edge of saturation there, and its drain
+* follows the input common mode.
+Mtaila na vbt vss vss nmos_slvt l=20n nfin={tail} $ 70 times the reference, 0.66 mA at typ
+Mtailat taila vbt na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against the input common mode
+Mtailb nb vbt vss vss nmos_slvt l=20n nfin=340 $ 85 times the reference, 0.8 mA at typ
+Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin=680 $ self-cascode against the mid common mode
 
 * output common-mode loop
 * The PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so the
@@ -46,12 +50,22 @@ Rsp outp cms {500k*rscale}
 Rsn outn cms {500k*rscale}
 Mca oa cms tcm vss nmos_slvt l=20n nfin=2 $ sense side
 Mcb ob ib tcm vss nmos_slvt l=20n nfin=2 $ target side
-Mtcm tcm vbt vss vss nmos_slvt l=20n nfin=1 $ 5 uA
+Mtcm tcm vbt vss vss nmos_slvt l=20n nfin=2 $ 5 uA
 Mpa oa oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
 Mpb ob oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
-Cob ob vss {1p*cscale}
+Cob ob vss {10p*cscale} $ holds the bleed constant from 10 MHz
 Mblp outp ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
 Mbln outn ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
+
+* supply feed-forward into the first tail
+* Mfeed adds a current that rises with vdd and so takes back the rise of the tail current, which the
+* pair's offset would turn into a differential output. Its gate copies vbp through Rfg and is held
+* to vss by Cfg above about 150 kHz, so the DC current stays near 73 uA at every corner while the
+* whole supply ripple reaches its source. A gate on a fixed 0.45 V gave two and a half times the
+* current at fast, where the tail needs the least help.
+Rfg gff vbp {1meg*rscale}
+Cfg gff vss {1p*cscale}
+Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 1.8 uA per fin
 
 * transconductance stage
 M1 midn inp taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin

@@ -37,6 +37,12 @@ Ckn gkn vss {4p*cscale}
 Mdkp padp vss vss vss nmos_slvt l=20n nfin=48 $ off copy of Mknc
 Mdsn padn vdd vdd vdd pmos_slvt l=20n nfin=48 $ off copy of Mspc
 
+* supply balance of the pads
+* The photodiode source and sink carry different supply ripple currents, which the TIA would amplify
+* as signal. Rcancel feeds ripple into padn, so the pads carry it mostly in common mode. The sink
+* takes its 14 to 22 uA of DC, and its noise adds under 0.01 uA rms to the input noise.
+Rcancel padn vdd {25k*rscale}
+
 * differential termination
 * Rterm damps the slow loops against the coupling capacitors and draws no supply current.
 Rterm padp padn {100k*rscale}
