@@ -61,8 +61,8 @@ Mbln outn ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner
 * Mfeed adds a current that rises with vdd and so takes back the rise of the tail current, which the
 * pair's offset would turn into a differential output. Its gate copies vbp through Rfg and is held
 * to vss by Cfg above about 150 kHz, so the DC current stays near 73 uA at every corner while the
-* whole supply ripple reaches its source. A gate on a fixed 0.45 V gave two and a half times the
-* current at fast, where the tail needs the least help.
+* whole supply ripple reaches its source. A gate on a fixed 0.45 V gave twice the current and
+* nearly three times the transconductance at fast, where the tail needs the least help.
 Rfg gff vbp {1meg*rscale}
 Cfg gff vss {1p*cscale}
 Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 1.8 uA per fin

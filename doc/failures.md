@@ -167,3 +167,15 @@ A 4 ps maximum step in the slicer characterisation moved its figures by at most 
 
 ## lane: 1.5 ps step at fast bought little
 The lane at fast ran through at a 1.5 ps maximum step with the same eye as at 1 ps (325.6 mV and 0.994 UI against 325.2 mV and 0.994 UI), but it cost 5.3 CPU s a bit against about 5.5, because the truncation error control, not the maximum step, sets most of its time steps. The fast lane stays at 1 ps.
+
+## ch_stage: supply feed-forward from a fixed gate
+At slow the first tail of the first stage sits at the edge of saturation, so its current rises with its drain, which follows the TIA output common mode (0.7 of the supply ripple), and the first pair's offset turns that rise into a differential output. A sensitivity run that moved each device's threshold in turn put 73% of the mismatch variance at slow in that pair. A 30-fin PMOS from vdd into the first tail with its gate on the 0.45 V bias line, with Cob raised from 1 pF to 10 pF, gave 16.4 dB worst and 23.3 dB median at slow (psrr bench, 30 seeds). Feed-forward in every stage (50, 30 and 30 fins) with the wider tails, the pad resistor of the next two notes and 256-fin first tails in the later stages gave 23.5 dB worst and 32.7 dB median at slow, but 11.6 dB and 20.4 dB at typ, against 15.2 dB and 23.2 dB before. With a fixed gate the PMOS carries about twice the current at fast and nearly three times the transconductance, while the tail needs the least help there, so the cancellation overshoots at typ and fast. It was not kept in that form.
+
+## tia: pad balance resistor alone
+A 25 kOhm resistor from vdd to padn balances the supply ripple that the photodiode source puts on padp and cuts the nominal supply gain from -31.5 dB to -38.5 dB at slow (-39.0 dB typ, -37.2 dB fast, afe bench). With Cob at 10 pF and no other change the psrr bench gave 14.5 dB worst and 22.8 dB median at slow. The mismatch terms are about 10 dB larger than the nominal one, and the old nominal term had partly cancelled the worst seed's mismatch term. The resistor was kept for the nominal row, but it does not move the worst seed.
+
+## ch_stage: wider tails
+Doubling every tail stack and its reference (280/560 and 340/680 fins, about 2.4 uA per fin) nearly halves the slope of the first tail's current against its drain voltage at slow (1.6 instead of 2.9 A/A per volt at 0.15 V). With the pad resistor and Cob at 10 pF it gave 15.9 dB worst and 23.5 dB median at slow. Four times the width (560/1120 fins) lowered the mismatch sigma at slow by only 1 dB at 10 MHz, and at typ it raised the sigma by 3 to 4 dB from 300 MHz up against the old stage, because the extra drain capacitance on the tail node carries ripple current. The doubled stacks were kept.
+
+## ch_stage: feed-forward rejection still short of 30 dB
+The front end now has a 40-fin feed-forward PMOS into the first stage's first tail, with a gate that copies the stage's PMOS reference through 1 MOhm and is held to vss by 1 pF, so its DC current stays near 73 uA at every corner. With the doubled tails, Cob at 10 pF and the pad resistor, the psrr bench gives 18.6 dB worst and 25.2 dB median at slow, 19.8 dB and 27.2 dB at typ and 16.5 dB and 25.0 dB at fast, against 14.9, 15.2 and 13.7 dB worst before. An 80-fin feed-forward reaches a mismatch sigma of -27 dB at slow but overshoots at fast (-16 dB), because the tail's slope against its drain voltage falls from slow to fast faster than the feed-forward's gain does. Three terms remain. The feed-forward cannot follow the tail over the corners. The later stages' tails turn the offset amplified ahead of them into a differential output, so every stage needs a tail that does not follow the supply. At typ and fast the worst seeds peak at 6 GHz, where the tail node's capacitance carries a ripple current that no resistive correction removes. The row needs tails that stay in saturation at slow, with about 0.1 V more on the first tail node at every corner, or an offset loop ahead of the later stages. This is not fixed yet.
