@@ -117,8 +117,10 @@ R14 to R18. No requirement was eased.
        fixed, 30 mismatch samples still gave -13.5 dB, because the stages' tails followed the
        supply.
      - breaks the supply rejection row
-     - Cascoded source and sink for the photodiode held by slow loops, balanced pad capacitance,
-       and gain stages with tails copied from their own constant-gm reference.
+     - Cascoded source and sink for the photodiode held by slow loops, balanced pad capacitance
+       and a pad balance resistor, and gain stages with tails copied from their own constant-gm
+       reference, stacked at half the current density. A supply feed-forward into the first
+       stage's first tail takes back that tail's rise with the supply.
      - The ``afe`` bench prints ``supply_gain_db`` at every corner (project row
        ``afe_supply_gain``, at most -45 dB). The ``psrr`` bench runs 30 mismatch seeds at slow.
        Both rows are still missed and stand in the pending list with their best figures.
@@ -152,9 +154,11 @@ R14 to R18. No requirement was eased.
      - Eleven model stages at 10 CPU minutes each and a lane at 3.7 CPU s a bit could not fit 200
        CPU minutes.
      - breaks the landing
-     - Shorter pulse runs, a 2 ps step in the model stage's pulse runs and 4 ps in its slicer
-       runs and code sweep, error-slicer thresholds only about its level, the pi bench at 2 ps,
-       and the lane at about 2 to 3 CPU s a bit.
+     - Shorter pulse runs, a 2 ps step in the model stage's pulse and slicer runs, 8 ps in its
+       code sweep and 3 ps in its clock-path run at typ and slow, error-slicer thresholds at two
+       codes about its level, the pi bench at 4 ps, the clock bench at 3 ps at typ and slow, and
+       the lane at a 2 ps step at every corner (at fast with B-source bench clocks and 1 Gohm node
+       shunts), about 2 to 3 CPU s a bit.
      - The model stage prints ``model_cpu_min`` and the lane ``lane_cpu_s_per_bit``. The timed CI
        run.
    * - R15

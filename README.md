@@ -19,9 +19,9 @@ clock and data recovery loop follows later.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 39e9ecc with an empty
+Every figure below was made by one `.ci/run` in a clean clone of commit 1704325 with an empty
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 50.9 minutes and 244.6 CPU minutes. All figures are simulated on the schematic netlists: no
+took 24.3 minutes and 125.1 CPU minutes. All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
 (183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
@@ -34,23 +34,23 @@ no error rate.
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 328.7 | 208.3 | 325.2 | lane, transistors |
-| Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.994 | lane, transistors |
-| Energy (energy) | at most 1.8 pJ/bit at typ | 0.818 | 0.666 | 1.049 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 0.1 | 6.4 | 6.8 | model and lane |
-| Model against transistors, eye width (model_eye_width) | at most 20% | 1.3 | 1.9 | 1.9 | model and lane |
-| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 72.4 | 69.2 | 72.9 | afe bench, AC |
-| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.69 | 23.0 | afe bench, AC |
+| Eye height (eye_height) | at least 100 mVppd at slow | 321.7 | 218.9 | 317.2 | lane, transistors |
+| Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.988 | lane, transistors |
+| Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.673 | 1.045 | lane, board supply current |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 1.0 | 4.5 | 7.7 | model and lane |
+| Model against transistors, eye width (model_eye_width) | at most 20% | 1.9 | 1.9 | 1.3 | model and lane |
+| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.9 | 69.4 | 72.1 | afe bench, AC |
+| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.70 | 23.0 | afe bench, AC |
 | Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
-| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 15.2 | **14.9, missed** | 13.7 | psrr bench, AC |
-| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.048 | 0.045 | 0.025 | pi bench, transient |
+| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 19.8 | **18.6, missed** | 16.5 | psrr bench, AC |
+| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.049 | 0.048 | 0.027 | pi bench, transient |
 | Non-monotonic steps (pi_monotonic) | 0 at slow | 0 | 0 | 0 | pi bench |
 | Steps per interpolator (pi_steps) | at least 64 at slow | 64 | 64 | 64 | pi bench |
-| Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-34.5** | **-31.5** | **-36.5** | afe bench, AC |
-| Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.67** | -0.53 | **-3.33** | model stage, transient |
-| Error slicer level code (level_code, project row) | 26 to 230 | 146 | 149 | 147 | model stage |
-| Eye width with input noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.863 | 0.738 | 0.903 | model stage, bit-level model |
-| clk0 displacement, 35 mVpp aggressor (clock_displacement, project row) | at most 0.1 UI pp | 0.042 | 0.052 | 0.051 | clock bench, transient |
+| Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-39.5** | **-38.3** | **-38.1** | afe bench, AC |
+| Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.46** | -0.52 | **-2.78** | model stage, transient |
+| Error slicer level code (level_code, project row) | 26 to 230 | 144 | 150 | 145 | model stage |
+| Eye width with input noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.856 | 0.734 | 0.897 | model stage, bit-level model |
+| clk0 displacement, 35 mVpp aggressor (clock_displacement, project row) | at most 0.1 UI pp | 0.041 | 0.052 | 0.050 | clock bench, transient |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
 
@@ -58,50 +58,47 @@ Figures in bold miss their limit and stand in `signoff/pending` with their reaso
 whose parts are not built yet (offset after trim, jitter tolerance, the logic and its flow).
 
 With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
-slow the eye is then 189.9 mV and 0.963 UI and the die supply dips to 0.614 V. With the wire loads of
-the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 204.4 mV
-and 0.975 UI. The model decides every judged bit as the transistors do at every corner
+slow the eye is then 203.1 mV and 0.969 UI and the die supply dips to 0.614 V. With the wire loads of
+the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 219.1 mV
+and 0.975 UI. The model decides every judged bit as the transistors do in all seven lane runs
 (`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
-pattern period of the run is 0.45 and 0.47 mV at typ and 0.12 and 0.24 mV at slow. The handed-over
-clk0 phase lies within 0.9 ps of the one that the model stage predicted (`sample_offset_ps`). The
-photocurrent row reads the file that the deck writes, passed through the exact channel; the current
-that the deck's channel sections deliver spans 100.28 µA at typ and slow (2 ps step) and 100.06 µA
-at fast (1 ps step), the difference being the integration error of those sections.
+pattern period of the run is 0.68 and 0.66 mV at typ, 0.37 and 0.43 mV at slow and 0.88 and 0.79 mV
+at fast. The handed-over clk0 phase lies within 1.5 ps of the one that the model stage predicted
+(`sample_offset_ps`), and within 2.2 ps with 70 mVpp. The photocurrent row reads the file that the
+deck writes, passed through the exact channel; the current that the deck's channel sections deliver
+spans 100.28 µA at typ and slow and 100.30 µA at fast, the difference being the integration error
+of those sections at a 2 ps step.
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
-clock jitter and the `.noise` input noise of the afe bench (2.33, 3.32 and 1.88 µA rms).
+clock jitter and the `.noise` input noise of the afe bench (2.37, 3.33 and 1.93 µA rms).
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
-| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 33.8 | **55.8** | 26.3 |
-| clk0 displacement per mV of die supply (`clock_displacement_ps_per_mv`) | 0.0005 | -0.040 | 0.058 |
-| Largest edge residual of that fit (`clock_displacement_residual_ps`) | 1.22 | 1.02 | 1.91 |
+| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.4 | **55.9** | 27.0 |
+| clk0 displacement per mV of die supply (`clock_displacement_ps_per_mv`) | -0.0009 | -0.039 | 0.058 |
+| Largest edge residual of that fit (`clock_displacement_residual_ps`) | 1.12 | 1.06 | 1.91 |
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 7.1 to 9.6, then the transistor lane 10.4 to 11.4 at typ and slow and 19.2 at fast |
-| model | 4, and 1 more under the planted wire-load fault | 6.9 to 9.6 |
-| pi | 3 | not timed per run in CI |
-| clock | 3 | 4.9 to 5.3 |
-| psrr | 4 | 1.7 to 3.3 |
-| demux | 1 | not timed per run in CI (6 at the run before) |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 3.3 to 5.1, then the transistor lane 6.3 to 7.6 (2.1 to 2.5 CPU s a bit) |
+| model | 4, and 1 more under the planted wire-load fault | 3.3 to 4.8 |
+| clock | 3 | 2.5 to 3.8 |
+| psrr | 4 | 0.7 to 2.0 |
+| pi, demux | 3 and 1 | not timed per run in CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 244.6 CPU minutes, above the 200 that lets a 2-core machine finish in 100 minutes. A second
-run on commit 30d8829, which changed only documents, gave the same figures in 48.5 minutes and 227.4
-CPU minutes, with the model stage at 7.1 to 7.9 CPU minutes, on a machine with less else running. The
-model stage, which every lane and model run repeats, costs 6.9 to 9.6 CPU minutes against its budget
-of 5, and the fast corner's lane ran at a 1 ps step in that run. CPU seconds also swell when eight runs share the
-machine's cores: the same code sweep took 94 CPU s with two runs on the machine and 167 in the CI run. Both stand in
-`signoff/pending`.
+That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
+minutes with three runs on the machine and 5.0 to 5.1 in the two fast lanes of the CI run, so the
+model stage stays in `signoff/pending` for those two runs.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | pad | `spice/pad.sp` | 150 fF of pad and ESD |
-| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, AC coupling, two inverter shunt-feedback halves |
-| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop |
+| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, a pad balance resistor, AC coupling, two inverter shunt-feedback halves |
+| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop, supply feed-forward into the first tail (`feed`, 40 fins in the first stage) |
 | slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
 | pi | `spice/pi.sp` | sign switches for the I and Q axes and 16 unit cells steered between them |
@@ -117,9 +114,17 @@ design review table is `doc/design_review.rst`.
 
 The gain of each Cherry-Hooper stage follows a ratio of resistors. Its tails copy a reference that
 runs in weak inversion, so the current is PTAT over the reference resistor and every gm that copies
-it follows 1/R. The chain spreads 3.8 dB over the corners instead of 13.3 dB, and its tails no
+it follows 1/R. The chain spreads 2.7 dB over the corners instead of 13.3 dB, and its tails no
 longer follow the supply. The photodiode's returns are current sources referred to their own rails,
-so the supply no longer enters through bias resistors.
+so the supply no longer enters through bias resistors, and a 25 kΩ resistor from vdd to padn
+balances the ripple currents that the source and the sink still carry.
+
+At the slow corner the first stage's first tail sits at the edge of saturation, so its current
+rises with the supply and with the TIA's output common mode, and the input pair's offset turns that
+rise into a differential output. The first stage therefore has a PMOS from vdd into that tail whose
+gate copies the stage's PMOS reference through 1 MΩ and 1 pF, so that its current stays near 73 µA
+at every corner while the whole supply ripple reaches its source. The tail stacks run at half their
+former current density, which halves the slope of their current against the drain voltage.
 
 The error slicer needs a wider range than the data slicers, because its level is half the
 slicer-input swing plus its own offset. Its trim pair is four times wider and its trim loads a
@@ -158,7 +163,7 @@ the eye width with its noise at 1e-6 (`noise_eye_width_ui`) and an estimate of t
 |---|---|
 | Linear pulse response and compression limit | front end with its slicer load from the operating point at the mean photocurrent, five zero bits and one one bit of 10 µApp and of 100 µApp, L fitted by least squares over the whole response |
 | Transimpedance, input-referred noise, supply gain | `benches/afe.sp`, AC and `.noise` |
-| Interpolator tables for I and Q | `benches/pi.sp` code sweep at a 4 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
+| Interpolator tables for I and Q | `benches/pi.sp` code sweep at an 8 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
 | Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients, the error slicer's thresholds at mid-scale and about its level |
 | Clock displacement against the supply | the clock bench's deck at code 0, shorter: clk0's phase at six or seven settled edges fitted as a straight line of the die supply's deviation |
 | Random clock jitter | stated, 0.5 ps rms |
@@ -220,7 +225,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 
 | Command | What it does |
 |---|---|
-| `make lane` | sets up the Python environment and runs the nominal lane at the typical corner alone (about 18 CPU minutes), showing its progress and then its figures |
+| `make lane` | sets up the Python environment and runs the nominal lane at the typical corner alone (about 12 CPU minutes), showing its progress and then its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/lane.toml` whole |
 | `make bench-clock CORNER=slow` | runs one bench at one corner, with every parameter set that its rows ask for |
 | `make plots LANE_RUN=folder` | redraws `doc/channel.png` and, from a lane run folder, `doc/eye_typ.png` |
