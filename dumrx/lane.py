@@ -278,7 +278,7 @@ def bench_clocks(stop=None):
     """Quadrature bench clocks behind 50 ohm per side, Q a quarter period after I.
 
     The clocks start from their common mode so that the operating point has no differential input
-    and the AC-coupled clock buffers start balanced. The I clock rises through zero at 320 ps and
+    and the clock buffers start balanced. The I clock rises through zero at 320 ps and
     every period after it.
 
     Given a stop time, each clock is a B source that lists its corners up to the stop. It is the same
