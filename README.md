@@ -87,10 +87,12 @@ clock jitter and the `.noise` input noise of the afe bench (2.37, 3.33 and 1.93 
 | pi, demux | 3 and 1 | not timed per run in CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
-seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
-minutes with three runs on the machine and 5.0 to 5.1 in the two fast lanes of the CI run, so the
-model stage stays in `signoff/pending` for those two runs.
+That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. A second
+`.ci/run` on commit aa436f8, whose changes since 1704325 are comments, documents and the context
+lines of the planted TIA fault's patch, gave the same figures in 29.0 minutes and 152.9 CPU minutes,
+with the model stage at 4.2 to 6.1 CPU minutes. CPU seconds swell when eight runs share the machine's
+cores: the fast corner's model stage took 2.6 CPU minutes with three runs on the machine and 5.0 to
+6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`.
 
 ## Blocks
 
