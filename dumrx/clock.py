@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from dumrx import lane, measure, stimulus
+from dumrx import lane, measure, runner, stimulus
 
 PERIOD = stimulus.CLOCK_PERIOD
 UI = stimulus.UI
@@ -67,7 +67,7 @@ def edge_time(time, clock, supply, start, count):
 
 def analyse(path, vdd, start, count):
     """Figures of a clock bench waveform file."""
-    table = lane.read_table(path, [name for name, _ in COLUMNS])
+    table = runner.read_table(path, [name for name, _ in COLUMNS])
     time = table["time"]
     level = vdd / 2
     moved = displacement(time, table["reference"], table["clk0"], level, start, count)
@@ -84,7 +84,7 @@ def analyse(path, vdd, start, count):
 
 def main():
     try:
-        corner = lane.Corner.from_environment()
+        corner = runner.Corner.from_environment()
         start = SETTLE_PERIODS * PERIOD
         stop = (SETTLE_PERIODS + MEASURED_PERIODS + 1.5) * PERIOD
         aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, lane.AGGRESSOR_SEED)
@@ -92,19 +92,19 @@ def main():
         stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor,
                            kind="V")
         _, written = stimulus.read_pwl(aggressor_card)
-        lane.report("aggressor_mvpp", measure.span(written) * 1e3)
+        runner.report("aggressor_mvpp", measure.span(written) * 1e3)
 
-        step = lane.for_corner(lane.CLOCK_BENCH_STEP, corner)
+        step = runner.for_corner(lane.CLOCK_BENCH_STEP, corner)
         body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {step}\n"
-        lane.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
-        lane.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
+        runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
+        runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)
-    except (lane.SimulationFailed, ValueError, OSError) as failure:
+    except (runner.SimulationFailed, ValueError, OSError) as failure:
         print(f"clock bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in results.items():
-        lane.report(name, value)
-    lane.report("edges", MEASURED_PERIODS)
+        runner.report(name, value)
+    runner.report("edges", MEASURED_PERIODS)
     return 0
 
 

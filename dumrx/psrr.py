@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from dumrx import lane, mismatch, stimulus
-from dumrx.lane import ROOT, SimulationFailed, progress, report
+from dumrx import lane, mismatch, runner, stimulus
+from dumrx.runner import ROOT, SimulationFailed, progress, report
 
 SEEDS = range(1, 31)
 START = 10e6
@@ -63,7 +63,7 @@ def worst_gain(table):
 
 def read_gain(path):
     """Worst gain of one sample from its wrdata file."""
-    return worst_gain(lane.read_table(path, ["gain"]))
+    return worst_gain(runner.read_table(path, ["gain"]))
 
 
 def rejection(gains):
@@ -83,14 +83,14 @@ def sample_gain(corner, netlist, seed):
 
     # sweep from the die supply
     stem = f"psrr_seed{seed}"
-    table = lane.run_deck(corner, stem, deck_body(copies.name, drawn.cells["xafe"]), STOP,
+    table = runner.run_deck(corner, stem, deck_body(copies.name, drawn.cells["xafe"]), STOP,
                           [("gain", "db(v(outp)-v(outn))")])
     return worst_gain(table)
 
 
 def main():
     try:
-        corner = lane.Corner.from_environment()
+        corner = runner.Corner.from_environment()
 
         # read the cells and the front end above them
         netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))

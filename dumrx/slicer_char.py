@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dumrx import codes, lane, measure, stimulus
+from dumrx import codes, measure, runner, stimulus
 
 PERIOD = stimulus.CLOCK_PERIOD
 
@@ -231,7 +231,7 @@ def deck(plans, vdd, common_mode):
     for variant, cycles in plans.items():
         points = input_points(cycles)
         lines += [f"* {variant} slicer",
-                  f"Iib_{variant} vdd ib_{variant} {lane.REFERENCE_CURRENT}",
+                  f"Iib_{variant} vdd ib_{variant} {stimulus.REFERENCE_CURRENT}",
                   pwl(f"Vip_{variant}", f"ips_{variant}", "0", points, common_mode, 0.5),
                   pwl(f"Vin_{variant}", f"ins_{variant}", "0", points, common_mode, -0.5),
                   f"Rip_{variant} ips_{variant} inp_{variant} {INPUT_OHMS}",
@@ -253,27 +253,27 @@ def decisions(table, plans, vdd):
         time, clock = table["time"], table["clock"]
         outputs = {variant: table[variant] for variant in plans}
     except KeyError as missing:
-        raise lane.SimulationFailed(f"the slicer run wrote no {missing} column")
+        raise runner.SimulationFailed(f"the slicer run wrote no {missing} column")
     count = len(next(iter(plans.values())))
     try:
         edges = measure.rising_edges(time, clock, vdd / 2)
     except ValueError as problem:
-        raise lane.SimulationFailed(f"the slicer run's clock is unreadable: {problem}")
+        raise runner.SimulationFailed(f"the slicer run's clock is unreadable: {problem}")
     planned = edge_times(count)
     if edges.size != count or np.max(np.abs(edges - planned)) > 2e-12:
-        raise lane.SimulationFailed(f"the slicer run shows {edges.size} clock edges, {count} planned")
+        raise runner.SimulationFailed(f"the slicer run shows {edges.size} clock edges, {count} planned")
     found = {}
     for variant, output in outputs.items():
         if output.shape != time.shape or not np.all(np.isfinite(output)):
-            raise lane.SimulationFailed(f"the {variant} slicer's output is garbled")
+            raise runner.SimulationFailed(f"the {variant} slicer's output is garbled")
         moments = edges + DECISION_DELAY
         if moments[-1] > time[-1]:
-            raise lane.SimulationFailed("the slicer run stops before its last decision")
+            raise runner.SimulationFailed("the slicer run stops before its last decision")
         levels = np.interp(moments, time, output)
         judged = np.array([cycle.search is not None for cycle in plans[variant]])
         unresolved = judged & (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
         if np.any(unresolved):
-            raise lane.SimulationFailed(f"the {variant} slicer left {np.count_nonzero(unresolved)} decisions "
+            raise runner.SimulationFailed(f"the {variant} slicer left {np.count_nonzero(unresolved)} decisions "
                                         "between the rails")
         found[variant] = (levels > vdd / 2).astype(int)
     return found, float(np.median(edges - planned))
@@ -293,7 +293,7 @@ def run_pass(plans, table, vdd):
             try:
                 search.update(values, answers)
             except ValueError as problem:
-                raise lane.SimulationFailed(f"{variant} slicer: {problem}")
+                raise runner.SimulationFailed(f"{variant} slicer: {problem}")
     return clock_error
 
 
@@ -303,11 +303,11 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
 
     Each extra code adds a threshold of the error slicer at that code, about 10 CPU seconds.
     `simulate(stem, body, stop, columns)` runs a deck and returns its table; by default the
-    corner's ngspice through lane.run_deck. Returns a dict of figures, in ps and mV.
+    corner's ngspice through runner.run_deck. Returns a dict of figures, in ps and mV.
     """
     if simulate is None:
         def simulate(stem, body, stop, columns):
-            return lane.run_deck(corner, stem, body, stop, columns)
+            return runner.run_deck(corner, stem, body, stop, columns)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     searches = {variant: new_searches(variant, extra_codes) for variant in VARIANTS}
     columns = [("clock", "v(clk)")] + [(variant, f"v(q_{variant})") for variant in VARIANTS]
@@ -318,7 +318,7 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
         plans = {variant: schedule(searches[variant], amplitude) for variant in VARIANTS}
         plans = padded(plans)
         body, stop = deck(plans, corner.vdd, common_mode)
-        lane.progress(f"slicer characterisation: pass {index + 1} of {PASSES}")
+        runner.progress(f"slicer characterisation: pass {index + 1} of {PASSES}")
         table = simulate(f"slicer_char{index}", body, stop, columns)
         clock_errors.append(run_pass(plans, table, corner.vdd))
 
@@ -352,13 +352,13 @@ def characterise(corner, common_mode=COMMON_MODE, amplitude=AMPLITUDE, extra_cod
 
 def main():
     try:
-        corner = lane.Corner.from_environment()
+        corner = runner.Corner.from_environment()
         figures = characterise(corner)
-    except (lane.SimulationFailed, ValueError) as failure:
+    except (runner.SimulationFailed, ValueError) as failure:
         print(f"slicer characterisation failed: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        lane.report(name, value)
+        runner.report(name, value)
     return 0
 
 

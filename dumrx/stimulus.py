@@ -20,6 +20,9 @@ HIGH_LEVEL = LOW_LEVEL + SWING
 MEAN_LEVEL = (LOW_LEVEL + HIGH_LEVEL) / 2
 RAMP = 1e-9
 
+# bench reference current of the bias block
+REFERENCE_CURRENT = 20e-6
+
 # written photocurrent, two points a transition
 EDGE = 2e-12
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dumrx import clock, lane
+from dumrx import clock, lane, runner
 
 PERIOD = 320e-12
 UI = 80e-12
@@ -69,7 +69,7 @@ def test_too_few_edges_fails():
 
 def test_flat_clock_fails():
     time, reference, _ = waves(np.zeros(4))
-    with pytest.raises(lane.SimulationFailed, match="no clock edge"):
+    with pytest.raises(runner.SimulationFailed, match="no clock edge"):
         clock.displacement(time, reference, np.zeros_like(time), VDD / 2, 0.5 * PERIOD, 2)
 
 
@@ -103,7 +103,7 @@ def test_file_figures(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         clock.analyse(tmp_path / "clock.dat", VDD, 0.5 * PERIOD, 4)
 
 
@@ -113,7 +113,7 @@ def test_garbled_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises((ValueError, lane.SimulationFailed)):
+    with pytest.raises((ValueError, runner.SimulationFailed)):
         clock.analyse(path, VDD, 0.5 * PERIOD, 4)
 
 
@@ -123,5 +123,5 @@ def test_missing_column_fails(tmp_path):
     write_table(path, table)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises((ValueError, lane.SimulationFailed)):
+    with pytest.raises((ValueError, runner.SimulationFailed)):
         clock.analyse(path, VDD, 0.5 * PERIOD, 4)

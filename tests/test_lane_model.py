@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dumrx import lane, model
+from dumrx import lane, model, runner
 from dumrx.stimulus import UI, prbs7
 
 
@@ -29,11 +29,11 @@ def test_compression_limit_of_a_linear_chain_is_the_largest():
 
 def test_compression_limit_fails_on_garbled_responses():
     linear = centred_response()
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.compression_limit(linear, linear[:-1])
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.compression_limit(linear, np.where(linear > 0.1, np.nan, linear))
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.compression_limit(linear, np.zeros_like(linear))
 
 
@@ -45,7 +45,7 @@ def test_isolated_pulse_starts_at_the_zero_level():
     assert pulse[0] == pytest.approx(0.0, abs=1e-9)
     assert pulse.max() == pytest.approx(0.3, rel=1e-3)
     assert offsets[np.argmax(pulse)] == pytest.approx(0.11e-9, abs=1e-12)
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.isolated_pulse(grid, response, 3e-9)
 
 
@@ -53,9 +53,9 @@ def test_compression_db_sign_and_scale():
     assert lane.compression_db(0.05, 0.5) == pytest.approx(0.0, abs=1e-12)
     assert lane.compression_db(0.05, 0.25) == pytest.approx(-6.0206, abs=1e-4)
     assert lane.compression_db(0.05, 1.0) == pytest.approx(6.0206, abs=1e-4)
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.compression_db(0.0, 0.3)
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.compression_db(0.05, float("nan"))
 
 
@@ -80,16 +80,16 @@ def test_level_code_from_a_compressed_table():
 
 
 def test_level_code_needs_a_measured_table():
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.threshold_table(characterised({144: 160.0}))
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.threshold_table({"data_slicer_threshold_112_mv": -30.0, "data_slicer_threshold_144_mv": 30.0})
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.threshold_table(characterised({112: -160.0, 144: 160.0, 160: 150.0}))
     codes, levels = lane.threshold_table(characterised({112: -160.0, 144: 160.0}))
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.level_code_from(codes, levels, 0.2)
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.threshold_at(codes, levels, 150)
 
 
@@ -106,21 +106,21 @@ def test_bench_figures_read_printed_lines(tmp_path):
     log = tmp_path / "afe.log"
     log.write_text("zref                =  7.526521e+01\nzt_dbohm = 7.5265210000e+01\n"
                    "supply_gain_db      =  -2.589234e+01 at=  1.000000e+07\nsupply_gain_db = -2.589234000e+01\n")
-    figures = lane.bench_figures(log, ("zt_dbohm", "supply_gain_db"))
+    figures = runner.bench_figures(log, ("zt_dbohm", "supply_gain_db"))
     assert figures == {"zt_dbohm": pytest.approx(75.26521), "supply_gain_db": pytest.approx(-25.89234)}
-    with pytest.raises(lane.SimulationFailed):
-        lane.bench_figures(log, ("zt_dbohm", "noise_ua_rms"))
+    with pytest.raises(runner.SimulationFailed):
+        runner.bench_figures(log, ("zt_dbohm", "noise_ua_rms"))
     log.write_text("noise_ua_rms = 1.9x\n")
-    with pytest.raises(lane.SimulationFailed):
-        lane.bench_figures(log, ("noise_ua_rms",))
-    with pytest.raises(lane.SimulationFailed):
-        lane.bench_figures(tmp_path / "missing.log", ("noise_ua_rms",))
+    with pytest.raises(runner.SimulationFailed):
+        runner.bench_figures(log, ("noise_ua_rms",))
+    with pytest.raises(runner.SimulationFailed):
+        runner.bench_figures(tmp_path / "missing.log", ("noise_ua_rms",))
 
 
 def test_bench_deck_drops_title_and_end(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    monkeypatch.setattr(runner, "ROOT", tmp_path)
     (tmp_path / "deck.sp").write_text("* title\n.include spice/afe.sp\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
-    body = lane.bench_deck("deck.sp")
+    body = runner.bench_deck("deck.sp")
     assert body == f".include {tmp_path}/spice/afe.sp\nV1 a 0 1\n.control\nop\n.endc"
 
 
@@ -155,9 +155,9 @@ def test_with_max_step_sets_the_one_tran_line():
     assert "tran 1p 42960p 0 2p\n" in lane.with_max_step(deck, "2p")
     assert "meas tran x avg v(a) from=2n to=42960p" in lane.with_max_step(deck, "2p")
     assert ".tran 0.5p 4n 0 2p" in lane.with_max_step(".tran 0.5p 4n 0 1p\n", "2p")
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.with_max_step("V1 a 0 1\n.tran 1p 4n\n", "2p")
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.with_max_step(deck + deck, "2p")
 
 
@@ -167,9 +167,9 @@ def test_lane_and_clock_steps_are_set_for_every_corner():
         assert lane.lane_max_step(corner).endswith("p")
         assert lane.for_corner(lane.CLOCK_BENCH_STEP, corner).endswith("p")
         assert lane.for_corner(lane.LANE_OPTIONS, corner).startswith(".options ")
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.lane_max_step(lane.Corner("slow_cold", 0.7, None, None, None))
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.for_corner(lane.CLOCK_BENCH_STEP, lane.Corner("slow_cold", 0.7, None, None, None))
 
 
@@ -208,10 +208,10 @@ def test_simulator_counts_read_rusage(tmp_path):
                                       "Transient timepoints = 31\nAccepted timepoints = 30\nRejected timepoints = 1\n")
     assert lane.simulator_counts(corner, "lane") == (30, 90)
     (tmp_path / "lane.log").write_text("Transient iterations = 90\n")
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.simulator_counts(corner, "lane")
     (tmp_path / "lane.log").write_text("Accepted timepoints = 3O\nTransient iterations = 90\n")
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.simulator_counts(corner, "lane")
 
 
@@ -243,7 +243,7 @@ def test_model_bits_decide_the_sent_bits():
 def test_model_bits_need_the_prbs7_period():
     bits = prbs7(lane.LANE_BITS)
     bits[140] ^= 1
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7)
 
 
@@ -270,11 +270,11 @@ def test_displacement_fit_reports_the_largest_residual():
 
 def test_displacement_fit_fails_on_bad_edges():
     deviation = np.array([1.0, -2.0, 3.0]) * 1e-3
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.displacement_fit([200e-12, 201e-12], deviation[:2])
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.displacement_fit([200e-12, 201e-12, 202e-12], np.zeros(3))
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.displacement_fit([200e-12, np.nan, 202e-12], deviation)
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         lane.displacement_fit([200e-12, 201e-12, 202e-12], deviation[:2])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dumrx import codes, lane, slicer_char
+from dumrx import codes, runner, slicer_char
 
 PS = 1e-12
 VDD = 0.7
@@ -14,7 +14,7 @@ PWL_LINE = re.compile(r"^(\S+) (\S+) (\S+) PWL\((.*)\)$", re.M)
 
 
 def corner(folder):
-    return lane.Corner("typ", VDD, Path("header.sp"), Path("netlist.sp"), folder)
+    return runner.Corner("typ", VDD, Path("header.sp"), Path("netlist.sp"), folder)
 
 
 def sources(body):
@@ -145,7 +145,7 @@ def test_schedule_steps_alternate_about_the_clock_edge():
 def test_inverted_slicer_fails(tmp_path):
     fake = known_slicer()
     fake.invert = True
-    with pytest.raises(lane.SimulationFailed):
+    with pytest.raises(runner.SimulationFailed):
         slicer_char.characterise(corner(tmp_path), simulate=fake)
 
 
@@ -171,9 +171,9 @@ def test_missing_or_garbled_output_fails(tmp_path):
         return table
 
     def no_file(stem, body, stop, columns):
-        return lane.read_table(tmp_path / f"{stem}.dat", [name for name, _ in columns])
+        return runner.read_table(tmp_path / f"{stem}.dat", [name for name, _ in columns])
 
     for broken in (cut_clock, drop_column, mid_rail, not_a_number, no_file):
         print(f"broken run: {broken.__name__}")
-        with pytest.raises(lane.SimulationFailed):
+        with pytest.raises(runner.SimulationFailed):
             slicer_char.characterise(corner(tmp_path), simulate=broken)
