@@ -152,13 +152,13 @@ def test_received_bits_reads_q0_first():
 
 def test_with_max_step_sets_the_one_tran_line():
     deck = "V1 a 0 1\n.control\ntran 1p 42960p 0 1p\nmeas tran x avg v(a) from=2n to=42960p\n.endc\n"
-    assert "tran 1p 42960p 0 2p\n" in lane.with_max_step(deck, "2p")
-    assert "meas tran x avg v(a) from=2n to=42960p" in lane.with_max_step(deck, "2p")
-    assert ".tran 0.5p 4n 0 2p" in lane.with_max_step(".tran 0.5p 4n 0 1p\n", "2p")
+    assert "tran 1p 42960p 0 2p\n" in runner.with_max_step(deck, "2p")
+    assert "meas tran x avg v(a) from=2n to=42960p" in runner.with_max_step(deck, "2p")
+    assert ".tran 0.5p 4n 0 2p" in runner.with_max_step(".tran 0.5p 4n 0 1p\n", "2p")
     with pytest.raises(runner.SimulationFailed):
-        lane.with_max_step("V1 a 0 1\n.tran 1p 4n\n", "2p")
+        runner.with_max_step("V1 a 0 1\n.tran 1p 4n\n", "2p")
     with pytest.raises(runner.SimulationFailed):
-        lane.with_max_step(deck + deck, "2p")
+        runner.with_max_step(deck + deck, "2p")
 
 
 def test_lane_and_clock_steps_are_set_for_every_corner():
@@ -206,13 +206,13 @@ def test_simulator_counts_read_rusage(tmp_path):
     corner = lane.Corner("typ", 0.7, None, None, tmp_path)
     (tmp_path / "lane.log").write_text("Total iterations = 95\nTransient iterations = 90\n"
                                       "Transient timepoints = 31\nAccepted timepoints = 30\nRejected timepoints = 1\n")
-    assert lane.simulator_counts(corner, "lane") == (30, 90)
+    assert runner.simulator_counts(corner, "lane") == (30, 90)
     (tmp_path / "lane.log").write_text("Transient iterations = 90\n")
     with pytest.raises(runner.SimulationFailed):
-        lane.simulator_counts(corner, "lane")
+        runner.simulator_counts(corner, "lane")
     (tmp_path / "lane.log").write_text("Accepted timepoints = 3O\nTransient iterations = 90\n")
     with pytest.raises(runner.SimulationFailed):
-        lane.simulator_counts(corner, "lane")
+        runner.simulator_counts(corner, "lane")
 
 
 def rectangle_result(code):
