@@ -26,21 +26,111 @@ module dumrx_logic (
     output logic [15:0]           host_rdata
 );
 
-    // placeholder outputs: code 0, trims at zero threshold
-    assign word_clk   = clk_div;
-    assign rx_data    = '0;
-    assign data_trim  = {4{8'd128}};
-    assign error_code = 8'd128;
-    assign pi_i_si    = 1'b1;
-    assign pi_i_sq    = 1'b1;
-    assign pi_i_w     = '0;
-    assign pi_q_si    = 1'b0;
-    assign pi_q_sq    = 1'b1;
-    assign pi_q_w     = '1;
-    assign code_i     = '0;
-    assign code_mean  = '0;
-    assign state      = '0;
-    assign cal_idle   = 1'b0;
-    assign host_rdata = '0;
+    // resets of the two clock domains
+    logic rst_div_n;
+    logic rst_word_n;
+
+    reset_sync sync_div  (.clk(clk_div),  .rst_n(rst_n),     .rst_sync_n(rst_div_n));
+    reset_sync sync_word (.clk(word_clk), .rst_n(rst_div_n), .rst_sync_n(rst_word_n));
+
+    // deserialiser
+    logic [31:0] word_data;
+    logic [7:0]  word_error;
+
+    deser deser (
+        .clk_div(clk_div), .rst_n(rst_div_n), .q(q), .qe(qe),
+        .word_clk(word_clk), .word_data(word_data), .word_error(word_error)
+    );
+
+    always_ff @(posedge word_clk or negedge rst_word_n) begin
+        if (!rst_word_n) rx_data <= '0;
+        else             rx_data <= word_data;
+    end
+
+    // registers
+    logic            restart;
+    logic            prbs_restart;
+    logic            cdr_freeze;
+    logic            code_hold;
+    logic [5:0]      start_code;
+    logic [5:0]      skew;
+    logic [2:0]      kp_shift;
+    logic [2:0]      ki_shift;
+    logic [2:0]      level_shift;
+    logic [2:0]      words_shift;
+    logic [3:0]      bias_shift;
+    logic [6:0]      start_level;
+    logic [2:0]      timeouts;
+    logic [4:0]      cal_timeout;
+    logic            cdr_locked;
+    logic            prbs_locked;
+    logic [4:0][7:0] trims;
+    logic [6:0]      level_code;
+    logic [5:0]      code_q;
+    logic [15:0]     frequency;
+    logic [15:0]     prbs_errors;
+
+    regs regs (
+        .clk(word_clk), .rst_n(rst_word_n),
+        .host_addr(host_addr), .host_wdata(host_wdata), .host_write(host_write), .host_rdata(host_rdata),
+        .restart(restart), .prbs_restart(prbs_restart), .cdr_freeze(cdr_freeze), .code_hold(code_hold),
+        .start_code(start_code), .skew(skew), .kp_shift(kp_shift), .ki_shift(ki_shift),
+        .level_shift(level_shift), .words_shift(words_shift), .bias_shift(bias_shift),
+        .start_level(start_level),
+        .state(state), .timeouts(timeouts), .cal_timeout(cal_timeout), .cdr_locked(cdr_locked),
+        .prbs_locked(prbs_locked), .trims(trims), .error_code(error_code), .level_code(level_code),
+        .code_i(code_i), .code_q(code_q), .code_mean(code_mean), .frequency(frequency),
+        .prbs_errors(prbs_errors)
+    );
+
+    // bring-up
+    logic cal_start;
+    logic cal_done;
+    logic level_start;
+    logic level_settled;
+
+    sequencer sequencer (
+        .clk(word_clk), .rst_n(rst_word_n), .restart(restart), .bias_shift(bias_shift),
+        .cal_done(cal_done), .level_settled(level_settled), .cdr_locked(cdr_locked),
+        .state(state), .cal_start(cal_start), .level_start(level_start), .timeouts(timeouts)
+    );
+
+    assign cal_idle = (state == 3'd2);
+
+    offset_cal offset_cal (
+        .clk(word_clk), .rst_n(rst_word_n), .word_data(word_data), .word_error(word_error),
+        .start(cal_start), .enable(cal_idle), .words_shift(words_shift),
+        .trims(trims), .cal_timeout(cal_timeout), .done(cal_done)
+    );
+
+    assign data_trim = trims[3:0];
+
+    level level (
+        .clk(word_clk), .rst_n(rst_word_n), .word_data(word_data), .word_error(word_error),
+        .start(level_start), .run(state >= 3'd3), .start_level(start_level), .gain_shift(level_shift),
+        .calibrating(cal_idle), .error_trim(trims[4]),
+        .level_code(level_code), .error_code(error_code), .settled(level_settled)
+    );
+
+    // clock and data recovery
+    cdr cdr (
+        .clk(word_clk), .rst_n(rst_word_n), .word_data(word_data), .word_error(word_error),
+        .last_bit(rx_data[31]), .run(state >= 3'd4), .hold(code_hold), .freeze(cdr_freeze),
+        .start_code(start_code), .skew(skew), .kp_shift(kp_shift), .ki_shift(ki_shift),
+        .pi_i_si(pi_i_si), .pi_i_sq(pi_i_sq), .pi_i_w(pi_i_w),
+        .pi_q_si(pi_q_si), .pi_q_sq(pi_q_sq), .pi_q_w(pi_q_w),
+        .code_i(code_i), .code_q(code_q), .code_mean(code_mean),
+        .locked(cdr_locked), .frequency_reading(frequency)
+    );
+
+    // PRBS check, held in its search until tracking
+    logic prbs_start;
+
+    assign prbs_start = prbs_restart || (state != 3'd5);
+
+    prbs_check prbs_check (
+        .clk(word_clk), .rst_n(rst_word_n), .restart(prbs_start), .word(rx_data),
+        .locked(prbs_locked), .errors(prbs_errors)
+    );
 
 endmodule
