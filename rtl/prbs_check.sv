@@ -31,10 +31,10 @@ module prbs_check (
     logic [16:0] errors_sum;
 
     // expected word and next state, x^7 + x^6 + 1
-    function automatic logic [38:0] advance(input logic [6:0] state);
+    function automatic logic [38:0] advance(input logic [6:0] from);
         logic [6:0]  lfsr;
         logic [31:0] bits;
-        lfsr = state;
+        lfsr = from;
         for (int k = 0; k < 32; k++) begin
             bits[k] = lfsr[6] ^ lfsr[5];
             lfsr    = {lfsr[5:0], bits[k]};
