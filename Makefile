@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots clean
+.PHONY: all venv test unit signoff lane bench-% plots lint clean
 
 all: test
 
@@ -51,6 +51,19 @@ bench-%: venv
 LANE_RUN ?=
 plots: venv
 	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
+
+# Verilator and Yosys on the logic; any warning fails. ABC's note that a network is combinational
+# comes from its register-correspondence pass on every design, after Yosys has taken the flip-flops
+# out, and is not a Yosys warning.
+RTL := $(sort $(wildcard rtl/*.sv))
+LINT_LOG := build/lint/yosys.log
+lint:
+	verilator --lint-only -Wall --top-module dumrx_logic $(RTL)
+	mkdir -p $(dir $(LINT_LOG))
+	yosys -q -e '.*' -l $(LINT_LOG) -p 'read_slang $(RTL); synth -top dumrx_logic' > /dev/null
+	@if grep -i 'warning' $(LINT_LOG) | grep -v -e 'ABC: Warning: The network is combinational' \
+	    -e ' 0 warnings'; then echo "lint: warnings in $(LINT_LOG)" >&2; exit 1; fi
+	@echo "lint: no warnings"
 
 clean:
 	rm -rf build spec

@@ -34,7 +34,7 @@ module level (
     logic signed [17:0] sum;
     logic [16:0]        accumulator_next;
 
-    assign sum = 18'(signed'({1'b0, accumulator})) + (18'(votes) <<< (3'd7 - gain_shift));
+    assign sum = signed'({1'b0, accumulator}) + (18'(votes) <<< (3'd7 - gain_shift));
 
     assign accumulator_next = (sum < 0) ? '0 : (sum > 18'sh1ffff) ? 17'h1ffff : sum[16:0];
 
