@@ -1,0 +1,165 @@
+# Logic
+
+The logic takes the demux's 8 data bits and 2 error bits on its 1.5625 GHz clock (clk_div), deserialises them
+into 32-bit words and runs everything else on the word clock, clk_div divided by four (390.625 MHz). It
+calibrates the slicer offsets, tracks the error slicer's level, recovers the clock with a sign-sign
+Mueller-Muller loop that steers both interpolators, and checks PRBS7 on the received words. The sources are
+synthesisable SystemVerilog in `rtl/`, one module a file, with `dumrx_logic` as the top level.
+
+| Module | Clock | Function |
+|---|---|---|
+| reset_sync | either | asserts reset at once and releases it after two edges of its own clock |
+| deser | clk_div | 8:32 data and 2:8 error bits, word clock |
+| sequencer | word | bring-up states, one time-out flag a step |
+| offset_cal | word | successive approximation of the five slicer trims on an idle input, then a ones-density check |
+| level | word | sign-sign tracking of the error slicer's level dLev |
+| cdr | word | Mueller-Muller votes, proportional and integral paths, code_mean, lock detect |
+| pi_drive | word, both edges | one interpolator's sign and cell lines from its code |
+| prbs_check | word | PRBS7 checker that seeds from the received bits and then runs free |
+| regs | word | host port and registers |
+
+## Ports
+
+| Port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| clk_div | in | 1 | | 1.5625 GHz from the demux (its clkq) |
+| rst_n | in | 1 | asynchronous assertion | reset, active low, released in step with each clock |
+| q | in | 8 | clk_div | data bits of two clock periods, q[0] the earliest (d0 of the earlier period), q[4..7] d0..d3 of the later one |
+| qe | in | 2 | clk_div | error slicer bits of bit 0, qe[0] with q[0] and qe[1] with q[4] |
+| word_clk | out | 1 | | clk_div divided by four |
+| rx_data | out | 32 | word_clk | received word, bit 0 the earliest |
+| data_trim | out | 4 × 8 | word_clk | trim codes of slicers d0..d3, offset binary with 128 as zero threshold |
+| error_code | out | 8 | word_clk | error slicer code, its own trim plus dLev, clamped at 255 |
+| pi_i_si, pi_i_sq | out | 1 each | word_clk, falling edge | signs of the I and Q axes of the I-path interpolator |
+| pi_i_w | out | 16 | word_clk | its unit cells, 1 for a cell steered to the Q axis |
+| pi_q_si, pi_q_sq, pi_q_w | out | 1, 1, 16 | as above | the same for the Q-path interpolator |
+| code_i | out | 6 | word_clk | I code now driven |
+| code_mean | out | 6 | word_clk | circular mean of code_i over the last 64 words, the code handed to the lane |
+| state | out | 3 | word_clk | bring-up state (see below) |
+| cal_idle | out | 1 | word_clk | high while offset calibration needs an idle input |
+| host_addr | in | 4 | word_clk | register address |
+| host_wdata | in | 16 | word_clk | write data |
+| host_write | in | 1 | word_clk | write strobe, sampled on the rising edge |
+| host_rdata | out | 16 | word_clk | read data of host_addr, combinational |
+
+## Word framing and timing
+
+The deserialiser counts clk_div cycles 0 to 3 of a word. It samples q and qe on each rising edge of clk_div
+and hands the whole word over on the edge that samples cycle 3. word_clk rises on the edge that samples
+cycle 2 and falls on the edge that samples cycle 0, so a testbench that drives q can find cycle 0 as the
+second clk_div edge after a rising edge of word_clk.
+
+The word domain reads the handed-over word directly, three clk_div periods after it was loaded. Paths from
+`deser.word_data` and `deser.word_error` into word-clock flip-flops therefore have three clk_div periods
+(1.92 ns) for setup and one for hold, and the flow must carry this as a multicycle exception. rx_data is
+that word registered once more.
+
+A word's votes change the interpolator code on the word-clock edge that reads the word, which is 0.75 to 1.5
+words after its samples reach the logic, plus the demux's own latency. Trim codes change on a word-clock
+edge, and the offset calibration ignores the next four words.
+
+## Bring-up
+
+After reset the sequencer passes through the states below in order. A step that reaches its time-out sets
+its own sticky flag in the status register, and bring-up carries on with the next step. Writing the restart
+bit starts again from state 0 and clears the flags.
+
+| State | Step | Ends when | Time-out in words |
+|---|---|---|---|
+| 0 | reset | one word after reset is released | |
+| 1 | bias wait | 2^bias_shift words have passed (1024 by default) | |
+| 2 | offset calibration | the search and its check are done (1188 words by default) | 16383 |
+| 3 | level start | the level code has reversed its direction four times | 4095 |
+| 4 | CDR acquisition | two 256-word windows in a row each hold at most 64 net votes | 16383 |
+| 5 | tracking | never | |
+
+cal_idle is high in state 2, and the input must then be idle (dark or unmodulated light). The five slicers
+are calibrated in parallel, the error slicer on its own trim without dLev. Each of the eight decisions of
+the search waits four words and then counts each slicer's ones over 2^(4 + words_shift) words, 8 samples a
+word (1024 samples by default). The bit under trial is kept where a slicer still reads more than half ones,
+because such a slicer needs a higher code. After the last bit the ones are counted once more at the final
+codes, and a slicer whose ones lie outside 1/4 to 3/4 of its samples gets its bit of cal_timeout. A slicer
+whose offset lies beyond the trim range ends at code 0 or 255 with that bit set, while the others are
+calibrated as usual.
+
+In state 3 the level is loaded with the start level and tracked from then on. The CDR runs from state 4.
+Before that it holds the interpolators at the start code. The PRBS checker is held in its search until
+state 5.
+
+## Clock and data recovery
+
+Each word gives one error sample of bit 0 in every clock period. A sample of a one whose neighbours differ
+gives a vote. A sample taken after the pulse peak sees more of the following bit than of the previous one,
+so an error bit equal to the previous bit marks an early clock and moves the code up (later). The votes of
+a word, at most eight, feed the loop.
+
+| Path | Gain | Range |
+|---|---|---|
+| proportional | 2^-(4 + kp_shift) code step a vote, 1/16 by default | |
+| integral | 2^-(10 + ki_shift) code step a word a vote, 2^-12 by default, off with ki_shift = 7 | ±1 step a word, saturating (300 ppm is 0.154) |
+| phase | proportional plus integral, clamped to ±1 code step a word | 6-bit code and 16 fraction bits |
+
+The Q interpolator's code is the I code plus 16 plus skew. Each interpolator's controls follow its code one
+step a word at most. The 16 cells are steered between the axes one at a time, counting up in even quadrants
+and down in odd ones. A sign line changes on the falling edge of word_clk, and only while its axis carries no
+cell. Where a step empties an axis, the cell moves on the rising edge and the sign half a word clock later.
+Where a step puts a cell on an empty axis whose sign must change, the sign changes first and the cell
+follows on the next rising edge, so that step takes one word longer.
+
+code_mean is the latest code plus the rounded mean of the last 64 codes' offsets from it. The offsets are
+summed along the path of single steps, so they equal the offsets wrapped into ±32 whenever the code has moved
+less than half a circle in 64 words.
+
+## Level and PRBS check
+
+Every bit-0 sample of a one votes on dLev: up when the error slicer read above the level, down otherwise.
+The level accumulates 2^-(3 + level_shift) code a vote (1/16 by default) with ten fraction bits and holds at
+0 and 127. error_code is the error slicer's trim plus the level's integer code.
+
+The PRBS7 checker (x^7 + x^6 + 1) seeds its state from the last seven bits of a received word and then
+predicts the following words. Eight error-free words in a row lock it, and from then on it runs free and
+counts each wrong bit once, saturating at 65535. A word that differs during the confirmation seeds it again.
+It restarts on entering tracking and on the PRBS restart bit.
+
+## Registers
+
+Bit 15 of every register is reserved. Unlisted bits and addresses 14 and 15 read 0.
+
+| Address | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | 0 | write 1 | 0 | restart bring-up |
+| 0 | 1 | write 1 | 0 | restart the PRBS checker |
+| 0 | 2 | read/write | 0 | freeze the CDR (phase and frequency held) |
+| 0 | 3 | read/write | 0 | hold the interpolators at the start code, loop off |
+| 1 | 5:0 | read/write | 0 | CDR start code |
+| 2 | 5:0 | read/write | 0 | skew of the Q code, two's complement |
+| 3 | 2:0 | read/write | 0 | kp_shift |
+| 3 | 6:4 | read/write | 2 | ki_shift |
+| 3 | 10:8 | read/write | 1 | level_shift |
+| 4 | 2:0 | read/write | 3 | words_shift, 2^(4 + words_shift) words a calibration decision (6 at most) |
+| 4 | 7:4 | read/write | 10 | bias_shift, 2^bias_shift words of bias wait |
+| 4 | 14:8 | read/write | 16 | start level |
+| 5 | 2:0 | read | 0 | state |
+| 5 | 5:3 | read | 0 | time-out flags of offset calibration, level start and CDR acquisition |
+| 5 | 10:6 | read | 0 | cal_timeout of slicers d0, d1, d2, d3 and the error slicer |
+| 5 | 11 | read | 0 | CDR lock detect |
+| 5 | 12 | read | 0 | PRBS checker locked |
+| 6 | 15:0 | read | 0x8080 | trims of d1 (high byte) and d0 |
+| 7 | 15:0 | read | 0x8080 | trims of d3 and d2 |
+| 8 | 15:0 | read | 0x9080 | error_code and the error slicer's trim |
+| 9 | 6:0 | read | 16 | level code dLev |
+| 10 | 13:8, 5:0 | read | 0 | code_mean and code_i |
+| 11 | 5:0 | read | 16 | Q code |
+| 12 | 15:0 | read | 0 | integral path, two's complement, in 2^-14 code step a word |
+| 13 | 15:0 | read | 0 | PRBS errors since lock |
+
+## Checks
+
+`make lint` runs Verilator with all warnings and Yosys (`read_slang`, then `synth`) on the sources and fails
+on any warning. The synthesised top level has about 4800 generic gates, 640 of them flip-flops.
+
+The reset test (bench `reset`, `python3 -m dumrx.reset_test`) builds the top level and `benches/reset_tb.sv`
+with Icarus. The testbench drives PRBS7 on q and qe, shortens the bias wait and the calibration by register,
+and checks every output bit and all 16 registers for X or Z on each word clock from the first rising edge
+after reset is released, for 400 words, then again for 100 words after a second reset. It prints
+`unknown_outputs` and `checked_bits`, 0 and 190500 in `signoff sim signoff/lane.toml reset`.
