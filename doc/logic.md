@@ -62,7 +62,8 @@ edge, and the offset calibration ignores the next four words.
 
 After reset the sequencer passes through the states below in order. A step that reaches its time-out sets
 its own sticky flag in the status register, and bring-up carries on with the next step. Writing the restart
-bit starts again from state 0 and clears the flags.
+bit starts again from state 0 and clears these flags. The cal_timeout bits are cleared when calibration
+starts again.
 
 | State | Step | Ends when | Time-out in words |
 |---|---|---|---|
@@ -162,4 +163,5 @@ The reset test (bench `reset`, `python3 -m dumrx.reset_test`) builds the top lev
 with Icarus. The testbench drives PRBS7 on q and qe, shortens the bias wait and the calibration by register,
 and checks every output bit and all 16 registers for X or Z on each word clock from the first rising edge
 after reset is released, for 400 words, then again for 100 words after a second reset. It prints
-`unknown_outputs` and `checked_bits`, 0 and 190500 in `signoff sim signoff/lane.toml reset`.
+`unknown_outputs` and `checked_bits`, 0 and 190500 in `signoff sim signoff/lane.toml reset`, which took
+2.1 s (0.04 CPU minutes).
