@@ -20,11 +20,12 @@ module offset_cal (
 
     // Each decision counts 8 samples a word for every slicer over 2^(4 + words_shift) words, 1024
     // samples at the default of 3. With the idle input's noise at sigma of about 9 trim steps (16 mV
-    // over 1.9 mV), a threshold x steps from the offset reads ones with a probability of about
-    // 1/2 + x / (sigma * sqrt(2 pi)). A count of N samples has a standard deviation of sqrt(N) / 2, so
-    // the count blurs the decision point by sigma * sqrt(2 pi) / (2 sqrt(N)) = 0.35 steps at N = 1024.
-    // A trial one step from the offset is then misjudged with a probability of about 0.2% (2.9 sigma),
-    // which keeps the final code within one step of the offset.
+    // over 1.9 mV), a trial code x steps from the one that cancels the offset reads ones with a
+    // probability that differs from 1/2 by about x / (sigma * sqrt(2 pi)). A count of N samples has a
+    // standard deviation of sqrt(N) / 2, so the count blurs the decision point by
+    // sigma * sqrt(2 pi) / (2 sqrt(N)) = 0.35 steps at N = 1024. A trial one step from that code is
+    // then misjudged with a probability of about 0.2% (2.8 sigma), which keeps the final code within
+    // one step of it.
     logic [2:0]  shift;
     logic [10:0] words;
 
