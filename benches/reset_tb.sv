@@ -32,10 +32,10 @@ module reset_tb;
 
     dumrx_logic dut (.*);
 
-    // 1.5625 GHz demux clock
+    // run the demux clock at 1.5625 GHz
     always #320 clk_div = ~clk_div;
 
-    // PRBS7 data and error bits, changed away from the sampling edge
+    // drive PRBS7 data and error bits away from the sampling edge
     logic [6:0] lfsr = 7'h7f;
 
     always @(negedge clk_div) begin
@@ -44,7 +44,7 @@ module reset_tb;
         qe <= lfsr[2:1];
     end
 
-    // every output but host_rdata, then host_rdata at each address
+    // check every output but host_rdata, then host_rdata at each address
     logic [124:0] outputs;
 
     assign outputs = {word_clk, rx_data, data_trim, error_code, pi_i_si, pi_i_sq, pi_i_w,

@@ -49,7 +49,7 @@ module cdr (
                 votes = (word_error[p] == bits[4*p]) ? votes + 5'sd1 : votes - 5'sd1;
     end
 
-    // proportional and integral paths
+    // sum the proportional and integral paths
     logic [21:0]        phase;
     logic [21:0]        phase_next;
     logic signed [17:0] frequency_next;
@@ -91,7 +91,7 @@ module cdr (
         end
     end
 
-    // interpolator controls, the Q path a quarter period later plus skew
+    // drive both interpolators, Q a quarter period later plus skew
     logic [5:0] target_i;
     logic [5:0] target_q;
 
@@ -138,7 +138,7 @@ module cdr (
 
     assign code_mean = latest + 6'((offset_sum + 13'sd32) >>> 6);
 
-    // Lock detect: two windows of 256 words in a row whose votes nearly cancel.
+    // Declare lock after two windows of 256 words in a row whose votes nearly cancel.
     logic [7:0]         window_count;
     logic signed [12:0] window_votes;
     logic signed [12:0] window_total;

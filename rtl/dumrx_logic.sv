@@ -26,14 +26,14 @@ module dumrx_logic (
     output logic [15:0]           host_rdata
 );
 
-    // resets of the two clock domains
+    // synchronise reset to both clocks
     logic rst_div_n;
     logic rst_word_n;
 
     reset_sync sync_div  (.clk(clk_div),  .rst_n(rst_n),     .rst_sync_n(rst_div_n));
     reset_sync sync_word (.clk(word_clk), .rst_n(rst_div_n), .rst_sync_n(rst_word_n));
 
-    // deserialiser
+    // collect words
     logic [31:0] word_data;
     logic [7:0]  word_error;
 
@@ -47,7 +47,7 @@ module dumrx_logic (
         else             rx_data <= word_data;
     end
 
-    // registers
+    // decode the host registers
     logic            restart;
     logic            prbs_restart;
     logic            cdr_freeze;
@@ -83,7 +83,7 @@ module dumrx_logic (
         .prbs_errors(prbs_errors)
     );
 
-    // bring-up
+    // sequence the bring-up
     logic cal_start;
     logic cal_done;
     logic level_start;
@@ -112,7 +112,7 @@ module dumrx_logic (
         .level_code(level_code), .error_code(error_code), .settled(level_settled)
     );
 
-    // clock and data recovery
+    // recover the clock
     cdr cdr (
         .clk(word_clk), .rst_n(rst_word_n), .word_data(word_data), .word_error(word_error),
         .last_bit(rx_data[31]), .run(state >= 3'd4), .hold(code_hold), .freeze(cdr_freeze),
@@ -123,7 +123,7 @@ module dumrx_logic (
         .locked(cdr_locked), .frequency_reading(frequency)
     );
 
-    // PRBS check, held in its search until tracking
+    // check PRBS7 from tracking on
     logic prbs_start;
 
     assign prbs_start = prbs_restart || (state != 3'd5);

@@ -19,7 +19,7 @@ module level (
 
     localparam int FRACTION = 10;
 
-    // count bit-0 samples of ones above and below the level
+    // vote with bit-0 samples of ones
     logic signed [4:0] votes;
 
     always_comb begin
@@ -73,7 +73,7 @@ module level (
 
     assign settled = reversals >= 3'd4;
 
-    // error slicer code: its own trim plus the level, the trim alone while calibrating
+    // add the level to the error slicer's trim, except while calibrating
     logic [8:0] error_sum;
 
     assign error_sum  = {1'b0, error_trim} + {2'b0, level_code};

@@ -14,8 +14,8 @@ module offset_cal (
     output logic            done
 );
 
-    // Words to wait after a code change. The new threshold reaches the word domain two words later
-    // through the demux and the deserialiser, and two more cover a harness or pipeline stage.
+    // Wait four words after a code change. The new threshold reaches the word domain two words later
+    // through the demux and the deserialiser, and two more words are margin.
     localparam logic [10:0] SETTLE_WORDS = 11'd4;
 
     // Each decision counts 8 samples a word for every slicer over 2^(4 + words_shift) words, 1024
@@ -32,7 +32,7 @@ module offset_cal (
     assign shift = (words_shift == 3'd7) ? 3'd6 : words_shift;
     assign words = 11'd16 << shift;
 
-    // ones of each slicer in this word
+    // count each slicer's ones in this word
     logic [3:0] word_ones [5];
 
     always_comb begin
@@ -43,7 +43,7 @@ module offset_cal (
         end
     end
 
-    // search state
+    // search one bit a decision
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
 
     phase_t      phase;

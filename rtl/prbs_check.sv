@@ -30,7 +30,7 @@ module prbs_check (
     logic [5:0]  mismatch_count;
     logic [16:0] errors_sum;
 
-    // expected word and next state, x^7 + x^6 + 1
+    // predict the word and the next state, x^7 + x^6 + 1
     function automatic logic [38:0] advance(input logic [6:0] from);
         logic [6:0]  lfsr;
         logic [31:0] bits;

@@ -57,7 +57,7 @@ module regs (
     localparam logic [3:0] FREQUENCY   = 4'd12;
     localparam logic [3:0] PRBS_ERRORS = 4'd13;
 
-    // writes, with restart and PRBS restart as one-word pulses
+    // write, with both restarts as one-word pulses
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart      <= 1'b0;
@@ -101,7 +101,7 @@ module regs (
         end
     end
 
-    // reads
+    // read
     logic [15:0] trims_01;
     logic [15:0] trims_23;
     logic [15:0] error_trims;
