@@ -36,7 +36,7 @@ module sequencer (
     logic        bias_done;
 
     assign state     = current;
-    assign bias_done = (count == (15'h7fff >> (4'd15 - bias_shift)));
+    assign bias_done = (count >= (15'h7fff >> (4'd15 - bias_shift)));
 
     assign cal_start   = (current == BIAS_WAIT) && bias_done;
     assign level_start = (current == OFFSET_CAL) && (cal_done || count == CAL_LIMIT);
