@@ -157,7 +157,7 @@ Bit 15 of every register is reserved. Unlisted bits and addresses 14 and 15 read
 ## Checks
 
 `make lint` runs Verilator with all warnings and Yosys (`read_slang`, then `synth`) on the sources and fails
-on any warning. The synthesised top level has about 4800 generic gates, 640 of them flip-flops.
+on any warning. The synthesised top level has about 4500 generic gates, 638 of them flip-flops.
 
 The reset test (bench `reset`, `python3 -m dumrx.reset_test`) builds the top level and `benches/reset_tb.sv`
 with Icarus. The testbench drives PRBS7 on q and qe, shortens the bias wait and the calibration by register,
