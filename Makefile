@@ -18,8 +18,8 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# unit tests, then the whole sign-off
-test: unit signoff
+# unit tests, the logic's lint, then the whole sign-off
+test: unit lint signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
