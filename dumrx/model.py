@@ -481,6 +481,7 @@ class LaneModel:
             self.supply_deviation = volts - mean
 
         # clock and bit history
+        self.idle = False
         self.period = 0
         self.phase = None
         self.code_i = None
@@ -500,7 +501,8 @@ class LaneModel:
             self.bit_times = np.concatenate([self.bit_times, times])
             values = self.pattern[index % self.pattern.size]
             self.bit_values = np.concatenate([self.bit_values, values])
-            self.bit_symbols = np.concatenate([self.bit_symbols, (values - self.pattern.mean()) * self.scale])
+            scale = 0.0 if self.idle else self.scale
+            self.bit_symbols = np.concatenate([self.bit_symbols, (values - self.pattern.mean()) * scale])
             self.next_bit += count
 
     def _forget_before(self, moment):
@@ -510,11 +512,14 @@ class LaneModel:
         self.bit_symbols = self.bit_symbols[keep:]
         self.bit_first += keep
 
-    def advance(self, words, code_i, code_q, trims, level):
+    def advance(self, words, code_i, code_q, trims, level, idle=False):
         """Run a number of words and return the Decisions.
 
         code_i and code_q (0 to 63) and level (the error slicer's code, 0 to 255) are one value or
-        one a word. trims holds the four data slicers' codes (0 to 255), once or once a word.
+        one a word. trims holds the four data slicers' codes (0 to 255), once or once a word. With
+        idle the input carries no modulation from the first sample of these words on: bits that reach
+        it send the pattern's mean, and modulation returns with the first bit sent after a run
+        without idle.
         """
         parameters = self.parameters
         if isinstance(words, (bool, np.bool_)) or int(words) != words or words < 1:
@@ -541,6 +546,12 @@ class LaneModel:
         self._send_until((self.period + periods + 1) * PERIOD + phase.max() + np.abs(parameters.aperture).max()
                          + abs(parameters.clock_displacement) * np.abs(self.supply_deviation).max(initial=0.0)
                          + 10 * parameters.clock_jitter)
+
+        # silence the bits from the first sample on
+        self.idle = bool(idle)
+        if self.idle:
+            quiet_from = self.period * PERIOD + phase[0] - parameters.peak_time
+            self.bit_symbols[self.bit_times >= quiet_from] = 0.0
 
         # sample and decide
         data, error = np.empty(4 * periods, np.int8), np.empty(periods, np.int8)
