@@ -225,12 +225,11 @@ def simulate(folder, parameters, test_module, settings=None, testcase=None, sour
         stop.set()
         tail.join()
     try:
-        ran, _ = get_results(xml)
+        ran, failed = get_results(xml)
     except RuntimeError as failure:
         raise CosimFailed(f"no cocotb results: {failure}") from failure
+    if failed:
+        raise CosimFailed(f"{failed} of {ran} cocotb tests failed outside their cases; see {folder / LOG_NAME}")
     if not results.exists():
         raise CosimFailed(f"the tests recorded no results; see {folder / LOG_NAME}")
-    recorded = json.loads(results.read_text())
-    if len(recorded) != ran:
-        raise CosimFailed(f"cocotb ran {ran} tests but {len(recorded)} recorded a result; see {folder / LOG_NAME}")
-    return recorded
+    return json.loads(results.read_text())

@@ -18,6 +18,7 @@ CLK_DIV_PS = 640
 WORD_PS = 4 * CLK_DIV_PS
 HALF_WORD_PS = WORD_PS // 2
 RESET_CYCLES = 16
+RELEASE_WORDS = 4
 
 # sequencer states
 RESET, BIAS_WAIT, OFFSET_CAL, LEVEL_START, ACQUISITION, TRACKING = range(6)
@@ -146,6 +147,7 @@ class Harness:
         self.status = None
         self.codes = (None, None)
         self.jump_words = 0
+        self.reset_state = None
         self.model_seconds = 0.0
 
     # start and reset
@@ -161,11 +163,15 @@ class Harness:
         Clock(dut.clk_div, CLK_DIV_PS, unit="ps").start()
         for _ in range(RESET_CYCLES):
             await FallingEdge(dut.clk_div)
+        self.reset_state = _field(dut.status.value.to_unsigned(), *_STATUS_FIELDS["state"])
         dut.rst_n.value = 1
         await RisingEdge(dut.word_clk)
         await FallingEdge(dut.clk_div)
         self.jump_words = 2
         self._first_half()
+
+        # The word domain leaves reset through a synchroniser, so a register written at once is lost.
+        await self.run(RELEASE_WORDS)
 
     # word loop
 

@@ -65,12 +65,69 @@ def eye_plot(folder, path, label):
     plt.close(figure)
 
 
+STATE_NAMES = ("reset", "bias wait", "offset calibration", "level start", "acquisition", "tracking")
+
+
+def read_training(path):
+    """Columns of a logic bench training trace, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no training trace at {path}")
+    with open(path) as handle:
+        header = handle.readline().strip().split(",")
+    table = np.loadtxt(path, delimiter=",", skiprows=1, dtype=np.int64, ndmin=2)
+    needed = {"word", "state", "code_i", "code_mean", "error_code", "trim0", "trim1", "trim2", "trim3"}
+    if table.shape[0] < 2 or table.shape[1] != len(header) or not needed <= set(header):
+        raise ValueError(f"{path} is not a training trace with columns {sorted(needed)}")
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
+def training_plot(folder, path):
+    """Codes, error code and trims against words through bring-up, from a logic bench run folder."""
+    trace = read_training(Path(folder) / "training.csv")
+    word = trace["word"]
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+
+    # sequencer states as bands
+    changes = np.flatnonzero(np.diff(trace["state"])) + 1
+    starts = np.concatenate([[0], changes])
+    stops = np.concatenate([changes, [word.size]])
+    for start, stop in zip(starts, stops):
+        state = int(trace["state"][start])
+        for axis in axes:
+            axis.axvspan(word[start], word[stop - 1], color=f"C{state}", alpha=0.08, linewidth=0)
+        if stop - start > word.size / 30:
+            axes[0].text((word[start] + word[stop - 1]) / 2, 66, STATE_NAMES[state], ha="center", fontsize=7)
+
+    axes[0].plot(word, trace["code_i"], linewidth=0.6, label="code_i")
+    axes[0].plot(word, trace["code_mean"], linewidth=0.9, label="code_mean")
+    axes[0].set_ylim(-2, 72)
+    axes[0].set_ylabel("interpolator code")
+    axes[0].legend(fontsize=7, loc="center left")
+    axes[1].plot(word, trace["error_code"], linewidth=0.8, color="C3")
+    axes[1].set_ylabel("error_code")
+    for slicer in range(4):
+        axes[2].plot(word, trace[f"trim{slicer}"], linewidth=0.8, label=f"d{slicer}")
+    axes[2].set_ylabel("data trim code")
+    axes[2].set_xlabel("word")
+    axes[2].legend(fontsize=7, ncol=4)
+    figure.suptitle(f"Logic bring-up on the model, typical corner ({Path(folder).name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dumrx datasheet plots")
     parser.add_argument("--lane-run", help="a lane bench run folder holding lane.dat")
     parser.add_argument("--label", default="lane bench, typical corner")
+    parser.add_argument("--training", help="a logic bench run folder holding training.csv; draws this plot alone")
     options = parser.parse_args(argv)
     DOC.mkdir(exist_ok=True)
+    if options.training:
+        print(f"plots: training trace from {options.training}", flush=True)
+        training_plot(options.training, DOC / "training_typ.png")
+        return 0
     print("plots: optical channel", flush=True)
     channel_plot(DOC / "channel.png")
     if options.lane_run:
