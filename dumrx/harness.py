@@ -80,10 +80,8 @@ def case(name):
                 passed, figures, note = False, {}, f"{type(failure).__name__}: {failure}"
                 progress(f"{name}: {note}")
                 dut._log.error(traceback.format_exc())
-            figures = dict(figures)
-            figures["cpu_s"] = time.process_time() - started
             record(name, passed, figures, note)
-            progress(f"{name}: {'passed' if passed else 'FAILED'} {note}")
+            progress(f"{name}: {'passed' if passed else 'FAILED'}, {time.process_time() - started:.1f} CPU s, {note}")
         return run
     return wrap
 
