@@ -53,6 +53,14 @@ def progress(text):
         handle.write(f"# {text}\n")
 
 
+def _plain(value):
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} cannot be recorded")
+
+
 def record(case, passed, figures=None, note=""):
     """Add one case's verdict and figures to the run's results."""
     path = Path(settings()["results"])
@@ -60,7 +68,7 @@ def record(case, passed, figures=None, note=""):
     if case in results:
         raise cosim.CosimFailed(f"case {case} recorded twice")
     results[case] = {"passed": bool(passed), "figures": figures or {}, "note": note}
-    path.write_text(json.dumps(results, indent=1))
+    path.write_text(json.dumps(results, indent=1, default=_plain))
 
 
 def case(name):
@@ -218,7 +226,7 @@ class Harness:
     def _second_half(self):
         if self.dut.word_clk.value != 0:
             raise cosim.CosimFailed(f"word {self.words}: the word clock lost its phase against clk_div")
-        self._read_controls(self.jump_words > 0)
+        self._read_controls(self.jump_words > 0 or self.state < ACQUISITION)
 
     async def run(self, words):
         """Run a number of words, ending again half a cycle after a rising word clock edge."""

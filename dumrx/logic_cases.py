@@ -35,6 +35,7 @@ CLEAN_WORDS = 1000
 DITHER_WINDOW = 1024
 WRAP_WINDOW = 512
 LEVEL_WINDOW = 256
+SETTLED_WORDS = 256
 TRAINING_TAIL = 400
 
 # The level is judged against half the isolated pulse's peak through the compression. Sign-sign
@@ -56,8 +57,6 @@ DITHER_LIMIT = 2
 LATENCY_LIMIT = 2
 LATENCY_LEAD = 4
 LATENCY_FORCED = 12
-
-ACQUISITION_STARTS = (0, 4, 8, 12)
 
 # settled I code of the first acquisition case, for the wrap cases
 _settled = {}
@@ -135,7 +134,8 @@ def states_in_order(states):
 
 
 def drawn():
-    return with_offsets(harness.parameters(), drawn_offsets(harness.parameters()))
+    parameters = harness.parameters()
+    return with_offsets(parameters, drawn_offsets(parameters))
 
 
 # bring-up, offset calibration and level, one run
@@ -148,12 +148,12 @@ async def bring_up(dut):
     @case("bring_up")
     async def sequence(dut):
         bench = Harness(dut, parameters)
+        outcome["bench"] = bench
         await bench.start()
         taken = await bench.bring_up(BRING_UP_LIMIT)
         flags = await status(bench)
         order = states_in_order(bench.trace.column("state"))
         expected = [1, 2, 3, 4, 5] if order[0] != 0 else [0, 1, 2, 3, 4, 5]
-        outcome["bench"] = bench
         note = f"states {order}, time-outs {flags['timeouts']:03b}, cal_timeout {flags['cal_timeout']:05b}"
         passed = (bench.reset_state == 0 and order == expected and flags["timeouts"] == 0
                   and flags["cal_timeout"] == 0)
@@ -232,13 +232,13 @@ def acquisition(start_code):
         flags = await status(bench)
         states = bench.trace.column("state")
         first = int(bench.trace.column("code_i")[np.argmax(states == ACQUISITION)])
+        await bench.run(SETTLED_WORDS)
+        settled = cosim.circular_mean(bench.trace.column("code_i", -SETTLED_WORDS))
+        if start_code == 0:
+            _settled["code"] = settled
         before = await prbs_lock(bench)
         await bench.run(CLEAN_WORDS)
         errors = await bench.read(PRBS_ERRORS) - before
-        codes = bench.trace.column("code_i", -CLEAN_WORDS)
-        settled = cosim.circular_mean(codes)
-        if start_code == 0:
-            _settled["code"] = settled
         passed = first == start_code and flags["timeouts"] == 0 and errors == 0
         note = (f"from code {first}, settled at {settled:.2f}, {errors} PRBS errors in "
                 f"{CLEAN_WORDS * model.BITS_PER_WORD} bits, time-outs {flags['timeouts']:03b}")
@@ -270,10 +270,11 @@ async def acquisition_12(dut):
 # loops settled across the code's wrap
 
 async def settle_at(dut, target):
-    """Rotate the model's tables so the loop settles at the target code, start there and run a window."""
+    """Rotate the model's tables so that the loop settles half a step below the target code, between it
+    and the code before, start at the target and run a window."""
     if "code" not in _settled:
         raise cosim.CosimFailed("the acquisition from code 0 gave no settled code to rotate by")
-    rotation = (int(round(_settled["code"])) - target) % model.STEPS
+    rotation = (int(round(_settled["code"] + 0.5)) - target) % model.STEPS
     bench = await start(dut, rotated(drawn(), rotation), target)
     await bench.bring_up(BRING_UP_LIMIT)
     await bench.run(WRAP_WINDOW)
