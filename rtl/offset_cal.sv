@@ -61,7 +61,9 @@ module offset_cal (
     assign half      = 14'd64 << shift;
     assign last_word = (phase == COUNT) && (count == words - 11'd1);
 
-    // Fewer than 1/4 or more than 3/4 ones after the search means the offset lies beyond the trim range.
+    // Fewer than 1/4 or more than 3/4 ones after the search, at a rail, means the offset lies beyond the
+    // trim range. Inside the range the search ends up to a step below the balancing code, and the error
+    // slicer's doubled step can then read more than 3/4 ones on low noise, so only a rail is judged.
     function automatic logic far_from_half(input logic [13:0] value, input logic [13:0] half_count);
         far_from_half = (value < (half_count >> 1)) || (value > half_count + (half_count >> 1));
     endfunction
@@ -108,7 +110,8 @@ module offset_cal (
                             phase <= IDLE;
                             done  <= 1'b1;
                             for (int s = 0; s < 5; s++)
-                                cal_timeout[s] <= far_from_half(ones_next[s], half);
+                                cal_timeout[s] <= far_from_half(ones_next[s], half)
+                                                  && (trims[s] == 8'd0 || trims[s] == 8'd255);
                         end else begin
                             // keep the trial bit where the slicer still reads mostly ones
                             phase <= SETTLE;

@@ -79,9 +79,11 @@ are calibrated in parallel, the error slicer on its own trim without dLev. Each 
 the search waits four words and then counts each slicer's ones over 2^(4 + words_shift) words, 8 samples a
 word (1024 samples by default). The bit under trial is kept where a slicer still reads more than half ones,
 because such a slicer needs a higher code. After the last bit the ones are counted once more at the final
-codes, and a slicer whose ones lie outside 1/4 to 3/4 of its samples gets its bit of cal_timeout. A slicer
-whose offset lies beyond the trim range ends at code 0 or 255 with that bit set, while the others are
-calibrated as usual.
+codes, and a slicer at code 0 or 255 whose ones lie outside 1/4 to 3/4 of its samples gets its bit of
+cal_timeout. A slicer whose offset lies beyond the trim range therefore ends at a rail with that bit set,
+while the others are calibrated as usual. The check judges rails only, because inside the range the search
+ends up to a step below the balancing code, and at the error slicer's doubled step that can read more than
+3/4 ones when the noise is low.
 
 In state 3 the level is loaded with the start level and tracked from then on. The CDR runs from state 4.
 Before that it holds the interpolators at the start code. The PRBS checker is held in its search until
