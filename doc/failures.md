@@ -190,7 +190,7 @@ The front end now has a 40-fin feed-forward PMOS into the first stage's first ta
 In the logic bench at typ (model noise 9.3 mV at the slicer input), the offset search left the error slicer at code 128 against a balancing code of 128.8, within a step as required, but its final count read more than 3/4 ones and set its cal_timeout bit, so the bring-up and time-out cases miss. The search keeps a trial bit only where the slicer reads more than half ones, so it ends up to one step below the balancing code, and the error slicer's step of 10.4 mV in the model is larger than the noise, which turns 0.8 of a step into 82% ones. The check now judges a slicer at code 0 or 255 only, which is where the architecture puts a slicer whose offset lies beyond the range. With it the bring-up and time-out cases pass at typ, and in runs of the harness on the slow and fast model parameters too.
 
 ## logic: CDR dither of three steps without jitter
-With the default proportional gain of 1/16 step a vote, code_i spanned 3 steps over 1024 words of tracking at typ with no jitter (logic bench, dither case, model noise 9.3 mV), against at most 2. At slow and fast it spanned 2. Three changes were tried in runs of the harness on the model parameters of the three corners. At 1/32 step a vote (kp_shift 1) the span fell to 2 steps at typ, and to 1 to 2 at slow and fast, but the jitter case lost lock at slow with +200 ppm and at fast with -200 ppm (about 3000 and 850 wrong model decisions in 100,000 bits), with the integral gain at its default, at half of it and at a quarter. At 1/16 step a vote with the integral gain halved (ki_shift 3) or quartered (ki_shift 4) the span at typ stayed at 3 steps in most 1024-word windows, and with the whole-band noise of 17.5 mV it was 3 to 4 steps. The gain stays at 1/16, which holds the jitter case at every corner, and the dither case stays a listed miss.
+With the default proportional gain of 1/16 step a vote, code_i spanned 3 steps over 1024 words of tracking at typ with no jitter (logic bench, dither case, model noise 9.3 mV), against at most 2. At slow and fast it spanned 2. Three changes were tried in runs of the harness on the model parameters of the three corners. At 1/32 step a vote (kp_shift 1) the span fell to 2 steps at typ, and to 1 to 2 at slow and fast, but the jitter case lost lock at slow with +200 ppm and at fast with -200 ppm (1600 to 3000 and 750 to 860 wrong model decisions in about 100,000 bits), with the integral gain at its default, at half of it and at a quarter. At 1/16 step a vote with the integral gain halved (ki_shift 3) or quartered (ki_shift 4) the span at typ stayed at 3 steps in most 1024-word windows, and with the whole-band noise of 17.5 mV it was 3 to 4 steps. The gain stays at 1/16, which holds the jitter case at every corner, and the dither case stays a listed miss.
 
 ## logic bench: register write lost in the reset synchroniser
 The first bench wrote the CDR's starting code on the first word after reset, and every acquisition case started from code 0. The word domain leaves reset through a two-stage synchroniser on the word clock, so the register ignored the write. The harness now runs four words after releasing reset before it returns.
