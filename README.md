@@ -94,6 +94,10 @@ with the model stage at 4.2 to 6.1 CPU minutes. CPU seconds swell when eight run
 cores: the fast corner's model stage took 2.6 CPU minutes with three runs on the machine and 5.0 to
 6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`.
 
+The logic bench, which runs the RTL in Icarus around the model at typ (see the Logic bench guide), is not
+yet part of a CI run. On its own in `signoff sim` it took 5.4 CPU minutes, 4.3 of them in its model stage,
+and it runs once more under the planted detector-sign fault.
+
 ## Blocks
 
 | Block | File | Function |

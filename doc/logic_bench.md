@@ -48,8 +48,8 @@ and each slicer adds its own (sigma 8 mV), which gives the 12.8 mV of the offset
 | level | the same run, 256 words of tracking | error_code minus the error trim lies within 2 codes of half the pulse peak through the compression, in error trim steps |
 | cal_timeout | d2's offset at 1.3 times the end of its trim range | d2's trim ends at 0 or 255, cal_timeout holds d2's bit alone, and every other trim lies within one step |
 | acquisition_0, _4, _8, _12 | the CDR start code written during the bias wait | acquisition starts at that code, no time-out flag, and the PRBS checker counts no error over 1000 words (32,000 bits) after it locks |
-| wrap_i | the model's phase tables rotated so that the I code settles at 0 | code_i crosses 63/0, settles within a step of 0, and code_mean stays within 2 steps of it and within a step of the 64-word circular mean |
-| wrap_q | the tables rotated so that the Q code (I + 16) settles at 0 | code_q crosses 63/0 and settles within a step of 0, and code_mean follows code_i as above |
+| wrap_i | the model's phase tables rotated so that the I code settles between 63 and 0 | code_i crosses 63/0, settles within a step of 0, and code_mean stays within 2 steps of it and within a step of the 64-word circular mean |
+| wrap_q | the tables rotated so that the Q code (I + 16) settles between 63 and 0 | code_q crosses 63/0 and settles within a step of 0, and code_mean follows code_i as above |
 | jitter_plus_200ppm, jitter_minus_200ppm | 0.3 UIpp sinusoidal jitter at 20 MHz and +200 or -200 ppm | no PRBS error counted by the logic and no wrong decision in the model over 3125 words (100,000 bits) after the checker locks |
 | dither | no jitter | code_i spans at most 2 steps over 1024 words of tracking |
 | prbs_count | 25 single data bits flipped on `q`, one every 7 words, after 1000 clean words | the checker counts exactly 25 |
@@ -65,13 +65,39 @@ bits.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff sim signoff/lane.toml logic` on commit fb01805, with the model's
+parameters from its own model stage at typ (9.3 mV rms of noise at the slicer input, 0.5 ps rms of clock
+jitter, a quiet supply). It took 5.4 CPU minutes, 4.3 of them in the model stage. 14 of the 15 cases pass.
+
+| Case | Result |
+|---|---|
+| bring_up | passed, states 0 to 5 in order, tracking after 2774 words, no flag |
+| offset_cal | passed, worst trim 0.81 step from its balancing code (the error slicer), offsets drawn with 12.8 mV sigma |
+| level | passed, dLev 16.39 codes against 15.60 |
+| cal_timeout | passed, d2 at 255 with 377 mV of offset, cal_timeout 00100, the others within 0.81 step |
+| acquisition_0, _4, _8, _12 | passed, settled at 2.34, 1.90, 1.70 and 18.20, no PRBS error in 32,000 bits each |
+| wrap_i | passed, code_i across 63/0, settled at 63.15, code_mean within 1.15 steps (a plain mean reads 48.0) |
+| wrap_q | passed, code_q settled at 63.15 |
+| jitter_plus_200ppm, jitter_minus_200ppm | passed, no error in 100,000 bits, peak phase error against the pulse peak 0.32 and 0.31 UI |
+| dither | **missed**, 3 steps pp over 1024 words against 2 |
+| prbs_count | passed, 25 counted for 25 flipped bits |
+| latency | passed, 2 words |
+
+The dither case stays a listed miss. In runs of the harness on the slow and fast parameters the same loop
+spans 2 steps, and a lower proportional gain, which brings typ to 2 steps, loses the jitter case at slow and
+fast (see Design failures, "logic: CDR dither of three steps without jitter").
+
+Under the planted fault `tests/faults/mm_detector_sign.patch`, whose vote compares the error sample with the
+wrong neighbour, a patched copy fails the acquisition, wrap, jitter, PRBS-count and latency cases.
 
 ## Bring-up trace
 
 ![Bring-up at the typical corner](training_typ.png)
 
-TRAINING
+The plot is drawn from the training trace of the same run with
+`python3 -m dumrx.plots --training build/signoff/logic/spec/logic/typ/cosim`. The trims settle by
+successive approximation in the offset calibration, while error_code carries the error slicer's trim alone,
+and the interpolator code leaves its start code 0 in acquisition.
 
 ## Using the harness in another bench
 
