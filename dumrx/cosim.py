@@ -126,20 +126,6 @@ def code_span(values):
     return int(path.max() - path.min())
 
 
-def first_move(values, start, direction):
-    """Words from index start to the first word whose code has moved in the given direction (+1 or -1)
-    from the code at start, or None when it never does."""
-    values = np.asarray(values)
-    if direction not in (1, -1):
-        raise ValueError("direction must be +1 or -1")
-    if values.ndim != 1 or not 0 <= start < values.size:
-        raise ValueError("start must index the code sequence")
-    for index in range(start + 1, values.size):
-        if code_distance(values[start], values[index]) * direction > 0:
-            return index - start
-    return None
-
-
 def pack_word(data, error):
     """The 40 feed bits of one word: for each clk_div cycle k, q[7:0] then qe[1:0] from bit 10 k."""
     data = np.asarray(data)

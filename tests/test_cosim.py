@@ -97,18 +97,6 @@ def test_code_span_follows_the_wrap():
         cosim.code_span(np.array([0, 64]))
 
 
-def test_first_move():
-    values = np.array([10, 10, 11, 10, 9, 9])
-    assert cosim.first_move(values, 0, 1) == 2
-    assert cosim.first_move(values, 0, -1) == 4
-    assert cosim.first_move(np.array([0, 0, 63]), 0, -1) == 2
-    assert cosim.first_move(np.array([5, 5]), 0, 1) is None
-    with pytest.raises(ValueError):
-        cosim.first_move(values, 0, 0)
-    with pytest.raises(ValueError):
-        cosim.first_move(values, 6, 1)
-
-
 def test_pack_word_bit_order():
     data = np.zeros(32, dtype=np.int8)
     error = np.zeros(8, dtype=np.int8)
