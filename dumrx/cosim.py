@@ -1,7 +1,6 @@
 """RTL and model co-simulation"""
 
 import json
-import os
 import pickle
 import sys
 import threading

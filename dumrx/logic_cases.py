@@ -10,13 +10,11 @@ from dumrx import cosim, harness, model
 from dumrx.harness import ACQUISITION, OFFSET_CAL, Harness, case
 
 # register map of the logic
-CONTROL = 0
 CDR_START = 1
 STATUS = 5
 TRIM_ERROR = 8
 LEVEL = 9
 PRBS_ERRORS = 13
-PRBS_RESTART = 1 << 1
 
 # Offsets at the slicer inputs. The chain's output offset (sigma 10 mV) is common to all five slicers,
 # which share its output, and each slicer adds its own (sigma 8 mV), 12.8 mV in all.
@@ -54,7 +52,6 @@ INJECTED = 25
 INJECT_SPACING = 7
 
 DITHER_LIMIT = 2
-LATENCY_LIMIT = 2
 LATENCY_LEAD = 4
 LATENCY_FORCED = 12
 
