@@ -88,7 +88,10 @@ spans 2 steps, and a lower proportional gain, which brings typ to 2 steps, loses
 fast (see Design failures, "logic: CDR dither of three steps without jitter").
 
 Under the planted fault `tests/faults/mm_detector_sign.patch`, whose vote compares the error sample with the
-wrong neighbour, a patched copy fails the acquisition, wrap, jitter, PRBS-count and latency cases.
+wrong neighbour, a patched copy of commit b5cbd6f fails 8 cases: the four acquisition cases, both jitter
+cases, prbs_count and latency. The loop then settles where the inverted detector's curve crosses zero, at
+the edge of the eye, so the PRBS checker finds no stretch to lock on, and in the latency runs the late
+clock moves the code up.
 
 ## Bring-up trace
 
