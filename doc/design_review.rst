@@ -40,7 +40,9 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - breaks the jitter tolerance and PRBS rows
      - Latency at most two words, a fractional proportional path, an integral path for 300 ppm, a
        slew clamp of one step per word, and the code averaged over 64 words for the lane.
-     - Not built yet. The CDR logic and the model bench come later and are listed as pending.
+     - The logic bench measures the latency from the sample to the interpolator code (2 words at
+       typ) and the code's dither without jitter (3 steps pp over 1024 words at typ against 2, a
+       listed miss), and runs a short jitter case at +200 and -200 ppm.
    * - R4
      - With the weights counting 0 to 15 in every quadrant, the step from 15 to 16 toggles both
        signs and every weight, and the interpolator glitches by up to 2 UI.
@@ -180,7 +182,8 @@ R14 to R18. No requirement was eased.
      - A plain mean of a circular code fails at the wrap.
      - breaks the lane at some corners' codes
      - A circular mean of the last 64 codes.
-     - Built with the logic. Pending.
+     - The logic bench's wrap_i and wrap_q cases settle the I and Q codes across 63/0 and check
+       code_mean against the circular mean, met at typ.
    * - R18
      - The crossing test's ±5 ps period bound fails a perfect interpolator.
      - a test that cannot pass
