@@ -53,14 +53,21 @@ REST_OF_LANE = 10.9e-3
 CLOCK_DATA_COMMON = 0.45
 CLOCK_DATA_INPUT = 10e-3
 
-# The model stage's clock-path run reads six or seven edges against the die supply once the clocks
-# have settled. The fit's residual shows an edge that has not.
+# The model stage's clock-path run fits the clock's supply response on the first FIT_EDGES settled
+# edges and judges it on the later ones only, because a fit always comes close to its own points.
 LOADED_SETTLE = CLOCK_SETTLE
-LOADED_STOP = LOADED_SETTLE + 6.5 * stimulus.CLOCK_PERIOD
+FIT_EDGES = 8
+JUDGED_EDGES = 6
+LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_PERIOD
 
-# The clock path answers the supply with some delay, so edges stray up to about 2 ps from the straight
-# fit. An edge 5 ps off, more than the clock bench's whole displacement, means an unsettled path.
+# An edge 5 ps off the fit, more than the clock bench's whole displacement, means an unsettled path.
 LOADED_RESIDUAL = 5e-12
+
+# The clock path is DC-coupled from the bench clock to clk0 (CML stages with resistor loads to vdd,
+# then inverters held at their own trip point), so an edge's delay follows the supply over the few
+# gate delays that the edge takes to pass, with no coupling capacitor to remember the ns before. The
+# model takes that as a gain and a first-order lag, searched over these lags.
+LAG_SEARCH = np.concatenate([[0.0], np.geomspace(0.5e-12, 1e-9, 120)])
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
@@ -352,12 +359,9 @@ Cr_e e vss_die {{1f*cscale}}
 
 
 def clock_loaded(corner):
-    """clk0 phase at the d0 slicer at code 0, with every slicer, dummy and the demux as load, at the
-    die supply's mean, and its displacement in seconds per volt of the die supply's deviation.
-
-    The run is the clock bench's deck, shorter, at the clock bench's step. Each settled edge's phase
-    is fitted as a straight line of the die supply's deviation from its mean at that edge.
-    """
+    """The clock's supply response from the clock bench's deck at code 0, shorter, at its step, with
+    every slicer, dummy and the demux as load: a ClockFit whose phase is clk0's at the d0 slicer at
+    the die supply's mean."""
     stop = LOADED_STOP
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     card = corner.folder / "loaded_aggressor.inc"
@@ -366,35 +370,135 @@ def clock_loaded(corner):
     table = run_deck(corner, "loaded", body, stop, [("reference", "v(clki_p)-v(clki_n)"),
                                                     ("clk0", "v(clk0)-v(vss_die)"),
                                                     ("die", "v(vdd_die)-v(vss_die)")])
+    report("loaded_cpu_s", DECK_CPU["loaded"])
     edges, phases = clock_phases(table["time"], table["reference"], table["clk0"], corner.vdd / 2)
-    settled = edges > LOADED_SETTLE
-    mean = measure.average(table["time"], table["die"], LOADED_SETTLE, stop)
-    deviation = np.interp(edges[settled], table["time"], table["die"]) - mean
-    phase, slope, residual = displacement_fit(phases[settled], deviation)
+    settled = table["time"] > LOADED_SETTLE
+    report("loaded_die_pp_mv", measure.span(table["die"][settled]) * 1e3)
+    return supply_response(edges, phases, table["time"], table["die"])
+
+
+@dataclass
+class ClockFit:
+    """Clock phase (s) at the die supply's mean, gain (s/V) and lag (s) of its supply response, the
+    largest residual (s) on the fitted edges, and the judgement on the held-back ones."""
+
+    phase: float
+    gain: float
+    lag: float
+    residual: float
+    model_pp: float
+    measured_pp: float
+    error_pct: float
+    judged: int
+
+
+def supply_response(edges, phases, time, die, settle=LOADED_SETTLE):
+    """Fit the clock's supply response on the first FIT_EDGES edges after the settle time and judge
+    it on the later ones, at least JUDGED_EDGES of them.
+
+    edges are clk0's rising edges (s) and phases their delays after the bench clock, modulo the
+    period. The die supply (time, die) counts from its mean after the settle time.
+    """
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    time, die = np.asarray(time, dtype=float), np.asarray(die, dtype=float)
+    if edges.shape != phases.shape or edges.ndim != 1:
+        raise SimulationFailed("clock edges and phases do not match")
+    settled = edges > settle
+    if np.count_nonzero(settled) < FIT_EDGES + JUDGED_EDGES:
+        raise SimulationFailed(f"{np.count_nonzero(settled)} settled clock edges, "
+                               f"{FIT_EDGES + JUDGED_EDGES} needed")
+    try:
+        deviation = die - measure.average(time, die, settle, time[-1])
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+    fitted, held = slice(0, FIT_EDGES), slice(FIT_EDGES, None)
+    edges, phases = edges[settled], phases[settled]
+    phase, gain, lag, residual = displacement_fit(edges[fitted], phases[fitted], time, deviation)
     report("clock_displacement_residual_ps", residual * 1e12)
     if residual > LOADED_RESIDUAL:
         raise SimulationFailed(f"clk0 strays {residual * 1e12:.2f} ps from its fit against the die supply")
-    return phase, slope
+    model_pp, measured_pp, error_pct = displacement_judgement(gain, lag, edges[held], phases[held], time, deviation)
+    return ClockFit(phase, gain, lag, residual, model_pp, measured_pp, error_pct, int(edges[held].size))
 
 
-def displacement_fit(phases, deviation):
-    """Phase at zero deviation, slope against the deviation (s/V) and the largest residual of a
-    least-squares line through clock phases and the die supply's deviation at each edge.
+def _about_centre(phases):
+    """Circular mean of clock phases and the phases unwrapped about it."""
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) / (2 * np.pi) * PERIOD
+    return centre, (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
 
+
+def _covers(time, deviation, edges):
+    return (time.ndim == 1 and time.shape == deviation.shape and time.size >= 2
+            and time[0] <= edges.min() and edges.max() < time[-1])
+
+
+def displacement_fit(edges, phases, time, deviation, lags=LAG_SEARCH):
+    """Phase at zero deviation, gain against the lagged deviation (s/V), lag (s) and the largest residual
+    of a least-squares fit of clock phases to the die supply's deviation through a first-order lag.
+
+    The lag is searched over `lags` and refined between its neighbours, the phase and gain are linear.
     The phases are unwrapped about their circular mean, so a phase near the period's ends fits too.
     """
-    phases, deviation = np.asarray(phases, dtype=float), np.asarray(deviation, dtype=float)
-    if phases.shape != deviation.shape or phases.ndim != 1 or phases.size < 3:
-        raise SimulationFailed(f"{phases.size} clock edges against the die supply, three or more needed")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(deviation))):
-        raise SimulationFailed("a clock phase or a die supply deviation is not finite")
-    if np.ptp(deviation) <= 0:
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    time, deviation = np.asarray(time, dtype=float), np.asarray(deviation, dtype=float)
+    if phases.shape != edges.shape or phases.ndim != 1 or phases.size < 4:
+        raise SimulationFailed(f"{phases.size} clock edges against the die supply, four or more needed")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(edges))):
+        raise SimulationFailed("a clock edge or phase is not finite")
+    if not _covers(time, deviation, edges):
+        raise SimulationFailed("the die supply does not cover the clock edges")
+    try:
+        lagged = {}
+
+        def solve(lag):
+            if lag not in lagged:
+                lagged[lag] = model.lagged_supply_at(edges, time, deviation, lag)
+            level = lagged[lag]
+            if np.ptp(level) <= 0:
+                return math.inf, 0.0, 0.0
+            slope, intercept = np.polyfit(level, moved, 1)
+            return float(np.sum((moved - intercept - slope * level) ** 2)), slope, intercept
+
+        centre, moved = _about_centre(phases)
+        misfits = [solve(lag)[0] for lag in lags]
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+    # Take the shortest of equal fits, since edges that all meet a flat supply leave the lag open.
+    misfits = np.array(misfits)
+    if not np.isfinite(misfits.min()):
         raise SimulationFailed("the die supply does not move at the clock edges")
-    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) / (2 * np.pi) * PERIOD
-    moved = (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
-    slope, intercept = np.polyfit(deviation, moved, 1)
-    residual = float(np.max(np.abs(moved - intercept - slope * deviation)))
-    return float((centre + intercept) % PERIOD), float(slope), residual
+    best = int(np.argmax(misfits <= misfits.min() * (1 + 1e-9) + 1e-36))
+    lag = float(lags[best])
+    if 0 < best < len(lags) - 1:
+        found = optimize.minimize_scalar(lambda lag: solve(lag)[0], bounds=(lags[best - 1], lags[best + 1]),
+                                         method="bounded", options={"xatol": 1e-14})
+        if found.fun < misfits[best]:
+            lag = float(found.x)
+    _, slope, intercept = solve(lag)
+    residual = float(np.max(np.abs(moved - intercept - slope * lagged[lag])))
+    return float((centre + intercept) % PERIOD), float(slope), lag, residual
+
+
+def displacement_judgement(gain, lag, edges, phases, time, deviation):
+    """The model's displacement pp (s) at the clock edges, from its gain (s/V) and lag (s) on the die
+    supply's deviation, the measured phases' pp (s) and the model's error in % of the measured pp."""
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    time, deviation = np.asarray(time, dtype=float), np.asarray(deviation, dtype=float)
+    if edges.shape != phases.shape or edges.ndim != 1 or edges.size < 2:
+        raise SimulationFailed(f"{edges.size} clock edges and {phases.size} phases, two or more matching needed")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases)) and math.isfinite(gain)):
+        raise SimulationFailed("a clock edge, phase or the gain is not finite")
+    if not _covers(time, deviation, edges):
+        raise SimulationFailed("the die supply does not cover the clock edges")
+    try:
+        moves = gain * model.lagged_supply_at(edges, time, deviation, lag)
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+    _, moved = _about_centre(phases)
+    model_pp, measured_pp = measure.span(moves), measure.span(moved)
+    if measured_pp <= 0:
+        raise SimulationFailed("the judged clock edges do not move")
+    return float(model_pp), float(measured_pp), float(abs(model_pp - measured_pp) / measured_pp * 100)
 
 
 def clock_table(corner):
@@ -404,15 +508,19 @@ def clock_table(corner):
     for name, measured in (("I", codes_i), ("Q", codes_q)):
         if list(measured) != list(range(codes.STEPS)):
             raise SimulationFailed(f"interpolator sweep measured {name} codes {list(measured)}")
-    loaded, displacement = clock_loaded(corner)
-    correction = (loaded - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    loaded = clock_loaded(corner)
+    correction = (loaded.phase - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     report("clock_load_correction_ps", correction * 1e12)
-    report("clock_displacement_ps_per_mv", displacement * 1e12 * 1e-3)
+    report("clock_displacement_ps_per_mv", loaded.gain * 1e12 * 1e-3)
+    report("clock_lag_ps", loaded.lag * 1e12)
+    report("clock_judged_edges", loaded.judged)
+    report("clock_model_displacement_ps_pp", loaded.model_pp * 1e12)
+    report("clock_measured_displacement_ps_pp", loaded.measured_pp * 1e12)
+    report("clock_model_error_pct", loaded.error_pct)
     report("pi_inl_ui", figures["inl_ui"])
 
     # Move the Q table by clk0's correction too, until a loaded run of clk90 gives its own.
-    return ((np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD,
-            displacement)
+    return ((np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD, loaded)
 
 
 def choose_code(clock_times, peak_time):
@@ -548,7 +656,7 @@ def model_stage(corner):
 
     # clock tables and the code whose data sampling instant falls on the pulse peak
     progress("model: clock path code sweep, loaded clock against the die supply")
-    phase_i, phase_q, displacement = clock_table(corner)
+    phase_i, phase_q, loaded = clock_table(corner)
     data_aperture = slicers["data_slicer_sample_ps"] * 1e-12
     error_aperture = slicers["error_slicer_sample_ps"] * 1e-12
     code, residual = choose_code(phase_i + data_aperture, peak_time)
@@ -572,7 +680,8 @@ def model_stage(corner):
     # supply, which is the worst case.
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=limit,
-        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=displacement,
+        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=loaded.gain,
+        clock_lag=loaded.lag,
         phase_i=phase_i, phase_q=phase_q,
         aperture=np.array([data_aperture] * 4 + [error_aperture]),
         offset=np.array([offsets[0]] * 4 + [offsets[1]]),
