@@ -30,8 +30,9 @@ EDGE = 2e-12
 CHANNEL_OHMS = 1e3
 CHANNEL_OUTPUT = "channel_out"
 
-# supply aggressor
-AGGRESSOR_SLOT = 320e-12
+# supply aggressor, dwell times drawn between the two limits
+AGGRESSOR_SHORTEST = 160e-12
+AGGRESSOR_LONGEST = 480e-12
 AGGRESSOR_EDGE = 20e-12
 
 
@@ -212,22 +213,32 @@ def rail_overshoot(bits, step=1e-12):
 
 
 def aggressor(duration, amplitude, seed):
-    """Two-level supply aggressor (time, volts) centred on zero, switching at random every AGGRESSOR_SLOT."""
+    """Two-level supply aggressor (time, volts) centred on zero, covering at least `duration`.
+
+    Each dwell lasts between AGGRESSOR_SHORTEST and AGGRESSOR_LONGEST, drawn from the seed, and ends
+    on an edge of AGGRESSOR_EDGE towards a level drawn afresh, so that a level can persist over several
+    dwells. Every dwell's end is written, flat or not.
+    """
     if amplitude < 0:
         raise ValueError("aggressor amplitude must not be negative")
-    slots = int(np.ceil(duration / AGGRESSOR_SLOT)) + 1
+    if not duration > 0:
+        raise ValueError("aggressor duration must be positive")
     generator = np.random.default_rng(seed)
-    levels = generator.integers(0, 2, slots)
 
-    # force both levels so the written file spans the full amplitude
+    # dwells until the last one ends beyond the duration
+    count = int(np.ceil(duration / AGGRESSOR_SHORTEST)) + 1
+    ends = np.cumsum(generator.uniform(AGGRESSOR_SHORTEST, AGGRESSOR_LONGEST, count))
+    ends = ends[:int(np.searchsorted(ends, duration)) + 1]
+    levels = generator.integers(0, 2, ends.size + 1)
+
+    # Force the first two dwells apart, so that the written file spans the full amplitude.
     levels[0], levels[1] = 0, 1
     volts = (levels - 0.5) * amplitude
     times = [0.0]
     values = [volts[0]]
-    for slot in range(1, slots):
-        start = slot * AGGRESSOR_SLOT
-        times += [start, start + AGGRESSOR_EDGE]
-        values += [volts[slot - 1], volts[slot]]
+    for index, end in enumerate(ends):
+        times += [end, end + AGGRESSOR_EDGE]
+        values += [volts[index], volts[index + 1]]
     return np.array(times), np.array(values)
 
 

@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from dumrx import stimulus
 
@@ -179,15 +180,96 @@ def test_photocurrent_rejects_garbage():
         stimulus.photocurrent([1, 1, 1, 1])
 
 
-def test_aggressor_levels_and_edges():
-    time, volts = stimulus.aggressor(10e-9, 0.035, seed=5)
+def old_aggressor(duration, amplitude, seed):
+    """The former aggressor, a random level every 320 ps, as the spectral reference."""
+    slot = 320e-12
+    count = int(np.ceil(duration / slot)) + 1
+    volts = (np.random.default_rng(seed).integers(0, 2, count) - 0.5) * amplitude
+    time, value = [0.0], [volts[0]]
+    for index in range(1, count):
+        time += [index * slot, index * slot + stimulus.AGGRESSOR_EDGE]
+        value += [volts[index - 1], volts[index]]
+    return np.array(time), np.array(value)
+
+
+def written_aggressor(path, duration, seed, amplitude=0.035):
+    time, volts = stimulus.aggressor(duration, amplitude, seed)
+    stimulus.write_pwl(path, "aggressor", "board_vdd", "board_source", time, volts, kind="V")
+    return stimulus.read_pwl(path)
+
+
+def density_near(time, volts, frequency, duration, step=5e-12):
+    """Mean of averaged periodograms within 10 MHz of the frequency, from a resampled PWL."""
+    grid = np.arange(0, duration, step)
+    frequencies, density = signal.welch(np.interp(grid, time, volts), fs=1 / step, nperseg=40000)
+    return density[np.abs(frequencies - frequency) < 10e6].mean()
+
+
+def test_aggressor_levels_and_edges(tmp_path):
+    time, volts = written_aggressor(tmp_path / "aggressor.inc", 10e-9, seed=5)
     assert volts.max() - volts.min() == pytest.approx(0.035)
     assert set(np.round(volts * 1e4).astype(int)) == {-175, 175}
-    edges = np.diff(time)
-    assert edges.min() == pytest.approx(20e-12)
+    assert np.diff(time)[1::2] == pytest.approx(np.full(time.size // 2, 20e-12), abs=1e-15)
     assert time[-1] >= 10e-9
-    again_time, again_volts = stimulus.aggressor(10e-9, 0.035, seed=5)
-    assert np.array_equal(volts, again_volts)
+
+
+def test_aggressor_dwell_times_spread_over_their_range(tmp_path):
+    time, _ = written_aggressor(tmp_path / "aggressor.inc", 2e-6, seed=7)
+    dwells = np.diff(np.concatenate([[0.0], time[1::2]]))
+    assert dwells.size > 6000
+    assert dwells.min() >= 160e-12 - 1e-14 and dwells.max() <= 480e-12 + 1e-14
+    assert dwells.min() < 165e-12 and dwells.max() > 475e-12
+    counts, _ = np.histogram(dwells, bins=4, range=(160e-12, 480e-12))
+    assert np.all(np.abs(counts / dwells.size - 0.25) < 0.03)
+
+
+def test_aggressor_level_persists_over_dwells(tmp_path):
+    _, volts = written_aggressor(tmp_path / "aggressor.inc", 2e-6, seed=7)
+    changes = volts[1::2] != volts[2::2]
+    assert 0.45 < changes.mean() < 0.55
+
+
+def test_aggressor_reaches_both_levels_in_every_file(tmp_path):
+    for seed in range(40):
+        _, volts = written_aggressor(tmp_path / f"aggressor{seed}.inc", 0.5e-9, seed)
+        assert volts.max() - volts.min() == pytest.approx(0.035)
+
+
+def test_aggressor_seed_sets_the_file(tmp_path):
+    written_aggressor(tmp_path / "first.inc", 10e-9, seed=5)
+    written_aggressor(tmp_path / "again.inc", 10e-9, seed=5)
+    written_aggressor(tmp_path / "other.inc", 10e-9, seed=6)
+    first = (tmp_path / "first.inc").read_text()
+    assert (tmp_path / "again.inc").read_text() == first
+    assert (tmp_path / "other.inc").read_text() != first
+
+
+def test_aggressor_rejects_garbage():
+    with pytest.raises(ValueError):
+        stimulus.aggressor(10e-9, -0.035, seed=5)
+    with pytest.raises(ValueError):
+        stimulus.aggressor(0.0, 0.035, seed=5)
+
+
+def test_aggressor_density_at_the_package_resonance(tmp_path):
+    # The package resonance near 376 MHz carries the aggressor to the die.
+    duration = 20e-6
+    time, volts = written_aggressor(tmp_path / "aggressor.inc", duration, seed=20261219)
+    reference_time, reference = old_aggressor(duration, 0.035, seed=20261219)
+    ratio_db = 10 * np.log10(density_near(time, volts, 376e6, duration)
+                             / density_near(reference_time, reference, 376e6, duration))
+    assert abs(ratio_db) < 1.0
+
+
+def test_density_check_sees_a_weaker_aggressor():
+    # A level that changes at the end of every dwell sits about 10 dB lower at 376 MHz.
+    duration = 20e-6
+    time, volts = stimulus.aggressor(duration, 0.035, seed=20261219)
+    alternating = np.where(np.arange(volts.size) % 4 < 2, -0.0175, 0.0175)
+    reference_time, reference = old_aggressor(duration, 0.035, seed=20261219)
+    ratio_db = 10 * np.log10(density_near(time, alternating, 376e6, duration)
+                             / density_near(reference_time, reference, 376e6, duration))
+    assert ratio_db < -6
 
 
 def test_pwl_round_trip(tmp_path):

@@ -198,8 +198,11 @@ extinction ratio, and the deck passes it through the optical channel (a fourth-o
 filter at 9.375 GHz and a 25 GHz photodiode pole, as bench RLC sections behind unity buffers) into
 the 240 fF photodiode. The file is scaled so that the channel's output spans exactly 100 µA. The
 current holds the pattern mean through the operating point and ramps into the first bit over 1 ns. A
-two-level aggressor of `aggr_mvpp` (35 mV) switches at random every 320 ps in series with the board
-supply, and the supply and its return each pass 0.5 nH and 0.1 Ω. The first 32 bits are discarded
+two-level aggressor of `aggr_mvpp` (35 mV) lies in series with the board supply. Each of its dwells
+lasts between 160 and 480 ps, drawn from a fixed seed, and ends on a 20 ps edge towards a level drawn
+afresh, so its steps meet the clocks at every phase while its density at the package resonance
+(376 MHz) stays within 1 dB of a random level every 320 ps. The supply and its return each pass
+0.5 nH and 0.1 Ω. The first 32 bits are discarded
 and the next 127 are judged at the demux outputs. The eye is read on the differential slicer input:
 its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
 width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
