@@ -78,14 +78,51 @@ if length(zref) > 0
   end
 end
 
-* input-referred noise to 9.375 GHz, from 10 MHz above the coupling corner
+* slicer-input noise, integrated from 10 MHz, above the coupling corner, to each band limit
+* The sparse solver runs this deck, because KLU breaks .noise.
 echo "afe: noise"
-noise v(outp, outn) ipd dec 50 10meg 9.375g
-setplot noise2
-if length(inoise_total) > 0
-  let noise_ua_rms = inoise_total*1e6
-  print noise_ua_rms
+noise v(outp, outn) ipd dec 50 10meg 100g
+setplot noise1
+let density = onoise_spectrum^2
+let f = frequency
+let limits = vector(4)
+let limits[0] = 9.375e9
+let limits[1] = 20e9
+let limits[2] = 60e9
+let limits[3] = 100e9
+let power = vector(4)*0
+let k = 1
+while k < length(f)
+  let band = 0
+  while band < 4
+    if f[k-1] < limits[band]
+      let top = f[k]
+      let at_top = density[k]
+      if f[k] > limits[band]
+        let top = limits[band]
+        let at_top = density[k-1] + (density[k] - density[k-1])*(top - f[k-1])/(f[k] - f[k-1])
+      end
+      let power[band] = power[band] + (density[k-1] + at_top)/2*(top - f[k-1])
+    end
+    let band = band + 1
+  end
+  let k = k + 1
 end
+if f[length(f)-1] < 100e9
+  echo "afe: noise sweep stopped short of 100 GHz"
+  quit 1
+end
+let noise_mv_rms_to_9g375 = sqrt(power[0])*1e3
+let noise_mv_rms_to_20g = sqrt(power[1])*1e3
+let noise_mv_rms_to_60g = sqrt(power[2])*1e3
+let noise_mv_rms = sqrt(power[3])*1e3
+let noise_mv_rms_above_20g = sqrt(power[3] - power[1])*1e3
+print noise_mv_rms_to_9g375 noise_mv_rms_to_20g noise_mv_rms_to_60g noise_mv_rms noise_mv_rms_above_20g
+
+* Input-referred noise is the whole-band slicer-input noise over the mid-band transimpedance, the
+* usual definition, not ngspice's inoise_total, which refers each frequency through its own gain.
+let noise_ua_rms = noise_mv_rms*1e-3/10^(ac1.zt_dbohm/20)*1e6
+print noise_ua_rms
 
 * supply to slicer input, 10 MHz to 6 GHz
 echo "afe: supply sweep"

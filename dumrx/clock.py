@@ -11,7 +11,7 @@ UI = stimulus.UI
 
 # run length, by count
 SETTLE_PERIODS = 6
-MEASURED_PERIODS = 20
+MEASURED_PERIODS = 64
 
 WAVE_STEM = "clock"
 COLUMNS = [("reference", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)-v(vss_die)"),
@@ -72,7 +72,10 @@ def analyse(path, vdd, start, count):
     level = vdd / 2
     moved = displacement(time, table["reference"], table["clk0"], level, start, count)
     results = figures(moved)
-    window = time > start
+
+    # die supply over the measured edges
+    edges = measure.rising_edges(time, table["clk0"], level)
+    window = (time > start) & (time <= edges[edges > start][count - 1])
     results["die_pp_mv"] = measure.span(table["die"][window]) * 1e3
     results["die_min_v"] = float(table["die"][window].min())
     results["edge_ps"] = edge_time(time, table["clk0"], vdd, start, count) * 1e12
@@ -99,6 +102,7 @@ def main():
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)
+        results["clock_cpu_min"] = runner.DECK_CPU[WAVE_STEM] / 60
     except (runner.SimulationFailed, ValueError, OSError) as failure:
         print(f"clock bench failed: {failure}", file=sys.stderr)
         return 1

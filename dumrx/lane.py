@@ -455,10 +455,26 @@ def compression_db(small_peak, large_peak, ratio=SWING_RATIO):
     return 20 * math.log10(large_peak / (ratio * small_peak))
 
 
+# front-end AC bench figures, the slicer-input noise by band limit
+FRONT_END_FIGURES = ("zt_dbohm", "noise_mv_rms_to_9g375", "noise_mv_rms_to_20g", "noise_mv_rms_to_60g",
+                     "noise_mv_rms", "noise_mv_rms_above_20g", "noise_ua_rms", "supply_gain_db")
+
+
 def front_end_figures(corner):
-    """Transimpedance, input-referred noise and nominal supply gain from the front-end AC bench deck."""
+    """Transimpedance, slicer-input noise in bands and nominal supply gain from the front-end AC bench deck."""
     run_deck(corner, "afe", bench_deck("benches/afe.sp"), None, None)
-    return bench_figures(corner.folder / "afe.log", ("zt_dbohm", "noise_ua_rms", "supply_gain_db"))
+    return bench_figures(corner.folder / "afe.log", FRONT_END_FIGURES)
+
+
+def front_end_noise(front):
+    """The model's noise fields from the front-end figures.
+
+    The slicer sees the whole-band noise, to 100 GHz, which is an upper bound, because its aperture
+    filters part of it. The input-referred figure is the same noise over the mid-band transimpedance,
+    and the model checks that the two agree.
+    """
+    return {"output_noise": front["noise_mv_rms"] * 1e-3, "input_noise": front["noise_ua_rms"] * 1e-6,
+            "transimpedance": 10 ** (front["zt_dbohm"] / 20)}
 
 
 def threshold_table(figures, variant="error"):
@@ -577,11 +593,10 @@ def model_stage(corner):
         aperture=np.array([data_aperture] * 4 + [error_aperture]),
         offset=np.array([offsets[0]] * 4 + [offsets[1]]),
         trim_step=np.array([slicers["data_slicer_step_mv"] * 1e-3] * 4 + [error_step]),
-        input_noise=front["noise_ua_rms"] * 1e-6, transimpedance=10 ** (front["zt_dbohm"] / 20),
-        clock_jitter=model.CLOCK_JITTER)
+        clock_jitter=model.CLOCK_JITTER, **front_end_noise(front))
 
     # model figures: noise eye, sensitivity and the eye on the lane's bits
-    progress("model: eye with noise, sensitivity and the eye on the lane's bits")
+    progress("model: eye with the whole-band noise, an upper bound, sensitivity and the eye on the lane's bits")
     report("noise_eye_width_ui", model.noise_eye_width_ui(parameters))
     try:
         sensitivity = model.sensitivity_uapp(parameters)
@@ -610,7 +625,7 @@ def model_bits(result, bits, supply, judged_index, words):
     The model runs the transistor lane's pattern and die supply with its noise and jitter off, and
     returns the decision of the first sample whose nearest pulse peak is each judged sent bit.
     """
-    quiet = dataclasses.replace(result.parameters, input_noise=0.0, clock_jitter=0.0)
+    quiet = dataclasses.replace(result.parameters, input_noise=0.0, output_noise=0.0, clock_jitter=0.0)
     pattern = bits[:127]
     if not np.array_equal(np.resize(pattern, bits.size), bits):
         raise SimulationFailed("the lane's bits do not repeat one PRBS7 period")

@@ -89,7 +89,7 @@ class ModelParameters:
     | offset | V | each slicer's own input offset |
     | trim_step | V/code | each slicer's threshold step from code 128 |
     | input_noise, transimpedance | A rms, ohm | input-referred noise and the gain that carries it to the slicer |
-    | output_noise | V rms | noise at the slicer input, in place of the two above |
+    | output_noise | V rms | noise at the slicer input, alone or equal to the product of the two above |
     | clock_jitter | s rms | random jitter of every clock edge |
     """
 

@@ -125,3 +125,16 @@ def test_missing_column_fails(tmp_path):
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises((ValueError, runner.SimulationFailed)):
         clock.analyse(path, VDD, 0.5 * PERIOD, 4)
+
+
+def test_die_supply_is_read_over_the_measured_edges(tmp_path):
+    moved = np.zeros(8)
+    table = bench_table(moved)
+    table["die"] = np.full(table["time"].size, VDD)
+    edges = 1.0 * PERIOD + DELAY + np.arange(8) * PERIOD
+    for moment, bump in ((0.3 * PERIOD, 0.08), (edges[2] - 0.3 * PERIOD, 0.02), (edges[4] + 0.3 * PERIOD, 0.05)):
+        table["die"][np.abs(table["time"] - moment) < 10e-12] += bump
+    path = tmp_path / "clock.dat"
+    write_table(path, table)
+    assert clock.analyse(path, VDD, 0.5 * PERIOD, 4)["die_pp_mv"] == pytest.approx(20, abs=0.1)
+    assert clock.analyse(path, VDD, 0.5 * PERIOD, 6)["die_pp_mv"] == pytest.approx(50, abs=0.1)

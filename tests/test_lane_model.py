@@ -1,5 +1,7 @@
 """Lane model tests"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -278,3 +280,54 @@ def test_displacement_fit_fails_on_bad_edges():
         lane.displacement_fit([200e-12, np.nan, 202e-12], deviation)
     with pytest.raises(runner.SimulationFailed):
         lane.displacement_fit([200e-12, 201e-12, 202e-12], deviation[:2])
+
+
+# afe bench log as ngspice prints it, slow corner figures
+AFE_LOG = """afe: noise
+noise_mv_rms_to_9g375 = 8.137300e+00
+noise_mv_rms_to_20g = 1.174600e+01
+noise_mv_rms_to_60g = 1.491600e+01
+noise_mv_rms = 1.522700e+01
+noise_mv_rms_above_20g = 9.690200e+00
+noise_ua_rms = 5.139300e+00
+zt_dbohm = 6.943400e+01
+supply_gain_db = -3.826500e+01
+"""
+
+
+def front_end_from_log(tmp_path, monkeypatch, text):
+    """Front-end figures through the model stage's own reader, the deck run replaced by a written log."""
+    corner = runner.Corner("slow", 0.665, tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path)
+
+    def written_log(run_corner, stem, body, stop, columns):
+        (run_corner.folder / f"{stem}.log").write_text(text)
+
+    monkeypatch.setattr(lane, "run_deck", written_log)
+    return lane.front_end_figures(corner)
+
+
+def test_model_noise_is_the_bench_whole_band_figure(tmp_path, monkeypatch):
+    print("fake afe log: the model's sigma is the whole-band 15.227 mV, not the 8.14 mV to 9.375 GHz")
+    front = front_end_from_log(tmp_path, monkeypatch, AFE_LOG)
+    result = rectangle_result(0)
+    noisy = dataclasses.replace(result.parameters, **lane.front_end_noise(front))
+    assert noisy.noise_sigma == pytest.approx(15.227e-3, rel=1e-9)
+    sensitivity = model.sensitivity_uapp(noisy)
+    assert sensitivity.output_noise == pytest.approx(15.227e-3, rel=1e-9)
+    assert sensitivity.input_noise == pytest.approx(15.227e-3 / 10 ** (69.434 / 20), rel=1e-4)
+
+
+def test_model_noise_rejects_a_narrow_band_input_figure(tmp_path, monkeypatch):
+    print("fake afe log whose input noise is referred to 9.375 GHz only: the model refuses it")
+    front = front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("5.139300e+00", "3.330000e+00"))
+    result = rectangle_result(0)
+    with pytest.raises(model.ModelParameterError):
+        dataclasses.replace(result.parameters, **lane.front_end_noise(front))
+
+
+def test_front_end_log_without_whole_band_noise_fails(tmp_path, monkeypatch):
+    print("afe log without noise_mv_rms, or with it garbled: the model stage stops")
+    with pytest.raises(runner.SimulationFailed):
+        front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("noise_mv_rms = 1.522700e+01\n", ""))
+    with pytest.raises(runner.SimulationFailed):
+        front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("noise_mv_rms = 1.522700e+01", "noise_mv_rms = nan"))
