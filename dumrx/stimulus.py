@@ -242,6 +242,14 @@ def aggressor(duration, amplitude, seed):
     return np.array(times), np.array(values)
 
 
+def aggressor_deck_lines(duration, seed, name="ah", per_line=6):
+    """Continuation lines of a deck's PWL for the aggressor at unit amplitude, each level written as the
+    parameter {name} or {-name} for half the amplitude and each time in picoseconds."""
+    time, volts = aggressor(duration, 2.0, seed)
+    words = [f"{moment * 1e12:.1f}p {{{'-' if level < 0 else ''}{name}}}" for moment, level in zip(time, volts)]
+    return ["+ " + " ".join(words[start:start + per_line]) for start in range(0, len(words), per_line)]
+
+
 def write_pwl(path, name, plus, minus, time, value, kind="I", decimate=1):
     """Write a PWL source card (name plus minus PWL(...)) with continuation lines."""
     time = np.asarray(time)[::decimate]

@@ -1,5 +1,7 @@
 """Stimulus tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -293,3 +295,17 @@ def test_pwl_cut_short_or_garbled_fails(tmp_path):
         stimulus.read_pwl(path)
     with pytest.raises(FileNotFoundError):
         stimulus.read_pwl(tmp_path / "missing.inc")
+
+
+def test_supply_bench_carries_the_lane_aggressor():
+    from dumrx import lane
+    deck = (Path(__file__).parents[1] / "benches" / "supply.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(deck) if line.startswith("Vagg ")) + 1
+    written = []
+    for line in deck[start:]:
+        if not line.startswith("+"):
+            break
+        written.append(line)
+    expected = stimulus.aggressor_deck_lines(15.36e-9, lane.AGGRESSOR_SEED)
+    expected[-1] += ")"
+    assert written == expected
