@@ -65,9 +65,11 @@ LOADED_RESIDUAL = 5e-12
 
 # The clock path is DC-coupled from the bench clock to clk0 (CML stages with resistor loads to vdd,
 # then inverters held at their own trip point), so an edge's delay follows the supply over the few
-# gate delays that the edge takes to pass, with no coupling capacitor to remember the ns before. The
-# model takes that as a gain and a first-order lag, searched over these lags.
-LAG_SEARCH = np.concatenate([[0.0], np.geomspace(0.5e-12, 1e-9, 120)])
+# gate delays that the edge takes to pass, and through the tail currents that the bias block copies.
+# The model takes that as a gain and a first-order lag. The search stops at 1 ns, because the slowest
+# nodes on that path are the bias block's 500 fF reference capacitors on about 1.8 kohm of diode.
+LAG_LONGEST = 1e-9
+LAG_SEARCH = np.concatenate([[0.0], np.geomspace(0.5e-12, LAG_LONGEST, 120)])
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
