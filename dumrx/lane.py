@@ -63,14 +63,10 @@ LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_
 # An edge 5 ps off the fit, more than the clock bench's whole displacement, means an unsettled path.
 LOADED_RESIDUAL = 5e-12
 
-# The clock path is DC-coupled from the bench clock to clk0 (CML stages with resistor loads to vdd,
-# then inverters held at their own trip point), so an edge's delay follows the supply over the few
-# gate delays that the edge takes to pass, and through the tail currents that the bias block copies.
-# The model takes that as a gain and a first-order lag. The search stops at 1 ns, because the slowest
-# nodes on that path are the bias block's 500 fF reference capacitors on about 1.8 kohm of diode.
-LAG_LONGEST = 1e-9
-LAG_SEARCH = np.concatenate([[0.0], np.geomspace(0.5e-12, LAG_LONGEST, 120)])
-
+# The clock path is DC-coupled from the bench clock to clk0, so an edge's delay follows the supply
+# while the edge passes, and it also follows the supply at the previous edge of the same clock, a
+# clock period earlier. The model takes one gain on each. A first-order lag of the supply left 1 to 2
+# ps rms on the held-back edges, and the two taps 0.1 to 0.3 ps (the failure notes give the runs).
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
 # only and released at time zero.
@@ -381,12 +377,12 @@ def clock_loaded(corner):
 
 @dataclass
 class ClockFit:
-    """Clock phase (s) at the die supply's mean, gain (s/V) and lag (s) of its supply response, the
-    largest residual (s) on the fitted edges, and the judgement on the held-back ones."""
+    """Clock phase (s) at the die supply's mean, gains (s/V) on the supply at each edge and one clock
+    period before it, the largest residual (s) on the fitted edges, and the judgement on the held-back ones."""
 
     phase: float
-    gain: float
-    lag: float
+    now: float
+    previous: float
     residual: float
     model_pp: float
     measured_pp: float
@@ -415,12 +411,23 @@ def supply_response(edges, phases, time, die, settle=LOADED_SETTLE):
         raise SimulationFailed(f"die supply: {failure}")
     fitted, held = slice(0, FIT_EDGES), slice(FIT_EDGES, None)
     edges, phases = edges[settled], phases[settled]
-    phase, gain, lag, residual = displacement_fit(edges[fitted], phases[fitted], time, deviation)
+    phase, now, previous, residual = displacement_fit(edges[fitted], phases[fitted], time, deviation)
     report("clock_displacement_residual_ps", residual * 1e12)
-    if residual > LOADED_RESIDUAL:
-        raise SimulationFailed(f"clk0 strays {residual * 1e12:.2f} ps from its fit against the die supply")
-    model_pp, measured_pp, error_pct = displacement_judgement(gain, lag, edges[held], phases[held], time, deviation)
-    return ClockFit(phase, gain, lag, residual, model_pp, measured_pp, error_pct, int(edges[held].size))
+
+    # An unsettled path can hide in the fit's gains, so the held-back edges are checked as well.
+    try:
+        moves = model.clock_moves(now, previous, edges[held], time, deviation)
+    except ValueError as failure:
+        raise SimulationFailed(f"clock fit: {failure}")
+    strays = (phases[held] - phase - moves + PERIOD / 2) % PERIOD - PERIOD / 2
+    held_residual = float(np.max(np.abs(strays)))
+    report("clock_held_residual_ps", held_residual * 1e12)
+    if max(residual, held_residual) > LOADED_RESIDUAL:
+        raise SimulationFailed(f"clk0 strays {max(residual, held_residual) * 1e12:.2f} ps from its fit against "
+                               "the die supply")
+    model_pp, measured_pp, error_pct = displacement_judgement(now, previous, edges[held], phases[held], time,
+                                                              deviation)
+    return ClockFit(phase, now, previous, residual, model_pp, measured_pp, error_pct, int(edges[held].size))
 
 
 def _about_centre(phases):
@@ -429,71 +436,45 @@ def _about_centre(phases):
     return centre, (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
-def _covers(time, deviation, edges):
-    return (time.ndim == 1 and time.shape == deviation.shape and time.size >= 2
-            and time[0] <= edges.min() and edges.max() < time[-1])
+def _supply_columns(edges, time, deviation):
+    try:
+        return model.clock_supply_taps(edges, time, deviation)
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
 
 
-def displacement_fit(edges, phases, time, deviation, lags=LAG_SEARCH):
-    """Phase at zero deviation, gain against the lagged deviation (s/V), lag (s) and the largest residual
-    of a least-squares fit of clock phases to the die supply's deviation through a first-order lag.
+def displacement_fit(edges, phases, time, deviation):
+    """Phase at zero deviation, gains (s/V) on the die supply's deviation at each edge and one clock
+    period before it, and the largest residual, of a least-squares fit to clock phases.
 
-    The lag is searched over `lags` and refined between its neighbours, the phase and gain are linear.
     The phases are unwrapped about their circular mean, so a phase near the period's ends fits too.
     """
     edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
-    time, deviation = np.asarray(time, dtype=float), np.asarray(deviation, dtype=float)
     if phases.shape != edges.shape or phases.ndim != 1 or phases.size < 4:
         raise SimulationFailed(f"{phases.size} clock edges against the die supply, four or more needed")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(edges))):
         raise SimulationFailed("a clock edge or phase is not finite")
-    if not _covers(time, deviation, edges):
-        raise SimulationFailed("the die supply does not cover the clock edges")
-    try:
-        lagged = {}
-
-        def solve(lag):
-            if lag not in lagged:
-                lagged[lag] = model.lagged_supply_at(edges, time, deviation, lag)
-            level = lagged[lag]
-            if np.ptp(level) <= 0:
-                return math.inf, 0.0, 0.0
-            slope, intercept = np.polyfit(level, moved, 1)
-            return float(np.sum((moved - intercept - slope * level) ** 2)), slope, intercept
-
-        centre, moved = _about_centre(phases)
-        misfits = [solve(lag)[0] for lag in lags]
-    except ValueError as failure:
-        raise SimulationFailed(f"die supply: {failure}")
-    # Take the shortest of equal fits, since edges that all meet a flat supply leave the lag open.
-    misfits = np.array(misfits)
-    if not np.isfinite(misfits.min()):
-        raise SimulationFailed("the die supply does not move at the clock edges")
-    best = int(np.argmax(misfits <= misfits.min() * (1 + 1e-9) + 1e-36))
-    lag = float(lags[best])
-    if 0 < best < len(lags) - 1:
-        found = optimize.minimize_scalar(lambda lag: solve(lag)[0], bounds=(lags[best - 1], lags[best + 1]),
-                                         method="bounded", options={"xatol": 1e-14})
-        if found.fun < misfits[best]:
-            lag = float(found.x)
-    _, slope, intercept = solve(lag)
-    residual = float(np.max(np.abs(moved - intercept - slope * lagged[lag])))
-    return float((centre + intercept) % PERIOD), float(slope), lag, residual
+    columns = _supply_columns(edges, time, deviation)
+    centre, moved = _about_centre(phases)
+    matrix = np.column_stack([np.ones(edges.size), columns])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, moved, rcond=None)
+    if rank < 3:
+        raise SimulationFailed("the die supply does not move the clock edges' two taps apart")
+    intercept, now, previous = solution
+    residual = float(np.max(np.abs(moved - matrix @ solution)))
+    return float((centre + intercept) % PERIOD), float(now), float(previous), residual
 
 
-def displacement_judgement(gain, lag, edges, phases, time, deviation):
-    """The model's displacement pp (s) at the clock edges, from its gain (s/V) and lag (s) on the die
-    supply's deviation, the measured phases' pp (s) and the model's error in % of the measured pp."""
+def displacement_judgement(now, previous, edges, phases, time, deviation):
+    """The model's displacement pp (s) at the clock edges, from its gains (s/V) on the die supply's
+    deviation, the measured phases' pp (s) and the model's error in % of the measured pp."""
     edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
-    time, deviation = np.asarray(time, dtype=float), np.asarray(deviation, dtype=float)
     if edges.shape != phases.shape or edges.ndim != 1 or edges.size < 2:
         raise SimulationFailed(f"{edges.size} clock edges and {phases.size} phases, two or more matching needed")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases)) and math.isfinite(gain)):
-        raise SimulationFailed("a clock edge, phase or the gain is not finite")
-    if not _covers(time, deviation, edges):
-        raise SimulationFailed("the die supply does not cover the clock edges")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases))):
+        raise SimulationFailed("a clock edge or phase is not finite")
     try:
-        moves = gain * model.lagged_supply_at(edges, time, deviation, lag)
+        moves = model.clock_moves(now, previous, edges, time, deviation)
     except ValueError as failure:
         raise SimulationFailed(f"die supply: {failure}")
     _, moved = _about_centre(phases)
@@ -513,8 +494,8 @@ def clock_table(corner):
     loaded = clock_loaded(corner)
     correction = (loaded.phase - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     report("clock_load_correction_ps", correction * 1e12)
-    report("clock_displacement_ps_per_mv", loaded.gain * 1e12 * 1e-3)
-    report("clock_lag_ps", loaded.lag * 1e12)
+    report("clock_displacement_ps_per_mv", loaded.now * 1e12 * 1e-3)
+    report("clock_displacement_previous_ps_per_mv", loaded.previous * 1e12 * 1e-3)
     report("clock_judged_edges", loaded.judged)
     report("clock_model_displacement_ps_pp", loaded.model_pp * 1e12)
     report("clock_measured_displacement_ps_pp", loaded.measured_pp * 1e12)
@@ -698,8 +679,8 @@ def model_stage(corner):
     # supply, which is the worst case.
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=limit,
-        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=loaded.gain,
-        clock_lag=loaded.lag,
+        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=loaded.now,
+        clock_displacement_previous=loaded.previous,
         phase_i=phase_i, phase_q=phase_q,
         aperture=np.array([data_aperture] * 4 + [error_aperture]),
         offset=np.array([offsets[0]] * 4 + [offsets[1]]),

@@ -31,9 +31,6 @@ SENSITIVITY_ERROR_RATE = 1e-12
 # highest photocurrent swing that the sensitivity search tries
 SENSITIVITY_CEILING = 1e-2
 
-# longest lag of the clock's supply response that the parameters take
-CLOCK_LAG_LIMIT = 10e-9
-
 
 class ModelParameterError(ValueError):
     pass
@@ -86,8 +83,8 @@ class ModelParameters:
     | pulse_time, pulse | s, V | differential slicer input for one 100 uA bit from the bit's start, evenly spaced |
     | compression_limit | V | L of the front end L * tanh(x / L) on the linear sum |
     | supply_gain | V/V | die supply to differential slicer input |
-    | clock_displacement | s/V | every sampling instant against the lagged die supply's deviation from its mean |
-    | clock_lag | s | time constant of the first-order lag from the die supply to that displacement, 0 for none |
+    | clock_displacement | s/V | every sampling instant against the die supply's deviation from its mean at the edge |
+    | clock_displacement_previous | s/V | the same against the deviation one clock period before the edge |
     | phase_i, phase_q | s | clk0 at d0 by I code, clk90 by Q code, modulo the period after the bench I clock |
     | aperture | s | each slicer's sampling instant after its clock edge, d0 to d3 then e |
     | offset | V | each slicer's own input offset |
@@ -102,7 +99,7 @@ class ModelParameters:
     compression_limit: float
     supply_gain: float
     clock_displacement: float
-    clock_lag: float
+    clock_displacement_previous: float
     phase_i: np.ndarray
     phase_q: np.ndarray
     aperture: np.ndarray
@@ -129,7 +126,8 @@ class ModelParameters:
         # supply coupling
         self.supply_gain = _number("supply_gain", self.supply_gain, -100.0, 100.0)
         self.clock_displacement = _number("clock_displacement", self.clock_displacement, -PERIOD, PERIOD)
-        self.clock_lag = _number("clock_lag", self.clock_lag, 0.0, CLOCK_LAG_LIMIT)
+        self.clock_displacement_previous = _number("clock_displacement_previous", self.clock_displacement_previous,
+                                                   -PERIOD, PERIOD)
 
         # clock tables and slicers
         for name in ("phase_i", "phase_q"):
@@ -233,77 +231,44 @@ def _supply_at(moment, supply_time, supply_deviation):
 
 
 @numba.njit(cache=False)
-def _lag_step(value, lagged, rise, interval, lag):
-    """Lagged value after an interval over which the input rises linearly from value by rise."""
-    if lag == 0.0:
-        return value + rise
-    ratio = interval / lag
-    spread = -math.expm1(-ratio) / ratio if ratio > 0 else 1.0
-    return value + rise + (lagged - value) * math.exp(-ratio) - rise * spread
+def _clock_move(nominal, supply_time, supply_deviation, now, previous):
+    """Displacement of a clock edge from the die supply at the edge and one clock period before it."""
+    return (now * _supply_at(nominal, supply_time, supply_deviation)
+            + previous * _supply_at(nominal - PERIOD, supply_time, supply_deviation))
 
 
-@numba.njit(cache=False)
-def _lagged(time, value, lag):
-    """value through a first-order lag, exact for a waveform linear between its points, starting settled."""
-    result = np.empty(value.size)
-    if value.size == 0:
-        return result
-    result[0] = value[0]
-    for index in range(1, value.size):
-        result[index] = _lag_step(value[index - 1], result[index - 1], value[index] - value[index - 1],
-                                  time[index] - time[index - 1], lag)
-    return result
-
-
-@numba.njit(cache=False)
-def _lagged_at(moment, supply_time, supply_deviation, lagged, lag):
-    """Lagged die supply deviation at a moment, exact between the points, the waveform repeating from its start."""
-    if supply_time.size < 2:
-        return 0.0
-    position = moment % supply_time[-1]
-    right = min(max(np.searchsorted(supply_time, position, side="right"), 1), supply_time.size - 1)
-    left = right - 1
-    interval = position - supply_time[left]
-    rise = (supply_deviation[right] - supply_deviation[left]) * interval / (supply_time[right] - supply_time[left])
-    return _lag_step(supply_deviation[left], lagged[left], rise, interval, lag)
-
-
-def _lag_input(time, deviation, lag):
+def clock_supply_taps(moments, time, deviation):
+    """The die supply's deviation (time, deviation) at each moment and a clock period before it, as the
+    model's clock edges read it. Both must lie within the waveform."""
     time = np.asarray(time, dtype=float)
     deviation = np.asarray(deviation, dtype=float)
-    if time.ndim != 1 or time.shape != deviation.shape or np.any(np.diff(time) <= 0):
-        raise ValueError("the lag needs rising times and matching values")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation))):
-        raise ValueError("the lag's input holds a non-finite value")
-    return time, deviation, _number("lag", lag, 0.0, CLOCK_LAG_LIMIT)
-
-
-def lagged_supply(time, deviation, lag):
-    """Die supply deviation through the clock's first-order lag, on the supply's own time points."""
-    time, deviation, lag = _lag_input(time, deviation, lag)
-    return _lagged(time, deviation, lag)
-
-
-def lagged_supply_at(moments, time, deviation, lag):
-    """The lagged die supply deviation at each moment within the waveform, as the model's clock sees it."""
-    time, deviation, lag = _lag_input(time, deviation, lag)
     moments = np.asarray(moments, dtype=float)
-    if time.size < 2 or moments.ndim != 1 or not np.all((moments >= time[0]) & (moments < time[-1])):
-        raise ValueError("the moments lie outside the die supply waveform")
-    lagged = _lagged(time, deviation, lag)
-    return np.array([_lagged_at(moment - time[0], time - time[0], deviation, lagged, lag) for moment in moments])
+    if time.ndim != 1 or time.shape != deviation.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("the die supply needs rising times and matching values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation)) and np.all(np.isfinite(moments))):
+        raise ValueError("the die supply or a moment is not finite")
+    if moments.ndim != 1 or not np.all((moments - PERIOD >= time[0]) & (moments < time[-1])):
+        raise ValueError("a moment or the one a clock period before it lies outside the die supply waveform")
+    start = time - time[0]
+    return np.array([[_supply_at(moment - time[0], start, deviation),
+                      _supply_at(moment - time[0] - PERIOD, start, deviation)] for moment in moments]).reshape(-1, 2)
+
+
+def clock_moves(now, previous, moments, time, deviation):
+    """The model's displacement of clock edges at the moments, with gains now and previous (s/V)."""
+    gains = np.array([_number("now", now, -PERIOD, PERIOD), _number("previous", previous, -PERIOD, PERIOD)])
+    return clock_supply_taps(moments, time, deviation) @ gains
 
 
 @numba.njit(cache=False)
 def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, symbols, bit_first, peak_time, ui,
-                   pulse, step, limit, supply_time, supply_deviation, clock_supply, clock_lag, supply_gain,
-                   clock_displacement, jitter, sigma, aperture, offset, trim_step, data, error, times, values, error_values, cursor,
-                   phase_error):
+                   pulse, step, limit, supply_time, supply_deviation, supply_gain, clock_displacement,
+                   clock_displacement_previous, jitter, sigma, aperture, offset, trim_step, data, error, times, values,
+                   error_values, cursor, phase_error):
     """Sample and decide every clock period of a run of words.
 
     phase (clk0, unwrapped), quadrature (clk90 after clk0), trims and level hold one entry a word.
-    draws holds four edge jitters and four noise samples a period, in standard units. clock_supply is
-    the die supply's deviation through the clock's lag of clock_lag, on the supply's time points.
+    draws holds four edge jitters and four noise samples a period, in standard units.
     """
     for period in range(draws.shape[0]):
         word = period // PERIODS_PER_WORD
@@ -311,8 +276,8 @@ def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, sym
         for slicer in range(4):
             # clock edge, moved by the die supply and jitter
             nominal = start + (slicer // 2) * (PERIOD / 2) + (slicer % 2) * quadrature[word]
-            edge = nominal + clock_displacement * _lagged_at(nominal, supply_time, supply_deviation, clock_supply,
-                                                             clock_lag)
+            edge = nominal + _clock_move(nominal, supply_time, supply_deviation, clock_displacement,
+                                         clock_displacement_previous)
             edge += jitter * draws[period, slicer]
 
             # slicer input: compressed front end, supply ripple and noise
@@ -521,8 +486,8 @@ class LaneModel:
     The sent bits repeat a pattern (PRBS7 by default) from 0 s, one a unit interval of the sender.
     They may carry a frequency offset (ppm, positive when the sender is fast) and sinusoidal jitter
     (sj_uipp, sj_frequency). Before the first bit the input sits at the pattern's mean, as in the
-    lane bench. The die supply is a waveform (time, volts) that repeats from its start, or quiet. The
-    clock's lag on it starts settled at its first point, as the transistor runs do from their operating point.
+    lane bench. The die supply is a waveform (time, volts) that repeats from its start, or quiet. An
+    edge in the first clock period reads the supply one period before it from the waveform's end.
     """
 
     def __init__(self, parameters, pattern=None, seed=NOISE_SEED, supply=None, sj_uipp=0.0, sj_frequency=0.0,
@@ -551,7 +516,6 @@ class LaneModel:
             self.supply_time = time - time[0]
             mean = np.trapezoid(volts, time) / (time[-1] - time[0])
             self.supply_deviation = volts - mean
-        self.clock_supply = lagged_supply(self.supply_time, self.supply_deviation, parameters.clock_lag)
 
         # clock and bit history
         self.period = 0
@@ -612,7 +576,8 @@ class LaneModel:
 
         # send every bit that the last sample can reach, with a margin for jitter and the supply
         self._send_until((self.period + periods + 1) * PERIOD + phase.max() + np.abs(parameters.aperture).max()
-                         + abs(parameters.clock_displacement) * np.abs(self.clock_supply).max(initial=0.0)
+                         + (abs(parameters.clock_displacement) + abs(parameters.clock_displacement_previous))
+                         * np.abs(self.supply_deviation).max(initial=0.0)
                          + 10 * parameters.clock_jitter)
 
         # sample and decide
@@ -621,9 +586,9 @@ class LaneModel:
         cursor, phase_error = np.empty(4 * periods, np.int64), np.empty(4 * periods)
         _slice_periods(self.period, phase, quadrature, trims, level, draws, self.bit_times, self.bit_symbols,
                        self.bit_first, parameters.peak_time, self.sender_ui, parameters.pulse, parameters.step,
-                       parameters.compression_limit, self.supply_time, self.supply_deviation, self.clock_supply,
-                       parameters.clock_lag, parameters.supply_gain,
-                       parameters.clock_displacement, parameters.clock_jitter, parameters.noise_sigma,
+                       parameters.compression_limit, self.supply_time, self.supply_deviation, parameters.supply_gain,
+                       parameters.clock_displacement, parameters.clock_displacement_previous,
+                       parameters.clock_jitter, parameters.noise_sigma,
                        parameters.aperture, parameters.offset, parameters.trim_step, data, error, times, values,
                        error_values, cursor, phase_error)
         sent = np.where(cursor >= 0, self.bit_values[np.maximum(cursor - self.bit_first, 0)], -1).astype(np.int8)

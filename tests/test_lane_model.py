@@ -227,7 +227,7 @@ def rectangle_result(code):
     table = (np.arange(64) * 5e-12 + 40e-12) % lane.PERIOD
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=0.25, supply_gain=0.0, clock_displacement=0.0,
-        clock_lag=0.0, phase_i=table, phase_q=table, aperture=np.zeros(5), offset=np.zeros(5),
+        clock_displacement_previous=0.0, phase_i=table, phase_q=table, aperture=np.zeros(5), offset=np.zeros(5),
         trim_step=np.array([1.875e-3] * 4 + [10e-3]), input_noise=3e-6, transimpedance=5e3, clock_jitter=1e-12)
     return lane.ModelResult(code, 0.0, table, 140, parameters, 0.0, 0.0)
 
@@ -265,27 +265,27 @@ def die_supply(seed=3, stop=6.4e-9, swing=50e-3):
     return time, np.convolve(np.interp(time, knots, levels), window / window.sum(), mode="same")
 
 
-def two_tap_edges(time, deviation, now=-60e-12, later=-40e-12, delay=80e-12, noise=0.1e-12, centre=200e-12):
-    """clk0 edges whose phases follow the die supply through two taps, the second `delay` later, with noise."""
+def two_tap_edges(time, deviation, now=-60e-12, previous=40e-12, noise=0.1e-12, centre=200e-12):
+    """clk0 edges whose phases follow the die supply at the edge and a period before it, with noise."""
     nominal = centre + np.arange(1, 19) * lane.PERIOD
-    moved = now * np.interp(nominal, time, deviation) + later * np.interp(nominal - delay, time, deviation)
+    moved = now * np.interp(nominal, time, deviation) + previous * np.interp(nominal - lane.PERIOD, time, deviation)
     moved += noise * np.random.default_rng(7).standard_normal(nominal.size)
-    phases = (centre + moved) % lane.PERIOD
-    return nominal + moved, phases
+    return nominal + moved, (centre + moved) % lane.PERIOD
 
 
 @pytest.mark.parametrize("centre", [211.6e-12, 319.0e-12, 1.0e-12])
-def test_displacement_fit_known_gain_and_lag(centre):
-    print("phases made by the model's own lag: the fit returns its phase, gain and lag")
+def test_displacement_fit_known_gains(centre):
+    print("noiseless phases from two taps: the fit returns the phase and both gains")
     time, deviation = die_supply()
     edges = centre + np.arange(5, 13) * lane.PERIOD
-    for gain, lag in ((-52e-12, 0.0), (-52e-12, 37e-12), (80e-12, 120e-12)):
-        phases = (centre + gain * model.lagged_supply_at(edges, time, deviation, lag)) % lane.PERIOD
-        phase, found_gain, found_lag, residual = lane.displacement_fit(edges, phases, time, deviation)
-        assert (phase - centre + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2 == pytest.approx(0.0, abs=1e-15)
-        assert found_gain == pytest.approx(gain, rel=1e-4)
-        assert found_lag == pytest.approx(lag, abs=0.1e-12)
-        assert residual < 1e-15
+    for now, previous in ((-52e-12, 0.0), (-52e-12, 37e-12), (80e-12, -120e-12)):
+        moved = now * np.interp(edges, time, deviation) + previous * np.interp(edges - lane.PERIOD, time, deviation)
+        phases = (centre + moved) % lane.PERIOD
+        phase, found_now, found_previous, residual = lane.displacement_fit(edges, phases, time, deviation)
+        assert (phase - centre + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2 == pytest.approx(0.0, abs=2e-15)
+        assert found_now == pytest.approx(now, rel=1e-3, abs=1e-15)
+        assert found_previous == pytest.approx(previous, rel=1e-3, abs=1e-15)
+        assert residual < 2e-15
 
 
 def test_displacement_fit_reports_the_largest_residual():
@@ -296,7 +296,7 @@ def test_displacement_fit_reports_the_largest_residual():
         phases = np.full(edges.size, 200e-12)
         phases[4] += bump
         _, _, _, residual = lane.displacement_fit(edges, phases, time, deviation)
-        assert 2.2e-12 < residual <= 3e-12
+        assert 2.0e-12 < residual <= 3e-12
 
 
 def test_displacement_fit_fails_on_bad_edges():
@@ -308,6 +308,7 @@ def test_displacement_fit_fails_on_bad_edges():
                       (edges, np.where(edges > 3e-9, np.nan, phases), time, deviation),
                       (edges, phases, time, np.zeros(time.size)),
                       (edges, phases, time[:2000], deviation[:2000]),
+                      (edges - 1.6e-9, phases, time, deviation),
                       (edges, phases, time[::-1], deviation),
                       (edges, phases, time, deviation[:-1])]:
         with pytest.raises(runner.SimulationFailed):
@@ -315,25 +316,26 @@ def test_displacement_fit_fails_on_bad_edges():
 
 
 def test_two_tap_series_judged_on_the_held_back_edges():
-    print("edges from two taps with noise: the fitted lag passes, a factor-2 gain error either way fails")
+    print("noisy two-tap edges: the fitted gains pass, a factor-2 gain error either way fails")
     time, deviation = die_supply()
     edges, phases = two_tap_edges(time, deviation)
     fit = lane.supply_response(edges, phases, time, deviation + 0.7)
-    print(f"gain {fit.gain * 1e12 * 1e-3:.4f} ps/mV, lag {fit.lag * 1e12:.1f} ps, model {fit.model_pp * 1e12:.2f} ps pp, "
+    print(f"gains {fit.now * 1e9:.4f} and {fit.previous * 1e9:.4f} ps/mV, model {fit.model_pp * 1e12:.2f} ps pp, "
           f"measured {fit.measured_pp * 1e12:.2f} ps pp, error {fit.error_pct:.1f}%")
     assert fit.judged == np.count_nonzero(edges > lane.LOADED_SETTLE) - lane.FIT_EDGES >= lane.JUDGED_EDGES
     assert fit.measured_pp > 2e-12
+    assert fit.now == pytest.approx(-60e-12, rel=0.1) and fit.previous == pytest.approx(40e-12, rel=0.1)
     assert fit.error_pct < ROW_LIMIT_PCT
 
-    # the judgement alone, with the gain wrong by 2 either way
+    # the judgement alone, with the gains wrong by 2 either way
     settled = edges > lane.LOADED_SETTLE
     held = edges[settled][lane.FIT_EDGES:], phases[settled][lane.FIT_EDGES:]
-    centred = deviation + 0.7 - measure.average(time, deviation + 0.7, lane.LOADED_SETTLE, time[-1])
-    right = lane.displacement_judgement(fit.gain, fit.lag, *held, time, centred)
-    assert right == pytest.approx((fit.model_pp, fit.measured_pp, fit.error_pct), rel=1e-12)
+    centred = deviation - measure.average(time, deviation, lane.LOADED_SETTLE, time[-1])
+    right = lane.displacement_judgement(fit.now, fit.previous, *held, time, centred)
+    assert right == pytest.approx((fit.model_pp, fit.measured_pp, fit.error_pct), rel=1e-9)
     for factor in (2.0, 0.5):
-        _, _, error = lane.displacement_judgement(factor * fit.gain, fit.lag, *held, time, centred)
-        print(f"gain times {factor}: {error:.1f}%")
+        _, _, error = lane.displacement_judgement(factor * fit.now, factor * fit.previous, *held, time, centred)
+        print(f"gains times {factor}: {error:.1f}%")
         assert error > ROW_LIMIT_PCT
 
 
@@ -347,8 +349,9 @@ def test_judgement_pp_in_either_order():
         assert measured_pp == pytest.approx(5e-12, rel=1e-9)
         assert model_pp == pytest.approx(10e-12 * 0.008, rel=1e-9)
         assert error == pytest.approx(abs(0.08 - 5) / 5 * 100, rel=1e-9)
-    model_pp, _, _ = lane.displacement_judgement(10e-12, 0.0, edges[::-1], [200e-12] * 2 + [204e-12], time, deviation)
-    assert model_pp == pytest.approx(10e-12 * 0.008, rel=1e-9)
+    model_pp, _, _ = lane.displacement_judgement(10e-12, -4e-12, edges[::-1], [200e-12] * 2 + [204e-12], time,
+                                                 deviation)
+    assert model_pp == pytest.approx(6e-12 * 0.008, rel=1e-9)
 
 
 def test_judgement_fails_on_garbled_input():
@@ -357,9 +360,10 @@ def test_judgement_fails_on_garbled_input():
     for arguments in [(10e-12, 0.0, edges[:1], phases[:1], time, deviation),
                       (10e-12, 0.0, edges, phases[:2], time, deviation),
                       (float("nan"), 0.0, edges, phases, time, deviation),
-                      (10e-12, -1e-12, edges, phases, time, deviation),
+                      (10e-12, float("inf"), edges, phases, time, deviation),
                       (10e-12, 0.0, edges, np.full(3, 200e-12), time, deviation),
                       (10e-12, 0.0, edges + 5e-9, phases, time, deviation),
+                      (10e-12, 0.0, edges - 1.9e-9, phases, time, deviation),
                       (10e-12, 0.0, edges, [204e-12, np.inf, 200e-12], time, deviation)]:
         with pytest.raises(runner.SimulationFailed):
             lane.displacement_judgement(*arguments)
@@ -369,14 +373,16 @@ def test_supply_response_needs_settled_edges():
     print("an unsettled path, then too few edges, fail")
     time, deviation = die_supply()
     edges, phases = two_tap_edges(time, deviation)
-    unsettled = (phases + 20e-12 * np.exp(-(edges - lane.LOADED_SETTLE) / 0.6e-9)) % lane.PERIOD
-    with pytest.raises(runner.SimulationFailed, match="strays"):
-        lane.supply_response(edges, unsettled, time, deviation + 0.7)
+    for start in (20e-12, -20e-12):
+        unsettled = (phases + start * np.exp(-(edges - lane.LOADED_SETTLE) / 0.6e-9)) % lane.PERIOD
+        with pytest.raises(runner.SimulationFailed, match="strays|clock fit"):
+            lane.supply_response(edges, unsettled, time, deviation + 0.7)
     short = slice(0, np.count_nonzero(edges <= lane.LOADED_SETTLE) + lane.FIT_EDGES + lane.JUDGED_EDGES - 1)
     with pytest.raises(runner.SimulationFailed, match="settled clock edges"):
         lane.supply_response(edges[short], phases[short], time, deviation + 0.7)
     with pytest.raises(runner.SimulationFailed):
         lane.supply_response(edges, phases[:-1], time, deviation + 0.7)
+
 
 # afe bench log as ngspice prints it, slow corner figures
 AFE_LOG = """afe: noise

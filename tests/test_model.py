@@ -23,7 +23,7 @@ BALANCED = np.append(prbs7(127), 0)
 
 def parameters(pulse_time, pulse, **changes):
     values = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=99.0, supply_gain=0.0, clock_displacement=0.0,
-                  clock_lag=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5),
+                  clock_displacement_previous=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5),
                   trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0, clock_jitter=0.0)
     values.update(changes)
     return model.ModelParameters(**values)
@@ -226,44 +226,48 @@ def test_supply_moves_the_waveform_and_the_clock():
     assert np.allclose(moved.times - quiet.times, 2e-10 * deviation, atol=1e-18)
 
 
-def test_clock_follows_the_supply_through_its_lag():
-    print("die supply stepping 20 mV at 1.1 ns, clock lag 100 ps")
+def test_clock_follows_the_supply_at_the_edge_and_a_period_before():
+    print("die supply stepping 20 mV at 1.1 ns: edges within a period after the step move by the first gain only")
     pulse_time, pulse = ramp()
     supply = (np.array([0, 1.1e-9, 1.1e-9 + 1e-15, 2.2e-9]), np.array([0.69, 0.69, 0.71, 0.71]))
     quiet = model.LaneModel(parameters(pulse_time, pulse), pattern=BALANCED).advance(8, 8, 24, [128] * 4, 128)
-    lagged = model.LaneModel(parameters(pulse_time, pulse, clock_displacement=2e-10, clock_lag=100e-12),
-                             pattern=BALANCED, supply=supply).advance(8, 8, 24, [128] * 4, 128)
-
-    # The edges before the step sit at -10 mV, since the lag starts settled, and those after it
-    # rise towards +10 mV with the lag.
+    moved = model.LaneModel(parameters(pulse_time, pulse, clock_displacement=2e-10, clock_displacement_previous=-6e-11),
+                            pattern=BALANCED, supply=supply).advance(8, 8, 24, [128] * 4, 128)
     nominal = quiet.times % 2.2e-9
-    since = nominal - 1.1e-9
-    expected = np.where(since < 0, -0.01, 0.01 - 0.02 * np.exp(-np.clip(since, 0, None) / 100e-12))
-    assert np.allclose(lagged.times - quiet.times, 2e-10 * expected, atol=1e-16)
-    assert np.ptp(lagged.times - quiet.times) > 3e-12
+    shift = moved.times - quiet.times
+    level = np.where(nominal < 1.1e-9, -0.01, 0.01)
+    earlier = np.where((nominal - PERIOD) % 2.2e-9 < 1.1e-9, -0.01, 0.01)
+
+    # Leave out edges whose earlier tap falls exactly on a step of the supply or its wrap.
+    on_step = np.abs(((nominal - PERIOD) + 0.55e-9) % 1.1e-9 - 0.55e-9) < 1e-13
+    assert 0 < np.count_nonzero(on_step) < 8
+    assert np.allclose(shift[~on_step], (2e-10 * level - 6e-11 * earlier)[~on_step], atol=1e-18)
+    just_after = (nominal > 1.1e-9) & (nominal < 1.1e-9 + PERIOD)
+    assert np.allclose(shift[just_after], 2e-12 + 6e-13, atol=1e-18)
+    settled = (nominal > 1.1e-9 + PERIOD)
+    assert np.allclose(shift[settled], 2e-12 - 6e-13, atol=1e-18)
+
+    # the first edges read the supply a period before them from the waveform's end
+    first = quiet.times < PERIOD
+    assert np.allclose(shift[first], -2e-12 - 6e-13, atol=1e-18)
 
 
-def test_lagged_supply_known_answers():
-    print("a ramp settles to the input less the slope times the lag; a step rises as 1 - exp(-t / lag)")
-    time = np.linspace(0, 2e-9, 401)
-    ramp_volts = 1e7 * time
-    lagged = model.lagged_supply(time, ramp_volts, 50e-12)
-    assert lagged[-1] == pytest.approx(ramp_volts[-1] - 1e7 * 50e-12, rel=1e-9)
-    assert np.array_equal(model.lagged_supply(time, ramp_volts, 0.0), ramp_volts)
-
-    # a step on a coarse and uneven grid, exact at every point
-    time = np.concatenate([[0.0, 1e-9, 1e-9 + 1e-15], 1e-9 + np.cumsum([7e-12, 40e-12, 3e-12, 150e-12])])
-    volts = np.concatenate([[0.0, 0.0], np.full(5, 0.02)])
-    lagged = model.lagged_supply(time, volts, 30e-12)
-    after = time[2:] - (time[1] + time[2]) / 2
-    assert np.allclose(lagged[2:], 0.02 * (1 - np.exp(-after / 30e-12)), atol=1e-6 * 0.02)
-    assert np.all(lagged[:2] == 0)
-
-    # garbled input
-    for arguments in [(time[::-1], volts, 30e-12), (time, volts[:-1], 30e-12), (time, volts, -1e-12),
-                      (time, np.where(volts > 0, np.nan, 0.0), 30e-12), (time, volts, float("inf"))]:
+def test_clock_moves_known_answer_and_garbled_input():
+    print("supply ramp: the two taps read it at the edge and 320 ps before")
+    time = np.array([0.0, 4e-9])
+    deviation = np.array([-0.02, 0.02])
+    moments = np.array([1e-9, 2.5e-9])
+    taps = model.clock_supply_taps(moments, time, deviation)
+    assert np.allclose(taps, [[-0.01, -0.0132], [0.005, 0.0018]], atol=1e-12)
+    assert np.allclose(model.clock_moves(-1e-10, 5e-11, moments, time, deviation),
+                       -1e-10 * taps[:, 0] + 5e-11 * taps[:, 1], atol=1e-20)
+    for arguments in [(moments, time[::-1], deviation), (moments, time, deviation[:1]),
+                      (np.array([0.2e-9]), time, deviation), (np.array([4e-9]), time, deviation),
+                      (np.array([np.nan]), time, deviation), (moments, time, np.array([0.0, np.inf]))]:
         with pytest.raises(ValueError):
-            model.lagged_supply(*arguments)
+            model.clock_supply_taps(*arguments)
+    with pytest.raises(ValueError):
+        model.clock_moves(float("nan"), 0.0, moments, time, deviation)
 
 
 def test_frequency_offset_and_sinusoidal_jitter():
@@ -322,7 +326,7 @@ def test_missing_or_garbled_parameters_raise():
     print("missing, non-finite and garbled fields")
     pulse_time, pulse = rectangle()
     good = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=0.3, supply_gain=0.05, clock_displacement=1e-10,
-                clock_lag=30e-12, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3),
+                clock_displacement_previous=-4e-11, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3),
                 output_noise=0.01)
     assert model.ModelParameters.from_mapping(good).noise_sigma == 0.01
     garbled = [
@@ -331,10 +335,9 @@ def test_missing_or_garbled_parameters_raise():
         {"compression_limit": -0.3},
         {"supply_gain": "0.05"},
         {"clock_displacement": True},
-        {"clock_lag": -1e-12},
-        {"clock_lag": float("nan")},
-        {"clock_lag": None},
-        {"clock_lag": 1.0},
+        {"clock_displacement_previous": float("nan")},
+        {"clock_displacement_previous": None},
+        {"clock_displacement_previous": 1.0},
         {"phase_i": TABLE[:63]},
         {"phase_q": TABLE * 1e12},
         {"aperture": np.array([0, 0, 0, np.inf, 0])},
