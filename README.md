@@ -70,7 +70,9 @@ spans 100.28 µA at typ and slow and 100.30 µA at fast, the difference being th
 of those sections at a 2 ps step.
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
-clock jitter and the `.noise` input noise of the afe bench (2.37, 3.33 and 1.93 µA rms).
+clock jitter and the afe bench's slicer-input noise integrated to 100 GHz. That noise is an upper
+bound, because the slicer's aperture filters part of what lies above 20 GHz, so the noise eye width
+and the sensitivity are pessimistic.
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
@@ -159,12 +161,13 @@ slicer's own sampling instant, the clock displacement against the die supply and
 jitter. The error slicer samples bit 0 against its level. The model runs word by word with codes,
 trims and level per word, so a logic bench can drive it, and it also gives the noiseless waveform,
 the eye width with its noise at 1e-6 (`noise_eye_width_ui`) and an estimate of the sensitivity at
-1e-12 (`sensitivity_uapp`).
+1e-12 (`sensitivity_uapp`). The noise is the slicer-input noise over the whole band, so both
+figures are bounds from the pessimistic side.
 
 | Parameter | Block simulation in the model stage |
 |---|---|
 | Linear pulse response and compression limit | front end with its slicer load from the operating point at the mean photocurrent, five zero bits and one one bit of 10 µApp and of 100 µApp, L fitted by least squares over the whole response |
-| Transimpedance, input-referred noise, supply gain | `benches/afe.sp`, AC and `.noise` |
+| Transimpedance, noise, supply gain | `benches/afe.sp`, AC and `.noise`: the differential output noise integrated from 10 MHz to 100 GHz is the slicer-input noise, and over the mid-band transimpedance (500 MHz) it is the input-referred noise |
 | Interpolator tables for I and Q | `benches/pi.sp` code sweep at an 8 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
 | Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients, the error slicer's thresholds at mid-scale and about its level |
 | Clock displacement against the supply | the clock bench's deck at code 0, shorter: clk0's phase at six or seven settled edges fitted as a straight line of the die supply's deviation |
@@ -201,9 +204,10 @@ current holds the pattern mean through the operating point and ramps into the fi
 two-level aggressor of `aggr_mvpp` (35 mV) lies in series with the board supply. Each of its dwells
 lasts between 160 and 480 ps, drawn from a fixed seed, and ends on a 20 ps edge towards a level drawn
 afresh, so its steps meet the clocks at every phase while its density at the package resonance
-(376 MHz) stays within 1 dB of a random level every 320 ps. The supply and its return each pass
-0.5 nH and 0.1 Ω. The first 32 bits are discarded
-and the next 127 are judged at the demux outputs. The eye is read on the differential slicer input:
+(376 MHz) stays within 1 dB of a random level every 320 ps. The supply bench carries the same
+aggressor over its first 15.36 ns. The supply and its return each pass 0.5 nH and 0.1 Ω. The first
+32 bits are discarded and the next 127 are judged at the demux outputs. The eye is read on the
+differential slicer input:
 its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
 width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
 a 2 ps maximum step with gear integration at every corner. At fast the bench clocks are B sources,
@@ -214,6 +218,13 @@ The psrr bench draws each transistor's threshold shift from a hash of the seed a
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
 its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
 gain from 10 MHz to 6 GHz.
+
+The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
+(`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
+prints the part above 20 GHz (`noise_mv_rms_above_20g`), which the peaked chain passes beyond its
+signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_ua_rms`, the usual
+definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
+own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
 
 Until the logic exists, the codes handed to the transistor lane are chosen by the model stage: the
 interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the

@@ -185,3 +185,9 @@ Doubling every tail stack and its reference (280/560 and 340/680 fins, about 2.4
 
 ## ch_stage: feed-forward rejection still short of 30 dB
 The front end now has a 40-fin feed-forward PMOS into the first stage's first tail, with a gate that copies the stage's PMOS reference through 1 MOhm and is held to vss by 1 pF, so its DC current stays near 73 uA at every corner. With the doubled tails, Cob at 10 pF and the pad resistor, the psrr bench gives 18.6 dB worst and 25.2 dB median at slow, 19.8 dB and 27.2 dB at typ and 16.5 dB and 25.0 dB at fast, against 14.9, 15.2 and 13.7 dB worst before. An 80-fin feed-forward reaches a mismatch sigma of -27 dB at slow but overshoots at fast (-16 dB), because the tail's slope against its drain voltage falls from slow to fast faster than the feed-forward's gain does. Three terms remain. The feed-forward cannot follow the tail over the corners. The later stages' tails turn the offset amplified ahead of them into a differential output, so every stage needs a tail that does not follow the supply. At typ and fast the worst seeds peak at 6 GHz, where the tail node's capacitance carries a ripple current that no resistive correction removes. The row needs tails that stay in saturation at slow, with about 0.1 V more on the first tail node at every corner, or an offset loop ahead of the later stages. This is not fixed yet.
+
+## model: slicer-input noise referred through the mid-band gain
+The model took the afe bench's input-referred noise integrated to 9.375 GHz and multiplied it by the transimpedance at 500 MHz, which gave 9.9 mV rms at the slicer input at slow. The peaked chain passes noise far beyond its signal band, and the same bench's output noise integrated to 100 GHz is 15.2 mV rms at slow and 17.7 mV at typ, of which 9.7 and 11.4 mV lie above 20 GHz. The afe bench now integrates the output noise itself to each band limit, and the model takes the figure to 100 GHz as the slicer-input noise, which is an upper bound because the slicer's aperture filters part of it. The noise eye width at slow fell from 0.734 to 0.575 UI and the sensitivity rose from 55.9 to 86.4 µApp.
+
+## bench: supply aggressor locked to the clock
+The aggressor switched on a 320 ps grid, exactly the clock period, so every clk0 edge met the same point of each supply step and the clock bench read the displacement at one phase. Dwell times drawn between 160 and 480 ps with a level change at the end of every dwell fixed that but put the aggressor's density at 376 MHz, where the package carries 1.27 from board to die, 9.9 dB below the 320 ps random levels, which would have eased the supply rows unseen. A level drawn afresh at the end of each dwell, so that it can persist over several dwells, keeps that density within 0.2 dB of the old one over 20 µs.
