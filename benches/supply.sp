@@ -7,23 +7,23 @@
 .param ah = {aggr_mvpp * 0.5m}
 Vsup board_src 0 {vdd}
 Vagg board board_src dc {-ah} ac 1 pwl(
-+ 0.0p {-ah} 227.7p {-ah} 247.7p {ah} 615.1p {ah} 635.1p {-ah} 780.4p {-ah}
-+ 800.4p {ah} 976.4p {ah} 996.4p {-ah} 1279.4p {-ah} 1299.4p {ah} 1747.3p {ah}
-+ 1767.3p {-ah} 2041.8p {-ah} 2061.8p {ah} 2508.7p {ah} 2528.7p {ah} 2764.8p {ah}
-+ 2784.8p {-ah} 3227.7p {-ah} 3247.7p {-ah} 3669.6p {-ah} 3689.6p {ah} 3924.1p {ah}
-+ 3944.1p {ah} 4359.5p {ah} 4379.5p {-ah} 4769.2p {-ah} 4789.2p {ah} 5213.7p {ah}
-+ 5233.7p {-ah} 5381.4p {-ah} 5401.4p {ah} 5793.4p {ah} 5813.4p {ah} 6041.0p {ah}
-+ 6061.0p {-ah} 6338.1p {-ah} 6358.1p {-ah} 6678.7p {-ah} 6698.7p {-ah} 6894.6p {-ah}
-+ 6914.6p {ah} 7249.4p {ah} 7269.4p {ah} 7581.6p {ah} 7601.6p {-ah} 7889.6p {-ah}
-+ 7909.6p {ah} 8358.3p {ah} 8378.3p {ah} 8641.8p {ah} 8661.8p {-ah} 8895.6p {-ah}
-+ 8915.6p {ah} 9084.9p {ah} 9104.9p {-ah} 9461.8p {-ah} 9481.8p {-ah} 9806.4p {-ah}
-+ 9826.4p {-ah} 9986.9p {-ah} 10006.9p {-ah} 10370.1p {-ah} 10390.1p {-ah} 10685.5p {-ah}
-+ 10705.5p {ah} 10986.2p {ah} 11006.2p {-ah} 11240.8p {-ah} 11260.8p {ah} 11529.6p {ah}
-+ 11549.6p {ah} 11844.5p {ah} 11864.5p {ah} 12307.0p {ah} 12327.0p {-ah} 12568.9p {-ah}
-+ 12588.9p {ah} 12985.6p {ah} 13005.6p {ah} 13344.6p {ah} 13364.6p {ah} 13616.0p {ah}
-+ 13636.0p {-ah} 13804.3p {-ah} 13824.3p {-ah} 14021.3p {-ah} 14041.3p {ah} 14404.7p {ah}
-+ 14424.7p {-ah} 14613.2p {-ah} 14633.2p {ah} 15012.8p {ah} 15032.8p {ah} 15392.2p {ah}
-+ 15412.2p {ah})
++ 0.0p {-ah} 215.2p {-ah} 235.2p {ah} 686.3p {ah} 706.3p {ah} 973.1p {ah}
++ 993.1p {-ah} 1337.4p {-ah} 1357.4p {-ah} 1619.9p {-ah} 1639.9p {-ah} 1889.1p {-ah}
++ 1909.1p {-ah} 2105.7p {-ah} 2125.7p {-ah} 2339.0p {-ah} 2359.0p {ah} 2561.8p {ah}
++ 2581.8p {ah} 2988.9p {ah} 3008.9p {ah} 3409.8p {ah} 3429.8p {-ah} 3607.4p {-ah}
++ 3627.4p {-ah} 3848.0p {-ah} 3868.0p {ah} 4283.7p {ah} 4303.7p {-ah} 4724.4p {-ah}
++ 4744.4p {-ah} 5169.5p {-ah} 5189.5p {-ah} 5535.3p {-ah} 5555.3p {-ah} 5755.4p {-ah}
++ 5775.4p {ah} 5955.1p {ah} 5975.1p {-ah} 6131.5p {-ah} 6151.5p {-ah} 6576.0p {-ah}
++ 6596.0p {-ah} 6932.9p {-ah} 6952.9p {ah} 7137.6p {ah} 7157.6p {ah} 7479.3p {ah}
++ 7499.3p {-ah} 7865.6p {-ah} 7885.6p {-ah} 8205.3p {-ah} 8225.3p {ah} 8679.2p {ah}
++ 8699.2p {ah} 8883.8p {ah} 8903.8p {ah} 9349.8p {ah} 9369.8p {-ah} 9529.0p {-ah}
++ 9549.0p {ah} 9971.9p {ah} 9991.9p {-ah} 10440.0p {-ah} 10460.0p {-ah} 10746.5p {-ah}
++ 10766.5p {ah} 10999.1p {ah} 11019.1p {ah} 11470.0p {ah} 11490.0p {ah} 11723.9p {ah}
++ 11743.9p {ah} 12026.0p {ah} 12046.0p {ah} 12299.6p {ah} 12319.6p {-ah} 12491.1p {-ah}
++ 12511.1p {-ah} 12779.8p {-ah} 12799.8p {ah} 13072.2p {ah} 13092.2p {-ah} 13293.2p {-ah}
++ 13313.2p {ah} 13727.3p {ah} 13747.3p {ah} 14144.7p {ah} 14164.7p {-ah} 14478.4p {-ah}
++ 14498.4p {ah} 14902.0p {ah} 14922.0p {ah} 15209.0p {ah} 15229.0p {ah} 15687.7p {ah}
++ 15707.7p {ah})
 
 * connect the package, the decap and the lane load
 Xpkg board 0 die_vdd die_vss package

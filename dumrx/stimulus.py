@@ -217,19 +217,20 @@ def aggressor(duration, amplitude, seed):
 
     Each dwell lasts between AGGRESSOR_SHORTEST and AGGRESSOR_LONGEST, drawn from the seed, and ends
     on an edge of AGGRESSOR_EDGE towards a level drawn afresh, so that a level can persist over several
-    dwells. Every dwell's end is written, flat or not.
+    dwells. Every dwell's end is written, flat or not. Dwells and levels come from two streams of the
+    seed, one number a dwell each, so a shorter run sees the start of a longer one's aggressor.
     """
     if amplitude < 0:
         raise ValueError("aggressor amplitude must not be negative")
     if not duration > 0:
         raise ValueError("aggressor duration must be positive")
-    generator = np.random.default_rng(seed)
+    dwell_stream, level_stream = (np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(2))
 
     # dwells until the last one ends beyond the duration
     count = int(np.ceil(duration / AGGRESSOR_SHORTEST)) + 1
-    ends = np.cumsum(generator.uniform(AGGRESSOR_SHORTEST, AGGRESSOR_LONGEST, count))
+    ends = np.cumsum(dwell_stream.uniform(AGGRESSOR_SHORTEST, AGGRESSOR_LONGEST, count))
     ends = ends[:int(np.searchsorted(ends, duration)) + 1]
-    levels = generator.integers(0, 2, ends.size + 1)
+    levels = (level_stream.random(ends.size + 1) < 0.5).astype(int)
 
     # Force the first two dwells apart, so that the written file spans the full amplitude.
     levels[0], levels[1] = 0, 1

@@ -201,10 +201,10 @@ def written_aggressor(path, duration, seed, amplitude=0.035):
 
 
 def density_near(time, volts, frequency, duration, step=5e-12):
-    """Mean of averaged periodograms within 10 MHz of the frequency, from a resampled PWL."""
+    """Mean of averaged periodograms within 20 MHz of the frequency, from a resampled PWL."""
     grid = np.arange(0, duration, step)
     frequencies, density = signal.welch(np.interp(grid, time, volts), fs=1 / step, nperseg=40000)
-    return density[np.abs(frequencies - frequency) < 10e6].mean()
+    return density[np.abs(frequencies - frequency) < 20e6].mean()
 
 
 def test_aggressor_levels_and_edges(tmp_path):
@@ -309,3 +309,10 @@ def test_supply_bench_carries_the_lane_aggressor():
     expected = stimulus.aggressor_deck_lines(15.36e-9, lane.AGGRESSOR_SEED)
     expected[-1] += ")"
     assert written == expected
+
+
+def test_shorter_aggressor_is_the_start_of_a_longer_one():
+    short_time, short_volts = stimulus.aggressor(2.3e-9, 0.035, seed=20261219)
+    long_time, long_volts = stimulus.aggressor(23e-9, 0.035, seed=20261219)
+    assert np.array_equal(short_time, long_time[:short_time.size])
+    assert np.array_equal(short_volts, long_volts[:short_volts.size])

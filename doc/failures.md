@@ -190,4 +190,4 @@ The front end now has a 40-fin feed-forward PMOS into the first stage's first ta
 The model took the afe bench's input-referred noise integrated to 9.375 GHz and multiplied it by the transimpedance at 500 MHz, which gave 9.9 mV rms at the slicer input at slow. The peaked chain passes noise far beyond its signal band, and the same bench's output noise integrated to 100 GHz is 15.2 mV rms at slow and 17.7 mV at typ, of which 9.7 and 11.4 mV lie above 20 GHz. The afe bench now integrates the output noise itself to each band limit, and the model takes the figure to 100 GHz as the slicer-input noise, which is an upper bound because the slicer's aperture filters part of it. The noise eye width at slow fell from 0.734 to 0.575 UI and the sensitivity rose from 55.9 to 86.4 µApp.
 
 ## bench: supply aggressor locked to the clock
-The aggressor switched on a 320 ps grid, exactly the clock period, so every clk0 edge met the same point of each supply step and the clock bench read the displacement at one phase. Dwell times drawn between 160 and 480 ps with a level change at the end of every dwell fixed that but put the aggressor's density at 376 MHz, where the package carries 1.27 from board to die, 9.9 dB below the 320 ps random levels, which would have eased the supply rows unseen. A level drawn afresh at the end of each dwell, so that it can persist over several dwells, keeps that density within 0.2 dB of the old one over 20 µs.
+The aggressor switched on a 320 ps grid, exactly the clock period, so every clk0 edge met the same point of each supply step and the clock bench read the displacement at one phase. Dwell times drawn between 160 and 480 ps with a level change at the end of every dwell fixed that but put the aggressor's density at 376 MHz, where the package carries 1.27 from board to die, 9.9 dB below the 320 ps random levels, which would have eased the supply rows unseen. A level drawn afresh at the end of each dwell, so that it can persist over several dwells, raises that density by 0.27 dB in expectation over the old one, and the lane's seed gives 0.66 dB over 20 µs. The first version also drew the levels after the dwells from one stream, so runs of different lengths saw different aggressors from the start. Dwells and levels now come from two streams of the seed, and a shorter run sees the start of a longer one's aggressor.
