@@ -9,8 +9,8 @@ from dumrx import lane, measure, runner, stimulus
 PERIOD = stimulus.CLOCK_PERIOD
 UI = stimulus.UI
 
-# run length, by count
-SETTLE_PERIODS = 6
+# run length, by count, measured from 1.6 ns, after lane.CLOCK_SETTLE
+SETTLE_PERIODS = 5
 MEASURED_PERIODS = 64
 
 WAVE_STEM = "clock"
@@ -92,17 +92,22 @@ def main():
         stop = (SETTLE_PERIODS + MEASURED_PERIODS + 1.5) * PERIOD
         aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, lane.AGGRESSOR_SEED)
         aggressor_card = corner.folder / "aggressor.inc"
-        stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor,
-                           kind="V")
+
+        # Write the aggressor's edges only, since every flat point sets a breakpoint.
+        stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source",
+                           *lane.without_flat_points(aggressor_time, aggressor), kind="V")
         _, written = stimulus.read_pwl(aggressor_card)
         runner.report("aggressor_mvpp", measure.span(written) * 1e3)
 
         step = runner.for_corner(lane.CLOCK_BENCH_STEP, corner)
         body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
-        runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS)
+        runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS, usage=True)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)
+        points, iterations = runner.simulator_counts(corner, WAVE_STEM)
         results["clock_cpu_min"] = runner.DECK_CPU[WAVE_STEM] / 60
+        results["points_per_period"] = points / (stop / PERIOD)
+        results["iterations_per_point"] = iterations / points
     except (runner.SimulationFailed, ValueError, OSError) as failure:
         print(f"clock bench failed: {failure}", file=sys.stderr)
         return 1
