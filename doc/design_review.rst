@@ -92,7 +92,8 @@ Review of the first lane
 
 The landed lane was read block by block and its benches were rerun with changed stimulus, supply
 and loads at the corners. Each finding was shown by a run. A later review of the revised plan added
-R14 to R18. No requirement was eased.
+R14 to R18, and the reviews of the repaired lane and of the plan revised at it added R21 and R24.
+No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +143,8 @@ R14 to R18. No requirement was eased.
        inverter held at its own trip point, with the two sides cross-coupled. The clock path is one
        level, ``spice/clock.sp``, used by the lane, the clock bench and the model stage.
      - The ``clock`` bench at every corner (project row ``clock_displacement``, at most 0.1 UI pp).
-       The model stage runs the same deck, shorter, and gives the model clk0's displacement per
-       volt of die supply. The lane's stretch row ``prbs_noise70``.
+       The model stage runs the same deck, shorter, and gives the model clk0's gains on the die
+       supply at each edge and a clock period earlier. The lane's stretch row ``prbs_noise70``.
    * - R13
      - A whole sign-off run took about 300 CPU minutes and one lane run 22 to 36.
      - breaks the landing on a small machine
@@ -186,3 +187,21 @@ R14 to R18. No requirement was eased.
      - a test that cannot pass
      - The period stays within 320 ps ± 8 ps, high and low times at least 40% of the period.
      - Built with the interpolator's running crossings. Pending.
+   * - R21
+     - The model's supply-to-clock coupling was one static slope fitted on six or seven edges. It
+       gave 0.04 ps pp against the clock bench's 3.3 ps at typ, and its sign changed between
+       corners.
+     - the jitter case runs without the clock's supply jitter
+     - A short linear filter from the die supply's recent history to each edge's displacement,
+       fitted on the model stage's own clock-path run: one gain on the supply at the edge and one
+       on the supply a clock period earlier.
+     - Project row ``clock_model_error_pct`` (model bench, at most 20% at every corner), with the
+       unit tests of the fit and the judgement.
+   * - R24
+     - The agreement row could not judge the filter, because six or seven edges let any filter of
+       four taps pass through every point.
+     - a row that cannot fail
+     - At most two parameters beside the phase, fitted on the first eight settled edges of a run of
+       at least fourteen and judged on the later edges only.
+     - A unit test in which a noisy two-tap series with a factor-2 gain error, either way, fails
+       the judgement. The model bench prints ``loaded_cpu_s`` for the longer run.

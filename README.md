@@ -170,16 +170,24 @@ figures are bounds from the pessimistic side.
 | Transimpedance, noise, supply gain | `benches/afe.sp`, AC and `.noise`: the differential output noise integrated from 10 MHz to 100 GHz is the slicer-input noise, and over the mid-band transimpedance (500 MHz) it is the input-referred noise |
 | Interpolator tables for I and Q | `benches/pi.sp` code sweep at an 8 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
 | Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients, the error slicer's thresholds at mid-scale and about its level |
-| Clock displacement against the supply | the clock bench's deck at code 0, shorter: clk0's phase at six or seven settled edges fitted as a straight line of the die supply's deviation |
+| Clock displacement against the supply | the clock bench's deck at code 0, 14.5 periods after the 1.4 ns settle time: clk0's phase at the first eight settled edges fitted by least squares to the die supply's deviation at each edge and a clock period before it, judged on the later edges |
 | Random clock jitter | stated, 0.5 ps rms |
 
 The sensitivity is an estimate from the model with that noise and jitter, and no error rate is
 proved by a transistor run. Where intersymbol interference or jitter keep the error rate above
 1e-12 at every swing up to 10 mApp, the bench prints 10000 µApp, the search's ceiling.
 
-The clock displacement is a memoryless fit. The clock path answers the supply with some delay, so
-single edges stray by up to about 2 ps from the line, which the bench prints as
-`clock_displacement_residual_ps`.
+The clock displacement has two gains, one on the die supply's deviation at the edge and one on its
+deviation a clock period earlier, at the previous edge of the same clock. On the held-back edges a
+single gain left 0.9 to 2.0 ps rms at slow and fast and one gain behind a first-order lag 0.4 to
+1.2 ps at the three corners, against 0.1 to 0.3 ps for the two taps (the failure notes give the runs). The model stage fits the gains on eight
+edges and judges them on the six or seven after them, so a fit that only passes through its own
+points cannot pass. It prints the model's and the run's peak-to-peak displacement on the judged
+edges (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) and the model's error
+against the run (`clock_model_error_pct`, project row, at most 20% at every corner). An edge more
+than 5 ps off the fit, on the fitted or the judged edges (`clock_displacement_residual_ps`,
+`clock_held_residual_ps`), stops the stage, because it means that the clock path has not settled.
+The lane's model comparison runs the same two taps on the transistor lane's own die supply.
 
 ## Benches
 

@@ -191,3 +191,12 @@ The model took the afe bench's input-referred noise integrated to 9.375 GHz and 
 
 ## bench: supply aggressor locked to the clock
 The aggressor switched on a 320 ps grid, exactly the clock period, so every clk0 edge met the same point of each supply step and the clock bench read the displacement at one phase. Dwell times drawn between 160 and 480 ps with a level change at the end of every dwell fixed that but put the aggressor's density at 376 MHz, where the package carries 1.27 from board to die, 9.9 dB below the 320 ps random levels, which would have eased the supply rows unseen. A level drawn afresh at the end of each dwell, so that it can persist over several dwells, raises that density by 0.27 dB in expectation over the old one, and the lane's seed gives 0.66 dB over 20 µs. The first version also drew the levels after the dwells from one stream, so runs of different lengths saw different aggressors from the start. Dwells and levels now come from two streams of the seed, and a shorter run sees the start of a longer one's aggressor.
+
+## model: clock displacement through a first-order lag
+The model stage's clock-path run was lengthened to 15 settled edges, and clk0's phase was fitted on the first eight as a gain times the die supply's deviation through a first-order lag, with the lag searched up to 1 ns. On the held-back edges (model bench on commits 2e9f5f1 at slow and fast and a54cbce at typ, random-dwell aggressor before its two seed streams) the model's pp came within 14.7% of the run's at typ (lag 0), 4.2% at slow (lag 26 ps) and 2.3% at fast, but at fast the lag sat on the 1 ns limit and the gain on the supply at the edge itself was near zero. Searched to 2.56 ns, the fast fit moved to a 2.0 ns lag and missed by 27.7%. A step of 10 mV on the bias block alone showed that the clock path's tail currents follow the supply within 8 ps, so no node of the bias explains a ns lag, and the limit had no ground. The lag left a spread of 0.4 to 1.2 ps rms on the held-back edges. It was replaced by the two taps of the next note.
+
+## model: lagged supply read between coarse points
+The first version of the lag filtered the die supply on its own time points and interpolated the result linearly at each edge. For a supply written as a few PWL corners the lagged response became a straight line between them, up to 14 mV off after a 20 mV step at a 100 ps lag. A unit test with a step caught it, and the lag was then evaluated exactly from the last point before each edge. The lag itself was later dropped.
+
+## model: second tap one clock period back
+The clock-path runs of the model bench at slow and fast were refitted offline with a tap on the die supply at each edge and a second tap at a fixed delay of 80 to 640 ps, with a window mean over the path delay, and with the supply's slope. Only a second tap one clock period (320 ps) earlier, at the previous edge of the same clock, left little spread on the held-back edges (0.32 ps rms at slow and 0.21 ps at fast, against 1.06 and 0.42 to 0.62 ps for the lag and 0.92 and 1.98 ps for one tap). Because the delay was chosen on those two runs, the typ run, not used in the choice, was the check: 0.14 ps rms against 1.20 ps for the lag, and 9.8% against 14.7% on the pp. The model now carries the two gains. The cause of the one-period memory in the clock path was not traced.
