@@ -63,10 +63,6 @@ LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_
 # An edge 5 ps off the fit, more than the clock bench's whole displacement, means an unsettled path.
 LOADED_RESIDUAL = 5e-12
 
-# The clock path is DC-coupled from the bench clock to clk0, so an edge's delay follows the supply
-# while the edge passes, and it also follows the supply at the previous edge of the same clock, a
-# clock period earlier. The model takes one gain on each. A first-order lag of the supply left 1 to 2
-# ps rms on the held-back edges, and the two taps 0.1 to 0.3 ps (the failure notes give the runs).
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
 # only and released at time zero.
@@ -378,7 +374,7 @@ def clock_loaded(corner):
 @dataclass
 class ClockFit:
     """Clock phase (s) at the die supply's mean, gains (s/V) on the supply at each edge and one clock
-    period before it, the largest residual (s) on the fitted edges, and the judgement on the held-back ones."""
+    period before it, the largest residual (s) on the fitted edges and the judgement on the later ones."""
 
     phase: float
     now: float
@@ -443,6 +439,9 @@ def _supply_columns(edges, time, deviation):
         raise SimulationFailed(f"die supply: {failure}")
 
 
+# An edge's delay follows the supply while the edge passes the DC-coupled clock path, and also the
+# supply at the previous edge of the same clock, a clock period earlier, for a reason not traced. A
+# gain behind a first-order lag left 0.4 to 1.2 ps rms on the held-back edges, the two taps 0.1 to 0.3.
 def displacement_fit(edges, phases, time, deviation):
     """Phase at zero deviation, gains (s/V) on the die supply's deviation at each edge and one clock
     period before it, and the largest residual, of a least-squares fit to clock phases.

@@ -23,8 +23,9 @@ BALANCED = np.append(prbs7(127), 0)
 
 def parameters(pulse_time, pulse, **changes):
     values = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=99.0, supply_gain=0.0, clock_displacement=0.0,
-                  clock_displacement_previous=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5),
-                  trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0, clock_jitter=0.0)
+                  clock_displacement_previous=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5),
+                  offset=np.zeros(5), trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0,
+                  clock_jitter=0.0)
     values.update(changes)
     return model.ModelParameters(**values)
 
@@ -326,7 +327,8 @@ def test_missing_or_garbled_parameters_raise():
     print("missing, non-finite and garbled fields")
     pulse_time, pulse = rectangle()
     good = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=0.3, supply_gain=0.05, clock_displacement=1e-10,
-                clock_displacement_previous=-4e-11, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3),
+                clock_displacement_previous=-4e-11, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5),
+                offset=np.zeros(5), trim_step=np.full(5, 2e-3),
                 output_noise=0.01)
     assert model.ModelParameters.from_mapping(good).noise_sigma == 0.01
     garbled = [
