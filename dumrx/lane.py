@@ -441,7 +441,7 @@ def _supply_columns(edges, time, deviation):
 
 # An edge's delay follows the supply while the edge passes the DC-coupled clock path, and also the
 # supply at the previous edge of the same clock, a clock period earlier, for a reason not traced. A
-# gain behind a first-order lag left 0.4 to 1.2 ps rms on the held-back edges, the two taps 0.1 to 0.3.
+# gain behind a first-order lag missed the agreement row at slow and fast, where the two taps pass.
 def displacement_fit(edges, phases, time, deviation):
     """Phase at zero deviation, gains (s/V) on the die supply's deviation at each edge and one clock
     period before it, and the largest residual, of a least-squares fit to clock phases.

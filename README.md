@@ -77,8 +77,12 @@ and the sensitivity are pessimistic.
 | Model figure | typ | slow | fast |
 |---|---|---|---|
 | Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.4 | **55.9** | 27.0 |
-| clk0 displacement per mV of die supply (`clock_displacement_ps_per_mv`) | -0.0009 | -0.039 | 0.058 |
-| Largest edge residual of that fit (`clock_displacement_residual_ps`) | 1.12 | 1.06 | 1.91 |
+| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0658 | -0.111 | -0.0285 |
+| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0680 | 0.0689 | 0.0903 |
+| Model and run clk0 pp on the judged edges, ps (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) | 2.45, 2.08 | 3.57, 3.22 | 2.48, 2.29 |
+| Model's error on that pp (`clock_model_error_pct`, project row at most 20%) | 17.7 | 10.95 | 8.27 |
+
+The clock rows come from model bench runs on commit f772f2d, the others from the CI run above.
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
@@ -94,7 +98,11 @@ That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 1
 lines of the planted TIA fault's patch, gave the same figures in 29.0 minutes and 152.9 CPU minutes,
 with the model stage at 4.2 to 6.1 CPU minutes. CPU seconds swell when eight runs share the machine's
 cores: the fast corner's model stage took 2.6 CPU minutes with three runs on the machine and 5.0 to
-6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`.
+6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`. The model
+stage's clock-path run now covers 15 settled edges for the clock fit. It took 145, 110 and 162 CPU s
+at typ, slow and fast (model bench on commit f772f2d) and 162, 151 and 205 CPU s in earlier runs
+under a heavier load, against 74 CPU s at its former length at slow, so every model and lane run
+grows by about 40 to 90 CPU s.
 
 ## Blocks
 
@@ -178,9 +186,10 @@ proved by a transistor run. Where intersymbol interference or jitter keep the er
 1e-12 at every swing up to 10 mApp, the bench prints 10000 µApp, the search's ceiling.
 
 The clock displacement has two gains, one on the die supply's deviation at the edge and one on its
-deviation a clock period earlier, at the previous edge of the same clock. On the held-back edges a
-single gain left 0.9 to 2.0 ps rms at slow and fast and one gain behind a first-order lag 0.4 to
-1.2 ps at the three corners, against 0.1 to 0.3 ps for the two taps (the failure notes give the runs). The model stage fits the gains on eight
+deviation a clock period earlier, at the previous edge of the same clock. In the model bench runs
+on commit f772f2d the two taps left 0.14 to 0.81 ps rms on the held-back edges and came within 8.3
+to 17.7% of the run's peak-to-peak there. Refitted on the same runs, a single gain missed by 35 to
+68% and a gain behind a first-order lag by 24 to 45% (the failure notes give the runs). The model stage fits the gains on eight
 edges and judges them on the six or seven after them, so a fit that only passes through its own
 points cannot pass. It prints the model's and the run's peak-to-peak displacement on the judged
 edges (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) and the model's error
@@ -194,7 +203,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | Bench | Form | Rows |
 |---|---|---|
 | lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
-| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width; jitter tolerance waits for the logic; sensitivity (stretch) |
+| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width, clock model agreement; jitter tolerance waits for the logic; sensitivity (stretch) |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |

@@ -199,4 +199,4 @@ The model stage's clock-path run was lengthened to 15 settled edges, and clk0's 
 The first version of the lag filtered the die supply on its own time points and interpolated the result linearly at each edge. For a supply written as a few PWL corners the lagged response became a straight line between them, up to 14 mV off after a 20 mV step at a 100 ps lag. A unit test with a step caught it, and the lag was then evaluated exactly from the last point before each edge. The lag itself was later dropped.
 
 ## model: second tap one clock period back
-The clock-path runs of the model bench at slow and fast were refitted offline with a tap on the die supply at each edge and a second tap at a fixed delay of 80 to 640 ps, with a window mean over the path delay, and with the supply's slope. Only a second tap one clock period (320 ps) earlier, at the previous edge of the same clock, left little spread on the held-back edges (0.32 ps rms at slow and 0.21 ps at fast, against 1.06 and 0.42 to 0.62 ps for the lag and 0.92 and 1.98 ps for one tap). Because the delay was chosen on those two runs, the typ run, not used in the choice, was the check: 0.14 ps rms against 1.20 ps for the lag, and 9.8% against 14.7% on the pp. The model now carries the two gains. The cause of the one-period memory in the clock path was not traced.
+The clock-path runs of the model bench at slow and fast were refitted offline with a tap on the die supply at each edge and a second tap at a fixed delay of 80 to 640 ps, with a window mean over the path delay, and with the supply's slope. Only a second tap one clock period (320 ps) earlier, at the previous edge of the same clock, left little spread on the held-back edges (0.32 ps rms at slow and 0.21 ps at fast, against 1.06 and 0.42 to 0.62 ps for the lag and 0.92 and 1.98 ps for one tap). Because the delay was chosen on those two runs, the typ run, not used in the choice, was the check: 0.14 ps rms against 1.20 ps for the lag, and 9.8% against 14.7% on the pp. The model now carries the two gains. The cause of the one-period memory in the clock path was not traced. The three corners were then rerun with the aggressor's two seed streams (model bench on commit f772f2d). The two taps came within 17.7%, 10.95% and 8.27% of the run's pp at typ, slow and fast, with 0.36, 0.81 and 0.14 ps rms on the held-back edges. Refitted offline on the same runs, a single gain missed by 62.1%, 34.8% and 67.9% and the first-order lag (searched to 1 ns) by 24.2%, 34.8% and 45.3%.
