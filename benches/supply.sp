@@ -2,17 +2,28 @@
 .include $ROOT/benches/package.sp
 
 * drive the board with the aggressor
-* The aggressor steps between two levels aggr_mvpp apart every 320 ps with 20 ps edges. Its
-* 48 levels were drawn once with Python random.Random(20) and are written out here.
+* The aggressor's points are those of the lane's, seed 20261219 over 15.36 ns, written by
+* dumrx.stimulus.aggressor_deck_lines, and a unit test compares them.
 .param ah = {aggr_mvpp * 0.5m}
 Vsup board_src 0 {vdd}
 Vagg board board_src dc {-ah} ac 1 pwl(
-+ 0 {-ah} 320p {-ah} 340p {ah} 640p {ah} 660p {-ah} 960p {-ah} 980p {ah}
-+ 1280p {ah} 1300p {-ah} 1920p {-ah} 1940p {ah} 2560p {ah} 2580p {-ah}
-+ 3520p {-ah} 3540p {ah} 4800p {ah} 4820p {-ah} 5440p {-ah} 5460p {ah}
-+ 6720p {ah} 6740p {-ah} 7040p {-ah} 7060p {ah} 7680p {ah} 7700p {-ah}
-+ 10240p {-ah} 10260p {ah} 11520p {ah} 11540p {-ah} 12480p {-ah} 12500p {ah}
-+ 12800p {ah} 12820p {-ah} 14400p {-ah} 14420p {ah} 15040p {ah} 15060p {-ah})
++ 0.0p {-ah} 215.2p {-ah} 235.2p {ah} 686.3p {ah} 706.3p {ah} 973.1p {ah}
++ 993.1p {-ah} 1337.4p {-ah} 1357.4p {-ah} 1619.9p {-ah} 1639.9p {-ah} 1889.1p {-ah}
++ 1909.1p {-ah} 2105.7p {-ah} 2125.7p {-ah} 2339.0p {-ah} 2359.0p {ah} 2561.8p {ah}
++ 2581.8p {ah} 2988.9p {ah} 3008.9p {ah} 3409.8p {ah} 3429.8p {-ah} 3607.4p {-ah}
++ 3627.4p {-ah} 3848.0p {-ah} 3868.0p {ah} 4283.7p {ah} 4303.7p {-ah} 4724.4p {-ah}
++ 4744.4p {-ah} 5169.5p {-ah} 5189.5p {-ah} 5535.3p {-ah} 5555.3p {-ah} 5755.4p {-ah}
++ 5775.4p {ah} 5955.1p {ah} 5975.1p {-ah} 6131.5p {-ah} 6151.5p {-ah} 6576.0p {-ah}
++ 6596.0p {-ah} 6932.9p {-ah} 6952.9p {ah} 7137.6p {ah} 7157.6p {ah} 7479.3p {ah}
++ 7499.3p {-ah} 7865.6p {-ah} 7885.6p {-ah} 8205.3p {-ah} 8225.3p {ah} 8679.2p {ah}
++ 8699.2p {ah} 8883.8p {ah} 8903.8p {ah} 9349.8p {ah} 9369.8p {-ah} 9529.0p {-ah}
++ 9549.0p {ah} 9971.9p {ah} 9991.9p {-ah} 10440.0p {-ah} 10460.0p {-ah} 10746.5p {-ah}
++ 10766.5p {ah} 10999.1p {ah} 11019.1p {ah} 11470.0p {ah} 11490.0p {ah} 11723.9p {ah}
++ 11743.9p {ah} 12026.0p {ah} 12046.0p {ah} 12299.6p {ah} 12319.6p {-ah} 12491.1p {-ah}
++ 12511.1p {-ah} 12779.8p {-ah} 12799.8p {ah} 13072.2p {ah} 13092.2p {-ah} 13293.2p {-ah}
++ 13313.2p {ah} 13727.3p {ah} 13747.3p {ah} 14144.7p {ah} 14164.7p {-ah} 14478.4p {-ah}
++ 14498.4p {ah} 14902.0p {ah} 14922.0p {ah} 15209.0p {ah} 15229.0p {ah} 15687.7p {ah}
++ 15707.7p {ah})
 
 * connect the package, the decap and the lane load
 Xpkg board 0 die_vdd die_vss package

@@ -53,13 +53,14 @@ REST_OF_LANE = 10.9e-3
 CLOCK_DATA_COMMON = 0.45
 CLOCK_DATA_INPUT = 10e-3
 
-# The model stage's clock-path run reads six or seven edges against the die supply once the clocks
-# have settled. The fit's residual shows an edge that has not.
+# The model stage's clock-path run fits the clock's supply response on the first FIT_EDGES settled
+# edges and judges it on the later ones only, because a fit always comes close to its own points.
 LOADED_SETTLE = CLOCK_SETTLE
-LOADED_STOP = LOADED_SETTLE + 6.5 * stimulus.CLOCK_PERIOD
+FIT_EDGES = 8
+JUDGED_EDGES = 6
+LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_PERIOD
 
-# The clock path answers the supply with some delay, so edges stray up to about 2 ps from the straight
-# fit. An edge 5 ps off, more than the clock bench's whole displacement, means an unsettled path.
+# An edge 5 ps off the fit, more than the clock bench's whole displacement, means an unsettled path.
 LOADED_RESIDUAL = 5e-12
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
@@ -352,12 +353,9 @@ Cr_e e vss_die {{1f*cscale}}
 
 
 def clock_loaded(corner):
-    """clk0 phase at the d0 slicer at code 0, with every slicer, dummy and the demux as load, at the
-    die supply's mean, and its displacement in seconds per volt of the die supply's deviation.
-
-    The run is the clock bench's deck, shorter, at the clock bench's step. Each settled edge's phase
-    is fitted as a straight line of the die supply's deviation from its mean at that edge.
-    """
+    """The clock's supply response from the clock bench's deck at code 0, shorter, at its step, with
+    every slicer, dummy and the demux as load: a ClockFit whose phase is clk0's at the d0 slicer at
+    the die supply's mean."""
     stop = LOADED_STOP
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     card = corner.folder / "loaded_aggressor.inc"
@@ -366,35 +364,123 @@ def clock_loaded(corner):
     table = run_deck(corner, "loaded", body, stop, [("reference", "v(clki_p)-v(clki_n)"),
                                                     ("clk0", "v(clk0)-v(vss_die)"),
                                                     ("die", "v(vdd_die)-v(vss_die)")])
+    report("loaded_cpu_s", DECK_CPU["loaded"])
     edges, phases = clock_phases(table["time"], table["reference"], table["clk0"], corner.vdd / 2)
-    settled = edges > LOADED_SETTLE
-    mean = measure.average(table["time"], table["die"], LOADED_SETTLE, stop)
-    deviation = np.interp(edges[settled], table["time"], table["die"]) - mean
-    phase, slope, residual = displacement_fit(phases[settled], deviation)
+    settled = table["time"] > LOADED_SETTLE
+    report("loaded_die_pp_mv", measure.span(table["die"][settled]) * 1e3)
+    return supply_response(edges, phases, table["time"], table["die"])
+
+
+@dataclass
+class ClockFit:
+    """Clock phase (s) at the die supply's mean, gains (s/V) on the supply at each edge and one clock
+    period before it, the largest residual (s) on the fitted edges and the judgement on the later ones."""
+
+    phase: float
+    now: float
+    previous: float
+    residual: float
+    model_pp: float
+    measured_pp: float
+    error_pct: float
+    judged: int
+
+
+def supply_response(edges, phases, time, die, settle=LOADED_SETTLE):
+    """Fit the clock's supply response on the first FIT_EDGES edges after the settle time and judge
+    it on the later ones, at least JUDGED_EDGES of them.
+
+    edges are clk0's rising edges (s) and phases their delays after the bench clock, modulo the
+    period. The die supply (time, die) counts from its mean after the settle time.
+    """
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    time, die = np.asarray(time, dtype=float), np.asarray(die, dtype=float)
+    if edges.shape != phases.shape or edges.ndim != 1:
+        raise SimulationFailed("clock edges and phases do not match")
+    settled = edges > settle
+    if np.count_nonzero(settled) < FIT_EDGES + JUDGED_EDGES:
+        raise SimulationFailed(f"{np.count_nonzero(settled)} settled clock edges, "
+                               f"{FIT_EDGES + JUDGED_EDGES} needed")
+    try:
+        deviation = die - measure.average(time, die, settle, time[-1])
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+    fitted, held = slice(0, FIT_EDGES), slice(FIT_EDGES, None)
+    edges, phases = edges[settled], phases[settled]
+    phase, now, previous, residual = displacement_fit(edges[fitted], phases[fitted], time, deviation)
     report("clock_displacement_residual_ps", residual * 1e12)
-    if residual > LOADED_RESIDUAL:
-        raise SimulationFailed(f"clk0 strays {residual * 1e12:.2f} ps from its fit against the die supply")
-    return phase, slope
+
+    # An unsettled path can hide in the fit's gains, so the held-back edges are checked as well.
+    try:
+        moves = model.clock_moves(now, previous, edges[held], time, deviation)
+    except ValueError as failure:
+        raise SimulationFailed(f"clock fit: {failure}")
+    strays = (phases[held] - phase - moves + PERIOD / 2) % PERIOD - PERIOD / 2
+    held_residual = float(np.max(np.abs(strays)))
+    report("clock_held_residual_ps", held_residual * 1e12)
+    if max(residual, held_residual) > LOADED_RESIDUAL:
+        raise SimulationFailed(f"clk0 strays {max(residual, held_residual) * 1e12:.2f} ps from its fit against "
+                               "the die supply")
+    model_pp, measured_pp, error_pct = displacement_judgement(now, previous, edges[held], phases[held], time,
+                                                              deviation)
+    return ClockFit(phase, now, previous, residual, model_pp, measured_pp, error_pct, int(edges[held].size))
 
 
-def displacement_fit(phases, deviation):
-    """Phase at zero deviation, slope against the deviation (s/V) and the largest residual of a
-    least-squares line through clock phases and the die supply's deviation at each edge.
+def _about_centre(phases):
+    """Circular mean of clock phases and the phases unwrapped about it."""
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) / (2 * np.pi) * PERIOD
+    return centre, (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def _supply_columns(edges, time, deviation):
+    try:
+        return model.clock_supply_taps(edges, time, deviation)
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+
+
+# An edge's delay follows the supply while the edge passes the DC-coupled clock path, and also the
+# supply at the previous edge of the same clock, a clock period earlier, for a reason not traced. A
+# gain behind a first-order lag missed the agreement row at slow and fast, where the two taps pass.
+def displacement_fit(edges, phases, time, deviation):
+    """Phase at zero deviation, gains (s/V) on the die supply's deviation at each edge and one clock
+    period before it, and the largest residual, of a least-squares fit to clock phases.
 
     The phases are unwrapped about their circular mean, so a phase near the period's ends fits too.
     """
-    phases, deviation = np.asarray(phases, dtype=float), np.asarray(deviation, dtype=float)
-    if phases.shape != deviation.shape or phases.ndim != 1 or phases.size < 3:
-        raise SimulationFailed(f"{phases.size} clock edges against the die supply, three or more needed")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(deviation))):
-        raise SimulationFailed("a clock phase or a die supply deviation is not finite")
-    if np.ptp(deviation) <= 0:
-        raise SimulationFailed("the die supply does not move at the clock edges")
-    centre = np.angle(np.mean(np.exp(2j * np.pi * phases / PERIOD))) / (2 * np.pi) * PERIOD
-    moved = (phases - centre + PERIOD / 2) % PERIOD - PERIOD / 2
-    slope, intercept = np.polyfit(deviation, moved, 1)
-    residual = float(np.max(np.abs(moved - intercept - slope * deviation)))
-    return float((centre + intercept) % PERIOD), float(slope), residual
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    if phases.shape != edges.shape or phases.ndim != 1 or phases.size < 4:
+        raise SimulationFailed(f"{phases.size} clock edges against the die supply, four or more needed")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(edges))):
+        raise SimulationFailed("a clock edge or phase is not finite")
+    columns = _supply_columns(edges, time, deviation)
+    centre, moved = _about_centre(phases)
+    matrix = np.column_stack([np.ones(edges.size), columns])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, moved, rcond=None)
+    if rank < 3:
+        raise SimulationFailed("the die supply does not move the clock edges' two taps apart")
+    intercept, now, previous = solution
+    residual = float(np.max(np.abs(moved - matrix @ solution)))
+    return float((centre + intercept) % PERIOD), float(now), float(previous), residual
+
+
+def displacement_judgement(now, previous, edges, phases, time, deviation):
+    """The model's displacement pp (s) at the clock edges, from its gains (s/V) on the die supply's
+    deviation, the measured phases' pp (s) and the model's error in % of the measured pp."""
+    edges, phases = np.asarray(edges, dtype=float), np.asarray(phases, dtype=float)
+    if edges.shape != phases.shape or edges.ndim != 1 or edges.size < 2:
+        raise SimulationFailed(f"{edges.size} clock edges and {phases.size} phases, two or more matching needed")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases))):
+        raise SimulationFailed("a clock edge or phase is not finite")
+    try:
+        moves = model.clock_moves(now, previous, edges, time, deviation)
+    except ValueError as failure:
+        raise SimulationFailed(f"die supply: {failure}")
+    _, moved = _about_centre(phases)
+    model_pp, measured_pp = measure.span(moves), measure.span(moved)
+    if measured_pp <= 0:
+        raise SimulationFailed("the judged clock edges do not move")
+    return float(model_pp), float(measured_pp), float(abs(model_pp - measured_pp) / measured_pp * 100)
 
 
 def clock_table(corner):
@@ -404,15 +490,19 @@ def clock_table(corner):
     for name, measured in (("I", codes_i), ("Q", codes_q)):
         if list(measured) != list(range(codes.STEPS)):
             raise SimulationFailed(f"interpolator sweep measured {name} codes {list(measured)}")
-    loaded, displacement = clock_loaded(corner)
-    correction = (loaded - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    loaded = clock_loaded(corner)
+    correction = (loaded.phase - phases_i[0] + PERIOD / 2) % PERIOD - PERIOD / 2
     report("clock_load_correction_ps", correction * 1e12)
-    report("clock_displacement_ps_per_mv", displacement * 1e12 * 1e-3)
+    report("clock_displacement_ps_per_mv", loaded.now * 1e12 * 1e-3)
+    report("clock_displacement_previous_ps_per_mv", loaded.previous * 1e12 * 1e-3)
+    report("clock_judged_edges", loaded.judged)
+    report("clock_model_displacement_ps_pp", loaded.model_pp * 1e12)
+    report("clock_measured_displacement_ps_pp", loaded.measured_pp * 1e12)
+    report("clock_model_error_pct", loaded.error_pct)
     report("pi_inl_ui", figures["inl_ui"])
 
     # Move the Q table by clk0's correction too, until a loaded run of clk90 gives its own.
-    return ((np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD,
-            displacement)
+    return ((np.asarray(phases_i) + correction) % PERIOD, (np.asarray(phases_q) + correction) % PERIOD, loaded)
 
 
 def choose_code(clock_times, peak_time):
@@ -455,10 +545,26 @@ def compression_db(small_peak, large_peak, ratio=SWING_RATIO):
     return 20 * math.log10(large_peak / (ratio * small_peak))
 
 
+# front-end AC bench figures, the slicer-input noise by band limit
+FRONT_END_FIGURES = ("zt_dbohm", "noise_mv_rms_to_9g375", "noise_mv_rms_to_20g", "noise_mv_rms_to_60g",
+                     "noise_mv_rms", "noise_mv_rms_above_20g", "noise_ua_rms", "supply_gain_db")
+
+
 def front_end_figures(corner):
-    """Transimpedance, input-referred noise and nominal supply gain from the front-end AC bench deck."""
+    """Transimpedance, slicer-input noise in bands and nominal supply gain from the front-end AC bench deck."""
     run_deck(corner, "afe", bench_deck("benches/afe.sp"), None, None)
-    return bench_figures(corner.folder / "afe.log", ("zt_dbohm", "noise_ua_rms", "supply_gain_db"))
+    return bench_figures(corner.folder / "afe.log", FRONT_END_FIGURES)
+
+
+def front_end_noise(front):
+    """The model's noise fields from the front-end figures.
+
+    The slicer sees the whole-band noise, to 100 GHz, which is an upper bound, because its aperture
+    filters part of it. The input-referred figure is the same noise over the mid-band transimpedance,
+    and the model checks that the two agree.
+    """
+    return {"output_noise": front["noise_mv_rms"] * 1e-3, "input_noise": front["noise_ua_rms"] * 1e-6,
+            "transimpedance": 10 ** (front["zt_dbohm"] / 20)}
 
 
 def threshold_table(figures, variant="error"):
@@ -548,7 +654,7 @@ def model_stage(corner):
 
     # clock tables and the code whose data sampling instant falls on the pulse peak
     progress("model: clock path code sweep, loaded clock against the die supply")
-    phase_i, phase_q, displacement = clock_table(corner)
+    phase_i, phase_q, loaded = clock_table(corner)
     data_aperture = slicers["data_slicer_sample_ps"] * 1e-12
     error_aperture = slicers["error_slicer_sample_ps"] * 1e-12
     code, residual = choose_code(phase_i + data_aperture, peak_time)
@@ -572,16 +678,16 @@ def model_stage(corner):
     # supply, which is the worst case.
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=limit,
-        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=displacement,
+        supply_gain=10 ** (front["supply_gain_db"] / 20), clock_displacement=loaded.now,
+        clock_displacement_previous=loaded.previous,
         phase_i=phase_i, phase_q=phase_q,
         aperture=np.array([data_aperture] * 4 + [error_aperture]),
         offset=np.array([offsets[0]] * 4 + [offsets[1]]),
         trim_step=np.array([slicers["data_slicer_step_mv"] * 1e-3] * 4 + [error_step]),
-        input_noise=front["noise_ua_rms"] * 1e-6, transimpedance=10 ** (front["zt_dbohm"] / 20),
-        clock_jitter=model.CLOCK_JITTER)
+        clock_jitter=model.CLOCK_JITTER, **front_end_noise(front))
 
     # model figures: noise eye, sensitivity and the eye on the lane's bits
-    progress("model: eye with noise, sensitivity and the eye on the lane's bits")
+    progress("model: eye with the whole-band noise, an upper bound, sensitivity and the eye on the lane's bits")
     report("noise_eye_width_ui", model.noise_eye_width_ui(parameters))
     try:
         sensitivity = model.sensitivity_uapp(parameters)
@@ -610,7 +716,7 @@ def model_bits(result, bits, supply, judged_index, words):
     The model runs the transistor lane's pattern and die supply with its noise and jitter off, and
     returns the decision of the first sample whose nearest pulse peak is each judged sent bit.
     """
-    quiet = dataclasses.replace(result.parameters, input_noise=0.0, clock_jitter=0.0)
+    quiet = dataclasses.replace(result.parameters, input_noise=0.0, output_noise=0.0, clock_jitter=0.0)
     pattern = bits[:127]
     if not np.array_equal(np.resize(pattern, bits.size), bits):
         raise SimulationFailed("the lane's bits do not repeat one PRBS7 period")

@@ -83,13 +83,14 @@ class ModelParameters:
     | pulse_time, pulse | s, V | differential slicer input for one 100 uA bit from the bit's start, evenly spaced |
     | compression_limit | V | L of the front end L * tanh(x / L) on the linear sum |
     | supply_gain | V/V | die supply to differential slicer input |
-    | clock_displacement | s/V | every sampling instant against the die supply's deviation from its mean |
+    | clock_displacement | s/V | every sampling instant against the die supply's deviation from its mean at the edge |
+    | clock_displacement_previous | s/V | the same against the deviation one clock period before the edge |
     | phase_i, phase_q | s | clk0 at d0 by I code, clk90 by Q code, modulo the period after the bench I clock |
     | aperture | s | each slicer's sampling instant after its clock edge, d0 to d3 then e |
     | offset | V | each slicer's own input offset |
     | trim_step | V/code | each slicer's threshold step from code 128 |
     | input_noise, transimpedance | A rms, ohm | input-referred noise and the gain that carries it to the slicer |
-    | output_noise | V rms | noise at the slicer input, in place of the two above |
+    | output_noise | V rms | noise at the slicer input, alone or equal to the product of the two above |
     | clock_jitter | s rms | random jitter of every clock edge |
     """
 
@@ -98,6 +99,7 @@ class ModelParameters:
     compression_limit: float
     supply_gain: float
     clock_displacement: float
+    clock_displacement_previous: float
     phase_i: np.ndarray
     phase_q: np.ndarray
     aperture: np.ndarray
@@ -124,6 +126,8 @@ class ModelParameters:
         # supply coupling
         self.supply_gain = _number("supply_gain", self.supply_gain, -100.0, 100.0)
         self.clock_displacement = _number("clock_displacement", self.clock_displacement, -PERIOD, PERIOD)
+        self.clock_displacement_previous = _number("clock_displacement_previous", self.clock_displacement_previous,
+                                                   -PERIOD, PERIOD)
 
         # clock tables and slicers
         for name in ("phase_i", "phase_q"):
@@ -227,9 +231,40 @@ def _supply_at(moment, supply_time, supply_deviation):
 
 
 @numba.njit(cache=False)
+def _clock_move(nominal, supply_time, supply_deviation, now, previous):
+    """Displacement of a clock edge from the die supply at the edge and one clock period before it."""
+    return (now * _supply_at(nominal, supply_time, supply_deviation)
+            + previous * _supply_at(nominal - PERIOD, supply_time, supply_deviation))
+
+
+def clock_supply_taps(moments, time, deviation):
+    """The die supply's deviation (time, deviation) at each moment and a clock period before it, as the
+    model's clock edges read it. Both must lie within the waveform."""
+    time = np.asarray(time, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if time.ndim != 1 or time.shape != deviation.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("the die supply needs rising times and matching values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(deviation)) and np.all(np.isfinite(moments))):
+        raise ValueError("the die supply or a moment is not finite")
+    if moments.ndim != 1 or not np.all((moments - PERIOD >= time[0]) & (moments < time[-1])):
+        raise ValueError("a moment or the one a clock period before it lies outside the die supply waveform")
+    start = time - time[0]
+    return np.array([[_supply_at(moment - time[0], start, deviation),
+                      _supply_at(moment - time[0] - PERIOD, start, deviation)] for moment in moments]).reshape(-1, 2)
+
+
+def clock_moves(now, previous, moments, time, deviation):
+    """The model's displacement of clock edges at the moments, with gains now and previous (s/V)."""
+    gains = np.array([_number("now", now, -PERIOD, PERIOD), _number("previous", previous, -PERIOD, PERIOD)])
+    return clock_supply_taps(moments, time, deviation) @ gains
+
+
+@numba.njit(cache=False)
 def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, symbols, bit_first, peak_time, ui,
-                   pulse, step, limit, supply_time, supply_deviation, supply_gain, clock_displacement, jitter, sigma,
-                   aperture, offset, trim_step, data, error, times, values, error_values, cursor, phase_error):
+                   pulse, step, limit, supply_time, supply_deviation, supply_gain, clock_displacement,
+                   clock_displacement_previous, jitter, sigma, aperture, offset, trim_step, data, error, times, values,
+                   error_values, cursor, phase_error):
     """Sample and decide every clock period of a run of words.
 
     phase (clk0, unwrapped), quadrature (clk90 after clk0), trims and level hold one entry a word.
@@ -241,7 +276,8 @@ def _slice_periods(first, phase, quadrature, trims, level, draws, bit_times, sym
         for slicer in range(4):
             # clock edge, moved by the die supply and jitter
             nominal = start + (slicer // 2) * (PERIOD / 2) + (slicer % 2) * quadrature[word]
-            edge = nominal + clock_displacement * _supply_at(nominal, supply_time, supply_deviation)
+            edge = nominal + _clock_move(nominal, supply_time, supply_deviation, clock_displacement,
+                                         clock_displacement_previous)
             edge += jitter * draws[period, slicer]
 
             # slicer input: compressed front end, supply ripple and noise
@@ -450,7 +486,8 @@ class LaneModel:
     The sent bits repeat a pattern (PRBS7 by default) from 0 s, one a unit interval of the sender.
     They may carry a frequency offset (ppm, positive when the sender is fast) and sinusoidal jitter
     (sj_uipp, sj_frequency). Before the first bit the input sits at the pattern's mean, as in the
-    lane bench. The die supply is a waveform (time, volts) that repeats from its start, or quiet.
+    lane bench. The die supply is a waveform (time, volts) that repeats from its start, or quiet. An
+    edge in the first clock period reads the supply one period before it from the waveform's end.
     """
 
     def __init__(self, parameters, pattern=None, seed=NOISE_SEED, supply=None, sj_uipp=0.0, sj_frequency=0.0,
@@ -544,7 +581,8 @@ class LaneModel:
 
         # send every bit that the last sample can reach, with a margin for jitter and the supply
         self._send_until((self.period + periods + 1) * PERIOD + phase.max() + np.abs(parameters.aperture).max()
-                         + abs(parameters.clock_displacement) * np.abs(self.supply_deviation).max(initial=0.0)
+                         + (abs(parameters.clock_displacement) + abs(parameters.clock_displacement_previous))
+                         * np.abs(self.supply_deviation).max(initial=0.0)
                          + 10 * parameters.clock_jitter)
 
         # silence the bits from the first sample on
@@ -560,7 +598,8 @@ class LaneModel:
         _slice_periods(self.period, phase, quadrature, trims, level, draws, self.bit_times, self.bit_symbols,
                        self.bit_first, parameters.peak_time, self.sender_ui, parameters.pulse, parameters.step,
                        parameters.compression_limit, self.supply_time, self.supply_deviation, parameters.supply_gain,
-                       parameters.clock_displacement, parameters.clock_jitter, parameters.noise_sigma,
+                       parameters.clock_displacement, parameters.clock_displacement_previous,
+                       parameters.clock_jitter, parameters.noise_sigma,
                        parameters.aperture, parameters.offset, parameters.trim_step, data, error, times, values,
                        error_values, cursor, phase_error)
         sent = np.where(cursor >= 0, self.bit_values[np.maximum(cursor - self.bit_first, 0)], -1).astype(np.int8)

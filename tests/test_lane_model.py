@@ -1,10 +1,15 @@
 """Lane model tests"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
-from dumrx import lane, model, runner
+from dumrx import lane, measure, model, runner
 from dumrx.stimulus import UI, prbs7
+
+# the project row clock_model_error_pct
+ROW_LIMIT_PCT = 20
 
 
 def centred_response():
@@ -222,7 +227,7 @@ def rectangle_result(code):
     table = (np.arange(64) * 5e-12 + 40e-12) % lane.PERIOD
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=0.25, supply_gain=0.0, clock_displacement=0.0,
-        phase_i=table, phase_q=table, aperture=np.zeros(5), offset=np.zeros(5),
+        clock_displacement_previous=0.0, phase_i=table, phase_q=table, aperture=np.zeros(5), offset=np.zeros(5),
         trim_step=np.array([1.875e-3] * 4 + [10e-3]), input_noise=3e-6, transimpedance=5e3, clock_jitter=1e-12)
     return lane.ModelResult(code, 0.0, table, 140, parameters, 0.0, 0.0)
 
@@ -247,34 +252,184 @@ def test_model_bits_need_the_prbs7_period():
         lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7)
 
 
+def die_supply(seed=3, stop=6.4e-9, swing=50e-3):
+    """A die supply deviation that dwells 160 to 480 ps at random levels, smoothed over 200 ps, on a 1 ps grid."""
+    generator = np.random.default_rng(seed)
+    knots, levels, moment = [0.0], [0.0], 0.0
+    while moment < stop:
+        moment += generator.uniform(160e-12, 480e-12)
+        knots += [moment, moment + 20e-12]
+        levels += [levels[-1], generator.uniform(-swing / 2, swing / 2)]
+    time = np.arange(0, stop, 1e-12)
+    window = np.hanning(201)
+    return time, np.convolve(np.interp(time, knots, levels), window / window.sum(), mode="same")
+
+
+def two_tap_edges(time, deviation, now=-60e-12, previous=40e-12, noise=0.1e-12, centre=200e-12):
+    """clk0 edges whose phases follow the die supply at the edge and a period before it, with noise."""
+    nominal = centre + np.arange(1, 19) * lane.PERIOD
+    moved = now * np.interp(nominal, time, deviation) + previous * np.interp(nominal - lane.PERIOD, time, deviation)
+    moved += noise * np.random.default_rng(7).standard_normal(nominal.size)
+    return nominal + moved, (centre + moved) % lane.PERIOD
+
+
 @pytest.mark.parametrize("centre", [211.6e-12, 319.0e-12, 1.0e-12])
-def test_displacement_fit_known_line(centre):
-    deviation = np.array([7.2, -14.5, -17.9, -14.2, -10.2, 11.8, 31.9]) * 1e-3
-    slope = -52e-12
-    phases = (centre + slope * deviation) % lane.PERIOD
-    phase, found, residual = lane.displacement_fit(phases, deviation)
-    assert (phase - centre + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2 == pytest.approx(0.0, abs=1e-16)
-    assert found == pytest.approx(slope, rel=1e-9)
-    assert residual < 1e-16
-    print("a later edge at a higher supply gives a positive slope")
-    _, rising, _ = lane.displacement_fit((centre - slope * deviation) % lane.PERIOD, deviation)
-    assert rising == pytest.approx(-slope, rel=1e-9)
+def test_displacement_fit_known_gains(centre):
+    print("noiseless phases from two taps: the fit returns the phase and both gains")
+    time, deviation = die_supply()
+    edges = centre + np.arange(5, 13) * lane.PERIOD
+    for now, previous in ((-52e-12, 0.0), (-52e-12, 37e-12), (80e-12, -120e-12)):
+        moved = now * np.interp(edges, time, deviation) + previous * np.interp(edges - lane.PERIOD, time, deviation)
+        phases = (centre + moved) % lane.PERIOD
+        phase, found_now, found_previous, residual = lane.displacement_fit(edges, phases, time, deviation)
+        assert (phase - centre + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2 == pytest.approx(0.0, abs=2e-15)
+        assert found_now == pytest.approx(now, rel=1e-3, abs=1e-15)
+        assert found_previous == pytest.approx(previous, rel=1e-3, abs=1e-15)
+        assert residual < 2e-15
 
 
 def test_displacement_fit_reports_the_largest_residual():
-    deviation = np.array([-20.0, -10.0, 0.0, 10.0, 20.0]) * 1e-3
-    phases = 200e-12 + np.array([0.0, 0.0, 3e-12, 0.0, 0.0])
-    _, _, residual = lane.displacement_fit(phases, deviation)
-    assert residual == pytest.approx(2.4e-12, rel=1e-6)
+    print("one edge 3 ps late, then 3 ps early, on a supply that the clock does not follow")
+    time, deviation = die_supply()
+    edges = 200e-12 + np.arange(5, 13) * lane.PERIOD
+    for bump in (3e-12, -3e-12):
+        phases = np.full(edges.size, 200e-12)
+        phases[4] += bump
+        _, _, _, residual = lane.displacement_fit(edges, phases, time, deviation)
+        assert 2.0e-12 < residual <= 3e-12
 
 
 def test_displacement_fit_fails_on_bad_edges():
-    deviation = np.array([1.0, -2.0, 3.0]) * 1e-3
+    time, deviation = die_supply()
+    edges = 200e-12 + np.arange(5, 13) * lane.PERIOD
+    phases = np.full(edges.size, 200e-12)
+    for arguments in [(edges[:3], phases[:3], time, deviation),
+                      (edges, phases[:-1], time, deviation),
+                      (edges, np.where(edges > 3e-9, np.nan, phases), time, deviation),
+                      (edges, phases, time, np.zeros(time.size)),
+                      (edges, phases, time[:2000], deviation[:2000]),
+                      (edges - 1.6e-9, phases, time, deviation),
+                      (edges, phases, time[::-1], deviation),
+                      (edges, phases, time, deviation[:-1])]:
+        with pytest.raises(runner.SimulationFailed):
+            lane.displacement_fit(*arguments)
+
+
+def test_two_tap_series_judged_on_the_held_back_edges():
+    print("noisy two-tap edges: the fitted gains pass, a factor-2 gain error either way fails")
+    time, deviation = die_supply()
+    edges, phases = two_tap_edges(time, deviation)
+    fit = lane.supply_response(edges, phases, time, deviation + 0.7)
+    print(f"gains {fit.now * 1e9:.4f} and {fit.previous * 1e9:.4f} ps/mV, model {fit.model_pp * 1e12:.2f} ps pp, "
+          f"measured {fit.measured_pp * 1e12:.2f} ps pp, error {fit.error_pct:.1f}%")
+    assert fit.judged == np.count_nonzero(edges > lane.LOADED_SETTLE) - lane.FIT_EDGES >= lane.JUDGED_EDGES
+    assert fit.measured_pp > 2e-12
+    assert fit.now == pytest.approx(-60e-12, rel=0.1) and fit.previous == pytest.approx(40e-12, rel=0.1)
+    assert fit.error_pct < ROW_LIMIT_PCT
+
+    # the judgement alone, with the gains wrong by 2 either way
+    settled = edges > lane.LOADED_SETTLE
+    held = edges[settled][lane.FIT_EDGES:], phases[settled][lane.FIT_EDGES:]
+    centred = deviation - measure.average(time, deviation, lane.LOADED_SETTLE, time[-1])
+    right = lane.displacement_judgement(fit.now, fit.previous, *held, time, centred)
+    assert right == pytest.approx((fit.model_pp, fit.measured_pp, fit.error_pct), rel=1e-9)
+    for factor in (2.0, 0.5):
+        _, _, error = lane.displacement_judgement(factor * fit.now, factor * fit.previous, *held, time, centred)
+        print(f"gains times {factor}: {error:.1f}%")
+        assert error > ROW_LIMIT_PCT
+
+
+def test_judgement_pp_in_either_order():
+    print("the largest and the smallest phase first, then last")
+    time = np.array([0.0, 10e-9])
+    deviation = np.array([-0.01, 0.01])
+    edges = np.array([2e-9, 4e-9, 6e-9])
+    for phases in ([204e-12, 199e-12, 200e-12], [199e-12, 200e-12, 204e-12]):
+        model_pp, measured_pp, error = lane.displacement_judgement(10e-12, 0.0, edges, phases, time, deviation)
+        assert measured_pp == pytest.approx(5e-12, rel=1e-9)
+        assert model_pp == pytest.approx(10e-12 * 0.008, rel=1e-9)
+        assert error == pytest.approx(abs(0.08 - 5) / 5 * 100, rel=1e-9)
+    model_pp, _, _ = lane.displacement_judgement(10e-12, -4e-12, edges[::-1], [200e-12] * 2 + [204e-12], time,
+                                                 deviation)
+    assert model_pp == pytest.approx(6e-12 * 0.008, rel=1e-9)
+
+
+def test_judgement_fails_on_garbled_input():
+    time, deviation = np.array([0.0, 10e-9]), np.array([-0.01, 0.01])
+    edges, phases = np.array([2e-9, 4e-9, 6e-9]), np.array([204e-12, 199e-12, 200e-12])
+    for arguments in [(10e-12, 0.0, edges[:1], phases[:1], time, deviation),
+                      (10e-12, 0.0, edges, phases[:2], time, deviation),
+                      (float("nan"), 0.0, edges, phases, time, deviation),
+                      (10e-12, float("inf"), edges, phases, time, deviation),
+                      (10e-12, 0.0, edges, np.full(3, 200e-12), time, deviation),
+                      (10e-12, 0.0, edges + 5e-9, phases, time, deviation),
+                      (10e-12, 0.0, edges - 1.9e-9, phases, time, deviation),
+                      (10e-12, 0.0, edges, [204e-12, np.inf, 200e-12], time, deviation)]:
+        with pytest.raises(runner.SimulationFailed):
+            lane.displacement_judgement(*arguments)
+
+
+def test_supply_response_needs_settled_edges():
+    print("an unsettled path, then too few edges, fail")
+    time, deviation = die_supply()
+    edges, phases = two_tap_edges(time, deviation)
+    for start in (20e-12, -20e-12):
+        unsettled = (phases + start * np.exp(-(edges - lane.LOADED_SETTLE) / 0.6e-9)) % lane.PERIOD
+        with pytest.raises(runner.SimulationFailed, match="strays|clock fit"):
+            lane.supply_response(edges, unsettled, time, deviation + 0.7)
+    short = slice(0, np.count_nonzero(edges <= lane.LOADED_SETTLE) + lane.FIT_EDGES + lane.JUDGED_EDGES - 1)
+    with pytest.raises(runner.SimulationFailed, match="settled clock edges"):
+        lane.supply_response(edges[short], phases[short], time, deviation + 0.7)
     with pytest.raises(runner.SimulationFailed):
-        lane.displacement_fit([200e-12, 201e-12], deviation[:2])
+        lane.supply_response(edges, phases[:-1], time, deviation + 0.7)
+
+
+# afe bench log as ngspice prints it, slow corner figures
+AFE_LOG = """afe: noise
+noise_mv_rms_to_9g375 = 8.137300e+00
+noise_mv_rms_to_20g = 1.174600e+01
+noise_mv_rms_to_60g = 1.491600e+01
+noise_mv_rms = 1.522700e+01
+noise_mv_rms_above_20g = 9.690200e+00
+noise_ua_rms = 5.139300e+00
+zt_dbohm = 6.943400e+01
+supply_gain_db = -3.826500e+01
+"""
+
+
+def front_end_from_log(tmp_path, monkeypatch, text):
+    """Front-end figures through the model stage's own reader, the deck run replaced by a written log."""
+    corner = runner.Corner("slow", 0.665, tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path)
+
+    def written_log(run_corner, stem, body, stop, columns):
+        (run_corner.folder / f"{stem}.log").write_text(text)
+
+    monkeypatch.setattr(lane, "run_deck", written_log)
+    return lane.front_end_figures(corner)
+
+
+def test_model_noise_is_the_bench_whole_band_figure(tmp_path, monkeypatch):
+    print("fake afe log: the model's sigma is the whole-band 15.227 mV, not the 8.14 mV to 9.375 GHz")
+    front = front_end_from_log(tmp_path, monkeypatch, AFE_LOG)
+    result = rectangle_result(0)
+    noisy = dataclasses.replace(result.parameters, **lane.front_end_noise(front))
+    assert noisy.noise_sigma == pytest.approx(15.227e-3, rel=1e-9)
+    sensitivity = model.sensitivity_uapp(noisy)
+    assert sensitivity.output_noise == pytest.approx(15.227e-3, rel=1e-9)
+    assert sensitivity.input_noise == pytest.approx(15.227e-3 / 10 ** (69.434 / 20), rel=1e-4)
+
+
+def test_model_noise_rejects_a_narrow_band_input_figure(tmp_path, monkeypatch):
+    print("fake afe log whose input noise is referred to 9.375 GHz only: the model refuses it")
+    front = front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("5.139300e+00", "3.330000e+00"))
+    result = rectangle_result(0)
+    with pytest.raises(model.ModelParameterError):
+        dataclasses.replace(result.parameters, **lane.front_end_noise(front))
+
+
+def test_front_end_log_without_whole_band_noise_fails(tmp_path, monkeypatch):
+    print("afe log without noise_mv_rms, or with it garbled: the model stage stops")
     with pytest.raises(runner.SimulationFailed):
-        lane.displacement_fit([200e-12, 201e-12, 202e-12], np.zeros(3))
+        front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("noise_mv_rms = 1.522700e+01\n", ""))
     with pytest.raises(runner.SimulationFailed):
-        lane.displacement_fit([200e-12, np.nan, 202e-12], deviation)
-    with pytest.raises(runner.SimulationFailed):
-        lane.displacement_fit([200e-12, 201e-12, 202e-12], deviation[:2])
+        front_end_from_log(tmp_path, monkeypatch, AFE_LOG.replace("noise_mv_rms = 1.522700e+01", "noise_mv_rms = nan"))

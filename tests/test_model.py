@@ -23,8 +23,9 @@ BALANCED = np.append(prbs7(127), 0)
 
 def parameters(pulse_time, pulse, **changes):
     values = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=99.0, supply_gain=0.0, clock_displacement=0.0,
-                  phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5),
-                  trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0, clock_jitter=0.0)
+                  clock_displacement_previous=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5),
+                  offset=np.zeros(5), trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=0.0,
+                  clock_jitter=0.0)
     values.update(changes)
     return model.ModelParameters(**values)
 
@@ -226,6 +227,50 @@ def test_supply_moves_the_waveform_and_the_clock():
     assert np.allclose(moved.times - quiet.times, 2e-10 * deviation, atol=1e-18)
 
 
+def test_clock_follows_the_supply_at_the_edge_and_a_period_before():
+    print("die supply stepping 20 mV at 1.1 ns: edges within a period after the step move by the first gain only")
+    pulse_time, pulse = ramp()
+    supply = (np.array([0, 1.1e-9, 1.1e-9 + 1e-15, 2.2e-9]), np.array([0.69, 0.69, 0.71, 0.71]))
+    quiet = model.LaneModel(parameters(pulse_time, pulse), pattern=BALANCED).advance(8, 8, 24, [128] * 4, 128)
+    moved = model.LaneModel(parameters(pulse_time, pulse, clock_displacement=2e-10, clock_displacement_previous=-6e-11),
+                            pattern=BALANCED, supply=supply).advance(8, 8, 24, [128] * 4, 128)
+    nominal = quiet.times % 2.2e-9
+    shift = moved.times - quiet.times
+    level = np.where(nominal < 1.1e-9, -0.01, 0.01)
+    earlier = np.where((nominal - PERIOD) % 2.2e-9 < 1.1e-9, -0.01, 0.01)
+
+    # Leave out edges whose earlier tap falls exactly on a step of the supply or its wrap.
+    on_step = np.abs(((nominal - PERIOD) + 0.55e-9) % 1.1e-9 - 0.55e-9) < 1e-13
+    assert 0 < np.count_nonzero(on_step) < 8
+    assert np.allclose(shift[~on_step], (2e-10 * level - 6e-11 * earlier)[~on_step], atol=1e-18)
+    just_after = (nominal > 1.1e-9) & (nominal < 1.1e-9 + PERIOD)
+    assert np.allclose(shift[just_after], 2e-12 + 6e-13, atol=1e-18)
+    settled = (nominal > 1.1e-9 + PERIOD)
+    assert np.allclose(shift[settled], 2e-12 - 6e-13, atol=1e-18)
+
+    # the first edges read the supply a period before them from the waveform's end
+    first = quiet.times < PERIOD
+    assert np.allclose(shift[first], -2e-12 - 6e-13, atol=1e-18)
+
+
+def test_clock_moves_known_answer_and_garbled_input():
+    print("supply ramp: the two taps read it at the edge and 320 ps before")
+    time = np.array([0.0, 4e-9])
+    deviation = np.array([-0.02, 0.02])
+    moments = np.array([1e-9, 2.5e-9])
+    taps = model.clock_supply_taps(moments, time, deviation)
+    assert np.allclose(taps, [[-0.01, -0.0132], [0.005, 0.0018]], atol=1e-12)
+    assert np.allclose(model.clock_moves(-1e-10, 5e-11, moments, time, deviation),
+                       -1e-10 * taps[:, 0] + 5e-11 * taps[:, 1], atol=1e-20)
+    for arguments in [(moments, time[::-1], deviation), (moments, time, deviation[:1]),
+                      (np.array([0.2e-9]), time, deviation), (np.array([4e-9]), time, deviation),
+                      (np.array([np.nan]), time, deviation), (moments, time, np.array([0.0, np.inf]))]:
+        with pytest.raises(ValueError):
+            model.clock_supply_taps(*arguments)
+    with pytest.raises(ValueError):
+        model.clock_moves(float("nan"), 0.0, moments, time, deviation)
+
+
 def test_frequency_offset_and_sinusoidal_jitter():
     print("1000 ppm over 40,000 bits, then 0.4 UIpp at 100 MHz")
     pulse_time, pulse = rectangle()
@@ -282,7 +327,8 @@ def test_missing_or_garbled_parameters_raise():
     print("missing, non-finite and garbled fields")
     pulse_time, pulse = rectangle()
     good = dict(pulse_time=pulse_time, pulse=pulse, compression_limit=0.3, supply_gain=0.05, clock_displacement=1e-10,
-                phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3),
+                clock_displacement_previous=-4e-11, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5),
+                offset=np.zeros(5), trim_step=np.full(5, 2e-3),
                 output_noise=0.01)
     assert model.ModelParameters.from_mapping(good).noise_sigma == 0.01
     garbled = [
@@ -291,6 +337,9 @@ def test_missing_or_garbled_parameters_raise():
         {"compression_limit": -0.3},
         {"supply_gain": "0.05"},
         {"clock_displacement": True},
+        {"clock_displacement_previous": float("nan")},
+        {"clock_displacement_previous": None},
+        {"clock_displacement_previous": 1.0},
         {"phase_i": TABLE[:63]},
         {"phase_q": TABLE * 1e12},
         {"aperture": np.array([0, 0, 0, np.inf, 0])},

@@ -70,13 +70,19 @@ spans 100.28 µA at typ and slow and 100.30 µA at fast, the difference being th
 of those sections at a 2 ps step.
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
-clock jitter and the `.noise` input noise of the afe bench (2.37, 3.33 and 1.93 µA rms).
+clock jitter and the afe bench's slicer-input noise integrated to 100 GHz. That noise is an upper
+bound, because the slicer's aperture filters part of what lies above 20 GHz, so the noise eye width
+and the sensitivity are pessimistic.
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
 | Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.4 | **55.9** | 27.0 |
-| clk0 displacement per mV of die supply (`clock_displacement_ps_per_mv`) | -0.0009 | -0.039 | 0.058 |
-| Largest edge residual of that fit (`clock_displacement_residual_ps`) | 1.12 | 1.06 | 1.91 |
+| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0658 | -0.111 | -0.0285 |
+| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0680 | 0.0689 | 0.0903 |
+| Model and run clk0 pp on the judged edges, ps (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) | 2.45, 2.08 | 3.57, 3.22 | 2.48, 2.29 |
+| Model's error on that pp (`clock_model_error_pct`, project row at most 20%) | 17.7 | 10.95 | 8.27 |
+
+The clock rows come from model bench runs on commit f772f2d, the others from the CI run above.
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
@@ -92,7 +98,11 @@ That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 1
 lines of the planted TIA fault's patch, gave the same figures in 29.0 minutes and 152.9 CPU minutes,
 with the model stage at 4.2 to 6.1 CPU minutes. CPU seconds swell when eight runs share the machine's
 cores: the fast corner's model stage took 2.6 CPU minutes with three runs on the machine and 5.0 to
-6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`.
+6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`. The model
+stage's clock-path run now covers 15 settled edges for the clock fit. It took 145, 110 and 162 CPU s
+at typ, slow and fast (model bench on commit f772f2d) and 162, 151 and 205 CPU s in earlier runs
+under a heavier load, against 74 CPU s at its former length at slow, so every model and lane run
+grows by about 40 to 90 CPU s.
 
 The logic bench, which runs the RTL in Icarus around the model at typ (see the Logic bench guide), is not
 yet part of a CI run. On its own in `signoff sim` it took 5.4 CPU minutes, 4.3 of them in its model stage,
@@ -163,31 +173,41 @@ slicer's own sampling instant, the clock displacement against the die supply and
 jitter. The error slicer samples bit 0 against its level. The model runs word by word with codes,
 trims and level per word, so a logic bench can drive it, and it also gives the noiseless waveform,
 the eye width with its noise at 1e-6 (`noise_eye_width_ui`) and an estimate of the sensitivity at
-1e-12 (`sensitivity_uapp`).
+1e-12 (`sensitivity_uapp`). The noise is the slicer-input noise over the whole band, so both
+figures are bounds from the pessimistic side.
 
 | Parameter | Block simulation in the model stage |
 |---|---|
 | Linear pulse response and compression limit | front end with its slicer load from the operating point at the mean photocurrent, five zero bits and one one bit of 10 µApp and of 100 µApp, L fitted by least squares over the whole response |
-| Transimpedance, input-referred noise, supply gain | `benches/afe.sp`, AC and `.noise` |
+| Transimpedance, noise, supply gain | `benches/afe.sp`, AC and `.noise`: the differential output noise integrated from 10 MHz to 100 GHz is the slicer-input noise, and over the mid-band transimpedance (500 MHz) it is the input-referred noise |
 | Interpolator tables for I and Q | `benches/pi.sp` code sweep at an 8 ps step, moved by the loaded clock-path run's clk0 phase at code 0 |
 | Sampling instants, offsets and trim steps | `dumrx/slicer_char.py`, short slicer transients, the error slicer's thresholds at mid-scale and about its level |
-| Clock displacement against the supply | the clock bench's deck at code 0, shorter: clk0's phase at six or seven settled edges fitted as a straight line of the die supply's deviation |
+| Clock displacement against the supply | the clock bench's deck at code 0, 14.5 periods after the 1.4 ns settle time: clk0's phase at the first eight settled edges fitted by least squares to the die supply's deviation at each edge and a clock period before it, judged on the later edges |
 | Random clock jitter | stated, 0.5 ps rms |
 
 The sensitivity is an estimate from the model with that noise and jitter, and no error rate is
 proved by a transistor run. Where intersymbol interference or jitter keep the error rate above
 1e-12 at every swing up to 10 mApp, the bench prints 10000 µApp, the search's ceiling.
 
-The clock displacement is a memoryless fit. The clock path answers the supply with some delay, so
-single edges stray by up to about 2 ps from the line, which the bench prints as
-`clock_displacement_residual_ps`.
+The clock displacement has two gains, one on the die supply's deviation at the edge and one on its
+deviation a clock period earlier, at the previous edge of the same clock. In the model bench runs
+on commit f772f2d the two taps left 0.14 to 0.81 ps rms on the held-back edges and came within 8.3
+to 17.7% of the run's peak-to-peak there. Refitted on the same runs, a single gain missed by 35 to
+68% and a gain behind a first-order lag by 24 to 45% (the failure notes give the runs). The model stage fits the gains on eight
+edges and judges them on the six or seven after them, so a fit that only passes through its own
+points cannot pass. It prints the model's and the run's peak-to-peak displacement on the judged
+edges (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) and the model's error
+against the run (`clock_model_error_pct`, project row, at most 20% at every corner). An edge more
+than 5 ps off the fit, on the fitted or the judged edges (`clock_displacement_residual_ps`,
+`clock_held_residual_ps`), stops the stage, because it means that the clock path has not settled.
+The lane's model comparison runs the same two taps on the transistor lane's own die supply.
 
 ## Benches
 
 | Bench | Form | Rows |
 |---|---|---|
 | lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
-| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width; jitter tolerance waits for the logic; sensitivity (stretch) |
+| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width, clock model agreement; jitter tolerance waits for the logic; sensitivity (stretch) |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
@@ -202,9 +222,13 @@ extinction ratio, and the deck passes it through the optical channel (a fourth-o
 filter at 9.375 GHz and a 25 GHz photodiode pole, as bench RLC sections behind unity buffers) into
 the 240 fF photodiode. The file is scaled so that the channel's output spans exactly 100 µA. The
 current holds the pattern mean through the operating point and ramps into the first bit over 1 ns. A
-two-level aggressor of `aggr_mvpp` (35 mV) switches at random every 320 ps in series with the board
-supply, and the supply and its return each pass 0.5 nH and 0.1 Ω. The first 32 bits are discarded
-and the next 127 are judged at the demux outputs. The eye is read on the differential slicer input:
+two-level aggressor of `aggr_mvpp` (35 mV) lies in series with the board supply. Each of its dwells
+lasts between 160 and 480 ps, drawn from a fixed seed, and ends on a 20 ps edge towards a level drawn
+afresh, so its steps meet the clocks at every phase while its density at the package resonance
+(376 MHz) stays within 1 dB of a random level every 320 ps. The supply bench carries the same
+aggressor over its first 15.36 ns. The supply and its return each pass 0.5 nH and 0.1 Ω. The first
+32 bits are discarded and the next 127 are judged at the demux outputs. The eye is read on the
+differential slicer input:
 its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
 width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
 a 2 ps maximum step with gear integration at every corner. At fast the bench clocks are B sources,
@@ -215,6 +239,13 @@ The psrr bench draws each transistor's threshold shift from a hash of the seed a
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
 its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
 gain from 10 MHz to 6 GHz.
+
+The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
+(`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
+prints the part above 20 GHz (`noise_mv_rms_above_20g`), which the peaked chain passes beyond its
+signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_ua_rms`, the usual
+definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
+own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
 
 Until the logic exists, the codes handed to the transistor lane are chosen by the model stage: the
 interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the
