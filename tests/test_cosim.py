@@ -118,6 +118,7 @@ def test_idle_input_removes_the_modulation():
     pulse = 0.2 * np.exp(-((pulse_time - 2 * model.UI) / 30e-12) ** 2)
     parameters = model.ModelParameters(
         pulse_time=pulse_time, pulse=pulse, compression_limit=1.0, supply_gain=0.0, clock_displacement=0.0,
+        clock_displacement_previous=0.0,
         phase_i=np.arange(64) * 5e-12, phase_q=(np.arange(64) * 5e-12 + 80e-12) % 320e-12,
         aperture=np.zeros(5), offset=np.zeros(5), trim_step=np.full(5, 2e-3), output_noise=0.0,
         clock_jitter=0.0)
