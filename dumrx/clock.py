@@ -100,7 +100,8 @@ def main():
         runner.report("aggressor_mvpp", measure.span(written) * 1e3)
 
         step = runner.for_corner(lane.CLOCK_BENCH_STEP, corner)
-        body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {step}\n"
+        clocks = lane.bench_clocks(stop, behavioural=False)
+        body = lane.clock_bench_deck(corner, aggressor_card, clocks=clocks) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS, usage=True)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)

@@ -135,7 +135,7 @@ def lane_max_step(corner):
     return for_corner(LANE_MAX_STEP, corner)
 
 
-def bench_clocks(stop=None):
+def bench_clocks(stop=None, behavioural=True):
     """Quadrature bench clocks behind 50 ohm per side, Q a quarter period after I.
 
     The clocks start from their common mode so that the operating point has no differential input
@@ -144,7 +144,8 @@ def bench_clocks(stop=None):
 
     Given a stop time, each clock is a B source that lists its corners up to the stop. It is the same
     waveform, but a B source sets no breakpoints, and the simulator restarts at a tenth of its step
-    after every breakpoint.
+    after every breakpoint. Not behavioural, it is a PWL source that lists its corners, without the
+    repeat.
     """
     low = CLOCK_COMMON - CLOCK_SWING / 4
     high = CLOCK_COMMON + CLOCK_SWING / 4
@@ -164,9 +165,14 @@ def bench_clocks(stop=None):
                 points = [(0.0, CLOCK_COMMON), (delay, CLOCK_COMMON)][:1 if delay == 0 else 2]
                 for period in range(math.ceil(stop / PERIOD) + 1):
                     points += [(delay + period * PERIOD + moment, level) for moment, level in corners]
-                words = [f"{moment:.4e}, {level:.4g}" for moment, level in points]
-                rows = [", ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
-                lines.append(f"Bclk{axis}{side} {node}_source 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
+                # seven digits, so that corners past 10 ns keep their half picoseconds
+                separator = ", " if behavioural else " "
+                words = [f"{moment:.7e}{separator}{level:.4g}" for moment, level in points]
+                rows = [separator.join(words[start:start + 6]) for start in range(0, len(words), 6)]
+                if behavioural:
+                    lines.append(f"Bclk{axis}{side} {node}_source 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
+                else:
+                    lines.append(f"Vclk{axis}{side} {node}_source 0 PWL(\n+ " + "\n+ ".join(rows) + ")")
             lines.append(f"Rclk{axis}{side} {node}_source {node} {CLOCK_SOURCE_OHMS}")
     return "\n".join(lines)
 
@@ -303,10 +309,10 @@ def clock_sweep(corner):
     return figures, table_i, table_q
 
 
-def clock_bench_deck(corner, aggressor_card, code=0):
+def clock_bench_deck(corner, aggressor_card, code=0, clocks=None):
     """Clock path at one code with every slicer, dummy and the demux as load, the board supply with its
     aggressor in series, the package and the decap to the die, a DC load for the rest of the lane.
-    The deck has no .tran line."""
+    The bench clocks are bench_clocks() unless given. The deck has no .tran line."""
     controls = code_ports(code, [], "vdd_die", "vss_die")
     plus = CLOCK_DATA_COMMON + CLOCK_DATA_INPUT / 2
     minus = CLOCK_DATA_COMMON - CLOCK_DATA_INPUT / 2
@@ -330,7 +336,7 @@ Rch1 ib_ch1 vss_die 10k
 Rch2 ib_ch2 vss_die 10k
 Rch3 ib_ch3 vss_die 10k
 
-{bench_clocks()}
+{clocks or bench_clocks()}
 
 * clock path at code {code}
 Xclock clki_p clki_n clkq_p clkq_n {controls}

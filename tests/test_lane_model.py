@@ -195,6 +195,23 @@ def test_clock_b_sources_cross_where_the_pwl_clocks_do():
         assert np.allclose(rising, first + lane.PERIOD * np.arange(rising.size), atol=0.1e-12)
 
 
+@pytest.mark.parametrize("behavioural", [True, False])
+def test_listed_clock_corners_stay_on_their_grid(behavioural):
+    print("bench clocks listed to 23 ns: every corner within 0.01 ps of its place")
+    text = lane.bench_clocks(23e-9, behavioural=behavioural).replace("\n+ ", " ")
+    cards = [card for card in text.split("\n") if card.startswith(("Bclk", "Vclk"))]
+    assert len(cards) == 4
+    for card in cards:
+        words = card.split("(", 1)[1].rstrip(")").replace(",", " ").replace("time", "").split()
+        time = np.array([float(word) for word in words[0::2]])
+        delay = lane.PERIOD / 4 if "clkq" in card else 0.0
+        corners = time[time > delay + 1e-13] - delay
+        phase = corners % lane.PERIOD
+        nearest = np.min(np.abs(phase[:, None] - np.array([12.5, 147.5, 172.5, 307.5])[None, :] * 1e-12), axis=1)
+        assert corners.max() > 22e-9
+        assert nearest.max() < 0.01e-12
+
+
 def test_without_flat_points_keeps_the_waveform():
     time = np.array([0, 1, 2, 3, 4, 5, 6.0])
     value = np.array([0, 0, 0, 1, 1, 1, 1.0])
