@@ -100,7 +100,9 @@ def main():
         runner.report("aggressor_mvpp", measure.span(written) * 1e3)
 
         step = runner.for_corner(lane.CLOCK_BENCH_STEP, corner)
-        clocks = lane.bench_clocks(stop, behavioural=False)
+        # Bench clocks as B sources, which set no breakpoints. With PWL clocks the 64-edge run stopped
+        # on a time step too small at a clock corner at 15.6 ns at fast (2 ps step).
+        clocks = lane.bench_clocks(stop)
         body = lane.clock_bench_deck(corner, aggressor_card, clocks=clocks) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS, usage=True)

@@ -135,7 +135,7 @@ def lane_max_step(corner):
     return for_corner(LANE_MAX_STEP, corner)
 
 
-def bench_clocks(stop=None, behavioural=True):
+def bench_clocks(stop=None):
     """Quadrature bench clocks behind 50 ohm per side, Q a quarter period after I.
 
     The clocks start from their common mode so that the operating point has no differential input
@@ -144,8 +144,7 @@ def bench_clocks(stop=None, behavioural=True):
 
     Given a stop time, each clock is a B source that lists its corners up to the stop. It is the same
     waveform, but a B source sets no breakpoints, and the simulator restarts at a tenth of its step
-    after every breakpoint. Not behavioural, it is a PWL source that lists its corners, without the
-    repeat.
+    after every breakpoint.
     """
     low = CLOCK_COMMON - CLOCK_SWING / 4
     high = CLOCK_COMMON + CLOCK_SWING / 4
@@ -166,13 +165,9 @@ def bench_clocks(stop=None, behavioural=True):
                 for period in range(math.ceil(stop / PERIOD) + 1):
                     points += [(delay + period * PERIOD + moment, level) for moment, level in corners]
                 # seven digits, so that corners past 10 ns keep their half picoseconds
-                separator = ", " if behavioural else " "
-                words = [f"{moment:.7e}{separator}{level:.4g}" for moment, level in points]
-                rows = [separator.join(words[start:start + 6]) for start in range(0, len(words), 6)]
-                if behavioural:
-                    lines.append(f"Bclk{axis}{side} {node}_source 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
-                else:
-                    lines.append(f"Vclk{axis}{side} {node}_source 0 PWL(\n+ " + "\n+ ".join(rows) + ")")
+                words = [f"{moment:.7e}, {level:.4g}" for moment, level in points]
+                rows = [", ".join(words[start:start + 6]) for start in range(0, len(words), 6)]
+                lines.append(f"Bclk{axis}{side} {node}_source 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")")
             lines.append(f"Rclk{axis}{side} {node}_source {node} {CLOCK_SOURCE_OHMS}")
     return "\n".join(lines)
 

@@ -195,11 +195,10 @@ def test_clock_b_sources_cross_where_the_pwl_clocks_do():
         assert np.allclose(rising, first + lane.PERIOD * np.arange(rising.size), atol=0.1e-12)
 
 
-@pytest.mark.parametrize("behavioural", [True, False])
-def test_listed_clock_corners_stay_on_their_grid(behavioural):
+def test_listed_clock_corners_stay_on_their_grid():
     print("bench clocks listed to 23 ns: every corner within 0.01 ps of its place")
-    text = lane.bench_clocks(23e-9, behavioural=behavioural).replace("\n+ ", " ")
-    cards = [card for card in text.split("\n") if card.startswith(("Bclk", "Vclk"))]
+    text = lane.bench_clocks(23e-9).replace("\n+ ", " ")
+    cards = [card for card in text.split("\n") if card.startswith("Bclk")]
     assert len(cards) == 4
     for card in cards:
         words = card.split("(", 1)[1].rstrip(")").replace(",", " ").replace("time", "").split()

@@ -220,11 +220,11 @@ its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the wor
 gain from 10 MHz to 6 GHz.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
-aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast) with PWL bench clocks, and measures 64
-clk0 edges from 1.6 ns on. It prints the displacement's peak-to-peak and rms, and the die supply's
+aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
+1.6 ns on. The bench clocks are B sources and the aggressor's file holds only its edges, so that
+neither sets breakpoints. It prints the displacement's peak-to-peak and rms, and the die supply's
 peak-to-peak over the measured edges (`die_pp_mv`) beside the aggressor as written
-(`aggressor_mvpp`). B-source clocks would save a quarter of its time, but they moved single edges
-by up to 1.4 ps (see the failure notes).
+(`aggressor_mvpp`).
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and

@@ -192,5 +192,5 @@ The model took the afe bench's input-referred noise integrated to 9.375 GHz and 
 ## bench: supply aggressor locked to the clock
 The aggressor switched on a 320 ps grid, exactly the clock period, so every clk0 edge met the same point of each supply step and the clock bench read the displacement at one phase. Dwell times drawn between 160 and 480 ps with a level change at the end of every dwell fixed that but put the aggressor's density at 376 MHz, where the package carries 1.27 from board to die, 9.9 dB below the 320 ps random levels, which would have eased the supply rows unseen. A level drawn afresh at the end of each dwell, so that it can persist over several dwells, raises that density by 0.27 dB in expectation over the old one, and the lane's seed gives 0.66 dB over 20 µs. The first version also drew the levels after the dwells from one stream, so runs of different lengths saw different aggressors from the start. Dwells and levels now come from two streams of the seed, and a shorter run sees the start of a longer one's aggressor.
 
-## clock: B-source bench clocks in the 64-edge clock bench
-With 64 measured edges the clock bench took 8.9 CPU minutes at slow (trapezoidal, 3 ps, PWL bench clocks, 136 time points a period, of which the 3 ps step sets 107). Bench clocks as B sources, which set no breakpoints, cut this to 6.7 CPU minutes (110 points a period), but the reference crossings strayed 0.53 ps pp from their grid, and single clk0 edges moved by up to 1.36 ps (0.48 ps rms) against the PWL run on the same aggressor. Part of that was the B sources' card, which wrote each corner's time to five digits, so that past 10 ns the corners fell on whole picoseconds and the 25 ps edges moved by half a picosecond. The listed corners now carry seven digits, and the B-source run was not repeated with them. A gear run at 2 ps, which stopped at 15.6 ns on a time step too small at vdata_n, agreed with the PWL run at 3 ps within 0.06 ps on its 44 edges, so the PWL clocks were kept, and only the aggressor's flat points and one settling period were dropped. Trapezoidal integration at 2 ps stopped too, at 17.3 ns at xpackage.vdd_mid, so the clock bench keeps 3 ps at slow.
+## clock: the 64-edge clock bench
+With 64 measured edges the clock bench took 8.9 CPU minutes at slow (trapezoidal, 3 ps, PWL bench clocks, 136 time points a period, of which the 3 ps step sets 107), and at fast (2 ps) the PWL run stopped at 15.6 ns on a time step of 2.5e-24 s, exactly at a corner of the Q clock, whether the clocks repeated their period or listed every corner. A gear run at 2 ps at slow stopped at the same instant, and a trapezoidal run at 2 ps at slow at 17.3 ns, also on a Q clock corner. A first try with B-source clocks, which set no breakpoints, moved single clk0 edges by up to 1.36 ps against the PWL run, because the B sources' card wrote each corner's time to five digits, so that past 10 ns the corners fell on whole picoseconds. With seven digits the B-source clocks agree with the PWL clocks within 0.13 ps on every edge at slow and within 0.06 ps on the 44 edges that the PWL run reached at fast, and the gear run agreed with the trapezoidal PWL run within 0.06 ps on its 44 edges, so 3 ps stays at slow. The clock bench now runs with B-source clocks and the aggressor's flat points dropped, at 110 points a period at slow (6.8 CPU minutes) and 163 at fast (10.0 CPU minutes).
