@@ -100,7 +100,10 @@ def main():
         runner.report("aggressor_mvpp", measure.span(written) * 1e3)
 
         step = runner.for_corner(lane.CLOCK_BENCH_STEP, corner)
-        body = lane.clock_bench_deck(corner, aggressor_card) + f".tran 0.5p {stop:.4e} 0 {step}\n"
+        # Bench clocks as B sources, which set no breakpoints. With PWL clocks the 64-edge run stopped
+        # on a time step too small at a clock corner at 15.6 ns at fast (2 ps step).
+        clocks = lane.bench_clocks(stop)
+        body = lane.clock_bench_deck(corner, aggressor_card, clocks=clocks) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS, usage=True)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)

@@ -212,3 +212,6 @@ The first version of the lag filtered the die supply on its own time points and 
 
 ## model: second tap one clock period back
 The clock-path runs of the model bench at slow and fast were refitted offline with a tap on the die supply at each edge and a second tap at a fixed delay of 80 to 640 ps, with a window mean over the path delay, and with the supply's slope. Only a second tap one clock period (320 ps) earlier, at the previous edge of the same clock, left little spread on the held-back edges (0.32 ps rms at slow and 0.21 ps at fast, against 1.06 and 0.42 to 0.62 ps for the lag and 0.92 and 1.98 ps for one tap). Because the delay was chosen on those two runs, the typ run, not used in the choice, was the check: 0.14 ps rms against 1.20 ps for the lag, and 9.8% against 14.7% on the pp. The model now carries the two gains. The cause of the one-period memory in the clock path was not traced. The three corners were then rerun with the aggressor's two seed streams (model bench on commit f772f2d). The two taps came within 17.7%, 10.95% and 8.27% of the run's pp at typ, slow and fast, with 0.36, 0.81 and 0.14 ps rms on the held-back edges. Refitted offline on the same runs, a single gain missed by 62.1%, 34.8% and 67.9% and the first-order lag (searched to 1 ns) by 24.2%, 34.8% and 45.3%.
+
+## clock: the 64-edge clock bench
+With 64 measured edges the clock bench took 8.9 CPU minutes at slow (trapezoidal, 3 ps, PWL bench clocks, 136 time points a period, of which the 3 ps step sets 107), and at fast (2 ps) the PWL run stopped at 15.6 ns on a time step of 2.5e-24 s, exactly at a corner of the Q clock, whether the clocks repeated their period or listed every corner. A gear run at 2 ps at slow stopped at the same instant, and a trapezoidal run at 2 ps at slow at 17.3 ns, also on a Q clock corner. A first try with B-source clocks, which set no breakpoints, moved single clk0 edges by up to 1.36 ps against the PWL run, because the B sources' card wrote each corner's time to five digits, so that past 10 ns the corners fell on whole picoseconds. With seven digits the B-source clocks agree with the PWL clocks within 0.13 ps on every edge at slow and within 0.06 ps on the 44 edges that the PWL run reached at fast, and the gear run agreed with the trapezoidal PWL run within 0.06 ps on its 44 edges, so 3 ps stays at slow. The clock bench now runs with B-source clocks and the aggressor's flat points dropped, at 110 points a period at slow (6.8 CPU minutes) and 163 at fast (10.0 CPU minutes).
