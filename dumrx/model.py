@@ -350,6 +350,19 @@ def noise_eye_width_ui(parameters, pattern=None, error_rate=EYE_ERROR_RATE, reso
     return _longest_run(worst >= margin) * resolution / UI
 
 
+def noise_eye_open(parameters, offsets, threshold=0.0, pattern=None, error_rate=EYE_ERROR_RATE):
+    """Whether the noise eye of noise_eye_width_ui is open at each sampling phase (s after the pulse peak),
+    for a slicer whose threshold lies at the given slicer-input voltage."""
+    pattern = _check_bits(stimulus.prbs7(127) if pattern is None else pattern, "pattern")
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the phases must be a 1-D array of finite times")
+    threshold = _number("threshold", threshold, -1.0, 1.0)
+    values = _steady_samples(parameters, pattern, parameters.peak_time + offsets) - threshold
+    signed = values * np.where(pattern == 1, 1.0, -1.0)[:, None]
+    return signed.min(axis=0) >= q_factor(error_rate) * parameters.noise_sigma
+
+
 @dataclass
 class Sensitivity:
     """Estimated sensitivity with what it assumed: noise at the slicer input (V rms) and at the input
