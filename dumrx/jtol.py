@@ -1,8 +1,16 @@
 """Jitter tolerance on the model"""
 
+import argparse
+import pickle
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
 import numpy as np
 
-from dumrx import model
+from dumrx import cosim, model
+from dumrx.runner import cpu_seconds, progress, report
 
 UI = model.UI
 TRIM_ZERO = model.TRIM_ZERO
@@ -85,3 +93,197 @@ def peak_phase_error(phase_errors):
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise ValueError("the phase errors must be a non-empty array of finite times")
     return float(np.max(np.abs(errors)))
+
+
+# jitter case of row 7
+SJ_UIPP = 0.3
+SJ_FREQUENCY = 20e6
+PPM = 200
+JUDGED_WORDS = 31250
+DITHER_WORDS = 1024
+CASE_SEED = 7
+CASES_MODULE = "dumrx.jtol_cases"
+
+
+def case_settings(folder, supply, **changes):
+    """Settings of the jitter and dither cases, with the die supply written beside them."""
+    settings = {"sj_uipp": SJ_UIPP, "sj_frequency": SJ_FREQUENCY, "ppm": PPM, "words": JUDGED_WORDS,
+                "dither_words": DITHER_WORDS, "seed": CASE_SEED, "supply": ""}
+    if supply is not None:
+        time, volts = (np.asarray(part, dtype=float) for part in supply)
+        path = Path(folder) / "supply.npz"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        np.savez(path, time=time, volts=volts)
+        settings["supply"] = str(path.resolve())
+    unknown = set(changes) - set(settings) - {"kp_shift", "ki_shift"}
+    if unknown:
+        raise ValueError(f"unknown case settings {sorted(unknown)}")
+    settings.update(changes)
+    return settings
+
+
+@dataclass
+class CaseResult:
+    """Figures of one jitter case: counts, peak phase error and margins in UI."""
+
+    errors: int
+    model_errors: int
+    bits: int
+    lock_word: int
+    peak_phase_error_ui: float
+    margins_ui: np.ndarray
+
+    @property
+    def margin_ui(self):
+        return float(self.margins_ui.min())
+
+
+def case_result(parameters, recorded):
+    """The jitter case's figures from its recorded result, the margins worked out here."""
+    figures = recorded.get("figures", {})
+    try:
+        earliest, latest = np.array(figures["earliest"], dtype=float), np.array(figures["latest"], dtype=float)
+        trims = np.array(figures["trims"], dtype=np.int64)
+        errors, model_errors, bits = int(figures["errors"]), int(figures["model_errors"]), int(figures["bits"])
+        lock_word = int(figures["lock_word"])
+    except (KeyError, TypeError, ValueError) as failure:
+        raise cosim.CosimFailed(f"the jitter case did not run to its end ({recorded.get('note', '')}), "
+                                f"{failure} missing") from failure
+    if earliest.shape != (DATA_SLICERS,) or latest.shape != (DATA_SLICERS,) or bits <= 0:
+        raise cosim.CosimFailed("the jitter case recorded no phase errors")
+    extremes = np.stack([earliest, latest]).ravel()
+    margins = slicer_margins(parameters, extremes, trims) / UI
+    return CaseResult(errors, model_errors, bits, lock_word, peak_phase_error(extremes) / UI, margins)
+
+
+def run_cases(folder, parameters, supply, testcase=None, **changes):
+    """Run the jitter and dither cases (or one of them) in the logic's loop; the recorded results."""
+    settings = case_settings(folder, supply, **changes)
+    return cosim.simulate(folder, parameters, CASES_MODULE, settings=settings, testcase=testcase)
+
+
+def jitter_case(corner, parameters, supply):
+    """Row 7's jitter case and the dither without jitter at the corner, with the figures printed."""
+    started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
+    progress(f"jtol: {SJ_UIPP} UIpp at {SJ_FREQUENCY / 1e6:.0f} MHz and {PPM} ppm, {JUDGED_WORDS} words after lock")
+    recorded = run_cases(corner.folder / "jtol", parameters, supply)
+    for name in ("jitter", "dither"):
+        if name not in recorded:
+            raise cosim.CosimFailed(f"the {name} case left no result")
+    result = case_result(parameters, recorded["jitter"])
+    dither = recorded["dither"]
+    if "code_pp_steps" not in dither["figures"]:
+        raise cosim.CosimFailed(f"the dither case did not run to its end: {dither['note']}")
+
+    report("jtol_errors", result.errors)
+    report("jtol_model_errors", result.model_errors)
+    report("jtol_bits", result.bits)
+    report("jtol_lock_word", result.lock_word)
+    report("jtol_peak_phase_error_ui", result.peak_phase_error_ui)
+    for slicer, margin in enumerate(result.margins_ui):
+        report(f"jtol_margin_d{slicer}_ui", margin)
+    report("jtol_margin_ui", result.margin_ui)
+    report("dither_steps_pp", dither["figures"]["code_pp_steps"])
+    report("jtol_cpu_min", (cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds() - started) / 60)
+    return result
+
+
+# sweep on the model at one corner
+SWEEP_FREQUENCIES = (1e6, 4e6, 10e6, 20e6, 40e6)
+SWEEP_AMPLITUDES = (0.15, 0.3, 0.6)
+SWEEP_KP_SHIFTS = (0, 1, 2, 3)
+SWEEP_WORDS = 6250
+
+
+@dataclass
+class SweepPoint:
+    sj_frequency: float
+    sj_uipp: float
+    kp_shift: int = None
+
+
+def sweep_points():
+    """SJ frequency against amplitude at the loop's own gains, then the proportional gain at row 7's jitter."""
+    points = [SweepPoint(frequency, amplitude) for frequency in SWEEP_FREQUENCIES for amplitude in SWEEP_AMPLITUDES]
+    return points + [SweepPoint(SJ_FREQUENCY, SJ_UIPP, shift) for shift in SWEEP_KP_SHIFTS]
+
+
+def sweep_row(point, result=None, failure=""):
+    """One line of the sweep's table, a case that did not run included."""
+    gain = "own" if point.kp_shift is None else f"1/{16 << point.kp_shift}"
+    head = f"| {point.sj_frequency / 1e6:g} | {point.sj_uipp:g} | {gain} |"
+    if result is None:
+        return f"{head} | | | | | did not run: {failure} |"
+    return (f"{head} {result.errors} | {result.model_errors} | {result.bits} | {result.peak_phase_error_ui:.3f} | "
+            f"{result.margin_ui:.3f} | |")
+
+
+def find_run_files(run):
+    """Parameters and die supply that a model bench run left in its jitter case folder."""
+    found = sorted(Path(run).glob(f"**/jtol/{cosim.PARAMETERS_NAME}"))
+    if len(found) != 1:
+        raise FileNotFoundError(f"{run} holds {len(found)} jitter case folders, one expected")
+    folder = found[0].parent
+    with open(found[0], "rb") as handle:
+        parameters = pickle.load(handle)
+    if not isinstance(parameters, model.ModelParameters):
+        raise ValueError(f"{found[0]} holds no model parameters")
+    supply = None
+    if (folder / "supply.npz").exists():
+        with np.load(folder / "supply.npz") as stored:
+            supply = stored["time"], stored["volts"]
+    return folder, parameters, supply
+
+
+def sweep(run, out, document, words=SWEEP_WORDS, command=""):
+    """Run every sweep point on a model bench run's parameters and write the table to the document."""
+    folder, parameters, supply = find_run_files(run)
+    rows = []
+    for index, point in enumerate(sweep_points()):
+        progress(f"jtol sweep: point {index}, {point}")
+        changes = {"sj_frequency": point.sj_frequency, "sj_uipp": point.sj_uipp, "words": words}
+        if point.kp_shift is not None:
+            changes["kp_shift"] = point.kp_shift
+        try:
+            recorded = run_cases(Path(out) / f"point{index}", parameters, supply, testcase="jitter", **changes)
+            rows.append(sweep_row(point, case_result(parameters, recorded["jitter"])))
+        except (cosim.CosimFailed, KeyError) as failure:
+            rows.append(sweep_row(point, failure=str(failure).replace("|", "/")[:120]))
+        progress(f"jtol sweep: {rows[-1]}")
+    heading = ("| SJ (MHz) | SJ (UIpp) | Proportional gain (steps a vote) | PRBS errors | Model errors | Bits | "
+               "Peak phase error (UI) | Margin (UI) | Note |")
+    lines = [
+        "# Jitter tolerance sweep on the model",
+        "",
+        f"This file is generated by `{command or 'make jtol-sweep'}` from the model bench run in `{folder}`, "
+        f"and is rewritten by each run. Each point runs the RTL's bring-up in the model's loop, then "
+        f"{words} words ({words * model.BITS_PER_WORD} bits) after the PRBS checker's lock, with {PPM} ppm, "
+        "the model's noise, its clock jitter and the die supply of the model stage's clock-path run. A gain "
+        "of 'own' is the logic's reset value.",
+        "",
+        heading,
+        "|" + "---|" * heading.count(" |"),
+        *rows,
+        "",
+    ]
+    Path(document).write_text("\n".join(lines))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="jitter tolerance sweep on the model")
+    parser.add_argument("--run", required=True, help="a model bench run folder")
+    parser.add_argument("--out", required=True, help="folder for the sweep's co-simulations")
+    parser.add_argument("--doc", required=True, help="markdown file for the table")
+    parser.add_argument("--words", type=int, default=SWEEP_WORDS)
+    options = parser.parse_args(argv)
+    try:
+        sweep(options.run, options.out, options.doc, options.words, " ".join(["python3 -m dumrx.jtol"] + sys.argv[1:]))
+    except (cosim.CosimFailed, FileNotFoundError, ValueError) as failure:
+        print(f"jtol sweep failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

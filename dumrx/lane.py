@@ -11,9 +11,11 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from dumrx import codes, measure, model, phase, slicer_char, stimulus
+from dumrx import codes, jtol, measure, model, phase, slicer_char, stimulus
+from dumrx.cosim import CosimFailed
 from dumrx.runner import (DECK_CPU, ROOT, Corner, SimulationFailed, bench_deck, bench_figures, cpu_seconds,
-                          for_corner, progress, report, run_deck, simulator_counts, with_max_step)
+                          for_corner, progress, read_table, report, run_deck, simulator_counts,
+                          with_max_step)
 UI = stimulus.UI
 PERIOD = stimulus.CLOCK_PERIOD
 BIT_RATE = stimulus.BAUD
@@ -774,6 +776,13 @@ def analyse_lane(corner, result, table, bits, photo_card, aggressor_card):
     return errors
 
 
+def loaded_supply(corner):
+    """Die supply of the model stage's clock-path run from the clocks' settling on, starting at 0 s."""
+    table = read_table(corner.folder / "loaded.dat", ["reference", "clk0", "die"])
+    settled = table["time"] >= LOADED_SETTLE
+    return table["time"][settled] - LOADED_SETTLE, table["die"][settled]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dumrx model and lane benches")
     parser.add_argument("--stage", choices=["model", "lane"], required=True)
@@ -781,9 +790,11 @@ def main(argv=None):
     try:
         corner = Corner.from_environment()
         result = model_stage(corner)
+        if options.stage == "model":
+            jtol.jitter_case(corner, result.parameters, loaded_supply(corner))
         if options.stage == "lane":
             lane_stage(corner, result)
-    except (SimulationFailed, ValueError) as failure:
+    except (SimulationFailed, CosimFailed, ValueError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
     return 0
