@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots clean
+.PHONY: all venv test unit signoff lane bench-% plots jtol-sweep clean
 
 all: test
 
@@ -51,6 +51,18 @@ bench-%: venv
 LANE_RUN ?=
 plots: venv
 	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
+
+# SJ and loop gain sweep on the model at one corner: make jtol-sweep JTOL_CORNER=slow. The model bench
+# run gives the parameters and die supply, and the table goes to doc/jtol_sweep.md.
+JTOL_CORNER ?= slow
+JTOL_OUT := build/jtol_sweep
+jtol-sweep: venv
+	rm -rf $(JTOL_OUT)
+	mkdir -p $(JTOL_OUT)
+	$(RUN) signoff sim $(CONFIG) model --corner $(JTOL_CORNER) --at aggr_mvpp=35 --at chwire=1 \
+	  --out $(JTOL_OUT)/model > $(JTOL_OUT)/model.txt 2>&1 || (cat $(JTOL_OUT)/model.txt; exit 1)
+	$(RUN) $(PYTHON) -m dumrx.jtol --run $(JTOL_OUT)/model --out $(JTOL_OUT)/points --doc doc/jtol_sweep.md \
+	  --command "$(JTOL_CORNER) corner, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build spec

@@ -117,3 +117,51 @@ def test_two_tap_noise_eye_margins_known_by_hand():
     assert margins == pytest.approx([0.10, 0.10 - 5 * 0.002, 0.10, 0.02], abs=0.005)
     assert jtol.peak_phase_error(late.ravel()) / UI == pytest.approx(0.28)
     assert jtol.peak_phase_error(-late.ravel()) / UI == pytest.approx(0.28)
+
+
+def recorded_case(**changes):
+    figures = {"errors": 0, "model_errors": 1, "bits": 1000, "lock_word": 300, "trims": [128, 132, 128, 128],
+               "earliest": [-0.05 * UI] * 4, "latest": [0.1 * UI, 0.1 * UI, 0.1 * UI, 0.28 * UI]}
+    figures.update(changes)
+    return {"passed": True, "figures": figures, "note": "recorded by hand"}
+
+
+def test_case_result_reads_the_recorded_extremes():
+    print("recorded extremes of a jitter case, then garbled records")
+    parameters = two_tap_parameters(0.02 / model.q_factor(1e-6))
+    result = jtol.case_result(parameters, recorded_case())
+    direct = jtol.slicer_margins(parameters, np.array([[-0.05] * 4, [0.1, 0.1, 0.1, 0.28]]).ravel() * UI,
+                                 np.array([128, 132, 128, 128])) / UI
+    assert result.margins_ui == pytest.approx(direct, abs=1e-12)
+    assert result.margin_ui == pytest.approx(direct.min(), abs=1e-12)
+    assert result.peak_phase_error_ui == pytest.approx(0.28)
+    assert (result.errors, result.model_errors, result.bits, result.lock_word) == (0, 1, 1000, 300)
+
+    # the earliest error taken from the latest list would move d3's margin
+    swapped = jtol.case_result(parameters, recorded_case(earliest=[-0.28 * UI] * 4, latest=[0.05 * UI] * 4))
+    assert swapped.peak_phase_error_ui == pytest.approx(0.28)
+    assert not np.allclose(swapped.margins_ui, result.margins_ui, atol=0.01)
+
+    for change in ({"latest": None}, {"earliest": [0.0] * 3}, {"trims": [128] * 3}, {"bits": 0},
+                   {"errors": "none"}, {"earliest": [np.nan] * 4}):
+        with pytest.raises((jtol.cosim.CosimFailed, ValueError)):
+            jtol.case_result(parameters, recorded_case(**change))
+    with pytest.raises(jtol.cosim.CosimFailed):
+        jtol.case_result(parameters, {"passed": False, "figures": {"cpu_s": 1.0}, "note": "bring-up timed out"})
+
+
+def test_sweep_rows_and_missing_run(tmp_path):
+    print("a sweep row that ran, one that did not, and a run folder without a jitter case")
+    parameters = two_tap_parameters(0.02 / model.q_factor(1e-6))
+    result = jtol.case_result(parameters, recorded_case())
+    point = jtol.SweepPoint(20e6, 0.3, kp_shift=1)
+    row = jtol.sweep_row(point, result)
+    assert row.startswith("| 20 | 0.3 | 1 | own | 0 | 1 | 1000 | 0.280 |")
+    assert "did not run: bring-up timed out" in jtol.sweep_row(point, failure="bring-up timed out")
+    assert point.changes() == {"sj_frequency": 20e6, "sj_uipp": 0.3, "kp_shift": 1}
+    with pytest.raises(FileNotFoundError):
+        jtol.find_run_files(tmp_path)
+    (tmp_path / "jtol").mkdir()
+    (tmp_path / "jtol" / "parameters.pkl").write_bytes(b"garbled")
+    with pytest.raises(ValueError):
+        jtol.find_run_files(tmp_path)
