@@ -53,14 +53,15 @@ plots: venv
 	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
 
 # SJ and loop gain sweep on the model at one corner: make jtol-sweep JTOL_CORNER=slow. The model bench
-# run gives the parameters and die supply, and the table goes to doc/jtol_sweep.md.
+# run gives the parameters and die supply, and the table goes to doc/jtol_sweep.md. signoff sim exits
+# non-zero when any row misses, so the sweep goes on and fails only if the run left no jitter case.
 JTOL_CORNER ?= slow
 JTOL_OUT := build/jtol_sweep
 jtol-sweep: venv
 	rm -rf $(JTOL_OUT)
 	mkdir -p $(JTOL_OUT)
 	$(RUN) signoff sim $(CONFIG) model --corner $(JTOL_CORNER) --at aggr_mvpp=35 --at chwire=1 \
-	  --out $(JTOL_OUT)/model > $(JTOL_OUT)/model.txt 2>&1 || (cat $(JTOL_OUT)/model.txt; exit 1)
+	  --out $(JTOL_OUT)/model > $(JTOL_OUT)/model.txt 2>&1 || grep -h '^row' $(JTOL_OUT)/model.txt
 	$(RUN) $(PYTHON) -m dumrx.jtol --run $(JTOL_OUT)/model --out $(JTOL_OUT)/points --doc doc/jtol_sweep.md \
 	  --command "$(JTOL_CORNER) corner, commit $$(git rev-parse --short HEAD)"
 

@@ -185,3 +185,10 @@ Doubling every tail stack and its reference (280/560 and 340/680 fins, about 2.4
 
 ## ch_stage: feed-forward rejection still short of 30 dB
 The front end now has a 40-fin feed-forward PMOS into the first stage's first tail, with a gate that copies the stage's PMOS reference through 1 MOhm and is held to vss by 1 pF, so its DC current stays near 73 uA at every corner. With the doubled tails, Cob at 10 pF and the pad resistor, the psrr bench gives 18.6 dB worst and 25.2 dB median at slow, 19.8 dB and 27.2 dB at typ and 16.5 dB and 25.0 dB at fast, against 14.9, 15.2 and 13.7 dB worst before. An 80-fin feed-forward reaches a mismatch sigma of -27 dB at slow but overshoots at fast (-16 dB), because the tail's slope against its drain voltage falls from slow to fast faster than the feed-forward's gain does. Three terms remain. The feed-forward cannot follow the tail over the corners. The later stages' tails turn the offset amplified ahead of them into a differential output, so every stage needs a tail that does not follow the supply. At typ and fast the worst seeds peak at 6 GHz, where the tail node's capacitance carries a ripple current that no resistive correction removes. The row needs tails that stay in saturation at slow, with about 0.1 V more on the first tail node at every corner, or an offset loop ahead of the later stages. This is not fixed yet.
+
+## cdr: jitter case margin short of 0.03 UI at slow
+The jitter case (0.3 UIpp at 20 MHz, +200 ppm, 1,000,000 bits after the PRBS checker's lock) made no error at any corner, but at slow its data samples strayed from -0.29 to +0.32 UI about the pulse peak against a 1e-6 noise eye from -0.325 to +0.25 UI, so `jtol_margin_ui` was 0.0045 UI with the model's 9.9 mV rms of noise (0.103 UI at typ, 0.047 UI at fast). With the whole-band noise (15.2 mV rms) and the clock's lagged supply response of the model stage under revision, merged into a scratch copy, the samples spread from -0.31 to +0.375 UI and the margin was -0.125 UI at slow, 0.028 UI at typ and -0.040 UI at fast, and the code dithered by 2, 4 and 3 steps pp without jitter. Three attempts followed on that model at slow, each over the full 1,000,000 bits.
+1. Proportional gain. Half the gain (1/32 of a step a vote) gave -0.126 UI, and a quarter with the integral gain lowered too (kp_shift 1 and ki_shift 5) slipped cycles under the jitter. Two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, so 20 MHz passes untracked at every gain that the architecture allows, and a gain high enough to follow it would act two to three words late, which still leaves 0.6 to 0.9 of the jitter's amplitude at 20 MHz.
+2. Integral gain. ki_shift from 1 to 6 (1/2048 to 1/65536 of a step a word per vote) gave -0.119, -0.125 (reset value 2), -0.125, -0.060, -0.098 and -0.074 UI. The figure follows where a run's largest excursion falls rather than the gain, and ki_shift 4 gave 0.023 UI at typ and -0.035 UI at fast, no better than the reset value.
+3. Lock point. The sign-sign Mueller-Muller loop settles where the error slicer sees equal pre- and post-cursors, which at slow puts the data samples about 0.065 UI after the noise eye's centre, because the pulse's tail is longer than its rise. With the error slicer's sampling instant 5.4 ps later in the model, as a delay in its clock would give, the samples were centred and the margin became -0.041 UI. The circuit change was not made.
+The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the code's dither without jitter 0.125 to 0.25 UI, and the rest is random jitter at a million samples, the clock's supply displacement and the quadrature spacing. The row stays open. It needs a noise eye about 0.15 UI wider at slow or a loop whose dither stays within one step.
