@@ -188,7 +188,7 @@ The front end now has a 40-fin feed-forward PMOS into the first stage's first ta
 
 ## cdr: jitter case margin short of 0.03 UI at slow
 The jitter case (0.3 UIpp at 20 MHz, +200 ppm, 1,000,000 bits after the PRBS checker's lock) made no error at any corner, but at slow its data samples strayed from -0.29 to +0.32 UI about the pulse peak against a 1e-6 noise eye from -0.325 to +0.25 UI, so `jtol_margin_ui` was 0.0045 UI with the model's 9.9 mV rms of noise (0.103 UI at typ, 0.047 UI at fast). With the whole-band noise (15.2 mV rms) and the clock's lagged supply response of the model stage under revision, merged into a scratch copy, the samples spread from -0.31 to +0.375 UI and the margin was -0.125 UI at slow, 0.028 UI at typ and -0.040 UI at fast, and the code dithered by 2, 4 and 3 steps pp without jitter. Three attempts followed on that model at slow, each over the full 1,000,000 bits.
-1. Proportional gain. Half the gain (1/32 of a step a vote) gave -0.126 UI, and a quarter with the integral gain lowered too (kp_shift 1 and ki_shift 5) slipped cycles under the jitter. Two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, so 20 MHz passes untracked at every gain that the architecture allows, and a gain high enough to follow it would act two to three words late, which still leaves 0.6 to 0.9 of the jitter's amplitude at 20 MHz.
-2. Integral gain. ki_shift from 1 to 6 (1/2048 to 1/65536 of a step a word per vote) gave -0.119, -0.125 (reset value 2), -0.125, -0.060, -0.098 and -0.074 UI. The figure follows where a run's largest excursion falls rather than the gain, and ki_shift 4 gave 0.023 UI at typ and -0.035 UI at fast, no better than the reset value.
+1. Proportional gain. Half the gain (1/32 of a step a vote) gave -0.126 UI, and half the gain with the integral gain lowered too (kp_shift 1 and ki_shift 5) slipped cycles under the jitter. On this branch's model the jitter sweep's kp_shift 1, 2 and 3 slipped cycles too. Two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, so 20 MHz passes untracked at every gain that the architecture allows, and a gain high enough to follow it would act two to three words late, which still leaves 0.6 to 0.9 of the jitter's amplitude at 20 MHz.
+2. Integral gain. ki_shift from 1 to 6 (1/2048 to 1/65536 of a step a word per vote) gave -0.119, -0.125 (reset value 2), -0.125, -0.060, -0.098 and -0.074 UI. The figure follows where a run's largest excursion falls rather than the gain, and ki_shift 4 gave 0.023 UI at typ and -0.035 UI at fast, no better than the reset value. On this branch's model the sweep's 200,000-bit points gave 0.012 to 0.025 UI over the same shifts.
 3. Lock point. The sign-sign Mueller-Muller loop settles where the error slicer sees equal pre- and post-cursors, which at slow puts the data samples about 0.065 UI after the noise eye's centre, because the pulse's tail is longer than its rise. With the error slicer's sampling instant 5.4 ps later in the model, as a delay in its clock would give, the samples were centred and the margin became -0.041 UI. The circuit change was not made.
 The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the code's dither without jitter 0.125 to 0.25 UI, and the rest is random jitter at a million samples, the clock's supply displacement and the quadrature spacing. The row stays open. It needs a noise eye about 0.15 UI wider at slow or a loop whose dither stays within one step.

@@ -46,4 +46,25 @@ the noise above 20 GHz, so the margin is a lower bound in that respect.
 and die supply, then runs the jitter case at SJ frequencies of 1 to 40 MHz and amplitudes of 0.15 to
 0.6 UIpp, and at row 7's jitter with the loop's proportional and integral gain shifts set through the
 host port. Each point judges 6,250 words. It writes the table, failures included, to
-`doc/jtol_sweep.md`.
+`doc/jtol_sweep.md`. The loop's latency is set by the RTL's pipeline and is not swept. A count of 65535
+PRBS errors is the checker's ceiling, reached when the loop slips cycles.
+
+## Results
+
+Each corner was run once with `signoff sim signoff/lane.toml model --corner X --at aggr_mvpp=35 --at
+chwire=1` on commit ebd47b6, with other runs sharing the machine's cores. The model there carries the
+afe bench's noise referred through the mid-band gain (9.9 mV rms at slow) and one static slope from the
+die supply to the clock, not yet the whole-band noise and the lagged response.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| PRBS errors, checker and model | 0 and 0 | 0 and 0 | 0 and 0 |
+| Bits judged | 1,000,000 | 1,000,000 | 1,000,000 |
+| Word of the checker's lock | 3319 | 3309 | 3285 |
+| Peak phase error (UI) | 0.329 | 0.317 | 0.387 |
+| Margin, smallest data slicer (UI) | 0.103 | **0.0045** | 0.047 |
+| Code dither without jitter (steps pp) | 2 | 2 | 2 |
+| CPU minutes of the jitter and dither runs | 1.05 | 1.19 | 0.97 |
+
+The margin at slow misses the project row's 0.03 UI and stands in `signoff/pending`, with the attempts
+made on it in the failure notes.
