@@ -1,7 +1,6 @@
 """RTL and model co-simulation"""
 
 import json
-import os
 import pickle
 import sys
 import threading
@@ -126,20 +125,6 @@ def code_span(values):
     return int(path.max() - path.min())
 
 
-def first_move(values, start, direction):
-    """Words from index start to the first word whose code has moved in the given direction (+1 or -1)
-    from the code at start, or None when it never does."""
-    values = np.asarray(values)
-    if direction not in (1, -1):
-        raise ValueError("direction must be +1 or -1")
-    if values.ndim != 1 or not 0 <= start < values.size:
-        raise ValueError("start must index the code sequence")
-    for index in range(start + 1, values.size):
-        if code_distance(values[start], values[index]) * direction > 0:
-            return index - start
-    return None
-
-
 def pack_word(data, error):
     """The 40 feed bits of one word: for each clk_div cycle k, q[7:0] then qe[1:0] from bit 10 k."""
     data = np.asarray(data)
@@ -225,12 +210,11 @@ def simulate(folder, parameters, test_module, settings=None, testcase=None, sour
         stop.set()
         tail.join()
     try:
-        ran, _ = get_results(xml)
+        ran, failed = get_results(xml)
     except RuntimeError as failure:
         raise CosimFailed(f"no cocotb results: {failure}") from failure
+    if failed:
+        raise CosimFailed(f"{failed} of {ran} cocotb tests failed outside their cases; see {folder / LOG_NAME}")
     if not results.exists():
         raise CosimFailed(f"the tests recorded no results; see {folder / LOG_NAME}")
-    recorded = json.loads(results.read_text())
-    if len(recorded) != ran:
-        raise CosimFailed(f"cocotb ran {ran} tests but {len(recorded)} recorded a result; see {folder / LOG_NAME}")
-    return recorded
+    return json.loads(results.read_text())

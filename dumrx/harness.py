@@ -18,6 +18,7 @@ CLK_DIV_PS = 640
 WORD_PS = 4 * CLK_DIV_PS
 HALF_WORD_PS = WORD_PS // 2
 RESET_CYCLES = 16
+RELEASE_WORDS = 4
 
 # sequencer states
 RESET, BIAS_WAIT, OFFSET_CAL, LEVEL_START, ACQUISITION, TRACKING = range(6)
@@ -52,6 +53,14 @@ def progress(text):
         handle.write(f"# {text}\n")
 
 
+def _plain(value):
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} cannot be recorded")
+
+
 def record(case, passed, figures=None, note=""):
     """Add one case's verdict and figures to the run's results."""
     path = Path(settings()["results"])
@@ -59,7 +68,7 @@ def record(case, passed, figures=None, note=""):
     if case in results:
         raise cosim.CosimFailed(f"case {case} recorded twice")
     results[case] = {"passed": bool(passed), "figures": figures or {}, "note": note}
-    path.write_text(json.dumps(results, indent=1))
+    path.write_text(json.dumps(results, indent=1, default=_plain))
 
 
 def case(name):
@@ -79,10 +88,8 @@ def case(name):
                 passed, figures, note = False, {}, f"{type(failure).__name__}: {failure}"
                 progress(f"{name}: {note}")
                 dut._log.error(traceback.format_exc())
-            figures = dict(figures)
-            figures["cpu_s"] = time.process_time() - started
             record(name, passed, figures, note)
-            progress(f"{name}: {'passed' if passed else 'FAILED'} {note}")
+            progress(f"{name}: {'passed' if passed else 'FAILED'}, {time.process_time() - started:.1f} CPU s, {note}")
         return run
     return wrap
 
@@ -146,6 +153,7 @@ class Harness:
         self.status = None
         self.codes = (None, None)
         self.jump_words = 0
+        self.reset_state = None
         self.model_seconds = 0.0
 
     # start and reset
@@ -161,11 +169,15 @@ class Harness:
         Clock(dut.clk_div, CLK_DIV_PS, unit="ps").start()
         for _ in range(RESET_CYCLES):
             await FallingEdge(dut.clk_div)
+        self.reset_state = _field(dut.status.value.to_unsigned(), *_STATUS_FIELDS["state"])
         dut.rst_n.value = 1
         await RisingEdge(dut.word_clk)
         await FallingEdge(dut.clk_div)
         self.jump_words = 2
         self._first_half()
+
+        # The word domain leaves reset through a synchroniser, so a register written at once is lost.
+        await self.run(RELEASE_WORDS)
 
     # word loop
 
@@ -214,7 +226,7 @@ class Harness:
     def _second_half(self):
         if self.dut.word_clk.value != 0:
             raise cosim.CosimFailed(f"word {self.words}: the word clock lost its phase against clk_div")
-        self._read_controls(self.jump_words > 0)
+        self._read_controls(self.jump_words > 0 or self.state < ACQUISITION)
 
     async def run(self, words):
         """Run a number of words, ending again half a cycle after a rising word clock edge."""
