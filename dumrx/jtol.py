@@ -124,7 +124,8 @@ def case_settings(folder, supply, **changes):
 
 @dataclass
 class CaseResult:
-    """Figures of one jitter case: counts, peak phase error and margins in UI."""
+    """Figures of one jitter case: counts, peak phase error and margins in UI, and the loop's gain shifts
+    (kp_shift, ki_shift) as read back from the logic."""
 
     errors: int
     model_errors: int
@@ -132,6 +133,7 @@ class CaseResult:
     lock_word: int
     peak_phase_error_ui: float
     margins_ui: np.ndarray
+    gains: tuple
 
     @property
     def margin_ui(self):
@@ -146,6 +148,7 @@ def case_result(parameters, recorded):
         trims = np.array(figures["trims"], dtype=np.int64)
         errors, model_errors, bits = int(figures["errors"]), int(figures["model_errors"]), int(figures["bits"])
         lock_word = int(figures["lock_word"])
+        gains = int(figures["kp_shift"]), int(figures["ki_shift"])
     except (KeyError, TypeError, ValueError) as failure:
         raise cosim.CosimFailed(f"the jitter case did not run to its end ({recorded.get('note', '')}), "
                                 f"{failure} missing") from failure
@@ -153,7 +156,7 @@ def case_result(parameters, recorded):
         raise cosim.CosimFailed("the jitter case recorded no phase errors")
     extremes = np.stack([earliest, latest]).ravel()
     margins = slicer_margins(parameters, extremes, trims) / UI
-    return CaseResult(errors, model_errors, bits, lock_word, peak_phase_error(extremes) / UI, margins)
+    return CaseResult(errors, model_errors, bits, lock_word, peak_phase_error(extremes) / UI, margins, gains)
 
 
 def run_cases(folder, parameters, supply, testcase=None, **changes):
@@ -179,6 +182,8 @@ def jitter_case(corner, parameters, supply):
     report("jtol_model_errors", result.model_errors)
     report("jtol_bits", result.bits)
     report("jtol_lock_word", result.lock_word)
+    report("jtol_kp_shift", result.gains[0])
+    report("jtol_ki_shift", result.gains[1])
     report("jtol_peak_phase_error_ui", result.peak_phase_error_ui)
     for slicer, margin in enumerate(result.margins_ui):
         report(f"jtol_margin_d{slicer}_ui", margin)
@@ -220,10 +225,11 @@ def sweep_points():
 
 def sweep_row(point, result=None, failure=""):
     """One line of the sweep's table, a case that did not run included."""
-    gains = " | ".join("own" if shift is None else str(shift) for shift in (point.kp_shift, point.ki_shift))
-    head = f"| {point.sj_frequency / 1e6:g} | {point.sj_uipp:g} | {gains} |"
     if result is None:
-        return f"{head} | | | | | did not run: {failure} |"
+        gains = " | ".join("reset" if shift is None else str(shift) for shift in (point.kp_shift, point.ki_shift))
+        return f"| {point.sj_frequency / 1e6:g} | {point.sj_uipp:g} | {gains} | | | | | | did not run: {failure} |"
+    gains = " | ".join(str(shift) for shift in result.gains)
+    head = f"| {point.sj_frequency / 1e6:g} | {point.sj_uipp:g} | {gains} |"
     return (f"{head} {result.errors} | {result.model_errors} | {result.bits} | {result.peak_phase_error_ui:.3f} | "
             f"{result.margin_ui:.3f} | |")
 
@@ -271,7 +277,7 @@ def sweep(run, out, document, words=SWEEP_WORDS, command=""):
         f"model in its loop, then {words} words ({words * model.BITS_PER_WORD} bits) after the PRBS checker has "
         f"locked, with {PPM} ppm, the model's noise and clock jitter and the die supply. The proportional path "
         "adds 1/16 of a code step a vote divided by 2 to the power kp_shift, and the integral path 1/1024 of a "
-        "step a word per vote divided by 2 to the power ki_shift, 'own' being the logic's reset value. The margin "
+        "step a word per vote divided by 2 to the power ki_shift, both as read back from the logic. The margin "
         "is the smallest over the four data slicers, so a negative figure lies outside the 1e-6 noise eye.",
         "",
         heading,

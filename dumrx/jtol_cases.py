@@ -30,15 +30,16 @@ def _supply(settings):
 
 
 async def _set_gains(bench, settings):
-    """Write the loop's gain shifts that the settings give, keeping the level's."""
-    if "kp_shift" not in settings and "ki_shift" not in settings:
-        return
+    """Write the loop's gain shifts that the settings give, keeping the level's; the shifts read back."""
     value = await bench.read(GAINS)
-    if "kp_shift" in settings:
-        value = (value & ~0x7) | int(settings["kp_shift"])
-    if "ki_shift" in settings:
-        value = (value & ~0x70) | int(settings["ki_shift"]) << 4
-    await bench.write(GAINS, value)
+    if "kp_shift" in settings or "ki_shift" in settings:
+        if "kp_shift" in settings:
+            value = (value & ~0x7) | int(settings["kp_shift"])
+        if "ki_shift" in settings:
+            value = (value & ~0x70) | int(settings["ki_shift"]) << 4
+        await bench.write(GAINS, value)
+        value = await bench.read(GAINS)
+    return value & 0x7, (value >> 4) & 0x7
 
 
 async def _bring_up(dut, settings, **options):
@@ -46,7 +47,7 @@ async def _bring_up(dut, settings, **options):
     the harness and the checker's error count then."""
     bench = Harness(dut, harness.parameters(), seed=int(settings["seed"]), supply=_supply(settings), **options)
     await bench.start()
-    await _set_gains(bench, settings)
+    bench.gains = await _set_gains(bench, settings)
     await bench.bring_up(BRING_UP_LIMIT)
     for _ in range(PRBS_LOCK_LIMIT // 2):
         if await bench.read(STATUS) & PRBS_LOCKED:
@@ -92,7 +93,8 @@ async def jitter(dut):
     bits = watch.words * model.BITS_PER_WORD
     note = f"{errors} PRBS errors and {watch.errors} model errors in {bits} bits after lock at word {locked_word}"
     return errors == 0, {"errors": errors, "model_errors": watch.errors, "bits": bits, "lock_word": locked_word,
-                         "trims": trims, "earliest": watch.earliest.tolist(), "latest": watch.latest.tolist()}, note
+                         "trims": trims, "earliest": watch.earliest.tolist(), "latest": watch.latest.tolist(),
+                         "kp_shift": bench.gains[0], "ki_shift": bench.gains[1]}, note
 
 
 @cocotb.test()

@@ -120,7 +120,8 @@ def test_two_tap_noise_eye_margins_known_by_hand():
 
 
 def recorded_case(**changes):
-    figures = {"errors": 0, "model_errors": 1, "bits": 1000, "lock_word": 300, "trims": [128, 132, 128, 128],
+    figures = {"errors": 0, "model_errors": 1, "bits": 1000, "lock_word": 300, "kp_shift": 1, "ki_shift": 2,
+               "trims": [128, 132, 128, 128],
                "earliest": [-0.05 * UI] * 4, "latest": [0.1 * UI, 0.1 * UI, 0.1 * UI, 0.28 * UI]}
     figures.update(changes)
     return {"passed": True, "figures": figures, "note": "recorded by hand"}
@@ -136,6 +137,7 @@ def test_case_result_reads_the_recorded_extremes():
     assert result.margin_ui == pytest.approx(direct.min(), abs=1e-12)
     assert result.peak_phase_error_ui == pytest.approx(0.28)
     assert (result.errors, result.model_errors, result.bits, result.lock_word) == (0, 1, 1000, 300)
+    assert result.gains == (1, 2)
 
     # the earliest error taken from the latest list would move d3's margin
     swapped = jtol.case_result(parameters, recorded_case(earliest=[-0.28 * UI] * 4, latest=[0.05 * UI] * 4))
@@ -143,7 +145,7 @@ def test_case_result_reads_the_recorded_extremes():
     assert not np.allclose(swapped.margins_ui, result.margins_ui, atol=0.01)
 
     for change in ({"latest": None}, {"earliest": [0.0] * 3}, {"trims": [128] * 3}, {"bits": 0},
-                   {"errors": "none"}, {"earliest": [np.nan] * 4}):
+                   {"errors": "none"}, {"earliest": [np.nan] * 4}, {"kp_shift": None}):
         with pytest.raises((jtol.cosim.CosimFailed, ValueError)):
             jtol.case_result(parameters, recorded_case(**change))
     with pytest.raises(jtol.cosim.CosimFailed):
@@ -156,8 +158,10 @@ def test_sweep_rows_and_missing_run(tmp_path):
     result = jtol.case_result(parameters, recorded_case())
     point = jtol.SweepPoint(20e6, 0.3, kp_shift=1)
     row = jtol.sweep_row(point, result)
-    assert row.startswith("| 20 | 0.3 | 1 | own | 0 | 1 | 1000 | 0.280 |")
-    assert "did not run: bring-up timed out" in jtol.sweep_row(point, failure="bring-up timed out")
+    assert row.startswith("| 20 | 0.3 | 1 | 2 | 0 | 1 | 1000 | 0.280 |")
+    failed = jtol.sweep_row(point, failure="bring-up timed out")
+    assert failed.startswith("| 20 | 0.3 | 1 | reset |") and "did not run: bring-up timed out" in failed
+    assert failed.count("|") == row.count("|")
     assert point.changes() == {"sj_frequency": 20e6, "sj_uipp": 0.3, "kp_shift": 1}
     with pytest.raises(FileNotFoundError):
         jtol.find_run_files(tmp_path)
