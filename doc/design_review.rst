@@ -42,7 +42,9 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
        slew clamp of one step per word, and the code averaged over 64 words for the lane.
      - The logic bench measures the latency from the sample to the interpolator code (2 words at
        typ) and the code's dither without jitter (3 steps pp over 1024 words at typ against 2, a
-       listed miss), and runs a short jitter case at +200 and -200 ppm.
+       listed miss), and runs a short jitter case at +200 and -200 ppm. The model bench prints the
+       jitter case's peak phase error and the dither at every corner, and ``make jtol-sweep`` sweeps
+       the loop's proportional and integral gains with the jitter on the model.
    * - R4
      - With the weights counting 0 to 15 in every quadrant, the step from 15 to 16 toggles both
        signs and every weight, and the interpolator glitches by up to 2 UI.
@@ -177,7 +179,10 @@ R14 to R18. No requirement was eased.
      - The model prints its eye width with its input noise at 1e-6, and the jitter case will run
        with noise and stated jitter on.
      - Project row ``noise_eye_width`` (model bench, at least 0.52 UI at slow), with the planted
-       fault ``ch_wire_load``. The jitter case comes with the logic and is pending.
+       fault ``ch_wire_load``. The model bench's jitter case runs the logic around the model with
+       its noise and clock jitter on for 1,000,000 bits at every corner (rows ``jtol`` and
+       ``jtol_bits``, met), and prints each data slicer's margin to the 1e-6 noise eye (project row
+       ``jtol_margin_ui``, pending at slow).
    * - R17
      - A plain mean of a circular code fails at the wrap.
      - breaks the lane at some corners' codes

@@ -52,7 +52,7 @@ PRBS errors is the checker's ceiling, reached when the loop slips cycles.
 ## Results
 
 Each corner was run once with `signoff sim signoff/lane.toml model --corner X --at aggr_mvpp=35 --at
-chwire=1` on commit ebd47b6, with other runs sharing the machine's cores. The model there carries the
+chwire=1` on commit f318c0e, with other runs sharing the machine's cores. The model there carries the
 afe bench's noise referred through the mid-band gain (9.9 mV rms at slow) and one static slope from the
 die supply to the clock, not yet the whole-band noise and the lagged response.
 
@@ -64,7 +64,10 @@ die supply to the clock, not yet the whole-band noise and the lagged response.
 | Peak phase error (UI) | 0.329 | 0.317 | 0.387 |
 | Margin, smallest data slicer (UI) | 0.103 | **0.0045** | 0.047 |
 | Code dither without jitter (steps pp) | 2 | 2 | 2 |
-| CPU minutes of the jitter and dither runs | 1.05 | 1.19 | 0.97 |
+| CPU minutes of the jitter and dither runs | 1.22 | 1.21 | 1.14 |
 
 The margin at slow misses the project row's 0.03 UI and stands in `signoff/pending`, with the attempts
 made on it in the failure notes.
+
+The co-simulation costs about 1.4 CPU ms a word, of which the model's own step is about 0.16 ms. The
+rest is cocotb's two timer waits a word, the signal reads and writes and Icarus' events in the logic.
