@@ -38,7 +38,9 @@ async def _set_gains(bench, settings):
         if "ki_shift" in settings:
             value = (value & ~0x70) | int(settings["ki_shift"]) << 4
         await bench.write(GAINS, value)
-        value = await bench.read(GAINS)
+        wanted, value = value, await bench.read(GAINS)
+        if value != wanted:
+            raise cosim.CosimFailed(f"the gain register reads {value:#06x} after a write of {wanted:#06x}")
     return value & 0x7, (value >> 4) & 0x7
 
 
