@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint clean
+.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep clean
 
 all: test
 
@@ -51,6 +51,19 @@ bench-%: venv
 LANE_RUN ?=
 plots: venv
 	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
+
+# SJ and loop gain sweep on the model at one corner: make jtol-sweep JTOL_CORNER=slow. The model bench
+# run gives the parameters and die supply, and the table goes to doc/jtol_sweep.md. signoff sim exits
+# non-zero when any row misses, so the sweep goes on and fails only if the run left no jitter case.
+JTOL_CORNER ?= slow
+JTOL_OUT := build/jtol_sweep
+jtol-sweep: venv
+	rm -rf $(JTOL_OUT)
+	mkdir -p $(JTOL_OUT)
+	$(RUN) signoff sim $(CONFIG) model --corner $(JTOL_CORNER) --at aggr_mvpp=35 --at chwire=1 \
+	  --out $(JTOL_OUT)/model > $(JTOL_OUT)/model.txt 2>&1 || grep -h '^row' $(JTOL_OUT)/model.txt
+	$(RUN) $(PYTHON) -m dumrx.jtol --run $(JTOL_OUT)/model --out $(JTOL_OUT)/points --doc doc/jtol_sweep.md \
+	  --command "$(JTOL_CORNER) corner, commit $$(git rev-parse --short HEAD)"
 
 # Verilator and Yosys on the logic; any warning fails. ABC's note that a network is combinational
 # comes from its register-correspondence pass on every design, after Yosys has taken the flip-flops
