@@ -24,7 +24,8 @@ def two_tap_parameters(noise):
     pulse = 0.2 * np.clip(1 - np.abs(time - 2 * UI) / UI, 0, None) + 0.1 * np.clip(1 - np.abs(time - 3 * UI) / UI,
                                                                                       0, None)
     return model.ModelParameters(pulse_time=time, pulse=pulse, compression_limit=99.0, supply_gain=0.0,
-                                 clock_displacement=0.0, phase_i=TABLE, phase_q=TABLE, aperture=np.zeros(5),
+                                 clock_displacement=0.0, clock_displacement_previous=0.0, phase_i=TABLE,
+                                 phase_q=TABLE, aperture=np.zeros(5),
                                  offset=np.array([0.0, 0.002, 0.0, 0.0, 0.0]),
                                  trim_step=np.array([1.875e-3] * 4 + [3.75e-3]), output_noise=noise,
                                  clock_jitter=0.0)
