@@ -52,8 +52,10 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - Sixteen unit cells are steered between the I and Q axes, counting up in even quadrants and
        down in odd ones, and an axis changes sign only while it carries no current.
      - The code map is tested in ``tests/test_codes.py`` (one cell per step, signs change only next
-       to an empty axis). The ``pi`` bench steps every code on transistors. The running crossings
-       with the sign lines 30 ps early and late are not built yet and are listed as pending.
+       to an empty axis), and the harness around the logic fails any case whose interpolator
+       controls leave the code map's states. The ``pi`` bench steps every code on transistors. The
+       running crossings with the sign lines 30 ps early and late are not built yet and are listed
+       as pending.
    * - R5
      - The operating point is solved with the photocurrent at a bit level, 50 uA from the pattern
        mean, and the AC coupling leaves the baseline off for about 177 bits.
@@ -96,8 +98,7 @@ Review of the first lane
 
 The landed lane was read block by block and its benches were rerun with changed stimulus, supply
 and loads at the corners. Each finding was shown by a run. A later review of the revised plan added
-R14 to R18, and the reviews of the repaired lane and of the plan revised at it added R21 and R24.
-No requirement was eased.
+R14 to R18. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +196,43 @@ No requirement was eased.
      - a test that cannot pass
      - The period stays within 320 ps ± 8 ps, high and low times at least 40% of the period.
      - Built with the interpolator's running crossings. Pending.
+
+Review of the repaired lane
+---------------------------
+
+The repaired lane was read block by block and its benches were rerun in clean clones with changed
+stimulus, seeds, supply and integration limits. A later review of the plan revised at it added R24
+to R28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R19
+     - The model's slicer-input noise was the input-referred noise to 9.375 GHz times the mid-band
+       transimpedance, 9.9 mV rms at slow, while the front end's output noise to 100 GHz is about
+       15 mV. The noise eye width and the sensitivity were overstated.
+     - the noise rows are misstated and the jitter case runs on too little noise
+     - The model takes the slicer-input noise from ``.noise`` integrated to 100 GHz, and the
+       input-referred noise is that figure over the mid-band transimpedance. The figure is an upper
+       bound, since the slicer's aperture filters part of it.
+     - The ``afe`` bench prints ``noise_mv_rms`` and the same noise to 9.375, 20, 60 and 100 GHz at
+       every corner. A model test builds the parameters from an afe log and checks that the model's
+       sigma is the whole-band figure. Rows ``noise_eye_width`` (0.575 UI at slow, met) and
+       ``sensitivity`` (86.4 uApp at slow, stretch, missed) re-read on it.
+   * - R20
+     - The supply aggressor switched on a 320 ps grid, the clock period, so every clk0 edge met the
+       same point of each step.
+     - the clock displacement and the model's jitter are read at one phase
+     - Dwell times drawn from the seed between 160 and 480 ps in every bench that carries the
+       aggressor, and the clock bench measures 64 edges.
+     - Stimulus tests of the dwell times and their seed. The ``clock`` bench at every corner (row
+       ``clock_displacement``) prints ``die_pp_mv`` beside it.
    * - R21
      - The model's supply-to-clock coupling was one static slope fitted on six or seven edges. It
        gave 0.04 ps pp against the clock bench's 3.3 ps at typ, and its sign changed between
@@ -205,6 +243,20 @@ No requirement was eased.
        on the supply a clock period earlier.
      - Project row ``clock_model_error_pct`` (model bench, at most 20% at every corner), with the
        unit tests of the fit and the judgement.
+   * - R22
+     - The Cherry-Hooper tails leave saturation at slow, 13 mV under their saturation voltage at
+       0.665 V and 24 mV at 0.635 V, and the tail current then follows its drain voltage, which the
+       worst mismatch sample turns into a differential output.
+     - breaks supply rejection, which stands pending
+     - After the specification is built: the first stage's tail in saturation at 0.635 V with a
+       common-mode loop that can lift the outputs, and a wider input pair.
+     - Marked for later work. The headroom bench at 0.635 V and slow is listed as pending.
+   * - R23
+     - The eye is folded on the bench's bit grid, so no timing fault of the clock enters the eye
+       width.
+     - a missing measurement
+     - The lane prints each data slicer's sampling margins at its own clock edges.
+     - Marked for later work, with the logic's codes in the lane.
    * - R24
      - The agreement row could not judge the filter, because six or seven edges let any filter of
        four taps pass through every point.
@@ -213,3 +265,37 @@ No requirement was eased.
        at least fourteen and judged on the later edges only.
      - A unit test in which a noisy two-tap series with a factor-2 gain error, either way, fails
        the judgement. The model bench prints ``loaded_cpu_s`` for the longer run.
+   * - R25
+     - An aggressor that switches at the end of every random dwell moves its power away from the
+       package resonance, 9.9 dB less at 376 MHz, which would ease the supply rows unseen.
+     - weakens row 1's supply noise and the 70 mVpp stretch row
+     - At the end of each dwell a new level is drawn from the seed, so a level can persist over
+       several dwells.
+     - A stimulus test that the written aggressor's density at 376 MHz lies within 1 dB of the
+       former 320 ps random levels' (0.66 dB with the lanes' seed). The lane and clock benches
+       print ``die_pp_mv``.
+   * - R26
+     - The loop cannot meet a 0.17 UI tracking budget, because the 20 MHz jitter passes nearly
+       untracked, and at slow the noise eye's half-width less the tracking error leaves about
+       0.014 UI.
+     - row 7 at slow rests on about 1 ps
+     - A tracking budget of 0.21 UI, and a printed margin of each slicer's noise eye at the jitter
+       case's phase error.
+     - The model bench's ``jtol_margin_ui`` (project row, at least 0.03 UI at every corner) and
+       ``jtol_peak_phase_error_ui``. It is missed and pending, with the loop gain attempts in the
+       failure notes and the sweep in ``doc/jtol_sweep.md``.
+   * - R27
+     - The crossing test's ±8 ps bound fails a perfect interpolator when the sign line runs 30 ps
+       early, because the step 15 to 16 moved w15 and flipped si on the same edge.
+     - a test that cannot pass
+     - A sign changes half a word clock after the cell move that empties its axis, and before a
+       cell moves onto an empty axis whose sign must change.
+     - The logic's ``pi_drive`` and the harness's control decoder, which fails any case on a state
+       that is not a code's or a legal transition, or on a sign change while its axis carries a
+       cell. The pi bench's running crossings are marked for later work.
+   * - R28
+     - The loop-stability row had no figure at slow, where the output common-mode loop never
+       reaches 0 dB.
+     - blocks the landing of the stability row
+     - Each loop prints its modulus margin, which exists with or without a crossover.
+     - Marked for later work, with the corners.
