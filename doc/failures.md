@@ -192,6 +192,9 @@ In the logic bench at typ (model noise 9.3 mV at the slicer input), the offset s
 ## logic: CDR dither of three steps without jitter
 With the default proportional gain of 1/16 step a vote, code_i spanned 3 steps over 1024 words of tracking at typ with no jitter (logic bench, dither case, model noise 9.3 mV), against at most 2. At slow and fast it spanned 2. Three changes were tried in runs of the harness on the model parameters of the three corners. At 1/32 step a vote (kp_shift 1) the span fell to 2 steps at typ, and to 1 to 2 at slow and fast, but the jitter case lost lock at slow with +200 ppm and at fast with -200 ppm (1600 to 3000 and 750 to 860 wrong model decisions in about 100,000 bits), with the integral gain at its default, at half of it and at a quarter. At 1/16 step a vote with the integral gain halved (ki_shift 3) or quartered (ki_shift 4) the span at typ stayed at 3 steps in most 1024-word windows, and with the whole-band noise of 17.5 mV it was 3 to 4 steps. The gain stays at 1/16, which holds the jitter case at every corner, and the dither case stays a listed miss.
 
+## cdr: dither with both gains lowered
+A fourth attempt on the dither ran the model bench's jitter and dither cases (200,000 bits after lock, 1024 words without jitter) on the merged model with the whole-band noise and the two-tap clock response, on the parameters of a model bench run at slow and of a logic bench run at typ. With half the proportional gain (kp_shift 1) and the integral gain at every shift from 0 to 5, the loop slipped cycles under the jitter at slow, and at typ at every shift but 0, where the dither grew to 6 steps. At the full proportional gain, ki_shift 2 to 6 left 3 to 4 steps at typ, with 0 errors and margins of 0.005 to 0.034 UI. The Mueller-Muller detector's gain at typ is small, because the wide front end leaves little of the pulse at one unit interval, so the loop wanders with the noise, and any gain low enough to hold it within 2 steps is too slow for 200 ppm with the jitter on. The gains stay at their reset values.
+
 ## logic bench: register write lost in the reset synchroniser
 The first bench wrote the CDR's starting code on the first word after reset, and every acquisition case started from code 0. The word domain leaves reset through a two-stage synchroniser on the word clock, so the register ignored the write. The harness now runs four words after releasing reset before it returns.
 
