@@ -6,8 +6,10 @@ A differential shunt-feedback TIA with the photodiode AC-coupled across both inp
 three modified Cherry-Hooper stages, four quarter-rate StrongARM data slicers and one error slicer,
 each with an 8-bit trim DAC, two current-mode phase interpolators on quadrature 3.125 GHz clocks,
 and a 4:8 demux. Every block is a hand-written SPICE subcircuit in `spice/`. A bit-level model in
-`dumrx/model.py` takes its parameters from block simulations at each corner. The logic with its
-clock and data recovery loop follows later.
+`dumrx/model.py` takes its parameters from block simulations at each corner. The logic in `rtl/`
+(SystemVerilog) deserialises the demux's bits into words, calibrates the slicers, tracks the error
+slicer's level, recovers the clock with a Mueller-Muller loop and checks PRBS7, and a cocotb bench
+closes its loops around the model.
 
 ```
             bench                  |                          IP (spice/)                          | logic
@@ -207,7 +209,9 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | Bench | Form | Rows |
 |---|---|---|
 | lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
-| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner and the bit-level model on them | compression, level code, noise eye width, clock model agreement; jitter tolerance waits for the logic; sensitivity (stretch) |
+| model | `python3 -m dumrx.lane --stage model`: block simulations at the corner, the bit-level model on them, then the logic's bring-up and the jitter case of row 7 with the logic in the model's loop | compression, level code, noise eye width, clock model agreement, jitter tolerance and its margin, sensitivity (stretch) |
+| logic | `python3 -m dumrx.logic`: the model stage at typ, then fifteen cocotb cases of the logic in Icarus around the model | logic failures and cases |
+| reset | `python3 -m dumrx.reset_test`: the top level in Icarus, every output and register checked for X or Z from the first word clock after reset | reset unknown outputs, checked bits |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
@@ -254,10 +258,75 @@ signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_
 definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
 own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
 
-Until the logic exists, the codes handed to the transistor lane are chosen by the model stage: the
-interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the
+The codes handed to the transistor lane are still chosen by the model stage, until the lane takes
+the codes that the logic reaches on the model: the interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the
 peak of the front end's pulse response (modulo one unit interval), mid-scale trim (128) on the data
 slicers, and the error slicer's code at which its measured threshold equals the level.
+
+## Logic
+
+The logic runs its deserialiser on the demux's 1.5625 GHz clock (clkq, here clk_div) and everything
+else on the word clock, clk_div divided by four (390.625 MHz). After reset it waits for the bias,
+calibrates the five slicers' trims on an idle input, starts the error slicer's level, acquires the
+clock and then tracks. `doc/logic.md` describes its modules, word framing, bring-up with its
+time-outs and its loops, and `doc/logic_bench.md` and `doc/jtol.md` the benches that run it around
+the model.
+
+### Ports
+
+| Port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| clk_div | in | 1 | | 1.5625 GHz from the demux (its clkq) |
+| rst_n | in | 1 | asynchronous assertion | reset, active low, released in step with each clock |
+| q | in | 8 | clk_div | data bits of two clock periods, q[0] the earliest (d0 of the earlier period), q[4..7] d0..d3 of the later one |
+| qe | in | 2 | clk_div | error slicer bits of bit 0, qe[0] with q[0] and qe[1] with q[4] |
+| word_clk | out | 1 | | clk_div divided by four |
+| rx_data | out | 32 | word_clk | received word, bit 0 the earliest |
+| data_trim | out | 4 × 8 | word_clk | trim codes of slicers d0..d3, offset binary with 128 as zero threshold |
+| error_code | out | 8 | word_clk | error slicer code, its own trim plus dLev, clamped at 255 |
+| pi_i_si, pi_i_sq | out | 1 each | word_clk, falling edge | signs of the I and Q axes of the I-path interpolator |
+| pi_i_w | out | 16 | word_clk | its unit cells, 1 for a cell steered to the Q axis |
+| pi_q_si, pi_q_sq, pi_q_w | out | 1, 1, 16 | as above | the same for the Q-path interpolator |
+| code_i | out | 6 | word_clk | I code now driven |
+| code_mean | out | 6 | word_clk | circular mean of code_i over the last 64 words, the code handed to the lane |
+| state | out | 3 | word_clk | bring-up state (see below) |
+| cal_idle | out | 1 | word_clk | high while offset calibration needs an idle input |
+| host_addr | in | 4 | word_clk | register address |
+| host_wdata | in | 16 | word_clk | write data |
+| host_write | in | 1 | word_clk | write strobe, sampled on the rising edge |
+| host_rdata | out | 16 | word_clk | read data of host_addr, combinational |
+
+### Registers
+
+Bit 15 of every register is reserved. Unlisted bits and addresses 14 and 15 read 0.
+
+| Address | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | 0 | write 1 | 0 | restart bring-up |
+| 0 | 1 | write 1 | 0 | restart the PRBS checker |
+| 0 | 2 | read/write | 0 | freeze the CDR (phase and frequency held) |
+| 0 | 3 | read/write | 0 | hold the interpolators at the start code, loop off |
+| 1 | 5:0 | read/write | 0 | CDR start code |
+| 2 | 5:0 | read/write | 0 | skew of the Q code, two's complement |
+| 3 | 2:0 | read/write | 0 | kp_shift |
+| 3 | 6:4 | read/write | 2 | ki_shift |
+| 3 | 10:8 | read/write | 1 | level_shift |
+| 4 | 2:0 | read/write | 3 | words_shift, 2^(4 + words_shift) words a calibration decision (6 at most) |
+| 4 | 7:4 | read/write | 10 | bias_shift, 2^bias_shift words of bias wait |
+| 4 | 14:8 | read/write | 16 | start level |
+| 5 | 2:0 | read | 0 | state |
+| 5 | 5:3 | read | 0 | time-out flags of offset calibration, level start and CDR acquisition |
+| 5 | 10:6 | read | 0 | cal_timeout of slicers d0, d1, d2, d3 and the error slicer |
+| 5 | 11 | read | 0 | CDR lock detect |
+| 5 | 12 | read | 0 | PRBS checker locked |
+| 6 | 15:0 | read | 0x8080 | trims of d1 (high byte) and d0 |
+| 7 | 15:0 | read | 0x8080 | trims of d3 and d2 |
+| 8 | 15:0 | read | 0x9080 | error_code and the error slicer's trim |
+| 9 | 6:0 | read | 16 | level code dLev |
+| 10 | 13:8, 5:0 | read | 0 | code_mean and code_i |
+| 11 | 5:0 | read | 16 | Q code |
+| 12 | 15:0 | read | 0 | integral path, two's complement, in 2^-14 code step a word |
+| 13 | 15:0 | read | 0 | PRBS errors since lock |
 
 ## Using it
 
@@ -270,16 +339,19 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | Command | What it does |
 |---|---|
 | `make lane` | sets up the Python environment and runs the nominal lane at the typical corner alone (about 12 CPU minutes), showing its progress and then its figures |
-| `make test` | runs the unit tests, then `signoff run signoff/lane.toml` whole |
+| `make test` | runs the unit tests and the logic's lint, then `signoff run signoff/lane.toml` whole |
+| `make jtol-sweep JTOL_CORNER=slow` | runs the model bench at one corner, then sweeps the jitter's frequency and amplitude and the loop's gains on its parameters into `doc/jtol_sweep.md` |
 | `make bench-clock CORNER=slow` | runs one bench at one corner, with every parameter set that its rows ask for |
 | `make lint` | runs Verilator and Yosys on the logic in `rtl/` and fails on any warning |
 | `make plots LANE_RUN=folder` | redraws `doc/channel.png` and, from a lane run folder, `doc/eye_typ.png` |
+| `python3 -m dumrx.plots --training folder` | redraws `doc/training_typ.png` from a logic bench run's `cosim` folder |
 
-`doc/channel.png` and `doc/eye_typ.png` are generated by `dumrx/plots.py`. The eye comes from the
-typ lane run of the CI run named above.
+`doc/channel.png`, `doc/eye_typ.png` and `doc/training_typ.png` are generated by `dumrx/plots.py`.
+The eye and the training trace come from the typ lane run and the logic bench run of the CI run
+named above.
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Python
-packages (numpy, scipy, numba, matplotlib, pytest), each pinned to one version, are installed from
+packages (numpy, scipy, numba, matplotlib, pytest, cocotb), each pinned to one version, are installed from
 `requirements.txt` into `.venv` by Debian's `/usr/bin/python3`, so that every machine resolves the
 same versions.
 

@@ -18,29 +18,7 @@ synthesisable SystemVerilog in `rtl/`, one module a file, with `dumrx_logic` as 
 | prbs_check | word | PRBS7 checker that seeds from the received bits and then runs free |
 | regs | word | host port and registers |
 
-## Ports
-
-| Port | Direction | Width | Clock | Meaning |
-|---|---|---|---|---|
-| clk_div | in | 1 | | 1.5625 GHz from the demux (its clkq) |
-| rst_n | in | 1 | asynchronous assertion | reset, active low, released in step with each clock |
-| q | in | 8 | clk_div | data bits of two clock periods, q[0] the earliest (d0 of the earlier period), q[4..7] d0..d3 of the later one |
-| qe | in | 2 | clk_div | error slicer bits of bit 0, qe[0] with q[0] and qe[1] with q[4] |
-| word_clk | out | 1 | | clk_div divided by four |
-| rx_data | out | 32 | word_clk | received word, bit 0 the earliest |
-| data_trim | out | 4 × 8 | word_clk | trim codes of slicers d0..d3, offset binary with 128 as zero threshold |
-| error_code | out | 8 | word_clk | error slicer code, its own trim plus dLev, clamped at 255 |
-| pi_i_si, pi_i_sq | out | 1 each | word_clk, falling edge | signs of the I and Q axes of the I-path interpolator |
-| pi_i_w | out | 16 | word_clk | its unit cells, 1 for a cell steered to the Q axis |
-| pi_q_si, pi_q_sq, pi_q_w | out | 1, 1, 16 | as above | the same for the Q-path interpolator |
-| code_i | out | 6 | word_clk | I code now driven |
-| code_mean | out | 6 | word_clk | circular mean of code_i over the last 64 words, the code handed to the lane |
-| state | out | 3 | word_clk | bring-up state (see below) |
-| cal_idle | out | 1 | word_clk | high while offset calibration needs an idle input |
-| host_addr | in | 4 | word_clk | register address |
-| host_wdata | in | 16 | word_clk | write data |
-| host_write | in | 1 | word_clk | write strobe, sampled on the rising edge |
-| host_rdata | out | 16 | word_clk | read data of host_addr, combinational |
+The top level's ports and its registers are tabulated in the README.
 
 ## Word framing and timing
 
@@ -123,38 +101,6 @@ The PRBS7 checker (x^7 + x^6 + 1) seeds its state from the last seven bits of a 
 predicts the following words. Eight error-free words in a row lock it, and from then on it runs free and
 counts each wrong bit once, saturating at 65535. A word that differs during the confirmation seeds it again.
 It restarts on entering tracking and on the PRBS restart bit.
-
-## Registers
-
-Bit 15 of every register is reserved. Unlisted bits and addresses 14 and 15 read 0.
-
-| Address | Bits | Access | Reset | Meaning |
-|---|---|---|---|---|
-| 0 | 0 | write 1 | 0 | restart bring-up |
-| 0 | 1 | write 1 | 0 | restart the PRBS checker |
-| 0 | 2 | read/write | 0 | freeze the CDR (phase and frequency held) |
-| 0 | 3 | read/write | 0 | hold the interpolators at the start code, loop off |
-| 1 | 5:0 | read/write | 0 | CDR start code |
-| 2 | 5:0 | read/write | 0 | skew of the Q code, two's complement |
-| 3 | 2:0 | read/write | 0 | kp_shift |
-| 3 | 6:4 | read/write | 2 | ki_shift |
-| 3 | 10:8 | read/write | 1 | level_shift |
-| 4 | 2:0 | read/write | 3 | words_shift, 2^(4 + words_shift) words a calibration decision (6 at most) |
-| 4 | 7:4 | read/write | 10 | bias_shift, 2^bias_shift words of bias wait |
-| 4 | 14:8 | read/write | 16 | start level |
-| 5 | 2:0 | read | 0 | state |
-| 5 | 5:3 | read | 0 | time-out flags of offset calibration, level start and CDR acquisition |
-| 5 | 10:6 | read | 0 | cal_timeout of slicers d0, d1, d2, d3 and the error slicer |
-| 5 | 11 | read | 0 | CDR lock detect |
-| 5 | 12 | read | 0 | PRBS checker locked |
-| 6 | 15:0 | read | 0x8080 | trims of d1 (high byte) and d0 |
-| 7 | 15:0 | read | 0x8080 | trims of d3 and d2 |
-| 8 | 15:0 | read | 0x9080 | error_code and the error slicer's trim |
-| 9 | 6:0 | read | 16 | level code dLev |
-| 10 | 13:8, 5:0 | read | 0 | code_mean and code_i |
-| 11 | 5:0 | read | 16 | Q code |
-| 12 | 15:0 | read | 0 | integral path, two's complement, in 2^-14 code step a word |
-| 13 | 15:0 | read | 0 | PRBS errors since lock |
 
 ## Checks
 
