@@ -178,6 +178,7 @@ def jitter_case(corner, parameters, supply):
     if "code_pp_steps" not in dither["figures"]:
         raise cosim.CosimFailed(f"the dither case did not run to its end: {dither['note']}")
 
+    report("jtol_prbs_locked", recorded["jitter"]["figures"]["prbs_locked"])
     report("jtol_errors", result.errors)
     report("jtol_model_errors", result.model_errors)
     report("jtol_bits", result.bits)

@@ -16,7 +16,8 @@ the whole case, so the supply's pattern recurs every few nanoseconds rather than
 
 | Figure | Meaning |
 |---|---|
-| `jtol_errors` | PRBS errors counted by the logic's checker over the judged words (row `jtol`) |
+| `jtol_prbs_locked` | 1 when the PRBS checker locked within 400 words of tracking |
+| `jtol_errors` | PRBS errors counted by the logic's checker over the judged words, or the model's wrong decisions when the checker did not lock (row `jtol`) |
 | `jtol_model_errors` | the model's own count of data decisions that differ from the sent bits, over the same words |
 | `jtol_bits` | bits judged, 32 a word over 31,250 words (row `jtol_bits`) |
 | `jtol_lock_word` | word at which the checker had locked and the judged words begin |
