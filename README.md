@@ -21,14 +21,14 @@ closes its loops around the model.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 1704325 with an empty
+Every figure below was made by one `.ci/run` in a clean clone of commit RUNREF with an empty
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 24.3 minutes and 125.1 CPU minutes. All figures are simulated on the schematic netlists: no
+took RUNWALL minutes and RUNCPU CPU minutes. All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
 (183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
 devices are noiseless in transient, so 0 errors in 127 bits shows that the eye is open and proves
-no error rate.
+no error rate. The jitter tolerance rows come from the model with the logic's RTL in its loop.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -36,79 +36,90 @@ no error rate.
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 321.7 | 218.9 | 317.2 | lane, transistors |
+| Eye height (eye_height) | at least 100 mVppd at slow | 321.3 | 219.7 | 314.3 | lane, transistors |
 | Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.988 | lane, transistors |
-| Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.673 | 1.045 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 1.0 | 4.5 | 7.7 | model and lane |
+| Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.674 | 1.045 | lane, board supply current |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 0.9 | 4.1 | 6.9 | model and lane |
 | Model against transistors, eye width (model_eye_width) | at most 20% | 1.9 | 1.9 | 1.3 | model and lane |
 | Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.9 | 69.4 | 72.1 | afe bench, AC |
 | Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.70 | 23.0 | afe bench, AC |
 | Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
-| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 19.8 | **18.6, missed** | 16.5 | psrr bench, AC |
+| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 19.8 | **18.6** | 16.5 | psrr bench, AC |
 | Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.049 | 0.048 | 0.027 | pi bench, transient |
 | Non-monotonic steps (pi_monotonic) | 0 at slow | 0 | 0 | 0 | pi bench |
 | Steps per interpolator (pi_steps) | at least 64 at slow | 64 | 64 | 64 | pi bench |
+| Jitter tolerance, errors with 0.3 UIpp at 20 MHz and 200 ppm (jtol) | 0 | 0 | 0 | 0 | model with the RTL in its loop |
+| Bits in the jitter case (jtol_bits) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | model with the RTL in its loop |
+| Logic bench cases failed (logic_failures) | 0 at typ | **1 of 15** | | | logic bench, RTL around the model |
+| Logic bench cases run (logic_cases) | at least 5 at typ | 15 | | | logic bench |
+| Unknown outputs after reset (reset_unknown) | 0 | 0 | | | reset bench, Icarus |
+| Output bits checked after reset (reset_checked) | at least 40 | 190,500 | | | reset bench |
 | Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-39.5** | **-38.3** | **-38.1** | afe bench, AC |
 | Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.46** | -0.52 | **-2.78** | model stage, transient |
 | Error slicer level code (level_code, project row) | 26 to 230 | 144 | 150 | 145 | model stage |
-| Eye width with input noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.856 | 0.734 | 0.897 | model stage, bit-level model |
-| clk0 displacement, 35 mVpp aggressor (clock_displacement, project row) | at most 0.1 UI pp | 0.041 | 0.052 | 0.050 | clock bench, transient |
+| Eye width with the whole-band noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.722 | 0.575 | 0.772 | model stage, bit-level model |
+| clk0 displacement, 35 mVpp aggressor, 64 edges (clock_displacement, project row) | at most 0.1 UI pp | 0.059 | 0.082 | 0.073 | clock bench, transient |
+| Model's clk0 displacement against its run (clock_model_error_pct, project row) | at most 20% | 17.7 | 11.0 | 8.3 | model stage |
+| Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.010** | **-0.120** | **-0.078** | model with the RTL in its loop |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
-whose parts are not built yet (offset after trim, jitter tolerance, the logic and its flow).
+whose parts are not built yet (offset after trim and the logic's flow). The one failed case of the
+logic bench is the loop's dither without jitter: code_i spans 3 steps over 1024 words at typ
+against 2. Because that row fails without it, the planted logic fault cannot yet be shown caught,
+and it stands in `signoff/pending` too.
 
-With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
-slow the eye is then 203.1 mV and 0.969 UI and the die supply dips to 0.614 V. With the wire loads of
-the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 219.1 mV
-and 0.975 UI. The model decides every judged bit as the transistors do in all seven lane runs
+With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at typ and slow. At
+slow the eye is then 203.3 mV and 0.956 UI and the die supply dips to 0.616 V (98.9 mVpp). At fast
+the 70 mVpp lane stopped at 9.33 ns of its 14.64 ns on a time step too small at the package node
+xpackage.vdd_mid, so that row was not measured there. With the wire loads of the Cherry-Hooper nets
+doubled (chwire = 2) at slow, the lane makes no error and the eye is 216.0 mV and 0.975 UI. The
+model decides every judged bit as the transistors do in all six lane runs that finished
 (`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
-pattern period of the run is 0.68 and 0.66 mV at typ, 0.37 and 0.43 mV at slow and 0.88 and 0.79 mV
-at fast. The handed-over clk0 phase lies within 1.5 ps of the one that the model stage predicted
-(`sample_offset_ps`), and within 2.2 ps with 70 mVpp. The photocurrent row reads the file that the
-deck writes, passed through the exact channel; the current that the deck's channel sections deliver
-spans 100.28 µA at typ and slow and 100.30 µA at fast, the difference being the integration error
-of those sections at a 2 ps step.
+pattern period of the run is 0.70 and 0.68 mV at typ, 0.50 and 0.44 mV at slow and 0.83 and 0.82 mV
+at fast. The handed-over clk0 phase lies within 1.6 ps of the one that the model stage predicted
+(`sample_offset_ps`), and within 1.7 ps with 70 mVpp. The die supply swings 53.1, 49.9 and 55.4 mVpp
+over the judged bits at typ, slow and fast (`die_pp_mv`).
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
-clock jitter and the afe bench's slicer-input noise integrated to 100 GHz. That noise is an upper
-bound, because the slicer's aperture filters part of what lies above 20 GHz, so the noise eye width
-and the sensitivity are pessimistic.
+clock jitter and the afe bench's slicer-input noise integrated to 100 GHz (17.7, 15.2 and 16.9 mV
+rms, or 4.49, 5.14 and 4.20 µA rms at the input). That noise is an upper bound, because the slicer's
+aperture filters part of what lies above 20 GHz, so the noise eye width, the sensitivity and the
+jitter margin are pessimistic. On this noise the noise eye width at slow reads 0.575 UI, against
+0.734 UI on the former noise to 9.375 GHz, and still meets its row. The sensitivity reads 86.4 µApp
+at slow against 55.9 before, and misses its stretch row by more.
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
-| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 34.4 | **55.9** | 27.0 |
+| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | **65.1** | **86.4** | **58.8** |
+| Peak phase error in the jitter case (`jtol_peak_phase_error_ui`) | 0.381 | 0.370 | 0.447 |
+| Code dither without jitter, steps pp over 1024 words (`dither_steps_pp`) | 4 | 2 | 3 |
 | clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0658 | -0.111 | -0.0285 |
 | The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0680 | 0.0689 | 0.0903 |
-| Model and run clk0 pp on the judged edges, ps (`clock_model_displacement_ps_pp`, `clock_measured_displacement_ps_pp`) | 2.45, 2.08 | 3.57, 3.22 | 2.48, 2.29 |
-| Model's error on that pp (`clock_model_error_pct`, project row at most 20%) | 17.7 | 10.95 | 8.27 |
 
-The clock rows come from model bench runs on commit f772f2d, the others from the CI run above.
+The jitter case makes no error in 1,000,000 bits at any corner, but its data samples stray by up
+to 0.37 to 0.45 UI from the pulse peak. The 20 MHz jitter passes the loop nearly untracked, because
+two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, and the loop's
+dither without jitter adds 2 to 4 steps. The samples therefore leave the 1e-6 noise eye at slow and
+fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc/failures.md`.
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 3.3 to 5.1, then the transistor lane 6.3 to 7.6 (2.1 to 2.5 CPU s a bit) |
-| model | 4, and 1 more under the planted wire-load fault | 3.3 to 4.8 |
-| clock | 3 | 2.5 to 3.8 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.3 to 7.3, then the transistor lane 6.6 to 8.1 (2.1 to 2.7 CPU s a bit) |
+| model | 4, and 1 more under the planted wire-load fault | model stage 4.2 to 6.9, then the jitter case 0.8 to 1.1 |
+| logic | 1, and 1 more under the planted detector-sign fault | 6.6, of which 5.6 in its model stage |
+| clock | 3 | 5.7 to 9.4 |
 | psrr | 4 | 0.7 to 2.0 |
+| reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 125.1 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. A second
-`.ci/run` on commit aa436f8, whose changes since 1704325 are comments, documents and the context
-lines of the planted TIA fault's patch, gave the same figures in 29.0 minutes and 152.9 CPU minutes,
-with the model stage at 4.2 to 6.1 CPU minutes. CPU seconds swell when eight runs share the machine's
-cores: the fast corner's model stage took 2.6 CPU minutes with three runs on the machine and 5.0 to
-6.1 in the fast runs of the two CI runs, so the model stage stays in `signoff/pending`. The model
-stage's clock-path run now covers 15 settled edges for the clock fit. It took 145, 110 and 162 CPU s
-at typ, slow and fast (model bench on commit f772f2d) and 162, 151 and 205 CPU s in earlier runs
-under a heavier load, against 74 CPU s at its former length at slow, so every model and lane run
-grows by about 40 to 90 CPU s.
-
-The logic bench, which runs the RTL in Icarus around the model at typ (see the Logic bench guide), is not
-yet part of a CI run. On its own in `signoff sim` it took 5.4 CPU minutes, 4.3 of them in its model stage,
-and it runs once more under the planted detector-sign fault.
+That is RUNCPU CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
+minutes with three runs on the machine and up to 7.3 in this run, so the model stage stays in
+`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit and took 108 to 183
+CPU s of it.
 
 ## Blocks
 
@@ -362,6 +373,6 @@ without it to fail.
 |---|---|---|
 | `tests/faults/tia_feedback_resistor.patch` | one TIA feedback resistor written as 1.3 kΩ instead of 130 Ω | bandwidth at slow (afe bench) |
 | `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
+| `tests/faults/mm_detector_sign.patch` | the Mueller-Muller vote compares the error bit with the wrong neighbour | logic bench failures |
 
-In the CI run named above both faults were caught: the bandwidth at slow fell to 2.59 GHz and the
-noise eye width at slow to 0 UI.
+FAULTRESULT
