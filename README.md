@@ -21,9 +21,9 @@ closes its loops around the model.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit RUNREF with an empty
+Every figure below was made by one `.ci/run` in a clean clone of commit 0948116 with an empty
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took RUNWALL minutes and RUNCPU CPU minutes. All figures are simulated on the schematic netlists: no
+took 30.2 minutes and 160.4 CPU minutes (user plus sys). All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
 (183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
@@ -106,20 +106,23 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.3 to 7.3, then the transistor lane 6.6 to 8.1 (2.1 to 2.7 CPU s a bit) |
-| model | 4, and 1 more under the planted wire-load fault | model stage 4.2 to 6.9, then the jitter case 0.8 to 1.1 |
-| logic | 1, and 1 more under the planted detector-sign fault | 6.6, of which 5.6 in its model stage |
-| clock | 3 | 5.7 to 9.4 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 3.9 to 6.1, then the transistor lane 6.7 to 7.9 (2.2 to 2.6 CPU s a bit) |
+| model | 4, and 1 more under the planted wire-load fault | model stage 4.2 to 6.2, then the jitter case 0.8 to 1.2 |
+| logic | 1, and 1 more under the planted detector-sign fault | 5.9, of which 4.6 in its model stage |
+| clock | 3 | 5.6 to 8.9 |
 | psrr | 4 | 0.7 to 2.0 |
 | reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is RUNCPU CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+That is 160.4 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
 seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
-minutes with three runs on the machine and up to 7.3 in this run, so the model stage stays in
-`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit and took 108 to 183
-CPU s of it.
+minutes with three runs on the machine and up to 6.2 in this run, so the model stage stays in
+`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. An earlier CI run
+on commit 5dbadc2, whose changes since are documents and the jitter case's handling of a checker
+that never locks, gave the same figures in 32.6 minutes and 170.8 CPU minutes, and its planted
+wire-load fault could not be counted, because the jitter case then stopped the bench when the
+checker did not lock.
 
 ## Blocks
 
@@ -375,4 +378,8 @@ without it to fail.
 | `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
 | `tests/faults/mm_detector_sign.patch` | the Mueller-Muller vote compares the error bit with the wrong neighbour | logic bench failures |
 
-FAULTRESULT
+In the CI run named above the two circuit faults were caught: the bandwidth at slow fell to 2.59 GHz
+and the noise eye width at slow to 0 UI (the jitter case's checker then never locked, and it counted
+311,889 wrong decisions in 1,000,000 bits). The detector-sign fault fails 9 of the logic bench's 15
+cases against 1 without it, but signoff counts a fault only on a row that passes without it, so it
+stands in `signoff/pending` until the dither case passes.
