@@ -80,11 +80,11 @@ MAX_STEP = "2p"
 # 1.0 ps, a fifth of a code step, and cut the run from 99 to 61 CPU s.
 SWEEP_MAX_STEP = "8p"
 
-# Maximum step of the lane, by corner. With the photocurrent written as two points a transition
-# ahead of the channel filter, every corner runs at 2 ps with gear integration. At fast, 3 ps and
-# 4 ps stopped on a time step too small at the package node xpackage.vdd_mid, and trapezoidal
-# integration at 2 ps let the die's common mode against the board ground ring by up to 180 mV.
-LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "2p"}
+# Maximum step of the lane, by corner, with gear integration. At fast, 3 ps and 4 ps stopped on a
+# time step too small at the package node xpackage.vdd_mid, and so did 2 ps with the 70 mVpp
+# aggressor of random dwells, at 9.33 ns. Trapezoidal integration at 2 ps let the die's common mode
+# against the board ground ring by up to 180 mV.
+LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "1.5p"}
 
 # Lanes whose bench clocks are B sources and whose aggressor drops the points inside its flat runs.
 # Every PWL corner is a breakpoint, after which the simulator restarts at a tenth of its step, and at

@@ -249,7 +249,8 @@ aggressor over its first 15.36 ns. The supply and its return each pass 0.5 nH an
 differential slicer input:
 its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
 width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
-a 2 ps maximum step with gear integration at every corner. At fast the bench clocks are B sources,
+a 2 ps maximum step with gear integration at typ and slow and at 1.5 ps at fast, where 2 ps stopped
+on a time step too small with 70 mVpp of aggressor. At fast the bench clocks are B sources,
 which set no breakpoints, the aggressor's file holds only its edges, and every node has a 1 GΩ shunt
 to ground (`LANE_OPTIONS` in `dumrx/lane.py`).
 

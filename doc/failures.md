@@ -225,3 +225,6 @@ The jitter case (0.3 UIpp at 20 MHz, +200 ppm, 1,000,000 bits after the PRBS che
 2. Integral gain. ki_shift from 1 to 6 (1/2048 to 1/65536 of a step a word per vote) gave -0.119, -0.125 (reset value 2), -0.125, -0.060, -0.098 and -0.074 UI. The figure follows where a run's largest excursion falls rather than the gain, and ki_shift 4 gave 0.023 UI at typ and -0.035 UI at fast, no better than the reset value. On this branch's model the sweep's 200,000-bit points gave 0.012 to 0.025 UI over the same shifts.
 3. Lock point. The sign-sign Mueller-Muller loop settles where the error slicer sees equal pre- and post-cursors, which at slow puts the data samples about 0.065 UI after the noise eye's centre, because the pulse's tail is longer than its rise. With the error slicer's sampling instant 5.4 ps later in the model, as a delay in its clock would give, the samples were centred and the margin became -0.041 UI. The circuit change was not made.
 The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the code's dither without jitter 0.125 to 0.25 UI, and the rest is random jitter at a million samples, the clock's supply displacement and the quadrature spacing. The row stays open. It needs a noise eye about 0.15 UI wider at slow or a loop whose dither stays within one step.
+
+## lane: fast lane at 70 mVpp stopped on the package node
+With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps.
