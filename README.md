@@ -21,9 +21,9 @@ closes its loops around the model.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 0948116 with an empty
+Every figure below was made by one `.ci/run` in a clean clone of commit da17440 with an empty
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 30.2 minutes and 160.4 CPU minutes (user plus sys). All figures are simulated on the schematic netlists: no
+took 32.2 minutes and 173.5 CPU minutes (user plus sys). All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
 (183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
@@ -36,10 +36,10 @@ no error rate. The jitter tolerance rows come from the model with the logic's RT
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 321.3 | 219.7 | 314.3 | lane, transistors |
+| Eye height (eye_height) | at least 100 mVppd at slow | 321.3 | 219.7 | 313.4 | lane, transistors |
 | Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.988 | lane, transistors |
 | Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.674 | 1.045 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 0.9 | 4.1 | 6.9 | model and lane |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 0.9 | 4.1 | 6.6 | model and lane |
 | Model against transistors, eye width (model_eye_width) | at most 20% | 1.9 | 1.9 | 1.3 | model and lane |
 | Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.9 | 69.4 | 72.1 | afe bench, AC |
 | Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.70 | 23.0 | afe bench, AC |
@@ -70,14 +70,13 @@ logic bench is the loop's dither without jitter: code_i spans 3 steps over 1024 
 against 2. Because that row fails without it, the planted logic fault cannot yet be shown caught,
 and it stands in `signoff/pending` too.
 
-With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at typ and slow. At
-slow the eye is then 203.3 mV and 0.956 UI and the die supply dips to 0.616 V (98.9 mVpp). At fast
-the 70 mVpp lane stopped at 9.33 ns of its 14.64 ns on a time step too small at the package node
-xpackage.vdd_mid, so that row was not measured there. With the wire loads of the Cherry-Hooper nets
+With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
+slow the eye is then 203.3 mV and 0.956 UI and the die supply dips to 0.616 V (98.9 mVpp), and at
+fast it is 278.9 mV and 0.988 UI with the die supply swinging 109.8 mVpp. With the wire loads of the Cherry-Hooper nets
 doubled (chwire = 2) at slow, the lane makes no error and the eye is 216.0 mV and 0.975 UI. The
-model decides every judged bit as the transistors do in all six lane runs that finished
+model decides every judged bit as the transistors do in all seven lane runs
 (`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
-pattern period of the run is 0.70 and 0.68 mV at typ, 0.50 and 0.44 mV at slow and 0.83 and 0.82 mV
+pattern period of the run is 0.70 and 0.68 mV at typ, 0.50 and 0.44 mV at slow and 0.83 and 0.81 mV
 at fast. The handed-over clk0 phase lies within 1.6 ps of the one that the model stage predicted
 (`sample_offset_ps`), and within 1.7 ps with 70 mVpp. The die supply swings 53.1, 49.9 and 55.4 mVpp
 over the judged bits at typ, slow and fast (`die_pp_mv`).
@@ -106,23 +105,23 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 3.9 to 6.1, then the transistor lane 6.7 to 7.9 (2.2 to 2.6 CPU s a bit) |
-| model | 4, and 1 more under the planted wire-load fault | model stage 4.2 to 6.2, then the jitter case 0.8 to 1.2 |
-| logic | 1, and 1 more under the planted detector-sign fault | 5.9, of which 4.6 in its model stage |
-| clock | 3 | 5.6 to 8.9 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.5 to 6.5, then the transistor lane 7.5 to 8.3 at typ and slow (2.5 to 2.7 CPU s a bit) and 9.7 to 9.8 at fast at its 1.5 ps step (3.2) |
+| model | 4, and 1 more under the planted wire-load fault | model stage 4.5 to 5.7, then the jitter case 0.8 to 0.9 |
+| logic | 1, and 1 more under the planted detector-sign fault | 5.6, of which 4.6 in its model stage |
+| clock | 3 | 5.9 to 9.5 |
 | psrr | 4 | 0.7 to 2.0 |
 | reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 160.4 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
 seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
-minutes with three runs on the machine and up to 6.2 in this run, so the model stage stays in
-`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. An earlier CI run
-on commit 5dbadc2, whose changes since are documents and the jitter case's handling of a checker
-that never locks, gave the same figures in 32.6 minutes and 170.8 CPU minutes, and its planted
-wire-load fault could not be counted, because the jitter case then stopped the bench when the
-checker did not lock.
+minutes with three runs on the machine and up to 6.5 in this run, so the model stage stays in
+`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. Two earlier CI runs
+gave the same figures but at fast, where the lane then ran at a 2 ps step and its 70 mVpp run
+stopped on a time step too small at the package node: on commit 5dbadc2 (32.6 minutes, 170.8 CPU
+minutes), whose planted wire-load fault could not be counted because the jitter case then stopped
+the bench when its checker did not lock, and on commit 0948116 (30.2 minutes, 160.4 CPU minutes).
 
 ## Blocks
 

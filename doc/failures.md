@@ -227,4 +227,4 @@ The jitter case (0.3 UIpp at 20 MHz, +200 ppm, 1,000,000 bits after the PRBS che
 The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the code's dither without jitter 0.125 to 0.25 UI, and the rest is random jitter at a million samples, the clock's supply displacement and the quadrature spacing. The row stays open. It needs a noise eye about 0.15 UI wider at slow or a loop whose dither stays within one step.
 
 ## lane: fast lane at 70 mVpp stopped on the package node
-With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps.
+With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
