@@ -89,9 +89,9 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - breaks the CI run
      - The offset bench runs short slicer transients. Faults aim at short benches. Each command
        bench sets ``minutes`` at twice its measured time.
-     - The timed CI run, with each bench's CPU minutes in the README. It takes about 290 CPU
-       minutes and 70 minutes on 8 cores, above the budget, because a lane run costs about 60 CPU
-       seconds per simulated nanosecond; this stands in the pending list.
+     - The timed CI run, with each bench's CPU minutes in the README. With the logic, its reset
+       test and the jitter case it took 173.5 CPU minutes and 32.2 minutes on 8 cores (CI run on
+       da17440). The offset bench is not built yet and stands in the pending list.
 
 Review of the first lane
 ------------------------
@@ -184,7 +184,7 @@ R14 to R18. No requirement was eased.
        fault ``ch_wire_load``. The model bench's jitter case runs the logic around the model with
        its noise and clock jitter on for 1,000,000 bits at every corner (rows ``jtol`` and
        ``jtol_bits``, met), and prints each data slicer's margin to the 1e-6 noise eye (project row
-       ``jtol_margin_ui``, pending at slow).
+       ``jtol_margin_ui``, missed at slow and fast and pending).
    * - R17
      - A plain mean of a circular code fails at the wrap.
      - breaks the lane at some corners' codes
