@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from dumrx import codes, jtol, measure, model, phase, slicer_char, stimulus
+from dumrx import codes, jtol, measure, model, phase, slicer_char, stage_cache, stimulus
 from dumrx.cosim import CosimFailed
 from dumrx.runner import (DECK_CPU, ROOT, Corner, SimulationFailed, bench_deck, bench_figures, cpu_seconds,
                           for_corner, progress, read_table, report, run_deck, simulator_counts,
@@ -890,15 +890,20 @@ def loaded_supply(corner):
     return table["time"][settled] - LOADED_SETTLE, table["die"][settled]
 
 
+def model_and_supply(corner):
+    """The model stage and the die supply of its clock-path run."""
+    return model_stage(corner), loaded_supply(corner)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dumrx model and lane benches")
     parser.add_argument("--stage", choices=["model", "lane"], required=True)
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        result = model_stage(corner)
+        result, supply = stage_cache.shared(corner, model_and_supply)
         if options.stage == "model":
-            jtol.jitter_case(corner, result.parameters, loaded_supply(corner))
+            jtol.jitter_case(corner, result.parameters, supply)
         if options.stage == "lane":
             lane_stage(corner, result)
     except (SimulationFailed, CosimFailed, ValueError) as failure:
@@ -908,4 +913,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module's main, so that a stored model stage names dumrx.lane's classes rather
+    # than those of __main__, which another bench could not read back.
+    from dumrx import lane
+    sys.exit(lane.main())
