@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep clean
+.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record clean
 
 all: test
 
@@ -77,6 +77,16 @@ lint:
 	@if grep -i 'warning' $(LINT_LOG) | grep -v -e 'ABC: Warning: The network is combinational' \
 	    -e ' 0 warnings'; then echo "lint: warnings in $(LINT_LOG)" >&2; exit 1; fi
 	@echo "lint: no warnings"
+
+# The whole table at every locked corner, recorded in doc/corners.md. signoff run exits 0 while every
+# row that fails stands in signoff/pending. corners-record writes the page from a run made elsewhere,
+# such as CI's: make corners-record CORNERS_RUN=<clone>/build/signoff/lane CORNERS_COMMAND="..."
+CORNERS_RUN ?= build/signoff/lane
+CORNERS_COMMAND ?= signoff run on commit $$(git rev-parse --short HEAD)
+corners: signoff corners-record
+
+corners-record: venv
+	$(PYTHON) -m dumrx.corners --run $(CORNERS_RUN) --out doc/corners.md --command "$(CORNERS_COMMAND)"
 
 clean:
 	rm -rf build spec
