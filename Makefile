@@ -47,10 +47,15 @@ CORNER ?= typ
 bench-%: venv
 	$(RUN) signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# doc/channel.png and, given LANE_RUN=<lane run folder>, doc/eye_typ.png
-LANE_RUN ?=
+# doc/channel.png; given lane run folders, doc/eye_CORNER.png, and given a model bench run folder at
+# slow, doc/bathtub_slow.png: make plots EYE_RUNS="typ=folder slow=folder" BATHTUB_RUN=folder
+# PLOT_SOURCE="CI run on commit abc1234"
+EYE_RUNS ?=
+BATHTUB_RUN ?=
+PLOT_SOURCE ?= a lane bench run
 plots: venv
-	$(RUN) $(PYTHON) -m dumrx.plots $(if $(LANE_RUN),--lane-run $(LANE_RUN))
+	$(RUN) $(PYTHON) -m dumrx.plots $(foreach run,$(EYE_RUNS),--eye $(run)) \
+	  $(if $(BATHTUB_RUN),--bathtub $(BATHTUB_RUN)) --source "$(PLOT_SOURCE)"
 
 # SJ and loop gain sweep on the model at one corner: make jtol-sweep JTOL_CORNER=slow. The model bench
 # run gives the parameters and die supply, and the table goes to doc/jtol_sweep.md. signoff sim exits

@@ -399,6 +399,37 @@ def noise_eye_open(parameters, offsets, threshold=0.0, pattern=None, error_rate=
     return signed.min(axis=0) >= q_factor(error_rate) * parameters.noise_sigma
 
 
+def bathtub(parameters, offsets, pattern=None, jitter=None):
+    """Estimated error rate at each sampling phase (s after the pulse peak), at the lane's 100 uApp.
+
+    Each bit of the repeating pattern (PRBS7 by default) sees the compressed front end's output, Gaussian
+    noise of the model's sigma and Gaussian jitter on its instant, and the rate is the mean over the bits.
+    The offsets must be evenly spaced when there is jitter.
+    """
+    pattern = _check_bits(stimulus.prbs7(127) if pattern is None else pattern, "pattern")
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0):
+        raise ValueError("the phases must rise along a 1-D grid of finite times")
+    jitter = parameters.clock_jitter if jitter is None else _number("jitter", jitter, 0.0, UI)
+    sigma = parameters.noise_sigma
+    if sigma <= 0:
+        raise ValueError("the bathtub needs a nonzero noise")
+
+    # widen the grid by the jitter kernel's reach
+    resolution = float(offsets[1] - offsets[0])
+    reach = int(math.ceil(8 * jitter / resolution)) if jitter > 0 else 0
+    if reach and not np.allclose(np.diff(offsets), resolution, rtol=1e-6, atol=1e-18):
+        raise ValueError("jitter needs evenly spaced phases")
+    wide = offsets[0] + np.arange(-reach, offsets.size + reach) * resolution
+    values = _steady_samples(parameters, pattern, parameters.peak_time + wide)
+    signed = values * np.where(pattern == 1, 1.0, -1.0)[:, None]
+    rate = special.ndtr(-signed / sigma).mean(axis=0)
+    if reach:
+        kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) * resolution / jitter) ** 2)
+        rate = np.convolve(rate, kernel / kernel.sum(), mode="valid")
+    return rate
+
+
 @dataclass
 class Sensitivity:
     """Estimated sensitivity with what it assumed: noise at the slicer input (V rms) and at the input

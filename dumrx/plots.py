@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from dumrx import lane, stimulus  # noqa: E402
+from dumrx import jtol, lane, model, stimulus  # noqa: E402
 
 DOC = Path("doc")
 
@@ -40,13 +40,27 @@ def channel_plot(path):
     plt.close(figure)
 
 
+def read_columns(path, names):
+    """The named columns of a wrdata file with vector names, by the names in its heading."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no waveform file at {path}")
+    with open(path) as handle:
+        heading = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if values.shape[1] != len(heading) or values.shape[0] < 2:
+        raise ValueError(f"{path}: {values.shape[1]} columns under a heading of {len(heading)}")
+    missing = [name for name in names if name not in heading]
+    if missing:
+        raise ValueError(f"{path} holds no column {missing}")
+    return {name: values[:, heading.index(name)] for name in ["time"] + list(names)}
+
+
 def eye_plot(folder, path, label):
     """Slicer-input eye of a lane run folder, folded over two unit intervals."""
-    names = ["outp", "outn", "clk0", "reference", "clkq", "vdd_die", "vss_die", "supply", "photodiode"]
-    names += [f"q{index}" for index in range(8)] + ["qe0", "qe1"]
-    table = lane.read_table(Path(folder) / "lane.dat", names)
+    table = read_columns(Path(folder) / "lane.dat", ["v(xlane.outp)", "v(xlane.outn)"])
     time = table["time"]
-    differential = table["outp"] - table["outn"]
+    differential = table["v(xlane.outp)"] - table["v(xlane.outn)"]
     start = lane.DISCARDED_BITS * lane.UI
     stop = start + lane.JUDGED_BITS * lane.UI
     grid = np.arange(start, stop, 0.5e-12)
@@ -60,6 +74,25 @@ def eye_plot(folder, path, label):
     axis.set_xlabel("time modulo 2 UI (ps)")
     axis.set_ylabel("slicer input (mV, differential)")
     axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def bathtub_plot(run, path, label):
+    """Estimated error rate against sampling phase from a model bench run's parameters."""
+    _, parameters, _ = jtol.find_run_files(run)
+    offsets = np.arange(-model.UI, model.UI + 0.125e-12, 0.25e-12)
+    rate = np.clip(model.bathtub(parameters, offsets), 1e-300, None)
+
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.semilogy(offsets / model.UI, rate, linewidth=0.9)
+    for level in (model.EYE_ERROR_RATE, model.SENSITIVITY_ERROR_RATE):
+        axis.axhline(level, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_ylim(1e-16, 1)
+    axis.set_xlabel("sampling phase from the pulse peak (UI)")
+    axis.set_ylabel("estimated bit error rate")
+    axis.set_title(label, fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -119,8 +152,10 @@ def training_plot(folder, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dumrx datasheet plots")
-    parser.add_argument("--lane-run", help="a lane bench run folder holding lane.dat")
-    parser.add_argument("--label", default="lane bench, typical corner")
+    parser.add_argument("--eye", action="append", default=[], metavar="CORNER=FOLDER",
+                        help="a lane bench run folder holding lane.dat, drawn as doc/eye_CORNER.png")
+    parser.add_argument("--bathtub", metavar="FOLDER", help="a model bench run folder at the slow corner")
+    parser.add_argument("--source", default="a lane bench run", help="the run that made the data, for the titles")
     parser.add_argument("--training", help="a logic bench run folder holding training.csv; draws this plot alone")
     options = parser.parse_args(argv)
     DOC.mkdir(exist_ok=True)
@@ -130,9 +165,17 @@ def main(argv=None):
         return 0
     print("plots: optical channel", flush=True)
     channel_plot(DOC / "channel.png")
-    if options.lane_run:
-        print(f"plots: eye from {options.lane_run}", flush=True)
-        eye_plot(options.lane_run, DOC / "eye_typ.png", options.label)
+    for entry in options.eye:
+        corner, _, folder = entry.partition("=")
+        if corner not in ("typ", "slow", "fast") or not folder:
+            parser.error(f"--eye {entry}: give CORNER=FOLDER with a locked corner")
+        print(f"plots: {corner} eye from {folder}", flush=True)
+        eye_plot(folder, DOC / f"eye_{corner}.png", f"Slicer-input eye on transistors, {corner} corner, {options.source}")
+    if options.bathtub:
+        print(f"plots: bathtub from {options.bathtub}", flush=True)
+        bathtub_plot(options.bathtub, DOC / "bathtub_slow.png",
+                     "Model estimate at slow, 100 uApp, whole-band noise (an upper bound),\n"
+                     f"0.5 ps rms jitter, {options.source}")
     return 0
 
 

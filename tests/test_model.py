@@ -314,6 +314,46 @@ def test_sensitivity_known_answer():
     assert shaken.uapp > 1.02 * still.uapp
 
 
+def test_bathtub_known_answer():
+    print("rectangular pulse, 0.2 V per 100 uA against 10 mV rms")
+    pulse_time, pulse = rectangle(0.2)
+    noisy = parameters(pulse_time, pulse, output_noise=0.01)
+    offsets = np.arange(-10e-12, 10.5e-12, 0.5e-12)
+    rate = model.bathtub(noisy, offsets, BALANCED, jitter=0.0)
+    # every bit lies 0.1 V from the threshold inside the unit interval, 10 sigma
+    assert rate[offsets.size // 2] == pytest.approx(special.ndtr(-10.0), rel=1e-4)
+    doubled = parameters(pulse_time, pulse, output_noise=0.02)
+    assert model.bathtub(doubled, offsets, BALANCED, jitter=0.0)[offsets.size // 2] == pytest.approx(
+        special.ndtr(-5.0), rel=1e-4)
+
+    # the two-tap pulse: half the bits at 0.05 V and half at 0.15 V at the main cursor
+    pulse_time, pulse = two_tap()
+    sloped = parameters(pulse_time, pulse, output_noise=0.01)
+    peak = model.bathtub(sloped, np.array([0.0, 0.5e-12]), DE_BRUIJN, jitter=0.0)[0]
+    assert peak == pytest.approx(0.5 * special.ndtr(-5.0) + 0.5 * special.ndtr(-15.0), rel=1e-4)
+
+    # the rate rises either side of the peak, and jitter raises it at the peak
+    offsets = np.arange(-40e-12, 40.5e-12, 0.5e-12)
+    still = model.bathtub(sloped, offsets, DE_BRUIJN, jitter=0.0)
+    shaken = model.bathtub(sloped, offsets, DE_BRUIJN, jitter=3e-12)
+    assert still[0] > still[offsets.size // 2] < still[-1]
+    assert shaken[offsets.size // 2] > still[offsets.size // 2]
+
+
+def test_bathtub_garbled_input_raises():
+    pulse_time, pulse = rectangle(0.2)
+    noisy = parameters(pulse_time, pulse, output_noise=0.01)
+    quiet = parameters(pulse_time, pulse)
+    with pytest.raises(ValueError):
+        model.bathtub(noisy, np.array([1e-12, 0.0]), BALANCED)
+    with pytest.raises(ValueError):
+        model.bathtub(noisy, np.array([0.0]), BALANCED)
+    with pytest.raises(ValueError):
+        model.bathtub(quiet, np.array([0.0, 1e-12]), BALANCED)
+    with pytest.raises(ValueError):
+        model.bathtub(noisy, np.array([0.0, 1e-12, 3e-12]), BALANCED, jitter=1e-12)
+
+
 def test_sensitivity_of_a_closed_eye_raises():
     print("three equal cursors close the eye of 0-1-0 at every swing")
     pulse_time = np.arange(0, 6 * UI, 0.5e-12)
