@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from dumrx import codes, jtol, measure, model, phase, slicer_char, stimulus
+from dumrx import bring_up, codes, jtol, measure, model, phase, slicer_char, stimulus
 from dumrx.cosim import CosimFailed
 from dumrx.runner import (DECK_CPU, ROOT, Corner, SimulationFailed, bench_deck, bench_figures, cpu_seconds,
                           for_corner, progress, read_table, report, run_deck, simulator_counts,
@@ -125,6 +125,9 @@ TRIM_ZERO = 128
 ERROR_CURVE_CODES = np.array([0, 16, 32, 48, 64, 80, 96, 112, 127])
 ERROR_CURVE_VOLTS = np.array([0.0, 0.161, 0.239, 0.295, 0.349, 0.402, 0.456, 0.511, 0.566])
 LEVEL_SHIFTS = (0, 16)
+
+# data slicers' clocks in the lane, d0 to d3
+DATA_CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 
 # model eye on the lane's bits
 MODEL_GRID = 0.5e-12
@@ -713,8 +716,8 @@ def model_stage(corner):
     return ModelResult(code, residual, phase_i, level_code, parameters, height, width)
 
 
-def model_bits(result, bits, supply, judged_index, words):
-    """Data decisions of the noiseless model on the lane's codes, by sent bit index.
+def model_bits(result, bits, supply, judged_index, words, found):
+    """Data decisions of the noiseless model on the lane's codes (the LogicCodes found), by sent bit index.
 
     The model runs the transistor lane's pattern and die supply with its noise and jitter off, and
     returns the decision of the first sample whose nearest pulse peak is each judged sent bit.
@@ -724,8 +727,7 @@ def model_bits(result, bits, supply, judged_index, words):
     if not np.array_equal(np.resize(pattern, bits.size), bits):
         raise SimulationFailed("the lane's bits do not repeat one PRBS7 period")
     runner = model.LaneModel(quiet, pattern=pattern, supply=supply)
-    decisions = runner.advance(words, result.code, codes.quadrature_code(result.code), [TRIM_ZERO] * 4,
-                               result.level_code)
+    decisions = runner.advance(words, found.code_mean, found.code_q_mean, list(found.trims), found.error_code)
     found = {}
     for cursor, decision in zip(decisions.cursor, decisions.data):
         found.setdefault(int(cursor), int(decision))
@@ -734,8 +736,30 @@ def model_bits(result, bits, supply, judged_index, words):
 
 # lane stage: the whole lane on transistors
 
+def report_codes(result, found):
+    """The logic's codes, with the model stage's own choice beside them."""
+    report("logic_code", found.code_mean)
+    report("logic_code_q", found.code_q_mean)
+    report("logic_code_mean_check", found.mean_check)
+    for slicer, trim in enumerate(found.trims):
+        report(f"logic_trim{slicer}", trim)
+    report("logic_error_trim", found.error_trim)
+    report("logic_error_code", found.error_code)
+    report("logic_cal_timeouts", found.cal_timeout)
+    report("logic_words_to_tracking", found.words_to_tracking)
+    report("choice_code", result.code)
+    report("choice_trim", TRIM_ZERO)
+    report("choice_error_code", result.level_code)
+    report("bring_up_cpu_s", found.cpu_seconds)
+
+
 def lane_stage(corner, result):
     folder = corner.folder
+
+    # codes from the logic, brought up on the model
+    found = bring_up.logic_codes(folder / "bring_up", result.parameters, loaded_supply(corner))
+    report_codes(result, found)
+
     bits = stimulus.prbs7(LANE_BITS)
     stop = LANE_BITS * UI
     time, current = stimulus.photocurrent_points(bits, stop)
@@ -749,7 +773,6 @@ def lane_stage(corner, result):
     aggressor_card = folder / "aggressor.inc"
     stimulus.write_pwl(aggressor_card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
 
-    trims = [TRIM_ZERO] * 4 + [result.level_code]
     body = f"""
 .include {ROOT}/spice/afe.sp
 .include {ROOT}/spice/lane.sp
@@ -776,17 +799,17 @@ Iref vdd_die iref {REFERENCE_CURRENT}
 Vrstb rstb vss_die PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
 
 Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
-+ {code_ports(result.code, trims, 'vdd_die', 'vss_die')}
++ {bring_up.control_words(found.code_mean, found.code_q_mean, found.lane_trims, 'vdd_die', 'vss_die')}
 + q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vdd_die vss_die lane
 
 {CLOCK_START.format(prefix="xlane.")}
 {for_corner(LANE_OPTIONS, corner)}
 .tran 0.5p {stop:.4e} 0 {step}
 """
-    columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)"), ("clk0", "v(xlane.clk0)"),
-               ("reference", "v(clki_p)-v(clki_n)"),
-               ("clkq", "v(clkq)"), ("vdd_die", "v(vdd_die)"), ("vss_die", "v(vss_die)"),
-               ("supply", "i(vboard)"), ("photodiode", f"v({stimulus.CHANNEL_OUTPUT})")]
+    columns = [("outp", "v(xlane.outp)"), ("outn", "v(xlane.outn)")]
+    columns += [(clock, f"v(xlane.{clock})") for clock in DATA_CLOCKS]
+    columns += [("reference", "v(clki_p)-v(clki_n)"), ("clkq", "v(clkq)"), ("vdd_die", "v(vdd_die)"),
+                ("vss_die", "v(vss_die)"), ("supply", "i(vboard)"), ("photodiode", f"v({stimulus.CHANNEL_OUTPUT})")]
     columns += [(f"q{index}", f"v(q{index})") for index in range(8)] + [("qe0", "v(qe0)"), ("qe1", "v(qe1)")]
     progress(f"lane: {LANE_BITS} bits on transistors, {step} maximum step")
     table = run_deck(corner, "lane", body, stop, columns, usage=True)
@@ -794,7 +817,7 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
     report("lane_cpu_s_per_bit", DECK_CPU["lane"] / (stop / UI))
     report("lane_points_per_bit", points / (stop / UI))
     report("lane_iterations_per_point", iterations / points)
-    return analyse_lane(corner, result, table, bits, photo_card, aggressor_card)
+    return analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card)
 
 
 def received_bits(table, threshold, after):
@@ -807,7 +830,7 @@ def received_bits(table, threshold, after):
     return words.reshape(-1), edges
 
 
-def analyse_lane(corner, result, table, bits, photo_card, aggressor_card):
+def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card):
     time = table["time"]
     threshold = corner.vdd / 2
     stream, edges = received_bits(table, threshold, RESET_RELEASE + 2 * PERIOD)
@@ -828,7 +851,7 @@ def analyse_lane(corner, result, table, bits, photo_card, aggressor_card):
     # bits that the noiseless model decides on the same codes and die supply
     words = math.ceil(bits.size * UI / (model.PERIODS_PER_WORD * PERIOD)) + 1
     supply = (time, table["vdd_die"] - table["vss_die"])
-    predicted = model_bits(result, bits, supply, sent_index[judged], words)
+    predicted = model_bits(result, bits, supply, sent_index[judged], words, found)
     compared = [(predicted[index], bit) for index, bit in zip(sent_index[judged], stream[judged]) if index in predicted]
     if not compared:
         raise SimulationFailed("the model decided none of the judged bits")
@@ -878,8 +901,23 @@ def analyse_lane(corner, result, table, bits, photo_card, aggressor_card):
     # sampling instant of the handed-over code against clk0 at the d0 slicer
     clock_edges, phases = clock_phases(time, table["reference"], table["clk0"] - table["vss_die"], threshold)
     measured = float(np.median(phases[clock_edges > start]))
-    difference = (result.clock_times[result.code] - measured + PERIOD / 2) % PERIOD - PERIOD / 2
+    difference = (result.clock_times[found.code_mean] - measured + PERIOD / 2) % PERIOD - PERIOD / 2
     report("sample_offset_ps", difference * 1e12)
+
+    # Judge each data slicer at its own clock edges plus its sampling instant, over the judged bits.
+    first, last = start - UI / 2, start + (JUDGED_BITS - 0.5) * UI
+    margins = []
+    for slicer, clock in enumerate(DATA_CLOCKS):
+        edges = measure.rising_edges(time, table[clock] - table["vss_die"], threshold)
+        instants = edges + result.parameters.aperture[slicer]
+        instants = instants[(instants >= first) & (instants < last)]
+        margin = measure.slicer_margin(time, differential, instants)
+        report(f"d{slicer}_instants", instants.size)
+        report(f"d{slicer}_before_ui", margin.before / UI)
+        report(f"d{slicer}_after_ui", margin.after / UI)
+        report(f"d{slicer}_min_mv", margin.volts * 1e3)
+        margins.append(margin)
+    report("sampling_margin_ui", measure.smallest_margin(margins) / UI)
     return errors
 
 

@@ -1,5 +1,7 @@
 """Lane measurements"""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from dumrx.stimulus import prbs7
@@ -103,6 +105,59 @@ def rising_edges(time, value, threshold):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (threshold - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crossings(time, value):
+    """Times at which the waveform crosses 0 V either way, by linear interpolation."""
+    time, value = _check_waveform(time, value)
+    above = value > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = -value[index] / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@dataclass
+class SlicerMargin:
+    """Smallest time (s) from a slicer's sampling instants back to the previous data crossing and on to
+    the next, and the smallest |input| (V) at those instants."""
+
+    before: float
+    after: float
+    volts: float
+
+    @property
+    def smallest(self):
+        return min(self.before, self.after)
+
+
+def slicer_margin(time, value, instants):
+    """Sampling margin of one slicer on the differential input at its sampling instants.
+
+    Every instant needs a crossing of 0 V before and after it inside the waveform, otherwise the margin
+    on that side is unknown and the measurement fails.
+    """
+    time, value = _check_waveform(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("a slicer margin needs one or more finite sampling instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("a sampling instant lies outside the waveform")
+    found = crossings(time, value)
+    previous = np.searchsorted(found, instants, side="right") - 1
+    following = np.searchsorted(found, instants, side="left")
+    if previous.min() < 0 or following.max() >= found.size:
+        raise ValueError("a sampling instant has no data crossing before or after it")
+    before = instants - found[previous]
+    after = found[following] - instants
+    volts = np.abs(np.interp(instants, time, value))
+    return SlicerMargin(float(before.min()), float(after.min()), float(volts.min()))
+
+
+def smallest_margin(margins):
+    """Smallest time to a crossing, before or after, over the slicers' margins."""
+    if len(margins) == 0:
+        raise ValueError("no slicer margin to judge")
+    return min(margin.smallest for margin in margins)
 
 
 def average(time, value, start, stop):

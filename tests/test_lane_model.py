@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dumrx import lane, measure, model, runner
+from dumrx import bring_up, lane, measure, model, runner
 from dumrx.stimulus import UI, prbs7
 
 # the project row clock_model_error_pct
@@ -248,16 +248,21 @@ def rectangle_result(code):
     return lane.ModelResult(code, 0.0, table, 140, parameters, 0.0, 0.0)
 
 
+def logic_found(code, trims=(128, 128, 128, 128), error_code=140):
+    trace = np.full(64, code)
+    return bring_up.LogicCodes(code, 0, tuple(trims), error_code, 128, 0, float(code), trace, (trace + 16) % 64, 0)
+
+
 def test_model_bits_decide_the_sent_bits():
-    print("rectangular pulse sampled at mid-bit: the noiseless model returns the sent bits")
+    print("rectangular pulse sampled at mid-bit on the logic's code, not the model stage's choice")
     bits = prbs7(lane.LANE_BITS)
     judged = np.arange(lane.DISCARDED_BITS, lane.DISCARDED_BITS + lane.JUDGED_BITS)
-    found = lane.model_bits(rectangle_result(0), bits, None, judged, 7)
+    found = lane.model_bits(rectangle_result(8), bits, None, judged, 7, logic_found(0))
     assert sorted(found) == list(judged)
     assert all(found[index] == bits[index] for index in judged)
 
     # sampled on the bit boundaries, many decisions miss their bits
-    shifted = lane.model_bits(rectangle_result(8), bits, None, judged, 7)
+    shifted = lane.model_bits(rectangle_result(0), bits, None, judged, 7, logic_found(8))
     assert sum(shifted.get(index, -1) != bits[index] for index in judged) > 20
 
 
@@ -265,7 +270,7 @@ def test_model_bits_need_the_prbs7_period():
     bits = prbs7(lane.LANE_BITS)
     bits[140] ^= 1
     with pytest.raises(runner.SimulationFailed):
-        lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7)
+        lane.model_bits(rectangle_result(0), bits, None, np.arange(32, 159), 7, logic_found(0))
 
 
 def die_supply(seed=3, stop=6.4e-9, swing=50e-3):

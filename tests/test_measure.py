@@ -136,3 +136,96 @@ def test_span():
     assert measure.span([1.0, -2.5, 0.5]) == 3.5
     with pytest.raises(ValueError):
         measure.span([])
+
+
+# sampling margins
+
+def sine():
+    """A sine of 0.2 V that crosses 0 V at every whole UI from 1 to 19, rising at even ones."""
+    time = np.arange(1e-12, 19.9 * UI, 0.25e-12)
+    return time, 0.2 * np.sin(np.pi * time / UI)
+
+
+def test_crossings_of_a_sine_fall_on_every_ui():
+    print("sine of 0.2 V crossing at every UI")
+    time, value = sine()
+    found = measure.crossings(time, value)
+    assert found == pytest.approx(np.arange(1, 20) * UI, abs=0.01e-12)
+
+
+def test_slicer_margin_known_answer():
+    print("instants 0.3 UI after a crossing, 0.7 UI before the next")
+    time, value = sine()
+    instants = (np.arange(2, 10) + 0.3) * UI
+    margin = measure.slicer_margin(time, value, instants)
+    assert margin.before == pytest.approx(0.3 * UI, abs=0.01e-12)
+    assert margin.after == pytest.approx(0.7 * UI, abs=0.01e-12)
+    assert margin.volts == pytest.approx(0.2 * np.sin(0.3 * np.pi), rel=1e-4)
+    assert margin.smallest == pytest.approx(0.3 * UI, abs=0.01e-12)
+
+
+def test_slicer_margin_sides_follow_the_instants():
+    print("instants late in the bit: after is the short side")
+    time, value = sine()
+    late = measure.slicer_margin(time, value, (np.arange(2, 10) + 0.8) * UI)
+    assert late.before == pytest.approx(0.8 * UI, abs=0.01e-12)
+    assert late.after == pytest.approx(0.2 * UI, abs=0.01e-12)
+
+
+def test_slicer_margin_takes_the_worst_instant_each_side():
+    print("one early and one late instant among centred ones")
+    time, value = sine()
+    instants = np.array([2.5, 3.1, 4.5, 5.85, 6.5]) * UI
+    margin = measure.slicer_margin(time, value, instants)
+    assert margin.before == pytest.approx(0.1 * UI, abs=0.01e-12)
+    assert margin.after == pytest.approx(0.15 * UI, abs=0.01e-12)
+    assert margin.volts == pytest.approx(0.2 * np.sin(0.1 * np.pi), rel=1e-4)
+    reordered = measure.slicer_margin(time, value, instants[::-1])
+    assert reordered == margin
+
+
+def test_slicer_margin_skips_bits_without_a_crossing():
+    print("a run of three ones: the crossing before is two UI back")
+    time = np.arange(0, 10 * UI, 0.25e-12)
+    bits = np.array([0, 0, 1, 1, 1, 0, 0, 1, 0, 0])
+    value = np.interp(time, (np.arange(10) + 0.5) * UI, np.where(bits == 1, 0.1, -0.1))
+    margin = measure.slicer_margin(time, value, [4.5 * UI])
+    assert margin.before == pytest.approx(2.5 * UI, abs=0.01e-12)
+    assert margin.after == pytest.approx(0.5 * UI, abs=0.01e-12)
+    assert margin.volts == pytest.approx(0.1, rel=1e-6)
+
+
+def test_smallest_margin_picks_the_worst_slicer_in_either_order():
+    print("worst slicer first and last")
+    wide = measure.SlicerMargin(0.4 * UI, 0.45 * UI, 0.1)
+    early = measure.SlicerMargin(0.2 * UI, 0.5 * UI, 0.1)
+    late = measure.SlicerMargin(0.5 * UI, 0.3 * UI, 0.1)
+    assert measure.smallest_margin([early, wide, late]) == pytest.approx(0.2 * UI)
+    assert measure.smallest_margin([wide, late, early]) == pytest.approx(0.2 * UI)
+    assert measure.smallest_margin([late, wide]) == pytest.approx(0.3 * UI)
+    assert measure.smallest_margin([wide, late]) == pytest.approx(0.3 * UI)
+
+
+def test_slicer_margin_fails_on_missing_or_garbled_input():
+    print("no instants, an instant outside, no crossing on one side, NaN, mismatched arrays")
+    time, value = sine()
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [25 * UI])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [0.5 * UI])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [19.5 * UI])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [np.nan])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, np.full(time.size, 0.1), [5.5 * UI])
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, garbled, [5.5 * UI])
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value[:-1], [5.5 * UI])
+    with pytest.raises(ValueError):
+        measure.smallest_margin([])
