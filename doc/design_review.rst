@@ -256,7 +256,9 @@ to R28.
        width.
      - a missing measurement
      - The lane prints each data slicer's sampling margins at its own clock edges.
-     - Marked for later work, with the logic's codes in the lane.
+     - Project row ``sampling_margin_ui`` (lane, at least 0.25 UI at every corner) on the logic's
+       codes, with the unit tests of the measurement. 0.328 UI at slow and 0.336 UI at fast in
+       ``signoff sim`` on commit 3894426. typ is first read in CI.
    * - R24
      - The agreement row could not judge the filter, because six or seven edges let any filter of
        four taps pass through every point.

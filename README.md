@@ -25,7 +25,8 @@ Every figure below was made by one `.ci/run` in a clean clone of commit da17440 
 HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
 took 32.2 minutes and 173.5 CPU minutes (user plus sys). All figures are simulated on the schematic netlists: no
 block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
-(183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose. The
+(183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose
+(the lane now takes the logic's codes, see Benches). The
 model agreement rows compare that run with the bit-level model at the same corner. ngspice's
 devices are noiseless in transient, so 0 errors in 127 bits shows that the eye is open and proves
 no error rate. The jitter tolerance rows come from the model with the logic's RTL in its loop.
@@ -105,7 +106,7 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 
 | Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.5 to 6.5, then the transistor lane 7.5 to 8.3 at typ and slow (2.5 to 2.7 CPU s a bit) and 9.7 to 9.8 at fast at its 1.5 ps step (3.2) |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.5 to 6.5, then the transistor lane 7.5 to 8.3 at typ and slow (2.5 to 2.7 CPU s a bit) and 9.7 to 9.8 at fast at its 1.5 ps step (3.2); the logic's bring-up added since takes 0.2 (12.5 CPU s at slow on commit 3894426) |
 | model | 4, and 1 more under the planted wire-load fault | model stage 4.5 to 5.7, then the jitter case 0.8 to 0.9 |
 | logic | 1, and 1 more under the planted detector-sign fault | 5.6, of which 4.6 in its model stage |
 | clock | 3 | 5.9 to 9.5 |
@@ -221,7 +222,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 
 | Bench | Form | Rows |
 |---|---|---|
-| lane | `python3 -m dumrx.lane --stage lane`: the model stage, then 183 bit times on transistors | prbs, eye, energy, stimulus, model agreement |
+| lane | `python3 -m dumrx.lane --stage lane`: the model stage, the logic's bring-up on the model in Icarus, then 183 bit times on transistors with the logic's codes | prbs, eye, energy, stimulus, model agreement, sampling margin |
 | model | `python3 -m dumrx.lane --stage model`: block simulations at the corner, the bit-level model on them, then the logic's bring-up and the jitter case of row 7 with the logic in the model's loop | compression, level code, noise eye width, clock model agreement, jitter tolerance and its margin, sensitivity (stretch) |
 | logic | `python3 -m dumrx.logic`: the model stage at typ, then fifteen cocotb cases of the logic in Icarus around the model | logic failures and cases |
 | reset | `python3 -m dumrx.reset_test`: the top level in Icarus, every output and register checked for X or Z from the first word clock after reset | reset unknown outputs, checked bits |
@@ -272,10 +273,52 @@ signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_
 definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
 own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
 
-The codes handed to the transistor lane are still chosen by the model stage, until the lane takes
-the codes that the logic reaches on the model: the interpolator code whose clk0 edge, moved by the d0 slicer's measured sampling instant, falls on the
-peak of the front end's pulse response (modulo one unit interval), mid-scale trim (128) on the data
-slicers, and the error slicer's code at which its measured threshold equals the level.
+The transistor lane runs on the codes that the logic finds on the model at the corner. After its
+model stage the lane bench builds the RTL in Icarus and brings it up on the model with the stage's
+clock-path die supply, a fixed noise seed and the logic's reset settings: offset calibration, level
+start, acquisition and then 128 words of tracking (`dumrx/bring_up.py`). It reads back the four
+data trims, the error code (the error slicer's trim plus the level) and code_mean, the logic's mean
+of code_i over its last 64 words. The I interpolator takes code_mean and the Q interpolator its
+partner as the logic drives it (code_mean plus 16 plus the skew register). The bench prints these
+as `logic_code`, `logic_code_q`, `logic_trim0` to `logic_trim3` and `logic_error_code`, and the
+model stage's own choice beside them (`choice_code`, `choice_trim`, `choice_error_code`). That
+choice puts the data sampling instant on the pulse peak, so it differs from the logic's code when
+the Mueller-Muller loop locks off the peak, and by a multiple of 16 codes when the logic settles a
+whole unit interval away, where the same bits land on other slicers. The model's bit
+prediction (`model_bit_mismatches`) runs on the same codes as the transistors.
+
+The lane records all four clock phases. For each data slicer (d0 on clk0, d1 on clk90, d2 on
+clk180, d3 on clk270) it takes every rising clock edge whose sampling instant, the edge plus the
+slicer characterisation's `data_slicer_sample_ps`, lies within the judged bits. It prints the
+smallest time from those instants back to the previous zero crossing of the differential slicer
+input (`d0_before_ui`) and on to the next (`d0_after_ui`), and the smallest |input| at them
+(`d0_min_mv`). `sampling_margin_ui` is the smallest of those times over the four slicers, a project
+row of at least 0.25 UI at every corner. Unlike the eye width, which is folded on the bench's bit
+grid, it sees the clock's supply displacement, the phases' spacing and the interpolator's INL.
+
+| Lane figure, `signoff sim` on commit 3894426, 35 mVpp | slow | fast |
+|---|---|---|
+| Logic's code, I and Q (`logic_code`, `logic_code_q`) | 62, 14 | 4, 20 |
+| Model stage's choice (`choice_code`) | 28 | 54 |
+| Data trims d0 to d3, error code | 128, 128, 128, 127, 150 | 127, 128, 128, 127, 144 |
+| Error code of the model stage (`choice_error_code`) | 150 | 145 |
+| PRBS errors in 127 bits, model mismatches | 0, 0 | 0, 0 |
+| Eye height and width | 217.0 mV, 0.975 UI | 293.7 mV, 0.988 UI |
+| Smallest time before and after, d0 to d3 (UI) | 0.596, 0.328; 0.584, 0.330; 0.586, 0.349; 0.603, 0.342 | 0.336, 0.598; 0.337, 0.594; 0.344, 0.593; 0.337, 0.591 |
+| Smallest slicer input at the instants, d0 to d3 (mV) | 99.6, 98.4, 98.4, 99.9 | 137.5, 135.0, 135.9, 135.4 |
+| Sampling margin (`sampling_margin_ui`) | 0.328 | 0.336 |
+| Bring-up in Icarus (`bring_up_cpu_s`), CPU s | 12.5 | 11.3 |
+| Whole bench, CPU minutes | 7.5 | 8.8 |
+
+At slow the logic's code lies 34 steps from the model stage's choice, so its clk0 samples two unit
+intervals on and about 10 ps after the pulse peak, and every slicer's nearest crossing follows its
+instants. At fast it lies 14 steps on, one unit interval less about 10 ps, and every slicer's nearest
+crossing precedes its instants. With the model stage's code the d0 instants at slow had lain 0.457
+and 0.450 UI from the nearest crossings (read by hand on the CI run on da17440). The eye at the
+slicer input moved with the codes too, which points at the slicers' kickback on the input lines,
+though no run has separated it: at fast it reads 293.7 mV against 313.4 mV in that CI run, and the model's eye
+(292.7 mV, which does not depend on the code) now lies 0.3% from it against 6.6%. At slow it reads
+217.0 mV against 219.7 mV.
 
 ## Logic
 
