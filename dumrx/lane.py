@@ -753,11 +753,13 @@ def report_codes(result, found):
     report("bring_up_cpu_s", found.cpu_seconds)
 
 
-def lane_stage(corner, result):
+def lane_stage(corner, result, supply):
+    """The whole lane on transistors, on the codes that the logic finds on the model stage's result with the
+    die supply (time, volts) of its clock-path run."""
     folder = corner.folder
 
     # codes from the logic, brought up on the model
-    found = bring_up.logic_codes(folder / "bring_up", result.parameters, loaded_supply(corner))
+    found = bring_up.logic_codes(folder / "bring_up", result.parameters, supply)
     report_codes(result, found)
 
     bits = stimulus.prbs7(LANE_BITS)
@@ -938,7 +940,7 @@ def main(argv=None):
         if options.stage == "model":
             jtol.jitter_case(corner, result.parameters, loaded_supply(corner))
         if options.stage == "lane":
-            lane_stage(corner, result)
+            lane_stage(corner, result, loaded_supply(corner))
     except (SimulationFailed, CosimFailed, ValueError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
