@@ -39,7 +39,7 @@ Xslicer0 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q0 vdd_slicer 0 ib_s0 slicer
 Xslicer1 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q1 vdd_slicer 0 ib_s1 slicer
 Xslicer2 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q2 vdd_slicer 0 ib_s2 slicer
 Xslicer3 outp outn 0 0 0 0 0 0 0 0 vdd_slicer q3 vdd_slicer 0 ib_s3 slicer
-Xslicere outp outn 0 0 0 0 0 0 0 0 vdd_slicer qe vdd_slicer 0 ib_se slicer
+Xslicere outp outn 0 0 0 0 0 0 0 0 vdd_slicer qe vdd_slicer 0 ib_se slicer trimpair=4 trimload=1.25
 Xdummy90 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd90 vdd_slicer 0 ib_d90 slicer
 Xdummy180 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd180 vdd_slicer 0 ib_d180 slicer
 Xdummy270 outp outn 0 0 0 0 0 0 0 0 vdd_slicer qd270 vdd_slicer 0 ib_d270 slicer

@@ -1,0 +1,186 @@
+"""Loop margin bench tests"""
+
+import numpy as np
+import pytest
+
+from dumrx import loops, mismatch
+from dumrx.runner import SimulationFailed
+
+
+def sweep(start=loops.START, stop=loops.STOP, per_decade=2000):
+    decades = np.log10(stop) - np.log10(start)
+    return np.logspace(np.log10(start), np.log10(stop), int(round(decades * per_decade)) + 1)
+
+
+def write_loop(path, frequency, gain):
+    lines = [" frequency real(-v(a)/v(b)) imag(-v(a)/v(b))"]
+    lines += [f" {f:.12e} {g.real:.12e} {g.imag:.12e}" for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def integrator_with_pole(frequency, gain, pole):
+    s = 2j * np.pi * frequency
+    return gain / (s * (1 + s / pole))
+
+
+def integrator_margin(gain, pole):
+    # |1 + T|^2 over w^2 = x is smallest where 2 x^2/p^3 - 2 K x/p^2 - K = 0
+    a = 1 / pole
+    x = (a * a * gain + np.sqrt(a ** 4 * gain * gain + 2 * a ** 3 * gain)) / (2 * a ** 3)
+    return np.sqrt(((gain - a * x) ** 2 + x) / (a * a * x * x + x)), np.sqrt(x) / (2 * np.pi)
+
+
+@pytest.mark.parametrize("gain_hz, pole_hz", [(1e5, 2e5), (4e5, 1e5), (1e4, 1e6)])
+def test_integrator_with_pole_matches_closed_form(gain_hz, pole_hz):
+    gain, pole = 2 * np.pi * gain_hz, 2 * np.pi * pole_hz
+    frequency = sweep()
+    expected, where = integrator_margin(gain, pole)
+    margin, found = loops.modulus_margin(frequency, integrator_with_pole(frequency, gain, pole))
+    assert margin == pytest.approx(expected, rel=1e-5)
+    assert found == pytest.approx(where, rel=2e-3)
+
+
+def test_known_margins_of_two_loops():
+    # K = p gives 0.786 and K = 4 p gives 0.543, so a doubled gain or a flipped sign shows
+    frequency = sweep()
+    pole = 2 * np.pi * 2e5
+    low, _ = loops.modulus_margin(frequency, integrator_with_pole(frequency, pole / 2, pole))
+    high, _ = loops.modulus_margin(frequency, integrator_with_pole(frequency, 2 * pole, pole))
+    assert low == pytest.approx(0.7861513778, rel=1e-6)
+    assert high == pytest.approx(integrator_margin(2 * pole, pole)[0], rel=1e-6)
+    assert high < 0.6
+
+
+def test_sign_of_the_return_matters():
+    frequency = sweep()
+    pole = 2 * np.pi * 2e5
+    gain = integrator_with_pole(frequency, pole / 2, pole)
+    margin, _ = loops.modulus_margin(frequency, gain)
+    flipped, _ = loops.modulus_margin(frequency, -gain)
+    # -T stays in the right half-plane, so |1 - T| only approaches one at the top of the sweep
+    assert flipped == pytest.approx(1.0, abs=1e-3)
+    assert margin == pytest.approx(0.7861513778, rel=1e-6)
+
+
+@pytest.mark.parametrize("k", [0.5, 0.9])
+def test_loop_below_unity_gain_has_a_margin(k):
+    # T = k / (1 + s/p)^2 never reaches one, and |1 + T| is smallest, 2 / sqrt(4 + k), where w^2 = (3 + k) p^2
+    frequency = sweep()
+    pole = 2 * np.pi * 1e6
+    s = 2j * np.pi * frequency
+    gain = k / (1 + s / pole) ** 2
+    assert np.abs(gain).max() < 1
+    margin, found = loops.modulus_margin(frequency, gain)
+    assert margin == pytest.approx(2 / np.sqrt(4 + k), rel=1e-6)
+    assert found == pytest.approx(np.sqrt(3 + k) * 1e6, rel=2e-3)
+
+
+def test_loop_read_from_its_file(tmp_path):
+    frequency = sweep(per_decade=40)
+    pole = 2 * np.pi * 2e5
+    gain = integrator_with_pole(frequency, pole / 2, pole)
+    write_loop(tmp_path / "loop.dat", frequency, gain)
+    read_frequency, read_gain = loops.read_loop(tmp_path / "loop.dat")
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(read_gain, gain, rtol=1e-9)
+    assert loops.modulus_margin(read_frequency, read_gain)[0] == pytest.approx(0.7861513778, rel=1e-3)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(SimulationFailed, match="not written"):
+        loops.read_loop(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("start, stop", [(10.0, loops.STOP), (loops.START, 50e9)])
+def test_short_sweep_fails(start, stop):
+    frequency = sweep(start, stop, per_decade=40)
+    with pytest.raises(SimulationFailed, match="sweep spans"):
+        loops.modulus_margin(frequency, np.full(frequency.size, 2.0 + 0j))
+
+
+@pytest.mark.parametrize("text", [
+    " frequency real imag\n 1 2 0\n 1e11 nan 0\n",
+    " frequency real imag\n 1 2\n 1e11 0\n",
+    " frequency real\n 1 2\n 1e11 0\n",
+    " frequency real imag\n 1 2 0\n",
+    " frequency real imag\n 1 2 0\n 1e11 two 0\n",
+])
+def test_garbled_sweep_fails(tmp_path, text):
+    (tmp_path / "garbled.dat").write_text(text)
+    with pytest.raises((SimulationFailed, ValueError)):
+        frequency, gain = loops.read_loop(tmp_path / "garbled.dat")
+        loops.modulus_margin(frequency, gain)
+
+
+def test_sparse_or_unordered_sweep_fails():
+    frequency = sweep(per_decade=40)
+    with pytest.raises(SimulationFailed, match="points"):
+        loops.modulus_margin(frequency[::8], np.ones(frequency[::8].size, dtype=complex))
+    shuffled = frequency.copy()
+    shuffled[[10, 11]] = shuffled[[11, 10]]
+    with pytest.raises(SimulationFailed, match="rise"):
+        loops.modulus_margin(shuffled, np.ones(frequency.size, dtype=complex))
+    with pytest.raises(SimulationFailed, match="gains"):
+        loops.modulus_margin(frequency, np.ones(frequency.size - 1, dtype=complex))
+
+
+@pytest.mark.parametrize("margins", [{"pd_source": 0.86, "cm1": 0.93, "cm2": 0.41},
+                                     {"cm2": 0.41, "cm1": 0.93, "pd_source": 0.86},
+                                     {"cm1": 0.93, "cm2": 0.41, "pd_source": 0.86}])
+def test_smallest_margin_picked_in_any_order(margins):
+    assert loops.smallest(margins) == ("cm2", 0.41)
+
+
+@pytest.mark.parametrize("margins", [{}, {"cm1": 0.9, "cm2": float("nan")}, {"cm1": float("inf")}])
+def test_no_usable_margin_fails(margins):
+    with pytest.raises(SimulationFailed):
+        loops.smallest(margins)
+
+
+CELL = """
+.subckt stage inp outp vdd vss ib gain=1
+NMa outp sense tail vss nmos_slvt l=20n nfin=2
+Rs outp sense 500k
+.ends stage
+.subckt afe inp outp vdd vss ib
+Xfirst inp mid vdd vss ib stage gain=2
+Xsecond mid outp vdd vss ib stage
+.ends afe
+"""
+
+
+def test_opened_cell_cuts_the_gate_and_keeps_its_load():
+    netlist = mismatch.Netlist(CELL, "cells")
+    name, text, gate = loops.open_cell(netlist, "stage", "ma")
+    lines = text.splitlines()
+    assert name == "stage_open_ma" and gate == "sense"
+    assert lines[0] == ".subckt stage_open_ma inp outp vdd vss ib gain=1"
+    assert "NMa outp loop_gate tail vss nmos_slvt l=20n nfin=2" in lines
+    assert "NMa_load loop_drain sense loop_source loop_bulk nmos_slvt l=20n nfin=2" in lines
+    assert "Eloop_follow loop_follow 0 sense 0 1" in lines
+    assert "Eloop loop_gate loop_drive loop_filter 0 1" in lines
+    assert "Eloop_drain loop_drain 0 outp 0 1" in lines and "Eloop_source loop_source 0 tail 0 1" in lines
+    mismatch.Netlist(text, "opened")
+
+
+def test_opened_front_end_uses_the_opened_cell_once():
+    netlist = mismatch.Netlist(CELL, "cells")
+    text = loops.open_front_end(netlist, "xsecond", "stage_open_ma")
+    assert "Xsecond mid outp vdd vss ib stage_open_ma" in text.splitlines()
+    assert "Xfirst inp mid vdd vss ib stage gain=2" in text.splitlines()
+
+
+def test_missing_device_or_instance_fails():
+    netlist = mismatch.Netlist(CELL, "cells")
+    with pytest.raises(SimulationFailed, match="no device"):
+        loops.open_cell(netlist, "stage", "mb")
+    with pytest.raises(SimulationFailed, match="no subcircuit"):
+        loops.open_cell(netlist, "tia", "ma")
+    with pytest.raises(SimulationFailed, match="no instance"):
+        loops.open_front_end(netlist, "xthird", "stage_open_ma")
+
+
+def test_probes_read_the_return_over_the_injection():
+    columns = dict(loops.probes("xch1", "cms"))
+    assert columns["real"] == "real(-v(xafe.xch1.cms)/v(xafe.xch1.loop_gate))"
+    assert columns["imag"] == "imag(-v(xafe.xch1.cms)/v(xafe.xch1.loop_gate))"
