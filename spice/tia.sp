@@ -17,13 +17,13 @@ Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ splits the 0.25 V left at 0.635 V be
 Cvbc vdd vbc {10p*cscale}
 
 * photodiode source into padp
-* The gate follows padp through 20 Mohm and is held to vdd by Csp above about 2 kHz, so the
+* The gate follows padp through 20 Mohm and is held to vdd by Csp above about 1 kHz, so the
 * source carries the mean photocurrent and stays a cascoded current source in the signal band.
 Mspc padp vbc xsp vdd pmos_slvt l=20n nfin=48 $ cascode, 2 uA per fin at the mean photocurrent
 Mspb xsp gsp vdd vdd pmos_slvt l=20n nfin=48 $ weak inversion keeps the stack within 0.3 V
 Rsp1 padp gsp {20meg*rscale}
 Rsp2 gsp vdd {60meg*rscale}
-Csp gsp vdd {4p*cscale}
+Csp gsp vdd {8p*cscale} $ 4 pF left a modulus margin of 0.75 at cold fast with high R and C
 
 * photodiode sink from padn
 Mknc padn ib xkn vss nmos_slvt l=20n nfin=48 $ cascode

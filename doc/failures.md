@@ -228,3 +228,9 @@ The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the
 
 ## lane: fast lane at 70 mVpp stopped on the package node
 With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
+
+## tia: photodiode source loop short of its modulus margin at the cold crossed corners
+The loop bench opens each slow loop of the front end at a gate and reads min |1 + T| from 1 Hz to 100 GHz. With Csp at 4 pF the photodiode source loop (Mspb's gate, gsp) met the 0.77 row at typ, slow and fast (0.856, 0.952 and 0.806) but read 0.762 at ss, 0.665 V, -40 °C and 0.746 at ff with rscale 1.15 and cscale 1.10 (loop bench on commit 639c7d8, one run each). Its gain rises to 38 to 40 dB in the cold, where Mspb's weak-inversion gm is highest, and the crossover near 170 kHz then meets the second pole of padp's 100 kOhm termination against the coupling capacitor near 300 kHz. Csp was doubled to 8 pF, which halves the dominant pole. The loop then reads 0.914, 0.973 and 0.880 at typ, slow and fast, and 0.849 and 0.837 at the two cold corners. The bias loop settles about twice as slowly, and nothing above 10 MHz moves.
+
+## loops: operating point of the opened front end
+The first loop bench cut the gate behind a 1e12 H inductor and drove it through a 1 kF capacitor, with a copy of the device on the fed node. The operating point failed at fast and at ss -40 °C, where gmin stepping met a singular matrix at gsp and the transient operating point then stalled, and a closed front end with a 1 ohm resistor in place of the inductor converged. The kilofarad capacitors also swamped the matrix above 10 GHz, where the common-mode loop's gain read as noise. The cut gate is now driven by voltage sources from a 1 ohm, 1 MF low-pass of the fed node, whose node is isolated from the circuit, plus the AC source. Both versions gave the same margins at fast to five digits where both ran.
