@@ -103,7 +103,8 @@ def main():
         # Bench clocks as B sources, which set no breakpoints. With PWL clocks the 64-edge run stopped
         # on a time step too small at a clock corner at 15.6 ns at fast (2 ps step).
         clocks = lane.bench_clocks(stop)
-        body = lane.clock_bench_deck(corner, aggressor_card, clocks=clocks) + f".tran 0.5p {stop:.4e} 0 {step}\n"
+        rest = lane.front_end_current(corner)
+        body = lane.clock_bench_deck(corner, aggressor_card, rest, clocks=clocks) + f".tran 0.5p {stop:.4e} 0 {step}\n"
         runner.progress(f"clock: {SETTLE_PERIODS + MEASURED_PERIODS} periods, code 0")
         runner.run_deck(corner, WAVE_STEM, body, stop, COLUMNS, usage=True)
         results = analyse(corner.folder / f"{WAVE_STEM}.dat", corner.vdd, start, MEASURED_PERIODS)

@@ -47,9 +47,6 @@ CLOCK_SETTLE = 1.4e-9
 CLOCK_BENCH_OPTIONS = ".options method=trap klu"
 CLOCK_BENCH_STEP = {"typ": "3p", "slow": "3p", "fast": "2p"}
 
-# Stand in for the front end with a DC load. The lane draws about 14.6 mA at typ, and the blocks of
-# the clock-path run drew 3.7 mA of it at typ with the first clock path.
-REST_OF_LANE = 10.9e-3
 
 # data lines held 10 mV apart, so every slicer decides the same way each period
 CLOCK_DATA_COMMON = 0.45
@@ -297,6 +294,39 @@ def slicer_loads(plus, minus, supply, ground):
     return "\n".join(lines)
 
 
+def front_end_current(corner):
+    """The front end's supply current in amperes at the corner, from an operating point at the pattern's
+    mean photocurrent with the slicers and dummies as load. The clock-path runs draw it as a DC load in
+    place of the front end, which is the only block of the lane that they leave out."""
+    biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {REFERENCE_CURRENT}"
+                       for name in ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3", "ib_s0", "ib_s1", "ib_s2", "ib_s3",
+                                    "ib_se", "ib_d90", "ib_d180", "ib_d270"))
+    body = f"""
+.include {ROOT}/spice/afe.sp
+
+* front end on its own supply
+Vfe vdd 0 {{vdd}}
+Vsl vdd_slicer 0 {{vdd}}
+Vref vdd_ref 0 {{vdd}}
+{biases}
+Ipd padp padn dc {stimulus.MEAN_LEVEL:.6g}
+Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe
+{slicer_loads('outp', 'outn', 'vdd_slicer', '0')}
+
+.control
+op
+let front_end_ma = -i(vfe)*1000
+print front_end_ma
+.endc
+"""
+    run_deck(corner, "front_end_op", body, None, None)
+    current = bench_figures(corner.folder / "front_end_op.log", ["front_end_ma"])["front_end_ma"] * 1e-3
+    if current <= 0:
+        raise SimulationFailed(f"the front end draws {current:.4g} A")
+    report("front_end_ma", current * 1e3)
+    return current
+
+
 def clock_sweep(corner):
     """Code-to-phase tables of both interpolators from the interpolator bench deck, with capacitor loads."""
     deck = with_max_step(bench_deck("benches/pi.sp"), SWEEP_MAX_STEP)
@@ -307,10 +337,10 @@ def clock_sweep(corner):
     return figures, table_i, table_q
 
 
-def clock_bench_deck(corner, aggressor_card, code=0, clocks=None):
+def clock_bench_deck(corner, aggressor_card, rest, code=0, clocks=None):
     """Clock path at one code with every slicer, dummy and the demux as load, the board supply with its
-    aggressor in series, the package and the decap to the die, a DC load for the rest of the lane.
-    The bench clocks are bench_clocks() unless given. The deck has no .tran line."""
+    aggressor in series, the package and the decap to the die, a DC load of rest amperes for the front
+    end. The bench clocks are bench_clocks() unless given. The deck has no .tran line."""
     controls = code_ports(code, [], "vdd_die", "vss_die")
     plus = CLOCK_DATA_COMMON + CLOCK_DATA_INPUT / 2
     minus = CLOCK_DATA_COMMON - CLOCK_DATA_INPUT / 2
@@ -323,7 +353,7 @@ Vboard board_source 0 {{vdd}}
 .include {aggressor_card.name}
 Xpackage board_vdd 0 vdd_die vss_die package
 Xdecap vdd_die vss_die decap
-Irest vdd_die vss_die {REST_OF_LANE}
+Irest vdd_die vss_die {rest:.6g}
 
 * bias, the front-end outputs into resistors
 Iref vdd_die iref {REFERENCE_CURRENT}
@@ -363,7 +393,7 @@ def clock_loaded(corner):
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     card = corner.folder / "loaded_aggressor.inc"
     stimulus.write_pwl(card, "aggressor", "board_vdd", "board_source", aggressor_time, aggressor, kind="V")
-    body = clock_bench_deck(corner, card) + f".tran 0.5p {stop:.4e} 0 {for_corner(CLOCK_BENCH_STEP, corner)}\n"
+    body = clock_bench_deck(corner, card, front_end_current(corner)) + f".tran 0.5p {stop:.4e} 0 {for_corner(CLOCK_BENCH_STEP, corner)}\n"
     table = run_deck(corner, "loaded", body, stop, [("reference", "v(clki_p)-v(clki_n)"),
                                                     ("clk0", "v(clk0)-v(vss_die)"),
                                                     ("die", "v(vdd_die)-v(vss_die)")])

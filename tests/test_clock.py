@@ -138,3 +138,34 @@ def test_die_supply_is_read_over_the_measured_edges(tmp_path):
     write_table(path, table)
     assert clock.analyse(path, VDD, 0.5 * PERIOD, 4)["die_pp_mv"] == pytest.approx(20, abs=0.1)
     assert clock.analyse(path, VDD, 0.5 * PERIOD, 6)["die_pp_mv"] == pytest.approx(50, abs=0.1)
+
+
+def corner_in(folder, name="slow"):
+    return runner.Corner(name, 0.665, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def test_deck_draws_the_given_front_end_current(tmp_path):
+    card = tmp_path / "aggressor.inc"
+    deck = lane.clock_bench_deck(corner_in(tmp_path), card, 8.82e-3)
+    assert "Irest vdd_die vss_die 0.00882" in deck.splitlines()
+    assert "10.9e-3" not in deck and "0.0109" not in deck
+
+
+def fake_operating_point(text):
+    def run(corner, stem, body, stop, columns):
+        assert "\nop\n" in body and "Xafe padp padn outp outn vdd 0" in body and "trimpair=4 trimload=1.25" in body
+        (corner.folder / f"{stem}.log").write_text(text)
+    return run
+
+
+def test_front_end_current_read_from_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "run_deck", fake_operating_point("Circuit\nfront_end_ma = 8.824157e+00\n"))
+    assert lane.front_end_current(corner_in(tmp_path)) == pytest.approx(8.824157e-3)
+
+
+@pytest.mark.parametrize("text", ["Circuit\n", "front_end_ma = nan\n", "front_end_ma = -1.2e+01\n",
+                                  "front_end_ma = 8.8\nfront_end_ma = 9.1\n"])
+def test_missing_or_unusable_front_end_current_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(lane, "run_deck", fake_operating_point(text))
+    with pytest.raises(runner.SimulationFailed):
+        lane.front_end_current(corner_in(tmp_path))
