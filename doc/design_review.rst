@@ -298,4 +298,7 @@ to R28.
        reaches 0 dB.
      - blocks the landing of the stability row
      - Each loop prints its modulus margin, which exists with or without a crossover.
-     - Marked for later work, with the corners.
+     - The loop bench prints a margin for each of the five loops at every corner (project row
+       modulus_margin), and its unit tests cover second-order loops with closed-form margins and a
+       loop whose gain stays below one. At slow the common-mode loops read 0.950. The photodiode
+       source loop read 0.762 and 0.746 at two cold crossed corners and was mended (Csp doubled).

@@ -228,6 +228,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
+| loops | `python3 -m dumrx.loops`: each slow loop of the front end opened at a gate, AC from 1 Hz to 100 GHz | modulus margin |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |
 | supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | board-to-die supply gain |
@@ -263,7 +264,31 @@ aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 cl
 1.6 ns on. The bench clocks are B sources and the aggressor's file holds only its edges, so that
 neither sets breakpoints. It prints the displacement's peak-to-peak and rms, and the die supply's
 peak-to-peak over the measured edges (`die_pp_mv`) beside the aggressor as written
-(`aggressor_mvpp`).
+(`aggressor_mvpp`). The front end is the one block of the lane that the clock bench leaves out. A DC
+load from the die supply stands in for it, with the current that an operating point of the front end
+and its slicer load gives at the corner (`front_end_ma`, 10.66 mA at typ, 8.82 at slow and 13.67 at
+fast). The model stage's clock-path run takes the same load.
+
+The loop bench opens one slow loop at a time at a transistor's gate and reads the loop gain
+T = -v(return)/v(injected) from 1 Hz to 100 GHz, with the photodiode at the mean photocurrent and the
+slicers as load. The loops are the photodiode source's (cut at Mspb) and sink's (Mkn) and the output
+common-mode loop of each Cherry-Hooper stage (Mca). The cut gate follows the node that fed it through
+a low-pass at 0.16 µHz, so the loop is closed for the operating point only, and a copy of the device,
+whose other terminals follow the original's, keeps that node's load. The figure of each loop is its
+modulus margin, the smallest |1 + T| over the sweep, which exists whether or not |T| crosses one. A
+margin of at least 0.77 (`modulus_margin`, project row, every corner) gives at least 45 degrees of
+phase margin and 12.8 dB of gain margin. The feed-forward's gate filter is not a loop and is left out.
+
+| Loop | typ | slow | fast | ss, 0.665 V, -40 °C | ff, 0.665 V, 100 °C | ss, R 0.85, C 0.90 | ff, R 1.15, C 1.10 |
+|---|---|---|---|---|---|---|---|
+| photodiode source | 0.914 | 0.973 | 0.880 | 0.849 | 0.971 | 0.972 | 0.837 |
+| photodiode sink | 0.976 | 0.985 | 0.971 | 0.964 | 0.989 | 0.988 | 0.958 |
+| common mode, stage 1 to 3 | 0.937 | 0.950 | 0.922 | 0.947 | 0.926 | 0.934 | 0.942 |
+
+These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of commit 5ce84d9
+(the crossed corners set through `--at`, outside CI). The three common-mode loops agree within
+0.001. At slow their gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there. A
+run takes 5 to 14 CPU s of ngspice.
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
