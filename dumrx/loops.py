@@ -119,8 +119,8 @@ Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {OPEN_AFE}
 * slicers and dummies as load, clocks low, trims at mid-scale
 {lane.slicer_loads('outp', 'outn', 'vdd', '0')}
 
-* A 1e12 ohm shunt on every node gives the operating point a path where gmin stepping otherwise met a
-* singular matrix at the photodiode source's gate at fast. It is 1e-5 of that node's 15 Mohm.
+* A 1e12 ohm shunt on every node lets gmin stepping reach the operating point, which the opened first
+* common-mode loop did not find without it at fast. It is 1e-5 of the highest node resistance, 15 Mohm.
 .options rshunt=1e12
 .ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}
 """
