@@ -11,7 +11,7 @@ from dumrx import runner
 from dumrx.runner import ROOT, progress, report
 
 FOLDER = ROOT / "build" / "model_stage"
-SOURCES = ("spice", "benches", "dumrx", "rtl")
+SOURCES = ("spice", "benches", "dumrx")
 
 # ngspice's seed drives no part of the model stage, which draws its aggressor from its own seed
 _SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*\S+$", re.I)
@@ -37,7 +37,7 @@ def header_settings(text):
 
 def key(corner, sources=SOURCES, root=ROOT):
     """Digest of everything that the model stage reads: the corner's header and netlist and the project's
-    circuits, benches, code and RTL."""
+    circuits, benches and code."""
     digest = hashlib.sha256()
     header = header_settings(corner.header.read_text())
     cells = "\n".join(line for line in corner.netlist.read_text().splitlines() if not line.startswith("*"))
