@@ -19,17 +19,23 @@ Rsin sin ckin 50
 Rsqp sqp ckqp 50
 Rsqn sqn ckqn 50
 
-* clock receivers and their routes to both interpolators
+* clock receivers, one pair for each interpolator, and their routes
 Xrxi ckip ckin rip rin vddrx 0 ibrxi clk_rx
 Xrxq ckqp ckqn rqp rqn vddrx 0 ibrxq clk_rx
+Xrxi2 ckip ckin rip2 rin2 vddrx 0 ibrxi clk_rx_copy
+Xrxq2 ckqp ckqn rqp2 rqn2 vddrx 0 ibrxq clk_rx_copy
 Crip rip 0 {2f*cscale}
 Crin rin 0 {2f*cscale}
 Crqp rqp 0 {2f*cscale}
 Crqn rqn 0 {2f*cscale}
+Crip2 rip2 0 {2f*cscale}
+Crin2 rin2 0 {2f*cscale}
+Crqp2 rqp2 0 {2f*cscale}
+Crqn2 rqn2 0 {2f*cscale}
 
 * interpolators
 Xpii rip rin rqp rqn sii sqi w0i w1i w2i w3i w4i w5i w6i w7i w8i w9i w10i w11i w12i w13i w14i w15i pip pin vddpi 0 ibpii pi
-Xpiq rip rin rqp rqn siq sqq w0q w1q w2q w3q w4q w5q w6q w7q w8q w9q w10q w11q w12q w13q w14q w15q pqp pqn vddpi 0 ibpiq pi
+Xpiq rip2 rin2 rqp2 rqn2 siq sqq w0q w1q w2q w3q w4q w5q w6q w7q w8q w9q w10q w11q w12q w13q w14q w15q pqp pqn vddpi 0 ibpiq pi
 Cpip pip 0 {1f*cscale}
 Cpin pin 0 {1f*cscale}
 Cpqp pqp 0 {1f*cscale}

@@ -306,17 +306,23 @@ Iibpiq vddpi ibpiq 20u
 
 {lane.bench_clocks(stop)}
 
-* clock receivers and their routes
+* clock receivers, one pair for each interpolator, and their routes
 Xrxi clki_p clki_n rip rin vddrx 0 ibrxi clk_rx
 Xrxq clkq_p clkq_n rqp rqn vddrx 0 ibrxq clk_rx
+Xrxi2 clki_p clki_n rip2 rin2 vddrx 0 ibrxi clk_rx_copy
+Xrxq2 clkq_p clkq_n rqp2 rqn2 vddrx 0 ibrxq clk_rx_copy
 Crip rip 0 {{2f*cscale}}
 Crin rin 0 {{2f*cscale}}
 Crqp rqp 0 {{2f*cscale}}
 Crqn rqn 0 {{2f*cscale}}
+Crip2 rip2 0 {{2f*cscale}}
+Crin2 rin2 0 {{2f*cscale}}
+Crqp2 rqp2 0 {{2f*cscale}}
+Crqn2 rqn2 0 {{2f*cscale}}
 
 * interpolators
 Xpii rip rin rqp rqn sii sqi {cells_i} pip pin vddpi 0 ibpii pi
-Xpiq rip rin rqp rqn siq sqq {cells_q} pqp pqn vddpi 0 ibpiq pi
+Xpiq rip2 rin2 rqp2 rqn2 siq sqq {cells_q} pqp pqn vddpi 0 ibpiq pi
 Cpip pip 0 {{1f*cscale}}
 Cpin pin 0 {{1f*cscale}}
 Cpqp pqp 0 {{1f*cscale}}
