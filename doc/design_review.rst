@@ -54,8 +54,10 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - The code map is tested in ``tests/test_codes.py`` (one cell per step, signs change only next
        to an empty axis), and the harness around the logic fails any case whose interpolator
        controls leave the code map's states. The ``pi`` bench steps every code on transistors. The
-       running crossings with the sign lines 30 ps early and late are not built yet and are listed
-       as pending.
+       ``pi_cross`` bench steps both interpolators up and down across 15/16, 31/32, 47/48 and 63/0
+       in the sequence that ``pi_drive`` gives in Icarus, with the sign lines 30 ps early and late,
+       and judges every clk0 period, its high and low times, runts, the phase after each crossing
+       and the demux's clkq (rows ``crossing_*``, met at every corner).
    * - R5
      - The operating point is solved with the photocurrent at a bit level, 50 uA from the pattern
        mean, and the AC coupling leaves the baseline off for about 177 bits.
@@ -195,7 +197,10 @@ R14 to R18. No requirement was eased.
      - The crossing test's ±5 ps period bound fails a perfect interpolator.
      - a test that cannot pass
      - The period stays within 320 ps ± 8 ps, high and low times at least 40% of the period.
-     - Built with the interpolator's running crossings. Pending.
+     - The ``pi_cross`` bench's rows ``crossing_period_max``, ``crossing_period_min``,
+       ``crossing_high``, ``crossing_low``, ``crossing_runts`` and ``crossing_phase_error`` (phase
+       after each crossing within 0.15 UI of the line through the settled start codes), met at
+       every corner.
 
 Review of the repaired lane
 ---------------------------
@@ -292,7 +297,11 @@ to R28.
        cell moves onto an empty axis whose sign must change.
      - The logic's ``pi_drive`` and the harness's control decoder, which fails any case on a state
        that is not a code's or a legal transition, or on a sign change while its axis carries a
-       cell. The pi bench's running crossings are marked for later work.
+       cell. The ``pi_cross`` bench places each sign change's 30 ps window on a clk0 rising
+       crossing and in the middle of clk0's high time, and its run checks both placements. It
+       found that an empty axis's sign change still moved the other interpolator's clk0 edge by
+       8 ps at slow through the shared clock receiver, and each interpolator now has its own
+       receivers (failure notes).
    * - R28
      - The loop-stability row had no figure at slow, where the output common-mode loop never
        reaches 0 dB.

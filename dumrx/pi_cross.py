@@ -58,10 +58,10 @@ AWAY_DISTANCE = 50e-12
 CALIBRATION_STOP = JUDGED_FROM + 4 * PERIOD
 MAX_STEP = "4p"
 
-# The demux by corner. At fast every deck with the demux stopped on a time step too small on a bias node of
-# the clock path (ibrxi or ibpii, at 0.18 to 4.8 ns, gear at 3 and 4 ps with either form of bench clock, and
-# with a 1 Gohm shunt, KLU, trapezoidal integration or no initial condition), while the same decks without
-# it ran through. At fast the phases carry the interpolator bench's 5 fF, and clkq is not judged.
+# The demux by corner. At fast every deck with the demux stopped on a time step too small at a node of the
+# clock path (0.18 to 4.8 ns, gear at 3 and 4 ps with either form of bench clock, and with a 1 Gohm shunt,
+# KLU, trapezoidal integration or no initial condition), while the same decks without it ran through.
+# At fast the phases carry the interpolator bench's 5 fF, and clkq is not judged.
 DEMUX = {"typ": True, "slow": True, "fast": False}
 
 LINES = (["sii", "sqi"] + [f"w{k}i" for k in range(CELLS)]
@@ -77,7 +77,12 @@ Cl90 clk90 0 {{3f*cscale}}
 Cl180 clk180 0 {{3f*cscale}}
 Cl270 clk270 0 {{3f*cscale}}
 Vrstb rstb 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {{vdd}})
-Xdemux 0 0 0 0 0 clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vddmux 0 demux"""
+Xdemux 0 0 0 0 0 clk0 clk90 clk180 clk270 rstb q0 q1 q2 q3 q4 q5 q6 q7 qe0 qe1 clkq vddmux 0 demux
+
+* Load the demux outputs with their routes, as the demux bench does. Unloaded, the run at typ stopped
+* on a time step too small at 3.35 ns.
+""" + "\n".join([f"Cq{index} q{index} 0 {{1f*cscale}}" for index in range(8)]
+                + ["Cqe0 qe0 0 {1f*cscale}", "Cqe1 qe1 0 {1f*cscale}", "Cclkq clkq 0 {2f*cscale}"])
 
 
 class SequenceFailed(RuntimeError):

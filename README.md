@@ -15,7 +15,7 @@ closes its loops around the model.
             bench                  |                          IP (spice/)                          | logic
  PRBS7 -> optical channel -> PD ---+- pad -+- tia - ch_stage - ch_stage - ch_stage -+-> slicer d0..d3 -> demux --> q0..q7, qe0, qe1, clkq
  (0.9 A/W, 240 fF, bond wires)     +- pad -+                                         +-> slicer e   --/
- I, Q clocks 3.125 GHz -----------> clock: clk_rx x2 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
+ I, Q clocks 3.125 GHz -----------> clock: clk_rx x4 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
  iref, supply through package ----> bias, decap
 ```
 
@@ -132,6 +132,7 @@ the bench when its checker did not lock, and on commit 0948116 (30.2 minutes, 16
 | ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop, supply feed-forward into the first tail (`feed`, 40 fins in the first stage) |
 | slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
+| clk_rx_copy | `spice/clk_rx_copy.sp` | a second receiver of the same bench clock for the other interpolator, its tail mirrored from the first one's reference diode |
 | pi | `spice/pi.sp` | sign switches for the I and Q axes and 16 unit cells steered between them |
 | clk_buf | `spice/clk_buf.sp` | DC-coupled CML-to-CMOS converter: a current at each zero crossing into an inverter held at its own trip point, cross-coupled sides, drivers for two phases |
 | demux | `spice/demux.sp` | two-step retiming to clk0, 4:8 and 1:2 on clk0/2 |
@@ -229,6 +230,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
+| pi_cross | `python3 -m dumrx.pi_cross`: both interpolators stepped across each quadrant boundary and back in the logic's sequence, demux on the phases | crossing period, high and low time, runts, phase after a crossing, clkq phase, crossings |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |
 | supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | board-to-die supply gain |
 | slicer | `benches/slicer.sp`, decision time, trim step and range of the data and the error slicer | none, recorded |

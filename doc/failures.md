@@ -228,3 +228,16 @@ The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the
 
 ## lane: fast lane at 70 mVpp stopped on the package node
 With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
+
+## pi: an empty axis's sign change moved the other interpolator's clock
+The crossing bench steps both interpolators across each quadrant boundary in the logic's sequence, so a sign line changes only while its axis carries no cell. On commit 03a0ded the shortest clk0 period at slow still read 311.93 ps against at least 312 ps: the clk0 edge about 220 ps after the sign change of boundary 16 going down (30 ps late, its window in the middle of clk0's high time) came 8.0 ps early, so that one period read 311.9 ps and the next 324.7 ps. Fast read 315.45 ps on the same commit, and typ 313.4 ps in an earlier run with the window a quarter period after clk0's rising crossing. With the window in the middle of clk0's low time, slow read 314.55 ps, so the size of the kick depends on where in the clock period the sign changes. Holding one path's sign line still in copies of the boundary-16 deck at slow without the demux showed the cause. With the Q path's sq held the edge moved by 1.1 ps, and with the I path's si held by 6.9 ps. At I code 16 the Q-path interpolator sits at code 32, where its Q axis is empty, and its sq change swaps that axis's 192-fin pair gates between the Q receiver's outputs. The charge held on those gates is dumped onto the receiver's outputs, from which the I-path interpolator at code 16 takes all its current. Three attempts followed in the same deck, each against the 8.0 ps:
+1. Sign lines ramped over 150 ps instead of 10 ps moved the edge by 7.7 ps, because the charge to be moved does not depend on the ramp.
+2. The receiver's impedance halved (300 ohm loads, an 800 uA tail, 100 fF edge capacitors, so the same edge time and swing) moved it by 4.8 ps.
+3. A pair of receivers for each interpolator moved it by 1.1 ps, and the sign change going up by 0.8 ps against 2.2 ps.
+The clock path now has the third. The second receiver of each bench clock (`clk_rx_copy`) mirrors its tail from the first one's reference diode, so the bias block is unchanged, and the two add 0.44 mW at slow. On commit b19156f the crossing bench's shortest clk0 period at slow reads 314.14 ps, and the pi bench at slow gives an INL of 0.050 UI (0.048 before) and a DNL of 0.032 UI (0.060 before).
+
+## bench: crossing bench with the demux at fast
+At fast every run of the crossing bench with the demux on the phases stopped on a time step too small at a node of the clock path (ibrxi, ibpii or xbufi.oa, between 0.18 and 4.8 ns), with gear integration at 4 and 3 ps, with B-source and with PWL bench clocks, and with a 1 Gohm shunt, KLU, trapezoidal integration or no initial condition on the clocks. A 2 ps step ran through the first nanosecond but would double the run's cost. The same decks without the demux ran through, so at fast the phases carry the interpolator bench's 5 fF and clkq is judged at typ and slow only. After the receivers were doubled, the run at typ stopped in the same way at 3.35 ns (gear and trapezoidal integration, KLU, a larger tolerance, 1 pF on the bias nodes). The demux's outputs had no load, and with the routes of the demux bench (1 fF on each data output, 2 fF on clkq) the run at typ went through, while the one at fast still stopped at 1.42 ns.
+
+## bench: away window a quarter period after the rising crossing
+At fast clk0 is high for 142 ps of its period, so a window centred a quarter period after clk0's rising crossing lay 47 ps from the falling crossing, and the crossing bench stopped on its own placement check, which asks for at least 50 ps. The away window is now centred in the middle of clk0's high time, measured in the bench's calibration run, which keeps it at least 56 ps from either crossing.
