@@ -1,5 +1,6 @@
 """Interpolator crossing bench"""
 
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -525,7 +526,9 @@ def main():
 
         figures, rows = analyse(runs, corner.vdd, demux)
         write_crossing_table(corner.folder / "crossings.csv", rows, distances)
-        figures["cpu_min"] = sum(runner.DECK_CPU.values()) / 60
+        # CPU time of this process and every child: Icarus, ngspice
+        figures["ngspice_cpu_min"] = sum(runner.DECK_CPU.values()) / 60
+        figures["cpu_min"] = (runner.cpu_seconds(resource.RUSAGE_SELF) + runner.cpu_seconds()) / 60
     except (SimulationFailed, SequenceFailed, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"pi_cross bench failed: {failure}", file=sys.stderr)
         return 1

@@ -112,9 +112,11 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 | psrr | 4 | 0.7 to 2.0 |
 | reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
+| pi_cross | 3 | 2.2 to 2.4 at typ and slow with the demux, 0.7 at fast without it, from `signoff sim` runs of commit 2d11c83, not yet from CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. The
+crossing bench came after that run and adds about 5.3 CPU minutes, which makes about 179. CPU
 seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
 minutes with three runs on the machine and up to 6.5 in this run, so the model stage stays in
 `signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. Two earlier CI runs
@@ -139,8 +141,8 @@ the bench when its checker did not lock, and on commit 0948116 (30.2 minutes, 16
 | bias | `spice/bias.sp` | 16 self-cascoded copies of the 20 µA reference, three of them for the clock-load dummy slicers |
 | decap | `spice/decap.sp` | 94 pF damped by 3.3 Ω and 6 pF undamped |
 
-`spice/afe.sp` (pads, TIA, three stages and their routes), `spice/clock.sp` (both clock receivers,
-interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane) are the levels
+`spice/afe.sp` (pads, TIA, three stages and their routes), `spice/clock.sp` (a pair of clock
+receivers for each interpolator, both interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane) are the levels
 above. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The
 design review table is `doc/design_review.rst`.
 
@@ -259,6 +261,40 @@ The psrr bench draws each transistor's threshold shift from a hash of the seed a
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
 its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
 gain from 10 MHz to 6 GHz.
+
+The crossing bench (`dumrx/pi_cross.py`) runs the interpolator bench's clock path with the demux
+on the four phases. For each quadrant boundary it runs the logic's `cdr` with the loop held in
+Icarus (`benches/pi_cross_tb.sv`), walks the code to the one below the boundary, asks for one step
+up and one back, and writes both interpolators' sign and cell lines, as they change on the word
+clock's edges, into a transient that starts at that code. Going up the cell moves on a rising edge
+and the sign follows half a word (1.28 ns) later. Going down the sign changes first and the cell
+follows half a word later. Both paths' sign lines run 30 ps early or late, and the 30 ps window
+between a sign line's own edge and its skewed edge is centred either on a clk0 rising crossing or in
+the middle of clk0's high time. A short calibration run at code 0 places the windows, and the run
+itself checks them. Over the four boundaries every direction meets every skew and placement once,
+and each sign line meets both skews in both directions. From 1.4 ns on, the bench judges every clk0
+period, the high and low times as shares of their period, runts (swings that pass 20% of the supply
+and return without reaching 80%, or the reverse) and whether each clkq period spans exactly two
+clk0 periods. After each crossing it compares clk0's phase on the last three edges before the next
+change with the line through the four start codes' phases. It prints the same for clk90 without a
+row, and lists each crossing in `crossings.csv`. The runs take gear integration at a 4 ps maximum
+step. At fast every run with the demux stopped on a time step too small, so there the phases carry
+the interpolator bench's 5 fF and clkq is not judged.
+
+These are the crossing bench's figures from `signoff sim` runs of commit 2d11c83, one corner at a
+time with at most two runs on the machine.
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Longest clk0 period (crossing_period_max) | at most 328 ps | 324.6 | 325.3 | 324.2 |
+| Shortest clk0 period (crossing_period_min) | at least 312 ps | 314.8 | 314.1 | 315.3 |
+| Smallest high time (crossing_high) | at least 40% | 46.1 | 46.7 | 43.6 |
+| Smallest low time (crossing_low) | at least 40% | 51.4 | 50.1 | 54.6 |
+| Runts (crossing_runts) | 0 | 0 | 0 | 0 |
+| Phase after a crossing (crossing_phase_error) | at most 0.15 UI | 0.019 | 0.019 | 0.017 |
+| clkq periods not two clk0 periods (crossing_clkq_phase) | 0 at typ and slow | 0 | 0 | |
+| Crossings judged (crossing_count) | at least 8 | 8 | 8 | 8 |
+| CPU minutes | | 2.40 | 2.22 | 0.68 |
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from

@@ -234,7 +234,7 @@ The crossing bench steps both interpolators across each quadrant boundary in the
 1. Sign lines ramped over 150 ps instead of 10 ps moved the edge by 7.7 ps, because the charge to be moved does not depend on the ramp.
 2. The receiver's impedance halved (300 ohm loads, an 800 uA tail, 100 fF edge capacitors, so the same edge time and swing) moved it by 4.8 ps.
 3. A pair of receivers for each interpolator moved it by 1.1 ps, and the sign change going up by 0.8 ps against 2.2 ps.
-The clock path now has the third. The second receiver of each bench clock (`clk_rx_copy`) mirrors its tail from the first one's reference diode, so the bias block is unchanged, and the two add 0.44 mW at slow. On commit b19156f the crossing bench's shortest clk0 period at slow reads 314.14 ps, and the pi bench at slow gives an INL of 0.050 UI (0.048 before) and a DNL of 0.032 UI (0.060 before).
+The clock path now has the third. The second receiver of each bench clock (`clk_rx_copy`) mirrors its tail from the first one's reference diode, so the bias block is unchanged, and the two add 0.44 mW at slow. On commit 2d11c83 the crossing bench's shortest clk0 period reads 314.8, 314.1 and 315.3 ps at typ, slow and fast. The pi bench on the same clock path (slow on commit b19156f, typ and fast on 2d11c83, the same deck) gives an INL of 0.056, 0.050 and 0.032 UI (0.049, 0.048 and 0.027 UI in the CI run on da17440), and its receivers draw 0.90 mW at slow against 0.46 mW before. The clock bench at slow on commit 2d11c83 gives 0.081 UI pp of clk0 displacement (0.082 in the CI run on da17440).
 
 ## bench: crossing bench with the demux at fast
 At fast every run of the crossing bench with the demux on the phases stopped on a time step too small at a node of the clock path (ibrxi, ibpii or xbufi.oa, between 0.18 and 4.8 ns), with gear integration at 4 and 3 ps, with B-source and with PWL bench clocks, and with a 1 Gohm shunt, KLU, trapezoidal integration or no initial condition on the clocks. A 2 ps step ran through the first nanosecond but would double the run's cost. The same decks without the demux ran through, so at fast the phases carry the interpolator bench's 5 fF and clkq is judged at typ and slow only. After the receivers were doubled, the run at typ stopped in the same way at 3.35 ns (gear and trapezoidal integration, KLU, a larger tolerance, 1 pF on the bias nodes). The demux's outputs had no load, and with the routes of the demux bench (1 fF on each data output, 2 fF on clkq) the run at typ went through, while the one at fast still stopped at 1.42 ns.
