@@ -70,8 +70,6 @@ LINES = (["sii", "sqi"] + [f"w{k}i" for k in range(CELLS)]
 SIGN_LINES = ("sii", "sqi", "siq", "sqq")
 COLUMNS = [("refi", "v(clki_p)-v(clki_n)"), ("clk0", "v(clk0)"), ("clk90", "v(clk90)"), ("clkq", "v(clkq)")]
 
-
-# Load each phase as the interpolator bench does, with the demux in place of its 2 fF.
 DEMUX_LOADS = f"""* phase loads of the interpolator bench, the demux in place of its 2 fF
 Cl0 clk0 0 {{3f*cscale}}
 Cl90 clk90 0 {{3f*cscale}}
@@ -513,8 +511,8 @@ def main():
             rows = run_rtl(corner.folder / "rtl", schedule(boundary))
             offsets = [cycle_offset(boundary, skew, placement, clock_phase, away) for skew, placement in plan]
             initial, events = line_events(rows, boundary, offsets)
-            last = max(moment for changes in events.values() for moment, _ in changes)
-            stop = last + TAIL
+            moments = [moment for changes in events.values() for moment, _ in changes]
+            stop = max(moments) + TAIL
             found = crossings_of(rows, boundary, offsets, stop)
             if len(found) != len(DIRECTIONS):
                 raise SequenceFailed(f"boundary {boundary}: {len(found)} crossings found, {len(DIRECTIONS)} planned")
@@ -522,10 +520,11 @@ def main():
             table = runner.run_deck(corner, f"cross{boundary}", deck_body(initial, events, stop, demux),
                                      stop, columns)
             distances += judge_placement(found, table, corner.vdd)
-            runs.append((boundary, table, found, min(moment for changes in events.values() for moment, _ in changes)))
+            runs.append((boundary, table, found, min(moments)))
 
         figures, rows = analyse(runs, corner.vdd, demux)
         write_crossing_table(corner.folder / "crossings.csv", rows, distances)
+
         # CPU time of this process and every child: Icarus, ngspice
         figures["ngspice_cpu_min"] = sum(runner.DECK_CPU.values()) / 60
         figures["cpu_min"] = (runner.cpu_seconds(resource.RUSAGE_SELF) + runner.cpu_seconds()) / 60

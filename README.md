@@ -112,11 +112,11 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 | psrr | 4 | 0.7 to 2.0 |
 | reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
-| pi_cross | 3 | 2.2 to 2.4 at typ and slow with the demux, 0.7 at fast without it, from `signoff sim` runs of commit 2d11c83, not yet from CI |
+| pi_cross | 3 | 2.2 to 2.7 at typ and slow with the demux, 0.7 at fast without it, from `signoff sim` runs of commits 2d11c83 and 1ef0582, not yet from CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
 That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. The
-crossing bench came after that run and adds about 5.3 CPU minutes, which makes about 179. CPU
+crossing bench came after that run and adds about 6 CPU minutes, which makes about 180. CPU
 seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
 minutes with three runs on the machine and up to 6.5 in this run, so the model stage stays in
 `signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. Two earlier CI runs
@@ -281,8 +281,9 @@ row, and lists each crossing in `crossings.csv`. The runs take gear integration 
 step. At fast every run with the demux stopped on a time step too small, so there the phases carry
 the interpolator bench's 5 fF and clkq is not judged.
 
-These are the crossing bench's figures from `signoff sim` runs of commit 2d11c83, one corner at a
-time with at most two runs on the machine.
+These are the crossing bench's figures from `signoff sim` runs of commit 1ef0582, one corner at a
+time, with a load average of about 7 on the 8 cores. The CPU minutes count the bench's process and
+its children (Icarus and ngspice).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -294,7 +295,7 @@ time with at most two runs on the machine.
 | Phase after a crossing (crossing_phase_error) | at most 0.15 UI | 0.019 | 0.019 | 0.017 |
 | clkq periods not two clk0 periods (crossing_clkq_phase) | 0 at typ and slow | 0 | 0 | |
 | Crossings judged (crossing_count) | at least 8 | 8 | 8 | 8 |
-| CPU minutes | | 2.40 | 2.22 | 0.68 |
+| CPU minutes | | 2.71 | 2.62 | 0.72 |
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
