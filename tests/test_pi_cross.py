@@ -167,3 +167,19 @@ def test_rtl_run_fails_on_a_bad_target(tmp_path):
     print("RTL: a target out of range")
     with pytest.raises(pi_cross.SequenceFailed):
         pi_cross.run_rtl(tmp_path, [15, 16, 64])
+
+
+# figures over the runs
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_clock_figures_take_the_worst_run_in_either_order(swap):
+    print(f"figures: worst of two runs, swapped={swap}")
+    from dumrx.crossing import Timing
+    calm = Timing(318e-12, 322e-12, 0.48, 0.50, 40)
+    rough = Timing(313e-12, 326e-12, 0.44, 0.47, 40)
+    timings = [rough, calm] if swap else [calm, rough]
+    figures = pi_cross.clock_figures("", timings, 0)
+    assert figures["period_min_ps"] == pytest.approx(313.0)
+    assert figures["period_max_ps"] == pytest.approx(326.0)
+    assert figures["high_min_pct"] == pytest.approx(44.0)
+    assert figures["low_min_pct"] == pytest.approx(47.0)
