@@ -3,6 +3,7 @@
 import pytest
 
 from dumrx import codes, pi_cross
+from dumrx.crossing import Timing
 
 PERIOD = 320e-12
 HALF_WORD = 1.28e-9
@@ -174,7 +175,6 @@ def test_rtl_run_fails_on_a_bad_target(tmp_path):
 @pytest.mark.parametrize("swap", [False, True])
 def test_clock_figures_take_the_worst_run_in_either_order(swap):
     print(f"figures: worst of two runs, swapped={swap}")
-    from dumrx.crossing import Timing
     calm = Timing(318e-12, 322e-12, 0.48, 0.50, 40)
     rough = Timing(313e-12, 326e-12, 0.44, 0.47, 40)
     timings = [rough, calm] if swap else [calm, rough]
