@@ -15,7 +15,7 @@ closes its loops around the model.
             bench                  |                          IP (spice/)                          | logic
  PRBS7 -> optical channel -> PD ---+- pad -+- tia - ch_stage - ch_stage - ch_stage -+-> slicer d0..d3 -> demux --> q0..q7, qe0, qe1, clkq
  (0.9 A/W, 240 fF, bond wires)     +- pad -+                                         +-> slicer e   --/
- I, Q clocks 3.125 GHz -----------> clock: clk_rx x2 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
+ I, Q clocks 3.125 GHz -----------> clock: clk_rx x4 -> pi x2 -> clk_buf x2 -> clk0, clk90, clk180, clk270
  iref, supply through package ----> bias, decap
 ```
 
@@ -113,9 +113,11 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 | psrr | 4 | 0.7 to 2.0 |
 | reset | 1 | under 0.1 |
 | pi, demux | 3 and 1 | not timed per run in CI |
+| pi_cross | 3 | 2.2 to 2.7 at typ and slow with the demux, 0.7 at fast without it, from `signoff sim` runs of commits 2d11c83 and 1ef0582, not yet from CI |
 | afe, supply, planted TIA fault | 6 | under 0.5 |
 
-That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. CPU
+That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. The
+crossing bench came after that run and adds about 6 CPU minutes, which makes about 180. CPU
 seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
 minutes with three runs on the machine and up to 6.5 in this run, so the model stage stays in
 `signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. Two earlier CI runs
@@ -133,14 +135,15 @@ the bench when its checker did not lock, and on commit 0948116 (30.2 minutes, 16
 | ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop, supply feed-forward into the first tail (`feed`, 40 fins in the first stage) |
 | slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
+| clk_rx_copy | `spice/clk_rx_copy.sp` | a second receiver of the same bench clock for the other interpolator, its tail mirrored from the first one's reference diode |
 | pi | `spice/pi.sp` | sign switches for the I and Q axes and 16 unit cells steered between them |
 | clk_buf | `spice/clk_buf.sp` | DC-coupled CML-to-CMOS converter: a current at each zero crossing into an inverter held at its own trip point, cross-coupled sides, drivers for two phases |
 | demux | `spice/demux.sp` | two-step retiming to clk0, 4:8 and 1:2 on clk0/2 |
 | bias | `spice/bias.sp` | 16 self-cascoded copies of the 20 µA reference, three of them for the clock-load dummy slicers |
 | decap | `spice/decap.sp` | 94 pF damped by 3.3 Ω and 6 pF undamped |
 
-`spice/afe.sp` (pads, TIA, three stages and their routes), `spice/clock.sp` (both clock receivers,
-interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane) are the levels
+`spice/afe.sp` (pads, TIA, three stages and their routes), `spice/clock.sp` (a pair of clock
+receivers for each interpolator, both interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane) are the levels
 above. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The
 design review table is `doc/design_review.rst`.
 
@@ -231,6 +234,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
 | loops | `python3 -m dumrx.loops`: each slow loop of the front end opened at a gate, AC from 1 Hz to 100 GHz | modulus margin |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
+| pi_cross | `python3 -m dumrx.pi_cross`: both interpolators stepped across each quadrant boundary and back in the logic's sequence, demux on the phases | crossing period, high and low time, runts, phase after a crossing, clkq phase, crossings |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |
 | supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | board-to-die supply gain |
 | slicer | `benches/slicer.sp`, decision time, trim step and range of the data and the error slicer | none, recorded |
@@ -259,6 +263,41 @@ The psrr bench draws each transistor's threshold shift from a hash of the seed a
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
 its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
 gain from 10 MHz to 6 GHz.
+
+The crossing bench (`dumrx/pi_cross.py`) runs the interpolator bench's clock path with the demux
+on the four phases. For each quadrant boundary it runs the logic's `cdr` with the loop held in
+Icarus (`benches/pi_cross_tb.sv`), walks the code to the one below the boundary, asks for one step
+up and one back, and writes both interpolators' sign and cell lines, as they change on the word
+clock's edges, into a transient that starts at that code. Going up the cell moves on a rising edge
+and the sign follows half a word (1.28 ns) later. Going down the sign changes first and the cell
+follows half a word later. Both paths' sign lines run 30 ps early or late, and the 30 ps window
+between a sign line's own edge and its skewed edge is centred either on a clk0 rising crossing or in
+the middle of clk0's high time. A short calibration run at code 0 places the windows, and the run
+itself checks them. Over the four boundaries every direction meets every skew and placement once,
+and each sign line meets both skews in both directions. From 1.4 ns on, the bench judges every clk0
+period, the high and low times as shares of their period, runts (swings that pass 20% of the supply
+and return without reaching 80%, or the reverse) and whether each clkq period spans exactly two
+clk0 periods. After each crossing it compares clk0's phase on the last three edges before the next
+change with the line through the four start codes' phases. It prints the same for clk90 without a
+row, and lists each crossing in `crossings.csv`. The runs take gear integration at a 4 ps maximum
+step. At fast every run with the demux stopped on a time step too small, so there the phases carry
+the interpolator bench's 5 fF and clkq is not judged.
+
+These are the crossing bench's figures from `signoff sim` runs of commit 1ef0582, one corner at a
+time, with a load average of about 7 on the 8 cores. The CPU minutes count the bench's process and
+its children (Icarus and ngspice).
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Longest clk0 period (crossing_period_max) | at most 328 ps | 324.6 | 325.3 | 324.2 |
+| Shortest clk0 period (crossing_period_min) | at least 312 ps | 314.8 | 314.1 | 315.3 |
+| Smallest high time (crossing_high) | at least 40% | 46.1 | 46.7 | 43.6 |
+| Smallest low time (crossing_low) | at least 40% | 51.4 | 50.1 | 54.6 |
+| Runts (crossing_runts) | 0 | 0 | 0 | 0 |
+| Phase after a crossing (crossing_phase_error) | at most 0.15 UI | 0.019 | 0.019 | 0.017 |
+| clkq periods not two clk0 periods (crossing_clkq_phase) | 0 at typ and slow | 0 | 0 | |
+| Crossings judged (crossing_count) | at least 8 | 8 | 8 | 8 |
+| CPU minutes | | 2.71 | 2.62 | 0.72 |
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
