@@ -227,11 +227,15 @@ class Netlist:
         """Copies of the subcircuits below each named top instance, one copy per instance path, with
         every transistor's delvtrand drawn for the seed.
 
-        `instances` maps a top-level instance name (as the deck writes it, e.g. xafe) to its cell.
+        `instances` maps a top-level instance name (as the deck writes it, e.g. xafe) to its cell, or
+        to a pair of the cell and the instance's parameters (e.g. the error slicer's trimpair), which
+        size its devices' draws as in the deck.
         """
         copies, cells, shifts = [], {}, {}
         for instance, cell in instances.items():
-            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, (), {})
+            cell, given = (cell, {}) if isinstance(cell, str) else cell
+            given = {key.lower(): float(value) for key, value in given.items()}
+            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, (), given)
         return Sample(seed, "\n".join(copies) + "\n", cells, shifts)
 
     def _copy(self, cell, path, seed, copies, shifts, above, given):

@@ -164,6 +164,17 @@ def test_fins_written_as_an_expression_take_the_instance_parameter():
     assert np.std(wide) == pytest.approx(3e-3, abs=0.15e-3)
 
 
+def test_top_instance_parameters_size_the_draw():
+    netlist = mismatch.Netlist(SCALED, "test")
+    plain, wide = [], []
+    for seed in range(1, 2001):
+        shifts = netlist.sample(seed, {"xplain": "scaled", "xwide": ("scaled", {"trimpair": 4})}).shifts
+        plain.append(shifts["xplain.nma"])
+        wide.append(shifts["xwide.nma"])
+    assert np.std(plain) == pytest.approx(6e-3, abs=0.3e-3)
+    assert np.std(wide) == pytest.approx(3e-3, abs=0.15e-3)
+
+
 @pytest.mark.parametrize("written, message", [
     ("nfin={4*trimwidth}", "has no value"),
     ("nfin={trimpair/3}", "whole number"),
