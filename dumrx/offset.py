@@ -30,7 +30,9 @@ PERIOD = stimulus.CLOCK_PERIOD
 INPUT_OHMS = slicer_char.INPUT_OHMS
 OUTPUT_LOAD = slicer_char.OUTPUT_LOAD
 DECISION_DELAY = slicer_char.DECISION_DELAY
-SLICER_OPTIONS = ".options method=gear klu"
+# Without the shunts the slicers' operating point fell back to gmin and source stepping, which
+# took half of a trial's CPU time.
+SLICER_OPTIONS = ".options method=gear klu rshunt=1e9"
 
 # A 3 ps maximum step gave the same codes and turning points as 2 ps on seed 1 at slow for 20% less
 # CPU time. At 5 ps the run stopped on a time step too small.
@@ -46,8 +48,8 @@ TRIAL_CYCLES = 1
 # offsets and about the front end's idle output for the residuals. Where a slicer does not turn
 # inside its ramp, its seed runs again on the wider one, and a turn outside that fails the bench.
 RAMP_WARMUP_CYCLES = 2
-UNTRIMMED_RAMPS = ((24e-3, 3e-3), (96e-3, 8e-3))
-RESIDUAL_RAMPS = ((6e-3, 1e-3), (48e-3, 4e-3))
+UNTRIMMED_RAMPS = ((21e-3, 3e-3), (96e-3, 8e-3))
+RESIDUAL_RAMPS = ((4e-3, 1e-3), (48e-3, 4e-3))
 
 # front-end operating point
 FRONT_END_SETTLE = 20e-12
