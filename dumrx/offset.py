@@ -310,7 +310,7 @@ def front_ends(corner, netlist, seeds):
         texts.append(f"* slicers, mismatch seed {seed}\n{text}")
         groups.append(Group(seed, offset, common, cells))
         progress(f"seed {seed}: front end {offset * 1e3:.2f} mV about {common * 1e3:.1f} mV")
-    copies = corner.folder / "offset_slicers.spice"
+    copies = corner.folder / f"offset_slicers_seed{'_'.join(str(seed) for seed in seeds)}.spice"
     copies.write_text("\n".join(texts))
     return groups, copies.name
 
@@ -318,7 +318,7 @@ def front_ends(corner, netlist, seeds):
 def untrimmed_offsets(corner, groups, copies):
     """Each slicer's offset at mid-scale, front end plus own, by (seed, instance)."""
     middle = {(group.seed, instance): TRIM_ZERO for group in groups for instance in group.cells}
-    return ramp_offsets(corner, "offset_untrimmed", copies, groups, middle, {group.seed: 0.0 for group in groups},
+    return ramp_offsets(corner, f"offset_untrimmed{stem(groups)}_", copies, groups, middle, {group.seed: 0.0 for group in groups},
                         UNTRIMMED_RAMPS)
 
 
@@ -329,14 +329,14 @@ def trim_search(corner, groups, copies):
     trials = []
 
     def decide(trims):
-        stem = f"offset_trial{len(trials)}"
+        name = f"offset_trial{stem(groups)}_{len(trials)}"
         trials.append(trims)
-        found = batch_run(corner, stem, copies, groups, dict(zip(keys, trims)), WARMUP_CYCLES + TRIAL_CYCLES,
+        found = batch_run(corner, name, copies, groups, dict(zip(keys, trims)), WARMUP_CYCLES + TRIAL_CYCLES,
                           WARMUP_CYCLES, ramps)
         try:
             return [majority(found[key][WARMUP_CYCLES:]) for key in keys]
         except ValueError as problem:
-            raise SimulationFailed(f"{stem}: {problem}")
+            raise SimulationFailed(f"{name}: {problem}")
 
     return dict(zip(keys, search(decide, len(keys))))
 
@@ -345,8 +345,12 @@ def residual_offsets(corner, groups, copies, trims):
     """Offset left at each data slicer's input at its final code, by (seed, instance)."""
     data = [Group(group.seed, group.offset, group.common, {name: group.cells[name] for name in DATA_SLICERS})
             for group in groups]
-    return ramp_offsets(corner, "offset_residual", copies, data, trims, {group.seed: group.offset for group in groups},
+    return ramp_offsets(corner, f"offset_residual{stem(groups)}_", copies, data, trims, {group.seed: group.offset for group in groups},
                         RESIDUAL_RAMPS)
+
+
+def stem(groups):
+    return "_seed" + "_".join(str(group.seed) for group in groups)
 
 
 def front_end_netlist(corner):
@@ -360,15 +364,15 @@ def main():
         corner = runner.Corner.from_environment()
         netlist = front_end_netlist(corner)
 
-        # front ends, then the slicers of every seed in each run
-        groups, copies = front_ends(corner, netlist, SEEDS)
-        untrimmed = untrimmed_offsets(corner, groups, copies)
-        trims = trim_search(corner, groups, copies)
-        residual = residual_offsets(corner, groups, copies, trims)
-
-        # per seed
-        for group in groups:
-            seed = group.seed
+        # One seed a run. Runs of several seeds cost more a slicer, because the simulator's
+        # steps follow every slicer's regeneration.
+        groups, untrimmed, trims, residual = [], {}, {}, {}
+        for seed in SEEDS:
+            group, copies = front_ends(corner, netlist, [seed])
+            groups += group
+            untrimmed.update(untrimmed_offsets(corner, group, copies))
+            trims.update(trim_search(corner, group, copies))
+            residual.update(residual_offsets(corner, group, copies, trims))
             progress(f"seed {seed}: codes " + " ".join(str(trims[seed, name]) for name in SLICERS)
                      + ", untrimmed " + " ".join(f"{untrimmed[seed, name] * 1e3:.1f}" for name in SLICERS)
                      + " mV, residual " + " ".join(f"{residual[seed, name] * 1e3:.2f}" for name in DATA_SLICERS)
