@@ -34,6 +34,10 @@ DECISION_DELAY = slicer_char.DECISION_DELAY
 # took half of a trial's CPU time.
 SLICER_OPTIONS = ".options method=gear klu rshunt=1e9"
 
+# With the shunts alone, seed 6's operating point failed on the trim reference node at slow. A
+# starting guess near its value there (334 mV) lets it converge.
+BIAS_NODESET = 0.33
+
 # A 3 ps maximum step gave the same codes and turning points as 2 ps on seed 1 at slow for 20% less
 # CPU time. At 5 ps the run stopped on a time step too small.
 SLICER_MAX_STEP = "3p"
@@ -252,6 +256,7 @@ def batch_deck(copies, groups, trims, count, warmup, ramps, vdd):
             parameters = " ".join(f"{key}={value:g}" for key, value in given.items())
             bits = " ".join("vdd" if bit else "0" for bit in codes.trim_bits(trims[seed, instance]))
             lines += [f"Iib_{name} vdd ib_{name} {BIAS_CURRENT}",
+                      f".nodeset v(ib_{name})={BIAS_NODESET}",
                       f"Rplus_{name} plus_{seed} inp_{name} {INPUT_OHMS}",
                       f"Rminus_{name} minus_{seed} inn_{name} {INPUT_OHMS}",
                       f"X{name} inp_{name} inn_{name} clk {bits} q_{name} vdd 0 ib_{name} {cell} {parameters}".rstrip(),
