@@ -753,9 +753,9 @@ def report_codes(result, found):
     report("bring_up_cpu_s", found.cpu_seconds)
 
 
-def lane_stage(corner, result, supply):
+def lane_stage(corner, result, supply, lane_file=ROOT / "spice" / "lane.sp"):
     """The whole lane on transistors, on the codes that the logic finds on the model stage's result with the
-    die supply (time, volts) of its clock-path run."""
+    die supply (time, volts) of its clock-path run. lane_file defines the lane subcircuit."""
     folder = corner.folder
 
     # codes from the logic, brought up on the model
@@ -777,7 +777,7 @@ def lane_stage(corner, result, supply):
 
     body = f"""
 .include {ROOT}/spice/afe.sp
-.include {ROOT}/spice/lane.sp
+.include {lane_file}
 .include {ROOT}/benches/package.sp
 
 * board supply with its aggressor in series, package to the die

@@ -13,7 +13,8 @@ from dumrx.runner import ROOT, SimulationFailed, progress, report
 SEEDS = range(1, 21)
 
 # The mismatched lane carries this seed, so the bench reports when another seed becomes the worst.
-WORST_SEED = 0
+# Among equal residuals the first seed counts as the worst.
+WORST_SEED = 1
 
 TRIM_ZERO = 128
 TRIM_BITS = 8

@@ -1,7 +1,6 @@
 """Offset trim bench tests"""
 
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -63,7 +62,6 @@ def test_search_fails_on_a_short_answer():
         offset.search(lambda trims: [True], 2)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_search_matches_the_rtl(tmp_path):
     generator = np.random.default_rng(20261221)
     tables = [modelled([10.5, -10.5, 0.5, 300, -300]), modelled([-37.2, 61.9, -0.5, 126.5, -127.5])]

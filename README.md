@@ -228,6 +228,8 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | reset | `python3 -m dumrx.reset_test`: the top level in Icarus, every output and register checked for X or Z from the first word clock after reset | reset unknown outputs, checked bits |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
+| offset | `python3 -m dumrx.offset`: 20 mismatch seeds, the front end's idle output, then the calibration's bit search and ramps on the five transistor slicers | offset after trim, offset samples, worst seed (project row) |
+| mismatch_lane | `python3 -m dumrx.mismatch_lane`: the model stage with the worst offset seed's measured offsets, the logic's bring-up on it, then the lane with that seed's mismatch in its data path | PRBS7 errors and bits with mismatch (project rows) |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |

@@ -228,3 +228,6 @@ The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the
 
 ## lane: fast lane at 70 mVpp stopped on the package node
 With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
+
+## offset bench: run cost of the slicer transients
+The first version put the five slicers of every seed into one run a trial, 100 slicers in all. Such a run cost far more a slicer than one seed's, because the simulator's steps follow every slicer's regeneration and a slicer near its threshold regenerates slowly: the mid-scale ramp on 100 slicers had taken over six CPU minutes when it was stopped, against about 10 CPU s for one seed's five slicers, and four seeds in one run cost 56 CPU s a seed against 43 for one. The bench now runs one seed at a time. Without shunts the slicers' operating point fell back to gmin and source stepping, which took half of a four-cycle trial (12 against 6 CPU s for two seeds), so every node now has a 1 GΩ shunt. With the shunts alone, seed 6's operating point at slow failed on the trim reference node, and a nodeset near its value (0.33 V) lets it converge. The warm-up before a trial's decision matters: after one or two clock cycles from the operating point, three of seed 1's five codes came out one lower than after four cycles with three decisions, while three cycles and one decision gave the same codes. A 5 ps maximum step stopped on a time step too small, and 3 ps gave the same codes and turning points as 2 ps on seed 1.
