@@ -14,7 +14,7 @@ SEEDS = range(1, 21)
 
 # The mismatched lane carries this seed, so the bench reports when another seed becomes the worst.
 # Among equal residuals the first seed counts as the worst.
-WORST_SEED = 1
+WORST_SEED = 8
 
 TRIM_ZERO = 128
 TRIM_BITS = 8
