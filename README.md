@@ -66,7 +66,8 @@ no error rate. The jitter tolerance rows come from the model with the logic's RT
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
-whose parts are not built yet (offset after trim and the logic's flow). The one failed case of the
+whose parts are not built yet (the logic's flow). The offset bench, run after that CI run, is
+described under Benches. The one failed case of the
 logic bench is the loop's dither without jitter: code_i spans 3 steps over 1024 words at typ
 against 2. Because that row fails without it, the planted logic fault cannot yet be shown caught,
 and it stands in `signoff/pending` too.
@@ -260,6 +261,36 @@ The psrr bench draws each transistor's threshold shift from a hash of the seed a
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
 its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
 gain from 10 MHz to 6 GHz.
+
+The offset bench runs the first 20 of the same seeds, one at a time. An operating point of the
+front end with the seed's mismatch, at the mean photocurrent with the slicers as load, gives its
+differential output offset and common mode. The five slicers with the same seed's mismatch (the
+lane's instance paths, the error slicer at its own sizing) then run short transients on one clock,
+each behind 100 Ω from ideal sources at that output. A ramp of 3 mV a clock period at mid-scale
+trim gives each slicer's untrimmed offset, front end plus its own. The codes follow the search of
+`rtl/offset_cal.sv`, MSB first from 128, in eight runs that each read one decision after three clock
+cycles at the trial codes. A trial bit is kept where the slicer decides one, because the transient
+is noiseless. A ramp of 1 mV a clock period at the final codes then gives the residual at each data
+slicer's input, read as the middle of the step at which its decision turns, so to ±0.5 mV. The
+worst residual picks the worst seed, the first one in order among equal figures. The constant
+`WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
+row `offset_worst_seed` fails when a run's worst seed is another.
+
+| Offset bench at slow (signoff sim, commit 6fb5931) | Figure |
+|---|---|
+| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 8, d0 |
+| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
+| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
+| Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
+| Data slicer codes | 97 to 178 |
+| CPU time (`cpu_minutes`) | 13.7 minutes, 13.9 minutes of wall time beside other runs |
+
+The search leaves each slicer at the highest code at which it still decides one, so its residual
+lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
+more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
+a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
+own offset dominates the untrimmed figure. Its mismatch, amplified by the chain, moves the idle output by up to 64 mV, a quarter of
+the data slicers' trim range.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
