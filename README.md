@@ -276,21 +276,45 @@ worst residual picks the worst seed, the first one in order among equal figures.
 `WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
 row `offset_worst_seed` fails when a run's worst seed is another.
 
-| Offset bench at slow (signoff sim, commit 6fb5931) | Figure |
+| Offset bench at slow (signoff sim, commit bb423b2) | Figure |
 |---|---|
 | Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 8, d0 |
 | Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
 | Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
 | Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
 | Data slicer codes | 97 to 178 |
-| CPU time (`cpu_minutes`) | 13.7 minutes, 13.9 minutes of wall time beside other runs |
+| CPU time (`cpu_minutes`) | 14.8 minutes, beside other runs on the machine |
 
-The search leaves each slicer at the highest code at which it still decides one, so its residual
+The run on commit 6fb5931, with 0 as `WORST_SEED`, gave the same codes, offsets and residuals in
+13.7 CPU minutes. The search leaves each slicer at the highest code at which it still decides one, so its residual
 lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
 more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
 a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
 own offset dominates the untrimmed figure. Its mismatch, amplified by the chain, moves the idle output by up to 64 mV, a quarter of
 the data slicers' trim range.
+
+The mismatched lane bench measures the worst seed's five offsets at mid-scale again, on a ramp of
+1 mV a clock period, and puts them into the model stage's parameters in place of the nominal
+slicers' offsets. The logic is brought up on that model, and the transistor lane then runs with the
+seed's mismatch in the front end, the five slicers and the demux (1052 devices), on the logic's
+codes. The clock path, the dummies and the bias stay nominal.
+
+| Mismatched lane at slow, seed 8 (signoff sim, commit bb423b2) | Figure |
+|---|---|
+| Offsets in the model, d0 to d3 and the error slicer | 32.5, 51.5, 32.5, 39.5 and 24.5 mV |
+| Logic's trims on the model, d0 to d3 | 145, 156, 145, 149 |
+| Codes of the transistor search in the offset bench, d0 to d3 | 146, 145, 141, 148 |
+| PRBS7 errors in 127 judged bits (`errors`, `bits`) | 0 of 127 |
+| Eye at the slicer input (`eye_height_mv`, `eye_width_ui`) | 259.2 mV, 0.831 UI |
+| Mean slicer input over the judged bits (`mean_first_mv`) | 32.5 mV |
+| Model's decisions against the lane's (`model_bit_mismatches`) | 0 of 127 |
+| CPU time (`cpu_minutes`) | 8.2 minutes, of which 2.6 in the model stage and 4.9 in the transistor lane |
+
+The model takes every data slicer's trim step as the nominal 1.82 mV, but on seed 8 the thresholds
+that the transistor search reached lie 1.6 to 2.9 mV a code from mid-scale. The logic therefore
+set d1's trim 11 codes above the transistor search's code, by those steps about 30 mV past its
+balance, and the lane still made no error. The lane's eye figures are read about 0 V of the differential input and
+do not include each slicer's threshold.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from

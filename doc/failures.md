@@ -231,3 +231,6 @@ With the aggressor of random dwells and the bench clocks' corners written to sev
 
 ## offset bench: run cost of the slicer transients
 The first version put the five slicers of every seed into one run a trial, 100 slicers in all. Such a run cost far more a slicer than one seed's, because the simulator's steps follow every slicer's regeneration and a slicer near its threshold regenerates slowly: the mid-scale ramp on 100 slicers had taken over six CPU minutes when it was stopped, against about 10 CPU s for one seed's five slicers, and four seeds in one run cost 56 CPU s a seed against 43 for one. The bench now runs one seed at a time. Without shunts the slicers' operating point fell back to gmin and source stepping, which took half of a four-cycle trial (12 against 6 CPU s for two seeds), so every node now has a 1 GΩ shunt. With the shunts alone, seed 6's operating point at slow failed on the trim reference node, and a nodeset near its value (0.33 V) lets it converge. The warm-up before a trial's decision matters: after one or two clock cycles from the operating point, three of seed 1's five codes came out one lower than after four cycles with three decisions, while three cycles and one decision gave the same codes. A 5 ps maximum step stopped on a time step too small, and 3 ps gave the same codes and turning points as 2 ps on seed 1.
+
+## offset: trim step of a mismatched slicer
+On seed 8 at slow the transistor search in the offset bench left d0 to d3 at codes 146, 145, 141 and 148 for untrimmed offsets of 31.5, 52.5, 31.5 and 40.5 mV, so their thresholds lie 1.6, 2.9, 2.3 and 1.95 mV a code from mid-scale against the nominal 1.82 mV. The model takes the nominal step, so the logic, brought up on the model with those offsets, set d1 at 156, 11 codes above the transistor search, and on those steps d1 sat an estimated 30 mV from its balance in the mismatched lane run. The lane still made no error in 127 bits. A likely cause is the trim pair's common-mode loop: its amplifier pair (Moa, Mob) and mirror (Mpa, Mpb) have two fins and one fin, and seed 8 draws 16.7 and 14.5 mV between their halves on d1, which moves the trim gates' common mode and, through the trim pair's exponential gain, the step. This was not checked by a simulation. The calibration on the chip searches on the slicers themselves, so only the model-based codes carry the error.
