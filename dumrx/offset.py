@@ -60,16 +60,6 @@ RESIDUAL_RAMPS = ((4e-3, 1e-3), (48e-3, 4e-3))
 FRONT_END_SETTLE = 20e-12
 
 
-@dataclass
-class SeedResult:
-    seed: int
-    front_end_offset: float
-    common_mode: float
-    untrimmed: dict
-    codes: dict
-    residual: dict
-
-
 def search(decide, count):
     """Trim codes of `count` slicers from the calibration's bit search.
 
