@@ -66,7 +66,8 @@ no error rate. The jitter tolerance rows come from the model with the logic's RT
 | Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
-whose parts are not built yet (offset after trim and the logic's flow). The one failed case of the
+whose parts are not built yet (the logic's flow). The offset bench, run after that CI run, is
+described under Benches. The one failed case of the
 logic bench is the loop's dither without jitter: code_i spans 3 steps over 1024 words at typ
 against 2. Because that row fails without it, the planted logic fault cannot yet be shown caught,
 and it stands in `signoff/pending` too.
@@ -231,6 +232,8 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | reset | `python3 -m dumrx.reset_test`: the top level in Icarus, every output and register checked for X or Z from the first word clock after reset | reset unknown outputs, checked bits |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
+| offset | `python3 -m dumrx.offset`: 20 mismatch seeds, the front end's idle output, then the calibration's bit search and ramps on the five transistor slicers | offset after trim, offset samples, worst seed (project row) |
+| mismatch_lane | `python3 -m dumrx.mismatch_lane`: the model stage with the worst offset seed's measured offsets, the logic's bring-up on it, then the lane with that seed's mismatch in its data path | PRBS7 errors and bits with mismatch (project rows) |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
 | loops | `python3 -m dumrx.loops`: each slow loop of the front end opened at a gate, AC from 1 Hz to 100 GHz | modulus margin |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
@@ -298,6 +301,60 @@ its children (Icarus and ngspice).
 | clkq periods not two clk0 periods (crossing_clkq_phase) | 0 at typ and slow | 0 | 0 | |
 | Crossings judged (crossing_count) | at least 8 | 8 | 8 | 8 |
 | CPU minutes | | 2.71 | 2.62 | 0.72 |
+
+The offset bench runs the first 20 of the same seeds, one at a time. An operating point of the
+front end with the seed's mismatch, at the mean photocurrent with the slicers as load, gives its
+differential output offset and common mode. The five slicers with the same seed's mismatch (the
+lane's instance paths, the error slicer at its own sizing) then run short transients on one clock,
+each behind 100 Ω from ideal sources at that output. A ramp of 3 mV a clock period at mid-scale
+trim gives each slicer's untrimmed offset, front end plus its own. The codes follow the search of
+`rtl/offset_cal.sv`, MSB first from 128, in eight runs that each read one decision after three clock
+cycles at the trial codes. A trial bit is kept where the slicer decides one, because the transient
+is noiseless. A ramp of 1 mV a clock period at the final codes then gives the residual at each data
+slicer's input, read as the middle of the step at which its decision turns, so to ±0.5 mV. The
+worst residual picks the worst seed, the first one in order among equal figures. The constant
+`WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
+row `offset_worst_seed` fails when a run's worst seed is another.
+
+| Offset bench at slow (signoff sim, commit bb423b2) | Figure |
+|---|---|
+| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 8, d0 |
+| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
+| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
+| Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
+| Data slicer codes | 97 to 178 |
+| CPU time (`cpu_minutes`) | 14.8 minutes, beside other runs on the machine |
+
+The run on commit 6fb5931, with 0 as `WORST_SEED`, gave the same codes, offsets and residuals in
+13.7 CPU minutes. The search leaves each slicer at the highest code at which it still decides one, so its residual
+lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
+more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
+a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
+own offset dominates the untrimmed figure. Its mismatch, amplified by the chain, moves the idle output by up to 64 mV, a quarter of
+the data slicers' trim range.
+
+The mismatched lane bench measures the worst seed's five offsets at mid-scale again, on a ramp of
+1 mV a clock period, and puts them into the model stage's parameters in place of the nominal
+slicers' offsets. The logic is brought up on that model, and the transistor lane then runs with the
+seed's mismatch in the front end, the five slicers and the demux (1052 devices), on the logic's
+codes. The clock path, the dummies and the bias stay nominal.
+
+| Mismatched lane at slow, seed 8 (signoff sim, commit bb423b2) | Figure |
+|---|---|
+| Offsets in the model, d0 to d3 and the error slicer | 32.5, 51.5, 32.5, 39.5 and 24.5 mV |
+| Logic's trims on the model, d0 to d3 | 145, 156, 145, 149 |
+| Codes of the transistor search in the offset bench, d0 to d3 | 146, 145, 141, 148 |
+| PRBS7 errors in 127 judged bits (`errors`, `bits`) | 0 of 127 |
+| Eye at the slicer input (`eye_height_mv`, `eye_width_ui`) | 259.2 mV, 0.831 UI |
+| Mean slicer input over the judged bits (`mean_first_mv`) | 32.5 mV |
+| Model's decisions against the lane's (`model_bit_mismatches`) | 0 of 127 |
+| CPU time (`cpu_minutes`) | 8.2 minutes, of which 2.6 in the model stage and 4.9 in the transistor lane |
+
+The model takes every data slicer's trim step as the nominal 1.82 mV, but on seed 8 the thresholds
+that the transistor search reached lie 1.6 to 2.9 mV a code from mid-scale. The logic therefore
+set d1's trim 11 codes above the transistor search's code, by those steps about 30 mV past its
+balance, and the lane still made no error. The lane's eye figures are read about 0 V of the differential input and
+do not include each slicer's threshold.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
