@@ -7,13 +7,22 @@ import numpy as np
 from dumrx import lane, mismatch, runner, stimulus
 from dumrx.runner import ROOT, SimulationFailed, progress, report
 
-# Each loop is opened at one gate: the front-end instance, its cell and the device whose gate is cut.
+# Each loop is opened at one gate, or at a pair driven in opposite phase: the front-end instance, its
+# cell and the devices whose gates are cut.
 LOOPS = {
     "pd_source": ("xtia", "tia", "mspb"),
     "pd_sink": ("xtia", "tia", "mkn"),
     "cm1": ("xch1", "ch_stage", "mca"),
     "cm2": ("xch2", "ch_stage", "mca"),
     "cm3": ("xch3", "ch_stage", "mca"),
+    "cgm1": ("xch1", "ch_stage", "mr2"),
+    "cgm2": ("xch2", "ch_stage", "mr2"),
+    "cgm3": ("xch3", "ch_stage", "mr2"),
+    "tia_p": ("xtia", "tia", ("mnp", "mpp")),
+    "tia_n": ("xtia", "tia", ("mnn", "mpn")),
+    "ti1": ("xch1", "ch_stage", ("m3", "-m4")),
+    "ti2": ("xch2", "ch_stage", ("m3", "-m4")),
+    "ti3": ("xch3", "ch_stage", ("m3", "-m4")),
 }
 
 START = 1.0
@@ -29,49 +38,76 @@ SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180
 FILTER_RESISTANCE = 1.0
 FILTER_CAPACITANCE = 1e6
 
+# The supply ramp's step, and the wanted state's core voltages at which the second operating point
+# starts its search: vbn near the weak-inversion gate voltage, vbp this far below vdd.
+STARTUP_STEP = 0.005
+WANTED_VBN = 0.25
+WANTED_VBP_DROP = 0.3
+WANTED_SR_MV = 10.0
+
 OPEN_GATE = "loop_gate"
 OPEN_AFE = "afe_open"
 
 
 def open_cell(netlist, cell, device):
-    """Copy of a cell with one device's gate cut, returning (name, text, gate node).
+    """Copy of a cell with the gates of one or more devices cut, returning (name, text, gates).
 
-    The cut gate is driven by the injected AC voltage on top of the low-passed voltage of the node that
-    fed it, so that the loop stays closed at DC only. That node keeps its load through a copy of the
-    device whose drain, source and bulk follow the original's by voltage sources, so that it carries
-    the gate's capacitances, Miller effect and leakage without adding drain current to the circuit.
+    Each cut gate is driven by the injected AC voltage on top of the low-passed voltage of the node that
+    fed it, so that the loop stays closed at DC only. A device named with a leading minus is driven in
+    opposite phase from its own node, which opens a differential loop. Each fed node keeps its load
+    through a copy of every cut device whose drain, source and bulk follow the original's by voltage
+    sources, so that it carries the gates' capacitances, Miller effect and leakage without adding drain
+    current to the circuit. gates lists (fed node, driven node), the in-phase one first.
     """
+    devices = (device,) if isinstance(device, str) else tuple(device)
+    phases = {item.lstrip("-"): item.startswith("-") for item in devices}
     if cell not in netlist.subcircuits:
         raise SimulationFailed(f"the netlist has no subcircuit {cell}")
     subcircuit = netlist.subcircuits[cell]
-    name = f"{cell}_open_{device}"
+    name = f"{cell}_open_{'_'.join(phases)}"
     heading = subcircuit.heading.split(None, 2)
     body = [" ".join([heading[0], name] + heading[2:])]
-    gate = None
+    drives, cut = {}, []
     for where, words in subcircuit.lines:
         # signoff's cells carry each transistor as an N instance of the OSDI model (NMspb for Mspb)
-        if words[0].lower() not in (device, f"n{device}"):
+        matched = [item for item in phases if words[0].lower() in (item, f"n{item}")]
+        if not matched:
             body.append(" ".join(words))
             continue
-        if gate is not None:
-            raise SimulationFailed(f"{cell} holds {device} twice")
+        if matched[0] in cut:
+            raise SimulationFailed(f"{cell} holds {matched[0]} twice")
         drain, gate, source, bulk = words[1:5]
-        body.append(" ".join([words[0], drain, OPEN_GATE, source, bulk] + words[5:]))
+        inverted = phases[matched[0]]
+        if inverted not in drives:
+            if any(fed == gate for fed, _ in drives.values()):
+                raise SimulationFailed(f"{cell}: {gate} is driven in both phases")
+            mark = "_inverted" if inverted else ""
+            drives[inverted] = (gate, f"{OPEN_GATE}{mark}")
+            body += [
+                f"Eloop_follow{mark} loop_follow{mark} 0 {gate} 0 1",
+                f"Rloop{mark} loop_follow{mark} loop_filter{mark} {FILTER_RESISTANCE:g}",
+                f"Cloop{mark} loop_filter{mark} 0 {FILTER_CAPACITANCE:g}",
+                f"Eloop{mark} {OPEN_GATE}{mark} loop_drive{mark} loop_filter{mark} 0 1",
+                f"Vloop{mark} loop_drive{mark} 0 dc 0 ac 1" + (" 180" if inverted else ""),
+            ]
+        elif drives[inverted][0] != gate:
+            raise SimulationFailed(f"{cell}: {matched[0]} has its gate on {gate}, not on {drives[inverted][0]}")
+        suffix = f"_{len(cut)}" if cut else ""
+        cut.append(matched[0])
+        body.append(" ".join([words[0], drain, drives[inverted][1], source, bulk] + words[5:]))
         body += [
-            f"Eloop_follow loop_follow 0 {gate} 0 1",
-            f"Rloop loop_follow loop_filter {FILTER_RESISTANCE:g}",
-            f"Cloop loop_filter 0 {FILTER_CAPACITANCE:g}",
-            f"Eloop {OPEN_GATE} loop_drive loop_filter 0 1",
-            "Vloop loop_drive 0 dc 0 ac 1",
-            f"{words[0]}_load loop_drain {gate} loop_source loop_bulk " + " ".join(words[5:]),
-            f"Eloop_drain loop_drain 0 {drain} 0 1",
-            f"Eloop_source loop_source 0 {source} 0 1",
-            f"Eloop_bulk loop_bulk 0 {bulk} 0 1",
+            f"{words[0]}_load loop_drain{suffix} {gate} loop_source{suffix} loop_bulk{suffix} " + " ".join(words[5:]),
+            f"Eloop_drain{suffix} loop_drain{suffix} 0 {drain} 0 1",
+            f"Eloop_source{suffix} loop_source{suffix} 0 {source} 0 1",
+            f"Eloop_bulk{suffix} loop_bulk{suffix} 0 {bulk} 0 1",
         ]
-    if gate is None:
-        raise SimulationFailed(f"{cell} holds no device {device}")
+    missing = [item for item in phases if item not in cut]
+    if missing:
+        raise SimulationFailed(f"{cell} holds no device {', '.join(missing)}")
+    if True in drives and False not in drives:
+        raise SimulationFailed(f"{cell}: every cut gate is inverted")
     body.append(f".ends {name}")
-    return name, "\n".join(body), gate
+    return name, "\n".join(body), [drives[phase] for phase in (False, True) if phase in drives]
 
 
 def open_front_end(netlist, instance, opened):
@@ -126,9 +162,94 @@ Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {OPEN_AFE}
 """
 
 
-def probes(instance, gate):
-    """wrdata columns of the loop gain T = -v(return)/v(injected), real and imaginary parts."""
-    ratio = f"-v(xafe.{instance}.{gate})/v(xafe.{instance}.{OPEN_GATE})"
+def reference_circuit():
+    """Closed front end fed by the bias block, the photodiode at the pattern's mean current.
+
+    The slicers are left out. At a supply below about 0.5 V their latches sent every point of the ramp
+    into gmin stepping (178 CPU s at fast), and they draw no DC current from the outputs.
+    """
+    return f"""
+.include {ROOT}/spice/afe.sp
+
+* supply and reference current
+Vdd vdd 0 {{vdd}}
+Iref vdd iref {stimulus.REFERENCE_CURRENT:g}
+Xbias iref vdd 0 {' '.join(FRONT_END_BIASES)} {' '.join(SLICER_BIASES[:5])} ib_rxi ib_rxq ib_pii ib_piq
++ {' '.join(SLICER_BIASES[5:])} bias
+
+* photodiode at the pattern's mean photocurrent
+Ipd pdp pdn dc {stimulus.MEAN_LEVEL:.6g}
+Cpd pdp pdn 240f
+Lbondp pdp padp 0.2n
+Lbondn pdn padn 0.2n
+
+* front end, closed
+Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} afe
+"""
+
+
+def startup_body(vdd, step=STARTUP_STEP):
+    """The reference circuit with its supply ramped from 0 to vdd, printing each stage's V(sr) at the end."""
+    lines = ["let ramp_end = v(vdd)[length(v(vdd))-1]", 'echo "startup_ramp_end_v = $&ramp_end"']
+    for stage in reference_stages():
+        lines += [f"let ramped_{stage} = 1000*v(xafe.{stage}.sr)[length(v(xafe.{stage}.sr))-1]",
+                  f'echo "startup_ramped_mv_{stage} = $&ramped_{stage}"']
+    ramped = "\n".join(lines)
+    return f"""{reference_circuit()}
+.control
+dc vdd 0 {vdd:.6g} {step:g}
+{ramped}
+.endc
+"""
+
+
+def wanted_body(vdd):
+    """The reference circuit's operating point at vdd, searched from each core near its wanted state."""
+    lines, nodesets = [], []
+    for stage in reference_stages():
+        nodesets.append(f".nodeset v(xafe.{stage}.vbn)={WANTED_VBN:g} v(xafe.{stage}.vbp)={vdd - WANTED_VBP_DROP:.6g}")
+        lines += [f"let wanted_{stage} = 1000*v(xafe.{stage}.sr)", f'echo "startup_wanted_mv_{stage} = $&wanted_{stage}"']
+    wanted = "\n".join(lines)
+    return f"""{reference_circuit()}
+{chr(10).join(nodesets)}
+.control
+op
+{wanted}
+.endc
+"""
+
+
+def reference_stages():
+    """Gain-stage instances whose constant-gm reference loop the bench opens."""
+    return sorted({instance for instance, cell, device in LOOPS.values() if cell == "ch_stage" and device == "mr2"})
+
+
+def startup_figures(ramp_log, wanted_log, vdd):
+    """Each reference's V(sr) after the supply ramp over its wanted V(sr), and the smallest of them."""
+    stages = reference_stages()
+    figures = runner.bench_figures(ramp_log, ["startup_ramp_end_v"] + [f"startup_ramped_mv_{stage}" for stage in stages])
+    if abs(figures["startup_ramp_end_v"] - vdd) > 1e-3:
+        raise SimulationFailed(f"the supply ramp ends at {figures['startup_ramp_end_v']:.4g} V, not at {vdd:.4g} V")
+    figures.update(runner.bench_figures(wanted_log, [f"startup_wanted_mv_{stage}" for stage in stages]))
+    results = {}
+    for stage in stages:
+        wanted = figures[f"startup_wanted_mv_{stage}"]
+        if wanted < WANTED_SR_MV:
+            raise SimulationFailed(f"{stage}: the reference's wanted state holds {wanted:.4g} mV on Rs")
+        results[f"startup_wanted_mv_{stage}"] = wanted
+        results[f"startup_ratio_{stage}"] = figures[f"startup_ramped_mv_{stage}"] / wanted
+    results["startup_ratio"] = min(results[f"startup_ratio_{stage}"] for stage in stages)
+    return results
+
+
+def probes(instance, gates):
+    """wrdata columns of the loop gain T = -v(return)/v(injected), real and imaginary parts. With two
+    gates the return and the injection are the differences of the in-phase and the inverted side."""
+    def node(name):
+        return f"v(xafe.{instance}.{name})"
+    fed = "-".join(node(gate) for gate, _ in gates)
+    driven = "-".join(node(drive) for _, drive in gates)
+    ratio = f"-({fed})/({driven})" if len(gates) > 1 else f"-{fed}/{driven}"
     return [("real", f"real({ratio})"), ("imag", f"imag({ratio})")]
 
 
@@ -176,15 +297,20 @@ def main():
         # open each loop in turn
         margins, results = {}, {}
         for name, (instance, cell, device) in LOOPS.items():
-            opened, text, gate = open_cell(netlist, cell, device)
+            opened, text, gates = open_cell(netlist, cell, device)
             cells = f"{text}\n{open_front_end(netlist, instance, opened)}"
             stem = f"loop_{name}"
-            runner.run_deck(corner, stem, deck_body(cells), STOP, probes(instance, gate))
+            runner.run_deck(corner, stem, deck_body(cells), STOP, probes(instance, gates))
             frequency, gain = read_loop(corner.folder / f"{stem}.dat")
             margins[name], results[f"worst_frequency_hz_{name}"] = modulus_margin(frequency, gain)
             results[f"dc_loop_gain_db_{name}"] = 20 * np.log10(abs(gain[0]))
             results[f"peak_loop_gain_db_{name}"] = 20 * np.log10(np.max(np.abs(gain)))
             progress(f"{name}: modulus margin {margins[name]:.3f} at {results[f'worst_frequency_hz_{name}']:.3g} Hz")
+        # ramp the supply for the references' start-up
+        runner.run_deck(corner, "startup", startup_body(corner.vdd), None, None)
+        runner.run_deck(corner, "wanted", wanted_body(corner.vdd), None, None)
+        results.update(startup_figures(corner.folder / "startup.log", corner.folder / "wanted.log", corner.vdd))
+
         worst, value = smallest(margins)
         cpu = sum(runner.DECK_CPU.values())
     except (SimulationFailed, ValueError, OSError) as failure:

@@ -141,6 +141,10 @@ CELL = """
 .subckt stage inp outp vdd vss ib gain=1
 NMa outp sense tail vss nmos_slvt l=20n nfin=2
 Rs outp sense 500k
+NMup outp inp vdd vdd pmos_slvt l=20n nfin=6
+NMdown outp inp vss vss nmos_slvt l=20n nfin=2
+NMleft outn inp tail vss nmos_slvt l=20n nfin=4
+NMright outp inn tail vss nmos_slvt l=20n nfin=4
 .ends stage
 .subckt afe inp outp vdd vss ib
 Xfirst inp mid vdd vss ib stage gain=2
@@ -153,7 +157,7 @@ def test_opened_cell_cuts_the_gate_and_keeps_its_load():
     netlist = mismatch.Netlist(CELL, "cells")
     name, text, gate = loops.open_cell(netlist, "stage", "ma")
     lines = text.splitlines()
-    assert name == "stage_open_ma" and gate == "sense"
+    assert name == "stage_open_ma" and gate == [("sense", "loop_gate")]
     assert lines[0] == ".subckt stage_open_ma inp outp vdd vss ib gain=1"
     assert "NMa outp loop_gate tail vss nmos_slvt l=20n nfin=2" in lines
     assert "NMa_load loop_drain sense loop_source loop_bulk nmos_slvt l=20n nfin=2" in lines
@@ -181,6 +185,153 @@ def test_missing_device_or_instance_fails():
 
 
 def test_probes_read_the_return_over_the_injection():
-    columns = dict(loops.probes("xch1", "cms"))
+    columns = dict(loops.probes("xch1", [("cms", "loop_gate")]))
     assert columns["real"] == "real(-v(xafe.xch1.cms)/v(xafe.xch1.loop_gate))"
     assert columns["imag"] == "imag(-v(xafe.xch1.cms)/v(xafe.xch1.loop_gate))"
+
+
+def write_log(path, figures):
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()) + "startup_finished = 1\n")
+
+
+def startup_logs(tmp_path, ramped, wanted, end=0.7):
+    stages = loops.reference_stages()
+    figures = {f"startup_ramped_mv_{stage}": value for stage, value in zip(stages, ramped)}
+    write_log(tmp_path / "startup.log", {"startup_ramp_end_v": end, **figures})
+    write_log(tmp_path / "wanted.log", {f"startup_wanted_mv_{stage}": value for stage, value in zip(stages, wanted)})
+    return tmp_path / "startup.log", tmp_path / "wanted.log"
+
+
+def startup_figures(ramp, wanted):
+    return loops.startup_figures(ramp, wanted, 0.7)
+
+
+def test_reference_loops_are_opened_at_each_stage():
+    assert loops.reference_stages() == ["xch1", "xch2", "xch3"]
+    assert {name: loops.LOOPS[name] for name in ("cgm1", "cgm2", "cgm3")} == {
+        "cgm1": ("xch1", "ch_stage", "mr2"), "cgm2": ("xch2", "ch_stage", "mr2"), "cgm3": ("xch3", "ch_stage", "mr2")}
+
+
+def test_reference_cut_returns_at_vbn():
+    netlist = mismatch.Netlist((loops.ROOT / "spice" / "ch_stage.sp").read_text(), "spice/ch_stage.sp")
+    name, text, gate = loops.open_cell(netlist, "ch_stage", "mr2")
+    lines = text.splitlines()
+    assert name == "ch_stage_open_mr2" and gate == [("vbn", "loop_gate")]
+    assert any(line.startswith("Mr2 dr2 loop_gate sr vss nmos_slvt") for line in lines)
+    assert any(line.startswith("Mr2_load loop_drain vbn loop_source loop_bulk nmos_slvt") for line in lines)
+    assert "Eloop_drain loop_drain 0 dr2 0 1" in lines and "Eloop_source loop_source 0 sr 0 1" in lines
+    assert sum(line.split()[0].lower() == "mr1" for line in lines) == 1
+
+
+def test_started_references_read_one(tmp_path):
+    figures = startup_figures(*startup_logs(tmp_path, [62.1, 120.0, 45.0], [62.1, 120.0, 45.0]))
+    assert figures["startup_ratio"] == pytest.approx(1.0)
+    assert figures["startup_wanted_mv_xch2"] == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("ramped, worst", [([62.1, 0.002, 31.05], "xch2"), ([0.002, 62.1, 31.05], "xch1"),
+                                           ([31.05, 62.1, 0.002], "xch3")])
+def test_reference_left_off_is_the_worst_in_any_order(tmp_path, ramped, worst):
+    figures = startup_figures(*startup_logs(tmp_path, ramped, [62.1, 62.1, 62.1]))
+    assert figures["startup_ratio"] == pytest.approx(0.002 / 62.1)
+    assert figures[f"startup_ratio_{worst}"] == figures["startup_ratio"]
+    half = [name for name in ("xch1", "xch2", "xch3") if ramped[int(name[-1]) - 1] == 31.05]
+    assert figures[f"startup_ratio_{half[0]}"] == pytest.approx(0.5)
+
+
+def test_ratio_is_ramped_over_wanted_not_inverted(tmp_path):
+    figures = startup_figures(*startup_logs(tmp_path, [31.05, 62.1, 62.1], [62.1, 31.05, 62.1]))
+    assert figures["startup_ratio_xch1"] == pytest.approx(0.5)
+    assert figures["startup_ratio_xch2"] == pytest.approx(2.0)
+    assert figures["startup_ratio"] == pytest.approx(0.5)
+
+
+def test_wanted_state_that_is_off_fails(tmp_path):
+    with pytest.raises(SimulationFailed, match="wanted state"):
+        startup_figures(*startup_logs(tmp_path, [0.002, 62.1, 62.1], [0.002, 62.1, 62.1]))
+
+
+def test_missing_or_garbled_startup_log_fails(tmp_path):
+    ramp, wanted = startup_logs(tmp_path, [62.1, 62.1, 62.1], [62.1, 62.1, 62.1])
+    wanted.unlink()
+    with pytest.raises(SimulationFailed):
+        loops.startup_figures(ramp, wanted, 0.7)
+    ramp, wanted = startup_logs(tmp_path, [62.1, "nan", 62.1], [62.1, 62.1, 62.1])
+    with pytest.raises(SimulationFailed):
+        loops.startup_figures(ramp, wanted, 0.7)
+    ramp, wanted = startup_logs(tmp_path, [62.1, 62.1], [62.1, 62.1, 62.1])
+    with pytest.raises(SimulationFailed, match="0 lines"):
+        loops.startup_figures(ramp, wanted, 0.7)
+
+
+def test_ramp_starts_at_zero_and_only_the_wanted_search_has_node_settings():
+    ramp = loops.startup_body(0.665)
+    search = loops.wanted_body(0.665)
+    assert "dc vdd 0 0.665 0.005" in ramp.splitlines()
+    assert ".nodeset" not in ramp and "\nop\n" not in ramp
+    assert ".nodeset v(xafe.xch3.vbn)=0.25 v(xafe.xch3.vbp)=0.365" in search.splitlines()
+    assert "\nop\n" in search and "dc vdd" not in search
+    for body in (ramp, search):
+        assert "Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe" in body.splitlines()
+        assert "afe_open" not in body
+
+
+def test_two_devices_on_one_gate_are_cut_together():
+    netlist = mismatch.Netlist(CELL, "cells")
+    name, text, gates = loops.open_cell(netlist, "stage", ("mup", "mdown"))
+    lines = text.splitlines()
+    assert name == "stage_open_mup_mdown" and gates == [("inp", "loop_gate")]
+    assert "NMup outp loop_gate vdd vdd pmos_slvt l=20n nfin=6" in lines
+    assert "NMdown outp loop_gate vss vss nmos_slvt l=20n nfin=2" in lines
+    assert "NMup_load loop_drain inp loop_source loop_bulk pmos_slvt l=20n nfin=6" in lines
+    assert "NMdown_load loop_drain_1 inp loop_source_1 loop_bulk_1 nmos_slvt l=20n nfin=2" in lines
+    assert "Eloop_source loop_source 0 vdd 0 1" in lines and "Eloop_source_1 loop_source_1 0 vss 0 1" in lines
+    assert sum(line.startswith("Vloop") for line in lines) == 1
+    mismatch.Netlist(text, "opened")
+
+
+def test_differential_cut_drives_the_pair_in_opposite_phase():
+    netlist = mismatch.Netlist(CELL, "cells")
+    name, text, gates = loops.open_cell(netlist, "stage", ("mleft", "-mright"))
+    lines = text.splitlines()
+    assert gates == [("inp", "loop_gate"), ("inn", "loop_gate_inverted")]
+    assert "NMleft outn loop_gate tail vss nmos_slvt l=20n nfin=4" in lines
+    assert "NMright outp loop_gate_inverted tail vss nmos_slvt l=20n nfin=4" in lines
+    assert "Vloop loop_drive 0 dc 0 ac 1" in lines
+    assert "Vloop_inverted loop_drive_inverted 0 dc 0 ac 1 180" in lines
+    assert "Eloop_follow_inverted loop_follow_inverted 0 inn 0 1" in lines
+    assert "NMright_load loop_drain_1 inn loop_source_1 loop_bulk_1 nmos_slvt l=20n nfin=4" in lines
+    mismatch.Netlist(text, "opened")
+
+
+def test_differential_probe_takes_differences():
+    columns = dict(loops.probes("xch2", [("midp", "loop_gate"), ("midn", "loop_gate_inverted")]))
+    assert columns["real"] == ("real(-(v(xafe.xch2.midp)-v(xafe.xch2.midn))/"
+                               "(v(xafe.xch2.loop_gate)-v(xafe.xch2.loop_gate_inverted)))")
+    assert " " not in columns["imag"]
+
+
+@pytest.mark.parametrize("devices, message", [(("mup", "mright"), "not on inp"), (("-mleft",), "inverted"),
+                                              (("mleft", "-mdown"), "both phases"), (("mup", "mnone"), "mnone")])
+def test_bad_cuts_fail(devices, message):
+    netlist = mismatch.Netlist(CELL, "cells")
+    with pytest.raises(SimulationFailed, match=message):
+        loops.open_cell(netlist, "stage", devices)
+
+
+def test_signal_loops_cut_each_half_and_each_pair():
+    assert loops.LOOPS["tia_p"] == ("xtia", "tia", ("mnp", "mpp"))
+    assert loops.LOOPS["tia_n"] == ("xtia", "tia", ("mnn", "mpn"))
+    netlist = mismatch.Netlist((loops.ROOT / "spice" / "ch_stage.sp").read_text(), "spice/ch_stage.sp")
+    _, _, gates = loops.open_cell(netlist, "ch_stage", loops.LOOPS["ti2"][2])
+    assert gates == [("midp", "loop_gate"), ("midn", "loop_gate_inverted")]
+
+
+@pytest.mark.parametrize("end", [0.35, 0.695, 0.0])
+def test_ramp_that_stops_short_of_vdd_fails(tmp_path, end):
+    with pytest.raises(SimulationFailed, match="ramp ends"):
+        startup_figures(*startup_logs(tmp_path, [62.1, 62.1, 62.1], [62.1, 62.1, 62.1], end=end))
+
+
+def test_ramp_prints_its_end_voltage():
+    assert 'echo "startup_ramp_end_v = $&ramp_end"' in loops.startup_body(0.7).splitlines()
