@@ -234,3 +234,13 @@ The loop bench opens each slow loop of the front end at a gate and reads min |1 
 
 ## loops: operating point of the opened front end
 The first loop bench cut the gate behind a 1e12 H inductor and drove it through a 1 kF capacitor, with a copy of the device on the fed node. The operating point failed at fast and at ss -40 °C, where gmin stepping met a singular matrix at gsp and the transient operating point then stalled, and a closed front end with a 1 ohm resistor in place of the inductor converged. The kilofarad capacitors also swamped the matrix above 10 GHz, where the common-mode loop's gain read as noise. The cut gate is now driven by voltage sources from a 1 ohm, 1 MF low-pass of the fed node, whose node is isolated from the circuit, plus the AC source. Both versions gave the same margins at fast to five digits where both ran.
+
+## ch_stage: constant-gm reference loop short of its modulus margin
+The loop bench opened each gain stage's constant-gm reference at Mr2's gate (return at vbn). With Mr2 eight times Mr1 and Rs at 6.5 kOhm the loop read 0.391 at typ (one run, the three stages alike). The loop is positive feedback, with a gain of -8.7 dB at DC (0.366, against 1/(1 + ln 8) = 0.325 for ideal weak-inversion devices, the rest from DIBL through Mrc), so |1 + T| can be no more than 0.634 there, and the capacitances of the 128-fin Mr2 and Mrc carried the injected gate voltage back to vbn, where |T| rose again to -3.3 dB near 100 GHz. Three attempts are recorded.
+1. A 1 pF capacitor from vbn to vss removed the return above 100 MHz, and the margin became the DC figure, 0.634 at typ.
+2. Mr2 at 64 times Mr1 (1024 fins) with Rs at 12.1 kOhm to keep the current read 0.775 at typ, 0.781 at slow, 0.773 at fast and 0.767 at ss, 0.665 V, -40 °C.
+3. Mr2 at 128 times Mr1 (2048 fins) with Rs at 14.1 kOhm reads 0.794 to 0.810 at the three corners and the four crossed ones. The reference current at typ is 9.52 uA against 9.55 uA before. The afe bench, run before and after at each corner with chwire 1, gives a transimpedance of 69.16, 71.82 and 72.32 dBohm at slow, typ and fast (69.43, 71.90 and 72.11 before), the same bandwidth within 0.01 GHz, peaking of 0.96 dB at fast as before, and a supply gain of -38.56, -39.60 and -37.85 dB (-38.29, -39.51 and -38.06 before). The psrr bench at slow gives 19.7 dB worst and 26.2 dB median of 30 seeds, against 18.6 and 25.2 dB before. The lane and model benches were not rerun.
+The design keeps attempt 3 with the capacitor of attempt 1.
+
+## loops: supply ramp of the references stalled on the slicers
+The first start-up check ramped the supply from 0 V in 5 mV steps with the slicers and dummies on the front end's outputs. Below about 0.5 V their latches sent every point into gmin stepping, so the ramp took 157 CPU s at fast and a run at ss -40 °C met the bench's five-minute limit. With a 1e12 ohm shunt on every node it still took 178 and 263 CPU s. The ramp now runs without the slicers, which draw no DC current from the outputs, and takes under a CPU second.
