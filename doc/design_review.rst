@@ -300,7 +300,13 @@ to R28.
        reaches 0 dB.
      - blocks the landing of the stability row
      - Each loop prints its modulus margin, which exists with or without a crossover.
-     - The loop bench prints a margin for each of the five loops at every corner (project row
-       modulus_margin), and its unit tests cover second-order loops with closed-form margins and a
-       loop whose gain stays below one. At slow the common-mode loops read 0.950. The photodiode
-       source loop read 0.762 and 0.746 at two cold crossed corners and was mended (Csp doubled).
+     - The loop bench prints a margin for each of thirteen loops at every corner (project row
+       modulus_margin): the photodiode source and sink, and in each gain stage the output common
+       mode, the constant-gm reference and the transimpedance pair (cut differentially), plus both
+       TIA halves. Its unit tests cover second-order loops with closed-form margins, a loop whose
+       gain stays below one, and the single, shared-gate and differential cuts. At slow the
+       common-mode loops read 0.950. The photodiode source loop read 0.762 and 0.746 at two cold
+       crossed corners and was mended (Csp doubled). The reference loops read 0.391 at typ and were
+       mended (Mr2 at 128 times Mr1, a capacitor on vbn), and now read 0.794 to 0.810 at the three
+       corners and the four crossed ones. A supply ramp from 0 V shows every reference starting into
+       its wanted state (project row reference_startup).

@@ -229,7 +229,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
-| loops | `python3 -m dumrx.loops`: each slow loop of the front end opened at a gate, AC from 1 Hz to 100 GHz | modulus margin |
+| loops | `python3 -m dumrx.loops`: each feedback loop of the front end opened at a gate, AC from 1 Hz to 100 GHz, and a supply ramp of the gain stages' references | modulus margin, reference start-up |
 | pi | `benches/pi.sp`, every code in one transient, measured by `dumrx.phase` | interpolator INL, monotonicity, steps |
 | demux | `benches/demux.sp`, transistor slicers at 2 mV and 175 mV on every phase, checked by `dumrx.demux_check` | demux order |
 | supply | `benches/supply.sp`, AC and transient from the board aggressor to the die | board-to-die supply gain |
@@ -270,26 +270,65 @@ load from the die supply stands in for it, with the current that an operating po
 and its slicer load gives at the corner (`front_end_ma`, 10.66 mA at typ, 8.82 at slow and 13.67 at
 fast). The model stage's clock-path run takes the same load.
 
-The loop bench opens one slow loop at a time at a transistor's gate and reads the loop gain
-T = -v(return)/v(injected) from 1 Hz to 100 GHz, with the photodiode at the mean photocurrent and the
-slicers as load. The loops are the photodiode source's (cut at Mspb) and sink's (Mkn) and the output
-common-mode loop of each Cherry-Hooper stage (Mca). The cut gate follows the node that fed it through
-a low-pass at 0.16 µHz, so the loop is closed for the operating point only, and a copy of the device,
+The loop bench opens one feedback loop of the front end at a time at a transistor's gate and reads the
+loop gain T = -v(return)/v(injected) from 1 Hz to 100 GHz, with the photodiode at the mean
+photocurrent and the slicers as load. The cut gate follows the node that fed it through a low-pass
+at 0.16 µHz, so the loop is closed for the operating point only, and a copy of each cut device,
 whose other terminals follow the original's, keeps that node's load. The figure of each loop is its
 modulus margin, the smallest |1 + T| over the sweep, which exists whether or not |T| crosses one. A
 margin of at least 0.77 (`modulus_margin`, project row, every corner) gives at least 45 degrees of
-phase margin and 12.8 dB of gain margin. The feed-forward's gate filter is not a loop and is left out.
+phase margin and 12.8 dB of gain margin.
+
+| Loop | Cut | Kind |
+|---|---|---|
+| photodiode source (`pd_source`) | Mspb | slow bias loop, negative feedback |
+| photodiode sink (`pd_sink`) | Mkn | slow bias loop, negative feedback |
+| output common mode of stage 1 to 3 (`cm1` to `cm3`) | Mca | slow loop, negative feedback |
+| constant-gm reference of stage 1 to 3 (`cgm1` to `cgm3`) | Mr2, return at vbn | positive feedback, gain below one |
+| TIA half on padp and on padn (`tia_p`, `tia_n`) | Mnp and Mpp together, Mnn and Mpn together | signal path, shunt feedback |
+| transimpedance pair of stage 1 to 3 (`ti1` to `ti3`) | M3 and M4 in opposite phase | signal path, differential shunt feedback |
+
+A transimpedance pair is opened at both gates, with M4's gate driven in opposite phase, and T is the
+difference of midp and midn over the difference of the two driven gates. This is the loop that sets
+the stage's gain, and it reads about -6 dB at DC. The constant-gm reference is positive feedback
+with a DC gain near -1/(1 + ln K) for Mr2's width ratio K, so its margin is set at DC. At K = 8 it
+read 0.634 at typ, and Mr2 is now 128 times Mr1 (see the failure notes).
+
+These loops are not opened. The active inductors' followers (Maip, Main) take their gates from vdd
+through Rg and return nothing to them but their own gate-source capacitance. The tail references,
+the common-mode and TIA bias lines and every mirror of the bias block close loops only through
+diode-connected devices at a single node, and the bias block holds no loop of more than one node.
+The transimpedance pairs' common mode is held by their tail current. The feed-forward's gate filter
+is not a loop.
 
 | Loop | typ | slow | fast | ss, 0.665 V, -40 °C | ff, 0.665 V, 100 °C | ss, R 0.85, C 0.90 | ff, R 1.15, C 1.10 |
 |---|---|---|---|---|---|---|---|
 | photodiode source | 0.914 | 0.973 | 0.880 | 0.849 | 0.971 | 0.972 | 0.837 |
 | photodiode sink | 0.976 | 0.985 | 0.971 | 0.964 | 0.989 | 0.988 | 0.958 |
 | common mode, stage 1 to 3 | 0.937 | 0.950 | 0.922 | 0.947 | 0.926 | 0.934 | 0.942 |
+| constant-gm reference, stage 1 to 3 | 0.801 | 0.806 | 0.799 | 0.794 | 0.810 | 0.799 | 0.807 |
+| TIA half, padp and padn | 0.974 | 0.958 | 1.037 | 0.955 | 0.986 | 0.948 | 1.026 |
+| transimpedance pair, stage 1 to 3 | 1.178 | 1.152 | 1.200 | 1.157 | 1.193 | 1.179 | 1.163 |
 
-These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of commit 5ce84d9
-(the crossed corners set through `--at`, outside CI). The three common-mode loops agree within
-0.001. At slow their gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there. A
-run takes 5 to 14 CPU s of ngspice.
+These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of
+commit 20f400c (the crossed corners set through `--at`, outside CI). Each row gives the worst of
+its loops, and the loops of one row agree within 0.001 (0.02 for the transimpedance pairs). At slow
+the common-mode loops' gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there.
+The TIA halves and the transimpedance pairs reach their smallest |1 + T| at the top of the sweep.
+Swept once to 1 THz at typ and at ss -40 °C, they stay above 0.92. A run takes 15 to 37 CPU s
+(user and sys of `signoff sim`, one ngspice thread).
+
+The bench also checks that each gain stage's constant-gm reference starts into its wanted operating
+point. It ramps the supply of the closed front end and the bias block from 0 V to vdd in 5 mV steps
+(DC sweep) and reads the voltage on Rs at vdd. A second operating point at vdd, searched from vbn at
+0.25 V and vbp 0.3 V below vdd, gives the wanted state. The figure `startup_ratio` is the worst
+stage's ramped voltage over its wanted one (`reference_startup`, project row, 0.99 to 1.01 at every
+corner). The slicers are left out of these two decks. The ratio reads 1.000 at all seven corners
+above, with 134.2 mV on Rs at typ (9.52 µA), 169.9 at slow and 103.9 at fast. The two decks take
+under 3 CPU s. With Mstart removed from the netlist, the ramp still reached the wanted state, with
+the same voltage on Rs within 0.003 mV, at typ, slow, fast and ss -40 °C. The weak-inversion core's
+loop gain near zero current is about K, so the zero-current state is unstable and leakage starts the
+reference. Mstart guards a state that these models do not show, and the row would not catch its loss.
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
