@@ -292,7 +292,8 @@ A transimpedance pair is opened at both gates, with M4's gate driven in opposite
 difference of midp and midn over the difference of the two driven gates. This is the loop that sets
 the stage's gain, and it reads about -6 dB at DC. The constant-gm reference is positive feedback
 with a DC gain near -1/(1 + ln K) for Mr2's width ratio K, so its margin is set at DC. At K = 8 it
-read 0.634 at typ, and Mr2 is now 128 times Mr1 (see the failure notes).
+read 0.391 at typ, 0.634 at DC and the rest from a capacitive return near 100 GHz that Cvbn now
+shunts. Mr2 is now 128 times Mr1 (see the failure notes).
 
 These loops are not opened. The active inductors' followers (Maip, Main) take their gates from vdd
 through Rg and return nothing to them but their own gate-source capacitance. The tail references,
