@@ -239,7 +239,7 @@ The first loop bench cut the gate behind a 1e12 H inductor and drove it through 
 The loop bench opened each gain stage's constant-gm reference at Mr2's gate (return at vbn). With Mr2 eight times Mr1 and Rs at 6.5 kOhm the loop read 0.391 at typ (one run, the three stages alike). The loop is positive feedback, with a gain of -8.7 dB at DC (0.366, against 1/(1 + ln 8) = 0.325 for ideal weak-inversion devices, the rest from DIBL through Mrc), so |1 + T| can be no more than 0.634 there, and the capacitances of the 128-fin Mr2 and Mrc carried the injected gate voltage back to vbn, where |T| rose again to -3.3 dB near 100 GHz. Three attempts are recorded.
 1. A 1 pF capacitor from vbn to vss removed the return above 100 MHz, and the margin became the DC figure, 0.634 at typ.
 2. Mr2 at 64 times Mr1 (1024 fins) with Rs at 12.1 kOhm to keep the current read 0.775 at typ, 0.781 at slow, 0.773 at fast and 0.767 at ss, 0.665 V, -40 °C.
-3. Mr2 at 128 times Mr1 (2048 fins) with Rs at 14.1 kOhm reads 0.794 to 0.810 at the three corners and the four crossed ones. The reference current at typ is 9.52 uA against 9.55 uA before. The afe bench, run before and after at each corner with chwire 1, gives a transimpedance of 69.16, 71.82 and 72.32 dBohm at slow, typ and fast (69.43, 71.90 and 72.11 before), the same bandwidth within 0.01 GHz, peaking of 0.96 dB at fast as before, and a supply gain of -38.56, -39.60 and -37.85 dB (-38.29, -39.51 and -38.06 before). The psrr bench at slow gives 19.7 dB worst and 26.2 dB median of 30 seeds, against 18.6 and 25.2 dB before. The lane and model benches were not rerun.
+3. Mr2 at 128 times Mr1 (2048 fins) with Rs at 14.1 kOhm reads 0.794 to 0.810 at the three corners and the four crossed ones. The reference current at typ is 9.52 uA against 9.55 uA before. The afe bench, run before and after at each corner with chwire 1, gives a transimpedance of 69.16, 71.82 and 72.32 dBohm at slow, typ and fast (69.43, 71.90 and 72.11 before), the same bandwidth within 0.01 GHz, peaking of 0.96 dB at fast as before, and a supply gain of -38.56, -39.60 and -37.85 dB (-38.29, -39.51 and -38.06 before). The psrr bench at slow gives 19.7 dB worst and 26.2 dB median of 30 seeds, against 18.6 and 25.2 dB before. The model bench at fast gives a compression of -2.84 dB (-2.78 before), a noise eye width of 0.772 UI as before, a sensitivity of 58.6 uApp (58.8 before), and in the jitter case 0 errors with a margin of -0.039 UI, where the same bench on the former stage made 1 error with -0.085 UI. The lane bench and the other corners of the model bench were not rerun.
 The design keeps attempt 3 with the capacitor of attempt 1.
 
 ## loops: supply ramp of the references stalled on the slicers
