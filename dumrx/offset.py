@@ -13,8 +13,7 @@ from dumrx.runner import ROOT, SimulationFailed, progress, report
 SEEDS = range(1, 21)
 
 # The mismatched lane carries this seed, so the bench reports when another seed becomes the worst.
-# Among equal residuals the first seed counts as the worst.
-WORST_SEED = 8
+WORST_SEED = 4
 
 TRIM_ZERO = 128
 TRIM_BITS = 8
@@ -96,15 +95,26 @@ def turning_point(values, decisions):
     return (low + high) / 2
 
 
-def worst(residuals):
-    """(seed, slicer, value) of the largest absolute residual in {seed: {slicer: volts}}."""
-    found = None
+def worst(residuals, untrimmed=None):
+    """(seed, slicer, value) of the largest absolute residual in {seed: {slicer: volts}}.
+
+    The ramp reads residuals in 1 mV steps, so several slicers can share the largest one. Among
+    those, the one with the largest untrimmed offset in `untrimmed` (the same layout) is taken, and
+    then the first in order.
+    """
+    found, found_key = None, None
     for seed, by_slicer in residuals.items():
         for name, value in by_slicer.items():
             if not np.isfinite(value):
                 raise ValueError(f"seed {seed} {name}: residual {value} is not finite")
-            if found is None or abs(value) > abs(found[2]):
-                found = (seed, name, float(value))
+            tie = 0.0
+            if untrimmed is not None:
+                if name not in untrimmed.get(seed, {}) or not np.isfinite(untrimmed[seed][name]):
+                    raise ValueError(f"seed {seed} {name}: no untrimmed offset to break a tie")
+                tie = abs(float(untrimmed[seed][name]))
+            key = (round(abs(float(value)), 9), tie)
+            if found is None or key > found_key:
+                found, found_key = (seed, name, float(value)), key
     if found is None:
         raise ValueError("no residual to judge")
     return found
@@ -378,11 +388,11 @@ def main():
         by_seed = {}
         for (seed, name), value in residual.items():
             by_seed.setdefault(seed, {})[name] = value
-        worst_seed, worst_name, worst_value = worst(by_seed)
         untrimmed_data = {}
         for (seed, name), value in untrimmed.items():
             if name in DATA_SLICERS:
                 untrimmed_data.setdefault(seed, {})[name] = value
+        worst_seed, worst_name, worst_value = worst(by_seed, untrimmed_data)
         _, _, worst_untrimmed = worst(untrimmed_data)
         _, _, worst_front_end = worst({group.seed: {"xafe": group.offset} for group in groups})
     except (SimulationFailed, ValueError, OSError) as failure:

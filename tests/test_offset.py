@@ -110,6 +110,18 @@ def test_worst_residual_in_either_order(residuals):
     assert offset.worst(residuals) == (1, "xslicer1", -4e-3)
 
 
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_tied_residuals_go_to_the_larger_untrimmed_offset(order):
+    residuals = {1: {"xslicer0": 2.5e-3, "xslicer1": 1e-3}, 2: {"xslicer0": 0.5e-3, "xslicer1": -2.5e-3}}
+    untrimmed = {1: {"xslicer0": 31e-3, "xslicer1": 60e-3}, 2: {"xslicer0": 20e-3, "xslicer1": -52e-3}}
+    residuals = {seed: residuals[seed] for seed in order}
+    assert offset.worst(residuals, untrimmed) == (2, "xslicer1", -2.5e-3)
+    assert offset.worst(residuals, {1: {"xslicer0": 60e-3, "xslicer1": 0.0}, 2: untrimmed[2]}) == (
+        1, "xslicer0", 2.5e-3)
+    with pytest.raises(ValueError, match="untrimmed"):
+        offset.worst(residuals, {1: untrimmed[1]})
+
+
 def test_worst_residual_fails_on_nan_or_nothing():
     with pytest.raises(ValueError, match="not finite"):
         offset.worst({1: {"xslicer0": float("nan")}})
