@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep clean
+.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep crossed clean
 
 all: test
 
@@ -64,6 +64,14 @@ jtol-sweep: venv
 	  --out $(JTOL_OUT)/model > $(JTOL_OUT)/model.txt 2>&1 || grep -h '^row' $(JTOL_OUT)/model.txt
 	$(RUN) $(PYTHON) -m dumrx.jtol --run $(JTOL_OUT)/model --out $(JTOL_OUT)/points --doc doc/jtol_sweep.md \
 	  --command "$(JTOL_CORNER) corner, commit $$(git rev-parse --short HEAD)"
+
+# Every deck bench at the four crossed corners of signoff/crossed.toml, one run at a time, outside CI.
+# CROSSED_PSRR=1 adds the psrr bench at ss_cold and ss_rc_low. The table goes to doc/crossed_corners.md.
+CROSSED_PSRR ?=
+crossed: venv
+	$(RUN) signoff validate signoff/crossed.toml
+	rm -rf build/crossed
+	$(RUN) $(PYTHON) -m dumrx.crossed --runs build/crossed --doc doc/crossed_corners.md $(if $(CROSSED_PSRR),--psrr)
 
 # Verilator and Yosys on the logic; any warning fails. ABC's note that a network is combinational
 # comes from its register-correspondence pass on every design, after Yosys has taken the flip-flops

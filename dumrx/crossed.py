@@ -1,0 +1,286 @@
+"""Crossed corners"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from dumrx.runner import progress
+
+CONFIG = "signoff/crossed.toml"
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    label: str
+
+
+CROSSINGS = (
+    Crossing("ss_cold", "ss, 0.665 V, -40 °C, R +15%, C +10%"),
+    Crossing("ff_hot_low", "ff, 0.665 V, 100 °C, R -15%, C -10%"),
+    Crossing("ss_rc_low", "ss, 0.665 V, 100 °C, R -15%, C -10%"),
+    Crossing("ff_rc_high", "ff, 0.735 V, -40 °C, R +15%, C +10%"),
+)
+
+# The afe and psrr benches also carry rows at chwire = 2, which signoff sim would add as a second
+# parameter point, so both are held at the nominal wire load.
+BENCHES = {
+    "afe": ("chwire=1",),
+    "slicer": (),
+    "pi": (),
+    "demux": (),
+    "supply": (),
+    "bias": (),
+}
+PSRR = {"psrr": ("chwire=1", "aggr_mvpp=35")}
+PSRR_CROSSINGS = ("ss_cold", "ss_rc_low")
+
+_VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.M)
+_FIGURE = re.compile(r"^\s*(\w+)=(\S+)\s*$")
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+def command(bench, crossing, folder):
+    settings = [item for setting in BENCHES.get(bench) or PSRR[bench] for item in ("--at", setting)]
+    return ["signoff", "sim", CONFIG, bench, "--corner", crossing, *settings, "-j", "1", "--out", str(folder)]
+
+
+def commit():
+    described = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                               capture_output=True, text=True, check=True)
+    return described.stdout.strip()
+
+
+def run_one(bench, crossing, runs):
+    """Run one bench at one crossing and leave signoff's output and the run's record beside its folder."""
+    folder = runs / bench / crossing
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    argv = command(bench, crossing, folder)
+    progress(f"{bench} at {crossing}: {' '.join(argv)}")
+    record = {"bench": bench, "crossing": crossing, "command": " ".join(argv), "commit": commit()}
+
+    # CPU time from wait4, so that it holds signoff and every ngspice it waited for
+    start = time.monotonic()
+    with open(runs / bench / f"{crossing}.txt", "w") as output:
+        process = subprocess.Popen(argv, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    record["exit"] = os.waitstatus_to_exitcode(status)
+    record["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
+    record["wall_s"] = round(time.monotonic() - start, 1)
+    (runs / bench / f"{crossing}.json").write_text(json.dumps(record, indent=1) + "\n")
+    progress(f"{bench} at {crossing}: exit {record['exit']}, {record['cpu_s']} CPU s")
+
+    # signoff sim exits 1 when a row misses, anything else is a failed run
+    return record["exit"] in (0, 1)
+
+
+def run_all(runs, with_psrr):
+    plan = [(bench, crossing.name) for bench in BENCHES for crossing in CROSSINGS]
+    if with_psrr:
+        plan += [("psrr", crossing) for crossing in PSRR_CROSSINGS]
+    return [f"{bench} at {crossing}" for bench, crossing in plan if not run_one(bench, crossing, Path(runs))]
+
+
+def load_rows(config=CONFIG):
+    """Every [[spec]] row of the configuration and the files it includes, by name."""
+    rows = {}
+    path = Path(config)
+    while path:
+        data = tomllib.loads(path.read_text())
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+        path = Path(data["include"]) if "include" in data else None
+    return rows
+
+
+def read_run(runs, bench, crossing):
+    """Figures, row values and verdicts of one run. Raises RunFailed on anything missing or garbled."""
+    base = Path(runs) / bench
+    record_path, output_path = base / f"{crossing}.json", base / f"{crossing}.txt"
+    values_path = base / crossing / "spec" / "values.csv"
+    for path in (record_path, output_path, values_path):
+        if not path.exists():
+            raise RunFailed(f"{bench} at {crossing}: {path} is missing")
+    record = json.loads(record_path.read_text())
+    output = output_path.read_text(errors="replace")
+    if record["exit"] not in (0, 1):
+        raise RunFailed(f"{bench} at {crossing}: signoff sim exited {record['exit']}")
+
+    # the figure line: "bench crossing[ settings]: name=value, ..."
+    lines = [line for line in output.splitlines() if line.startswith(f"{bench} {crossing}") and ": " in line]
+    if len(lines) != 1:
+        raise RunFailed(f"{bench} at {crossing}: {len(lines)} figure lines in {output_path}, not 1")
+    figures = {}
+    for item in lines[0].split(": ", 1)[1].split(","):
+        match = _FIGURE.match(item)
+        if not match:
+            raise RunFailed(f"{bench} at {crossing}: unreadable figure {item.strip()!r}")
+        value = float(match.group(2))
+        if math.isnan(value):
+            raise RunFailed(f"{bench} at {crossing}: {match.group(1)} is nan")
+        figures[match.group(1)] = value
+    if not figures:
+        raise RunFailed(f"{bench} at {crossing}: no figures")
+
+    # row values from values.csv, each with signoff's verdict from its output
+    verdicts = dict(_VERDICT.findall(output))
+    with open(values_path, newline="") as handle:
+        values = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
+    for name in values:
+        if name not in verdicts:
+            raise RunFailed(f"{bench} at {crossing}: row {name} has a value but no verdict")
+    return record, figures, values, verdicts
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def figure_limits(rows, bench, figure):
+    """The rows on a figure, gating rows first."""
+    found = [row for row in rows.values() if row["figure"] == f"{bench}.{figure}"]
+    return sorted(found, key=lambda row: (bool(row.get("stretch")), row["name"]))
+
+
+def bench_table(rows, bench, crossings, runs_by_crossing):
+    figures = []
+    for crossing in crossings:
+        if crossing in runs_by_crossing:
+            figures += [name for name in runs_by_crossing[crossing][1] if name not in figures]
+    lines = ["| Figure | Limit | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 2) + "|"]
+    misses = []
+    for figure in figures:
+        on_figure = figure_limits(rows, bench, figure)
+        gating = [row for row in on_figure if not row.get("stretch")]
+        shown = gating or on_figure
+        limit = "; ".join(sorted({limit_text(row) for row in shown}))
+        if shown:
+            names = ", ".join(row["name"] for row in shown)
+            limit = f"{limit} ({names}{', stretch' if not gating else ''})"
+        cells = []
+        for crossing in crossings:
+            if crossing not in runs_by_crossing:
+                cells.append("no run")
+                continue
+            _, found, values, verdicts = runs_by_crossing[crossing]
+            if figure not in found:
+                cells.append("not printed")
+                continue
+            text = f"{found[figure]:.4g}"
+            missed = [row["name"] for row in on_figure if verdicts.get(row["name"]) == "missed"]
+            for name in missed:
+                if not math.isclose(values[name], found[figure], rel_tol=1e-4, abs_tol=1e-9):
+                    raise RunFailed(f"{bench} at {crossing}: row {name} reads {values[name]} "
+                                    f"against the printed {found[figure]}")
+            if missed:
+                text = f"**{text}**"
+                misses.append((bench, crossing, figure, found[figure], missed))
+            cells.append(text)
+        lines.append(f"| `{figure}` | {limit} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def write_doc(runs, doc, with_psrr):
+    rows = load_rows()
+    plan = {bench: [crossing.name for crossing in CROSSINGS] for bench in BENCHES}
+    if with_psrr:
+        plan["psrr"] = list(PSRR_CROSSINGS)
+    labels = {crossing.name: crossing.label for crossing in CROSSINGS}
+
+    failures = []
+    sections = []
+    all_misses = []
+    for bench, crossings in plan.items():
+        runs_by_crossing = {}
+        for crossing in crossings:
+            try:
+                runs_by_crossing[crossing] = read_run(runs, bench, crossing)
+            except RunFailed as error:
+                failures.append(str(error))
+                progress(str(error))
+        table, misses = bench_table(rows, bench, crossings, runs_by_crossing)
+        all_misses += misses
+        made_by = [f"- {crossing}: `{record['command']}` on commit {record['commit']}, "
+                   f"{record['cpu_s'] / 60:.2f} CPU minutes"
+                   for crossing, (record, *_) in runs_by_crossing.items()]
+        sections.append("\n".join([f"### {bench}", "", *table, "", "Made by:", "", *made_by]))
+
+    crossing_table = ["| Name | Process, supply, temperature, R and C |", "|---|---|"]
+    crossing_table += [f"| {crossing.name} | {crossing.label} |" for crossing in CROSSINGS]
+    miss_lines = [f"- {bench} at {crossing}: `{figure}` = {value:.4g} misses {', '.join(names)}"
+                  for bench, crossing, figure, value, names in all_misses] or ["- none"]
+    failed_lines = [f"- {text}" for text in failures] or ["- none"]
+    text = "\n".join([
+        "# Crossed corners",
+        "",
+        "<!-- Generated by dumrx/crossed.py (make crossed) from the runs' spec/values.csv and signoff's output. Do not edit. -->",
+        "",
+        "The locked corners pair the ss devices with high resistors and capacitors and the ff devices with low",
+        "ones. The specification's ranges also allow the crossings below, which are defined as corners in",
+        "`signoff/crossed.toml` and run outside CI. Each block's deck bench is run once at each crossing.",
+        "",
+        *crossing_table,
+        "",
+        "A figure in bold misses a row of the locked limits or a project row, and every row on a figure is",
+        "applied at every crossing, including the rows that CI reads at one corner only. Stretch rows are",
+        "named only where no gating row reads the figure. Figures without a row are printed for comparison.",
+        "",
+        "## Figures",
+        "",
+        "\n\n".join(sections),
+        "",
+        "## Misses",
+        "",
+        *miss_lines,
+        "",
+        "## Runs without figures",
+        "",
+        *failed_lines,
+        "",
+    ])
+    Path(doc).write_text(text)
+    progress(f"wrote {doc}: {len(all_misses)} misses, {len(failures)} runs without figures")
+    if failures:
+        raise RunFailed(f"{len(failures)} runs gave no figures")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dumrx.crossed")
+    parser.add_argument("--runs", default="build/crossed")
+    parser.add_argument("--doc", default="doc/crossed_corners.md")
+    parser.add_argument("--psrr", action="store_true", help="also run the psrr bench at ss_cold and ss_rc_low")
+    parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
+    options = parser.parse_args(argv)
+    failed = [] if options.table_only else run_all(options.runs, options.psrr)
+    try:
+        write_doc(options.runs, options.doc, options.psrr)
+    except RunFailed as error:
+        print(f"crossed: {error}", file=sys.stderr)
+        return 1
+
+    # the table is written first, so that a failed run still leaves the others' figures
+    if failed:
+        print(f"crossed: runs that did not finish: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
