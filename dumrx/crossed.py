@@ -53,7 +53,8 @@ class RunFailed(RuntimeError):
 
 
 def command(bench, crossing, folder):
-    settings = [item for setting in BENCHES.get(bench) or PSRR[bench] for item in ("--at", setting)]
+    held = BENCHES[bench] if bench in BENCHES else PSRR[bench]
+    settings = [item for setting in held for item in ("--at", setting)]
     return ["signoff", "sim", CONFIG, bench, "--corner", crossing, *settings, "-j", "1", "--out", str(folder)]
 
 
@@ -127,7 +128,10 @@ def read_run(runs, bench, crossing):
         match = _FIGURE.match(item)
         if not match:
             raise RunFailed(f"{bench} at {crossing}: unreadable figure {item.strip()!r}")
-        value = float(match.group(2))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise RunFailed(f"{bench} at {crossing}: unreadable value {item.strip()!r}") from None
         if math.isnan(value):
             raise RunFailed(f"{bench} at {crossing}: {match.group(1)} is nan")
         figures[match.group(1)] = value

@@ -1,0 +1,117 @@
+"""Crossed-corner table tests"""
+
+import json
+
+import pytest
+
+from dumrx import crossed
+from dumrx.crossed import RunFailed
+
+ROWS = {
+    "bandwidth": {"name": "bandwidth", "figure": "afe.bw_ghz", "min": 6.5},
+    "bandwidth_every_corner": {"name": "bandwidth_every_corner", "figure": "afe.bw_ghz", "min": 6.5, "stretch": True},
+    "afe_supply_gain": {"name": "afe_supply_gain", "figure": "afe.supply_gain_db", "max": -45},
+}
+
+
+def write_run(runs, crossing, bandwidth, supply_gain, exit_code=1, figure_line=None, values=None, verdicts=None):
+    folder = runs / "afe" / crossing / "spec"
+    folder.mkdir(parents=True)
+    record = {"bench": "afe", "crossing": crossing, "command": f"signoff sim x afe --corner {crossing}",
+              "commit": "abc1234", "exit": exit_code, "cpu_s": 9.6, "wall_s": 9.1}
+    (runs / "afe" / f"{crossing}.json").write_text(json.dumps(record))
+    if figure_line is None:
+        figure_line = f"afe {crossing} chwire=1.0: bw_ghz={bandwidth}, supply_gain_db={supply_gain}"
+    if verdicts is None:
+        verdicts = {"bandwidth": "met" if bandwidth >= 6.5 else "missed",
+                    "bandwidth_every_corner": "met" if bandwidth >= 6.5 else "missed",
+                    "afe_supply_gain": "met" if supply_gain <= -45 else "missed"}
+    verdict_lines = [f"row {name}, {verdict} on the schematic: ..." for name, verdict in verdicts.items()]
+    (runs / "afe" / f"{crossing}.txt").write_text("\n".join([figure_line, *verdict_lines, "Not a sign-off."]) + "\n")
+    if values is None:
+        values = {"bandwidth": bandwidth, "bandwidth_every_corner": bandwidth, "afe_supply_gain": supply_gain}
+    csv_lines = ["row,where,value,unit,netlist"] + [f"{name},{crossing},{value},x,schematic" for name, value in values.items()]
+    (folder / "values.csv").write_text("\n".join(csv_lines) + "\n")
+
+
+def test_figures_values_and_verdicts_read(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.442, -34.6)
+    record, figures, values, verdicts = crossed.read_run(tmp_path, "afe", "ss_cold")
+    assert figures == {"bw_ghz": pytest.approx(12.442), "supply_gain_db": pytest.approx(-34.6)}
+    assert values["afe_supply_gain"] == pytest.approx(-34.6)
+    assert verdicts == {"bandwidth": "met", "bandwidth_every_corner": "met", "afe_supply_gain": "missed"}
+    assert record["cpu_s"] == pytest.approx(9.6)
+
+
+def test_missing_values_file_fails(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -34.6)
+    (tmp_path / "afe" / "ss_cold" / "spec" / "values.csv").unlink()
+    with pytest.raises(RunFailed, match="missing"):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+@pytest.mark.parametrize("line", ["afe ss_cold: bw_ghz=12.4, supply_gain_db", "afe ss_cold: bw_ghz=twelve",
+                                  "afe ss_cold: bw_ghz=nan", "no figure line here"])
+def test_garbled_or_missing_figures_fail(tmp_path, line):
+    write_run(tmp_path, "ss_cold", 12.4, -34.6, figure_line=line)
+    with pytest.raises(RunFailed):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+def test_run_that_could_not_start_fails(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -34.6, exit_code=2)
+    with pytest.raises(RunFailed, match="exited 2"):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+def test_row_without_verdict_fails(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -34.6, verdicts={"bandwidth": "met"})
+    with pytest.raises(RunFailed, match="no verdict"):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ff_hot_low"), ("ff_hot_low", "ss_cold")])
+def test_miss_marked_at_its_own_crossing_only(tmp_path, order):
+    write_run(tmp_path, "ss_cold", 5.2, -46.0)
+    write_run(tmp_path, "ff_hot_low", 14.0, -38.0)
+    runs = {crossing: crossed.read_run(tmp_path, "afe", crossing) for crossing in order}
+    lines, misses = crossed.bench_table(ROWS, "afe", list(order), runs)
+    bandwidth = next(line for line in lines if "`bw_ghz`" in line)
+    gain = next(line for line in lines if "`supply_gain_db`" in line)
+    assert "**5.2**" in bandwidth and "| 14 |" in bandwidth + " |"
+    assert "**-38**" in gain and "**-46**" not in gain
+    assert "at least 6.5 (bandwidth)" in bandwidth
+    assert sorted((crossing, figure) for _, crossing, figure, _, _ in misses) == [
+        ("ff_hot_low", "supply_gain_db"), ("ss_cold", "bw_ghz")]
+
+
+def test_row_value_against_printed_figure(tmp_path):
+    write_run(tmp_path, "ss_cold", 5.2, -46.0, values={"bandwidth": 5.9, "bandwidth_every_corner": 5.2,
+                                                      "afe_supply_gain": -46.0})
+    runs = {"ss_cold": crossed.read_run(tmp_path, "afe", "ss_cold")}
+    with pytest.raises(RunFailed, match="against the printed"):
+        crossed.bench_table(ROWS, "afe", ["ss_cold"], runs)
+
+
+def test_absent_run_shown_and_doc_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, "ss_cold", 12.4, -46.0)
+    monkeypatch.setattr(crossed, "BENCHES", {"afe": ("chwire=1",)})
+    doc = tmp_path / "crossed.md"
+    with pytest.raises(RunFailed, match="3 runs gave no figures"):
+        crossed.write_doc(tmp_path, doc, with_psrr=False)
+    text = doc.read_text()
+    assert "Generated by dumrx/crossed.py" in text
+    assert "no run" in text and "ff_rc_high.json is missing" in text
+
+
+def test_rows_read_through_the_includes():
+    rows = crossed.load_rows()
+    assert rows["bandwidth"]["min"] == 6.5
+    assert rows["afe_supply_gain"]["max"] == -45
+
+
+def test_command_holds_the_wire_load_for_afe_only():
+    afe = crossed.command("afe", "ss_rc_low", "build/x")
+    assert afe[:6] == ["signoff", "sim", "signoff/crossed.toml", "afe", "--corner", "ss_rc_low"]
+    assert "chwire=1" in afe
+    assert "--at" not in crossed.command("pi", "ss_rc_low", "build/x")
