@@ -106,6 +106,19 @@ def load_rows(config=CONFIG):
     return rows
 
 
+def figure_range(bench, crossing, name, text):
+    """Least and greatest value of a figure; signoff writes a figure printed more than once as least..greatest."""
+    try:
+        values = tuple(float(part) for part in text.split(".."))
+    except ValueError:
+        raise RunFailed(f"{bench} at {crossing}: unreadable value {name}={text}") from None
+    if len(values) == 1:
+        values *= 2
+    if len(values) != 2 or any(math.isnan(value) for value in values) or values[0] > values[1]:
+        raise RunFailed(f"{bench} at {crossing}: unreadable value {name}={text}")
+    return values
+
+
 def read_run(runs, bench, crossing):
     """Figures, row values and verdicts of one run. Raises RunFailed on anything missing or garbled."""
     base = Path(runs) / bench
@@ -128,13 +141,7 @@ def read_run(runs, bench, crossing):
         match = _FIGURE.match(item)
         if not match:
             raise RunFailed(f"{bench} at {crossing}: unreadable figure {item.strip()!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RunFailed(f"{bench} at {crossing}: unreadable value {item.strip()!r}") from None
-        if math.isnan(value):
-            raise RunFailed(f"{bench} at {crossing}: {match.group(1)} is nan")
-        figures[match.group(1)] = value
+        figures[match.group(1)] = figure_range(bench, crossing, match.group(1), match.group(2))
     if not figures:
         raise RunFailed(f"{bench} at {crossing}: no figures")
 
@@ -187,15 +194,16 @@ def bench_table(rows, bench, crossings, runs_by_crossing):
             if figure not in found:
                 cells.append("not printed")
                 continue
-            text = f"{found[figure]:.4g}"
+            least, greatest = found[figure]
+            text = f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
             missed = [row["name"] for row in on_figure if verdicts.get(row["name"]) == "missed"]
             for name in missed:
-                if not math.isclose(values[name], found[figure], rel_tol=1e-4, abs_tol=1e-9):
+                if not any(math.isclose(values[name], end, rel_tol=1e-4, abs_tol=1e-9) for end in found[figure]):
                     raise RunFailed(f"{bench} at {crossing}: row {name} reads {values[name]} "
-                                    f"against the printed {found[figure]}")
+                                    f"against the printed {text}")
             if missed:
                 text = f"**{text}**"
-                misses.append((bench, crossing, figure, found[figure], missed))
+                misses.append((bench, crossing, figure, text.strip("*"), missed))
             cells.append(text)
         lines.append(f"| `{figure}` | {limit} | " + " | ".join(cells) + " |")
     return lines, misses
@@ -228,7 +236,7 @@ def write_doc(runs, doc, with_psrr):
 
     crossing_table = ["| Name | Process, supply, temperature, R and C |", "|---|---|"]
     crossing_table += [f"| {crossing.name} | {crossing.label} |" for crossing in CROSSINGS]
-    miss_lines = [f"- {bench} at {crossing}: `{figure}` = {value:.4g} misses {', '.join(names)}"
+    miss_lines = [f"- {bench} at {crossing}: `{figure}` = {value} misses {', '.join(names)}"
                   for bench, crossing, figure, value, names in all_misses] or ["- none"]
     failed_lines = [f"- {text}" for text in failures] or ["- none"]
     text = "\n".join([

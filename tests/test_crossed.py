@@ -37,7 +37,7 @@ def write_run(runs, crossing, bandwidth, supply_gain, exit_code=1, figure_line=N
 def test_figures_values_and_verdicts_read(tmp_path):
     write_run(tmp_path, "ss_cold", 12.442, -34.6)
     record, figures, values, verdicts = crossed.read_run(tmp_path, "afe", "ss_cold")
-    assert figures == {"bw_ghz": pytest.approx(12.442), "supply_gain_db": pytest.approx(-34.6)}
+    assert figures == {"bw_ghz": pytest.approx((12.442, 12.442)), "supply_gain_db": pytest.approx((-34.6, -34.6))}
     assert values["afe_supply_gain"] == pytest.approx(-34.6)
     assert verdicts == {"bandwidth": "met", "bandwidth_every_corner": "met", "afe_supply_gain": "missed"}
     assert record["cpu_s"] == pytest.approx(9.6)
@@ -50,8 +50,15 @@ def test_missing_values_file_fails(tmp_path):
         crossed.read_run(tmp_path, "afe", "ss_cold")
 
 
+def test_figure_printed_twice_read_as_range(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -34.6, figure_line="afe ss_cold: bw_ghz=3.1e-09..1.3e-08, supply_gain_db=-34.6")
+    _, figures, _, _ = crossed.read_run(tmp_path, "afe", "ss_cold")
+    assert figures["bw_ghz"] == pytest.approx((3.1e-9, 1.3e-8))
+
+
 @pytest.mark.parametrize("line", ["afe ss_cold: bw_ghz=12.4, supply_gain_db", "afe ss_cold: bw_ghz=twelve",
-                                  "afe ss_cold: bw_ghz=nan", "no figure line here"])
+                                  "afe ss_cold: bw_ghz=nan", "no figure line here", "afe ss_cold: bw_ghz=5..2",
+                                  "afe ss_cold: bw_ghz=1..2..3"])
 def test_garbled_or_missing_figures_fail(tmp_path, line):
     write_run(tmp_path, "ss_cold", 12.4, -34.6, figure_line=line)
     with pytest.raises(RunFailed):
