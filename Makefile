@@ -65,7 +65,8 @@ jtol-sweep: venv
 	$(RUN) $(PYTHON) -m dumrx.jtol --run $(JTOL_OUT)/model --out $(JTOL_OUT)/points --doc doc/jtol_sweep.md \
 	  --command "$(JTOL_CORNER) corner, commit $$(git rev-parse --short HEAD)"
 
-# Every deck bench at the four crossed corners of signoff/crossed.toml, one run at a time, outside CI.
+# Every deck bench at the four crossed corners of signoff/crossed.toml and at the three locked ones,
+# one run at a time, outside CI.
 # CROSSED_PSRR=1 adds the psrr bench at ss_cold and ss_rc_low. The table goes to doc/crossed_corners.md.
 CROSSED_PSRR ?=
 crossed: venv

@@ -19,16 +19,21 @@ CONFIG = "signoff/crossed.toml"
 
 
 @dataclass(frozen=True)
-class Crossing:
+class Corner:
     name: str
     label: str
 
 
+LOCKED = (
+    Corner("typ", "tt, 0.70 V, 25 °C, R and C nominal"),
+    Corner("slow", "ss, 0.665 V, 100 °C, R +15%, C +10%"),
+    Corner("fast", "ff, 0.735 V, -40 °C, R -15%, C -10%"),
+)
 CROSSINGS = (
-    Crossing("ss_cold", "ss, 0.665 V, -40 °C, R +15%, C +10%"),
-    Crossing("ff_hot_low", "ff, 0.665 V, 100 °C, R -15%, C -10%"),
-    Crossing("ss_rc_low", "ss, 0.665 V, 100 °C, R -15%, C -10%"),
-    Crossing("ff_rc_high", "ff, 0.735 V, -40 °C, R +15%, C +10%"),
+    Corner("ss_cold", "ss, 0.665 V, -40 °C, R +15%, C +10%"),
+    Corner("ff_hot_low", "ff, 0.665 V, 100 °C, R -15%, C -10%"),
+    Corner("ss_rc_low", "ss, 0.665 V, 100 °C, R -15%, C -10%"),
+    Corner("ff_rc_high", "ff, 0.735 V, -40 °C, R +15%, C +10%"),
 )
 
 # The afe and psrr benches also carry rows at chwire = 2, which signoff sim would add as a second
@@ -87,10 +92,10 @@ def run_one(bench, crossing, runs):
     return record["exit"] in (0, 1)
 
 
-def run_all(runs, with_psrr):
-    plan = [(bench, crossing.name) for bench in BENCHES for crossing in CROSSINGS]
+def run_all(runs, corners, with_psrr):
+    plan = [(bench, corner) for bench in BENCHES for corner in corners]
     if with_psrr:
-        plan += [("psrr", crossing) for crossing in PSRR_CROSSINGS]
+        plan += [("psrr", corner) for corner in PSRR_CROSSINGS if corner in corners]
     return [f"{bench} at {crossing}" for bench, crossing in plan if not run_one(bench, crossing, Path(runs))]
 
 
@@ -211,7 +216,7 @@ def bench_table(rows, bench, crossings, runs_by_crossing):
 
 def write_doc(runs, doc, with_psrr):
     rows = load_rows()
-    plan = {bench: [crossing.name for crossing in CROSSINGS] for bench in BENCHES}
+    plan = {bench: [corner.name for corner in LOCKED + CROSSINGS] for bench in BENCHES}
     if with_psrr:
         plan["psrr"] = list(PSRR_CROSSINGS)
     labels = {crossing.name: crossing.label for crossing in CROSSINGS}
@@ -234,8 +239,9 @@ def write_doc(runs, doc, with_psrr):
                    for crossing, (record, *_) in runs_by_crossing.items()]
         sections.append("\n".join([f"### {bench}", "", *table, "", "Made by:", "", *made_by]))
 
-    crossing_table = ["| Name | Process, supply, temperature, R and C |", "|---|---|"]
-    crossing_table += [f"| {crossing.name} | {crossing.label} |" for crossing in CROSSINGS]
+    crossing_table = ["| Corner | Process, supply, temperature, R and C | Kind |", "|---|---|---|"]
+    crossing_table += [f"| {corner.name} | {corner.label} | locked |" for corner in LOCKED]
+    crossing_table += [f"| {corner.name} | {corner.label} | crossed |" for corner in CROSSINGS]
     miss_lines = [f"- {bench} at {crossing}: `{figure}` = {value} misses {', '.join(names)}"
                   for bench, crossing, figure, value, names in all_misses] or ["- none"]
     failed_lines = [f"- {text}" for text in failures] or ["- none"]
@@ -246,7 +252,8 @@ def write_doc(runs, doc, with_psrr):
         "",
         "The locked corners pair the ss devices with high resistors and capacitors and the ff devices with low",
         "ones. The specification's ranges also allow the crossings below, which are defined as corners in",
-        "`signoff/crossed.toml` and run outside CI. Each block's deck bench is run once at each crossing.",
+        "`signoff/crossed.toml` and run outside CI. Each block's deck bench is run once at each crossing,",
+        "and at the locked corners for comparison, through the same configuration.",
         "",
         *crossing_table,
         "",
@@ -278,9 +285,15 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/crossed")
     parser.add_argument("--doc", default="doc/crossed_corners.md")
     parser.add_argument("--psrr", action="store_true", help="also run the psrr bench at ss_cold and ss_rc_low")
+    parser.add_argument("--corners", default=",".join(corner.name for corner in LOCKED + CROSSINGS),
+                        help="corners to run, with commas between them")
     parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
     options = parser.parse_args(argv)
-    failed = [] if options.table_only else run_all(options.runs, options.psrr)
+    corners = options.corners.split(",")
+    known = [corner.name for corner in LOCKED + CROSSINGS]
+    if any(corner not in known for corner in corners):
+        parser.error(f"corners are among {', '.join(known)}")
+    failed = [] if options.table_only else run_all(options.runs, corners, options.psrr)
     try:
         write_doc(options.runs, options.doc, options.psrr)
     except RunFailed as error:

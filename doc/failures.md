@@ -228,3 +228,6 @@ The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the
 
 ## lane: fast lane at 70 mVpp stopped on the package node
 With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
+
+## ch_stage: gain follows the resistors at crossed corners
+Run at the crossed corners (afe bench, commit 27e25f3), the transimpedance read 57.9 dBΩ with ss devices and resistors 15% low (ss_rc_low) and 80.4 dBΩ with ff devices and resistors 15% high (ff_rc_high), against 69.4 and 72.1 at the locked slow and fast corners, so the front end spreads 22.5 dB instead of 2.7 dB and misses the 66 dBΩ row at ss_rc_low. Operating points and 500 MHz gains of the same decks, stage by stage, showed each Cherry-Hooper stage at 5.2 dB at ss_rc_low against 7.8 dB at slow, and at 7.6, 8.7 and 9.6 dB at typ with the resistors 15% low, nominal and 15% high. The tail currents do follow 1/Rs (the drop on R1 rose 30% when the resistors fell 26%), but the pairs run at about 4 µA a fin, in moderate inversion, so their gm rises much less than the current and the stage gain follows R^0.7 at typ and nearly R at ss and 100 °C. The locked corners hide this, because they pair the ss devices with high resistors, which makes up their lower gm. The TIA adds 2.6 dB of the same sign through its feedback resistor. No fix yet. A ratio of resistors needs the pairs in weak inversion, several times wider, which costs bandwidth at slow, or a gain loop that measures the swing.
