@@ -92,9 +92,9 @@ def run_one(bench, crossing, runs):
     return record["exit"] in (0, 1)
 
 
-def run_all(runs, corners, with_psrr):
-    plan = [(bench, corner) for bench in BENCHES for corner in corners]
-    if with_psrr:
+def run_all(runs, corners, with_psrr, benches=tuple(BENCHES)):
+    plan = [(bench, corner) for bench in benches if bench in BENCHES for corner in corners]
+    if with_psrr and "psrr" in benches:
         plan += [("psrr", corner) for corner in PSRR_CROSSINGS if corner in corners]
     return [f"{bench} at {crossing}" for bench, crossing in plan if not run_one(bench, crossing, Path(runs))]
 
@@ -287,13 +287,18 @@ def main(argv=None):
     parser.add_argument("--psrr", action="store_true", help="also run the psrr bench at ss_cold and ss_rc_low")
     parser.add_argument("--corners", default=",".join(corner.name for corner in LOCKED + CROSSINGS),
                         help="corners to run, with commas between them")
+    parser.add_argument("--benches", default=",".join([*BENCHES, "psrr"]),
+                        help="benches to run, with commas between them")
     parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
     options = parser.parse_args(argv)
     corners = options.corners.split(",")
     known = [corner.name for corner in LOCKED + CROSSINGS]
     if any(corner not in known for corner in corners):
         parser.error(f"corners are among {', '.join(known)}")
-    failed = [] if options.table_only else run_all(options.runs, corners, options.psrr)
+    benches = options.benches.split(",")
+    if any(bench not in [*BENCHES, "psrr"] for bench in benches):
+        parser.error(f"benches are among {', '.join([*BENCHES, 'psrr'])}")
+    failed = [] if options.table_only else run_all(options.runs, corners, options.psrr, benches)
     try:
         write_doc(options.runs, options.doc, options.psrr)
     except RunFailed as error:
