@@ -231,3 +231,12 @@ With the aggressor of random dwells and the bench clocks' corners written to sev
 
 ## ch_stage: gain follows the resistors at crossed corners
 Run at the crossed corners (afe bench, commit 27e25f3), the transimpedance read 57.9 dBΩ with ss devices and resistors 15% low (ss_rc_low) and 80.4 dBΩ with ff devices and resistors 15% high (ff_rc_high), against 69.4 and 72.1 at the locked slow and fast corners, so the front end spreads 22.5 dB instead of 2.7 dB and misses the 66 dBΩ row at ss_rc_low. Operating points and 500 MHz gains of the same decks, stage by stage, showed each Cherry-Hooper stage at 5.2 dB at ss_rc_low against 7.8 dB at slow, and at 7.6, 8.7 and 9.6 dB at typ with the resistors 15% low, nominal and 15% high. The tail currents do follow 1/Rs (the drop on R1 rose 30% when the resistors fell 26%), but the pairs run at about 4 µA a fin, in moderate inversion, so their gm rises much less than the current and the stage gain follows R^0.7 at typ and nearly R at ss and 100 °C. The locked corners hide this, because they pair the ss devices with high resistors, which makes up their lower gm. The TIA adds 2.6 dB of the same sign through its feedback resistor. No fix yet. A ratio of resistors needs the pairs in weak inversion, several times wider, which costs bandwidth at slow, or a gain loop that measures the swing.
+
+## pi: a backward step at -40 °C with high R and C
+At ss, 0.665 V and -40 °C with R and C high (pi bench, crossed corner ss_cold, commit 27e25f3) the I interpolator stepped by +6.4 ps from code 47 to 48 and by -0.29 ps from 48 to 49, so `nonmonotonic_steps` read 1 and the DNL 0.066 UI, while the INL stayed at 0.065 UI. At ff, 0.735 V and -40 °C with R and C high (ff_rc_high, commit 2a87310) the same step read +7.0 and -0.87 ps. The Q interpolator stepped forward at those codes (1.7 and 1.2 ps). The step sits at the 47/48 quadrant boundary, where an axis changes sign, and no locked corner shows it (0 steps, DNL at most 0.060 UI). No fix yet, and the cause inside the interpolator was not traced.
+
+## demux bench: no operating point at ff with high R
+At ff, 0.735 V and -40 °C with R +15% and C +10% (demux bench, crossed corner ff_rc_high, commit 27e25f3) ngspice found no operating point: gmin and source stepping failed and every node of the slicers, the bench clocks and the demux read nan. The same deck found it with rscale at 1.12, 1.16 and 1.3 and at -39 °C, but not at 1.15 or 1.2, and more gmin and source steps or a 1e12 ohm shunt did not help, so the operating point exists on both sides and Newton misses it from its starting point. The lane decks hold the clocks low with `.ic` for the operating point, and the demux bench does not. No fix yet.
+
+## afe and psrr: supply rejection worse at the cold slow crossing
+The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40 °C (ss_cold) and -29.6 dB at ff with R +15% and C +10% (ff_rc_high), against -38.3 at slow, and the worst of the psrr bench's 30 seeds read 15.6 dB at ss_cold and 23.4 dB at ss with R and C low (ss_rc_low), against 18.6 at slow (commit 27e25f3). Both rows were already open at the locked corners. At ff_rc_high the gain of the chain rises with R (see the note on the Cherry-Hooper gain), which carries the supply ripple with it. No fix yet.
