@@ -21,20 +21,61 @@ CONFIG = "signoff/crossed.toml"
 @dataclass(frozen=True)
 class Corner:
     name: str
-    label: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+
+    @property
+    def label(self):
+        spread = "R and C nominal" if self.rscale == self.cscale == 1 else \
+            f"R {100 * (self.rscale - 1):+.0f}%, C {100 * (self.cscale - 1):+.0f}%"
+        return f"{self.process}, {self.vdd:g} V, {self.temp:g} °C, {spread}"
 
 
 LOCKED = (
-    Corner("typ", "tt, 0.70 V, 25 °C, R and C nominal"),
-    Corner("slow", "ss, 0.665 V, 100 °C, R +15%, C +10%"),
-    Corner("fast", "ff, 0.735 V, -40 °C, R -15%, C -10%"),
+    Corner("typ", "tt", 0.70, 25, 1.0, 1.0),
+    Corner("slow", "ss", 0.665, 100, 1.15, 1.10),
+    Corner("fast", "ff", 0.735, -40, 0.85, 0.90),
 )
 CROSSINGS = (
-    Corner("ss_cold", "ss, 0.665 V, -40 °C, R +15%, C +10%"),
-    Corner("ff_hot_low", "ff, 0.665 V, 100 °C, R -15%, C -10%"),
-    Corner("ss_rc_low", "ss, 0.665 V, 100 °C, R -15%, C -10%"),
-    Corner("ff_rc_high", "ff, 0.735 V, -40 °C, R +15%, C +10%"),
+    Corner("ss_cold", "ss", 0.665, -40, 1.15, 1.10),
+    Corner("ff_hot_low", "ff", 0.665, 100, 0.85, 0.90),
+    Corner("ss_rc_low", "ss", 0.665, 100, 0.85, 0.90),
+    Corner("ff_rc_high", "ff", 0.735, -40, 1.15, 1.10),
 )
+HELD = {"chwire": 1.0, "aggr_mvpp": 35.0}
+
+_HEADER_PARAM = re.compile(r"^\.param (\w+)=(\S+)\s*$", re.M)
+_HEADER_TEMP = re.compile(r"^\.temp (\S+)\s*$", re.M)
+_HEADER_MODELS = re.compile(r"^\.include \S*/7nm_(\w\w)\.pm\s*$", re.M)
+
+
+def check_header(text, corner):
+    """Compare the first process, temperature and parameters of a run's header with its corner."""
+    models, temps = _HEADER_MODELS.findall(text), _HEADER_TEMP.findall(text)
+    params = {}
+    for name, value in _HEADER_PARAM.findall(text):
+        params.setdefault(name, value)
+    found = {"process": models[0].lower() if models else None, "temp": temps[0] if temps else None,
+             **{name: params.get(name) for name in ("vdd", "rscale", "cscale", *HELD)}}
+    wanted = {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "rscale": corner.rscale,
+              "cscale": corner.cscale, **HELD}
+    wrong = []
+    for name, value in wanted.items():
+        if name == "process":
+            same = found[name] == value
+        else:
+            try:
+                same = found[name] is not None and math.isclose(float(found[name]), value, abs_tol=1e-9)
+            except ValueError:
+                same = False
+        if not same:
+            wrong.append(f"{name} {found[name]} instead of {value:g}" if name != "process"
+                         else f"process {found[name]} instead of {value}")
+    return wrong
+
 
 # The afe and psrr benches also carry rows at chwire = 2, which signoff sim would add as a second
 # parameter point, so both are held at the nominal wire load.
@@ -133,6 +174,16 @@ def read_run(runs, bench, crossing):
         if not path.exists():
             raise RunFailed(f"{bench} at {crossing}: {path} is missing")
     record = json.loads(record_path.read_text())
+
+    # the header that signoff wrote must hold the corner's settings
+    headers = [*base.glob(f"{crossing}/spec/{bench}/*/header.spice"), *base.glob(f"{crossing}/spec/{bench}/*/run.sp")]
+    if not headers:
+        raise RunFailed(f"{bench} at {crossing}: no header.spice or run.sp")
+    corner = next(corner for corner in LOCKED + CROSSINGS if corner.name == crossing)
+    for header in headers:
+        wrong = check_header(header.read_text(errors="replace")[:4000], corner)
+        if wrong:
+            raise RunFailed(f"{bench} at {crossing}: {header} has {', '.join(wrong)}")
     output = output_path.read_text(errors="replace")
     if record["exit"] not in (0, 1):
         raise RunFailed(f"{bench} at {crossing}: signoff sim exited {record['exit']}")
@@ -219,11 +270,11 @@ def write_doc(runs, doc, with_psrr):
     plan = {bench: [corner.name for corner in LOCKED + CROSSINGS] for bench in BENCHES}
     if with_psrr:
         plan["psrr"] = list(PSRR_CROSSINGS)
-    labels = {crossing.name: crossing.label for crossing in CROSSINGS}
 
     failures = []
     sections = []
     all_misses = []
+    records = []
     for bench, crossings in plan.items():
         runs_by_crossing = {}
         for crossing in crossings:
@@ -234,6 +285,7 @@ def write_doc(runs, doc, with_psrr):
                 progress(str(error))
         table, misses = bench_table(rows, bench, crossings, runs_by_crossing)
         all_misses += misses
+        records += [record for record, *_ in runs_by_crossing.values()]
         made_by = [f"- {crossing}: `{record['command']}` on commit {record['commit']}, "
                    f"{record['cpu_s'] / 60:.2f} CPU minutes"
                    for crossing, (record, *_) in runs_by_crossing.items()]
@@ -245,21 +297,37 @@ def write_doc(runs, doc, with_psrr):
     miss_lines = [f"- {bench} at {crossing}: `{figure}` = {value} misses {', '.join(names)}"
                   for bench, crossing, figure, value, names in all_misses] or ["- none"]
     failed_lines = [f"- {text}" for text in failures] or ["- none"]
+    cpu_minutes = sum(record["cpu_s"] for record in records) / 60
+    commits = sorted({record["commit"] for record in records})
     text = "\n".join([
         "# Crossed corners",
         "",
-        "<!-- Generated by dumrx/crossed.py (make crossed) from the runs' spec/values.csv and signoff's output. Do not edit. -->",
+        "<!-- Generated by dumrx/crossed.py (make crossed) from the runs' spec/values.csv, headers and signoff's"
+        " output. Do not edit. -->",
         "",
         "The locked corners pair the ss devices with high resistors and capacitors and the ff devices with low",
-        "ones. The specification's ranges also allow the crossings below, which are defined as corners in",
-        "`signoff/crossed.toml` and run outside CI. Each block's deck bench is run once at each crossing,",
-        "and at the locked corners for comparison, through the same configuration.",
+        "ones. The specification's ranges also allow the four crossings below. Every block's deck bench (afe,",
+        "slicer, pi, demux, supply and bias) is run once at each crossing and, for comparison, at the three",
+        "locked corners, and the psrr bench with its 30 seeds at ss_cold and ss_rc_low. None of these runs is",
+        "part of CI.",
         "",
         *crossing_table,
         "",
-        "A figure in bold misses a row of the locked limits or a project row, and every row on a figure is",
-        "applied at every crossing, including the rows that CI reads at one corner only. Stretch rows are",
-        "named only where no gating row reads the figure. Figures without a row are printed for comparison.",
+        "The corners are defined in `signoff/crossed.toml`, which includes the lane's configuration. They",
+        "cannot be set with `signoff sim --at rscale=...`, because signoff refuses a parameter that the deck's",
+        "own text does not name, although the cells use it. The afe and psrr benches are held at `chwire = 1`",
+        "and the psrr bench at `aggr_mvpp = 35` with `--at`, since other rows would add those parameter points.",
+        "Before its figures are used, each run's header is compared with its corner's process, supply,",
+        "temperature, rscale, cscale, chwire and aggr_mvpp.",
+        "",
+        "You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one",
+        "ngspice thread. These runs took {:.1f} CPU minutes in all (signoff and ngspice, user plus sys), on"
+        " commits {}.".format(cpu_minutes, ", ".join(commits)),
+        "",
+        "A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,",
+        "signoff sim applies every row of a bench at the corner given, including the rows that CI reads at",
+        "one corner only. Stretch rows are named only where no gating row reads the figure, and figures",
+        "without a row are shown for comparison.",
         "",
         "## Figures",
         "",

@@ -14,9 +14,22 @@ ROWS = {
 }
 
 
+HEADERS = {
+    "ss_cold": ("SS", -40, 0.665, 1.15, 1.1),
+    "ff_hot_low": ("FF", 100, 0.665, 0.85, 0.9),
+}
+
+
+def header(process, temp, vdd, rscale, cscale, chwire=1.0):
+    return (f"* run\n.include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n.option seed=1\n.temp {temp}\n"
+            f".param vdd={vdd}\n.param rscale={rscale}\n.param cscale={cscale}\n.param chwire={chwire}\n"
+            ".param aggr_mvpp=35\n.include cells.spice\n.param vdd=0.7\n")
+
+
 def write_run(runs, crossing, bandwidth, supply_gain, exit_code=1, figure_line=None, values=None, verdicts=None):
     folder = runs / "afe" / crossing / "spec"
-    folder.mkdir(parents=True)
+    (folder / "afe" / crossing).mkdir(parents=True)
+    (folder / "afe" / crossing / "run.sp").write_text(header(*HEADERS[crossing]))
     record = {"bench": "afe", "crossing": crossing, "command": f"signoff sim x afe --corner {crossing}",
               "commit": "abc1234", "exit": exit_code, "cpu_s": 9.6, "wall_s": 9.1}
     (runs / "afe" / f"{crossing}.json").write_text(json.dumps(record))
@@ -122,3 +135,35 @@ def test_command_holds_the_wire_load_for_afe_only():
     assert afe[:6] == ["signoff", "sim", "signoff/crossed.toml", "afe", "--corner", "ss_rc_low"]
     assert "chwire=1" in afe
     assert "--at" not in crossed.command("pi", "ss_rc_low", "build/x")
+
+
+@pytest.mark.parametrize("setting, wrong", [(("FF", -40, 0.665, 1.15, 1.1), "process ff"),
+                                            (("SS", 100, 0.665, 1.15, 1.1), "temp 100"),
+                                            (("SS", -40, 0.7, 1.15, 1.1), "vdd 0.7"),
+                                            (("SS", -40, 0.665, 0.85, 1.1), "rscale 0.85"),
+                                            (("SS", -40, 0.665, 1.15, 0.9), "cscale 0.9")])
+def test_header_that_missed_its_corner_fails(tmp_path, setting, wrong):
+    write_run(tmp_path, "ss_cold", 12.4, -46.0)
+    (tmp_path / "afe" / "ss_cold" / "spec" / "afe" / "ss_cold" / "run.sp").write_text(header(*setting))
+    with pytest.raises(RunFailed, match=wrong):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+def test_header_with_doubled_wire_load_fails(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -46.0)
+    (tmp_path / "afe" / "ss_cold" / "spec" / "afe" / "ss_cold" / "run.sp").write_text(
+        header(*HEADERS["ss_cold"], chwire=2))
+    with pytest.raises(RunFailed, match="chwire 2"):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+def test_missing_header_fails(tmp_path):
+    write_run(tmp_path, "ss_cold", 12.4, -46.0)
+    (tmp_path / "afe" / "ss_cold" / "spec" / "afe" / "ss_cold" / "run.sp").unlink()
+    with pytest.raises(RunFailed, match="no header"):
+        crossed.read_run(tmp_path, "afe", "ss_cold")
+
+
+def test_corner_labels():
+    assert crossed.CROSSINGS[2].label == "ss, 0.665 V, 100 °C, R -15%, C -10%"
+    assert crossed.LOCKED[0].label == "tt, 0.7 V, 25 °C, R and C nominal"

@@ -51,65 +51,119 @@ Made by:
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| `ib_mv` |  | 401.7 | no run | no run | no run |
-| `tq` |  | 3.085e-09 to 1.333e-08 | no run | no run | no run |
-| `tqe` |  | 3.098e-09 to 1.301e-08 | no run | no run | no run |
-| `offset_mv` |  | -0.75 | no run | no run | no run |
-| `step_mv` |  | 2.394 | no run | no run | no run |
-| `range_lo_mv` |  | -323.8 | no run | no run | no run |
-| `range_hi_mv` |  | 320.8 | no run | no run | no run |
-| `e_offset_mv` |  | -2 | no run | no run | no run |
-| `e_step_mv` |  | 5.531 | no run | no run | no run |
-| `e_range_lo_mv` |  | -542 | no run | no run | no run |
-| `e_range_hi_mv` |  | 537 | no run | no run | no run |
-| `tr` |  | 1.486e-09 to 4.051e-09 | no run | no run | no run |
-| `tf` |  | 1.821e-09 to 4.386e-09 | no run | no run | no run |
-| `idd` |  | -7.36e-05 | no run | no run | no run |
-| `qclk` |  | -7.762e-17 | no run | no run | no run |
-| `idde` |  | -7.975e-05 | no run | no run | no run |
-| `qclke` |  | -8.532e-17 | no run | no run | no run |
-| `clk_to_q_2mv_ps` |  | 60.93 | no run | no run | no run |
-| `power_uw` |  | 48.94 | no run | no run | no run |
-| `clk_cap_ff` |  | 0.1167 | no run | no run | no run |
-| `e_clk_to_q_2mv_ps` |  | 66.4 | no run | no run | no run |
-| `e_power_uw` |  | 53.03 | no run | no run | no run |
-| `e_clk_cap_ff` |  | 0.1283 | no run | no run | no run |
 
 Made by:
 
-- ss_cold: `signoff sim signoff/crossed.toml slicer --corner ss_cold -j 1 --out build/crossed/slicer/ss_cold` on commit 27e25f3, 4.31 CPU minutes
 
 ### pi
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
+| `end_ns` |  | 42.96 | 42.96 | 42.96 | no run |
+| `irx` |  | -0.0007119 | -0.0007878 | -0.0006999 | no run |
+| `ipi` |  | -0.001795 | -0.001929 | -0.001782 | no run |
+| `ibuf` |  | -0.0005361 | -0.000889 | -0.0006949 | no run |
+| `clk_rx_mw` |  | 0.4734 | 0.5239 | 0.4654 | no run |
+| `pi_mw` |  | 1.193 | 1.283 | 1.185 | no run |
+| `clk_buf_mw` |  | 0.3565 | 0.5912 | 0.4621 | no run |
+| `vib_pi` |  | 0.3679 | 0.2997 | 0.3622 | no run |
+| `vib_rx` |  | 0.3679 | 0.2997 | 0.3622 | no run |
+| `steps` | at least 64 (pi_steps) | 64 | 64 | 64 | no run |
+| `nonmonotonic_steps` | at most 0 (pi_monotonic) | **1** | 0 | 0 | no run |
+| `inl_ui` | at most 0.15 (pi_inl) | 0.0652 | 0.03049 | 0.03022 | no run |
+| `dnl_ui` |  | 0.0661 | 0.033 | 0.02882 | no run |
+| `step_ps` |  | 4.984 | 4.988 | 4.987 | no run |
+| `spacing_err_ps` |  | 0.009961 | 0.001148 | 0.0009667 | no run |
+| `delay_ps` |  | 195.4 | 173.2 | 191.2 | no run |
+| `period_min_ps` |  | 316.2 | 318.3 | 318.2 | no run |
+| `period_max_ps` |  | 330 | 327.4 | 327.6 | no run |
+| `pulse_min_ps` |  | 153.2 | 131.6 | 150.5 | no run |
 
 Made by:
 
+- ss_cold: `signoff sim signoff/crossed.toml pi --corner ss_cold -j 1 --out build/crossed/pi/ss_cold` on commit 1212e1c-dirty, 0.90 CPU minutes
+- ff_hot_low: `signoff sim signoff/crossed.toml pi --corner ff_hot_low -j 1 --out build/crossed/pi/ff_hot_low` on commit 1212e1c-dirty, 1.01 CPU minutes
+- ss_rc_low: `signoff sim signoff/crossed.toml pi --corner ss_rc_low -j 1 --out build/crossed/pi/ss_rc_low` on commit 1212e1c-dirty, 0.83 CPU minutes
 
 ### demux
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
+| `order_errors` | at most 0 (demux_order) | 0 | 0 | 0 | no run |
+| `checked_bits` | at least 80 (demux_checked) | 120 | 120 | 120 | no run |
+| `checked_data_bits` |  | 96 | 96 | 96 | no run |
+| `checked_error_bits` |  | 24 | 24 | 24 | no run |
+| `slicer_errors` |  | 0 | 0 | 0 | no run |
+| `retime_errors` |  | 0 | 0 | 0 | no run |
+| `latency_ps` |  | 1346 | 1332 | 1351 | no run |
+| `valid_before_clkq_ps` |  | 338.2 | 335.2 | 340 | no run |
+| `held_after_clkq_ps` |  | 299.6 | 303.4 | 298.1 | no run |
+| `capture_setup_ps` |  | 103.7 | 114.8 | 99.1 | no run |
+| `capture_hold_ps` |  | 195.4 | 187 | 197.2 | no run |
+| `retime_setup_ps` |  | 57.7 | 64.2 | 57.8 | no run |
+| `retime_hold_ps` |  | 98.5 | 93 | 98.6 | no run |
+| `power_uw` |  | 54.7 | 62.3 | 52.9 | no run |
+| `cin_clk0_ff` |  | 0.201 | 0.266 | 0.206 | no run |
+| `cin_clk90_ff` |  | 0.201 | 0.266 | 0.206 | no run |
+| `cin_clk180_ff` |  | 0.201 | 0.266 | 0.206 | no run |
+| `cin_clk270_ff` |  | 0.201 | 0.266 | 0.206 | no run |
 
 Made by:
 
+- ss_cold: `signoff sim signoff/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 574748e, 2.32 CPU minutes
+- ff_hot_low: `signoff sim signoff/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 574748e, 2.17 CPU minutes
+- ss_rc_low: `signoff sim signoff/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 2a87310, 2.28 CPU minutes
 
 ### supply
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
+| `gain_peak` | at most 1.5 (supply_gain) | 1.273 | 1.479 | 1.479 | 1.273 |
+| `f_peak_mhz` |  | 375.8 | 449.3 | 449.3 | 375.8 |
+| `die_max` |  | 0.6863 | 0.6909 | 0.6909 | 0.7559 |
+| `die_min` |  | 0.6373 | 0.6331 | 0.6331 | 0.7069 |
+| `agg_max` |  | 0.0175 | 0.0175 | 0.0175 | 0.0175 |
+| `agg_min` |  | -0.0175 | -0.0175 | -0.0175 | -0.0175 |
+| `die_pp_mv` |  | 48.96 | 57.8 | 57.8 | 48.96 |
+| `agg_pp_mv` |  | 35 | 35 | 35 | 35 |
 
 Made by:
 
+- ss_cold: `signoff sim signoff/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 2a87310, 0.02 CPU minutes
+- ff_hot_low: `signoff sim signoff/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit 2a87310, 0.02 CPU minutes
+- ss_rc_low: `signoff sim signoff/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit 2a87310, 0.02 CPU minutes
+- ff_rc_high: `signoff sim signoff/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit 2a87310, 0.02 CPU minutes
 
 ### bias
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
+| `diode_err_pct` |  | 0.8315 | 2.967 | 0.9419 | 2.331 |
+| `range_err_pct` |  | 2.015 | 4.12 | 2.595 | 4.056 |
+| `worst_err_pct` |  | 2.015 | 4.12 | 2.595 | 4.056 |
+| `power_uw` |  | 238.6 | 245.8 | 241.4 | 270.1 |
+| `vib_min_mv` |  | 389.6 | 325.6 | 376.4 | 347.4 |
+| `vib_max_mv` |  | 389.6 | 325.6 | 376.4 | 347.4 |
 
 Made by:
 
+- ss_cold: `signoff sim signoff/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 2a87310, 0.02 CPU minutes
+- ff_hot_low: `signoff sim signoff/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit 2a87310, 0.02 CPU minutes
+- ss_rc_low: `signoff sim signoff/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit 2a87310, 0.02 CPU minutes
+- ff_rc_high: `signoff sim signoff/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit 2a87310, 0.02 CPU minutes
+
+### psrr
+
+| Figure | Limit | ss_cold | ss_rc_low |
+|---|---|---|---|
+| `psrr_db` | at least 30 (psrr) | **15.61** | **23.41** |
+| `samples` | at least 30 (psrr_samples) | 30 | 30 |
+| `psrr_median_db` |  | 23.75 | 31.47 |
+
+Made by:
+
+- ss_cold: `signoff sim signoff/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 2a87310, 1.03 CPU minutes
+- ss_rc_low: `signoff sim signoff/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit 2a87310, 0.48 CPU minutes
 
 ## Misses
 
@@ -117,25 +171,15 @@ Made by:
 - afe at ss_cold: `supply_gain_db` = -34.63 misses afe_supply_gain
 - afe at ff_hot_low: `supply_gain_db` = -37.05 misses afe_supply_gain
 - afe at ff_rc_high: `supply_gain_db` = -29.6 misses afe_supply_gain
+- pi at ss_cold: `nonmonotonic_steps` = 1 misses pi_monotonic
+- psrr at ss_cold: `psrr_db` = 15.61 misses psrr, ch_wire2x_psrr, psrr_every_corner
+- psrr at ss_rc_low: `psrr_db` = 23.41 misses psrr, ch_wire2x_psrr, psrr_every_corner
 
 ## Runs without figures
 
-- slicer at ff_hot_low: build/crossed/slicer/ff_hot_low.json is missing
-- slicer at ss_rc_low: build/crossed/slicer/ss_rc_low.json is missing
-- slicer at ff_rc_high: build/crossed/slicer/ff_rc_high.json is missing
-- pi at ss_cold: build/crossed/pi/ss_cold.json is missing
-- pi at ff_hot_low: build/crossed/pi/ff_hot_low.json is missing
-- pi at ss_rc_low: build/crossed/pi/ss_rc_low.json is missing
-- pi at ff_rc_high: build/crossed/pi/ff_rc_high.json is missing
-- demux at ss_cold: build/crossed/demux/ss_cold.json is missing
-- demux at ff_hot_low: build/crossed/demux/ff_hot_low.json is missing
-- demux at ss_rc_low: build/crossed/demux/ss_rc_low.json is missing
-- demux at ff_rc_high: build/crossed/demux/ff_rc_high.json is missing
-- supply at ss_cold: build/crossed/supply/ss_cold.json is missing
-- supply at ff_hot_low: build/crossed/supply/ff_hot_low.json is missing
-- supply at ss_rc_low: build/crossed/supply/ss_rc_low.json is missing
-- supply at ff_rc_high: build/crossed/supply/ff_rc_high.json is missing
-- bias at ss_cold: build/crossed/bias/ss_cold.json is missing
-- bias at ff_hot_low: build/crossed/bias/ff_hot_low.json is missing
-- bias at ss_rc_low: build/crossed/bias/ss_rc_low.json is missing
-- bias at ff_rc_high: build/crossed/bias/ff_rc_high.json is missing
+- slicer at ss_cold: unreadable value 'tq=3.0849e-09..1.3326e-08'
+- slicer at ff_hot_low: unreadable value 'tq=4.3601e-09..1.1717e-08'
+- slicer at ss_rc_low: unreadable value 'tq=4.6916e-09..1.2375e-08'
+- slicer at ff_rc_high: unreadable value 'tq=2.7492e-09..1.363e-08'
+- pi at ff_rc_high: unreadable figure "the post of bench pi exited with 1: ModuleNotFoundError: No module named 'numpy'; see build/crossed/pi/ff_rc_high/spec/pi/ff_rc_high/post.log"
+- demux at ff_rc_high: unreadable figure 'ngspice: Error: Transient op failed'
