@@ -81,6 +81,14 @@ at fast. The handed-over clk0 phase lies within 1.6 ps of the one that the model
 (`sample_offset_ps`), and within 1.7 ps with 70 mVpp. The die supply swings 53.1, 49.9 and 55.4 mVpp
 over the judged bits at typ, slow and fast (`die_pp_mv`).
 
+The locked corners pair ss devices with high resistors and capacitors and ff devices with low ones.
+`make crossed CROSSED_PSRR=1` runs every block's deck bench, outside CI, at the four crossings that the
+specification's ranges also allow, and writes `doc/crossed_corners.md`. There the front end's
+transimpedance falls to 57.9 dBΩ at ss with R and C 15% and 10% low, because each Cherry-Hooper stage's
+gain follows its resistors rather than their ratio. The I interpolator takes one backward step at -40 °C
+with R and C high, at ss and at ff. The demux bench finds no operating point at ff, -40 °C with R and C
+high. Each of these has a note in `doc/failures.md`.
+
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
 clock jitter and the afe bench's slicer-input noise integrated to 100 GHz (17.7, 15.2 and 16.9 mV
 rms, or 4.49, 5.14 and 4.20 µA rms at the input). That noise is an upper bound, because the slicer's
@@ -143,10 +151,12 @@ interpolators and buffers with their routes) and `spice/lane.sp` (the whole lane
 above. Design failures met on the way, with their causes and fixes, are in `doc/failures.md`. The
 design review table is `doc/design_review.rst`.
 
-The gain of each Cherry-Hooper stage follows a ratio of resistors. Its tails copy a reference that
-runs in weak inversion, so the current is PTAT over the reference resistor and every gm that copies
-it follows 1/R. The chain spreads 2.7 dB over the corners instead of 13.3 dB, and its tails no
-longer follow the supply. The photodiode's returns are current sources referred to their own rails,
+The gain of each Cherry-Hooper stage is meant to follow a ratio of resistors. Its tails copy a
+reference that runs in weak inversion, so the current is PTAT over the reference resistor. The chain
+spreads 2.7 dB over the locked corners instead of 13.3 dB, and its tails no longer follow the supply.
+The pairs run in moderate inversion, though, so their gm rises less than the current, and with the
+resistors crossed against the process the spread grows to 22.5 dB (57.9 to 80.4 dBΩ in
+`doc/crossed_corners.md`). The photodiode's returns are current sources referred to their own rails,
 so the supply no longer enters through bias resistors, and a 25 kΩ resistor from vdd to padn
 balances the ripple currents that the source and the sink still carry.
 

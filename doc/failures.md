@@ -240,3 +240,6 @@ At ff, 0.735 V and -40 °C with R +15% and C +10% (demux bench, crossed corner f
 
 ## afe and psrr: supply rejection worse at the cold slow crossing
 The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40 °C (ss_cold) and -29.6 dB at ff with R +15% and C +10% (ff_rc_high), against -38.3 at slow, and the worst of the psrr bench's 30 seeds read 15.6 dB at ss_cold and 23.4 dB at ss with R and C low (ss_rc_low), against 18.6 at slow (commit 27e25f3). Both rows were already open at the locked corners. At ff_rc_high the gain of the chain rises with R (see the note on the Cherry-Hooper gain), which carries the supply ripple with it. No fix yet.
+
+## model: the jitter case fails at both R and C crossings
+The model bench was run at the two crossings of the resistors and capacitors, through `--at` on the locked corners, since `dumrx/lane.py` takes its time steps by corner name (`signoff sim signoff/lane.toml model --corner slow --at rscale=0.85 --at cscale=0.90 --at aggr_mvpp=35 --at chwire=1`, and `--corner fast --at rscale=1.15 --at cscale=1.10`, commit abd52ad). At ss with R and C low the linear pulse peak is 73.3 mV, the model's eye is 66.8 mV high against the lane's 100 mV row, the 1e-6 noise eye is closed (`noise_eye_width_ui` 0 on 7.4 mV rms), the sensitivity estimate is 149.5 µApp and the jitter case makes 15 errors in 1,000,000 bits. At ff with R and C high the linear pulse peak is 1021 mV, the chain compresses by 9.5 dB, the clock model misses its run by 39.7%, and the jitter case makes 1239 errors on the model (the checker's count reads 65535) with a peak phase error of 0.50 UI, so the loop slips. Both follow from the Cherry-Hooper gain's spread in the note above. No fix yet.
