@@ -321,8 +321,9 @@ def write_doc(runs, doc, with_psrr):
         "temperature, rscale, cscale, chwire and aggr_mvpp.",
         "",
         "You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one",
-        "ngspice thread. These runs took {:.1f} CPU minutes in all (signoff and ngspice, user plus sys), on"
-        " commits {}.".format(cpu_minutes, ", ".join(commits)),
+        "ngspice thread.",
+        "These runs took {:.1f} CPU minutes in all (signoff and ngspice, user plus sys), on commits {}.".format(
+            cpu_minutes, ", ".join(commits)),
         "",
         "A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,",
         "signoff sim applies every row of a bench at the corner given, including the rows that CI reads at",

@@ -26,7 +26,8 @@ Before its figures are used, each run's header is compared with its corner's pro
 temperature, rscale, cscale, chwire and aggr_mvpp.
 
 You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one
-ngspice thread. These runs took 57.7 CPU minutes in all (signoff and ngspice, user plus sys), on commits abd52ad, abd52ad-dirty.
+ngspice thread.
+These runs took 57.2 CPU minutes in all (signoff and ngspice, user plus sys), on commits 9a200b6, abd52ad.
 
 A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,
 signoff sim applies every row of a bench at the corner given, including the rows that CI reads at
@@ -165,8 +166,8 @@ Made by:
 
 - typ: `signoff sim signoff/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit abd52ad, 2.66 CPU minutes
 - slow: `signoff sim signoff/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit abd52ad, 2.51 CPU minutes
-- fast: `signoff sim signoff/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit abd52ad-dirty, 2.56 CPU minutes
-- ss_cold: `signoff sim signoff/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit abd52ad-dirty, 2.60 CPU minutes
+- fast: `signoff sim signoff/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 9a200b6, 2.60 CPU minutes
+- ss_cold: `signoff sim signoff/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 9a200b6, 2.23 CPU minutes
 - ff_hot_low: `signoff sim signoff/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit abd52ad, 2.36 CPU minutes
 - ss_rc_low: `signoff sim signoff/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit abd52ad, 2.24 CPU minutes
 
@@ -185,10 +186,10 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim signoff/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit abd52ad-dirty, 0.02 CPU minutes
-- slow: `signoff sim signoff/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit abd52ad-dirty, 0.02 CPU minutes
-- fast: `signoff sim signoff/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit abd52ad-dirty, 0.02 CPU minutes
-- ss_cold: `signoff sim signoff/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit abd52ad-dirty, 0.02 CPU minutes
+- typ: `signoff sim signoff/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit 9a200b6, 0.02 CPU minutes
+- slow: `signoff sim signoff/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit 9a200b6, 0.02 CPU minutes
+- fast: `signoff sim signoff/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit 9a200b6, 0.02 CPU minutes
+- ss_cold: `signoff sim signoff/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 9a200b6, 0.02 CPU minutes
 - ff_hot_low: `signoff sim signoff/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit abd52ad, 0.02 CPU minutes
 - ss_rc_low: `signoff sim signoff/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit abd52ad, 0.02 CPU minutes
 - ff_rc_high: `signoff sim signoff/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit abd52ad, 0.02 CPU minutes
@@ -206,10 +207,10 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim signoff/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit abd52ad-dirty, 0.02 CPU minutes
-- slow: `signoff sim signoff/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit abd52ad-dirty, 0.02 CPU minutes
-- fast: `signoff sim signoff/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit abd52ad-dirty, 0.02 CPU minutes
-- ss_cold: `signoff sim signoff/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit abd52ad-dirty, 0.02 CPU minutes
+- typ: `signoff sim signoff/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit 9a200b6, 0.02 CPU minutes
+- slow: `signoff sim signoff/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit 9a200b6, 0.02 CPU minutes
+- fast: `signoff sim signoff/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit 9a200b6, 0.02 CPU minutes
+- ss_cold: `signoff sim signoff/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 9a200b6, 0.02 CPU minutes
 - ff_hot_low: `signoff sim signoff/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit abd52ad, 0.02 CPU minutes
 - ss_rc_low: `signoff sim signoff/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit abd52ad, 0.02 CPU minutes
 - ff_rc_high: `signoff sim signoff/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit abd52ad, 0.02 CPU minutes
@@ -224,7 +225,7 @@ Made by:
 
 Made by:
 
-- ss_cold: `signoff sim signoff/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit abd52ad-dirty, 1.17 CPU minutes
+- ss_cold: `signoff sim signoff/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 9a200b6, 1.04 CPU minutes
 - ss_rc_low: `signoff sim signoff/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit abd52ad, 0.48 CPU minutes
 
 ## Misses

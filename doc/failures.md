@@ -230,16 +230,16 @@ The samples spread 0.6 to 0.7 UI pp. Untracked jitter takes 0.3 UI of it and the
 With the aggressor of random dwells and the bench clocks' corners written to seven digits, the fast lane at 70 mVpp stopped at 9.33 ns of its 14.64 ns on a time step too small at xpackage.vdd_mid, in two CI runs, while the 35 mVpp lane ran through. Run on its own with the same deck, a 1 GOhm shunt lowered to 10 MOhm stopped at 14.13 ns and first-order gear at 66 ps, while a 1.5 ps maximum step ran through with no error in 127 bits at 525 CPU s against about 400 at 2 ps. The fast lane now runs at 1.5 ps, and in the CI run on da17440 both fast lanes ran through with no error at 9.7 and 9.8 CPU minutes.
 
 ## ch_stage: gain follows the resistors at crossed corners
-Run at the crossed corners (afe bench, commit 27e25f3), the transimpedance read 57.9 dBΩ with ss devices and resistors 15% low (ss_rc_low) and 80.4 dBΩ with ff devices and resistors 15% high (ff_rc_high), against 69.4 and 72.1 at the locked slow and fast corners, so the front end spreads 22.5 dB instead of 2.7 dB and misses the 66 dBΩ row at ss_rc_low. Operating points and 500 MHz gains of the same decks, stage by stage, showed each Cherry-Hooper stage at 5.2 dB at ss_rc_low against 7.8 dB at slow, and at 7.6, 8.7 and 9.6 dB at typ with the resistors 15% low, nominal and 15% high. The tail currents do follow 1/Rs (the drop on R1 rose 30% when the resistors fell 26%), but the pairs run at about 4 µA a fin, in moderate inversion, so their gm rises much less than the current and the stage gain follows R^0.7 at typ and nearly R at ss and 100 °C. The locked corners hide this, because they pair the ss devices with high resistors, which makes up their lower gm. The TIA adds 2.6 dB of the same sign through its feedback resistor. No fix yet. A ratio of resistors needs the pairs in weak inversion, several times wider, which costs bandwidth at slow, or a gain loop that measures the swing.
+Run at the crossed corners (afe bench, commit abd52ad), the transimpedance read 57.9 dBΩ with ss devices and resistors 15% low (ss_rc_low) and 80.4 dBΩ with ff devices and resistors 15% high (ff_rc_high), against 69.4 and 72.1 at the locked slow and fast corners, so the front end spreads 22.5 dB instead of 2.7 dB and misses the 66 dBΩ row at ss_rc_low. Operating points and 500 MHz gains of the same decks, stage by stage, showed each Cherry-Hooper stage at 5.2 dB at ss_rc_low against 7.8 dB at slow, and at 7.6, 8.7 and 9.6 dB at typ with the resistors 15% low, nominal and 15% high. The tail currents do follow 1/Rs (the drop on R1 rose 30% when the resistors fell 26%), but the pairs run at about 4 µA a fin, in moderate inversion, so their gm rises much less than the current and the stage gain follows R^0.7 at typ and nearly R at ss and 100 °C. The locked corners hide this, because they pair the ss devices with high resistors, which makes up their lower gm. The TIA adds 2.6 dB of the same sign through its feedback resistor. No fix yet. A ratio of resistors needs the pairs in weak inversion, several times wider, which costs bandwidth at slow, or a gain loop that measures the swing.
 
 ## pi: a backward step at -40 °C with high R and C
-At ss, 0.665 V and -40 °C with R and C high (pi bench, crossed corner ss_cold, commit 27e25f3) the I interpolator stepped by +6.4 ps from code 47 to 48 and by -0.29 ps from 48 to 49, so `nonmonotonic_steps` read 1 and the DNL 0.066 UI, while the INL stayed at 0.065 UI. At ff, 0.735 V and -40 °C with R and C high (ff_rc_high, commit 2a87310) the same step read +7.0 and -0.87 ps. The Q interpolator stepped forward at those codes (1.7 and 1.2 ps). The step sits at the 47/48 quadrant boundary, where an axis changes sign, and no locked corner shows it (0 steps, DNL at most 0.060 UI). No fix yet, and the cause inside the interpolator was not traced.
+At ss, 0.665 V and -40 °C with R and C high (pi bench, crossed corner ss_cold, commit abd52ad) the I interpolator stepped by +6.4 ps from code 47 to 48 and by -0.29 ps from 48 to 49, so `nonmonotonic_steps` read 1 and the DNL 0.066 UI, while the INL stayed at 0.065 UI. At ff, 0.735 V and -40 °C with R and C high (ff_rc_high, same commit) the same step read +7.0 and -0.87 ps. The Q interpolator stepped forward at those codes (1.7 and 1.2 ps). The step sits at the 47/48 quadrant boundary, where an axis changes sign, and no locked corner shows it (0 steps, DNL at most 0.060 UI). No fix yet, and the cause inside the interpolator was not traced.
 
 ## demux bench: no operating point at ff with high R
-At ff, 0.735 V and -40 °C with R +15% and C +10% (demux bench, crossed corner ff_rc_high, commit 27e25f3) ngspice found no operating point: gmin and source stepping failed and every node of the slicers, the bench clocks and the demux read nan. The same deck found it with rscale at 1.12, 1.16 and 1.3 and at -39 °C, but not at 1.15 or 1.2, and more gmin and source steps or a 1e12 ohm shunt did not help, so the operating point exists on both sides and Newton misses it from its starting point. The lane decks hold the clocks low with `.ic` for the operating point, and the demux bench does not. No fix yet.
+At ff, 0.735 V and -40 °C with R +15% and C +10% (demux bench, crossed corner ff_rc_high, commit abd52ad) ngspice found no operating point: gmin and source stepping failed and every node of the slicers, the bench clocks and the demux read nan. The same deck found it with rscale at 1.12, 1.16 and 1.3 and at -39 °C, but not at 1.15 or 1.2, and more gmin and source steps or a 1e12 ohm shunt did not help, so the operating point exists on both sides and Newton misses it from its starting point. The lane decks hold the clocks low with `.ic` for the operating point, and the demux bench does not. No fix yet.
 
 ## afe and psrr: supply rejection worse at the cold slow crossing
-The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40 °C (ss_cold) and -29.6 dB at ff with R +15% and C +10% (ff_rc_high), against -38.3 at slow, and the worst of the psrr bench's 30 seeds read 15.6 dB at ss_cold and 23.4 dB at ss with R and C low (ss_rc_low), against 18.6 at slow (commit 27e25f3). Both rows were already open at the locked corners. At ff_rc_high the gain of the chain rises with R (see the note on the Cherry-Hooper gain), which carries the supply ripple with it. No fix yet.
+The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40 °C (ss_cold) and -29.6 dB at ff with R +15% and C +10% (ff_rc_high), against -38.3 at slow, and the worst of the psrr bench's 30 seeds read 15.6 dB at ss_cold and 23.4 dB at ss with R and C low (ss_rc_low), against 18.6 at slow (commits abd52ad and 9a200b6). Both rows were already open at the locked corners. At ff_rc_high the gain of the chain rises with R (see the note on the Cherry-Hooper gain), which carries the supply ripple with it. No fix yet.
 
 ## model: the jitter case fails at both R and C crossings
 The model bench was run at the two crossings of the resistors and capacitors, through `--at` on the locked corners, since `dumrx/lane.py` takes its time steps by corner name (`signoff sim signoff/lane.toml model --corner slow --at rscale=0.85 --at cscale=0.90 --at aggr_mvpp=35 --at chwire=1`, and `--corner fast --at rscale=1.15 --at cscale=1.10`, commit abd52ad). At ss with R and C low the linear pulse peak is 73.3 mV, the model's eye is 66.8 mV high against the lane's 100 mV row, the 1e-6 noise eye is closed (`noise_eye_width_ui` 0 on 7.4 mV rms), the sensitivity estimate is 149.5 µApp and the jitter case makes 15 errors in 1,000,000 bits. At ff with R and C high the linear pulse peak is 1021 mV, the chain compresses by 9.5 dB, the clock model misses its run by 39.7%, and the jitter case makes 1239 errors on the model (the checker's count reads 65535) with a peak phase error of 0.50 UI, so the loop slips. Both follow from the Cherry-Hooper gain's spread in the note above. No fix yet.
