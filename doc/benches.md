@@ -1,0 +1,243 @@
+# Benches
+
+This page gives how each bench of `signoff/lane.toml` drives and measures its block. The
+figures quoted here come from the runs that they name. The figures of the last CI run are in the
+README and, by corner, in `doc/corners.md`.
+
+The lane bench writes the PRBS7 photocurrent as a PWL with two points a transition, at a 6 dB
+extinction ratio, and the deck passes it through the optical channel (a fourth-order Bessel-Thomson
+filter at 9.375 GHz and a 25 GHz photodiode pole, as bench RLC sections behind unity buffers) into
+the 240 fF photodiode. The file is scaled so that the channel's output spans exactly 100 µA. The
+current holds the pattern mean through the operating point and ramps into the first bit over 1 ns. A
+two-level aggressor of `aggr_mvpp` (35 mV) lies in series with the board supply. Each of its dwells
+lasts between 160 and 480 ps, drawn from a fixed seed, and ends on a 20 ps edge towards a level drawn
+afresh, so its steps meet the clocks at every phase while its density at the package resonance
+(376 MHz) stays within 1 dB of a random level every 320 ps. The supply bench carries the same
+aggressor over its first 15.36 ns. The supply and its return each pass 0.5 nH and 0.1 Ω. The first
+32 bits are discarded and the next 127 are judged at the demux outputs. The eye is read on the
+differential slicer input:
+its height is the largest, over sampling phases, of the lowest one less the highest zero, and its
+width is the span of phases at which every judged bit lies on its own side of 0 V. The lane runs at
+a 2 ps maximum step with gear integration at typ and slow and at 1.5 ps at fast, where 2 ps stopped
+on a time step too small with 70 mVpp of aggressor. At fast the bench clocks are B sources,
+which set no breakpoints, the aggressor's file holds only its edges, and every node has a 1 GΩ shunt
+to ground (`LANE_OPTIONS` in `dumrx/lane.py`).
+
+The psrr bench draws each transistor's threshold shift from a hash of the seed and the device's
+hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
+its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
+gain from 10 MHz to 6 GHz.
+
+The crossing bench (`dumrx/pi_cross.py`) runs the interpolator bench's clock path with the demux
+on the four phases. For each quadrant boundary it runs the logic's `cdr` with the loop held in
+Icarus (`benches/pi_cross_tb.sv`), walks the code to the one below the boundary, asks for one step
+up and one back, and writes both interpolators' sign and cell lines, as they change on the word
+clock's edges, into a transient that starts at that code. Going up the cell moves on a rising edge
+and the sign follows half a word (1.28 ns) later. Going down the sign changes first and the cell
+follows half a word later. Both paths' sign lines run 30 ps early or late, and the 30 ps window
+between a sign line's own edge and its skewed edge is centred either on a clk0 rising crossing or in
+the middle of clk0's high time. A short calibration run at code 0 places the windows, and the run
+itself checks them. Over the four boundaries every direction meets every skew and placement once,
+and each sign line meets both skews in both directions. From 1.4 ns on, the bench judges every clk0
+period, the high and low times as shares of their period, runts (swings that pass 20% of the supply
+and return without reaching 80%, or the reverse) and whether each clkq period spans exactly two
+clk0 periods. After each crossing it compares clk0's phase on the last three edges before the next
+change with the line through the four start codes' phases. It prints the same for clk90 without a
+row, and lists each crossing in `crossings.csv`. The runs take gear integration at a 4 ps maximum
+step. At fast every run with the demux stopped on a time step too small, so there the phases carry
+the interpolator bench's 5 fF and clkq is not judged.
+
+These are the crossing bench's figures from `signoff sim` runs of commit 1ef0582, one corner at a
+time, with a load average of about 7 on the 8 cores. The CPU minutes count the bench's process and
+its children (Icarus and ngspice).
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Longest clk0 period (crossing_period_max) | at most 328 ps | 324.6 | 325.3 | 324.2 |
+| Shortest clk0 period (crossing_period_min) | at least 312 ps | 314.8 | 314.1 | 315.3 |
+| Smallest high time (crossing_high) | at least 40% | 46.1 | 46.7 | 43.6 |
+| Smallest low time (crossing_low) | at least 40% | 51.4 | 50.1 | 54.6 |
+| Runts (crossing_runts) | 0 | 0 | 0 | 0 |
+| Phase after a crossing (crossing_phase_error) | at most 0.15 UI | 0.019 | 0.019 | 0.017 |
+| clkq periods not two clk0 periods (crossing_clkq_phase) | 0 at typ and slow | 0 | 0 | |
+| Crossings judged (crossing_count) | at least 8 | 8 | 8 | 8 |
+| CPU minutes | | 2.71 | 2.62 | 0.72 |
+
+The offset bench runs the first 20 of the same seeds, one at a time. An operating point of the
+front end with the seed's mismatch, at the mean photocurrent with the slicers as load, gives its
+differential output offset and common mode. The five slicers with the same seed's mismatch (the
+lane's instance paths, the error slicer at its own sizing) then run short transients on one clock,
+each behind 100 Ω from ideal sources at that output. A ramp of 3 mV a clock period at mid-scale
+trim gives each slicer's untrimmed offset, front end plus its own. The codes follow the search of
+`rtl/offset_cal.sv`, MSB first from 128, in eight runs that each read one decision after three clock
+cycles at the trial codes. A trial bit is kept where the slicer decides one, because the transient
+is noiseless. A ramp of 1 mV a clock period at the final codes then gives the residual at each data
+slicer's input, read as the middle of the step at which its decision turns, so to ±0.5 mV. The
+worst residual picks the worst seed, the first one in order among equal figures. The constant
+`WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
+row `offset_worst_seed` fails when a run's worst seed is another.
+
+| Offset bench at slow (signoff sim, commit bb423b2) | Figure |
+|---|---|
+| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 8, d0 |
+| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
+| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
+| Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
+| Data slicer codes | 97 to 178 |
+| CPU time (`cpu_minutes`) | 14.8 minutes, beside other runs on the machine |
+
+The run on commit 6fb5931, with 0 as `WORST_SEED`, gave the same codes, offsets and residuals in
+13.7 CPU minutes. The search leaves each slicer at the highest code at which it still decides one, so its residual
+lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
+more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
+a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
+own offset dominates the untrimmed figure. Its mismatch, amplified by the chain, moves the idle output by up to 64 mV, a quarter of
+the data slicers' trim range.
+
+The mismatched lane bench measures the worst seed's five offsets at mid-scale again, on a ramp of
+1 mV a clock period, and puts them into the model stage's parameters in place of the nominal
+slicers' offsets. The logic is brought up on that model, and the transistor lane then runs with the
+seed's mismatch in the front end, the five slicers and the demux (1052 devices), on the logic's
+codes. The clock path, the dummies and the bias stay nominal.
+
+| Mismatched lane at slow, seed 8 (signoff sim, commit bb423b2) | Figure |
+|---|---|
+| Offsets in the model, d0 to d3 and the error slicer | 32.5, 51.5, 32.5, 39.5 and 24.5 mV |
+| Logic's trims on the model, d0 to d3 | 145, 156, 145, 149 |
+| Codes of the transistor search in the offset bench, d0 to d3 | 146, 145, 141, 148 |
+| PRBS7 errors in 127 judged bits (`errors`, `bits`) | 0 of 127 |
+| Eye at the slicer input (`eye_height_mv`, `eye_width_ui`) | 259.2 mV, 0.831 UI |
+| Mean slicer input over the judged bits (`mean_first_mv`) | 32.5 mV |
+| Model's decisions against the lane's (`model_bit_mismatches`) | 0 of 127 |
+| CPU time (`cpu_minutes`) | 8.2 minutes, of which 2.6 in the model stage and 4.9 in the transistor lane |
+
+The model takes every data slicer's trim step as the nominal 1.82 mV, but on seed 8 the thresholds
+that the transistor search reached lie 1.6 to 2.9 mV a code from mid-scale. The logic therefore
+set d1's trim 11 codes above the transistor search's code, by those steps about 30 mV past its
+balance, and the lane still made no error. The lane's eye figures are read about 0 V of the differential input and
+do not include each slicer's threshold.
+
+The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
+aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
+1.6 ns on. The bench clocks are B sources and the aggressor's file holds only its edges, so that
+neither sets breakpoints. It prints the displacement's peak-to-peak and rms, and the die supply's
+peak-to-peak over the measured edges (`die_pp_mv`) beside the aggressor as written
+(`aggressor_mvpp`). The front end is the one block of the lane that the clock bench leaves out. A DC
+load from the die supply stands in for it, with the current that an operating point of the front end
+and its slicer load gives at the corner (`front_end_ma`, 10.66 mA at typ, 8.82 at slow and 13.67 at
+fast). The model stage's clock-path run takes the same load.
+
+The loop bench opens one feedback loop of the front end at a time at a transistor's gate and reads the
+loop gain T = -v(return)/v(injected) from 1 Hz to 100 GHz, with the photodiode at the mean
+photocurrent and the slicers as load. The cut gate follows the node that fed it through a low-pass
+at 0.16 µHz, so the loop is closed for the operating point only, and a copy of each cut device,
+whose other terminals follow the original's, keeps that node's load. The figure of each loop is its
+modulus margin, the smallest |1 + T| over the sweep, which exists whether or not |T| crosses one. A
+margin of at least 0.77 (`modulus_margin`, project row, every corner) gives at least 45 degrees of
+phase margin and 12.8 dB of gain margin.
+
+| Loop | Cut | Kind |
+|---|---|---|
+| photodiode source (`pd_source`) | Mspb | slow bias loop, negative feedback |
+| photodiode sink (`pd_sink`) | Mkn | slow bias loop, negative feedback |
+| output common mode of stage 1 to 3 (`cm1` to `cm3`) | Mca | slow loop, negative feedback |
+| constant-gm reference of stage 1 to 3 (`cgm1` to `cgm3`) | Mr2, return at vbn | positive feedback, gain below one |
+| TIA half on padp and on padn (`tia_p`, `tia_n`) | Mnp and Mpp together, Mnn and Mpn together | signal path, shunt feedback |
+| transimpedance pair of stage 1 to 3 (`ti1` to `ti3`) | M3 and M4 in opposite phase | signal path, differential shunt feedback |
+
+A transimpedance pair is opened at both gates, with M4's gate driven in opposite phase, and T is the
+difference of midp and midn over the difference of the two driven gates. This is the loop that sets
+the stage's gain, and it reads about -6 dB at DC. The constant-gm reference is positive feedback
+with a DC gain near -1/(1 + ln K) for Mr2's width ratio K, so its margin is set at DC. At K = 8 it
+read 0.391 at typ, 0.634 at DC and the rest from a capacitive return near 100 GHz that Cvbn now
+shunts. Mr2 is now 128 times Mr1 (see the failure notes).
+
+These loops are not opened. The active inductors' followers (Maip, Main) take their gates from vdd
+through Rg and return nothing to them but their own gate-source capacitance. The tail references,
+the common-mode and TIA bias lines and every mirror of the bias block close loops only through
+diode-connected devices at a single node, and the bias block holds no loop of more than one node.
+The transimpedance pairs' common mode is held by their tail current. The feed-forward's gate filter
+is not a loop.
+
+| Loop | typ | slow | fast | ss, 0.665 V, -40 °C | ff, 0.665 V, 100 °C | ss, R 0.85, C 0.90 | ff, R 1.15, C 1.10 |
+|---|---|---|---|---|---|---|---|
+| photodiode source | 0.914 | 0.973 | 0.880 | 0.849 | 0.971 | 0.972 | 0.837 |
+| photodiode sink | 0.976 | 0.985 | 0.971 | 0.964 | 0.989 | 0.988 | 0.958 |
+| common mode, stage 1 to 3 | 0.937 | 0.950 | 0.922 | 0.947 | 0.926 | 0.934 | 0.942 |
+| constant-gm reference, stage 1 to 3 | 0.801 | 0.806 | 0.799 | 0.794 | 0.810 | 0.799 | 0.807 |
+| TIA half, padp and padn | 0.974 | 0.958 | 1.037 | 0.955 | 0.986 | 0.948 | 1.026 |
+| transimpedance pair, stage 1 to 3 | 1.178 | 1.152 | 1.200 | 1.157 | 1.193 | 1.179 | 1.163 |
+
+These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of
+commit 20f400c (the crossed corners set through `--at`, outside CI). Each row gives the worst of
+its loops, and the loops of one row agree within 0.001 (0.02 for the transimpedance pairs). At slow
+the common-mode loops' gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there.
+The TIA halves and the transimpedance pairs reach their smallest |1 + T| at the top of the sweep.
+Swept once to 1 THz at typ and at ss -40 °C, they stay above 0.92. A run takes 15 to 37 CPU s
+(user and sys of `signoff sim`, one ngspice thread).
+
+The bench also checks that each gain stage's constant-gm reference starts into its wanted operating
+point. It ramps the supply of the closed front end and the bias block from 0 V to vdd in 5 mV steps
+(DC sweep) and reads the voltage on Rs at vdd. A second operating point at vdd, searched from vbn at
+0.25 V and vbp 0.3 V below vdd, gives the wanted state. The figure `startup_ratio` is the worst
+stage's ramped voltage over its wanted one (`reference_startup`, project row, 0.99 to 1.01 at every
+corner). The slicers are left out of these two decks. The ratio reads 1.000 at all seven corners
+above, with 134.2 mV on Rs at typ (9.52 µA), 169.9 at slow and 103.9 at fast. The two decks take
+under 3 CPU s. With Mstart removed from the netlist, the ramp still reached the wanted state, with
+the same voltage on Rs within 0.003 mV, at typ, slow, fast and ss -40 °C. The weak-inversion core's
+loop gain near zero current is about K, so the zero-current state is unstable and leakage starts the
+reference. Mstart guards a state that these models do not show, and the row would not catch its loss.
+
+The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
+(`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
+prints the part above 20 GHz (`noise_mv_rms_above_20g`), which the peaked chain passes beyond its
+signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_ua_rms`, the usual
+definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
+own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
+
+The transistor lane runs on the codes that the logic finds on the model at the corner. After its
+model stage the lane bench builds the RTL in Icarus and brings it up on the model with the stage's
+clock-path die supply, a fixed noise seed and the logic's reset settings: offset calibration, level
+start, acquisition and then 128 words of tracking (`dumrx/bring_up.py`). It reads back the four
+data trims, the error code (the error slicer's trim plus the level) and code_mean, the logic's mean
+of code_i over its last 64 words. The I interpolator takes code_mean and the Q interpolator its
+partner as the logic drives it (code_mean plus 16 plus the skew register). The bench prints these
+as `logic_code`, `logic_code_q`, `logic_trim0` to `logic_trim3` and `logic_error_code`, and the
+model stage's own choice beside them (`choice_code`, `choice_trim`, `choice_error_code`). That
+choice puts the data sampling instant on the pulse peak, so it differs from the logic's code when
+the Mueller-Muller loop locks off the peak, and by a multiple of 16 codes when the logic settles a
+whole unit interval away, where the same bits land on other slicers. The model's bit
+prediction (`model_bit_mismatches`) runs on the same codes as the transistors.
+
+The lane records all four clock phases. For each data slicer (d0 on clk0, d1 on clk90, d2 on
+clk180, d3 on clk270) it takes every rising clock edge whose sampling instant, the edge plus the
+slicer characterisation's `data_slicer_sample_ps`, lies within the judged bits. It prints the
+smallest time from those instants back to the previous zero crossing of the differential slicer
+input (`d0_before_ui`) and on to the next (`d0_after_ui`), and the smallest |input| at them
+(`d0_min_mv`). `sampling_margin_ui` is the smallest of those times over the four slicers, a project
+row of at least 0.25 UI at every corner. Unlike the eye width, which is folded on the bench's bit
+grid, it sees the clock's supply displacement, the phases' spacing and the interpolator's INL.
+
+| Lane figure, `signoff sim` on commit 3894426, 35 mVpp | slow | fast |
+|---|---|---|
+| Logic's code, I and Q (`logic_code`, `logic_code_q`) | 62, 14 | 4, 20 |
+| Model stage's choice (`choice_code`) | 28 | 54 |
+| Data trims d0 to d3, error code | 128, 128, 128, 127, 150 | 127, 128, 128, 127, 144 |
+| Error code of the model stage (`choice_error_code`) | 150 | 145 |
+| PRBS errors in 127 bits, model mismatches | 0, 0 | 0, 0 |
+| Eye height and width | 217.0 mV, 0.975 UI | 293.7 mV, 0.988 UI |
+| Smallest time before and after, d0 to d3 (UI) | 0.596, 0.328; 0.584, 0.330; 0.586, 0.349; 0.603, 0.342 | 0.336, 0.598; 0.337, 0.594; 0.344, 0.593; 0.337, 0.591 |
+| Smallest slicer input at the instants, d0 to d3 (mV) | 99.6, 98.4, 98.4, 99.9 | 137.5, 135.0, 135.9, 135.4 |
+| Sampling margin (`sampling_margin_ui`) | 0.328 | 0.336 |
+| Bring-up in Icarus (`bring_up_cpu_s`), CPU s | 12.5 | 11.3 |
+| Whole bench, CPU minutes | 7.5 | 8.8 |
+
+At slow the logic's code lies 34 steps from the model stage's choice, so its clk0 samples two unit
+intervals on and about 10 ps after the pulse peak, and every slicer's nearest crossing follows its
+instants. At fast it lies 14 steps on, one unit interval less about 10 ps, and every slicer's nearest
+crossing precedes its instants. With the model stage's code the d0 instants at slow had lain 0.457
+and 0.450 UI from the nearest crossings (read by hand on the CI run on da17440). The eye at the
+slicer input moved with the codes too, which points at the slicers' kickback on the input lines,
+though no run has separated it: at fast it reads 293.7 mV against 313.4 mV in that CI run, and the model's eye
+(292.7 mV, which does not depend on the code) now lies 0.3% from it against 6.6%. At slow it reads
+217.0 mV against 219.7 mV.
