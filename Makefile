@@ -24,9 +24,12 @@ test: unit lint signoff
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# Four runs at a time. With eight on eight cores each run's CPU seconds swelled up to 2.5 times (the
+# model stage from 2.6 to 6.5 CPU minutes), which a two-core machine would not see.
+SIGNOFF_JOBS ?= 4
 signoff: venv
 	$(RUN) signoff validate $(CONFIG)
-	$(RUN) signoff run $(CONFIG)
+	$(RUN) signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 # The nominal lane alone at the typical corner. Without the two --at settings signoff sim also runs
 # the parameter sets that other rows ask for. It prints only when it ends, so the bench's progress is

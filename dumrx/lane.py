@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from dumrx import bring_up, codes, jtol, measure, model, phase, slicer_char, stage_cache, stimulus
+from dumrx import bring_up, codes, jtol, measure, model, phase, slicer_char, stimulus
 from dumrx.cosim import CosimFailed
 from dumrx.runner import (DECK_CPU, ROOT, Corner, SimulationFailed, bench_deck, bench_figures, cpu_seconds,
                           for_corner, progress, read_table, report, run_deck, simulator_counts,
@@ -971,7 +971,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        result, supply = stage_cache.shared(corner, model_and_supply)
+        result, supply = model_and_supply(corner)
         if options.stage == "model":
             jtol.jitter_case(corner, result.parameters, supply)
         if options.stage == "lane":
@@ -983,7 +983,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # Run the imported module's main, so that a stored model stage names dumrx.lane's classes rather
-    # than those of __main__, which another bench could not read back.
-    from dumrx import lane
-    sys.exit(lane.main())
+    sys.exit(main())

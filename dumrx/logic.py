@@ -4,7 +4,7 @@ import re
 import resource
 import sys
 
-from dumrx import cosim, lane, stage_cache
+from dumrx import cosim, lane
 from dumrx.runner import Corner, SimulationFailed, cpu_seconds, progress, report
 
 CASES_MODULE = "dumrx.logic_cases"
@@ -90,7 +90,7 @@ def main():
     try:
         corner = Corner.from_environment()
         started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
-        result, _ = stage_cache.shared(corner, lane.model_and_supply)
+        result = lane.model_stage(corner)
         progress("logic: the RTL in Icarus around the model, cocotb cases")
         results = run_cases(corner.folder / "cosim", result.parameters)
         report_cases(results)

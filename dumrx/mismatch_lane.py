@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from dumrx import lane, offset, runner, stage_cache
+from dumrx import lane, offset, runner
 from dumrx.cosim import CosimFailed
 from dumrx.runner import ROOT, SimulationFailed, progress, report
 
@@ -52,7 +52,7 @@ def main():
             raise SimulationFailed(f"the offset bench runs no seed {SEED}")
 
         # model stage, then the seed's offsets on it
-        result, supply = stage_cache.shared(corner, lane.model_and_supply)
+        result, supply = lane.model_and_supply(corner)
         netlist = offset.front_end_netlist(corner)
         offsets = seed_offsets(corner, netlist, SEED)
         for name, value in zip(offset.SLICERS, offsets):

@@ -59,14 +59,8 @@ def for_corner(settings, corner):
     return settings[corner.name]
 
 
-# lists that collect every figure reported while they are open
-RECORDERS = []
-
-
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-    for recorder in RECORDERS:
-        recorder.append((name, float(value)))
 
 
 def progress(text):
