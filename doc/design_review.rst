@@ -319,3 +319,68 @@ to R28.
        mended (Mr2 at 128 times Mr1, a capacitor on vbn), and now read 0.794 to 0.810 at the three
        corners and the four crossed ones. A supply ramp from 0 V shows every reference starting into
        its wanted state (project row reference_startup).
+
+Review of the trained lane
+--------------------------
+
+The lane that takes its codes from the logic, the offset and mismatched-lane benches, the crossing
+and loop benches, the second clock receiver pair and the resized references were read by a reviewer
+who had no part in them, with the requirements, the plan and the built project. The reviewer ran no
+simulation and read the run folders left by the benches' own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R29
+     - The model stage's results were kept in a store under ``build/`` and shared by the model, lane,
+       mismatched-lane and logic benches of one corner. Benches share no results, the store outlived
+       every run, and its key left out the pinned packages, ngspice and the kit's models.
+     - figures reprinted from an older run
+     - The store was removed, and every bench runs its own model stage. Sign-off runs four benches
+       at a time, which keeps a CI run's CPU minutes lower than eight at a time.
+     - The CI run's CPU minutes.
+   * - R30
+     - The references' start-up check is a DC sweep of the supply, in which every capacitor is open.
+       Csp doubled and 1 pF on each reference's vbn slow the start-up, and the logic calibrates after
+       a bias wait of 2.62 µs.
+     - a start-up slower than the bias wait would pass
+     - None yet. A transient supply ramp read at the end of the bias wait.
+     - Listed in ``signoff/pending`` (``startup-transient``).
+   * - R31
+     - The offset bench's residuals are read on 1 mV steps, so several slicers share the largest
+       one, and the worst seed that the mismatched lane carries depends on a tie.
+     - a gating row that can fail with no design cause
+     - Equal residuals go to the slicer with the larger untrimmed offset, then to the first seed.
+       A moved worst seed still fails ``offset_worst_seed``, which names the seed to carry.
+     - Unit tests of the tie in both orders.
+   * - R32
+     - The offset bench (14.5 CPU minutes in one run) and the crossing bench (2.7) would pass their
+       time-outs of 30 and 6 minutes when CI's runs slow each other down 2.5 times.
+     - a time-out fails their rows
+     - Time-outs of 60 and 15 minutes.
+     - The CI run.
+   * - R33
+     - The crossing rows read clk0 only, so a kick on clk90 or clk270 from a sign change would pass.
+     - a clock fault on d1 and d3 unseen
+     - Rows on clk90's periods, high and low times, runts and phase after a crossing, with clk0's
+       limits. The sign windows are placed on clk0's crossings only.
+     - ``crossing_q_*`` rows of the ``pi_cross`` bench at every corner.
+   * - R34
+     - The loop bench leaves out the slicers' trim common-mode loop, a Miller-compensated two-stage
+       loop in each of the five slicers.
+     - an unstable trim loop would pass ``modulus_margin``
+     - None yet.
+     - Listed in ``signoff/pending`` (``loops-slicer``).
+   * - R35
+     - The mismatched lane's model takes the nominal trim step, while mismatched slicers step 1.6
+       to 2.9 mV a code, so the logic's trims on the model need not balance the transistor slicers,
+       and the lane's margins there are read about 0 V.
+     - ``prbs_mismatch`` judges neither the trimmed chip nor a bounded worst case
+     - None yet. Each slicer's own step from a second ramp, and margins about each threshold.
+     - Listed in ``signoff/pending`` (``mismatch-trim-step``).
