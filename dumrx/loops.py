@@ -25,6 +25,19 @@ LOOPS = {
     "ti3": ("xch3", "ch_stage", ("m3", "-m4")),
 }
 
+# Each slicer's trim common-mode loop is opened in one data slicer and in the error slicer: the load
+# instance, its clock, low (precharge) or high (decided, latch at the rails), and the cut device. The cut
+# at Mpass also opens the Miller loop through Cc, while the cut at Moa opens the path through Cc from the
+# first stage to tc, which the cut at Mpass leaves closed.
+SLICER_LOOPS = {
+    "trim_d0_clock_low": ("xload0", "low", "mpass"),
+    "trim_d0_clock_high": ("xload0", "high", "mpass"),
+    "trim_d0_at_moa": ("xload0", "low", "moa"),
+    "trim_e_clock_low": ("xload4", "low", "mpass"),
+    "trim_e_clock_high": ("xload4", "high", "mpass"),
+    "trim_e_at_moa": ("xload4", "low", "moa"),
+}
+
 START = 1.0
 STOP = 100e9
 POINTS_PER_DECADE = 40
@@ -44,6 +57,14 @@ STARTUP_STEP = 0.005
 WANTED_VBN = 0.25
 WANTED_VBP_DROP = 0.3
 WANTED_SR_MV = 10.0
+STARTUP_RATIO_BAND = 0.01
+STARTUP_OUTPUT_MV = 2.0
+
+# The transient start-up ramps the supply and the reference current over RAMP_TIME and is read at the
+# end of the logic's bias wait of 2^10 words of 2.56 ns, counted from the start of the ramp.
+RAMP_TIME = 100e-9
+BIAS_WAIT = 1024 * 2.56e-9
+TRANSIENT_MAX_STEP = 2e-9
 
 OPEN_GATE = "loop_gate"
 OPEN_AFE = "afe_open"
@@ -130,8 +151,29 @@ def open_front_end(netlist, instance, opened):
     return "\n".join(body)
 
 
-def deck_body(cells):
-    """Opened front end at the photodiode's mean current, slicers as in the lane, AC from START to STOP."""
+def slicer_loads(opened=None, instance=None, clock="low"):
+    """The lane's slicers and dummies on the front end's outputs, one of them optionally opened and clocked."""
+    if clock not in ("low", "high"):
+        raise SimulationFailed(f"a slicer clock is low or high, not {clock}")
+    lines, found = [], False
+    for line in lane.slicer_loads("outp", "outn", "vdd", "0").splitlines():
+        words = line.split()
+        nodes, cell, parameters = mismatch.instance_parts(words, "slicer loads")
+        if words[0].lower() == instance:
+            cell = opened or cell
+            nodes[2] = "vdd" if clock == "high" else nodes[2]
+            found = True
+        lines.append(" ".join([words[0]] + nodes + [cell] + parameters))
+    if instance is not None and not found:
+        raise SimulationFailed(f"the slicer loads hold no instance {instance}")
+    if clock == "high":
+        # start the clocked slicer's latch decided, since its balanced state is metastable
+        lines.append(f".nodeset v({instance}.op)={{vdd}} v({instance}.on)=0 v({instance}.xp)=0 v({instance}.xn)=0")
+    return "\n".join(lines)
+
+
+def deck_body(cells, front_end=OPEN_AFE, loads=None):
+    """Front end at the photodiode's mean current, slicers as in the lane, AC from START to STOP."""
     biases = "\n".join(f"Iib_{name[3:]} vdd {name} {BIAS_CURRENT}" for name in FRONT_END_BIASES + SLICER_BIASES)
     return f"""
 .include {ROOT}/spice/afe.sp
@@ -149,11 +191,11 @@ Rbondp bondp padp 0.1
 Lbondn pdn bondn 0.2n
 Rbondn bondn padn 0.1
 
-* front end with one loop opened
-Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {OPEN_AFE}
+* front end
+Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}
 
-* slicers and dummies as load, clocks low, trims at mid-scale
-{lane.slicer_loads('outp', 'outn', 'vdd', '0')}
+* slicers and dummies as load, clocks low unless set, trims at mid-scale
+{loads if loads is not None else slicer_loads()}
 
 * A 1e12 ohm shunt on every node lets gmin stepping reach the operating point, which the opened first
 * common-mode loop did not find without it at fast. It is 1e-5 of the highest node resistance, 15 Mohm.
@@ -162,18 +204,23 @@ Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {OPEN_AFE}
 """
 
 
-def reference_circuit():
+def reference_circuit(ramp=False):
     """Closed front end fed by the bias block, the photodiode at the pattern's mean current.
 
     The slicers are left out. At a supply below about 0.5 V their latches sent every point of the ramp
-    into gmin stepping (178 CPU s at fast), and they draw no DC current from the outputs.
+    into gmin stepping (178 CPU s at fast), and they draw no DC current from the outputs. With ramp the
+    supply and the reference current rise together from zero over RAMP_TIME.
     """
+    supply, reference = "{vdd}", f"{stimulus.REFERENCE_CURRENT:g}"
+    if ramp:
+        supply = f"pwl(0 0 {RAMP_TIME:g} {{vdd}})"
+        reference = f"pwl(0 0 {RAMP_TIME:g} {stimulus.REFERENCE_CURRENT:g})"
     return f"""
 .include {ROOT}/spice/afe.sp
 
 * supply and reference current
-Vdd vdd 0 {{vdd}}
-Iref vdd iref {stimulus.REFERENCE_CURRENT:g}
+Vdd vdd 0 {supply}
+Iref vdd iref {reference}
 Xbias iref vdd 0 {' '.join(FRONT_END_BIASES)} {' '.join(SLICER_BIASES[:5])} ib_rxi ib_rxq ib_pii ib_piq
 + {' '.join(SLICER_BIASES[5:])} bias
 
@@ -209,6 +256,8 @@ def wanted_body(vdd):
     for stage in reference_stages():
         nodesets.append(f".nodeset v(xafe.{stage}.vbn)={WANTED_VBN:g} v(xafe.{stage}.vbp)={vdd - WANTED_VBP_DROP:.6g}")
         lines += [f"let wanted_{stage} = 1000*v(xafe.{stage}.sr)", f'echo "startup_wanted_mv_{stage} = $&wanted_{stage}"']
+    lines += ["let wanted_output = 1000*(v(outp)-v(outn))", 'echo "startup_wanted_output_mv = $&wanted_output"',
+              "let wanted_common = 500*(v(outp)+v(outn))", 'echo "startup_wanted_common_mode_mv = $&wanted_common"']
     wanted = "\n".join(lines)
     return f"""{reference_circuit()}
 {chr(10).join(nodesets)}
@@ -217,6 +266,62 @@ op
 {wanted}
 .endc
 """
+
+
+def transient_body():
+    """The reference circuit powered up from zero, every capacitor discharged, to the end of the bias wait."""
+    return f"""{reference_circuit(ramp=True)}
+
+* Gear integration, because the trapezoidal rule stopped on a time step too small at iref just after the ramp.
+.options method=gear
+.tran 1n {BIAS_WAIT:.6g} 0 {TRANSIENT_MAX_STEP:g} uic
+"""
+
+
+def transient_probes():
+    """wrdata columns of the transient start-up: each stage's V(sr) and the differential output in mV."""
+    columns = [(f"sr_{stage}", f"1000*v(xafe.{stage}.sr)") for stage in reference_stages()]
+    return columns + [("output", "1000*(v(outp)-v(outn))"), ("common_mode", "500*(v(outp)+v(outn))")]
+
+
+def transient_figures(table, wanted_log):
+    """Each reference's V(sr) at the end of the bias wait over its wanted V(sr), the worst of them, the
+    differential output's distance from its operating point, and the last time any of these stood outside
+    the rows' limits (1% on a reference, STARTUP_OUTPUT_MV on the output)."""
+    stages = reference_stages()
+    names = [f"sr_{stage}" for stage in stages] + ["output", "common_mode"]
+    time = np.asarray(table.get("time", []), dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise SimulationFailed(f"a start-up transient of {time.size} points that do not rise")
+    if abs(time[-1] - BIAS_WAIT) > 1e-3 * BIAS_WAIT:
+        raise SimulationFailed(f"the start-up transient ends at {time[-1]:.4g} s, not at {BIAS_WAIT:.4g} s")
+    columns = {}
+    for name in names:
+        if name not in table:
+            raise SimulationFailed(f"the start-up transient has no column {name}")
+        columns[name] = np.asarray(table[name], dtype=float)
+        if columns[name].shape != time.shape or not np.all(np.isfinite(columns[name])):
+            raise SimulationFailed(f"the start-up transient's {name} is short or not finite")
+    wanted = runner.bench_figures(wanted_log, [f"startup_wanted_mv_{stage}" for stage in stages]
+                                  + ["startup_wanted_output_mv", "startup_wanted_common_mode_mv"])
+    results, outside = {}, np.zeros(time.shape, dtype=bool)
+    for stage in stages:
+        reference = wanted[f"startup_wanted_mv_{stage}"]
+        if reference < WANTED_SR_MV:
+            raise SimulationFailed(f"{stage}: the reference's wanted state holds {reference:.4g} mV on Rs")
+        ratio = columns[f"sr_{stage}"] / reference
+        results[f"startup_transient_ratio_{stage}"] = float(ratio[-1])
+        outside |= np.abs(ratio - 1) > STARTUP_RATIO_BAND
+    distance = np.abs(columns["output"] - wanted["startup_wanted_output_mv"])
+    outside |= distance > STARTUP_OUTPUT_MV
+    worst = max(stages, key=lambda stage: abs(results[f"startup_transient_ratio_{stage}"] - 1))
+    results["startup_transient_ratio"] = results[f"startup_transient_ratio_{worst}"]
+    results["startup_output_mv"] = float(distance[-1])
+    results["startup_output_op_mv"] = wanted["startup_wanted_output_mv"]
+    results["startup_common_mode_mv"] = float(columns["common_mode"][-1] - wanted["startup_wanted_common_mode_mv"])
+    late = np.flatnonzero(outside)
+    results["startup_settle_ns"] = float(time[min(late[-1] + 1, time.size - 1)] * 1e9) if late.size else 0.0
+    return results
 
 
 def reference_stages():
@@ -242,11 +347,13 @@ def startup_figures(ramp_log, wanted_log, vdd):
     return results
 
 
-def probes(instance, gates):
+def probes(instance, gates, parent="xafe"):
     """wrdata columns of the loop gain T = -v(return)/v(injected), real and imaginary parts. With two
     gates the return and the injection are the differences of the in-phase and the inverted side."""
+    path = f"{parent}.{instance}" if parent else instance
+
     def node(name):
-        return f"v(xafe.{instance}.{name})"
+        return f"v({path}.{name})"
     fed = "-".join(node(gate) for gate, _ in gates)
     driven = "-".join(node(drive) for _, drive in gates)
     ratio = f"-({fed})/({driven})" if len(gates) > 1 else f"-{fed}/{driven}"
@@ -288,6 +395,18 @@ def smallest(margins):
     return name, values[name]
 
 
+def run_loop(corner, name, body, columns, results):
+    """Run one opened loop's AC deck, add its figures to results and return its modulus margin."""
+    stem = f"loop_{name}"
+    runner.run_deck(corner, stem, body, STOP, columns)
+    frequency, gain = read_loop(corner.folder / f"{stem}.dat")
+    margin, results[f"worst_frequency_hz_{name}"] = modulus_margin(frequency, gain)
+    results[f"dc_loop_gain_db_{name}"] = 20 * np.log10(abs(gain[0]))
+    results[f"peak_loop_gain_db_{name}"] = 20 * np.log10(np.max(np.abs(gain)))
+    progress(f"{name}: modulus margin {margin:.3f} at {results[f'worst_frequency_hz_{name}']:.3g} Hz")
+    return margin
+
+
 def main():
     try:
         corner = runner.Corner.from_environment()
@@ -299,17 +418,22 @@ def main():
         for name, (instance, cell, device) in LOOPS.items():
             opened, text, gates = open_cell(netlist, cell, device)
             cells = f"{text}\n{open_front_end(netlist, instance, opened)}"
-            stem = f"loop_{name}"
-            runner.run_deck(corner, stem, deck_body(cells), STOP, probes(instance, gates))
-            frequency, gain = read_loop(corner.folder / f"{stem}.dat")
-            margins[name], results[f"worst_frequency_hz_{name}"] = modulus_margin(frequency, gain)
-            results[f"dc_loop_gain_db_{name}"] = 20 * np.log10(abs(gain[0]))
-            results[f"peak_loop_gain_db_{name}"] = 20 * np.log10(np.max(np.abs(gain)))
-            progress(f"{name}: modulus margin {margins[name]:.3f} at {results[f'worst_frequency_hz_{name}']:.3g} Hz")
+            margins[name] = run_loop(corner, name, deck_body(cells), probes(instance, gates), results)
+
+        # open the trim loop of a data slicer and of the error slicer
+        for name, (instance, clock, device) in SLICER_LOOPS.items():
+            opened, text, gates = open_cell(netlist, "slicer", device)
+            body = deck_body(text, "afe", slicer_loads(opened, instance, clock))
+            margins[name] = run_loop(corner, name, body, probes(instance, gates, None), results)
+
         # ramp the supply for the references' start-up
         runner.run_deck(corner, "startup", startup_body(corner.vdd), None, None)
         runner.run_deck(corner, "wanted", wanted_body(corner.vdd), None, None)
         results.update(startup_figures(corner.folder / "startup.log", corner.folder / "wanted.log", corner.vdd))
+
+        # power up the front end in time and read it at the end of the bias wait
+        table = runner.run_deck(corner, "startup_transient", transient_body(), BIAS_WAIT, transient_probes())
+        results.update(transient_figures(table, corner.folder / "wanted.log"))
 
         worst, value = smallest(margins)
         cpu = sum(runner.DECK_CPU.values())

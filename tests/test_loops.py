@@ -335,3 +335,155 @@ def test_ramp_that_stops_short_of_vdd_fails(tmp_path, end):
 
 def test_ramp_prints_its_end_voltage():
     assert 'echo "startup_ramp_end_v = $&ramp_end"' in loops.startup_body(0.7).splitlines()
+
+
+def test_slicer_trim_loops_cut_pass_and_amplifier_in_a_data_and_the_error_slicer():
+    cuts = {(instance, device) for instance, clock, device in loops.SLICER_LOOPS.values()}
+    assert cuts == {("xload0", "mpass"), ("xload0", "moa"), ("xload4", "mpass"), ("xload4", "moa")}
+    clocks = {clock for instance, clock, device in loops.SLICER_LOOPS.values() if device == "mpass"}
+    assert clocks == {"low", "high"}
+
+
+def test_opened_slicer_cuts_the_pass_gate_and_keeps_cc():
+    netlist = mismatch.Netlist((loops.ROOT / "spice" / "slicer.sp").read_text(), "spice/slicer.sp")
+    name, text, gates = loops.open_cell(netlist, "slicer", "mpass")
+    lines = text.splitlines()
+    assert name == "slicer_open_mpass" and gates == [("ob", "loop_gate")]
+    assert lines[0].endswith("params: trimpair=1 trimload=1")
+    assert "Mpass tc loop_gate vdd vdd pmos_slvt l=20n nfin=16" in lines
+    assert "Mpass_load loop_drain ob loop_source loop_bulk pmos_slvt l=20n nfin=16" in lines
+    assert "Cc ob tc {100f*cscale}" in lines
+    mismatch.Netlist(text, "opened")
+
+
+def load_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_slicer_loads_open_one_instance_and_clock_only_it():
+    lines = load_lines(loops.slicer_loads("slicer_open_mpass", "xload4", "high"))
+    assert len(lines) == 8
+    assert lines["Xload4"][3] == "vdd" and lines["Xload4"][16] == "slicer_open_mpass"
+    assert lines["Xload4"][17:] == ["trimpair=4", "trimload=1.25"]
+    assert all(words[3] == "0" and words[16] == "slicer" for name, words in lines.items() if name != "Xload4")
+    assert ".nodeset v(xload4.op)={vdd} v(xload4.on)=0 v(xload4.xp)=0 v(xload4.xn)=0" in loops.slicer_loads(
+        "slicer_open_mpass", "xload4", "high").splitlines()
+
+
+def test_slicer_loads_with_the_clock_low_have_no_node_settings():
+    text = loops.slicer_loads("slicer_open_mpass", "xload0", "low")
+    assert load_lines(text)["Xload0"][3] == "0" and ".nodeset" not in text
+
+
+def test_bad_slicer_load_fails():
+    with pytest.raises(SimulationFailed, match="no instance"):
+        loops.slicer_loads("slicer_open_mpass", "xload9", "low")
+    with pytest.raises(SimulationFailed, match="low or high"):
+        loops.slicer_loads("slicer_open_mpass", "xload0", "rising")
+
+
+def test_slicer_probes_have_no_front_end_in_their_path():
+    columns = dict(loops.probes("xload0", [("ob", "loop_gate")], None))
+    assert columns["real"] == "real(-v(xload0.ob)/v(xload0.loop_gate))"
+
+
+def test_transient_powers_up_from_zero_to_the_bias_wait():
+    lines = loops.transient_body().splitlines()
+    assert "Vdd vdd 0 pwl(0 0 1e-07 {vdd})" in lines
+    assert "Iref vdd iref pwl(0 0 1e-07 2e-05)" in lines
+    assert ".tran 1n 2.62144e-06 0 2e-09 uic" in lines
+    assert ".nodeset" not in "\n".join(lines)
+    names = [name for name, _ in loops.transient_probes()]
+    assert names == ["sr_xch1", "sr_xch2", "sr_xch3", "output", "common_mode"]
+
+
+def transient(ratios=(1.0, 1.0, 1.0), output=0.0, time=None, wanted=(100.0, 100.0, 100.0)):
+    time = np.linspace(0, loops.BIAS_WAIT, 101) if time is None else np.asarray(time)
+    table = {"time": time}
+    for stage, ratio, reference in zip(loops.reference_stages(), ratios, wanted):
+        table[f"sr_{stage}"] = np.full(time.shape, reference * ratio)
+    table["output"] = np.full(time.shape, output)
+    table["common_mode"] = np.full(time.shape, 450.0)
+    return table
+
+
+def wanted_log(tmp_path, wanted=(100.0, 100.0, 100.0), output=1.0):
+    figures = {f"startup_wanted_mv_{stage}": value for stage, value in zip(loops.reference_stages(), wanted)}
+    write_log(tmp_path / "wanted.log", {**figures, "startup_wanted_output_mv": output,
+                                       "startup_wanted_common_mode_mv": 440.0})
+    return tmp_path / "wanted.log"
+
+
+def test_settled_transient_reads_one_and_its_output_distance(tmp_path):
+    figures = loops.transient_figures(transient(output=1.0), wanted_log(tmp_path, output=1.0))
+    assert figures["startup_transient_ratio"] == pytest.approx(1.0)
+    assert figures["startup_output_mv"] == pytest.approx(0.0)
+    assert figures["startup_common_mode_mv"] == pytest.approx(10.0)
+    assert figures["startup_settle_ns"] == 0.0
+
+
+@pytest.mark.parametrize("output, distance", [(4.0, 3.0), (-2.0, 3.0), (1.5, 0.5)])
+def test_output_distance_takes_either_sign(tmp_path, output, distance):
+    figures = loops.transient_figures(transient(output=output), wanted_log(tmp_path, output=1.0))
+    assert figures["startup_output_mv"] == pytest.approx(distance)
+
+
+@pytest.mark.parametrize("ratios, worst", [((0.995, 1.008, 1.0), 1.008), ((1.008, 0.995, 1.0), 1.008),
+                                           ((0.5, 1.0, 1.2), 0.5), ((1.2, 1.0, 0.5), 0.5)])
+def test_reference_farthest_from_one_is_the_worst_in_any_order(tmp_path, ratios, worst):
+    figures = loops.transient_figures(transient(ratios), wanted_log(tmp_path))
+    assert figures["startup_transient_ratio"] == pytest.approx(worst)
+
+
+def test_transient_ratio_is_ended_over_wanted_not_inverted(tmp_path):
+    figures = loops.transient_figures(transient((0.5, 1.0, 1.0), wanted=(200.0, 100.0, 100.0)),
+                                      wanted_log(tmp_path, wanted=(200.0, 100.0, 100.0)))
+    assert figures["startup_transient_ratio_xch1"] == pytest.approx(0.5)
+
+
+def test_settle_time_is_the_last_crossing_into_the_limits(tmp_path):
+    table = transient()
+    late = table["time"] < 1e-6
+    table["sr_xch2"] = np.where(late, 50.0, 100.0)
+    table["output"] = np.where(table["time"] < 0.5e-6, 10.0, 1.0)
+    figures = loops.transient_figures(table, wanted_log(tmp_path))
+    first = table["time"][~late][0]
+    assert figures["startup_settle_ns"] == pytest.approx(first * 1e9)
+    table["output"] = np.where(table["time"] < 2e-6, 10.0, 1.0)
+    figures = loops.transient_figures(table, wanted_log(tmp_path))
+    assert figures["startup_settle_ns"] == pytest.approx(table["time"][table["time"] >= 2e-6][0] * 1e9)
+
+
+def test_output_that_never_settles_reads_the_end_of_the_run(tmp_path):
+    figures = loops.transient_figures(transient(output=5.0), wanted_log(tmp_path))
+    assert figures["startup_settle_ns"] == pytest.approx(loops.BIAS_WAIT * 1e9)
+    assert figures["startup_output_mv"] == pytest.approx(4.0)
+
+
+def test_garbled_transient_fails(tmp_path):
+    log = wanted_log(tmp_path)
+    short = transient(time=np.linspace(0, loops.BIAS_WAIT / 2, 101))
+    with pytest.raises(SimulationFailed, match="ends at"):
+        loops.transient_figures(short, log)
+    table = transient()
+    del table["output"]
+    with pytest.raises(SimulationFailed, match="no column"):
+        loops.transient_figures(table, log)
+    table = transient()
+    table["sr_xch3"][40] = np.nan
+    with pytest.raises(SimulationFailed, match="not finite"):
+        loops.transient_figures(table, log)
+    table = transient()
+    table["time"] = table["time"][::-1]
+    with pytest.raises(SimulationFailed, match="do not rise"):
+        loops.transient_figures(table, log)
+    with pytest.raises(SimulationFailed, match="do not rise"):
+        loops.transient_figures({}, log)
+
+
+def test_missing_or_off_wanted_state_fails_the_transient(tmp_path):
+    with pytest.raises(SimulationFailed):
+        loops.transient_figures(transient(), tmp_path / "wanted.log")
+    log = wanted_log(tmp_path, wanted=(100.0, 0.002, 100.0))
+    with pytest.raises(SimulationFailed, match="wanted state"):
+        loops.transient_figures(transient(), log)
