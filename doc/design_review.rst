@@ -350,8 +350,15 @@ simulation and read the run folders left by the benches' own runs.
        Csp doubled and 1 pF on each reference's vbn slow the start-up, and the logic calibrates after
        a bias wait of 2.62 µs.
      - a start-up slower than the bias wait would pass
-     - None yet. A transient supply ramp read at the end of the bias wait.
-     - Listed in ``signoff/pending`` (``startup-transient``).
+     - The loop bench also ramps the supply and the reference current of the closed front end and
+       its bias block from 0 V over 100 ns, with every capacitor discharged, and reads each
+       reference and the idle differential output at the end of the bias wait.
+     - Project rows reference_startup_transient (0.99 to 1.01) and startup_output (within 2 mV) at
+       every corner. The references read 1.0012 at typ, 1.0015 at slow and 1.0007 at fast, the output
+       under 0.002 mV from its operating point, and everything is within these limits after 171 to
+       581 ns (loop bench runs at the three corners on the netlists of commit 755855a). Unit tests
+       cover known ratios, both signs of the output's distance, the worst reference in either order,
+       the settling time and a short, garbled or missing transient.
    * - R31
      - The offset bench's residuals are read on 1 mV steps, so several slicers share the largest
        one, and the worst seed that the mismatched lane carries depends on a tie.
@@ -375,8 +382,13 @@ simulation and read the run folders left by the benches' own runs.
      - The loop bench leaves out the slicers' trim common-mode loop, a Miller-compensated two-stage
        loop in each of the five slicers.
      - an unstable trim loop would pass ``modulus_margin``
-     - None yet.
-     - Listed in ``signoff/pending`` (``loops-slicer``).
+     - The loop bench opens the trim loop of a data slicer (d0) and of the error slicer at Mpass's
+       gate, with the clock low and with it high, and at Moa's gate with the clock low.
+     - Six more margins in ``modulus_margin`` at every corner, the smallest 0.967 at fast (cut at
+       Moa) against 0.77 (loop bench runs at the three corners on the netlists of commit 755855a).
+       The run also shows the error slicer's loop gain at -4.1 dB at DC at slow, the known headroom
+       shortfall of the pass device (failure notes). Unit tests cover the cut, the opened instance
+       and its clock.
    * - R35
      - The mismatched lane's model takes the nominal trim step, while mismatched slicers step 1.6
        to 2.9 mV a code, so the logic's trims on the model need not balance the transistor slicers,

@@ -144,6 +144,7 @@ phase margin and 12.8 dB of gain margin.
 | constant-gm reference of stage 1 to 3 (`cgm1` to `cgm3`) | Mr2, return at vbn | positive feedback, gain below one |
 | TIA half on padp and on padn (`tia_p`, `tia_n`) | Mnp and Mpp together, Mnn and Mpn together | signal path, shunt feedback |
 | transimpedance pair of stage 1 to 3 (`ti1` to `ti3`) | M3 and M4 in opposite phase | signal path, differential shunt feedback |
+| trim common mode of data slicer d0 and of the error slicer (`trim_d0_*`, `trim_e_*`) | Mpass, clock low and high, and Moa, clock low | slow loop, two stages, Miller-compensated |
 
 A transimpedance pair is opened at both gates, with M4's gate driven in opposite phase, and T is the
 difference of midp and midn over the difference of the two driven gates. This is the loop that sets
@@ -151,6 +152,15 @@ the stage's gain, and it reads about -6 dB at DC. The constant-gm reference is p
 with a DC gain near -1/(1 + ln K) for Mr2's width ratio K, so its margin is set at DC. At K = 8 it
 read 0.391 at typ, 0.634 at DC and the rest from a capacitive return near 100 GHz that Cvbn now
 shunts. Mr2 is now 128 times Mr1 (see the failure notes).
+
+The slicers' trim loops are opened inside the lane's slicer load with the front end closed. The cut
+at Mpass opens both the loop through the amplifier and the Miller loop through Cc, while the
+amplifier's first stage still reaches tc through Cc. The cut at Moa opens that path as well, but
+leaves the Miller loop closed, so the two cuts together cover every path. The clock is held low
+(precharge) or high (decided, with the latch started at the rails), because a slicer spends half of
+each cycle in each state. Both states give the same margins within 0.001, since the trim gates see
+only the trim pair's gate capacitance change. The three data slicers that are not opened share d0's
+circuit. The error slicer differs in its trim pair and loads.
 
 These loops are not opened. The active inductors' followers (Maip, Main) take their gates from vdd
 through Rg and return nothing to them but their own gate-source capacitance. The tail references,
@@ -167,6 +177,8 @@ is not a loop.
 | constant-gm reference, stage 1 to 3 | 0.801 | 0.806 | 0.799 | 0.794 | 0.810 | 0.799 | 0.807 |
 | TIA half, padp and padn | 0.974 | 0.958 | 1.037 | 0.955 | 0.986 | 0.948 | 1.026 |
 | transimpedance pair, stage 1 to 3 | 1.178 | 1.152 | 1.200 | 1.157 | 1.193 | 1.179 | 1.163 |
+| slicer trim loop, cut at Mpass | 1.188 | 1.038 | 1.570 | not run | not run | not run | not run |
+| slicer trim loop, cut at Moa | 0.974 | 0.980 | 0.967 | not run | not run | not run | not run |
 
 These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of
 commit 20f400c (the crossed corners set through `--at`, outside CI). Each row gives the worst of
@@ -175,6 +187,19 @@ the common-mode loops' gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearl
 The TIA halves and the transimpedance pairs reach their smallest |1 + T| at the top of the sweep.
 Swept once to 1 THz at typ and at ss -40 °C, they stay above 0.92. A run takes 15 to 37 CPU s
 (user and sys of `signoff sim`, one ngspice thread).
+
+The slicer rows come from one `signoff sim` run of the loop bench at typ, slow and fast on the
+netlists of commit 755855a, with `--at aggr_mvpp=35 --at chwire=1`. Each row gives the worse of d0
+and the error slicer. Cut at Moa, the loop crosses one at 3.8 MHz with 91 degrees of phase margin
+at typ (d0, 2.7 MHz and 95 degrees in the error slicer), and its smallest |1 + T| lies near
+100 GHz, where a small capacitive return is left. Cut at Mpass, the Miller loop keeps |T| above one
+up to 50 GHz in d0 at typ (0.38 GHz in the error slicer). Swept once to 1 THz at typ, the Mpass cut falls to 0.69 at 1 THz through
+the cut device's gate-drain capacitance and Cc, which lie in parallel in the closed circuit, so
+that figure is not a loop of the slicer. At slow the loop gain at DC is only 7.5 dB in d0 and
+-4.1 dB in the error slicer, because the pass device runs out of headroom (see the failure notes).
+The loop is stable there, but it holds the trim gates' common mode only loosely. With the slicer
+loops and the transient below, a run takes 25 s at slow, 40 s at typ and 53 s at fast (user and
+sys of `signoff sim`). The slicer loops and the transient take 8 to 18 CPU s of it.
 
 The bench also checks that each gain stage's constant-gm reference starts into its wanted operating
 point. It ramps the supply of the closed front end and the bias block from 0 V to vdd in 5 mV steps
@@ -187,6 +212,28 @@ under 3 CPU s. With Mstart removed from the netlist, the ramp still reached the 
 the same voltage on Rs within 0.003 mV, at typ, slow, fast and ss -40 °C. The weak-inversion core's
 loop gain near zero current is about K, so the zero-current state is unstable and leakage starts the
 reference. Mstart guards a state that these models do not show, and the row would not catch its loss.
+
+The DC ramp leaves every capacitor open, so a transient start-up follows it. The supply and the
+reference current of the same circuit rise together from 0 over 100 ns with every node at 0 V
+(`uic`), and the run ends at 2.62 µs, the logic's bias wait of 1024 words counted from the start of
+the ramp. At that time each stage's voltage on Rs is read over its operating point from the wanted
+search, and the bench prints the ratio farthest from one (`startup_transient_ratio`,
+`reference_startup_transient`, project row, 0.99 to 1.01 at every corner) and the idle differential
+output's distance from its operating point (`startup_output_mv`, `startup_output`, project row, at
+most 2 mV, one trim step). It also prints the output common mode's distance
+(`startup_common_mode_mv`) and the last time any of these stood outside its row's limits
+(`startup_settle_ns`). The deck integrates with gear, because the trapezoidal rule stopped on a time
+step too small at iref just after the ramp.
+
+| Corner | startup_transient_ratio | startup_output_mv | startup_common_mode_mv | startup_settle_ns |
+|---|---|---|---|---|
+| typ | 1.0012 | 0.0004 | 0.10 | 453 |
+| slow | 1.0015 | 0.0014 | -0.21 | 171 |
+| fast | 1.0007 | 0.0001 | 0.04 | 581 |
+
+These come from the same three runs. The references end 0.1% above their operating points (at typ still
+falling slowly), and the front end carries no mismatch here, so the differential output shows only
+how well the photodiode's bias loops have taken the photocurrent. The transient takes about 2 CPU s.
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and

@@ -278,3 +278,9 @@ The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40
 
 ## model: the jitter case fails at both R and C crossings
 The model bench was run at the two crossings of the resistors and capacitors, through `--at` on the locked corners, since `dumrx/lane.py` takes its time steps by corner name (`signoff sim signoff/lane.toml model --corner slow --at rscale=0.85 --at cscale=0.90 --at aggr_mvpp=35 --at chwire=1`, and `--corner fast --at rscale=1.15 --at cscale=1.10`, commit abd52ad). At ss with R and C low the linear pulse peak is 73.3 mV, the model's eye is 66.8 mV high against the lane's 100 mV row, the 1e-6 noise eye is closed (`noise_eye_width_ui` 0 on 7.4 mV rms), the sensitivity estimate is 149.5 µApp and the jitter case makes 15 errors in 1,000,000 bits. At ff with R and C high the linear pulse peak is 1021 mV, the chain compresses by 9.5 dB, the clock model misses its run by 39.7%, and the jitter case makes 1239 errors on the model (the checker's count reads 65535) with a peak phase error of 0.50 UI, so the loop slips. Both follow from the Cherry-Hooper gain's spread in the note above. No fix yet.
+
+## loops: transient start-up stopped at iref
+The first transient start-up of the front end and its bias block, with the supply and the reference current ramped from 0 over 100 ns and trapezoidal integration, stopped on a time step too small at iref at 137 ns at typ. With gear integration the same deck runs to 2.62 us in about 2 CPU s at each corner, and the deck now uses it.
+
+## slicer: trim common-mode loop gain below one at slow
+The loop bench, opening the trim common-mode loop at Mpass and at Moa, reads a loop gain at DC of 32 dB at typ and 48 dB at fast in data slicer d0, but 7.5 dB at slow, and in the error slicer 20 dB at typ, 44 dB at fast and -4.1 dB at slow. The loop stays stable, with margins of at least 0.967 at the three corners. At slow the pass device has run out of headroom, as in the note on the trim step above 0.45 V input common mode, so the loop holds the trim gates' common mode only loosely there, most of all in the error slicer, whose larger loads put tc near the supply. This is not fixed yet. The change proposed in that note (each gate's share of the sink current from its own PMOS source) should give the pass device its headroom back, but it has not been tried.
