@@ -783,9 +783,10 @@ def report_codes(result, found):
     report("bring_up_cpu_s", found.cpu_seconds)
 
 
-def lane_stage(corner, result, supply, lane_file=ROOT / "spice" / "lane.sp"):
+def lane_stage(corner, result, supply, lane_file=ROOT / "spice" / "lane.sp", front_end_offset=0.0):
     """The whole lane on transistors, on the codes that the logic finds on the model stage's result with the
-    die supply (time, volts) of its clock-path run. lane_file defines the lane subcircuit."""
+    die supply (time, volts) of its clock-path run. lane_file defines the lane subcircuit, and
+    front_end_offset (V) is the part of the model's offsets that its front end puts into the waveform."""
     folder = corner.folder
 
     # codes from the logic, brought up on the model
@@ -849,7 +850,7 @@ Xlane padp padn clki_p clki_n clkq_p clkq_n iref rstb
     report("lane_cpu_s_per_bit", DECK_CPU["lane"] / (stop / UI))
     report("lane_points_per_bit", points / (stop / UI))
     report("lane_iterations_per_point", iterations / points)
-    return analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card)
+    return analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card, front_end_offset)
 
 
 def received_bits(table, threshold, after):
@@ -862,7 +863,19 @@ def received_bits(table, threshold, after):
     return words.reshape(-1), edges
 
 
-def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card):
+def slicer_thresholds(parameters, trims, front_end_offset):
+    """Each data slicer's threshold on the lane's differential input, as the model knows it: its step times
+    (trim - 128) less its own offset. The front end's part of the model's offsets is already in the
+    waveform, so it is taken out of them first."""
+    trims = np.asarray(trims, dtype=float)
+    count = len(DATA_CLOCKS)
+    if trims.shape != (count,):
+        raise ValueError(f"thresholds need {count} data trims, not {trims.size}")
+    own = parameters.offset[:count] - front_end_offset
+    return parameters.trim_step[:count] * (trims - TRIM_ZERO) - own
+
+
+def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card, front_end_offset=0.0):
     time = table["time"]
     threshold = corner.vdd / 2
     stream, edges = received_bits(table, threshold, RESET_RELEASE + 2 * PERIOD)
@@ -937,13 +950,16 @@ def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card)
     report("sample_offset_ps", difference * 1e12)
 
     # Judge each data slicer at its own clock edges plus its sampling instant, over the judged bits.
+    # Margins are read about each slicer's own threshold.
     first, last = start - UI / 2, start + (JUDGED_BITS - 0.5) * UI
+    thresholds = slicer_thresholds(result.parameters, found.trims, front_end_offset)
     margins = []
     for slicer, clock in enumerate(DATA_CLOCKS):
         edges = measure.rising_edges(time, table[clock] - table["vss_die"], threshold)
         instants = edges + result.parameters.aperture[slicer]
         instants = instants[(instants >= first) & (instants < last)]
-        margin = measure.slicer_margin(time, differential, instants)
+        margin = measure.slicer_margin(time, differential, instants, thresholds[slicer])
+        report(f"d{slicer}_threshold_mv", thresholds[slicer] * 1e3)
         report(f"d{slicer}_instants", instants.size)
         report(f"d{slicer}_before_ui", margin.before / UI)
         report(f"d{slicer}_after_ui", margin.after / UI)

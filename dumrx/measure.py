@@ -107,9 +107,13 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def crossings(time, value):
-    """Times at which the waveform crosses 0 V either way, by linear interpolation."""
+def crossings(time, value, threshold=0.0):
+    """Times at which the waveform crosses the threshold either way, by linear interpolation."""
     time, value = _check_waveform(time, value)
+    threshold = np.asarray(threshold, dtype=float)
+    if threshold.ndim != 0 or not np.isfinite(threshold):
+        raise ValueError("the threshold must be one finite number")
+    value = value - float(threshold)
     above = value > 0
     index = np.nonzero(above[:-1] != above[1:])[0]
     fraction = -value[index] / (value[index + 1] - value[index])
@@ -119,7 +123,7 @@ def crossings(time, value):
 @dataclass
 class SlicerMargin:
     """Smallest time (s) from a slicer's sampling instants back to the previous data crossing and on to
-    the next, and the smallest |input| (V) at those instants."""
+    the next, and the smallest distance (V) of the input from the threshold at those instants."""
 
     before: float
     after: float
@@ -130,10 +134,11 @@ class SlicerMargin:
         return min(self.before, self.after)
 
 
-def slicer_margin(time, value, instants):
-    """Sampling margin of one slicer on the differential input at its sampling instants.
+def slicer_margin(time, value, instants, threshold=0.0):
+    """Sampling margin of one slicer on the differential input at its sampling instants, about its
+    threshold (V) on that input.
 
-    Every instant needs a crossing of 0 V before and after it inside the waveform, otherwise the margin
+    Every instant needs a crossing of the threshold before and after it inside the waveform, otherwise the margin
     on that side is unknown and the measurement fails.
     """
     time, value = _check_waveform(time, value)
@@ -142,14 +147,15 @@ def slicer_margin(time, value, instants):
         raise ValueError("a slicer margin needs one or more finite sampling instants")
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise ValueError("a sampling instant lies outside the waveform")
-    found = crossings(time, value)
+    found = crossings(time, value, threshold)
+    threshold = float(threshold)
     previous = np.searchsorted(found, instants, side="right") - 1
     following = np.searchsorted(found, instants, side="left")
     if previous.min() < 0 or following.max() >= found.size:
         raise ValueError("a sampling instant has no data crossing before or after it")
     before = instants - found[previous]
     after = found[following] - instants
-    volts = np.abs(np.interp(instants, time, value))
+    volts = np.abs(np.interp(instants, time, value) - threshold)
     return SlicerMargin(float(before.min()), float(after.min()), float(volts.min()))
 
 
