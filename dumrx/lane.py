@@ -863,18 +863,6 @@ def received_bits(table, threshold, after):
     return words.reshape(-1), edges
 
 
-def slicer_thresholds(parameters, trims, front_end_offset):
-    """Each data slicer's threshold on the lane's differential input, as the model knows it: its step times
-    (trim - 128) less its own offset. The front end's part of the model's offsets is already in the
-    waveform, so it is taken out of them first."""
-    trims = np.asarray(trims, dtype=float)
-    count = len(DATA_CLOCKS)
-    if trims.shape != (count,):
-        raise ValueError(f"thresholds need {count} data trims, not {trims.size}")
-    own = parameters.offset[:count] - front_end_offset
-    return parameters.trim_step[:count] * (trims - TRIM_ZERO) - own
-
-
 def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card, front_end_offset=0.0):
     time = table["time"]
     threshold = corner.vdd / 2
@@ -950,9 +938,10 @@ def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card,
     report("sample_offset_ps", difference * 1e12)
 
     # Judge each data slicer at its own clock edges plus its sampling instant, over the judged bits.
-    # Margins are read about each slicer's own threshold.
+    # Read margins about each slicer's threshold. The front end's part of the model's offsets is already
+    # in the waveform, so it is added back.
     first, last = start - UI / 2, start + (JUDGED_BITS - 0.5) * UI
-    thresholds = slicer_thresholds(result.parameters, found.trims, front_end_offset)
+    thresholds = jtol.slicer_thresholds(result.parameters, np.array(found.trims)) + front_end_offset
     margins = []
     for slicer, clock in enumerate(DATA_CLOCKS):
         edges = measure.rising_edges(time, table[clock] - table["vss_die"], threshold)

@@ -69,7 +69,10 @@ def step_codes(offsets, nominal, level_code):
 def secant_steps(middle, far, codes):
     """Each slicer's trim step (V a code) from its offsets at mid-scale and at its second code. A
     step that is not positive fails, because the trim would then move the threshold the wrong way."""
-    steps = (np.asarray(middle) - np.asarray(far)) / (np.asarray(codes) - offset.TRIM_ZERO)
+    span = np.asarray(codes) - offset.TRIM_ZERO
+    if np.any(span == 0):
+        raise ValueError(f"a second code lies at mid-scale: {codes}")
+    steps = (np.asarray(middle) - np.asarray(far)) / span
     if steps.shape != (len(offset.SLICERS),) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
         raise ValueError(f"the trim steps read {steps}, not positive")
     return steps

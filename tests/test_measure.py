@@ -195,6 +195,42 @@ def test_slicer_margin_skips_bits_without_a_crossing():
     assert margin.volts == pytest.approx(0.1, rel=1e-6)
 
 
+def test_slicer_margin_about_a_threshold_known_answer():
+    print("threshold at 0.1 V: crossings at 1/6 and 5/6 of each high half")
+    time, value = sine()
+    margin = measure.slicer_margin(time, value, [2.3 * UI], 0.1)
+    assert margin.before == pytest.approx((0.3 - 1 / 6) * UI, abs=0.01e-12)
+    assert margin.after == pytest.approx((5 / 6 - 0.3) * UI, abs=0.01e-12)
+    assert margin.volts == pytest.approx(0.2 * np.sin(0.3 * np.pi) - 0.1, rel=1e-4)
+    low = measure.slicer_margin(time, value, [3.5 * UI], 0.1)
+    assert low.before == pytest.approx(2 / 3 * UI, abs=0.01e-12)
+    assert low.after == pytest.approx(2 / 3 * UI, abs=0.01e-12)
+    assert low.volts == pytest.approx(0.3, rel=1e-4)
+
+
+def test_slicer_margin_catches_the_threshold_sign():
+    print("the same instant about +0.1 V and -0.1 V")
+    time, value = sine()
+    above = measure.slicer_margin(time, value, [2.5 * UI], 0.1)
+    below = measure.slicer_margin(time, value, [2.5 * UI], -0.1)
+    assert above.before == pytest.approx(UI / 3, abs=0.01e-12)
+    assert above.volts == pytest.approx(0.1, rel=1e-4)
+    assert below.before == pytest.approx(2 * UI / 3, abs=0.01e-12)
+    assert below.after == pytest.approx(2 * UI / 3, abs=0.01e-12)
+    assert below.volts == pytest.approx(0.3, rel=1e-4)
+    assert measure.slicer_margin(time, value, [2.5 * UI], 0.0).before == pytest.approx(0.5 * UI, abs=0.01e-12)
+
+
+def test_slicer_margin_fails_on_a_garbled_threshold():
+    print("NaN, None, text, two values, and a threshold above the signal")
+    time, value = sine()
+    for threshold in (np.nan, np.inf, None, "high", [0.1, 0.2]):
+        with pytest.raises(ValueError):
+            measure.slicer_margin(time, value, [2.5 * UI], threshold)
+    with pytest.raises(ValueError):
+        measure.slicer_margin(time, value, [2.5 * UI], 0.25)
+
+
 def test_smallest_margin_picks_the_worst_slicer_in_either_order():
     print("worst slicer first and last")
     wide = measure.SlicerMargin(0.4 * UI, 0.45 * UI, 0.1)
