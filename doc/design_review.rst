@@ -382,5 +382,8 @@ simulation and read the run folders left by the benches' own runs.
        to 2.9 mV a code, so the logic's trims on the model need not balance the transistor slicers,
        and the lane's margins there are read about 0 V.
      - ``prbs_mismatch`` judges neither the trimmed chip nor a bounded worst case
-     - None yet. Each slicer's own step from a second ramp, and margins about each threshold.
-     - Listed in ``signoff/pending`` (``mismatch-trim-step``).
+     - Each slicer's own step from a second ramp, and margins about each threshold.
+     - The mismatched lane bench prints each slicer's step (``step_slicer0_mv``) and the lane each
+       data slicer's threshold (``d0_threshold_mv``), with unit tests of the secant and of the
+       margin about a threshold. Seed 4 at slow in ``signoff sim`` on commit b352f59: steps 1.65 to
+       1.87 mV, trims 153 to 158, 0 errors in 127 bits, 0.358 UI about thresholds near 50 mV.

@@ -96,26 +96,42 @@ the data slicers' trim range.
 
 The mismatched lane bench measures the worst seed's five offsets at mid-scale again, on a ramp of
 1 mV a clock period, and puts them into the model stage's parameters in place of the nominal
-slicers' offsets. The logic is brought up on that model, and the transistor lane then runs with the
-seed's mismatch in the front end, the five slicers and the demux (1052 devices), on the logic's
-codes. The clock path, the dummies and the bias stay nominal.
+slicers' offsets. Each slicer then runs alone on a second ramp of the same resolution at the code
+that the logic is expected to reach on the model, or 32 codes from mid-scale where that code lies
+closer (`step_code_slicer0`). The secant between the two thresholds becomes that slicer's trim step
+in the model (`step_slicer0_mv`), so the model's threshold at the expected code matches the
+transistor slicer's. A step that is not positive fails the bench. The logic is brought up on that
+model, and the transistor lane then runs with the seed's mismatch in the front end, the five slicers
+and the demux (1052 devices), on the logic's codes. The clock path, the dummies and the bias stay
+nominal.
 
-| Mismatched lane at slow, seed 8 (signoff sim, commit bb423b2) | Figure |
+The lane's sampling margins are read about each data slicer's threshold as the model knows it
+(`d0_threshold_mv`), that is its step times (trim - 128) less its own offset. The model's offsets
+hold the front end's output offset as well, which the lane's waveform already carries, so the front
+end's part (`front_end_offset_mv`, from the same operating point as in the offset bench) is added
+back to the threshold. The nominal lane reads its margins the same way, with no front-end part.
+
+| Mismatched lane at slow, seed 4 (signoff sim, commit b352f59) | Figure |
 |---|---|
-| Offsets in the model, d0 to d3 and the error slicer | 32.5, 51.5, 32.5, 39.5 and 24.5 mV |
-| Logic's trims on the model, d0 to d3 | 145, 156, 145, 149 |
-| Codes of the transistor search in the offset bench, d0 to d3 | 146, 145, 141, 148 |
+| Front end's output offset (`front_end_offset_mv`) | 51.7 mV |
+| Offsets in the model, d0 to d3 and the error slicer | 49.2, 50.2, 47.2, 50.2 and 53.2 mV |
+| Second ramp's code, every slicer | 160 |
+| Trim steps, d0 to d3 and the error slicer | 1.806, 1.868, 1.806, 1.650 and 5.584 mV |
+| Logic's trims on the model, d0 to d3, and error code | 155, 154, 153, 158 and 159 |
+| Thresholds in the lane, d0 to d3 | 51.3, 50.1, 49.6 and 51.0 mV |
 | PRBS7 errors in 127 judged bits (`errors`, `bits`) | 0 of 127 |
-| Eye at the slicer input (`eye_height_mv`, `eye_width_ui`) | 259.2 mV, 0.831 UI |
-| Mean slicer input over the judged bits (`mean_first_mv`) | 32.5 mV |
 | Model's decisions against the lane's (`model_bit_mismatches`) | 0 of 127 |
-| CPU time (`cpu_minutes`) | 8.2 minutes, of which 2.6 in the model stage and 4.9 in the transistor lane |
+| Smallest time before and after, d0 to d3 (UI) | 0.498, 0.358; 0.516, 0.392; 0.496, 0.402; 0.522, 0.398 |
+| Smallest distance from the threshold, d0 to d3 | 65.6, 75.2, 72.5 and 76.4 mV |
+| Sampling margin (`sampling_margin_ui`) | 0.358 UI |
+| Eye at the slicer input about 0 V (`eye_height_mv`, `eye_width_ui`) | 170.9 mV, 0.700 UI |
+| Mean slicer input over the judged bits (`mean_first_mv`) | 40.2 mV |
+| Second ramps (`step_cpu_minutes`) | 0.42 CPU minutes |
+| Whole bench (`cpu_minutes`) | 8.5 CPU minutes, of which 3.0 in the model stage and 4.4 in the transistor lane |
 
-The model takes every data slicer's trim step as the nominal 1.82 mV, but on seed 8 the thresholds
-that the transistor search reached lie 1.6 to 2.9 mV a code from mid-scale. The logic therefore
-set d1's trim 11 codes above the transistor search's code, by those steps about 30 mV past its
-balance, and the lane still made no error. The lane's eye figures are read about 0 V of the differential input and
-do not include each slicer's threshold.
+The run above is the bench's only run with the own steps. The sampling margin is not a project row
+for this bench. The eye figures are still read about 0 V, so with about 50 mV of front-end offset in
+the waveform they describe the front end's output and not the slicers' decisions.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
@@ -212,10 +228,11 @@ prediction (`model_bit_mismatches`) runs on the same codes as the transistors.
 The lane records all four clock phases. For each data slicer (d0 on clk0, d1 on clk90, d2 on
 clk180, d3 on clk270) it takes every rising clock edge whose sampling instant, the edge plus the
 slicer characterisation's `data_slicer_sample_ps`, lies within the judged bits. It prints the
-smallest time from those instants back to the previous zero crossing of the differential slicer
-input (`d0_before_ui`) and on to the next (`d0_after_ui`), and the smallest |input| at them
-(`d0_min_mv`). `sampling_margin_ui` is the smallest of those times over the four slicers, a project
-row of at least 0.25 UI at every corner. Unlike the eye width, which is folded on the bench's bit
+smallest time from those instants back to the previous crossing of the slicer's threshold by the
+differential slicer input (`d0_before_ui`) and on to the next (`d0_after_ui`), and the smallest
+distance of the input from the threshold at them (`d0_min_mv`). The threshold (`d0_threshold_mv`)
+is the model's, its trim step times (trim - 128) less its own offset. `sampling_margin_ui` is the
+smallest of those times over the four slicers, a project row of at least 0.25 UI at every corner. Unlike the eye width, which is folded on the bench's bit
 grid, it sees the clock's supply displacement, the phases' spacing and the interpolator's INL.
 
 | Lane figure, `signoff sim` on commit 3894426, 35 mVpp | slow | fast |
@@ -231,6 +248,10 @@ grid, it sees the clock's supply displacement, the phases' spacing and the inter
 | Sampling margin (`sampling_margin_ui`) | 0.328 | 0.336 |
 | Bring-up in Icarus (`bring_up_cpu_s`), CPU s | 12.5 | 11.3 |
 | Whole bench, CPU minutes | 7.5 | 8.8 |
+
+The figures in this table were read about 0 V, before the margins followed each threshold, and the
+nominal lane was not run again since. With the trims in the table the nominal thresholds lie
+within 2.1 mV of 0 V (a 0.24 mV offset and a 1.82 mV step at slow).
 
 At slow the logic's code lies 34 steps from the model stage's choice, so its clk0 samples two unit
 intervals on and about 10 ps after the pulse peak, and every slicer's nearest crossing follows its

@@ -278,3 +278,6 @@ The nominal die supply to slicer input gain read -34.6 dB at ss, 0.665 V and -40
 
 ## model: the jitter case fails at both R and C crossings
 The model bench was run at the two crossings of the resistors and capacitors, through `--at` on the locked corners, since `dumrx/lane.py` takes its time steps by corner name (`signoff sim signoff/lane.toml model --corner slow --at rscale=0.85 --at cscale=0.90 --at aggr_mvpp=35 --at chwire=1`, and `--corner fast --at rscale=1.15 --at cscale=1.10`, commit abd52ad). At ss with R and C low the linear pulse peak is 73.3 mV, the model's eye is 66.8 mV high against the lane's 100 mV row, the 1e-6 noise eye is closed (`noise_eye_width_ui` 0 on 7.4 mV rms), the sensitivity estimate is 149.5 µApp and the jitter case makes 15 errors in 1,000,000 bits. At ff with R and C high the linear pulse peak is 1021 mV, the chain compresses by 9.5 dB, the clock model misses its run by 39.7%, and the jitter case makes 1239 errors on the model (the checker's count reads 65535) with a peak phase error of 0.50 UI, so the loop slips. Both follow from the Cherry-Hooper gain's spread in the note above. No fix yet.
+
+## mismatched lane: model trims on each slicer's own step
+The mismatched lane's model now takes each slicer's trim step as the secant from mid-scale to a second ramp at the code that the logic is expected to reach, kept at least 32 codes out (mismatched lane bench, seed 4 at slow, commit b352f59). Seed 4's data slicers read 1.65 to 1.87 mV a code at code 160, and its error slicer 5.58 mV. The logic set d0 to d3 at 155, 154, 153 and 158. With the nominal 1.82 mV step, d3's offset of 50.2 mV would have put it near code 156, where its own step leaves its threshold about 4 mV below its balance. The lane made 0 errors in 127 bits, with every data slicer's input at least 65.6 mV and 0.358 UI from its threshold at its sampling instants.
