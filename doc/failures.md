@@ -284,3 +284,6 @@ The first transient start-up of the front end and its bias block, with the suppl
 
 ## slicer: trim common-mode loop gain below one at slow
 The loop bench, opening the trim common-mode loop at Mpass and at Moa, reads a loop gain at DC of 32 dB at typ and 48 dB at fast in data slicer d0, but 7.5 dB at slow, and in the error slicer 20 dB at typ, 44 dB at fast and -4.1 dB at slow. The loop stays stable, with margins of at least 0.967 at the three corners. At slow the pass device has run out of headroom, as in the note on the trim step above 0.45 V input common mode, so the loop holds the trim gates' common mode only loosely there, most of all in the error slicer, whose larger loads put tc near the supply. This is not fixed yet. The change proposed in that note (each gate's share of the sink current from its own PMOS source) should give the pass device its headroom back, but it has not been tried.
+
+## mismatched lane: model trims on each slicer's own step
+The mismatched lane's model now takes each slicer's trim step as the secant from mid-scale to a second ramp at the code that the logic is expected to reach, kept at least 32 codes out (mismatched lane bench, seed 4 at slow, commit b352f59). Seed 4's data slicers read 1.65 to 1.87 mV a code at code 160, and its error slicer 5.58 mV. The logic set d0 to d3 at 155, 154, 153 and 158. With the nominal 1.82 mV step, d3's offset of 50.2 mV would have put it near code 156, where its own step leaves its threshold about 4 mV below its balance. The lane made 0 errors in 127 bits, with every data slicer's input at least 65.6 mV and 0.358 UI from its threshold at its sampling instants.
