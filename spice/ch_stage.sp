@@ -14,15 +14,10 @@ Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
 * follows 1/Rs, which makes the gain a ratio of resistors. Rx and Mrc give Mr1 and Mr2 nearly the
 * drain voltages of their pmos partners, because the short devices' DIBL otherwise bends the
 * current away from PTAT.
-* The reference is a positive feedback loop whose gain in weak inversion is about 1/(1 + ln K) for a
-* width ratio K. At K = 8 it read -8.7 dB, a modulus margin of 0.63, so Mr2 is 128 times Mr1 and Rs
-* is scaled to keep the current. Cvbn shunts the capacitive path from Mr2's gate back to vbn, which
-* otherwise brought the loop gain back to -3.3 dB near 100 GHz.
 Mr1 vbn vbn vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
 Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
-Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=2048 $ 128 times Mr1
-Rs sr vss {14.1k*rscale}
-Cvbn vbn vss {1p*cscale}
+Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=128 $ eight times Mr1
+Rs sr vss {6.5k*rscale}
 Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
 Mr3t vbp vbp p3 vdd pmos_slvt l=20n nfin=64 $ 8x wide
 Mr4 p4 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
