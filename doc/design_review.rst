@@ -315,10 +315,10 @@ to R28.
        TIA halves. Its unit tests cover second-order loops with closed-form margins, a loop whose
        gain stays below one, and the single, shared-gate and differential cuts. At slow the
        common-mode loops read 0.950. The photodiode source loop read 0.762 and 0.746 at two cold
-       crossed corners and was mended (Csp doubled). The reference loops read 0.391 at typ and were
-       mended (Mr2 at 128 times Mr1, a capacitor on vbn), and now read 0.794 to 0.810 at the three
-       corners and the four crossed ones. A supply ramp from 0 V shows every reference starting into
-       its wanted state (project row reference_startup).
+       crossed corners and was mended (Csp doubled). The reference loops read 0.391 to 0.398. A mend
+       (Mr2 at 128 times Mr1, a capacitor on vbn) met 0.77 but closed the fast lane's eye, so it was
+       taken back and ``modulus_margin`` stands in ``signoff/pending``. A supply ramp from 0 V shows
+       every reference starting into its wanted state (project row reference_startup).
 
 Review of the trained lane
 --------------------------
@@ -347,16 +347,16 @@ simulation and read the run folders left by the benches' own runs.
      - The CI run's CPU minutes.
    * - R30
      - The references' start-up check is a DC sweep of the supply, in which every capacitor is open.
-       Csp doubled and 1 pF on each reference's vbn slow the start-up, and the logic calibrates after
-       a bias wait of 2.62 µs.
+       Csp doubled slows the start-up, and the logic calibrates after a bias wait of
+       2.62 µs.
      - a start-up slower than the bias wait would pass
      - The loop bench also ramps the supply and the reference current of the closed front end and
        its bias block from 0 V over 100 ns, with every capacitor discharged, and reads each
        reference and the idle differential output at the end of the bias wait.
      - Project rows reference_startup_transient (0.99 to 1.01) and startup_output (within 2 mV) at
-       every corner. The references read 1.0012 at typ, 1.0015 at slow and 1.0007 at fast, the output
-       under 0.002 mV from its operating point, and everything is within these limits after 171 to
-       581 ns (loop bench runs at the three corners on the netlists of commit 755855a). Unit tests
+       every corner. The references read 1.0026 at typ, 1.0031 at slow and 1.0017 at fast, the output
+       under 0.002 mV from its operating point, and everything is within these limits after 1107 to
+       1249 ns (loop bench runs at the three corners on commit 170a8be). Unit tests
        cover known ratios, both signs of the output's distance, the worst reference in either order,
        the settling time and a short, garbled or missing transient.
    * - R31

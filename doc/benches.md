@@ -165,9 +165,10 @@ phase margin and 12.8 dB of gain margin.
 A transimpedance pair is opened at both gates, with M4's gate driven in opposite phase, and T is the
 difference of midp and midn over the difference of the two driven gates. This is the loop that sets
 the stage's gain, and it reads about -6 dB at DC. The constant-gm reference is positive feedback
-with a DC gain near -1/(1 + ln K) for Mr2's width ratio K, so its margin is set at DC. At K = 8 it
-read 0.391 at typ, 0.634 at DC and the rest from a capacitive return near 100 GHz that Cvbn now
-shunts. Mr2 is now 128 times Mr1 (see the failure notes).
+with a DC gain near -1/(1 + ln K) for Mr2's width ratio K. At K = 8 it reads 0.391 at typ, 0.634
+from its DC gain and the rest from a capacitive return to vbn near 100 GHz. A reference at K = 128
+with 1 pF on vbn met 0.77 but drifted through the fast lane run and closed its eye, so the reference
+stays at K = 8 and its margin stands in `signoff/pending` (see the failure notes).
 
 The slicers' trim loops are opened inside the lane's slicer load with the front end closed. The cut
 at Mpass opens both the loop through the amplifier and the Miller loop through Cc, while the
@@ -190,14 +191,16 @@ is not a loop.
 | photodiode source | 0.914 | 0.973 | 0.880 | 0.849 | 0.971 | 0.972 | 0.837 |
 | photodiode sink | 0.976 | 0.985 | 0.971 | 0.964 | 0.989 | 0.988 | 0.958 |
 | common mode, stage 1 to 3 | 0.937 | 0.950 | 0.922 | 0.947 | 0.926 | 0.934 | 0.942 |
-| constant-gm reference, stage 1 to 3 | 0.801 | 0.806 | 0.799 | 0.794 | 0.810 | 0.799 | 0.807 |
+| constant-gm reference, stage 1 to 3 | **0.391** | **0.391** | **0.398** | not run | not run | not run | not run |
 | TIA half, padp and padn | 0.974 | 0.958 | 1.037 | 0.955 | 0.986 | 0.948 | 1.026 |
 | transimpedance pair, stage 1 to 3 | 1.178 | 1.152 | 1.200 | 1.157 | 1.193 | 1.179 | 1.163 |
 | slicer trim loop, cut at Mpass | 1.188 | 1.038 | 1.570 | not run | not run | not run | not run |
 | slicer trim loop, cut at Moa | 0.974 | 0.980 | 0.967 | not run | not run | not run | not run |
 
 These figures come from one `signoff sim` run of the loop bench at each corner on the netlists of
-commit 20f400c (the crossed corners set through `--at`, outside CI). Each row gives the worst of
+commit 20f400c (the crossed corners set through `--at`, outside CI), but for the reference row,
+which comes from runs at typ, slow and fast on commit 170a8be with the reference at K = 8. The other
+rows moved by less than 0.002 between the two. Each row gives the worst of
 its loops, and the loops of one row agree within 0.001 (0.02 for the transimpedance pairs). At slow
 the common-mode loops' gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there.
 The TIA halves and the transimpedance pairs reach their smallest |1 + T| at the top of the sweep.
@@ -222,12 +225,13 @@ point. It ramps the supply of the closed front end and the bias block from 0 V t
 (DC sweep) and reads the voltage on Rs at vdd. A second operating point at vdd, searched from vbn at
 0.25 V and vbp 0.3 V below vdd, gives the wanted state. The figure `startup_ratio` is the worst
 stage's ramped voltage over its wanted one (`reference_startup`, project row, 0.99 to 1.01 at every
-corner). The slicers are left out of these two decks. The ratio reads 1.000 at all seven corners
-above, with 134.2 mV on Rs at typ (9.52 µA), 169.9 at slow and 103.9 at fast. The two decks take
-under 3 CPU s. With Mstart removed from the netlist, the ramp still reached the wanted state, with
-the same voltage on Rs within 0.003 mV, at typ, slow, fast and ss -40 °C. The weak-inversion core's
-loop gain near zero current is about K, so the zero-current state is unstable and leakage starts the
-reference. Mstart guards a state that these models do not show, and the row would not catch its loss.
+corner). The slicers are left out of these two decks. The ratio reads 1.000 at typ, slow and fast
+on commit 170a8be, with 62.1 mV on Rs at typ, 79.8 at slow and 47.5 at fast. The two decks take
+under 3 CPU s. With Mstart removed from the netlist, the reference at K = 128 still reached the
+wanted state at typ, slow, fast and ss -40 °C, because the weak-inversion core's loop gain near zero
+current is about K, so the zero-current state is unstable and leakage starts it. That check was not
+repeated at K = 8. The row would not catch the loss of Mstart where leakage alone starts the
+reference.
 
 The DC ramp leaves every capacitor open, so a transient start-up follows it. The supply and the
 reference current of the same circuit rise together from 0 over 100 ns with every node at 0 V
@@ -243,12 +247,12 @@ step too small at iref just after the ramp.
 
 | Corner | startup_transient_ratio | startup_output_mv | startup_common_mode_mv | startup_settle_ns |
 |---|---|---|---|---|
-| typ | 1.0012 | 0.0004 | 0.10 | 453 |
-| slow | 1.0015 | 0.0014 | -0.21 | 171 |
-| fast | 1.0007 | 0.0001 | 0.04 | 581 |
+| typ | 1.0026 | 0.0004 | 0.13 | 1249 |
+| slow | 1.0031 | 0.0014 | -0.33 | 1107 |
+| fast | 1.0017 | 0.0001 | 0.06 | 1223 |
 
-These come from the same three runs. The references end 0.1% above their operating points (at typ still
-falling slowly), and the front end carries no mismatch here, so the differential output shows only
+These come from the runs on commit 170a8be. The references end 0.2 to 0.3% above their operating
+points, and the front end carries no mismatch here, so the differential output shows only
 how well the photodiode's bias loops have taken the photocurrent. The transient takes about 2 CPU s.
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz

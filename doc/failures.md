@@ -287,3 +287,6 @@ The loop bench, opening the trim common-mode loop at Mpass and at Moa, reads a l
 
 ## mismatched lane: model trims on each slicer's own step
 The mismatched lane's model now takes each slicer's trim step as the secant from mid-scale to a second ramp at the code that the logic is expected to reach, kept at least 32 codes out (mismatched lane bench, seed 4 at slow, commit b352f59). Seed 4's data slicers read 1.65 to 1.87 mV a code at code 160, and its error slicer 5.58 mV. The logic set d0 to d3 at 155, 154, 153 and 158. With the nominal 1.82 mV step, d3's offset of 50.2 mV would have put it near code 156, where its own step leaves its threshold about 4 mV below its balance. The lane made 0 errors in 127 bits, with every data slicer's input at least 65.6 mV and 0.358 UI from its threshold at its sampling instants.
+
+## ch_stage: the larger reference closed the fast lane's eye
+With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF from vbn to vss), which met the reference loops' modulus margin, the fast lane read an eye of 178.7 mV against the model's 296.6 mV, so model_eye_height missed at 66% (lane bench at fast on commit 3bbd5cc, no error in 127 bits). The same deck with the gain stage of commit 069128a, the reference at eight times, read 301.1 mV, and with the former clock path instead 179.8 mV, so the reference alone made the difference. The pulse benches on a quiet supply had not moved. In the lane the output swing of the larger reference started at ±180 mV and sank to ±136 to ±150 mV over the run, where the former one held ±167 mV, so its current drifted with the die supply's steps and the clocks' start, over times near the reference's own settling (450 to 580 ns in the loop bench's start-up transient). The reference is back at eight times, and the reference loops' modulus margin (0.39) stands in `signoff/pending`.
