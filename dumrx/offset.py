@@ -166,12 +166,7 @@ Vref vdd_ref 0 {{vdd}}
 {biases}
 
 * photodiode at the pattern's mean photocurrent
-Ipd pdp pdn dc {stimulus.MEAN_LEVEL:.6g}
-Cpd pdp pdn 240f
-Lbondp pdp bondp 0.2n
-Rbondp bondp padp 0.1
-Lbondn pdn bondn 0.2n
-Rbondn bondn padn 0.1
+{stimulus.idle_photodiode()}
 
 * front end
 Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {drawn.cells['xafe']}

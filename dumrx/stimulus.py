@@ -288,3 +288,14 @@ def read_pwl(path):
         raise ValueError(f"{path}: PWL card is cut short")
     data = np.array(pairs)
     return data[:, 0], data[:, 1]
+
+
+def idle_photodiode():
+    """The photodiode at the pattern's mean photocurrent on its bond wires to padp and padn, as the
+    front end sees it while its input is idle."""
+    return (f"Ipd pdp pdn dc {MEAN_LEVEL:.6g}\n"
+            "Cpd pdp pdn 240f\n"
+            "Lbondp pdp bondp 0.2n\n"
+            "Rbondp bondp padp 0.1\n"
+            "Lbondn pdn bondn 0.2n\n"
+            "Rbondn bondn padn 0.1")
