@@ -27,7 +27,7 @@ temperature, rscale, cscale, chwire and aggr_mvpp.
 
 You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one
 ngspice thread.
-These runs took 57.2 CPU minutes in all (signoff and ngspice, user plus sys), on commits 9a200b6, abd52ad.
+These runs took 57.2 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5a2dd11, 5a2dd11-dirty, 755855a, 85397ee, bb46999, bb6ab20.
 
 A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,
 signoff sim applies every row of a bench at the corner given, including the rows that CI reads at
@@ -45,27 +45,27 @@ without a row are shown for comparison.
 | `pd_reverse_v` |  | 0.1193 | 0.1059 | 0.1315 | 0.0107 | 0.1737 | 0.09065 | 0.1403 |
 | `zref` |  | 71.9 | 69.43 | 72.11 | 73.39 | 67.24 | 57.88 | 80.36 |
 | `zt_dbohm` | at least 66 (transimpedance) | 71.9 | 69.43 | 72.11 | 73.39 | 67.24 | **57.88** | 80.36 |
-| `zpeak` |  | -0.0002307 | -0.001021 | 0.964 | -0.0004167 | -0.0001944 | -0.000692 | -3.182e-05 |
-| `f3db` |  | 1.7e+10 | 7.698e+09 | 2.304e+10 | 1.244e+10 | 1.842e+10 | 9.547e+09 | 2.116e+10 |
-| `peaking_db` | at most 1.5 (peaking) | 0 | 0 | 0.964 | 0 | 0 | 0 | 0 |
-| `bw_ghz` | at least 6.5 (bandwidth) | 17 | 7.698 | 23.04 | 12.44 | 18.42 | 9.547 | 21.16 |
+| `zpeak` |  | -0.0002315 | -0.001021 | 0.9643 | -0.0004166 | -0.0001942 | -0.0006919 | -3.11e-05 |
+| `f3db` |  | 1.7e+10 | 7.698e+09 | 2.304e+10 | 1.244e+10 | 1.842e+10 | 9.548e+09 | 2.116e+10 |
+| `peaking_db` | at most 1.5 (peaking) | 0 | 0 | 0.9643 | 0 | 0 | 0 | 0 |
+| `bw_ghz` | at least 6.5 (bandwidth) | 17 | 7.698 | 23.05 | 12.44 | 18.42 | 9.548 | 21.16 |
 | `noise_mv_rms_to_9g375` |  | 8.964 | 8.137 | 8.097 | 8.698 | 7.092 | 3.428 | 15.85 |
 | `noise_mv_rms_to_20g` |  | 13.45 | 11.75 | 12.6 | 12.94 | 10.54 | 4.989 | 24.39 |
-| `noise_mv_rms_to_60g` |  | 17.23 | 14.92 | 16.39 | 16.15 | 14.04 | 6.995 | 29.15 |
-| `noise_mv_rms` |  | 17.65 | 15.23 | 16.92 | 16.43 | 14.55 | 7.404 | 29.47 |
-| `noise_mv_rms_above_20g` |  | 11.44 | 9.69 | 11.29 | 10.13 | 10.03 | 5.471 | 16.53 |
-| `noise_ua_rms` |  | 4.487 | 5.139 | 4.199 | 3.517 | 6.326 | 9.455 | 2.828 |
-| `supply_gain_db` | at most -45 (afe_supply_gain) | **-39.52** | **-38.27** | **-38.08** | **-34.63** | **-37.05** | -54.68 | **-29.6** |
+| `noise_mv_rms_to_60g` |  | 17.23 | 14.92 | 16.39 | 16.16 | 14.04 | 6.998 | 29.16 |
+| `noise_mv_rms` |  | 17.66 | 15.23 | 16.92 | 16.44 | 14.56 | 7.407 | 29.47 |
+| `noise_mv_rms_above_20g` |  | 11.44 | 9.698 | 11.3 | 10.14 | 10.04 | 5.475 | 16.54 |
+| `noise_ua_rms` |  | 4.489 | 5.141 | 4.2 | 3.518 | 6.328 | 9.46 | 2.829 |
+| `supply_gain_db` | at most -45 (afe_supply_gain) | **-39.51** | **-38.28** | **-38.06** | **-34.61** | **-37.07** | -54.69 | **-29.58** |
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml afe --corner typ --at chwire=1 -j 1 --out build/crossed/afe/typ` on commit abd52ad, 0.12 CPU minutes
-- slow: `signoff sim corners/crossed.toml afe --corner slow --at chwire=1 -j 1 --out build/crossed/afe/slow` on commit abd52ad, 0.07 CPU minutes
-- fast: `signoff sim corners/crossed.toml afe --corner fast --at chwire=1 -j 1 --out build/crossed/afe/fast` on commit abd52ad, 0.18 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml afe --corner ss_cold --at chwire=1 -j 1 --out build/crossed/afe/ss_cold` on commit abd52ad, 0.16 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml afe --corner ff_hot_low --at chwire=1 -j 1 --out build/crossed/afe/ff_hot_low` on commit abd52ad, 0.08 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml afe --corner ss_rc_low --at chwire=1 -j 1 --out build/crossed/afe/ss_rc_low` on commit abd52ad, 0.08 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml afe --corner ff_rc_high --at chwire=1 -j 1 --out build/crossed/afe/ff_rc_high` on commit abd52ad, 0.18 CPU minutes
+- typ: `signoff sim corners/crossed.toml afe --corner typ --at chwire=1 -j 1 --out build/crossed/afe/typ` on commit 170a8be, 0.12 CPU minutes
+- slow: `signoff sim corners/crossed.toml afe --corner slow --at chwire=1 -j 1 --out build/crossed/afe/slow` on commit 170a8be-dirty, 0.08 CPU minutes
+- fast: `signoff sim corners/crossed.toml afe --corner fast --at chwire=1 -j 1 --out build/crossed/afe/fast` on commit 170a8be-dirty, 0.17 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml afe --corner ss_cold --at chwire=1 -j 1 --out build/crossed/afe/ss_cold` on commit 170a8be-dirty, 0.16 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml afe --corner ff_hot_low --at chwire=1 -j 1 --out build/crossed/afe/ff_hot_low` on commit 170a8be-dirty, 0.08 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml afe --corner ss_rc_low --at chwire=1 -j 1 --out build/crossed/afe/ss_rc_low` on commit 170a8be-dirty, 0.08 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml afe --corner ff_rc_high --at chwire=1 -j 1 --out build/crossed/afe/ff_rc_high` on commit 170a8be-dirty, 0.17 CPU minutes
 
 ### slicer
 
@@ -97,47 +97,47 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml slicer --corner typ -j 1 --out build/crossed/slicer/typ` on commit abd52ad, 4.29 CPU minutes
-- slow: `signoff sim corners/crossed.toml slicer --corner slow -j 1 --out build/crossed/slicer/slow` on commit abd52ad, 4.64 CPU minutes
-- fast: `signoff sim corners/crossed.toml slicer --corner fast -j 1 --out build/crossed/slicer/fast` on commit abd52ad, 5.63 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml slicer --corner ss_cold -j 1 --out build/crossed/slicer/ss_cold` on commit abd52ad, 4.36 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml slicer --corner ff_hot_low -j 1 --out build/crossed/slicer/ff_hot_low` on commit abd52ad, 4.54 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml slicer --corner ss_rc_low -j 1 --out build/crossed/slicer/ss_rc_low` on commit abd52ad, 4.68 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml slicer --corner ff_rc_high -j 1 --out build/crossed/slicer/ff_rc_high` on commit abd52ad, 5.50 CPU minutes
+- typ: `signoff sim corners/crossed.toml slicer --corner typ -j 1 --out build/crossed/slicer/typ` on commit 3bbd5cc, 4.66 CPU minutes
+- slow: `signoff sim corners/crossed.toml slicer --corner slow -j 1 --out build/crossed/slicer/slow` on commit 5a2dd11, 4.64 CPU minutes
+- fast: `signoff sim corners/crossed.toml slicer --corner fast -j 1 --out build/crossed/slicer/fast` on commit 755855a, 4.79 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml slicer --corner ss_cold -j 1 --out build/crossed/slicer/ss_cold` on commit bb46999, 4.57 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml slicer --corner ff_hot_low -j 1 --out build/crossed/slicer/ff_hot_low` on commit 3bbd5cc, 4.91 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml slicer --corner ss_rc_low -j 1 --out build/crossed/slicer/ss_rc_low` on commit 5a2dd11-dirty, 4.67 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml slicer --corner ff_rc_high -j 1 --out build/crossed/slicer/ff_rc_high` on commit 755855a, 4.61 CPU minutes
 
 ### pi
 
 | Figure | Limit | typ | slow | fast | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | `end_ns` |  | 42.96 | 42.96 | 42.96 | 42.96 | 42.96 | 42.96 | 42.96 |
-| `irx` |  | -0.000753 | -0.0006981 | -0.0007866 | -0.0007119 | -0.0007878 | -0.0006999 | -0.0007858 |
-| `ipi` |  | -0.001898 | -0.001757 | -0.001974 | -0.001795 | -0.001929 | -0.001782 | -0.001961 |
-| `ibuf` |  | -0.0007079 | -0.0006591 | -0.0008322 | -0.0005361 | -0.000889 | -0.0006949 | -0.0007514 |
-| `clk_rx_mw` |  | 0.5271 | 0.4642 | 0.5781 | 0.4734 | 0.5239 | 0.4654 | 0.5776 |
-| `pi_mw` |  | 1.328 | 1.168 | 1.451 | 1.193 | 1.283 | 1.185 | 1.441 |
-| `clk_buf_mw` |  | 0.4955 | 0.4383 | 0.6117 | 0.3565 | 0.5912 | 0.4621 | 0.5523 |
+| `irx` |  | -0.001466 | -0.001356 | -0.001533 | -0.001383 | -0.001535 | -0.00136 | -0.001532 |
+| `ipi` |  | -0.001898 | -0.001757 | -0.001975 | -0.001796 | -0.00193 | -0.001783 | -0.001962 |
+| `ibuf` |  | -0.0007057 | -0.0006565 | -0.000831 | -0.0005353 | -0.0008845 | -0.0006928 | -0.0007509 |
+| `clk_rx_mw` |  | 1.026 | 0.9016 | 1.127 | 0.92 | 1.021 | 0.9042 | 1.126 |
+| `pi_mw` |  | 1.329 | 1.169 | 1.452 | 1.194 | 1.283 | 1.185 | 1.442 |
+| `clk_buf_mw` |  | 0.494 | 0.4366 | 0.6108 | 0.356 | 0.5882 | 0.4607 | 0.5519 |
 | `vib_pi` |  | 0.3353 | 0.3622 | 0.3145 | 0.3679 | 0.2997 | 0.3622 | 0.3145 |
 | `vib_rx` |  | 0.3353 | 0.3622 | 0.3145 | 0.3679 | 0.2997 | 0.3622 | 0.3145 |
 | `steps` | at least 64 (pi_steps) | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
-| `nonmonotonic_steps` | at most 0 (pi_monotonic) | 0 | 0 | 0 | **1** | 0 | 0 | **1** |
-| `inl_ui` | at most 0.15 (pi_inl) | 0.04883 | 0.04793 | 0.02693 | 0.0652 | 0.03049 | 0.03022 | 0.06462 |
-| `dnl_ui` |  | 0.05168 | 0.05971 | 0.02196 | 0.0661 | 0.033 | 0.02882 | 0.07334 |
-| `step_ps` |  | 4.978 | 4.98 | 4.984 | 4.984 | 4.988 | 4.987 | 4.974 |
-| `spacing_err_ps` |  | 0.00195 | 0.002445 | 0.1214 | 0.009961 | 0.001148 | 0.0009667 | 0.007684 |
-| `delay_ps` |  | 183.5 | 215.2 | 158.2 | 195.4 | 173.2 | 191.2 | 185.1 |
-| `period_min_ps` |  | 317.3 | 316.8 | 318.2 | 316.2 | 318.3 | 318.2 | 316.3 |
-| `period_max_ps` |  | 328.9 | 329.5 | 327 | 330 | 327.4 | 327.6 | 330.3 |
-| `pulse_min_ps` |  | 146.1 | 147.9 | 137.3 | 153.2 | 131.6 | 150.5 | 143.4 |
+| `nonmonotonic_steps` | at most 0 (pi_monotonic) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `inl_ui` | at most 0.15 (pi_inl) | 0.05592 | 0.05049 | 0.03179 | 0.06838 | 0.03756 | 0.03511 | 0.06371 |
+| `dnl_ui` |  | 0.03398 | 0.03197 | 0.01873 | 0.04127 | 0.0255 | 0.0173 | 0.0517 |
+| `step_ps` |  | 5.014 | 5.019 | 5.019 | 5.021 | 5.02 | 5.015 | 5.014 |
+| `spacing_err_ps` |  | 0.00223 | 0.002222 | 0.008087 | 0.006986 | 0.005498 | 0.0007927 | 0.008318 |
+| `delay_ps` |  | 180.9 | 213.3 | 155.4 | 193.5 | 170.5 | 188.9 | 182.7 |
+| `period_min_ps` |  | 317.3 | 316.7 | 318.3 | 316.1 | 318.3 | 318.1 | 316.7 |
+| `period_max_ps` |  | 328.9 | 329.5 | 327.4 | 330.3 | 327.4 | 327.8 | 330.1 |
+| `pulse_min_ps` |  | 146.4 | 148 | 137.4 | 153.4 | 132 | 150.6 | 143.5 |
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml pi --corner typ -j 1 --out build/crossed/pi/typ` on commit abd52ad, 0.94 CPU minutes
-- slow: `signoff sim corners/crossed.toml pi --corner slow -j 1 --out build/crossed/pi/slow` on commit abd52ad, 0.86 CPU minutes
-- fast: `signoff sim corners/crossed.toml pi --corner fast -j 1 --out build/crossed/pi/fast` on commit abd52ad, 0.91 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml pi --corner ss_cold -j 1 --out build/crossed/pi/ss_cold` on commit abd52ad, 0.89 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml pi --corner ff_hot_low -j 1 --out build/crossed/pi/ff_hot_low` on commit abd52ad, 0.97 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml pi --corner ss_rc_low -j 1 --out build/crossed/pi/ss_rc_low` on commit abd52ad, 0.83 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml pi --corner ff_rc_high -j 1 --out build/crossed/pi/ff_rc_high` on commit abd52ad, 0.92 CPU minutes
+- typ: `signoff sim corners/crossed.toml pi --corner typ -j 1 --out build/crossed/pi/typ` on commit 3bbd5cc, 0.95 CPU minutes
+- slow: `signoff sim corners/crossed.toml pi --corner slow -j 1 --out build/crossed/pi/slow` on commit 5a2dd11, 0.92 CPU minutes
+- fast: `signoff sim corners/crossed.toml pi --corner fast -j 1 --out build/crossed/pi/fast` on commit 5a2dd11, 1.06 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml pi --corner ss_cold -j 1 --out build/crossed/pi/ss_cold` on commit 5a2dd11, 0.90 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml pi --corner ff_hot_low -j 1 --out build/crossed/pi/ff_hot_low` on commit 5a2dd11, 0.95 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml pi --corner ss_rc_low -j 1 --out build/crossed/pi/ss_rc_low` on commit 755855a, 0.90 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml pi --corner ff_rc_high -j 1 --out build/crossed/pi/ff_rc_high` on commit 755855a, 1.17 CPU minutes
 
 ### demux
 
@@ -164,18 +164,18 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit abd52ad, 2.66 CPU minutes
-- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit abd52ad, 2.51 CPU minutes
-- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 9a200b6, 2.60 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 9a200b6, 2.23 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit abd52ad, 2.36 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit abd52ad, 2.24 CPU minutes
+- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 755855a, 2.42 CPU minutes
+- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit 755855a, 2.24 CPU minutes
+- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit bb46999, 2.82 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit bb46999, 2.70 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 85397ee, 2.40 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 85397ee, 2.27 CPU minutes
 
 ### supply
 
 | Figure | Limit | typ | slow | fast | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| `gain_peak` | at most 1.5 (supply_gain) | 1.358 | 1.273 | 1.479 | 1.273 | 1.479 | 1.479 | 1.273 |
+| `gain_peak` | at most 1.5 (supply_gain, supply_gain_every_corner) | 1.358 | 1.273 | 1.479 | 1.273 | 1.479 | 1.479 | 1.273 |
 | `f_peak_mhz` |  | 409.7 | 375.8 | 449.3 | 375.8 | 449.3 | 449.3 | 375.8 |
 | `die_max` |  | 0.7232 | 0.6863 | 0.7605 | 0.6863 | 0.6909 | 0.6909 | 0.7559 |
 | `die_min` |  | 0.6702 | 0.6373 | 0.7027 | 0.6373 | 0.6331 | 0.6331 | 0.7069 |
@@ -186,13 +186,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit 9a200b6, 0.02 CPU minutes
-- slow: `signoff sim corners/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit 9a200b6, 0.02 CPU minutes
-- fast: `signoff sim corners/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit 9a200b6, 0.02 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 9a200b6, 0.02 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit abd52ad, 0.02 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit abd52ad, 0.02 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit abd52ad, 0.02 CPU minutes
+- typ: `signoff sim corners/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit 85397ee, 0.02 CPU minutes
+- slow: `signoff sim corners/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit 85397ee, 0.02 CPU minutes
+- fast: `signoff sim corners/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit 85397ee, 0.02 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 85397ee, 0.02 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit 85397ee, 0.02 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit 85397ee, 0.02 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit 85397ee, 0.02 CPU minutes
 
 ### bias
 
@@ -207,13 +207,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit 9a200b6, 0.02 CPU minutes
-- slow: `signoff sim corners/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit 9a200b6, 0.02 CPU minutes
-- fast: `signoff sim corners/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit 9a200b6, 0.02 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 9a200b6, 0.02 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit abd52ad, 0.02 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit abd52ad, 0.02 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit abd52ad, 0.02 CPU minutes
+- typ: `signoff sim corners/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit 85397ee, 0.03 CPU minutes
+- slow: `signoff sim corners/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit 85397ee, 0.03 CPU minutes
+- fast: `signoff sim corners/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit 85397ee, 0.03 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 85397ee, 0.03 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit 85397ee, 0.03 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit 85397ee, 0.03 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit 85397ee, 0.03 CPU minutes
 
 ### psrr
 
@@ -225,20 +225,18 @@ Made by:
 
 Made by:
 
-- ss_cold: `signoff sim corners/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 9a200b6, 1.04 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit abd52ad, 0.48 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 170a8be-dirty, 0.99 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit bb6ab20, 0.48 CPU minutes
 
 ## Misses
 
 - afe at ss_rc_low: `zt_dbohm` = 57.88 misses transimpedance, ch_wire2x_transimpedance, transimpedance_every_corner
-- afe at typ: `supply_gain_db` = -39.52 misses afe_supply_gain
-- afe at slow: `supply_gain_db` = -38.27 misses afe_supply_gain
-- afe at fast: `supply_gain_db` = -38.08 misses afe_supply_gain
-- afe at ss_cold: `supply_gain_db` = -34.63 misses afe_supply_gain
-- afe at ff_hot_low: `supply_gain_db` = -37.05 misses afe_supply_gain
-- afe at ff_rc_high: `supply_gain_db` = -29.6 misses afe_supply_gain
-- pi at ss_cold: `nonmonotonic_steps` = 1 misses pi_monotonic
-- pi at ff_rc_high: `nonmonotonic_steps` = 1 misses pi_monotonic
+- afe at typ: `supply_gain_db` = -39.51 misses afe_supply_gain
+- afe at slow: `supply_gain_db` = -38.28 misses afe_supply_gain
+- afe at fast: `supply_gain_db` = -38.06 misses afe_supply_gain
+- afe at ss_cold: `supply_gain_db` = -34.61 misses afe_supply_gain
+- afe at ff_hot_low: `supply_gain_db` = -37.07 misses afe_supply_gain
+- afe at ff_rc_high: `supply_gain_db` = -29.58 misses afe_supply_gain
 - psrr at ss_cold: `psrr_db` = 15.61 misses psrr, ch_wire2x_psrr, psrr_every_corner
 - psrr at ss_rc_low: `psrr_db` = 23.41 misses psrr, ch_wire2x_psrr, psrr_every_corner
 
