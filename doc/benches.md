@@ -73,21 +73,22 @@ trim gives each slicer's untrimmed offset, front end plus its own. The codes fol
 cycles at the trial codes. A trial bit is kept where the slicer decides one, because the transient
 is noiseless. A ramp of 1 mV a clock period at the final codes then gives the residual at each data
 slicer's input, read as the middle of the step at which its decision turns, so to ±0.5 mV. The
-worst residual picks the worst seed, the first one in order among equal figures. The constant
+worst residual picks the worst seed. Among equal residuals the slicer with the larger untrimmed
+offset counts as the worse, then the first seed in order. The constant
 `WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
 row `offset_worst_seed` fails when a run's worst seed is another.
 
-| Offset bench at slow (signoff sim, commit bb423b2) | Figure |
+| Offset bench at slow (signoff sim, commit 170a8be) | Figure |
 |---|---|
-| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 8, d0 |
+| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 13, d3 |
 | Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
 | Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
 | Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
 | Data slicer codes | 97 to 178 |
 | CPU time (`cpu_minutes`) | 14.8 minutes, beside other runs on the machine |
 
-The run on commit 6fb5931, with 0 as `WORST_SEED`, gave the same codes, offsets and residuals in
-13.7 CPU minutes. The search leaves each slicer at the highest code at which it still decides one, so its residual
+Runs on commits 6fb5931 and bb423b2, before Csp was doubled and while equal residuals went to the
+first seed, gave the same codes, offsets and residuals in 13.7 and 14.8 CPU minutes and named seed 8. The search leaves each slicer at the highest code at which it still decides one, so its residual
 lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
 more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
 a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
