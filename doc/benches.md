@@ -112,27 +112,29 @@ hold the front end's output offset as well, which the lane's waveform already ca
 end's part (`front_end_offset_mv`, from the same operating point as in the offset bench) is added
 back to the threshold. The nominal lane reads its margins the same way, with no front-end part.
 
-| Mismatched lane at slow, seed 4 (signoff sim, commit b352f59) | Figure |
+| Mismatched lane at slow, seed 13 (signoff sim, commit 6c0d5b9) | Figure |
 |---|---|
-| Front end's output offset (`front_end_offset_mv`) | 51.7 mV |
-| Offsets in the model, d0 to d3 and the error slicer | 49.2, 50.2, 47.2, 50.2 and 53.2 mV |
-| Second ramp's code, every slicer | 160 |
-| Trim steps, d0 to d3 and the error slicer | 1.806, 1.868, 1.806, 1.650 and 5.584 mV |
-| Logic's trims on the model, d0 to d3, and error code | 155, 154, 153, 158 and 159 |
-| Thresholds in the lane, d0 to d3 | 51.3, 50.1, 49.6 and 51.0 mV |
+| Front end's output offset (`front_end_offset_mv`) | 61.0 mV |
+| Offsets in the model, d0 to d3 and the error slicer | 63.5, 58.5, 66.5, 66.5 and 73.5 mV |
+| Second ramp's code, d0 to d3 and the error slicer | 163, 160, 165, 165 and 162 |
+| Trim steps, d0 to d3 and the error slicer | 2.493, 2.306, 1.916, 2.524 and 6.438 mV |
+| Logic's trims on the model, d0 to d3, and error code | 153, 153, 162, 154 and 159 |
+| Thresholds in the lane, d0 to d3 | 59.8, 60.1, 59.6 and 60.1 mV |
 | PRBS7 errors in 127 judged bits (`errors`, `bits`) | 0 of 127 |
 | Model's decisions against the lane's (`model_bit_mismatches`) | 0 of 127 |
-| Smallest time before and after, d0 to d3 (UI) | 0.498, 0.358; 0.516, 0.392; 0.496, 0.402; 0.522, 0.398 |
-| Smallest distance from the threshold, d0 to d3 | 65.6, 75.2, 72.5 and 76.4 mV |
-| Sampling margin (`sampling_margin_ui`) | 0.358 UI |
-| Eye at the slicer input about 0 V (`eye_height_mv`, `eye_width_ui`) | 170.9 mV, 0.700 UI |
-| Mean slicer input over the judged bits (`mean_first_mv`) | 40.2 mV |
-| Second ramps (`step_cpu_minutes`) | 0.42 CPU minutes |
-| Whole bench (`cpu_minutes`) | 8.5 CPU minutes, of which 3.0 in the model stage and 4.4 in the transistor lane |
+| Smallest time before and after, d0 to d3 (UI) | 0.526, 0.393; 0.513, 0.394; 0.517, 0.415; 0.532, 0.409 |
+| Smallest distance from the threshold, d0 to d3 | 95.4, 92.5, 94.5 and 99.8 mV |
+| Sampling margin (`sampling_margin_ui`) | 0.393 UI |
+| Eye at the slicer input about 0 V (`eye_height_mv`, `eye_width_ui`) | 212.2 mV, 0.656 UI |
+| Mean slicer input over the judged bits (`mean_first_mv`) | 53.5 mV |
+| Second ramps (`step_cpu_minutes`) | 0.60 CPU minutes |
+| Whole bench (`cpu_minutes`) | 8.5 CPU minutes, of which 2.8 in the model stage |
 
-The run above is the bench's only run with the own steps. The sampling margin is not a project row
-for this bench. The eye figures are still read about 0 V, so with about 50 mV of front-end offset in
-the waveform they describe the front end's output and not the slicers' decisions.
+An earlier run on commit b352f59 carried seed 4, then the worst seed with the larger reference of
+the failure notes, and also made no error in 127 bits (sampling margin 0.358 UI). The sampling
+margin is not a project row for this bench. The eye figures are still read about 0 V, so with about
+60 mV of front-end offset in the waveform they describe the front end's output and not the slicers'
+decisions.
 
 The clock bench runs the clock level with the lane's clock loads, the package, the decap and the
 aggressor, trapezoidal at a 3 ps maximum step (2 ps at fast), and measures 64 clk0 edges from
