@@ -112,7 +112,7 @@ hold the front end's output offset as well, which the lane's waveform already ca
 end's part (`front_end_offset_mv`, from the same operating point as in the offset bench) is added
 back to the threshold. The nominal lane reads its margins the same way, with no front-end part.
 
-| Mismatched lane at slow, seed 13 (signoff sim, commit 6c0d5b9) | Figure |
+| Mismatched lane at slow, seed 13 (signoff sim, commit 91e6b4b) | Figure |
 |---|---|
 | Front end's output offset (`front_end_offset_mv`) | 61.0 mV |
 | Offsets in the model, d0 to d3 and the error slicer | 63.5, 58.5, 66.5, 66.5 and 73.5 mV |
