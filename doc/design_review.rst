@@ -92,8 +92,9 @@ hand and reported eight serious faults. The plan carries each fix below. No requ
      - The offset bench runs short slicer transients. Faults aim at short benches. Each command
        bench sets ``minutes`` at twice its measured time.
      - The timed CI run, with each bench's CPU minutes in the README. With the logic, its reset
-       test and the jitter case it took 173.5 CPU minutes and 32.2 minutes on 8 cores (CI run on
-       da17440). The offset bench is not built yet and stands in the pending list.
+       test, the jitter case, the offset bench (13.6 CPU minutes in one process), the mismatched
+       lane, the crossing and the loop benches it took 128.2 CPU minutes and 36.7 minutes on 8
+       cores, four runs at a time (CI run on 9200648).
 
 Review of the first lane
 ------------------------
@@ -262,8 +263,8 @@ to R28.
      - a missing measurement
      - The lane prints each data slicer's sampling margins at its own clock edges.
      - Project row ``sampling_margin_ui`` (lane, at least 0.25 UI at every corner) on the logic's
-       codes, with the unit tests of the measurement. 0.328 UI at slow and 0.336 UI at fast in
-       ``signoff sim`` on commit 3894426. typ is first read in CI.
+       codes, with the unit tests of the measurement. 0.447, 0.396 and 0.309 UI at typ, slow and fast
+       in the CI run on commit 9200648.
    * - R24
      - The agreement row could not judge the filter, because six or seven edges let any filter of
        four taps pass through every point.

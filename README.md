@@ -21,119 +21,146 @@ closes its loops around the model.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit da17440 with an empty
-HOME (`signoff run signoff/lane.toml` whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 32.2 minutes and 173.5 CPU minutes (user plus sys). All figures are simulated on the schematic netlists: no
-block is drawn, so nothing is extracted. The lane rows come from the whole lane on transistors
-(183 bit times simulated, 32 discarded, 127 judged), with the codes that the model stage chose
-(the lane now takes the logic's codes, see Benches). The
-model agreement rows compare that run with the bit-level model at the same corner. ngspice's
-devices are noiseless in transient, so 0 errors in 127 bits shows that the eye is open and proves
-no error rate. The jitter tolerance rows come from the model with the logic's RTL in its loop.
+Every figure below was made by one `.ci/run` in a clean clone of commit 9200648 with an empty HOME
+(`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
+took 36.7 minutes and 128.2 CPU minutes (user plus sys). All figures are simulated on the schematic
+netlists: no block is drawn, so nothing is extracted. The lane rows come from the whole lane on
+transistors (183 bit times simulated, 32 discarded, 127 judged) with the codes that the logic's RTL
+found on the model at the same corner. ngspice's devices are noiseless in transient, so 0 errors in
+127 bits shows that the eye is open and proves no error rate. The model agreement rows compare that
+run with the bit-level model at the same corner, and the jitter tolerance rows come from the model
+with the logic's RTL in its loop. `doc/corners.md` lists every row's figure at every corner from the
+same run.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | lane, transistors |
+| PRBS7 errors (prbs_typ, prbs_corners) | 0 | 0 | 0 | 0 | lane, transistors, the logic's codes |
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 321.3 | 219.7 | 313.4 | lane, transistors |
+| Eye height (eye_height) | at least 100 mVppd at slow | 319.6 | 216.3 | 294.8 | lane, transistors |
 | Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.988 | lane, transistors |
-| Energy (energy) | at most 1.8 pJ/bit at typ | 0.817 | 0.674 | 1.045 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 0.9 | 4.1 | 6.6 | model and lane |
+| Energy (energy) | at most 1.8 pJ/bit at typ | 0.857 | 0.709 | 1.088 | lane, board supply current |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 0.4 | 5.7 | 0.7 | model and lane |
 | Model against transistors, eye width (model_eye_width) | at most 20% | 1.9 | 1.9 | 1.3 | model and lane |
 | Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.9 | 69.4 | 72.1 | afe bench, AC |
 | Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.70 | 23.0 | afe bench, AC |
 | Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
 | Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 19.8 | **18.6** | 16.5 | psrr bench, AC |
-| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.049 | 0.048 | 0.027 | pi bench, transient |
-| Non-monotonic steps (pi_monotonic) | 0 at slow | 0 | 0 | 0 | pi bench |
-| Steps per interpolator (pi_steps) | at least 64 at slow | 64 | 64 | 64 | pi bench |
+| Offset after trim, worst of 20 seeds (offset) | at most 8 mV at slow | | 2.5 | | offset bench, transistor slicers |
+| Seeds in the offset run (offset_samples) | at least 20 at slow | | 20 | | offset bench |
+| Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.056 | 0.050 | 0.032 | pi bench, transient |
+| Non-monotonic steps (pi_monotonic) | 0 at slow | | 0 | | pi bench |
+| Steps per interpolator (pi_steps) | at least 64 at slow | | 64 | | pi bench |
 | Jitter tolerance, errors with 0.3 UIpp at 20 MHz and 200 ppm (jtol) | 0 | 0 | 0 | 0 | model with the RTL in its loop |
 | Bits in the jitter case (jtol_bits) | at least 1,000,000 | 1,000,000 | 1,000,000 | 1,000,000 | model with the RTL in its loop |
 | Logic bench cases failed (logic_failures) | 0 at typ | **1 of 15** | | | logic bench, RTL around the model |
 | Logic bench cases run (logic_cases) | at least 5 at typ | 15 | | | logic bench |
 | Unknown outputs after reset (reset_unknown) | 0 | 0 | | | reset bench, Icarus |
 | Output bits checked after reset (reset_checked) | at least 40 | 190,500 | | | reset bench |
+| PRBS7 errors with the worst offset seed in the data path (prbs_mismatch, project row) | 0 at slow | | 0 of 127 | | lane with seed 13's mismatch, transistors |
+| Sampling margin, smallest time from a data slicer's instant to a crossing (sampling_margin_ui, project row) | at least 0.25 UI | 0.447 | 0.396 | 0.309 | lane, four clock phases |
+| Longest and shortest clk0 period through the quadrant crossings (crossing_period_max, _min, project rows) | 312 to 328 ps | 314.8 to 324.6 | 314.1 to 325.3 | 315.3 to 324.2 | pi_cross bench, transient |
+| The same for clk90 (crossing_q_period_max, _min, project rows) | 312 to 328 ps | 315.2 to 324.1 | 314.6 to 324.8 | 315.2 to 324.1 | pi_cross bench |
+| Smallest clk0 high and low time (crossing_high, crossing_low, project rows) | at least 40% | 46.1, 51.4 | 46.7, 50.1 | 43.6, 54.6 | pi_cross bench |
+| Phase after a crossing, clk0 and clk90 (crossing_phase_error, crossing_q_phase_error, project rows) | at most 0.15 UI | 0.019 | 0.019 | 0.017 | pi_cross bench |
+| Runts, clkq periods not two clk0 periods (crossing_runts, crossing_clkq_phase, project rows) | 0 | 0, 0 | 0, 0 | 0, not carried | pi_cross bench |
+| Smallest modulus margin of the front end's loops (modulus_margin, project row) | at least 0.77 | **0.391** | **0.391** | **0.398** | loop bench, AC |
+| References after a supply ramp, DC and 2.62 µs transient (reference_startup, reference_startup_transient, project rows) | 0.99 to 1.01 | 1.000, 1.003 | 1.000, 1.003 | 1.000, 1.002 | loop bench |
 | Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-39.5** | **-38.3** | **-38.1** | afe bench, AC |
 | Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.46** | -0.52 | **-2.78** | model stage, transient |
 | Error slicer level code (level_code, project row) | 26 to 230 | 144 | 150 | 145 | model stage |
 | Eye width with the whole-band noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.722 | 0.575 | 0.772 | model stage, bit-level model |
-| clk0 displacement, 35 mVpp aggressor, 64 edges (clock_displacement, project row) | at most 0.1 UI pp | 0.059 | 0.082 | 0.073 | clock bench, transient |
-| Model's clk0 displacement against its run (clock_model_error_pct, project row) | at most 20% | 17.7 | 11.0 | 8.3 | model stage |
-| Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.010** | **-0.120** | **-0.078** | model with the RTL in its loop |
+| clk0 displacement, 35 mVpp aggressor, 64 edges (clock_displacement, project row) | at most 0.1 UI pp | 0.058 | 0.081 | 0.072 | clock bench, transient |
+| Model's clk0 displacement against its run (clock_model_error_pct, project row) | at most 20% | 10.7 | 7.8 | 8.8 | model stage |
+| Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.029** | **-0.083** | **-0.058** | model with the RTL in its loop |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
-| Board-to-die supply gain (supply_gain, project row) | at most 1.5 at slow | | 1.27 at 376 MHz | | supply bench, AC |
+| Board-to-die supply gain (supply_gain, supply_gain_every_corner, project rows) | at most 1.5 | 1.36 | 1.27 at 376 MHz | 1.48 | supply bench, AC |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
-whose parts are not built yet (the logic's flow). The offset bench, run after that CI run, is
-described under Benches. The one failed case of the
-logic bench is the loop's dither without jitter: code_i spans 3 steps over 1024 words at typ
-against 2. Because that row fails without it, the planted logic fault cannot yet be shown caught,
-and it stands in `signoff/pending` too.
+whose parts are not built yet (the logic's flow). The one failed case of the logic bench is the
+loop's dither without jitter, where code_i spans 4 steps over 1024 words at typ against 2. Because
+that row fails without it, the planted logic fault cannot yet be shown caught, and it stands in
+`signoff/pending` too. The two circuit faults were caught. The modulus margin is set by the gain
+stages' constant-gm references. A larger reference met it but drifted through the fast lane run and
+closed the eye to 179 mV, so it was taken back (see `doc/failures.md`).
 
-With 70 mVpp of aggressor (the stretch row prbs_noise70) the lane makes no error at any corner. At
-slow the eye is then 203.3 mV and 0.956 UI and the die supply dips to 0.616 V (98.9 mVpp), and at
-fast it is 278.9 mV and 0.988 UI with the die supply swinging 109.8 mVpp. With the wire loads of the Cherry-Hooper nets
-doubled (chwire = 2) at slow, the lane makes no error and the eye is 216.0 mV and 0.975 UI. The
-model decides every judged bit as the transistors do in all seven lane runs
-(`model_bit_mismatches` 0 of 127). The mean slicer input over the judged bits and over the last
-pattern period of the run is 0.70 and 0.68 mV at typ, 0.50 and 0.44 mV at slow and 0.83 and 0.81 mV
-at fast. The handed-over clk0 phase lies within 1.6 ps of the one that the model stage predicted
-(`sample_offset_ps`), and within 1.7 ps with 70 mVpp. The die supply swings 53.1, 49.9 and 55.4 mVpp
-over the judged bits at typ, slow and fast (`die_pp_mv`).
+The lane takes the logic's codes: I code 3, 61 and 4 at typ, slow and fast, data trims 127 to 128
+and error codes 144, 150 and 145. The model stage's own choice, on the pulse peak, was 19, 61 and
+38, so at typ and fast the logic locks a whole unit interval away, where the same bits land on the
+other slicers. The model decides every judged bit as the transistors do in all eight lane runs
+(`model_bit_mismatches` 0 of 127), and the handed-over clk0 phase lies within 0.8 ps of the one that
+the model predicted (`sample_offset_ps`). With 70 mVpp of aggressor (the stretch row prbs_noise70)
+the lane makes no error at any corner, with eyes of 315.4, 202.7 and 264.9 mV and sampling margins
+of 0.424, 0.350 and 0.285 UI, the die supply swinging 98.6 to 109.9 mVpp. With the wire loads of the
+Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 215.2 mV and
+0.975 UI.
 
-The locked corners pair ss devices with high resistors and capacitors and ff devices with low ones.
-`make crossed CROSSED_PSRR=1` runs every block's deck bench, outside CI, at the four crossings that the
-specification's ranges also allow, and writes `doc/crossed_corners.md`. There the front end's
-transimpedance falls to 57.9 dBΩ at ss with R and C 15% and 10% low, because each Cherry-Hooper stage's
-gain follows its resistors rather than their ratio. The I interpolator takes one backward step at -40 °C
-with R and C high, at ss and at ff. The demux bench finds no operating point at ff, -40 °C with R and C
-high. Each of these has a note in `doc/failures.md`.
+The offset bench trims the five transistor slicers of 20 mismatch seeds with the calibration's
+search. The worst residual is 2.5 mV, one step of the 1 mV ramp above the nominal trim step, against
+untrimmed offsets of up to 68.7 mV, most of them from the front end. Seed 13 is the worst seed, and
+the mismatched lane carries its mismatch in the front end, the five slicers and the demux, with the
+trims that the logic found on a model holding that seed's measured offsets and trim steps. It makes
+no error in 127 bits, with a sampling margin of 0.393 UI about each slicer's threshold.
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
 clock jitter and the afe bench's slicer-input noise integrated to 100 GHz (17.7, 15.2 and 16.9 mV
 rms, or 4.49, 5.14 and 4.20 µA rms at the input). That noise is an upper bound, because the slicer's
-aperture filters part of what lies above 20 GHz, so the noise eye width, the sensitivity and the
-jitter margin are pessimistic. On this noise the noise eye width at slow reads 0.575 UI, against
-0.734 UI on the former noise to 9.375 GHz, and still meets its row. The sensitivity reads 86.4 µApp
-at slow against 55.9 before, and misses its stretch row by more.
+aperture filters part of what lies above 20 GHz, so the noise eye width, the sensitivity, the
+bathtub (`doc/bathtub_slow.png`) and the jitter margin are pessimistic.
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
 | Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | **65.1** | **86.4** | **58.8** |
-| Peak phase error in the jitter case (`jtol_peak_phase_error_ui`) | 0.381 | 0.370 | 0.447 |
-| Code dither without jitter, steps pp over 1024 words (`dither_steps_pp`) | 4 | 2 | 3 |
-| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0658 | -0.111 | -0.0285 |
-| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0680 | 0.0689 | 0.0903 |
+| Peak phase error in the jitter case (`jtol_peak_phase_error_ui`) | 0.365 | 0.333 | 0.427 |
+| Code dither without jitter, steps pp over 1024 words (`dither_steps_pp`) | 3 | 3 | 3 |
+| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0675 | -0.110 | -0.0287 |
+| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0677 | 0.0658 | 0.0882 |
 
 The jitter case makes no error in 1,000,000 bits at any corner, but its data samples stray by up
-to 0.37 to 0.45 UI from the pulse peak. The 20 MHz jitter passes the loop nearly untracked, because
+to 0.33 to 0.43 UI from the pulse peak. The 20 MHz jitter passes the loop nearly untracked, because
 two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, and the loop's
-dither without jitter adds 2 to 4 steps. The samples therefore leave the 1e-6 noise eye at slow and
+dither without jitter adds 3 steps. The samples therefore leave the 1e-6 noise eye at slow and
 fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc/failures.md`.
 
-| Bench | Runs in CI | CPU minutes each (8 runs sharing 8 cores) |
-|---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 4.5 to 6.5, then the transistor lane 7.5 to 8.3 at typ and slow (2.5 to 2.7 CPU s a bit) and 9.7 to 9.8 at fast at its 1.5 ps step (3.2); the logic's bring-up added since takes 0.2 (12.5 CPU s at slow on commit 3894426) |
-| model | 4, and 1 more under the planted wire-load fault | model stage 4.5 to 5.7, then the jitter case 0.8 to 0.9 |
-| logic | 1, and 1 more under the planted detector-sign fault | 5.6, of which 4.6 in its model stage |
-| clock | 3 | 5.9 to 9.5 |
-| psrr | 4 | 0.7 to 2.0 |
-| reset | 1 | under 0.1 |
-| pi, demux | 3 and 1 | not timed per run in CI |
-| pi_cross | 3 | 2.2 to 2.7 at typ and slow with the demux, 0.7 at fast without it, from `signoff sim` runs of commits 2d11c83 and 1ef0582, not yet from CI |
-| afe, supply, planted TIA fault | 6 | under 0.5 |
+### Crossed corners
 
-That is 173.5 CPU minutes, within the 200 that lets a 2-core machine finish in 100 minutes. The
-crossing bench came after that run and adds about 6 CPU minutes, which makes about 180. CPU
-seconds swell when eight runs share the machine's cores: the fast corner's model stage took 2.6 CPU
-minutes with three runs on the machine and up to 6.5 in this run, so the model stage stays in
-`signoff/pending`. Its clock-path run covers 15 settled edges for the clock fit. Two earlier CI runs
-gave the same figures but at fast, where the lane then ran at a 2 ps step and its 70 mVpp run
-stopped on a time step too small at the package node: on commit 5dbadc2 (32.6 minutes, 170.8 CPU
-minutes), whose planted wire-load fault could not be counted because the jitter case then stopped
-the bench when its checker did not lock, and on commit 0948116 (30.2 minutes, 160.4 CPU minutes).
+The locked corners pair ss devices with high resistors and capacitors and ff devices with low ones.
+`make crossed CROSSED_PSRR=1` runs every block's deck bench, outside CI, at the four crossings that
+the specification's ranges also allow (ss at 0.665 V and -40 °C, ff at 0.665 V and 100 °C, and each
+process with the passives the other way), and writes `doc/crossed_corners.md`. The loop bench was
+run at the same crossings. These failed:
+
+| Crossing | What failed | Where it stands |
+|---|---|---|
+| ss, R -15%, C -10% | transimpedance 57.9 dBΩ against 66, because the pairs' gm rises less than the tails' 1/R current; the model bench there made 15 errors in the jitter case (commit abd52ad) | `crossed-gain` in `signoff/pending` |
+| ff, R +15%, C +10% | transimpedance 80.4 dBΩ and 9.5 dB of compression; the model bench made 1239 errors in the jitter case (commit abd52ad) | `crossed-gain` |
+| ff, R +15%, C +10% | the demux bench finds no operating point | `crossed-demux` |
+| ss, -40 °C and ff, R and C high | supply to slicer input -34.6 and -29.6 dB, psrr 15.6 dB at ss -40 °C | the pending afe_supply_gain and psrr rows |
+| ss, -40 °C and ff, R and C high | the photodiode source loop's modulus margin 0.762 and 0.746 | mended (Csp doubled), then 0.849 and 0.837 |
+| ss, -40 °C and ff, R and C high | one backward interpolator step | gone with a receiver pair for each interpolator |
+
+signoff refuses a row's `at = {rscale, ...}` on a deck whose own text does not name the parameter,
+so the crossings of the passives cannot be CI rows (`crossed-rows`, a `tool:` row). The supply bench
+reads its gain at every corner instead of slow alone.
+
+### CPU time
+
+| Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
+|---|---|---|
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.7 to 3.6, the logic's bring-up 0.1 to 0.2, the transistor lane 4.0 to 4.3 at typ and slow (1.3 to 1.4 CPU s a bit) and 5.4 at fast at its 1.5 ps step (1.8) |
+| mismatch_lane | 1 | 7.9, of which 2.6 in the model stage |
+| model | 4, and 1 more under the planted wire-load fault | model stage 2.7 to 3.5, then the jitter case 0.5 to 0.6 |
+| offset | 1 | 13.6 |
+| logic | 1, and 1 more under the planted detector-sign fault | 3.5, of which 2.9 in its model stage |
+| clock | 3 | 3.4 to 5.0 |
+| pi_cross | 3 | 2.4 to 2.6 at typ and slow with the demux, 0.8 at fast without it |
+| loops | 3 | 0.4 to 0.8 |
+| psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
+
+With eight runs at a time, on commit da17440, each run's CPU seconds had swelled up to 2.5 times
+against a machine with few runs on it, and the whole run took 173.5 CPU minutes. Four at a time
+keep it to 128.2, within the 200 that lets a 2-core machine finish in 100 minutes.
 
 ## Blocks
 
@@ -336,12 +363,15 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | `make jtol-sweep JTOL_CORNER=slow` | runs the model bench at one corner, then sweeps the jitter's frequency and amplitude and the loop's gains on its parameters into `doc/jtol_sweep.md` |
 | `make bench-clock CORNER=slow` | runs one bench at one corner, with every parameter set that its rows ask for |
 | `make lint` | runs Verilator and Yosys on the logic in `rtl/` and fails on any warning |
-| `make plots LANE_RUN=folder` | redraws `doc/channel.png` and, from a lane run folder, `doc/eye_typ.png` |
+| `make plots EYE_RUNS="typ=folder slow=folder fast=folder" BATHTUB_RUN=folder` | redraws `doc/channel.png`, the eyes from lane run folders and the bathtub from a model bench run folder at slow |
+| `make corners` | runs the whole table at every locked corner and records it by corner in `doc/corners.md` (`make corners-record CORNERS_RUN=folder` records a run made elsewhere) |
+| `make crossed CROSSED_PSRR=1` | runs every block's deck bench at the four crossed corners, outside CI, into `doc/crossed_corners.md` |
 | `python3 -m dumrx.plots --training folder` | redraws `doc/training_typ.png` from a logic bench run's `cosim` folder |
 
-`doc/channel.png`, `doc/eye_typ.png` and `doc/training_typ.png` are generated by `dumrx/plots.py`.
-The eye and the training trace come from the typ lane run and the logic bench run of the CI run
-named above.
+`doc/channel.png`, `doc/eye_typ.png`, `doc/eye_slow.png`, `doc/eye_fast.png`, `doc/bathtub_slow.png`
+and `doc/training_typ.png` are generated by `dumrx/plots.py`. The eyes and the bathtub come from the
+lane, model and logic bench runs of the CI run named above. `doc/corners.md` is generated by `dumrx/corners.py` and
+`doc/crossed_corners.md` by `dumrx/crossed.py`.
 
 `make test` is the test command, and `.ci/run` calls it after installing what it needs. Python
 packages (numpy, scipy, numba, matplotlib, pytest, cocotb), each pinned to one version, are installed from
@@ -359,6 +389,6 @@ without it to fail.
 
 In the CI run named above the two circuit faults were caught: the bandwidth at slow fell to 2.59 GHz
 and the noise eye width at slow to 0 UI (the jitter case's checker then never locked, and it counted
-311,889 wrong decisions in 1,000,000 bits). The detector-sign fault fails 9 of the logic bench's 15
+311,987 wrong decisions in 1,000,000 bits). The detector-sign fault fails 9 of the logic bench's 15
 cases against 1 without it, but signoff counts a fault only on a row that passes without it, so it
 stands in `signoff/pending` until the dither case passes.
