@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from dumrx import clock, lane, runner
+from waves import trapezoid as grid_trapezoid
 
 PERIOD = 320e-12
 UI = 80e-12
@@ -15,14 +16,7 @@ STEP = 0.5e-12
 
 def trapezoid(rises, falls, low, high, span):
     """Waveform on a fine grid with linear EDGE-long ramps centred on the given rising and falling crossings."""
-    knots, levels = [0.0], [low]
-    for rise, fall in zip(rises, falls):
-        knots += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
-        levels += [low, high, high, low]
-    knots.append(span)
-    levels.append(low)
-    time = np.arange(0, span, STEP)
-    return time, np.interp(time, knots, levels)
+    return grid_trapezoid(rises, falls, low, high, span, EDGE, STEP)
 
 
 def waves(moved, delay=DELAY, periods=None):

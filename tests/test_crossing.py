@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from dumrx import crossing
+from waves import trapezoid
 
 PERIOD = 320e-12
 VDD = 0.7
@@ -13,14 +14,7 @@ STEP = 0.25e-12
 
 def square(rises, falls, span, low=0.0, high=VDD):
     """Clock on a fine grid with EDGE-long ramps centred on the given crossings."""
-    knots, levels = [0.0], [low]
-    for rise, fall in zip(rises, falls):
-        knots += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
-        levels += [low, high, high, low]
-    knots.append(span)
-    levels.append(low)
-    time = np.arange(0, span, STEP)
-    return time, np.interp(time, knots, levels)
+    return trapezoid(rises, falls, low, high, span, EDGE, STEP)
 
 
 def regular(count=12, start=100e-12, high_share=0.5, moved=None):
