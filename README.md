@@ -97,8 +97,8 @@ Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the
 0.975 UI.
 
 The offset bench trims the five transistor slicers of 20 mismatch seeds with the calibration's
-search. The worst residual is 2.5 mV, one step of the 1 mV ramp above the nominal trim step, against
-untrimmed offsets of up to 68.7 mV, most of them from the front end. Seed 13 is the worst seed, and
+search. The worst residual is 2.5 mV, read on a 1 mV ramp, against untrimmed offsets of up to
+68.7 mV, most of them from the front end. Seed 13 is the worst seed, and
 the mismatched lane carries its mismatch in the front end, the five slicers and the demux, with the
 trims that the logic found on a model holding that seed's measured offsets and trim steps. It makes
 no error in 127 bits, with a sampling margin of 0.393 UI about each slicer's threshold.
