@@ -301,9 +301,7 @@ def front_end_current(corner):
     """The front end's supply current in amperes at the corner, from an operating point at the pattern's
     mean photocurrent with the slicers and dummies as load. The clock-path runs draw it as a DC load in
     place of the front end, which is the only block of the lane that they leave out."""
-    biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {REFERENCE_CURRENT}"
-                       for name in ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3", "ib_s0", "ib_s1", "ib_s2", "ib_s3",
-                                    "ib_se", "ib_d90", "ib_d180", "ib_d270"))
+    biases = stimulus.bias_sources("vdd_ref")
     body = f"""
 .include {ROOT}/spice/afe.sp
 

@@ -41,9 +41,8 @@ SLICER_LOOPS = {
 START = 1.0
 STOP = 100e9
 POINTS_PER_DECADE = 40
-BIAS_CURRENT = 20e-6
-FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
-SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")
+FRONT_END_BIASES = stimulus.FRONT_END_BIASES
+SLICER_BIASES = stimulus.SLICER_BIASES
 
 # The cut gate follows the node that fed it through a low-pass of 1 ohm and 1 MF, whose corner lies
 # at 0.16 uHz, seven decades below START. The filter's node is isolated by voltage sources, so its
@@ -174,7 +173,7 @@ def slicer_loads(opened=None, instance=None, clock="low"):
 
 def deck_body(cells, front_end=OPEN_AFE, loads=None):
     """Front end at the photodiode's mean current, slicers as in the lane, AC from START to STOP."""
-    biases = "\n".join(f"Iib_{name[3:]} vdd {name} {BIAS_CURRENT}" for name in FRONT_END_BIASES + SLICER_BIASES)
+    biases = stimulus.bias_sources("vdd")
     return f"""
 .include {ROOT}/spice/afe.sp
 {cells}

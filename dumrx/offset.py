@@ -18,7 +18,7 @@ WORST_SEED = 13
 TRIM_ZERO = 128
 TRIM_BITS = 8
 BIAS_CURRENT = stimulus.REFERENCE_CURRENT
-FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
+FRONT_END_BIASES = stimulus.FRONT_END_BIASES
 
 # lane instance paths of the slicers, the error slicer at its own sizing
 SLICERS = {"xslicer0": "slicer", "xslicer1": "slicer", "xslicer2": "slicer", "xslicer3": "slicer",
@@ -151,9 +151,7 @@ def front_end_point(corner, netlist, seed):
     drawn = netlist.sample(seed, {"xafe": "afe"})
     copies = corner.folder / f"offset_afe_seed{seed}.spice"
     copies.write_text(f"* front end, mismatch seed {seed}\n{drawn.text}")
-    biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {BIAS_CURRENT}"
-                       for name in FRONT_END_BIASES + ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90",
-                                                       "ib_d180", "ib_d270"))
+    biases = stimulus.bias_sources("vdd_ref")
     body = f"""
 .include {copies.name}
 

@@ -12,14 +12,12 @@ SEEDS = range(1, 31)
 START = 10e6
 STOP = 6e9
 POINTS_PER_DECADE = 20
-BIAS_CURRENT = 20e-6
-FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
-SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")
+FRONT_END_BIASES = stimulus.FRONT_END_BIASES
 
 
 def deck_body(copies, front_end):
     """Front end with the sample's devices, the photodiode at its mean current, slicers as load, AC on the die supply."""
-    biases = "\n".join(f"Iib_{name[3:]} vdd_ref {name} {BIAS_CURRENT}" for name in FRONT_END_BIASES + SLICER_BIASES)
+    biases = stimulus.bias_sources("vdd_ref")
     return f"""
 .include {copies}
 

@@ -299,3 +299,13 @@ def idle_photodiode():
             "Rbondp bondp padp 0.1\n"
             "Lbondn pdn bondn 0.2n\n"
             "Rbondn bondn padn 0.1")
+
+
+# bias inputs of the front end and of the slicers and clock-load dummies on its output
+FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
+SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")
+
+
+def bias_sources(supply, names=FRONT_END_BIASES + SLICER_BIASES):
+    """Ideal reference currents from `supply` into each named bias input, for block benches."""
+    return "\n".join(f"Iib_{name[3:]} {supply} {name} {REFERENCE_CURRENT}" for name in names)
