@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record crossed clean
+.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record crossed datasheet clean
 
 all: test
 
@@ -104,6 +104,13 @@ corners: signoff corners-record
 
 corners-record: venv
 	$(PYTHON) -m dumrx.corners --run $(CORNERS_RUN) --out doc/corners.md --command "$(CORNERS_COMMAND)"
+
+# The datasheet's results table from a sign-off run, written between its markers in doc/datasheet.md:
+# make datasheet DATASHEET_RUN=<clone>/build/signoff/lane DATASHEET_COMMAND="CI run on commit abc1234"
+DATASHEET_RUN ?= build/signoff/lane
+DATASHEET_COMMAND ?= signoff run on commit $$(git rev-parse --short HEAD)
+datasheet: venv
+	$(PYTHON) -m dumrx.datasheet --run $(DATASHEET_RUN) --command "$(DATASHEET_COMMAND)"
 
 clean:
 	rm -rf build spec

@@ -10,8 +10,8 @@ CONFIG = Path("signoff/lane.toml")
 CORNERS = ("typ", "slow", "fast")
 
 
-def rows_and_limits(config=CONFIG):
-    """Each [[spec]] row's name and its limit as text, from the configuration and its includes, in order."""
+def spec_rows(config=CONFIG):
+    """Each [[spec]] row's settings by name, from the configuration and its includes, in order."""
     rows = {}
 
     def read(path):
@@ -20,13 +20,24 @@ def rows_and_limits(config=CONFIG):
             read(path.parent.parent / settings["include"] if not Path(settings["include"]).is_absolute()
                  else Path(settings["include"]))
         for row in settings.get("spec", []):
-            bounds = [f"at least {row['min']:g}"] if "min" in row else []
-            bounds += [f"at most {row['max']:g}"] if "max" in row else []
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            rows[row["name"]] = ", ".join(bounds) + unit + (" (stretch)" if row.get("stretch") else "")
+            rows[row["name"]] = row
 
-    read(config)
+    read(Path(config))
     return rows
+
+
+def limit_text(row):
+    """A row's limit as text, such as 'at least 100 mVppd'."""
+    bounds = [f"at least {row['min']:g}"] if "min" in row else []
+    bounds += [f"at most {row['max']:g}"] if "max" in row else []
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return ", ".join(bounds) + unit
+
+
+def rows_and_limits(config=CONFIG):
+    """Each [[spec]] row's name and its limit as text, from the configuration and its includes, in order."""
+    return {name: limit_text(row) + (" (stretch)" if row.get("stretch") else "")
+            for name, row in spec_rows(config).items()}
 
 
 def corner_defaults(config=CONFIG):
