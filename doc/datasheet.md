@@ -1,0 +1,755 @@
+# dumrx receive lane datasheet
+
+dumrx is the receive side of an optical module's retiming receiver. It takes one 12.5 GBd NRZ lane
+from a photodiode and delivers 32-bit words on a 390.625 MHz word clock. The analog lane is a
+differential shunt-feedback TIA with the photodiode AC-coupled across both inputs, three modified
+Cherry-Hooper gain stages, four quarter-rate StrongARM data slicers and one error slicer with an
+8-bit trim DAC each, two current-mode phase interpolators that rotate quadrature 3.125 GHz clocks into
+four phases in 64 steps a period, and a 4:8 demux. The logic deserialises the demux's bits into words,
+calibrates the slicer offsets, tracks the error slicer's level, recovers the clock with a baud-rate
+Mueller-Muller loop and checks PRBS7. The lane runs from one 0.7 V ±5% supply from -40 to 100 °C on
+the predictive ASAP7 FinFET models. It is a pre-layout design: every analog block is a hand-written
+SPICE subcircuit simulated on its schematic, and the logic is synthesisable SystemVerilog. A unit
+interval (UI) is 80 ps.
+
+## Block diagram
+
+```
+                 padp   +-----+   +-----+   +----------+   +----------+   +----------+       +-------------+
+  photodiode ----o------| pad |---|     |---|          |---|          |---|          |--+--->| slicer d0   |--+
+  240 fF                +-----+   | tia |   | ch_stage |   | ch_stage |   | ch_stage |  +--->| slicer d1   |--+
+  (off chip)     padn   +-----+   |     |   |    1     |   |    2     |   |    3     |  +--->| slicer d2   |--+
+             ----o------| pad |---|     |---|          |---|          |---|          |--+--->| slicer d3   |--+
+                        +-----+   +-----+   +----------+   +----------+   +----------+  +--->| slicer e    |--+
+                                                                                             +-------------+  |
+                                                                                       trims ^      ^ clk0..  |
+  clki_p/n  o---> clk_rx x2 --> pi (I path) --> clk_buf --> clk0, clk180 -----------------------------+        v
+  clkq_p/n  o---> clk_rx x2 --> pi (Q path) --> clk_buf --> clk90, clk270 ---------------------> +-------------+
+                               ^ signs and cells                                                 |    demux    |
+  iref      o---> bias --> every block                                                           | 4:8, 1:2    |
+  vdd, vss  o---> decap                                                                          +-------------+
+                                                                                                   | q0..q7, qe0, qe1, clkq
+                                                                                                   v
+                     +---------------------------------------------------------------------------------------+
+                     | dumrx_logic: deser (clk_div = clkq) | sequencer | offset_cal | level | cdr, pi_drive |
+                     |              prbs_check | regs (host port)                                             |
+                     +---------------------------------------------------------------------------------------+
+                        | rx_data[31:0], word_clk    | data_trim, error_code    | pi_i_*, pi_q_* (to the lane)
+```
+
+Each phase of the four clocks drives two slicer clock inputs. clk0 clocks data slicer d0 and the
+error slicer, and three dummy slicers on the data lines load clk90, clk180 and clk270 in the same
+way, so that every phase sees the same load and the same kickback.
+
+## Pins
+
+### Lane
+
+The analog lane is the subcircuit `lane` in `spice/lane.sp`. Its control inputs are static CMOS
+levels between vss and vdd, driven by the logic on its word clock.
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| padp | analog in | signal | photodiode cathode, fed by the on-die bias source |
+| padn | analog in | signal | photodiode anode, drained by the on-die bias sink |
+| clki_p, clki_n | in | 3.125 GHz CML | I bench clock, differential |
+| clkq_p, clkq_n | in | 3.125 GHz CML | Q bench clock, a quarter period after I |
+| iref | in | DC | 20 µA reference current into the bias block, from vdd |
+| rstb | in | clk0 | demux reset, active low, acts on clk0 edges |
+| pii_si, pii_sq | in | word_clk | signs of the I and Q axes of the I-path interpolator |
+| pii_w0 to pii_w15 | in | word_clk | unit cells of the I-path interpolator, high for a cell steered to the Q axis |
+| piq_si, piq_sq, piq_w0 to piq_w15 | in | word_clk | the same for the Q-path interpolator |
+| trim0_0 to trim0_7 | in | word_clk | trim code of data slicer d0, offset binary, bit 0 the LSB, 128 for the nominal threshold |
+| trim1_*, trim2_*, trim3_* | in | word_clk | trim codes of data slicers d1, d2 and d3 |
+| trime_0 to trime_7 | in | word_clk | error slicer code, its own trim plus the level dLev |
+| q0 to q7 | out | clkq | data bits of two clock periods, q0 to q3 the earlier period's d0 to d3, q4 to q7 the later one's |
+| qe0, qe1 | out | clkq | error slicer bits of bit 0, qe0 with q0 and qe1 with q4 |
+| clkq | out | | clk0 divided by two, 1.5625 GHz, the logic's clk_div |
+| vdd, vss | supply | | die supply and return, 0.7 V ±5% |
+
+A set trim bit raises the slicer's threshold, so a higher code needs a more positive input to
+decide a one.
+
+### Logic
+
+The logic's top level is `dumrx_logic` in `rtl/dumrx_logic.sv`.
+
+| Port | Direction | Width | Domain | Meaning |
+|---|---|---|---|---|
+| clk_div | in | 1 | | 1.5625 GHz from the demux's clkq |
+| rst_n | in | 1 | asynchronous assertion | reset, active low, released after two edges of each clock |
+| q | in | 8 | clk_div | the demux's q0 to q7, q[0] the earliest bit |
+| qe | in | 2 | clk_div | the demux's qe0 and qe1 |
+| word_clk | out | 1 | | clk_div divided by four, 390.625 MHz |
+| rx_data | out | 32 | word_clk | received word, bit 0 the earliest |
+| data_trim | out | 4 × 8 | word_clk | trim codes of d0 to d3 |
+| error_code | out | 8 | word_clk | error slicer code, trim plus dLev, clamped at 255 |
+| pi_i_si, pi_i_sq, pi_i_w | out | 1, 1, 16 | word_clk, both edges | controls of the I-path interpolator |
+| pi_q_si, pi_q_sq, pi_q_w | out | 1, 1, 16 | word_clk, both edges | controls of the Q-path interpolator |
+| code_i | out | 6 | word_clk | I code now driven |
+| code_mean | out | 6 | word_clk | circular mean of code_i over the last 64 words |
+| state | out | 3 | word_clk | bring-up state |
+| cal_idle | out | 1 | word_clk | high while the offset calibration needs an idle input |
+| host_addr | in | 4 | word_clk | register address |
+| host_wdata | in | 16 | word_clk | write data |
+| host_write | in | 1 | word_clk | write strobe, sampled on the rising edge |
+| host_rdata | out | 16 | word_clk | read data of host_addr, combinational |
+
+You connect q to q0..q7, qe to qe0 and qe1, and clk_div to clkq. data_trim[k] drives trimk_0 to
+trimk_7, error_code drives trime_0 to trime_7, and the pi_i and pi_q lines drive the pii and piq
+pins bit for bit. The sign lines change on the falling edge of word_clk and the cell lines on its
+rising edge.
+
+## Registers
+
+Every register is 16 bits wide, and bit 15 is reserved in each. Unlisted bits and addresses 14 and
+15 read 0. Writes take effect on the rising edge of word_clk.
+
+| Address | Name | Field | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|---|
+| 0 | CONTROL | restart | 0 | 0 | write 1 | restart bring-up from state 0 and clear the time-out flags |
+| 0 | CONTROL | prbs_restart | 1 | 0 | write 1 | restart the PRBS checker |
+| 0 | CONTROL | cdr_freeze | 2 | 0 | read/write | hold the CDR's phase and frequency |
+| 0 | CONTROL | code_hold | 3 | 0 | read/write | hold the interpolators at the start code with the loop off |
+| 1 | CDR_START | start_code | 5:0 | 0 | read/write | code at which acquisition starts |
+| 2 | SKEW | skew | 5:0 | 0 | read/write | Q code less I code less 16, two's complement |
+| 3 | GAINS | kp_shift | 2:0 | 0 | read/write | proportional gain, 2^-(4 + kp_shift) code step a vote |
+| 3 | GAINS | ki_shift | 6:4 | 2 | read/write | integral gain, 2^-(10 + ki_shift) code step a word a vote, 7 turns it off |
+| 3 | GAINS | level_shift | 10:8 | 1 | read/write | level gain, 2^-(3 + level_shift) code a vote |
+| 4 | SETUP | words_shift | 2:0 | 3 | read/write | 2^(4 + words_shift) words a calibration decision, 6 at most |
+| 4 | SETUP | bias_shift | 7:4 | 10 | read/write | 2^bias_shift words of bias wait |
+| 4 | SETUP | start_level | 14:8 | 16 | read/write | dLev at the start of the level step |
+| 5 | STATUS | state | 2:0 | 0 | read | bring-up state |
+| 5 | STATUS | timeouts | 5:3 | 0 | read | time-out flags of offset calibration (bit 3), level start (bit 4) and acquisition (bit 5) |
+| 5 | STATUS | cal_timeout | 10:6 | 0 | read | slicer at a rail after calibration, d0 to d3 in bits 6 to 9, the error slicer in bit 10 |
+| 5 | STATUS | cdr_locked | 11 | 0 | read | CDR lock detect |
+| 5 | STATUS | prbs_locked | 12 | 0 | read | PRBS checker locked |
+| 6 | TRIM_D01 | trims | 15:0 | 0x8080 | read | d1 trim (high byte) and d0 trim |
+| 7 | TRIM_D23 | trims | 15:0 | 0x8080 | read | d3 trim and d2 trim |
+| 8 | TRIM_ERROR | error | 15:0 | 0x9080 | read | error_code (high byte) and the error slicer's trim |
+| 9 | LEVEL | level_code | 6:0 | 16 | read | dLev |
+| 10 | CODES | code_i, code_mean | 5:0, 13:8 | 0 | read | I code and its 64-word circular mean |
+| 11 | CODE_Q | code_q | 5:0 | 16 | read | Q code |
+| 12 | FREQUENCY | frequency | 15:0 | 0 | read | integral path, two's complement, in 2^-14 code step a word |
+| 13 | PRBS_ERRORS | prbs_errors | 15:0 | 0 | read | PRBS errors since lock, saturating at 65535 |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 0.7 V ±5% at the board, through the package |
+| Temperature | -40 to 100 °C |
+| Line rate | 12.5 Gb/s NRZ, PRBS7 in every bench |
+| Bench clocks | quadrature 3.125 GHz, 400 mVppd at a 0.45 V common mode, 25 ps edges, behind 50 Ω per side |
+| Reference current | 20 µA into iref |
+| Input idle | dark or unmodulated light while cal_idle is high |
+
+Every figure is judged at the three locked corners. Resistors and capacitors are ideal elements
+scaled by rscale and cscale, and the wire loads of the Cherry-Hooper nets also by chwire.
+
+| Corner | Process | Supply | Temperature | rscale | cscale |
+|---|---|---|---|---|---|
+| typ | tt | 0.700 V | 25 °C | 1.00 | 1.00 |
+| slow | ss | 0.665 V | 100 °C | 1.15 | 1.10 |
+| fast | ff | 0.735 V | -40 °C | 0.85 | 0.90 |
+
+The benches drive the lane as follows (`dumrx/stimulus.py`, `dumrx/lane.py`, `benches/package.sp`).
+
+| Test condition | Value |
+|---|---|
+| Photocurrent | 100 µApp at the photodiode about the mean of a 6 dB extinction ratio (about 34 to 134 µA), holding the pattern's mean through the operating point and ramping into the first bit over 1 ns |
+| Optical channel | fourth-order Bessel-Thomson filter at 9.375 GHz and a 25 GHz photodiode pole |
+| Photodiode | 240 fF, each terminal through 0.2 nH and 0.1 Ω to its pad |
+| Package | 0.5 nH and 0.1 Ω in the supply and in the return |
+| Supply aggressor | two levels 35 mV apart in series with the board supply, dwells of 160 to 480 ps drawn from a fixed seed, 20 ps edges (70 mVpp on the stretch row) |
+| Lane run | 32 bits discarded, 127 judged at the demux outputs, 24 more to flush the path, 183 in all |
+| Wire loads | 0.15 fF on every local net, 1 fF on every route between blocks and every clock route |
+| Mismatch | threshold shift of 12 mV over the root of the fin count, one seed a sample, in the psrr, offset and mismatched lane benches |
+
+## Blocks
+
+### Photodiode bias and pads
+
+The photodiode floats between padp and padn, and each pad carries 150 fF of pad and ESD. A cascoded
+PMOS source feeds padp and a cascoded NMOS sink drains padn, which sits near 0.25 V at the mean
+photocurrent. Each has a slow loop whose gate follows its pad through 20 MΩ and is held to its own
+rail by a capacitor (8 pF on the source, 4 pF on the sink), so both carry the mean photocurrent and
+stay current sources in the signal band. Because the returns are current sources referred to their
+own rails, the supply no longer enters the photodiode through bias resistors. The first bias used
+2.2 kΩ resistors, and the die supply then reached the slicer input at about -6 dB at slow.
+
+The photodiode is AC-coupled into the TIA through 5 pF on each side, so the TIA inputs sit at the
+inverters' trip point whatever the photodiode's bias. Each pad carries an off copy of the other
+pad's cascode, so that the ripple that the TIA inputs carry in common mode meets the same
+capacitance on both pads. The source and sink still carry different ripple currents, and a 25 kΩ
+resistor from vdd to padn balances most of it. A 100 kΩ resistor across the pads damps the slow loops
+against the coupling capacitors.
+
+### TIA
+
+Each half of the differential TIA is one inverter (120 NMOS and 720 PMOS fins) with a 130 Ω feedback
+resistor, drawing 2.4 mA at typ. A core of three inverters rang with the bond wires at about 16 GHz
+(22 dB of peaking at typ), because its input resistance fell to a few ohms. One inverter keeps 30 to
+50 Ω at the input, which damps the bond-wire resonance. The PMOS is six times wider than the NMOS, so
+that the trip point, which is also the output common mode, sits near 0.43 V for the first gain stage.
+The feedback resistor was cut from 180 Ω to 130 Ω for the slow corner's bandwidth, which raised the
+input-referred noise at slow from 2.9 to 3.3 µA rms (Design failures, "tia: bandwidth at the slow
+corner").
+
+### Cherry-Hooper stages
+
+Each of the three stages is a gm stage (80-fin pair into 600 Ω loads with active inductors) followed
+by a shunt-feedback transimpedance stage (120-fin pair, 420 Ω loads, 1.8 kΩ feedback). The stages
+are tuned for flat group delay rather than the widest bandwidth. All peaking is active, from two-fin
+source followers whose gates hang from vdd through 10 kΩ. They are kept small because their current
+follows the drop on the load exponentially, and wider copies cost 1 to 3 dB of gain at slow. The
+front end shows no peaking at typ and slow and 0.96 dB at fast (CI run in a fresh clone of commit
+f324828). No bench measures the group delay itself.
+
+The gain is meant to follow a ratio of resistors. The tails copy a constant-gm reference whose two
+devices run in weak inversion, so its current is PTAT over its resistor and every gm that copies it
+follows that resistor. A cascode and matching resistors hold the reference's drain voltages equal,
+because the 20 nm devices' DIBL otherwise bent the current away from PTAT. With this reference the
+transimpedance spreads 2.7 dB over the locked corners (69.4 to 72.1 dBΩ in the same CI run). The pairs
+run in moderate inversion, though, so their gm rises less than the current. With the resistors
+crossed against the process the spread grows to 22.5 dB (57.9 to 80.4 dBΩ, afe bench at the crossed
+corners on commit 170a8be), which misses the transimpedance row at ss with low resistors.
+
+An output common-mode loop holds each stage's outputs at 0.43 to 0.46 V by bleeding current from
+them, because the PTAT tails drop most on the loads at the hot slow corner, where the supply is
+lowest. It settles in microseconds through 10 pF, so the bleed stays constant in the signal band.
+
+The chain is meant to stay linear, because the Mueller-Muller detector and the error slicer read
+amplitude. At 100 µApp the third stage's transimpedance pair runs short of current, and the chain
+compresses by 1.46 dB at typ and 2.78 dB at fast (0.52 dB at slow) against the 1 dB row, with the
+pulse taken about the pattern mean (model stage of the same CI run). The error slicer's level code
+still lands at 144 to 150, well inside its range.
+
+The supply rejection repairs sit in this stage and in the photodiode bias. The first stage has a
+40-fin PMOS from vdd into its first tail, whose gate copies the stage's PMOS reference through 1 MΩ
+and 1 pF. It carries about 73 µA at every corner while the whole supply ripple reaches its source,
+so its current rises with the supply and takes back the tail's own rise, which the input pair's
+offset would turn into a differential output. The tails run at half their former current density,
+which halves the slope of their current against the drain voltage. The second stage's smaller first
+tail pays for the feed-forward's power. Supply rejection still reaches only 18.6 dB at slow for the
+worst of 30 mismatch samples against the 30 dB row, and the nominal supply gain to the slicer input
+is -38.3 dB at slow against -45 dB (CI run on f324828). Both rows are pending with four and three
+recorded attempts.
+
+### Slicers and trim
+
+Each slicer is a StrongARM comparator with a clocked tail, a NOR latch and an output driver into the
+demux. The offset is removed by a digital trim at each slicer, and the chain carries no offset loop.
+A trim pair of the input pair's size sits in parallel with the input pair, and its gates g1 and g2
+hang from two 7.5 kΩ loads. Binary-weighted, degenerated current sinks are steered between the loads
+by the code, so the threshold follows the code over the whole range. A slow amplifier holds the
+mean of g1 and g2 at the input common mode, because the trim pair's gain follows its common mode
+exponentially. The latch devices have eight fins to hold the slicer's own offset near 7 mV sigma.
+
+The error slicer needs about twice the range, because its code is its trim plus dLev, and dLev is
+half the slicer-input swing. Its trim pair is four times wider and its loads a quarter larger, which
+gives at least ±480 mV at every corner against about ±250 mV for the data slicers.
+
+| Trim step at mid-scale, model stage of the CI run on f324828 | typ | slow | fast |
+|---|---|---|---|
+| Data slicer, mV a code | 2.27 | 1.82 | 2.04 |
+| Error slicer, mV a code | 7.61 | 5.65 | 6.92 |
+
+The error slicer's DAC is compressed (about 10 mV a code near mid-scale and 4 mV near the ends at
+typ). At slow the data slicers' step falls when the input common mode rises above 0.45 V, because
+the trim loop's pass device runs out of headroom there.
+
+### Clock receivers
+
+Each bench clock enters two CML receivers, one for each interpolator, with a 400 µA tail and 600 Ω
+loads. 50 fF on each output slows the edges to about 40 ps, because slewed clocks interpolate far
+more linearly than square ones. The second receiver of each clock exists because an axis that
+changes sign swaps its pair gates between the receiver's outputs, and with one shared receiver the
+charge moved there displaced the other interpolator's clock by up to 8 ps at slow.
+
+### Interpolators and their control
+
+Each interpolator has sign switches for its I and Q axes and 16 unit cells of 60 µA steered between
+them. The 192-fin axis pairs carry at most 5 µA a fin, so that every tail current compresses alike,
+and two 75 ps poles filter the summed current, because slewed edges interpolate linearly. The code
+runs from 0 to 63 in steps of 5 ps, 1/64 of the 320 ps clock period. The Q-path interpolator runs a
+quarter period later, at the I code plus 16 plus the skew register.
+
+| Code | si | sq | Cells on Q |
+|---|---|---|---|
+| 0 to 15 | 1 | 1 | code |
+| 16 to 31 | 0 | 1 | 32 - code |
+| 32 to 47 | 0 | 0 | code - 32 |
+| 48 to 63 | 1 | 0 | 64 - code |
+
+The cells on Q are always the lowest-numbered ones, and one code step moves exactly one cell. A sign
+changes only while its axis carries no cell. Where a step empties an axis, the cell moves on the
+rising edge of word_clk and the sign half a word clock later. Where a step puts a cell on an empty
+axis whose sign must change, the sign changes first and the cell follows on the next rising edge.
+A skew between the sign lines and the cell lines therefore cannot put a cell on the wrong sign. In
+the CI run on f324828 the INL was 0.056, 0.050 and 0.032 UI at typ, slow and fast, and every clk0
+period across the quadrant crossings lay within 314.1 to 325.3 ps.
+
+### Clock buffers
+
+Each interpolator drives a DC-coupled CML-to-CMOS buffer that gives two phases (clk0 and clk180 from
+the I path, clk90 and clk270 from the Q path). A pair turns the interpolator's output into a current
+that crosses zero at its differential crossing whatever the supply, and an inverter held at its own
+trip point by 20 kΩ turns that current into a voltage. A weak cross-coupled pair makes each edge
+switch where the two sides cross, and 16-fin drivers give edges of about 7 ps at slow. The first
+buffers were AC-coupled and self-biased, and their trip point followed the supply while their input
+bias lagged by the 1.8 ns coupling, so clk0 moved 0.61 UI pp at slow with the aggressor. The
+DC-coupled buffer moves it 0.081 UI pp at slow (clock bench, CI run on f324828).
+
+### Demux
+
+A decision is captured first on the phase 180 degrees after its own (d0 and the error slicer on
+clk180, d1 on clk270, d2 on clk0, d3 on clk90) and then moved to clk0, so that one period's four bits
+leave together and in order. A single retiming to clk0 fails for d3, which samples at 240 ps and is
+valid only from 360 ps. The tightest path is d1's, a quarter period from clk270 to clk0. The earlier
+period's bits are held one period, and the output word of eight data and two error bits loads on the
+clk0 edge where clkq falls. clkq is clk0 divided by two. The reset is synchronous to clk0, so clkq
+only moves on a clk0 edge, and the output word also loads on every clk0 edge while rstb is low, so
+the first clkq edge after reset finds a whole word. Every phase enters through the same two
+inverters, so the buffers see equal loads.
+
+### Bias and references
+
+The bias block sinks the 20 µA reference and sources 16 copies of it, one for each block and three
+for the clock-load dummies. Every mirror device is a self-cascode pair, because the outputs have only
+0.185 V of headroom at 0.635 V, which a separately biased cascode does not fit. The PMOS gate line is
+tied to vdd through 500 fF, so that a supply step moves the mirror gates with their sources. Each
+gain stage has its own constant-gm reference with a start-up device, and the loop bench checks that
+every reference reaches its wanted operating point after a supply ramp from 0 V.
+
+### Decap and package
+
+The package inductance and an ideal 100 pF would resonate near 500 MHz with a Q near 16. The bulk of
+the decap is therefore 94 pF in series with 3.3 Ω, about the square root of L over C, and 6 pF without
+series resistance serves the clock buffers' edges. More than about 10 pF of undamped capacitance
+brings the peak gain from board to die back above 1.5 at fast. The gain is 1.36, 1.27 and 1.48 at
+typ, slow and fast (supply bench, CI run on f324828).
+
+### Logic
+
+| Module | Clock | Function |
+|---|---|---|
+| reset_sync | either | asserts reset at once and releases it after two edges of its own clock |
+| deser | clk_div | 8:32 data and 2:8 error bits, word clock |
+| sequencer | word | bring-up states, one time-out flag a step |
+| offset_cal | word | successive approximation of the five trims on an idle input, then a ones-density check |
+| level | word | sign-sign tracking of dLev on bit-0 samples of ones |
+| cdr | word | Mueller-Muller votes, proportional and integral paths, code_mean, lock detect |
+| pi_drive | word, both edges | one interpolator's sign and cell lines from its code |
+| prbs_check | word | PRBS7 checker that seeds from the received bits and then runs free |
+| regs | word | host port and registers |
+
+The CDR takes one error sample of bit 0 in every clock period. A sample of a one whose neighbours
+differ votes, and an error bit equal to the previous bit marks an early clock and moves the code
+later. The proportional path adds 1/16 of a step a vote by default, so that its gain times the
+latency plus one stays below one step and the code does not limit-cycle. The integral path covers ±300 ppm,
+and the phase moves by one code step a word at most. The logic bench measured 2 words from the
+sample to the interpolator code (CI run on f324828). code_mean, which the transistor lane takes, is
+the latest code plus the mean of the last 64 codes' offsets from it, so it stays correct when the
+code dithers across 63 and 0.
+
+## Bring-up
+
+After reset the sequencer steps through the states below. A step that reaches its time-out sets its
+own flag in the STATUS register, and bring-up carries on with the next step. Writing CONTROL bit 0
+restarts from state 0 and clears the flags. A word is 2.56 ns.
+
+| State | Step | Ends when | Time-out |
+|---|---|---|---|
+| 0 | reset | one word after reset is released | |
+| 1 | bias wait | 2^bias_shift words have passed (1024 words, 2.62 µs, by default) | |
+| 2 | offset calibration | the search and its check are done (1188 words by default) | 16383 words (41.9 µs) |
+| 3 | level start | the level code has reversed its direction four times | 4095 words (10.5 µs) |
+| 4 | CDR acquisition | two 256-word windows in a row each hold at most 64 net votes | 16383 words (41.9 µs) |
+| 5 | tracking | never | |
+
+You must keep the input idle (dark or unmodulated light) while cal_idle is high, in state 2. The
+five slicers are calibrated in parallel, MSB first from 128, each decision counting ones over
+2^(4 + words_shift) words. The bias wait covers the references' start-up, which settles within
+1.25 µs at every corner in the loop bench's transient (runs on commit 170a8be). The CDR holds the interpolators at the start code
+until state 4, and the PRBS checker searches until state 5 and locks after eight clean words. In the
+CI run on f324828 the logic brought the model up to tracking in 2757, 2779 and 2762 words (about
+7.1 µs) at typ, slow and fast.
+
+If bring-up goes wrong, the STATUS register shows it as follows.
+
+| STATUS shows | Cause | What the logic did |
+|---|---|---|
+| bit 3 set | calibration did not finish within 16383 words | went on to level start with the trims where the search stood |
+| one of bits 6 to 10 set, its trim at 0 or 255 | that slicer's offset lies beyond its trim range | calibrated the other slicers as usual |
+| bit 4 set | dLev did not settle within 4095 words | started acquisition from the level reached |
+| bit 5 set, bit 11 clear | the CDR did not lock within 16383 words | went on to tracking with the loop running |
+| state 5, bit 12 clear | the received words are not PRBS7, or not eight clean words in a row | kept searching |
+
+## Power and energy
+
+The lane's energy is read from the board supply current over the judged bits, with the clock buffers
+included and the logic excluded.
+
+| CI run on f324828 | typ | slow | fast |
+|---|---|---|---|
+| Energy, pJ/bit | 0.857 | 0.709 | 1.088 |
+| Power at 12.5 Gb/s, mW | 10.7 | 8.9 | 13.6 |
+| Front end with its slicer load, operating point, mA | 10.66 | 8.82 | 13.67 |
+
+The front end and its slicers therefore take about 7.5 mW of the 10.7 mW at typ, and the clock path,
+the demux and the bias the rest. No bench splits the power further. The limit is 1.8 pJ/bit at typ.
+
+## Results
+
+Every row of the specification and every project row is listed below at each corner that it is
+judged at. A figure from the model is an estimate with the noise and jitter that the model states. A
+figure from the transistors comes from the schematic netlists, since nothing is drawn. "RTL on the
+model" marks the logic's RTL in Icarus with the bit-level model in its loop. The stretch rows gate
+nothing and are listed with their figures, met or not. A row that stands in the pending list is
+marked pending with its reason's first clause.
+
+<!-- results table begins: generated by dumrx/datasheet.py, edit nothing up to the end marker -->
+The tables below were generated by `make datasheet` (`dumrx/datasheet.py`) from the CI run in a fresh clone of commit f324828.
+They hold 170 figures, one for every row at every corner that the row is judged at. 144 meet
+their limit, 20 miss it (7 of them on stretch rows), and 6 have no
+figure. The margin is the figure's distance inside its limit in the row's unit, negative outside
+it, and for a row with two bounds the distance to the nearer one.
+
+| Row | Corner | Figure | Limit | Margin | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| `prbs_typ` | typ | 0 | at most 0 | 0 | bits | met | transistors, lane bench |
+| `prbs_corners` | typ | 0 | at most 0 | 0 | bits | met | transistors, lane bench |
+| `prbs_corners` | slow | 0 | at most 0 | 0 | bits | met | transistors, lane bench |
+| `prbs_corners` | fast | 0 | at most 0 | 0 | bits | met | transistors, lane bench |
+| `prbs_bits` | typ | 127 | at least 127 | 0 | bits | met | transistors, lane bench |
+| `prbs_bits` | slow | 127 | at least 127 | 0 | bits | met | transistors, lane bench |
+| `prbs_bits` | fast | 127 | at least 127 | 0 | bits | met | transistors, lane bench |
+| `photocurrent` | typ | 100 | at most 100 | 0 | uApp | met | transistors, lane bench |
+| `photocurrent` | slow | 100 | at most 100 | 0 | uApp | met | transistors, lane bench |
+| `photocurrent` | fast | 100 | at most 100 | 0 | uApp | met | transistors, lane bench |
+| `supply_noise` | typ | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
+| `supply_noise` | slow | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
+| `supply_noise` | fast | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
+| `eye_height` | slow | 216.3 | at least 100 | 116.3 | mVppd | met | transistors, lane bench |
+| `eye_width` | slow | 0.975 | at least 0.55 | 0.425 | UI | met | transistors, lane bench |
+| `transimpedance` | slow | 69.43 | at least 66 | 3.434 | dBohm | met | transistors, afe bench |
+| `bandwidth` | slow | 7.698 | at least 6.5 | 1.198 | GHz | met | transistors, afe bench |
+| `peaking` | slow | 0 | at most 1.5 | 1.5 | dB | met | transistors, afe bench |
+| `psrr` | slow | 18.62 | at least 30 | -11.38 | dB | missed, pending: 18.6 dB at slow against 30 dB | transistors, psrr bench |
+| `psrr_samples` | slow | 30 | at least 30 | 0 | samples | met | transistors, psrr bench |
+| `offset` | slow | 2.5 | at most 8 | 5.5 | mV | met | transistors, offset bench |
+| `offset_samples` | slow | 20 | at least 20 | 0 | samples | met | transistors, offset bench |
+| `pi_inl` | slow | 0.05049 | at most 0.15 | 0.09951 | UI | met | transistors, pi bench |
+| `pi_monotonic` | slow | 0 | at most 0 | 0 | steps | met | transistors, pi bench |
+| `pi_steps` | slow | 64 | at least 64 | 0 | steps | met | transistors, pi bench |
+| `jtol` | typ | 0 | at most 0 | 0 | bits | met | RTL on the model, model bench |
+| `jtol` | slow | 0 | at most 0 | 0 | bits | met | RTL on the model, model bench |
+| `jtol` | fast | 0 | at most 0 | 0 | bits | met | RTL on the model, model bench |
+| `jtol_bits` | typ | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
+| `jtol_bits` | slow | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
+| `jtol_bits` | fast | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
+| `energy` | typ | 0.8569 | at most 1.8 | 0.9431 | pJ/bit | met | transistors, lane bench |
+| `model_eye_height` | typ | 0.3528 | at most 20 | 19.65 | % | met | model against transistors, lane bench |
+| `model_eye_height` | slow | 5.743 | at most 20 | 14.26 | % | met | model against transistors, lane bench |
+| `model_eye_height` | fast | 0.7111 | at most 20 | 19.29 | % | met | model against transistors, lane bench |
+| `model_eye_width` | typ | 1.899 | at most 20 | 18.1 | % | met | model against transistors, lane bench |
+| `model_eye_width` | slow | 1.923 | at most 20 | 18.08 | % | met | model against transistors, lane bench |
+| `model_eye_width` | fast | 1.266 | at most 20 | 18.73 | % | met | model against transistors, lane bench |
+| `logic_failures` | typ | 1 | at most 0 | -1 | cases | missed, pending: 1 of 15 cases misses in the logic bench at typ (CI run on 9200648) | RTL on the model, logic bench |
+| `logic_cases` | typ | 15 | at least 5 | 10 | cases | met | RTL on the model, logic bench |
+| `reset_unknown` | typ | 0 | at most 0 | 0 | bits | met | RTL, reset bench |
+| `reset_checked` | typ | 190500 | at least 40 | 190460 | bits | met | RTL, reset bench |
+| `flow_setup_slow` | typ | no figure | at least 0 | no figure | ns | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `flow_hold_slow` | typ | no figure | at least 0 | no figure | ns | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `flow_setup_fast` | typ | no figure | at least 0 | no figure | ns | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `flow_hold_fast` | typ | no figure | at least 0 | no figure | ns | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `flow_drc` | typ | no figure | at most 0 | no figure | violations | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `flow_derate` | typ | no figure | at least 5 | no figure | % | not run, pending: the logic and its OpenROAD flow script are not built yet | flow, flow bench |
+| `sensitivity` | typ | 65.12 | at most 45 | -20.12 | uApp | stretch missed | model, model bench |
+| `sensitivity` | slow | 86.43 | at most 45 | -41.43 | uApp | stretch missed | model, model bench |
+| `sensitivity` | fast | 58.79 | at most 45 | -13.79 | uApp | stretch missed | model, model bench |
+| `prbs_noise70` | typ, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
+| `prbs_noise70` | slow, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
+| `prbs_noise70` | fast, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | typ | 319.6 | at least 100 | 219.6 | mVppd | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | slow | 216.3 | at least 100 | 116.3 | mVppd | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | fast | 294.8 | at least 100 | 194.8 | mVppd | stretch met | transistors, lane bench |
+| `eye_width_every_corner` | typ | 0.9875 | at least 0.55 | 0.4375 | UI | stretch met | transistors, lane bench |
+| `eye_width_every_corner` | slow | 0.975 | at least 0.55 | 0.425 | UI | stretch met | transistors, lane bench |
+| `eye_width_every_corner` | fast | 0.9875 | at least 0.55 | 0.4375 | UI | stretch met | transistors, lane bench |
+| `transimpedance_every_corner` | typ | 71.9 | at least 66 | 5.897 | dBohm | stretch met | transistors, afe bench |
+| `transimpedance_every_corner` | slow | 69.43 | at least 66 | 3.434 | dBohm | stretch met | transistors, afe bench |
+| `transimpedance_every_corner` | fast | 72.11 | at least 66 | 6.105 | dBohm | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | typ | 17 | at least 6.5 | 10.5 | GHz | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | slow | 7.698 | at least 6.5 | 1.198 | GHz | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | fast | 23.04 | at least 6.5 | 16.54 | GHz | stretch met | transistors, afe bench |
+| `peaking_every_corner` | typ | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
+| `peaking_every_corner` | slow | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
+| `peaking_every_corner` | fast | 0.9643 | at most 1.5 | 0.5357 | dB | stretch met | transistors, afe bench |
+| `psrr_every_corner` | typ | 19.79 | at least 30 | -10.21 | dB | stretch missed | transistors, psrr bench |
+| `psrr_every_corner` | slow | 18.62 | at least 30 | -11.38 | dB | stretch missed | transistors, psrr bench |
+| `psrr_every_corner` | fast | 16.53 | at least 30 | -13.47 | dB | stretch missed | transistors, psrr bench |
+| `pi_inl_every_corner` | typ | 0.05592 | at most 0.15 | 0.09408 | UI | stretch met | transistors, pi bench |
+| `pi_inl_every_corner` | slow | 0.05049 | at most 0.15 | 0.09951 | UI | stretch met | transistors, pi bench |
+| `pi_inl_every_corner` | fast | 0.03179 | at most 0.15 | 0.1182 | UI | stretch met | transistors, pi bench |
+| `energy_every_corner` | typ | 0.8569 | at most 1.8 | 0.9431 | pJ/bit | stretch met | transistors, lane bench |
+| `energy_every_corner` | slow | 0.7094 | at most 1.8 | 1.091 | pJ/bit | stretch met | transistors, lane bench |
+| `energy_every_corner` | fast | 1.088 | at most 1.8 | 0.7122 | pJ/bit | stretch met | transistors, lane bench |
+| `ch_wire2x_transimpedance` | slow, chwire = 2 | 69.43 | at least 66 | 3.434 | dBohm | stretch met | transistors, afe bench |
+| `ch_wire2x_bandwidth` | slow, chwire = 2 | 7.666 | at least 6.5 | 1.166 | GHz | stretch met | transistors, afe bench |
+| `ch_wire2x_peaking` | slow, chwire = 2 | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
+| `ch_wire2x_psrr` | slow, chwire = 2 | 18.61 | at least 30 | -11.39 | dB | stretch missed | transistors, psrr bench |
+| `ch_wire2x_prbs` | slow, chwire = 2 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
+| `ch_wire2x_eye_height` | slow, chwire = 2 | 215.2 | at least 100 | 115.2 | mVppd | stretch met | transistors, lane bench |
+| `ch_wire2x_eye_width` | slow, chwire = 2 | 0.975 | at least 0.55 | 0.425 | UI | stretch met | transistors, lane bench |
+| `ch_wire2x_jtol` | slow, chwire = 2 | 0 | at most 0 | 0 | bits | stretch met | RTL on the model, model bench |
+| `demux_order` | typ | 0 | at most 0 | 0 | bits | met | transistors, demux bench |
+| `demux_checked` | typ | 120 | at least 80 | 40 | bits | met | transistors, demux bench |
+| `crossing_period_max` | typ | 324.6 | at most 328 | 3.43 | ps | met | transistors, pi_cross bench |
+| `crossing_period_max` | slow | 325.3 | at most 328 | 2.683 | ps | met | transistors, pi_cross bench |
+| `crossing_period_max` | fast | 324.2 | at most 328 | 3.775 | ps | met | transistors, pi_cross bench |
+| `crossing_period_min` | typ | 314.8 | at least 312 | 2.809 | ps | met | transistors, pi_cross bench |
+| `crossing_period_min` | slow | 314.1 | at least 312 | 2.138 | ps | met | transistors, pi_cross bench |
+| `crossing_period_min` | fast | 315.3 | at least 312 | 3.341 | ps | met | transistors, pi_cross bench |
+| `crossing_high` | typ | 46.15 | at least 40 | 6.15 | % | met | transistors, pi_cross bench |
+| `crossing_high` | slow | 46.69 | at least 40 | 6.687 | % | met | transistors, pi_cross bench |
+| `crossing_high` | fast | 43.59 | at least 40 | 3.586 | % | met | transistors, pi_cross bench |
+| `crossing_low` | typ | 51.37 | at least 40 | 11.37 | % | met | transistors, pi_cross bench |
+| `crossing_low` | slow | 50.07 | at least 40 | 10.07 | % | met | transistors, pi_cross bench |
+| `crossing_low` | fast | 54.62 | at least 40 | 14.62 | % | met | transistors, pi_cross bench |
+| `crossing_runts` | typ | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_runts` | slow | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_runts` | fast | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_phase_error` | typ | 0.01913 | at most 0.15 | 0.1309 | UI | met | transistors, pi_cross bench |
+| `crossing_phase_error` | slow | 0.01895 | at most 0.15 | 0.131 | UI | met | transistors, pi_cross bench |
+| `crossing_phase_error` | fast | 0.01719 | at most 0.15 | 0.1328 | UI | met | transistors, pi_cross bench |
+| `crossing_q_period_max` | typ | 324.1 | at most 328 | 3.896 | ps | met | transistors, pi_cross bench |
+| `crossing_q_period_max` | slow | 324.8 | at most 328 | 3.245 | ps | met | transistors, pi_cross bench |
+| `crossing_q_period_max` | fast | 324.1 | at most 328 | 3.895 | ps | met | transistors, pi_cross bench |
+| `crossing_q_period_min` | typ | 315.2 | at least 312 | 3.168 | ps | met | transistors, pi_cross bench |
+| `crossing_q_period_min` | slow | 314.6 | at least 312 | 2.644 | ps | met | transistors, pi_cross bench |
+| `crossing_q_period_min` | fast | 315.2 | at least 312 | 3.21 | ps | met | transistors, pi_cross bench |
+| `crossing_q_high` | typ | 45.42 | at least 40 | 5.415 | % | met | transistors, pi_cross bench |
+| `crossing_q_high` | slow | 46.01 | at least 40 | 6.007 | % | met | transistors, pi_cross bench |
+| `crossing_q_high` | fast | 42.74 | at least 40 | 2.739 | % | met | transistors, pi_cross bench |
+| `crossing_q_low` | typ | 51.4 | at least 40 | 11.4 | % | met | transistors, pi_cross bench |
+| `crossing_q_low` | slow | 50.19 | at least 40 | 10.19 | % | met | transistors, pi_cross bench |
+| `crossing_q_low` | fast | 54.37 | at least 40 | 14.37 | % | met | transistors, pi_cross bench |
+| `crossing_q_runts` | typ | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_q_runts` | slow | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_q_runts` | fast | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_q_phase_error` | typ | 0.01916 | at most 0.15 | 0.1308 | UI | met | transistors, pi_cross bench |
+| `crossing_q_phase_error` | slow | 0.01884 | at most 0.15 | 0.1312 | UI | met | transistors, pi_cross bench |
+| `crossing_q_phase_error` | fast | 0.01728 | at most 0.15 | 0.1327 | UI | met | transistors, pi_cross bench |
+| `crossing_clkq_phase` | typ | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_clkq_phase` | slow | 0 | at most 0 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_count` | typ | 8 | at least 8 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_count` | slow | 8 | at least 8 | 0 |  | met | transistors, pi_cross bench |
+| `crossing_count` | fast | 8 | at least 8 | 0 |  | met | transistors, pi_cross bench |
+| `supply_gain` | slow | 1.273 | at most 1.5 | 0.2272 |  | met | transistors, supply bench |
+| `supply_gain_every_corner` | typ | 1.358 | at most 1.5 | 0.1423 |  | met | transistors, supply bench |
+| `supply_gain_every_corner` | slow | 1.273 | at most 1.5 | 0.2272 |  | met | transistors, supply bench |
+| `supply_gain_every_corner` | fast | 1.479 | at most 1.5 | 0.0209 |  | met | transistors, supply bench |
+| `modulus_margin` | typ | 0.3905 | at least 0.77 | -0.3795 |  | missed, pending: 0.391 at typ | transistors, loops bench |
+| `modulus_margin` | slow | 0.3914 | at least 0.77 | -0.3786 |  | missed, pending: 0.391 at typ | transistors, loops bench |
+| `modulus_margin` | fast | 0.3983 | at least 0.77 | -0.3717 |  | missed, pending: 0.391 at typ | transistors, loops bench |
+| `reference_startup` | typ | 1 | at least 0.99, at most 1.01 | 0.01 |  | met | transistors, loops bench |
+| `reference_startup` | slow | 1 | at least 0.99, at most 1.01 | 0.00999 |  | met | transistors, loops bench |
+| `reference_startup` | fast | 1 | at least 0.99, at most 1.01 | 0.01 |  | met | transistors, loops bench |
+| `reference_startup_transient` | typ | 1.003 | at least 0.99, at most 1.01 | 0.0074 |  | met | transistors, loops bench |
+| `reference_startup_transient` | slow | 1.003 | at least 0.99, at most 1.01 | 0.0069 |  | met | transistors, loops bench |
+| `reference_startup_transient` | fast | 1.002 | at least 0.99, at most 1.01 | 0.00834 |  | met | transistors, loops bench |
+| `startup_output` | typ | 0.0004378 | at most 2 | 2 | mV | met | transistors, loops bench |
+| `startup_output` | slow | 0.001412 | at most 2 | 1.999 | mV | met | transistors, loops bench |
+| `startup_output` | fast | 8.101e-05 | at most 2 | 2 | mV | met | transistors, loops bench |
+| `offset_worst_seed` | slow | 0 | at most 0 | 0 |  | met | transistors, offset bench |
+| `prbs_mismatch` | slow | 0 | at most 0 | 0 | bits | met | transistors, mismatch_lane bench |
+| `prbs_mismatch_bits` | slow | 127 | at least 127 | 0 | bits | met | transistors, mismatch_lane bench |
+| `clock_displacement` | typ | 0.05836 | at most 0.1 | 0.04164 | UI | met | transistors, clock bench |
+| `clock_displacement` | slow | 0.08111 | at most 0.1 | 0.01889 | UI | met | transistors, clock bench |
+| `clock_displacement` | fast | 0.07177 | at most 0.1 | 0.02823 | UI | met | transistors, clock bench |
+| `clock_model_error_pct` | typ | 10.75 | at most 20 | 9.252 | % | met | model, model bench |
+| `clock_model_error_pct` | slow | 7.817 | at most 20 | 12.18 | % | met | model, model bench |
+| `clock_model_error_pct` | fast | 8.768 | at most 20 | 11.23 | % | met | model, model bench |
+| `afe_supply_gain` | typ | -39.51 | at most -45 | -5.486 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
+| `afe_supply_gain` | slow | -38.28 | at most -45 | -6.715 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
+| `afe_supply_gain` | fast | -38.06 | at most -45 | -6.941 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
+| `compression` | typ | -1.459 | at least -1 | -0.4594 | dB | missed, pending: the chain compresses in its third stage | model, model bench |
+| `compression` | slow | -0.5174 | at least -1 | 0.4826 | dB | met, pending: the chain compresses in its third stage | model, model bench |
+| `compression` | fast | -2.783 | at least -1 | -1.783 | dB | missed, pending: the chain compresses in its third stage | model, model bench |
+| `level_code` | typ | 144 | at least 26, at most 230 | 86 |  | met | model, model bench |
+| `level_code` | slow | 150 | at least 26, at most 230 | 80 |  | met | model, model bench |
+| `level_code` | fast | 145 | at least 26, at most 230 | 85 |  | met | model, model bench |
+| `noise_eye_width` | slow | 0.575 | at least 0.52 | 0.055 | UI | met | model, model bench |
+| `jtol_margin_ui` | typ | 0.02907 | at least 0.03 | -0.0009337 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
+| `jtol_margin_ui` | slow | -0.0829 | at least 0.03 | -0.1129 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
+| `jtol_margin_ui` | fast | -0.05804 | at least 0.03 | -0.08804 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
+| `sampling_margin_ui` | typ | 0.4468 | at least 0.25 | 0.1968 | UI | met | transistors, lane bench |
+| `sampling_margin_ui` | slow | 0.3956 | at least 0.25 | 0.1456 | UI | met | transistors, lane bench |
+| `sampling_margin_ui` | fast | 0.3091 | at least 0.25 | 0.05909 | UI | met | transistors, lane bench |
+
+Each row judges the figure below, which the named bench prints.
+
+| Row | What it judges | Figure |
+|---|---|---|
+| `prbs_typ` | PRBS7 bit errors on transistors, typical corner | `lane.errors` |
+| `prbs_corners` | PRBS7 bit errors on transistors, every corner | `lane.errors` |
+| `prbs_bits` | Bits compared in the transistor lane run | `lane.bits` |
+| `photocurrent` | Photocurrent swing of the lane run | `lane.photocurrent_uapp` |
+| `supply_noise` | Aggressor noise on the supply of the lane run | `lane.supply_noise_mvpp` |
+| `eye_height` | Slicer-input eye height on transistors | `lane.eye_height_mv` |
+| `eye_width` | Slicer-input eye width on transistors | `lane.eye_width_ui` |
+| `transimpedance` | Differential transimpedance, photocurrent to slicer input | `afe.zt_dbohm` |
+| `bandwidth` | Front-end -3 dB bandwidth | `afe.bw_ghz` |
+| `peaking` | Front-end gain peaking | `afe.peaking_db` |
+| `psrr` | Supply to differential output rejection up to 6 GHz, worst mismatch sample | `psrr.psrr_db` |
+| `psrr_samples` | Mismatch samples in the supply rejection run | `psrr.samples` |
+| `offset` | Residual offset after trim at each data slicer input, worst mismatch sample | `offset.residual_mv` |
+| `offset_samples` | Mismatch samples in the offset trim run | `offset.samples` |
+| `pi_inl` | Interpolator INL over 64 steps | `pi.inl_ui` |
+| `pi_monotonic` | Interpolator steps that do not advance the phase | `pi.nonmonotonic_steps` |
+| `pi_steps` | Interpolator steps measured per interpolator | `pi.steps` |
+| `jtol` | Bit errors on the model with 0.3 UIpp SJ at 20 MHz and 200 ppm offset | `model.jtol_errors` |
+| `jtol_bits` | Bits run in the jitter tolerance case | `model.jtol_bits` |
+| `energy` | Analog lane energy, clock buffers included, logic excluded | `lane.energy_pj_per_bit` |
+| `model_eye_height` | Model against transistors, slicer-input eye height | `lane.eye_height_err_pct` |
+| `model_eye_width` | Model against transistors, slicer-input eye width | `lane.eye_width_err_pct` |
+| `logic_failures` | Failed cases of the logic bench around the model | `logic.failures` |
+| `logic_cases` | Cases run by the logic bench | `logic.cases` |
+| `reset_unknown` | Outputs unknown after reset in Icarus | `reset.unknown_outputs` |
+| `reset_checked` | Output bits checked by the reset test | `reset.checked_bits` |
+| `flow_setup_slow` | Setup slack of the routed logic, slow corner, 5% derate | `flow.setup_slack_slow_ns` |
+| `flow_hold_slow` | Hold slack of the routed logic, slow corner, 5% derate | `flow.hold_slack_slow_ns` |
+| `flow_setup_fast` | Setup slack of the routed logic, fast corner, 5% derate | `flow.setup_slack_fast_ns` |
+| `flow_hold_fast` | Hold slack of the routed logic, fast corner, 5% derate | `flow.hold_slack_fast_ns` |
+| `flow_drc` | Routing violations of the logic | `flow.drc_violations` |
+| `flow_derate` | On-chip variation derate used in the logic's timing | `flow.derate_pct` |
+| `sensitivity` | Model-estimated sensitivity at 1e-12 (stretch) | `model.sensitivity_uapp` |
+| `prbs_noise70` | PRBS7 bit errors on transistors with 70 mVpp of supply noise (stretch) | `lane.errors` |
+| `eye_height_every_corner` | Slicer-input eye height on transistors, every corner (stretch) | `lane.eye_height_mv` |
+| `eye_width_every_corner` | Slicer-input eye width on transistors, every corner (stretch) | `lane.eye_width_ui` |
+| `transimpedance_every_corner` | Differential transimpedance, photocurrent to slicer input, every corner (stretch) | `afe.zt_dbohm` |
+| `bandwidth_every_corner` | Front-end -3 dB bandwidth, every corner (stretch) | `afe.bw_ghz` |
+| `peaking_every_corner` | Front-end gain peaking, every corner (stretch) | `afe.peaking_db` |
+| `psrr_every_corner` | Supply to differential output rejection up to 6 GHz, worst mismatch sample, every corner (stretch) | `psrr.psrr_db` |
+| `pi_inl_every_corner` | Interpolator INL over 64 steps, every corner (stretch) | `pi.inl_ui` |
+| `energy_every_corner` | Analog lane energy, clock buffers included, logic excluded, every corner (stretch) | `lane.energy_pj_per_bit` |
+| `ch_wire2x_transimpedance` | Differential transimpedance, photocurrent to slicer input, slow corner, chwire = 2 (stretch) | `afe.zt_dbohm` |
+| `ch_wire2x_bandwidth` | Front-end -3 dB bandwidth, slow corner, chwire = 2 (stretch) | `afe.bw_ghz` |
+| `ch_wire2x_peaking` | Front-end gain peaking, slow corner, chwire = 2 (stretch) | `afe.peaking_db` |
+| `ch_wire2x_psrr` | Supply to differential output rejection up to 6 GHz, worst mismatch sample, slow corner, chwire = 2 (stretch) | `psrr.psrr_db` |
+| `ch_wire2x_prbs` | PRBS7 bit errors on transistors, slow corner, chwire = 2 (stretch) | `lane.errors` |
+| `ch_wire2x_eye_height` | Slicer-input eye height on transistors, slow corner, chwire = 2 (stretch) | `lane.eye_height_mv` |
+| `ch_wire2x_eye_width` | Slicer-input eye width on transistors, slow corner, chwire = 2 (stretch) | `lane.eye_width_ui` |
+| `ch_wire2x_jtol` | Bit errors on the model with 0.3 UIpp SJ at 20 MHz and 200 ppm offset, slow corner, chwire = 2 (stretch) | `model.jtol_errors` |
+| `demux_order` | Demux output bits out of order, transistor slicers at 2 mV and 175 mV on every phase | `demux.order_errors` |
+| `demux_checked` | Demux output bits checked for order | `demux.checked_bits` |
+| `crossing_period_max` | Longest clk0 period while both interpolators cross each quadrant boundary up and down in the logic's sequence, sign lines 30 ps early or late | `pi_cross.period_max_ps` |
+| `crossing_period_min` | Shortest clk0 period over the same crossings | `pi_cross.period_min_ps` |
+| `crossing_high` | Smallest clk0 high time over the same crossings, as a share of its period | `pi_cross.high_min_pct` |
+| `crossing_low` | Smallest clk0 low time over the same crossings, as a share of its period | `pi_cross.low_min_pct` |
+| `crossing_runts` | clk0 swings past 20% of the supply that return without reaching 80%, or the reverse, over the same crossings | `pi_cross.runts` |
+| `crossing_phase_error` | clk0 phase after each crossing against the line through the settled start codes, worst | `pi_cross.phase_error_ui` |
+| `crossing_q_period_max` | Longest clk90 period over the same crossings | `pi_cross.clk90_period_max_ps` |
+| `crossing_q_period_min` | Shortest clk90 period over the same crossings | `pi_cross.clk90_period_min_ps` |
+| `crossing_q_high` | Smallest clk90 high time over the same crossings, as a share of its period | `pi_cross.clk90_high_min_pct` |
+| `crossing_q_low` | Smallest clk90 low time over the same crossings, as a share of its period | `pi_cross.clk90_low_min_pct` |
+| `crossing_q_runts` | clk90 runts over the same crossings | `pi_cross.clk90_runts` |
+| `crossing_q_phase_error` | clk90 phase after each crossing against the line through the settled start codes, worst | `pi_cross.clk90_phase_error_ui` |
+| `crossing_clkq_phase` | clkq keeps its phase: demux clkq periods that span other than two clk0 periods over the same crossings | `pi_cross.clkq_slips` |
+| `crossing_count` | Crossings judged, every direction, skew and window placement | `pi_cross.crossings` |
+| `supply_gain` | Peak gain from the board aggressor to the die supply, lane current as load | `supply.gain_peak` |
+| `supply_gain_every_corner` | Peak gain from the board aggressor to the die supply at every corner | `supply.gain_peak` |
+| `modulus_margin` | Smallest |1 + T| over the front end's feedback loops (photodiode bias, TIA halves, and each gain stage's output common mode, constant-gm reference and transimpedance pair) and the trim common-mode loop of a data slicer and of the error slicer, 1 Hz to 100 GHz | `loops.modulus_margin` |
+| `reference_startup` | Each gain stage's reference current on Rs after a supply ramp from 0 V, over its wanted operating point, worst stage | `loops.startup_ratio` |
+| `reference_startup_transient` | Each gain stage's reference current on Rs at the end of the logic's bias wait (2.62 us) after a 100 ns supply ramp from 0 V with every capacitor discharged, over its operating point, stage farthest from one | `loops.startup_transient_ratio` |
+| `startup_output` | Distance of the front end's idle differential output at the end of the bias wait after the same ramp from its operating point, one trim step | `loops.startup_output_mv` |
+| `offset_worst_seed` | Offset bench's worst seed differs from the one that the mismatched lane carries (1) or not (0) | `offset.worst_seed_moved` |
+| `prbs_mismatch` | PRBS7 bit errors on transistors with the offset bench's worst seed in the data path, trims from the logic | `mismatch_lane.errors` |
+| `prbs_mismatch_bits` | Bits compared in the mismatched lane run | `mismatch_lane.bits` |
+| `clock_displacement` | clk0 displacement at the d0 slicer from the supply aggressor through the package, code 0 | `clock.displacement_ui_pp` |
+| `clock_model_error_pct` | Model's clk0 displacement pp against the model stage's loaded clock-path run, on the edges held back from the fit | `model.clock_model_error_pct` |
+| `afe_supply_gain` | Nominal gain from the die supply to the differential slicer input, worst from 10 MHz to 6 GHz | `afe.supply_gain_db` |
+| `compression` | Large pulse peak over ten times the linear one, negative when the chain compresses | `model.compression_db` |
+| `level_code` | Error slicer's level code, half the linear pulse peak through the compression, with 20% of the half range to spare | `model.level_code` |
+| `noise_eye_width` | Model eye width at the slicer input with the front end's whole-band noise to 100 GHz, an upper bound, at 1e-6 | `model.noise_eye_width_ui` |
+| `jtol_margin_ui` | Jitter case, smallest over the data slicers and both sides of the 1e-6 noise eye's edge less the slicer's extreme phase error | `model.jtol_margin_ui` |
+| `sampling_margin_ui` | Smallest time from a data slicer's sampling instant to the nearest crossing of the slicer input, before or after, over the four data slicers and the judged bits | `lane.sampling_margin_ui` |
+<!-- results table ends -->
+
+## Doubled wire loads
+
+With nothing drawn, the Cherry-Hooper stages are the blocks most sensitive to parasitics, so every
+wire load on their nets and routes can be doubled (chwire = 2). In the CI run on f324828 at slow with
+doubled loads the transimpedance stayed at 69.4 dBΩ, the bandwidth fell from 7.70 to 7.67 GHz, the
+peaking stayed at 0 dB, and the lane made no error in 127 bits with an eye of 215.2 mV and 0.975 UI.
+The jitter case made no error, and supply rejection stayed at 18.6 dB. Each margin's movement with
+the wire load is plotted in `doc/wire_margin.png`.
+
+![Margins against the Cherry-Hooper wire load](wire_margin.png)
+
+<!-- wire-load summary goes here -->
+The summary table of the wire-load scan from `doc/wire_loads.md` goes in this place.
+
+## Headroom at 0.635 V
+
+The lowest die supply in the lane at slow was 0.639 V with the 35 mVpp aggressor and 0.616 V with
+70 mVpp (CI run on f324828). The dumrx architecture (section Budgets) asks every stack to stay in
+saturation at about 0.635 V at slow, with the full signal swing.
+
+<!-- headroom table goes here -->
+The table of each stack's headroom at 0.635 V and the slow corner from `doc/headroom.md` goes in this
+place.
+
+## Plots
+
+![Optical channel](channel.png)
+
+The optical channel's response and the 100 µApp PRBS7 photocurrent that it gives, computed by
+`dumrx/stimulus.py`.
+
+![Eye at typ](eye_typ.png)
+![Eye at slow](eye_slow.png)
+![Eye at fast](eye_fast.png)
+
+The slicer-input eyes of the transistor lane at typ, slow and fast, from the lane bench runs of the
+CI run on commit 9200648.
+
+![Bathtub at slow](bathtub_slow.png)
+
+The bit error rate estimated by the model at slow against the sampling phase, with the whole-band
+noise (an upper bound) and 0.5 ps rms of clock jitter, from the model bench run of the same CI run.
+
+![Bring-up at typ](training_typ.png)
+
+The interpolator code, the error code and the data trims through a bring-up of the logic on the model
+at typ, from the logic bench of the CI run on commit 9200648.
+
+![Routed logic](logic_layout.png)
+
+The logic as placed and routed by the kit's OpenROAD flow.
+
+## Limits of this datasheet
+
+Every transistor figure is simulated on the schematic netlists with estimated wire loads. No block
+is drawn, so nothing is extracted, and the logic's routed timing stands pending until its flow
+bench runs in CI.
+
+ngspice's devices are noiseless in transient. The transistor lane judges 127 bits, so its 0 errors
+show that the eye is open and prove no error rate. Error rates, the sensitivity and the bathtub come
+from the bit-level model. The model takes the slicer-input noise integrated to 100 GHz (17.7, 15.2
+and 16.9 mV rms at typ, slow and fast, or 4.49, 5.14 and 4.20 µA rms at the input, in the CI run on
+f324828) and 0.5 ps rms of stated clock jitter. That noise is an upper bound, because the slicer's
+aperture filters part of what lies above 20 GHz, so the sensitivity (65.1, 86.4 and 58.8 µApp at
+1e-12 against the 45 µApp stretch row) and the jitter case's margin are pessimistic. The model
+agrees with the transistors within 5.7% on eye height and 1.9% on eye width in the same run.
+
+These rows are unmet and pending, each with its best figure in the table above: supply rejection
+and the nominal supply gain, the chain's compression at typ and fast, the jitter case's timing
+margin, the front end's modulus margin (set by the gain stages' constant-gm references), the logic
+bench's dither case and the routed logic's rows. The jitter case itself makes no error in 1,000,000
+bits at any corner. The specification's ranges also allow corners that cross the process against the
+resistors and capacitors. These run outside CI (`doc/crossed_corners.md`), and there the
+transimpedance, the supply rejection and the demux's operating point fail. The front end's group
+delay and the slicers' decision time are not measured in CI.
