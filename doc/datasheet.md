@@ -15,26 +15,29 @@ interval (UI) is 80 ps.
 ## Block diagram
 
 ```
-                 padp   +-----+   +-----+   +----------+   +----------+   +----------+       +-------------+
-  photodiode ----o------| pad |---|     |---|          |---|          |---|          |--+--->| slicer d0   |--+
-  240 fF                +-----+   | tia |   | ch_stage |   | ch_stage |   | ch_stage |  +--->| slicer d1   |--+
-  (off chip)     padn   +-----+   |     |   |    1     |   |    2     |   |    3     |  +--->| slicer d2   |--+
-             ----o------| pad |---|     |---|          |---|          |---|          |--+--->| slicer d3   |--+
-                        +-----+   +-----+   +----------+   +----------+   +----------+  +--->| slicer e    |--+
-                                                                                             +-------------+  |
-                                                                                       trims ^      ^ clk0..  |
-  clki_p/n  o---> clk_rx x2 --> pi (I path) --> clk_buf --> clk0, clk180 -----------------------------+        v
-  clkq_p/n  o---> clk_rx x2 --> pi (Q path) --> clk_buf --> clk90, clk270 ---------------------> +-------------+
-                               ^ signs and cells                                                 |    demux    |
-  iref      o---> bias --> every block                                                           | 4:8, 1:2    |
-  vdd, vss  o---> decap                                                                          +-------------+
-                                                                                                   | q0..q7, qe0, qe1, clkq
-                                                                                                   v
-                     +---------------------------------------------------------------------------------------+
-                     | dumrx_logic: deser (clk_div = clkq) | sequencer | offset_cal | level | cdr, pi_drive |
-                     |              prbs_check | regs (host port)                                             |
-                     +---------------------------------------------------------------------------------------+
-                        | rx_data[31:0], word_clk    | data_trim, error_code    | pi_i_*, pi_q_* (to the lane)
+ photodiode, 240 fF, off chip
+    | padp, padn
+    v
+ pad x2 --> tia --> ch_stage 1 --> ch_stage 2 --> ch_stage 3 --+--> slicer d0 on clk0   --+
+                                                               +--> slicer d1 on clk90  --+
+                                                               +--> slicer d2 on clk180 --+--> demux --> q0..q7, qe0, qe1, clkq
+                                                               +--> slicer d3 on clk270 --+      ^
+                                                               +--> slicer e  on clk0   --+      | clk0, clk90, clk180, clk270
+                                                                      ^ trim codes               |
+ clki_p/n --+--> clk_rx ------+                                                                  |
+            |                 +--> pi, I path --> clk_buf --> clk0, clk180 ----------------------+
+ clkq_p/n --|-+> clk_rx ------+                                                                  |
+            | |                                                                                  |
+            +-|> clk_rx_copy -+                                                                  |
+              +> clk_rx_copy -+--> pi, Q path --> clk_buf --> clk90, clk270 ---------------------+
+                                   ^ signs and cells
+ iref -----> bias --> every block
+ vdd, vss -> decap
+
+ q0..q7, qe0, qe1, clkq --> dumrx_logic --> rx_data[31:0], word_clk
+                                        --> data_trim, error_code    to the slicers
+                                        --> pi_i_*, pi_q_*           to the interpolators
+                                        <-> host port
 ```
 
 Each phase of the four clocks drives two slicer clock inputs. clk0 clocks data slicer d0 and the
@@ -102,8 +105,9 @@ rising edge.
 
 ## Registers
 
-Every register is 16 bits wide, and bit 15 is reserved in each. Unlisted bits and addresses 14 and
-15 read 0. Writes take effect on the rising edge of word_clk.
+Every register is 16 bits wide. Bit 15 of the write data is reserved and ignored by every register,
+and unlisted bits and addresses 14 and 15 read 0. A write takes effect on the rising edge of word_clk
+that samples host_write.
 
 | Address | Name | Field | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|
@@ -144,8 +148,9 @@ Every register is 16 bits wide, and bit 15 is reserved in each. Unlisted bits an
 | Reference current | 20 µA into iref |
 | Input idle | dark or unmodulated light while cal_idle is high |
 
-Every figure is judged at the three locked corners. Resistors and capacitors are ideal elements
-scaled by rscale and cscale, and the wire loads of the Cherry-Hooper nets also by chwire.
+Each row is judged at one or more of the three locked corners below. Resistors and capacitors are
+ideal elements scaled by rscale and cscale, and the wire loads of the Cherry-Hooper nets also by
+chwire (1 unless a row sets it).
 
 | Corner | Process | Supply | Temperature | rscale | cscale |
 |---|---|---|---|---|---|
@@ -182,7 +187,7 @@ The photodiode is AC-coupled into the TIA through 5 pF on each side, so the TIA 
 inverters' trip point whatever the photodiode's bias. Each pad carries an off copy of the other
 pad's cascode, so that the ripple that the TIA inputs carry in common mode meets the same
 capacitance on both pads. The source and sink still carry different ripple currents, and a 25 kΩ
-resistor from vdd to padn balances most of it. A 100 kΩ resistor across the pads damps the slow loops
+resistor from vdd to padn balances part of the difference. A 100 kΩ resistor across the pads damps the slow loops
 against the coupling capacitors.
 
 ### TIA
@@ -245,6 +250,11 @@ hang from two 7.5 kΩ loads. Binary-weighted, degenerated current sinks are stee
 by the code, so the threshold follows the code over the whole range. A slow amplifier holds the
 mean of g1 and g2 at the input common mode, because the trim pair's gain follows its common mode
 exponentially. The latch devices have eight fins to hold the slicer's own offset near 7 mV sigma.
+
+The calibration searches the trims on the slicers themselves. In the offset bench of the CI run on
+f324828 the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
+row. The untrimmed offsets reach 68.7 mV, mostly from the front end's own mismatch amplified by the
+chain (offset bench on commit 170a8be), which is about a quarter of the data slicers' trim range.
 
 The error slicer needs about twice the range, because its code is its trim plus dLev, and dLev is
 half the slicer-input swing. Its trim pair is four times wider and its loads a quarter larger, which
@@ -347,8 +357,8 @@ typ, slow and fast (supply bench, CI run on f324828).
 The CDR takes one error sample of bit 0 in every clock period. A sample of a one whose neighbours
 differ votes, and an error bit equal to the previous bit marks an early clock and moves the code
 later. The proportional path adds 1/16 of a step a vote by default, so that its gain times the
-latency plus one stays below one step and the code does not limit-cycle. The integral path covers ±300 ppm,
-and the phase moves by one code step a word at most. The logic bench measured 2 words from the
+latency plus one stays below one step and the code does not limit-cycle. The integral path covers
+±300 ppm, and the phase moves by one code step a word at most. The logic bench measured 2 words from the
 sample to the interpolator code (CI run on f324828). code_mean, which the transistor lane takes, is
 the latest code plus the mean of the last 64 codes' offsets from it, so it stays correct when the
 code dithers across 63 and 0.
@@ -371,10 +381,10 @@ restarts from state 0 and clears the flags. A word is 2.56 ns.
 You must keep the input idle (dark or unmodulated light) while cal_idle is high, in state 2. The
 five slicers are calibrated in parallel, MSB first from 128, each decision counting ones over
 2^(4 + words_shift) words. The bias wait covers the references' start-up, which settles within
-1.25 µs at every corner in the loop bench's transient (runs on commit 170a8be). The CDR holds the interpolators at the start code
-until state 4, and the PRBS checker searches until state 5 and locks after eight clean words. In the
-CI run on f324828 the logic brought the model up to tracking in 2757, 2779 and 2762 words (about
-7.1 µs) at typ, slow and fast.
+1.25 µs at every corner in the loop bench's transient (runs on commit 170a8be). The CDR holds the
+interpolators at the start code until state 4. The PRBS checker searches until state 5 and locks
+after eight clean words. In the CI run on f324828 the logic brought the model up to tracking in
+2757, 2779 and 2762 words (about 7.1 µs) at typ, slow and fast.
 
 If bring-up goes wrong, the STATUS register shows it as follows.
 
@@ -406,8 +416,8 @@ Every row of the specification and every project row is listed below at each cor
 judged at. A figure from the model is an estimate with the noise and jitter that the model states. A
 figure from the transistors comes from the schematic netlists, since nothing is drawn. "RTL on the
 model" marks the logic's RTL in Icarus with the bit-level model in its loop. The stretch rows gate
-nothing and are listed with their figures, met or not. A row that stands in the pending list is
-marked pending with its reason's first clause.
+nothing and are listed with their figures, met or not. A row that stands in `signoff/pending` is
+marked pending with the first clause of its reason there.
 
 <!-- results table begins: generated by dumrx/datasheet.py, edit nothing up to the end marker -->
 The tables below were generated by `make datasheet` (`dumrx/datasheet.py`) from the CI run in a fresh clone of commit f324828.
@@ -748,8 +758,11 @@ agrees with the transistors within 5.7% on eye height and 1.9% on eye width in t
 These rows are unmet and pending, each with its best figure in the table above: supply rejection
 and the nominal supply gain, the chain's compression at typ and fast, the jitter case's timing
 margin, the front end's modulus margin (set by the gain stages' constant-gm references), the logic
-bench's dither case and the routed logic's rows. The jitter case itself makes no error in 1,000,000
-bits at any corner. The specification's ranges also allow corners that cross the process against the
-resistors and capacitors. These run outside CI (`doc/crossed_corners.md`), and there the
-transimpedance, the supply rejection and the demux's operating point fail. The front end's group
+bench's dither case and the routed logic's rows. Because the dither case fails, the planted
+detector-sign fault in the logic cannot yet be counted as caught. The jitter case itself makes no
+error in 1,000,000 bits at any corner.
+
+The specification's ranges also allow corners that cross the process against the resistors and
+capacitors. These run outside CI (`doc/crossed_corners.md`), and there the transimpedance, the
+supply rejection and the demux's operating point fail. The front end's group
 delay and the slicers' decision time are not measured in CI.
