@@ -1,6 +1,7 @@
 """Datasheet results table"""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -155,6 +156,8 @@ def lines_of(rows, values, defaults, pending):
 
 
 def entry(name, row, point, value, reason):
+    if value is not None and not math.isfinite(value):
+        raise ValueError(f"row {name} at {point}: figure {value}")
     if value is None:
         figure = distance = "no figure"
         status = "not run"

@@ -109,6 +109,7 @@ def test_garbled_or_missing_values_fail(tmp_path):
     assert _run(tmp_path, document, "row,where,value,unit\nenergy,typ,lots,pJ/bit\n") == 1
     assert _run(tmp_path, document, "row,where,value,unit\nmystery,typ,1,mV\n") == 1
     assert _run(tmp_path, document, "row,where,value,unit\nenergy,typ pos=high,1,pJ/bit\n") == 1
+    assert _run(tmp_path, document, "row,where,value,unit\nenergy,typ,nan,pJ/bit\n") == 1
     assert _run(tmp_path, document, "name,figure\n") == 1
     assert document.read_bytes() == before
     assert datasheet.main(["--run", str(tmp_path / "absent"), "--command", LABEL, "--doc", str(document),
