@@ -181,13 +181,13 @@ from the CI run in a fresh clone of commit f324828 unless another run is named.
 | Differential shunt-feedback TIA, one inverter a half | the photodiode drives both halves, which see the supply alike, and one inverter's 30 to 50 Ω input damps the bond wires | 69.4 dBΩ and 7.70 GHz at slow for the front end |
 | Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at their own trip point | nominal supply gain -38.3 dB at slow against -45 dB, pending |
 | Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.96 dB at typ, slow and fast, group delay not measured |
-| Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | included in the figures above |
+| Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | no inductor in the lane's netlists |
 | Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 1.46 dB at typ and 2.78 dB at fast against 1 dB, pending |
 | Gain from a ratio of resistors | tails from a weak-inversion constant-gm reference make gm follow 1/R | 2.7 dB spread over the locked corners, 22.5 dB over the crossed ones |
 | Offset trimmed at each slicer, no analog offset loop | one trim a slicer removes the front end's offset and the slicer's own together | worst residual 2.5 mV at slow against 8 mV |
 | Wider trim pair and loads on the error slicer | its code carries dLev as well as its offset | at least ±480 mV of range |
 | Interpolator cells moved one a step, signs changed on an empty axis | no glitch at the quadrant boundaries | clk0 periods 314.1 to 325.3 ps across every crossing |
-| A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | INL at most 0.056 UI |
+| A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | no backward step in the pi bench at slow |
 | DC-coupled clock buffers | the clock's phase must not follow the supply | clk0 displacement 0.081 UI pp at slow against 0.1 UI |
 | Two-step demux | d3's decision cannot be retimed to clk0 directly | 0 bits out of order in 120 at typ |
 | Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | supply rejection 18.6 dB at slow against 30 dB, pending |
