@@ -1,0 +1,531 @@
+"""Headroom bench"""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from dumrx import lane, mismatch, stimulus
+from dumrx.runner import ROOT, Corner, SimulationFailed, for_corner, progress, report, run_deck
+
+# The die supply is an ideal source at the die, held at the lowest die supply that the lane bench
+# reports at the corner (die_min_v with 35 mVpp of aggressor, 0.639, 0.672 and 0.706 V), rounded
+# down to 5 mV. The row is read at slow, where the stacks have least room.
+DIE_SUPPLY = {"slow": 0.635, "typ": 0.670, "fast": 0.705}
+
+STEM = "headroom_op"
+DEVICES_FILE = "headroom_devices.csv"
+RECORD_FILE = "headroom_run.txt"
+
+# A constant-gm reference below this voltage on Rs has settled in its zero-current state.
+WANTED_SR_MV = 10.0
+
+# Judge the front end, the bias block and the four data slicers and the error slicer. The three
+# clock-load dummies sit on the data lines as in the lane but are left out of the figures, because
+# they are copies of a data slicer at the same code, bias and inputs.
+FRONT_END = "xafe"
+BIAS = "xbias"
+SLICERS = ("xload0", "xload1", "xload2", "xload3", "xload4")
+STAGES = ("xch1", "xch2", "xch3")
+
+# bias outputs into the clock path, which this bench leaves out
+CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
+
+# block of each judged device, by cell
+BLOCKS = {
+    "tia": {
+        "mspc": "pd_source", "mspb": "pd_source",
+        "mknc": "pd_sink", "mkn": "pd_sink",
+        "mnp": "tia", "mpp": "tia", "mnn": "tia", "mpn": "tia",
+        "mbias": "tia_bias", "mbmc": "tia_bias", "mbmcc": "tia_bias", "mpc": "tia_bias",
+    },
+    "ch_stage": {
+        "m1": "ch_pairs", "m2": "ch_pairs", "m3": "ch_pairs", "m4": "ch_pairs",
+        "mtaila": "ch_tails", "mtailat": "ch_tails", "mtailb": "ch_tails", "mtailbt": "ch_tails",
+        "mfeed": "ch_feed",
+        "maip": "ch_inductors", "main": "ch_inductors",
+        "mca": "ch_common_mode", "mcb": "ch_common_mode", "mtcm": "ch_common_mode",
+        "mpa": "ch_common_mode", "mpb": "ch_common_mode", "mblp": "ch_common_mode", "mbln": "ch_common_mode",
+        "mcm2": "ch_references", "mcm1": "ch_references", "mr1": "ch_references", "mrc": "ch_references",
+        "mr2": "ch_references", "mr3": "ch_references", "mr3t": "ch_references", "mr4": "ch_references",
+        "mr4t": "ch_references", "mr5": "ch_references", "mr5t": "ch_references", "mr6": "ch_references",
+        "mr6t": "ch_references",
+    },
+    "slicer": {
+        **{f"mk{bit}": "slicer_trim" for bit in range(8)},
+        "mkc": "slicer_trim", "mib": "slicer_trim",
+        "mot": "slicer_trim", "moa": "slicer_trim", "mob": "slicer_trim",
+        "mpa": "slicer_trim", "mpb": "slicer_trim", "mpass": "slicer_trim",
+    },
+}
+
+# devices left out, by cell, with the reason
+LEFT_OUT = {
+    "tia": {
+        "mdkp": "off copy of Mknc for capacitance balance, gate on its source",
+        "mdsn": "off copy of Mspc for capacitance balance, gate on its source",
+    },
+    "ch_stage": {
+        "mstart": "start-up device, off once the reference runs",
+    },
+    "slicer": {
+        **{name: "clocked, carries no current with the clock low and decides at the rails when high"
+           for name in ("mtail", "minp", "minn", "mtrp", "mtrn", "mlnp", "mlnn", "mlpp", "mlpn",
+                        "mrop", "mron", "mrxp", "mrxn")},
+        **{name: "logic at the rails (output buffers, NOR latch, output driver)"
+           for name in ("mbpp", "mbpn", "mbnp", "mbnn", "mna1", "mna2", "mna3", "mna4",
+                        "mnb1", "mnb2", "mnb3", "mnb4", "mqp", "mqn", "mqdp", "mqdn")},
+        **{f"ms{bit}{side}": "trim steering switch, in triode by design"
+           for bit in range(8) for side in "ab"},
+        "mscb": "always-on switch that matches the steering switches' drop, in triode by design",
+        **{f"mi{bit}{side}": "trim bit inverter, logic at the rails" for bit in range(8) for side in "pn"},
+    },
+}
+
+BLOCK_ORDER = ("pd_source", "pd_sink", "tia", "tia_bias", "ch_pairs", "ch_tails", "ch_feed", "ch_inductors",
+               "ch_common_mode", "ch_references", "bias", "slicer_trim")
+
+BLOCK_TITLES = {
+    "pd_source": "Photodiode source",
+    "pd_sink": "Photodiode sink",
+    "tia": "TIA inverter halves",
+    "tia_bias": "TIA bias line and source cascode gate",
+    "ch_pairs": "Cherry-Hooper input and transimpedance pairs",
+    "ch_tails": "Cherry-Hooper tails",
+    "ch_feed": "Cherry-Hooper supply feed-forward",
+    "ch_inductors": "Cherry-Hooper active inductors",
+    "ch_common_mode": "Cherry-Hooper output common-mode loop and bleeds",
+    "ch_references": "Cherry-Hooper constant-gm, tail and common-mode references",
+    "bias": "Bias block mirrors",
+    "slicer_trim": "Slicer trim sinks, common-mode amplifier and pass device",
+}
+
+_PRINTED = re.compile(r"^(v\([^)\s]+\)|@[^\s\[]+\[vdssat\]) = (\S+)\s*$", re.M)
+
+
+@dataclass
+class Device:
+    path: str
+    block: str
+    polarity: int
+    drain: str
+    source: str
+
+    @property
+    def simulator_name(self):
+        # ngspice names an OSDI instance by its first letter and then the whole path
+        *above, name = self.path.split(".")
+        return ".".join(["n"] + above + [f"n{name}"])
+
+
+@dataclass
+class Margin:
+    device: Device
+    vds: float
+    vdsat: float
+
+    @property
+    def volts(self):
+        return saturation_margin(self.device.polarity, self.vds, self.vdsat)
+
+
+def saturation_margin(polarity, vds, vdsat):
+    """vds - vdsat for an n device (polarity 1), -vds - vdsat for a p device (polarity -1), in volts.
+
+    BSIM-CMG reports vdssat as a magnitude for both types. A device whose drain sits on the wrong side
+    of its source gets a margin below -vdsat, so it counts as out of saturation.
+    """
+    if polarity not in (1, -1):
+        raise SimulationFailed(f"polarity {polarity} is neither 1 nor -1")
+    if not (math.isfinite(vds) and math.isfinite(vdsat)) or vdsat < 0:
+        raise SimulationFailed(f"vds {vds} and vdsat {vdsat} give no margin")
+    return polarity * vds - vdsat
+
+
+def smallest(margins):
+    """The margin with the least volts, the first of equal ones."""
+    margins = list(margins)
+    if not margins:
+        raise SimulationFailed("no devices to judge")
+    worst = margins[0]
+    for margin in margins[1:]:
+        if margin.volts < worst.volts:
+            worst = margin
+    return worst
+
+
+def device_name(word):
+    """The schematic's device name from a netlist line's first word (NMtaila as mtaila)."""
+    name = word.lower()
+    return name[1:] if name.startswith("nm") else name
+
+
+def polarity_of(model, where):
+    kind = model.lower().split("_")[0]
+    if kind not in ("nmos", "pmos"):
+        raise SimulationFailed(f"{where}: model {model} is neither nmos nor pmos")
+    return 1 if kind == "nmos" else -1
+
+
+def ports_of(heading):
+    words = mismatch.tokens_of(heading, "heading")[2:]
+    ports = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word.lower())
+    return ports
+
+
+def flatten(netlist, top, blocks=BLOCKS, left_out=LEFT_OUT):
+    """The judged devices below each top-level instance, with their drain and source as deck nodes.
+
+    `top` maps an instance name to (top-level nodes, cell). A cell in `blocks` must give every
+    transistor a block or a reason in `left_out`, and a transistor in a cell that `blocks` does not
+    name falls in the block named after its cell (the bias block).
+    """
+    devices = []
+
+    def walk(cell, path, nodes):
+        if cell not in netlist.subcircuits:
+            raise SimulationFailed(f"{path}: subcircuit {cell} is not defined")
+        subcircuit = netlist.subcircuits[cell]
+        ports = ports_of(subcircuit.heading)
+        if len(ports) != len(nodes):
+            raise SimulationFailed(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+        mapping = dict(zip(ports, nodes))
+
+        def node(name):
+            name = name.lower()
+            if name in mapping:
+                return mapping[name]
+            return "0" if name == "0" else f"{path}.{name}"
+
+        for where, words in subcircuit.lines:
+            letter = words[0][0].lower()
+            if letter == "x":
+                inner, child, _ = mismatch.instance_parts(words, where)
+                walk(child.lower(), f"{path}.{words[0].lower()}", [node(item) for item in inner])
+            elif letter in "mn":
+                name = device_name(words[0])
+                if name in left_out.get(cell, {}):
+                    continue
+                if cell in blocks:
+                    if name not in blocks[cell]:
+                        raise SimulationFailed(f"{where}: {cell} device {name} has no block and no reason to leave it out")
+                    block = blocks[cell][name]
+                else:
+                    block = cell
+                devices.append(Device(f"{path}.{name}", block, polarity_of(words[5], where),
+                                      node(words[1]), node(words[3])))
+
+    for instance, (nodes, cell) in top.items():
+        walk(cell.lower(), instance.lower(), [item.lower() for item in nodes])
+    if not devices:
+        raise SimulationFailed("no devices to judge")
+    return devices
+
+
+def probes(devices, extra_nodes=()):
+    """Print lines for every drain and source voltage and every device's vdssat."""
+    nodes = sorted({node for device in devices for node in (device.drain, device.source) if node != "0"}
+                   | set(extra_nodes))
+    lines = [f"print v({node})" for node in nodes]
+    lines += [f"print @{device.simulator_name}[vdssat]" for device in devices]
+    return "\n".join(lines)
+
+
+def read_operating_point(text, devices, extra_nodes=()):
+    """Node voltages and vdssat from the printed operating point, as dicts. Every value must be printed
+    once and be a finite number."""
+    printed = {}
+    for name, value in _PRINTED.findall(text):
+        if name in printed:
+            raise SimulationFailed(f"{name} is printed twice")
+        printed[name] = value
+
+    def number(name):
+        if name not in printed:
+            raise SimulationFailed(f"the operating point has no {name}")
+        try:
+            value = float(printed[name])
+        except ValueError:
+            raise SimulationFailed(f"{name} = {printed[name]} is not a number") from None
+        if not math.isfinite(value):
+            raise SimulationFailed(f"{name} is not finite")
+        return value
+
+    voltages = {"0": 0.0}
+    for device in devices:
+        for node in (device.drain, device.source):
+            if node not in voltages:
+                voltages[node] = number(f"v({node})")
+    for node in extra_nodes:
+        voltages[node] = number(f"v({node})")
+    vdsat = {}
+    for device in devices:
+        vdsat[device.path] = number(f"@{device.simulator_name}[vdssat]")
+        if vdsat[device.path] < 0:
+            raise SimulationFailed(f"{device.path}: vdssat {vdsat[device.path]} is negative")
+    return voltages, vdsat
+
+
+def margins_of(devices, voltages, vdsat):
+    return [Margin(device, voltages[device.drain] - voltages[device.source], vdsat[device.path])
+            for device in devices]
+
+
+def block_worst(margins, order=BLOCK_ORDER):
+    """The smallest margin of each block, in the given order. A block without devices fails."""
+    found = {}
+    for margin in margins:
+        found.setdefault(margin.device.block, []).append(margin)
+    unknown = set(found) - set(order)
+    if unknown:
+        raise SimulationFailed(f"devices in blocks {', '.join(sorted(unknown))}, which are not judged")
+    missing = [block for block in order if block not in found]
+    if missing:
+        raise SimulationFailed(f"no devices in {', '.join(missing)}")
+    return {block: smallest(found[block]) for block in order}
+
+
+def in_triode(margins):
+    return [margin for margin in margins if margin.volts < 0]
+
+
+def instances():
+    """Top-level instances of the deck whose devices are judged, as nodes and cell."""
+    biases = stimulus.FRONT_END_BIASES
+    slicer_biases = stimulus.SLICER_BIASES
+    judged = {
+        FRONT_END: (["padp", "padn", "outp", "outn", "vdd", "0", *biases], "afe"),
+        BIAS: (["iref", "vdd", "0", *biases, *slicer_biases[:5], *CLOCK_BIASES, *slicer_biases[5:]], "bias"),
+    }
+    for line in lane.slicer_loads("outp", "outn", "vdd", "0").splitlines():
+        words = line.split()
+        if words[0].lower() in SLICERS:
+            nodes, cell, _ = mismatch.instance_parts(words, "slicer loads")
+            judged[words[0].lower()] = (nodes, cell)
+    if set(SLICERS) - set(judged):
+        raise SimulationFailed("the lane's slicer loads lack a judged slicer")
+    return judged
+
+
+def deck_body(supply):
+    """Front end, bias block and slicers on one ideal die supply, the photodiode at its mean current."""
+    judged = instances()
+    clock_loads = "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
+    return f"""
+.include {ROOT}/spice/afe.sp
+
+* die supply and reference current
+* The decap is open at an operating point and is left out.
+Vdd vdd 0 {supply:.6g}
+Iref vdd iref {stimulus.REFERENCE_CURRENT:g}
+
+* bias block, its clock-path outputs ending in the 2-fin diode of clk_rx and pi
+Xbias {' '.join(judged[BIAS][0])} bias
+{clock_loads}
+
+* photodiode at the pattern's mean photocurrent
+{stimulus.idle_photodiode()}
+
+* front end
+Xafe {' '.join(judged[FRONT_END][0])} afe
+
+* slicers and clock-load dummies, clocks low, trims at mid-scale
+{lane.slicer_loads('outp', 'outn', 'vdd', '0')}
+"""
+
+
+def reference_nodes():
+    return [f"{FRONT_END}.{stage}.sr" for stage in STAGES]
+
+
+def check_references(voltages):
+    """Each stage's constant-gm reference must run, not rest in its zero-current state."""
+    for node in reference_nodes():
+        if voltages[node] * 1e3 < WANTED_SR_MV:
+            raise SimulationFailed(f"v({node}) = {voltages[node] * 1e3:.2f} mV: the reference has not started")
+
+
+def commit_of_tree():
+    """The checked-out commit, marked when the tree differs from it, or 'unknown' outside git."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    commit = head.stdout.strip()
+    return commit + (" with local changes" if status.stdout.strip() else "")
+
+
+def write_run(folder, corner, supply, margins):
+    """The run's record and every judged device's figures, for the datasheet table."""
+    (folder / RECORD_FILE).write_text(f"commit = {commit_of_tree()}\ncorner = {corner}\nsupply_v = {supply:g}\n")
+    with open(folder / DEVICES_FILE, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "block", "polarity", "vds_v", "vdsat_v"])
+        for margin in margins:
+            writer.writerow([margin.device.path, margin.device.block, margin.device.polarity,
+                             f"{margin.vds:.9g}", f"{margin.vdsat:.9g}"])
+
+
+def read_run(folder):
+    """A run folder's record and margins, as written by write_run. Anything missing or garbled fails."""
+    folder = Path(folder)
+    record_path, devices_path = folder / RECORD_FILE, folder / DEVICES_FILE
+    if not record_path.exists() or not devices_path.exists():
+        raise SimulationFailed(f"{folder} holds no headroom run")
+    record = {}
+    for line in record_path.read_text().splitlines():
+        key, equals, value = line.partition(" = ")
+        if not equals:
+            raise SimulationFailed(f"{record_path}: unreadable line {line}")
+        record[key] = value.strip()
+    if set(record) != {"commit", "corner", "supply_v"} or record["commit"] == "unknown":
+        raise SimulationFailed(f"{record_path}: needs its commit, corner and supply")
+    margins = []
+    with open(devices_path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                device = Device(row["device"], row["block"], int(row["polarity"]), "", "")
+                margin = Margin(device, float(row["vds_v"]), float(row["vdsat_v"]))
+            except (KeyError, TypeError, ValueError):
+                raise SimulationFailed(f"{devices_path}: unreadable row {row}") from None
+            saturation_margin(device.polarity, margin.vds, margin.vdsat)
+            margins.append(margin)
+    if not margins:
+        raise SimulationFailed(f"{devices_path}: no devices")
+    return record, margins
+
+
+def stage_of(path):
+    parts = path.split(".")
+    return parts[1] if len(parts) > 2 and parts[0] == FRONT_END and parts[1] in STAGES else None
+
+
+def document(runs, command):
+    """The datasheet's headroom tables for the given runs, each (folder, record, margins)."""
+    lines = [
+        "# Headroom",
+        "",
+        f"Generated by `{command}`. Do not edit by hand.",
+        "",
+        "Each table comes from one operating point of the headroom bench, with the die supply held by an",
+        "ideal source at the lowest die supply that the lane bench reports at the corner and the photodiode",
+        "at the pattern's mean current. The margin is vds less the model's vdssat (the reverse for a p",
+        "device), in mV, and a negative margin means the device is out of saturation.",
+    ]
+    for folder, record, margins in runs:
+        worst = block_worst(margins)
+        triode = sorted(in_triode(margins), key=lambda margin: margin.volts)
+        lines += [
+            "",
+            f"## {record['corner']} corner at {float(record['supply_v']):.3f} V",
+            "",
+            f"Run: `signoff sim signoff/lane.toml headroom --corner {record['corner']}` on commit "
+            f"{record['commit']}, read from `{folder}`.",
+            "",
+            "| Block | Smallest margin (mV) | Device | vds (mV) | vdsat (mV) |",
+            "|---|---|---|---|---|",
+        ]
+        for block, margin in worst.items():
+            lines.append(f"| {BLOCK_TITLES[block]} | {margin.volts * 1e3:.1f} | {margin.device.path} | "
+                         f"{margin.vds * 1e3:.1f} | {margin.vdsat * 1e3:.1f} |")
+        lines += ["", f"Smallest margin {smallest(margins).volts * 1e3:.1f} mV over {len(margins)} devices, "
+                      f"{len(triode)} of them out of saturation."]
+        by_stage = {}
+        for margin in margins:
+            stage = stage_of(margin.device.path)
+            if stage:
+                by_stage.setdefault(margin.device.block, {}).setdefault(stage, []).append(margin)
+        lines += ["", "| Cherry-Hooper group | " + " | ".join(f"{stage[1:]} (mV)" for stage in STAGES) + " |",
+                  "|---|" + "---|" * len(STAGES)]
+        for block in BLOCK_ORDER:
+            if block in by_stage:
+                cells = []
+                for stage in STAGES:
+                    margin = smallest(by_stage[block][stage])
+                    cells.append(f"{margin.volts * 1e3:.1f} ({margin.device.path.split('.')[-1]})")
+                lines.append(f"| {BLOCK_TITLES[block]} | " + " | ".join(cells) + " |")
+        if triode:
+            lines += ["", "| Device out of saturation | vds (mV) | vdsat (mV) | Margin (mV) |", "|---|---|---|---|"]
+            for margin in triode:
+                lines.append(f"| {margin.device.path} | {margin.vds * 1e3:.1f} | {margin.vdsat * 1e3:.1f} | "
+                             f"{margin.volts * 1e3:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench():
+    corner = Corner.from_environment()
+    supply = for_corner(DIE_SUPPLY, corner)
+
+    # read the cells and the front end above them
+    netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))
+    netlist.add((ROOT / "spice" / "afe.sp").read_text(), "spice/afe.sp")
+    devices = flatten(netlist, instances())
+    progress(f"{len(devices)} devices judged at {supply:g} V")
+
+    # one operating point
+    control = f".control\nop\n{probes(devices, reference_nodes())}\n.endc\n"
+    run_deck(corner, STEM, deck_body(supply) + control, None, None)
+    text = (corner.folder / f"{STEM}.log").read_text(errors="replace")
+    voltages, vdsat = read_operating_point(text, devices, reference_nodes())
+    check_references(voltages)
+
+    # margins by block
+    margins = margins_of(devices, voltages, vdsat)
+    write_run(corner.folder, corner.name, supply, margins)
+    worst = block_worst(margins)
+    for block, margin in worst.items():
+        progress(f"{block}: {margin.volts * 1e3:.1f} mV at {margin.device.path} "
+                 f"(vds {margin.vds * 1e3:.1f} mV, vdsat {margin.vdsat * 1e3:.1f} mV)")
+    triode = in_triode(margins)
+    for margin in sorted(triode, key=lambda margin: margin.volts):
+        progress(f"out of saturation: {margin.device.path} by {-margin.volts * 1e3:.1f} mV")
+    overall = smallest(margins)
+    progress(f"smallest: {overall.device.path}")
+    return worst, overall, triode, len(margins)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dumrx.headroom")
+    parser.add_argument("--doc", type=Path, help="write the datasheet's headroom tables from run folders")
+    parser.add_argument("--run", type=Path, action="append", default=[], help="a headroom run folder")
+    arguments = parser.parse_args(argv)
+
+    if arguments.doc:
+        try:
+            if not arguments.run:
+                raise SimulationFailed("--doc needs at least one --run folder")
+            runs = [(folder, *read_run(folder)) for folder in arguments.run]
+            command = "python3 -m dumrx.headroom --doc " + str(arguments.doc) + "".join(
+                f" --run {folder}" for folder in arguments.run)
+            arguments.doc.write_text(document(runs, command))
+        except (SimulationFailed, OSError) as failure:
+            print(f"headroom table failed: {failure}", file=sys.stderr)
+            return 1
+        progress(f"wrote {arguments.doc}")
+        return 0
+
+    try:
+        worst, overall, triode, count = run_bench()
+    except (SimulationFailed, ValueError, OSError) as failure:
+        print(f"headroom bench failed: {failure}", file=sys.stderr)
+        return 1
+    for block, margin in worst.items():
+        report(f"margin_{block}_mv", margin.volts * 1e3)
+    report("margin_min_mv", overall.volts * 1e3)
+    report("devices_in_triode", len(triode))
+    report("devices", count)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
