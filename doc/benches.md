@@ -258,6 +258,51 @@ These come from the runs on commit 170a8be. The references end 0.2 to 0.3% above
 points, and the front end carries no mismatch here, so the differential output shows only
 how well the photodiode's bias loops have taken the photocurrent. The transient takes about 2 CPU s.
 
+The headroom bench (`dumrx/headroom.py`) checks that the stacks keep their devices in saturation at
+the lowest die supply. It runs one operating point with the die supply held by an ideal source at
+the lowest die supply that the lane bench reports at the corner, rounded down to 5 mV: 0.635 V at
+slow, where the row `headroom_margin` is read, and 0.670 V and 0.705 V at typ and fast. The deck
+holds the front end with the photodiode at the pattern's mean current (83.6 µA) on its bond wires,
+the bias block fed with 20 µA, and the five slicers and three clock-load dummies on the data lines
+with their clocks low and their trims at mid-scale. The bias block's four clock-path outputs end in
+the 2-fin diode that `clk_rx` and `pi` place on them. The decap is open at DC and is left out.
+
+For each judged transistor the bench reads its drain and source voltages and the model's saturation
+voltage, which BSIM-CMG gives as a magnitude for both types (`@n.xafe.xch1.nmtaila[vdssat]` in
+ngspice). The margin is vds less vdssat for an n device and -vds less vdssat for a p device, so a
+device whose drain sits on the wrong side of its source also counts as out of saturation. Every
+transistor of the TIA, the three gain stages and the bias block is judged, and in each of the four
+data slicers and the error slicer the trim sinks, the trim common-mode amplifier and the pass device.
+Left out, each with its reason in the bench's source, are the TIA's off copies for capacitance
+balance, the gain stages' start-up devices, the slicers' clocked devices and logic, which carry no
+current with the clock low, their trim steering switches, which work in triode, and the dummies,
+which copy a data slicer. A device of these cells that has neither a block nor a reason stops the
+bench, as does a stage whose constant-gm reference holds less than 10 mV on Rs (its zero-current
+state).
+
+| Figure | Meaning |
+|---|---|
+| `margin_<block>_mv` | smallest margin of the block: `pd_source`, `pd_sink`, `tia`, `tia_bias`, `ch_pairs`, `ch_tails`, `ch_feed`, `ch_inductors`, `ch_common_mode`, `ch_references`, `bias`, `slicer_trim` |
+| `margin_min_mv` | smallest margin of all judged devices, the row's figure |
+| `devices_in_triode` | judged devices with a margin below 0 |
+| `devices` | judged devices (223) |
+
+The device behind each block's smallest margin and every device below 0 are named on stderr. The
+operating point covers the idle input only. The photodiode's bias loops take up any DC change of
+the photocurrent, so an operating point at the high or low level would not show the swing that the
+stacks carry in the signal band, and no bench checks the margins over the swing yet.
+
+You can write the datasheet's tables from one or more run folders with
+`python3 -m dumrx.headroom --doc doc/headroom.md --run FOLDER`, which lists each block's worst device
+with its vds and vdssat, the gain-stage groups by stage and every device below 0, with the commit of
+each run. In the runs on commit aa5954c (`doc/headroom.md`) the smallest margin is -172.3 mV at slow,
+on the error slicer's pass device, with 63 of 223 devices below 0. In the gain stages the tails'
+lower devices sit 64 to 66 mV under their saturation voltage, the upper ones 5 to 25 mV, the tail
+references 58 mV and the common-mode loops' target-side devices 47 mV. The photodiode source's
+devices sit 8.5 and 16.7 mV under. At typ and fast 46 and 36 devices are below 0, with the smallest
+margins -115.0 and -40.6 mV. The operating point takes about 1 CPU s at slow and the whole bench
+about 3 CPU s.
+
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
 prints the part above 20 GHz (`noise_mv_rms_above_20g`), which the peaked chain passes beyond its
