@@ -427,7 +427,7 @@ def document(runs, command):
         triode = sorted(in_triode(margins), key=lambda margin: margin.volts)
         lines += [
             "",
-            f"## {record['corner']} corner at {float(record['supply_v']):.3f} V",
+            f"## {record['corner'].capitalize()} corner at {float(record['supply_v']):.3f} V",
             "",
             f"Run: `signoff sim signoff/lane.toml headroom --corner {record['corner']}` on commit "
             f"{record['commit']}, read from `{folder}`.",
@@ -445,7 +445,7 @@ def document(runs, command):
             stage = stage_of(margin.device.path)
             if stage:
                 by_stage.setdefault(margin.device.block, {}).setdefault(stage, []).append(margin)
-        lines += ["", "| Cherry-Hooper group | " + " | ".join(f"{stage[1:]} (mV)" for stage in STAGES) + " |",
+        lines += ["", "| Gain-stage group | " + " | ".join(f"{stage[1:]} (mV)" for stage in STAGES) + " |",
                   "|---|" + "---|" * len(STAGES)]
         for block in BLOCK_ORDER:
             if block in by_stage:
@@ -453,7 +453,8 @@ def document(runs, command):
                 for stage in STAGES:
                     margin = smallest(by_stage[block][stage])
                     cells.append(f"{margin.volts * 1e3:.1f} ({margin.device.path.split('.')[-1]})")
-                lines.append(f"| {BLOCK_TITLES[block]} | " + " | ".join(cells) + " |")
+                title = BLOCK_TITLES[block].removeprefix("Cherry-Hooper ")
+                lines.append(f"| {title[0].upper()}{title[1:]} | " + " | ".join(cells) + " |")
         if triode:
             lines += ["", "| Device out of saturation | vds (mV) | vdsat (mV) | Margin (mV) |", "|---|---|---|---|"]
             for margin in triode:
