@@ -59,7 +59,7 @@ BLOCKS = {
         **{f"mk{bit}": "slicer_trim" for bit in range(8)},
         "mkc": "slicer_trim", "mib": "slicer_trim",
         "mot": "slicer_trim", "moa": "slicer_trim", "mob": "slicer_trim",
-        "mpa": "slicer_trim", "mpb": "slicer_trim", "mpass": "slicer_trim",
+        "mpa": "slicer_trim", "mpb": "slicer_trim",
     },
 }
 
@@ -82,6 +82,7 @@ LEFT_OUT = {
         **{f"ms{bit}{side}": "trim steering switch, in triode by design"
            for bit in range(8) for side in "ab"},
         "mscb": "always-on switch that matches the steering switches' drop, in triode by design",
+        "mpass": "low-drop pass device of the trim loads' supply, in triode by design inside its loop",
         **{f"mi{bit}{side}": "trim bit inverter, logic at the rails" for bit in range(8) for side in "pn"},
     },
 }
@@ -101,7 +102,7 @@ BLOCK_TITLES = {
     "ch_common_mode": "Cherry-Hooper output common-mode loop and bleeds",
     "ch_references": "Cherry-Hooper constant-gm, tail and common-mode references",
     "bias": "Bias block mirrors",
-    "slicer_trim": "Slicer trim sinks, common-mode amplifier and pass device",
+    "slicer_trim": "Slicer trim sinks and common-mode amplifier",
 }
 
 _PRINTED = re.compile(r"^(v\([^)\s]+\)|@[^\s\[]+\[vdssat\]) = (\S+)\s*$", re.M)
