@@ -2,9 +2,9 @@
 .subckt bias iref vdd vss ib_tia ib_ch1 ib_ch2 ib_ch3 ib_s0 ib_s1 ib_s2 ib_s3 ib_se ib_rxi ib_rxq ib_pii ib_piq
 + ib_d90 ib_d180 ib_d270
 
-* Every mirror device is a self-cascode pair. The narrow source-side device is held near
-* saturation by the wide drain-side device on the same gate, which needs about 0.1 V less
-* headroom than a separately biased cascode. The outputs have only 0.185 V at 0.635 V and
+* Every mirror device is a self-cascode pair, which needs about 0.1 V less headroom than a
+* separately biased cascode. The narrow source-side device runs 40 to 80 mV below its vdssat
+* (headroom bench), so the pair's output resistance is mostly the drain-side device's. The outputs have only 0.185 V at 0.635 V and
 * V(ib) = 0.45 V.
 
 * sink the reference

@@ -35,8 +35,8 @@ Cvbt vbt vss {1p*cscale}
 * tails
 * The tails run at 2.4 uA per fin, half the density of a 140-fin stack, which nearly halves the
 * slope of their current against the drain voltage at the slow corner (1.6 instead of 2.9 A/A per
-* volt at 0.15 V). The first tail still sits at the edge of saturation there, and its drain
-* follows the input common mode.
+* volt at 0.15 V). The first tail's stack is still short of saturation there (its drain-side device
+* 5 to 25 mV under vdssat at a 0.635 V die, headroom bench), and its drain follows the input common mode.
 Mtaila na vbt vss vss nmos_slvt l=20n nfin={tail} $ 70 times the reference, 0.66 mA at typ
 Mtailat taila vbt na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against the input common mode
 Mtailb nb vbt vss vss nmos_slvt l=20n nfin=340 $ 85 times the reference, 0.8 mA at typ

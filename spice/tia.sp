@@ -53,8 +53,8 @@ Ccoupn padn gaten {5p*cscale}
 
 * half driven from padp
 * The PMOS is six times wider so that the trip point, which is also the output common mode,
-* sits near 0.43 V at every corner, as the first Cherry-Hooper tail needs. At slow that tail still
-* sits at the edge of saturation.
+* sits near 0.43 V at every corner, as the first Cherry-Hooper tail needs. At slow that tail is still
+* short of saturation.
 Mnp outp gatep vss vss nmos_slvt l=20n nfin=120 $ 2.4 mA per half at typ
 Mpp outp gatep vdd vdd pmos_slvt l=20n nfin=720 $ trip point near 0.43 V
 Rfp outp gatep {130*rscale}

@@ -192,7 +192,7 @@ resistors crossed against the process the spread grows to 22.5 dB (57.9 to 80.4 
 so the supply no longer enters through bias resistors, and a 25 kΩ resistor from vdd to padn
 balances the ripple currents that the source and the sink still carry.
 
-At the slow corner the first stage's first tail sits at the edge of saturation, so its current
+At the slow corner the first stage's first tail is short of saturation (`doc/headroom.md`), so its current
 rises with the supply and with the TIA's output common mode, and the input pair's offset turns that
 rise into a differential output. The first stage therefore has a PMOS from vdd into that tail whose
 gate copies the stage's PMOS reference through 1 MΩ and 1 pF, so that its current stays near 73 µA

@@ -9,7 +9,7 @@ device), in mV, and a negative margin means the device is out of saturation.
 
 ## Slow corner at 0.635 V
 
-Run: `signoff sim signoff/lane.toml headroom --corner slow` on commit aa5954cd6da35bca014339723462761417d30681, read from `build/signoff/headroom_slow/spec/headroom/slow`.
+Run: `signoff sim signoff/lane.toml headroom --corner slow` on commit 03d4534da3574e9c92b606ba598a3cbc174a448a, read from `build/signoff/headroom_slow/spec/headroom/slow`.
 
 | Block | Smallest margin (mV) | Device | vds (mV) | vdsat (mV) |
 |---|---|---|---|---|
@@ -24,9 +24,9 @@ Run: `signoff sim signoff/lane.toml headroom --corner slow` on commit aa5954cd6d
 | Cherry-Hooper output common-mode loop and bleeds | -47.5 | xafe.xch2.mcb | 68.9 | 116.4 |
 | Cherry-Hooper constant-gm, tail and common-mode references | -58.4 | xafe.xch2.mr6 | 69.0 | 127.3 |
 | Bias block mirrors | -79.2 | xbias.mpch2b | -98.9 | 178.1 |
-| Slicer trim sinks, common-mode amplifier and pass device | -172.3 | xload4.mpass | -61.6 | 233.9 |
+| Slicer trim sinks and common-mode amplifier | -71.9 | xload4.mob | 10.5 | 82.4 |
 
-Smallest margin -172.3 mV over 223 devices, 63 of them out of saturation.
+Smallest margin -79.2 mV over 218 devices, 58 of them out of saturation.
 
 | Gain-stage group | ch1 (mV) | ch2 (mV) | ch3 (mV) |
 |---|---|---|---|
@@ -39,11 +39,6 @@ Smallest margin -172.3 mV over 223 devices, 63 of them out of saturation.
 
 | Device out of saturation | vds (mV) | vdsat (mV) | Margin (mV) |
 |---|---|---|---|
-| xload4.mpass | -61.6 | 233.9 | -172.3 |
-| xload3.mpass | -80.6 | 209.4 | -128.7 |
-| xload1.mpass | -80.6 | 209.4 | -128.7 |
-| xload0.mpass | -80.6 | 209.4 | -128.7 |
-| xload2.mpass | -80.6 | 209.4 | -128.7 |
 | xbias.mpch2b | -98.9 | 178.1 | -79.2 |
 | xbias.mpch3b | -98.9 | 178.1 | -79.2 |
 | xbias.mpch1b | -98.9 | 178.1 | -79.2 |
@@ -105,7 +100,7 @@ Smallest margin -172.3 mV over 223 devices, 63 of them out of saturation.
 
 ## Typ corner at 0.670 V
 
-Run: `signoff sim signoff/lane.toml headroom --corner typ` on commit aa5954cd6da35bca014339723462761417d30681, read from `build/signoff/headroom_typ/spec/headroom/typ`.
+Run: `signoff sim signoff/lane.toml headroom --corner typ` on commit 03d4534da3574e9c92b606ba598a3cbc174a448a, read from `build/signoff/headroom_typ/spec/headroom/typ`.
 
 | Block | Smallest margin (mV) | Device | vds (mV) | vdsat (mV) |
 |---|---|---|---|---|
@@ -120,9 +115,9 @@ Run: `signoff sim signoff/lane.toml headroom --corner typ` on commit aa5954cd6da
 | Cherry-Hooper output common-mode loop and bleeds | 67.5 | xafe.xch3.mcb | 156.0 | 88.5 |
 | Cherry-Hooper constant-gm, tail and common-mode references | -48.5 | xafe.xch2.mr6 | 54.6 | 103.1 |
 | Bias block mirrors | -52.9 | xbias.mpch1b | -80.7 | 133.7 |
-| Slicer trim sinks, common-mode amplifier and pass device | -115.0 | xload4.mpass | -53.3 | 168.3 |
+| Slicer trim sinks and common-mode amplifier | -38.3 | xload4.mob | 29.0 | 67.2 |
 
-Smallest margin -115.0 mV over 223 devices, 46 of them out of saturation.
+Smallest margin -52.9 mV over 218 devices, 41 of them out of saturation.
 
 | Gain-stage group | ch1 (mV) | ch2 (mV) | ch3 (mV) |
 |---|---|---|---|
@@ -135,11 +130,6 @@ Smallest margin -115.0 mV over 223 devices, 46 of them out of saturation.
 
 | Device out of saturation | vds (mV) | vdsat (mV) | Margin (mV) |
 |---|---|---|---|
-| xload4.mpass | -53.3 | 168.3 | -115.0 |
-| xload3.mpass | -82.6 | 146.3 | -63.8 |
-| xload1.mpass | -82.6 | 146.3 | -63.8 |
-| xload0.mpass | -82.6 | 146.3 | -63.8 |
-| xload2.mpass | -82.6 | 146.3 | -63.8 |
 | xbias.mpch1b | -80.7 | 133.7 | -52.9 |
 | xbias.mpch2b | -80.7 | 133.7 | -52.9 |
 | xbias.mpch3b | -80.7 | 133.7 | -52.9 |
@@ -184,7 +174,7 @@ Smallest margin -115.0 mV over 223 devices, 46 of them out of saturation.
 
 ## Fast corner at 0.705 V
 
-Run: `signoff sim signoff/lane.toml headroom --corner fast` on commit aa5954cd6da35bca014339723462761417d30681, read from `build/signoff/headroom_fast/spec/headroom/fast`.
+Run: `signoff sim signoff/lane.toml headroom --corner fast` on commit 03d4534da3574e9c92b606ba598a3cbc174a448a, read from `build/signoff/headroom_fast/spec/headroom/fast`.
 
 | Block | Smallest margin (mV) | Device | vds (mV) | vdsat (mV) |
 |---|---|---|---|---|
@@ -199,9 +189,9 @@ Run: `signoff sim signoff/lane.toml headroom --corner fast` on commit aa5954cd6d
 | Cherry-Hooper output common-mode loop and bleeds | 146.7 | xafe.xch1.mpb | -234.6 | 87.9 |
 | Cherry-Hooper constant-gm, tail and common-mode references | -39.1 | xafe.xch2.mr6 | 43.0 | 82.1 |
 | Bias block mirrors | -34.4 | xbias.mpch2b | -64.1 | 98.5 |
-| Slicer trim sinks, common-mode amplifier and pass device | -13.1 | xload4.mpass | -89.6 | 102.7 |
+| Slicer trim sinks and common-mode amplifier | 47.4 | xload4.mob | 102.2 | 54.8 |
 
-Smallest margin -40.6 mV over 223 devices, 36 of them out of saturation.
+Smallest margin -40.6 mV over 218 devices, 35 of them out of saturation.
 
 | Gain-stage group | ch1 (mV) | ch2 (mV) | ch3 (mV) |
 |---|---|---|---|
@@ -243,7 +233,6 @@ Smallest margin -40.6 mV over 223 devices, 36 of them out of saturation.
 | xafe.xch2.mr3 | -66.9 | 81.0 | -14.1 |
 | xafe.xch3.mr3 | -66.9 | 81.0 | -14.1 |
 | xafe.xch1.mr3 | -66.9 | 81.0 | -14.1 |
-| xload4.mpass | -89.6 | 102.7 | -13.1 |
 | xafe.xch2.mr4 | -70.7 | 81.0 | -10.3 |
 | xafe.xch3.mr4 | -70.7 | 81.0 | -10.3 |
 | xafe.xch1.mr4 | -70.7 | 81.0 | -10.3 |
