@@ -256,7 +256,10 @@ to R28.
      - breaks supply rejection, which stands pending
      - After the specification is built: the first stage's tail in saturation at 0.635 V with a
        common-mode loop that can lift the outputs, and a wider input pair.
-     - Marked for later work. The headroom bench at 0.635 V and slow is listed as pending.
+     - The headroom bench (project row headroom_margin, slow, die at 0.635 V) prints every signal-path
+       device's vds less vdssat. On commit 03d4534 it confirms the finding: the tails' drain-side
+       devices sit 5 to 25 mV under, their source-side devices 66 mV, the tail references 58 mV and
+       the photodiode source 17 mV (doc/headroom.md). The repair is not built, so the row is pending.
    * - R23
      - The eye is folded on the bench's bit grid, so no timing fault of the clock enters the eye
        width.
