@@ -295,7 +295,9 @@ Each bench clock enters two CML receivers, one for each interpolator, with a 400
 loads. 50 fF on each output slows the edges to about 40 ps, because slewed clocks interpolate far
 more linearly than square ones. The second receiver of each clock exists because an axis that
 changes sign swaps its pair gates between the receiver's outputs, and with one shared receiver the
-charge moved there displaced the other interpolator's clock by up to 8 ps at slow.
+charge moved there displaced the other interpolator's clock by up to 8 ps at slow. The four
+receivers draw 0.90 mW at slow in the pi bench, against 0.46 mW for the two that the first plan
+had, whose clock budget of 1.0 mW for the receivers is therefore no longer the one that applies.
 
 ### Interpolators and their control
 
