@@ -297,7 +297,7 @@ more linearly than square ones. The second receiver of each clock exists because
 changes sign swaps its pair gates between the receiver's outputs, and with one shared receiver the
 charge moved there displaced the other interpolator's clock by up to 8 ps at slow. The four
 receivers draw 0.90 mW at slow in the pi bench, against 0.46 mW for the two that the first plan
-had, whose clock budget of 1.0 mW for the receivers is therefore no longer the one that applies.
+had, and stay inside the plan's 1.0 mW for the clock receivers.
 
 ### Interpolators and their control
 
