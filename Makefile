@@ -75,12 +75,17 @@ jtol-sweep: venv
 
 # Every deck bench at the four crossed corners of corners/crossed.toml and at the three locked ones,
 # one run at a time, outside CI.
-# CROSSED_PSRR=1 adds the psrr bench at ss_cold and ss_rc_low. The table goes to doc/crossed_corners.md.
+# CROSSED_PSRR=1 adds the psrr bench at ss_cold and ss_rc_low, CROSSED_MODEL=1 the model bench at the four
+# crossings and CROSSED_LANE=1 the lane bench at ss_rc_low and ff_rc_high. The table goes to
+# doc/crossed_corners.md.
 CROSSED_PSRR ?=
+CROSSED_MODEL ?=
+CROSSED_LANE ?=
 crossed: venv
 	$(RUN) signoff validate corners/crossed.toml
 	rm -rf build/crossed
-	$(RUN) $(PYTHON) -m dumrx.crossed --runs build/crossed --doc doc/crossed_corners.md $(if $(CROSSED_PSRR),--psrr)
+	$(RUN) $(PYTHON) -m dumrx.crossed --runs build/crossed --doc doc/crossed_corners.md $(if $(CROSSED_PSRR),--psrr) \
+	  $(if $(CROSSED_MODEL),--model) $(if $(CROSSED_LANE),--lane)
 
 # Verilator and Yosys on the logic; any warning fails. ABC's note that a network is combinational
 # comes from its register-correspondence pass on every design, after Yosys has taken the flip-flops

@@ -109,6 +109,30 @@ Iib_2 vdds ib_2 20u
 Iib_3 vdds ib_3 20u
 Iib_e vdds ib_e 20u
 
+* operating point start
+* Newton starts from the clocks' state at t = 0, all low: the bench clock drivers, the demux's phase
+* receivers and register clocks, and the slicers in precharge, with their trim reference nodes near
+* 350 mV. From its default start the operating point at ff, 0.735 V, -40 C with R +15% and C +10%
+* went to nan through gmin and source stepping.
+.nodeset v(xc0.gb)={vdd} v(xc90.gb)={vdd} v(xc180.gb)={vdd} v(xc270.gb)={vdd}
+.nodeset v(clk0)=0 v(clk90)=0 v(clk180)=0 v(clk270)=0 v(pin0)=0 v(pin90)=0 v(pin180)=0 v(pin270)=0
+.nodeset v(xdut.xr0.kb)={vdd} v(xdut.xr90.kb)={vdd} v(xdut.xr180.kb)={vdd} v(xdut.xr270.kb)={vdd}
+.nodeset v(xdut.k0)=0 v(xdut.k90)=0 v(xdut.k180)=0 v(xdut.k270)=0
+.nodeset v(xdut.xa0.cb)={vdd} v(xdut.xa0.cp)=0 v(xdut.xae.cb)={vdd} v(xdut.xae.cp)=0 v(xdut.xa1.cb)={vdd} v(xdut.xa1.cp)=0
+.nodeset v(xdut.xa2.cb)={vdd} v(xdut.xa2.cp)=0 v(xdut.xa3.cb)={vdd} v(xdut.xa3.cp)=0 v(xdut.xb0.cb)={vdd} v(xdut.xb0.cp)=0
+.nodeset v(xdut.xb1.cb)={vdd} v(xdut.xb1.cp)=0 v(xdut.xbe.cb)={vdd} v(xdut.xbe.cp)=0 v(xdut.xp0.cb)={vdd} v(xdut.xp0.cp)=0
+.nodeset v(xdut.xp1.cb)={vdd} v(xdut.xp1.cp)=0 v(xdut.xp2.cb)={vdd} v(xdut.xp2.cp)=0 v(xdut.xp3.cb)={vdd} v(xdut.xp3.cp)=0
+.nodeset v(xdut.xpe.cb)={vdd} v(xdut.xpe.cp)=0 v(xdut.xdiv.cb)={vdd} v(xdut.xdiv.cp)=0 v(xdut.xo0.xreg.cb)={vdd} v(xdut.xo0.xreg.cp)=0
+.nodeset v(xdut.xo1.xreg.cb)={vdd} v(xdut.xo1.xreg.cp)=0 v(xdut.xo2.xreg.cb)={vdd} v(xdut.xo2.xreg.cp)=0 v(xdut.xo3.xreg.cb)={vdd} v(xdut.xo3.xreg.cp)=0
+.nodeset v(xdut.xo4.xreg.cb)={vdd} v(xdut.xo4.xreg.cp)=0 v(xdut.xo5.xreg.cb)={vdd} v(xdut.xo5.xreg.cp)=0 v(xdut.xo6.xreg.cb)={vdd} v(xdut.xo6.xreg.cp)=0
+.nodeset v(xdut.xo7.xreg.cb)={vdd} v(xdut.xo7.xreg.cp)=0 v(xdut.xoe0.xreg.cb)={vdd} v(xdut.xoe0.xreg.cp)=0 v(xdut.xoe1.xreg.cb)={vdd} v(xdut.xoe1.xreg.cp)=0
+.nodeset v(xs0.op)={vdd} v(xs0.on)={vdd} v(xs0.xp)={vdd} v(xs0.xn)={vdd} v(xs0.sp)=0 v(xs0.sn)=0
+.nodeset v(xs1.op)={vdd} v(xs1.on)={vdd} v(xs1.xp)={vdd} v(xs1.xn)={vdd} v(xs1.sp)=0 v(xs1.sn)=0
+.nodeset v(xs2.op)={vdd} v(xs2.on)={vdd} v(xs2.xp)={vdd} v(xs2.xn)={vdd} v(xs2.sp)=0 v(xs2.sn)=0
+.nodeset v(xs3.op)={vdd} v(xs3.on)={vdd} v(xs3.xp)={vdd} v(xs3.xn)={vdd} v(xs3.sp)=0 v(xs3.sn)=0
+.nodeset v(xse.op)={vdd} v(xse.on)={vdd} v(xse.xp)={vdd} v(xse.xn)={vdd} v(xse.sp)=0 v(xse.sn)=0
+.nodeset v(ib_0)=0.35 v(ib_1)=0.35 v(ib_2)=0.35 v(ib_3)=0.35 v(ib_e)=0.35
+
 * decision routes
 Cd0 d0 0 {1f*cscale}
 Cd1 d1 0 {1f*cscale}

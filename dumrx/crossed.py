@@ -87,8 +87,15 @@ BENCHES = {
     "supply": (),
     "bias": (),
 }
-PSRR = {"psrr": ("chwire=1", "aggr_mvpp=35")}
-PSRR_CROSSINGS = ("ss_cold", "ss_rc_low")
+
+# Benches run only when asked for, each with the settings it is held at and its crossings. The model and
+# lane benches also carry rows at aggr_mvpp = 70 and chwire = 2. The lane runs where the front end's gain
+# moved most, at about 8 CPU minutes a run.
+OPTIONAL = {
+    "psrr": (("chwire=1", "aggr_mvpp=35"), ("ss_cold", "ss_rc_low")),
+    "model": (("aggr_mvpp=35", "chwire=1"), tuple(corner.name for corner in CROSSINGS)),
+    "lane": (("aggr_mvpp=35", "chwire=1"), ("ss_rc_low", "ff_rc_high")),
+}
 
 _VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.M)
 _FIGURE = re.compile(r"^\s*(\w+)=(\S+)\s*$")
@@ -99,7 +106,7 @@ class RunFailed(RuntimeError):
 
 
 def command(bench, crossing, folder):
-    held = BENCHES[bench] if bench in BENCHES else PSRR[bench]
+    held = BENCHES[bench] if bench in BENCHES else OPTIONAL[bench][0]
     settings = [item for setting in held for item in ("--at", setting)]
     return ["signoff", "sim", CONFIG, bench, "--corner", crossing, *settings, "-j", "1", "--out", str(folder)]
 
@@ -133,10 +140,17 @@ def run_one(bench, crossing, runs):
     return record["exit"] in (0, 1)
 
 
-def run_all(runs, corners, with_psrr, benches=tuple(BENCHES)):
+def chosen(with_psrr=False, with_model=False, with_lane=False):
+    """The optional benches asked for, each with the crossings it runs at."""
+    asked = {"psrr": with_psrr, "model": with_model, "lane": with_lane}
+    return {bench: OPTIONAL[bench][1] for bench, wanted in asked.items() if wanted}
+
+
+def run_all(runs, corners, optional, benches=tuple(BENCHES)):
     plan = [(bench, corner) for bench in benches if bench in BENCHES for corner in corners]
-    if with_psrr and "psrr" in benches:
-        plan += [("psrr", corner) for corner in PSRR_CROSSINGS if corner in corners]
+    for bench, crossings in optional.items():
+        if bench in benches:
+            plan += [(bench, corner) for corner in crossings if corner in corners]
     return [f"{bench} at {crossing}" for bench, crossing in plan if not run_one(bench, crossing, Path(runs))]
 
 
@@ -265,11 +279,10 @@ def bench_table(rows, bench, crossings, runs_by_crossing):
     return lines, misses
 
 
-def write_doc(runs, doc, with_psrr):
+def write_doc(runs, doc, optional):
     rows = load_rows()
     plan = {bench: [corner.name for corner in LOCKED + CROSSINGS] for bench in BENCHES}
-    if with_psrr:
-        plan["psrr"] = list(PSRR_CROSSINGS)
+    plan |= {bench: list(crossings) for bench, crossings in optional.items()}
 
     failures = []
     sections = []
@@ -308,20 +321,24 @@ def write_doc(runs, doc, with_psrr):
         "The locked corners pair the ss devices with high resistors and capacitors and the ff devices with low",
         "ones. The specification's ranges also allow the four crossings below. Every block's deck bench (afe,",
         "slicer, pi, demux, supply and bias) is run once at each crossing and, for comparison, at the three",
-        "locked corners, and the psrr bench with its 30 seeds at ss_cold and ss_rc_low. None of these runs is",
-        "part of CI.",
+        "locked corners, and the psrr bench with its 30 seeds at ss_cold and ss_rc_low. The model bench is run",
+        "at the four crossings, and the lane bench at ss_rc_low and ff_rc_high, where the front end's gain moved",
+        "most. Their figures at the locked corners come from CI and stand in `doc/corners.md`. None of these",
+        "runs is part of CI.",
         "",
         *crossing_table,
         "",
         "The corners are defined in `corners/crossed.toml`, which includes the lane's configuration. They",
         "cannot be set with `signoff sim --at rscale=...`, because signoff refuses a parameter that the deck's",
-        "own text does not name, although the cells use it. The afe and psrr benches are held at `chwire = 1`",
-        "and the psrr bench at `aggr_mvpp = 35` with `--at`, since other rows would add those parameter points.",
+        "own text does not name, although the cells use it. The afe, psrr, model and lane benches are held at",
+        "`chwire = 1` and the last three at `aggr_mvpp = 35` with `--at`, since other rows would add those",
+        "parameter points. The model and lane benches take the time steps and ngspice options of the locked",
+        "corner with the same process, so a crossing on ff devices runs as fast does and one on ss as slow.",
         "Before its figures are used, each run's header is compared with its corner's process, supply,",
         "temperature, rscale, cscale, chwire and aggr_mvpp.",
         "",
-        "You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one",
-        "ngspice thread.",
+        "You run everything with `make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1`, one bench at one",
+        "corner at a time with one ngspice thread. A model run takes about 4 CPU minutes and a lane run about 8.",
         "These runs took {:.1f} CPU minutes in all (signoff and ngspice, user plus sys), on commits {}.".format(
             cpu_minutes, ", ".join(commits)),
         "",
@@ -354,9 +371,11 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/crossed")
     parser.add_argument("--doc", default="doc/crossed_corners.md")
     parser.add_argument("--psrr", action="store_true", help="also run the psrr bench at ss_cold and ss_rc_low")
+    parser.add_argument("--model", action="store_true", help="also run the model bench at the four crossings")
+    parser.add_argument("--lane", action="store_true", help="also run the lane bench at ss_rc_low and ff_rc_high")
     parser.add_argument("--corners", default=",".join(corner.name for corner in LOCKED + CROSSINGS),
                         help="corners to run, with commas between them")
-    parser.add_argument("--benches", default=",".join([*BENCHES, "psrr"]),
+    parser.add_argument("--benches", default=",".join([*BENCHES, *OPTIONAL]),
                         help="benches to run, with commas between them")
     parser.add_argument("--table-only", action="store_true", help="write the table from existing runs")
     options = parser.parse_args(argv)
@@ -365,11 +384,12 @@ def main(argv=None):
     if any(corner not in known for corner in corners):
         parser.error(f"corners are among {', '.join(known)}")
     benches = options.benches.split(",")
-    if any(bench not in [*BENCHES, "psrr"] for bench in benches):
-        parser.error(f"benches are among {', '.join([*BENCHES, 'psrr'])}")
-    failed = [] if options.table_only else run_all(options.runs, corners, options.psrr, benches)
+    if any(bench not in [*BENCHES, *OPTIONAL] for bench in benches):
+        parser.error(f"benches are among {', '.join([*BENCHES, *OPTIONAL])}")
+    optional = chosen(options.psrr, options.model, options.lane)
+    failed = [] if options.table_only else run_all(options.runs, corners, optional, benches)
     try:
-        write_doc(options.runs, options.doc, options.psrr)
+        write_doc(options.runs, options.doc, optional)
     except RunFailed as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1

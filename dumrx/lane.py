@@ -40,12 +40,12 @@ RESET_RELEASE = 2.45e-9
 # about 1.4 ns after the clocks are released.
 CLOCK_SETTLE = 1.4e-9
 
-# Clock-path runs with the package: trapezoidal integration, by corner. At 2 ps no clk0 edge moved by
+# Clock-path runs with the package: trapezoidal integration, the step by process. At 2 ps no clk0 edge moved by
 # more than 0.15 ps against 1 ps, and at 3 ps the model stage's run moved clk0 by 0.1 ps against 2 ps at
 # typ. Gear at 2 ps stopped on a time step too small in the package inductor at fast, trapezoidal
 # integration at 3 ps did so at fast and at 4 ps at typ, always at the package node vdd_mid.
 CLOCK_BENCH_OPTIONS = ".options method=trap klu"
-CLOCK_BENCH_STEP = {"typ": "3p", "slow": "3p", "fast": "2p"}
+CLOCK_BENCH_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
 
 
 # data lines held 10 mV apart, so every slicer decides the same way each period
@@ -77,21 +77,22 @@ MAX_STEP = "2p"
 # 1.0 ps, a fifth of a code step, and cut the run from 99 to 61 CPU s.
 SWEEP_MAX_STEP = "8p"
 
-# Maximum step of the lane, by corner, with gear integration. At fast, 3 ps and 4 ps stopped on a
+# Maximum step of the lane, by process, with gear integration. At fast, 3 ps and 4 ps stopped on a
 # time step too small at the package node xpackage.vdd_mid, and so did 2 ps with the 70 mVpp
 # aggressor of random dwells, at 9.33 ns. Trapezoidal integration at 2 ps let the die's common mode
 # against the board ground ring by up to 180 mV.
-LANE_MAX_STEP = {"typ": "2p", "slow": "2p", "fast": "1.5p"}
+LANE_MAX_STEP = {"tt": "2p", "ss": "2p", "ff": "1.5p"}
 
-# Lanes whose bench clocks are B sources and whose aggressor drops the points inside its flat runs.
+# Processes whose lanes take bench clocks as B sources and an aggressor without the points inside its
+# flat runs.
 # Every PWL corner is a breakpoint, after which the simulator restarts at a tenth of its step, and at
 # fast this took about 15% of the lane's Newton iterations.
-FEW_BREAKPOINTS = {"fast"}
+FEW_BREAKPOINTS = {"ff"}
 
-# Shunt every node to ground through 1 Gohm at fast. Without it the lane with 70 mVpp of aggressor
+# Shunt every node to ground through 1 Gohm on ff devices. Without it the lane with 70 mVpp of aggressor
 # and no clock breakpoints took 8 Newton iterations a point and stopped at 1.494 ns on a time step
 # too small at xpackage.vdd_mid. The shunts draw about a nanoamp a node.
-LANE_OPTIONS = {"typ": TRANSIENT_OPTIONS, "slow": TRANSIENT_OPTIONS, "fast": f"{TRANSIENT_OPTIONS} rshunt=1e9"}
+LANE_OPTIONS = {"tt": TRANSIENT_OPTIONS, "ss": TRANSIENT_OPTIONS, "ff": f"{TRANSIENT_OPTIONS} rshunt=1e9"}
 
 # written photocurrent node, ahead of the optical channel
 CHANNEL_INPUT = "channel_in"
@@ -797,7 +798,7 @@ def lane_stage(corner, result, supply, lane_file=ROOT / "spice" / "lane.sp", fro
     photo_card = folder / "photocurrent.inc"
     stimulus.write_pwl(photo_card, "photo", "0", CHANNEL_INPUT, time, current)
     step = lane_max_step(corner)
-    few_breakpoints = corner.name in FEW_BREAKPOINTS
+    few_breakpoints = corner.process in FEW_BREAKPOINTS
     aggressor_time, aggressor = stimulus.aggressor(stop, corner.aggressor_volts, AGGRESSOR_SEED)
     if few_breakpoints:
         aggressor_time, aggressor = without_flat_points(aggressor_time, aggressor)

@@ -59,11 +59,11 @@ AWAY_DISTANCE = 50e-12
 CALIBRATION_STOP = JUDGED_FROM + 4 * PERIOD
 MAX_STEP = "4p"
 
-# The demux by corner. At fast every deck with the demux stopped on a time step too small at a node of the
+# The demux by process. At fast every deck with the demux stopped on a time step too small at a node of the
 # clock path (0.18 to 4.8 ns, gear at 3 and 4 ps with either form of bench clock, and with a 1 Gohm shunt,
 # KLU, trapezoidal integration or no initial condition), while the same decks without it ran through.
 # At fast the phases carry the interpolator bench's 5 fF, and clkq is not judged.
-DEMUX = {"typ": True, "slow": True, "fast": False}
+DEMUX = {"tt": True, "ss": True, "ff": False}
 
 LINES = (["sii", "sqi"] + [f"w{k}i" for k in range(CELLS)]
          + ["siq", "sqq"] + [f"w{k}q" for k in range(CELLS)])

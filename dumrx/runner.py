@@ -46,6 +46,13 @@ class Corner:
                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), params)
 
     @property
+    def process(self):
+        process = str(self.params.get("process", "")).lower()
+        if not process:
+            raise SimulationFailed(f"corner {self.name} names no process")
+        return process
+
+    @property
     def aggressor_volts(self):
         if "aggr_mvpp" not in self.params:
             raise SimulationFailed("the corner sets no aggr_mvpp")
@@ -53,10 +60,14 @@ class Corner:
 
 
 def for_corner(settings, corner):
-    """A run's setting at the corner, such as its maximum step, from a table by corner name."""
-    if corner.name not in settings:
-        raise SimulationFailed(f"no run setting for corner {corner.name}")
-    return settings[corner.name]
+    """A run's setting at the corner, such as its maximum step, from a table by process.
+
+    The tables hold the settings that the locked corners tt, ss and ff needed, and a crossed corner takes
+    those of its process, whatever its supply, temperature, R and C.
+    """
+    if corner.process not in settings:
+        raise SimulationFailed(f"no run setting for process {corner.process} (corner {corner.name})")
+    return settings[corner.process]
 
 
 def report(name, value):

@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dumrx import bring_up, lane, measure, model, runner
+from dumrx import bring_up, lane, measure, model, pi_cross, runner
 from dumrx.stimulus import UI, prbs7
 
 # the project row clock_model_error_pct
@@ -166,16 +166,55 @@ def test_with_max_step_sets_the_one_tran_line():
         runner.with_max_step(deck + deck, "2p")
 
 
-def test_lane_and_clock_steps_are_set_for_every_corner():
-    for name in ("typ", "slow", "fast"):
-        corner = lane.Corner(name, 0.7, None, None, None)
+def corner_of(name, process, vdd=0.7, temp=25):
+    return lane.Corner(name, vdd, None, None, None, {"process": process, "temp": str(temp)})
+
+
+def test_run_settings_follow_the_process_not_the_name():
+    print("locked corners keep their settings; crossed corners take those of their process")
+    for name, process in (("typ", "tt"), ("slow", "ss"), ("fast", "ff")):
+        corner = corner_of(name, process)
         assert lane.lane_max_step(corner).endswith("p")
         assert lane.for_corner(lane.CLOCK_BENCH_STEP, corner).endswith("p")
         assert lane.for_corner(lane.LANE_OPTIONS, corner).startswith(".options ")
+    fast, slow = corner_of("fast", "ff", 0.735, -40), corner_of("slow", "ss", 0.665, 100)
+    assert (lane.lane_max_step(fast), lane.lane_max_step(slow)) == ("1.5p", "2p")
+    assert (lane.for_corner(lane.CLOCK_BENCH_STEP, fast), lane.for_corner(lane.CLOCK_BENCH_STEP, slow)) == ("2p", "3p")
+    assert "rshunt" in lane.for_corner(lane.LANE_OPTIONS, fast)
+    assert "rshunt" not in lane.for_corner(lane.LANE_OPTIONS, slow)
+
+    print("ff_rc_high and ff_hot_low run as fast, ss_rc_low and ss_cold as slow")
+    settings = (lane.lane_max_step, lambda corner: lane.for_corner(lane.CLOCK_BENCH_STEP, corner),
+                lambda corner: lane.for_corner(lane.LANE_OPTIONS, corner),
+                lambda corner: runner.for_corner(pi_cross.DEMUX, corner))
+    for crossed, locked in ((corner_of("ff_rc_high", "ff", 0.735, -40), fast),
+                            (corner_of("ff_hot_low", "ff", 0.665, 100), fast),
+                            (corner_of("ss_rc_low", "ss", 0.665, 100), slow),
+                            (corner_of("ss_cold", "ss", 0.665, -40), slow)):
+        assert [setting(crossed) for setting in settings] == [setting(locked) for setting in settings]
+    assert runner.for_corner(pi_cross.DEMUX, fast) is False
+    assert runner.for_corner(pi_cross.DEMUX, corner_of("typ", "TT")) is True
+
+    print("a corner named typ on ff devices runs as fast")
+    assert lane.lane_max_step(corner_of("typ", "ff")) == "1.5p"
+
+    print("no process, or one without settings, fails")
     with pytest.raises(runner.SimulationFailed):
-        lane.lane_max_step(lane.Corner("slow_cold", 0.7, None, None, None))
+        lane.lane_max_step(lane.Corner("fast", 0.735, None, None, None))
     with pytest.raises(runner.SimulationFailed):
-        lane.for_corner(lane.CLOCK_BENCH_STEP, lane.Corner("slow_cold", 0.7, None, None, None))
+        lane.for_corner(lane.CLOCK_BENCH_STEP, corner_of("slow_cold", "xx"))
+
+
+def test_corner_takes_its_process_from_signoff(monkeypatch, tmp_path):
+    for key in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", {"CORNER": "ss_rc_low", "VDD": "0.665"}.get(key, str(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    corner = runner.Corner.from_environment()
+    assert (corner.name, corner.process, lane.lane_max_step(corner)) == ("ss_rc_low", "ss", "2p")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(runner.SimulationFailed):
+        runner.for_corner(lane.LANE_OPTIONS, runner.Corner.from_environment())
 
 
 def test_clock_b_sources_cross_where_the_pwl_clocks_do():

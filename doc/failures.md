@@ -290,3 +290,6 @@ The mismatched lane's model now takes each slicer's trim step as the secant from
 
 ## ch_stage: the larger reference closed the fast lane's eye
 With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF from vbn to vss), which met the reference loops' modulus margin, the fast lane read an eye of 178.7 mV against the model's 296.6 mV, so model_eye_height missed at 66% (lane bench at fast on commit 3bbd5cc, no error in 127 bits). The same deck with the gain stage of commit 069128a, the reference at eight times, read 301.1 mV, and with the former clock path instead 179.8 mV, so the reference alone made the difference. The pulse benches on a quiet supply had not moved. In the lane the output swing of the larger reference started at ±180 mV and sank to ±136 to ±150 mV over the run, where the former one held ±167 mV, so its current drifted with the die supply's steps and the clocks' start, over times near the reference's own settling (450 to 580 ns in the loop bench's start-up transient). The reference is back at eight times, and the reference loops' modulus margin (0.39) stands in `signoff/pending`.
+
+## demux bench: a start for the operating point
+The demux bench now gives Newton a start from the clocks' state at t = 0 with `.nodeset`: the bench clock drivers and the demux's phase receivers and register clocks low, the slicers in precharge and their trim reference nodes at 350 mV. Operating points of the ff_rc_high deck (ff, 0.735 V, -40 °C, C +10%) were tried with rscale from 1.13 to 1.25 before the choice. The trim reference nodes alone converged at 1.15 but failed at 1.2. A 1e9 ohm shunt on every node failed gmin stepping at 1.2, where source stepping then found the point. The reference nodes together with each slicer's latch set to the decision on its input at t = 0 failed at 1.15, and the chosen set with the slicers' trim loop nodes added failed at 1.13 and 1.2. The chosen set converged at every rscale tried. At slow and fast it leaves the operating point unchanged within 1 mV. At typ, gmin stepping had set two of the five slicer latches, which now start at their balance point as all five do at slow and fast. The first clock edge decides them, and the bench's figures at typ equal those of the CI run on commit f324828.
