@@ -21,7 +21,9 @@ width is the span of phases at which every judged bit lies on its own side of 0 
 a 2 ps maximum step with gear integration at typ and slow and at 1.5 ps at fast, where 2 ps stopped
 on a time step too small with 70 mVpp of aggressor. At fast the bench clocks are B sources,
 which set no breakpoints, the aggressor's file holds only its edges, and every node has a 1 GΩ shunt
-to ground (`LANE_OPTIONS` in `dumrx/lane.py`).
+to ground (`LANE_OPTIONS` in `dumrx/lane.py`). These settings, the clock bench's step and the
+crossing bench's demux follow the corner's process and not its name, so a crossed corner of
+`corners/crossed.toml` on ff devices runs as fast does and one on ss devices as slow does.
 
 The psrr bench draws each transistor's threshold shift from a hash of the seed and the device's
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
