@@ -207,3 +207,57 @@ def test_lane_section_has_its_two_crossings(tmp_path, monkeypatch):
     text = doc.read_text()
     assert "### lane\n\n| Figure | Limit | ss_rc_low | ff_rc_high |" in text
     assert "### model" not in text and "### psrr" not in text
+
+
+def write_model_run(runs, shown, hidden, log_lines):
+    """A model run at ss_cold whose figure line signoff cut short after the figures shown."""
+    point = runs / "model" / "ss_cold" / "spec" / "model" / "ss_cold_aggr_mvpp_35.0_chwire_1.0"
+    point.mkdir(parents=True)
+    (point / "header.spice").write_text(header(*HEADERS["ss_cold"]))
+    (point / "command.log").write_text("# model stage at ss_cold\n" + "\n".join(log_lines) + "\n")
+    record = {"bench": "model", "crossing": "ss_cold", "command": "signoff sim x model --corner ss_cold",
+              "commit": "abc1234", "exit": 1, "cpu_s": 246.2, "wall_s": 250.0}
+    (runs / "model" / "ss_cold.json").write_text(json.dumps(record))
+    line = f"model ss_cold aggr_mvpp=35.0 chwire=1.0: {shown}" + (f" and {hidden} more" if hidden else "")
+    (runs / "model" / "ss_cold.txt").write_text(f"{line}\nrow jtol, met on the schematic: 0 bits\nNot a sign-off.\n")
+    (runs / "model" / "ss_cold" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\njtol,ss_cold,0,bits,schematic\n")
+
+
+LOG = ["pulse_peak_mv = 446.948", "compression_db = -2.69106", "jtol_errors = 0", "jtol_bits = 1e+06"]
+
+
+def test_figures_not_shown_read_from_the_command_log(tmp_path):
+    print("signoff shows two figures and 'and 2 more'; the log holds all four")
+    write_model_run(tmp_path, "pulse_peak_mv=446.95, compression_db=-2.6911", 2, LOG)
+    _, figures, values, verdicts = crossed.read_run(tmp_path, "model", "ss_cold")
+    assert figures == {"pulse_peak_mv": (446.948, 446.948), "compression_db": (-2.69106, -2.69106),
+                       "jtol_errors": (0, 0), "jtol_bits": (1e6, 1e6)}
+    assert verdicts == {"jtol": "met"}
+
+
+def test_figure_logged_twice_read_as_range(tmp_path):
+    write_model_run(tmp_path, "pulse_peak_mv=446.95", 1, LOG[:1] + ["jtol_errors = 3", "jtol_errors = 1"])
+    _, figures, _, _ = crossed.read_run(tmp_path, "model", "ss_cold")
+    assert figures["jtol_errors"] == (1, 3)
+
+
+@pytest.mark.parametrize("shown, hidden, log, match", [
+    ("pulse_peak_mv=446.95", 2, LOG, "4 figures"),
+    ("pulse_peak_mv=446.95", 4, LOG, "4 figures"),
+    ("pulse_peak_mv=893.9", 3, LOG, "shown as"),
+    ("pulse_peak_mv=446.95", 3, LOG[:3] + ["jtol_bits = nan"], "unreadable value"),
+    ("pulse_peak_mv=446.95", 3, LOG[:3] + ["jtol_bits = lots"], "unreadable value"),
+    ("peak_mv=446.95", 3, LOG, "shown as"),
+])
+def test_command_log_that_disagrees_fails(tmp_path, shown, hidden, log, match):
+    write_model_run(tmp_path, shown, hidden, log)
+    with pytest.raises(RunFailed, match=match):
+        crossed.read_run(tmp_path, "model", "ss_cold")
+
+
+def test_missing_command_log_fails(tmp_path):
+    write_model_run(tmp_path, "pulse_peak_mv=446.95", 3, LOG)
+    next((tmp_path / "model").glob("ss_cold/spec/model/*/command.log")).unlink()
+    with pytest.raises(RunFailed, match="0 command logs"):
+        crossed.read_run(tmp_path, "model", "ss_cold")
