@@ -5,8 +5,10 @@
 The locked corners pair the ss devices with high resistors and capacitors and the ff devices with low
 ones. The specification's ranges also allow the four crossings below. Every block's deck bench (afe,
 slicer, pi, demux, supply and bias) is run once at each crossing and, for comparison, at the three
-locked corners, and the psrr bench with its 30 seeds at ss_cold and ss_rc_low. None of these runs is
-part of CI.
+locked corners, and the psrr bench with its 30 seeds at ss_cold and ss_rc_low. The model bench is run
+at the four crossings, and the lane bench at ss_rc_low and ff_rc_high, where the front end's gain moved
+most. Their figures at the locked corners come from CI and stand in `doc/corners.md`. None of these
+runs is part of CI.
 
 | Corner | Process, supply, temperature, R and C | Kind |
 |---|---|---|
@@ -20,14 +22,16 @@ part of CI.
 
 The corners are defined in `corners/crossed.toml`, which includes the lane's configuration. They
 cannot be set with `signoff sim --at rscale=...`, because signoff refuses a parameter that the deck's
-own text does not name, although the cells use it. The afe and psrr benches are held at `chwire = 1`
-and the psrr bench at `aggr_mvpp = 35` with `--at`, since other rows would add those parameter points.
+own text does not name, although the cells use it. The afe, psrr, model and lane benches are held at
+`chwire = 1` and the last three at `aggr_mvpp = 35` with `--at`, since other rows would add those
+parameter points. The model and lane benches take the time steps and ngspice options of the locked
+corner with the same process, so a crossing on ff devices runs as fast does and one on ss as slow.
 Before its figures are used, each run's header is compared with its corner's process, supply,
 temperature, rscale, cscale, chwire and aggr_mvpp.
 
-You run everything with `make crossed CROSSED_PSRR=1`, one bench at one corner at a time with one
-ngspice thread.
-These runs took 57.2 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5a2dd11, 5a2dd11-dirty, 755855a, 85397ee, bb46999, bb6ab20.
+You run everything with `make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1`, one bench at one
+corner at a time with one ngspice thread. A model run takes about 4 CPU minutes and a lane run about 8.
+These runs took 90.8 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5632d49, 5a2dd11, 5a2dd11-dirty, 6b99d9b, 6b99d9b-dirty, 755855a, 85397ee, bb46999, bb6ab20.
 
 A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,
 signoff sim applies every row of a bench at the corner given, including the rows that CI reads at
@@ -143,33 +147,34 @@ Made by:
 
 | Figure | Limit | typ | slow | fast | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| `order_errors` | at most 0 (demux_order) | 0 | 0 | 0 | 0 | 0 | 0 | no run |
-| `checked_bits` | at least 80 (demux_checked) | 120 | 110 | 120 | 120 | 120 | 120 | no run |
-| `checked_data_bits` |  | 96 | 88 | 96 | 96 | 96 | 96 | no run |
-| `checked_error_bits` |  | 24 | 22 | 24 | 24 | 24 | 24 | no run |
-| `slicer_errors` |  | 0 | 0 | 0 | 0 | 0 | 0 | no run |
-| `retime_errors` |  | 0 | 0 | 0 | 0 | 0 | 0 | no run |
-| `latency_ps` |  | 1336 | 1356 | 1322 | 1346 | 1332 | 1351 | no run |
-| `valid_before_clkq_ps` |  | 335.7 | 340.8 | 332.3 | 338.2 | 335.2 | 340 | no run |
-| `held_after_clkq_ps` |  | 302.6 | 297 | 306.6 | 299.6 | 303.4 | 298.1 | no run |
-| `capture_setup_ps` |  | 112.5 | 95.2 | 124.7 | 103.7 | 114.8 | 99.1 | no run |
-| `capture_hold_ps` |  | 189.1 | 200.2 | 181.4 | 195.4 | 187 | 197.2 | no run |
-| `retime_setup_ps` |  | 62.4 | 55.5 | 67.2 | 57.7 | 64.2 | 57.8 | no run |
-| `retime_hold_ps` |  | 94.5 | 100.5 | 90.5 | 98.5 | 93 | 98.6 | no run |
-| `power_uw` |  | 64.1 | 57.6 | 74.1 | 54.7 | 62.3 | 52.9 | no run |
-| `cin_clk0_ff` |  | 0.233 | 0.206 | 0.272 | 0.201 | 0.266 | 0.206 | no run |
-| `cin_clk90_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | no run |
-| `cin_clk180_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | no run |
-| `cin_clk270_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | no run |
+| `order_errors` | at most 0 (demux_order) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `checked_bits` | at least 80 (demux_checked) | 120 | 110 | 120 | 120 | 120 | 120 | 120 |
+| `checked_data_bits` |  | 96 | 88 | 96 | 96 | 96 | 96 | 96 |
+| `checked_error_bits` |  | 24 | 22 | 24 | 24 | 24 | 24 | 24 |
+| `slicer_errors` |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `retime_errors` |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `latency_ps` |  | 1336 | 1356 | 1322 | 1346 | 1332 | 1351 | 1324 |
+| `valid_before_clkq_ps` |  | 335.7 | 340.8 | 332.3 | 338.2 | 335.2 | 340 | 332.7 |
+| `held_after_clkq_ps` |  | 302.6 | 297 | 306.6 | 299.6 | 303.4 | 298.1 | 306.1 |
+| `capture_setup_ps` |  | 112.5 | 95.2 | 124.7 | 103.7 | 114.8 | 99.1 | 122.6 |
+| `capture_hold_ps` |  | 189.1 | 200.2 | 181.4 | 195.4 | 187 | 197.2 | 182.9 |
+| `retime_setup_ps` |  | 62.4 | 55.5 | 67.2 | 57.7 | 64.2 | 57.8 | 66.1 |
+| `retime_hold_ps` |  | 94.5 | 100.5 | 90.5 | 98.5 | 93 | 98.6 | 91.4 |
+| `power_uw` |  | 64.1 | 57.6 | 74.1 | 54.7 | 62.3 | 52.9 | 79.5 |
+| `cin_clk0_ff` |  | 0.233 | 0.206 | 0.272 | 0.201 | 0.266 | 0.206 | 0.273 |
+| `cin_clk90_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | 0.272 |
+| `cin_clk180_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | 0.273 |
+| `cin_clk270_ff` |  | 0.232 | 0.206 | 0.273 | 0.201 | 0.266 | 0.206 | 0.272 |
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 755855a, 2.42 CPU minutes
-- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit 755855a, 2.24 CPU minutes
-- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit bb46999, 2.82 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit bb46999, 2.70 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 85397ee, 2.40 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 85397ee, 2.27 CPU minutes
+- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 6b99d9b, 2.71 CPU minutes
+- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit 6b99d9b-dirty, 2.23 CPU minutes
+- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 5632d49, 2.37 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 5632d49, 2.56 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 5632d49, 2.47 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 5632d49, 2.11 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml demux --corner ff_rc_high -j 1 --out build/crossed/demux/ff_rc_high` on commit 5632d49, 2.28 CPU minutes
 
 ### supply
 
@@ -228,6 +233,226 @@ Made by:
 - ss_cold: `signoff sim corners/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 170a8be-dirty, 0.99 CPU minutes
 - ss_rc_low: `signoff sim corners/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit bb6ab20, 0.48 CPU minutes
 
+### model
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| `pulse_peak_mv` |  | 446.9 | 228.7 | 73.28 | 1021 |
+| `pulse_peak_ps` |  | 119 | 113.5 | 117.5 | 113 |
+| `pulse_large_peak_mv` |  | 327.9 | 214.1 | 72.86 | 341.4 |
+| `compression_limit_mv` |  | 205.3 | 250.4 | 203.7 | 171.5 |
+| `compression_db` | at least -1 (compression) | **-2.691** | -0.5756 | -0.0491 | **-9.516** |
+| `level_mv` |  | 163.5 | 107 | 36.25 | 170.6 |
+| `afe_zt_dbohm` |  | 73.39 | 67.24 | 57.88 | 80.36 |
+| `afe_noise_mv_rms_to_9g375` |  | 8.698 | 7.092 | 3.428 | 15.85 |
+| `afe_noise_mv_rms_to_20g` |  | 12.94 | 10.54 | 4.989 | 24.39 |
+| `afe_noise_mv_rms_to_60g` |  | 16.16 | 14.04 | 6.998 | 29.16 |
+| `afe_noise_mv_rms` |  | 16.44 | 14.56 | 7.407 | 29.47 |
+| `afe_noise_mv_rms_above_20g` |  | 10.14 | 10.04 | 5.475 | 16.54 |
+| `afe_noise_ua_rms` |  | 3.518 | 6.328 | 9.46 | 2.829 |
+| `afe_supply_gain_db` |  | -34.61 | -37.07 | -54.69 | -29.58 |
+| `data_slicer_sample_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
+| `data_slicer_sample_rise_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
+| `data_slicer_sample_fall_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
+| `data_slicer_step_mv` |  | 2.518 | 1.707 | 1.569 | 2.793 |
+| `data_slicer_offset_mv` |  | 0.1224 | 0.1224 | 0.1224 | 0.1224 |
+| `data_slicer_threshold_112_mv` |  | -40.41 | -27.43 | -25.22 | -44.82 |
+| `data_slicer_threshold_144_mv` |  | 40.16 | 27.18 | 24.98 | 44.57 |
+| `error_slicer_sample_ps` |  | 8.367 | 6.122 | 8.163 | 5.714 |
+| `error_slicer_sample_rise_ps` |  | 8.367 | 6.327 | 8.367 | 5.918 |
+| `error_slicer_sample_fall_ps` |  | 8.367 | 5.918 | 7.959 | 5.51 |
+| `error_slicer_step_mv` |  | 6.14 | 7.158 | 6.87 | 7.891 |
+| `error_slicer_offset_mv` |  | 2.286 | 3.429 | 3.265 | 5.388 |
+| `error_slicer_threshold_128_mv` |  | -2.286 | -3.429 | -3.265 | -5.388 |
+| `error_slicer_threshold_145_mv` |  | 132.6 | not printed | not printed | not printed |
+| `error_slicer_threshold_161_mv` |  | 200.3 | not printed | not printed | not printed |
+| `sample_resolution_ps` |  | 0.4082 | 0.4082 | 0.4082 | 0.4082 |
+| `threshold_resolution_mv` |  | 1.712 | 1.431 | 1.102 | 1.759 |
+| `cpu_s` |  | 47.06 | 47.8 | 47.61 | 45.71 |
+| `front_end_ma` |  | 6.282 | 14 | 10.49 | 11.89 |
+| `loaded_cpu_s` |  | 89.85 | 89.41 | 71.56 | 84.15 |
+| `loaded_die_pp_mv` |  | 53.11 | 64.17 | 64.29 | 53.86 |
+| `clock_displacement_residual_ps` |  | 0.4849 | 0.3975 | 0.2225 | 0.5558 |
+| `clock_held_residual_ps` |  | 1.344 | 0.3121 | 0.9698 | 0.6906 |
+| `clock_load_correction_ps` |  | -2.26 | -3.447 | -2.649 | -2.845 |
+| `clock_displacement_ps_per_mv` |  | -0.06729 | -0.05559 | -0.09407 | -0.04853 |
+| `clock_displacement_previous_ps_per_mv` |  | 0.02854 | 0.08539 | 0.0791 | 0.05447 |
+| `clock_judged_edges` |  | 7 | 7 | 7 | 7 |
+| `clock_model_displacement_ps_pp` |  | 1.883 | 2.638 | 3.024 | 2.101 |
+| `clock_measured_displacement_ps_pp` |  | 2.262 | 2.579 | 3.511 | 1.411 |
+| `clock_model_error_pct` | at most 20 (clock_model_error_pct) | 16.74 | 2.299 | 13.88 | **48.93** |
+| `pi_inl_ui` |  | 0.07674 | 0.0432 | 0.03731 | 0.06844 |
+| `pi_code` |  | 49 | 53 | 17 | 51 |
+| `pi_residual_ps` |  | 0.1067 | 0.6913 | -0.6153 | 0.8809 |
+| `level_code` | at least 26 and at most 230 (level_code) | 152 | 141 | 133 | 144 |
+| `pi_table_step_ps` |  | 5.007 | 5.016 | 5.01 | 5.001 |
+| `error_step_at_level_mv` |  | 6.854 | 8.518 | 7.662 | 11.01 |
+| `noise_eye_width_ui` | at least 0.52 (noise_eye_width) | 0.7625 | 0.6 | **0** | 0.7875 |
+| `sensitivity_uapp` | at most 45 (sensitivity, stretch) | **52.91** | **90.2** | **149.5** | 40.73 |
+| `sensitivity_noise_mv` |  | 16.44 | 14.56 | 7.407 | 29.47 |
+| `sensitivity_input_noise_ua` |  | 3.518 | 6.328 | 9.46 | 2.829 |
+| `sensitivity_jitter_ps` |  | 0.5 | 0.5 | 0.5 | 0.5 |
+| `model_eye_height_mv` |  | 318.9 | 208.7 | 66.82 | 341.1 |
+| `model_eye_width_ui` |  | 0.9688 | 0.9688 | 0.9625 | 0.975 |
+| `model_cpu_min` |  | 3.41 | 3.158 | 2.959 | 3.274 |
+| `jtol_prbs_locked` |  | 1 | 1 | 1 | 1 |
+| `jtol_errors` | at most 0 (jtol) | 0 | 0 | **21** | **6.551e+04** |
+| `jtol_model_errors` |  | 0 | 0 | 21 | 1200 |
+| `jtol_bits` | at least 1e+06 (jtol_bits) | 1e+06 | 1e+06 | 1e+06 | 1e+06 |
+| `jtol_lock_word` |  | 3309 | 3298 | 3583 | 2788 |
+| `jtol_kp_shift` |  | 0 | 0 | 0 | 0 |
+| `jtol_ki_shift` |  | 2 | 2 | 2 | 2 |
+| `jtol_peak_phase_error_ui` |  | 0.3666 | 0.3892 | 0.3535 | 0.5006 |
+| `jtol_margin_d0_ui` |  | 0.001031 | -0.06104 | -1.333 | -0.1223 |
+| `jtol_margin_d1_ui` |  | 0.01521 | -0.05916 | -1.334 | -0.1223 |
+| `jtol_margin_d2_ui` |  | -0.001987 | -0.05235 | -1.337 | -0.1224 |
+| `jtol_margin_d3_ui` |  | 0.01285 | -0.06056 | -1.331 | -0.1222 |
+| `jtol_margin_ui` | at least 0.03 (jtol_margin_ui) | **-0.001987** | **-0.06104** | **-1.337** | **-0.1224** |
+| `dither_steps_pp` |  | 3 | 3 | 3 | 6 |
+| `jtol_cpu_min` |  | 0.6493 | 0.6677 | 0.7019 | 0.6685 |
+| `error_slicer_threshold_139_mv` |  | not printed | 95.51 | not printed | not printed |
+| `error_slicer_threshold_155_mv` |  | not printed | 189.8 | not printed | not printed |
+| `error_slicer_threshold_132_mv` |  | not printed | not printed | 28.44 | not printed |
+| `error_slicer_threshold_148_mv` |  | not printed | not printed | 134.1 | not printed |
+| `error_slicer_threshold_146_mv` |  | not printed | not printed | not printed | 192.9 |
+| `error_slicer_threshold_162_mv` |  | not printed | not printed | not printed | 262.9 |
+
+Made by:
+
+- ss_cold: `signoff sim corners/crossed.toml model --corner ss_cold --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_cold` on commit 6b99d9b, 4.10 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml model --corner ff_hot_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_hot_low` on commit 6b99d9b-dirty, 3.87 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml model --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_rc_low` on commit 5632d49, 3.70 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml model --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_rc_high` on commit 5632d49, 3.98 CPU minutes
+
+### lane
+
+| Figure | Limit | ss_rc_low | ff_rc_high |
+|---|---|---|---|
+| `pulse_peak_mv` |  | 73.28 | 1021 |
+| `pulse_peak_ps` |  | 117.5 | 113 |
+| `pulse_large_peak_mv` |  | 72.86 | 341.4 |
+| `compression_limit_mv` |  | 203.7 | 171.5 |
+| `compression_db` |  | -0.0491 | -9.516 |
+| `level_mv` |  | 36.25 | 170.6 |
+| `afe_zt_dbohm` |  | 57.88 | 80.36 |
+| `afe_noise_mv_rms_to_9g375` |  | 3.428 | 15.85 |
+| `afe_noise_mv_rms_to_20g` |  | 4.989 | 24.39 |
+| `afe_noise_mv_rms_to_60g` |  | 6.998 | 29.16 |
+| `afe_noise_mv_rms` |  | 7.407 | 29.47 |
+| `afe_noise_mv_rms_above_20g` |  | 5.475 | 16.54 |
+| `afe_noise_ua_rms` |  | 9.46 | 2.829 |
+| `afe_supply_gain_db` |  | -54.69 | -29.58 |
+| `data_slicer_sample_ps` |  | 5.918 | 3.878 |
+| `data_slicer_sample_rise_ps` |  | 5.918 | 3.878 |
+| `data_slicer_sample_fall_ps` |  | 5.918 | 3.878 |
+| `data_slicer_step_mv` |  | 1.569 | 2.793 |
+| `data_slicer_offset_mv` |  | 0.1224 | 0.1224 |
+| `data_slicer_threshold_112_mv` |  | -25.22 | -44.82 |
+| `data_slicer_threshold_144_mv` |  | 24.98 | 44.57 |
+| `error_slicer_sample_ps` |  | 8.163 | 5.714 |
+| `error_slicer_sample_rise_ps` |  | 8.367 | 5.918 |
+| `error_slicer_sample_fall_ps` |  | 7.959 | 5.51 |
+| `error_slicer_step_mv` |  | 6.87 | 7.891 |
+| `error_slicer_offset_mv` |  | 3.265 | 5.388 |
+| `error_slicer_threshold_128_mv` |  | -3.265 | -5.388 |
+| `error_slicer_threshold_132_mv` |  | 28.44 | not printed |
+| `error_slicer_threshold_148_mv` |  | 134.1 | not printed |
+| `sample_resolution_ps` |  | 0.4082 | 0.4082 |
+| `threshold_resolution_mv` |  | 1.102 | 1.759 |
+| `cpu_s` |  | 44 | 46.26 |
+| `front_end_ma` |  | 10.49 | 11.89 |
+| `loaded_cpu_s` |  | 72.61 | 85.77 |
+| `loaded_die_pp_mv` |  | 64.29 | 53.86 |
+| `clock_displacement_residual_ps` |  | 0.2225 | 0.5558 |
+| `clock_held_residual_ps` |  | 0.9698 | 0.6906 |
+| `clock_load_correction_ps` |  | -2.649 | -2.845 |
+| `clock_displacement_ps_per_mv` |  | -0.09407 | -0.04853 |
+| `clock_displacement_previous_ps_per_mv` |  | 0.0791 | 0.05447 |
+| `clock_judged_edges` |  | 7 | 7 |
+| `clock_model_displacement_ps_pp` |  | 3.024 | 2.101 |
+| `clock_measured_displacement_ps_pp` |  | 3.511 | 1.411 |
+| `clock_model_error_pct` |  | 13.88 | 48.93 |
+| `pi_inl_ui` |  | 0.03731 | 0.06844 |
+| `pi_code` |  | 17 | 51 |
+| `pi_residual_ps` |  | -0.6153 | 0.8809 |
+| `level_code` |  | 133 | 144 |
+| `pi_table_step_ps` |  | 5.01 | 5.001 |
+| `error_step_at_level_mv` |  | 7.662 | 11.01 |
+| `noise_eye_width_ui` |  | 0 | 0.7875 |
+| `sensitivity_uapp` |  | 149.5 | 40.73 |
+| `sensitivity_noise_mv` |  | 7.407 | 29.47 |
+| `sensitivity_input_noise_ua` |  | 9.46 | 2.829 |
+| `sensitivity_jitter_ps` |  | 0.5 | 0.5 |
+| `model_eye_height_mv` |  | 66.82 | 341.1 |
+| `model_eye_width_ui` |  | 0.9625 | 0.975 |
+| `model_cpu_min` |  | 2.79 | 3.353 |
+| `logic_code` |  | 2 | 61 |
+| `logic_code_q` |  | 18 | 13 |
+| `logic_code_mean_check` |  | 1.891 | 60.69 |
+| `logic_trim0` |  | 128 | 128 |
+| `logic_trim1` |  | 128 | 128 |
+| `logic_trim2` |  | 128 | 128 |
+| `logic_trim3` |  | 127 | 127 |
+| `logic_error_trim` |  | 128 | 128 |
+| `logic_error_code` |  | 134 | 143 |
+| `logic_cal_timeouts` |  | 0 | 0 |
+| `logic_words_to_tracking` |  | 2811 | 2736 |
+| `choice_code` |  | 17 | 51 |
+| `choice_trim` |  | 128 | 128 |
+| `choice_error_code` |  | 133 | 144 |
+| `bring_up_cpu_s` |  | 11.68 | 13.95 |
+| `lane_cpu_s_per_bit` |  | 1.508 | 1.571 |
+| `lane_points_per_bit` |  | 51.58 | 57.86 |
+| `lane_iterations_per_point` |  | 3.841 | 3.632 |
+| `errors` | at most 0 (prbs_corners, prbs_typ) | 0 | 0 |
+| `bits` | at least 127 (prbs_bits) | 127 | 127 |
+| `latency_ps` |  | 1461 | 1411 |
+| `model_bit_mismatches` |  | 0 | 0 |
+| `model_bits_compared` |  | 127 | 127 |
+| `photocurrent_uapp` | at most 100 (photocurrent) | 100 | 100 |
+| `photodiode_uapp` |  | 100.3 | 100.2 |
+| `supply_noise_mvpp` | at least 35 (supply_noise) | 35 | 35 |
+| `eye_height_mv` | at least 100 (eye_height) | **61.76** | 343.4 |
+| `eye_width_ui` | at least 0.55 (eye_width) | 0.975 | 0.9938 |
+| `eye_centre_ps` |  | 117.5 | 132 |
+| `eye_height_err_pct` | at most 20 (model_eye_height) | 8.202 | 0.6843 |
+| `eye_width_err_pct` | at most 20 (model_eye_width) | 1.282 | 1.887 |
+| `mean_first_mv` |  | 0.1883 | 1.262 |
+| `mean_last_mv` |  | 0.1803 | 1.206 |
+| `mean_apart_bits` |  | 22 | 22 |
+| `die_min_v` |  | 0.637 | 0.7077 |
+| `die_pp_mv` |  | 55.4 | 49.88 |
+| `energy_pj_per_bit` | at most 1.8 (energy) | 0.7932 | 0.9885 |
+| `sample_offset_ps` |  | -0.2398 | -1.828 |
+| `d0_threshold_mv` |  | -0.1224 | -0.1224 |
+| `d0_instants` |  | 32 | 32 |
+| `d0_before_ui` |  | 0.5598 | 0.2218 |
+| `d0_after_ui` |  | 0.3827 | 0.7298 |
+| `d0_min_mv` |  | 29.38 | 161.4 |
+| `d1_threshold_mv` |  | -0.1224 | -0.1224 |
+| `d1_instants` |  | 32 | 32 |
+| `d1_before_ui` |  | 0.5524 | 0.2243 |
+| `d1_after_ui` |  | 0.3821 | 0.7312 |
+| `d1_min_mv` |  | 29.11 | 156.7 |
+| `d2_threshold_mv` |  | -0.1224 | -0.1224 |
+| `d2_instants` |  | 31 | 31 |
+| `d2_before_ui` |  | 0.5532 | 0.2192 |
+| `d2_after_ui` |  | 0.3914 | 0.7362 |
+| `d2_min_mv` |  | 29.85 | 159 |
+| `d3_threshold_mv` |  | -1.691 | -2.916 |
+| `d3_instants` |  | 32 | 31 |
+| `d3_before_ui` |  | 0.5475 | 0.2329 |
+| `d3_after_ui` |  | 0.3775 | 0.7311 |
+| `d3_min_mv` |  | 28.23 | 155.4 |
+| `sampling_margin_ui` | at least 0.25 (sampling_margin_ui) | 0.3775 | **0.2192** |
+| `error_slicer_threshold_146_mv` |  | not printed | 192.9 |
+| `error_slicer_threshold_162_mv` |  | not printed | 262.9 |
+
+Made by:
+
+- ss_rc_low: `signoff sim corners/crossed.toml lane --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ss_rc_low` on commit 5632d49, 7.64 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml lane --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ff_rc_high` on commit 5632d49, 8.44 CPU minutes
+
 ## Misses
 
 - afe at ss_rc_low: `zt_dbohm` = 57.88 misses transimpedance, ch_wire2x_transimpedance, transimpedance_every_corner
@@ -239,7 +464,22 @@ Made by:
 - afe at ff_rc_high: `supply_gain_db` = -29.58 misses afe_supply_gain
 - psrr at ss_cold: `psrr_db` = 15.61 misses psrr, ch_wire2x_psrr, psrr_every_corner
 - psrr at ss_rc_low: `psrr_db` = 23.41 misses psrr, ch_wire2x_psrr, psrr_every_corner
+- model at ss_cold: `compression_db` = -2.691 misses compression
+- model at ff_rc_high: `compression_db` = -9.516 misses compression
+- model at ff_rc_high: `clock_model_error_pct` = 48.93 misses clock_model_error_pct
+- model at ss_rc_low: `noise_eye_width_ui` = 0 misses noise_eye_width
+- model at ss_cold: `sensitivity_uapp` = 52.91 misses sensitivity
+- model at ff_hot_low: `sensitivity_uapp` = 90.2 misses sensitivity
+- model at ss_rc_low: `sensitivity_uapp` = 149.5 misses sensitivity
+- model at ss_rc_low: `jtol_errors` = 21 misses jtol, ch_wire2x_jtol
+- model at ff_rc_high: `jtol_errors` = 6.551e+04 misses jtol, ch_wire2x_jtol
+- model at ss_cold: `jtol_margin_ui` = -0.001987 misses jtol_margin_ui
+- model at ff_hot_low: `jtol_margin_ui` = -0.06104 misses jtol_margin_ui
+- model at ss_rc_low: `jtol_margin_ui` = -1.337 misses jtol_margin_ui
+- model at ff_rc_high: `jtol_margin_ui` = -0.1224 misses jtol_margin_ui
+- lane at ss_rc_low: `eye_height_mv` = 61.76 misses eye_height, ch_wire2x_eye_height, eye_height_every_corner
+- lane at ff_rc_high: `sampling_margin_ui` = 0.2192 misses sampling_margin_ui
 
 ## Runs without figures
 
-- demux at ff_rc_high: unreadable figure 'ngspice: Error: Transient op failed'
+- none
