@@ -31,7 +31,7 @@ temperature, rscale, cscale, chwire and aggr_mvpp.
 
 You run everything with `make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1`, one bench at one
 corner at a time with one ngspice thread. A model run takes about 4 CPU minutes and a lane run about 8.
-These runs took 90.8 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5632d49, 5a2dd11, 5a2dd11-dirty, 6b99d9b, 6b99d9b-dirty, 755855a, 85397ee, bb46999, bb6ab20.
+These runs took 90.9 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5632d49, 5a2dd11, 5a2dd11-dirty, 6b99d9b, 755855a, 85397ee, bb46999, bb6ab20, dc87196.
 
 A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,
 signoff sim applies every row of a bench at the corner given, including the rows that CI reads at
@@ -169,7 +169,7 @@ Made by:
 Made by:
 
 - typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 6b99d9b, 2.71 CPU minutes
-- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit 6b99d9b-dirty, 2.23 CPU minutes
+- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit dc87196, 2.32 CPU minutes
 - fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 5632d49, 2.37 CPU minutes
 - ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 5632d49, 2.56 CPU minutes
 - ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 5632d49, 2.47 CPU minutes
@@ -268,9 +268,9 @@ Made by:
 | `error_slicer_threshold_161_mv` |  | 200.3 | not printed | not printed | not printed |
 | `sample_resolution_ps` |  | 0.4082 | 0.4082 | 0.4082 | 0.4082 |
 | `threshold_resolution_mv` |  | 1.712 | 1.431 | 1.102 | 1.759 |
-| `cpu_s` |  | 47.06 | 47.8 | 47.61 | 45.71 |
+| `cpu_s` |  | 47.06 | 47.96 | 47.61 | 45.71 |
 | `front_end_ma` |  | 6.282 | 14 | 10.49 | 11.89 |
-| `loaded_cpu_s` |  | 89.85 | 89.41 | 71.56 | 84.15 |
+| `loaded_cpu_s` |  | 89.85 | 84.6 | 71.56 | 84.15 |
 | `loaded_die_pp_mv` |  | 53.11 | 64.17 | 64.29 | 53.86 |
 | `clock_displacement_residual_ps` |  | 0.4849 | 0.3975 | 0.2225 | 0.5558 |
 | `clock_held_residual_ps` |  | 1.344 | 0.3121 | 0.9698 | 0.6906 |
@@ -294,7 +294,7 @@ Made by:
 | `sensitivity_jitter_ps` |  | 0.5 | 0.5 | 0.5 | 0.5 |
 | `model_eye_height_mv` |  | 318.9 | 208.7 | 66.82 | 341.1 |
 | `model_eye_width_ui` |  | 0.9688 | 0.9688 | 0.9625 | 0.975 |
-| `model_cpu_min` |  | 3.41 | 3.158 | 2.959 | 3.274 |
+| `model_cpu_min` |  | 3.41 | 3.097 | 2.959 | 3.274 |
 | `jtol_prbs_locked` |  | 1 | 1 | 1 | 1 |
 | `jtol_errors` | at most 0 (jtol) | 0 | 0 | **21** | **6.551e+04** |
 | `jtol_model_errors` |  | 0 | 0 | 21 | 1200 |
@@ -309,7 +309,7 @@ Made by:
 | `jtol_margin_d3_ui` |  | 0.01285 | -0.06056 | -1.331 | -0.1222 |
 | `jtol_margin_ui` | at least 0.03 (jtol_margin_ui) | **-0.001987** | **-0.06104** | **-1.337** | **-0.1224** |
 | `dither_steps_pp` |  | 3 | 3 | 3 | 6 |
-| `jtol_cpu_min` |  | 0.6493 | 0.6677 | 0.7019 | 0.6685 |
+| `jtol_cpu_min` |  | 0.6493 | 0.6652 | 0.7019 | 0.6685 |
 | `error_slicer_threshold_139_mv` |  | not printed | 95.51 | not printed | not printed |
 | `error_slicer_threshold_155_mv` |  | not printed | 189.8 | not printed | not printed |
 | `error_slicer_threshold_132_mv` |  | not printed | not printed | 28.44 | not printed |
@@ -320,7 +320,7 @@ Made by:
 Made by:
 
 - ss_cold: `signoff sim corners/crossed.toml model --corner ss_cold --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_cold` on commit 6b99d9b, 4.10 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml model --corner ff_hot_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_hot_low` on commit 6b99d9b-dirty, 3.87 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml model --corner ff_hot_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_hot_low` on commit dc87196, 3.81 CPU minutes
 - ss_rc_low: `signoff sim corners/crossed.toml model --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_rc_low` on commit 5632d49, 3.70 CPU minutes
 - ff_rc_high: `signoff sim corners/crossed.toml model --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_rc_high` on commit 5632d49, 3.98 CPU minutes
 

@@ -293,3 +293,6 @@ With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF f
 
 ## demux bench: a start for the operating point
 The demux bench now gives Newton a start from the clocks' state at t = 0 with `.nodeset`: the bench clock drivers and the demux's phase receivers and register clocks low, the slicers in precharge and their trim reference nodes at 350 mV. Operating points of the ff_rc_high deck (ff, 0.735 V, -40 °C, C +10%) were tried with rscale from 1.13 to 1.25 before the choice. The trim reference nodes alone converged at 1.15 but failed at 1.2. A 1e9 ohm shunt on every node failed gmin stepping at 1.2, where source stepping then found the point. The reference nodes together with each slicer's latch set to the decision on its input at t = 0 failed at 1.15, and the chosen set with the slicers' trim loop nodes added failed at 1.13 and 1.2. The chosen set converged at every rscale tried. At slow and fast it leaves the operating point unchanged within 1 mV. At typ, gmin stepping had set two of the five slicer latches, which now start at their balance point as all five do at slow and fast. The first clock edge decides them, and the bench's figures at typ equal those of the CI run on commit f324828.
+
+## lane: the R and C crossings on transistors
+The lane bench was run at ss with R and C low (ss_rc_low) and at ff with R and C high (ff_rc_high) through `make crossed` on commit 6b99d9b. Both runs made 0 errors in 127 bits, and the model decided every judged bit as the transistors did. At ss_rc_low the eye read 61.8 mV and 0.975 UI, against the 100 mV eye height row, with the front end's transimpedance at 57.9 dBΩ (see the note on the Cherry-Hooper gain). At ff_rc_high the eye read 343.4 mV and 0.994 UI, but the smallest time from a data slicer's instant to a crossing was 0.219 UI, against the 0.25 UI sampling margin row, with the logic's I code at 61 where the model stage chose 51. The model bench at the four crossings (`make crossed`, with the same bench code) made 21 errors in the jitter case at ss_rc_low, and 1200 on the model at ff_rc_high (the checker's count read 65512, peak phase error 0.50 UI), and none at ss_cold or ff_hot_low. No fix yet.
