@@ -126,16 +126,19 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 ### Crossed corners
 
 The locked corners pair ss devices with high resistors and capacitors and ff devices with low ones.
-`make crossed CROSSED_PSRR=1` runs every block's deck bench, outside CI, at the four crossings that
+`make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1` runs every block's deck bench and the model
+bench, outside CI, at the four crossings that
 the specification's ranges also allow (ss at 0.665 V and -40 °C, ff at 0.665 V and 100 °C, and each
-process with the passives the other way), and writes `doc/crossed_corners.md`. The loop bench was
-run at the same crossings. These failed:
+process with the passives the other way), and the lane at the two crossings of the passives, with
+the time steps of the locked corner of the same process, and writes `doc/crossed_corners.md`. The
+loop bench was run at the same crossings. These failed:
 
 | Crossing | What failed | Where it stands |
 |---|---|---|
-| ss, R -15%, C -10% | transimpedance 57.9 dBΩ against 66, because the pairs' gm rises less than the tails' 1/R current; the model bench there made 15 errors in the jitter case (commit abd52ad) | `crossed-gain` in `signoff/pending` |
-| ff, R +15%, C +10% | transimpedance 80.4 dBΩ and 9.5 dB of compression; the model bench made 1239 errors in the jitter case (commit abd52ad) | `crossed-gain` |
-| ff, R +15%, C +10% | the demux bench finds no operating point | `crossed-demux` |
+| ss, R -15%, C -10% | transimpedance 57.9 dBΩ against 66, because the pairs' gm rises less than the tails' 1/R current; the model bench made 21 errors in the jitter case, and the lane 0 errors in 127 bits with a 61.8 mV eye against 100 (commit 6b99d9b) | `crossed-gain` in `signoff/pending` |
+| ff, R +15%, C +10% | transimpedance 80.4 dBΩ and 9.5 dB of compression; the model bench made 1200 errors in the jitter case, and the lane 0 errors with a sampling margin of 0.219 UI against 0.25 (commit 6b99d9b) | `crossed-gain` |
+| ss, -40 °C | 2.69 dB of compression in the model bench | the pending compression row |
+| ff, R +15%, C +10% | the demux bench found no operating point | mended with a start from the clocks' state at t = 0, 0 bits out of order at every corner |
 | ss, -40 °C and ff, R and C high | supply to slicer input -34.6 and -29.6 dB, psrr 15.6 dB at ss -40 °C | the pending afe_supply_gain and psrr rows |
 | ss, -40 °C and ff, R and C high | the photodiode source loop's modulus margin 0.762 and 0.746 | mended (Csp doubled), then 0.849 and 0.837 |
 | ss, -40 °C and ff, R and C high | one backward interpolator step | gone with a receiver pair for each interpolator |
@@ -365,7 +368,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | `make lint` | runs Verilator and Yosys on the logic in `rtl/` and fails on any warning |
 | `make plots EYE_RUNS="typ=folder slow=folder fast=folder" BATHTUB_RUN=folder` | redraws `doc/channel.png`, the eyes from lane run folders and the bathtub from a model bench run folder at slow |
 | `make corners` | runs the whole table at every locked corner and records it by corner in `doc/corners.md` (`make corners-record CORNERS_RUN=folder` records a run made elsewhere) |
-| `make crossed CROSSED_PSRR=1` | runs every block's deck bench at the four crossed corners, outside CI, into `doc/crossed_corners.md` |
+| `make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1` | runs every block's deck bench and the model bench at the four crossed corners and the lane at the two crossings of the passives, outside CI, into `doc/crossed_corners.md` |
 | `make datasheet DATASHEET_RUN=folder DATASHEET_COMMAND="..."` | writes the results table of `doc/datasheet.md` between its markers from a sign-off run: every row at every corner with its margin, status and source |
 | `python3 -m dumrx.headroom --doc doc/headroom.md --run folder ...` | writes `doc/headroom.md` from headroom bench runs |
 | `python3 -m dumrx.plots --training folder` | redraws `doc/training_typ.png` from a logic bench run's `cosim` folder |

@@ -292,7 +292,8 @@ The mismatched lane's model now takes each slicer's trim step as the secant from
 With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF from vbn to vss), which met the reference loops' modulus margin, the fast lane read an eye of 178.7 mV against the model's 296.6 mV, so model_eye_height missed at 66% (lane bench at fast on commit 3bbd5cc, no error in 127 bits). The same deck with the gain stage of commit 069128a, the reference at eight times, read 301.1 mV, and with the former clock path instead 179.8 mV, so the reference alone made the difference. The pulse benches on a quiet supply had not moved. In the lane the output swing of the larger reference started at ±180 mV and sank to ±136 to ±150 mV over the run, where the former one held ±167 mV, so its current drifted with the die supply's steps and the clocks' start, over times near the reference's own settling (450 to 580 ns in the loop bench's start-up transient). The reference is back at eight times, and the reference loops' modulus margin (0.39) stands in `signoff/pending`.
 
 ## headroom: self-cascode source-side devices below their saturation voltage
-The headroom bench (commit aa5954c) puts the source-side device of every self-cascode under the model's saturation voltage at every corner. The gain stages' tails sit 64 to 66 mV under at slow, 49 to 52 mV at typ and 39 to 41 mV at fast, the tail references (Mr6) 58, 49 and 39 mV under, the PMOS reference copies (Mr3 to Mr5) 39 to 43 mV under at slow, and the bias block's output mirrors 72 to 79 mV under at slow and up to 34 mV at fast. A drain-side device two or four times as wide on the same gate leaves the source-side device's drain only 40 to 105 mV above its source, against a vdssat of 80 to 180 mV, so the pair works as one long device whose output resistance comes from the drain-side device alone. A hand sweep of one 280-fin nmos_slvt at the slow tail's gate voltage (0.270 V) gave gm/gds of 4.7 at vds equal to its vdssat (127 mV) and 0.9 at the tail's 61 mV. At slow the tails' drain-side devices are also 5 to 25 mV under, the bias block's gain-stage outputs 26 mV, because the stages' bias lines stand near 0.45 V, and the slicers' pass devices 129 to 172 mV. This is not fixed yet, and the row headroom_margin fails.
+The headroom bench (commit aa5954c) puts the source-side device of every self-cascode under the model's saturation voltage at every corner. The gain stages' tails sit 64 to 66 mV under at slow, 49 to 52 mV at typ and 39 to 41 mV at fast, the tail references (Mr6) 58, 49 and 39 mV under, the PMOS reference copies (Mr3 to Mr5) 39 to 43 mV under at slow, and the bias block's output mirrors 72 to 79 mV under at slow and up to 34 mV at fast. A drain-side device two or four times as wide on the same gate leaves the source-side device's drain only 40 to 105 mV above its source, against a vdssat of 80 to 180 mV, so the pair works as one long device whose output resistance comes from the drain-side device alone. A hand sweep of one 280-fin nmos_slvt at the slow tail's gate voltage (0.270 V) gave gm/gds of 4.7 at vds equal to its vdssat (127 mV) and 0.9 at the tail's 61 mV. At slow the tails' drain-side devices are also 5 to 25 mV under, the bias block's gain-stage outputs 26 mV, because the stages' bias lines stand near 0.45 V, and the slicers' pass devices 129 to 172 mV, which are low-drop pass devices in triode by design and are left out of the row. This is not fixed yet, and the row headroom_margin fails.
+
 ## demux bench: a start for the operating point
 The demux bench now gives Newton a start from the clocks' state at t = 0 with `.nodeset`: the bench clock drivers and the demux's phase receivers and register clocks low, the slicers in precharge and their trim reference nodes at 350 mV. Operating points of the ff_rc_high deck (ff, 0.735 V, -40 °C, C +10%) were tried with rscale from 1.13 to 1.25 before the choice. The trim reference nodes alone converged at 1.15 but failed at 1.2. A 1e9 ohm shunt on every node failed gmin stepping at 1.2, where source stepping then found the point. The reference nodes together with each slicer's latch set to the decision on its input at t = 0 failed at 1.15, and the chosen set with the slicers' trim loop nodes added failed at 1.13 and 1.2. The chosen set converged at every rscale tried. At slow and fast it leaves the operating point unchanged within 1 mV. At typ, gmin stepping had set two of the five slicer latches, which now start at their balance point as all five do at slow and fast. The first clock edge decides them, and the bench's figures at typ equal those of the CI run on commit f324828.
 
