@@ -785,6 +785,8 @@ detector-sign fault in the logic cannot yet be counted as caught. The jitter cas
 error in 1,000,000 bits at any corner.
 
 The specification's ranges also allow corners that cross the process against the resistors and
-capacitors. These run outside CI (`doc/crossed_corners.md`), and there the transimpedance, the
-supply rejection and the demux's operating point fail. The front end's group
-delay and the slicers' decision time are not measured in CI.
+capacitors. These run outside CI (`doc/crossed_corners.md`). There the transimpedance and the
+supply rejection miss their rows, and with the resistors crossed the model's jitter case makes 21
+and 1200 errors. The lane on transistors still makes no error in 127 bits at those two crossings, but
+its eye is 61.8 mV at ss with R and C low and its sampling margin 0.219 UI at ff with R and C high
+(commit 6b99d9b). The front end's group delay and the slicers' decision time are not measured in CI.
