@@ -181,12 +181,12 @@ def commit():
     return described.stdout.strip()
 
 
-def run_one(config, runs, bench, corner, scale, name):
+def run_one(config, runs, bench, corner, scale, name, described):
     """One signoff sim run; its output and a record of its command, exit, CPU and wall time go beside its folder."""
     runs = Path(runs)
     folder = runs / name
     argv = command(config, bench, corner, scale, folder)
-    record = {"bench": bench, "corner": corner, "scale": scale, "command": " ".join(argv), "commit": commit()}
+    record = {"bench": bench, "corner": corner, "scale": scale, "command": " ".join(argv), "commit": described}
     progress(f"{name}: {record['command']}")
 
     # CPU time from wait4, so that it holds signoff and every process it waited for
@@ -212,10 +212,13 @@ def run_set(config, runs, plan, scale=SCALE, jobs=2, record_name="set"):
     lock = threading.Lock()
     failed = []
 
+    # The commit is read once, at the start, because the worktree may change while the runs go on.
+    described = commit()
+
     def one(item):
         bench, corner = item
         name = run_name(bench, corner) if record_name == "set" else run_name(bench, corner, scale)
-        if not run_one(config, runs, bench, corner, scale, name):
+        if not run_one(config, runs, bench, corner, scale, name, described):
             with lock:
                 failed.append(name)
 
@@ -226,7 +229,7 @@ def run_set(config, runs, plan, scale=SCALE, jobs=2, record_name="set"):
         list(pool.map(one, order))
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    summary = {"started": started, "wall_s": round(time.monotonic() - start, 1), "cpu_s": round(cpu, 1),
+    summary = {"commit": described, "started": started, "wall_s": round(time.monotonic() - start, 1), "cpu_s": round(cpu, 1),
                "runs": len(order), "jobs": jobs, "failed": failed}
     (runs / f"{record_name}.json").write_text(json.dumps(summary, indent=1) + "\n")
     progress(f"{record_name}: {len(order)} runs, {cpu / 60:.1f} CPU minutes, {summary['wall_s'] / 60:.1f} min, "
