@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record crossed clean
+.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record crossed wire2x wire2x-record clean
 
 all: test
 
@@ -104,6 +104,27 @@ corners: signoff corners-record
 
 corners-record: venv
 	$(PYTHON) -m dumrx.corners --run $(CORNERS_RUN) --out doc/corners.md --command "$(CORNERS_COMMAND)"
+
+# Every bench whose netlist names chwire, at chwire = 2 at the corners its rows are judged at, two runs at a
+# time, then the afe and model benches at slow over chwire 1 to 3. The page doc/wire_loads.md compares each
+# row with a sign-off run's values.csv and doc/wire_margin.png plots the scan. WIRE2X_ONLY="--benches afe
+# --corners slow" reruns some benches in place and writes the page again. wire2x-record only writes the page
+# and the plot from existing runs.
+WIRE2X_RUNS ?= build/wire2x/set
+WIRE2X_SCAN ?= build/wire2x/scan
+WIRE2X_BASE ?= build/signoff/lane/spec/values.csv
+WIRE2X_BASE_NAME ?= the sign-off run whose values are in $(WIRE2X_BASE)
+WIRE2X_COMMAND ?= make $@ on commit $$(git rev-parse --short HEAD)
+WIRE2X_ONLY ?=
+WIRE2X_OPTIONS = --runs $(WIRE2X_RUNS) --scan-runs $(WIRE2X_SCAN) --base $(WIRE2X_BASE) \
+  --base-name "$(WIRE2X_BASE_NAME)" --command "$(WIRE2X_COMMAND)" --doc doc/wire_loads.md --plot doc/wire_margin.png
+wire2x: venv
+	$(RUN) signoff validate $(CONFIG)
+	$(if $(WIRE2X_ONLY),,rm -rf $(WIRE2X_RUNS) $(WIRE2X_SCAN))
+	$(RUN) $(PYTHON) -m dumrx.wire2x $(WIRE2X_OPTIONS) $(WIRE2X_ONLY)
+
+wire2x-record: venv
+	$(PYTHON) -m dumrx.wire2x --no-runs $(WIRE2X_OPTIONS)
 
 clean:
 	rm -rf build spec
