@@ -28,7 +28,7 @@ SCAN_BENCHES = ("afe", "model")
 HAND_START = "<!-- hand-written: make wire2x keeps what stands between these two lines -->"
 HAND_END = "<!-- end of the hand-written part -->"
 
-_INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.M | re.I)
+_INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.M | re.I)
 _MODULE = re.compile(r"-m\s+([\w.]+)")
 _MODULE_SPICE = re.compile(r"spice/(\w+\.sp)\b|\"spice\"\s*/\s*\"(\w+\.sp)\"")
 _VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.M)
@@ -50,7 +50,7 @@ class Config:
 def load_config(path=CONFIG, root=None):
     """Corners, benches and [[spec]] rows of a configuration and the files it includes, the included first."""
     root = Path(root) if root else Path.cwd()
-    corners, benches, rows, schematic = {}, {}, [], None
+    corners, benches, rows = {}, {}, []
 
     def read(file):
         settings = tomllib.loads((root / file).read_text())
@@ -71,7 +71,7 @@ def _spice_text(config, name, seen, parent=None):
     """A SPICE file's text without comment lines, with the project files it includes."""
     path = config.root / name
 
-    # an include is looked up beside the file that holds it, then from the project's root
+    # look an include up beside the file that holds it, then from the project's root
     if parent is not None and (config.root / parent.parent / name).exists():
         path = config.root / parent.parent / name
     name = path.relative_to(config.root)
@@ -103,7 +103,7 @@ def netlist_text(config, bench):
     for cell in [cells] if isinstance(cells, str) else cells:
         parts.append(_spice_text(config, Path(config.schematic.format(cell=cell)), seen))
 
-    # a command bench may include project SPICE files beside the cells that signoff hands it
+    # add the SPICE files that a command bench's module reads beside the cells that signoff hands it
     if "command" in settings:
         module = _MODULE.search(settings["command"])
         if not module:
@@ -190,7 +190,7 @@ def run_one(config, runs, bench, corner, scale, name, described):
     record = {"bench": bench, "corner": corner, "scale": scale, "command": " ".join(argv), "commit": described}
     progress(f"{name}: {record['command']}")
 
-    # CPU time from wait4, so that it holds signoff and every process it waited for
+    # take CPU time from wait4, so that it holds signoff and every process it waited for
     start = time.monotonic()
     with open(runs / f"{name}.txt", "w") as output:
         process = subprocess.Popen(argv, stdout=output, stderr=subprocess.STDOUT)
@@ -217,7 +217,7 @@ def run_set(config, runs, plan, jobs=2, scan=False):
     lock = threading.Lock()
     failed = []
 
-    # The commit is read once, at the start, because the worktree may change while the runs go on.
+    # Read the commit once, at the start, because the worktree may change while the runs go on.
     described = commit()
 
     def one(item):
@@ -326,7 +326,7 @@ def read_run(runs, name, scale):
     if not math.isclose(found_scale, scale):
         raise RunFailed(f"{name}: the run's header sets {PARAMETER}={found_scale:g}, not {scale:g}")
 
-    # the figure line, "bench corner settings: name=value, ...", shortened by signoff after some figures
+    # read the figure line, "bench corner settings: name=value, ...", which signoff cuts short after some figures
     output = output_path.read_text(errors="replace")
     lines = [line for line in output.splitlines() if line.startswith(f"{bench} ") and ": " in line]
     if len(lines) != 1:
@@ -748,7 +748,7 @@ def main(argv=None):
         print(f"wire2x: {error}", file=sys.stderr)
         return 1
 
-    # the page is written first, so that a failed run still leaves the others' figures
+    # write the page first, so that a failed run still leaves the others' figures
     if failed or failures:
         print(f"wire2x: runs that did not finish: {', '.join(failed) or 'none'}; "
               f"figures missing at 2x: {len(failures)}", file=sys.stderr)

@@ -304,7 +304,8 @@ def test_rows_at_their_own_point_shown_as_they_are(tmp_path):
     line = next(line for line in wire2x.own_point_table(found) if line.startswith("| bandwidth_2x"))
     assert line == "| bandwidth_2x | slow chwire=2 | at least 6.5 (stretch) | 7.66 | 6.4 | 1.16 |"
     line = next(line for line in wire2x.own_point_table(found) if line.startswith("| startup_noisy"))
-    assert line == "| startup_noisy | typ aggr_mvpp=70 | at least 0.99 (stretch) | missing | not run at this point | missing |"
+    assert line == ("| startup_noisy | typ aggr_mvpp=70 | at least 0.99 (stretch) | missing | not run at this point "
+                    "| missing |")
 
 
 def test_garbled_values_line_fails(tmp_path):
