@@ -612,8 +612,8 @@ SCAN_FIGURES = (
     ("Transimpedance", "afe", "zt_dbohm", "transimpedance"),
     ("Bandwidth", "afe", "bw_ghz", "bandwidth"),
     ("Peaking", "afe", "peaking_db", "peaking"),
-    ("Model eye height", "model", "model_eye_height_mv", "eye_height"),
-    ("Model eye width", "model", "model_eye_width_ui", "eye_width"),
+    ("Model eye height, against eye_height", "model", "model_eye_height_mv", "eye_height"),
+    ("Model eye width, against eye_width", "model", "model_eye_width_ui", "eye_width"),
     ("Model noise eye width", "model", "noise_eye_width_ui", "noise_eye_width"),
 )
 
@@ -655,7 +655,7 @@ def scan_margins(config, runs):
 def scan_source(runs):
     records = [json.loads(path.read_text()) for path in sorted(Path(runs).glob("*.json")) if path.name != "sets.json"]
     commits = sorted({record["commit"] for record in records})
-    return f"signoff sim on commit {', '.join(commits)}, runs in {runs}"
+    return f"signoff sim runs on commit {', '.join(commits)} in {runs}"
 
 
 def plot_scan(margins, source, path):
@@ -667,32 +667,33 @@ def plot_scan(margins, source, path):
     for axis, (title, (row, values)) in zip(axes.flat, margins.items()):
         axis.plot(SCAN, values, "o-", color="tab:blue")
         axis.axhline(0, color="tab:red", linewidth=0.8, linestyle="--")
-        axis.set_title(f"{title} ({row['name']})", fontsize=9)
+        axis.set_title(title, fontsize=9)
         axis.set_ylabel(f"margin, {row.get('unit', '')}", fontsize=8)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
     for axis in axes[-1]:
         axis.set_xlabel(f"{PARAMETER}, wire-load scale", fontsize=8)
-    figure.suptitle(f"Margins at {SCAN_CORNER} against the Cherry-Hooper wire load, afe and model benches only",
+    figure.suptitle(f"Margins at {SCAN_CORNER} against the Cherry-Hooper wire load",
                     fontsize=10)
-    figure.text(0.5, 0.01, source, ha="center", fontsize=7)
+    figure.text(0.5, 0.01, f"afe and model benches only, {source}", ha="center", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 0.95))
     figure.savefig(path)
     plt.close(figure)
     progress(f"wrote {path}")
 
 
-def scan_section(margins, source, plot):
+def scan_section(margins, source, plot, minutes):
     scales = ", ".join(f"{scale:g}" for scale in SCAN)
     lines = ["## Wire-load scan", "",
              paragraph(f"""The afe and model benches, which are cheap, were run at {SCAN_CORNER} with
                  `{PARAMETER}` at {scales}. The other benches were not scanned. The model's eye height and
-                 width are held against the lane's eye rows. The runs are {source}."""), "",
+                 width are held against the lane's eye rows. The plot and the table come from the {source},
+                 which took {minutes:.1f} CPU minutes."""), "",
              f"![Margins against the wire load]({Path(plot).name})", "",
              "| Margin | Limit | " + " | ".join(f"{PARAMETER} {scale:g}" for scale in SCAN) + " |",
              "|---|---|" + "---|" * len(SCAN)]
     for title, (row, values) in margins.items():
-        lines.append(f"| {title} ({row['name']}) | {limit_text(row)} | " + " | ".join(number(value) for value in values)
+        lines.append(f"| {title} | {limit_text(row)} | " + " | ".join(number(value) for value in values)
                      + " |")
     return lines + [""]
 
@@ -738,7 +739,8 @@ def main(argv=None):
             margins = scan_margins(config, options.scan_runs)
             source = scan_source(options.scan_runs)
             plot_scan(margins, source, options.plot)
-            scan_lines = scan_section(margins, source, options.plot)
+            scan_names = [run_name(bench, corner, scale) for bench, corner, scale in scan_plan(config)]
+            scan_lines = scan_section(margins, source, options.plot, cpu_minutes(options.scan_runs, scan_names))
         base = read_values(options.base)
         names = [run_name(bench, corner) for bench, corner in run_plan(config)]
         found, failures = entries(config, base, read_runs(options.runs, names))

@@ -421,8 +421,8 @@ def test_scan_margins_against_each_rows_limit(tmp_path):
     assert margins["Transimpedance"][1] == pytest.approx([3, 2, 1, 0, -1])
     assert margins["Bandwidth"][1] == pytest.approx([1.2, 0.2, -0.8, -1.8, -2.8])
     assert margins["Peaking"][1] == pytest.approx([1.5, 1.0, 0.5, 0.0, -0.5])
-    assert margins["Model eye height"][1] == pytest.approx([120, 110, 100, 90, 80])
-    assert margins["Model eye width"][1] == pytest.approx([0.4, 0.3, 0.2, 0.1, 0.0], abs=1e-9)
+    assert margins["Model eye height, against eye_height"][1] == pytest.approx([120, 110, 100, 90, 80])
+    assert margins["Model eye width, against eye_width"][1] == pytest.approx([0.4, 0.3, 0.2, 0.1, 0.0], abs=1e-9)
     assert margins["Model noise eye width"][1] == pytest.approx([0.08, 0.07, 0.06, 0.05, 0.04])
     wire2x.plot_scan(margins, "test runs", tmp_path / "scan.png")
     assert (tmp_path / "scan.png").stat().st_size > 1000
