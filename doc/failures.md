@@ -290,3 +290,6 @@ The mismatched lane's model now takes each slicer's trim step as the secant from
 
 ## ch_stage: the larger reference closed the fast lane's eye
 With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF from vbn to vss), which met the reference loops' modulus margin, the fast lane read an eye of 178.7 mV against the model's 296.6 mV, so model_eye_height missed at 66% (lane bench at fast on commit 3bbd5cc, no error in 127 bits). The same deck with the gain stage of commit 069128a, the reference at eight times, read 301.1 mV, and with the former clock path instead 179.8 mV, so the reference alone made the difference. The pulse benches on a quiet supply had not moved. In the lane the output swing of the larger reference started at ±180 mV and sank to ±136 to ±150 mV over the run, where the former one held ±167 mV, so its current drifted with the die supply's steps and the clocks' start, over times near the reference's own settling (450 to 580 ns in the loop bench's start-up transient). The reference is back at eight times, and the reference loops' modulus margin (0.39) stands in `signoff/pending`.
+
+## logic: wrap and latency cases at the doubled wire load
+With `chwire = 2` the logic bench failed 4 of 15 cases at typ (signoff sim on commit 92dee81) against 1 at the nominal load. The model made with the doubled load locks from code 0 at 3.17 instead of 2.82. The wrap cases rotate the model's tables by that lock point rounded, so they rotated by one step more, and the loop settled 1.04 codes from the boundary against the case's tolerance of 1. The forced votes of the latency case parted the codes after 3 words against a limit of 2. The dither case fails at both loads. Nothing was changed, because the front end keeps its margins there and the cases' tolerances belong to the logic bench (doc/wire_loads.md, Reading the figures).
