@@ -299,3 +299,6 @@ The demux bench now gives Newton a start from the clocks' state at t = 0 with `.
 
 ## lane: the R and C crossings on transistors
 The lane bench was run at ss with R and C low (ss_rc_low) and at ff with R and C high (ff_rc_high) through `make crossed` on commit 6b99d9b. Both runs made 0 errors in 127 bits, and the model decided every judged bit as the transistors did. At ss_rc_low the eye read 61.8 mV and 0.975 UI, against the 100 mV eye height row, with the front end's transimpedance at 57.9 dBΩ (see the note on the Cherry-Hooper gain). At ff_rc_high the eye read 343.4 mV and 0.994 UI, but the smallest time from a data slicer's instant to a crossing was 0.219 UI, against the 0.25 UI sampling margin row, with the logic's I code at 61 where the model stage chose 51. The model bench at the four crossings (`make crossed`, with the same bench code) made 21 errors in the jitter case at ss_rc_low, and 1200 on the model at ff_rc_high (the checker's count read 65512, peak phase error 0.50 UI), and none at ss_cold or ff_hot_low. No fix yet.
+
+## logic: wrap and latency cases at the doubled wire load
+With `chwire = 2` the logic bench failed 4 of 15 cases at typ (signoff sim on commit 92dee81) against 1 at the nominal load. The model made with the doubled load locks from code 0 at 3.17 instead of 2.82. The wrap cases rotate the model's tables by that lock point rounded, so they rotated by one step more, and the loop settled 1.04 codes from the boundary against the case's tolerance of 1. The forced votes of the latency case parted the codes after 3 words against a limit of 2. The dither case fails at both loads. Nothing was changed, because the front end keeps its margins there and the cases' tolerances belong to the logic bench (doc/wire_loads.md, Reading the figures).
