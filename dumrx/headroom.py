@@ -10,12 +10,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dumrx import lane, mismatch, stimulus
-from dumrx.runner import ROOT, Corner, SimulationFailed, for_corner, progress, report, run_deck
+from dumrx.runner import ROOT, Corner, SimulationFailed, progress, report, run_deck
 
 # The die supply is an ideal source at the die, held at the lowest die supply that the lane bench
-# reports at the corner (die_min_v with 35 mVpp of aggressor, 0.639, 0.672 and 0.706 V), rounded
-# down to 5 mV. The row is read at slow, where the stacks have least room.
-DIE_SUPPLY = {"slow": 0.635, "typ": 0.670, "fast": 0.705}
+# reports (die_min_v with 35 mVpp of aggressor, 0.639, 0.672 and 0.706 V at slow, typ and fast, each
+# 26 to 29 mV under the board supply). The bench takes the board supply less 30 mV, rounded down to
+# 5 mV: 0.635, 0.670 and 0.705 V. The row is read at slow, where the stacks have least room.
+DIE_DROP_MV = 30
+
+
+def die_supply(board_volts):
+    """The die supply in volts for a board supply, DIE_DROP_MV under it and rounded down to 5 mV."""
+    millivolts = round(board_volts * 1e3) - DIE_DROP_MV
+    return (millivolts - millivolts % 5) * 1e-3
 
 STEM = "headroom_op"
 DEVICES_FILE = "headroom_devices.csv"
@@ -466,7 +473,7 @@ def document(runs, command):
 
 def run_bench():
     corner = Corner.from_environment()
-    supply = for_corner(DIE_SUPPLY, corner)
+    supply = die_supply(corner.vdd)
 
     # read the cells and the front end above them
     netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))

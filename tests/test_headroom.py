@@ -229,3 +229,10 @@ def test_garbled_run_row_fails(tmp_path):
 def test_doc_command_without_runs_fails(tmp_path):
     assert headroom.main(["--doc", str(tmp_path / "headroom.md")]) == 1
     assert not (tmp_path / "headroom.md").exists()
+
+
+def test_die_supply_follows_the_board_supply():
+    assert headroom.die_supply(0.665) == pytest.approx(0.635)
+    assert headroom.die_supply(0.700) == pytest.approx(0.670)
+    assert headroom.die_supply(0.735) == pytest.approx(0.705)
+    assert headroom.die_supply(0.668) == pytest.approx(0.635)
