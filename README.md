@@ -147,6 +147,17 @@ signoff refuses a row's `at = {rscale, ...}` on a deck whose own text does not n
 so the crossings of the passives cannot be CI rows (`crossed-rows`, a `tool:` row). The supply bench
 reads its gain at every corner instead of slow alone.
 
+### Doubled wire loads
+
+No block is drawn, so the Cherry-Hooper stage, the block most sensitive to parasitics, was also run
+with its wire loads doubled. `make wire2x` reruns every bench whose netlist holds those loads at each
+corner at which its rows are judged, with `chwire = 2` (21 runs and 83.0 CPU minutes on commit 92dee81,
+the headroom bench on efc5b31), and writes `doc/wire_loads.md` and the scan `doc/wire_margin.png`.
+No margin turns negative. The slow bandwidth falls from 7.70 to 7.67 GHz, the slow eye from 216.3 to
+215.2 mV and the fast sampling margin from 0.309 to 0.302 UI. The logic bench at typ fails 4 of its
+15 cases instead of 1, because the model's lock point moves by a third of a code and the two wrap
+cases and the latency case then miss by a fraction of a step.
+
 ### CPU time
 
 | Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
