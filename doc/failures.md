@@ -302,3 +302,16 @@ The lane bench was run at ss with R and C low (ss_rc_low) and at ff with R and C
 
 ## logic: wrap and latency cases at the doubled wire load
 With `chwire = 2` the logic bench failed 4 of 15 cases at typ (signoff sim on commit 92dee81) against 1 at the nominal load. The model made with the doubled load locks from code 0 at 3.17 instead of 2.82. The wrap cases rotate the model's tables by that lock point rounded, so they rotated by one step more, and the loop settled 1.04 codes from the boundary against the case's tolerance of 1. The forced votes of the latency case parted the codes after 3 words against a limit of 2. The dither case fails at both loads. Nothing was changed, because the front end keeps its margins there and the cases' tolerances belong to the logic bench (doc/wire_loads.md, Reading the figures).
+
+## headroom: first repair attempt, supply rejection lost at 10 MHz
+The model's vdssat never falls below about 84 mV for an nmos_slvt and 106 mV for a pmos_slvt at slow (100 °C), even in weak inversion, so at a 0.635 V die no two pmos fit in series under a 0.45 V node and no two nmos fit under the first stages' tail nodes (0.13 to 0.16 V). A self-cascode's source-side device cannot reach its vdssat at all, because its vds is its own gate voltage less that of the device above. The first attempt (commit 49afab5, an operating point at 0.635 V on each edit) therefore made every judged self-cascode a single device: the bias block's mirrors at 0.5 uA per fin, the stages' pmos reference copies and their tail references and tails at about 1 uA per fin (tail fin counts cut to 650, 590 and 790, which keeps the first stage's tails within 2.2% of their former 0.70 and 0.87 mA at slow and 0.635 V), with the first stage's feed-forward cut to 31 fins to keep its 75 uA. It lifted each stage's outputs with a fixed pmos source of 81 uA per output and made the bleeds nmos_rvt, so the output common-mode loop regulates at slow. The photodiode source went to 96 fins with its gate divider at 32 and 48 MΩ and Rpc at 600 Ω, the TIA bias line to 12 fins with Rib at 6 kΩ, and each slicer got fixed pmos sources for 19 of the 20 uA in each trim load (16 uA intended, the copies' drains sit above the diode's). The headroom bench read +6.3 mV at slow with no device out of saturation (mcb of the third stage smallest). The afe bench met its rows at every corner: 69.60 dBΩ, 7.68 GHz, 0 dB at slow (69.43, 7.70, 0 in the CI run on f324828), 73.20 dBΩ and 16.9 GHz at typ (71.90, 17.0), 75.62 dBΩ, 23.0 GHz and 0.96 dB at fast (72.11, 23.0, 0.96). The input noise fell slightly at every corner and the power rose 4 to 5%. The supply gain read -43.0 dB at slow, -37.5 at typ and -34.4 at fast (-38.3, -39.5, -38.1). The psrr bench at slow then read 14.9 dB (median 22.3), against 18.6 in that CI run, with the worst seed at 10 MHz. Runs with the TIA restored (15.2 dB) or the lift removed (14.9 dB) did not move it. The single pmos copy that feeds each tail reference takes the whole supply ripple on its drain, so the tail current follows the supply below the reference's filter corner (about 40 MHz with 1 pF on vbt). The attempt stopped at the psrr check. The supply bench at slow was unchanged (1.273). CPU time: afe 15.0, 7.9 and 17.3 s, psrr 32 s.
+
+## headroom: second repair attempt, loop margins below the CI run's
+The second attempt (commit 421d81f on a side branch) kept the first and put 10 pF instead of 1 pF on each tail reference's vbt, so that the supply ripple that the single pmos copy passes is filtered above about 4 MHz, widened the first stage's feed-forward to 45 fins (0.10 to 0.11 mA at every corner), after runs at 18, 31, 45 and 60 fins gave 14.0, 14.9, 16.2 and 18.2 dB with 1 pF and 45 fins gave 20.6 dB with 10 pF, and cut the slicers' trim sources to 26 fins (15.6 uA). The headroom bench read +6.3 mV at slow with every device in saturation (+15.6 mV at typ, +18.5 mV at fast). The afe bench met its rows: 69.44 dBΩ, 7.68 GHz and 0 dB at slow, 73.00 dBΩ and 16.9 GHz at typ, 75.38 dBΩ, 23.0 GHz and 0.95 dB at fast, with 15.25, 19.78 and 23.69 mV rms of noise at the slicer input (15.23, 17.66 and 16.92 in the CI run on f324828), 5.14, 4.43 and 4.03 uA rms at the input (5.14, 4.49, 4.20), 6.13, 7.82 and 10.50 mW (5.87, 7.47, 10.05) and a supply gain of -43.2, -37.7 and -34.6 dB (-38.3, -39.5, -38.1). The psrr bench at slow read 20.6 dB (median 27.8 dB) against 18.6, its worst seed now at 6 GHz, and the supply bench 1.273 as before. The loops bench at slow then put several modulus margins under that CI run's: the reference loops 0.372 (0.391), the photodiode source 0.948 (0.973), the transimpedance loops 1.159, 1.152 and 1.145 (1.170, 1.162, 1.154) and the trim loops 0.999 and 0.969 with the clock low (1.095, 1.038) and 0.97979 at Moa (0.97987). The trim loops now regulate at slow, with 37 dB of gain at DC where the CI run had 8 and -3.9 dB, and their margin is set at 100 GHz, where the loop gain's real part turns from +0.01 to -0.09. The reference loops' capacitive return at 100 GHz grew (-0.670 against -0.645) with the single pmos diode, the photodiode source's loop gain rose from 27.5 to 32.2 dB with the new gate divider, and the lift sources' drains load the outputs. The attempt stopped at the loops check. CPU time: afe 14.6, 7.2 and 18.6 s, psrr 32 s, supply 1 s, loops 25 s.
+
+## headroom: third repair attempt, trim loops' margin at Moa 1e-4 short
+The third attempt (commit dc50231 on a side branch) kept the second and put 50 fF from vdd to each reference's vbp, 20 pF on the photodiode source's gate and 5 pF on the sink's, 6 fins in each slicer's pass device (2 uA per fin) with the common-mode amplifier's pair in nmos_lvt, so that ob can sit low enough for that density and Mob still keeps its vdssat, and it lowered the gain stages' output common-mode target to 0.416, 0.426 and 0.438 V at slow, typ and fast (14-fin diodes), which let the lift shrink to 24 fins (44 to 51 uA per output) and the second tails grow to 900 fins. The choice came from 21 loop bench runs of variants at slow. The headroom bench read +6.3 mV at slow (Mknc of the photodiode sink smallest), +15.6 mV at typ and +18.5 mV at fast, with no device out of saturation (doc/headroom.md). The afe bench met its rows: 70.19 dBΩ, 7.68 GHz and 0 dB at slow, 73.56 dBΩ and 16.9 GHz at typ, 75.84 dBΩ, 23.0 GHz and 0.95 dB at fast (69.43, 71.90 and 72.11 dBΩ in the CI run on f324828), with 16.5, 21.0 and 24.9 mV rms at the slicer input (15.2, 17.7, 16.9), 5.12, 4.41 and 4.02 uA rms at the input (5.14, 4.49, 4.20), 6.32, 8.02 and 10.70 mW (5.87, 7.47, 10.05), an output common mode of 0.406, 0.423 and 0.437 V (0.428, 0.448, 0.457) and a supply gain of -42.4, -37.2 and -34.2 dB (-38.3, -39.5, -38.1). The psrr bench at slow read 19.05 dB (median 26.8 dB, worst seed at 6 GHz) and the supply bench 1.273. The loops bench at slow put every loop at or above the CI run's figure (the reference loops 0.410 against 0.391, the photodiode loops 0.977 and 0.988, the transimpedance loops 1.173, 1.165 and 1.156, the trim loops 1.110 and 1.087 with the clock low) except the two trim loops opened at Moa, 0.979832 against 0.979869 and 0.979920. That figure is set at 100 GHz by the opened amplifier's own gate capacitances, whose return is -0.0202 of the drive, and six variants of this attempt (5 fF on ga, 2 fF on ot, 1 or 4 fF on oa, Cc at 150 fF, the pair back in slvt) left it between 0.9696 and 0.97984, as Cc at 50 and 200 fF did on the second attempt. The attempt stopped at the loops check, so the lane did not run. CPU time: afe 13.1, 8.6 and 17.4 s, psrr 28 s, supply 1 s, loops 25 s, and about 13 CPU minutes of variant runs over the three attempts.
+
+At the slow corner and 0.635 V the model's vdssat does not fall below about 84 mV for an nmos_slvt and 106 mV for a pmos_slvt, and reads 95 and 137 mV at 1 uA per fin. Each stack then has this much left. The bias block's outputs at 0.42 to 0.45 V leave 0.19 to 0.22 V, room for one pmos only, and so does each reference's vbp, 0.21 V under the supply. The first stages' tail nodes at 0.13 to 0.16 V hold one nmos at about 1 uA per fin with 32 mV to spare. The photodiode path needs two nmos (0.23 V), the photodiode's 0.1 V of reverse bias and two pmos (0.27 V at 1 uA per fin), 0.60 V in all, which leaves 6 to 12 mV per device. Without a lift the stages' unbled outputs sit at 0.403 V, under any target near 0.45 V, and without the fixed sources each slicer's tc needs 0.17 V (0.22 V in the error slicer) above the input common mode.
+
+The third attempt was not taken into the lane, although its headroom reads +6.3 mV at slow, +15.6 at typ and +18.5 at fast with every judged device in saturation and its reference loops 0.410 against 0.391. It raised the transimpedance to 70.2, 73.6 and 75.8 dBOhm at slow, typ and fast (69.4, 71.9 and 72.1 before), a spread of 5.6 dB against the 4 dB that the plan allows, so the chain would compress further at fast, where it already misses by 1.8 dB, and the nominal supply gain fell to -37.2 and -34.2 dB at typ and fast (-39.5 and -38.1 before). The lane, offset, bias, clock and model benches were not run on it. The row headroom_margin stays pending with these three attempts.
