@@ -259,7 +259,9 @@ to R28.
      - The headroom bench (project row headroom_margin, slow, die at 0.635 V) prints every signal-path
        device's vds less vdssat. On commit 03d4534 it confirms the finding: the tails' drain-side
        devices sit 5 to 25 mV under, their source-side devices 66 mV, the tail references 58 mV and
-       the photodiode source 17 mV (doc/headroom.md). The repair is not built, so the row is pending.
+       the photodiode source 17 mV (doc/headroom.md). Three repair attempts with single devices in
+       place of the self-cascodes are in the failure notes. The third reached +6.3 mV but spread the
+       gain by 5.6 dB over the corners, so it was not taken and the row is pending.
    * - R23
      - The eye is folded on the bench's bit grid, so no timing fault of the clock enters the eye
        width.
