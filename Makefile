@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint jtol-sweep corners corners-record crossed clean
+.PHONY: all venv test unit signoff lane bench-% plots lint flow layout-plot jtol-sweep corners corners-record crossed clean
 
 all: test
 
@@ -94,6 +94,17 @@ lint:
 	@if grep -i 'warning' $(LINT_LOG) | grep -v -e 'ABC: Warning: The network is combinational' \
 	    -e ' 0 warnings'; then echo "lint: warnings in $(LINT_LOG)" >&2; exit 1; fi
 	@echo "lint: no warnings"
+
+# The logic through the kit's OpenROAD flow into build/flow, with the bench's figures on stdout
+flow:
+	$(BASE_PYTHON) -m dumrx.flow --out build/flow
+
+# doc/logic_layout.png from the routed layout of make flow, drawn by KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plot:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-plot: set KLAYOUT_PYTHON to a Python with klayout" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) -m dumrx.layout_plot --gds build/flow/orfs/results/asap7/dumrx_logic/base/6_final.gds \
+	  --out doc/logic_layout.png
 
 # The whole table at every locked corner, recorded in doc/corners.md. signoff run exits 0 while every
 # row that fails stands in signoff/pending. corners-record writes the page from a run made elsewhere,

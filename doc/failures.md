@@ -290,3 +290,18 @@ The mismatched lane's model now takes each slicer's trim step as the secant from
 
 ## ch_stage: the larger reference closed the fast lane's eye
 With the constant-gm reference at 128 times (Mr2 2048 fins, Rs 14.1 kOhm, 1 pF from vbn to vss), which met the reference loops' modulus margin, the fast lane read an eye of 178.7 mV against the model's 296.6 mV, so model_eye_height missed at 66% (lane bench at fast on commit 3bbd5cc, no error in 127 bits). The same deck with the gain stage of commit 069128a, the reference at eight times, read 301.1 mV, and with the former clock path instead 179.8 mV, so the reference alone made the difference. The pulse benches on a quiet supply had not moved. In the lane the output swing of the larger reference started at ±180 mV and sank to ±136 to ±150 mV over the run, where the former one held ±167 mV, so its current drifted with the die supply's steps and the clocks' start, over times near the reference's own settling (450 to 580 ns in the loop bench's start-up transient). The reference is back at eight times, and the reference loops' modulus margin (0.39) stands in `signoff/pending`.
+
+## flow: outputs timed from the word clock's ideal edge
+The first SDC gave the host port and the outputs their delays on the generated word clock itself. Once the tree was built, every output launched behind the demux clock's tree, the divider and the word clock's tree, while its reference stayed at the clock's ideal edge, so the sign lines missed setup by 734 ps after clock tree synthesis and repair could not help. The delays now count from word_clk as it leaves the logic (`-reference_pin` on the word_clk port). A generated clock on that port, tried next, carried the same tree as source latency, which a session with both corners takes from the slow corner at the fast one too, and hold repair then chased 390 ps of false misses.
+
+## flow: word clock tree not built
+A generated clock put on the inverter that follows the divider's register, found as the load of the register's output, also landed on the outputs of the four falling-edge registers, which yosys clocks from that same net. TritonCTS then built the demux clock's tree alone and left the word clock's 559 registers on one net. The word clock is now defined on the divider's output pin, found by its register's name, and the tree builder built both trees from there.
+
+## flow: regular-threshold cells too slow for the word's crossing
+On the kit's regular-threshold cells the synthesised CDR path from the handed-over word (`deser.word_data`) through the votes, the phase sum and `pi_drive` to the interpolator controls took 4.2 ns at the slow corner before placement, against the 1.92 ns (three clk_div periods) that the word domain gives it. Super-low-threshold cells (`ASAP7_USE_VT = SLVT`) brought it to 2.5 ns before sizing.
+
+## flow: CDR crossing 446 ps short after the tree
+With super-low-threshold cells, the placement and clock-tree repair left 62 endpoints of the same crossing at -418 to -446 ps at the slow corner, and the stock repair made no progress on them. The path is set by the RTL, which reads the handed-over word directly in the word domain. The flow now moves the word clock later by a chain of buffers between the divider and its tree (32 BUFx2 cells, 33.8 ps left on the crossing at slow), which the crossing's hold check, one clk_div period, allows. Registering the votes in the RTL would remove the chain at the cost of a word of loop latency.
+
+## flow: hold repair on the analog outputs
+With a hold check on every output, hold repair at the fast corner met 190 endpoints, put in 1361 buffers (13% of the area) and stopped on its buffer limit (RSZ-0060). The trim DACs, the interpolators and the status lines take their controls without a clock, so those outputs now carry no hold check, and rx_data and host_rdata keep theirs.
