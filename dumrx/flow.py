@@ -6,6 +6,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 CORNER_SCRIPT = ROOT / "flow" / "corner_report.tcl"
 CORNERS = ("slow", "fast")
+STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 THREADS = 2
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
 
@@ -140,14 +142,20 @@ class Flow:
             raise FlowFailed(f"make {' '.join(arguments)} exited with {done.returncode}; see {log}")
 
     def run(self):
+        # run the stock flow a stage at a time
         progress(f"running the flow in {self.work}")
-        self.make("finish", log=self.work / "flow.log")
+        for stage in STAGES:
+            progress(f"flow stage {stage}")
+            self.make(stage, log=self.work / f"flow_{stage}.log")
+
+        # time the routed logic with one corner loaded at a time
         for corner in CORNERS:
             progress(f"timing the routed logic at {corner}")
             self.make("run", f"RUN_SCRIPT={CORNER_SCRIPT}", f"RUN_LOG_NAME_STEM=corner_{corner}",
                       log=self.work / f"corner_{corner}.log", environment={"CORNER_NAME": corner})
 
     def figures(self):
+        """The bench's figures from the flow's reports, by name."""
         figures = {}
         derates = []
         for corner in CORNERS:
@@ -187,6 +195,10 @@ def main():
     flow = Flow(folder / "orfs")
     start = time.time()
     try:
+        # start from an empty work folder, so that make reuses no earlier stage
+        if flow.work.exists():
+            progress(f"removing the earlier run in {flow.work}")
+            shutil.rmtree(flow.work)
         flow.run()
         figures = flow.figures()
     except (OSError, subprocess.SubprocessError, FlowFailed) as error:

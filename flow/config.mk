@@ -14,15 +14,11 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# Leave room for the detailed router, whose first pass at 53% utilisation met 1173 violations.
+# floorplan and placement, with room for the router
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
-
-# Skip setup repair before the tree, because the word's crossing is only closed once the word
-# clock is delayed after it.
-export REMOVE_ABC_BUFFERS = 1
 
 # no drop analysis in the final report
 export PWR_NETS_VOLTAGES =

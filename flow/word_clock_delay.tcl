@@ -9,15 +9,16 @@ set divider [get_cells {deser.word_clk$*} -filter "ref_name =~ DFF*"]
 set divider_output [get_pins -of_objects $divider -filter "direction == output"]
 set handover [get_cells {deser.word_data[*]$* deser.word_error[*]$*} -filter "ref_name =~ DFF*"]
 set delay_cell [lindex [get_lib_cells */BUFx2_ASAP7_75t_SL] 0]
-set delay_target 80
-set delay_limit 40
+set delay_target 30
+set delay_limit 64
 
 proc crossing_slack { handover } {
   set path [lindex [find_timing_paths -from $handover -path_delay max -sort_by_slack] 0]
   return [sta::time_sta_ui [$path slack]]
 }
 
-# Add delay buffers at the divider, as many at a time as the first one's gain asks for.
+# Add delay buffers at the divider, three quarters of what the mean gain so far asks for at a
+# time, because the first buffer gains less than the later ones.
 set location [[[ord::get_db_block] findInst [get_full_name $divider]] getLocation]
 set location [list [ord::dbu_to_microns [lindex $location 0]] [ord::dbu_to_microns [lindex $location 1]]]
 set buffers 0
@@ -30,7 +31,7 @@ while { $slack < $delay_target && $buffers < $delay_limit } {
     set step 1
   } else {
     set gain [expr { max(1.0, ($slack - $before) / $buffers) }]
-    set step [expr { min($delay_limit - $buffers, max(1, int(ceil(($delay_target - $slack) / $gain)))) }]
+    set step [expr { min($delay_limit - $buffers, max(1, int(0.75 * ($delay_target - $slack) / $gain))) }]
   }
   for { set k 0 } { $k < $step } { incr k } {
     insert_buffer -buffer_cell $delay_cell -net [get_nets -of_objects $divider_output] \

@@ -305,3 +305,6 @@ With super-low-threshold cells, the placement and clock-tree repair left 62 endp
 
 ## flow: hold repair on the analog outputs
 With a hold check on every output, hold repair at the fast corner met 190 endpoints, put in 1361 buffers (13% of the area) and stopped on its buffer limit (RSZ-0060). The trim DACs, the interpolators and the status lines take their controls without a clock, so those outputs now carry no hold check, and rx_data and host_rdata keep theirs.
+
+## flow: hold repair stopped on ODB-1200 with a long word clock delay
+The word clock delay first aimed at 80 ps of setup slack on the crossing and, stepping on the first buffer's gain, put in 40 and then 50 buffers (287 ps of slack). The clock-tree step then met 173 and 343 hold misses, led by the crossing's shortest paths (word_data into rx_data), and in both runs its hold repair stopped inside OpenROAD with ODB-1200 (a half adder's sum pin not on the net being buffered). The delay now aims at 30 ps and steps on three quarters of the mean gain, as the first run with 32 buffers did, where hold repair met 93 misses and finished.
