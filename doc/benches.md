@@ -316,3 +316,62 @@ slicer input moved with the codes too, which points at the slicers' kickback on 
 though no run has separated it: at fast it reads 293.7 mV against 313.4 mV in that CI run, and the model's eye
 (292.7 mV, which does not depend on the code) now lies 0.3% from it against 6.6%. At slow it reads
 217.0 mV against 219.7 mV.
+
+The flow bench (`python3 -m dumrx.flow`, `make flow` by hand into `build/flow`) takes `rtl/*.sv` through
+OpenROAD-flow-scripts in `$FLOW_HOME` on the asap7 platform with `flow/config.mk`, a stage at a time
+(synthesis with Yosys' `read_slang`, floorplan, placement, clock tree, routing, finish), with its
+work, logs, reports and results under the bench's own folder. Synthesis maps onto the slow
+library, and every later step repairs at the slow and the fast corner together (`CORNERS = slow
+fast`). The cells are the kit's super-low-threshold ones. The constraints are `flow/dumrx_logic.sdc`,
+in ps:
+
+| Item | Constraint |
+|---|---|
+| clk_div | 640 ps at the port, 10 ps setup and 5 ps hold uncertainty |
+| word_clk | clk_div divided by four, on the divider register's output, whose inverse it is |
+| q, qe | 260 to 360 ps after clk_div rises, the demux bench's 297 to 308 ps widened for the route |
+| host port, outputs | 512 ps of the word clock period each way, from word_clk as it leaves the logic (`-reference_pin`) |
+| outputs to the DACs, interpolators and status lines | no hold check, because they are taken without a clock |
+| word_data, word_error into the word domain | three clk_div periods for setup and one for hold (`set_multicycle_path -start`) |
+| rst_n and the word domain's reset synchroniser | at most 640 ps, no hold check |
+| on-chip variation | `set_timing_derate -early 0.95`, `-late 1.05` |
+
+After the clock tree is built, `flow/word_clock_delay.tcl` puts buffers between the divider and
+the word clock's tree until the CDR's path from the handed-over word to the interpolator controls
+has 30 ps of setup slack at the slow corner, and then repairs timing as the stock step would. The
+RTL gives that path three clk_div periods, 1.92 ns, and after the clock tree it still missed them
+by 446 to 460 ps at the slow corner on super-low-threshold cells, so the word clock must come
+later than the demux clock. The crossing's hold check has one clk_div period to give, and the
+flow's hold repair covers the shortest paths (word_data into rx_data). Registering the votes in the
+RTL would remove the delay at the cost of a word of loop latency.
+
+The flow's own slack mixes the two corners for a divided clock, so the bench times the routed
+design again with one corner's libraries loaded at a time (`flow/corner_report.tcl`, on the final
+database, SDC and SPEF). Each report names its corner, its time unit and the derates as the timer
+holds them (written back with `write_sdc`), and gives the worst setup and hold slack over every
+path group. The bench reads those, the detailed router's last violation count (checked against its
+violation report) and the flow's cell count, area and utilisation. A missing or garbled report, a
+count that disagrees with its report, or a failing flow step stops the bench with a non-zero exit.
+The derate figure is the smallest of early and late, cells and nets, data and clock.
+
+| Flow figure, `signoff sim signoff/lane.toml flow` on commit b76aa80 | Figure |
+|---|---|
+| Setup and hold slack at slow (`setup_slack_slow_ns`, `hold_slack_slow_ns`) | 0.117, 0.013 ns |
+| Setup and hold slack at fast (`setup_slack_fast_ns`, `hold_slack_fast_ns`) | 0.265, 0.004 ns |
+| Routing violations (`drc_violations`) | 0 |
+| Derate (`derate_pct`) | 5% |
+| Cells, without fillers (`cells`) | 7273, of them 638 registers, 640 tie cells and 920 repair buffers |
+| Cell area and utilisation of the core (`cell_area_um2`, `utilisation_pct`) | 784.5 µm², 37.4% |
+| Die | 50.0 by 50.0 µm |
+| Word clock delay | 34 BUFx2 cells, 46.8 ps left on the crossing after the tree |
+| CPU minutes and wall minutes (`cpu_minutes`, `wall_minutes`) | 30.4 and 16.8, beside a second flow run |
+
+The detailed router takes 21.6 of those CPU minutes. Its first pass alone took 5.8 CPU minutes at
+30% utilisation and left 1003 violations, against 1173 at 53%, so the lower density saved little.
+`make layout-plot` draws `doc/logic_layout.png` from this run's routed GDS with KLayout's Python
+module (`$PYTHON_EXE`), showing the active area and the metals M1 to M7.
+
+The planted flow fault (`tests/faults/flow_derate.patch`) types the derate as 0.995 and 1.005. Applied
+to a copy of commit b76aa80 and run there with `signoff sim signoff/lane.toml flow`, the bench read a
+derate of 0.5% and the derate row missed, while every other flow row was met (0.144, 0.016, 0.268
+and 0.007 ns of slack, no routing violation, 26 delay buffers, 22.7 CPU minutes).
