@@ -45,12 +45,13 @@ def number(text, what):
 
 
 def derate_percent(lines):
-    """Smallest on-chip variation derate, in percent, over early and late, cells and nets, data and clock.
+    """Smallest on-chip variation derate, in percent, over early and late, cells and nets, data and clock,
+    rising and falling.
 
     A kind of delay that no set_timing_derate line names keeps a factor of one.
     """
-    factors = {(side, kind, path): 1.0 for side in ("early", "late") for kind in ("cell", "net")
-               for path in ("data", "clock")}
+    factors = {(side, kind, path, edge): 1.0 for side in ("early", "late") for kind in ("cell", "net")
+               for path in ("data", "clock") for edge in ("rise", "fall")}
     for line in lines:
         words = line.split()
         if not words or words[0] != "set_timing_derate":
@@ -67,10 +68,12 @@ def derate_percent(lines):
             raise FlowFailed(f"derate line without one of -early and -late: {line!r}")
         kinds = [kind for kind in ("cell", "net") if f"-{kind}_delay" in options] or ["cell", "net"]
         paths = [path for path in ("data", "clock") if f"-{path}" in options] or ["data", "clock"]
+        edges = [edge for edge in ("rise", "fall") if f"-{edge}" in options] or ["rise", "fall"]
         value = number(values[0], "derate")
         for kind in kinds:
             for path in paths:
-                factors[(sides[0], kind, path)] = value
+                for edge in edges:
+                    factors[(sides[0], kind, path, edge)] = value
     percents = [(1 - value) * 100 if key[0] == "early" else (value - 1) * 100 for key, value in factors.items()]
     return min(percents)
 
@@ -126,7 +129,6 @@ class Flow:
         suffix = Path("asap7") / self.design / "base"
         self.logs = self.work / "logs" / suffix
         self.reports = self.work / "reports" / suffix
-        self.results = self.work / "results" / suffix
 
     def make(self, *arguments, log=None, environment=None):
         flow_home = os.environ.get("FLOW_HOME")

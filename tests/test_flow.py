@@ -56,6 +56,8 @@ def test_derate_on_one_side_or_kind_alone_counts_as_none():
                            "set_timing_derate -cell_delay -late 1.05"]) == pytest.approx(0.0)
     assert derate_percent(["set_timing_derate -data -early 0.95",
                            "set_timing_derate -data -late 1.05"]) == pytest.approx(0.0)
+    assert derate_percent(["set_timing_derate -rise -early 0.95",
+                           "set_timing_derate -rise -late 1.05"]) == pytest.approx(0.0)
 
 
 def test_typo_derate_reads_half_a_percent():
