@@ -75,7 +75,7 @@ def derate_percent(lines):
                 for edge in edges:
                     factors[(sides[0], kind, path, edge)] = value
     percents = [(1 - value) * 100 if key[0] == "early" else (value - 1) * 100 for key, value in factors.items()]
-    return min(percents)
+    return round(min(percents), 6)
 
 
 def parse_corner_report(text, corner):
