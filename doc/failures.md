@@ -315,3 +315,21 @@ The third attempt (commit dc50231 on a side branch) kept the second and put 50 f
 At the slow corner and 0.635 V the model's vdssat does not fall below about 84 mV for an nmos_slvt and 106 mV for a pmos_slvt, and reads 95 and 137 mV at 1 uA per fin. Each stack then has this much left. The bias block's outputs at 0.42 to 0.45 V leave 0.19 to 0.22 V, room for one pmos only, and so does each reference's vbp, 0.21 V under the supply. The first stages' tail nodes at 0.13 to 0.16 V hold one nmos at about 1 uA per fin with 32 mV to spare. The photodiode path needs two nmos (0.23 V), the photodiode's 0.1 V of reverse bias and two pmos (0.27 V at 1 uA per fin), 0.60 V in all, which leaves 6 to 12 mV per device. Without a lift the stages' unbled outputs sit at 0.403 V, under any target near 0.45 V, and without the fixed sources each slicer's tc needs 0.17 V (0.22 V in the error slicer) above the input common mode.
 
 The third attempt was not taken into the lane, although its headroom reads +6.3 mV at slow, +15.6 at typ and +18.5 at fast with every judged device in saturation and its reference loops 0.410 against 0.391. It raised the transimpedance to 70.2, 73.6 and 75.8 dBOhm at slow, typ and fast (69.4, 71.9 and 72.1 before), a spread of 5.6 dB against the 4 dB that the plan allows, so the chain would compress further at fast, where it already misses by 1.8 dB, and the nominal supply gain fell to -37.2 and -34.2 dB at typ and fast (-39.5 and -38.1 before). The lane, offset, bias, clock and model benches were not run on it. The row headroom_margin stays pending with these three attempts.
+
+## flow: outputs timed from the word clock's ideal edge
+The first SDC gave the host port and the outputs their delays on the generated word clock itself. Once the tree was built, every output launched behind the demux clock's tree, the divider and the word clock's tree, while its reference stayed at the clock's ideal edge, so the sign lines missed setup by 734 ps after clock tree synthesis and repair could not help. The delays now count from word_clk as it leaves the logic (`-reference_pin` on the word_clk port). A generated clock on that port, tried next, carried the same tree as source latency, which a session with both corners takes from the slow corner at the fast one too, and hold repair then chased 390 ps of false misses.
+
+## flow: word clock tree not built
+A generated clock put on the inverter that follows the divider's register, found as the load of the register's output, also landed on the outputs of the four falling-edge registers, which yosys clocks from that same net. TritonCTS then built the demux clock's tree alone and left the word clock's 559 registers on one net. The word clock is now defined on the divider's output pin, found by its register's name, and the tree builder built both trees from there.
+
+## flow: regular-threshold cells too slow for the word's crossing
+On the kit's regular-threshold cells the synthesised CDR path from the handed-over word (`deser.word_data`) through the votes, the phase sum and `pi_drive` to the interpolator controls took 4.2 ns at the slow corner before placement, against the 1.92 ns (three clk_div periods) that the word domain gives it. Super-low-threshold cells (`ASAP7_USE_VT = SLVT`) brought it to 2.5 ns before sizing.
+
+## flow: CDR crossing 446 ps short after the tree
+With super-low-threshold cells, the placement and clock-tree repair left 62 endpoints of the same crossing at -418 to -446 ps at the slow corner, and the stock repair made no progress on them. The path is set by the RTL, which reads the handed-over word directly in the word domain. The flow now moves the word clock later by a chain of buffers between the divider and its tree (32 BUFx2 cells, 33.8 ps left on the crossing at slow), which the crossing's hold check, one clk_div period, allows. Registering the votes in the RTL would remove the chain at the cost of a word of loop latency.
+
+## flow: hold repair on the analog outputs
+With a hold check on every output, hold repair at the fast corner met 190 endpoints, put in 1361 buffers (13% of the area) and stopped on its buffer limit (RSZ-0060). The trim DACs, the interpolators and the status lines take their controls without a clock, so those outputs now carry no hold check, and rx_data and host_rdata keep theirs.
+
+## flow: hold repair stopped on ODB-1200 with a long word clock delay
+The word clock delay first aimed at 80 ps of setup slack on the crossing and, stepping on the first buffer's gain, put in 40 and then 50 buffers (287 ps of slack). The clock-tree step then met 173 and 343 hold misses, led by the crossing's shortest paths (word_data into rx_data), and in both runs its hold repair stopped inside OpenROAD with ODB-1200 (a half adder's sum pin not on the net being buffered). The delay now aims at 30 ps and steps on three quarters of the mean gain, as the first run with 32 buffers did, where hold repair met 93 misses and finished.
