@@ -306,6 +306,14 @@ clock and then tracks. `doc/logic.md` describes its modules, word framing, bring
 time-outs and its loops, and `doc/logic_bench.md` and `doc/jtol.md` the benches that run it around
 the model.
 
+The flow bench (`python3 -m dumrx.flow`, `flow/`) takes the logic through the kit's stock
+OpenROAD-flow-scripts on the asap7 platform, on super-low-threshold cells, repairs it at the slow
+and fast library corners with a 5% derate, and times the routed result with one corner loaded at a
+time. The CDR's path from the handed-over word to the interpolator controls is longer than the three
+clk_div periods that the crossing gives it at slow, so a post-tree step puts a chain of buffers
+between the word-clock divider and its tree, which moves every word-clock edge later until that
+crossing meets setup. `doc/logic_layout.png` shows the routed logic.
+
 ### Ports
 
 | Port | Direction | Width | Clock | Meaning |
