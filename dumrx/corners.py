@@ -47,6 +47,21 @@ def corner_defaults(config=CONFIG):
     return {corner["name"]: corner.get("params", {}) for corner in settings["corner"]}
 
 
+def margin(row, value):
+    """Distance of a figure inside the row's limit in the row's unit, negative on a miss, the nearer
+    bound where the row has two; None for a missing figure."""
+    if value is None:
+        return None
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ValueError(f"row {row.get('name')} has neither min nor max")
+    return min(sides)
+
+
 def read_values(path):
     """(row, where, value, unit) of a run's values.csv; a missing file or a garbled line fails."""
     path = Path(path)

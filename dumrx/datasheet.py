@@ -27,9 +27,10 @@ SOURCES = {
     "supply": "transistors",
     "clock": "transistors",
     "loops": "transistors",
+    "headroom": "transistors",
     "logic": "RTL on the model",
     "reset": "RTL",
-    "flow": "flow",
+    "flow": "routed logic",
 }
 
 # figures whose source differs from their bench's
@@ -48,18 +49,6 @@ def source(figure):
     if bench not in SOURCES:
         raise ValueError(f"figure {figure}: no source is known for bench {bench}")
     return f"{FIGURE_SOURCES.get(figure, SOURCES[bench])}, {bench} bench"
-
-
-def margin(value, row):
-    """Distance of the value inside the row's limit in the row's unit, negative outside, the smaller for two bounds."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise ValueError(f"row {row.get('name')} has neither min nor max")
-    return min(sides)
 
 
 def read_pending(path=PENDING):
@@ -163,8 +152,8 @@ def entry(name, row, point, value, reason):
         status = "not run"
     else:
         figure = number(value)
-        distance = number(margin(value, row))
-        status = "met" if margin(value, row) >= 0 else "missed"
+        distance = number(corners.margin(row, value))
+        status = "met" if corners.margin(row, value) >= 0 else "missed"
         if row.get("stretch"):
             status = f"stretch {status}"
     if reason:

@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dumrx.corners import read_values
+from dumrx.corners import margin, read_values
 from dumrx.crossed import RunFailed, figure_range
 from dumrx.runner import progress
 
@@ -272,20 +272,6 @@ def lookup(config, values, row, corner, wanted):
     if len(found) > 1:
         raise RunFailed(f"row {row} has {len(found)} values at {corner} {wanted}")
     return found.pop() if found else None
-
-
-def margin(row, value):
-    """Distance from the limit in the row's unit, negative on a miss; with both bounds the smaller."""
-    if value is None:
-        return None
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise RunFailed(f"row {row['name']} has no limit")
-    return min(sides)
 
 
 def limit_text(row):

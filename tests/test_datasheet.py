@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dumrx import datasheet
+from dumrx import corners, datasheet
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 LABEL = "test run on commit abc1234"
@@ -41,21 +41,21 @@ def _lines(document):
 
 
 def test_margin_sign_of_min_and_max_rows():
-    assert datasheet.margin(216.3, {"min": 100}) == pytest.approx(116.3)
-    assert datasheet.margin(80.0, {"min": 100}) == pytest.approx(-20.0)
-    assert datasheet.margin(0.8, {"max": 1.8}) == pytest.approx(1.0)
-    assert datasheet.margin(2.0, {"max": 1.8}) == pytest.approx(-0.2)
+    assert corners.margin({"min": 100}, 216.3) == pytest.approx(116.3)
+    assert corners.margin({"min": 100}, 80.0) == pytest.approx(-20.0)
+    assert corners.margin({"max": 1.8}, 0.8) == pytest.approx(1.0)
+    assert corners.margin({"max": 1.8}, 2.0) == pytest.approx(-0.2)
 
 
 def test_margin_of_two_bounds_is_the_nearer_one():
     row = {"min": 26, "max": 230}
-    assert datasheet.margin(144, row) == 86
-    assert datasheet.margin(40, row) == 14
-    assert datasheet.margin(220, row) == 10
-    assert datasheet.margin(240, row) == -10
-    assert datasheet.margin(20, row) == -6
+    assert corners.margin(row, 144) == 86
+    assert corners.margin(row, 40) == 14
+    assert corners.margin(row, 220) == 10
+    assert corners.margin(row, 240) == -10
+    assert corners.margin(row, 20) == -6
     with pytest.raises(ValueError):
-        datasheet.margin(1.0, {"name": "unbounded"})
+        corners.margin({"name": "unbounded"}, 1.0)
 
 
 def test_table_from_a_run(tmp_path):

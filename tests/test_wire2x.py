@@ -173,7 +173,7 @@ def test_margin_sign_for_min_and_max_rows():
     assert wire2x.margin({"name": "b", "max": 1.5}, 2.5) == pytest.approx(-1.0)
     assert wire2x.margin({"name": "c", "max": 0}, 3) == pytest.approx(-3)
     assert wire2x.margin({"name": "d", "min": 1}, None) is None
-    with pytest.raises(RunFailed):
+    with pytest.raises(ValueError):
         wire2x.margin({"name": "e"}, 1.0)
 
 
