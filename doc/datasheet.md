@@ -723,8 +723,23 @@ the wire load is plotted in `doc/wire_margin.png`.
 
 ![Margins against the Cherry-Hooper wire load](wire_margin.png)
 
-<!-- wire-load summary goes here -->
-The summary table of the wire-load scan from `doc/wire_loads.md` goes in this place.
+Every bench whose netlist holds these loads was also rerun with them doubled at each corner at
+which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, compared with the CI run on
+f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that lose most are below.
+
+| Row | Corner | 1x | 2x | Limit |
+|---|---|---|---|---|
+| sampling_margin_ui | fast | 0.309 UI | 0.302 UI | at least 0.25 UI |
+| bandwidth | slow | 7.70 GHz | 7.67 GHz | at least 6.5 GHz |
+| bandwidth (every corner) | typ | 17.00 GHz | 16.56 GHz | at least 6.5 GHz |
+| eye_height | slow | 216.3 mV | 215.2 mV | at least 100 mV |
+| model_eye_height agreement | slow | 5.7% | 6.2% | at most 20% |
+| jtol_margin_ui | fast | -0.058 UI | -0.062 UI | at least 0.03 UI (pending) |
+| logic_failures | typ | 1 case | 4 cases | 0 (pending) |
+
+The logic bench's extra misses at 2x are the two wrap cases and the latency case. The model's lock
+point at typ moves by a third of a code, and those cases then miss their tolerance by a fraction of
+a step.
 
 ## Headroom at 0.635 V
 
@@ -732,9 +747,32 @@ The lowest die supply in the lane at slow was 0.639 V with the 35 mVpp aggressor
 70 mVpp (CI run on f324828). The dumrx architecture (section Budgets) asks every stack to stay in
 saturation at about 0.635 V at slow, with the full signal swing.
 
-<!-- headroom table goes here -->
-The table of each stack's headroom at 0.635 V and the slow corner from `doc/headroom.md` goes in this
-place.
+The headroom bench holds the die at the board supply less 30 mV (0.635 V at slow), puts the
+photodiode at its mean current and prints each signal-path device's vds less the model's vdssat.
+The smallest margin of each block is below (headroom bench on commit 03d4534, `doc/headroom.md`).
+A negative margin means the device is out of saturation.
+
+| Block | slow, 0.635 V (mV) | typ, 0.670 V (mV) | fast, 0.705 V (mV) |
+|---|---|---|---|
+| Photodiode source | -16.7 | 0.3 | 9.0 |
+| Photodiode sink | 5.9 | 5.3 | 3.5 |
+| TIA inverter halves | 63.2 | 125.2 | 176.6 |
+| TIA bias line and source cascode gate | -9.8 | -3.5 | 0.4 |
+| Cherry-Hooper input and transimpedance pairs | 131.4 | 114.3 | 82.1 |
+| Cherry-Hooper tails | -66.4 | -51.5 | -40.6 |
+| Cherry-Hooper supply feed-forward | 331.5 | 364.0 | 409.4 |
+| Cherry-Hooper active inductors | 110.6 | 110.4 | 106.7 |
+| Cherry-Hooper output common-mode loop and bleeds | -47.5 | 67.5 | 146.7 |
+| Cherry-Hooper references | -58.4 | -48.5 | -39.1 |
+| Bias block mirrors | -79.2 | -52.9 | -34.4 |
+| Slicer trim sinks and common-mode amplifier | -71.9 | -38.3 | 47.4 |
+
+The signal pairs, the TIA and the active inductors keep 63 mV or more at every corner. The misses
+are the self-cascodes' source-side devices (tails, references and bias mirrors), which cannot reach
+their own vdssat of at least 84 mV at 0.635 V and 100 °C, and the bleeds and slicer amplifiers that
+sit under a low common mode. Three repairs with single devices in place of the self-cascodes are
+recorded in the design failure notes. The third reached +6.3 mV at slow but spread the gain by
+5.6 dB over the corners, so the row headroom_margin stays pending.
 
 ## Plots
 
