@@ -14,10 +14,10 @@ Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
 * follows 1/Rs, which makes the gain a ratio of resistors. Rx and Mrc give Mr1 and Mr2 nearly the
 * drain voltages of their pmos partners, because the short devices' DIBL otherwise bends the
 * current away from PTAT.
-Mr1 vbn vbn vss vss nmos_slvt l=20n nfin=3 $ 3 uA per fin, the pairs' density
-Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=24 $ holds the Mr2 drain low
-Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=24 $ eight times Mr1
-Rs sr vss {9k*rscale}
+Mr1 vbn vbn vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
+Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
+Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=128 $ eight times Mr1
+Rs sr vss {6.5k*rscale}
 Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
 Mr3t vbp vbp p3 vdd pmos_slvt l=20n nfin=64 $ 8x wide
 Mr4 p4 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3

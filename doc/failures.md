@@ -302,3 +302,6 @@ The lane bench was run at ss with R and C low (ss_rc_low) and at ff with R and C
 
 ## logic: wrap and latency cases at the doubled wire load
 With `chwire = 2` the logic bench failed 4 of 15 cases at typ (signoff sim on commit 92dee81) against 1 at the nominal load. The model made with the doubled load locks from code 0 at 3.17 instead of 2.82. The wrap cases rotate the model's tables by that lock point rounded, so they rotated by one step more, and the loop settled 1.04 codes from the boundary against the case's tolerance of 1. The forced votes of the latency case parted the codes after 3 words against a limit of 2. The dither case fails at both loads. Nothing was changed, because the front end keeps its margins there and the cases' tolerances belong to the logic bench (doc/wire_loads.md, Reading the figures).
+
+## ch_stage: crossed-corner gain, attempt 1 (reference at the pairs' density)
+The constant-gm reference device Mr1 was cut from 16 to 3 fins, so that it runs at about 3 uA a fin as the pairs do, with Mr2 and Mrc at 24 fins (eight times) and Rs raised from 6.5 to 9 kOhm to keep the typ current (commit 78593f7). In the square-law limit such a reference makes every device at its density follow 1/Rs in gm. The afe bench (crossed configuration, chwire 1) read a transimpedance of 58.06 dBOhm at ss_rc_low against 66, and 76.56 at ff_rc_high, 70.72 at typ, 68.72 at slow and 70.53 at fast, with bandwidths of 9.55, 21.15, 16.99, 7.70 and 23.05 GHz and 0.96 dB of peaking at fast. It misses the first check, so nothing else was run. Operating points of the same deck showed why: from slow to ss_rc_low Mr1's gm rose only 1.18 times (0.137 to 0.161 mS) and the first pair's 1.15 times (3.94 to 4.52 mS) where the resistors fell 1.35 times, because the 20 nm devices at that density are far from square law. The deck went back to the reference of eight times at 16 fins.
