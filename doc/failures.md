@@ -307,4 +307,4 @@ With `chwire = 2` the logic bench failed 4 of 15 cases at typ (signoff sim on co
 The constant-gm reference device Mr1 was cut from 16 to 3 fins, so that it runs at about 3 uA a fin as the pairs do, with Mr2 and Mrc at 24 fins (eight times) and Rs raised from 6.5 to 9 kOhm to keep the typ current (commit 78593f7). In the square-law limit such a reference makes every device at its density follow 1/Rs in gm. The afe bench (crossed configuration, chwire 1) read a transimpedance of 58.06 dBOhm at ss_rc_low against 66, and 76.56 at ff_rc_high, 70.72 at typ, 68.72 at slow and 70.53 at fast, with bandwidths of 9.55, 21.15, 16.99, 7.70 and 23.05 GHz and 0.96 dB of peaking at fast. It misses the first check, so nothing else was run. Operating points of the same deck showed why: from slow to ss_rc_low Mr1's gm rose only 1.18 times (0.137 to 0.161 mS) and the first pair's 1.15 times (3.94 to 4.52 mS) where the resistors fell 1.35 times, because the 20 nm devices at that density are far from square law. The deck went back to the reference of eight times at 16 fins.
 
 ## ch_stage: crossed-corner gain, attempt 2 (weak-inversion pairs, tails steeper than 1/R)
-The first two stages' pairs were made eight times wide (640 and 960 fins), near 0.5 uA a fin, with rf cut to 315 ohm to set their gain. The tail reference takes twice the PTAT current less a fixed 4 uA copied from the bias line (Msub), so the tails follow the resistors more steeply than 1/R. The third stage kept pairs of 480 and 720 fins at 1.6 times the tail currents, on loads cut to 375 and 262 ohm so that the output common mode holds, with rf at 1200 ohm (commit 52170be). The afe bench (crossed configuration, chwire 1) read 66.41 dBOhm at ss_rc_low, 69.03 at ff_rc_high, 70.74 at typ, 71.13 at slow and 68.76 at fast, bandwidths of 8.35, 11.90, 10.75, 6.68 and 16.97 GHz, and no peaking, so the first check passed. The second check then gave a psrr of 22.6 dB worst and 31.3 dB median over 30 seeds at slow (18.6 before) and a headroom margin of -79.2 mV at slow, set by the bias block as before (the output common-mode bleeds fell from -48 to -76 mV), but the loops bench at slow missed. The TIA loops' margin fell from 0.958 to 0.939, because the first stage's wide pair loads the TIA output, and the first two stages' transimpedance loops fell from 1.17 and 1.16 to 0.968, because the wide M3 and M4 raise their loop gain from -6.4 to +5.8 dB at DC. The other loops held (cm 0.950, cgm 0.397, ti3 1.28). The third check was not run. A pulse-response run of the same deck at slow, with the model bench's compression formula, gave -0.61 dB against -0.52, since the slow gain rose 1.7 dB to hold ss_rc_low at 66. The headroom bench's block table gained Msub. It cost 1.3 CPU minutes of benches.
+The first two stages' pairs were made eight times wide (640 and 960 fins), near 0.5 uA a fin, with rf cut to 315 ohm to set their gain. The tail reference takes twice the PTAT current less a fixed 4 uA copied from the bias line (Msub), so the tails follow the resistors more steeply than 1/R. The third stage kept pairs of 480 and 720 fins at 1.6 times the tail currents, on loads cut to 375 and 262 ohm so that the output common mode holds, with rf at 1200 ohm (commit 52170be). The afe bench (crossed configuration, chwire 1) read 66.41 dBOhm at ss_rc_low, 69.03 at ff_rc_high, 70.74 at typ, 71.13 at slow and 68.76 at fast, bandwidths of 8.35, 11.90, 10.75, 6.68 and 16.97 GHz, and no peaking, so the first check passed. The second check then gave a psrr of 22.6 dB worst and 31.3 dB median over 30 seeds at slow (18.6 before) and a headroom margin of -79.2 mV at slow, set by the bias block as before (the output common-mode bleeds fell from -48 to -76 mV), but the loops bench at slow missed. The TIA loops' margin fell from 0.958 to 0.939, because the first stage's wide pair loads the TIA output, and the first two stages' transimpedance loops fell from 1.17 and 1.16 to 0.968, because the wide M3 and M4 raise their loop gain from -6.4 to +5.8 dB at DC. The other loops held (cm 0.950, cgm 0.397, ti3 1.28). The third check was not run. A pulse-response run of the same deck at slow, with the model bench's compression formula, gave -0.61 dB against -0.52, since the slow gain rose 1.7 dB to hold ss_rc_low at 66. The headroom bench's block table gained Msub. The benches took 1.7 CPU minutes.
