@@ -60,7 +60,7 @@ BLOCKS = {
         "mcm2": "ch_references", "mcm1": "ch_references", "mr1": "ch_references", "mrc": "ch_references",
         "mr2": "ch_references", "mr3": "ch_references", "mr3t": "ch_references", "mr4": "ch_references",
         "mr4t": "ch_references", "mr5": "ch_references", "mr5t": "ch_references", "mr6": "ch_references",
-        "mr6t": "ch_references", "msub": "ch_references",
+        "mr6t": "ch_references",
     },
     "slicer": {
         **{f"mk{bit}": "slicer_trim" for bit in range(8)},

@@ -9,13 +9,12 @@ Xpadn padn vss pad
 Xtia padp padn tiap tian vdd vss ib_tia tia
 
 * gain stages
-* The first stage and the second stage's transimpedance half keep their former sizes, so the TIA's
-* and those stages' loops see the same loads. The second stage's input pair is four times wide, in weak
-* inversion, so its gm follows the tail current. The third stage takes 1.6 times the current on loads
-* cut to match, and its rf sets the chain's gain.
+* Only the first stage takes the supply feed-forward, because the later ones see its ripple after
+* the first stage's gain. The second stage's smaller first tail pays for the feed-forward's share
+* of the power budget.
 Xch1 tiap tian ch1p ch1n vdd vss ib_ch1 ch_stage feed=40
-Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage tail=256 pair=320
-Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage tail=448 tailb=544 pair=480 tipair=720 r1=375 r2=262 rf=361
+Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage tail=256
+Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage
 
 * pad routes
 Cr_padp padp vss {1f*cscale}

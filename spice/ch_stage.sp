@@ -1,5 +1,5 @@
 * Cherry-Hooper gain stage
-.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280 tailb=340 pair=80 tipair=120 r1=600 r2=420 rf=1800
+.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280
 
 * common-mode reference and start-up
 * The bias line ends in two stacked diodes, whose 0.45 V is the output common-mode target and
@@ -25,14 +25,11 @@ Mr4t dr1 vbp p4 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
 Rx dr1 vbn {20k*rscale}
 
 * tail reference
-* Msub takes a fixed share from the bias line out of twice the PTAT current, so the tails follow
-* the resistors more steeply than 1/R. That makes up for the pairs' gm/I falling at the low-R corners.
-Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=16 $ twice mr3
-Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=128 $ twice mr3t
+Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
+Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
 Rxt dt vbt {5k*rscale}
-Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=6 $ 2.5 uA per fin, as the tails
-Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=12 $ self-cascode as the tails
-Msub vbt ncm1 vss vss nmos_slvt l=20n nfin=2 $ copy of mcm1, about 4 uA
+Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=4 $ 2.5 uA per fin, as the tails
+Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=8 $ self-cascode as the tails
 Cvbt vbt vss {1p*cscale}
 
 * tails
@@ -40,10 +37,10 @@ Cvbt vbt vss {1p*cscale}
 * slope of their current against the drain voltage at the slow corner (1.6 instead of 2.9 A/A per
 * volt at 0.15 V). The first tail's stack is still short of saturation there (its drain-side device
 * 5 to 25 mV under vdssat at a 0.635 V die, headroom bench), and its drain follows the input common mode.
-Mtaila na vbt vss vss nmos_slvt l=20n nfin={tail} $ 47 times mr6, 0.7 mA at typ
+Mtaila na vbt vss vss nmos_slvt l=20n nfin={tail} $ 70 times the reference, 0.66 mA at typ
 Mtailat taila vbt na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against the input common mode
-Mtailb nb vbt vss vss nmos_slvt l=20n nfin={tailb} $ 57 times mr6, 0.86 mA at typ
-Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin={2*tailb} $ self-cascode against the mid common mode
+Mtailb nb vbt vss vss nmos_slvt l=20n nfin=340 $ 85 times the reference, 0.8 mA at typ
+Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin=680 $ self-cascode against the mid common mode
 
 * output common-mode loop
 * The PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so the
@@ -71,10 +68,10 @@ Cfg gff vss {1p*cscale}
 Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 1.8 uA per fin, one fin where a stage takes none
 
 * transconductance stage
-M1 midn inp taila vss nmos_slvt l=20n nfin={pair} $ width set per stage in the front end
-M2 midp inn taila vss nmos_slvt l=20n nfin={pair} $ width set per stage in the front end
-R1p midp vdd {r1*rscale}
-R1n midn vdd {r1*rscale}
+M1 midn inp taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
+M2 midp inn taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
+R1p midp vdd {600*rscale}
+R1n midn vdd {600*rscale}
 
 * active inductors
 * Kept small because their current follows the drop on R1 exponentially: wider copies cost 1 to
@@ -85,12 +82,12 @@ Main vdd gaten midn vss nmos_slvt l=20n nfin=2 $ light peaking only
 Rgn gaten vdd {10k*rscale}
 
 * transimpedance stage
-M3 outn midp tailb vss nmos_slvt l=20n nfin={tipair}
-M4 outp midn tailb vss nmos_slvt l=20n nfin={tipair}
-R2p outp vdd {r2*rscale}
-R2n outn vdd {r2*rscale}
-Rfp outp midn {rf*rscale}
-Rfn outn midp {rf*rscale}
+M3 outn midp tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
+M4 outp midn tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
+R2p outp vdd {420*rscale}
+R2n outn vdd {420*rscale}
+Rfp outp midn {1800*rscale}
+Rfn outn midp {1800*rscale}
 
 * wire loads
 Cw_taila taila vss {0.15f*cscale*chwire}
