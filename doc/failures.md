@@ -312,4 +312,4 @@ The first two stages' pairs were made eight times wide (640 and 960 fins), near 
 ## ch_stage: crossed-corner gain, attempt 3 (first stage kept, weak-inversion second pair)
 To keep the TIA's and the transimpedance loops' loads, the first stage and the second stage's transimpedance half went back to their former sizes. The second stage's input pair was made four times wide (320 fins), the tail reference of attempt 2 was kept, and the third stage of attempt 2 set the gain with rf at 361 ohm (commit 08bef10). The afe bench (crossed configuration, chwire 1) read 66.47 dBOhm at ss_rc_low, 78.32 at ff_rc_high, 76.39 at typ, 75.20 at slow and 75.27 at fast, bandwidths of 8.31, 14.69, 11.67, 6.72 and 19.51 GHz, and no peaking, so the first check passed, but only with the slow gain 5.8 dB above its former 69.4 dBOhm, because the first stage's moderate-inversion pair still spreads about 2.5 dB. In the second check the TIA loops held at 0.958 and the common-mode loops at 0.950, but the first two transimpedance loops fell to 1.07 and 1.02 against 1.17 and 1.16, since the wide second pair's capacitance sits on the first stage's output and on the second stage's mid node. The psrr at slow fell to 11.9 dB worst and 20.4 dB median over 30 seeds. This was not analysed further, but the gain after the first stage is about 6 dB higher than before. The headroom margin stayed at -79.2 mV. The third check was not run, and a pulse-response run of the same deck at slow gave a compression of -3.4 dB. The benches took 1.3 CPU minutes.
 
-None of the three attempts passed. The front end's gain at slow cannot rise much above 69.4 dBOhm without its compression at slow falling below -0.52 dB, nor fall without the lane's eye at slow shrinking, so ss_rc_low can reach 66 dBOhm only if the chain spreads less than 3.4 dB between the two ss corners. The TIA alone spreads 3.7 dB there (45.7 against 42.0 dBOhm at 500 MHz), so the gain stages would have to gain as the resistors fall. Probe decks of the gain stages gave a spread of 4.3 dB at best and 4.7 dB with every crossing above 66 dBOhm (attempt 2). A fixed share taken out of the tail reference steepens the tails against R but costs the cold corners (with a larger share ss_cold and ff_rc_high fell to 63.3 and 65.5 dBOhm). Any wider first pair also loads the TIA and lowers its loop margin, and any stronger transimpedance half lowers that loop's margin. The deck is back at its former state.
+None of the three attempts passed. The front end's gain at slow cannot rise much above 69.4 dBOhm without its compression at slow falling below -0.52 dB, nor fall without the lane's eye at slow shrinking, so ss_rc_low can reach 66 dBOhm only if the chain spreads less than 3.4 dB between the two ss corners. The TIA alone spreads 3.7 dB there (45.7 against 42.0 dBOhm at 500 MHz), so the gain stages would have to gain as the resistors fall. Probe decks of the gain stages gave a spread of 4.3 dB at best and 4.7 dB with every crossing above 66 dBOhm (attempt 2). A fixed share taken out of the tail reference steepens the tails against R but costs the cold corners (with a larger share ss_cold and ff_rc_high fell to 63.3 and 65.5 dBOhm). Any wider first pair also loads the TIA and lowers its loop margin, and any stronger transimpedance half lowers that loop's margin. The deck and the headroom bench's block table are back at their former state.
