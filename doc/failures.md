@@ -333,3 +333,14 @@ With a hold check on every output, hold repair at the fast corner met 190 endpoi
 
 ## flow: hold repair stopped on ODB-1200 with a long word clock delay
 The word clock delay first aimed at 80 ps of setup slack on the crossing and, stepping on the first buffer's gain, put in 40 and then 50 buffers (287 ps of slack). The clock-tree step then met 173 and 343 hold misses, led by the crossing's shortest paths (word_data into rx_data), and in both runs its hold repair stopped inside OpenROAD with ODB-1200 (a half adder's sum pin not on the net being buffered). The delay now aims at 30 ps and steps on three quarters of the mean gain, as the first run with 32 buffers did, where hold repair met 93 misses and finished.
+
+## ch_stage: crossed-corner gain, attempt 1 (reference at the pairs' density)
+The constant-gm reference device Mr1 was cut from 16 to 3 fins, so that it runs at about 3 uA a fin as the pairs do, with Mr2 and Mrc at 24 fins (eight times) and Rs raised from 6.5 to 9 kOhm to keep the typ current (commit 78593f7). In the square-law limit such a reference makes every device at its density follow 1/Rs in gm. The afe bench (crossed configuration, chwire 1) read a transimpedance of 58.06 dBOhm at ss_rc_low against 66, and 76.56 at ff_rc_high, 70.72 at typ, 68.72 at slow and 70.53 at fast, with bandwidths of 9.55, 21.15, 16.99, 7.70 and 23.05 GHz and 0.96 dB of peaking at fast. It misses the first check, so nothing else was run. Operating points of the same deck showed why: from slow to ss_rc_low Mr1's gm rose only 1.18 times (0.137 to 0.161 mS) and the first pair's 1.15 times (3.94 to 4.52 mS) where the resistors fell 1.35 times, because the 20 nm devices at that density are far from square law. The deck went back to the reference of eight times at 16 fins.
+
+## ch_stage: crossed-corner gain, attempt 2 (weak-inversion pairs, tails steeper than 1/R)
+The first two stages' pairs were made eight times wide (640 and 960 fins), near 0.5 uA a fin, with rf cut to 315 ohm to set their gain. The tail reference takes twice the PTAT current less a fixed 4 uA copied from the bias line (Msub), so the tails follow the resistors more steeply than 1/R. The third stage kept pairs of 480 and 720 fins at 1.6 times the tail currents, on loads cut to 375 and 262 ohm so that the output common mode holds, with rf at 1200 ohm (commit 52170be). The afe bench (crossed configuration, chwire 1) read 66.41 dBOhm at ss_rc_low, 69.03 at ff_rc_high, 70.74 at typ, 71.13 at slow and 68.76 at fast, bandwidths of 8.35, 11.90, 10.75, 6.68 and 16.97 GHz, and no peaking, so the first check passed. The second check then gave a psrr of 22.6 dB worst and 31.3 dB median over 30 seeds at slow (18.6 before) and a headroom margin of -79.2 mV at slow, set by the bias block as before (the output common-mode bleeds fell from -48 to -76 mV), but the loops bench at slow missed. The TIA loops' margin fell from 0.958 to 0.939, because the first stage's wide pair loads the TIA output, and the first two stages' transimpedance loops fell from 1.17 and 1.16 to 0.968, because the wide M3 and M4 raise their loop gain from -6.4 to +5.8 dB at DC. The other loops held (cm 0.950, cgm 0.397, ti3 1.28). The third check was not run. A pulse-response run of the same deck at slow, with the model bench's compression formula, gave -0.61 dB against -0.52, since the slow gain rose 1.7 dB to hold ss_rc_low at 66. The headroom bench's block table gained Msub. The benches took 1.7 CPU minutes.
+
+## ch_stage: crossed-corner gain, attempt 3 (first stage kept, weak-inversion second pair)
+To keep the TIA's and the transimpedance loops' loads, the first stage and the second stage's transimpedance half went back to their former sizes. The second stage's input pair was made four times wide (320 fins), the tail reference of attempt 2 was kept, and the third stage of attempt 2 set the gain with rf at 361 ohm (commit 08bef10). The afe bench (crossed configuration, chwire 1) read 66.47 dBOhm at ss_rc_low, 78.32 at ff_rc_high, 76.39 at typ, 75.20 at slow and 75.27 at fast, bandwidths of 8.31, 14.69, 11.67, 6.72 and 19.51 GHz, and no peaking, so the first check passed, but only with the slow gain 5.8 dB above its former 69.4 dBOhm, because the first stage's moderate-inversion pair still spreads about 2.5 dB. In the second check the TIA loops held at 0.958 and the common-mode loops at 0.950, but the first two transimpedance loops fell to 1.07 and 1.02 against 1.17 and 1.16, since the wide second pair's capacitance sits on the first stage's output and on the second stage's mid node. The psrr at slow fell to 11.9 dB worst and 20.4 dB median over 30 seeds. This was not analysed further, but the gain after the first stage is about 6 dB higher than before. The headroom margin stayed at -79.2 mV. The third check was not run, and a pulse-response run of the same deck at slow gave a compression of -3.4 dB. The benches took 1.3 CPU minutes.
+
+None of the three attempts passed. The front end's gain at slow cannot rise much above 69.4 dBOhm without its compression at slow growing past today's 0.52 dB (the row allows 1 dB, and the chain already misses it at typ and fast), nor fall without the lane's eye at slow shrinking, so ss_rc_low can reach 66 dBOhm only if the chain spreads less than 3.4 dB between the two ss corners. The TIA alone spreads 3.7 dB there (45.7 against 42.0 dBOhm at 500 MHz), so the gain stages would have to gain as the resistors fall. Probe decks of the gain stages gave a spread of 4.3 dB at best and 4.7 dB with every crossing above 66 dBOhm (attempt 2). A fixed share taken out of the tail reference steepens the tails against R but costs the cold corners (with a larger share ss_cold and ff_rc_high fell to 63.3 and 65.5 dBOhm). Any wider first pair also loads the TIA and lowers its loop margin, and any stronger transimpedance half lowers that loop's margin. The deck and the headroom bench's block table are back at their former state. Attempt 2 came closest: every loop it lowered still stands above the 0.77 row (the transimpedance loops at 0.968 and the TIA's at 0.939) and its supply rejection rose to 22.6 dB, but its slow bandwidth fell to 6.68 GHz, which leaves 0.18 GHz of the 1.20 GHz margin on a binding row before any wire load is doubled, its nominal supply gain at slow fell from -38.3 to -36.6 dB, and the model, lane and offset benches were not run on it. It was not taken, and crossed-gain stays pending.
