@@ -238,7 +238,9 @@ because the 20 nm devices' DIBL otherwise bent the current away from PTAT. With 
 transimpedance spreads 2.7 dB over the locked corners (69.4 to 72.1 dBΩ in the same CI run). The pairs
 run in moderate inversion, though, so their gm rises less than the current. With the resistors
 crossed against the process the spread grows to 22.5 dB (57.9 to 80.4 dBΩ, afe bench at the crossed
-corners on commit 170a8be), which misses the transimpedance row at ss with low resistors.
+corners on commit 170a8be), which misses the transimpedance row at ss with low resistors. Of three
+recorded repairs, pairs in weak inversion with tails steeper than 1/R reached 66.4 dBΩ there, but
+cut the slow bandwidth to 6.68 GHz and were not taken.
 
 An output common-mode loop holds each stage's outputs at 0.43 to 0.46 V by bleeding current from
 them, because the PTAT tails drop most on the loads at the hot slow corner, where the supply is
