@@ -21,9 +21,10 @@ closes its loops around the model.
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 9200648 with an empty HOME
-(`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 21 December 2026). It ended SIGNOFF OPEN and
-took 36.7 minutes and 128.2 CPU minutes (user plus sys). All figures are simulated on the schematic
+Every figure below was made by one `.ci/run` in a clean clone of commit 93a3ff7 with an empty HOME
+(`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 22 December 2026). It ended SIGNOFF OPEN and
+took 49.5 minutes and 179.0 CPU minutes (user plus sys). Every analog figure equals that of the CI
+run on commit f324828, which had neither the flow nor the headroom bench. All figures are simulated on the schematic
 netlists: no block is drawn, so nothing is extracted. The lane rows come from the whole lane on
 transistors (183 bit times simulated, 32 discarded, 127 judged) with the codes that the logic's RTL
 found on the model at the same corner. ngspice's devices are noiseless in transient, so 0 errors in
@@ -76,12 +77,15 @@ same run.
 | Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.029** | **-0.083** | **-0.058** | model with the RTL in its loop |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, supply_gain_every_corner, project rows) | at most 1.5 | 1.36 | 1.27 at 376 MHz | 1.48 | supply bench, AC |
+| Smallest saturation margin, die at the board supply less 30 mV (headroom_margin, project row) | at least 0 mV at slow | | **-79.2** at 0.635 V | | headroom bench, operating point |
+| Logic's setup slack at the slow and fast library corners (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.117, 0.265 | | | flow bench, routed logic, 5% derate |
+| Logic's hold slack at the slow and fast library corners (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.013, 0.004 | | | flow bench |
+| Routing violations (flow_drc) and derate (flow_derate) | 0, at least 5% | 0, 5% | | | flow bench, the flow's own reports |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their reasons, as do the rows
-whose parts are not built yet (the logic's flow). The one failed case of the logic bench is the
-loop's dither without jitter, where code_i spans 4 steps over 1024 words at typ against 2. Because
-that row fails without it, the planted logic fault cannot yet be shown caught, and it stands in
-`signoff/pending` too. The two circuit faults were caught. The modulus margin is set by the gain
+Figures in bold miss their limit and stand in `signoff/pending` with their reasons. The one failed case of the logic bench is the
+loop's dither without jitter, where code_i spans 4 steps over 1024 words at typ against 2. The two
+circuit faults and the planted flow fault (the derate typed as half a percent, read back as 0.5%)
+were caught in that run. The modulus margin is set by the gain
 stages' constant-gm references. A larger reference met it but drifted through the fast lane run and
 closed the eye to 179 mV, so it was taken back (see `doc/failures.md`).
 
@@ -162,19 +166,22 @@ cases and the latency case then miss by a fraction of a step.
 
 | Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
 |---|---|---|
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.7 to 3.6, the logic's bring-up 0.1 to 0.2, the transistor lane 4.0 to 4.3 at typ and slow (1.3 to 1.4 CPU s a bit) and 5.4 at fast at its 1.5 ps step (1.8) |
-| mismatch_lane | 1 | 7.9, of which 2.6 in the model stage |
-| model | 4, and 1 more under the planted wire-load fault | model stage 2.7 to 3.5, then the jitter case 0.5 to 0.6 |
+| flow | 1, and 1 more under the planted derate fault | 30.3 (16.8 minutes on two threads), 21.8 under the fault |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.5 to 3.6, the logic's bring-up 0.1 to 0.2, the transistor lane 3.8 to 5.2 (1.23 to 1.71 CPU s a bit, the most at fast at its 1.5 ps step) |
+| mismatch_lane | 1 | 7.6, of which 2.6 in the model stage |
+| model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | model stage 2.5 to 3.5, then the jitter case 0.5 to 0.6 |
 | offset | 1 | 13.6 |
-| logic | 1, and 1 more under the planted detector-sign fault | 3.5, of which 2.9 in its model stage |
-| clock | 3 | 3.4 to 5.0 |
-| pi_cross | 3 | 2.4 to 2.6 at typ and slow with the demux, 0.8 at fast without it |
-| loops | 3 | 0.4 to 0.8 |
-| psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
+| logic | 1 | 3.7, of which 3.1 in its model stage |
+| clock | 3 | 3.1 to 4.6 |
+| pi_cross | 3 | 2.2 to 2.3 at typ and slow with the demux, 0.7 at fast without it |
+| loops | 3 | under 1 |
+| psrr, pi, demux, afe, supply, headroom, reset, planted TIA fault | 16 | not timed per run |
 
-With eight runs at a time, on commit da17440, each run's CPU seconds had swelled up to 2.5 times
-against a machine with few runs on it, and the whole run took 173.5 CPU minutes. Four at a time
-keep it to 128.2, within the 200 that lets a 2-core machine finish in 100 minutes.
+These are the figures of the CI run on commit 93a3ff7, where the detector-sign fault still reran the
+logic bench (3.5 CPU minutes) instead of the model bench at three corners. With eight runs at a
+time, on commit da17440, each run's CPU seconds had swelled up to 2.5 times against a machine with
+few runs on it. Four at a time keep the whole run to 179.0 CPU minutes, within the 200 that lets a
+2-core machine finish in 100 minutes.
 
 ## Blocks
 
@@ -410,10 +417,13 @@ without it to fail.
 |---|---|---|
 | `tests/faults/tia_feedback_resistor.patch` | one TIA feedback resistor written as 1.3 kΩ instead of 130 Ω | bandwidth at slow (afe bench) |
 | `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
-| `tests/faults/mm_detector_sign.patch` | the Mueller-Muller vote compares the error bit with the wrong neighbour | logic bench failures |
+| `tests/faults/mm_detector_sign.patch` | the Mueller-Muller vote compares the error bit with the wrong neighbour | jitter tolerance errors (model bench, the RTL in its loop) |
+| `tests/faults/flow_derate.patch` | the logic's on-chip variation derate typed as 0.995 and 1.005 instead of 0.95 and 1.05 | derate read back from the flow's timer (flow bench) |
 
 In the CI run named above the two circuit faults were caught: the bandwidth at slow fell to 2.59 GHz
 and the noise eye width at slow to 0 UI (the jitter case's checker then never locked, and it counted
-311,987 wrong decisions in 1,000,000 bits). The detector-sign fault fails 9 of the logic bench's 15
-cases against 1 without it, but signoff counts a fault only on a row that passes without it, so it
-stands in `signoff/pending` until the dither case passes.
+311,987 wrong decisions in 1,000,000 bits), and the flow fault read a 0.5% derate. The detector-sign
+fault fails 9 of the logic bench's 15 cases against 1 without it, but the logic bench's row already
+fails on the dither case, so the fault is judged on the jitter tolerance row instead: in a patched
+copy of commit c9567d0 the model bench's jitter case at typ made 65,507 errors in 1,000,000 bits
+against none without it.
