@@ -19,6 +19,9 @@ closes its loops around the model.
  iref, supply through package ----> bias, decap
 ```
 
+The datasheet, `doc/datasheet.md`, gives the pins, registers, blocks with their design choices,
+bring-up and every row at every corner for a user of the lane. This page is for its developers.
+
 ## Results
 
 Every figure below was made by one `.ci/run` in a clean clone of commit 93a3ff7 with an empty HOME
