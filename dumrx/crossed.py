@@ -181,14 +181,13 @@ def figure_range(bench, crossing, name, text):
     return values
 
 
-def logged_figures(base, bench, crossing, shown, hidden):
+def logged_figures(logs, who, shown, hidden):
     """Every figure of a command bench from its command.log, where signoff printed some and 'and N more'.
 
     The log must hold exactly the figures shown and N others, and agree with the ones shown.
     """
-    logs = list(base.glob(f"{crossing}/spec/{bench}/*/command.log"))
     if len(logs) != 1:
-        raise RunFailed(f"{bench} at {crossing}: {len(logs)} command logs for the {hidden} figures not shown, not 1")
+        raise RunFailed(f"{who}: {len(logs)} command logs for the {hidden} figures not shown, not 1")
     logged = {}
     for name, value in _LOGGED.findall(logs[0].read_text(errors="replace")):
         try:
@@ -196,16 +195,37 @@ def logged_figures(base, bench, crossing, shown, hidden):
         except ValueError:
             number = math.nan
         if math.isnan(number):
-            raise RunFailed(f"{bench} at {crossing}: unreadable value {name} = {value} in {logs[0]}")
+            raise RunFailed(f"{who}: unreadable value {name} = {value} in {logs[0]}")
         logged.setdefault(name, []).append(number)
     figures = {name: (min(values), max(values)) for name, values in logged.items()}
     if len(figures) != len(shown) + hidden:
-        raise RunFailed(f"{bench} at {crossing}: {len(figures)} figures in {logs[0]}, "
+        raise RunFailed(f"{who}: {len(figures)} figures in {logs[0]}, "
                         f"but signoff showed {len(shown)} and {hidden} more")
     for name, ends in shown.items():
         if name not in figures or not all(math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-12)
                                           for a, b in zip(ends, figures[name])):
-            raise RunFailed(f"{bench} at {crossing}: {name} shown as {ends} but {figures.get(name)} in {logs[0]}")
+            raise RunFailed(f"{who}: {name} shown as {ends} but {figures.get(name)} in {logs[0]}")
+    return figures
+
+
+def line_figures(text, logs, bench, where):
+    """Figures of signoff sim's figure line, each as (least, greatest). Where signoff cut the line short
+    with 'and N more', every figure comes from the bench's command log, which must agree with the line."""
+    who = f"{bench} at {where}"
+    shown, hidden = text, 0
+    more = _MORE.match(shown)
+    if more:
+        shown, hidden = more.group(1), int(more.group(2))
+    figures = {}
+    for item in shown.split(","):
+        match = _FIGURE.match(item)
+        if not match:
+            raise RunFailed(f"{who}: unreadable figure {item.strip()!r}")
+        figures[match.group(1)] = figure_range(bench, where, match.group(1), match.group(2))
+    if not figures:
+        raise RunFailed(f"{who}: no figures")
+    if hidden:
+        figures = logged_figures(logs, who, figures, hidden)
     return figures
 
 
@@ -236,20 +256,8 @@ def read_run(runs, bench, crossing):
     lines = [line for line in output.splitlines() if line.startswith(f"{bench} {crossing}") and ": " in line]
     if len(lines) != 1:
         raise RunFailed(f"{bench} at {crossing}: {len(lines)} figure lines in {output_path}, not 1")
-    shown, hidden = lines[0].split(": ", 1)[1], 0
-    more = _MORE.match(shown)
-    if more:
-        shown, hidden = more.group(1), int(more.group(2))
-    figures = {}
-    for item in shown.split(","):
-        match = _FIGURE.match(item)
-        if not match:
-            raise RunFailed(f"{bench} at {crossing}: unreadable figure {item.strip()!r}")
-        figures[match.group(1)] = figure_range(bench, crossing, match.group(1), match.group(2))
-    if not figures:
-        raise RunFailed(f"{bench} at {crossing}: no figures")
-    if hidden:
-        figures = logged_figures(base, bench, crossing, figures, hidden)
+    logs = list(base.glob(f"{crossing}/spec/{bench}/*/command.log"))
+    figures = line_figures(lines[0].split(": ", 1)[1], logs, bench, crossing)
 
     # row values from values.csv, each with signoff's verdict from its output
     verdicts = dict(_VERDICT.findall(output))

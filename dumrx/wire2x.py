@@ -15,8 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dumrx.corners import margin, read_values
-from dumrx.crossed import RunFailed, figure_range
+from dumrx.corners import limit_text as bounds_text, margin, read_values
+from dumrx.crossed import RunFailed, line_figures
 from dumrx.runner import progress
 
 CONFIG = Path("signoff/lane.toml")
@@ -32,7 +32,6 @@ _INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.M | re.I)
 _MODULE = re.compile(r"-m\s+([\w.]+)")
 _MODULE_SPICE = re.compile(r"spice/(\w+\.sp)\b|\"spice\"\s*/\s*\"(\w+\.sp)\"")
 _VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.M)
-_FIGURE = re.compile(r"^\s*(\w+)=(\S+)\s*$")
 _HEADER_PARAM = re.compile(r"^\.param (\w+)=(\S+)\s*$", re.M)
 
 
@@ -275,10 +274,7 @@ def lookup(config, values, row, corner, wanted):
 
 
 def limit_text(row):
-    bounds = [f"at least {row['min']:g}"] if "min" in row else []
-    bounds += [f"at most {row['max']:g}"] if "max" in row else []
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    return " and ".join(bounds) + unit + (" (stretch)" if row.get("stretch") else "")
+    return bounds_text(row) + (" (stretch)" if row.get("stretch") else "")
 
 
 def read_header_scale(folder, bench):
@@ -317,12 +313,8 @@ def read_run(runs, name, scale):
     lines = [line for line in output.splitlines() if line.startswith(f"{bench} ") and ": " in line]
     if len(lines) != 1:
         raise RunFailed(f"{name}: {len(lines)} figure lines in {output_path}, not 1")
-    figures = {}
-    for item in re.sub(r" and \d+ more$", "", lines[0].split(": ", 1)[1]).split(","):
-        match = _FIGURE.match(item)
-        if not match:
-            raise RunFailed(f"{name}: unreadable figure {item.strip()!r}")
-        figures[match.group(1)] = figure_range(bench, record["corner"], match.group(1), match.group(2))
+    logs = list(folder.glob(f"spec/{bench}/*/command.log"))
+    figures = line_figures(lines[0].split(": ", 1)[1], logs, bench, record["corner"])
 
     try:
         values = read_values(folder / "spec" / "values.csv")
@@ -609,23 +601,14 @@ def scan_plan(config):
 
 
 def scan_figure(runs, name, bench, figure, scale):
-    """A figure of one scan run, from signoff's figure line or, where that line was cut short, the command's log."""
+    """A figure of one scan run, printed once."""
     _, figures, _, _ = read_run(runs, name, scale)
-    if figure in figures:
-        least, greatest = figures[figure]
-        if least != greatest:
-            raise RunFailed(f"{name}: {figure} printed more than once, {least:g} to {greatest:g}")
-        return least
-    logs = list((Path(runs) / name).glob(f"spec/{bench}/*/command.log"))
-    if len(logs) != 1:
-        raise RunFailed(f"{name}: {figure} is not on the figure line and {len(logs)} command logs were found")
-    found = re.findall(rf"^{re.escape(figure)} = (\S+)\s*$", logs[0].read_text(errors="replace"), re.M)
-    if len(found) != 1:
-        raise RunFailed(f"{name}: {len(found)} lines of {figure} in {logs[0]}")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise RunFailed(f"{name}: {figure} is not finite")
-    return value
+    if figure not in figures:
+        raise RunFailed(f"{name}: no figure {figure}")
+    least, greatest = figures[figure]
+    if least != greatest:
+        raise RunFailed(f"{name}: {figure} printed more than once, {least:g} to {greatest:g}")
+    return least
 
 
 def scan_margins(config, runs):

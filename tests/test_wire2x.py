@@ -336,9 +336,18 @@ def test_figure_line_cut_short_by_signoff_is_read(tmp_path):
     runs = tmp_path / "runs"
     runs.mkdir()
     write_run(runs, "afe.slow", "afe", "slow", {"bandwidth": ("slow chwire=2.0", 6.4)},
-              figure_line="afe slow chwire=2.0: bw_ghz=6.4, zt=69.1 and 63 more")
+              figure_line="afe slow chwire=2.0: bw_ghz=6.4, zt=69.1 and 2 more")
+    log = next((runs / "afe.slow").glob("spec/afe/*")) / "command.log"
+    log.write_text("# afe: start\nbw_ghz = 6.4\nzt = 69.1\npeaking_db = 0.2\nsupply_gain_db = -38.3\n")
     _, figures, values, _ = wire2x.read_run(runs, "afe.slow", 2.0)
-    assert figures == {"bw_ghz": (6.4, 6.4), "zt": (69.1, 69.1)}
+    assert figures == {"bw_ghz": (6.4, 6.4), "zt": (69.1, 69.1), "peaking_db": (0.2, 0.2),
+                       "supply_gain_db": (-38.3, -38.3)}
+    log.write_text("bw_ghz = 6.4\nzt = 69.1\npeaking_db = 0.2\n")
+    with pytest.raises(RunFailed, match="3 figures"):
+        wire2x.read_run(runs, "afe.slow", 2.0)
+    log.write_text("bw_ghz = 6.5\nzt = 69.1\npeaking_db = 0.2\nsupply_gain_db = -38.3\n")
+    with pytest.raises(RunFailed, match="bw_ghz shown as"):
+        wire2x.read_run(runs, "afe.slow", 2.0)
 
 
 def test_run_at_another_scale_fails(tmp_path):
@@ -361,15 +370,16 @@ def test_scan_figure_from_the_command_log(tmp_path):
     runs = tmp_path / "runs"
     runs.mkdir()
     write_run(runs, "model.slow.chwire1.5", "model", "slow", {"compression": ("slow chwire=1.5", -0.5)}, scale=1.5,
-              figure_line="model slow chwire=1.5: level_code=150 and 80 more")
+              figure_line="model slow chwire=1.5: level_code=150 and 2 more")
     log = next((runs / "model.slow.chwire1.5").glob("spec/model/*")) / "command.log"
-    log.write_text("# model: start\nmodel_eye_height_mv = 228.7\nmodel_eye_width_ui = 0.956\n")
+    log.write_text("# model: start\nlevel_code = 150\nmodel_eye_height_mv = 228.7\nmodel_eye_width_ui = 0.956\n")
     assert wire2x.scan_figure(runs, "model.slow.chwire1.5", "model", "level_code", 1.5) == 150
     assert wire2x.scan_figure(runs, "model.slow.chwire1.5", "model", "model_eye_height_mv", 1.5) == pytest.approx(228.7)
-    with pytest.raises(RunFailed, match="0 lines"):
+    with pytest.raises(RunFailed, match="no figure noise_eye_width_ui"):
         wire2x.scan_figure(runs, "model.slow.chwire1.5", "model", "noise_eye_width_ui", 1.5)
-    log.write_text("model_eye_width_ui = 0.956\nmodel_eye_width_ui = 0.9\n")
-    with pytest.raises(RunFailed, match="2 lines"):
+    log.write_text("level_code = 150\nmodel_eye_height_mv = 228.7\nmodel_eye_width_ui = 0.956\n"
+                   "model_eye_width_ui = 0.9\n")
+    with pytest.raises(RunFailed, match="printed more than once"):
         wire2x.scan_figure(runs, "model.slow.chwire1.5", "model", "model_eye_width_ui", 1.5)
 
 
@@ -414,9 +424,10 @@ def test_scan_margins_against_each_rows_limit(tmp_path):
                               f"peaking_db={0.5 * index}")
         model = wire2x.run_name("model", "slow", scale)
         write_run(runs, model, "model", "slow", {"compression": (f"slow chwire={scale}", -0.5)}, scale=scale,
-                  figure_line=f"model slow chwire={scale}: noise_eye_width_ui={0.6 - 0.01 * index} and 60 more")
+                  figure_line=f"model slow chwire={scale}: noise_eye_width_ui={0.6 - 0.01 * index} and 2 more")
         log = next((runs / model).glob("spec/model/*")) / "command.log"
-        log.write_text(f"model_eye_height_mv = {220 - 10 * index}\nmodel_eye_width_ui = {0.95 - 0.1 * index}\n")
+        log.write_text(f"noise_eye_width_ui = {0.6 - 0.01 * index}\nmodel_eye_height_mv = {220 - 10 * index}\n"
+                       f"model_eye_width_ui = {0.95 - 0.1 * index}\n")
     margins = wire2x.scan_margins(config, runs)
     assert margins["Transimpedance"][1] == pytest.approx([3, 2, 1, 0, -1])
     assert margins["Bandwidth"][1] == pytest.approx([1.2, 0.2, -0.8, -1.8, -2.8])
