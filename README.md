@@ -178,7 +178,8 @@ cases and the latency case then miss by a fraction of a step.
 | clock | 3 | 3.1 to 4.6 |
 | pi_cross | 3 | 2.2 to 2.3 at typ and slow with the demux, 0.7 at fast without it |
 | loops | 3 | under 1 |
-| psrr, pi, demux, afe, supply, headroom, reset, planted TIA fault | 16 | not timed per run |
+| headroom | 1 | under 0.1 (one operating point; 3.3 to 4.8 CPU s a run by hand on commit aa5954c) |
+| psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
 
 These are the figures of the CI run on commit 93a3ff7, where the detector-sign fault still reran the
 logic bench (3.5 CPU minutes) instead of the model bench at three corners. With eight runs at a
