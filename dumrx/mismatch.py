@@ -223,22 +223,28 @@ class Netlist:
         words = [word for word in tokens_of(heading, cell)[2:] if "=" in word and word.lower() != "params:"]
         return parameter_values(words, f"subcircuit {cell}")
 
-    def sample(self, seed, instances):
+    def sample(self, seed, instances, under=None):
         """Copies of the subcircuits below each named top instance, one copy per instance path, with
         every transistor's delvtrand drawn for the seed.
 
         `instances` maps a top-level instance name (as the deck writes it, e.g. xafe) to its cell, or
         to a pair of the cell and the instance's parameters (e.g. the error slicer's trimpair), which
-        size its devices' draws as in the deck.
+        size its devices' draws as in the deck. With `under` (a hierarchical path such as xafe.xch1)
+        only the devices below that path are drawn, with the same values as in the whole sample, and
+        every other device stays nominal.
         """
         copies, cells, shifts = [], {}, {}
+        under = under.lower() if under else None
         for instance, cell in instances.items():
             cell, given = (cell, {}) if isinstance(cell, str) else cell
             given = {key.lower(): float(value) for key, value in given.items()}
-            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, (), given)
+            cells[instance.lower()] = self._copy(cell.lower(), instance.lower(), seed, copies, shifts, (), given,
+                                                 under)
+        if under and not shifts:
+            raise MismatchError(f"no device lies below {under}")
         return Sample(seed, "\n".join(copies) + "\n", cells, shifts)
 
-    def _copy(self, cell, path, seed, copies, shifts, above, given):
+    def _copy(self, cell, path, seed, copies, shifts, above, given, under=None):
         if cell not in self.subcircuits:
             raise MismatchError(f"{path}: subcircuit {cell} is instantiated but not defined")
         values = {**self.defaults(cell), **given}
@@ -255,12 +261,15 @@ class Netlist:
             if letter in "mn":
                 nfin = device_fins(words, where, values)
                 device = f"{path}.{words[0].lower()}"
+                if under and not device.startswith(under + "."):
+                    body.append(" ".join(words))
+                    continue
                 shifts[device] = shift(seed, device, nfin)
                 body.append(" ".join(words + [f"delvtrand={shifts[device]:.6e}"]))
             elif letter == "x":
                 nodes, child, parameters = instance_parts(words, where)
                 below = self._copy(child.lower(), f"{path}.{words[0].lower()}", seed, copies, shifts, above + (cell,),
-                                   parameter_values(parameters, where, values))
+                                   parameter_values(parameters, where, values), under)
                 body.append(" ".join([words[0]] + nodes + [below] + parameters))
             else:
                 body.append(" ".join(words))

@@ -15,16 +15,20 @@ POINTS_PER_DECADE = 20
 FRONT_END_BIASES = stimulus.FRONT_END_BIASES
 
 
-def deck_body(copies, front_end):
-    """Front end with the sample's devices, the photodiode at its mean current, slicers as load, AC on the die supply."""
+def deck_body(copies, front_end, drive="supply"):
+    """Front end with the sample's devices, the photodiode at its mean current, slicers as load, AC on
+    the die supply, or on the photodiode with drive="photodiode"."""
+    if drive not in ("supply", "photodiode"):
+        raise ValueError(f"no AC drive {drive}")
+    supply_ac, photodiode_ac = (1, 0) if drive == "supply" else (0, 1)
     biases = stimulus.bias_sources("vdd_ref")
     return f"""
 .include {copies}
 
 * supplies
-* Only the front end's die supply carries the AC source. The slicers and bias sources have their
-* own supplies, as in the front-end bench.
-Vfe vdd 0 dc {{vdd}} ac 1
+* The slicers and bias sources have their own supplies, as in the front-end bench, so that a
+* supply sweep moves the front end's die supply alone.
+Vfe vdd 0 dc {{vdd}} ac {supply_ac}
 Vsl vdd_slicer 0 {{vdd}}
 Vref vdd_ref 0 {{vdd}}
 
@@ -32,7 +36,7 @@ Vref vdd_ref 0 {{vdd}}
 {biases}
 
 * photodiode at the pattern's mean photocurrent, which sets the bias sources' operating point
-{stimulus.idle_photodiode()}
+{stimulus.idle_photodiode(photodiode_ac)}
 
 * front end
 Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}

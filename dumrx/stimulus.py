@@ -290,10 +290,10 @@ def read_pwl(path):
     return data[:, 0], data[:, 1]
 
 
-def idle_photodiode():
+def idle_photodiode(ac=0):
     """The photodiode at the pattern's mean photocurrent on its bond wires to padp and padn, as the
-    front end sees it while its input is idle."""
-    return (f"Ipd pdp pdn dc {MEAN_LEVEL:.6g}\n"
+    front end sees it while its input is idle, with an AC magnitude where a bench sweeps from it."""
+    return (f"Ipd pdp pdn dc {MEAN_LEVEL:.6g}{f' ac {ac:g}' if ac else ''}\n"
             "Cpd pdp pdn 240f\n"
             "Lbondp pdp bondp 0.2n\n"
             "Rbondp bondp padp 0.1\n"

@@ -1,0 +1,152 @@
+"""Supply budget by stage"""
+
+import sys
+
+import numpy as np
+
+from dumrx import mismatch, psrr, runner
+from dumrx.runner import ROOT, SimulationFailed, progress, report
+
+SEEDS = psrr.SEEDS
+START = psrr.START
+STOP = psrr.STOP
+
+# each tap: its name, its differential nodes, and the block whose output it is
+TAPS = (
+    ("tia", "xafe.tiap", "xafe.tian", "xafe.xtia"),
+    ("stage1", "xafe.ch1p", "xafe.ch1n", "xafe.xch1"),
+    ("stage2", "xafe.ch2p", "xafe.ch2n", "xafe.xch2"),
+    ("stage3", "outp", "outn", "xafe.xch3"),
+)
+
+
+def columns():
+    """wrdata probes: each tap's differential in dB and its common mode in volts a volt."""
+    probes = []
+    for name, plus, minus, _ in TAPS:
+        probes.append((f"{name}_diff", f"db(v({plus})-v({minus}))"))
+        probes.append((f"{name}_cm", f"mag((v({plus})+v({minus}))/2)"))
+    return probes
+
+
+def check_span(frequency):
+    """The sweep must cover START to STOP."""
+    if frequency[0] > START * (1 + 1e-6) or frequency[-1] < STOP * (1 - 1e-6):
+        raise SimulationFailed(f"the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                               f"not {START:.4g} to {STOP:.4g} Hz")
+
+
+def peak(frequency, values):
+    """(highest value, its frequency) over the sweep."""
+    values = np.asarray(values, dtype=float)
+    if values.size != len(frequency) or values.size < 2 or not np.all(np.isfinite(values)):
+        raise SimulationFailed("a sweep column is short or not finite")
+    index = int(np.argmax(values))
+    return float(values[index]), float(frequency[index])
+
+
+def at_ends(frequency, values):
+    """Values at START and at STOP, the sweep's first and last points."""
+    check_span(frequency)
+    return float(values[0]), float(values[-1])
+
+
+def worst(entries):
+    """The entry (value, seed, frequency) with the highest value; ties go to the lower seed."""
+    entries = list(entries)
+    if not entries:
+        raise SimulationFailed("no samples")
+    if not all(np.isfinite(value) for value, _, _ in entries):
+        raise SimulationFailed(f"non-finite sample values: {entries}")
+    return max(entries, key=lambda entry: (entry[0], -entry[1]))
+
+
+def run_sample(corner, netlist, seed, under):
+    """Sweep from the die supply with one seed's mismatch, drawn below `under` alone or everywhere."""
+    label = under.split(".")[-1] if under else "all"
+    drawn = netlist.sample(seed, {"xafe": "afe"}, under=under)
+    copies = corner.folder / f"stages_seed{seed}_{label}.spice"
+    copies.write_text(f"* front end, mismatch seed {seed}, drawn on {under or 'every block'}\n{drawn.text}")
+    table = runner.run_deck(corner, f"stages_seed{seed}_{label}",
+                            psrr.deck_body(copies.name, drawn.cells["xafe"]), STOP, columns())
+    check_span(table["time"])
+    return table
+
+
+def between_taps(table):
+    """Each tap's gain over the tap ahead of it at START and STOP, in dB; the first tap's own level."""
+    gains = {}
+    previous = None
+    for name, _, _, _ in TAPS:
+        low, high = at_ends(table["time"], table[f"{name}_diff"])
+        gains[name] = (low, high) if previous is None else (low - previous[0], high - previous[1])
+        previous = (low, high)
+    return gains
+
+
+def signal_gains(corner):
+    """Transimpedance to the TIA's output and each stage's gain, in dB, at START and STOP, nominal devices."""
+    table = runner.run_deck(corner, "stages_signal",
+                            psrr.deck_body(ROOT / "spice" / "afe.sp", "afe", drive="photodiode"), STOP, columns())
+    return between_taps(table)
+
+
+def main():
+    try:
+        corner = runner.Corner.from_environment()
+
+        # read the cells and the front end above them
+        netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))
+        netlist.add((ROOT / "spice" / "afe.sp").read_text(), "spice/afe.sp")
+
+        # each seed: every block drawn, then each block alone
+        cm = {name: [] for name, *_ in TAPS}
+        own = {name: [] for name, *_ in TAPS}
+        total = {name: [] for name, *_ in TAPS}
+        ends = {name: [] for name, *_ in TAPS}
+        for seed in SEEDS:
+            table = run_sample(corner, netlist, seed, None)
+            frequency = table["time"]
+            for name, *_ in TAPS:
+                value, at = peak(frequency, table[f"{name}_diff"])
+                total[name].append((value, seed, at))
+                value, at = peak(frequency, table[f"{name}_cm"])
+                cm[name].append((value, seed, at))
+                ends[name].append(at_ends(frequency, table[f"{name}_diff"]))
+            for name, _, _, block in TAPS:
+                table = run_sample(corner, netlist, seed, block)
+                value, at = peak(table["time"], table[f"{name}_diff"])
+                own[name].append((value, seed, at))
+            progress(f"seed {seed}: " + ", ".join(f"{name} {own[name][-1][0]:.1f}/{total[name][-1][0]:.1f} dB"
+                                                 for name, *_ in TAPS))
+
+        # signal gain between the taps
+        gains = signal_gains(corner)
+    except (SimulationFailed, mismatch.MismatchError, ValueError, OSError) as failure:
+        print(f"supply_stages bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    for name, *_ in TAPS:
+        value, seed, at = worst(cm[name])
+        report(f"{name}_cm_v_per_v", value)
+        report(f"{name}_cm_ghz", at / 1e9)
+        value, seed, at = worst(own[name])
+        report(f"{name}_own_db", value)
+        report(f"{name}_own_seed", seed)
+        report(f"{name}_own_ghz", at / 1e9)
+        value, seed, at = worst(total[name])
+        report(f"{name}_total_db", value)
+        report(f"{name}_total_seed", seed)
+        report(f"{name}_total_ghz", at / 1e9)
+        report(f"{name}_total_db_at_10mhz", max(low for low, _ in ends[name]))
+        report(f"{name}_total_db_at_6ghz", max(high for _, high in ends[name]))
+        low, high = gains[name]
+        unit = "dbohm" if name == "tia" else "db"
+        report(f"{name}_gain_{unit}_at_10mhz", low)
+        report(f"{name}_gain_{unit}_at_6ghz", high)
+    report("samples", len(list(SEEDS)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
