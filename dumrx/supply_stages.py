@@ -21,12 +21,26 @@ TAPS = (
 
 
 def columns():
-    """wrdata probes: each tap's differential in dB and its common mode in volts a volt."""
+    """wrdata probes: each tap's differential as real and imaginary parts, and its common mode in volts a volt."""
     probes = []
     for name, plus, minus, _ in TAPS:
-        probes.append((f"{name}_diff", f"db(v({plus})-v({minus}))"))
+        probes.append((f"{name}_re", f"real(v({plus})-v({minus}))"))
+        probes.append((f"{name}_im", f"imag(v({plus})-v({minus}))"))
         probes.append((f"{name}_cm", f"mag((v({plus})+v({minus}))/2)"))
     return probes
+
+
+def differential_db(table, name, less=None):
+    """A tap's differential in dB, less the same tap of another run (complex) where given."""
+    value = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+    if less is not None:
+        if len(less["time"]) != len(table["time"]) or not np.allclose(less["time"], table["time"], rtol=1e-9):
+            raise SimulationFailed("the runs to subtract have different sweeps")
+        value = value - (less[f"{name}_re"] + 1j * less[f"{name}_im"])
+    magnitude = np.abs(value)
+    if not np.all(np.isfinite(magnitude)):
+        raise SimulationFailed(f"{name}: non-finite differential")
+    return 20 * np.log10(np.maximum(magnitude, 1e-15))
 
 
 def check_span(frequency):
@@ -78,17 +92,26 @@ def between_taps(table):
     gains = {}
     previous = None
     for name, _, _, _ in TAPS:
-        low, high = at_ends(table["time"], table[f"{name}_diff"])
+        low, high = at_ends(table["time"], differential_db(table, name))
         gains[name] = (low, high) if previous is None else (low - previous[0], high - previous[1])
         previous = (low, high)
     return gains
 
 
-def signal_gains(corner):
-    """Transimpedance to the TIA's output and each stage's gain, in dB, at START and STOP, nominal devices."""
-    table = runner.run_deck(corner, "stages_signal",
-                            psrr.deck_body(ROOT / "spice" / "afe.sp", "afe", drive="photodiode"), STOP, columns())
-    return between_taps(table)
+def nominal_run(corner, drive):
+    """Sweep of the front end without mismatch, from the die supply or from the photodiode."""
+    table = runner.run_deck(corner, f"stages_nominal_{drive}",
+                            psrr.deck_body(ROOT / "spice" / "afe.sp", "afe", drive=drive), STOP, columns())
+    check_span(table["time"])
+    return table
+
+
+def own_conversion(table, nominal, index):
+    """A block's own conversion at its output in dB: the first block's whole differential, since nothing
+    ahead of it converts, and for a later block the change from the run without mismatch, which takes
+    out what the blocks ahead pass on from their symmetric devices."""
+    name = TAPS[index][0]
+    return differential_db(table, name, less=None if index == 0 else nominal)
 
 
 def main():
@@ -99,6 +122,9 @@ def main():
         netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))
         netlist.add((ROOT / "spice" / "afe.sp").read_text(), "spice/afe.sp")
 
+        # symmetric devices
+        nominal = nominal_run(corner, "supply")
+
         # each seed: every block drawn, then each block alone
         cm = {name: [] for name, *_ in TAPS}
         own = {name: [] for name, *_ in TAPS}
@@ -108,25 +134,28 @@ def main():
             table = run_sample(corner, netlist, seed, None)
             frequency = table["time"]
             for name, *_ in TAPS:
-                value, at = peak(frequency, table[f"{name}_diff"])
+                value, at = peak(frequency, differential_db(table, name))
                 total[name].append((value, seed, at))
                 value, at = peak(frequency, table[f"{name}_cm"])
                 cm[name].append((value, seed, at))
-                ends[name].append(at_ends(frequency, table[f"{name}_diff"]))
-            for name, _, _, block in TAPS:
+                ends[name].append(at_ends(frequency, differential_db(table, name)))
+            for index, (name, _, _, block) in enumerate(TAPS):
                 table = run_sample(corner, netlist, seed, block)
-                value, at = peak(table["time"], table[f"{name}_diff"])
+                value, at = peak(table["time"], own_conversion(table, nominal, index))
                 own[name].append((value, seed, at))
             progress(f"seed {seed}: " + ", ".join(f"{name} {own[name][-1][0]:.1f}/{total[name][-1][0]:.1f} dB"
                                                  for name, *_ in TAPS))
 
         # signal gain between the taps
-        gains = signal_gains(corner)
+        gains = between_taps(nominal_run(corner, "photodiode"))
     except (SimulationFailed, mismatch.MismatchError, ValueError, OSError) as failure:
         print(f"supply_stages bench failed: {failure}", file=sys.stderr)
         return 1
 
     for name, *_ in TAPS:
+        value, at = peak(nominal["time"], differential_db(nominal, name))
+        report(f"{name}_nominal_db", value)
+        report(f"{name}_nominal_ghz", at / 1e9)
         value, seed, at = worst(cm[name])
         report(f"{name}_cm_v_per_v", value)
         report(f"{name}_cm_ghz", at / 1e9)

@@ -60,12 +60,20 @@ def test_no_samples_or_nan_fails():
         supply_stages.peak(sweep(), np.zeros(10))
 
 
+def table_of(frequency, levels_db, phase=0.0):
+    table = {"time": frequency}
+    for name, (low, high) in levels_db.items():
+        magnitude = 10 ** (np.linspace(low, high, frequency.size) / 20)
+        table[f"{name}_re"] = magnitude * np.cos(phase)
+        table[f"{name}_im"] = magnitude * np.sin(phase)
+        table[f"{name}_cm"] = np.full(frequency.size, 0.9)
+    return table
+
+
 def test_gains_between_taps():
     frequency = sweep()
     levels = {"tia": (66.0, 60.0), "stage1": (74.0, 66.5), "stage2": (82.0, 72.0), "stage3": (89.5, 77.0)}
-    table = {"time": frequency}
-    for name, (low, high) in levels.items():
-        table[f"{name}_diff"] = np.linspace(low, high, frequency.size)
+    table = table_of(frequency, levels, phase=2.0)
     gains = supply_stages.between_taps(table)
     assert gains["tia"] == (pytest.approx(66.0), pytest.approx(60.0))
     assert gains["stage1"] == (pytest.approx(8.0), pytest.approx(6.5))
@@ -75,9 +83,7 @@ def test_gains_between_taps():
 
 def test_short_sweep_fails():
     frequency = sweep(stop=3e9)
-    table = {"time": frequency}
-    for name, *_ in supply_stages.TAPS:
-        table[f"{name}_diff"] = np.zeros(frequency.size)
+    table = table_of(frequency, {name: (0.0, 0.0) for name, *_ in supply_stages.TAPS})
     with pytest.raises(SimulationFailed, match="sweep spans"):
         supply_stages.between_taps(table)
 
@@ -97,3 +103,27 @@ def test_sample_under_unknown_block_fails():
     netlist = mismatch.Netlist(CELLS, "cells")
     with pytest.raises(mismatch.MismatchError, match="no device"):
         netlist.sample(5, {"xc": "chain"}, under="xc.xq")
+
+
+def test_own_conversion_takes_out_what_the_blocks_ahead_pass_on():
+    frequency = sweep()
+    nominal = table_of(frequency, {"tia": (-62.0, -62.0), "stage1": (-54.0, -54.0),
+                                   "stage2": (-46.0, -46.0), "stage3": (-38.0, -38.0)}, phase=0.5)
+    drawn = {key: value.copy() for key, value in nominal.items()}
+    # the second stage's own conversion, 1 mV a volt in quadrature with what arrives from ahead
+    own = 1e-3 * np.exp(1j * (0.5 + np.pi / 2))
+    drawn["stage2_re"] = drawn["stage2_re"] + own.real
+    drawn["stage2_im"] = drawn["stage2_im"] + own.imag
+    assert np.allclose(supply_stages.own_conversion(drawn, nominal, 2), -60.0)
+    assert np.allclose(supply_stages.differential_db(drawn, "stage2"),
+                       20 * np.log10(np.hypot(10 ** (-46 / 20), 1e-3)))
+    # the first block keeps its whole differential, whose symmetric part is its own
+    assert np.allclose(supply_stages.own_conversion(nominal, nominal, 0), -62.0)
+    assert np.allclose(supply_stages.own_conversion(nominal, nominal, 3), -300.0)
+
+
+def test_subtracting_a_different_sweep_fails():
+    nominal = table_of(sweep(), {name: (-50.0, -50.0) for name, *_ in supply_stages.TAPS})
+    other = table_of(sweep(points=41), {name: (-50.0, -50.0) for name, *_ in supply_stages.TAPS})
+    with pytest.raises(SimulationFailed, match="different sweeps"):
+        supply_stages.own_conversion(other, nominal, 1)
