@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CONFIG := signoff/lane.toml
 
-.PHONY: all venv test unit signoff lane bench-% plots lint flow layout-plot jtol-sweep corners corners-record crossed datasheet wire2x wire2x-record clean
+.PHONY: all venv test unit signoff lane bench-% plots lint flow layout-plot jtol-sweep corners corners-record crossed datasheet supply-stages-doc wire2x wire2x-record clean
 
 all: test
 
@@ -120,6 +120,16 @@ corners: signoff corners-record
 
 corners-record: venv
 	$(PYTHON) -m dumrx.corners --run $(CORNERS_RUN) --out doc/corners.md --command "$(CORNERS_COMMAND)"
+
+# doc/supply_stages.md from per-block supply bench runs, each a sign-off output folder with a heading and
+# the run's name: make supply-stages-doc SUPPLY_RUNS='"Before" build/signoff/lane "CI run on commit abc1234"'
+SUPPLY_RUNS ?=
+supply-stages-doc: venv
+	@test -n '$(SUPPLY_RUNS)' || { echo "supply-stages-doc: set SUPPLY_RUNS" >&2; exit 1; }
+	eval 'set -- $(SUPPLY_RUNS)'; args=""; \
+	while [ $$# -ge 3 ]; do args="$$args --run \"$$1\" \"$$2\" \"$$3\""; shift 3; done; \
+	[ $$# -eq 0 ] || { echo "supply-stages-doc: SUPPLY_RUNS takes heading, folder and name in threes" >&2; exit 1; }; \
+	eval "$(PYTHON) -m dumrx.supply_doc $$args --out doc/supply_stages.md"
 
 # The datasheet's results table from a sign-off run, written between its markers in doc/datasheet.md:
 # make datasheet DATASHEET_RUN=<clone>/build/signoff/lane DATASHEET_COMMAND="CI run on commit abc1234"
