@@ -405,3 +405,76 @@ simulation and read the run folders left by the benches' own runs.
        data slicer's threshold (``d0_threshold_mv``), with unit tests of the secant and of the
        margin about a threshold. Seed 4 at slow in ``signoff sim`` on commit b352f59: steps 1.65 to
        1.87 mV, trims 153 to 158, 0 errors in 127 bits, 0.358 UI about thresholds near 50 mV.
+   * - R36
+     - The clock recovery slews about 3 MUI/s (two votes a word, 1/16 step a vote, 1/16 UI a step),
+       while 200 ppm alone takes 2.5 MUI/s. The jitter sweep at slow is flat near 0.3 UIpp from 4 to
+       40 MHz and row 7 holds only through the eye's width (``jtol_margin_ui`` -0.083 UI at slow).
+     - row 7 without margin
+     - A jitter tolerance mask and a proportional slew of at least 5 MUI/s, with the integral path
+       carrying the frequency offset (architecture, step 7).
+     - Open. The ``jtol_mask`` project row at slow and ``make jtol-sweep`` at three corners come
+       with the loop's redesign. ``jtol_margin_ui`` stands in the pending list.
+   * - R37
+     - The planted derate fault reruns the whole flow, 13 of the run's 47.7 minutes.
+     - CI over its aim of 30 minutes
+     - Each planted fault aimed at the shortest bench that can catch it.
+     - Open. ``ci-time`` stands in the pending list, and the README's CPU table gives each bench's
+       measured time.
+   * - R38
+     - The TIA's halves are inverters without a tail, so their output common mode follows the die
+       supply (0.94 V a volt at 6 GHz at slow), and every stage output, whose loads return to vdd,
+       carries 0.88 to 0.94 V a volt. Each stage turns that common mode into a differential output
+       through its own mismatch.
+     - breaks psrr
+     - A per-block supply budget (architecture, step 6), with a means that works at 6 GHz chosen on
+       the per-block bench before the headroom work.
+     - Bench built, budget missed. The ``supply_stages`` bench runs at slow in CI over the psrr
+       bench's 30 seeds and prints each tap's common mode and its own and cumulative conversion
+       (``doc/supply_stages.md``). Its first run, on the front end as built, gave an own conversion
+       of -48.7, -48.1, -41.1 and -40.0 dB at the TIA and the three stages against -69, -60, -58 and
+       -50. The eight ``supply_*_own`` and ``supply_*_total`` rows stand in the pending list, and
+       the means is not chosen yet.
+   * - R39
+     - A larger step cannot give the slew and the dither together. 5 MUI/s is 0.1 step a vote at
+       two votes a word, 1/16 already dithers 3 to 4 steps, and 1/32 slipped cycles at slow and
+       fast with 200 ppm.
+     - breaks the dither case or the mask
+     - A vote filter whose gain rises while the votes agree, and a front end whose bandwidth is held
+       so that the detector keeps its slope. The dummy slicers stay dummies.
+     - Open. The logic bench's dither case at every corner's model and the mask points at 4 and
+       20 MHz with +200 and -200 ppm come with the loop's redesign and the front end's bandwidth
+       hold.
+   * - R40
+     - A gain code set after offset calibration scales the offset ahead of it. With 60 mV ahead of
+       the coded stage, one 1.29 dB step moves it by 9.5 mV, more than row 5's 8 mV.
+     - breaks the offset row
+     - Trims found at every code on an idle input and stored, or an offset loop ahead of the coded
+       stage.
+     - Open. The lane has no gain code yet. The offset bench at slow with seed 13 at the lowest,
+       reset and highest codes and a logic bench case that moves the code come with the code.
+   * - R41
+     - An eye monitor cannot share the error slicer, which shares clk0 with d0. With the loop frozen,
+       200 ppm leaves the noise eye in about 45 words.
+     - breaks the monitor and row 7 while it runs
+     - The monitor gets its own slicer, interpolator and clock buffer, with the equal-load dummy.
+     - Open, comes with the eye monitor (architecture, step 9).
+   * - R42
+     - The first per-stage supply budget did not add up at the measured 7.8 dB a stage, and two
+       headroom attempts with every device in saturation still read 20.6 and 19.05 dB, the worst
+       seed at 6 GHz, where the tail node's capacitance sets the rejection.
+     - the psrr budget cannot be met as written
+     - Own shares of -69, -60, -58 and -50 dB, which give -35 dB at the slicer input, with the first
+       stage budgeted at 6 GHz.
+     - Bench built. The ``supply_stages`` bench prints each tap's figures with the seed and the
+       frequency of its worst case, each tap's differential at 10 MHz and at 6 GHz, and the signal
+       gain between taps at both, which read 7.8 to 8.0 dB a stage at slow. Its budget rows stand in
+       the pending list until the means is built.
+   * - R43
+     - Steps 8 and 9 push CI past 200 CPU minutes. At 179 measured, the second rate's rows at three
+       corners and an overload lane add 37 to 51 more.
+     - CI over its budget
+     - The second rate at slow in CI and at every corner as a recorded make target, the mask and
+       the overload case folded into the model bench, and each new bench's line in the CPU table
+       before it is built.
+     - Open for steps 7 to 9. The per-block supply bench's line in the README's CPU table was
+       measured before it joined CI.

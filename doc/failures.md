@@ -344,3 +344,5 @@ The first two stages' pairs were made eight times wide (640 and 960 fins), near 
 To keep the TIA's and the transimpedance loops' loads, the first stage and the second stage's transimpedance half went back to their former sizes. The second stage's input pair was made four times wide (320 fins), the tail reference of attempt 2 was kept, and the third stage of attempt 2 set the gain with rf at 361 ohm (commit 08bef10). The afe bench (crossed configuration, chwire 1) read 66.47 dBOhm at ss_rc_low, 78.32 at ff_rc_high, 76.39 at typ, 75.20 at slow and 75.27 at fast, bandwidths of 8.31, 14.69, 11.67, 6.72 and 19.51 GHz, and no peaking, so the first check passed, but only with the slow gain 5.8 dB above its former 69.4 dBOhm, because the first stage's moderate-inversion pair still spreads about 2.5 dB. In the second check the TIA loops held at 0.958 and the common-mode loops at 0.950, but the first two transimpedance loops fell to 1.07 and 1.02 against 1.17 and 1.16, since the wide second pair's capacitance sits on the first stage's output and on the second stage's mid node. The psrr at slow fell to 11.9 dB worst and 20.4 dB median over 30 seeds. This was not analysed further, but the gain after the first stage is about 6 dB higher than before. The headroom margin stayed at -79.2 mV. The third check was not run, and a pulse-response run of the same deck at slow gave a compression of -3.4 dB. The benches took 1.3 CPU minutes.
 
 None of the three attempts passed. The front end's gain at slow cannot rise much above 69.4 dBOhm without its compression at slow growing past today's 0.52 dB (the row allows 1 dB, and the chain already misses it at typ and fast), nor fall without the lane's eye at slow shrinking, so ss_rc_low can reach 66 dBOhm only if the chain spreads less than 3.4 dB between the two ss corners. The TIA alone spreads 3.7 dB there (45.7 against 42.0 dBOhm at 500 MHz), so the gain stages would have to gain as the resistors fall. Probe decks of the gain stages gave a spread of 4.3 dB at best and 4.7 dB with every crossing above 66 dBOhm (attempt 2). A fixed share taken out of the tail reference steepens the tails against R but costs the cold corners (with a larger share ss_cold and ff_rc_high fell to 63.3 and 65.5 dBOhm). Any wider first pair also loads the TIA and lowers its loop margin, and any stronger transimpedance half lowers that loop's margin. The deck and the headroom bench's block table are back at their former state. Attempt 2 came closest: every loop it lowered still stands above the 0.77 row (the transimpedance loops at 0.968 and the TIA's at 0.939) and its supply rejection rose to 22.6 dB, but its slow bandwidth fell to 6.68 GHz, which leaves 0.18 GHz of the 1.20 GHz margin on a binding row before any wire load is doubled, its nominal supply gain at slow fell from -38.3 to -36.6 dB, and the model, lane and offset benches were not run on it. It was not taken, and crossed-gain stays pending.
+## psrr: where the 18.6 dB comes from
+The per-block supply bench at slow (commit 852027a, front end as on 949e5a7, 30 seeds, `doc/supply_stages.md`) puts 0.94 V of common mode a volt of die ripple on the TIA's outputs at 6 GHz and 0.88 to 0.94 V on every stage output. Each block's own conversion misses its share: -48.7 dB at the TIA (seed 9, 6 GHz) against -69, -48.1 dB in the first stage (seed 22, 6 GHz) against -60, and -41.1 and -40.0 dB in the second and third stages (10 MHz) against -58 and -50. With every block drawn, the slicer input reads -18.6 dB (seed 10, 10 MHz), which is the psrr row's worst seed. Runs with the mismatch on one device at a time, on the worst seed of each block, show the cause. In every stage the input pair M1 and M2 gives most of it, about -65 dB per mV of the pair's threshold difference at 6 GHz in the first stage and -55 dB per mV at 10 MHz in the later ones, followed by the 2-fin active-inductor devices (draws up to 21 mV) and the bleeds. The pair's offset turns a change of its tail current into a differential output, and the tail current follows the input common mode, which follows the supply, through the tail's low output resistance at 10 MHz and through the tail node's capacitance at 6 GHz. In the TIA the inverters' nmos devices dominate at 6 GHz (Mnn at -2.3 mV gives -51.3 dB there and -88.7 dB at 10 MHz). The shares do not add up to the total: seed 10's own shares, amplified to the slicer input and added in magnitude, give -26.6 dB where the run reads -18.6, because the offset amplified through the blocks ahead unbalances each later pair, whose gain then moves with the supply. The fix must therefore take the ripple out of the common mode that reaches each pair, not trim a device. A tail in saturation alone leaves the 6 GHz path through the tail node.
