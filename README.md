@@ -130,6 +130,24 @@ two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.0
 dither without jitter adds 3 steps. The samples therefore leave the 1e-6 noise eye at slow and
 fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc/failures.md`.
 
+### Supply rejection by block
+
+The per-block supply bench splits the psrr row's shortfall by block. On the front end as built
+(`signoff sim` at slow on commit 852027a, 30 seeds, `doc/supply_stages.md`), the die ripple reaches
+every tap as common mode, 0.94 V a volt at the TIA's outputs and 0.88 to 0.94 V at the stage
+outputs. Each block's own conversion of it misses its share of the architecture's budget.
+
+| At slow, worst of 30 seeds, 10 MHz to 6 GHz | TIA output | Stage 1 | Stage 2 | Stage 3 (slicer input) |
+|---|---|---|---|---|
+| Own conversion, dB (budget) | **-48.7** (-69) | **-48.1** (-60) | **-41.1** (-58) | **-40.0** (-50) |
+| Every block ahead included, dB (budget) | **-48.7** (-69) | **-42.0** (-54) | **-30.9** (-44) | **-18.6** (-35) |
+
+In every stage the input pair's offset turns a tail current that follows the input common mode into
+a differential output, through the tail's output resistance at 10 MHz and its node capacitance at
+6 GHz. The TIA converts mostly at 6 GHz, through its inverters' nmos devices. The offset amplified
+ahead of each later stage adds to its conversion, so the slicer input reads 8 dB more than the shares
+added in magnitude. The failure notes give the per-device runs.
+
 ### Crossed corners
 
 The locked corners pair ss devices with high resistors and capacitors and ff devices with low ones.
@@ -179,6 +197,7 @@ cases and the latency case then miss by a fraction of a step.
 | pi_cross | 3 | 2.2 to 2.3 at typ and slow with the demux, 0.7 at fast without it |
 | loops | 3 | under 1 |
 | headroom | 1 | under 0.1 (one operating point; 3.3 to 4.8 CPU s a run by hand on commit aa5954c) |
+| supply_stages | 1 | 2.6 (151 AC runs of about 1 CPU s; 2.3 minutes by hand on a quiet machine, commit 852027a) |
 | psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
 
 These are the figures of the CI run on commit 93a3ff7, where the detector-sign fault still reran the
@@ -294,6 +313,7 @@ The lane's model comparison runs the same two taps on the transistor lane's own 
 | reset | `python3 -m dumrx.reset_test`: the top level in Icarus, every output and register checked for X or Z from the first word clock after reset | reset unknown outputs, checked bits |
 | afe | `benches/afe.sp`, AC and noise with the slicers as load | transimpedance, bandwidth, peaking, supply gain |
 | psrr | `python3 -m dumrx.psrr`: 30 mismatch seeds, AC from the front end's supply to the slicer input | psrr, psrr samples |
+| supply_stages | `python3 -m dumrx.supply_stages`: the psrr bench's 30 seeds at slow, AC from the front end's supply to the TIA output and each stage output, the mismatch drawn on every block and on each block alone | each block's own and cumulative conversion against its share of the supply budget (project rows), samples |
 | offset | `python3 -m dumrx.offset`: 20 mismatch seeds, the front end's idle output, then the calibration's bit search and ramps on the five transistor slicers | offset after trim, offset samples, worst seed (project row) |
 | mismatch_lane | `python3 -m dumrx.mismatch_lane`: the model stage with the worst offset seed's measured offsets, the logic's bring-up on it, then the lane with that seed's mismatch in its data path | PRBS7 errors and bits with mismatch (project rows) |
 | clock | `python3 -m dumrx.clock`: the clock level with the lane's clock loads, package, decap and the aggressor | clk0 displacement |
