@@ -145,8 +145,8 @@ outputs. Each block's own conversion of it misses its share of the architecture'
 In every stage the input pair's offset turns a tail current that follows the input common mode into
 a differential output, through the tail's output resistance at 10 MHz and its node capacitance at
 6 GHz. The TIA converts mostly at 6 GHz, through its inverters' nmos devices. The offset amplified
-ahead of each later stage adds to its conversion, so the slicer input reads 8 dB more than the shares
-added in magnitude. The failure notes give the per-device runs.
+ahead of each later stage adds to its conversion, so on the worst seed the slicer input reads 8 dB
+more than the four shares added in magnitude. The failure notes give the per-device runs.
 
 ### Crossed corners
 
