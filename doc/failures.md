@@ -346,3 +346,10 @@ To keep the TIA's and the transimpedance loops' loads, the first stage and the s
 None of the three attempts passed. The front end's gain at slow cannot rise much above 69.4 dBOhm without its compression at slow growing past today's 0.52 dB (the row allows 1 dB, and the chain already misses it at typ and fast), nor fall without the lane's eye at slow shrinking, so ss_rc_low can reach 66 dBOhm only if the chain spreads less than 3.4 dB between the two ss corners. The TIA alone spreads 3.7 dB there (45.7 against 42.0 dBOhm at 500 MHz), so the gain stages would have to gain as the resistors fall. Probe decks of the gain stages gave a spread of 4.3 dB at best and 4.7 dB with every crossing above 66 dBOhm (attempt 2). A fixed share taken out of the tail reference steepens the tails against R but costs the cold corners (with a larger share ss_cold and ff_rc_high fell to 63.3 and 65.5 dBOhm). Any wider first pair also loads the TIA and lowers its loop margin, and any stronger transimpedance half lowers that loop's margin. The deck and the headroom bench's block table are back at their former state. Attempt 2 came closest: every loop it lowered still stands above the 0.77 row (the transimpedance loops at 0.968 and the TIA's at 0.939) and its supply rejection rose to 22.6 dB, but its slow bandwidth fell to 6.68 GHz, which leaves 0.18 GHz of the 1.20 GHz margin on a binding row before any wire load is doubled, its nominal supply gain at slow fell from -38.3 to -36.6 dB, and the model, lane and offset benches were not run on it. It was not taken, and crossed-gain stays pending.
 ## psrr: where the 18.6 dB comes from
 The per-block supply bench at slow (commit 852027a, front end as on 949e5a7, 30 seeds, `doc/supply_stages.md`) puts 0.94 V of common mode a volt of die ripple on the TIA's outputs at 6 GHz and 0.88 to 0.94 V on every stage output. Each block's own conversion misses its share: -48.7 dB at the TIA (seed 9, 6 GHz) against -69, -48.1 dB in the first stage (seed 22, 6 GHz) against -60, and -41.1 and -40.0 dB in the second and third stages (10 MHz) against -58 and -50. With every block drawn, the slicer input reads -18.6 dB (seed 10, 10 MHz), which is the psrr row's worst seed. Runs with the mismatch on one device at a time, on the worst seed of each block, show the cause. In every stage the input pair M1 and M2 gives most of it, about -65 dB per mV of the pair's threshold difference at 6 GHz in the first stage and -55 dB per mV at 10 MHz in the later ones, followed by the 2-fin active-inductor devices (draws up to 21 mV) and the bleeds. The pair's offset turns a change of its tail current into a differential output, and the tail current follows the input common mode, which follows the supply, through the tail's low output resistance at 10 MHz and through the tail node's capacitance at 6 GHz. In the TIA the inverters' nmos devices dominate at 6 GHz (Mnn at -2.3 mV gives -51.3 dB there and -88.7 dB at 10 MHz). The shares do not add up to the total: seed 10's own shares, amplified to the slicer input and added in magnitude, give -26.6 dB where the run reads -18.6, because the offset amplified through the blocks ahead unbalances each later pair, whose gain then moves with the supply. The fix must therefore take the ripple out of the common mode that reaches each pair, not trim a device. A tail in saturation alone leaves the 6 GHz path through the tail node.
+
+## afe: a filtered rail for the TIA and the first stage
+A rail `vdd_fe` inside the front end, fed from vdd through a series resistor and held by its own capacitor to vss, was tried for the TIA with its photodiode bias and the first stage (side branch, commits 006ed8f, e55c975 and 81686c0; per-block supply bench and afe bench at slow). Three attempts are recorded.
+1. 2 Ω and 500 pF (126 MHz corner), everything on the rail. The TIA's own conversion fell from -48.7 to -82.0 dB at 6 GHz and to -74.1 dB at 1 GHz, but its worst point moved to 10 MHz, -56.0 dB (seed 13), where the filter gives 0.3 dB. The first stage read -47.5 dB at 10 MHz (seed 15), 1.4 dB worse than before, because the 10.9 mV drop at a 0.635 V die lowers the TIA's output common mode by 7.5 mV and pushes the first tail further out of saturation.
+2. The same, with the photodiode bias left on vdd. The TIA read -56.0 dB at 10 MHz and -56.1 dB at 1 GHz, and -56.7 dB without mismatch (against -62.0), because the ripple that the source and the balance resistor push into the pads is balanced against the halves' own common mode and the split rails undo that balance above the corner.
+3. 1 Ω and 1 nF, everything on the rail (5.5 mV drop). The TIA read -55.8 dB and the first stage -48.2 dB, both at 10 MHz. The afe rows held at every corner (69.40 dBΩ, 7.63 GHz and no peaking at slow), and the nominal supply gain met -45 dB at typ (-51.7) but not at slow or fast (-38.7, -43.1). A copy of the supply bench with the filter and its share of the load read a board-to-die gain of 1.197, 1.275 and 1.387, while 2 Ω with 300 pF or 1 Ω with 600 pF exceeded 1.5 at fast.
+An RC rail covers only the band above a few hundred MHz. At 10 MHz it would need about 35 nF behind 2.3 Ω, so the low band must be taken at its source, the photodiode bias's balance and each pair's tail. The lane, model, offset, psrr and loops benches were not run on these attempts, and the design keeps the single die supply.
