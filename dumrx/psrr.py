@@ -48,14 +48,18 @@ Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}
 """
 
 
-def worst_gain(table):
-    """Highest supply-to-differential gain in dB over START to STOP, from a run_deck table."""
-    # run_deck names the first column time whatever the sweep, here frequency
-    frequency, gain = table["time"], table["gain"]
+def check_span(frequency):
+    """A sweep must cover START to STOP."""
     if frequency[0] > START * (1 + 1e-6) or frequency[-1] < STOP * (1 - 1e-6):
         raise SimulationFailed(f"the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
                                f"not {START:.4g} to {STOP:.4g} Hz")
-    return float(np.max(gain))
+
+
+def worst_gain(table):
+    """Highest supply-to-differential gain in dB over START to STOP, from a run_deck table."""
+    # run_deck names the first column time whatever the sweep, here frequency
+    check_span(table["time"])
+    return float(np.max(table["gain"]))
 
 
 def read_gain(path):

@@ -8,7 +8,6 @@ from dumrx import mismatch, psrr, runner
 from dumrx.runner import ROOT, SimulationFailed, progress, report
 
 SEEDS = psrr.SEEDS
-START = psrr.START
 STOP = psrr.STOP
 
 # each tap: its name, its differential nodes, and the block whose output it is
@@ -43,13 +42,6 @@ def differential_db(table, name, less=None):
     return 20 * np.log10(np.maximum(magnitude, 1e-15))
 
 
-def check_span(frequency):
-    """The sweep must cover START to STOP."""
-    if frequency[0] > START * (1 + 1e-6) or frequency[-1] < STOP * (1 - 1e-6):
-        raise SimulationFailed(f"the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
-                               f"not {START:.4g} to {STOP:.4g} Hz")
-
-
 def peak(frequency, values):
     """(highest value, its frequency) over the sweep."""
     values = np.asarray(values, dtype=float)
@@ -60,8 +52,8 @@ def peak(frequency, values):
 
 
 def at_ends(frequency, values):
-    """Values at START and at STOP, the sweep's first and last points."""
-    check_span(frequency)
+    """Values at the sweep's first and last points, 10 MHz and 6 GHz."""
+    psrr.check_span(frequency)
     return float(values[0]), float(values[-1])
 
 
@@ -83,12 +75,12 @@ def run_sample(corner, netlist, seed, under):
     copies.write_text(f"* front end, mismatch seed {seed}, drawn on {under or 'every block'}\n{drawn.text}")
     table = runner.run_deck(corner, f"stages_seed{seed}_{label}",
                             psrr.deck_body(copies.name, drawn.cells["xafe"]), STOP, columns())
-    check_span(table["time"])
+    psrr.check_span(table["time"])
     return table
 
 
 def between_taps(table):
-    """Each tap's gain over the tap ahead of it at START and STOP, in dB; the first tap's own level."""
+    """Each tap's gain over the tap ahead of it at 10 MHz and 6 GHz, in dB, and the first tap's own level."""
     gains = {}
     previous = None
     for name, _, _, _ in TAPS:
@@ -102,7 +94,7 @@ def nominal_run(corner, drive):
     """Sweep of the front end without mismatch, from the die supply or from the photodiode."""
     table = runner.run_deck(corner, f"stages_nominal_{drive}",
                             psrr.deck_body(ROOT / "spice" / "afe.sp", "afe", drive=drive), STOP, columns())
-    check_span(table["time"])
+    psrr.check_span(table["time"])
     return table
 
 
