@@ -20,6 +20,7 @@ SOURCES = {
     "mismatch_lane": "transistors",
     "afe": "transistors",
     "psrr": "transistors",
+    "supply_stages": "transistors",
     "offset": "transistors",
     "pi": "transistors",
     "pi_cross": "transistors",
