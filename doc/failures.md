@@ -353,3 +353,10 @@ A rail `vdd_fe` inside the front end, fed from vdd through a series resistor and
 2. The same, with the photodiode bias left on vdd. The TIA read -56.0 dB at 10 MHz and -56.1 dB at 1 GHz, and -56.7 dB without mismatch (against -62.0), because the ripple that the source and the balance resistor push into the pads is balanced against the halves' own common mode and the split rails undo that balance above the corner.
 3. 1 Ω and 1 nF, everything on the rail (5.5 mV drop). The TIA read -55.8 dB and the first stage -48.2 dB, both at 10 MHz. The afe rows held at every corner (69.40 dBΩ, 7.63 GHz and no peaking at slow), and the nominal supply gain met -45 dB at typ (-51.7) but not at slow or fast (-38.7, -43.1). A copy of the supply bench with the filter and its share of the load read a board-to-die gain of 1.197, 1.275 and 1.387, while 2 Ω with 300 pF or 1 Ω with 600 pF exceeded 1.5 at fast.
 An RC rail covers only the band above a few hundred MHz. At 10 MHz it would need about 35 nF behind 2.3 Ω, so the low band must be taken at its source, the photodiode bias's balance and each pair's tail. The lane, model, offset, psrr and loops benches were not run on these attempts, and the design keeps the single die supply.
+
+## ch_stage: the tails' current against the input common mode
+An AC deck of the front end at slow, with the first tail's drain or gate held at AC ground in turn, split each stage's first tail current into what the tail reference (vbt) and what the tail node carry a volt of die ripple. In the second stage at 10 MHz the current moves by 108% of its 660 uA a volt, 28% through the reference and 82% through the node, which follows the input common mode at 0.74 to 0.83 V a volt. The 280- and 560-fin stack's current slope is 1.28 a volt at a 0.15 V drain, 0.39 at 0.21 V and 0.24 at 0.25 V, so only drain voltage helps, not the stack's shape. The second tail matters as much: in the second stage at 10 MHz an ideal first tail alone gives -64.2 dB a mV of pair offset, an ideal second tail alone -59.1 and both -80.5. Three attempts are recorded (side branch, commits 248426e, cee50c2 and 55b4727, per-block supply and afe benches at slow).
+1. Every tail gate behind a 100 kΩ and 2 pF low-pass (about 0.7 MHz), a 24-fin feed-forward into the second tail, and the first two stages' outputs 60 to 70 mV higher (0.49 V at slow). The stages' own conversion read -48.6, -49.4 and -52.4 dB (against -48.1, -41.1 and -40.0) and the slicer input -24.8 dB. The feed-forwards cancel the tails' resistive slope in phase with the supply, but at 6 GHz the tail currents lead through the stacks' drain capacitance, and the small reference devices' mismatch moves the tails off the cancellation.
+2. The input pairs at 160 fins, the feedback resistors lowered to keep the gain and the tail reference four times as wide. The stages read -52.3, -51.4 and -51.9 dB and the slicer input -26.0 dB, now set by seed 6's 3.9 mV between the second pair's halves at 6 GHz, and at 10 MHz in the second stage by the bleeds.
+3. The input pairs at 320 fins. The stages read -54.7, -53.7 and -51.6 dB (the third stage within its -50 dB share) and the slicer input -27.4 dB. The afe rows held at every corner (69.91 dBΩ, 7.68 GHz and no peaking at slow, 14.7 and 21.3 GHz at typ and fast), the slicer-input noise fell to 11.2 mV rms at slow (3.57 uA rms at the input), but the headroom bench fell to -97.8 mV, because the raised output common mode takes drain voltage from the bias block's outputs and Mcb, and the transimpedance loops' margin fell from 1.17 to 1.03.
+Wider pairs and tails held against the supply take the low band within a few dB of the shares, but the 6 GHz residue, the pair's offset times the tail node's capacitive current, remains, and the higher common mode spends the headroom that the redesign needs. The lane, model, offset, psrr and clock benches were not run on these attempts.
