@@ -360,3 +360,9 @@ An AC deck of the front end at slow, with the first tail's drain or gate held at
 2. The input pairs at 160 fins, the feedback resistors lowered to keep the gain and the tail reference four times as wide. The stages read -52.3, -51.4 and -51.9 dB and the slicer input -26.0 dB, now set by seed 6's 3.9 mV between the second pair's halves at 6 GHz, and at 10 MHz in the second stage by the bleeds.
 3. The input pairs at 320 fins. The stages read -54.7, -53.7 and -51.6 dB (the third stage within its -50 dB share) and the slicer input -27.4 dB. The afe rows held at every corner (69.91 dBΩ, 7.68 GHz and no peaking at slow, 14.7 and 21.3 GHz at typ and fast), the slicer-input noise fell to 11.2 mV rms at slow (3.57 uA rms at the input), but the headroom bench fell to -97.8 mV, because the raised output common mode takes drain voltage from the bias block's outputs and Mcb, and the transimpedance loops' margin fell from 1.17 to 1.03.
 Wider pairs and tails held against the supply take the low band within a few dB of the shares, but the 6 GHz residue, the pair's offset times the tail node's capacitive current, remains, and the higher common mode spends the headroom that the redesign needs. The lane, model, offset, psrr and clock benches were not run on these attempts.
+
+## ch_stage: output common mode referred to vss
+A stage variant held its output common mode at a tap of the bias line's diode reference (about 0.41 V) with pmos current-source loads, gates held to vdd at AC, and a common-mode loop that sinks current from the centre tap of the differential load resistors (side branch, commits 7fb18c9 and da1897e, per-block supply and afe benches at slow). Two attempts are recorded.
+1. The first stage converted. Its output common mode fell from 0.94 to at most 0.03 V a volt at 10 MHz in 29 of 30 seeds, but the second stage's own conversion stayed at -41.0 dB (against -41.1), and the first stage's fell to -47.5 dB. One seed read 0.26 V a volt because the 4-fin load master's draw of -12.2 mV pushed the sink out of range.
+2. All three stages converted, 500 Ω loads for equal gain. Every common mode stayed at or under 0.24 V a volt, and the afe rows held at every corner (69.05 dBΩ, 7.46 GHz and no peaking at slow), with the new loops at a modulus margin of 0.910 at slow. Each stage's own conversion was 0.5 to 2 dB worse (-46.4, -40.6 and -38.1 dB) and the slicer input read -19.6 dB.
+The premise was wrong. With the second stage's input common mode clamped still in a scratch deck, its own conversion stayed at -39.6 dB, while a clamp on its own output, with resistor loads, gave -71 dB a mV of pair offset. A stage therefore converts mostly through the ripple on its own output and mid nodes, which move the pair's drains and the loads' current, not through its input common mode. pmos loads with 0.22 V across them at a 0.635 V die add a drain conductance that follows the supply and their own threshold mismatch (about -54 dB a mV each), where the kit's resistors have none. The lane, model, offset, psrr and clock benches were not run on these attempts.
