@@ -366,3 +366,10 @@ A stage variant held its output common mode at a tap of the bias line's diode re
 1. The first stage converted. Its output common mode fell from 0.94 to at most 0.03 V a volt at 10 MHz in 29 of 30 seeds, but the second stage's own conversion stayed at -41.0 dB (against -41.1), and the first stage's fell to -47.5 dB. One seed read 0.26 V a volt because the 4-fin load master's draw of -12.2 mV pushed the sink out of range.
 2. All three stages converted, 500 Ω loads for equal gain. Every common mode stayed at or under 0.24 V a volt, and the afe rows held at every corner (69.05 dBΩ, 7.46 GHz and no peaking at slow), with the new loops at a modulus margin of 0.910 at slow. Each stage's own conversion was 0.5 to 2 dB worse (-46.4, -40.6 and -38.1 dB) and the slicer input read -19.6 dB.
 The premise was wrong. With the second stage's input common mode clamped still in a scratch deck, its own conversion stayed at -39.6 dB, while a clamp on its own output, with resistor loads, gave -71 dB a mV of pair offset. A stage therefore converts mostly through the ripple on its own output and mid nodes, which move the pair's drains and the loads' current, not through its input common mode. pmos loads with 0.22 V across them at a 0.635 V die add a drain conductance that follows the supply and their own threshold mismatch (about -54 dB a mV each), where the kit's resistors have none. The lane, model, offset, psrr and clock benches were not run on these attempts.
+
+## tia: common-mode control with pmos current-source loads
+The TIA's halves were rebuilt as nmos_sram gain devices (1400 fins, about 1.1 uA a fin, in weak inversion at a 0.40 V common mode) with their 130 Ω shunt feedback, on pmos current-source loads whose gates a common-mode loop drives, so that the mean of the outputs equals an sram replica diode referred to vss (side branch, commits c0d483f, 2674dcd and c83eb82, per-block supply and afe benches at slow). Three attempts are recorded.
+1. Loads of 2000 fins on vdd. The TIA's output common mode fell from 0.94 to 0.068 V a volt, its own conversion to -59.8 dB (seed 9, 6 GHz) and the nominal supply gain at slow to -46.5 dB, with 69.73 dBΩ and 9.27 GHz. Each load carries the whole ripple across drain and source, and its drain conductance (about 0.7 of its current a volt) turns its threshold offset into a differential current, about -60 dB a mV at 6 GHz.
+2. Loads of 4000 fins on their own rail (10 Ω, 20 pF). The TIA read -67.3 dB (seed 9, 10 MHz). At 6 GHz the 4-fin bias-line devices move the photodiode source's cascode gate and so its ripple current against the balance resistor (Mbias alone -73.5 dB, -103 dB with that gate held ideal).
+3. Loads of 6000 fins on a 6 Ω, 33 pF rail, the cascode gate's resistor halved and the pad balance retuned. The TIA's own conversion read -69.41 dB (seed 9, 183 MHz) against -69, -71.1 dB at 6 GHz, with 0.047 V a volt of common mode. The afe rows held (69.62, 71.56 and 71.46 dBΩ, 8.88, 11.76 and 15.55 GHz at slow, typ and fast, 4.90 uA rms at slow), and the bandwidth came within the 12 and 14 GHz that the front end's redesign aims at typ, but not at fast.
+Attempt 3 was not taken. It passes on seed 9 by 0.4 dB, the photodiode source falls to -54.9 mV under its vdssat (-16.7 before), the TIA loops' modulus margin reads 0.852 and the new common-mode loop 0.796 at slow, the nominal supply gain worsens at typ and fast (-35.4 and -33.1 dB, the pad balance being tuned at slow), the first stage's input common mode sits at 0.400 V at a 0.635 V die, and the TIA carries about 80 pF and 12,000 load fins. The stages' own conversions are unchanged by the quieter TIA, so the slicer input still read -19.8 dB. The lane, model, offset, psrr and clock benches were not run on these attempts.
