@@ -24,10 +24,10 @@ bring-up and every row at every corner for a user of the lane. This page is for 
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit 93a3ff7 with an empty HOME
+Every figure below was made by one `.ci/run` in a clean clone of commit ab800da with an empty HOME
 (`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 22 December 2026). It ended SIGNOFF OPEN and
-took 49.5 minutes and 179.0 CPU minutes (user plus sys). Every analog figure equals that of the CI
-run on commit f324828, which had neither the flow nor the headroom bench. All figures are simulated on the schematic
+took 52.7 minutes and 199.7 CPU minutes (user plus sys). Its 171 figures of the rows that the CI run
+on commit 93a3ff7 also had equal that run's, and the nine rows of the per-block supply bench are new. All figures are simulated on the schematic
 netlists: no block is drawn, so nothing is extracted. The lane rows come from the whole lane on
 transistors (183 bit times simulated, 32 discarded, 127 judged) with the codes that the logic's RTL
 found on the model at the same corner. ngspice's devices are noiseless in transient, so 0 errors in
@@ -80,6 +80,7 @@ same run.
 | Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.029** | **-0.083** | **-0.058** | model with the RTL in its loop |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, supply_gain_every_corner, project rows) | at most 1.5 | 1.36 | 1.27 at 376 MHz | 1.48 | supply bench, AC |
+| Per-block supply conversion, TIA and stages 1 to 3, own and with every block ahead (supply_*_own, supply_*_total, project rows) | own at most -69, -60, -58, -50 dB; total at most -69, -54, -44, -35 dB at slow | | **own -48.7, -48.1, -41.1, -40.0; total -48.7, -42.0, -30.9, -18.6** | | supply_stages bench, AC, 30 seeds |
 | Smallest saturation margin, die at the board supply less 30 mV (headroom_margin, project row) | at least 0 mV at slow | | **-79.2** at 0.635 V | | headroom bench, operating point |
 | Logic's setup slack at the slow and fast library corners (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.117, 0.265 | | | flow bench, routed logic, 5% derate |
 | Logic's hold slack at the slow and fast library corners (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.013, 0.004 | | | flow bench |
@@ -197,7 +198,7 @@ cases and the latency case then miss by a fraction of a step.
 | pi_cross | 3 | 2.2 to 2.3 at typ and slow with the demux, 0.7 at fast without it |
 | loops | 3 | under 1 |
 | headroom | 1 | under 0.1 (one operating point; 3.3 to 4.8 CPU s a run by hand on commit aa5954c) |
-| supply_stages | 1 | 2.6 (151 AC runs of about 1 CPU s; 2.3 minutes by hand on a quiet machine, commit 852027a) |
+| supply_stages | 1 | 2.7 in the CI run on ab800da (151 AC runs of about 1 CPU s; 2.6 and 2.3 minutes by hand on a quiet machine, commit 852027a) |
 | psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
 
 These are the figures of the CI run on commit 93a3ff7, where the detector-sign fault still reran the
