@@ -47,13 +47,16 @@ BLOCKS = {
     "tia": {
         "mspc": "pd_source", "mspb": "pd_source",
         "mknc": "pd_sink", "mkn": "pd_sink",
-        "mnp": "tia", "mpp": "tia", "mnn": "tia", "mpn": "tia",
+        "mnp": "tia", "mlp": "tia", "mnn": "tia", "mln": "tia",
         "mbias": "tia_bias", "mbmc": "tia_bias", "mbmcc": "tia_bias", "mpc": "tia_bias",
+        "mrm": "tia_common_mode", "mrp": "tia_common_mode", "mrq": "tia_common_mode", "mrep": "tia_common_mode",
+        "mtc": "tia_common_mode", "mca": "tia_common_mode", "mcb": "tia_common_mode",
+        "mpa": "tia_common_mode", "mpb": "tia_common_mode",
     },
     "ch_stage": {
         "m1": "ch_pairs", "m2": "ch_pairs", "m3": "ch_pairs", "m4": "ch_pairs",
         "mtaila": "ch_tails", "mtailat": "ch_tails", "mtailb": "ch_tails", "mtailbt": "ch_tails",
-        "mfeed": "ch_feed",
+        "mfeed": "ch_feed", "mfeedb": "ch_feed",
         "maip": "ch_inductors", "main": "ch_inductors",
         "mca": "ch_common_mode", "mcb": "ch_common_mode", "mtcm": "ch_common_mode",
         "mpa": "ch_common_mode", "mpb": "ch_common_mode", "mblp": "ch_common_mode", "mbln": "ch_common_mode",
@@ -94,14 +97,15 @@ LEFT_OUT = {
     },
 }
 
-BLOCK_ORDER = ("pd_source", "pd_sink", "tia", "tia_bias", "ch_pairs", "ch_tails", "ch_feed", "ch_inductors",
-               "ch_common_mode", "ch_references", "bias", "slicer_trim")
+BLOCK_ORDER = ("pd_source", "pd_sink", "tia", "tia_bias", "tia_common_mode", "ch_pairs", "ch_tails", "ch_feed",
+               "ch_inductors", "ch_common_mode", "ch_references", "bias", "slicer_trim")
 
 BLOCK_TITLES = {
     "pd_source": "Photodiode source",
     "pd_sink": "Photodiode sink",
-    "tia": "TIA inverter halves",
+    "tia": "TIA halves and their loads",
     "tia_bias": "TIA bias line and source cascode gate",
+    "tia_common_mode": "TIA common-mode loop and its reference",
     "ch_pairs": "Cherry-Hooper input and transimpedance pairs",
     "ch_tails": "Cherry-Hooper tails",
     "ch_feed": "Cherry-Hooper supply feed-forward",

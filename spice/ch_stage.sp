@@ -1,11 +1,11 @@
 * Cherry-Hooper gain stage
-.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280
+.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280 load=420 feedback=1800 cmdiode=10 pair=80
 
 * common-mode reference and start-up
-* The bias line ends in two stacked diodes, whose 0.45 V is the output common-mode target and
-* hardly moves over the corners, since the slow and fast corners shift it in opposite ways.
-Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
-Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
+* The bias line ends in two stacked diodes, whose 0.45 V at 10 fins is the output common-mode target
+* and hardly moves over the corners, since the slow and fast corners shift it in opposite ways.
+Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
+Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
 Ccm ib vss {1p*cscale}
 Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
 
@@ -25,22 +25,28 @@ Mr4t dr1 vbp p4 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
 Rx dr1 vbn {20k*rscale}
 
 * tail reference
-Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
-Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
-Rxt dt vbt {5k*rscale}
-Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=4 $ 2.5 uA per fin, as the tails
-Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=8 $ self-cascode as the tails
+Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=32 $ four times mr3, which halves the tail reference's mismatch
+Mr5t dt vbp p5 vdd pmos_slvt l=20n nfin=256 $ four times mr3t
+Rxt dt vbt {1.25k*rscale} $ a quarter of 5 kOhm for four times the current
+Mr6 n6 vbt vss vss nmos_slvt l=20n nfin=16 $ 2.5 uA per fin, as the tails, four times wide with mr5
+Mr6t vbt vbt n6 vss nmos_slvt l=20n nfin=32 $ self-cascode as the tails
 Cvbt vbt vss {1p*cscale}
+
+* tail gate filter
+* The tail gates take vbt through a low-pass at about 0.7 MHz, so the ripple that the pmos copy
+* passes to vbt stays off the tails in the supply band and their gates sit on vss.
+Rbtf vbt vbtf {100k*rscale} $ with Cbtf, a corner near 0.7 MHz, far below the 10 MHz band edge
+Cbtf vbtf vss {2p*cscale} $ 2 pF lets Rbtf stay at 100 kOhm for that corner
 
 * tails
 * The tails run at 2.4 uA per fin, half the density of a 140-fin stack, which nearly halves the
 * slope of their current against the drain voltage at the slow corner (1.6 instead of 2.9 A/A per
 * volt at 0.15 V). The first tail's stack is still short of saturation there (its drain-side device
 * 5 to 25 mV under vdssat at a 0.635 V die, headroom bench), and its drain follows the input common mode.
-Mtaila na vbt vss vss nmos_slvt l=20n nfin={tail} $ 70 times the reference, 0.66 mA at typ
-Mtailat taila vbt na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against the input common mode
-Mtailb nb vbt vss vss nmos_slvt l=20n nfin=340 $ 85 times the reference, 0.8 mA at typ
-Mtailbt tailb vbt nb vss nmos_slvt l=20n nfin=680 $ self-cascode against the mid common mode
+Mtaila na vbtf vss vss nmos_slvt l=20n nfin={tail} $ 17.5 times the reference, 0.66 mA at typ
+Mtailat taila vbtf na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against the input common mode
+Mtailb nb vbtf vss vss nmos_slvt l=20n nfin=340 $ 21 times the reference, 0.8 mA at typ
+Mtailbt tailb vbtf nb vss nmos_slvt l=20n nfin=680 $ self-cascode against the mid common mode
 
 * output common-mode loop
 * The PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so the
@@ -67,9 +73,15 @@ Rfg gff vbp {1meg*rscale}
 Cfg gff vss {1p*cscale}
 Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 1.8 uA per fin, one fin where a stage takes none
 
+* supply feed-forward into the second tail
+* The second tail's node follows the mid common mode and so the supply, nearly in phase up to 6 GHz,
+* and the first pair's amplified offset turns its current into a differential output. Mfeedb takes
+* back that rise from the same held gate as Mfeed.
+Mfeedb tailb gff vdd vdd pmos_slvt l=20n nfin=24 $ 39 to 45 uA, matches the second tail's slope against its node at slow
+
 * transconductance stage
-M1 midn inp taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
-M2 midp inn taila vss nmos_slvt l=20n nfin=80 $ about 4 uA per fin
+M1 midn inp taila vss nmos_slvt l=20n nfin={pair} $ about 4 uA per fin at 80 fins, 1 uA per fin at 320 for half the offset sigma and a higher tail node
+M2 midp inn taila vss nmos_slvt l=20n nfin={pair} $ about 4 uA per fin at 80 fins, 1 uA per fin at 320 for half the offset sigma and a higher tail node
 R1p midp vdd {600*rscale}
 R1n midn vdd {600*rscale}
 
@@ -84,10 +96,10 @@ Rgn gaten vdd {10k*rscale}
 * transimpedance stage
 M3 outn midp tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
 M4 outp midn tailb vss nmos_slvt l=20n nfin=120 $ about 3.4 uA per fin
-R2p outp vdd {420*rscale}
-R2n outn vdd {420*rscale}
-Rfp outp midn {1800*rscale}
-Rfn outn midp {1800*rscale}
+R2p outp vdd {load*rscale}
+R2n outn vdd {load*rscale}
+Rfp outp midn {feedback*rscale}
+Rfn outn midp {feedback*rscale}
 
 * wire loads
 Cw_taila taila vss {0.15f*cscale*chwire}
@@ -109,6 +121,7 @@ Cw_p4 p4 vss {0.15f*cscale*chwire}
 Cw_p5 p5 vss {0.15f*cscale*chwire}
 Cw_dt dt vss {0.15f*cscale*chwire}
 Cw_vbt vbt vss {0.15f*cscale*chwire}
+Cw_vbtf vbtf vss {0.15f*cscale*chwire}
 Cw_n6 n6 vss {0.15f*cscale*chwire}
 Cw_cms cms vss {0.15f*cscale*chwire}
 Cw_oa oa vss {0.15f*cscale*chwire}

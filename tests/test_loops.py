@@ -320,8 +320,8 @@ def test_bad_cuts_fail(devices, message):
 
 
 def test_signal_loops_cut_each_half_and_each_pair():
-    assert loops.LOOPS["tia_p"] == ("xtia", "tia", ("mnp", "mpp"))
-    assert loops.LOOPS["tia_n"] == ("xtia", "tia", ("mnn", "mpn"))
+    assert loops.LOOPS["tia_p"] == ("xtia", "tia", "mnp")
+    assert loops.LOOPS["tia_n"] == ("xtia", "tia", "mnn")
     netlist = mismatch.Netlist((loops.ROOT / "spice" / "ch_stage.sp").read_text(), "spice/ch_stage.sp")
     _, _, gates = loops.open_cell(netlist, "ch_stage", loops.LOOPS["ti2"][2])
     assert gates == [("midp", "loop_gate"), ("midn", "loop_gate_inverted")]
