@@ -112,7 +112,13 @@ BLOCK_TITLES = {
     "slicer_trim": "Slicer trim sinks and common-mode amplifier",
 }
 
-_PRINTED = re.compile(r"^(v\([^)\s]+\)|@[^\s\[]+\[vdssat\]) = (\S+)\s*$", re.M)
+_PRINTED = re.compile(r"^(v\([^)\s]+\)|@[^\s\[]+\[(?:vdssat|gds|gm)\]) = (\S+)\s*$", re.M)
+
+# terminal count of each passive element, by its letter
+PASSIVE_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "e": 4, "g": 4, "k": 0}
+
+# the only elements that a self-cascode's middle node may carry besides the pair
+WIRE_PREFIX = "cw_"
 
 
 @dataclass
@@ -122,6 +128,11 @@ class Device:
     polarity: int
     drain: str
     source: str
+    gate: str = ""
+    bulk: str = ""
+    model: str = ""
+    fins: int = 0
+    parameters: tuple = ()
 
     @property
     def simulator_name(self):
@@ -129,12 +140,59 @@ class Device:
         *above, name = self.path.split(".")
         return ".".join(["n"] + above + [f"n{name}"])
 
+    @property
+    def family(self):
+        return self.model.lower().split("_")[0]
+
+
+@dataclass
+class Composite:
+    """A self-cascode judged as one device: the source-side device under the drain-side one."""
+    bottom: Device
+    top: Device
+
+    @property
+    def path(self):
+        above, _, name = self.top.path.rpartition(".")
+        if self.bottom.path.rpartition(".")[0] == above:
+            return f"{self.bottom.path}+{name}"
+        return f"{self.bottom.path}+{self.top.path}"
+
+    @property
+    def cell(self):
+        return self.bottom.path.rpartition(".")[0]
+
+    @property
+    def block(self):
+        return self.bottom.block
+
+    @property
+    def polarity(self):
+        return self.bottom.polarity
+
+    @property
+    def drain(self):
+        return self.top.drain
+
+    @property
+    def source(self):
+        return self.bottom.source
+
+    @property
+    def fins(self):
+        return self.bottom.fins + self.top.fins
+
+    @property
+    def probe_name(self):
+        return "nprobe_" + self.bottom.path.replace(".", "_")
+
 
 @dataclass
 class Margin:
-    device: Device
+    device: object
     vds: float
     vdsat: float
+    output_ohms: float = None
 
     @property
     def volts(self):
@@ -189,16 +247,26 @@ def ports_of(heading):
     return ports
 
 
-def flatten(netlist, top, blocks=BLOCKS, left_out=LEFT_OUT):
-    """The judged devices below each top-level instance, with their drain and source as deck nodes.
+@dataclass
+class Element:
+    path: str
+    cell: str
+    where: str
+    words: list
+    nodes: list
+    values: dict
 
-    `top` maps an instance name to (top-level nodes, cell). A cell in `blocks` must give every
-    transistor a block or a reason in `left_out`, and a transistor in a cell that `blocks` does not
-    name falls in the block named after its cell (the bias block).
+
+def elements(netlist, top):
+    """Every transistor and passive element below each top-level instance, with its terminals as deck
+    nodes and its instance's parameter values.
+
+    `top` maps an instance name to (top-level nodes, cell) or (top-level nodes, cell, parameters).
+    A transistor's path uses the schematic's device name (xafe.xch1.mtaila).
     """
-    devices = []
+    found = []
 
-    def walk(cell, path, nodes):
+    def walk(cell, path, nodes, given):
         if cell not in netlist.subcircuits:
             raise SimulationFailed(f"{path}: subcircuit {cell} is not defined")
         subcircuit = netlist.subcircuits[cell]
@@ -206,6 +274,7 @@ def flatten(netlist, top, blocks=BLOCKS, left_out=LEFT_OUT):
         if len(ports) != len(nodes):
             raise SimulationFailed(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
         mapping = dict(zip(ports, nodes))
+        values = {**netlist.defaults(cell), **given}
 
         def node(name):
             name = name.lower()
@@ -216,75 +285,247 @@ def flatten(netlist, top, blocks=BLOCKS, left_out=LEFT_OUT):
         for where, words in subcircuit.lines:
             letter = words[0][0].lower()
             if letter == "x":
-                inner, child, _ = mismatch.instance_parts(words, where)
-                walk(child.lower(), f"{path}.{words[0].lower()}", [node(item) for item in inner])
+                inner, child, parameters = mismatch.instance_parts(words, where)
+                walk(child.lower(), f"{path}.{words[0].lower()}", [node(item) for item in inner],
+                     mismatch.parameter_values(parameters, where, values))
             elif letter in "mn":
-                name = device_name(words[0])
-                if name in left_out.get(cell, {}):
-                    continue
-                if cell in blocks:
-                    if name not in blocks[cell]:
-                        raise SimulationFailed(f"{where}: {cell} device {name} has no block and no reason to leave it out")
-                    block = blocks[cell][name]
-                else:
-                    block = cell
-                devices.append(Device(f"{path}.{name}", block, polarity_of(words[5], where),
-                                      node(words[1]), node(words[3])))
+                found.append(Element(f"{path}.{device_name(words[0])}", cell, where, words,
+                                     [node(item) for item in words[1:5]], values))
+            elif letter in PASSIVE_NODES:
+                terminals = [word for word in words[1:1 + PASSIVE_NODES[letter]] if "=" not in word
+                             and not word.startswith("{")]
+                found.append(Element(f"{path}.{words[0].lower()}", cell, where, words,
+                                     [node(item) for item in terminals], values))
+            else:
+                raise SimulationFailed(f"{where}: element {words[0]} is neither a transistor nor a known passive")
 
-    for instance, (nodes, cell) in top.items():
-        walk(cell.lower(), instance.lower(), [item.lower() for item in nodes])
+    for instance, (nodes, cell, *rest) in top.items():
+        given = {key.lower(): float(value) for key, value in (rest[0] if rest else {}).items()}
+        walk(cell.lower(), instance.lower(), [item.lower() for item in nodes], given)
+    return found
+
+
+def device_parameters(element):
+    """A transistor line's parameters other than nfin, with brace expressions evaluated."""
+    parameters = []
+    for word in element.words[6:]:
+        key, _, value = word.partition("=")
+        if key.lower() == "nfin":
+            continue
+        if value.startswith("{") and value.endswith("}"):
+            value = f"{mismatch.evaluate(value[1:-1], element.values, element.where):g}"
+        parameters.append(f"{key.lower()}={value}")
+    return tuple(parameters)
+
+
+def flatten(netlist, top, blocks=BLOCKS, left_out=LEFT_OUT):
+    """The judged devices below each top-level instance, with their terminals as deck nodes.
+
+    `top` maps an instance name to (top-level nodes, cell) or (top-level nodes, cell, parameters). A
+    cell in `blocks` must give every transistor a block or a reason in `left_out`, and a transistor in
+    a cell that `blocks` does not name falls in the block named after its cell (the bias block).
+    """
+    devices = []
+    for element in elements(netlist, top):
+        if element.words[0][0].lower() not in "mn":
+            continue
+        cell, words, where = element.cell, element.words, element.where
+        name = device_name(words[0])
+        if name in left_out.get(cell, {}):
+            continue
+        if cell in blocks:
+            if name not in blocks[cell]:
+                raise SimulationFailed(f"{where}: {cell} device {name} has no block and no reason to leave it out")
+            block = blocks[cell][name]
+        else:
+            block = cell
+        drain, gate, source, bulk = element.nodes
+        devices.append(Device(element.path, block, polarity_of(words[5], where), drain, source, gate, bulk,
+                              words[5].lower(), mismatch.device_fins(words, where, element.values),
+                              device_parameters(element)))
     if not devices:
         raise SimulationFailed("no devices to judge")
     return devices
 
 
-def probes(devices, extra_nodes=()):
-    """Print lines for every drain and source voltage and every device's vdssat."""
+def connections(netlist, top):
+    """The element terminals on each deck node below the top-level instances, as (element path, index)."""
+    found = {}
+    for element in elements(netlist, top):
+        for index, node in enumerate(element.nodes):
+            found.setdefault(node, []).append((element.path, index))
+    return found
+
+
+def self_cascodes(devices, links):
+    """Self-cascode pairs among the judged devices, found from the connections alone.
+
+    A pair is two devices of one model family (nmos or pmos, of any flavour) on one gate node, the
+    source-side device's drain being the drain-side device's source. Their middle node must carry
+    nothing else but wire capacitors, and it must lie inside a cell, because a top-level node may
+    carry elements of the deck that `links` does not list. A device that would belong to two pairs
+    (a stack of three) is judged alone.
+    """
+    by_source = {}
+    for device in devices:
+        by_source.setdefault(device.source, []).append(device)
+    pairs = []
+    for bottom in devices:
+        middle = bottom.drain
+        if "." not in middle:
+            continue
+        for top in by_source.get(middle, []):
+            if top is bottom or top.family != bottom.family or top.gate != bottom.gate:
+                continue
+            others = [(path, index) for path, index in links.get(middle, [])
+                      if (path, index) not in ((bottom.path, 0), (top.path, 2))]
+            if all(path.rpartition(".")[2].startswith(WIRE_PREFIX) for path, _ in others):
+                pairs.append(Composite(bottom, top))
+
+    # leave stacks of three to the single-device check
+    counts = {}
+    for pair in pairs:
+        for device in (pair.bottom, pair.top):
+            counts[device.path] = counts.get(device.path, 0) + 1
+    composites = []
+    for pair in pairs:
+        if counts[pair.bottom.path] > 1 or counts[pair.top.path] > 1:
+            progress(f"{pair.path} is part of a longer stack and is judged device by device")
+            continue
+        if pair.bottom.block != pair.top.block:
+            raise SimulationFailed(f"self-cascode {pair.path} lies in blocks {pair.bottom.block} and {pair.top.block}")
+        composites.append(pair)
+    return composites
+
+
+def judged_items(devices, composites):
+    """The composites and every device that is not in one, in the devices' order."""
+    members = {device.path: composite for composite in composites for device in (composite.bottom, composite.top)}
+    items = []
+    for device in devices:
+        if device.path not in members:
+            items.append(device)
+        elif members[device.path].bottom is device:
+            items.append(members[device.path])
+    return items
+
+
+def probes(devices, extra_nodes=(), composites=()):
+    """Print lines for every drain and source voltage, every device's vdssat and, for each composite,
+    its probe's vdssat and the small-signal values of its output resistance."""
     nodes = sorted({node for device in devices for node in (device.drain, device.source) if node != "0"}
                    | set(extra_nodes))
     lines = [f"print v({node})" for node in nodes]
     lines += [f"print @{device.simulator_name}[vdssat]" for device in devices]
+    for composite in composites:
+        lines += [f"print @{composite.probe_name}[vdssat]",
+                  f"print @{composite.top.simulator_name}[gm]",
+                  f"print @{composite.top.simulator_name}[gds]",
+                  f"print @{composite.bottom.simulator_name}[gds]"]
     return "\n".join(lines)
 
 
-def read_operating_point(text, devices, extra_nodes=()):
-    """Node voltages and vdssat from the printed operating point, as dicts. Every value must be printed
-    once and be a finite number."""
+def composite_probes(composites):
+    """Deck lines of one probe device per composite, on copies of the composite's terminal voltages."""
+    # Bias the probe at the pair's own vgs and vds, not at the pair's current. The pair saturates when
+    # its drain-side device does, near the gate voltage less that device's threshold, whereas a probe
+    # of the total fins carrying the pair's current would sit at a lower vgs and report a smaller
+    # vdssat. Ideal controlled sources copy the four terminals, so the probe loads no node of the deck.
+    copies = {"0": "0"}
+    lines = []
+    for composite in composites:
+        for node in (composite.drain, composite.bottom.gate, composite.source, composite.bottom.bulk):
+            if node not in copies:
+                copies[node] = f"probe_copy{len(copies)}"
+                lines.append(f"E{copies[node]} {copies[node]} 0 {node} 0 1")
+    for composite in composites:
+        terminals = [copies[node] for node in
+                     (composite.drain, composite.bottom.gate, composite.source, composite.bottom.bulk)]
+        lines.append(" ".join([f"N{composite.probe_name[1:]}", *terminals, composite.top.model,
+                               *composite.top.parameters, f"nfin={composite.fins}"]))
+    return "\n".join(lines)
+
+
+def cascode_resistance(gm_top, gds_top, gds_bottom):
+    """Output resistance in ohms of a device on top of another: 1/gds_top + 1/gds_bottom plus
+    gm_top/(gds_top gds_bottom), the drain-side device's gain on the source-side device's resistance."""
+    values = (gm_top, gds_top, gds_bottom)
+    if not all(math.isfinite(value) for value in values) or gm_top < 0 or gds_top <= 0 or gds_bottom <= 0:
+        raise SimulationFailed(f"gm {gm_top}, gds {gds_top} and {gds_bottom} give no output resistance")
+    return 1 / gds_top + 1 / gds_bottom + gm_top / (gds_top * gds_bottom)
+
+
+def kilohms(ohms):
+    """Ohms as kOhm text with three significant digits and no exponent."""
+    digits = max(0, 2 - math.floor(math.log10(ohms * 1e-3))) if ohms > 0 else 0
+    return f"{ohms * 1e-3:.{digits}f}"
+
+
+def printed_values(text):
     printed = {}
     for name, value in _PRINTED.findall(text):
         if name in printed:
             raise SimulationFailed(f"{name} is printed twice")
         printed[name] = value
+    return printed
 
-    def number(name):
-        if name not in printed:
-            raise SimulationFailed(f"the operating point has no {name}")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            raise SimulationFailed(f"{name} = {printed[name]} is not a number") from None
-        if not math.isfinite(value):
-            raise SimulationFailed(f"{name} is not finite")
-        return value
 
+def printed_number(printed, name):
+    if name not in printed:
+        raise SimulationFailed(f"the operating point has no {name}")
+    try:
+        value = float(printed[name])
+    except ValueError:
+        raise SimulationFailed(f"{name} = {printed[name]} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationFailed(f"{name} is not finite")
+    return value
+
+
+def read_operating_point(text, devices, extra_nodes=(), composites=()):
+    """Node voltages and vdssat from the printed operating point, as dicts. Every value must be printed
+    once and be a finite number. A composite's vdssat is its probe's, under the composite's path."""
+    printed = printed_values(text)
     voltages = {"0": 0.0}
     for device in devices:
         for node in (device.drain, device.source):
             if node not in voltages:
-                voltages[node] = number(f"v({node})")
+                voltages[node] = printed_number(printed, f"v({node})")
     for node in extra_nodes:
-        voltages[node] = number(f"v({node})")
+        voltages[node] = printed_number(printed, f"v({node})")
     vdsat = {}
-    for device in devices:
-        vdsat[device.path] = number(f"@{device.simulator_name}[vdssat]")
-        if vdsat[device.path] < 0:
-            raise SimulationFailed(f"{device.path}: vdssat {vdsat[device.path]} is negative")
+    named = [(device.path, device.simulator_name) for device in devices]
+    named += [(composite.path, composite.probe_name) for composite in composites]
+    for path, simulator_name in named:
+        vdsat[path] = printed_number(printed, f"@{simulator_name}[vdssat]")
+        if vdsat[path] < 0:
+            raise SimulationFailed(f"{path}: vdssat {vdsat[path]} is negative")
     return voltages, vdsat
 
 
-def margins_of(devices, voltages, vdsat):
-    return [Margin(device, voltages[device.drain] - voltages[device.source], vdsat[device.path])
-            for device in devices]
+def read_output_resistances(text, composites):
+    """Each composite's output resistance in ohms from the printed gm and gds, by its path."""
+    printed = printed_values(text)
+    resistances = {}
+    for composite in composites:
+        top, bottom = composite.top.simulator_name, composite.bottom.simulator_name
+        resistances[composite.path] = cascode_resistance(printed_number(printed, f"@{top}[gm]"),
+                                                         printed_number(printed, f"@{top}[gds]"),
+                                                         printed_number(printed, f"@{bottom}[gds]"))
+    return resistances
+
+
+def margins_of(items, voltages, vdsat, resistances=None):
+    """Margins of devices and composites. A composite's vds runs from its top drain to its bottom source."""
+    margins = []
+    for item in items:
+        margin = Margin(item, voltages[item.drain] - voltages[item.source], vdsat[item.path])
+        if isinstance(item, Composite):
+            if resistances is None or item.path not in resistances:
+                raise SimulationFailed(f"{item.path} has no output resistance")
+            margin.output_ohms = resistances[item.path]
+        margins.append(margin)
+    return margins
 
 
 def block_worst(margins, order=BLOCK_ORDER):
@@ -309,22 +550,23 @@ def instances():
     """Top-level instances of the deck whose devices are judged, as nodes and cell."""
     biases = stimulus.FRONT_END_BIASES
     slicer_biases = stimulus.SLICER_BIASES
-    judged = {
+    top = {
         FRONT_END: (["padp", "padn", "outp", "outn", "vdd", "0", *biases], "afe"),
         BIAS: (["iref", "vdd", "0", *biases, *slicer_biases[:5], *CLOCK_BIASES, *slicer_biases[5:]], "bias"),
     }
     for line in lane.slicer_loads("outp", "outn", "vdd", "0").splitlines():
         words = line.split()
         if words[0].lower() in SLICERS:
-            nodes, cell, _ = mismatch.instance_parts(words, "slicer loads")
-            judged[words[0].lower()] = (nodes, cell)
-    if set(SLICERS) - set(judged):
+            nodes, cell, parameters = mismatch.instance_parts(words, "slicer loads")
+            top[words[0].lower()] = (nodes, cell, mismatch.parameter_values(parameters, "slicer loads"))
+    if set(SLICERS) - set(top):
         raise SimulationFailed("the lane's slicer loads lack a judged slicer")
-    return judged
+    return top
 
 
-def deck_body(supply):
-    """Front end, bias block and slicers on one ideal die supply, the photodiode at its mean current."""
+def deck_body(supply, composites=()):
+    """Front end, bias block and slicers on one ideal die supply, the photodiode at its mean current,
+    and the composites' probes."""
     judged = instances()
     clock_loads = "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
     return f"""
@@ -347,6 +589,9 @@ Xafe {' '.join(judged[FRONT_END][0])} afe
 
 * slicers and clock-load dummies, clocks low, trims at mid-scale
 {lane.slicer_loads('outp', 'outn', 'vdd', '0')}
+
+* self-cascode probes
+{composite_probes(composites)}
 """
 
 
@@ -374,14 +619,21 @@ def commit_of_tree():
 
 
 def write_run(folder, corner, supply, margins):
-    """The run's record and every judged device's figures, for the datasheet table."""
+    """The run's record and every judged device's figures, for the datasheet table. A composite's row
+    names its source-side device, its drain-side device, their fins and its output resistance."""
     (folder / RECORD_FILE).write_text(f"commit = {commit_of_tree()}\ncorner = {corner}\nsupply_v = {supply:g}\n")
     with open(folder / DEVICES_FILE, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["device", "block", "polarity", "vds_v", "vdsat_v"])
+        writer.writerow(["device", "block", "polarity", "vds_v", "vdsat_v", "drain_side", "source_fins",
+                         "drain_fins", "output_ohm"])
         for margin in margins:
-            writer.writerow([margin.device.path, margin.device.block, margin.device.polarity,
-                             f"{margin.vds:.9g}", f"{margin.vdsat:.9g}"])
+            item = margin.device
+            if isinstance(item, Composite):
+                row = [item.bottom.path, item.block, item.polarity, item.top.path, item.bottom.fins, item.top.fins,
+                       f"{margin.output_ohms:.6g}"]
+            else:
+                row = [item.path, item.block, item.polarity, "", "", "", ""]
+            writer.writerow(row[:3] + [f"{margin.vds:.9g}", f"{margin.vdsat:.9g}"] + row[3:])
 
 
 def read_run(folder):
@@ -404,6 +656,14 @@ def read_run(folder):
             try:
                 device = Device(row["device"], row["block"], int(row["polarity"]), "", "")
                 margin = Margin(device, float(row["vds_v"]), float(row["vdsat_v"]))
+                if row["drain_side"]:
+                    device.fins = int(row["source_fins"])
+                    top = Device(row["drain_side"], device.block, device.polarity, "", "", fins=int(row["drain_fins"]))
+                    margin = Margin(Composite(device, top), margin.vds, margin.vdsat, float(row["output_ohm"]))
+                    if not math.isfinite(margin.output_ohms) or margin.output_ohms <= 0 or min(device.fins, top.fins) < 1:
+                        raise ValueError
+                elif row["drain_side"] is None or any(row[key] for key in ("source_fins", "drain_fins", "output_ohm")):
+                    raise ValueError
             except (KeyError, TypeError, ValueError):
                 raise SimulationFailed(f"{devices_path}: unreadable row {row}") from None
             saturation_margin(device.polarity, margin.vds, margin.vdsat)
@@ -429,6 +689,17 @@ def document(runs, command):
         "ideal source at the lowest die supply that the lane bench reports at the corner and the photodiode",
         "at the pattern's mean current. The margin is vds less the model's vdssat (the reverse for a p",
         "device), in mV, and a negative margin means the device is out of saturation.",
+        "",
+        "A self-cascode's source-side device runs in triode by design, so every self-cascode is judged as",
+        "one composite device, in place of its two devices. The bench finds the pairs in the flattened",
+        "netlist: two devices of one type on one gate node, the drain of one being the source of the other,",
+        "with nothing but wire capacitors on the node between them. The composite's vds runs from the",
+        "drain-side device's drain to the source-side device's source. Its vdssat is that of one probe",
+        "device of the pair's total fin count at the composite's own vgs and vds, because the pair",
+        "saturates when its drain-side device does. Where the two devices differ in flavour (rvt under",
+        "slvt in the bias block's reference sink), the probe takes the drain-side device's flavour, whose",
+        "threshold sets that point. The output resistance comes from the operating point's gm and gds of",
+        "the two devices, as 1/gds of each plus the drain-side device's gm over the product of the two gds.",
     ]
     for folder, record, margins in runs:
         worst = block_worst(margins)
@@ -447,7 +718,7 @@ def document(runs, command):
             lines.append(f"| {BLOCK_TITLES[block]} | {margin.volts * 1e3:.1f} | {margin.device.path} | "
                          f"{margin.vds * 1e3:.1f} | {margin.vdsat * 1e3:.1f} |")
         lines += ["", f"Smallest margin {smallest(margins).volts * 1e3:.1f} mV over {len(margins)} devices, "
-                      f"{len(triode)} of them out of saturation."]
+                      f"{len(triode)} of them out of saturation, with each self-cascode counted as one device."]
         by_stage = {}
         for margin in margins:
             stage = stage_of(margin.device.path)
@@ -463,6 +734,18 @@ def document(runs, command):
                     cells.append(f"{margin.volts * 1e3:.1f} ({margin.device.path.split('.')[-1]})")
                 title = BLOCK_TITLES[block].removeprefix("Cherry-Hooper ")
                 lines.append(f"| {title[0].upper()}{title[1:]} | " + " | ".join(cells) + " |")
+        composites = sorted((margin for margin in margins if isinstance(margin.device, Composite)),
+                            key=lambda margin: margin.device.path)
+        if composites:
+            lines += ["", f"These {len(composites)} self-cascodes are judged as one device each.", "",
+                      "| Cell | Source-side device | Drain-side device | Fins | vds (mV) | vdsat (mV) | Margin (mV) | "
+                      "Output resistance (kΩ) |", "|---|---|---|---|---|---|---|---|"]
+            for margin in composites:
+                item = margin.device
+                lines.append(f"| {item.cell} | {item.bottom.path.rpartition('.')[2]} | "
+                             f"{item.top.path.removeprefix(item.cell + '.')} | {item.bottom.fins} + {item.top.fins} | "
+                             f"{margin.vds * 1e3:.1f} | {margin.vdsat * 1e3:.1f} | {margin.volts * 1e3:.1f} | "
+                             f"{kilohms(margin.output_ohms)} |")
         if triode:
             lines += ["", "| Device out of saturation | vds (mV) | vdsat (mV) | Margin (mV) |", "|---|---|---|---|"]
             for margin in triode:
@@ -478,19 +761,28 @@ def run_bench():
     # read the cells and the front end above them
     netlist = mismatch.Netlist(corner.netlist.read_text(), str(corner.netlist))
     netlist.add((ROOT / "spice" / "afe.sp").read_text(), "spice/afe.sp")
-    devices = flatten(netlist, instances())
-    progress(f"{len(devices)} devices judged at {supply:g} V")
+    top = instances()
+    devices = flatten(netlist, top)
+    composites = self_cascodes(devices, connections(netlist, top))
+    items = judged_items(devices, composites)
+    progress(f"{len(items)} devices judged at {supply:g} V, {len(composites)} of them self-cascodes")
 
     # one operating point
-    control = f".control\nop\n{probes(devices, reference_nodes())}\n.endc\n"
-    run_deck(corner, STEM, deck_body(supply) + control, None, None)
+    control = f".control\nop\n{probes(devices, reference_nodes(), composites)}\n.endc\n"
+    run_deck(corner, STEM, deck_body(supply, composites) + control, None, None)
     text = (corner.folder / f"{STEM}.log").read_text(errors="replace")
-    voltages, vdsat = read_operating_point(text, devices, reference_nodes())
+    voltages, vdsat = read_operating_point(text, devices, reference_nodes(), composites)
+    resistances = read_output_resistances(text, composites)
     check_references(voltages)
 
     # margins by block
-    margins = margins_of(devices, voltages, vdsat)
+    margins = margins_of(items, voltages, vdsat, resistances)
     write_run(corner.folder, corner.name, supply, margins)
+    for margin in margins:
+        if isinstance(margin.device, Composite):
+            progress(f"self-cascode {margin.device.path}: {margin.volts * 1e3:.1f} mV "
+                     f"(vds {margin.vds * 1e3:.1f} mV, vdsat {margin.vdsat * 1e3:.1f} mV), "
+                     f"{kilohms(margin.output_ohms)} kOhm")
     worst = block_worst(margins)
     for block, margin in worst.items():
         progress(f"{block}: {margin.volts * 1e3:.1f} mV at {margin.device.path} "
@@ -500,7 +792,7 @@ def run_bench():
         progress(f"out of saturation: {margin.device.path} by {-margin.volts * 1e3:.1f} mV")
     overall = smallest(margins)
     progress(f"smallest: {overall.device.path}")
-    return worst, overall, triode, len(margins)
+    return worst, overall, triode, len(margins), len(composites)
 
 
 def main(argv=None):
@@ -524,7 +816,7 @@ def main(argv=None):
         return 0
 
     try:
-        worst, overall, triode, count = run_bench()
+        worst, overall, triode, count, composites = run_bench()
     except (SimulationFailed, ValueError, OSError) as failure:
         print(f"headroom bench failed: {failure}", file=sys.stderr)
         return 1
@@ -533,6 +825,7 @@ def main(argv=None):
     report("margin_min_mv", overall.volts * 1e3)
     report("devices_in_triode", len(triode))
     report("devices", count)
+    report("self_cascodes", composites)
     return 0
 
 

@@ -1,5 +1,7 @@
 """Headroom bench tests"""
 
+import re
+
 import pytest
 
 from dumrx import headroom, mismatch
@@ -236,3 +238,209 @@ def test_die_supply_follows_the_board_supply():
     assert headroom.die_supply(0.700) == pytest.approx(0.670)
     assert headroom.die_supply(0.735) == pytest.approx(0.705)
     assert headroom.die_supply(0.668) == pytest.approx(0.635)
+
+
+STACKS_NETLIST = """
+.subckt stacks o1 o2 o3 o4 o5 g gc vdd vss
+NMlo mid g vss vss nmos_rvt l=20n nfin=4
+NMhi o1 g mid vss nmos_slvt l=20n nfin=16
+Cw_mid mid vss 0.1f
+NMcb cmid g vss vss nmos_slvt l=20n nfin=4
+NMct o2 gc cmid vss nmos_slvt l=20n nfin=16
+Cw_cmid cmid vss 0.1f
+NMtb tmid g vss vss nmos_slvt l=20n nfin=4
+NMtt o3 g tmid vss nmos_slvt l=20n nfin=16
+NMtx tmid gc vss vss nmos_slvt l=20n nfin=2
+NMnb pmid g vss vss nmos_slvt l=20n nfin=4
+NMpt o4 g pmid vdd pmos_slvt l=20n nfin=16
+Xchild o5 g vdd child fins=6
+.ends stacks
+.subckt child d g vdd fins=1
+NMsb m g vdd vdd pmos_slvt l=20n nfin={fins}
+NMst d g m vdd pmos_slvt l=20n nfin={4*fins}
+Cw_m m vdd 0.1f
+.ends child
+"""
+
+STACKS_TOP = {"xtop": (["o1", "o2", "o3", "o4", "o5", "gate", "gcas", "vdd", "0"], "stacks")}
+
+
+def stacks(text=STACKS_NETLIST, top=STACKS_TOP):
+    netlist = mismatch.Netlist(text, "stacks")
+    blocks = {cell: {headroom.device_name(words[0]): "stack" for _, words in netlist.subcircuits[cell].lines
+                     if words[0][0].lower() in "mn"} for cell in netlist.subcircuits}
+    devices = headroom.flatten(netlist, top, blocks, {})
+    return devices, headroom.self_cascodes(devices, headroom.connections(netlist, top))
+
+
+def test_self_cascodes_found_by_their_connections():
+    devices, composites = stacks()
+    assert [item.path for item in composites] == ["xtop.mlo+mhi", "xtop.xchild.msb+mst"]
+    low, child = composites
+    assert (low.drain, low.source, low.bottom.gate, low.fins) == ("o1", "0", "gate", 20)
+    assert (child.drain, child.source, child.polarity, child.bottom.fins, child.top.fins) == ("o5", "vdd", -1, 6, 24)
+
+
+def test_plain_cascode_third_device_and_mixed_polarity_are_not_self_cascodes():
+    devices, composites = stacks()
+    members = {device.path for item in composites for device in (item.bottom, item.top)}
+    for path in ("xtop.mcb", "xtop.mct", "xtop.mtb", "xtop.mtt", "xtop.mtx", "xtop.mnb", "xtop.mpt"):
+        assert path not in members
+    items = [item.path for item in headroom.judged_items(devices, composites)]
+    assert items == ["xtop.mlo+mhi", "xtop.mcb", "xtop.mct", "xtop.mtb", "xtop.mtt", "xtop.mtx", "xtop.mnb",
+                     "xtop.mpt", "xtop.xchild.msb+mst"]
+
+
+@pytest.mark.parametrize("extra", ["Rleak mid vss 1meg", "Cdecap mid vss 1p", "Xpad mid vss pad"])
+def test_middle_node_with_more_than_wire_capacitors_is_not_a_self_cascode(extra):
+    text = STACKS_NETLIST.replace("Cw_mid mid vss 0.1f", f"Cw_mid mid vss 0.1f\n{extra}")
+    text += ".subckt pad p vss\nCpad p vss 1f\n.ends pad\n"
+    _, composites = stacks(text)
+    assert [item.path for item in composites] == ["xtop.xchild.msb+mst"]
+
+
+def test_middle_node_on_the_top_level_is_not_a_self_cascode():
+    text = STACKS_NETLIST.replace(".subckt stacks o1", ".subckt stacks mid o1")
+    _, composites = stacks(text, {"xtop": (["tapped"] + STACKS_TOP["xtop"][0], "stacks")})
+    assert [item.path for item in composites] == ["xtop.xchild.msb+mst"]
+
+
+def test_stack_of_three_on_one_gate_is_judged_device_by_device():
+    text = STACKS_NETLIST.replace("NMhi o1 g mid vss", "NMhi upper g mid vss")
+    text = text.replace("Cw_mid mid vss 0.1f", "Cw_mid mid vss 0.1f\nNMup o1 g upper vss nmos_slvt l=20n nfin=16")
+    _, composites = stacks(text)
+    assert [item.path for item in composites] == ["xtop.xchild.msb+mst"]
+
+
+def test_probe_copies_the_terminals_in_the_drain_side_model():
+    _, composites = stacks()
+    lines = headroom.composite_probes(composites).splitlines()
+    copies = {line.split()[3]: line.split()[1] for line in lines if line.startswith("E")}
+    assert set(copies) == {"o1", "gate", "o5", "vdd"}
+    assert f"Nprobe_xtop_mlo {copies['o1']} {copies['gate']} 0 0 nmos_slvt l=20n nfin=20" in lines
+    assert (f"Nprobe_xtop_xchild_msb {copies['o5']} {copies['gate']} {copies['vdd']} {copies['vdd']} pmos_slvt "
+            "l=20n nfin=30") in lines
+
+
+def test_cascode_resistance_of_a_hand_case():
+    # 1/gds_top 10 kOhm, 1/gds_bottom 2 kOhm, gm_top/(gds_top gds_bottom) 40 kOhm
+    assert headroom.cascode_resistance(2e-3, 1e-4, 5e-4) == pytest.approx(52e3, rel=1e-9)
+
+
+def test_cascode_resistance_against_a_central_difference():
+    # first tail of the first stage at slow and 0.635 V, copies moved by 1 mV either side of the drain
+    measured = 2e-3 / (6.985715599e-04 - 6.9616924915e-04)
+    computed = headroom.cascode_resistance(1.2164469650e-02, 3.7266717333e-03, 7.5572159320e-03)
+    assert computed == pytest.approx(measured, rel=2e-3)
+
+
+@pytest.mark.parametrize("gm_top, gds_top, gds_bottom", [(1e-3, 0.0, 1e-4), (1e-3, 1e-5, -1e-4),
+                                                          (float("nan"), 1e-5, 1e-4), (-1e-3, 1e-5, 1e-4)])
+def test_unusable_small_signal_values_fail(gm_top, gds_top, gds_bottom):
+    with pytest.raises(SimulationFailed, match="no output resistance"):
+        headroom.cascode_resistance(gm_top, gds_top, gds_bottom)
+
+
+STACKS_VOLTAGES = {"o1": 0.30, "o2": 0.30, "o3": 0.30, "o4": 0.30, "o5": 0.35, "vdd": 0.635,
+                   "xtop.mid": 0.04, "xtop.cmid": 0.15, "xtop.tmid": 0.09, "xtop.pmid": 0.45, "xtop.xchild.m": 0.60}
+
+
+def stacks_printed(devices, composites, drop=()):
+    values = {f"v({node})": value for node, value in STACKS_VOLTAGES.items()}
+    values.update({f"@{device.simulator_name}[vdssat]": 0.1 for device in devices})
+    for composite in composites:
+        values[f"@{composite.probe_name}[vdssat]"] = 0.17 if composite.polarity == 1 else 0.18
+        values[f"@{composite.top.simulator_name}[gm]"] = 2e-3
+        values[f"@{composite.top.simulator_name}[gds]"] = 1e-4
+        values[f"@{composite.bottom.simulator_name}[gds]"] = 5e-4
+    return "\n".join(f"{name} = {value:.10e}" for name, value in values.items() if name not in drop) + "\n"
+
+
+def stacks_margins():
+    devices, composites = stacks()
+    text = stacks_printed(devices, composites)
+    voltages, vdsat = headroom.read_operating_point(text, devices, (), composites)
+    resistances = headroom.read_output_resistances(text, composites)
+    return headroom.margins_of(headroom.judged_items(devices, composites), voltages, vdsat, resistances)
+
+
+def test_composite_margin_spans_the_pair():
+    margins = {item.device.path: item for item in stacks_margins()}
+    low, child = margins["xtop.mlo+mhi"], margins["xtop.xchild.msb+mst"]
+    assert (low.vds, low.vdsat, low.volts) == pytest.approx((0.30, 0.17, 0.13))
+    assert (child.vds, child.vdsat, child.volts) == pytest.approx((0.35 - 0.635, 0.18, 0.105))
+    assert low.output_ohms == pytest.approx(52e3)
+    assert "xtop.mlo" not in margins and "xtop.mhi" not in margins
+
+
+def test_composite_replaces_its_devices_in_the_block():
+    # alone, the source-side device mlo would be the worst at 0.04 - 0.1 V
+    worst = headroom.block_worst(stacks_margins(), ("stack",))["stack"]
+    assert worst.device.path == "xtop.mtb"
+    assert worst.volts == pytest.approx(0.09 - 0.1)
+
+
+@pytest.mark.parametrize("missing", ["@n.xtop.nmlo[gds]", "@n.xtop.nmhi[gds]", "@n.xtop.xchild.nmst[gm]"])
+def test_missing_small_signal_value_fails(missing):
+    devices, composites = stacks()
+    with pytest.raises(SimulationFailed, match=re.escape(f"no {missing}")):
+        headroom.read_output_resistances(stacks_printed(devices, composites, (missing,)), composites)
+
+
+def test_missing_probe_vdsat_fails():
+    devices, composites = stacks()
+    text = stacks_printed(devices, composites, ("@nprobe_xtop_mlo[vdssat]",))
+    with pytest.raises(SimulationFailed, match=re.escape("no @nprobe_xtop_mlo[vdssat]")):
+        headroom.read_operating_point(text, devices, (), composites)
+
+
+def test_composite_without_resistance_fails():
+    devices, composites = stacks()
+    voltages, vdsat = headroom.read_operating_point(stacks_printed(devices, composites), devices, (), composites)
+    with pytest.raises(SimulationFailed, match="no output resistance"):
+        headroom.margins_of(headroom.judged_items(devices, composites), voltages, vdsat)
+
+
+def test_probe_lines_print_what_the_read_needs():
+    devices, composites = stacks()
+    lines = set(headroom.probes(devices, (), composites).splitlines())
+    assert {"print @nprobe_xtop_mlo[vdssat]", "print @n.xtop.nmhi[gm]", "print @n.xtop.nmhi[gds]",
+            "print @n.xtop.nmlo[gds]"} <= lines
+
+
+def test_composites_written_read_back_and_listed(tmp_path):
+    composite = headroom.Composite(headroom.Device("xafe.xch1.mtaila", "ch_tails", 1, "", "", fins=280),
+                                   headroom.Device("xafe.xch1.mtailat", "ch_tails", 1, "", "", fins=560))
+    margins = [item for item in every_block() if item.device.path != "xafe.xch3.mtaila"]
+    margins.append(headroom.Margin(composite, 0.1375, 0.1275, 832.6))
+    write_run(tmp_path / "run", margins)
+    _, read = headroom.read_run(tmp_path / "run")
+    back = [item for item in read if isinstance(item.device, headroom.Composite)]
+    assert len(back) == 1 and back[0].device.path == "xafe.xch1.mtaila+mtailat"
+    assert (back[0].device.fins, back[0].output_ohms) == (840, pytest.approx(832.6))
+    text = headroom.document([(tmp_path / "run", *headroom.read_run(tmp_path / "run"))], "make it")
+    assert "These 1 self-cascodes are judged as one device each." in text
+    assert "| xafe.xch1 | mtaila | mtailat | 280 + 560 | 137.5 | 127.5 | 10.0 | 0.833 |" in text
+
+
+def test_garbled_composite_row_fails(tmp_path):
+    composite = headroom.Composite(headroom.Device("xbias.mpch1b", "bias", -1, "", "", fins=10),
+                                   headroom.Device("xbias.mpch1t", "bias", -1, "", "", fins=40))
+    write_run(tmp_path / "run", every_block() + [headroom.Margin(composite, -0.19, 0.18, 80.5e3)])
+    devices = tmp_path / "run" / headroom.DEVICES_FILE
+    devices.write_text(devices.read_text().replace(",10,40,", ",10,,"))
+    with pytest.raises(SimulationFailed, match="unreadable row"):
+        headroom.read_run(tmp_path / "run")
+
+
+def test_project_cells_give_self_cascodes_within_one_block():
+    netlist = mismatch.Netlist("", "empty")
+    for cell in ("pad", "tia", "ch_stage", "slicer", "bias", "afe"):
+        netlist.add((ROOT / "spice" / f"{cell}.sp").read_text(), f"spice/{cell}.sp")
+    top = headroom.instances()
+    devices = headroom.flatten(netlist, top)
+    composites = headroom.self_cascodes(devices, headroom.connections(netlist, top))
+    assert composites
+    for item in composites:
+        assert item.bottom.gate == item.top.gate and item.bottom.drain == item.top.source
+        assert item.bottom.block == item.top.block
