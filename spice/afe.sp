@@ -19,6 +19,11 @@ Xch1 tiap tian ch1p ch1n vdd vss ib_ch1 ch_stage feed=12 load=300 feedback=1100 
 Xch2 ch1p ch1n ch2p ch2n vdd vss ib_ch2 ch_stage tail=256 load=300 feedback=1400 cmdiode=5 pair=160 $ twice the width, rf raised for the gain; outputs at 0.49 V at slow
 Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage pair=80 feedback=1800 $ the narrow pair keeps the largest swing within 1 dB of linear at slow
 
+* band limit
+* The slicer inputs carry a capacitor across them that holds the chain under 12 GHz at typ and 14 GHz at
+* fast, because a wider chain passes noise that no bit needs and narrows the clock recovery's pulse.
+Cbl outp outn {13f*cscale} $ 13.9 GHz at fast and 7.9 GHz at slow
+
 * pad routes
 Cr_padp padp vss {1f*cscale}
 Cr_padn padn vss {1f*cscale}
