@@ -22,7 +22,7 @@ Xch3 ch2p ch2n outp outn vdd vss ib_ch3 ch_stage pair=80 feedback=1800 $ the nar
 * band limit
 * The slicer inputs carry a capacitor across them that holds the chain under 12 GHz at typ and 14 GHz at
 * fast, because a wider chain passes noise that no bit needs and narrows the clock recovery's pulse.
-Cbl outp outn {13f*cscale} $ 13.9 GHz at fast and 7.9 GHz at slow
+Cbl outp outn {13f*cscale} $ 13.9 GHz at fast, 7.8 GHz at slow
 
 * pad routes
 Cr_padp padp vss {1f*cscale}
