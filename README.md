@@ -188,7 +188,8 @@ cases and the latency case then miss by a fraction of a step.
 
 | Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
 |---|---|---|
-| flow | 1, and 1 more under the planted derate fault | 30.3 (16.8 minutes on two threads), 21.8 under the fault |
+| flow | 1 | 30.3 (16.8 minutes on two threads) |
+| constraints | 1, and 1 more under the planted derate fault | 0.30, and 0.26 under the fault (by hand with `signoff sim` on the tree of commit 17a3337, a synthesis and two timing runs) |
 | lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.5 to 3.6, the logic's bring-up 0.1 to 0.2, the transistor lane 3.8 to 5.2 (1.23 to 1.71 CPU s a bit, the most at fast at its 1.5 ps step) |
 | mismatch_lane | 1 | 7.6, of which 2.6 in the model stage |
 | model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | model stage 2.5 to 3.5, then the jitter case 0.5 to 0.6 |
@@ -346,6 +347,17 @@ clk_div periods that the crossing gives it at slow, so a post-tree step puts a c
 between the word-clock divider and its tree, which moves every word-clock edge later until that
 crossing meets setup. `doc/logic_layout.png` shows the routed logic.
 
+The constraints bench (`python3 -m dumrx.constraints`) takes the flow's own settings from
+`flow/config.mk`, synthesises the logic with Yosys onto the same cells, and times the netlist in
+OpenSTA against `flow/dumrx_logic.sdc` at the slow and fast library corners, with ideal clocks and no
+wires. It reads the derate back from the timer as the flow bench does, in well under a CPU minute,
+so the planted derate fault is judged on its row (constraints_derate) instead of a second flow run.
+Any timer warning other than the kit's known Liberty one (1212) fails the bench, because an SDC
+object that the netlist lacks is only a warning. Its cell count and slacks are printed for
+information only. Before the flow's buffering and repair the worst slack at slow is -1.77 ns, a
+recovery check on the word-domain reset's unbuffered fan-out, and the word handover misses setup by
+1.42 ns.
+
 ### Ports
 
 | Port | Direction | Width | Clock | Meaning |
@@ -449,7 +461,7 @@ without it to fail.
 | `tests/faults/tia_feedback_resistor.patch` | one TIA feedback resistor written as 1.3 kΩ instead of 130 Ω | bandwidth at slow (afe bench) |
 | `tests/faults/ch_wire_load.patch` | the wire load on the Cherry-Hooper stage's node midp written as 0.15 pF instead of 0.15 fF | noise eye width at slow (model bench) |
 | `tests/faults/mm_detector_sign.patch` | the Mueller-Muller vote compares the error bit with the wrong neighbour | jitter tolerance errors (model bench, the RTL in its loop) |
-| `tests/faults/flow_derate.patch` | the logic's on-chip variation derate typed as 0.995 and 1.005 instead of 0.95 and 1.05 | derate read back from the flow's timer (flow bench) |
+| `tests/faults/flow_derate.patch` | the logic's on-chip variation derate typed as 0.995 and 1.005 instead of 0.95 and 1.05 | derate read back from the timer on the synthesised logic (constraints bench) |
 
 In the CI run named above the two circuit faults were caught: the bandwidth at slow fell to 2.59 GHz
 and the noise eye width at slow to 0 UI (the jitter case's checker then never locked, and it counted
