@@ -45,7 +45,7 @@ CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
 # block of each judged device, by cell
 BLOCKS = {
     "tia": {
-        "mspc": "pd_source", "mspb": "pd_source",
+        "mspc": "pd_source", "mspb": "pd_source", "mcpc": "pd_source", "mcpb": "pd_source",
         "mknc": "pd_sink", "mkn": "pd_sink",
         "mnp": "tia", "mlp": "tia", "mnn": "tia", "mln": "tia",
         "mbias": "tia_bias", "mbmc": "tia_bias", "mbmcc": "tia_bias", "mpc": "tia_bias",
@@ -77,7 +77,6 @@ BLOCKS = {
 LEFT_OUT = {
     "tia": {
         "mdkp": "off copy of Mknc for capacitance balance, gate on its source",
-        "mdsn": "off copy of Mspc for capacitance balance, gate on its source",
     },
     "ch_stage": {
         "mstart": "start-up device, off once the reference runs",

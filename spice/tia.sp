@@ -10,42 +10,49 @@ Cib ib vss {1p*cscale}
 * cascode gate of the photodiode source
 * The sink is cascoded and Cvbc is 10 pF, so that vbc keeps about -50 dB of the ripple at 10 MHz.
 * With a plain sink and 1 pF, vbc kept 8% of the ripple, which reached padp through the source.
-* Rpc at 2 kohm sets vbc high enough that Mspc stays in saturation and Mspb runs in triode. With 4 kohm
-* the source's ripple current moved with the bias line's offsets, and the bias line's 4-fin devices
-* alone gave -68 dB at 6 GHz on the worst seeds.
 Mbmc nbc nb vss vss nmos_slvt l=20n nfin=4 $ 20 uA, copy of the bias line
-Mbmcc vbc ib nbc vss nmos_slvt l=20n nfin=8 $ cascode on the bias line
+Mbmcc vbc ib nbc vss nmos_slvt l=20n nfin=24 $ wide for a low gate drive, so that Mbmc keeps its vdssat at 0.635 V
 Rpc vdd sc {2k*rscale}
-Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=4 $ splits the 0.25 V left at 0.635 V between the two source devices
+Mpc vbc vbc sc vdd pmos_slvt l=20n nfin=10 $ sets vbc so that both source devices keep about 35 mV over vdssat at 0.635 V
 Cvbc vdd vbc {10p*cscale}
 
 * photodiode source into padp
-* The gate follows padp through 20 Mohm and is held to vdd by Csp above about 1 kHz, so the
-* source carries the mean photocurrent and stays a cascoded current source in the signal band.
-Mspc padp vbc xsp vdd pmos_slvt l=20n nfin=48 $ cascode, 2 uA per fin at the mean photocurrent
-Mspb xsp gsp vdd vdd pmos_slvt l=20n nfin=48 $ weak inversion keeps the stack within 0.3 V
+* The gate follows padp through the divider and is held to vdd by Csp above a few hundred Hz, so the
+* source carries the mean photocurrent and stays a cascoded current source in the signal band. The
+* stack then takes 1.14 times Mspb's gate drive, about 0.30 V at slow and 0.37 V at fast. An rvt
+* device has a large gate drive at a low vdssat, so that the stack tracks the pads' levels over the
+* corners and the photodiode keeps 0.11 V.
+Mspc padp vbc xsp vdd pmos_slvt l=20n nfin=384 $ cascode, 0.2 uA per fin for a low vdssat
+Mspb xsp gsp vdd vdd pmos_rvt l=20n nfin=192 $ 0.45 uA per fin, weak inversion for a low vdssat
 Rsp1 padp gsp {20meg*rscale}
-Rsp2 gsp vdd {60meg*rscale}
-Csp gsp vdd {8p*cscale} $ 4 pF left a modulus margin of 0.75 at cold fast with high R and C
+Rsp2 gsp vdd {140meg*rscale}
+Csp gsp vdd {25p*cscale} $ modulus margin of 0.92 at slow, the source's weak-inversion gm is high
 
 * photodiode sink from padn
-Mknc padn ib xkn vss nmos_slvt l=20n nfin=48 $ cascode
-Mkn xkn gkn vss vss nmos_slvt l=20n nfin=32 $ padn near 0.25 V at the mean photocurrent
+* The sink carries the photocurrent and the supply copy's current.
+Mknc padn ib xkn vss nmos_slvt l=20n nfin=80 $ cascode, sized to share the sink's headroom with Mkn
+Mkn xkn gkn vss vss nmos_slvt l=20n nfin=64 $ padn near 0.25 V at twice the mean photocurrent
 Rkn1 padn gkn {20meg*rscale}
 Ckn gkn vss {4p*cscale}
 
-* capacitance balance
-* Each pad carries an off copy of the other pad's cascode, so that the supply ripple that the
-* TIA inputs carry in common mode meets the same capacitance on both pads. Mdsn's fin count sets the
-* balance at 6 GHz together with Rcancel.
-Mdkp padp vss vss vss nmos_slvt l=20n nfin=48 $ off copy of Mknc
-Mdsn padn vdd vdd vdd pmos_slvt l=20n nfin=44 $ off copy of Mspc, sized for the balance at 6 GHz
-
 * supply balance of the pads
-* The halves hold the pads nearly still, so the source's cascode passes about a tenth of the ripple to
-* Mspb's drain, which feeds roughly 8 uA a volt into padp. Rcancel feeds the same into padn, so the
-* pads carry it in common mode. The sink takes its 8 to 13 uA of DC.
-Rcancel padn vdd {45.7k*rscale}
+* The source's ripple current, about 4 to 5 uA a volt, reaches padp through its cascode. A copy of the
+* source feeds the same into padn from the same gates, so that the pads carry it in common mode at
+* every corner. Rdrop takes the photodiode's reverse bias off the copy's cascode, so that Mcpc sees
+* the same vds as Mspc. Cdrop shorts Rdrop above a few hundred MHz, where it would turn the cascode's
+* capacitive current into a real one.
+Mcpc ycp vbc xcp vdd pmos_slvt l=20n nfin=384 $ copy of Mspc
+Mcpb xcp gsp vdd vdd pmos_rvt l=20n nfin=192 $ copy of Mspb
+Rdrop ycp padn {1.2k*rscale}
+Cdrop ycp padn {600f*cscale}
+
+* capacitance and sink balance
+* Mdkp gives padp the capacitance of the sink's cascode. The sink's output conductance, 20 to 40 uS,
+* turns the pads' common-mode ripple into a current in padn alone, so Rbal puts about 30 uS on padp
+* above a few MHz.
+Mdkp padp vss vss vss nmos_slvt l=20n nfin=80 $ off copy of Mknc
+Rbal padp xbal {29k*rscale}
+Cbal xbal vss {2p*cscale}
 
 * differential termination
 * Rterm damps the slow loops against the coupling capacitors and draws no supply current.
@@ -106,6 +113,9 @@ Cw_sc sc vss {0.15f*cscale}
 Cw_xsp xsp vss {0.15f*cscale}
 Cw_gsp gsp vss {0.15f*cscale}
 Cw_xkn xkn vss {0.15f*cscale}
+Cw_xcp xcp vss {0.15f*cscale}
+Cw_ycp ycp vss {0.15f*cscale}
+Cw_xbal xbal vss {0.15f*cscale}
 Cw_gkn gkn vss {0.15f*cscale}
 Cw_nrm nrm vss {0.15f*cscale}
 Cw_vrep vrep vss {0.15f*cscale}
