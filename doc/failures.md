@@ -373,3 +373,9 @@ The TIA's halves were rebuilt as nmos_sram gain devices (1400 fins, about 1.1 uA
 2. Loads of 4000 fins on their own rail (10 Ω, 20 pF). The TIA read -67.3 dB (seed 9, 10 MHz). At 6 GHz the 4-fin bias-line devices move the photodiode source's cascode gate and so its ripple current against the balance resistor (Mbias alone -73.5 dB, -103 dB with that gate held ideal).
 3. Loads of 6000 fins on a 6 Ω, 33 pF rail, the cascode gate's resistor halved and the pad balance retuned. The TIA's own conversion read -69.41 dB (seed 9, 183 MHz) against -69, -71.1 dB at 6 GHz, with 0.047 V a volt of common mode. The afe rows held (69.62, 71.56 and 71.46 dBΩ, 8.88, 11.76 and 15.55 GHz at slow, typ and fast, 4.90 uA rms at slow), and the bandwidth came within the 12 and 14 GHz that the front end's redesign aims at typ, but not at fast.
 Attempt 3 was not taken. It passes on seed 9 by 0.4 dB, the photodiode source falls to -54.9 mV under its vdssat (-16.7 before), the TIA loops' modulus margin reads 0.852 and the new common-mode loop 0.796 at slow, the nominal supply gain worsens at typ and fast (-35.4 and -33.1 dB, the pad balance being tuned at slow), the first stage's input common mode sits at 0.400 V at a 0.635 V die, and the TIA carries about 80 pF and 12,000 load fins. The stages' own conversions are unchanged by the quieter TIA, so the slicer input still read -19.8 dB. The lane, model, offset, psrr and clock benches were not run on these attempts.
+
+## afe: the redesigned front end, every input pair four times wide
+The TIA with its own common-mode control (the third attempt of the note above) and the gain stages with 320-fin input pairs, tails behind a 0.7 MHz low-pass and a feed-forward into the second tail (the third tails attempt) were put together (side branch, commit b33bf94). The per-block supply bench at slow read -69.41 dB at the TIA, -52.9, -52.9 and -55.1 dB in the stages' own conversion and -30.9 dB at the slicer input (seed 9, 10 MHz), and the psrr bench agreed at 30.9 dB. Each stage's output carries 1.02 to 1.05 V of common mode a volt, so the gain came from the quiet TIA and the wider pairs together, neither of which reached the row alone. The model bench then read a compression of -1.79, -3.13 and -4.42 dB at slow, typ and fast (-0.52, -1.46 and -2.78 before), and the lane at fast fell to a sampling margin of 0.247 UI against 0.25, with the eye at 212 mV against 295. A weak-inversion pair's input range scales with the thermal voltage, so at -40 °C the third stage's 320-fin pair limits the largest pulse. Fix: the pairs narrow along the chain, as the next note gives.
+
+## afe: input pairs of 320, 160 and 80 fins along the chain
+The first stage kept its 320-fin pair, the second took 160 fins with its feedback resistor at 1.4 kΩ and the third went back to 80 fins and 1.8 kΩ (commit f9e0a4d). The slicer input read -31.15 dB at slow (the third stage's own conversion -53.9 dB, still within its -50 dB share), the compression -0.80 dB at slow (met), -1.62 at typ and -2.68 at fast, and the lane met every row at slow and fast (eye 242 and 246 mV, sampling margin 0.427 and 0.284 UI). The bandwidth read 8.76, 11.41 and 14.93 GHz at slow, typ and fast, over the 14 GHz ceiling at fast. Fix: a 13 fF capacitor across the slicer inputs took the fast corner to 13.86 GHz and slow to 7.81 GHz, the lane at fast then read a sampling margin of 0.303 UI (commit c4a6433, benches by hand). Compression at typ and fast remains, since the PTAT tails give the third stage's pair least current at -40 °C; it needs the gain code that the step-8 work brings, or a degenerated third pair.
