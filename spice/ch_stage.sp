@@ -10,19 +10,23 @@ Ccm ib vss {1p*cscale}
 Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
 
 * constant-gm reference
-* Mr1 and Mr2 run in weak inversion, so the current is PTAT over Rs and every gm that copies it
-* follows 1/Rs, which makes the gain a ratio of resistors. Rx and Mrc give Mr1 and Mr2 nearly the
-* drain voltages of their pmos partners, because the short devices' DIBL otherwise bends the
-* current away from PTAT.
-Mr1 vbn vbn vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
+* Mr1 and Mr2 run in weak inversion, so the current is PTAT over Rs and Rb in series and every gm
+* that copies it follows 1/(Rs + Rb), which makes the gain a ratio of resistors. Mr2 takes its gate
+* from Mr1's drain, which sits under Mr1's gate by the drop on Rb, about 1/gm of Mr1. A change of the
+* loop current then hardly moves vbn, so the loop gain is near zero instead of 0.35 of positive
+* feedback. Rx and Mrc give Mr1 and Mr2 nearly the drain voltages of their pmos partners, because the
+* short devices' DIBL otherwise bends the current away from PTAT.
+Mr1 vbn ng vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
 Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
-Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=128 $ eight times Mr1
-Rs sr vss {6.5k*rscale}
+Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=384 $ 24 times Mr1, which keeps the current's spread over the corners with Mr1's drain lowered by Rb
+Rs sr vss {6.1k*rscale} $ 9.6 kOhm with Rb for the former current at every corner
+Rb ng vbn {3.5k*rscale} $ about 1/gm of Mr1, which cancels the loop gain
+Cn vbn vss {200f*cscale} $ shunts the return through Mr2's gate-source capacitance, 0.87 of the gate signal at 100 GHz without it
 Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
 Mr3t vbp vbp p3 vdd pmos_slvt l=20n nfin=64 $ 8x wide
 Mr4 p4 vbp vdd vdd pmos_slvt l=20n nfin=8 $ copy of mr3
 Mr4t dr1 vbp p4 vdd pmos_slvt l=20n nfin=64 $ copy of mr3t
-Rx dr1 vbn {20k*rscale}
+Rx dr1 ng {16.5k*rscale} $ 20 kOhm with Rb, as before from dr1 to vbn
 
 * tail reference
 Mr5 p5 vbp vdd vdd pmos_slvt l=20n nfin=32 $ four times mr3, which halves the tail reference's mismatch
@@ -112,6 +116,7 @@ Cw_na na vss {0.15f*cscale*chwire}
 Cw_nb nb vss {0.15f*cscale*chwire}
 Cw_ncm1 ncm1 vss {0.15f*cscale*chwire}
 Cw_vbn vbn vss {0.15f*cscale*chwire}
+Cw_ng ng vss {0.15f*cscale*chwire}
 Cw_vbp vbp vss {0.15f*cscale*chwire}
 Cw_dr1 dr1 vss {0.15f*cscale*chwire}
 Cw_dr2 dr2 vss {0.15f*cscale*chwire}
