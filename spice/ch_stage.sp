@@ -7,19 +7,19 @@
 Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
 Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
 Ccm ib vss {1p*cscale}
-Mstart vbp ncm1 vbn vss nmos_rvt l=20n nfin=1 $ off once vbn rises
+Mstart vbp ncm1 ng vss nmos_rvt l=20n nfin=1 $ off once ng rises
 
 * constant-gm reference
 * Mr1 and Mr2 run in weak inversion, so the current is PTAT over Rs and Rb in series and every gm
 * that copies it follows 1/(Rs + Rb), which makes the gain a ratio of resistors. Mr2 takes its gate
 * from Mr1's drain, which sits under Mr1's gate by the drop on Rb, about 1/gm of Mr1. A change of the
 * loop current then hardly moves vbn, so the loop gain is near zero instead of 0.35 of positive
-* feedback. Rx and Mrc give Mr1 and Mr2 nearly the drain voltages of their pmos partners, because the
-* short devices' DIBL otherwise bends the current away from PTAT.
+* feedback. Rx lifts Mrc's gate above ng, which holds Mr2's drain 0.13 to 0.21 V above its source
+* over the corners.
 Mr1 vbn ng vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
 Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
 Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=384 $ 24 times Mr1, which keeps the current's spread over the corners with Mr1's drain lowered by Rb
-Rs sr vss {6.1k*rscale} $ 9.6 kOhm with Rb for the former current at every corner
+Rs sr vss {6.14k*rscale} $ 9.64 kOhm with Rb, 0.2% under the former current at the 0.635 V die and 0.5% at the nominal supplies
 Rb ng vbn {3.5k*rscale} $ about 1/gm of Mr1, which cancels the loop gain
 Cn vbn vss {200f*cscale} $ shunts the return through Mr2's gate-source capacitance, 0.87 of the gate signal at 100 GHz without it
 Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
