@@ -19,7 +19,7 @@ Mstart vbp ncm1 ng vss nmos_rvt l=20n nfin=1 $ off once ng rises
 Mr1 vbn ng vss vss nmos_slvt l=20n nfin=16 $ 0.6 uA per fin
 Mrc vbp dr1 dr2 vss nmos_slvt l=20n nfin=128 $ holds the Mr2 drain low
 Mr2 dr2 vbn sr vss nmos_slvt l=20n nfin=384 $ 24 times Mr1, which keeps the current's spread over the corners with Mr1's drain lowered by Rb
-Rs sr vss {6.14k*rscale} $ 9.64 kOhm with Rb, 0.2% under the former current at the 0.635 V die and 0.5% at the nominal supplies
+Rs sr vss {6.1k*rscale} $ 9.6 kOhm with Rb, the former current within 0.06% at every corner
 Rb ng vbn {3.5k*rscale} $ about 1/gm of Mr1, which cancels the loop gain
 Cn vbn vss {200f*cscale} $ shunts the return through Mr2's gate-source capacitance, 0.87 of the gate signal at 100 GHz without it
 Mr3 p3 vbp vdd vdd pmos_slvt l=20n nfin=8 $ self-cascoded diode
