@@ -379,3 +379,25 @@ The TIA with its own common-mode control (the third attempt of the note above) a
 
 ## afe: input pairs of 320, 160 and 80 fins along the chain
 The first stage kept its 320-fin pair, the second took 160 fins with its feedback resistor at 1.4 kΩ and the third went back to 80 fins and 1.8 kΩ (commit f9e0a4d). The slicer input read -31.15 dB at slow (the third stage's own conversion -53.9 dB, still within its -50 dB share), the compression -0.80 dB at slow (met), -1.62 at typ and -2.68 at fast, and the lane met every row at slow and fast (eye 242 and 246 mV, sampling margin 0.427 and 0.284 UI). The bandwidth read 8.76, 11.41 and 14.93 GHz at slow, typ and fast, over the 14 GHz ceiling at fast. Fix: a 13 fF capacitor across the slicer inputs took the fast corner to 13.86 GHz and slow to 7.81 GHz, the lane at fast then read a sampling margin of 0.303 UI (commit c4a6433, benches by hand). Compression at typ and fast remains, since the PTAT tails give the third stage's pair least current at -40 °C; it needs the gain code that the step-8 work brings, or a degenerated third pair.
+
+## tia: the photodiode bias balance over the corners
+The pad balance resistor was tuned at slow, so on the redesigned TIA the nominal conversion at its output read -75.6 dB at slow but -62.1 dB at typ, and the afe bench's nominal supply gain -52.1, -35.7 and -33.5 dB at slow, typ and fast. Tries, each on a scratch copy of the afe deck and then on the benches (side branch, commit 92c4dd3):
+1. A copy of the 48-fin source into padn: -59.8 dB at the TIA at slow and -69.3 at typ, because Mspb ran in triode at slow and the copy's cascode sat 0.1 V lower than the source's, so it pushed 10.3 against 19.3 uA a volt.
+2. A saturated 192- and 192-fin slvt source with no copy: about -69 dB at every corner, but the photodiode's reverse bias fell to 0.070 V at typ and 0.036 V at fast, because the gate divider multiplied Mspb's gate drive by 2.18. An rvt Mspb brought the multiplier to 1.14.
+3. The rvt source with its copy and no series resistor: -66.4 dB at slow, because the copy's cascode had 0.116 V more across it. Rdrop takes the photodiode's reverse bias off the copy, but alone it turned the cascode's capacitive current into a real one (-51.4 dB at 6 GHz), and Cdrop at 600 fF shorts it there.
+4. Without Rbal the per-block bench read -67.48 dB at the TIA (seed 9, 183 MHz), because the sink's 20 to 40 uS turns the pads' common-mode ripple into a current in padn alone. Rbal and Cbal put about 30 uS on padp above a few MHz.
+5. Csp at 8 pF left the source loop a modulus margin of 0.852, 25 pF gives 0.923.
+The matched copy, Rdrop with Cdrop, and Rbal with Cbal were taken. The afe bench's nominal supply gain then read -58.6, -52.8 and -50.9 dB at slow, typ and fast, and the headroom bench put the photodiode source at +11.9 mV and the cascode gate's bias line at +44.6 mV at slow (benches by hand on the merged front end, commit 272f3d1).
+
+## ch_stage: the constant-gm reference's loop margin
+The reference's positive-feedback loop read a modulus margin of 0.408 at slow, for two reasons: a loop gain of 0.35 at low frequency, because Mr1 at 0.6 uA a fin is not fully in weak inversion, and a return through Mr2's gate-source capacitance near 100 GHz (-0.63 - 0.17j). Tries on a scratch copy of the loop bench (side branch, commits 0dde333 and 58f21b2):
+1. 20 or 100 fF on vbn alone removed the 100 GHz return but left 0.647 at 1 Hz.
+2. A resistor Rb of about 1/gm of Mr1 between Mr1's gate and its drain, with Mr2 at eight times: 0.94 to 0.95, but the current spread by 2.3% between the corners, because Mr1's drain sits lower. Mr2 at 24 times took the spread to 0.1%.
+3. lvt reference devices gave 0.970 to 0.976, but the fast start-up transient stopped on a time step too small with 50 fF on vbn.
+4. Mr2 at 64 times read 0.38 at 1.1 GHz, since its gate capacitance sits on vbn.
+5. Rb at 2.2 kOhm, a partial cancellation, read 0.82 to 0.83.
+6. Rs at 6.13 kOhm stopped the loop bench's operating point at fast (gmin and source stepping failed) on one loop, while 76 neighbouring values converged. The front end's operating point at fast always needs gmin stepping.
+Taken: Rb at 3.5 kOhm, Mr2 at 24 times Mr1, 200 fF on vbn, and Rs at 6.1 kOhm, which keeps the former current within 0.06% at every corner. The loops read 0.957, 0.949 and 0.941 at slow, typ and fast.
+
+## ch_stage: a bleed-only common-mode loop with its targets below the unbled level
+At slow and a 0.635 V die each stage's outputs sit 23 to 50 mV under the bias line's diode target, so the bleed shuts off and Mcb falls 81 mV under its vdssat. The try lowered every target under the unbled level (diode targets back at 10 and 14 fins, a divider on the sensed level) and moved the bleeds to 20-fin rvt devices, so that the bleed never shuts off and ob stays at 0.37 V or more (side branch, commit 370925b). The output common modes then held within 7.6 mV of target at every corner, the loop's devices read +41.3 mV and the bias block's outputs +13.5 mV at slow, and the common-mode loops 0.918 or more at every corner. The per-block supply bench at slow fell to -29.82 dB at the slicer input (the third stage's own conversion -49.56 against -53.94 dB), because the lower output common modes lower the next stage's tail nodes and slow needs a standing bleed. It was reverted. A pmos lift on the outputs has only 0.12 to 0.14 V across it at 0.635 V, under its vdssat at the currents needed, and a lift into the second tail node carries supply ripple into it, so the loop that lifts and pulls is not built.
