@@ -35,8 +35,8 @@ DECISION_DELAY = slicer_char.DECISION_DELAY
 SLICER_OPTIONS = ".options method=gear klu rshunt=1e9"
 
 # With the shunts alone, seed 6's operating point failed on the trim reference node at slow. A
-# starting guess at its value there (334 mV) lets it converge. At 0.33 V one trial of seed 6 failed
-# on that node again once the redesigned front end moved its input common mode by 14 mV.
+# starting guess at its value there (334 mV) lets it converge. A guess of 0.33 V failed on that node
+# again in one trial of seed 6 with the front end's offset at 12.6 mV about 428.9 mV.
 BIAS_NODESET = 0.334
 
 # A 3 ps maximum step gave the same codes and turning points as 2 ps on seed 1 at slow for 20% less
