@@ -418,8 +418,11 @@ simulation and read the run folders left by the benches' own runs.
      - The planted derate fault reruns the whole flow, 13 of the run's 47.7 minutes.
      - CI over its aim of 30 minutes
      - Each planted fault aimed at the shortest bench that can catch it.
-     - Open. ``ci-time`` stands in the pending list, and the README's CPU table gives each bench's
-       measured time.
+     - Part built. The derate fault now reruns the ``constraints`` bench, which synthesises the
+       logic and reads the derate back from OpenSTA at the flow's two library corners in 0.3 CPU
+       minutes (``signoff sim`` on the bench's own branch), in place of the whole flow's 21.8. The
+       other faults still rerun their rows' benches, and ``ci-time`` stands in the pending list
+       with the README's CPU table.
    * - R38
      - The TIA's halves are inverters without a tail, so their output common mode follows the die
        supply (0.94 V a volt at 6 GHz at slow), and every stage output, whose loads return to vdd,
@@ -428,12 +431,14 @@ simulation and read the run folders left by the benches' own runs.
      - breaks psrr
      - A per-block supply budget (architecture, step 6), with a means that works at 6 GHz chosen on
        the per-block bench before the headroom work.
-     - Bench built, budget missed. The ``supply_stages`` bench runs at slow in CI over the psrr
-       bench's 30 seeds and prints each tap's common mode and its own and cumulative conversion
-       (``doc/supply_stages.md``). Its first run, on the front end as built, gave an own conversion
-       of -48.7, -48.1, -41.1 and -40.0 dB at the TIA and the three stages against -69, -60, -58 and
-       -50. The eight ``supply_*_own`` and ``supply_*_total`` rows stand in the pending list, and
-       the means is not chosen yet.
+     - Means chosen and built, budget partly met. The ``supply_stages`` bench runs at slow in CI
+       over the psrr bench's 30 seeds (``doc/supply_stages.md`` has the runs before and after). The
+       TIA now holds its own output common mode with a loop to a replica referred to vss, on pmos
+       loads behind their own RC rail, so its outputs carry 0.05 V a volt of ripple in place of
+       0.94. The first stage's input pair is four times and the second's twice as wide, with the
+       tails' gates behind a low-pass and a feed-forward into the second tail. Every stage output
+       still carries about 1 V a volt, and the first two stages' own conversion misses its share,
+       but the slicer input meets the psrr row (figures in the README's supply table).
    * - R39
      - A larger step cannot give the slew and the dither together. 5 MUI/s is 0.1 step a vote at
        two votes a word, 1/16 already dithers 3 to 4 steps, and 1/32 slipped cycles at slow and
@@ -465,10 +470,11 @@ simulation and read the run folders left by the benches' own runs.
      - the psrr budget cannot be met as written
      - Own shares of -69, -60, -58 and -50 dB, which give -35 dB at the slicer input, with the first
        stage budgeted at 6 GHz.
-     - Bench built. The ``supply_stages`` bench prints each tap's figures with the seed and the
-       frequency of its worst case, each tap's differential at 10 MHz and at 6 GHz, and the signal
-       gain between taps at both, which read 7.8 to 8.0 dB a stage at slow. Its budget rows stand in
-       the pending list until the means is built.
+     - Bench built and run on both front ends. The ``supply_stages`` bench prints each tap's
+       figures with the seed and the frequency of its worst case, each tap's differential at 10 MHz
+       and at 6 GHz, and the signal gain between taps at both. The rows of the TIA and of the third
+       stage's own share are met, the first two stages' shares and the cumulative rows after the
+       TIA stand in the pending list with their figures.
    * - R43
      - Steps 8 and 9 push CI past 200 CPU minutes. At 179 measured, the second rate's rows at three
        corners and an overload lane add 37 to 51 more.
