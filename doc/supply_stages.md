@@ -24,3 +24,14 @@ From signoff sim signoff/lane.toml supply_stages --corner slow on commit 852027a
 | Stage 1 | 0.94 at 2.37 GHz | -48.1 (seed 22, 6.00 GHz) | -60 | -42.0 (seed 9, 6.00 GHz) | -54 | -54.2 | 7.8 / 7.8 dB |
 | Stage 2 | 0.91 at 2.66 GHz | -41.1 (seed 28, 10 MHz) | -58 | -30.9 (seed 10, 6.00 GHz) | -44 | -46.3 | 7.9 / 7.8 dB |
 | Stage 3 (slicer input) | 0.88 at 72 MHz | -40.0 (seed 8, 10 MHz) | -50 | -18.6 (seed 10, 10 MHz) | -35 | -38.3 | 8.0 / 8.0 dB |
+
+## After the redesign
+
+From signoff sim signoff/lane.toml supply_stages --corner slow on commit e3be1f8, 30 seeds.
+
+| Tap | Common mode, V/V | Own conversion, dB | Budget | Every block ahead included, dB | Budget | Without mismatch, dB | Gain, 10 MHz / 6 GHz |
+|---|---|---|---|---|---|---|---|
+| TIA output | 0.05 at 206 MHz | -69.6 (seed 6, 6.00 GHz) | -69 | -69.5 (seed 6, 6.00 GHz) | -69 | -81.3 | 45.8 / 45.0 dBΩ |
+| Stage 1 | 1.04 at 32 MHz | -54.2 (seed 1, 10 MHz) | -60 | -50.0 (seed 9, 10 MHz) | -54 | -72.8 | 8.6 / 8.5 dB |
+| Stage 2 | 1.03 at 260 MHz | -51.3 (seed 6, 6.00 GHz) | -58 | -41.6 (seed 9, 10 MHz) | -44 | -65.3 | 7.5 / 7.4 dB |
+| Stage 3 (slicer input) | 1.00 at 28 MHz | -54.1 (seed 8, 6.00 GHz) | -50 | -33.1 (seed 9, 10 MHz) | -35 | -58.4 | 7.4 / 6.9 dB |
