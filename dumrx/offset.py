@@ -31,13 +31,15 @@ INPUT_OHMS = slicer_char.INPUT_OHMS
 OUTPUT_LOAD = slicer_char.OUTPUT_LOAD
 DECISION_DELAY = slicer_char.DECISION_DELAY
 # Without the shunts the slicers' operating point fell back to gmin and source stepping, which
-# took half of a trial's CPU time.
-SLICER_OPTIONS = ".options method=gear klu rshunt=1e9"
+# took half of a trial's CPU time. With KLU, two trials of seed 6 stopped at the first time point on
+# the trim reference node at slow, with the front end's offset at 12.6 mV about 428.9 mV, whatever
+# the starting guess, while the default solver ran both and gave the same waveforms within 0.1 mV on
+# the trials that both finished.
+SLICER_OPTIONS = ".options method=gear rshunt=1e9"
 
 # With the shunts alone, seed 6's operating point failed on the trim reference node at slow. A
-# starting guess at its value there (334 mV) lets it converge. A guess of 0.33 V failed on that node
-# again in one trial of seed 6 with the front end's offset at 12.6 mV about 428.9 mV.
-BIAS_NODESET = 0.334
+# starting guess near its value there (334 mV) lets it converge.
+BIAS_NODESET = 0.33
 
 # A 3 ps maximum step gave the same codes and turning points as 2 ps on seed 1 at slow for 20% less
 # CPU time. At 5 ps the run stopped on a time step too small.
