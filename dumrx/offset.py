@@ -32,9 +32,9 @@ OUTPUT_LOAD = slicer_char.OUTPUT_LOAD
 DECISION_DELAY = slicer_char.DECISION_DELAY
 # Without the shunts the slicers' operating point fell back to gmin and source stepping, which
 # took half of a trial's CPU time. With KLU, two trials of seed 6 stopped at the first time point on
-# the trim reference node at slow, with the front end's offset at 12.6 mV about 428.9 mV, whatever
-# the starting guess, while the default solver ran both and gave the same waveforms within 0.1 mV on
-# the trials that both finished.
+# the trim reference node at slow, with the front end's offset at 12.6 mV about 428.9 mV, one with a
+# starting guess of 0.33 V and the other with 0.334 V or none. The default solver ran both, and on
+# three trials that KLU also finished it gave the same waveforms within 0.1 mV.
 SLICER_OPTIONS = ".options method=gear rshunt=1e9"
 
 # With the shunts alone, seed 6's operating point failed on the trim reference node at slow. A
