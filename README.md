@@ -133,21 +133,26 @@ fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc
 
 ### Supply rejection by block
 
-The per-block supply bench splits the psrr row's shortfall by block. On the front end as built
-(`signoff sim` at slow on commit 852027a, 30 seeds, `doc/supply_stages.md`), the die ripple reaches
-every tap as common mode, 0.94 V a volt at the TIA's outputs and 0.88 to 0.94 V at the stage
-outputs. Each block's own conversion of it misses its share of the architecture's budget.
+The per-block supply bench splits the supply rejection by block (`doc/supply_stages.md` has both
+runs). On the former front end (`signoff sim` at slow on commit 852027a, 30 seeds) the die ripple
+reached every tap as common mode, 0.94 V a volt at the TIA's inverter outputs and 0.88 to 0.94 V at
+the stage outputs, and each block's own conversion missed its share of the architecture's budget, so
+the slicer input read -18.6 dB. The redesigned front end (`signoff sim` at slow on commit e3be1f8)
+holds the TIA's outputs to a replica referred to vss, balances the photodiode bias's ripple with a
+matched copy of its source, and widens the first two stages' input pairs.
 
 | At slow, worst of 30 seeds, 10 MHz to 6 GHz | TIA output | Stage 1 | Stage 2 | Stage 3 (slicer input) |
 |---|---|---|---|---|
-| Own conversion, dB (budget) | **-48.7** (-69) | **-48.1** (-60) | **-41.1** (-58) | **-40.0** (-50) |
-| Every block ahead included, dB (budget) | **-48.7** (-69) | **-42.0** (-54) | **-30.9** (-44) | **-18.6** (-35) |
+| Common mode, V a volt, former and now | 0.94, 0.05 | 0.94, 1.04 | 0.91, 1.03 | 0.88, 1.00 |
+| Own conversion, dB, former and now (budget) | -48.7, -69.6 (-69) | -48.1, **-54.2** (-60) | -41.1, **-51.3** (-58) | -40.0, -54.1 (-50) |
+| Every block ahead included, dB, former and now (budget) | -48.7, -69.5 (-69) | -42.0, **-50.0** (-54) | -30.9, **-41.6** (-44) | -18.6, **-33.1** (-35) |
 
-In every stage the input pair's offset turns a tail current that follows the input common mode into
-a differential output, through the tail's output resistance at 10 MHz and its node capacitance at
-6 GHz. The TIA converts mostly at 6 GHz, through its inverters' nmos devices. The offset amplified
-ahead of each later stage adds to its conversion, so on the worst seed the slicer input reads 8 dB
-more than the four shares added in magnitude. The failure notes give the per-device runs.
+The stage outputs still carry the ripple in common mode, because their loads return to vdd, and the
+first two stages' own conversion misses its share. The slicer input meets the psrr row's 30 dB with
+3 dB to spare but not the budget's 5. In every stage the input pair's offset turns a tail current
+that follows the common mode into a differential output, through the tail's output resistance at
+10 MHz and its node capacitance at 6 GHz, and the offset amplified ahead of a stage adds to its own.
+The failure notes give the per-device runs and the attempts.
 
 ### Crossed corners
 
@@ -213,8 +218,8 @@ few runs on it. Four at a time keep the whole run to 179.0 CPU minutes, within t
 | Block | File | Function |
 |---|---|---|
 | pad | `spice/pad.sp` | 150 fF of pad and ESD |
-| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, a pad balance resistor, AC coupling, two inverter shunt-feedback halves |
-| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference, output common-mode loop, supply feed-forward into the first tail (`feed`, 40 fins in the first stage) |
+| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, a matched copy of the source into padn, AC coupling, two shunt-feedback halves of sram nmos devices on pmos loads with their own RC rail, and a common-mode loop to a replica diode |
+| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference through a low-pass, output common-mode loop, supply feed-forward into both tails (`feed`, 12 fins into the first stage's first tail); the input pair's width (`pair`: 320, 160 and 80 fins along the chain), loads, feedback and target diodes are parameters |
 | slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
 | clk_rx_copy | `spice/clk_rx_copy.sp` | a second receiver of the same bench clock for the other interpolator, its tail mirrored from the first one's reference diode |

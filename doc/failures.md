@@ -401,3 +401,6 @@ Taken: Rb at 3.5 kOhm, Mr2 at 24 times Mr1, 200 fF on vbn, and Rs at 6.1 kOhm, w
 
 ## ch_stage: a bleed-only common-mode loop with its targets below the unbled level
 At slow and a 0.635 V die each stage's outputs sit 23 to 50 mV under the bias line's diode target, so the bleed shuts off and Mcb falls 81 mV under its vdssat. The try lowered every target under the unbled level (diode targets back at 10 and 14 fins, a divider on the sensed level) and moved the bleeds to 20-fin rvt devices, so that the bleed never shuts off and ob stays at 0.37 V or more (side branch, commit 370925b). The output common modes then held within 7.6 mV of target at every corner, the loop's devices read +41.3 mV and the bias block's outputs +13.5 mV at slow, and the common-mode loops 0.918 or more at every corner. The per-block supply bench at slow fell to -29.82 dB at the slicer input (the third stage's own conversion -49.56 against -53.94 dB), because the lower output common modes lower the next stage's tail nodes and slow needs a standing bleed. It was reverted. A pmos lift on the outputs has only 0.12 to 0.14 V across it at 0.635 V, under its vdssat at the currents needed, and a lift into the second tail node carries supply ripple into it, so the loop that lifts and pulls is not built.
+
+## offset: seed 6's slicer trials stopped with KLU
+On the redesigned front end the offset bench at slow stopped twice in seed 6's trim trials, with a time step too small at the first time point on a data slicer's trim reference node, while the front end's offset for that seed read 12.6 mV about 428.9 mV. The first stop came with the node's starting guess at 0.33 V (trial 7), the second with 0.334 V (trial 3), and the second trial also stopped with no starting guess. A change of 36 uV in the input common mode let the first trial run, so the failure sat on a knife edge of the KLU solver. Both trials ran on ngspice's default solver, which gave the same waveforms as KLU within 0.1 mV on three trials that both finished. Fix: the offset bench's slicer decks use the default solver.
