@@ -174,94 +174,203 @@ The benches drive the lane as follows (`dumrx/stimulus.py`, `dumrx/lane.py`, `be
 ## Blocks
 
 The main design choices are listed below with their reasons and where they stand. The figures come
-from the CI run in a fresh clone of commit f324828 unless another run is named.
+from the CI run in a fresh clone of commit f324828 unless another run is named. Those of the front
+end come from benches run by hand with signoff sim on commit e3be1f8, one bench at one corner a run.
 
 | Choice | Reason | As built |
 |---|---|---|
-| Differential shunt-feedback TIA, one inverter a half | the photodiode drives both halves, which see the supply alike, and one inverter's 30 to 50 Ω input damps the bond wires | 69.4 dBΩ and 7.70 GHz at slow for the front end |
-| Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at their own trip point | nominal supply gain -38.3 dB at slow against -45 dB, pending |
-| Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.96 dB at typ, slow and fast, group delay not measured |
+| Differential shunt-feedback TIA, one weak-inversion nmos_sram device a half on a PMOS current-source load | the photodiode drives both halves, which see the supply alike, one gain device a half keeps the input resistance low enough to damp the bond wires, and the sram device has nearly four times the transconductance per ampere of an slvt one at the 0.40 V common mode | 69.4 dBΩ, 7.78 GHz and 3.06 µA rms of input noise at slow for the front end (5.14 µA rms before) |
+| TIA output common mode held by a loop to an sram replica diode | the inverter halves' output common mode followed the die supply, 0.94 V a volt at 6 GHz, which every stage turned into a differential output through its mismatch | 0.048 V a volt, and the TIA's own conversion -69.6 dB at slow against -69 dB, with a loop modulus margin of 0.797 at every corner |
+| TIA loads on a separate rail, 6 Ω from vdd and 33 pF | each load turns its threshold offset and the ripple across it into a differential current, about -60 dB a mV of load offset at 6 GHz with the loads on vdd | the loads keep 108 mV over their vdssat at 0.635 V |
+| Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at the halves' operating point | photodiode reverse bias 0.116 V at slow |
+| A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.6, -53.0 and -50.9 dB at slow, typ and fast against -45 dB (-38.3, -39.5 and -38.1 before) |
+| Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.23 dB at slow, typ and fast, group delay not measured |
 | Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | no inductor in the lane's netlists |
-| Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 1.46 dB at typ and 2.78 dB at fast against 1 dB, pending |
-| Gain from a ratio of resistors | tails from a weak-inversion constant-gm reference make gm follow 1/R | 2.7 dB spread over the locked corners, 22.5 dB over the crossed ones |
+| Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against 1 dB, pending at typ and fast |
+| Input pairs of 320, 160 and 80 fins along the chain | a wide weak-inversion pair converts less of its tail's ripple but has a smaller input range, and the swing grows along the chain | the stages' own conversion -54.2, -51.3 and -54.1 dB at slow against -60, -58 and -50 dB |
+| Band-limit capacitor across the slicer inputs | a wider chain passes noise that no bit needs and narrows the clock recovery's pulse, so the bandwidth is held at most 12 GHz at typ and 14 GHz at fast | 10.3 and 13.8 GHz at typ and fast (17.0 and 23.0 before), 7.78 GHz at slow |
+| Gain from a ratio of resistors | tails from a weak-inversion constant-gm reference make gm follow 1/R | 1.9 dB spread over the locked corners, 19.7 dB over the crossed ones (make crossed on commit f9e0a4d), pending |
+| Constant-gm reference with Rb of about 1/gm of Mr1, Mr2 at 24 times Mr1 and 200 fF on vbn | the reference's positive-feedback loop had a modulus margin of 0.408 | modulus margin 0.957, 0.949 and 0.941 at slow, typ and fast (0.391 to 0.398 before) |
 | Offset trimmed at each slicer, no analog offset loop | one trim a slicer removes the front end's offset and the slicer's own together | worst residual 2.5 mV at slow against 8 mV |
 | Wider trim pair and loads on the error slicer | its code carries dLev as well as its offset | at least ±480 mV of range |
 | Interpolator cells moved one a step, signs changed on an empty axis | no glitch at the quadrant boundaries | clk0 periods 314.1 to 325.3 ps across every crossing |
 | A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | no backward step in the pi bench at slow |
 | DC-coupled clock buffers | the clock's phase must not follow the supply | clk0 displacement 0.081 UI pp at slow against 0.1 UI |
 | Two-step demux | d3's decision cannot be retimed to clk0 directly | 0 bits out of order in 120 at typ |
-| Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | supply rejection 18.6 dB at slow against 30 dB, pending |
+| Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | supply rejection 33.1 dB at slow against 30 dB (32.5 dB with doubled wire loads), about 25 dB at typ (psrr bench on commit c4a6433) |
+| Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | -33.1 dB a volt of die ripple at the slicer input at slow, worst of 30 seeds, against -35 dB (-18.6 dB before) |
 | Damped decap | an ideal decap resonates with the package at a Q near 16 | board-to-die gain 1.27 to 1.48 against 1.5 |
 
 ### Photodiode bias and pads
 
 The photodiode floats between padp and padn, and each pad carries 150 fF of pad and ESD. A cascoded
-PMOS source feeds padp and a cascoded NMOS sink drains padn, which sits near 0.25 V at the mean
-photocurrent. Each has a slow loop whose gate follows its pad through 20 MΩ and is held to its own
-rail by a capacitor (8 pF on the source, 4 pF on the sink), so both carry the mean photocurrent and
-stay current sources in the signal band. Because the returns are current sources referred to their
-own rails, the supply no longer enters the photodiode through bias resistors. The first bias used
-2.2 kΩ resistors, and the die supply then reached the slicer input at about -6 dB at slow.
+PMOS source feeds padp and a cascoded NMOS sink drains padn, which sits near 0.25 V. The source is a
+192-fin rvt device in weak inversion under a 384-fin slvt cascode. Its gate follows padp through a
+divider of 20 MΩ and 140 MΩ and is held to vdd by 25 pF above a few hundred hertz, so the source
+carries the mean photocurrent and stays a current source in the signal band. The divider makes the
+stack take 1.14 times the lower device's gate drive, about 0.30 V at slow and 0.37 V at fast, and
+the rvt device reaches that drive at a low vdssat, so the stack follows the pads' levels over the
+corners. The photodiode keeps a reverse bias of 0.116 V at slow and 0.112 V at typ and fast. The
+sink's gate follows padn through 20 MΩ and is held to vss by 4 pF, and its cascode takes its gate
+from the TIA's bias line. The source's cascode gate comes from a PMOS diode fed by a cascoded copy
+of that line and is held to vdd by 10 pF, so that it keeps about -50 dB of the ripple at 10 MHz.
+
+The source passes 4 to 5 µA of ripple current a volt of die ripple into padp through its cascode. A
+matched copy of the source on the same gates feeds the same current into padn, so the pads carry it
+in common mode at every corner, and the sink carries twice the mean photocurrent. A 1.2 kΩ resistor
+in the copy's drain takes the photodiode's reverse bias off the copy's cascode, so that both
+cascodes see the same vds. A 600 fF capacitor across that resistor shorts it above a few hundred
+megahertz, where it would turn the cascode's capacitive current into a real one. The sink's output
+conductance of 20 to 40 µS turns the pads' common-mode ripple into a current in padn alone, so 29 kΩ
+in series with 2 pF puts about 30 µS on padp above a few megahertz. An off copy of the sink's
+cascode gives padp that cascode's capacitance.
+
+The nominal gain from the die supply to the slicer input is -58.6, -53.0 and -50.9 dB at slow, typ
+and fast against the -45 dB row (afe bench, signoff sim on commit e3be1f8). The first bias used
+2.2 kΩ resistors, and the die supply then reached the slicer input at about -6 dB at slow. A 25 kΩ
+resistor from vdd to padn later balanced the source's ripple, but at the slow corner only (Design
+failures, "tia: the photodiode bias balance over the corners").
 
 The photodiode is AC-coupled into the TIA through 5 pF on each side, so the TIA inputs sit at the
-inverters' trip point whatever the photodiode's bias. Each pad carries an off copy of the other
-pad's cascode, so that the ripple that the TIA inputs carry in common mode meets the same
-capacitance on both pads. The source and sink still carry different ripple currents, and a 25 kΩ
-resistor from vdd to padn balances part of the difference. A 100 kΩ resistor across the pads damps the slow loops
-against the coupling capacitors.
+halves' operating point whatever the photodiode's bias. A 100 kΩ resistor across the pads damps the
+slow loops against the coupling capacitors.
 
 ### TIA
 
-Each half of the differential TIA is one inverter (120 NMOS and 720 PMOS fins) with a 130 Ω feedback
-resistor, drawing 2.4 mA at typ. A core of three inverters rang with the bond wires at about 16 GHz
-(22 dB of peaking at typ), because its input resistance fell to a few ohms. One inverter keeps 30 to
-50 Ω at the input, which damps the bond-wire resonance. The PMOS is six times wider than the NMOS, so
-that the trip point, which is also the output common mode, sits near 0.43 V for the first gain stage.
-The feedback resistor was cut from 180 Ω to 130 Ω for the slow corner's bandwidth, which raised the
-input-referred noise at slow from 2.9 to 3.3 µA rms (Design failures, "tia: bandwidth at the slow
-corner").
+Each half of the differential TIA is a 1400-fin nmos_sram device on a 6000-fin PMOS current-source
+load, with a 130 Ω feedback resistor from its output to its gate. At 1.1 µA a fin and a 0.40 V
+common mode the sram device runs in weak inversion, where it has nearly four times the
+transconductance per ampere of an slvt device (29 mS at slow). Each half draws 1.6 mA at every
+corner. One gain device a half keeps the input resistance low, which damps the bond-wire resonance,
+and the wide load keeps its threshold offset small. The input-referred noise is 3.06, 3.04 and
+3.13 µA rms at slow, typ and fast (afe bench, signoff sim on commit e3be1f8), against 5.14 µA rms at
+slow before the redesign, and the model estimates a sensitivity of 47.8, 43.4 and 43.8 µApp against
+the 45 µApp stretch row (86.4, 65.1 and 58.8 µApp before).
+
+A loop holds the output common mode. Two 5 kΩ resistors sense the mean of the outputs, and a pair of
+50-fin devices on a 200 µA tail compares it with the gate voltage of an sram replica diode at the
+halves' current density and drives the loads' common gate. The output common mode is therefore the
+replica's gate voltage, 0.40 to 0.42 V over the corners. A 10 pF capacitor holds the replica's node
+to vss above about 3 MHz, because the PMOS copy that feeds it carries the supply ripple. A 4 pF
+capacitor holds the loads' gate to their rail where the loop runs out of gain, so that the loads
+stay current sources against their supply.
+
+The loads run from a separate rail, 6 Ω from vdd with 33 pF to vss, which takes the ripple off them
+above about 600 MHz. Each load turns its threshold offset and the ripple across it into a
+differential current, which the TIA's output impedance, three times higher at 6 GHz than at low
+frequency, would turn into about -60 dB a mV of offset with the loads on vdd. The rail drops 22 mV
+and leaves the loads 108 mV over their vdssat at a 0.635 V die.
+
+In the per-block supply bench at slow (signoff sim on commit e3be1f8, 30 seeds) the TIA's outputs
+carry 0.048 V of common mode a volt of die ripple, and the TIA's own conversion is -69.6 dB (seed 6,
+6 GHz) against its -69 dB budget. The common-mode loop has a modulus margin of 0.797 at every
+corner, the smallest in the loops bench (signoff sim on commit e3be1f8).
+
+The halves were first cores of three inverters, which rang with the bond wires at about 16 GHz, and
+then single inverters of 120 NMOS and 720 PMOS fins, whose output common mode followed the die
+supply at 0.94 V a volt (Design failures, "psrr: where the 18.6 dB comes from"). Loads on vdd and on
+a smaller rail are recorded in Design failures, "tia: common-mode control with pmos current-source
+loads".
 
 ### Cherry-Hooper stages
 
-Each of the three stages is a gm stage (80-fin pair into 600 Ω loads with active inductors) followed
-by a shunt-feedback transimpedance stage (120-fin pair, 420 Ω loads, 1.8 kΩ feedback). The stages
-are tuned for flat group delay rather than the widest bandwidth. All peaking is active, from two-fin
-source followers whose gates hang from vdd through 10 kΩ. They are kept small because their current
-follows the drop on the load exponentially, and wider copies cost 1 to 3 dB of gain at slow. The
-front end shows no peaking at typ and slow and 0.96 dB at fast (CI run in a fresh clone of commit
-f324828). No bench measures the group delay itself.
+Each of the three stages is a gm stage (input pair into 600 Ω loads with active inductors) followed
+by a shunt-feedback transimpedance stage (120-fin pair). The input pairs narrow along the chain, and
+the transimpedance stage's loads and feedback resistors set each stage's gain.
+
+| Stage | Input pair | Transimpedance load | Feedback | Common-mode target diodes | Gain at 10 MHz |
+|---|---|---|---|---|---|
+| 1 | 320 fins | 300 Ω | 1.1 kΩ | 5 fins | 8.6 dB |
+| 2 | 160 fins | 300 Ω | 1.4 kΩ | 5 fins | 7.5 dB |
+| 3 | 80 fins | 420 Ω | 1.8 kΩ | 10 fins | 7.4 dB |
+
+The gains are those of the per-block supply bench at slow without mismatch (signoff sim on commit
+e3be1f8). A wide pair runs in weak inversion, where its smaller offset and higher tail node convert
+less of the tail's ripple into a differential output. Its input range scales with the thermal
+voltage, though, and the swing grows stage by stage, so the third stage's 80-fin pair keeps the
+largest pulse within 1 dB of linear at slow. With 320 fins in every stage the chain compressed by
+3.13 dB at typ and 4.42 dB at fast (Design failures, "afe: the redesigned front end, every input
+pair four times wide").
+
+The stages are tuned for flat group delay rather than the widest bandwidth. All peaking is active,
+from two-fin source followers whose gates hang from vdd through 10 kΩ. They are kept small because
+their current follows the drop on the load exponentially, and wider copies cost 1 to 3 dB of gain at
+slow. The front end shows no peaking at slow and typ and 0.23 dB at fast (afe bench, signoff sim on
+commit e3be1f8). No bench measures the group delay itself.
+
+A 13 fF capacitor across the slicer inputs holds the bandwidth at 7.78, 10.34 and 13.84 GHz at slow,
+typ and fast, over the 6.5 GHz row and under the ceilings of 12 GHz at typ and 14 GHz at fast
+(bandwidth_hold_typ and bandwidth_hold_fast). A wider chain passes noise that no bit needs and
+narrows the clock recovery's pulse. The slicer input carries 9.03 mV rms of noise at slow, 3.32 mV
+rms of it above 20 GHz. Without the capacitor the chain reached 14.93 GHz at fast (Design failures,
+"afe: input pairs of 320, 160 and 80 fins along the chain"). The lane made no error in 127 bits at
+any corner, with eyes of 222.9, 282.4 and 243.1 mVppd and sampling margins of 0.443, 0.393 and
+0.303 UI at slow, typ and fast (lane bench, signoff sim on commit e3be1f8). The model's noise eye is
+0.763 UI wide at slow, and the jitter case keeps a timing margin of 0.047 UI at slow but 0.004 UI at
+typ and -0.052 UI at fast against 0.03 UI.
 
 The gain is meant to follow a ratio of resistors. The tails copy a constant-gm reference whose two
-devices run in weak inversion, so its current is PTAT over its resistor and every gm that copies it
-follows that resistor. A cascode and matching resistors hold the reference's drain voltages equal,
-because the 20 nm devices' DIBL otherwise bent the current away from PTAT. With this reference the
-transimpedance spreads 2.7 dB over the locked corners (69.4 to 72.1 dBΩ in the same CI run). The pairs
-run in moderate inversion, though, so their gm rises less than the current. With the resistors
-crossed against the process the spread grows to 22.5 dB (57.9 to 80.4 dBΩ, afe bench at the crossed
-corners on commit 170a8be), which misses the transimpedance row at ss with low resistors. Of three
-recorded repairs, pairs in weak inversion with tails steeper than 1/R reached 66.4 dBΩ there, but
-cut the slow bandwidth to 6.68 GHz and were not taken.
+devices Mr1 and Mr2 run in weak inversion, so its current is PTAT over Rs and Rb in series (9.6 kΩ)
+and every gm that copies it follows that resistance. Mr2, 24 times as wide as Mr1, takes its gate
+from Mr1's drain, which sits under Mr1's gate by the drop on Rb (3.5 kΩ, about 1/gm of Mr1). A
+change of the loop current then hardly moves Mr2's gate, so the loop gain is near zero instead of
+0.35 of positive feedback. A 200 fF capacitor on that gate (vbn) shunts the return through Mr2's
+gate-source capacitance near 100 GHz. A cascode and matching resistors hold Mr2's drain 0.13 to
+0.21 V above its source, because the 20 nm devices' DIBL otherwise bends the current away from PTAT,
+and a start-up device pulls the reference out of its zero-current state. Rs is 6.1 kΩ, which keeps
+the former reference's current within 0.06% at every corner. The reference's loop has a modulus
+margin of 0.957, 0.949 and 0.941 at slow, typ and fast (loops bench, signoff sim on commit e3be1f8).
+The former reference, with Mr1 a diode and Mr2 eight times as wide, had 0.39 (Design failures,
+"ch_stage: the constant-gm reference's loop margin").
 
-An output common-mode loop holds each stage's outputs at 0.43 to 0.46 V by bleeding current from
-them, because the PTAT tails drop most on the loads at the hot slow corner, where the supply is
-lowest. It settles in microseconds through 10 pF, so the bleed stays constant in the signal band.
+With this reference the transimpedance spreads 1.9 dB over the locked corners (69.41, 71.27 and
+71.12 dBΩ at slow, typ and fast). The later pairs run in moderate inversion, though, so their gm
+rises less than the current. With the resistors crossed against the process the front end read
+59.1 dBΩ at ss with R -15% and C -10%, against the 66 dBΩ row, and 78.8 dBΩ at ff with R +15% and C
++10% (make crossed on commit f9e0a4d, an earlier form of this front end). The item crossed-gain
+stays pending, with three repairs on the former stages recorded in the design failure notes.
+
+An output common-mode loop holds each stage's outputs at its target by bleeding current from them,
+because the PTAT tails drop most on the loads at the hot slow corner, where the supply is lowest.
+The target is the bias line's two stacked diodes, about 0.45 V at 10 fins. The first two stages'
+5-fin diodes and lighter loads hold their outputs 60 to 70 mV higher (0.49 V at slow), so that the
+next stage's first tail sits closer to saturation. The loop settles in microseconds through 10 pF,
+so the bleed stays constant in the signal band. The slicer inputs sit at 0.431, 0.448 and 0.458 V at
+slow, typ and fast. At slow with a 0.635 V die the loop runs out of range (see Headroom at 0.635 V).
 
 The chain is meant to stay linear, because the Mueller-Muller detector and the error slicer read
-amplitude. At 100 µApp the third stage's transimpedance pair runs short of current, and the chain
-compresses by 1.46 dB at typ and 2.78 dB at fast (0.52 dB at slow) against the 1 dB row, with the
-pulse taken about the pattern mean (model stage of the same CI run). The error slicer's level code
-still lands at 144 to 150, well inside its range.
+amplitude. The PTAT tails give the third stage's pair the least current at -40 °C, and the chain
+compresses by 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against the 1 dB row, with the
+pulse taken about the pattern mean (model bench, signoff sim on commit e3be1f8). The row stays
+pending at typ and fast. The error slicer's level code lands at 150, 143 and 142, well inside its
+range.
 
-The supply rejection repairs sit in this stage and in the photodiode bias. The first stage has a
-40-fin PMOS from vdd into its first tail, whose gate copies the stage's PMOS reference through 1 MΩ
-and 1 pF. It carries about 73 µA at every corner while the whole supply ripple reaches its source,
-so its current rises with the supply and takes back the tail's own rise, which the input pair's
-offset would turn into a differential output. The tails run at half their former current density,
-which halves the slope of their current against the drain voltage. The second stage's smaller first
-tail pays for the feed-forward's power. Supply rejection still reaches only 18.6 dB at slow for the
-worst of 30 mismatch samples against the 30 dB row, and the nominal supply gain to the slicer input
-is -38.3 dB at slow against -45 dB (CI run on f324828). Both rows are pending with four and three
-recorded attempts.
+Each stage's output still follows the die supply in common mode, at 1.00 to 1.04 V a volt, and each
+input pair's offset turns any ripple in its tail current into a differential output. The supply
+repairs therefore sit in the tails and pairs. The tail gates take their reference through 100 kΩ and
+2 pF, a low-pass at about 0.7 MHz, so the ripple that the tail reference's PMOS copy passes stays
+off the tails in the supply band. The tail reference carries four times the reference current on
+four times the width, which halves its mismatch. The first stage has a 12-fin PMOS (22 µA) from vdd
+into its first tail, and every stage a 24-fin one (39 to 45 µA) into its second tail, whose node
+follows the mid common mode. Their gates copy the stage's PMOS reference through 1 MΩ and are held
+to vss by 1 pF, so their current rises with the supply and takes back the tails' rise. The tails
+run at 2.4 µA a fin, half the density of a 140-fin stack, which nearly halves the slope of their
+current against the drain voltage. The per-block supply bench at slow (signoff sim on commit
+e3be1f8, 30 seeds) gives the figures below, each the worst over the seeds from 10 MHz to 6 GHz.
+
+| Tap | Common mode, V/V | Own conversion, dB | Budget | Every block ahead included, dB | Budget |
+|---|---|---|---|---|---|
+| TIA output | 0.048 | -69.6 | -69 | -69.5 | -69 |
+| Stage 1 | 1.04 | -54.2 | -60 | -50.0 | -54 |
+| Stage 2 | 1.03 | -51.3 | -58 | -41.6 | -44 |
+| Stage 3 (slicer input) | 1.00 | -54.1 | -50 | -33.1 | -35 |
+
+Before the redesign the same taps read -48.7, -42.0, -30.9 and -18.6 dB with every block ahead
+included (`doc/supply_stages.md`). The psrr bench, which reads the slicer input over the same 30
+seeds, gives 33.1 dB at slow against the 30 dB row (18.6 dB before) and 32.5 dB with the wire loads
+doubled. At typ it gave about 25 dB on commit c4a6433, before the photodiode bias and the reference
+took their present form. The first two stages' own conversion and every figure after the TIA with
+the blocks ahead included still miss their budgets.
 
 ### Slicers and trim
 
@@ -440,14 +549,16 @@ If bring-up goes wrong, the STATUS register shows it as follows.
 The lane's energy is read from the board supply current over the judged bits, with the clock buffers
 included and the logic excluded.
 
-| CI run on f324828 | typ | slow | fast |
+| Lane bench, signoff sim on commit e3be1f8 | typ | slow | fast |
 |---|---|---|---|
-| Energy, pJ/bit | 0.857 | 0.709 | 1.088 |
-| Power at 12.5 Gb/s, mW | 10.7 | 8.9 | 13.6 |
-| Front end with its slicer load, operating point, mA | 10.66 | 8.82 | 13.67 |
+| Energy, pJ/bit | 0.794 | 0.717 | 0.934 |
+| Power at 12.5 Gb/s, mW | 9.9 | 9.0 | 11.7 |
+| Front end with its slicer load, operating point, mA | 9.42 | 8.87 | 10.97 |
 
-The front end and its slicers therefore take about 7.5 mW of the 10.7 mW at typ, and the clock path,
-the demux and the bias the rest. No bench splits the power further. The limit is 1.8 pJ/bit at typ.
+The front end and its slicers therefore take about 6.6 mW of the 9.9 mW at typ, and the clock path,
+the demux and the bias the rest. Before the redesign the lane took 0.857, 0.709 and 1.088 pJ/bit at
+typ, slow and fast, and the front end 10.66, 8.82 and 13.67 mA (CI run on f324828). No bench splits
+the power further. The limit is 1.8 pJ/bit at typ.
 
 ## Results
 
@@ -783,31 +894,42 @@ The lowest die supply in the lane at slow was 0.639 V with the 35 mVpp aggressor
 saturation at about 0.635 V at slow, with the full signal swing.
 
 The headroom bench holds the die at the board supply less 30 mV (0.635 V at slow), puts the
-photodiode at its mean current and prints each signal-path device's vds less the model's vdssat.
-The smallest margin of each block is below (headroom bench on commit 03d4534, `doc/headroom.md`).
-A negative margin means the device is out of saturation.
+photodiode at its mean current and prints each signal-path device's vds less the model's vdssat. A
+self-cascode's source-side device runs in triode by design, so the bench judges every self-cascode
+as one composite device, as `doc/headroom.md` explains. The smallest margin of each block is below
+(headroom bench on commit f1c8ec4, whose front end is that of e3be1f8, `doc/headroom.md`). A
+negative margin means the device is out of saturation.
 
 | Block | slow, 0.635 V (mV) | typ, 0.670 V (mV) | fast, 0.705 V (mV) |
 |---|---|---|---|
-| Photodiode source | -16.7 | 0.3 | 9.0 |
-| Photodiode sink | 5.9 | 5.3 | 3.5 |
-| TIA inverter halves | 63.2 | 125.2 | 176.6 |
-| TIA bias line and source cascode gate | -9.8 | -3.5 | 0.4 |
-| Cherry-Hooper input and transimpedance pairs | 131.4 | 114.3 | 82.1 |
-| Cherry-Hooper tails | -66.4 | -51.5 | -40.6 |
-| Cherry-Hooper supply feed-forward | 331.5 | 364.0 | 409.4 |
-| Cherry-Hooper active inductors | 110.6 | 110.4 | 106.7 |
-| Cherry-Hooper output common-mode loop and bleeds | -47.5 | 67.5 | 146.7 |
-| Cherry-Hooper references | -58.4 | -48.5 | -39.1 |
-| Bias block mirrors | -79.2 | -52.9 | -34.4 |
-| Slicer trim sinks and common-mode amplifier | -71.9 | -38.3 | 47.4 |
+| Photodiode source | 11.9 | 32.6 | 30.3 |
+| Photodiode sink | 7.6 | 9.7 | 10.2 |
+| TIA halves and their loads | 108.2 | 161.3 | 209.9 |
+| TIA bias line and source cascode gate | 44.6 | 38.6 | 33.5 |
+| TIA common-mode loop and its reference | 13.0 | 74.3 | 98.4 |
+| Cherry-Hooper input and transimpedance pairs | 74.8 | 111.6 | 97.1 |
+| Cherry-Hooper tails | 12.2 | 109.3 | 132.4 |
+| Cherry-Hooper supply feed-forward | 241.1 | 268.3 | 317.0 |
+| Cherry-Hooper active inductors | 110.2 | 103.9 | 102.2 |
+| Cherry-Hooper output common-mode loop and bleeds | -81.7 | -8.8 | 93.7 |
+| Cherry-Hooper constant-gm, tail and common-mode references | 38.0 | 72.0 | 74.7 |
+| Bias block mirrors | -58.4 | 17.0 | 92.4 |
+| Slicer trim sinks and common-mode amplifier | -73.7 | -39.2 | 46.9 |
 
-The signal pairs, the TIA and the active inductors keep 63 mV or more at every corner. The misses
-are the self-cascodes' source-side devices (tails, references and bias mirrors), which cannot reach
-their own vdssat of at least 84 mV at 0.635 V and 100 °C, and the bleeds and slicer amplifiers that
-sit under a low common mode. Three repairs with single devices in place of the self-cascodes are
-recorded in the design failure notes. The third reached +6.3 mV at slow but spread the gain by
-5.6 dB over the corners, so the row headroom_margin stays pending.
+The photodiode bias, the TIA, the pairs, the tails and the references keep at least 7.6 mV at every
+corner. At slow 10 of the 195 judged devices are out of saturation, in the three blocks below.
+
+| Block | Smallest margin at slow | Cause |
+|---|---|---|
+| Gain stages' output common-mode loop | -81.7 mV (Mcb of the first stage) | at a 0.635 V die the outputs sit 23 to 50 mV under the diode target, so the bleed shuts off and the loop's target-side device loses its drain voltage |
+| Bias block's outputs into the first two stages | -58.4 mV | their ib node sits higher with the 5-fin target diodes (the output into the third stage keeps 13.5 mV) |
+| Slicers' trim common-mode amplifier | -73.7 mV (Mob of the error slicer, xload4.mob) | its output pulls the pass device's gate nearly down to the amplifier's tail, which leaves Mob 9.1 mV in the error slicer and 19.4 mV (-61.7 mV) in the data slicers |
+
+The stages' loop can only pull the outputs down, and a loop that lifts them as well is not built
+(Design failures, "ch_stage: a bleed-only common-mode loop with its targets below the unbled
+level"). At typ the output common-mode loop and the slicers' amplifier still miss, and at fast every
+device is in saturation. The smallest margin at slow is -81.7 mV, so the row headroom_margin stays
+pending. Before the redesign it was -79.2 mV, with each self-cascode's devices judged apart.
 
 ## Plots
 
