@@ -320,8 +320,9 @@ gate-source capacitance near 100 GHz. A cascode and matching resistors hold Mr2'
 and a start-up device pulls the reference out of its zero-current state. Rs is 6.1 kΩ, which keeps
 the former reference's current within 0.06% at every corner. The reference's loop has a modulus
 margin of 0.957, 0.949 and 0.941 at slow, typ and fast (loops bench, signoff sim on commit e3be1f8).
-The former reference, with Mr1 a diode and Mr2 eight times as wide, had 0.39 (Design failures,
-"ch_stage: the constant-gm reference's loop margin").
+The former reference, with Mr1 a diode and Mr2 eight times as wide, had 0.391 in the former front
+end and 0.408 at slow in this one (Design failures, "ch_stage: the constant-gm reference's loop
+margin").
 
 With this reference the transimpedance spreads 1.9 dB over the locked corners (69.41, 71.27 and
 71.12 dBΩ at slow, typ and fast). The later pairs run in moderate inversion, though, so their gm
