@@ -62,7 +62,7 @@ same run.
 | Logic bench cases run (logic_cases) | at least 5 at typ | 15 | | | logic bench |
 | Unknown outputs after reset (reset_unknown) | 0 | 0 | | | reset bench, Icarus |
 | Output bits checked after reset (reset_checked) | at least 40 | 190,500 | | | reset bench |
-| PRBS7 errors with the worst offset seed in the data path (prbs_mismatch, project row) | 0 at slow | | 0 of 127 | | lane with seed 13's mismatch, transistors |
+| PRBS7 errors with the worst offset seed in the data path (prbs_mismatch, project row) | 0 at slow | | 0 of 127 | | lane with the offset bench's worst seed (9), transistors |
 | Sampling margin, smallest time from a data slicer's instant to a crossing (sampling_margin_ui, project row) | at least 0.25 UI | 0.447 | 0.396 | 0.309 | lane, four clock phases |
 | Longest and shortest clk0 period through the quadrant crossings (crossing_period_max, _min, project rows) | 312 to 328 ps | 314.8 to 324.6 | 314.1 to 325.3 | 315.3 to 324.2 | pi_cross bench, transient |
 | The same for clk90 (crossing_q_period_max, _min, project rows) | 312 to 328 ps | 315.2 to 324.1 | 314.6 to 324.8 | 315.2 to 324.1 | pi_cross bench |
