@@ -80,14 +80,14 @@ offset counts as the worse, then the first seed in order. The constant
 `WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
 row `offset_worst_seed` fails when a run's worst seed is another.
 
-| Offset bench at slow (signoff sim, commit 170a8be) | Figure |
+| Offset bench at slow (signoff sim, commit 029b38c) | Figure |
 |---|---|
-| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 13, d3 |
-| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 11 of them at 2.5 |
-| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 68.7 mV, seed 2 |
-| Front-end output offset (`front_end_offset_mv`) | 64.2 mV, seed 2 |
-| Data slicer codes | 97 to 178 |
-| CPU time (`cpu_minutes`) | 14.8 minutes, beside other runs on the machine |
+| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 9, d2 |
+| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 5 of them at 2.5 |
+| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 46.4 mV, seed 13 |
+| Front-end output offset (`front_end_offset_mv`) | 38.9 mV, seed 13 |
+| Data slicer codes | 112 to 152 |
+| CPU time (`cpu_minutes`) | 14.2 minutes, beside other runs on the machine |
 
 Runs on commits 6fb5931 and bb423b2, before Csp was doubled and while equal residuals went to the
 first seed, gave the same codes, offsets and residuals in 13.7 and 14.8 CPU minutes and named seed 8. The search leaves each slicer at the highest code at which it still decides one, so its residual
