@@ -287,7 +287,8 @@ state).
 | `margin_<block>_mv` | smallest margin of the block: `pd_source`, `pd_sink`, `tia`, `tia_bias`, `ch_pairs`, `ch_tails`, `ch_feed`, `ch_inductors`, `ch_common_mode`, `ch_references`, `bias`, `slicer_trim` |
 | `margin_min_mv` | smallest margin of all judged devices, the row's figure |
 | `devices_in_triode` | judged devices with a margin below 0 |
-| `devices` | judged devices (223) |
+| `devices` | judged items, a self-cascode counted once (195 on the front end of commit e3be1f8) |
+| `self_cascodes` | self-cascodes judged as one composite device (37) |
 
 The device behind each block's smallest margin and every device below 0 are named on stderr. The
 operating point covers the idle input only. The photodiode's bias loops take up any DC change of
@@ -297,13 +298,14 @@ stacks carry in the signal band, and no bench checks the margins over the swing 
 You can write the datasheet's tables from one or more run folders with
 `python3 -m dumrx.headroom --doc doc/headroom.md --run FOLDER`, which lists each block's worst device
 with its vds and vdssat, the gain-stage groups by stage and every device below 0, with the commit of
-each run. In the runs on commit aa5954c (`doc/headroom.md`) the smallest margin is -172.3 mV at slow,
-on the error slicer's pass device, with 63 of 223 devices below 0. In the gain stages the tails'
-lower devices sit 64 to 66 mV under their saturation voltage, the upper ones 5 to 25 mV, the tail
-references 58 mV and the common-mode loops' target-side devices 47 mV. The photodiode source's
-devices sit 8.5 and 16.7 mV under. At typ and fast 46 and 36 devices are below 0, with the smallest
-margins -115.0 and -40.6 mV. The operating point takes about 1 CPU s at slow and the whole bench
-about 3 CPU s.
+each run. A self-cascode is judged as one composite device (the document gives the rule and each
+composite's output resistance). In the runs on the front end of commit e3be1f8 (`doc/headroom.md`)
+the smallest margin is -81.7 mV at slow, on the first stage's common-mode target-side device, with
+10 of 195 items below 0: the three stages' common-mode target-side devices (-37.0 to -81.7 mV), the
+bias block's outputs into the first two stages (-58.4 mV) and the five slicers' trim amplifiers
+(-61.7 mV, -73.7 mV on the error slicer). At typ and
+fast the smallest margins are -39.2 and +10.2 mV. The operating point takes about 1 CPU s at slow
+and the whole bench about 3 CPU s.
 
 The afe bench integrates the differential output noise from 10 MHz to 9.375, 20, 60 and 100 GHz
 (`noise_mv_rms_to_9g375`, `noise_mv_rms_to_20g`, `noise_mv_rms_to_60g` and `noise_mv_rms`) and
