@@ -284,6 +284,14 @@ def figure_limits(rows, bench, figure):
     return sorted(found, key=lambda row: (bool(row.get("stretch")), row["name"]))
 
 
+def judged_at(row, crossing):
+    """Whether a row's limit applies at a run's corner: a row that names its corners is not judged at
+    another locked corner, since its limit is set for those corners alone (the bandwidth's ceiling at
+    typ is not the one at fast). Every row is judged at the crossings."""
+    locked = {corner.name for corner in LOCKED}
+    return not (row.get("corners") and crossing in locked and crossing not in row["corners"])
+
+
 def bench_table(rows, bench, crossings, runs_by_crossing):
     figures = []
     for crossing in crossings:
@@ -310,7 +318,8 @@ def bench_table(rows, bench, crossings, runs_by_crossing):
                 continue
             least, greatest = found[figure]
             text = f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
-            missed = [row["name"] for row in on_figure if verdicts.get(row["name"]) == "missed"]
+            missed = [row["name"] for row in on_figure
+                      if verdicts.get(row["name"]) == "missed" and judged_at(row, crossing)]
             for name in missed:
                 if not any(math.isclose(values[name], end, rel_tol=1e-4, abs_tol=1e-9) for end in found[figure]):
                     raise RunFailed(f"{bench} at {crossing}: row {name} reads {values[name]} "

@@ -17,6 +17,7 @@ ROWS = {
 HEADERS = {
     "ss_cold": ("SS", -40, 0.665, 1.15, 1.1),
     "ff_hot_low": ("FF", 100, 0.665, 0.85, 0.9),
+    "fast": ("FF", -40, 0.735, 0.85, 0.9),
 }
 
 
@@ -261,3 +262,17 @@ def test_missing_command_log_fails(tmp_path):
     next((tmp_path / "model").glob("ss_cold/spec/model/*/command.log")).unlink()
     with pytest.raises(RunFailed, match="0 command logs"):
         crossed.read_run(tmp_path, "model", "ss_cold")
+
+
+@pytest.mark.parametrize("ceiling_corner, judged", [("typ", False), ("fast", True)])
+def test_row_for_other_locked_corners_not_judged(tmp_path, ceiling_corner, judged):
+    rows = {**ROWS, "bandwidth_hold": {"name": "bandwidth_hold", "figure": "afe.bw_ghz", "max": 12,
+                                       "corners": [ceiling_corner]}}
+    verdicts = {"bandwidth": "met", "bandwidth_every_corner": "met", "afe_supply_gain": "met",
+                "bandwidth_hold": "missed"}
+    values = {"bandwidth": 13.8, "bandwidth_every_corner": 13.8, "afe_supply_gain": -50.0, "bandwidth_hold": 13.8}
+    write_run(tmp_path, "fast", 13.8, -50.0, values=values, verdicts=verdicts)
+    runs = {"fast": crossed.read_run(tmp_path, "afe", "fast")}
+    _, misses = crossed.bench_table(rows, "afe", ["fast"], runs)
+    assert [names for _, _, _, _, names in misses] == ([["bandwidth_hold"]] if judged else [])
+    assert crossed.judged_at(rows["bandwidth_hold"], "ss_rc_low")

@@ -31,7 +31,7 @@ temperature, rscale, cscale, chwire and aggr_mvpp.
 
 You run everything with `make crossed CROSSED_PSRR=1 CROSSED_MODEL=1 CROSSED_LANE=1`, one bench at one
 corner at a time with one ngspice thread. A model run takes about 4 CPU minutes and a lane run about 8.
-These runs took 90.9 CPU minutes in all (signoff and ngspice, user plus sys), on commits 170a8be, 170a8be-dirty, 3bbd5cc, 5632d49, 5a2dd11, 5a2dd11-dirty, 6b99d9b, 755855a, 85397ee, bb46999, bb6ab20, dc87196.
+These runs took 95.7 CPU minutes in all (signoff and ngspice, user plus sys), on commits 259cb81, 66b33d7-dirty, 7049908, 7049908-dirty, 83c62cf, f682f8f, fa3abce.
 
 A figure in bold was judged by signoff sim to miss a row, locked or of the project. With `--corner`,
 signoff sim applies every row of a bench at the corner given, including the rows that CI reads at
@@ -44,32 +44,32 @@ without a row are shown for comparison.
 
 | Figure | Limit | typ | slow | fast | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| `ocm_v` |  | 0.4476 | 0.428 | 0.4573 | 0.5081 | 0.3705 | 0.4334 | 0.4543 |
-| `power_mw` |  | 7.465 | 5.868 | 10.05 | 4.178 | 9.311 | 6.975 | 8.739 |
-| `pd_reverse_v` |  | 0.1193 | 0.1059 | 0.1315 | 0.0107 | 0.1737 | 0.09065 | 0.1403 |
-| `zref` |  | 71.9 | 69.43 | 72.11 | 73.39 | 67.24 | 57.88 | 80.36 |
-| `zt_dbohm` | at least 66 (transimpedance) | 71.9 | 69.43 | 72.11 | 73.39 | 67.24 | **57.88** | 80.36 |
-| `zpeak` |  | -0.0002315 | -0.001021 | 0.9643 | -0.0004166 | -0.0001942 | -0.0006919 | -3.11e-05 |
-| `f3db` |  | 1.7e+10 | 7.698e+09 | 2.304e+10 | 1.244e+10 | 1.842e+10 | 9.548e+09 | 2.116e+10 |
-| `peaking_db` | at most 1.5 (peaking) | 0 | 0 | 0.9643 | 0 | 0 | 0 | 0 |
-| `bw_ghz` | at least 6.5 (bandwidth) | 17 | 7.698 | 23.05 | 12.44 | 18.42 | 9.548 | 21.16 |
-| `noise_mv_rms_to_9g375` |  | 8.964 | 8.137 | 8.097 | 8.698 | 7.092 | 3.428 | 15.85 |
-| `noise_mv_rms_to_20g` |  | 13.45 | 11.75 | 12.6 | 12.94 | 10.54 | 4.989 | 24.39 |
-| `noise_mv_rms_to_60g` |  | 17.23 | 14.92 | 16.39 | 16.16 | 14.04 | 6.998 | 29.16 |
-| `noise_mv_rms` |  | 17.66 | 15.23 | 16.92 | 16.44 | 14.56 | 7.407 | 29.47 |
-| `noise_mv_rms_above_20g` |  | 11.44 | 9.698 | 11.3 | 10.14 | 10.04 | 5.475 | 16.54 |
-| `noise_ua_rms` |  | 4.489 | 5.141 | 4.2 | 3.518 | 6.328 | 9.46 | 2.829 |
-| `supply_gain_db` | at most -45 (afe_supply_gain) | **-39.51** | **-38.28** | **-38.06** | **-34.61** | **-37.07** | -54.69 | **-29.58** |
+| `ocm_v` |  | 0.4483 | 0.4314 | 0.4577 | 0.5093 | 0.3716 | 0.4369 | 0.4546 |
+| `power_mw` |  | 6.596 | 5.899 | 8.059 | 4.37 | 8.189 | 7.106 | 6.659 |
+| `pd_reverse_v` |  | 0.1124 | 0.1163 | 0.1124 | -0.002035 | 0.174 | 0.1119 | 0.1151 |
+| `zref` |  | 71.27 | 69.41 | 71.11 | 72.8 | 67.55 | 59.02 | 78.97 |
+| `zt_dbohm` | at least 66 (transimpedance) | 71.27 | 69.41 | 71.11 | 72.8 | 67.55 | **59.02** | 78.97 |
+| `zpeak` |  | -2.128e-05 | -0.0003985 | 0.2281 | -5.344e-05 | -4.161e-05 | -0.0002447 | 0.02391 |
+| `f3db` |  | 1.034e+10 | 7.777e+09 | 1.384e+10 | 9.707e+09 | 1.086e+10 | 9.58e+09 | 1.079e+10 |
+| `peaking_db` | at most 1.5 (peaking) | 0 | 0 | 0.2281 | 0 | 0 | 0 | 0.02391 |
+| `bw_ghz` | at least 6.5; at most 12; at most 14 (bandwidth, bandwidth_hold_fast, bandwidth_hold_typ) | 10.34 | 7.777 | 13.84 | 9.707 | 10.86 | 9.58 | 10.79 |
+| `noise_mv_rms_to_9g375` |  | 7.584 | 6.626 | 6.955 | 7.196 | 6.525 | 2.884 | 13.52 |
+| `noise_mv_rms_to_20g` |  | 10.12 | 8.396 | 9.859 | 9.329 | 8.938 | 3.929 | 17.66 |
+| `noise_mv_rms_to_60g` |  | 11.09 | 9.007 | 11.18 | 9.955 | 10.19 | 4.589 | 18.71 |
+| `noise_mv_rms` |  | 11.12 | 9.028 | 11.24 | 9.971 | 10.26 | 4.645 | 18.73 |
+| `noise_mv_rms_above_20g` |  | 4.614 | 3.318 | 5.403 | 3.52 | 5.037 | 2.477 | 6.238 |
+| `noise_ua_rms` |  | 3.038 | 3.055 | 3.127 | 2.284 | 4.304 | 5.199 | 2.109 |
+| `supply_gain_db` | at most -45 (afe_supply_gain) | -53.03 | -58.64 | -50.92 | -52.34 | **-43.65** | -57.77 | -46.07 |
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml afe --corner typ --at chwire=1 -j 1 --out build/crossed/afe/typ` on commit 170a8be, 0.12 CPU minutes
-- slow: `signoff sim corners/crossed.toml afe --corner slow --at chwire=1 -j 1 --out build/crossed/afe/slow` on commit 170a8be-dirty, 0.08 CPU minutes
-- fast: `signoff sim corners/crossed.toml afe --corner fast --at chwire=1 -j 1 --out build/crossed/afe/fast` on commit 170a8be-dirty, 0.17 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml afe --corner ss_cold --at chwire=1 -j 1 --out build/crossed/afe/ss_cold` on commit 170a8be-dirty, 0.16 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml afe --corner ff_hot_low --at chwire=1 -j 1 --out build/crossed/afe/ff_hot_low` on commit 170a8be-dirty, 0.08 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml afe --corner ss_rc_low --at chwire=1 -j 1 --out build/crossed/afe/ss_rc_low` on commit 170a8be-dirty, 0.08 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml afe --corner ff_rc_high --at chwire=1 -j 1 --out build/crossed/afe/ff_rc_high` on commit 170a8be-dirty, 0.17 CPU minutes
+- typ: `signoff sim corners/crossed.toml afe --corner typ --at chwire=1 -j 1 --out build/crossed/afe/typ` on commit 7049908, 0.18 CPU minutes
+- slow: `signoff sim corners/crossed.toml afe --corner slow --at chwire=1 -j 1 --out build/crossed/afe/slow` on commit 7049908, 0.16 CPU minutes
+- fast: `signoff sim corners/crossed.toml afe --corner fast --at chwire=1 -j 1 --out build/crossed/afe/fast` on commit 7049908-dirty, 0.17 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml afe --corner ss_cold --at chwire=1 -j 1 --out build/crossed/afe/ss_cold` on commit 259cb81, 0.17 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml afe --corner ff_hot_low --at chwire=1 -j 1 --out build/crossed/afe/ff_hot_low` on commit 259cb81, 0.13 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml afe --corner ss_rc_low --at chwire=1 -j 1 --out build/crossed/afe/ss_rc_low` on commit 259cb81, 0.10 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml afe --corner ff_rc_high --at chwire=1 -j 1 --out build/crossed/afe/ff_rc_high` on commit 259cb81, 0.20 CPU minutes
 
 ### slicer
 
@@ -101,13 +101,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml slicer --corner typ -j 1 --out build/crossed/slicer/typ` on commit 3bbd5cc, 4.66 CPU minutes
-- slow: `signoff sim corners/crossed.toml slicer --corner slow -j 1 --out build/crossed/slicer/slow` on commit 5a2dd11, 4.64 CPU minutes
-- fast: `signoff sim corners/crossed.toml slicer --corner fast -j 1 --out build/crossed/slicer/fast` on commit 755855a, 4.79 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml slicer --corner ss_cold -j 1 --out build/crossed/slicer/ss_cold` on commit bb46999, 4.57 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml slicer --corner ff_hot_low -j 1 --out build/crossed/slicer/ff_hot_low` on commit 3bbd5cc, 4.91 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml slicer --corner ss_rc_low -j 1 --out build/crossed/slicer/ss_rc_low` on commit 5a2dd11-dirty, 4.67 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml slicer --corner ff_rc_high -j 1 --out build/crossed/slicer/ff_rc_high` on commit 755855a, 4.61 CPU minutes
+- typ: `signoff sim corners/crossed.toml slicer --corner typ -j 1 --out build/crossed/slicer/typ` on commit 259cb81, 4.34 CPU minutes
+- slow: `signoff sim corners/crossed.toml slicer --corner slow -j 1 --out build/crossed/slicer/slow` on commit fa3abce, 4.43 CPU minutes
+- fast: `signoff sim corners/crossed.toml slicer --corner fast -j 1 --out build/crossed/slicer/fast` on commit fa3abce, 4.98 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml slicer --corner ss_cold -j 1 --out build/crossed/slicer/ss_cold` on commit 66b33d7-dirty, 4.46 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml slicer --corner ff_hot_low -j 1 --out build/crossed/slicer/ff_hot_low` on commit f682f8f, 4.79 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml slicer --corner ss_rc_low -j 1 --out build/crossed/slicer/ss_rc_low` on commit f682f8f, 4.54 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml slicer --corner ff_rc_high -j 1 --out build/crossed/slicer/ff_rc_high` on commit 83c62cf, 4.70 CPU minutes
 
 ### pi
 
@@ -135,13 +135,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml pi --corner typ -j 1 --out build/crossed/pi/typ` on commit 3bbd5cc, 0.95 CPU minutes
-- slow: `signoff sim corners/crossed.toml pi --corner slow -j 1 --out build/crossed/pi/slow` on commit 5a2dd11, 0.92 CPU minutes
-- fast: `signoff sim corners/crossed.toml pi --corner fast -j 1 --out build/crossed/pi/fast` on commit 5a2dd11, 1.06 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml pi --corner ss_cold -j 1 --out build/crossed/pi/ss_cold` on commit 5a2dd11, 0.90 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml pi --corner ff_hot_low -j 1 --out build/crossed/pi/ff_hot_low` on commit 5a2dd11, 0.95 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml pi --corner ss_rc_low -j 1 --out build/crossed/pi/ss_rc_low` on commit 755855a, 0.90 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml pi --corner ff_rc_high -j 1 --out build/crossed/pi/ff_rc_high` on commit 755855a, 1.17 CPU minutes
+- typ: `signoff sim corners/crossed.toml pi --corner typ -j 1 --out build/crossed/pi/typ` on commit 83c62cf, 0.90 CPU minutes
+- slow: `signoff sim corners/crossed.toml pi --corner slow -j 1 --out build/crossed/pi/slow` on commit 83c62cf, 0.88 CPU minutes
+- fast: `signoff sim corners/crossed.toml pi --corner fast -j 1 --out build/crossed/pi/fast` on commit 83c62cf, 1.06 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml pi --corner ss_cold -j 1 --out build/crossed/pi/ss_cold` on commit 83c62cf, 0.93 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml pi --corner ff_hot_low -j 1 --out build/crossed/pi/ff_hot_low` on commit 83c62cf, 0.91 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml pi --corner ss_rc_low -j 1 --out build/crossed/pi/ss_rc_low` on commit 83c62cf, 0.84 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml pi --corner ff_rc_high -j 1 --out build/crossed/pi/ff_rc_high` on commit 83c62cf, 1.02 CPU minutes
 
 ### demux
 
@@ -168,13 +168,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 6b99d9b, 2.71 CPU minutes
-- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit dc87196, 2.32 CPU minutes
-- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 5632d49, 2.37 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 5632d49, 2.56 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 5632d49, 2.47 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 5632d49, 2.11 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml demux --corner ff_rc_high -j 1 --out build/crossed/demux/ff_rc_high` on commit 5632d49, 2.28 CPU minutes
+- typ: `signoff sim corners/crossed.toml demux --corner typ -j 1 --out build/crossed/demux/typ` on commit 83c62cf, 2.42 CPU minutes
+- slow: `signoff sim corners/crossed.toml demux --corner slow -j 1 --out build/crossed/demux/slow` on commit 83c62cf, 2.59 CPU minutes
+- fast: `signoff sim corners/crossed.toml demux --corner fast -j 1 --out build/crossed/demux/fast` on commit 83c62cf, 2.83 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml demux --corner ss_cold -j 1 --out build/crossed/demux/ss_cold` on commit 83c62cf, 2.84 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml demux --corner ff_hot_low -j 1 --out build/crossed/demux/ff_hot_low` on commit 83c62cf, 2.71 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml demux --corner ss_rc_low -j 1 --out build/crossed/demux/ss_rc_low` on commit 83c62cf, 2.68 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml demux --corner ff_rc_high -j 1 --out build/crossed/demux/ff_rc_high` on commit 83c62cf, 2.71 CPU minutes
 
 ### supply
 
@@ -191,13 +191,13 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit 85397ee, 0.02 CPU minutes
-- slow: `signoff sim corners/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit 85397ee, 0.02 CPU minutes
-- fast: `signoff sim corners/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit 85397ee, 0.02 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 85397ee, 0.02 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit 85397ee, 0.02 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit 85397ee, 0.02 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit 85397ee, 0.02 CPU minutes
+- typ: `signoff sim corners/crossed.toml supply --corner typ -j 1 --out build/crossed/supply/typ` on commit 83c62cf, 0.02 CPU minutes
+- slow: `signoff sim corners/crossed.toml supply --corner slow -j 1 --out build/crossed/supply/slow` on commit 83c62cf, 0.02 CPU minutes
+- fast: `signoff sim corners/crossed.toml supply --corner fast -j 1 --out build/crossed/supply/fast` on commit 83c62cf, 0.02 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml supply --corner ss_cold -j 1 --out build/crossed/supply/ss_cold` on commit 83c62cf, 0.02 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml supply --corner ff_hot_low -j 1 --out build/crossed/supply/ff_hot_low` on commit 83c62cf, 0.02 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml supply --corner ss_rc_low -j 1 --out build/crossed/supply/ss_rc_low` on commit 83c62cf, 0.02 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml supply --corner ff_rc_high -j 1 --out build/crossed/supply/ff_rc_high` on commit 83c62cf, 0.02 CPU minutes
 
 ### bias
 
@@ -212,45 +212,45 @@ Made by:
 
 Made by:
 
-- typ: `signoff sim corners/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit 85397ee, 0.03 CPU minutes
-- slow: `signoff sim corners/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit 85397ee, 0.03 CPU minutes
-- fast: `signoff sim corners/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit 85397ee, 0.03 CPU minutes
-- ss_cold: `signoff sim corners/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 85397ee, 0.03 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit 85397ee, 0.03 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit 85397ee, 0.03 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit 85397ee, 0.03 CPU minutes
+- typ: `signoff sim corners/crossed.toml bias --corner typ -j 1 --out build/crossed/bias/typ` on commit 83c62cf, 0.02 CPU minutes
+- slow: `signoff sim corners/crossed.toml bias --corner slow -j 1 --out build/crossed/bias/slow` on commit 83c62cf, 0.02 CPU minutes
+- fast: `signoff sim corners/crossed.toml bias --corner fast -j 1 --out build/crossed/bias/fast` on commit 83c62cf, 0.02 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml bias --corner ss_cold -j 1 --out build/crossed/bias/ss_cold` on commit 83c62cf, 0.02 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml bias --corner ff_hot_low -j 1 --out build/crossed/bias/ff_hot_low` on commit 83c62cf, 0.02 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml bias --corner ss_rc_low -j 1 --out build/crossed/bias/ss_rc_low` on commit 83c62cf, 0.02 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml bias --corner ff_rc_high -j 1 --out build/crossed/bias/ff_rc_high` on commit 83c62cf, 0.02 CPU minutes
 
 ### psrr
 
 | Figure | Limit | ss_cold | ss_rc_low |
 |---|---|---|---|
-| `psrr_db` | at least 30 (psrr) | **15.61** | **23.41** |
+| `psrr_db` | at least 30 (psrr) | **22.28** | 33.67 |
 | `samples` | at least 30 (psrr_samples) | 30 | 30 |
-| `psrr_median_db` |  | 23.75 | 31.47 |
+| `psrr_median_db` |  | 30.39 | 42.3 |
 
 Made by:
 
-- ss_cold: `signoff sim corners/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 170a8be-dirty, 0.99 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit bb6ab20, 0.48 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml psrr --corner ss_cold --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_cold` on commit 83c62cf, 1.14 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml psrr --corner ss_rc_low --at chwire=1 --at aggr_mvpp=35 -j 1 --out build/crossed/psrr/ss_rc_low` on commit 83c62cf, 0.64 CPU minutes
 
 ### model
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| `pulse_peak_mv` |  | 446.9 | 228.7 | 73.28 | 1021 |
-| `pulse_peak_ps` |  | 119 | 113.5 | 117.5 | 113 |
-| `pulse_large_peak_mv` |  | 327.9 | 214.1 | 72.86 | 341.4 |
-| `compression_limit_mv` |  | 205.3 | 250.4 | 203.7 | 171.5 |
-| `compression_db` | at least -1 (compression) | **-2.691** | -0.5756 | -0.0491 | **-9.516** |
-| `level_mv` |  | 163.5 | 107 | 36.25 | 170.6 |
-| `afe_zt_dbohm` |  | 73.39 | 67.24 | 57.88 | 80.36 |
-| `afe_noise_mv_rms_to_9g375` |  | 8.698 | 7.092 | 3.428 | 15.85 |
-| `afe_noise_mv_rms_to_20g` |  | 12.94 | 10.54 | 4.989 | 24.39 |
-| `afe_noise_mv_rms_to_60g` |  | 16.16 | 14.04 | 6.998 | 29.16 |
-| `afe_noise_mv_rms` |  | 16.44 | 14.56 | 7.407 | 29.47 |
-| `afe_noise_mv_rms_above_20g` |  | 10.14 | 10.04 | 5.475 | 16.54 |
-| `afe_noise_ua_rms` |  | 3.518 | 6.328 | 9.46 | 2.829 |
-| `afe_supply_gain_db` |  | -34.61 | -37.07 | -54.69 | -29.58 |
+| `pulse_peak_mv` |  | 428.5 | 239.6 | 86.99 | 881.5 |
+| `pulse_peak_ps` |  | 131 | 123.5 | 125.5 | 129.5 |
+| `pulse_large_peak_mv` |  | 302.4 | 221.1 | 85.88 | 321.3 |
+| `compression_limit_mv` |  | 186.7 | 237.2 | 220.4 | 161.8 |
+| `compression_db` | at least -1 (compression) | **-3.026** | -0.6973 | -0.1124 | **-8.766** |
+| `level_mv` |  | 152.5 | 110.5 | 42.94 | 160.4 |
+| `afe_zt_dbohm` |  | 72.8 | 67.55 | 59.02 | 78.97 |
+| `afe_noise_mv_rms_to_9g375` |  | 7.196 | 6.525 | 2.884 | 13.52 |
+| `afe_noise_mv_rms_to_20g` |  | 9.329 | 8.938 | 3.929 | 17.66 |
+| `afe_noise_mv_rms_to_60g` |  | 9.955 | 10.19 | 4.589 | 18.71 |
+| `afe_noise_mv_rms` |  | 9.971 | 10.26 | 4.645 | 18.73 |
+| `afe_noise_mv_rms_above_20g` |  | 3.52 | 5.037 | 2.477 | 6.238 |
+| `afe_noise_ua_rms` |  | 2.284 | 4.304 | 5.199 | 2.109 |
+| `afe_supply_gain_db` |  | -52.34 | -43.65 | -57.77 | -46.07 |
 | `data_slicer_sample_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
 | `data_slicer_sample_rise_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
 | `data_slicer_sample_fall_ps` |  | 5.918 | 4.286 | 5.918 | 3.878 |
@@ -261,87 +261,87 @@ Made by:
 | `error_slicer_sample_ps` |  | 8.367 | 6.122 | 8.163 | 5.714 |
 | `error_slicer_sample_rise_ps` |  | 8.367 | 6.327 | 8.367 | 5.918 |
 | `error_slicer_sample_fall_ps` |  | 8.367 | 5.918 | 7.959 | 5.51 |
-| `error_slicer_step_mv` |  | 6.14 | 7.158 | 6.87 | 7.891 |
+| `error_slicer_step_mv` |  | 6.34 | 7.158 | 6.87 | 8.106 |
 | `error_slicer_offset_mv` |  | 2.286 | 3.429 | 3.265 | 5.388 |
 | `error_slicer_threshold_128_mv` |  | -2.286 | -3.429 | -3.265 | -5.388 |
-| `error_slicer_threshold_145_mv` |  | 132.6 | not printed | not printed | not printed |
-| `error_slicer_threshold_161_mv` |  | 200.3 | not printed | not printed | not printed |
+| `error_slicer_threshold_143_mv` |  | 122 | not printed | not printed | not printed |
+| `error_slicer_threshold_159_mv` |  | 194.3 | not printed | not printed | not printed |
 | `sample_resolution_ps` |  | 0.4082 | 0.4082 | 0.4082 | 0.4082 |
-| `threshold_resolution_mv` |  | 1.712 | 1.431 | 1.102 | 1.759 |
-| `cpu_s` |  | 47.06 | 47.96 | 47.61 | 45.71 |
-| `front_end_ma` |  | 6.282 | 14 | 10.49 | 11.89 |
-| `loaded_cpu_s` |  | 89.85 | 84.6 | 71.56 | 84.15 |
+| `threshold_resolution_mv` |  | 1.618 | 1.431 | 1.102 | 1.665 |
+| `cpu_s` |  | 45.58 | 46.36 | 48.04 | 54.56 |
+| `front_end_ma` |  | 6.572 | 12.31 | 10.69 | 9.059 |
+| `loaded_cpu_s` |  | 87.52 | 90.44 | 72.01 | 98.85 |
 | `loaded_die_pp_mv` |  | 53.11 | 64.17 | 64.29 | 53.86 |
-| `clock_displacement_residual_ps` |  | 0.4849 | 0.3975 | 0.2225 | 0.5558 |
-| `clock_held_residual_ps` |  | 1.344 | 0.3121 | 0.9698 | 0.6906 |
-| `clock_load_correction_ps` |  | -2.26 | -3.447 | -2.649 | -2.845 |
-| `clock_displacement_ps_per_mv` |  | -0.06729 | -0.05559 | -0.09407 | -0.04853 |
-| `clock_displacement_previous_ps_per_mv` |  | 0.02854 | 0.08539 | 0.0791 | 0.05447 |
+| `clock_displacement_residual_ps` |  | 0.4848 | 0.3985 | 0.2226 | 0.5559 |
+| `clock_held_residual_ps` |  | 1.344 | 0.31 | 0.9701 | 0.688 |
+| `clock_load_correction_ps` |  | -2.258 | -3.438 | -2.649 | -2.841 |
+| `clock_displacement_ps_per_mv` |  | -0.06731 | -0.05544 | -0.09408 | -0.04858 |
+| `clock_displacement_previous_ps_per_mv` |  | 0.02853 | 0.08559 | 0.07909 | 0.05471 |
 | `clock_judged_edges` |  | 7 | 7 | 7 | 7 |
-| `clock_model_displacement_ps_pp` |  | 1.883 | 2.638 | 3.024 | 2.101 |
-| `clock_measured_displacement_ps_pp` |  | 2.262 | 2.579 | 3.511 | 1.411 |
-| `clock_model_error_pct` | at most 20 (clock_model_error_pct) | 16.74 | 2.299 | 13.88 | **48.93** |
+| `clock_model_displacement_ps_pp` |  | 1.884 | 2.641 | 3.024 | 2.109 |
+| `clock_measured_displacement_ps_pp` |  | 2.263 | 2.575 | 3.511 | 1.414 |
+| `clock_model_error_pct` | at most 20 (clock_model_error_pct) | 16.75 | 2.561 | 13.89 | **49.14** |
 | `pi_inl_ui` |  | 0.07674 | 0.0432 | 0.03731 | 0.06844 |
-| `pi_code` |  | 49 | 53 | 17 | 51 |
-| `pi_residual_ps` |  | 0.1067 | 0.6913 | -0.6153 | 0.8809 |
-| `level_code` | at least 26 and at most 230 (level_code) | 152 | 141 | 133 | 144 |
+| `pi_code` |  | 52 | 55 | 19 | 38 |
+| `pi_residual_ps` |  | -0.5046 | 1.646 | -0.08522 | -0.01363 |
+| `level_code` | at least 26 and at most 230 (level_code) | 150 | 142 | 134 | 142 |
 | `pi_table_step_ps` |  | 5.007 | 5.016 | 5.01 | 5.001 |
-| `error_step_at_level_mv` |  | 6.854 | 8.518 | 7.662 | 11.01 |
-| `noise_eye_width_ui` | at least 0.52 (noise_eye_width) | 0.7625 | 0.6 | **0** | 0.7875 |
-| `sensitivity_uapp` | at most 45 (sensitivity, stretch) | **52.91** | **90.2** | **149.5** | 40.73 |
-| `sensitivity_noise_mv` |  | 16.44 | 14.56 | 7.407 | 29.47 |
-| `sensitivity_input_noise_ua` |  | 3.518 | 6.328 | 9.46 | 2.829 |
+| `error_step_at_level_mv` |  | 7.087 | 8.33 | 7.486 | 11.67 |
+| `noise_eye_width_ui` | at least 0.52 (noise_eye_width) | 0.8375 | 0.7188 | 0.6344 | 0.8469 |
+| `sensitivity_uapp` | at most 45 (sensitivity, stretch) | 33.07 | **60.8** | **76.32** | 30.33 |
+| `sensitivity_noise_mv` |  | 9.971 | 10.26 | 4.645 | 18.73 |
+| `sensitivity_input_noise_ua` |  | 2.284 | 4.304 | 5.199 | 2.109 |
 | `sensitivity_jitter_ps` |  | 0.5 | 0.5 | 0.5 | 0.5 |
-| `model_eye_height_mv` |  | 318.9 | 208.7 | 66.82 | 341.1 |
-| `model_eye_width_ui` |  | 0.9688 | 0.9688 | 0.9625 | 0.975 |
-| `model_cpu_min` |  | 3.41 | 3.097 | 2.959 | 3.274 |
+| `model_eye_height_mv` |  | 301.3 | 215.6 | 82.31 | 320.3 |
+| `model_eye_width_ui` |  | 0.9625 | 0.9625 | 0.9625 | 0.9688 |
+| `model_cpu_min` |  | 3.289 | 3.234 | 3.034 | 3.934 |
 | `jtol_prbs_locked` |  | 1 | 1 | 1 | 1 |
-| `jtol_errors` | at most 0 (jtol) | 0 | 0 | **21** | **6.551e+04** |
-| `jtol_model_errors` |  | 0 | 0 | 21 | 1200 |
+| `jtol_errors` | at most 0 (jtol) | 0 | 0 | 0 | **6.554e+04** |
+| `jtol_model_errors` |  | 0 | 0 | 0 | 243 |
 | `jtol_bits` | at least 1e+06 (jtol_bits) | 1e+06 | 1e+06 | 1e+06 | 1e+06 |
-| `jtol_lock_word` |  | 3309 | 3298 | 3583 | 2788 |
+| `jtol_lock_word` |  | 3301 | 3298 | 3319 | 2805 |
 | `jtol_kp_shift` |  | 0 | 0 | 0 | 0 |
 | `jtol_ki_shift` |  | 2 | 2 | 2 | 2 |
-| `jtol_peak_phase_error_ui` |  | 0.3666 | 0.3892 | 0.3535 | 0.5006 |
-| `jtol_margin_d0_ui` |  | 0.001031 | -0.06104 | -1.333 | -0.1223 |
-| `jtol_margin_d1_ui` |  | 0.01521 | -0.05916 | -1.334 | -0.1223 |
-| `jtol_margin_d2_ui` |  | -0.001987 | -0.05235 | -1.337 | -0.1224 |
-| `jtol_margin_d3_ui` |  | 0.01285 | -0.06056 | -1.331 | -0.1222 |
-| `jtol_margin_ui` | at least 0.03 (jtol_margin_ui) | **-0.001987** | **-0.06104** | **-1.337** | **-0.1224** |
-| `dither_steps_pp` |  | 3 | 3 | 3 | 6 |
-| `jtol_cpu_min` |  | 0.6493 | 0.6652 | 0.7019 | 0.6685 |
+| `jtol_peak_phase_error_ui` |  | 0.4687 | 0.3952 | 0.3689 | 0.5002 |
+| `jtol_margin_d0_ui` |  | 0.01058 | -0.01711 | -0.02263 | -0.1096 |
+| `jtol_margin_d1_ui` |  | -0.01387 | -0.01136 | -0.02828 | -0.1095 |
+| `jtol_margin_d2_ui` |  | 0.01442 | -0.01506 | -0.02283 | -0.1092 |
+| `jtol_margin_d3_ui` |  | -0.01869 | -0.004846 | -0.02565 | -0.1088 |
+| `jtol_margin_ui` | at least 0.03 (jtol_margin_ui) | **-0.01869** | **-0.01711** | **-0.02828** | **-0.1096** |
+| `dither_steps_pp` |  | 2 | 3 | 2 | 4 |
+| `jtol_cpu_min` |  | 0.7013 | 0.7215 | 0.7264 | 0.6759 |
 | `error_slicer_threshold_139_mv` |  | not printed | 95.51 | not printed | not printed |
 | `error_slicer_threshold_155_mv` |  | not printed | 189.8 | not printed | not printed |
 | `error_slicer_threshold_132_mv` |  | not printed | not printed | 28.44 | not printed |
 | `error_slicer_threshold_148_mv` |  | not printed | not printed | 134.1 | not printed |
-| `error_slicer_threshold_146_mv` |  | not printed | not printed | not printed | 192.9 |
-| `error_slicer_threshold_162_mv` |  | not printed | not printed | not printed | 262.9 |
+| `error_slicer_threshold_144_mv` |  | not printed | not printed | not printed | 181.4 |
+| `error_slicer_threshold_160_mv` |  | not printed | not printed | not printed | 254 |
 
 Made by:
 
-- ss_cold: `signoff sim corners/crossed.toml model --corner ss_cold --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_cold` on commit 6b99d9b, 4.10 CPU minutes
-- ff_hot_low: `signoff sim corners/crossed.toml model --corner ff_hot_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_hot_low` on commit dc87196, 3.81 CPU minutes
-- ss_rc_low: `signoff sim corners/crossed.toml model --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_rc_low` on commit 5632d49, 3.70 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml model --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_rc_high` on commit 5632d49, 3.98 CPU minutes
+- ss_cold: `signoff sim corners/crossed.toml model --corner ss_cold --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_cold` on commit 83c62cf, 4.03 CPU minutes
+- ff_hot_low: `signoff sim corners/crossed.toml model --corner ff_hot_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_hot_low` on commit 83c62cf, 4.00 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml model --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ss_rc_low` on commit 83c62cf, 3.80 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml model --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/model/ff_rc_high` on commit 83c62cf, 4.66 CPU minutes
 
 ### lane
 
 | Figure | Limit | ss_rc_low | ff_rc_high |
 |---|---|---|---|
-| `pulse_peak_mv` |  | 73.28 | 1021 |
-| `pulse_peak_ps` |  | 117.5 | 113 |
-| `pulse_large_peak_mv` |  | 72.86 | 341.4 |
-| `compression_limit_mv` |  | 203.7 | 171.5 |
-| `compression_db` |  | -0.0491 | -9.516 |
-| `level_mv` |  | 36.25 | 170.6 |
-| `afe_zt_dbohm` |  | 57.88 | 80.36 |
-| `afe_noise_mv_rms_to_9g375` |  | 3.428 | 15.85 |
-| `afe_noise_mv_rms_to_20g` |  | 4.989 | 24.39 |
-| `afe_noise_mv_rms_to_60g` |  | 6.998 | 29.16 |
-| `afe_noise_mv_rms` |  | 7.407 | 29.47 |
-| `afe_noise_mv_rms_above_20g` |  | 5.475 | 16.54 |
-| `afe_noise_ua_rms` |  | 9.46 | 2.829 |
-| `afe_supply_gain_db` |  | -54.69 | -29.58 |
+| `pulse_peak_mv` |  | 86.99 | 881.5 |
+| `pulse_peak_ps` |  | 125.5 | 129.5 |
+| `pulse_large_peak_mv` |  | 85.88 | 321.3 |
+| `compression_limit_mv` |  | 220.4 | 161.8 |
+| `compression_db` |  | -0.1124 | -8.766 |
+| `level_mv` |  | 42.94 | 160.4 |
+| `afe_zt_dbohm` |  | 59.02 | 78.97 |
+| `afe_noise_mv_rms_to_9g375` |  | 2.884 | 13.52 |
+| `afe_noise_mv_rms_to_20g` |  | 3.929 | 17.66 |
+| `afe_noise_mv_rms_to_60g` |  | 4.589 | 18.71 |
+| `afe_noise_mv_rms` |  | 4.645 | 18.73 |
+| `afe_noise_mv_rms_above_20g` |  | 2.477 | 6.238 |
+| `afe_noise_ua_rms` |  | 5.199 | 2.109 |
+| `afe_supply_gain_db` |  | -57.77 | -46.07 |
 | `data_slicer_sample_ps` |  | 5.918 | 3.878 |
 | `data_slicer_sample_rise_ps` |  | 5.918 | 3.878 |
 | `data_slicer_sample_fall_ps` |  | 5.918 | 3.878 |
@@ -352,133 +352,123 @@ Made by:
 | `error_slicer_sample_ps` |  | 8.163 | 5.714 |
 | `error_slicer_sample_rise_ps` |  | 8.367 | 5.918 |
 | `error_slicer_sample_fall_ps` |  | 7.959 | 5.51 |
-| `error_slicer_step_mv` |  | 6.87 | 7.891 |
+| `error_slicer_step_mv` |  | 6.87 | 8.106 |
 | `error_slicer_offset_mv` |  | 3.265 | 5.388 |
 | `error_slicer_threshold_128_mv` |  | -3.265 | -5.388 |
 | `error_slicer_threshold_132_mv` |  | 28.44 | not printed |
 | `error_slicer_threshold_148_mv` |  | 134.1 | not printed |
 | `sample_resolution_ps` |  | 0.4082 | 0.4082 |
-| `threshold_resolution_mv` |  | 1.102 | 1.759 |
-| `cpu_s` |  | 44 | 46.26 |
-| `front_end_ma` |  | 10.49 | 11.89 |
-| `loaded_cpu_s` |  | 72.61 | 85.77 |
+| `threshold_resolution_mv` |  | 1.102 | 1.665 |
+| `cpu_s` |  | 45.71 | 52.33 |
+| `front_end_ma` |  | 10.69 | 9.059 |
+| `loaded_cpu_s` |  | 74.86 | 92.93 |
 | `loaded_die_pp_mv` |  | 64.29 | 53.86 |
-| `clock_displacement_residual_ps` |  | 0.2225 | 0.5558 |
-| `clock_held_residual_ps` |  | 0.9698 | 0.6906 |
-| `clock_load_correction_ps` |  | -2.649 | -2.845 |
-| `clock_displacement_ps_per_mv` |  | -0.09407 | -0.04853 |
-| `clock_displacement_previous_ps_per_mv` |  | 0.0791 | 0.05447 |
+| `clock_displacement_residual_ps` |  | 0.2226 | 0.5559 |
+| `clock_held_residual_ps` |  | 0.9701 | 0.688 |
+| `clock_load_correction_ps` |  | -2.649 | -2.841 |
+| `clock_displacement_ps_per_mv` |  | -0.09408 | -0.04858 |
+| `clock_displacement_previous_ps_per_mv` |  | 0.07909 | 0.05471 |
 | `clock_judged_edges` |  | 7 | 7 |
-| `clock_model_displacement_ps_pp` |  | 3.024 | 2.101 |
-| `clock_measured_displacement_ps_pp` |  | 3.511 | 1.411 |
-| `clock_model_error_pct` |  | 13.88 | 48.93 |
+| `clock_model_displacement_ps_pp` |  | 3.024 | 2.109 |
+| `clock_measured_displacement_ps_pp` |  | 3.511 | 1.414 |
+| `clock_model_error_pct` |  | 13.89 | 49.14 |
 | `pi_inl_ui` |  | 0.03731 | 0.06844 |
-| `pi_code` |  | 17 | 51 |
-| `pi_residual_ps` |  | -0.6153 | 0.8809 |
-| `level_code` |  | 133 | 144 |
+| `pi_code` |  | 19 | 38 |
+| `pi_residual_ps` |  | -0.08522 | -0.01363 |
+| `level_code` |  | 134 | 142 |
 | `pi_table_step_ps` |  | 5.01 | 5.001 |
-| `error_step_at_level_mv` |  | 7.662 | 11.01 |
-| `noise_eye_width_ui` |  | 0 | 0.7875 |
-| `sensitivity_uapp` |  | 149.5 | 40.73 |
-| `sensitivity_noise_mv` |  | 7.407 | 29.47 |
-| `sensitivity_input_noise_ua` |  | 9.46 | 2.829 |
+| `error_step_at_level_mv` |  | 7.486 | 11.67 |
+| `noise_eye_width_ui` |  | 0.6344 | 0.8469 |
+| `sensitivity_uapp` |  | 76.32 | 30.33 |
+| `sensitivity_noise_mv` |  | 4.645 | 18.73 |
+| `sensitivity_input_noise_ua` |  | 5.199 | 2.109 |
 | `sensitivity_jitter_ps` |  | 0.5 | 0.5 |
-| `model_eye_height_mv` |  | 66.82 | 341.1 |
-| `model_eye_width_ui` |  | 0.9625 | 0.975 |
-| `model_cpu_min` |  | 2.79 | 3.353 |
-| `logic_code` |  | 2 | 61 |
-| `logic_code_q` |  | 18 | 13 |
-| `logic_code_mean_check` |  | 1.891 | 60.69 |
+| `model_eye_height_mv` |  | 82.31 | 320.3 |
+| `model_eye_width_ui` |  | 0.9625 | 0.9688 |
+| `model_cpu_min` |  | 2.943 | 3.637 |
+| `logic_code` |  | 2 | 4 |
+| `logic_code_q` |  | 18 | 20 |
+| `logic_code_mean_check` |  | 2.391 | 3.922 |
 | `logic_trim0` |  | 128 | 128 |
 | `logic_trim1` |  | 128 | 128 |
 | `logic_trim2` |  | 128 | 128 |
 | `logic_trim3` |  | 127 | 127 |
 | `logic_error_trim` |  | 128 | 128 |
-| `logic_error_code` |  | 134 | 143 |
+| `logic_error_code` |  | 135 | 142 |
 | `logic_cal_timeouts` |  | 0 | 0 |
-| `logic_words_to_tracking` |  | 2811 | 2736 |
-| `choice_code` |  | 17 | 51 |
+| `logic_words_to_tracking` |  | 2799 | 2835 |
+| `choice_code` |  | 19 | 38 |
 | `choice_trim` |  | 128 | 128 |
-| `choice_error_code` |  | 133 | 144 |
-| `bring_up_cpu_s` |  | 11.68 | 13.95 |
-| `lane_cpu_s_per_bit` |  | 1.508 | 1.571 |
-| `lane_points_per_bit` |  | 51.58 | 57.86 |
-| `lane_iterations_per_point` |  | 3.841 | 3.632 |
+| `choice_error_code` |  | 134 | 142 |
+| `bring_up_cpu_s` |  | 13.22 | 12.29 |
+| `lane_cpu_s_per_bit` |  | 1.772 | 1.959 |
+| `lane_points_per_bit` |  | 51.55 | 57.86 |
+| `lane_iterations_per_point` |  | 3.791 | 3.646 |
 | `errors` | at most 0 (prbs_corners, prbs_typ) | 0 | 0 |
 | `bits` | at least 127 (prbs_bits) | 127 | 127 |
-| `latency_ps` |  | 1461 | 1411 |
+| `latency_ps` |  | 1459 | 1438 |
 | `model_bit_mismatches` |  | 0 | 0 |
 | `model_bits_compared` |  | 127 | 127 |
 | `photocurrent_uapp` | at most 100 (photocurrent) | 100 | 100 |
 | `photodiode_uapp` |  | 100.3 | 100.2 |
 | `supply_noise_mvpp` | at least 35 (supply_noise) | 35 | 35 |
-| `eye_height_mv` | at least 100 (eye_height) | **61.76** | 343.4 |
-| `eye_width_ui` | at least 0.55 (eye_width) | 0.975 | 0.9938 |
-| `eye_centre_ps` |  | 117.5 | 132 |
-| `eye_height_err_pct` | at most 20 (model_eye_height) | 8.202 | 0.6843 |
-| `eye_width_err_pct` | at most 20 (model_eye_width) | 1.282 | 1.887 |
-| `mean_first_mv` |  | 0.1883 | 1.262 |
-| `mean_last_mv` |  | 0.1803 | 1.206 |
+| `eye_height_mv` | at least 100 (eye_height) | **76.94** | 291 |
+| `eye_width_ui` | at least 0.55 (eye_width) | 0.9812 | 0.9875 |
+| `eye_centre_ps` |  | 127.5 | 144.5 |
+| `eye_height_err_pct` | at most 20 (model_eye_height) | 6.977 | 10.05 |
+| `eye_width_err_pct` | at most 20 (model_eye_width) | 1.911 | 1.899 |
+| `mean_first_mv` |  | 0.1907 | 0.7057 |
+| `mean_last_mv` |  | 0.2032 | 0.7611 |
 | `mean_apart_bits` |  | 22 | 22 |
-| `die_min_v` |  | 0.637 | 0.7077 |
-| `die_pp_mv` |  | 55.4 | 49.88 |
-| `energy_pj_per_bit` | at most 1.8 (energy) | 0.7932 | 0.9885 |
-| `sample_offset_ps` |  | -0.2398 | -1.828 |
+| `die_min_v` |  | 0.6343 | 0.7069 |
+| `die_pp_mv` |  | 63.45 | 55 |
+| `energy_pj_per_bit` | at most 1.8 (energy) | 0.8103 | 0.829 |
+| `sample_offset_ps` |  | -6.761e-05 | -2.011 |
 | `d0_threshold_mv` |  | -0.1224 | -0.1224 |
 | `d0_instants` |  | 32 | 32 |
-| `d0_before_ui` |  | 0.5598 | 0.2218 |
-| `d0_after_ui` |  | 0.3827 | 0.7298 |
-| `d0_min_mv` |  | 29.38 | 161.4 |
+| `d0_before_ui` |  | 0.438 | 0.3873 |
+| `d0_after_ui` |  | 0.5085 | 0.5692 |
+| `d0_min_mv` |  | 36.23 | 135.2 |
 | `d1_threshold_mv` |  | -0.1224 | -0.1224 |
 | `d1_instants` |  | 32 | 32 |
-| `d1_before_ui` |  | 0.5524 | 0.2243 |
-| `d1_after_ui` |  | 0.3821 | 0.7312 |
-| `d1_min_mv` |  | 29.11 | 156.7 |
+| `d1_before_ui` |  | 0.4341 | 0.3917 |
+| `d1_after_ui` |  | 0.506 | 0.5707 |
+| `d1_min_mv` |  | 36.42 | 132 |
 | `d2_threshold_mv` |  | -0.1224 | -0.1224 |
 | `d2_instants` |  | 31 | 31 |
-| `d2_before_ui` |  | 0.5532 | 0.2192 |
-| `d2_after_ui` |  | 0.3914 | 0.7362 |
-| `d2_min_mv` |  | 29.85 | 159 |
+| `d2_before_ui` |  | 0.4286 | 0.3863 |
+| `d2_after_ui` |  | 0.5203 | 0.5762 |
+| `d2_min_mv` |  | 37.07 | 131.5 |
 | `d3_threshold_mv` |  | -1.691 | -2.916 |
-| `d3_instants` |  | 32 | 31 |
-| `d3_before_ui` |  | 0.5475 | 0.2329 |
-| `d3_after_ui` |  | 0.3775 | 0.7311 |
-| `d3_min_mv` |  | 28.23 | 155.4 |
-| `sampling_margin_ui` | at least 0.25 (sampling_margin_ui) | 0.3775 | **0.2192** |
-| `error_slicer_threshold_146_mv` |  | not printed | 192.9 |
-| `error_slicer_threshold_162_mv` |  | not printed | 262.9 |
+| `d3_instants` |  | 32 | 32 |
+| `d3_before_ui` |  | 0.4338 | 0.3949 |
+| `d3_after_ui` |  | 0.4939 | 0.5627 |
+| `d3_min_mv` |  | 36.06 | 129.6 |
+| `sampling_margin_ui` | at least 0.25 (sampling_margin_ui) | 0.4286 | 0.3863 |
+| `error_slicer_threshold_144_mv` |  | not printed | 181.4 |
+| `error_slicer_threshold_160_mv` |  | not printed | 254 |
 
 Made by:
 
-- ss_rc_low: `signoff sim corners/crossed.toml lane --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ss_rc_low` on commit 5632d49, 7.64 CPU minutes
-- ff_rc_high: `signoff sim corners/crossed.toml lane --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ff_rc_high` on commit 5632d49, 8.44 CPU minutes
+- ss_rc_low: `signoff sim corners/crossed.toml lane --corner ss_rc_low --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ss_rc_low` on commit 83c62cf, 8.65 CPU minutes
+- ff_rc_high: `signoff sim corners/crossed.toml lane --corner ff_rc_high --at aggr_mvpp=35 --at chwire=1 -j 1 --out build/crossed/lane/ff_rc_high` on commit 83c62cf, 9.89 CPU minutes
 
 ## Misses
 
-- afe at ss_rc_low: `zt_dbohm` = 57.88 misses transimpedance, ch_wire2x_transimpedance, transimpedance_every_corner
-- afe at typ: `supply_gain_db` = -39.51 misses afe_supply_gain
-- afe at slow: `supply_gain_db` = -38.28 misses afe_supply_gain
-- afe at fast: `supply_gain_db` = -38.06 misses afe_supply_gain
-- afe at ss_cold: `supply_gain_db` = -34.61 misses afe_supply_gain
-- afe at ff_hot_low: `supply_gain_db` = -37.07 misses afe_supply_gain
-- afe at ff_rc_high: `supply_gain_db` = -29.58 misses afe_supply_gain
-- psrr at ss_cold: `psrr_db` = 15.61 misses psrr, ch_wire2x_psrr, psrr_every_corner
-- psrr at ss_rc_low: `psrr_db` = 23.41 misses psrr, ch_wire2x_psrr, psrr_every_corner
-- model at ss_cold: `compression_db` = -2.691 misses compression
-- model at ff_rc_high: `compression_db` = -9.516 misses compression
-- model at ff_rc_high: `clock_model_error_pct` = 48.93 misses clock_model_error_pct
-- model at ss_rc_low: `noise_eye_width_ui` = 0 misses noise_eye_width
-- model at ss_cold: `sensitivity_uapp` = 52.91 misses sensitivity
-- model at ff_hot_low: `sensitivity_uapp` = 90.2 misses sensitivity
-- model at ss_rc_low: `sensitivity_uapp` = 149.5 misses sensitivity
-- model at ss_rc_low: `jtol_errors` = 21 misses jtol, ch_wire2x_jtol
-- model at ff_rc_high: `jtol_errors` = 6.551e+04 misses jtol, ch_wire2x_jtol
-- model at ss_cold: `jtol_margin_ui` = -0.001987 misses jtol_margin_ui
-- model at ff_hot_low: `jtol_margin_ui` = -0.06104 misses jtol_margin_ui
-- model at ss_rc_low: `jtol_margin_ui` = -1.337 misses jtol_margin_ui
-- model at ff_rc_high: `jtol_margin_ui` = -0.1224 misses jtol_margin_ui
-- lane at ss_rc_low: `eye_height_mv` = 61.76 misses eye_height, ch_wire2x_eye_height, eye_height_every_corner
-- lane at ff_rc_high: `sampling_margin_ui` = 0.2192 misses sampling_margin_ui
+- afe at ss_rc_low: `zt_dbohm` = 59.02 misses transimpedance, ch_wire2x_transimpedance, transimpedance_every_corner
+- afe at ff_hot_low: `supply_gain_db` = -43.65 misses afe_supply_gain
+- psrr at ss_cold: `psrr_db` = 22.28 misses psrr, ch_wire2x_psrr, psrr_every_corner
+- model at ss_cold: `compression_db` = -3.026 misses compression
+- model at ff_rc_high: `compression_db` = -8.766 misses compression
+- model at ff_rc_high: `clock_model_error_pct` = 49.14 misses clock_model_error_pct
+- model at ff_hot_low: `sensitivity_uapp` = 60.8 misses sensitivity
+- model at ss_rc_low: `sensitivity_uapp` = 76.32 misses sensitivity
+- model at ff_rc_high: `jtol_errors` = 6.554e+04 misses jtol, ch_wire2x_jtol
+- model at ss_cold: `jtol_margin_ui` = -0.01869 misses jtol_margin_ui
+- model at ff_hot_low: `jtol_margin_ui` = -0.01711 misses jtol_margin_ui
+- model at ss_rc_low: `jtol_margin_ui` = -0.02828 misses jtol_margin_ui
+- model at ff_rc_high: `jtol_margin_ui` = -0.1096 misses jtol_margin_ui
+- lane at ss_rc_low: `eye_height_mv` = 76.94 misses eye_height, ch_wire2x_eye_height, eye_height_every_corner
 
 ## Runs without figures
 
