@@ -24,10 +24,14 @@ bring-up and every row at every corner for a user of the lane. This page is for 
 
 ## Results
 
-Every figure below was made by one `.ci/run` in a clean clone of commit ab800da with an empty HOME
-(`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 22 December 2026). It ended SIGNOFF OPEN and
-took 52.7 minutes and 199.7 CPU minutes (user plus sys). Its 171 figures of the rows that the CI run
-on commit 93a3ff7 also had equal that run's, and the nine rows of the per-block supply bench are new. All figures are simulated on the schematic
+Every figure below was made by one `.ci/run` in a clean clone of commit 83c62cf with an empty HOME
+(`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 22 December 2026). It ended SIGNOFF FAIL and
+took 57.3 minutes and 195.0 CPU minutes (user plus sys). The spec part ended open, with every failed
+row in `signoff/pending`, but the faults check failed, because the planted TIA fault's patch no
+longer applied to the redesigned TIA. The patch was mended in commit 73018a8. The run holds 183
+figures, three more than the CI run on commit ab800da: the bandwidth ceilings at typ and fast
+(bandwidth_hold_typ, bandwidth_hold_fast) and the derate of the new constraints bench
+(constraints_derate). All figures are simulated on the schematic
 netlists: no block is drawn, so nothing is extracted. The lane rows come from the whole lane on
 transistors (183 bit times simulated, 32 discarded, 127 judged) with the codes that the logic's RTL
 found on the model at the same corner. ngspice's devices are noiseless in transient, so 0 errors in
@@ -42,15 +46,15 @@ same run.
 | Bits judged (prbs_bits) | at least 127 | 127 | 127 | 127 | lane |
 | Photocurrent as written (photocurrent) | at most 100 µApp | 100 | 100 | 100 | lane stimulus file through the channel |
 | Supply aggressor as written (supply_noise) | at least 35 mVpp | 35 | 35 | 35 | lane stimulus file |
-| Eye height (eye_height) | at least 100 mVppd at slow | 319.6 | 216.3 | 294.8 | lane, transistors |
-| Eye width (eye_width) | at least 0.55 UI at slow | 0.988 | 0.975 | 0.988 | lane, transistors |
-| Energy (energy) | at most 1.8 pJ/bit at typ | 0.857 | 0.709 | 1.088 | lane, board supply current |
-| Model against transistors, eye height (model_eye_height) | at most 20% | 0.4 | 5.7 | 0.7 | model and lane |
-| Model against transistors, eye width (model_eye_width) | at most 20% | 1.9 | 1.9 | 1.3 | model and lane |
-| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.9 | 69.4 | 72.1 | afe bench, AC |
-| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 17.0 | 7.70 | 23.0 | afe bench, AC |
-| Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.96 | afe bench, AC |
-| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 19.8 | **18.6** | 16.5 | psrr bench, AC |
+| Eye height (eye_height) | at least 100 mVppd at slow | 282.4 | 222.9 | 243.1 | lane, transistors |
+| Eye width (eye_width) | at least 0.55 UI at slow | 0.981 | 0.981 | 0.988 | lane, transistors |
+| Energy (energy) | at most 1.8 pJ/bit at typ | 0.794 | 0.717 | 0.934 | lane, board supply current |
+| Model against transistors, eye height (model_eye_height) | at most 20% | 5.7 | 7.0 | 10.0 | model and lane |
+| Model against transistors, eye width (model_eye_width) | at most 20% | 1.3 | 2.5 | 1.3 | model and lane |
+| Transimpedance (transimpedance) | at least 66 dBΩ at slow | 71.3 | 69.4 | 71.1 | afe bench, AC |
+| Bandwidth (bandwidth) | at least 6.5 GHz at slow | 10.3 | 7.78 | 13.8 | afe bench, AC |
+| Peaking (peaking) | at most 1.5 dB at slow | 0 | 0 | 0.23 | afe bench, AC |
+| Supply rejection, worst of 30 seeds (psrr) | at least 30 dB at slow | 26.8 | 33.1 | 23.3 | psrr bench, AC |
 | Offset after trim, worst of 20 seeds (offset) | at most 8 mV at slow | | 2.5 | | offset bench, transistor slicers |
 | Seeds in the offset run (offset_samples) | at least 20 at slow | | 20 | | offset bench |
 | Interpolator INL (pi_inl) | at most 0.15 UI at slow | 0.056 | 0.050 | 0.032 | pi bench, transient |
@@ -63,73 +67,81 @@ same run.
 | Unknown outputs after reset (reset_unknown) | 0 | 0 | | | reset bench, Icarus |
 | Output bits checked after reset (reset_checked) | at least 40 | 190,500 | | | reset bench |
 | PRBS7 errors with the worst offset seed in the data path (prbs_mismatch, project row) | 0 at slow | | 0 of 127 | | lane with the offset bench's worst seed (9), transistors |
-| Sampling margin, smallest time from a data slicer's instant to a crossing (sampling_margin_ui, project row) | at least 0.25 UI | 0.447 | 0.396 | 0.309 | lane, four clock phases |
+| Sampling margin, smallest time from a data slicer's instant to a crossing (sampling_margin_ui, project row) | at least 0.25 UI | 0.393 | 0.443 | 0.303 | lane, four clock phases |
 | Longest and shortest clk0 period through the quadrant crossings (crossing_period_max, _min, project rows) | 312 to 328 ps | 314.8 to 324.6 | 314.1 to 325.3 | 315.3 to 324.2 | pi_cross bench, transient |
 | The same for clk90 (crossing_q_period_max, _min, project rows) | 312 to 328 ps | 315.2 to 324.1 | 314.6 to 324.8 | 315.2 to 324.1 | pi_cross bench |
 | Smallest clk0 high and low time (crossing_high, crossing_low, project rows) | at least 40% | 46.1, 51.4 | 46.7, 50.1 | 43.6, 54.6 | pi_cross bench |
 | Phase after a crossing, clk0 and clk90 (crossing_phase_error, crossing_q_phase_error, project rows) | at most 0.15 UI | 0.019 | 0.019 | 0.017 | pi_cross bench |
 | Runts, clkq periods not two clk0 periods (crossing_runts, crossing_clkq_phase, project rows) | 0 | 0, 0 | 0, 0 | 0, not carried | pi_cross bench |
-| Smallest modulus margin of the front end's loops (modulus_margin, project row) | at least 0.77 | **0.391** | **0.391** | **0.398** | loop bench, AC |
-| References after a supply ramp, DC and 2.62 µs transient (reference_startup, reference_startup_transient, project rows) | 0.99 to 1.01 | 1.000, 1.003 | 1.000, 1.003 | 1.000, 1.002 | loop bench |
-| Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | **-39.5** | **-38.3** | **-38.1** | afe bench, AC |
-| Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.46** | -0.52 | **-2.78** | model stage, transient |
-| Error slicer level code (level_code, project row) | 26 to 230 | 144 | 150 | 145 | model stage |
-| Eye width with the whole-band noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.722 | 0.575 | 0.772 | model stage, bit-level model |
+| Smallest modulus margin of the front end's loops (modulus_margin, project row) | at least 0.77 | 0.796 | 0.797 | 0.797 | loop bench, AC |
+| References after a supply ramp, DC and 2.62 µs transient (reference_startup, reference_startup_transient, project rows) | 0.99 to 1.01 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | loop bench |
+| Die supply to slicer input, nominal (afe_supply_gain, project row) | at most -45 dB | -53.0 | -58.6 | -50.9 | afe bench, AC |
+| Bandwidth ceiling (bandwidth_hold_typ, bandwidth_hold_fast, project rows) | at most 12 GHz at typ, 14 GHz at fast | 10.3 | | 13.8 | afe bench, AC |
+| Compression at 100 µApp about the pattern mean (compression, project row) | at least -1 dB | **-1.60** | -0.78 | **-2.65** | model stage, transient |
+| Error slicer level code (level_code, project row) | 26 to 230 | 143 | 150 | 142 | model stage |
+| Eye width with the whole-band noise at 1e-6 (noise_eye_width, project row) | at least 0.52 UI at slow | 0.797 | 0.763 | 0.813 | model stage, bit-level model |
 | clk0 displacement, 35 mVpp aggressor, 64 edges (clock_displacement, project row) | at most 0.1 UI pp | 0.058 | 0.081 | 0.072 | clock bench, transient |
-| Model's clk0 displacement against its run (clock_model_error_pct, project row) | at most 20% | 10.7 | 7.8 | 8.8 | model stage |
-| Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.029** | **-0.083** | **-0.058** | model with the RTL in its loop |
+| Model's clk0 displacement against its run (clock_model_error_pct, project row) | at most 20% | 10.9 | 7.8 | 8.9 | model stage |
+| Noise eye margin at the jitter case's phase error (jtol_margin_ui, project row) | at least 0.03 UI | **0.004** | 0.047 | **-0.052** | model with the RTL in its loop |
 | Demux bits out of order (demux_order, project row) | 0 at typ | 0 of 120 | | | demux bench |
 | Board-to-die supply gain (supply_gain, supply_gain_every_corner, project rows) | at most 1.5 | 1.36 | 1.27 at 376 MHz | 1.48 | supply bench, AC |
-| Per-block supply conversion, TIA and stages 1 to 3, own and with every block ahead (supply_*_own, supply_*_total, project rows) | own at most -69, -60, -58, -50 dB; total at most -69, -54, -44, -35 dB at slow | | **own -48.7, -48.1, -41.1, -40.0; total -48.7, -42.0, -30.9, -18.6** | | supply_stages bench, AC, 30 seeds |
-| Smallest saturation margin, die at the board supply less 30 mV (headroom_margin, project row) | at least 0 mV at slow | | **-79.2** at 0.635 V | | headroom bench, operating point |
+| Per-block supply conversion, TIA and stages 1 to 3, own and with every block ahead (supply_*_own, supply_*_total, project rows) | own at most -69, -60, -58, -50 dB; total at most -69, -54, -44, -35 dB at slow | | own -69.6, **-54.2**, **-51.3**, -54.1; total -69.5, **-50.0**, **-41.6**, **-33.1** | | supply_stages bench, AC, 30 seeds |
+| Smallest saturation margin, die at the board supply less 30 mV (headroom_margin, project row) | at least 0 mV at slow | | **-81.7** at 0.635 V | | headroom bench, operating point |
 | Logic's setup slack at the slow and fast library corners (flow_setup_slow, flow_setup_fast) | at least 0 ns | 0.117, 0.265 | | | flow bench, routed logic, 5% derate |
 | Logic's hold slack at the slow and fast library corners (flow_hold_slow, flow_hold_fast) | at least 0 ns | 0.013, 0.004 | | | flow bench |
 | Routing violations (flow_drc) and derate (flow_derate) | 0, at least 5% | 0, 5% | | | flow bench, the flow's own reports |
+| Derate held from the logic's constraints before layout (constraints_derate) | at least 5% | 5% | | | constraints bench, synthesised logic |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reasons. The one failed case of the logic bench is the
-loop's dither without jitter, where code_i spans 4 steps over 1024 words at typ against 2. The two
-circuit faults and the planted flow fault (the derate typed as half a percent, read back as 0.5%)
-were caught in that run. The modulus margin is set by the gain
-stages' constant-gm references. A larger reference met it but drifted through the fast lane run and
-closed the eye to 179 mV, so it was taken back (see `doc/failures.md`).
+loop's dither without jitter, where code_i spans 3 steps over 1024 words at typ against 2. The
+wire-load and detector-sign faults and the planted derate fault (the derate typed as half a percent,
+read back as 0.5% by the constraints bench) were caught in that run, and the TIA fault was not run,
+as its patch failed. The supply rows are met at slow since the front end's redesign, which holds the
+TIA's outputs to a replica referred to vss, balances the photodiode bias with a matched copy of its
+source and widens the first two stages' input pairs (failure notes "afe: input pairs of 320, 160
+and 80 fins along the chain" and "tia: the photodiode bias balance over the corners"). The modulus
+margin is met since each constant-gm reference took a 3.5 kΩ resistor between Mr1's gate and drain,
+Mr2 at 24 times Mr1 and 200 fF on vbn (failure note "ch_stage: the constant-gm reference's loop
+margin").
 
-The lane takes the logic's codes: I code 3, 61 and 4 at typ, slow and fast, data trims 127 to 128
-and error codes 144, 150 and 145. The model stage's own choice, on the pulse peak, was 19, 61 and
-38, so at typ and fast the logic locks a whole unit interval away, where the same bits land on the
-other slicers. The model decides every judged bit as the transistors do in all eight lane runs
-(`model_bit_mismatches` 0 of 127), and the handed-over clk0 phase lies within 0.8 ps of the one that
-the model predicted (`sample_offset_ps`). With 70 mVpp of aggressor (the stretch row prbs_noise70)
-the lane makes no error at any corner, with eyes of 315.4, 202.7 and 264.9 mV and sampling margins
-of 0.424, 0.350 and 0.285 UI, the die supply swinging 98.6 to 109.9 mVpp. With the wire loads of the
-Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the eye is 215.2 mV and
-0.975 UI.
+The lane takes the logic's codes: I code 4, 63 and 54 at typ, slow and fast, data trims 127 to 128
+and error codes 143, 151 and 141. The model stage's own choice, on the pulse peak, was 54, 47 and
+41, so the logic locks 13 to 16 steps away (a unit interval is 16 steps), where the same bits land
+on the neighbouring slicers. The model decides every judged bit as the transistors do in all eight
+lane runs (`model_bit_mismatches` 0 of 127), and the handed-over clk0 phase lies within 0.4 ps of
+the one that the model predicted (`sample_offset_ps`). With 70 mVpp of aggressor (the stretch row
+prbs_noise70) the lane makes no error at any corner, with eyes of 252.5, 209.6 and 193.5 mV and
+sampling margins of 0.368, 0.400 and 0.277 UI, the die supply swinging 107.9 to 127.7 mVpp. With the
+wire loads of the Cherry-Hooper nets doubled (chwire = 2) at slow, the lane makes no error and the
+eye is 222.9 mV and 0.981 UI.
 
 The offset bench trims the five transistor slicers of 20 mismatch seeds with the calibration's
 search. The worst residual is 2.5 mV, read on a 1 mV ramp, against untrimmed offsets of up to
-68.7 mV, most of them from the front end. Seed 13 is the worst seed, and
-the mismatched lane carries its mismatch in the front end, the five slicers and the demux, with the
-trims that the logic found on a model holding that seed's measured offsets and trim steps. It makes
-no error in 127 bits, with a sampling margin of 0.393 UI about each slicer's threshold.
+46.4 mV at the data slicers, of which the front end gives up to 38.9 mV. Seed 9 is the worst seed,
+and the mismatched lane carries its mismatch in the front end, the five slicers and the demux, with
+the trims that the logic found on a model holding that seed's measured offsets and trim steps. It
+makes no error in 127 bits, with a sampling margin of 0.444 UI about each slicer's threshold.
 
 The model bench prints these estimates from the bit-level model. They assume 0.5 ps rms of random
-clock jitter and the afe bench's slicer-input noise integrated to 100 GHz (17.7, 15.2 and 16.9 mV
-rms, or 4.49, 5.14 and 4.20 µA rms at the input). That noise is an upper bound, because the slicer's
+clock jitter and the afe bench's slicer-input noise integrated to 100 GHz (11.1, 9.0 and 11.2 mV
+rms, or 3.04, 3.06 and 3.13 µA rms at the input). That noise is an upper bound, because the slicer's
 aperture filters part of what lies above 20 GHz, so the noise eye width, the sensitivity, the
 bathtub (`doc/bathtub_slow.png`) and the jitter margin are pessimistic.
 
 | Model figure | typ | slow | fast |
 |---|---|---|---|
-| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | **65.1** | **86.4** | **58.8** |
-| Peak phase error in the jitter case (`jtol_peak_phase_error_ui`) | 0.365 | 0.333 | 0.427 |
-| Code dither without jitter, steps pp over 1024 words (`dither_steps_pp`) | 3 | 3 | 3 |
-| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0675 | -0.110 | -0.0287 |
-| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0677 | 0.0658 | 0.0882 |
+| Sensitivity at 1e-12 (`sensitivity_uapp`, stretch row at most 45 µApp) | 43.4 | **47.8** | 43.8 |
+| Peak phase error in the jitter case (`jtol_peak_phase_error_ui`) | 0.425 | 0.344 | 0.474 |
+| Code dither without jitter, steps pp over 1024 words (`dither_steps_pp`) | 3 | 2 | 3 |
+| clk0 displacement per mV of die supply at the edge (`clock_displacement_ps_per_mv`) | -0.0675 | -0.110 | -0.0286 |
+| The same, one clock period before the edge (`clock_displacement_previous_ps_per_mv`) | 0.0678 | 0.0658 | 0.0886 |
 
 The jitter case makes no error in 1,000,000 bits at any corner, but its data samples stray by up
-to 0.33 to 0.43 UI from the pulse peak. The 20 MHz jitter passes the loop nearly untracked, because
+to 0.34 to 0.47 UI from the pulse peak. The 20 MHz jitter passes the loop nearly untracked, because
 two votes a word at 1/16 of a step slew 0.008 UI a word against the jitter's 0.048, and the loop's
-dither without jitter adds 3 steps. The samples therefore leave the 1e-6 noise eye at slow and
-fast, and `jtol_margin_ui` stands in `signoff/pending` with the attempts in `doc/failures.md`.
+dither without jitter adds 2 to 3 steps. The samples therefore leave the 1e-6 noise eye at fast and
+come within 0.004 UI of its edge at typ, while slow keeps 0.047 UI, and `jtol_margin_ui` stands in
+`signoff/pending` with the attempts in `doc/failures.md`.
 
 ### Supply rejection by block
 
