@@ -196,34 +196,37 @@ No block is drawn, so the Cherry-Hooper stage, the block most sensitive to paras
 with its wire loads doubled. `make wire2x` reruns every bench whose netlist holds those loads at each
 corner at which its rows are judged, with `chwire = 2` (21 runs and 83.0 CPU minutes on commit 92dee81,
 the headroom bench on efc5b31), and writes `doc/wire_loads.md` and the scan `doc/wire_margin.png`.
-No margin turns negative. The slow bandwidth falls from 7.70 to 7.67 GHz, the slow eye from 216.3 to
-215.2 mV and the fast sampling margin from 0.309 to 0.302 UI. The logic bench at typ fails 4 of its
-15 cases instead of 1, because the model's lock point moves by a third of a code and the two wrap
-cases and the latency case then miss by a fraction of a step.
+No margin turns negative. In the CI run on 83c62cf, at slow with chwire = 2, the bandwidth falls
+from 7.78 to 7.71 GHz and the supply rejection from 33.1 to 32.5 dB, while the eye stays at 222.9 mV
+and 0.981 UI and the lane and the jitter case make no error. On the former front end (`make wire2x`
+on commit 92dee81) the fast sampling margin fell from 0.309 to 0.302 UI, and the logic bench at typ
+failed 4 of its 15 cases instead of 1, because the model's lock point moved by a third of a code and
+the two wrap cases and the latency case then missed by a fraction of a step.
 
 ### CPU time
 
 | Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
 |---|---|---|
-| flow | 1 | 30.3 (16.8 minutes on two threads) |
-| constraints | 1, and 1 more under the planted derate fault | 0.30, and 0.26 under the fault (by hand with `signoff sim` on the tree of commit 17a3337, a synthesis and two timing runs) |
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.5 to 3.6, the logic's bring-up 0.1 to 0.2, the transistor lane 3.8 to 5.2 (1.23 to 1.71 CPU s a bit, the most at fast at its 1.5 ps step) |
-| mismatch_lane | 1 | 7.6, of which 2.6 in the model stage |
-| model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | model stage 2.5 to 3.5, then the jitter case 0.5 to 0.6 |
-| offset | 1 | 13.6 |
-| logic | 1 | 3.7, of which 3.1 in its model stage |
-| clock | 3 | 3.1 to 4.6 |
-| pi_cross | 3 | 2.2 to 2.3 at typ and slow with the demux, 0.7 at fast without it |
-| loops | 3 | under 1 |
-| headroom | 1 | under 0.1 (one operating point; 3.3 to 4.8 CPU s a run by hand on commit aa5954c) |
-| supply_stages | 1 | 2.7 in the CI run on ab800da (151 AC runs of about 1 CPU s; 2.6 and 2.3 minutes by hand on a quiet machine, commit 852027a) |
-| psrr, pi, demux, afe, supply, reset, planted TIA fault | 15 | not timed per run |
+| flow | 1 | 31.9 (17.9 minutes on two threads) |
+| constraints | 1, and 1 more under the planted derate fault | 0.22, and 0.29 under the fault (a synthesis and two timing runs) |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.8 to 4.1, the logic's bring-up 0.2 to 0.3, the transistor lane 4.5 to 6.1 (1.47 to 2.01 CPU s a bit, the most at fast at its 1.5 ps step) |
+| mismatch_lane | 1 | 9.2, of which 3.1 in the model stage |
+| model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | model stage 2.9 to 3.6, then the jitter case 0.7 to 0.8 (3.4 to 3.9 and 0.7 to 0.8 under the faults) |
+| offset | 1 | 15.2 |
+| logic | 1 | 3.9, of which 3.1 in its model stage |
+| clock | 3 | 3.8 to 5.3 |
+| pi_cross | 3 | 2.7 to 2.8 at typ and slow with the demux, 0.8 at fast without it |
+| loops | 3 | 0.8 to 1.2 |
+| supply_stages | 1 | 4.6 (152 AC runs of 1 to 3 CPU s) |
+| psrr | 4 | 1.0 to 1.3 (sum of its AC runs) |
+| headroom | 1 | under 0.1 (one operating point of 2 CPU s) |
+| pi, demux, afe, supply, reset | 12 | not timed per run |
 
-These are the figures of the CI run on commit 93a3ff7, where the detector-sign fault still reran the
-logic bench (3.5 CPU minutes) instead of the model bench at three corners. With eight runs at a
-time, on commit da17440, each run's CPU seconds had swelled up to 2.5 times against a machine with
-few runs on it. Four at a time keep the whole run to 179.0 CPU minutes, within the 200 that lets a
-2-core machine finish in 100 minutes.
+These are the figures of the CI run on commit 83c62cf, which took 195.0 CPU minutes in all, 43.1
+minutes in its spec part and 13.5 in its faults part. The planted TIA fault did not run in it,
+because its patch failed. With eight runs at a time, on commit da17440, each run's CPU seconds had
+swelled up to 2.5 times against a machine with few runs on it. Four at a time keep the whole run
+within the 200 CPU minutes that let a 2-core machine finish in 100 minutes.
 
 ## Blocks
 
