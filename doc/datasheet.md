@@ -868,17 +868,17 @@ Each row judges the figure below, which the named bench prints.
 ## Doubled wire loads
 
 With nothing drawn, the Cherry-Hooper stages are the blocks most sensitive to parasitics, so every
-wire load on their nets and routes can be doubled (chwire = 2). In the CI run on f324828 at slow with
-doubled loads the transimpedance stayed at 69.4 dBΩ, the bandwidth fell from 7.70 to 7.67 GHz, the
-peaking stayed at 0 dB, and the lane made no error in 127 bits with an eye of 215.2 mV and 0.975 UI.
-The jitter case made no error, and supply rejection stayed at 18.6 dB. Each margin's movement with
+wire load on their nets and routes can be doubled (chwire = 2). In the CI run on 83c62cf at slow with
+doubled loads the transimpedance stayed at 69.4 dBΩ, the bandwidth fell from 7.78 to 7.71 GHz, the
+peaking stayed at 0 dB, and the lane made no error in 127 bits with an eye of 222.9 mV and 0.981 UI.
+The jitter case made no error, and supply rejection fell from 33.1 to 32.5 dB. Each margin's movement with
 the wire load is plotted in `doc/wire_margin.png`.
 
 ![Margins against the Cherry-Hooper wire load](wire_margin.png)
 
 Every bench whose netlist holds these loads was also rerun with them doubled at each corner at
-which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, compared with the CI run on
-f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that lose most are below.
+which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, the former front end, compared
+with the CI run on f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that lose most are below.
 
 | Row | Corner | 1x | 2x | Limit |
 |---|---|---|---|---|
@@ -896,8 +896,8 @@ a step.
 
 ## Headroom at 0.635 V
 
-The lowest die supply in the lane at slow was 0.639 V with the 35 mVpp aggressor and 0.616 V with
-70 mVpp (CI run on f324828). The dumrx architecture (section Budgets) asks every stack to stay in
+The lowest die supply in the lane at slow was 0.638 V with the 35 mVpp aggressor and 0.613 V with
+70 mVpp (CI run on 83c62cf). The dumrx architecture (section Budgets) asks every stack to stay in
 saturation at about 0.635 V at slow, with the full signal swing.
 
 The headroom bench holds the die at the board supply less 30 mV (0.635 V at slow), puts the
@@ -975,17 +975,17 @@ from the flow's own timer.
 
 ngspice's devices are noiseless in transient. The transistor lane judges 127 bits, so its 0 errors
 show that the eye is open and prove no error rate. Error rates, the sensitivity and the bathtub come
-from the bit-level model. The model takes the slicer-input noise integrated to 100 GHz (17.7, 15.2
-and 16.9 mV rms at typ, slow and fast, or 4.49, 5.14 and 4.20 µA rms at the input, in the CI run on
-f324828) and 0.5 ps rms of stated clock jitter. That noise is an upper bound, because the slicer's
-aperture filters part of what lies above 20 GHz, so the sensitivity (65.1, 86.4 and 58.8 µApp at
+from the bit-level model. The model takes the slicer-input noise integrated to 100 GHz (11.1, 9.0
+and 11.2 mV rms at typ, slow and fast, or 3.04, 3.06 and 3.13 µA rms at the input, in the CI run on
+83c62cf) and 0.5 ps rms of stated clock jitter. That noise is an upper bound, because the slicer's
+aperture filters part of what lies above 20 GHz, so the sensitivity (43.4, 47.8 and 43.8 µApp at
 1e-12 against the 45 µApp stretch row) and the jitter case's margin are pessimistic. The model
-agrees with the transistors within 5.7% on eye height and 1.9% on eye width in the same run.
+agrees with the transistors within 10.0% on eye height and 2.5% on eye width in the same run.
 
-These rows are unmet and pending, each with its best figure in the table above: supply rejection
-and the nominal supply gain, the chain's compression at typ and fast, the jitter case's timing
-margin, the front end's modulus margin (set by the gain stages' constant-gm references), the logic
-bench's dither case and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
+These rows are unmet and pending, each with its best figure in the table above: the first two gain
+stages' own and cumulative shares of the per-block supply budget and the slicer input's share (the
+psrr row itself is met), the chain's compression at typ and fast, the jitter case's timing margin
+at typ and fast, the logic bench's dither case and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
 bits at any corner.
 
 The specification's ranges also allow corners that cross the process against the resistors and
