@@ -384,7 +384,7 @@ mean of g1 and g2 at the input common mode, because the trim pair's gain follows
 exponentially. The latch devices have eight fins to hold the slicer's own offset near 7 mV sigma.
 
 The calibration searches the trims on the slicers themselves. In the offset bench of the CI run on
-f324828 the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
+83c62cf the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
 row. The untrimmed offsets reach 68.7 mV, mostly from the front end's own mismatch amplified by the
 chain (offset bench on commit 170a8be), which is about a quarter of the data slicers' trim range.
 
@@ -392,10 +392,10 @@ The error slicer needs about twice the range, because its code is its trim plus 
 half the slicer-input swing. Its trim pair is four times wider and its loads a quarter larger, which
 gives at least ±480 mV at every corner against about ±250 mV for the data slicers.
 
-| Trim step at mid-scale, model stage of the CI run on f324828 | typ | slow | fast |
+| Trim step at mid-scale, model stage of the CI run on 83c62cf | typ | slow | fast |
 |---|---|---|---|
 | Data slicer, mV a code | 2.27 | 1.82 | 2.04 |
-| Error slicer, mV a code | 7.61 | 5.65 | 6.92 |
+| Error slicer, mV a code | 7.77 | 5.65 | 7.08 |
 
 The error slicer's DAC is compressed (about 10 mV a code near mid-scale and 4 mV near the ends at
 typ). At slow the data slicers' step falls when the input common mode rises above 0.45 V, because
@@ -431,7 +431,7 @@ changes only while its axis carries no cell. Where a step empties an axis, the c
 rising edge of word_clk and the sign half a word clock later. Where a step puts a cell on an empty
 axis whose sign must change, the sign changes first and the cell follows on the next rising edge.
 A skew between the sign lines and the cell lines therefore cannot put a cell on the wrong sign. In
-the CI run on f324828 the INL was 0.056, 0.050 and 0.032 UI at typ, slow and fast, and every clk0
+the CI run on 83c62cf the INL was 0.056, 0.050 and 0.032 UI at typ, slow and fast, and every clk0
 period across the quadrant crossings lay within 314.1 to 325.3 ps.
 
 ### Clock buffers
@@ -443,7 +443,7 @@ trip point by 20 kΩ turns that current into a voltage. A weak cross-coupled pai
 switch where the two sides cross, and 16-fin drivers give edges of about 7 ps at slow. The first
 buffers were AC-coupled and self-biased, and their trip point followed the supply while their input
 bias lagged by the 1.8 ns coupling, so clk0 moved 0.61 UI pp at slow with the aggressor. The
-DC-coupled buffer moves it 0.081 UI pp at slow (clock bench, CI run on f324828).
+DC-coupled buffer moves it 0.081 UI pp at slow (clock bench, CI run on 83c62cf).
 
 ### Demux
 
@@ -472,7 +472,7 @@ The package inductance and an ideal 100 pF would resonate near 500 MHz with a Q 
 the decap is therefore 94 pF in series with 3.3 Ω, about the square root of L over C, and 6 pF without
 series resistance serves the clock buffers' edges. More than about 10 pF of undamped capacitance
 brings the peak gain from board to die back above 1.5 at fast. The gain is 1.36, 1.27 and 1.48 at
-typ, slow and fast (supply bench, CI run on f324828).
+typ, slow and fast (supply bench, CI run on 83c62cf).
 
 ### Logic
 
@@ -493,7 +493,7 @@ differ votes, and an error bit equal to the previous bit marks an early clock an
 later. The proportional path adds 1/16 of a step a vote by default, so that its gain times the
 latency plus one stays below one step and the code does not limit-cycle. The integral path covers
 ±300 ppm, and the phase moves by one code step a word at most. The logic bench measured 2 words from the
-sample to the interpolator code (CI run on f324828). code_mean, which the transistor lane takes, is
+sample to the interpolator code (CI run on 83c62cf). code_mean, which the transistor lane takes, is
 the latest code plus the mean of the last 64 codes' offsets from it, so it stays correct when the
 code dithers across 63 and 0.
 
@@ -532,8 +532,8 @@ five slicers are calibrated in parallel, MSB first from 128, each decision count
 2^(4 + words_shift) words. The bias wait covers the references' start-up, which settles within
 1.25 µs at every corner in the loop bench's transient (runs on commit 170a8be). The CDR holds the
 interpolators at the start code until state 4. The PRBS checker searches until state 5 and locks
-after eight clean words. In the CI run on f324828 the logic brought the model up to tracking in
-2757, 2779 and 2762 words (about 7.1 µs) at typ, slow and fast.
+after eight clean words. In the CI run on 83c62cf the logic brought the model up to tracking in
+2763, 2815 and 3092 words (about 7.1 to 7.9 µs) at typ, slow and fast.
 
 If bring-up goes wrong, the STATUS register shows it as follows.
 
