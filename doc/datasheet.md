@@ -878,7 +878,8 @@ the wire load is plotted in `doc/wire_margin.png`.
 
 Every bench whose netlist holds these loads was also rerun with them doubled at each corner at
 which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, the former front end, compared
-with the CI run on f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that lose most are below.
+with the CI run on f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that
+lose most are below.
 
 | Row | Corner | 1x | 2x | Limit |
 |---|---|---|---|---|
