@@ -384,7 +384,7 @@ mean of g1 and g2 at the input common mode, because the trim pair's gain follows
 exponentially. The latch devices have eight fins to hold the slicer's own offset near 7 mV sigma.
 
 The calibration searches the trims on the slicers themselves. In the offset bench of the CI run on
-f324828 the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
+83c62cf the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
 row. The untrimmed offsets reach 68.7 mV, mostly from the front end's own mismatch amplified by the
 chain (offset bench on commit 170a8be), which is about a quarter of the data slicers' trim range.
 
@@ -392,10 +392,10 @@ The error slicer needs about twice the range, because its code is its trim plus 
 half the slicer-input swing. Its trim pair is four times wider and its loads a quarter larger, which
 gives at least ±480 mV at every corner against about ±250 mV for the data slicers.
 
-| Trim step at mid-scale, model stage of the CI run on f324828 | typ | slow | fast |
+| Trim step at mid-scale, model stage of the CI run on 83c62cf | typ | slow | fast |
 |---|---|---|---|
 | Data slicer, mV a code | 2.27 | 1.82 | 2.04 |
-| Error slicer, mV a code | 7.61 | 5.65 | 6.92 |
+| Error slicer, mV a code | 7.77 | 5.65 | 7.08 |
 
 The error slicer's DAC is compressed (about 10 mV a code near mid-scale and 4 mV near the ends at
 typ). At slow the data slicers' step falls when the input common mode rises above 0.45 V, because
@@ -431,7 +431,7 @@ changes only while its axis carries no cell. Where a step empties an axis, the c
 rising edge of word_clk and the sign half a word clock later. Where a step puts a cell on an empty
 axis whose sign must change, the sign changes first and the cell follows on the next rising edge.
 A skew between the sign lines and the cell lines therefore cannot put a cell on the wrong sign. In
-the CI run on f324828 the INL was 0.056, 0.050 and 0.032 UI at typ, slow and fast, and every clk0
+the CI run on 83c62cf the INL was 0.056, 0.050 and 0.032 UI at typ, slow and fast, and every clk0
 period across the quadrant crossings lay within 314.1 to 325.3 ps.
 
 ### Clock buffers
@@ -443,7 +443,7 @@ trip point by 20 kΩ turns that current into a voltage. A weak cross-coupled pai
 switch where the two sides cross, and 16-fin drivers give edges of about 7 ps at slow. The first
 buffers were AC-coupled and self-biased, and their trip point followed the supply while their input
 bias lagged by the 1.8 ns coupling, so clk0 moved 0.61 UI pp at slow with the aggressor. The
-DC-coupled buffer moves it 0.081 UI pp at slow (clock bench, CI run on f324828).
+DC-coupled buffer moves it 0.081 UI pp at slow (clock bench, CI run on 83c62cf).
 
 ### Demux
 
@@ -472,7 +472,7 @@ The package inductance and an ideal 100 pF would resonate near 500 MHz with a Q 
 the decap is therefore 94 pF in series with 3.3 Ω, about the square root of L over C, and 6 pF without
 series resistance serves the clock buffers' edges. More than about 10 pF of undamped capacitance
 brings the peak gain from board to die back above 1.5 at fast. The gain is 1.36, 1.27 and 1.48 at
-typ, slow and fast (supply bench, CI run on f324828).
+typ, slow and fast (supply bench, CI run on 83c62cf).
 
 ### Logic
 
@@ -493,7 +493,7 @@ differ votes, and an error bit equal to the previous bit marks an early clock an
 later. The proportional path adds 1/16 of a step a vote by default, so that its gain times the
 latency plus one stays below one step and the code does not limit-cycle. The integral path covers
 ±300 ppm, and the phase moves by one code step a word at most. The logic bench measured 2 words from the
-sample to the interpolator code (CI run on f324828). code_mean, which the transistor lane takes, is
+sample to the interpolator code (CI run on 83c62cf). code_mean, which the transistor lane takes, is
 the latest code plus the mean of the last 64 codes' offsets from it, so it stays correct when the
 code dithers across 63 and 0.
 
@@ -532,8 +532,8 @@ five slicers are calibrated in parallel, MSB first from 128, each decision count
 2^(4 + words_shift) words. The bias wait covers the references' start-up, which settles within
 1.25 µs at every corner in the loop bench's transient (runs on commit 170a8be). The CDR holds the
 interpolators at the start code until state 4. The PRBS checker searches until state 5 and locks
-after eight clean words. In the CI run on f324828 the logic brought the model up to tracking in
-2757, 2779 and 2762 words (about 7.1 µs) at typ, slow and fast.
+after eight clean words. In the CI run on 83c62cf the logic brought the model up to tracking in
+2763, 2815 and 3092 words (about 7.1 to 7.9 µs) at typ, slow and fast.
 
 If bring-up goes wrong, the STATUS register shows it as follows.
 
@@ -571,9 +571,9 @@ nothing and are listed with their figures, met or not. A row that stands in `sig
 marked pending with the first clause of its reason there.
 
 <!-- results table begins: generated by dumrx/datasheet.py, edit nothing up to the end marker -->
-The tables below were generated by `make datasheet` (`dumrx/datasheet.py`) from the CI run on commit ab800da.
-They hold 180 figures, one for every row at every corner that the row is judged at. 151 meet
-their limit, 29 miss it (7 of them on stretch rows), and 0 have no
+The tables below were generated by `make datasheet` (`dumrx/datasheet.py`) from the CI run on commit 83c62cf.
+They hold 183 figures, one for every row at every corner that the row is judged at. 169 meet
+their limit, 14 miss it (3 of them on stretch rows), and 0 have no
 figure. The margin is the figure's distance inside its limit in the row's unit, negative outside
 it, and for a row with two bounds the distance to the nearer one.
 
@@ -592,12 +592,12 @@ it, and for a row with two bounds the distance to the nearer one.
 | `supply_noise` | typ | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
 | `supply_noise` | slow | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
 | `supply_noise` | fast | 35 | at least 35 | 0 | mVpp | met | transistors, lane bench |
-| `eye_height` | slow | 216.3 | at least 100 | 116.3 | mVppd | met | transistors, lane bench |
-| `eye_width` | slow | 0.975 | at least 0.55 | 0.425 | UI | met | transistors, lane bench |
-| `transimpedance` | slow | 69.43 | at least 66 | 3.434 | dBohm | met | transistors, afe bench |
-| `bandwidth` | slow | 7.698 | at least 6.5 | 1.198 | GHz | met | transistors, afe bench |
+| `eye_height` | slow | 222.9 | at least 100 | 122.9 | mVppd | met | transistors, lane bench |
+| `eye_width` | slow | 0.9812 | at least 0.55 | 0.4312 | UI | met | transistors, lane bench |
+| `transimpedance` | slow | 69.41 | at least 66 | 3.412 | dBohm | met | transistors, afe bench |
+| `bandwidth` | slow | 7.777 | at least 6.5 | 1.277 | GHz | met | transistors, afe bench |
 | `peaking` | slow | 0 | at most 1.5 | 1.5 | dB | met | transistors, afe bench |
-| `psrr` | slow | 18.62 | at least 30 | -11.38 | dB | missed, pending: 18.6 dB at slow against 30 dB | transistors, psrr bench |
+| `psrr` | slow | 33.06 | at least 30 | 3.059 | dB | met | transistors, psrr bench |
 | `psrr_samples` | slow | 30 | at least 30 | 0 | samples | met | transistors, psrr bench |
 | `offset` | slow | 2.5 | at most 8 | 5.5 | mV | met | transistors, offset bench |
 | `offset_samples` | slow | 20 | at least 20 | 0 | samples | met | transistors, offset bench |
@@ -610,12 +610,12 @@ it, and for a row with two bounds the distance to the nearer one.
 | `jtol_bits` | typ | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
 | `jtol_bits` | slow | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
 | `jtol_bits` | fast | 1000000 | at least 1000000 | 0 | bits | met | RTL on the model, model bench |
-| `energy` | typ | 0.8569 | at most 1.8 | 0.9431 | pJ/bit | met | transistors, lane bench |
-| `model_eye_height` | typ | 0.3528 | at most 20 | 19.65 | % | met | model against transistors, lane bench |
-| `model_eye_height` | slow | 5.743 | at most 20 | 14.26 | % | met | model against transistors, lane bench |
-| `model_eye_height` | fast | 0.7111 | at most 20 | 19.29 | % | met | model against transistors, lane bench |
-| `model_eye_width` | typ | 1.899 | at most 20 | 18.1 | % | met | model against transistors, lane bench |
-| `model_eye_width` | slow | 1.923 | at most 20 | 18.08 | % | met | model against transistors, lane bench |
+| `energy` | typ | 0.7938 | at most 1.8 | 1.006 | pJ/bit | met | transistors, lane bench |
+| `model_eye_height` | typ | 5.698 | at most 20 | 14.3 | % | met | model against transistors, lane bench |
+| `model_eye_height` | slow | 6.959 | at most 20 | 13.04 | % | met | model against transistors, lane bench |
+| `model_eye_height` | fast | 10.02 | at most 20 | 9.982 | % | met | model against transistors, lane bench |
+| `model_eye_width` | typ | 1.274 | at most 20 | 18.73 | % | met | model against transistors, lane bench |
+| `model_eye_width` | slow | 2.548 | at most 20 | 17.45 | % | met | model against transistors, lane bench |
 | `model_eye_width` | fast | 1.266 | at most 20 | 18.73 | % | met | model against transistors, lane bench |
 | `logic_failures` | typ | 1 | at most 0 | -1 | cases | missed, pending: 1 of 15 cases misses in the logic bench at typ (CI run on 9200648) | RTL on the model, logic bench |
 | `logic_cases` | typ | 15 | at least 5 | 10 | cases | met | RTL on the model, logic bench |
@@ -627,43 +627,43 @@ it, and for a row with two bounds the distance to the nearer one.
 | `flow_hold_fast` | typ | 0.00448 | at least 0 | 0.00448 | ns | met | routed logic, flow bench |
 | `flow_drc` | typ | 0 | at most 0 | 0 | violations | met | routed logic, flow bench |
 | `flow_derate` | typ | 5 | at least 5 | 0 | % | met | routed logic, flow bench |
-| `sensitivity` | typ | 65.12 | at most 45 | -20.12 | uApp | stretch missed | model, model bench |
-| `sensitivity` | slow | 86.43 | at most 45 | -41.43 | uApp | stretch missed | model, model bench |
-| `sensitivity` | fast | 58.79 | at most 45 | -13.79 | uApp | stretch missed | model, model bench |
+| `sensitivity` | typ | 43.35 | at most 45 | 1.645 | uApp | stretch met | model, model bench |
+| `sensitivity` | slow | 47.83 | at most 45 | -2.833 | uApp | stretch missed | model, model bench |
+| `sensitivity` | fast | 43.76 | at most 45 | 1.242 | uApp | stretch met | model, model bench |
 | `prbs_noise70` | typ, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
 | `prbs_noise70` | slow, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
 | `prbs_noise70` | fast, aggr_mvpp = 70 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
-| `eye_height_every_corner` | typ | 319.6 | at least 100 | 219.6 | mVppd | stretch met | transistors, lane bench |
-| `eye_height_every_corner` | slow | 216.3 | at least 100 | 116.3 | mVppd | stretch met | transistors, lane bench |
-| `eye_height_every_corner` | fast | 294.8 | at least 100 | 194.8 | mVppd | stretch met | transistors, lane bench |
-| `eye_width_every_corner` | typ | 0.9875 | at least 0.55 | 0.4375 | UI | stretch met | transistors, lane bench |
-| `eye_width_every_corner` | slow | 0.975 | at least 0.55 | 0.425 | UI | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | typ | 282.4 | at least 100 | 182.4 | mVppd | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | slow | 222.9 | at least 100 | 122.9 | mVppd | stretch met | transistors, lane bench |
+| `eye_height_every_corner` | fast | 243.1 | at least 100 | 143.1 | mVppd | stretch met | transistors, lane bench |
+| `eye_width_every_corner` | typ | 0.9812 | at least 0.55 | 0.4312 | UI | stretch met | transistors, lane bench |
+| `eye_width_every_corner` | slow | 0.9812 | at least 0.55 | 0.4312 | UI | stretch met | transistors, lane bench |
 | `eye_width_every_corner` | fast | 0.9875 | at least 0.55 | 0.4375 | UI | stretch met | transistors, lane bench |
-| `transimpedance_every_corner` | typ | 71.9 | at least 66 | 5.897 | dBohm | stretch met | transistors, afe bench |
-| `transimpedance_every_corner` | slow | 69.43 | at least 66 | 3.434 | dBohm | stretch met | transistors, afe bench |
-| `transimpedance_every_corner` | fast | 72.11 | at least 66 | 6.105 | dBohm | stretch met | transistors, afe bench |
-| `bandwidth_every_corner` | typ | 17 | at least 6.5 | 10.5 | GHz | stretch met | transistors, afe bench |
-| `bandwidth_every_corner` | slow | 7.698 | at least 6.5 | 1.198 | GHz | stretch met | transistors, afe bench |
-| `bandwidth_every_corner` | fast | 23.04 | at least 6.5 | 16.54 | GHz | stretch met | transistors, afe bench |
+| `transimpedance_every_corner` | typ | 71.27 | at least 66 | 5.272 | dBohm | stretch met | transistors, afe bench |
+| `transimpedance_every_corner` | slow | 69.41 | at least 66 | 3.412 | dBohm | stretch met | transistors, afe bench |
+| `transimpedance_every_corner` | fast | 71.11 | at least 66 | 5.115 | dBohm | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | typ | 10.34 | at least 6.5 | 3.842 | GHz | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | slow | 7.777 | at least 6.5 | 1.277 | GHz | stretch met | transistors, afe bench |
+| `bandwidth_every_corner` | fast | 13.84 | at least 6.5 | 7.344 | GHz | stretch met | transistors, afe bench |
 | `peaking_every_corner` | typ | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
 | `peaking_every_corner` | slow | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
-| `peaking_every_corner` | fast | 0.9643 | at most 1.5 | 0.5357 | dB | stretch met | transistors, afe bench |
-| `psrr_every_corner` | typ | 19.79 | at least 30 | -10.21 | dB | stretch missed | transistors, psrr bench |
-| `psrr_every_corner` | slow | 18.62 | at least 30 | -11.38 | dB | stretch missed | transistors, psrr bench |
-| `psrr_every_corner` | fast | 16.53 | at least 30 | -13.47 | dB | stretch missed | transistors, psrr bench |
+| `peaking_every_corner` | fast | 0.2281 | at most 1.5 | 1.272 | dB | stretch met | transistors, afe bench |
+| `psrr_every_corner` | typ | 26.77 | at least 30 | -3.227 | dB | stretch missed | transistors, psrr bench |
+| `psrr_every_corner` | slow | 33.06 | at least 30 | 3.059 | dB | stretch met | transistors, psrr bench |
+| `psrr_every_corner` | fast | 23.31 | at least 30 | -6.693 | dB | stretch missed | transistors, psrr bench |
 | `pi_inl_every_corner` | typ | 0.05592 | at most 0.15 | 0.09408 | UI | stretch met | transistors, pi bench |
 | `pi_inl_every_corner` | slow | 0.05049 | at most 0.15 | 0.09951 | UI | stretch met | transistors, pi bench |
 | `pi_inl_every_corner` | fast | 0.03179 | at most 0.15 | 0.1182 | UI | stretch met | transistors, pi bench |
-| `energy_every_corner` | typ | 0.8569 | at most 1.8 | 0.9431 | pJ/bit | stretch met | transistors, lane bench |
-| `energy_every_corner` | slow | 0.7094 | at most 1.8 | 1.091 | pJ/bit | stretch met | transistors, lane bench |
-| `energy_every_corner` | fast | 1.088 | at most 1.8 | 0.7122 | pJ/bit | stretch met | transistors, lane bench |
-| `ch_wire2x_transimpedance` | slow, chwire = 2 | 69.43 | at least 66 | 3.434 | dBohm | stretch met | transistors, afe bench |
-| `ch_wire2x_bandwidth` | slow, chwire = 2 | 7.666 | at least 6.5 | 1.166 | GHz | stretch met | transistors, afe bench |
+| `energy_every_corner` | typ | 0.7938 | at most 1.8 | 1.006 | pJ/bit | stretch met | transistors, lane bench |
+| `energy_every_corner` | slow | 0.7171 | at most 1.8 | 1.083 | pJ/bit | stretch met | transistors, lane bench |
+| `energy_every_corner` | fast | 0.9345 | at most 1.8 | 0.8655 | pJ/bit | stretch met | transistors, lane bench |
+| `ch_wire2x_transimpedance` | slow, chwire = 2 | 69.41 | at least 66 | 3.412 | dBohm | stretch met | transistors, afe bench |
+| `ch_wire2x_bandwidth` | slow, chwire = 2 | 7.712 | at least 6.5 | 1.212 | GHz | stretch met | transistors, afe bench |
 | `ch_wire2x_peaking` | slow, chwire = 2 | 0 | at most 1.5 | 1.5 | dB | stretch met | transistors, afe bench |
-| `ch_wire2x_psrr` | slow, chwire = 2 | 18.61 | at least 30 | -11.39 | dB | stretch missed | transistors, psrr bench |
+| `ch_wire2x_psrr` | slow, chwire = 2 | 32.53 | at least 30 | 2.531 | dB | stretch met | transistors, psrr bench |
 | `ch_wire2x_prbs` | slow, chwire = 2 | 0 | at most 0 | 0 | bits | stretch met | transistors, lane bench |
-| `ch_wire2x_eye_height` | slow, chwire = 2 | 215.2 | at least 100 | 115.2 | mVppd | stretch met | transistors, lane bench |
-| `ch_wire2x_eye_width` | slow, chwire = 2 | 0.975 | at least 0.55 | 0.425 | UI | stretch met | transistors, lane bench |
+| `ch_wire2x_eye_height` | slow, chwire = 2 | 222.9 | at least 100 | 122.9 | mVppd | stretch met | transistors, lane bench |
+| `ch_wire2x_eye_width` | slow, chwire = 2 | 0.9812 | at least 0.55 | 0.4312 | UI | stretch met | transistors, lane bench |
 | `ch_wire2x_jtol` | slow, chwire = 2 | 0 | at most 0 | 0 | bits | stretch met | RTL on the model, model bench |
 | `demux_order` | typ | 0 | at most 0 | 0 | bits | met | transistors, demux bench |
 | `demux_checked` | typ | 120 | at least 80 | 40 | bits | met | transistors, demux bench |
@@ -713,52 +713,55 @@ it, and for a row with two bounds the distance to the nearer one.
 | `supply_gain_every_corner` | slow | 1.273 | at most 1.5 | 0.2272 |  | met | transistors, supply bench |
 | `supply_gain_every_corner` | fast | 1.479 | at most 1.5 | 0.0209 |  | met | transistors, supply bench |
 | `supply_stages_samples` | slow | 30 | at least 30 | 0 | samples | met | transistors, supply_stages bench |
-| `supply_tia_own` | slow | -48.65 | at most -69 | -20.35 | dB | missed, pending: -48.7 dB at slow against -69 (seed 9, 6 GHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_tia_total` | slow | -48.67 | at most -69 | -20.33 | dB | missed, pending: -48.7 dB at slow against -69 (seed 9, 6 GHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage1_own` | slow | -48.07 | at most -60 | -11.93 | dB | missed, pending: -48.1 dB at slow against -60 (seed 22, 6 GHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage1_total` | slow | -42.04 | at most -54 | -11.96 | dB | missed, pending: -42.0 dB at slow against -54 (seed 9, 6 GHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage2_own` | slow | -41.1 | at most -58 | -16.9 | dB | missed, pending: -41.1 dB at slow against -58 (seed 28, 10 MHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage2_total` | slow | -30.93 | at most -44 | -13.07 | dB | missed, pending: -30.9 dB at slow against -44 (seed 10, 6 GHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage3_own` | slow | -40.02 | at most -50 | -9.979 | dB | missed, pending: -40.0 dB at slow against -50 (seed 8, 10 MHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `supply_stage3_total` | slow | -18.62 | at most -35 | -16.38 | dB | missed, pending: -18.6 dB at slow against -35 (seed 10, 10 MHz) on the per-block supply bench (run on commit 852027a, doc/supply_stages.md) | transistors, supply_stages bench |
-| `modulus_margin` | typ | 0.3905 | at least 0.77 | -0.3795 |  | missed, pending: 0.391 against 0.77 at typ (0.391 at slow, 0.398 at fast, loop bench, CI run on 9200648) | transistors, loops bench |
-| `modulus_margin` | slow | 0.3914 | at least 0.77 | -0.3786 |  | missed, pending: 0.391 against 0.77 at typ (0.391 at slow, 0.398 at fast, loop bench, CI run on 9200648) | transistors, loops bench |
-| `modulus_margin` | fast | 0.3983 | at least 0.77 | -0.3717 |  | missed, pending: 0.391 against 0.77 at typ (0.391 at slow, 0.398 at fast, loop bench, CI run on 9200648) | transistors, loops bench |
+| `supply_tia_own` | slow | -69.56 | at most -69 | 0.5585 | dB | met | transistors, supply_stages bench |
+| `supply_tia_total` | slow | -69.54 | at most -69 | 0.5448 | dB | met | transistors, supply_stages bench |
+| `supply_stage1_own` | slow | -54.15 | at most -60 | -5.849 | dB | missed, pending: -54.2 dB at slow against -60 (seed 1, 10 MHz) on the per-block supply bench (benches by hand with signoff sim on the front end of commit e3be1f8, doc/supply_stages.md) | transistors, supply_stages bench |
+| `supply_stage1_total` | slow | -50.04 | at most -54 | -3.962 | dB | missed, pending: -50.0 dB at slow against -54 (seed 9, 10 MHz) on the per-block supply bench (benches by hand with signoff sim on the front end of commit e3be1f8) | transistors, supply_stages bench |
+| `supply_stage2_own` | slow | -51.28 | at most -58 | -6.724 | dB | missed, pending: -51.3 dB at slow against -58 (seed 6, 6 GHz) on the per-block supply bench (benches by hand with signoff sim on the front end of commit e3be1f8) | transistors, supply_stages bench |
+| `supply_stage2_total` | slow | -41.63 | at most -44 | -2.368 | dB | missed, pending: -41.6 dB at slow against -44 (seed 9, 10 MHz) on the per-block supply bench (benches by hand with signoff sim on the front end of commit e3be1f8) | transistors, supply_stages bench |
+| `supply_stage3_own` | slow | -54.05 | at most -50 | 4.053 | dB | met | transistors, supply_stages bench |
+| `supply_stage3_total` | slow | -33.06 | at most -35 | -1.941 | dB | missed, pending: -33.1 dB at slow against the budget's -35 (seed 9, 10 MHz) on the per-block supply bench (benches by hand with signoff sim on the front end of commit e3be1f8) | transistors, supply_stages bench |
+| `modulus_margin` | typ | 0.7961 | at least 0.77 | 0.02615 |  | met | transistors, loops bench |
+| `modulus_margin` | slow | 0.7965 | at least 0.77 | 0.02654 |  | met | transistors, loops bench |
+| `modulus_margin` | fast | 0.7967 | at least 0.77 | 0.02667 |  | met | transistors, loops bench |
 | `reference_startup` | typ | 1 | at least 0.99, at most 1.01 | 0.01 |  | met | transistors, loops bench |
-| `reference_startup` | slow | 1 | at least 0.99, at most 1.01 | 0.00999 |  | met | transistors, loops bench |
+| `reference_startup` | slow | 1 | at least 0.99, at most 1.01 | 0.01 |  | met | transistors, loops bench |
 | `reference_startup` | fast | 1 | at least 0.99, at most 1.01 | 0.01 |  | met | transistors, loops bench |
-| `reference_startup_transient` | typ | 1.003 | at least 0.99, at most 1.01 | 0.0074 |  | met | transistors, loops bench |
-| `reference_startup_transient` | slow | 1.003 | at least 0.99, at most 1.01 | 0.0069 |  | met | transistors, loops bench |
-| `reference_startup_transient` | fast | 1.002 | at least 0.99, at most 1.01 | 0.00834 |  | met | transistors, loops bench |
-| `startup_output` | typ | 0.0004378 | at most 2 | 2 | mV | met | transistors, loops bench |
-| `startup_output` | slow | 0.001412 | at most 2 | 1.999 | mV | met | transistors, loops bench |
-| `startup_output` | fast | 8.101e-05 | at most 2 | 2 | mV | met | transistors, loops bench |
+| `reference_startup_transient` | typ | 1 | at least 0.99, at most 1.01 | 0.00979 |  | met | transistors, loops bench |
+| `reference_startup_transient` | slow | 1 | at least 0.99, at most 1.01 | 0.00973 |  | met | transistors, loops bench |
+| `reference_startup_transient` | fast | 1 | at least 0.99, at most 1.01 | 0.00987 |  | met | transistors, loops bench |
+| `startup_output` | typ | 0.01827 | at most 2 | 1.982 | mV | met | transistors, loops bench |
+| `startup_output` | slow | 0.01473 | at most 2 | 1.985 | mV | met | transistors, loops bench |
+| `startup_output` | fast | 0.02106 | at most 2 | 1.979 | mV | met | transistors, loops bench |
 | `offset_worst_seed` | slow | 0 | at most 0 | 0 |  | met | transistors, offset bench |
 | `prbs_mismatch` | slow | 0 | at most 0 | 0 | bits | met | transistors, mismatch_lane bench |
 | `prbs_mismatch_bits` | slow | 127 | at least 127 | 0 | bits | met | transistors, mismatch_lane bench |
-| `clock_displacement` | typ | 0.05836 | at most 0.1 | 0.04164 | UI | met | transistors, clock bench |
+| `clock_displacement` | typ | 0.05842 | at most 0.1 | 0.04158 | UI | met | transistors, clock bench |
 | `clock_displacement` | slow | 0.08111 | at most 0.1 | 0.01889 | UI | met | transistors, clock bench |
-| `clock_displacement` | fast | 0.07177 | at most 0.1 | 0.02823 | UI | met | transistors, clock bench |
-| `clock_model_error_pct` | typ | 10.75 | at most 20 | 9.252 | % | met | model, model bench |
-| `clock_model_error_pct` | slow | 7.817 | at most 20 | 12.18 | % | met | model, model bench |
-| `clock_model_error_pct` | fast | 8.768 | at most 20 | 11.23 | % | met | model, model bench |
-| `afe_supply_gain` | typ | -39.51 | at most -45 | -5.486 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
-| `afe_supply_gain` | slow | -38.28 | at most -45 | -6.715 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
-| `afe_supply_gain` | fast | -38.06 | at most -45 | -6.941 | dB | missed, pending: -38.3 dB at slow (-39.5 typ, -38.1 fast) against -45 dB | transistors, afe bench |
-| `compression` | typ | -1.459 | at least -1 | -0.4594 | dB | missed, pending: the chain compresses in its third stage | model, model bench |
-| `compression` | slow | -0.5174 | at least -1 | 0.4826 | dB | met, pending: the chain compresses in its third stage | model, model bench |
-| `compression` | fast | -2.783 | at least -1 | -1.783 | dB | missed, pending: the chain compresses in its third stage | model, model bench |
-| `level_code` | typ | 144 | at least 26, at most 230 | 86 |  | met | model, model bench |
+| `clock_displacement` | fast | 0.07213 | at most 0.1 | 0.02787 | UI | met | transistors, clock bench |
+| `clock_model_error_pct` | typ | 10.91 | at most 20 | 9.088 | % | met | model, model bench |
+| `clock_model_error_pct` | slow | 7.815 | at most 20 | 12.18 | % | met | model, model bench |
+| `clock_model_error_pct` | fast | 8.896 | at most 20 | 11.1 | % | met | model, model bench |
+| `afe_supply_gain` | typ | -53.03 | at most -45 | 8.027 | dB | met | transistors, afe bench |
+| `afe_supply_gain` | slow | -58.64 | at most -45 | 13.64 | dB | met | transistors, afe bench |
+| `afe_supply_gain` | fast | -50.92 | at most -45 | 5.918 | dB | met | transistors, afe bench |
+| `bandwidth_hold_typ` | typ | 10.34 | at most 12 | 1.658 | GHz | met | transistors, afe bench |
+| `bandwidth_hold_fast` | fast | 13.84 | at most 14 | 0.156 | GHz | met | transistors, afe bench |
+| `compression` | typ | -1.598 | at least -1 | -0.5975 | dB | missed, pending: -1.60 dB at typ and -2.65 at fast against -1 dB (-0.78 at slow, met) | model, model bench |
+| `compression` | slow | -0.784 | at least -1 | 0.216 | dB | met, pending: -1.60 dB at typ and -2.65 at fast against -1 dB (-0.78 at slow, met) | model, model bench |
+| `compression` | fast | -2.653 | at least -1 | -1.653 | dB | missed, pending: -1.60 dB at typ and -2.65 at fast against -1 dB (-0.78 at slow, met) | model, model bench |
+| `level_code` | typ | 143 | at least 26, at most 230 | 87 |  | met | model, model bench |
 | `level_code` | slow | 150 | at least 26, at most 230 | 80 |  | met | model, model bench |
-| `level_code` | fast | 145 | at least 26, at most 230 | 85 |  | met | model, model bench |
-| `noise_eye_width` | slow | 0.575 | at least 0.52 | 0.055 | UI | met | model, model bench |
-| `jtol_margin_ui` | typ | 0.02907 | at least 0.03 | -0.0009337 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
-| `jtol_margin_ui` | slow | -0.0829 | at least 0.03 | -0.1129 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
-| `jtol_margin_ui` | fast | -0.05804 | at least 0.03 | -0.08804 | UI | missed, pending: -0.083 UI at slow against 0.03 UI (0.029 typ, -0.058 fast) in the jitter case's 1,000,000 bits on the whole-band noise and the two-tap clock response (CI run on 9200648) | RTL on the model, model bench |
-| `sampling_margin_ui` | typ | 0.4468 | at least 0.25 | 0.1968 | UI | met | transistors, lane bench |
-| `sampling_margin_ui` | slow | 0.3956 | at least 0.25 | 0.1456 | UI | met | transistors, lane bench |
-| `sampling_margin_ui` | fast | 0.3091 | at least 0.25 | 0.05909 | UI | met | transistors, lane bench |
-| `headroom_margin` | slow | -79.19 | at least 0 | -79.19 | mV | missed, pending: -79.2 mV at slow with the die at 0.635 V (headroom bench on commit 03d4534, doc/headroom.md) | transistors, headroom bench |
+| `level_code` | fast | 142 | at least 26, at most 230 | 88 |  | met | model, model bench |
+| `noise_eye_width` | slow | 0.7625 | at least 0.52 | 0.2425 | UI | met | model, model bench |
+| `jtol_margin_ui` | typ | 0.003619 | at least 0.03 | -0.02638 | UI | missed, pending: 0.004 UI at typ and -0.052 at fast against 0.03 UI (0.047 at slow, met) | RTL on the model, model bench |
+| `jtol_margin_ui` | slow | 0.04698 | at least 0.03 | 0.01698 | UI | met, pending: 0.004 UI at typ and -0.052 at fast against 0.03 UI (0.047 at slow, met) | RTL on the model, model bench |
+| `jtol_margin_ui` | fast | -0.05197 | at least 0.03 | -0.08197 | UI | missed, pending: 0.004 UI at typ and -0.052 at fast against 0.03 UI (0.047 at slow, met) | RTL on the model, model bench |
+| `sampling_margin_ui` | typ | 0.3932 | at least 0.25 | 0.1432 | UI | met | transistors, lane bench |
+| `sampling_margin_ui` | slow | 0.4427 | at least 0.25 | 0.1927 | UI | met | transistors, lane bench |
+| `sampling_margin_ui` | fast | 0.3026 | at least 0.25 | 0.0526 | UI | met | transistors, lane bench |
+| `headroom_margin` | slow | -81.68 | at least 0 | -81.68 | mV | missed, pending: -81.7 mV at slow with the die at 0.635 V (-39.2 at typ, +10.2 at fast; benches by hand with signoff sim on the front end of commit e3be1f8, doc/headroom.md) | transistors, headroom bench |
+| `constraints_derate` | typ | 5 | at least 5 | 0 | % | met | synthesised logic, constraints bench |
 
 Each row judges the figure below, which the named bench prints.
 
@@ -851,28 +854,32 @@ Each row judges the figure below, which the named bench prints.
 | `clock_displacement` | clk0 displacement at the d0 slicer from the supply aggressor through the package, code 0 | `clock.displacement_ui_pp` |
 | `clock_model_error_pct` | Model's clk0 displacement pp against the model stage's loaded clock-path run, on the edges held back from the fit | `model.clock_model_error_pct` |
 | `afe_supply_gain` | Nominal gain from the die supply to the differential slicer input, worst from 10 MHz to 6 GHz | `afe.supply_gain_db` |
+| `bandwidth_hold_typ` | Front-end -3 dB bandwidth at typ, held under its ceiling | `afe.bw_ghz` |
+| `bandwidth_hold_fast` | Front-end -3 dB bandwidth at fast, held under its ceiling | `afe.bw_ghz` |
 | `compression` | Large pulse peak over ten times the linear one, negative when the chain compresses | `model.compression_db` |
 | `level_code` | Error slicer's level code, half the linear pulse peak through the compression, with 20% of the half range to spare | `model.level_code` |
 | `noise_eye_width` | Model eye width at the slicer input with the front end's whole-band noise to 100 GHz, an upper bound, at 1e-6 | `model.noise_eye_width_ui` |
 | `jtol_margin_ui` | Jitter case, smallest over the data slicers and both sides of the 1e-6 noise eye's edge less the slicer's extreme phase error | `model.jtol_margin_ui` |
 | `sampling_margin_ui` | Smallest time from a data slicer's sampling instant to the nearest crossing of the slicer input, before or after, over the four data slicers and the judged bits | `lane.sampling_margin_ui` |
 | `headroom_margin` | Smallest saturation margin, vds less vdsat, over the front end, the bias block and the slicers' static stacks, with the die supply at 0.635 V and the photodiode at its mean current | `headroom.margin_min_mv` |
+| `constraints_derate` | On-chip variation derate that the timer holds from the logic's constraints at the slow and fast library corners, smallest | `constraints.derate_pct` |
 <!-- results table ends -->
 
 ## Doubled wire loads
 
 With nothing drawn, the Cherry-Hooper stages are the blocks most sensitive to parasitics, so every
-wire load on their nets and routes can be doubled (chwire = 2). In the CI run on f324828 at slow with
-doubled loads the transimpedance stayed at 69.4 dBΩ, the bandwidth fell from 7.70 to 7.67 GHz, the
-peaking stayed at 0 dB, and the lane made no error in 127 bits with an eye of 215.2 mV and 0.975 UI.
-The jitter case made no error, and supply rejection stayed at 18.6 dB. Each margin's movement with
+wire load on their nets and routes can be doubled (chwire = 2). In the CI run on 83c62cf at slow with
+doubled loads the transimpedance stayed at 69.4 dBΩ, the bandwidth fell from 7.78 to 7.71 GHz, the
+peaking stayed at 0 dB, and the lane made no error in 127 bits with an eye of 222.9 mV and 0.981 UI.
+The jitter case made no error, and supply rejection fell from 33.1 to 32.5 dB. Each margin's movement with
 the wire load is plotted in `doc/wire_margin.png`.
 
 ![Margins against the Cherry-Hooper wire load](wire_margin.png)
 
 Every bench whose netlist holds these loads was also rerun with them doubled at each corner at
-which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, compared with the CI run on
-f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that lose most are below.
+which its rows are judged (`make wire2x`, 21 runs on commit 92dee81, the former front end, compared
+with the CI run on f324828, table in `doc/wire_loads.md`). No margin turns negative. The rows that
+lose most are below.
 
 | Row | Corner | 1x | 2x | Limit |
 |---|---|---|---|---|
@@ -890,8 +897,8 @@ a step.
 
 ## Headroom at 0.635 V
 
-The lowest die supply in the lane at slow was 0.639 V with the 35 mVpp aggressor and 0.616 V with
-70 mVpp (CI run on f324828). The dumrx architecture (section Budgets) asks every stack to stay in
+The lowest die supply in the lane at slow was 0.638 V with the 35 mVpp aggressor and 0.613 V with
+70 mVpp (CI run on 83c62cf). The dumrx architecture (section Budgets) asks every stack to stay in
 saturation at about 0.635 V at slow, with the full signal swing.
 
 The headroom bench holds the die at the board supply less 30 mV (0.635 V at slow), puts the
@@ -969,17 +976,17 @@ from the flow's own timer.
 
 ngspice's devices are noiseless in transient. The transistor lane judges 127 bits, so its 0 errors
 show that the eye is open and prove no error rate. Error rates, the sensitivity and the bathtub come
-from the bit-level model. The model takes the slicer-input noise integrated to 100 GHz (17.7, 15.2
-and 16.9 mV rms at typ, slow and fast, or 4.49, 5.14 and 4.20 µA rms at the input, in the CI run on
-f324828) and 0.5 ps rms of stated clock jitter. That noise is an upper bound, because the slicer's
-aperture filters part of what lies above 20 GHz, so the sensitivity (65.1, 86.4 and 58.8 µApp at
+from the bit-level model. The model takes the slicer-input noise integrated to 100 GHz (11.1, 9.0
+and 11.2 mV rms at typ, slow and fast, or 3.04, 3.06 and 3.13 µA rms at the input, in the CI run on
+83c62cf) and 0.5 ps rms of stated clock jitter. That noise is an upper bound, because the slicer's
+aperture filters part of what lies above 20 GHz, so the sensitivity (43.4, 47.8 and 43.8 µApp at
 1e-12 against the 45 µApp stretch row) and the jitter case's margin are pessimistic. The model
-agrees with the transistors within 5.7% on eye height and 1.9% on eye width in the same run.
+agrees with the transistors within 10.0% on eye height and 2.5% on eye width in the same run.
 
-These rows are unmet and pending, each with its best figure in the table above: supply rejection
-and the nominal supply gain, the chain's compression at typ and fast, the jitter case's timing
-margin, the front end's modulus margin (set by the gain stages' constant-gm references), the logic
-bench's dither case and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
+These rows are unmet and pending, each with its best figure in the table above: the first two gain
+stages' own and cumulative shares of the per-block supply budget and the slicer input's share (the
+psrr row itself is met), the chain's compression at typ and fast, the jitter case's timing margin
+at typ and fast, the logic bench's dither case and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
 bits at any corner.
 
 The specification's ranges also allow corners that cross the process against the resistors and
