@@ -21,6 +21,7 @@ SOURCES = {
     "afe": "transistors",
     "psrr": "transistors",
     "supply_stages": "transistors",
+    "constraints": "synthesised logic",
     "offset": "transistors",
     "pi": "transistors",
     "pi_cross": "transistors",
