@@ -173,16 +173,22 @@ The locked corners pair ss devices with high resistors and capacitors and ff dev
 bench, outside CI, at the four crossings that
 the specification's ranges also allow (ss at 0.665 V and -40 °C, ff at 0.665 V and 100 °C, and each
 process with the passives the other way), and the lane at the two crossings of the passives, with
-the time steps of the locked corner of the same process, and writes `doc/crossed_corners.md`. The
-loop bench was run at the same crossings. These failed:
+the time steps of the locked corner of the same process, and writes `doc/crossed_corners.md`. On the
+redesigned front end (the front end of commit e3be1f8) the main misses are below, and
+`doc/crossed_corners.md` lists every one, the jitter margins and the stretch rows included:
 
 | Crossing | What failed | Where it stands |
 |---|---|---|
-| ss, R -15%, C -10% | transimpedance 57.9 dBΩ against 66, because the pairs' gm rises less than the tails' 1/R current; the model bench made 21 errors in the jitter case, and the lane 0 errors in 127 bits with a 61.8 mV eye against 100 (commit 6b99d9b) | `crossed-gain` in `signoff/pending` |
-| ff, R +15%, C +10% | transimpedance 80.4 dBΩ and 9.5 dB of compression; the model bench made 1200 errors in the jitter case, and the lane 0 errors with a sampling margin of 0.219 UI against 0.25 (commit 6b99d9b) | `crossed-gain` |
-| ss, -40 °C | 2.69 dB of compression in the model bench | the pending compression row |
+| ss, R -15%, C -10% | transimpedance 59.0 dBΩ against 66; the lane 0 errors in 127 bits with a 76.9 mV eye against 100 | `crossed-gain` in `signoff/pending` |
+| ff, R +15%, C +10% | 8.8 dB of compression, and 65,540 errors in the model bench's jitter case; transimpedance 79.0 dBΩ (within 80) and the lane 0 errors with a sampling margin of 0.386 UI | `crossed-gain` and the pending compression row |
+| ss, -40 °C | psrr 22.3 dB, 3.0 dB of compression | stretch-psrr, the pending compression row |
+| ff, 0.665 V, 100 °C | supply to slicer input -43.7 dB against -45 | not a locked corner, listed in `doc/crossed_corners.md` |
+
+Found on the former front end and mended:
+
+| Crossing | What failed | Where it stands |
+|---|---|---|
 | ff, R +15%, C +10% | the demux bench found no operating point | mended with a start from the clocks' state at t = 0, 0 bits out of order at every corner |
-| ss, -40 °C and ff, R and C high | supply to slicer input -34.6 and -29.6 dB, psrr 15.6 dB at ss -40 °C | the pending afe_supply_gain and psrr rows |
 | ss, -40 °C and ff, R and C high | the photodiode source loop's modulus margin 0.762 and 0.746 | mended (Csp doubled), then 0.849 and 0.837 |
 | ss, -40 °C and ff, R and C high | one backward interpolator step | gone with a receiver pair for each interpolator |
 
