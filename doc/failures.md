@@ -378,7 +378,7 @@ Attempt 3 was not taken. It passes on seed 9 by 0.4 dB, the photodiode source fa
 The TIA with its own common-mode control (the third attempt of the note above) and the gain stages with 320-fin input pairs, tails behind a 0.7 MHz low-pass and a feed-forward into the second tail (the third tails attempt) were put together (side branch, commit b33bf94). The per-block supply bench at slow read -69.41 dB at the TIA, -52.9, -52.9 and -55.1 dB in the stages' own conversion and -30.9 dB at the slicer input (seed 9, 10 MHz), and the psrr bench agreed at 30.9 dB. Each stage's output carries 1.02 to 1.05 V of common mode a volt, so the gain came from the quiet TIA and the wider pairs together, neither of which reached the row alone. The model bench then read a compression of -1.79, -3.13 and -4.42 dB at slow, typ and fast (-0.52, -1.46 and -2.78 before), and the lane at fast fell to a sampling margin of 0.247 UI against 0.25, with the eye at 212 mV against 295. A weak-inversion pair's input range scales with the thermal voltage, so at -40 °C the third stage's 320-fin pair limits the largest pulse. Fix: the pairs narrow along the chain, as the next note gives.
 
 ## afe: input pairs of 320, 160 and 80 fins along the chain
-The first stage kept its 320-fin pair, the second took 160 fins with its feedback resistor at 1.4 kΩ and the third went back to 80 fins and 1.8 kΩ (commit f9e0a4d). The slicer input read -31.15 dB at slow (the third stage's own conversion -53.9 dB, still within its -50 dB share), the compression -0.80 dB at slow (met), -1.62 at typ and -2.68 at fast, and the lane met every row at slow and fast (eye 242 and 246 mV, sampling margin 0.427 and 0.284 UI). The bandwidth read 8.76, 11.41 and 14.93 GHz at slow, typ and fast, over the 14 GHz ceiling at fast. Fix: a 13 fF capacitor across the slicer inputs took the fast corner to 13.86 GHz and slow to 7.81 GHz, the lane at fast then read a sampling margin of 0.303 UI (commit c4a6433, benches by hand). Compression at typ and fast remains, since the PTAT tails give the third stage's pair least current at -40 °C; it needs the gain code that the step-8 work brings, or a degenerated third pair.
+The first stage kept its 320-fin pair, the second took 160 fins with its feedback resistor at 1.4 kΩ and the third went back to 80 fins and 1.8 kΩ (commit f9e0a4d). The slicer input read -31.15 dB at slow (the third stage's own conversion -53.9 dB, still within its -50 dB share), the compression -0.80 dB at slow (met), -1.62 at typ and -2.68 at fast, and the lane met every row at slow and fast (eye 242 and 246 mV, sampling margin 0.427 and 0.284 UI). The bandwidth read 8.76, 11.41 and 14.93 GHz at slow, typ and fast, over the 14 GHz ceiling at fast. Fix: a 13 fF capacitor across the slicer inputs took the fast corner to 13.86 GHz and slow to 7.81 GHz, the lane at fast then read a sampling margin of 0.303 UI and the model bench a compression of -1.61 dB at typ (commit c4a6433, benches by hand). Compression at typ and fast remains, since the PTAT tails give the third stage's pair least current at -40 °C; it needs the gain code that the step-8 work brings, or a degenerated third pair.
 
 ## tia: the photodiode bias balance over the corners
 The pad balance resistor was tuned at slow, so on the redesigned TIA the nominal conversion at its output read -75.6 dB at slow but -62.1 dB at typ, and the afe bench's nominal supply gain -52.1, -35.7 and -33.5 dB at slow, typ and fast. Tries, each on a scratch copy of the afe deck and then on the benches (side branch, commit 92c4dd3):
