@@ -404,3 +404,6 @@ At slow and a 0.635 V die each stage's outputs sit 23 to 50 mV under the bias li
 
 ## offset: seed 6's slicer trials stopped with KLU
 On the redesigned front end the offset bench at slow stopped twice in seed 6's trim trials, with a time step too small at the first time point on a data slicer's trim reference node, while the front end's offset for that seed read 12.6 mV about 428.9 mV. The first stop came with the node's starting guess at 0.33 V (trial 7), the second with 0.334 V (trial 3), and the second trial also stopped with no starting guess. A change of 36 uV in the input common mode let the first trial run, so the failure sat on a knife edge of the KLU solver. Both trials ran on ngspice's default solver, which gave the same waveforms as KLU within 0.1 mV on three trials that both finished. Fix: the offset bench's slicer decks use the default solver.
+
+## ch_stage: the third stage's compression at fast
+On the redesigned front end the model bench read -2.65 dB of compression at fast. At -40 °C the third stage's second pair runs out of current: its 359 uA a side against 476 uA of bleed an output leaves M3 at 68 uA during the large pulse. Tries on scratch copies and the benches (side branch, commits 69b1ba2 and 29a4cf1, fourteen bench runs): a larger second tail alone took the tail node 20 mV under saturation at slow, a higher output target or a gain cut left the starved pair, the bleed steered into the second tail made the gain follow (vdd - CM)/R, and a degenerated second pair went into triode. The best form doubles the third stage's PTAT second tail and carries the extra current in pmos load sources whose gates follow vdd above 0.7 MHz, with a 48-fin first pair, 700 Ω loads and a 30-fin feed-forward: -0.49, -0.89 and -1.50 dB at slow, typ and fast, psrr 34.9 dB at slow, 0.49 mW more at typ. Stage 2's output alone already compresses by 0.55 dB at fast, so the third stage cannot reach -1 dB there by itself. It is not taken yet: the lane, offset and clock benches were not run on it, and every stage would carry one-fin copies of the sources.
