@@ -28,7 +28,9 @@ Every figure below was made by one `.ci/run` in a clean clone of commit 83c62cf 
 (`signoff run signoff/lane.toml -j 4`, whole, 8 cores, 22 December 2026). It ended SIGNOFF FAIL and
 took 57.3 minutes and 195.0 CPU minutes (user plus sys). The spec part ended open, with every failed
 row in `signoff/pending`, but the faults check failed, because the planted TIA fault's patch no
-longer applied to the redesigned TIA. The patch was mended in commit 73018a8. The run holds 183
+longer applied to the redesigned TIA. The patch was mended in commit 73018a8, whose `.ci/run` in a
+fresh clone ended SIGNOFF OPEN with all four faults caught, its 78 spec items equal to this run's,
+in 56.7 minutes and 195.2 CPU minutes. The run holds 183
 figures, three more than the CI run on commit ab800da: the bandwidth ceilings at typ and fast
 (bandwidth_hold_typ, bandwidth_hold_fast) and the derate of the new constraints bench
 (constraints_derate). All figures are simulated on the schematic
