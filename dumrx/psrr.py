@@ -9,31 +9,37 @@ from dumrx import lane, mismatch, runner, stimulus
 from dumrx.runner import ROOT, SimulationFailed, progress, report
 
 SEEDS = range(1, 31)
-START = 10e6
+# The row sets no lower end, and the gain is flat below 1 kHz (checked down to 1 Hz), so the sweep
+# starts there.
+START = 1e3
 STOP = 6e9
 POINTS_PER_DECADE = 20
 FRONT_END_BIASES = stimulus.FRONT_END_BIASES
+# clock-path outputs of the bias block, which the front end's benches end in the clock path's input diode
+CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
 
 
 def deck_body(copies, front_end, drive="supply"):
-    """Front end with the sample's devices, the photodiode at its mean current, slicers as load, AC on
-    the die supply, or on the photodiode with drive="photodiode"."""
+    """Front end with the sample's devices, the photodiode at its mean current, the bias block fed by the
+    reference current, slicers as load, all on one die supply, and AC on that supply, or on the
+    photodiode with drive="photodiode"."""
     if drive not in ("supply", "photodiode"):
         raise ValueError(f"no AC drive {drive}")
     supply_ac, photodiode_ac = (1, 0) if drive == "supply" else (0, 1)
-    biases = stimulus.bias_sources("vdd_ref")
+    clock_loads = "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
     return f"""
 .include {copies}
 
-* supplies
-* The slicers and bias sources have their own supplies, as in the front-end bench, so that a
-* supply sweep moves the front end's die supply alone.
+* die supply
+* The front end, its bias block and the slicers share it, as in the lane, so that a supply sweep
+* moves the bias currents with it.
 Vfe vdd 0 dc {{vdd}} ac {supply_ac}
-Vsl vdd_slicer 0 {{vdd}}
-Vref vdd_ref 0 {{vdd}}
 
-* bias currents
-{biases}
+* bias block fed by the reference current, its clock-path outputs ending in the 2-fin diode of
+* clk_rx and pi
+Iref vdd iref {stimulus.REFERENCE_CURRENT:g}
+{lane.BIAS}
+{clock_loads}
 
 * photodiode at the pattern's mean photocurrent, which sets the bias sources' operating point
 {stimulus.idle_photodiode(photodiode_ac)}
@@ -42,7 +48,7 @@ Vref vdd_ref 0 {{vdd}}
 Xafe padp padn outp outn vdd 0 {' '.join(FRONT_END_BIASES)} {front_end}
 
 * slicers and dummies as load, clocks low, trims at mid-scale
-{lane.slicer_loads('outp', 'outn', 'vdd_slicer', '0')}
+{lane.slicer_loads('outp', 'outn', 'vdd', '0')}
 
 .ac dec {POINTS_PER_DECADE} {START:.4g} {STOP:.4g}
 """
@@ -107,6 +113,7 @@ def main():
         print(f"psrr bench failed: {failure}", file=sys.stderr)
         return 1
     report("psrr_db", worst)
+    report("start_hz", START)
     report("samples", len(gains))
     report("psrr_median_db", median)
     return 0

@@ -52,7 +52,7 @@ def peak(frequency, values):
 
 
 def at_ends(frequency, values):
-    """Values at the sweep's first and last points, 10 MHz and 6 GHz."""
+    """Values at the sweep's first and last points, 1 kHz and 6 GHz."""
     psrr.check_span(frequency)
     return float(values[0]), float(values[-1])
 
@@ -80,7 +80,7 @@ def run_sample(corner, netlist, seed, under):
 
 
 def between_taps(table):
-    """Each tap's gain over the tap ahead of it at 10 MHz and 6 GHz, in dB, and the first tap's own level."""
+    """Each tap's gain over the tap ahead of it at 1 kHz and 6 GHz, in dB, and the first tap's own level."""
     gains = {}
     previous = None
     for name, _, _, _ in TAPS:
@@ -159,12 +159,13 @@ def main():
         report(f"{name}_total_db", value)
         report(f"{name}_total_seed", seed)
         report(f"{name}_total_ghz", at / 1e9)
-        report(f"{name}_total_db_at_10mhz", max(low for low, _ in ends[name]))
+        report(f"{name}_total_db_at_1khz", max(low for low, _ in ends[name]))
         report(f"{name}_total_db_at_6ghz", max(high for _, high in ends[name]))
         low, high = gains[name]
         unit = "dbohm" if name == "tia" else "db"
-        report(f"{name}_gain_{unit}_at_10mhz", low)
+        report(f"{name}_gain_{unit}_at_1khz", low)
         report(f"{name}_gain_{unit}_at_6ghz", high)
+    report("start_hz", psrr.START)
     report("samples", len(list(SEEDS)))
     return 0
 

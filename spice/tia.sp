@@ -29,8 +29,13 @@ Rsp2 gsp vdd {140meg*rscale}
 Csp gsp vdd {25p*cscale} $ modulus margin of 0.92 at slow, the source's weak-inversion gm is high
 
 * photodiode sink from padn
-* The sink carries the photocurrent and the supply copy's current.
-Mknc padn ib xkn vss nmos_slvt l=20n nfin=80 $ cascode, sized to share the sink's headroom with Mkn
+* The sink carries the photocurrent and the supply copy's current. Its cascode takes its gate from the
+* bias line through a low-pass, because the bias block's output current follows the die supply, and
+* the ripple on v(ib) moved xkn and so the sink's current in padn alone: -40 dB from the die supply to
+* the slicer input near 10 MHz at slow without mismatch, -58 dB with the filter.
+Rkg ib gknc {1meg*rscale} $ with Ckg, a corner near 80 kHz; the gate draws only leakage
+Ckg gknc vss {2p*cscale}
+Mknc padn gknc xkn vss nmos_slvt l=20n nfin=80 $ cascode, sized to share the sink's headroom with Mkn
 Mkn xkn gkn vss vss nmos_slvt l=20n nfin=64 $ padn near 0.25 V at twice the mean photocurrent
 Rkn1 padn gkn {20meg*rscale}
 Ckn gkn vss {4p*cscale}
@@ -113,6 +118,7 @@ Cw_sc sc vss {0.15f*cscale}
 Cw_xsp xsp vss {0.15f*cscale}
 Cw_gsp gsp vss {0.15f*cscale}
 Cw_xkn xkn vss {0.15f*cscale}
+Cw_gknc gknc vss {0.15f*cscale}
 Cw_xcp xcp vss {0.15f*cscale}
 Cw_ycp ycp vss {0.15f*cscale}
 Cw_xbal xbal vss {0.15f*cscale}

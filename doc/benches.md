@@ -27,8 +27,12 @@ crossing bench's demux follow the corner's process and not its name, so a crosse
 
 The psrr bench draws each transistor's threshold shift from a hash of the seed and the device's
 hierarchical name, with a sigma of 12 mV over the root of its fin count, and gives every instance
-its own copy of its subcircuit (`dumrx/mismatch.py`). The psrr figure is the worst sample's worst
-gain from 10 MHz to 6 GHz.
+its own copy of its subcircuit (`dumrx/mismatch.py`). The front end, its bias block fed by the
+20 uA reference current, and the five slicers and three dummies as load share one die supply, which
+carries 1 V of AC, as in the lane; the photodiode sits at the pattern's mean photocurrent. The psrr
+figure is the worst sample's worst gain from 1 kHz to 6 GHz. The specification's row sets no lower
+end of its band, and the gain is flat below 1 kHz. The per-block supply bench uses the same deck and
+span.
 
 The crossing bench (`dumrx/pi_cross.py`) runs the interpolator bench's clock path with the demux
 on the four phases. For each quadrant boundary it runs the logic's `cdr` with the loop held in

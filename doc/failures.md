@@ -407,3 +407,15 @@ On the redesigned front end the offset bench at slow stopped twice in seed 6's t
 
 ## ch_stage: the third stage's compression at fast
 On the redesigned front end the model bench read -2.65 dB of compression at fast. At -40 °C the third stage's second pair runs out of current: its 359 uA a side against 476 uA of bleed an output leaves M3 at 68 uA during the large pulse. Tries on scratch copies and the benches (side branch, commits 69b1ba2 and 29a4cf1, fourteen bench runs): a larger second tail alone took the tail node 20 mV under saturation at slow, a higher output target or a gain cut left the starved pair, the bleed steered into the second tail made the gain follow (vdd - CM)/R, and a degenerated second pair went into triode. The best form doubles the third stage's PTAT second tail and carries the extra current in pmos load sources whose gates follow vdd above 0.7 MHz, with a 48-fin first pair, 700 Ω loads and a 30-fin feed-forward: -0.49, -0.89 and -1.50 dB at slow, typ and fast, psrr 34.9 dB at slow, 0.49 mW more at typ. Stage 2's output alone already compresses by 0.55 dB at fast, so the third stage cannot reach -1 dB there by itself. It is not taken yet: the lane, offset and clock benches were not run on it, and every stage would carry one-fin copies of the sources.
+
+## psrr: supply rejection below a few MHz
+With its sweep started at 1 kHz and its biases from the bias block on the die supply, the psrr bench read 20.4 dB at slow (seed 25, at 1 kHz; 17 seeds under 30 dB) against the 30 dB row, and 25.9 dB from 1 MHz up (signoff sim on commit e0ff852 with the bench change). Diagnostic decks on the bench's own seed decks, run by hand with ngspice at slow, each changing one thing (a µF capacitor holds a node for AC):
+- At 1 kHz each stage's output common-mode loop holds its outputs against vss, so its bleed gate moves 1.1 to 1.7 V per volt of supply and the bleed takes the supply over the load. The bleeds are 16-fin lvt devices in weak inversion, and their threshold mismatch turns that current into a differential one: seed 25 read 33.5 dB at 1 kHz with the bleeds' mismatch alone removed, against 20.4.
+- Below about 150 kHz the feed-forward gates follow vbp, so Mfeed and Mfeedb no longer take back the tails' supply current, while the tail nodes still follow the supply at 0.65 to 0.82 V per volt. Seed 24 read 24.8 dB with the bleeds' mismatch removed and 29.8 dB with the gates also held.
+- The bias block's outputs into the first two stages sit below saturation at slow, so their bias lines carry 0.24 V per volt at 1 kHz (the third stage's 0.04), which moves those loops' targets.
+- The bias block's output into the TIA follows the supply and moved the photodiode sink's cascode gate: without mismatch the slicer input read -40.0 dB near 10 MHz at slow.
+With the loops' capacitors, the feed-forward gates and the tail-gate filters all held, the 30 seeds read 33.1 dB, the figure that the sweep from 10 MHz had shown. Tries on the circuit, each over the 30 seeds at slow from 1 kHz:
+1. A 1 MΩ and 2 pF low-pass on the sink cascode's gate. Without mismatch the gain from 10 MHz up fell to -57.9, -52.9 and -50.8 dB at slow, typ and fast, against -40.0, -38.6 and -37.4 dB, and to -45.1 dB from 1 kHz at slow. The worst seed stayed at 20.4 dB, and from 1 MHz up the worst read 26.5 dB. Taken; the afe bench's rows read as before at all three corners.
+2. Each loop's target taken from a pmos diode on the supply, fed by a 2-fin copy of the tail reference, so that the target follows the supply (8, 8 and 4 fins along the chain): 23.1 dB (seed 9, 1 kHz). The third stage's output common mode rose by 29 and 41 mV at typ and fast. Not taken.
+3. The second try with the feed-forward gates fed from the bias line in place of vbp: 24.6 dB (seed 9, 270 kHz). Not taken: the bias line carries the bias block's ripple, and at fast the gate's lower level raises the feed current.
+The same target with the feed-forward gates and tail-gate filters held ideally read 27.6 dB, so a target that follows the supply and clean gates together still miss the row. Left: bias nodes that stay fixed against vss at 1 kHz (the loops' bleed gates, the feed-forward gates and the tail gates) with bleeds whose mismatch does not convert, and bias-block outputs in saturation.
