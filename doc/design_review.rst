@@ -471,7 +471,7 @@ simulation and read the run folders left by the benches' own runs.
      - Own shares of -69, -60, -58 and -50 dB, which give -35 dB at the slicer input, with the first
        stage budgeted at 6 GHz.
      - Bench built and run on both front ends. The ``supply_stages`` bench prints each tap's
-       figures with the seed and the frequency of its worst case, each tap's differential at 10 MHz
+       figures with the seed and the frequency of its worst case, each tap's differential at 1 kHz
        and at 6 GHz, and the signal gain between taps at both. The rows of the TIA and of the third
        stage's own share are met, the first two stages' shares and the cumulative rows after the
        TIA stand in the pending list with their figures.
@@ -484,3 +484,8 @@ simulation and read the run folders left by the benches' own runs.
        before it is built.
      - Open for steps 7 to 9. The per-block supply bench's line in the README's CPU table was
        measured before it joined CI.
+   * - R44
+     - Supply benches swept from 10 MHz on ideal biases.
+     - hides row 4's miss below a few MHz
+     - Sweep from 1 kHz with the bias block; sink cascode gate filtered.
+     - Open: 20.4 dB at slow, pending.

@@ -171,9 +171,16 @@ def table(entries):
     return "\n".join(lines)
 
 
+# The condition under which a figure is read, where a locked row's text does not name it.
+CONDITIONS = {
+    "psrr.psrr_db": "from 1 kHz, with the photodiode at the 100 µApp pattern's mean photocurrent",
+}
+
+
 def meanings(rows):
     """Markdown table of what each row judges and its figure. A row without a text of its own borrows the
-    text of the first row with the same figure, less any corner that it names, and names its own."""
+    text of the first row with the same figure, less any corner that it names, and names its own. A
+    figure's condition from CONDITIONS follows the text."""
     texts = {}
     for row in rows.values():
         if row.get("about"):
@@ -185,6 +192,8 @@ def meanings(rows):
             corner_text = ", ".join(row["corners"]) + " corner" if "corners" in row else "every corner"
             settings = "".join(f", {key} = {value:g}" for key, value in row.get("at", {}).items())
             about = f"{texts.get(row['figure'], row['figure'])}, {corner_text}{settings}"
+        if row["figure"] in CONDITIONS:
+            about += f", {CONDITIONS[row['figure']]}"
         about += " (stretch)" if row.get("stretch") else ""
         lines.append(f"| `{name}` | {about} | `{row['figure']}` |")
     return "\n".join(lines)

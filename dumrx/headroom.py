@@ -58,8 +58,6 @@ BLOCKS = {
         "mtaila": "ch_tails", "mtailat": "ch_tails", "mtailb": "ch_tails", "mtailbt": "ch_tails",
         "mfeed": "ch_feed", "mfeedb": "ch_feed",
         "maip": "ch_inductors", "main": "ch_inductors",
-        "mca": "ch_common_mode", "mcb": "ch_common_mode", "mtcm": "ch_common_mode",
-        "mpa": "ch_common_mode", "mpb": "ch_common_mode", "mblp": "ch_common_mode", "mbln": "ch_common_mode",
         "mcm2": "ch_references", "mcm1": "ch_references", "mr1": "ch_references", "mrc": "ch_references",
         "mr2": "ch_references", "mr3": "ch_references", "mr3t": "ch_references", "mr4": "ch_references",
         "mr4t": "ch_references", "mr5": "ch_references", "mr5t": "ch_references", "mr6": "ch_references",
@@ -97,7 +95,7 @@ LEFT_OUT = {
 }
 
 BLOCK_ORDER = ("pd_source", "pd_sink", "tia", "tia_bias", "tia_common_mode", "ch_pairs", "ch_tails", "ch_feed",
-               "ch_inductors", "ch_common_mode", "ch_references", "bias", "slicer_trim")
+               "ch_inductors", "ch_references", "bias", "slicer_trim")
 
 BLOCK_TITLES = {
     "pd_source": "Photodiode source",
@@ -109,8 +107,7 @@ BLOCK_TITLES = {
     "ch_tails": "Cherry-Hooper tails",
     "ch_feed": "Cherry-Hooper supply feed-forward",
     "ch_inductors": "Cherry-Hooper active inductors",
-    "ch_common_mode": "Cherry-Hooper output common-mode loop and bleeds",
-    "ch_references": "Cherry-Hooper constant-gm, tail and common-mode references",
+    "ch_references": "Cherry-Hooper constant-gm, tail and feed-forward gate references",
     "bias": "Bias block mirrors",
     "slicer_trim": "Slicer trim sinks and common-mode amplifier",
 }

@@ -12,9 +12,6 @@ from dumrx.runner import ROOT, SimulationFailed, progress, report
 LOOPS = {
     "pd_source": ("xtia", "tia", "mspb"),
     "pd_sink": ("xtia", "tia", "mkn"),
-    "cm1": ("xch1", "ch_stage", "mca"),
-    "cm2": ("xch2", "ch_stage", "mca"),
-    "cm3": ("xch3", "ch_stage", "mca"),
     "cgm1": ("xch1", "ch_stage", "mr2"),
     "cgm2": ("xch2", "ch_stage", "mr2"),
     "cgm3": ("xch3", "ch_stage", "mr2"),

@@ -1,11 +1,11 @@
 * Cherry-Hooper gain stage
-.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280 load=420 feedback=1800 cmdiode=10 pair=80
+.subckt ch_stage inp inn outp outn vdd vss ib feed=1 tail=280 load=420 feedback=1800 pair=80
 
-* common-mode reference and start-up
-* The bias line ends in two stacked diodes, whose 0.45 V at 10 fins is the output common-mode target
-* and hardly moves over the corners, since the slow and fast corners shift it in opposite ways.
-Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
-Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin={cmdiode} $ 2 uA per fin at 10 fins, 4 uA per fin at 5 fins for a 60 to 70 mV higher target
+* feed-forward gate reference and start-up
+* The bias line ends in two stacked diodes, whose 0.44 to 0.46 V over the corners stands on vss and
+* sets the feed-forward gates. At 10 fins they leave the bias block's output 0.22 V at slow.
+Mcm2 ib ib ncm1 vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
+Mcm1 ncm1 ncm1 vss vss nmos_slvt l=20n nfin=10 $ 2 uA per fin
 Ccm ib vss {1p*cscale}
 Mstart vbp ncm1 ng vss nmos_rvt l=20n nfin=1 $ off once ng rises
 
@@ -52,36 +52,27 @@ Mtailat taila vbtf na vss nmos_slvt l=20n nfin={2*tail} $ self-cascode against t
 Mtailb nb vbtf vss vss nmos_slvt l=20n nfin=340 $ 21 times the reference, 0.8 mA at typ
 Mtailbt tailb vbtf nb vss nmos_slvt l=20n nfin=680 $ self-cascode against the mid common mode
 
-* output common-mode loop
-* The PTAT tails drop the most on the loads at the hot slow corner, where vdd is lowest, so the
-* output common mode is held by bleeding extra current from the outputs. The loop settles in
-* microseconds through Cob, so the bleed stays constant in the signal and ripple band.
-Rsp outp cms {500k*rscale}
-Rsn outn cms {500k*rscale}
-Mca oa cms tcm vss nmos_slvt l=20n nfin=2 $ sense side
-Mcb ob ib tcm vss nmos_slvt l=20n nfin=2 $ target side
-Mtcm tcm vbt vss vss nmos_slvt l=20n nfin=2 $ 5 uA
-Mpa oa oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
-Mpb ob oa vdd vdd pmos_slvt l=20n nfin=2 $ mirror
-Cob ob vss {10p*cscale} $ holds the bleed constant from 10 MHz
-Mblp outp ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
-Mbln outn ob vss vss nmos_lvt l=20n nfin=16 $ lvt shuts off when the slow corner needs no bleed
+* output common mode
+* The outputs carry no common-mode loop and sit at vdd less the loads' drop, so they follow the die
+* supply at every frequency, as the tail nodes then do. A loop that held them against vss turned the
+* supply into a differential current below a few MHz through its bleeds' threshold mismatch. The
+* PTAT tails drop the most at the hot slow corner, where the outputs sit lowest.
 
 * supply feed-forward into the first tail
 * Mfeed adds a current that rises with vdd and so takes back the rise of the tail current, which the
-* pair's offset would turn into a differential output. Its gate copies vbp through Rfg and is held
-* to vss by Cfg above about 150 kHz, so the DC current stays near 73 uA at every corner while the
-* whole supply ripple reaches its source. A gate on a fixed 0.45 V gave twice the current and
-* nearly three times the transconductance at fast, where the tail needs the least help.
-Rfg gff vbp {1meg*rscale}
+* pair's offset would turn into a differential output. Its gate takes the bias line's diode voltage,
+* which stands on vss, so the whole supply ripple reaches its source at every frequency down to DC.
+* Cfg holds the gate against the line's own ripple above about 150 kHz. The current rises from slow
+* to fast, about 26, 33 and 46 uA in the first stage, since vdd rises and the threshold falls.
+Rfg gff ib {1meg*rscale}
 Cfg gff vss {1p*cscale}
-Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 1.8 uA per fin, one fin where a stage takes none
+Mfeed taila gff vdd vdd pmos_slvt l=20n nfin={feed} $ 2.2 uA per fin at slow, one fin where a stage takes none
 
 * supply feed-forward into the second tail
 * The second tail's node follows the mid common mode and so the supply, nearly in phase up to 6 GHz,
 * and the first pair's amplified offset turns its current into a differential output. Mfeedb takes
 * back that rise from the same held gate as Mfeed.
-Mfeedb tailb gff vdd vdd pmos_slvt l=20n nfin=24 $ 39 to 45 uA, matches the second tail's slope against its node at slow
+Mfeedb tailb gff vdd vdd pmos_slvt l=20n nfin=24 $ 52 uA at slow, matches the second tail's slope against its node there
 
 * transconductance stage
 M1 midn inp taila vss nmos_slvt l=20n nfin={pair} $ about 4 uA per fin at 80 fins, 1 uA per fin at 320 for half the offset sigma and a higher tail node
@@ -128,8 +119,4 @@ Cw_dt dt vss {0.15f*cscale*chwire}
 Cw_vbt vbt vss {0.15f*cscale*chwire}
 Cw_vbtf vbtf vss {0.15f*cscale*chwire}
 Cw_n6 n6 vss {0.15f*cscale*chwire}
-Cw_cms cms vss {0.15f*cscale*chwire}
-Cw_oa oa vss {0.15f*cscale*chwire}
-Cw_ob ob vss {0.15f*cscale*chwire}
-Cw_tcm tcm vss {0.15f*cscale*chwire}
 .ends ch_stage

@@ -163,3 +163,16 @@ def test_unknown_bench_has_no_source():
     assert datasheet.source("mismatch_lane.errors") == "transistors, mismatch_lane bench"
     with pytest.raises(ValueError):
         datasheet.source("mystery.figure")
+
+
+def test_a_figures_condition_follows_its_text_on_every_row_that_reads_it():
+    rows = {
+        "psrr": {"figure": "psrr.psrr_db", "about": "Supply rejection up to 6 GHz", "corners": ["slow"]},
+        "psrr_every_corner": {"figure": "psrr.psrr_db", "stretch": True},
+        "offset": {"figure": "offset.residual_mv", "about": "Residual offset"},
+    }
+    text = datasheet.meanings(rows)
+    condition = datasheet.CONDITIONS["psrr.psrr_db"]
+    assert f"| `psrr` | Supply rejection up to 6 GHz, {condition} |" in text
+    assert f"| `psrr_every_corner` | Supply rejection up to 6 GHz, every corner, {condition} (stretch) |" in text
+    assert "| `offset` | Residual offset | `offset.residual_mv` |" in text

@@ -15,7 +15,7 @@ def write_sweep(path, frequency, gain):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sweep(start=10e6, stop=6e9, points=57):
+def sweep(start=1e3, stop=6e9, points=137):
     return np.logspace(np.log10(start), np.log10(stop), points)
 
 
@@ -42,7 +42,7 @@ def test_worst_frequency_picked(tmp_path):
 
 
 def test_short_sweep_fails(tmp_path):
-    write_sweep(tmp_path / "short.dat", sweep(stop=3e9), np.full(57, -20.0))
+    write_sweep(tmp_path / "short.dat", sweep(stop=3e9), np.full(137, -20.0))
     with pytest.raises(SimulationFailed, match="sweep spans"):
         psrr.read_gain(tmp_path / "short.dat")
 
@@ -53,10 +53,10 @@ def test_missing_output_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    " frequency         db(v(outp)-v(outn))\n 1e7 -20\n 6e9 nan\n",
-    " frequency         db(v(outp)-v(outn))\n 1e7 -20 -21\n 6e9 -20 -21\n",
+    " frequency         db(v(outp)-v(outn))\n 1e3 -20\n 6e9 nan\n",
+    " frequency         db(v(outp)-v(outn))\n 1e3 -20 -21\n 6e9 -20 -21\n",
     " frequency\n 1e7\n 6e9\n",
-    " frequency         db(v(outp)-v(outn))\n 1e7 -20\n",
+    " frequency         db(v(outp)-v(outn))\n 1e3 -20\n",
 ])
 def test_garbled_output_fails(tmp_path, text):
     (tmp_path / "garbled.dat").write_text(text)
@@ -65,7 +65,7 @@ def test_garbled_output_fails(tmp_path, text):
 
 
 def test_unreadable_output_fails(tmp_path):
-    (tmp_path / "garbled.dat").write_text(" frequency         db(v(outp)-v(outn))\n 1e7 -20\n 6e9 minus\n")
+    (tmp_path / "garbled.dat").write_text(" frequency         db(v(outp)-v(outn))\n 1e3 -20\n 6e9 minus\n")
     with pytest.raises(ValueError):
         psrr.read_gain(tmp_path / "garbled.dat")
 
@@ -76,11 +76,16 @@ def test_no_usable_gain_fails(gains):
         psrr.rejection(gains)
 
 
-def test_deck_drives_only_the_front_end_supply():
+def test_deck_puts_the_bias_block_and_the_loads_on_the_driven_supply():
     body = psrr.deck_body("copies.spice", "afe__xafe")
     sources = [line for line in body.splitlines() if not line.startswith("*") and " ac " in f" {line.lower()} "]
     assert sources == ["Vfe vdd 0 dc {vdd} ac 1"]
     assert "Xafe padp padn outp outn vdd 0 ib_tia ib_ch1 ib_ch2 ib_ch3 afe__xafe" in body
     loads = [line for line in body.splitlines() if re.match(r"Xload\d ", line)]
     assert len(loads) == 8 and all(" slicer" in line for line in loads)
-    assert ".ac dec 20 1e+07 6e+09" in body
+    assert all(re.search(r" vdd 0 ib_\w+ slicer", line) for line in loads)
+    assert "Iref vdd iref 2e-05" in body
+    bias = [line for line in body.splitlines() if line.startswith("Xbias ")]
+    assert len(bias) == 1 and bias[0].split()[1:4] == ["iref", "vdd", "0"]
+    assert not re.search(r"^I\S* \S+ ib_", body, re.M)
+    assert ".ac dec 20 1000 6e+09" in body

@@ -18,7 +18,7 @@ Xb midp midn outp outn vss pair
 """
 
 
-def sweep(start=10e6, stop=6e9, points=57):
+def sweep(start=1e3, stop=6e9, points=137):
     return np.logspace(np.log10(start), np.log10(stop), points)
 
 
@@ -35,7 +35,7 @@ def test_peak_at_either_end():
     frequency = sweep()
     rising = np.linspace(-70, -40, frequency.size)
     assert supply_stages.peak(frequency, rising) == (pytest.approx(-40), pytest.approx(6e9))
-    assert supply_stages.peak(frequency, rising[::-1]) == (pytest.approx(-40), pytest.approx(10e6))
+    assert supply_stages.peak(frequency, rising[::-1]) == (pytest.approx(-40), pytest.approx(1e3))
 
 
 @pytest.mark.parametrize("entries", [[(-50.0, 3, 1e9), (-41.0, 7, 6e9), (-58.0, 1, 1e7)],
@@ -55,7 +55,7 @@ def test_no_samples_or_nan_fails():
     with pytest.raises(SimulationFailed):
         supply_stages.worst([(float("nan"), 1, 1e9), (-40.0, 2, 1e9)])
     with pytest.raises(SimulationFailed):
-        supply_stages.peak(sweep(), np.full(57, np.nan))
+        supply_stages.peak(sweep(), np.full(137, np.nan))
     with pytest.raises(SimulationFailed):
         supply_stages.peak(sweep(), np.zeros(10))
 

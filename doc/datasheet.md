@@ -183,7 +183,8 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | TIA output common mode held by a loop to an sram replica diode | the inverter halves' output common mode followed the die supply, 0.94 V a volt at 6 GHz, which every stage turned into a differential output through its mismatch | 0.048 V a volt, and the TIA's own conversion -69.6 dB at slow against -69 dB, with a loop modulus margin of 0.797 at every corner |
 | TIA loads on a separate rail, 6 Ω from vdd and 33 pF | each load turns its threshold offset and the ripple across it into a differential current, about -60 dB a mV of load offset at 6 GHz with the loads on vdd | the loads keep 108 mV over their vdssat at 0.635 V |
 | Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at the halves' operating point | photodiode reverse bias 0.116 V at slow |
-| A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.6, -53.0 and -50.9 dB at slow, typ and fast against -45 dB (-38.3, -39.5 and -38.1 before) |
+| A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.6, -53.0 and -50.9 dB at slow, typ and fast against -45 dB with ideal bias currents on a quiet supply (-38.3, -39.5 and -38.1 before) |
+| The photodiode sink's cascode gate behind a 1 MΩ, 2 pF low-pass | the bias block's output current follows the die supply, and its ripple on the TIA's bias line moved the sink's current in padn alone | with the lane's bias block on the die supply and no mismatch, -57.9 dB at slow from 10 MHz to 6 GHz against -40.0 dB without the filter (the psrr bench's deck without mismatch, by hand with ngspice on commits 2d7dded and e0ff852) |
 | Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.23 dB at slow, typ and fast, group delay not measured |
 | Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | no inductor in the lane's netlists |
 | Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against 1 dB, pending at typ and fast |
@@ -197,8 +198,8 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | no backward step in the pi bench at slow |
 | DC-coupled clock buffers | the clock's phase must not follow the supply | clk0 displacement 0.081 UI pp at slow against 0.1 UI |
 | Two-step demux | d3's decision cannot be retimed to clk0 directly | 0 bits out of order in 120 at typ |
-| Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | supply rejection 33.1 dB at slow against 30 dB (32.5 dB with doubled wire loads), about 25 dB at typ (psrr bench on commit c4a6433) |
-| Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | -33.1 dB a volt of die ripple at the slicer input at slow, worst of 30 seeds, against -35 dB (-18.6 dB before) |
+| Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | in force only above about 150 kHz, where the feed-forward gates are held; the supply rejection row fails below a few MHz, 20.4 dB at slow from 1 kHz against 30 dB (psrr bench, signoff sim on commit 2d7dded) |
+| Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | in force above about 0.7 MHz; see the supply figures under Cherry-Hooper stages |
 | Damped decap | an ideal decap resonates with the package at a Q near 16 | board-to-die gain 1.27 to 1.48 against 1.5 |
 
 ### Photodiode bias and pads
@@ -212,12 +213,18 @@ stack take 1.14 times the lower device's gate drive, about 0.30 V at slow and 0.
 the rvt device reaches that drive at a low vdssat, so the stack follows the pads' levels over the
 corners. The photodiode keeps a reverse bias of 0.116 V at slow and 0.112 V at typ and fast. The
 sink's gate follows padn through 20 MΩ and is held to vss by 4 pF, and its cascode takes its gate
-from the TIA's bias line. The source's cascode gate comes from a PMOS diode fed by a cascoded copy
+from the TIA's bias line through 1 MΩ and 2 pF, a low-pass near 80 kHz, because the bias block's
+output current follows the die supply and its ripple on the bias line would move the sink's current
+in padn alone. The source's cascode gate comes from a PMOS diode fed by a cascoded copy
 of that line and is held to vdd by 10 pF, so that it keeps about -50 dB of the ripple at 10 MHz.
 
 The source passes 4 to 5 µA of ripple current a volt of die ripple into padp through its cascode. A
 matched copy of the source on the same gates feeds the same current into padn, so the pads carry it
-in common mode at every corner, and the sink carries twice the mean photocurrent. A 1.2 kΩ resistor
+in common mode at every corner, and the sink carries twice the mean photocurrent. The supply
+rejection is judged with the photodiode at its mean photocurrent. With the photodiode dark, or at
+10 µA of mean photocurrent, it misses the 30 dB row at slow: without mismatch the die supply reaches
+the slicer input at -8.9 and -14.4 dB, worst at 6 GHz, against -45.3 dB at the mean photocurrent
+(the psrr bench's deck without mismatch, run by hand with ngspice on commit 2d7dded). A 1.2 kΩ resistor
 in the copy's drain takes the photodiode's reverse bias off the copy's cascode, so that both
 cascodes see the same vds. A 600 fF capacitor across that resistor shorts it above a few hundred
 megahertz, where it would turn the cascode's capacitive current into a real one. The sink's output
