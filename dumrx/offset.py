@@ -13,7 +13,7 @@ from dumrx.runner import ROOT, SimulationFailed, progress, report
 SEEDS = range(1, 21)
 
 # The mismatched lane carries this seed, so the bench reports when another seed becomes the worst.
-WORST_SEED = 9
+WORST_SEED = 13
 
 TRIM_ZERO = 128
 TRIM_BITS = 8
