@@ -54,10 +54,11 @@ Cdrop ycp padn {600f*cscale}
 * capacitance and sink balance
 * Mdkp gives padp the capacitance of the sink's cascode. The sink's output conductance, 20 to 40 uS,
 * turns the pads' common-mode ripple into a current in padn alone, so Rbal puts about 30 uS on padp
-* above a few MHz.
+* above about 200 kHz. The bias block's ripple moves the pads' common mode down to a few hundred kHz,
+* where a 2 pF Cbal left the TIA's own conversion at -64.9 dB (seed 9, 430 kHz) against its -69 dB share.
 Mdkp padp vss vss vss nmos_slvt l=20n nfin=80 $ off copy of Mknc
 Rbal padp xbal {29k*rscale}
-Cbal xbal vss {2p*cscale}
+Cbal xbal vss {30p*cscale} $ with Rbal, a corner near 180 kHz
 
 * differential termination
 * Rterm damps the slow loops against the coupling capacitors and draws no supply current.
