@@ -254,8 +254,8 @@ to R28.
        0.665 V and 24 mV at 0.635 V, and the tail current then follows its drain voltage, which the
        worst mismatch sample turns into a differential output.
      - breaks supply rejection, which stands pending
-     - After the specification is built: the first stage's tail in saturation at 0.635 V with a
-       common-mode loop that can lift the outputs, and a wider input pair.
+     - After the specification is built: the first stage's tail in saturation at 0.635 V and a
+       wider input pair.
      - The headroom bench (project row headroom_margin, slow, die at 0.635 V) prints every signal-path
        device's vds less vdssat. On commit 03d4534 it confirms the finding: the tails' drain-side
        devices sit 5 to 25 mV under, their source-side devices 66 mV, the tail references 58 mV and
@@ -315,16 +315,15 @@ to R28.
        reaches 0 dB.
      - blocks the landing of the stability row
      - Each loop prints its modulus margin, which exists with or without a crossover.
-     - The loop bench prints a margin for each of thirteen loops at every corner (project row
-       modulus_margin): the photodiode source and sink, and in each gain stage the output common
-       mode, the constant-gm reference and the transimpedance pair (cut differentially), plus both
-       TIA halves. Its unit tests cover second-order loops with closed-form margins, a loop whose
-       gain stays below one, and the single, shared-gate and differential cuts. At slow the
-       common-mode loops read 0.950. The photodiode source loop read 0.762 and 0.746 at two cold
-       crossed corners and was mended (Csp doubled). The reference loops read 0.391 to 0.398. A mend
-       (Mr2 at 128 times Mr1, a capacitor on vbn) met 0.77 but closed the fast lane's eye, so it was
-       taken back and ``modulus_margin`` stands in ``signoff/pending``. A supply ramp from 0 V shows
-       every reference starting into its wanted state (project row reference_startup).
+     - The loop bench prints a margin for each loop at every corner (project row modulus_margin):
+       the photodiode source and sink, the TIA halves and common mode, and in each gain stage the
+       constant-gm reference and the transimpedance pair (cut differentially), plus the slicers'
+       trim loops. Its unit tests cover second-order loops with closed-form margins, a loop whose
+       gain stays below one, and the single, shared-gate and differential cuts. The photodiode
+       source loop read 0.762 and 0.746 at two cold crossed corners and was mended (Csp doubled).
+       The reference loops read 0.391 to 0.398 at first and meet the row since the reference's
+       redesign (failure notes). A supply ramp from 0 V shows every reference starting into its
+       wanted state (project row reference_startup).
 
 Review of the trained lane
 --------------------------
@@ -487,5 +486,6 @@ simulation and read the run folders left by the benches' own runs.
    * - R44
      - Supply benches swept from 10 MHz on ideal biases.
      - hides row 4's miss below a few MHz
-     - Sweep from 1 kHz with the bias block; sink cascode gate filtered.
-     - Open: 20.4 dB at slow, pending.
+     - Sweep from 1 kHz with the bias block; no stage common-mode loops; feed-forward gates on
+       vss-referenced diodes; sink gate filtered.
+     - Met: 34.1 dB at slow (commit d14a5a6).

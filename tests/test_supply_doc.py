@@ -55,3 +55,10 @@ def test_missing_or_garbled_figure_fails(tmp_path):
     write_log(tmp_path / "garbled", values)
     with pytest.raises(SimulationFailed, match="tia_cm_v_per_v"):
         supply_doc.read_run(tmp_path / "garbled")
+
+
+def test_frequencies_below_a_megahertz_read_in_kilohertz():
+    assert supply_doc.frequency_text(1e-6) == "1 kHz"
+    assert supply_doc.frequency_text(0.27e-3) == "270 kHz"
+    assert supply_doc.frequency_text(0.0104) == "10 MHz"
+    assert supply_doc.frequency_text(6.0) == "6.00 GHz"

@@ -241,8 +241,8 @@ within the 200 CPU minutes that let a 2-core machine finish in 100 minutes.
 | Block | File | Function |
 |---|---|---|
 | pad | `spice/pad.sp` | 150 fF of pad and ESD |
-| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, a matched copy of the source into padn, AC coupling, two shunt-feedback halves of sram nmos devices on pmos loads with their own RC rail, and a common-mode loop to a replica diode |
-| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference through a low-pass, output common-mode loop, supply feed-forward into both tails (`feed`, 12 fins into the first stage's first tail); the input pair's width (`pair`: 320, 160 and 80 fins along the chain), loads, feedback and target diodes are parameters |
+| tia | `spice/tia.sp` | photodiode bias from a cascoded source and sink held by slow loops, a matched copy of the source into padn, AC coupling, two shunt-feedback halves of sram nmos devices on pmos loads with their own RC rail, a common-mode loop to a replica diode, and the sink's cascode gate behind a low-pass against the bias block's ripple |
+| ch_stage | `spice/ch_stage.sp` | gm stage with resistive load and active inductors, shunt-feedback TI stage, tails from the stage's own constant-gm reference through a low-pass, outputs at vdd less the loads' drop with no common-mode loop, supply feed-forward into both tails with its gates on the bias line's diodes (`feed`, 12 fins into the first stage's first tail); the input pair's width (`pair`: 320, 160 and 80 fins along the chain), loads and feedback are parameters |
 | slicer | `spice/slicer.sp` | StrongARM, NOR latch, 8-bit offset-binary trim through a matched trim pair; the error slicer takes `trimpair=4 trimload=1.25` |
 | clk_rx | `spice/clk_rx.sp` | CML receiver of one bench clock |
 | clk_rx_copy | `spice/clk_rx_copy.sp` | a second receiver of the same bench clock for the other interpolator, its tail mirrored from the first one's reference diode |

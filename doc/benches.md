@@ -84,22 +84,20 @@ offset counts as the worse, then the first seed in order. The constant
 `WORST_SEED` in `dumrx/offset.py` names the seed that the mismatched lane carries, and the project
 row `offset_worst_seed` fails when a run's worst seed is another.
 
-| Offset bench at slow (signoff sim, commit 029b38c) | Figure |
+| Offset bench at slow (signoff sim, commit d14a5a6) | Figure |
 |---|---|
-| Residual after trim, worst data slicer (`residual_mv`) | 2.5 mV, seed 9, d2 |
-| Residuals of the 80 data slicers | -0.5 to 2.5 mV, 5 of them at 2.5 |
-| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 46.4 mV, seed 13 |
-| Front-end output offset (`front_end_offset_mv`) | 38.9 mV, seed 13 |
-| Data slicer codes | 112 to 152 |
-| CPU time (`cpu_minutes`) | 14.2 minutes, beside other runs on the machine |
+| Residual after trim, worst data slicer (`residual_mv`) | 1.5 mV, seed 13, d3 |
+| Residuals of the 80 data slicers | -0.5 to 1.5 mV, 28 of them at 1.5 |
+| Untrimmed offset at a data slicer, front end plus own (`untrimmed_mv`) | 43.9 mV |
+| Front-end output offset (`front_end_offset_mv`) | 36.4 mV |
+| Data slicer codes | 105 to 154 |
+| CPU time (`cpu_minutes`) | 34.9 minutes, beside eight other runs on the machine |
 
-Runs on commits 6fb5931 and bb423b2, before Csp was doubled and while equal residuals went to the
-first seed, gave the same codes, offsets and residuals in 13.7 and 14.8 CPU minutes and named seed 8. The search leaves each slicer at the highest code at which it still decides one, so its residual
-lies above the threshold by up to one step of its DAC. Eleven of the 80 data slicers read 2.5 mV,
-more than the nominal step of 1.82 mV at slow, which the ramp's resolution and the uneven steps of
-a mismatched DAC can explain. The steps of the mismatched DACs were not measured. The front end's
-own offset dominates the untrimmed figure. Its mismatch, amplified by the chain, moves the idle output by up to 64 mV, a quarter of
-the data slicers' trim range.
+The search leaves each slicer at the highest code at which it still decides one, so its residual
+lies above the threshold by up to one step of its DAC. The residuals are read to ±0.5 mV on the
+ramp, and the worst, 1.5 mV, lies within the nominal step of 1.82 mV at slow. The steps of the
+mismatched DACs are measured only in the mismatched lane bench. The front end's own offset
+dominates the untrimmed figure.
 
 The mismatched lane bench measures the worst seed's five offsets at mid-scale again, on a ramp of
 1 mV a clock period, and puts them into the model stage's parameters in place of the nominal
@@ -196,7 +194,7 @@ circuit. The error slicer differs in its trim pair and loads.
 
 These loops are not opened. The active inductors' followers (Maip, Main) take their gates from vdd
 through Rg and return nothing to them but their own gate-source capacitance. The tail references,
-the common-mode and TIA bias lines and every mirror of the bias block close loops only through
+the stages' and the TIA's bias lines and every mirror of the bias block close loops only through
 diode-connected devices at a single node, and the bias block holds no loop of more than one node.
 The transimpedance pairs' common mode is held by their tail current. The feed-forward's gate filter
 is not a loop.
@@ -205,7 +203,6 @@ is not a loop.
 |---|---|---|---|---|---|---|---|
 | photodiode source | 0.914 | 0.973 | 0.880 | 0.849 | 0.971 | 0.972 | 0.837 |
 | photodiode sink | 0.976 | 0.985 | 0.971 | 0.964 | 0.989 | 0.988 | 0.958 |
-| common mode, stage 1 to 3 | 0.937 | 0.950 | 0.922 | 0.947 | 0.926 | 0.934 | 0.942 |
 | constant-gm reference, stage 1 to 3 | **0.391** | **0.391** | **0.398** | not run | not run | not run | not run |
 | TIA half, padp and padn | 0.974 | 0.958 | 1.037 | 0.955 | 0.986 | 0.948 | 1.026 |
 | transimpedance pair, stage 1 to 3 | 1.178 | 1.152 | 1.200 | 1.157 | 1.193 | 1.179 | 1.163 |
@@ -216,8 +213,7 @@ These figures come from one `signoff sim` run of the loop bench at each corner o
 commit 20f400c (the crossed corners set through `--at`, outside CI), but for the reference row,
 which comes from runs at typ, slow and fast on commit 170a8be with the reference at K = 8. The other
 rows moved by less than 0.002 between the two. Each row gives the worst of
-its loops, and the loops of one row agree within 0.001 (0.02 for the transimpedance pairs). At slow
-the common-mode loops' gain is 1.3 to 1.8 dB at DC, because the lvt bleeds nearly shut off there.
+its loops, and the loops of one row agree within 0.001 (0.02 for the transimpedance pairs).
 The TIA halves and the transimpedance pairs reach their smallest |1 + T| at the top of the sweep.
 Swept once to 1 THz at typ and at ss -40 °C, they stay above 0.92. A run takes 15 to 37 CPU s
 (user and sys of `signoff sim`, one ngspice thread).

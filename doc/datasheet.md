@@ -183,8 +183,8 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | TIA output common mode held by a loop to an sram replica diode | the inverter halves' output common mode followed the die supply, 0.94 V a volt at 6 GHz, which every stage turned into a differential output through its mismatch | 0.048 V a volt, and the TIA's own conversion -69.6 dB at slow against -69 dB, with a loop modulus margin of 0.797 at every corner |
 | TIA loads on a separate rail, 6 Ω from vdd and 33 pF | each load turns its threshold offset and the ripple across it into a differential current, about -60 dB a mV of load offset at 6 GHz with the loads on vdd | the loads keep 108 mV over their vdssat at 0.635 V |
 | Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at the halves' operating point | photodiode reverse bias 0.116 V at slow |
-| A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.6, -53.0 and -50.9 dB at slow, typ and fast against -45 dB with ideal bias currents on a quiet supply (-38.3, -39.5 and -38.1 before) |
-| The photodiode sink's cascode gate behind a 1 MΩ, 2 pF low-pass | the bias block's output current follows the die supply, and its ripple on the TIA's bias line moved the sink's current in padn alone | with the lane's bias block on the die supply and no mismatch, -57.9 dB at slow from 10 MHz to 6 GHz against -40.0 dB without the filter (the psrr bench's deck without mismatch, by hand with ngspice on commits 2d7dded and e0ff852) |
+| A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.7, -53.0 and -50.7 dB at slow, typ and fast against -45 dB with ideal bias currents on a quiet supply (-38.3, -39.5 and -38.1 before); with the lane's bias block on the die supply the TIA's bias current follows the supply, see Photodiode bias and pads |
+| The photodiode sink's cascode gate behind a 1 MΩ, 2 pF low-pass | the bias block's output current follows the die supply, and its ripple on the TIA's bias line moved the sink's current in padn alone | with the lane's bias block on the die supply and no mismatch, -58.0 dB at slow from 10 MHz to 6 GHz against -40.0 dB without the filter (the psrr bench's deck without mismatch, by hand with ngspice on commits d14a5a6 and e0ff852) |
 | Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.23 dB at slow, typ and fast, group delay not measured |
 | Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | no inductor in the lane's netlists |
 | Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against 1 dB, pending at typ and fast |
@@ -198,8 +198,9 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | no backward step in the pi bench at slow |
 | DC-coupled clock buffers | the clock's phase must not follow the supply | clk0 displacement 0.081 UI pp at slow against 0.1 UI |
 | Two-step demux | d3's decision cannot be retimed to clk0 directly | 0 bits out of order in 120 at typ |
-| Supply feed-forward into the first tail, tails at half density | the first tail's current followed the supply, which the input pair's offset turns into signal | in force only above about 150 kHz, where the feed-forward gates are held; the supply rejection row fails below a few MHz, 20.4 dB at slow from 1 kHz against 30 dB (psrr bench, signoff sim on commit 2d7dded) |
-| Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | in force above about 0.7 MHz; see the supply figures under Cherry-Hooper stages |
+| Supply feed-forward into the first tail, tails at half density, its gates on the bias line's diodes | the first tail's current followed the supply, which the input pair's offset turns into signal, and gates that copied the stage's PMOS reference followed the supply below 150 kHz | supply rejection 34.1 dB at slow from 1 kHz against 30 dB (33.3 dB with doubled wire loads), 22.4 and 14.9 dB at typ and fast (psrr bench, signoff sim on commit d14a5a6) |
+| Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | see the per-block figures under Cherry-Hooper stages |
+| No output common-mode loop in the gain stages | a loop that held the outputs against vss made its bleeds take the supply over the loads below a few MHz, and their threshold mismatch turned it into a differential current: 20.4 dB at slow from 1 kHz | outputs follow the supply at every frequency and sit at vdd less the loads' drop |
 | Damped decap | an ideal decap resonates with the package at a Q near 16 | board-to-die gain 1.27 to 1.48 against 1.5 |
 
 ### Photodiode bias and pads
@@ -223,17 +224,22 @@ matched copy of the source on the same gates feeds the same current into padn, s
 in common mode at every corner, and the sink carries twice the mean photocurrent. The supply
 rejection is judged with the photodiode at its mean photocurrent. With the photodiode dark, or at
 10 µA of mean photocurrent, it misses the 30 dB row at slow: without mismatch the die supply reaches
-the slicer input at -8.9 and -14.4 dB, worst at 6 GHz, against -45.3 dB at the mean photocurrent
-(the psrr bench's deck without mismatch, run by hand with ngspice on commit 2d7dded). A 1.2 kΩ resistor
+the slicer input at -9.0 and -14.5 dB, worst at 6 GHz, against -45.4 dB at the mean photocurrent
+(the psrr bench's deck without mismatch, run by hand with ngspice on commit d14a5a6). A 1.2 kΩ resistor
 in the copy's drain takes the photodiode's reverse bias off the copy's cascode, so that both
 cascodes see the same vds. A 600 fF capacitor across that resistor shorts it above a few hundred
 megahertz, where it would turn the cascode's capacitive current into a real one. The sink's output
 conductance of 20 to 40 µS turns the pads' common-mode ripple into a current in padn alone, so 29 kΩ
-in series with 2 pF puts about 30 µS on padp above a few megahertz. An off copy of the sink's
+in series with 30 pF puts about 30 µS on padp above about 200 kHz, low enough for the ripple that the
+bias block passes into the pads' common mode. An off copy of the sink's
 cascode gives padp that cascode's capacitance.
 
-The nominal gain from the die supply to the slicer input is -58.6, -53.0 and -50.9 dB at slow, typ
-and fast against the -45 dB row (afe bench, signoff sim on commit e3be1f8). The first bias used
+The nominal gain from the die supply to the slicer input with ideal bias currents on a quiet supply
+is -58.7, -53.0 and -50.7 dB at slow, typ and fast against the -45 dB row (afe bench, signoff sim on
+commit d14a5a6). With the lane's bias block on the die supply the TIA's bias current follows the
+supply: the gain then reads -58.0, -52.8 and -50.5 dB from 10 MHz to 6 GHz, but -45.4, -43.5 and
+-40.2 dB from 1 kHz, worst near 400 kHz, so below a few MHz it misses the -45 dB level at typ and
+fast (the psrr bench's deck without mismatch, by hand with ngspice on commit d14a5a6). The first bias used
 2.2 kΩ resistors, and the die supply then reached the slicer input at about -6 dB at slow. A 25 kΩ
 resistor from vdd to padn later balanced the source's ripple, but at the slow corner only (Design
 failures, "tia: the photodiode bias balance over the corners").
@@ -338,13 +344,16 @@ rises less than the current. With the resistors crossed against the process the 
 +10% (make crossed on commit f9e0a4d, an earlier form of this front end). The item crossed-gain
 stays pending, with three repairs on the former stages recorded in the design failure notes.
 
-An output common-mode loop holds each stage's outputs at its target by bleeding current from them,
-because the PTAT tails drop most on the loads at the hot slow corner, where the supply is lowest.
-The target is the bias line's two stacked diodes, about 0.45 V at 10 fins. The first two stages'
-5-fin diodes and lighter loads hold their outputs 60 to 70 mV higher (0.49 V at slow), so that the
-next stage's first tail sits closer to saturation. The loop settles in microseconds through 10 pF,
-so the bleed stays constant in the signal band. The slicer inputs sit at 0.431, 0.448 and 0.458 V at
-slow, typ and fast. At slow with a 0.635 V die the loop runs out of range (see Headroom at 0.635 V).
+The stages carry no output common-mode loop. Each output sits at vdd less its load's drop and
+follows the die supply at every frequency, as the next stage's tail nodes then do, so the
+feed-forward into the tails acts alike from DC to 6 GHz. The PTAT tails drop the most on the loads at
+the hot slow corner, where the supply is lowest, so the outputs sit lowest there. The first two
+stages' lighter loads hold their outputs about 50 mV above the third's, so that the next stage's
+first tail sits closer to saturation. The slicer inputs sit at 0.457, 0.533 and 0.608 V at slow, typ
+and fast (operating points by hand with ngspice on the psrr bench's deck without mismatch, commit
+d14a5a6). A loop that bled current from the outputs to hold them at a diode target turned the supply
+into a differential current below a few MHz through its bleeds' threshold mismatch (Design failures,
+"psrr: supply rejection below a few MHz").
 
 The chain is meant to stay linear, because the Mueller-Muller detector and the error slicer read
 amplitude. The PTAT tails give the third stage's pair the least current at -40 °C, and the chain
@@ -912,8 +921,8 @@ The headroom bench holds the die at the board supply less 30 mV (0.635 V at slow
 photodiode at its mean current and prints each signal-path device's vds less the model's vdssat. A
 self-cascode's source-side device runs in triode by design, so the bench judges every self-cascode
 as one composite device, as `doc/headroom.md` explains. The smallest margin of each block is below
-(headroom bench on commit f1c8ec4, whose front end is that of e3be1f8, `doc/headroom.md`). A
-negative margin means the device is out of saturation.
+(headroom bench, signoff sim on commit d14a5a6, `doc/headroom.md`). A negative margin means the
+device is out of saturation.
 
 | Block | slow, 0.635 V (mV) | typ, 0.670 V (mV) | fast, 0.705 V (mV) |
 |---|---|---|---|
@@ -922,29 +931,22 @@ negative margin means the device is out of saturation.
 | TIA halves and their loads | 108.2 | 161.3 | 209.9 |
 | TIA bias line and source cascode gate | 44.6 | 38.6 | 33.5 |
 | TIA common-mode loop and its reference | 13.0 | 74.3 | 98.4 |
-| Cherry-Hooper input and transimpedance pairs | 74.8 | 111.6 | 97.1 |
-| Cherry-Hooper tails | 12.2 | 109.3 | 132.4 |
-| Cherry-Hooper supply feed-forward | 241.1 | 268.3 | 317.0 |
-| Cherry-Hooper active inductors | 110.2 | 103.9 | 102.2 |
-| Cherry-Hooper output common-mode loop and bleeds | -81.7 | -8.8 | 93.7 |
-| Cherry-Hooper constant-gm, tail and common-mode references | 38.0 | 72.0 | 74.7 |
-| Bias block mirrors | -58.4 | 17.0 | 92.4 |
-| Slicer trim sinks and common-mode amplifier | -73.7 | -39.2 | 46.9 |
+| Cherry-Hooper input and transimpedance pairs | 67.5 | 91.8 | 117.4 |
+| Cherry-Hooper tails | 12.9 | 109.4 | 133.2 |
+| Cherry-Hooper supply feed-forward | 243.0 | 241.3 | 236.5 |
+| Cherry-Hooper active inductors | 108.7 | 96.7 | 77.1 |
+| Cherry-Hooper constant-gm, tail and feed-forward gate references | 38.0 | 72.0 | 74.7 |
+| Bias block mirrors | 13.5 | 85.3 | 147.8 |
+| Slicer trim sinks and common-mode amplifier | -76.8 | -67.2 | -59.5 |
 
-The photodiode bias, the TIA, the pairs, the tails and the references keep at least 7.6 mV at every
-corner. At slow 10 of the 195 judged devices are out of saturation, in the three blocks below.
-
-| Block | Smallest margin at slow | Cause |
-|---|---|---|
-| Gain stages' output common-mode loop | -81.7 mV (Mcb of the first stage) | at a 0.635 V die the outputs sit 23 to 50 mV under the diode target, so the bleed shuts off and the loop's target-side device loses its drain voltage |
-| Bias block's outputs into the first two stages | -58.4 mV | their ib node sits higher with the 5-fin target diodes (the output into the third stage keeps 13.5 mV) |
-| Slicers' trim common-mode amplifier | -73.7 mV (Mob of the error slicer, xload4.mob) | its output pulls the pass device's gate nearly down to the amplifier's tail, which leaves Mob 9.1 mV in the error slicer and 19.4 mV (-61.7 mV) in the data slicers |
-
-The stages' loop can only pull the outputs down, and a loop that lifts them as well is not built
-(Design failures, "ch_stage: a bleed-only common-mode loop with its targets below the unbled
-level"). At typ the output common-mode loop and the slicers' amplifier still miss, and at fast every
-device is in saturation. The smallest margin at slow is -81.7 mV, so the row headroom_margin stays
-pending. Before the redesign it was -79.2 mV, with each self-cascode's devices judged apart.
+Every block but the slicers' trim amplifier keeps at least 7.6 mV at every corner. The bias block's
+outputs into the first two stages keep 13.5 mV at slow since their bias lines end in 10-fin diodes.
+At slow 5 of the 174 judged devices are out of saturation, all of them the trim common-mode
+amplifier's Mob, one in each slicer: its output pulls the pass device's gate nearly down to the
+amplifier's tail, which leaves Mob 7.0 mV in the error slicer (xload4.mob, -76.8 mV) and 14.6 mV in
+the data slicers (-67.0 mV). The slicer inputs sit higher at typ and fast, where the amplifier
+misses by 67.2 and 59.5 mV. The smallest margin at slow is -76.8 mV, so the row headroom_margin
+stays pending.
 
 ## Plots
 

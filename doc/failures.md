@@ -417,5 +417,7 @@ With its sweep started at 1 kHz and its biases from the bias block on the die su
 With the loops' capacitors, the feed-forward gates and the tail-gate filters all held, the 30 seeds read 33.1 dB, the figure that the sweep from 10 MHz had shown. Tries on the circuit, each over the 30 seeds at slow from 1 kHz:
 1. A 1 MΩ and 2 pF low-pass on the sink cascode's gate. Without mismatch the gain from 10 MHz up fell to -57.9, -52.9 and -50.8 dB at slow, typ and fast, against -40.0, -38.6 and -37.4 dB, and to -45.1 dB from 1 kHz at slow. The worst seed stayed at 20.4 dB, and from 1 MHz up the worst read 26.5 dB. Taken; the afe bench's rows read as before at all three corners.
 2. Each loop's target taken from a pmos diode on the supply, fed by a 2-fin copy of the tail reference, so that the target follows the supply (8, 8 and 4 fins along the chain): 23.1 dB (seed 9, 1 kHz). The third stage's output common mode rose by 29 and 41 mV at typ and fast. Not taken.
-3. The second try with the feed-forward gates fed from the bias line in place of vbp: 24.6 dB (seed 9, 270 kHz). Not taken: the bias line carries the bias block's ripple, and at fast the gate's lower level raises the feed current.
-The same target with the feed-forward gates and tail-gate filters held ideally read 27.6 dB, so a target that follows the supply and clean gates together still miss the row. Left: bias nodes that stay fixed against vss at 1 kHz (the loops' bleed gates, the feed-forward gates and the tail gates) with bleeds whose mismatch does not convert, and bias-block outputs in saturation.
+3. The second try with the feed-forward gates fed from the bias line in place of vbp: 24.6 dB (seed 9, 270 kHz). Not taken: the bias line still carried the bias block's ripple, and the loops still moved their bleeds.
+4. No output common-mode loop in the stages, 10-fin diodes on every stage's bias line, and the feed-forward gates fed from that line through the former 1 MΩ and 1 pF. The outputs then follow the supply at every frequency, as the tail nodes do, and the feed-forward acts down to DC. The psrr bench read 34.1 dB (seed 13, 6 GHz) and 33.3 dB with the wire loads doubled (signoff sim on commit d14a5a6). Taken.
+With the bias block in its deck the per-block bench then read the TIA's own conversion at -64.9 dB (seed 9, 430 kHz) against its -69 dB share (signoff sim on commit d14a5a6): the bias block's ripple moves the pads' common mode down to a few hundred kHz, below the 2.7 MHz corner of the sink balance (29 kΩ and 2 pF), and the sink's output conductance turned it into a current in padn alone. Cbal at 30 pF, a corner near 180 kHz, took it to -69.3 dB (seed 6, 6 GHz) in diagnostic decks over the 30 seeds. Taken.
+With the bleeds gone the outputs sit 20, 56 to 85 and 123 to 150 mV higher at slow, typ and fast, and the front end with its slicer loads draws 9.50, 9.21 and 9.09 mA against 9.84, 10.48 and 12.17 mA (operating points by hand with ngspice on the psrr bench's deck without mismatch).
