@@ -184,7 +184,7 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | TIA loads on a separate rail, 6 Ω from vdd and 33 pF | each load turns its threshold offset and the ripple across it into a differential current, about -60 dB a mV of load offset at 6 GHz with the loads on vdd | the loads keep 108 mV over their vdssat at 0.635 V |
 | Photodiode AC-coupled across both inputs, current-source returns | no resistor carries the supply into a pad, and the TIA inputs sit at the halves' operating point | photodiode reverse bias 0.116 V at slow |
 | A matched copy of the photodiode source into padn | a resistor from vdd to padn balanced the source's ripple at one corner only | nominal supply gain -58.7, -53.0 and -50.7 dB at slow, typ and fast against -45 dB with ideal bias currents on a quiet supply (-38.3, -39.5 and -38.1 before); with the lane's bias block on the die supply the TIA's bias current follows the supply, see Photodiode bias and pads |
-| The photodiode sink's cascode gate behind a 1 MΩ, 2 pF low-pass | the bias block's output current follows the die supply, and its ripple on the TIA's bias line moved the sink's current in padn alone | with the lane's bias block on the die supply and no mismatch, -58.0 dB at slow from 10 MHz to 6 GHz against -40.0 dB without the filter (the psrr bench's deck without mismatch, by hand with ngspice on commits d14a5a6 and e0ff852) |
+| The photodiode sink's cascode gate behind a 1 MΩ, 2 pF low-pass | the bias block's output current follows the die supply, and its ripple on the TIA's bias line moved the sink's current in padn alone | with the lane's bias block on the die supply and no mismatch, -58.0 dB at slow from 10 MHz to 6 GHz against -40.0 dB without the filter (the psrr bench's deck without mismatch, by hand with ngspice on commits bce6a09 and e0ff852) |
 | Gain stages tuned for flat group delay | group-delay ripple turns into data-dependent jitter (budget 8 ps to 6.25 GHz) | peaking 0, 0 and 0.23 dB at slow, typ and fast, group delay not measured |
 | Active peaking only, two-fin followers | required by the specification, and small followers keep the gain spread down | no inductor in the lane's netlists |
 | Linear chain | the Mueller-Muller detector and the error slicer read amplitude | compression 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against 1 dB, pending at typ and fast |
@@ -198,7 +198,7 @@ end come from benches run by hand with signoff sim on commit e3be1f8, one bench 
 | A receiver pair for each interpolator | a sign change moved the other interpolator's clock by up to 8 ps at slow | no backward step in the pi bench at slow |
 | DC-coupled clock buffers | the clock's phase must not follow the supply | clk0 displacement 0.081 UI pp at slow against 0.1 UI |
 | Two-step demux | d3's decision cannot be retimed to clk0 directly | 0 bits out of order in 120 at typ |
-| Supply feed-forward into the first tail, tails at half density, its gates on the bias line's diodes | the first tail's current followed the supply, which the input pair's offset turns into signal, and gates that copied the stage's PMOS reference followed the supply below 150 kHz | supply rejection 34.1 dB at slow from 1 kHz against 30 dB (33.3 dB with doubled wire loads), 22.4 and 14.9 dB at typ and fast (psrr bench, signoff sim on commit d14a5a6) |
+| Supply feed-forward into the first tail, tails at half density, its gates on the bias line's diodes | the first tail's current followed the supply, which the input pair's offset turns into signal, and gates that copied the stage's PMOS reference followed the supply below 150 kHz | supply rejection 34.1 dB at slow from 1 kHz against 30 dB (33.3 dB with doubled wire loads), 22.4 and 14.8 dB at typ and fast (psrr bench, signoff sim on commits bce6a09 and 4b96d69) |
 | Tail gates behind a 0.7 MHz low-pass, a supply feed-forward into each second tail | the tail reference's PMOS copy passes the ripple to the tail gates, and each second tail's node follows the supply with the stage's mid common mode | see the per-block figures under Cherry-Hooper stages |
 | No output common-mode loop in the gain stages | a loop that held the outputs against vss made its bleeds take the supply over the loads below a few MHz, and their threshold mismatch turned it into a differential current: 20.4 dB at slow from 1 kHz | outputs follow the supply at every frequency and sit at vdd less the loads' drop |
 | Damped decap | an ideal decap resonates with the package at a Q near 16 | board-to-die gain 1.27 to 1.48 against 1.5 |
@@ -224,8 +224,8 @@ matched copy of the source on the same gates feeds the same current into padn, s
 in common mode at every corner, and the sink carries twice the mean photocurrent. The supply
 rejection is judged with the photodiode at its mean photocurrent. With the photodiode dark, or at
 10 µA of mean photocurrent, it misses the 30 dB row at slow: without mismatch the die supply reaches
-the slicer input at -9.0 and -14.5 dB, worst at 6 GHz, against -45.4 dB at the mean photocurrent
-(the psrr bench's deck without mismatch, run by hand with ngspice on commit d14a5a6). A 1.2 kΩ resistor
+the slicer input at -9.0 and -14.5 dB, worst at 6 GHz, against -55.0 dB at the mean photocurrent
+(the psrr bench's deck without mismatch, run by hand with ngspice on commit bce6a09). A 1.2 kΩ resistor
 in the copy's drain takes the photodiode's reverse bias off the copy's cascode, so that both
 cascodes see the same vds. A 600 fF capacitor across that resistor shorts it above a few hundred
 megahertz, where it would turn the cascode's capacitive current into a real one. The sink's output
@@ -237,9 +237,10 @@ cascode gives padp that cascode's capacitance.
 The nominal gain from the die supply to the slicer input with ideal bias currents on a quiet supply
 is -58.7, -53.0 and -50.7 dB at slow, typ and fast against the -45 dB row (afe bench, signoff sim on
 commit d14a5a6). With the lane's bias block on the die supply the TIA's bias current follows the
-supply: the gain then reads -58.0, -52.8 and -50.5 dB from 10 MHz to 6 GHz, but -45.4, -43.5 and
--40.2 dB from 1 kHz, worst near 400 kHz, so below a few MHz it misses the -45 dB level at typ and
-fast (the psrr bench's deck without mismatch, by hand with ngspice on commit d14a5a6). The first bias used
+supply. The sink cascode's gate filter and the sink balance's 30 pF keep that ripple off the
+differential: the gain then reads -58.0, -52.8 and -50.5 dB from 10 MHz to 6 GHz and -55.0, -50.8
+and -45.5 dB from 1 kHz (the psrr bench's deck without mismatch, by hand with ngspice on commit
+bce6a09). The first bias used
 2.2 kΩ resistors, and the die supply then reached the slicer input at about -6 dB at slow. A 25 kΩ
 resistor from vdd to padn later balanced the source's ripple, but at the slow corner only (Design
 failures, "tia: the photodiode bias balance over the corners").
