@@ -147,26 +147,30 @@ come within 0.004 UI of its edge at typ, while slow keeps 0.047 UI, and `jtol_ma
 
 ### Supply rejection by block
 
-The per-block supply bench splits the supply rejection by block (`doc/supply_stages.md` has both
-runs). On the former front end (`signoff sim` at slow on commit 852027a, 30 seeds) the die ripple
-reached every tap as common mode, 0.94 V a volt at the TIA's inverter outputs and 0.88 to 0.94 V at
-the stage outputs, and each block's own conversion missed its share of the architecture's budget, so
-the slicer input read -18.6 dB. The redesigned front end (`signoff sim` at slow on commit e3be1f8)
-holds the TIA's outputs to a replica referred to vss, balances the photodiode bias's ripple with a
-matched copy of its source, and widens the first two stages' input pairs.
+The per-block supply bench splits the supply rejection by block (`doc/supply_stages.md`). It sweeps
+from 1 kHz to 6 GHz with the bias block on the die supply, as the psrr bench does. On the former
+front end (`signoff sim` at slow on commit 852027a, 30 seeds, from 10 MHz with ideal bias currents)
+the die ripple reached every tap as common mode, 0.94 V a volt at the TIA's inverter outputs and
+0.88 to 0.94 V at the stage outputs, and the slicer input read -18.6 dB. The front end now holds the
+TIA's outputs to a replica referred to vss, balances the photodiode bias's ripple with a matched
+copy of its source, keeps the bias block's ripple off the photodiode sink, and lets the stage
+outputs follow the supply at every frequency, with no common-mode loop, while a feed-forward whose
+gates stand on vss takes back the tails' supply current down to DC (`signoff sim` at slow on commit
+bce6a09).
 
-| At slow, worst of 30 seeds, 10 MHz to 6 GHz | TIA output | Stage 1 | Stage 2 | Stage 3 (slicer input) |
+| At slow, worst of 30 seeds, 1 kHz to 6 GHz | TIA output | Stage 1 | Stage 2 | Stage 3 (slicer input) |
 |---|---|---|---|---|
-| Common mode, V a volt, former and now | 0.94, 0.05 | 0.94, 1.04 | 0.91, 1.03 | 0.88, 1.00 |
-| Own conversion, dB, former and now (budget) | -48.7, -69.6 (-69) | -48.1, **-54.2** (-60) | -41.1, **-51.3** (-58) | -40.0, -54.1 (-50) |
-| Every block ahead included, dB, former and now (budget) | -48.7, -69.5 (-69) | -42.0, **-50.0** (-54) | -30.9, **-41.6** (-44) | -18.6, **-33.1** (-35) |
+| Common mode, V a volt | 0.06 | 1.08 | 1.06 | 1.05 |
+| Own conversion, dB (budget) | -69.4 (-69) | **-56.0** (-60) | **-51.1** (-58) | -55.9 (-50) |
+| Every block ahead included, dB (budget) | -69.3 (-69) | **-51.3** (-54) | **-43.7** (-44) | **-34.1** (-35) |
 
-The stage outputs still carry the ripple in common mode, because their loads return to vdd, and the
-first two stages' own conversion misses its share. The slicer input meets the psrr row's 30 dB with
-3 dB to spare but not the budget's 5. In every stage the input pair's offset turns a tail current
-that follows the common mode into a differential output, through the tail's output resistance at
-10 MHz and its node capacitance at 6 GHz, and the offset amplified ahead of a stage adds to its own.
-The failure notes give the per-device runs and the attempts.
+The first two stages' own conversion misses its share, and the slicer input meets the psrr row's
+30 dB with 4.1 dB to spare but not the budget's 5. In every stage the input pair's offset turns what
+the feed-forward leaves of the tails' supply current into a differential output, and the offset
+amplified ahead of a stage adds to its own. A common-mode loop that held the stage outputs against
+vss turned the supply into a differential current below a few MHz through its bleeds' threshold
+mismatch, 20.4 dB at the slicer input from 1 kHz. The failure notes give the per-device runs and the
+attempts.
 
 ### Crossed corners
 

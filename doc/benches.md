@@ -134,11 +134,12 @@ back to the threshold. The nominal lane reads its margins the same way, with no 
 | Second ramps (`step_cpu_minutes`) | 0.60 CPU minutes |
 | Whole bench (`cpu_minutes`) | 8.5 CPU minutes, of which 2.8 in the model stage |
 
-The table comes from the former front end, when seed 13 was the worst. On the redesigned front end
-the offset bench's worst seed is 9, and the mismatched lane at slow with seed 9 (signoff sim on
-commit feecbc1) reads a front-end offset of -28.7 mV, trim steps of 2.34 to 2.88 mV on the data
-slicers and 6.32 mV on the error slicer, thresholds of -28.5 to -31.6 mV, 0 errors and 0 model
-mismatches in 127 bits, a sampling margin of 0.444 UI and an eye of 233.1 mV and 0.844 UI about 0 V.
+The table comes from the former front end, when seed 13 was also the worst. On the front end without
+the stages' common-mode loops the offset bench's worst seed is 13 again, and the mismatched lane at
+slow with seed 13 (signoff sim on commit 0456f00) reads a front-end offset of 36.4 mV, trim steps of
+1.59 to 1.96 mV on the data slicers and 4.77 mV on the error slicer, thresholds of 35.2 to 36.7 mV,
+0 errors and 0 model mismatches in 127 bits, a sampling margin of 0.430 UI and an eye of 203.9 mV
+and 0.775 UI about 0 V, in 17.5 CPU minutes beside other runs on the machine.
 
 An earlier run on commit b352f59 carried seed 4, then the worst seed with the larger reference of
 the failure notes, and also made no error in 127 bits (sampling margin 0.358 UI). The sampling

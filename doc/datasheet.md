@@ -275,10 +275,11 @@ differential current, which the TIA's output impedance, three times higher at 6 
 frequency, would turn into about -60 dB a mV of offset with the loads on vdd. The rail drops 22 mV
 and leaves the loads 108 mV over their vdssat at a 0.635 V die.
 
-In the per-block supply bench at slow (signoff sim on commit e3be1f8, 30 seeds) the TIA's outputs
-carry 0.048 V of common mode a volt of die ripple, and the TIA's own conversion is -69.6 dB (seed 6,
-6 GHz) against its -69 dB budget. The common-mode loop has a modulus margin of 0.797 at every
-corner, the smallest in the loops bench (signoff sim on commit e3be1f8).
+In the per-block supply bench at slow from 1 kHz with the bias block on the die supply (signoff sim
+on commit bce6a09, 30 seeds) the TIA's outputs carry 0.06 V of common mode a volt of die ripple, and
+the TIA's own conversion is -69.4 dB (seed 6, 6 GHz) against its -69 dB budget. The common-mode loop
+has a modulus margin of 0.797 at every corner, the smallest in the loops bench (signoff sim on commit
+4b96d69).
 
 The halves were first cores of three inverters, which rang with the bond wires at about 16 GHz, and
 then single inverters of 120 NMOS and 720 PMOS fins, whose output common mode followed the die
@@ -292,14 +293,14 @@ Each of the three stages is a gm stage (input pair into 600 Ω loads with active
 by a shunt-feedback transimpedance stage (120-fin pair). The input pairs narrow along the chain, and
 the transimpedance stage's loads and feedback resistors set each stage's gain.
 
-| Stage | Input pair | Transimpedance load | Feedback | Common-mode target diodes | Gain at 10 MHz |
-|---|---|---|---|---|---|
-| 1 | 320 fins | 300 Ω | 1.1 kΩ | 5 fins | 8.6 dB |
-| 2 | 160 fins | 300 Ω | 1.4 kΩ | 5 fins | 7.5 dB |
-| 3 | 80 fins | 420 Ω | 1.8 kΩ | 10 fins | 7.4 dB |
+| Stage | Input pair | Transimpedance load | Feedback | Gain at 1 kHz |
+|---|---|---|---|---|
+| 1 | 320 fins | 300 Ω | 1.1 kΩ | 8.6 dB |
+| 2 | 160 fins | 300 Ω | 1.4 kΩ | 7.4 dB |
+| 3 | 80 fins | 420 Ω | 1.8 kΩ | 7.4 dB |
 
 The gains are those of the per-block supply bench at slow without mismatch (signoff sim on commit
-e3be1f8). A wide pair runs in weak inversion, where its smaller offset and higher tail node convert
+bce6a09). A wide pair runs in weak inversion, where its smaller offset and higher tail node convert
 less of the tail's ripple into a differential output. Its input range scales with the thermal
 voltage, though, and the swing grows stage by stage, so the third stage's 80-fin pair keeps the
 largest pulse within 1 dB of linear at slow. With 320 fins in every stage the chain compressed by
@@ -363,31 +364,36 @@ pulse taken about the pattern mean (model bench, signoff sim on commit e3be1f8).
 pending at typ and fast. The error slicer's level code lands at 150, 143 and 142, well inside its
 range.
 
-Each stage's output still follows the die supply in common mode, at 1.00 to 1.04 V a volt, and each
-input pair's offset turns any ripple in its tail current into a differential output. The supply
-repairs therefore sit in the tails and pairs. The tail gates take their reference through 100 kΩ and
-2 pF, a low-pass at about 0.7 MHz, so the ripple that the tail reference's PMOS copy passes stays
-off the tails in the supply band. The tail reference carries four times the reference current on
-four times the width, which halves its mismatch. The first stage has a 12-fin PMOS (22 µA) from vdd
-into its first tail, and every stage a 24-fin one (39 to 45 µA) into its second tail, whose node
-follows the mid common mode. Their gates copy the stage's PMOS reference through 1 MΩ and are held
-to vss by 1 pF, so their current rises with the supply and takes back the tails' rise. The tails
-run at 2.4 µA a fin, half the density of a 140-fin stack, which nearly halves the slope of their
-current against the drain voltage. The per-block supply bench at slow (signoff sim on commit
-e3be1f8, 30 seeds) gives the figures below, each the worst over the seeds from 10 MHz to 6 GHz.
+Each stage's output follows the die supply in common mode, at 1.05 to 1.08 V a volt, and each input
+pair's offset turns any ripple in its tail current into a differential output. The supply repairs
+therefore sit in the tails and pairs. The tail gates take their reference through 100 kΩ and 2 pF, a
+low-pass at about 0.7 MHz, so the ripple that the tail reference's PMOS copy passes stays off the
+tails in the supply band. The tail reference carries four times the reference current on four times
+the width, which halves its mismatch. The first stage has a 12-fin PMOS (26 µA at slow) from vdd
+into its first tail, and every stage a 24-fin one (52 µA at slow) into its second tail, whose node
+follows the mid common mode. Their gates take the stage's bias line, two stacked 10-fin diodes that
+stand on vss at 0.44 to 0.46 V over the corners, through 1 MΩ and are held to vss by 1 pF above
+about 150 kHz, so their current rises with the supply at every frequency down to DC and takes back
+the tails' rise. The feed-forward's current rises from slow to fast, where the supply is higher and
+the threshold lower, and there it takes back more than the tails' rise. The tails run at 2.4 µA a
+fin, half the density of a 140-fin stack, which nearly halves the slope of their current against the
+drain voltage. The per-block supply bench at slow (signoff sim on commit bce6a09, 30 seeds) gives
+the figures below, each the worst over the seeds from 1 kHz to 6 GHz, with the bias block on the die
+supply.
 
 | Tap | Common mode, V/V | Own conversion, dB | Budget | Every block ahead included, dB | Budget |
 |---|---|---|---|---|---|
-| TIA output | 0.048 | -69.6 | -69 | -69.5 | -69 |
-| Stage 1 | 1.04 | -54.2 | -60 | -50.0 | -54 |
-| Stage 2 | 1.03 | -51.3 | -58 | -41.6 | -44 |
-| Stage 3 (slicer input) | 1.00 | -54.1 | -50 | -33.1 | -35 |
+| TIA output | 0.06 | -69.4 | -69 | -69.3 | -69 |
+| Stage 1 | 1.08 | -56.0 | -60 | -51.3 | -54 |
+| Stage 2 | 1.06 | -51.1 | -58 | -43.7 | -44 |
+| Stage 3 (slicer input) | 1.05 | -55.9 | -50 | -34.1 | -35 |
 
 Before the redesign the same taps read -48.7, -42.0, -30.9 and -18.6 dB with every block ahead
-included (`doc/supply_stages.md`). The psrr bench, which reads the slicer input over the same 30
-seeds, gives 33.1 dB at slow against the 30 dB row (18.6 dB before) and 32.5 dB with the wire loads
-doubled. At typ it gave about 25 dB on commit c4a6433, before the photodiode bias and the reference
-took their present form. The first two stages' own conversion and every figure after the TIA with
+included, from 10 MHz with ideal bias currents (`doc/supply_stages.md` names the run of the present
+figures). The psrr bench, which reads the slicer input over the same 30 seeds from 1 kHz with the
+photodiode at its mean photocurrent, gives 34.1 dB at slow against the 30 dB row and 33.3 dB with
+the wire loads doubled (signoff sim on commit bce6a09), and 22.4 and 14.8 dB at typ and fast, where
+the row is a stretch goal. The first two stages' own conversion and every figure after the TIA with
 the blocks ahead included still miss their budgets.
 
 ### Slicers and trim
@@ -996,7 +1002,7 @@ agrees with the transistors within 10.0% on eye height and 2.5% on eye width in 
 These rows are unmet and pending, each with its best figure in the table above: the first two gain
 stages' own and cumulative shares of the per-block supply budget and the slicer input's share (the
 psrr row itself is met), the chain's compression at typ and fast, the jitter case's timing margin
-at typ and fast, the logic bench's dither case and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
+at typ and fast and the headroom at 0.635 V. The jitter case itself makes no error in 1,000,000
 bits at any corner.
 
 The specification's ranges also allow corners that cross the process against the resistors and
