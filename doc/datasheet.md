@@ -175,7 +175,8 @@ The benches drive the lane as follows (`dumrx/stimulus.py`, `dumrx/lane.py`, `be
 
 The main design choices are listed below with their reasons and where they stand. The figures come
 from the CI run in a fresh clone of commit f324828 unless another run is named. Those of the front
-end come from benches run by hand with signoff sim on commit e3be1f8, one bench at one corner a run.
+end come from benches run by hand with signoff sim on commits d14a5a6 to bce6a09, one bench at one
+corner a run; commit 4b96d69 put 30 pF in the sink balance after the lane and model runs on d14a5a6.
 
 | Choice | Reason | As built |
 |---|---|---|
@@ -256,9 +257,10 @@ load, with a 130 Ω feedback resistor from its output to its gate. At 1.1 µA a 
 common mode the sram device runs in weak inversion, where it has nearly four times the
 transconductance per ampere of an slvt device (29 mS at slow). Each half draws 1.6 mA at every
 corner. One gain device a half keeps the input resistance low, which damps the bond-wire resonance,
-and the wide load keeps its threshold offset small. The input-referred noise is 3.06, 3.04 and
-3.13 µA rms at slow, typ and fast (afe bench, signoff sim on commit e3be1f8), against 5.14 µA rms at
-slow before the redesign, and the model estimates a sensitivity of 47.8, 43.4 and 43.8 µApp against
+and the wide load keeps its threshold offset small. The input-referred noise is 3.04, 3.01 and
+3.09 µA rms at slow, typ and fast (model bench's afe stage, signoff sim on commit d14a5a6), against
+5.14 µA rms at slow before the redesign, and the model estimates a sensitivity of 47.8, 43.0 and
+43.2 µApp against
 the 45 µApp stretch row (86.4, 65.1 and 58.8 µApp before).
 
 A loop holds the output common mode. Two 5 kΩ resistors sense the mean of the outputs, and a pair of
@@ -310,19 +312,19 @@ pair four times wide").
 The stages are tuned for flat group delay rather than the widest bandwidth. All peaking is active,
 from two-fin source followers whose gates hang from vdd through 10 kΩ. They are kept small because
 their current follows the drop on the load exponentially, and wider copies cost 1 to 3 dB of gain at
-slow. The front end shows no peaking at slow and typ and 0.23 dB at fast (afe bench, signoff sim on
-commit e3be1f8). No bench measures the group delay itself.
+slow. The front end shows no peaking at slow and typ and 0.21 dB at fast (afe bench, signoff sim on
+commit 4b96d69). No bench measures the group delay itself.
 
-A 13 fF capacitor across the slicer inputs holds the bandwidth at 7.78, 10.34 and 13.84 GHz at slow,
+A 13 fF capacitor across the slicer inputs holds the bandwidth at 7.77, 10.31 and 13.79 GHz at slow,
 typ and fast, over the 6.5 GHz row and under the ceilings of 12 GHz at typ and 14 GHz at fast
 (bandwidth_hold_typ and bandwidth_hold_fast). A wider chain passes noise that no bit needs and
-narrows the clock recovery's pulse. The slicer input carries 9.03 mV rms of noise at slow, 3.32 mV
+narrows the clock recovery's pulse. The slicer input carries 8.91 mV rms of noise at slow, 3.27 mV
 rms of it above 20 GHz. Without the capacitor the chain reached 14.93 GHz at fast (Design failures,
 "afe: input pairs of 320, 160 and 80 fins along the chain"). The lane made no error in 127 bits at
-any corner, with eyes of 222.9, 282.4 and 243.1 mVppd and sampling margins of 0.443, 0.393 and
-0.303 UI at slow, typ and fast (lane bench, signoff sim on commit e3be1f8). The model's noise eye is
-0.763 UI wide at slow, and the jitter case keeps a timing margin of 0.047 UI at slow but 0.004 UI at
-typ and -0.052 UI at fast against 0.03 UI.
+any corner, with eyes of 223.9, 287.5 and 250.6 mVppd and sampling margins of 0.444, 0.393 and
+0.301 UI at slow, typ and fast (lane bench, signoff sim on commit d14a5a6). The model's noise eye is
+0.763 UI wide at slow, and the jitter case keeps a timing margin of 0.045 UI at slow but 0.002 UI at
+typ and -0.037 UI at fast against 0.03 UI.
 
 The gain is meant to follow a ratio of resistors. The tails copy a constant-gm reference whose two
 devices Mr1 and Mr2 run in weak inversion, so its current is PTAT over Rs and Rb in series (9.6 kΩ)
@@ -359,9 +361,9 @@ into a differential current below a few MHz through its bleeds' threshold mismat
 
 The chain is meant to stay linear, because the Mueller-Muller detector and the error slicer read
 amplitude. The PTAT tails give the third stage's pair the least current at -40 °C, and the chain
-compresses by 0.78 dB at slow, 1.60 dB at typ and 2.65 dB at fast against the 1 dB row, with the
-pulse taken about the pattern mean (model bench, signoff sim on commit e3be1f8). The row stays
-pending at typ and fast. The error slicer's level code lands at 150, 143 and 142, well inside its
+compresses by 0.78 dB at slow, 1.51 dB at typ and 2.44 dB at fast against the 1 dB row, with the
+pulse taken about the pattern mean (model bench, signoff sim on commit d14a5a6). The row stays
+pending at typ and fast. The error slicer's level code lands at 150, 143 and 144, well inside its
 range.
 
 Each stage's output follows the die supply in common mode, at 1.05 to 1.08 V a volt, and each input
@@ -406,10 +408,10 @@ by the code, so the threshold follows the code over the whole range. A slow ampl
 mean of g1 and g2 at the input common mode, because the trim pair's gain follows its common mode
 exponentially. The latch devices have eight fins to hold the slicer's own offset near 7 mV sigma.
 
-The calibration searches the trims on the slicers themselves. In the offset bench of the CI run on
-83c62cf the worst residual after trim over 20 mismatch seeds was 2.5 mV at slow against the 8 mV
-row. The untrimmed offsets reach 68.7 mV, mostly from the front end's own mismatch amplified by the
-chain (offset bench on commit 170a8be), which is about a quarter of the data slicers' trim range.
+The calibration searches the trims on the slicers themselves. In the offset bench at slow (signoff
+sim on commit d14a5a6) the worst residual after trim over 20 mismatch seeds was 1.5 mV (seed 13)
+against the 8 mV row. The untrimmed offsets reach 43.9 mV, 36.4 mV of it from the front end's own
+mismatch amplified by the chain, about a sixth of the data slicers' trim range.
 
 The error slicer needs about twice the range, because its code is its trim plus dLev, and dLev is
 half the slicer-input swing. Its trim pair is four times wider and its loads a quarter larger, which
@@ -573,14 +575,15 @@ If bring-up goes wrong, the STATUS register shows it as follows.
 The lane's energy is read from the board supply current over the judged bits, with the clock buffers
 included and the logic excluded.
 
-| Lane bench, signoff sim on commit e3be1f8 | typ | slow | fast |
+| Lane and model benches, signoff sim on commit d14a5a6 | typ | slow | fast |
 |---|---|---|---|
-| Energy, pJ/bit | 0.794 | 0.717 | 0.934 |
-| Power at 12.5 Gb/s, mW | 9.9 | 9.0 | 11.7 |
-| Front end with its slicer load, operating point, mA | 9.42 | 8.87 | 10.97 |
+| Energy, pJ/bit | 0.739 | 0.702 | 0.779 |
+| Power at 12.5 Gb/s, mW | 9.2 | 8.8 | 9.7 |
+| Front end with its slicer load, operating point, mA | 8.15 | 8.52 | 7.88 |
 
-The front end and its slicers therefore take about 6.6 mW of the 9.9 mW at typ, and the clock path,
-the demux and the bias the rest. Before the redesign the lane took 0.857, 0.709 and 1.088 pJ/bit at
+The front end and its slicers therefore take about 5.7 mW of the 9.2 mW at typ, and the clock path,
+the demux and the bias the rest. The stages' bleeds, gone with their common-mode loops, drew most at
+fast, where the front end took 10.97 mA before (signoff sim on commit e3be1f8). Before the redesign the lane took 0.857, 0.709 and 1.088 pJ/bit at
 typ, slow and fast, and the front end 10.66, 8.82 and 13.67 mA (CI run on f324828). No bench splits
 the power further. The limit is 1.8 pJ/bit at typ.
 
