@@ -323,8 +323,8 @@ rms of it above 20 GHz. Without the capacitor the chain reached 14.93 GHz at fas
 "afe: input pairs of 320, 160 and 80 fins along the chain"). The lane made no error in 127 bits at
 any corner, with eyes of 223.9, 287.5 and 250.6 mVppd and sampling margins of 0.444, 0.393 and
 0.301 UI at slow, typ and fast (lane bench, signoff sim on commit d14a5a6). The model's noise eye is
-0.763 UI wide at slow, and the jitter case keeps a timing margin of 0.045 UI at slow but 0.002 UI at
-typ and -0.037 UI at fast against 0.03 UI.
+0.763 UI wide at slow, and the jitter case keeps a timing margin of 0.045 UI at slow but -0.012 UI at
+typ and -0.037 UI at fast against 0.03 UI (model bench of the CI run on commit 2b8c8ad).
 
 The gain is meant to follow a ratio of resistors. The tails copy a constant-gm reference whose two
 devices Mr1 and Mr2 run in weak inversion, so its current is PTAT over Rs and Rb in series (9.6 kΩ)
