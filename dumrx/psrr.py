@@ -9,8 +9,8 @@ from dumrx import lane, mismatch, runner, stimulus
 from dumrx.runner import ROOT, SimulationFailed, progress, report
 
 SEEDS = range(1, 31)
-# The row sets no lower end, and the gain is flat below 1 kHz (checked down to 1 Hz), so the sweep
-# starts there.
+# The row sets no lower end. The gain is flat below 1 kHz: within 0.01 dB from 1 Hz to 1 kHz on
+# seeds 9, 13 and 25 at slow (diagnostic decks by hand), so the sweep starts there.
 START = 1e3
 STOP = 6e9
 POINTS_PER_DECADE = 20
