@@ -39,8 +39,7 @@ BIAS = "xbias"
 SLICERS = ("xload0", "xload1", "xload2", "xload3", "xload4")
 STAGES = ("xch1", "xch2", "xch3")
 
-# bias outputs into the clock path, which this bench leaves out
-CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
+CLOCK_BIASES = stimulus.CLOCK_BIASES
 
 # block of each judged device, by cell
 BLOCKS = {
@@ -568,7 +567,7 @@ def deck_body(supply, composites=()):
     """Front end, bias block and slicers on one ideal die supply, the photodiode at its mean current,
     and the composites' probes."""
     judged = instances()
-    clock_loads = "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
+    clock_loads = stimulus.clock_bias_loads()
     return f"""
 .include {ROOT}/spice/afe.sp
 

@@ -15,8 +15,6 @@ START = 1e3
 STOP = 6e9
 POINTS_PER_DECADE = 20
 FRONT_END_BIASES = stimulus.FRONT_END_BIASES
-# clock-path outputs of the bias block, which the front end's benches end in the clock path's input diode
-CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
 
 
 def deck_body(copies, front_end, drive="supply"):
@@ -26,7 +24,7 @@ def deck_body(copies, front_end, drive="supply"):
     if drive not in ("supply", "photodiode"):
         raise ValueError(f"no AC drive {drive}")
     supply_ac, photodiode_ac = (1, 0) if drive == "supply" else (0, 1)
-    clock_loads = "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
+    clock_loads = stimulus.clock_bias_loads()
     return f"""
 .include {copies}
 

@@ -304,6 +304,13 @@ def idle_photodiode(ac=0):
 # bias inputs of the front end and of the slicers and clock-load dummies on its output
 FRONT_END_BIASES = ("ib_tia", "ib_ch1", "ib_ch2", "ib_ch3")
 SLICER_BIASES = ("ib_s0", "ib_s1", "ib_s2", "ib_s3", "ib_se", "ib_d90", "ib_d180", "ib_d270")
+# bias outputs into the clock path, which the front end's benches leave out
+CLOCK_BIASES = ("ib_rxi", "ib_rxq", "ib_pii", "ib_piq")
+
+
+def clock_bias_loads():
+    """The bias block's clock-path outputs, each ending in the 2-fin diode of clk_rx and pi."""
+    return "\n".join(f"N{name}_ref {name} {name} 0 0 nmos_slvt l=20n nfin=2" for name in CLOCK_BIASES)
 
 
 def bias_sources(supply, names=FRONT_END_BIASES + SLICER_BIASES):
