@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from dumrx import bring_up, codes, jtol, measure, model, phase, slicer_char, stimulus
+from dumrx import bring_up, codes, jtol, measure, model, phase, slicer_char, stage_store, stimulus
 from dumrx.cosim import CosimFailed
 from dumrx.runner import (DECK_CPU, ROOT, Corner, SimulationFailed, bench_deck, bench_figures, cpu_seconds,
                           for_corner, progress, read_table, report, run_deck, simulator_counts,
@@ -61,6 +61,7 @@ LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_
 
 # An edge 5 ps off the fit, more than the clock bench's whole displacement, means an unsettled path.
 LOADED_RESIDUAL = 5e-12
+LOADED_FILE = "loaded.dat"
 
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
@@ -652,6 +653,17 @@ class ModelResult:
 
 
 def model_stage(corner):
+    """The model stage at the corner, from the store when a run with the same inputs made it."""
+
+    # Stored as fields, because this module also runs as __main__.
+    def make():
+        result = simulate_model_stage(corner)
+        return {field.name: getattr(result, field.name) for field in dataclasses.fields(result)}
+
+    return ModelResult(**stage_store.reuse(corner, "model", make, files=[LOADED_FILE]))
+
+
+def simulate_model_stage(corner):
     started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
     progress("model: front-end pulse response, linear and at full swing")
     grid, small, start = pulse_response(corner, SMALL_PULSE, "pulse_small")
@@ -959,7 +971,7 @@ def analyse_lane(corner, result, found, table, bits, photo_card, aggressor_card,
 
 def loaded_supply(corner):
     """Die supply of the model stage's clock-path run from the clocks' settling on, starting at 0 s."""
-    table = read_table(corner.folder / "loaded.dat", ["reference", "clk0", "die"])
+    table = read_table(corner.folder / LOADED_FILE, ["reference", "clk0", "die"])
     settled = table["time"] >= LOADED_SETTLE
     return table["time"][settled] - LOADED_SETTLE, table["die"][settled]
 
