@@ -321,6 +321,15 @@ signal band. The whole-band figure over the transimpedance at 500 MHz is `noise_
 definition of input-referred noise. ngspice's own `inoise_total` refers each frequency through its
 own gain and is not used. The noise analysis runs on the sparse solver, because KLU breaks `.noise`.
 
+The lane, model, logic and mismatched-lane benches begin with the same model stage. Its result is
+kept in `build/stages/model` under a digest of what the stage reads: the files under `spice/`,
+`benches/` and `dumrx/`, the corner's header, its netlist less comment lines, and the run's settings
+(`dumrx/stage_store.py`). A later run with the same digest takes the stage from there, prints the
+stage's figures again and copies its clock-path run (`loaded.dat`) into its own folder, and its log
+names the stored entry. The RTL is not among the inputs, because the stage simulates none of it, so a
+run that differs only in its RTL shares the stage too. With `signoff sim` at typ on commit fa2d6cb,
+the model bench took 8.1 CPU minutes without a stored stage and 2.1 with one, with the same rows.
+
 The transistor lane runs on the codes that the logic finds on the model at the corner. After its
 model stage the lane bench builds the RTL in Icarus and brings it up on the model with the stage's
 clock-path die supply, a fixed noise seed and the logic's reset settings: offset calibration, level
