@@ -63,6 +63,9 @@ LOADED_STOP = LOADED_SETTLE + (FIT_EDGES + JUDGED_EDGES + 0.5) * stimulus.CLOCK_
 LOADED_RESIDUAL = 5e-12
 LOADED_FILE = "loaded.dat"
 
+# settings that only the clock-path and lane runs read, left out of the block runs' digest
+AGGRESSOR_SETTINGS = ("aggr_mvpp",)
+
 # The clock buffers' cross-coupled pairs leave every clock at mid-rail in the operating point, where the
 # slicer and demux latches give Newton no start. The clocks are held low for the operating point
 # only and released at time zero.
@@ -519,10 +522,10 @@ def displacement_judgement(now, previous, edges, phases, time, deviation):
     return float(model_pp), float(measured_pp), float(abs(model_pp - measured_pp) / measured_pp * 100)
 
 
-def clock_table(corner):
-    """clk0 phase at d0 by I code and clk90 phase by Q code: the swept tables moved by the load
-    correction of clk0 at code 0."""
-    figures, (codes_i, phases_i), (codes_q, phases_q) = clock_sweep(corner)
+def clock_table(corner, sweep):
+    """clk0 phase at d0 by I code and clk90 phase by Q code: the swept tables of clock_sweep moved by the
+    load correction of clk0 at code 0."""
+    figures, (codes_i, phases_i), (codes_q, phases_q) = sweep
     for name, measured in (("I", codes_i), ("Q", codes_q)):
         if list(measured) != list(range(codes.STEPS)):
             raise SimulationFailed(f"interpolator sweep measured {name} codes {list(measured)}")
@@ -663,8 +666,9 @@ def model_stage(corner):
     return ModelResult(**stage_store.reuse(corner, "model", make, files=[LOADED_FILE]))
 
 
-def simulate_model_stage(corner):
-    started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
+def block_stage(corner):
+    """The model stage's block runs, into which no supply aggressor enters: the front end's pulses and AC
+    figures, the slicers and the interpolators' code sweep."""
     progress("model: front-end pulse response, linear and at full swing")
     grid, small, start = pulse_response(corner, SMALL_PULSE, "pulse_small")
     _, large, _ = pulse_response(corner, stimulus.SWING, "pulse_large")
@@ -696,12 +700,25 @@ def simulate_model_stage(corner):
     slicers = slicer_char.characterise(corner, extra_codes=extra)
     for name, value in slicers.items():
         report(name, value)
+
+    progress("model: interpolator code sweep")
+    sweep = clock_sweep(corner)
+    return {"pulse_time": pulse_time, "pulse": pulse, "limit": limit, "level": level, "front": front,
+            "slicers": slicers, "sweep": sweep}
+
+
+def simulate_model_stage(corner):
+    started = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds()
+    blocks = stage_store.reuse(corner, "blocks", lambda: block_stage(corner), ignore=AGGRESSOR_SETTINGS)
+    pulse_time, pulse, limit, level = blocks["pulse_time"], blocks["pulse"], blocks["limit"], blocks["level"]
+    front, slicers = blocks["front"], blocks["slicers"]
+    peak_time = pulse_time[int(np.argmax(pulse))]
     error_codes, error_thresholds = threshold_table(slicers, "error")
     level_code = level_code_from(error_codes, error_thresholds, level)
 
     # clock tables and the code whose data sampling instant falls on the pulse peak
-    progress("model: clock path code sweep, loaded clock against the die supply")
-    phase_i, phase_q, loaded = clock_table(corner)
+    progress("model: loaded clock against the die supply")
+    phase_i, phase_q, loaded = clock_table(corner, blocks["sweep"])
     data_aperture = slicers["data_slicer_sample_ps"] * 1e-12
     error_aperture = slicers["error_slicer_sample_ps"] * 1e-12
     code, residual = choose_code(phase_i + data_aperture, peak_time)

@@ -102,3 +102,22 @@ def test_an_incomplete_entry_is_made_again_and_a_garbled_one_fails(tmp_path):
     third = corner(root, "c")
     with pytest.raises(SimulationFailed):
         stage_store.reuse(third, "model", make(third.folder), ["loaded.dat"], root, settings())
+
+
+def test_an_ignored_setting_leaves_the_digest_unless_a_deck_names_it(tmp_path):
+    root = project(tmp_path)
+    first, second = corner(root, "a"), corner(root, "b")
+    (second.header).write_text("* slow aggr_mvpp=70\n.temp 100\n.param aggr_mvpp=70\n")
+    (first.header).write_text("* slow\n.temp 100\n.param aggr_mvpp=35\n")
+    assert stage_store.digest(first, "blocks", root, settings(), ["aggr_mvpp"]) == \
+        stage_store.digest(second, "blocks", root, settings(SIGNOFF_AGGR_MVPP="70"), ["aggr_mvpp"])
+    assert stage_store.digest(first, "blocks", root, settings(), ["aggr_mvpp"]) != \
+        stage_store.digest(second, "blocks", root, settings(SIGNOFF_AGGR_MVPP="70"))
+
+    # a deck of the stage that reads the setting
+    def make():
+        (first.folder / "pulse.sp").write_text("Vagg a 0 {aggr_mvpp*1e-3}\n")
+        return 1
+
+    with pytest.raises(SimulationFailed, match="pulse.sp"):
+        stage_store.reuse(first, "blocks", make, (), root, settings(), ["aggr_mvpp"])
