@@ -327,8 +327,14 @@ kept in `build/stages/model` under a digest of what the stage reads: the files u
 (`dumrx/stage_store.py`). A later run with the same digest takes the stage from there, prints the
 stage's figures again and copies its clock-path run (`loaded.dat`) into its own folder, and its log
 names the stored entry. The RTL is not among the inputs, because the stage simulates none of it, so a
-run that differs only in its RTL shares the stage too. With `signoff sim` at typ on commit fa2d6cb,
-the model bench took 8.1 CPU minutes without a stored stage and 2.1 with one, with the same rows.
+run that differs only in its RTL shares the stage too. The block runs inside the stage (the front
+end's pulses and AC figures, the slicer characterisation and the interpolators' code sweep) are kept
+the same way under a digest that leaves out `aggr_mvpp`, which only the clock-path run reads, so a
+run at 70 mVpp shares them with the run at 35 mVpp and simulates its own clock-path run alone. A deck
+of the block runs that names `aggr_mvpp` fails the run. With `signoff sim` of the model bench at typ
+on commit fa2d6cb, the bench took 8.1 CPU minutes without a stored stage and 2.1 with one, with the
+same figures, and on commit 5325738 at 70 mVpp its model stage took 2.7 CPU minutes with the stored
+block runs against 7.4 for the whole stage at 35 mVpp.
 
 The transistor lane runs on the codes that the logic finds on the model at the corner. After its
 model stage the lane bench builds the RTL in Icarus and brings it up on the model with the stage's
