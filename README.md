@@ -322,6 +322,13 @@ figures are bounds from the pessimistic side.
 | Clock displacement against the supply | the clock bench's deck at code 0, 14.5 periods after the 1.4 ns settle time: clk0's phase at the first eight settled edges fitted by least squares to the die supply's deviation at each edge and a clock period before it, judged on the later edges |
 | Random clock jitter | stated, 0.5 ps rms |
 
+The lane, model, logic and mismatched-lane benches each need the model stage at their corner. The
+first run at a corner and settings keeps it in `build/stages` under a digest of everything the stage
+reads (`dumrx/stage_store.py`), and a later run with the same digest prints the kept figures and
+simulates only what follows the stage. The block runs above, all but the clock-path run, are kept
+without the aggressor level in their digest, so the 70 mVpp runs share them. The benches page gives
+the rules and the CPU time saved.
+
 The sensitivity is an estimate from the model with that noise and jitter, and no error rate is
 proved by a transistor run. Where intersymbol interference or jitter keep the error rate above
 1e-12 at every swing up to 10 mApp, the bench prints 10000 µApp, the search's ceiling.
