@@ -421,3 +421,6 @@ With the loops' capacitors, the feed-forward gates and the tail-gate filters all
 4. No output common-mode loop in the stages, 10-fin diodes on every stage's bias line, and the feed-forward gates fed from that line through the former 1 MΩ and 1 pF. The outputs then follow the supply at every frequency, as the tail nodes do, and the feed-forward acts down to DC. The psrr bench read 34.1 dB (seed 13, 6 GHz) and 33.3 dB with the wire loads doubled (signoff sim on commit d14a5a6). Taken.
 With the bias block in its deck the per-block bench then read the TIA's own conversion at -64.9 dB (seed 9, 430 kHz) against its -69 dB share (signoff sim on commit d14a5a6): the bias block's ripple moves the pads' common mode down to a few hundred kHz, below the 2.7 MHz corner of the sink balance (29 kΩ and 2 pF), and the sink's output conductance turned it into a current in padn alone. Cbal at 30 pF, a corner near 180 kHz, took it to -69.3 dB (seed 6, 6 GHz) in diagnostic decks over the 30 seeds. Taken.
 With the bleeds gone the outputs sit 20, 56 to 85 and 123 to 150 mV higher at slow, typ and fast, and the front end with its slicer loads draws 9.50, 9.21 and 9.09 mA against 9.84, 10.48 and 12.17 mA (operating points by hand with ngspice on the psrr bench's deck without mismatch).
+
+## flow: CPU time of the routed logic
+The CI run on commit 40534cb did not finish within its two hours. Run on its own on 23 December (`python3 -m dumrx.flow` on commit 40534cb), the flow bench took 90.1 CPU minutes and 50.0 minutes on two threads, against 31.9 and 17.9 in the CI run on commit 83c62cf with the same RTL and settings, and it met every flow row (setup 0.117 and 0.265 ns, hold 0.013 and 0.004 ns at slow and fast, 0 violations). Detailed routing took 60.3 of the 90.1 CPU minutes: about 20 CPU minutes for each of its first two passes, which leave 1003 and then 77 violations, whatever their count, because most of a pass goes into setting up each routing region. A second run with 40% utilisation, 0.60 placement density, one site of padding on every cell and routing up to M5 took 98.7 CPU minutes and met the rows (setup 0.109 and 0.268 ns, hold 0.015 and 0.008 ns, 0 violations). The padding cut pin access from 261 to 44 CPU s and the first two passes from 40.8 to 26.4 CPU minutes, but the router then spent 38.5 CPU minutes on its last violation, against 4.5. Neither run changes the config. The two changes still to be measured one at a time are the cell padding alone and the clock nets' lowest routing layer, since about 560 short clock nets between the cloned clock inverters and their flops climb to M4 and M5. Where the model stage was repeated, it is now kept for the benches that share a corner and settings (`dumrx/stage_store.py`).
