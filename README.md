@@ -25,8 +25,8 @@ bring-up and every row at every corner for a user of the lane. This page is for 
 ## Results
 
 The last `.ci/run`, in a clean clone of commit d314ca2 with an empty HOME (`signoff run
-signoff/lane.toml -j 4`, whole, 8 cores, 23 December 2026), ended PLACEHOLDER_VERDICT in PLACEHOLDER_WALL minutes and
-PLACEHOLDER_CPU CPU minutes (user plus sys). Its spec part ended open in 85.6 minutes, with 72 of 80 items passed and the other eight in `signoff/pending`; the flow bench took 86.1 CPU minutes and 50.1 minutes in it. Its figures at every corner are in `doc/corners.md` and
+signoff/lane.toml -j 4`, whole, 8 cores, 23 December 2026), ended SIGNOFF OPEN, with all four planted faults caught, in 96.0 minutes and
+362.1 CPU minutes (user plus sys), over the 200 that CI aims at (`signoff/pending`, ci-time). Its spec part ended open in 85.6 minutes, with 72 of 80 items passed and the other eight in `signoff/pending`; the flow bench took 86.1 CPU minutes and 50.1 minutes in it. Its figures at every corner are in `doc/corners.md` and
 in the datasheet's results table, both generated from it. The table and the paragraphs below still
 give the CI run on commit 83c62cf, on the front end before its stages lost their common-mode loops,
 and they are not yet regenerated from the later run. Since then the psrr row at slow reads 34.1 dB
