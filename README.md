@@ -228,14 +228,14 @@ the two wrap cases and the latency case then missed by a fraction of a step.
 
 | Bench | Runs in CI | CPU minutes each (four runs sharing 8 cores) |
 |---|---|---|
-| flow | 1 | 31.9 (17.9 minutes on two threads) |
+| flow | 1 | 86.1 (50.1 minutes on two threads) |
 | constraints | 1, and 1 more under the planted derate fault | 0.22, and 0.29 under the fault (a synthesis and two timing runs) |
-| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 2.8 to 4.1, the logic's bring-up 0.2 to 0.3, the transistor lane 4.5 to 6.1 (1.47 to 2.01 CPU s a bit, the most at fast at its 1.5 ps step) |
-| mismatch_lane | 1 | 9.2, of which 3.1 in the model stage |
-| model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | model stage 2.9 to 3.6, then the jitter case 0.7 to 0.8 (3.4 to 3.9 and 0.7 to 0.8 under the faults) |
-| offset | 1 | 33.8 (160 trial runs of 7.9 CPU s on average, against 15.2 in all before the stages lost their common-mode loops) |
-| logic | 1 | 8.1 |
-| clock | 3 | 3.8 to 5.3 |
+| lane | 7 (three corners, 70 mVpp at each, doubled wire load at slow) | model stage 6.5 to 8.8, or 3.0 to 4.0 at 70 mVpp with the stored block runs; the transistor lane 2.8 to 4.5 CPU s a bit, the most at fast at its 1.5 ps step |
+| mismatch_lane | 1 | 15.1, with the model stage taken from the slow lane run |
+| model | 4, and 1 more under the planted wire-load fault, 3 more under the detector-sign fault | the jitter case 1.8 to 1.9, with the model stage taken from the lane runs at the same corner and settings |
+| offset | 1 | 34.7 (160 trial runs, against 15.2 in the CI run on commit 83c62cf on the same slicer decks) |
+| logic | 1 | 2.1, with the model stage taken from the typ lane run |
+| clock | 3 | 9.7 to 13.1 |
 | pi_cross | 3 | 2.7 to 2.8 at typ and slow with the demux, 0.8 at fast without it |
 | loops | 3 | 0.8 to 1.2 |
 | supply_stages | 1 | 6.2 in a run beside one other (152 AC runs on KLU, with the bias block in the deck; 11.4 on the default solver) |
@@ -243,8 +243,10 @@ the two wrap cases and the latency case then missed by a fraction of a step.
 | headroom | 1 | under 0.1 (one operating point of 2 CPU s) |
 | pi, demux, afe, supply, reset | 12 | not timed per run |
 
-The offset, logic and psrr lines come from the CI run on commit 2b8c8ad, the supply_stages line
-from signoff sim on commit bce6a09, and the others from the CI run on commit 83c62cf, which took
+The flow, lane, model, mismatch_lane, offset, logic and clock lines come from the CI run on commit
+d314ca2 (362.1 CPU minutes in all, on a machine that ran the same decks about 2.2 times slower than
+on 22 December), the psrr line from the CI run on commit 2b8c8ad, the supply_stages line from
+signoff sim on commit bce6a09, and the others from the CI run on commit 83c62cf, which took
 195.0 CPU minutes in all, 43.1
 minutes in its spec part and 13.5 in its faults part. The planted TIA fault did not run in it,
 because its patch failed. With eight runs at a time, on commit da17440, each run's CPU seconds had
