@@ -250,8 +250,8 @@ signoff sim on commit bce6a09, and the others from the CI run on commit 83c62cf,
 195.0 CPU minutes in all, 43.1
 minutes in its spec part and 13.5 in its faults part. The planted TIA fault did not run in it,
 because its patch failed. With eight runs at a time, on commit da17440, each run's CPU seconds had
-swelled up to 2.5 times against a machine with few runs on it. Four at a time keep the whole run
-within the 200 CPU minutes that let a 2-core machine finish in 100 minutes.
+swelled up to 2.5 times against a machine with few runs on it. CI runs four at a time. The whole run is
+over the 200 CPU minutes that let a 2-core machine finish in 100 minutes (`signoff/pending`, ci-time).
 
 ## Blocks
 
